@@ -1,0 +1,40 @@
+PYTHON ?= /usr/bin/python3
+CONFIG := signoff/clockgen.toml
+CORNER ?= tt
+LOOP_RUN := build/signoff/clockgen.sim.loop/spec/loop/$(CORNER)
+TUNING_RUN := build/signoff/clockgen.sim.tuning/spec/tuning/$(CORNER)
+
+.PHONY: all deps test unit signoff lock tuning-plot timing clean
+
+all: deps
+
+# Debian packages for the measurement scripts and plots
+deps:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
+	  (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-numpy python3-matplotlib python3-pytest)
+
+# What CI runs: unit tests of the measurement code, then the whole sign-off
+test: deps unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@echo "pending items (signoff/pending):"; cat signoff/pending
+	signoff run $(CONFIG)
+
+# Typical lock run and its plot
+lock: deps
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png
+
+tuning-plot: deps
+	signoff sim $(CONFIG) tuning --corner $(CORNER)
+	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUN)/tuning.csv doc/plots/tuning_$(CORNER).png "Tuning bench at $(CORNER), schematic with wire estimates"
+
+# Whole transistor loop for 100 ns at ff_cold, timed (R8 of the design review)
+timing: deps
+	signoff sim $(CONFIG) timing --corner ff_cold
+
+clean:
+	rm -rf build

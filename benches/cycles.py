@@ -1,0 +1,63 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from clockgen import loop, measure, spice  # noqa: E402
+
+START_ERROR = 500e-12
+CYCLES = 10
+
+
+def main():
+    where = spice.corner()
+    target = loop.N * loop.FREF
+    band, _ = loop.choose_band(where, target)
+    fit, _, _ = loop.fit_oscillator(where, band)
+    vlock = loop.lock_voltage(fit, target)
+    kvco = np.polyval(np.polyder(fit[::-1]), vlock)
+    print("# form: every block on transistors, started in lock")
+    print(f"# band {band}, preset control voltage {vlock:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V")
+
+    code = loop.pump_code(kvco)
+    spice.figure("pump_code", code)
+    text, first_ref, stop = loop.cycles_deck(where, band, code, vlock, START_ERROR, CYCLES)
+    spice.run(text, where.folder / "cycles.sp")
+    time, wave = measure.read_table(where.folder / "cycles.txt", ["ref", "fb", "pdiv", "vtune", "ivdd", "tclk"])
+    half = where.vdd / 2
+    ref_edges = measure.crossings(time, wave["ref"], half)
+    fb_edges = measure.crossings(time, wave["fb"], half)
+    ring_edges = measure.crossings(time, wave["pdiv"], half)
+    paired, errors = measure.phase_errors(ref_edges, fb_edges, loop.PERIOD)
+    if paired.size < CYCLES:
+        raise measure.MeasureError(f"only {paired.size} reference edges found a feedback edge")
+
+    worst, counts = measure.count_error(ring_edges, fb_edges[fb_edges > first_ref - loop.PERIOD / 2], loop.N)
+    print("# ring cycles per reference cycle: " + " ".join(map(str, counts)))
+    spice.figure("count_error", worst)
+
+    # The control voltage is read 1 ns before each ref edge, when the pump has been idle for most of a period,
+    # so the proportional step across R1 doesn't count as movement.
+    start, end = paired[0], paired[0] + CYCLES * loop.PERIOD
+    before = ref_edges[(ref_edges >= start - 1e-12) & (ref_edges <= end + 1e-12)] - 1e-9
+    control = np.interp(before, time, wave["vtune"])
+    movement = control[-1] - control[0]
+    spice.figure("start_phase_error_ps", errors[0] * 1e12)
+    spice.figure("correction_mv", np.sign(errors[0]) * movement * 1e3)
+
+    inside = (time >= start) & (time <= end)
+    power = -np.trapezoid(wave["ivdd"][inside], time[inside]) / (end - start) * where.vdd
+    spice.figure("power_mw", power * 1e3)
+
+    ripple = measure.tone_amplitude(time, wave["vtune"], loop.FREF, start + 2 * loop.PERIOD, end)
+    spice.figure("ripple_uv", ripple * 1e6)
+    spice.figure("ref_spur_dbc", measure.spur_dbc(ripple, kvco, loop.FREF))
+
+    tclk_edges = measure.crossings(time, wave["tclk"], half)
+    spice.figure("tclk_mhz", measure.frequency(tclk_edges, start, end) / 1e6)
+
+
+if __name__ == "__main__":
+    main()

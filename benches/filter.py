@@ -1,0 +1,80 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from clockgen import decks, loop, measure, spice  # noqa: E402
+
+CODES = range(8)
+
+
+def filter_deck(where, band):
+    """Transimpedance from the pump output to vtune, with the stopped ring as the vtune load. ngspice's pole-zero
+    analysis gave hundreds of spurious roots with the ring's devices in the circuit, so the roots are fitted."""
+    bits = " ".join("vdd" if high else "0" for high in loop.bits3(band))
+    return (spice.preamble(where, "loop filter with its vtune load")
+            + "vdd vdd 0 {vdd}\n"
+            + "vbias vcp_dc 0 dc 0.85\nrbias vcp_dc vcp 1g\n"
+            + "iin 0 vcp dc 0 ac 1\n"
+            + "xlf vcp vc1 vtune 0 lf\n"
+            + "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+            + "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+            + "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+            + f"xring vdd 0 vtune {bits} 0 ib_ring r0 r45 r90 r135 r180 r225 r270 r315 ring\n"
+            + ".control\n"
+            + "ac dec 40 10k 2g\n"
+            + "set wr_singlescale\n"
+            + "wrdata filter.txt real(v(vtune)) imag(v(vtune))\n"
+            + ".endc\n.end\n")
+
+
+def margin(frequency, transimpedance, icp, kvco):
+    """Unity-gain frequency and phase margin of the open loop, sampling delay of half a reference period included."""
+    s = 2j * math.pi * frequency
+    gain = icp * transimpedance * kvco / (s * loop.N) * np.exp(-s * loop.PERIOD / 2)
+    magnitude = np.abs(gain)
+    above = np.nonzero(magnitude >= 1)[0]
+    if above.size == 0 or above[-1] + 1 >= magnitude.size:
+        raise measure.MeasureError("the open loop never crosses unity gain inside the sweep")
+    k = above[-1]
+    weight = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    fc = math.exp(math.log(frequency[k]) + weight * (math.log(frequency[k + 1]) - math.log(frequency[k])))
+    phase = np.unwrap(np.angle(gain))
+    angle = phase[k] + weight * (phase[k + 1] - phase[k])
+    return fc, 180 + math.degrees(angle)
+
+
+def main():
+    where = spice.corner()
+    band, _ = loop.choose_band(where, loop.N * loop.FREF)
+    fit, kvco, _ = loop.fit_oscillator(where, band)
+    print(f"# band {band} for N = 16, measured Kvco {kvco / 1e6:.1f} MHz/V")
+    spice.figure("kvco_mhz_per_v", kvco / 1e6)
+
+    spice.run(filter_deck(where, band), where.folder / "filter.sp")
+    frequency, columns = measure.read_table(where.folder / "filter.txt", ["re", "im"])
+    transimpedance = columns["re"] + 1j * columns["im"]
+    zero, pole2, pole3 = measure.filter_roots(frequency, transimpedance)
+    spice.figure("zero_mhz", zero / 1e6)
+    spice.figure("pole2_mhz", pole2 / 1e6)
+    spice.figure("pole3_mhz", pole3 / 1e6)
+
+    # The code table only holds codes whose bandwidth lies in 2 to 5 MHz, so those are the ones judged.
+    serving = []
+    for code in CODES:
+        fc, phase_margin = margin(frequency, transimpedance, (code + 1) * 12e-6, kvco)
+        spice.figure(f"fc_code{code}_mhz", fc / 1e6)
+        spice.figure(f"margin_code{code}_deg", phase_margin)
+        if 2e6 <= fc <= 5e6:
+            serving.append(phase_margin)
+    if not serving:
+        raise measure.MeasureError("no pump code puts the bandwidth inside 2 to 5 MHz at this Kvco")
+    spice.figure("serving_codes", len(serving))
+    spice.figure("margin_deg", min(serving))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,85 @@
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from clockgen import decks, measure, spice  # noqa: E402
+
+RESET_END = 10e-9
+RING_START = 20e-9
+EN_RISE = 80e-9
+STOP = 130e-9
+BAND = 5
+
+
+def flops():
+    """Instance names of the switch box's flops, read from its netlist."""
+    text = (spice.ROOT / "spice" / "swbox.spice").read_text()
+    body = text[text.index(".subckt swbox "):text.index(".ends", text.index(".subckt swbox "))]
+    return re.findall(r"(?im)^(x\w+)\s.*\sswbox_dff\s*(?:[;$].*)?$", body)
+
+
+def deck(where, level, name):
+    """Ring stopped, every switch box flop started at level, reset pulse, ring started, then en."""
+    vdd = where.vdd
+    high = vdd if level else 0.0
+    text = spice.preamble(where, f"switch box reset with its flops started {name}") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += "vtune tune_src 0 0.85\nrtune tune_src vtune 10k\n"
+    for bit, on in enumerate(b == "1" for b in f"{BAND:03b}"[::-1]):
+        text += decks.level_source(f"band{bit}", f"band{bit}", [(0, on)], vdd)
+    text += decks.level_source("ring_en", "ring_en", [(0, False), (RING_START, True)], vdd)
+    text += decks.level_source("sw_rst_b", "sw_rst_b", [(0, False), (RESET_END, True)], vdd)
+    text += decks.level_source("en", "en", [(0, False), (EN_RISE, True)], vdd)
+    text += decks.level_source("low", "low", [(0, False)], vdd)
+    text += ("xring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
+             "xphbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
+             "xload_pdiv pdiv vdd 0 bench_stage\n"
+             "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+             "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xswbox vdd 0 p0 p90 p180 p270 low low low low en sw_rst_b tck swbox\n"
+             "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
+    ics = []
+    for flop in flops():
+        ics += [f"v(xswbox.{flop}.m1)={high:g}", f"v(xswbox.{flop}.mb)={vdd - high:g}",
+                f"v(xswbox.{flop}.q)={high:g}", f"v(xswbox.{flop}.qb)={vdd - high:g}"]
+    text += "".join(f".ic {ic}\n" for ic in ics)
+    return text + (".control\n"
+                   f"tran 5p {STOP:.4e} 0 20p\n"
+                   "set wr_singlescale\n"
+                   f"wrdata {name}.txt v(tclk) v(p0) v(en)\n"
+                   ".endc\n.end\n")
+
+
+def main():
+    where = spice.corner()
+    if not flops():
+        raise measure.MeasureError("no swbox_dff instance found in the switch box")
+    runs = {"high": True, "low": False}
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(lambda item: spice.run(deck(where, item[1], item[0]), where.folder / f"{item[0]}.sp"), runs.items()))
+
+    half = where.vdd / 2
+    quiet, running = 0, []
+    for name in runs:
+        time, wave = measure.read_table(where.folder / f"{name}.txt", ["tclk", "p0", "en"])
+        ring = measure.crossings(time, wave["p0"], half)
+        if np.count_nonzero(ring < EN_RISE) < 10:
+            raise measure.MeasureError(f"the ring did not run before en in the {name} run")
+        settled = time > RESET_END + 2e-9
+        early = settled & (time < EN_RISE)
+        quiet += int(np.max(wave["tclk"][early]) > 0.1 * where.vdd)
+        rises = measure.crossings(time, wave["tclk"], half)
+        running.append(np.count_nonzero(rises > EN_RISE))
+        spice.figure(f"tclk_peak_before_en_{name}_mv", float(np.max(wave["tclk"][early])) * 1e3)
+    spice.figure("runs_with_output_before_en", quiet)
+    spice.figure("tclk_edges_after_en", min(running))
+
+
+if __name__ == "__main__":
+    main()

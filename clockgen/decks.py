@@ -1,0 +1,109 @@
+"""Deck pieces that several benches share."""
+from dataclasses import dataclass
+
+import numpy as np
+
+from clockgen import measure, spice
+
+BENCH_PARTS = spice.ROOT / "benches" / "bench_parts.spice"
+FREF = 50e6
+
+
+def level_source(name, node, points, vdd, edge=100e-12, series=1000):
+    """A logic input through a real source impedance: (time, high) steps between 0 and vdd."""
+    pwl, level = [], None
+    for time, high in points:
+        value = f"{vdd:g}" if high else "0"
+        if level is None:
+            pwl.append(f"0 {value}")
+        elif value != level:
+            pwl += [f"{time:.4e} {level}", f"{time + edge:.4e} {value}"]
+        level = value
+    return f"v{name} {name}_src 0 pwl({' '.join(pwl)})\nr{name} {name}_src {node} {series}\n"
+
+
+def clock_source(name, node, period, delay=0.0, edge=100e-12):
+    """A square clock from a pulse source, through 100 ohm and two inverters."""
+    return (f"v{name} {name}_src 0 pulse(0 {{vdd}} {delay:.4e} {edge:.3e} {edge:.3e} {period / 2 - edge:.4e} {period:.4e})\n"
+            f"r{name} {name}_src {name}_in 100\n"
+            f"x{name}_drive {name}_in {node} vdd 0 bench_drive\n")
+
+
+def pulse_train(name, node, rises, width, vdd, edge=100e-12):
+    """Pulses of one width at the given rising times, through 100 ohm and two inverters."""
+    pwl = ["0 0"]
+    for rise in rises:
+        pwl += [f"{rise:.5e} 0", f"{rise + edge:.5e} {vdd:g}", f"{rise + width:.5e} {vdd:g}", f"{rise + width + edge:.5e} 0"]
+    return (f"v{name} {name}_src 0 pwl({' '.join(pwl)})\n"
+            f"r{name} {name}_src {name}_in 100\n"
+            f"x{name}_drive {name}_in {node} vdd 0 bench_drive\n")
+
+
+def oscillator_chain(vtune, band, prefix="o", loads="stages"):
+    """Ring and phase buffer with their loads: the standard input stages that begin swbox and div ("stages"),
+    or the divider at N = 8, the switch box at /1 and the tile buffer into 100 fF ("blocks")."""
+    b0, b1, b2 = band
+    text = (f"x{prefix}ring vdd 0 {vtune} {b0} {b1} {b2} ring_en ib_ring "
+            f"{prefix}0 {prefix}45 {prefix}90 {prefix}135 {prefix}180 {prefix}225 {prefix}270 {prefix}315 ring\n"
+            f"x{prefix}phbuf vdd 0 {prefix}0 {prefix}45 {prefix}90 {prefix}135 {prefix}180 {prefix}225 {prefix}270 {prefix}315 "
+            f"p0 p90 p180 p270 pdiv phbuf\n"
+            "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+            "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+            "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n")
+    if loads == "stages":
+        return text + "".join(f"xload_{phase} {phase} vdd 0 bench_stage\n" for phase in ("p0", "p90", "p180", "p270", "pdiv"))
+    return text + (f"x{prefix}div vdd 0 pdiv 0 0 0 0 vdd fb div\n"
+                   f"x{prefix}swbox vdd 0 p0 p90 p180 p270 0 0 0 0 vdd vdd tck swbox\n"
+                   f"x{prefix}tbuf vdd 0 tck tclk tbuf\n"
+                   "cload tclk 0 100f\n"
+                   "cfb fb 0 10f\n")
+
+
+@dataclass
+class Sweep:
+    """A run of the loaded ring through (band, vtune) settings, one window each."""
+    settings: list
+    settle: float = 6e-9
+    window: float = 14e-9
+    start: float = 95e-9
+    probes: tuple = ("p0",)
+    loads: str = "stages"
+
+    def times(self, index):
+        begin = self.start + index * (self.settle + self.window)
+        return begin, begin + self.settle, begin + self.settle + self.window
+
+    def deck(self, where, name):
+        end = self.times(len(self.settings) - 1)[2]
+        vtune = [f"0 {self.settings[0][1]}"]
+        bits = {bit: [] for bit in range(3)}
+        for index, (band, volts) in enumerate(self.settings):
+            begin = self.times(index)[0]
+            if index:
+                vtune += [f"{begin:.4e} {self.settings[index - 1][1]}", f"{begin + 100e-12:.4e} {volts}"]
+            for bit in range(3):
+                bits[bit].append((begin, bool(band >> bit & 1)))
+        text = spice.preamble(where, f"oscillator sweep {name}") + f'.include "{BENCH_PARTS}"\n'
+        text += "vdd vdd 0 {vdd}\n"
+        text += f"vtune tune_src 0 pwl({' '.join(vtune)})\nrtune tune_src vtune 10k\n"
+        for bit in range(3):
+            text += level_source(f"band{bit}", f"band{bit}", bits[bit], where.vdd)
+        # The ring starts once the bias has settled from power-up, and the stopped ring costs little time.
+        text += level_source("ring_en", "ring_en", [(0, False), (80e-9, True)], where.vdd)
+        text += oscillator_chain("vtune", ("band0", "band1", "band2"), loads=self.loads)
+        text += (".control\n"
+                 f"tran 5p {end:.4e} 0 20p\n"
+                 "set wr_singlescale\n"
+                 f"wrdata {name}.txt {' '.join(f'v({probe})' for probe in self.probes)} i(vdd)\n"
+                 ".endc\n.end\n")
+        return text
+
+    def run(self, where, name="sweep"):
+        spice.run(self.deck(where, name), where.folder / f"{name}.sp")
+        time, wave = measure.read_table(where.folder / f"{name}.txt", [*self.probes, "ivdd"])
+        edges = measure.crossings(time, wave["p0"], where.vdd / 2)
+        frequencies = []
+        for index in range(len(self.settings)):
+            _, start, stop = self.times(index)
+            frequencies.append(measure.frequency(edges, start, stop))
+        return np.array(frequencies), time, wave

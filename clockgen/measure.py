@@ -1,0 +1,185 @@
+"""Waveform measurements shared by the benches."""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, interpolated linearly between samples."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("a waveform needs matching time and value arrays of two samples or more")
+    if not np.all(np.isfinite(value)) or not np.all(np.diff(time) >= 0):
+        raise MeasureError("a waveform holds a non-finite value or time runs backwards")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges, start, stop):
+    """Mean frequency from the rising edges inside a window, first to last edge."""
+    inside = np.asarray(edges)[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"fewer than three edges between {start:g} s and {stop:g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def tuning_summary(bands):
+    """Range and worst overlap from each band's (low, centre, high) frequencies, band 0 first."""
+    if len(bands) < 2:
+        raise MeasureError("the tuning summary needs two bands or more")
+    for number, (low, centre, high) in enumerate(bands):
+        if not low < centre < high:
+            raise MeasureError(f"band {number} does not rise with the control voltage: {low:g}, {centre:g}, {high:g}")
+    overlaps = [(bands[b][2] - bands[b + 1][0]) / bands[b + 1][0] * 100 for b in range(len(bands) - 1)]
+    return {"f_low": bands[0][0], "f_high": bands[-1][2], "overlap_pct": min(overlaps), "overlaps_pct": overlaps}
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """For each reference edge with a feedback edge within half a period, fb time less ref time."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("phase error needs edges of both clocks")
+    after = np.searchsorted(fb_edges, ref_edges)
+    before = np.clip(after - 1, 0, fb_edges.size - 1)
+    after = np.clip(after, 0, fb_edges.size - 1)
+    pick = np.where(np.abs(fb_edges[before] - ref_edges) <= np.abs(fb_edges[after] - ref_edges), before, after)
+    nearest = fb_edges[pick]
+    error = nearest - ref_edges
+    keep = np.abs(error) <= period / 2
+    return ref_edges[keep], error[keep]
+
+
+def lock_figures(times, errors, cycles=20):
+    """Starting error, the largest error over the last cycles, and their mean (static error)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles + 1:
+        raise MeasureError(f"lock figures need more than {cycles} paired edges, got {errors.size}")
+    tail = errors[-cycles:]
+    return {"start": abs(errors[0]), "lock": float(np.max(np.abs(tail))), "static": abs(float(np.mean(tail)))}
+
+
+def settle_time(times, errors, bound):
+    """Time of the first paired edge after which every error stays within bound; None if never."""
+    outside = np.nonzero(np.abs(np.asarray(errors)) > bound)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] + 1 >= len(times):
+        return None
+    return float(times[outside[-1] + 1])
+
+
+def tone_amplitude(time, value, frequency_hz, start, stop, points_per_cycle=64):
+    """Amplitude of the component at frequency_hz over a whole number of its cycles from start, drift removed."""
+    cycles = math.floor((stop - start) * frequency_hz + 1e-9)
+    if cycles < 1:
+        raise MeasureError("the window holds less than one cycle of the tone")
+    grid = start + np.arange(cycles * points_per_cycle) / (points_per_cycle * frequency_hz)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise MeasureError("the tone window lies outside the waveform")
+    sampled = np.interp(grid, time, value)
+    phase = 2 * np.pi * frequency_hz * grid
+    # Harmonics up to the eighth stay in the fit, so a pulse-shaped ripple and a drift don't leak into the tone.
+    harmonics = [wave(k * phase) for k in range(1, 9) for wave in (np.cos, np.sin)]
+    basis = np.stack([np.ones_like(grid), grid - grid[0], *harmonics], axis=1)
+    coefficients = np.linalg.lstsq(basis, sampled, rcond=None)[0]
+    return float(np.hypot(coefficients[2], coefficients[3]))
+
+
+def spur_dbc(ripple_v, kvco_hz_per_v, fref):
+    """Sideband of narrow-band FM by a control ripple of amplitude ripple_v at fref."""
+    if ripple_v < 0 or kvco_hz_per_v <= 0 or fref <= 0:
+        raise MeasureError("spur needs a ripple of zero or more and a positive gain and reference")
+    beta = kvco_hz_per_v * ripple_v / fref
+    if beta == 0:
+        return -math.inf
+    return 20 * math.log10(beta / 2)
+
+
+def count_error(clock_edges, fb_edges, n):
+    """Largest |clock edges between consecutive fb edges - n|."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size < 2:
+        raise MeasureError("the count needs two feedback edges or more")
+    counts = [np.count_nonzero((clock_edges > a) & (clock_edges <= b)) for a, b in zip(fb_edges[:-1], fb_edges[1:])]
+    return max(abs(count - n) for count in counts), counts
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file, written with one shared time column (wr_singlescale)."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if data.shape[1] != len(names) + 1:
+        raise MeasureError(f"{path} has {data.shape[1]} columns, expected time and {len(names)}")
+    return data[:, 0], {name: data[:, column + 1] for column, name in enumerate(names)}
+
+
+def quarter_errors(phases, period):
+    """Spacings from each phase's edge to the next one's, around the four phases, less a quarter period, per cycle."""
+    first = np.asarray(phases[0])
+    errors = []
+    for start in first:
+        times = [start]
+        for edges in [*phases[1:], first]:
+            later = np.asarray(edges)[np.asarray(edges) > times[-1]]
+            if later.size == 0:
+                return np.array(errors).reshape(-1, len(phases))
+            times.append(later[0])
+        errors.append(np.diff(times) - period / 4)
+    return np.array(errors).reshape(-1, len(phases))
+
+
+def pulse_widths(time, value, level):
+    """Width of every high pulse that starts and ends inside the waveform."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    return np.array(widths)
+
+
+def filter_roots(frequency, transimpedance, fmax=500e6):
+    """Zero and two poles (Hz) of a third-order filter, Z(s) = K (1 + s/wz) / (s (1 + a1 s + a2 s^2)), fitted to its
+    measured transimpedance by weighted linear least squares."""
+    frequency = np.asarray(frequency, dtype=float)
+    keep = (frequency > 0) & (frequency <= fmax)
+    if np.count_nonzero(keep) < 8:
+        raise MeasureError("the filter fit needs eight points or more below fmax")
+    # frequency and gain are normalised (x = s / w0, u = s Z / Y0) so the unknowns are all near one
+    w0 = 2 * np.pi * 10e6
+    x = 2j * np.pi * frequency[keep] / w0
+    u = x * w0 * np.asarray(transimpedance)[keep]
+    scale = np.abs(u[0])
+    u = u / scale
+    # u (1 + a1 x + a2 x^2) = k + k b1 x, linear in k, k b1, a1, a2; each row is scaled by 1 / |u|
+    weight = 1 / np.abs(u)
+    columns = np.stack([np.ones_like(x), x, -x * u, -x ** 2 * u], axis=1) * weight[:, None]
+    target = u * weight
+    system = np.concatenate([columns.real, columns.imag])
+    solution = np.linalg.lstsq(system, np.concatenate([target.real, target.imag]), rcond=None)[0]
+    gain, gain_b1, a1, a2 = solution
+    if gain <= 0 or gain_b1 <= 0 or a2 <= 0:
+        raise MeasureError("the transimpedance does not fit a filter with one zero and two real poles")
+    a1, a2 = a1 / w0, a2 / w0 ** 2
+    zero = gain / gain_b1 * w0
+    poles = np.sort(np.abs(np.roots([a2, a1, 1]))) / (2 * np.pi)
+    return zero / (2 * np.pi), poles[0], poles[1]

@@ -1,0 +1,141 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn, by reading and arithmetic alone. The table keeps each finding,
+how severe it was, what was changed, and the test or run that now shows it. A finding whose part is not built yet
+says so, and its case stands on the pending list (signoff/pending).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - C3 behind R3 beside C2 put the real poles at 9 and 85 MHz, so pump codes 5 to 7 had 39 to 45 deg of margin
+       once the Tref/2 sampling delay was counted.
+     - binding row
+     - C1 12 pF, C2 0.35 pF, R3 10 kohm, C3 0.1 pF plus about 30 fF of V-to-I gate. Bandwidth means the open-loop
+       unity-gain frequency.
+     - Bench ``filter`` (all corners): pole-zero and AC run of ``lf`` with the stopped ring as its vtune load, printing
+       the zero, both poles and the margin at pump codes 2 to 6 with the Kvco measured at that corner. Row
+       ``filter_margin``. The model's margin over every N and band comes with the model (pending).
+   * - R2
+     - Eight bands at 1.18 spacing and 11% reach covered 3.97 to 1 against 4.15 needed for the corner spread.
+     - binding rows
+     - Spacing 1.20 and 15% reach (4.8 to 1). The spread was measured before the bank was placed.
+     - Bench ``tuning`` at tt, ss_hot and ff_cold (rows range_low, range_high, band_overlap), printing every band's
+       centre. The crossings and the extracted ring come later (pending).
+   * - R3
+     - Calibration judged bands at vpre and left no drift margin.
+     - binding rows
+     - Count with N = 8 over 48 cycles, choose by ratio, 12% acceptance, upward sweep.
+     - Logic bench cases. The logic is not built yet (pending).
+   * - R4
+     - late was cleared by the edge that samples it, so lock was always declared.
+     - lock detection
+     - late changes only at the ref falling edge and holds for a whole period.
+     - PFD case in bench ``pfdlate`` (late after 0.5 ns and 1.5 ns errors). The logic-bench case comes with the logic
+       (pending).
+   * - R5
+     - A relock that can't lock never ended.
+     - binding row, hang
+     - Relock timeout after 100 cycles, with an interrupt and a new sweep.
+     - Logic bench (not built yet, pending).
+   * - R6
+     - swbox had no reset, so with the ring stopped tck kept its power-up level.
+     - start-up and reset
+     - rst_b clears every flop and forces tck low.
+     - Bench ``swreset`` (all corners): ring stopped, flops started high and low, then the ring started. Row
+       ``reset_quiet``. The logic-bench case comes with the logic (pending).
+   * - R7
+     - The divider loaded p0 alone, skewing quadrature by about 17 ps.
+     - binding row
+     - The divider is clocked from pdiv on the 45 deg path, and the other odd phases carry equal dummies.
+     - Bench ``spacing`` at tt with the real switch box and divider as loads, mismatch off. The quadrature row with
+       mismatch is pending.
+   * - R8
+     - A 2 us transistor lock run takes 38 to 75 minutes a corner.
+     - bench
+     - Time 100 ns at ff_cold first, then choose the settling run's form.
+     - The recorded timing in the note on the settling run's form, and the ``cycles`` bench.
+   * - R9
+     - The band was applied before the safe ratio took effect.
+     - binding row
+     - The safe ratio is requested first.
+     - Switch bench and logic bench (not built yet, pending).
+   * - R10
+     - Four cycles of hold moved C1 only 30% of the way to vpre, and the PFD was not cleared.
+     - margin
+     - hold ties vc1 to vpre through about 1 kohm and clears the PFD.
+     - Bench ``loop`` (its starting error after a release from hold) and bench ``preset`` (vcp and vc1 after 80 ns of
+       hold from 0.3 V and 1.5 V). The model's relock run comes with the model (pending).
+   * - R11
+     - The bias wait was shorter than the bias settling.
+     - margin
+     - The wait is 32 cycles (0.64 us).
+     - Bench ``bias`` at every corner, row ``bias_settling``.
+
+Second review
+-------------
+
+A second reading of the plan against the specification gave five more cases. Each was checked against the plan
+as it then stood, and each held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Calibrated at 1.80 V with a target 9.5% above its band centre, about 3% of reach is left. A drop to 1.71 V
+       or a warm-up then takes the ring out of its band, so a running tile loses lock, and an N step from the stored
+       codes times out into an 8.3 us sweep. Every bench calibrates and runs at one supply and temperature.
+     - binding row
+     - Each band's reach must cover the selection error plus the measured supply and temperature drift, with R1
+       rescaled to keep the bandwidth. The logic bench gets a run that calibrates at one extreme and relocks at the
+       other.
+     - Drift measured by bench ``drift`` (ring at 1.71 and 1.89 V at the corner's temperature). The reach change
+       and the logic case are open (pending).
+   * - S2
+     - A sweep after a loss of lock or a timeout runs with the tile clock open, so the tile sees a band near
+       1.15 GHz at /1 or /2, or start-up's sw_rst_b cuts a high phase short.
+     - binding row
+     - Before any repeated sweep the controller closes en, waits until the output has stopped low, then asserts
+       sw_rst_b, and reopens en only after lock.
+     - Rule for the controller, with a logic-bench case for both triggers with the tile clock running (not built
+       yet, pending).
+   * - S3
+     - sel and div cross into the oscillator domain as separate bits, so a ring edge inside their skew can capture
+       a half-changed code (/1 for /2, or a phase a quarter early).
+     - binding row
+     - sel is Gray coded (00, 01, 11, 10 for p0, p90, p180, p270) and div codes /1, /2, /4 as 00, 01, 11, so every
+       legal step changes one bit. The controller changes one bit at a time and steps through /2.
+     - Codes are in ``swbox``. The switch bench with control timing swept across the ring edge is not built yet
+       (pending).
+   * - S4
+     - With N and the ratio changed together (400 MHz at /1 to 200 MHz at /4), the safe ratio taken from the
+       present ratio lets an overshooting ring give 560 MHz to the tile.
+     - binding row
+     - The safe state is derived from the larger of the present and requested ratios, and the requested ratio is
+       applied only after lock.
+     - Rule for the controller, with a switch-bench case of combined changes with overshoot (not built yet,
+       pending).
+   * - S5
+     - hold also reset the divider, so during the sweep (hold set for a fixed vtune) fb never toggled and every band
+       counted zero.
+     - binding row
+     - clockgen has a separate div_rst_b input, in the place of the top-level rst_b that no leaf used. The sweep
+       keeps it released while hold is set.
+     - Bench ``sweepcount``: the whole clock generator with hold set and div_rst_b released counts fb edges while
+       vtune stays at vpre. Row ``sweep_counts``.
