@@ -22,17 +22,12 @@ def deck(where):
         text += (f"vm_{name} {name}_diode {name} 0\n"
                  f"xd_{name} {name}_diode {name}_diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
     probes = " ".join(f"i(vm_{name})" for name in OUTPUTS)
-    return text + (".control\n"
-                   f"tran 1n {STOP:.3e} 0 2n\n"
-                   "set wr_singlescale\n"
-                   f"wrdata bias.txt {probes} i(vdd)\n"
-                   ".endc\n.end\n")
+    return text + spice.control(f"tran 1n {STOP:.3e} 0 2n", "bias.txt", f"{probes} i(vdd)")
 
 
 def main():
     where = spice.corner()
-    spice.run(deck(where), where.folder / "bias.sp")
-    time, wave = measure.read_table(where.folder / "bias.txt", [*OUTPUTS, "supply"])
+    time, wave = spice.simulate(where, deck(where), "bias", [*OUTPUTS, "supply"])
     worst = 0.0
     for name in OUTPUTS:
         current = wave[name]

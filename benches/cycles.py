@@ -7,7 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from clockgen import loop, measure, spice  # noqa: E402
 
-START_ERROR = 500e-12
+# The release is placed N ring periods ahead of the first ref edge; the divider's own delay then starts fb a few
+# hundred ps late.
+START_ERROR = 0.0
 CYCLES = 10
 
 
@@ -16,16 +18,14 @@ def main():
     target = loop.N * loop.FREF
     band, _ = loop.choose_band(where, target)
     fit, _, _ = loop.fit_oscillator(where, band)
-    vlock = loop.lock_voltage(fit, target)
-    kvco = np.polyval(np.polyder(fit[::-1]), vlock)
+    vlock, kvco = loop.refine_lock_voltage(where, band, loop.lock_voltage(fit, target), target)
     print("# form: every block on transistors, started in lock")
     print(f"# band {band}, preset control voltage {vlock:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V")
 
     code = loop.pump_code(kvco)
     spice.figure("pump_code", code)
     text, first_ref, stop = loop.cycles_deck(where, band, code, vlock, START_ERROR, CYCLES)
-    spice.run(text, where.folder / "cycles.sp")
-    time, wave = measure.read_table(where.folder / "cycles.txt", ["ref", "fb", "pdiv", "vtune", "ivdd", "tclk"])
+    time, wave = spice.simulate(where, text, "cycles", ["ref", "fb", "pdiv", "vtune", "ivdd", "tclk"])
     half = where.vdd / 2
     ref_edges = measure.crossings(time, wave["ref"], half)
     fb_edges = measure.crossings(time, wave["fb"], half)
@@ -39,13 +39,14 @@ def main():
     spice.figure("count_error", worst)
 
     # The control voltage is read 1 ns before each ref edge, when the pump has been idle for most of a period,
-    # so the proportional step across R1 doesn't count as movement.
+    # so the proportional step across R1 doesn't count as movement. After a phase step it rises and comes back
+    # within the ten cycles, so its largest excursion is the correction.
     start, end = paired[0], paired[0] + CYCLES * loop.PERIOD
     before = ref_edges[(ref_edges >= start - 1e-12) & (ref_edges <= end + 1e-12)] - 1e-9
     control = np.interp(before, time, wave["vtune"])
-    movement = control[-1] - control[0]
     spice.figure("start_phase_error_ps", errors[0] * 1e12)
-    spice.figure("correction_mv", np.sign(errors[0]) * movement * 1e3)
+    spice.figure("correction_mv", measure.correction(control, errors[0]) * 1e3)
+    spice.figure("control_end_mv", (control[-1] - control[0]) * 1e3)
 
     inside = (time >= start) & (time <= end)
     power = -np.trapezoid(wave["ivdd"][inside], time[inside]) / (end - start) * where.vdd

@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clockgen import decks, loop, measure, spice  # noqa: E402
+from clockgen import loop, measure, spice  # noqa: E402
 
 CODES = range(8)
 
@@ -24,11 +24,7 @@ def filter_deck(where, band):
             + "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
             + "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
             + f"xring vdd 0 vtune {bits} 0 ib_ring r0 r45 r90 r135 r180 r225 r270 r315 ring\n"
-            + ".control\n"
-            + "ac dec 40 10k 2g\n"
-            + "set wr_singlescale\n"
-            + "wrdata filter.txt real(v(vtune)) imag(v(vtune))\n"
-            + ".endc\n.end\n")
+            + spice.control("ac dec 40 10k 2g", "filter.txt", "real(v(vtune)) imag(v(vtune))"))
 
 
 def margin(frequency, transimpedance, icp, kvco):
@@ -54,8 +50,7 @@ def main():
     print(f"# band {band} for N = 16, measured Kvco {kvco / 1e6:.1f} MHz/V")
     spice.figure("kvco_mhz_per_v", kvco / 1e6)
 
-    spice.run(filter_deck(where, band), where.folder / "filter.sp")
-    frequency, columns = measure.read_table(where.folder / "filter.txt", ["re", "im"])
+    frequency, columns = spice.simulate(where, filter_deck(where, band), "filter", ["re", "im"])
     transimpedance = columns["re"] + 1j * columns["im"]
     zero, pole2, pole3 = measure.filter_roots(frequency, transimpedance)
     spice.figure("zero_mhz", zero / 1e6)

@@ -28,17 +28,12 @@ def deck(where):
     text += "xcp vdd 0 up up_b dn dn_b vdd vdd 0 clr ib_cp ib_amp vcp vc1 cp\n"
     text += "xlf vcp vc1 vtune 0 lf\ncvtune vtune 0 30f\nclate late 0 5f\n"
     stop = FIRST + (len(ERRORS) + 0.2) * PERIOD
-    return text + (".control\n"
-                   f"tran 5p {stop:.4e} 0 50p\n"
-                   "set wr_singlescale\n"
-                   "wrdata late.txt v(ref) v(late) v(up) v(dn)\n"
-                   ".endc\n.end\n")
+    return text + spice.control(f"tran 5p {stop:.4e} 0 50p", "late.txt", "v(ref) v(late) v(up) v(dn)")
 
 
 def main():
     where = spice.corner()
-    spice.run(deck(where), where.folder / "late.sp")
-    time, wave = measure.read_table(where.folder / "late.txt", ["ref", "late", "up", "dn"])
+    time, wave = spice.simulate(where, deck(where), "late", ["ref", "late", "up", "dn"])
     half = where.vdd / 2
     rises = measure.crossings(time, wave["ref"], half)
     falls = measure.crossings(time, wave["ref"], half, "fall")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clockgen import decks, measure, spice  # noqa: E402
+from clockgen import decks, spice  # noqa: E402
 
 HOLD = 80e-9
 STARTS = {"low": 0.3, "high": 1.5}
@@ -24,17 +24,13 @@ def deck(where):
                  f"cvtune_{name} vtune_{name} 0 30f\n")
         ics += [f"v(vc1_{name})={volts}", f"v(vcp_{name})={volts}", f"v(vtune_{name})={volts}"]
     text += ".ic " + " ".join(ics) + "\n"
-    return text + (".control\n"
-                   f"tran 0.1n {HOLD:.3e} 0 0.5n\n"
-                   "set wr_singlescale\n"
-                   "wrdata preset.txt v(vc1_low) v(vc1_high) v(vcp_low) v(vcp_high)\n"
-                   ".endc\n.end\n")
+    return text + spice.control(f"tran 0.1n {HOLD:.3e} 0 0.5n", "preset.txt",
+                                "v(vc1_low) v(vc1_high) v(vcp_low) v(vcp_high)")
 
 
 def main():
     where = spice.corner()
-    spice.run(deck(where), where.folder / "preset.sp")
-    time, wave = measure.read_table(where.folder / "preset.txt", ["vc1_low", "vc1_high", "vcp_low", "vcp_high"])
+    time, wave = spice.simulate(where, deck(where), "preset", ["vc1_low", "vc1_high", "vcp_low", "vcp_high"])
     end = {name: values[-1] for name, values in wave.items()}
     spice.figure("vc1_from_low_v", end["vc1_low"])
     spice.figure("vc1_from_high_v", end["vc1_high"])

@@ -27,17 +27,13 @@ def deck(where):
     text += decks.level_source("sw_rst_b", "sw_rst_b", [(0, False)], vdd)
     text += ("xdut vdd 0 ref div_rst_b bn0 bn1 bn2 bn3 bband0 bband1 bband2 bpump0 bpump1 bpump2 hold ring_en "
              "0 0 0 0 0 sw_rst_b fb late tclk clockgen\ncload tclk 0 100f\n")
-    return text + (".control\n"
-                   f"tran 5p {WINDOW[1]:.4e} 0 20p\n"
-                   "set wr_singlescale\n"
-                   "wrdata count.txt v(fb) v(xdut.pdiv) v(xdut.vtune) v(tclk)\n"
-                   ".endc\n.end\n")
+    return text + spice.control(f"tran 5p {WINDOW[1]:.4e} 0 20p", "count.txt",
+                                "v(fb) v(xdut.pdiv) v(xdut.vtune) v(tclk)")
 
 
 def main():
     where = spice.corner()
-    spice.run(deck(where), where.folder / "count.sp")
-    time, wave = measure.read_table(where.folder / "count.txt", ["fb", "pdiv", "vtune", "tclk"])
+    time, wave = spice.simulate(where, deck(where), "count", ["fb", "pdiv", "vtune", "tclk"])
     half = where.vdd / 2
     fb = measure.crossings(time, wave["fb"], half)
     ring = measure.crossings(time, wave["pdiv"], half)

@@ -49,11 +49,8 @@ def deck(where, level, name):
         ics += [f"v(xswbox.{flop}.m1)={high:g}", f"v(xswbox.{flop}.mb)={vdd - high:g}",
                 f"v(xswbox.{flop}.q)={high:g}", f"v(xswbox.{flop}.qb)={vdd - high:g}"]
     text += "".join(f".ic {ic}\n" for ic in ics)
-    return text + (".control\n"
-                   f"tran 5p {STOP:.4e} 0 20p\n"
-                   "set wr_singlescale\n"
-                   f"wrdata {name}.txt v(tclk) v(p0) v(en)\n"
-                   ".endc\n.end\n")
+    return text + spice.control(f"tran 5p {STOP:.4e} 0 20p", f"{name}.txt",
+                                f"v(tclk) v(p0) v(en) v(xswbox.{flops()[0]}.q)")
 
 
 def main():
@@ -67,7 +64,9 @@ def main():
     half = where.vdd / 2
     quiet, running = 0, []
     for name in runs:
-        time, wave = measure.read_table(where.folder / f"{name}.txt", ["tclk", "p0", "en"])
+        time, wave = measure.read_table(where.folder / f"{name}.txt", ["tclk", "p0", "en", "flop"])
+        # the first flop's output at the first time point shows the state the run started from
+        spice.figure(f"flop_start_{name}_v", float(wave["flop"][0]))
         ring = measure.crossings(time, wave["p0"], half)
         if np.count_nonzero(ring < EN_RISE) < 10:
             raise measure.MeasureError(f"the ring did not run before en in the {name} run")

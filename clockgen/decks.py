@@ -65,7 +65,7 @@ class Sweep:
     settings: list
     settle: float = 6e-9
     window: float = 14e-9
-    start: float = 95e-9
+    start: float = 100e-9
     probes: tuple = ("p0",)
     loads: str = "stages"
 
@@ -88,19 +88,15 @@ class Sweep:
         text += f"vtune tune_src 0 pwl({' '.join(vtune)})\nrtune tune_src vtune 10k\n"
         for bit in range(3):
             text += level_source(f"band{bit}", f"band{bit}", bits[bit], where.vdd)
-        # The ring starts once the bias has settled from power-up, and the stopped ring costs little time.
-        text += level_source("ring_en", "ring_en", [(0, False), (80e-9, True)], where.vdd)
+        # The ring runs fast for about 40 ns after en while ib_ring and its tuning diode settle.
+        text += level_source("ring_en", "ring_en", [(0, False), (50e-9, True)], where.vdd)
         text += oscillator_chain("vtune", ("band0", "band1", "band2"), loads=self.loads)
-        text += (".control\n"
-                 f"tran 5p {end:.4e} 0 20p\n"
-                 "set wr_singlescale\n"
-                 f"wrdata {name}.txt {' '.join(f'v({probe})' for probe in self.probes)} i(vdd)\n"
-                 ".endc\n.end\n")
+        probes = " ".join(f"v({probe})" for probe in self.probes)
+        text += spice.control(f"tran 5p {end:.4e} 0 20p", f"{name}.txt", f"{probes} i(vdd)")
         return text
 
     def run(self, where, name="sweep"):
-        spice.run(self.deck(where, name), where.folder / f"{name}.sp")
-        time, wave = measure.read_table(where.folder / f"{name}.txt", [*self.probes, "ivdd"])
+        time, wave = spice.simulate(where, self.deck(where, name), name, [*self.probes, "ivdd"])
         edges = measure.crossings(time, wave["p0"], where.vdd / 2)
         frequencies = []
         for index in range(len(self.settings)):

@@ -143,11 +143,7 @@ def settling_deck(where, form, band, code, fit, start_error, release, stop):
                                        n=N, offset=offset)
         text += "cfb fb 0 10f\n"
         vtune, probes = "vtune", "v(ref) v(fb) v(vtune) v(vcp)"
-    text += (".control\n"
-             f"tran 10p {stop:.4e} 0 100p\n"
-             "set wr_singlescale\n"
-             f"wrdata settle.txt {probes}\n"
-             ".endc\n.end\n")
+    text += spice.control(f"tran 10p {stop:.4e} 0 100p", "settle.txt", probes)
     return text, vtune
 
 
@@ -175,10 +171,22 @@ def lock_voltage(fit, target):
     return min(inside, key=lambda volts: abs(volts - 0.85))
 
 
+def refine_lock_voltage(where, band, vlock, target, step=0.02):
+    """A second, longer-settled measurement on either side of the fitted voltage, interpolated to the target.
+    The quadratic fit alone was 1 to 2% off near the top of the window at ss_hot."""
+    sweep = decks.Sweep([(band, vlock - step), (band, vlock + step)], settle=20e-9)
+    frequencies, _, _ = sweep.run(where, "refine")
+    slope = (frequencies[1] - frequencies[0]) / (2 * step)
+    if slope <= 0:
+        raise measure.MeasureError("the ring does not speed up with vtune near the lock voltage")
+    return vlock - step + (target - frequencies[0]) / slope, slope
+
+
 def cycles_deck(where, band, code, vlock, start_error, cycles):
-    """The whole transistor loop started in lock at N = 16, fb placed about start_error after ref."""
+    """The whole transistor loop started in lock at N = 16, fb placed about start_error after ref. The first ref
+    edge comes 60 ns after the ring is enabled, because the ring runs up to 4% fast for its first 40 ns."""
     vdd = where.vdd
-    first_ref = 30e-9
+    first_ref = 60e-9
     text = spice.preamble(where, "ten cycles in lock") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
     text += decks.clock_source("ref", "ref", PERIOD, delay=first_ref - 50e-12)
@@ -188,9 +196,6 @@ def cycles_deck(where, band, code, vlock, start_error, cycles):
     text += top_level(vdd, band, code, first_ref + start_error - N / (N * FREF), ring_start=0.5e-9)
     text += f".ic v(xdut.vc1)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.vtune)={vlock:.4f}\n"
     stop = first_ref + (cycles + 0.5) * PERIOD
-    text += (".control\n"
-             f"tran 5p {stop:.4e} 0 20p\n"
-             "set wr_singlescale\n"
-             "wrdata cycles.txt v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk)\n"
-             ".endc\n.end\n")
+    text += spice.control(f"tran 5p {stop:.4e} 0 20p", "cycles.txt",
+                          "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk)")
     return text, first_ref, stop

@@ -183,3 +183,12 @@ def filter_roots(frequency, transimpedance, fmax=500e6):
     zero = gain / gain_b1 * w0
     poles = np.sort(np.abs(np.roots([a2, a1, 1]))) / (2 * np.pi)
     return zero / (2 * np.pi), poles[0], poles[1]
+
+
+def correction(control, starting_error):
+    """Largest movement of the sampled control voltage, from its first sample, in the direction that cancels the
+    starting phase error (up for fb late, down for fb early)."""
+    control = np.asarray(control, dtype=float)
+    if control.size < 2 or starting_error == 0:
+        raise MeasureError("the correction needs two samples or more and a starting error with a sign")
+    return float(np.max(np.sign(starting_error) * (control[1:] - control[0])))

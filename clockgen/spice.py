@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from clockgen import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 ERROR = re.compile(r"(?im)^(?:error|.*\berror:|.*singular matrix|.*timestep too small|.*could not find a valid modelname).*$")
 
@@ -41,6 +43,11 @@ def preamble(where, title, method="trap", klu=True):
                       f'.include "{ROOT / "spice" / "clockgen.spice"}"', options, ""])
 
 
+def control(analysis, table, probes):
+    """The batch control block: one analysis, then the probes written to table beside one time column."""
+    return f".control\n{analysis}\nset wr_singlescale\nwrdata {table} {probes}\n.endc\n.end\n"
+
+
 def run(deck, path, timeout_minutes=40):
     """Write and run one deck in batch mode; any error line fails the run."""
     path = Path(path)
@@ -59,6 +66,12 @@ def run(deck, path, timeout_minutes=40):
     if "No. of Data Rows" not in text:
         raise SimulationError(f"{path.name} ran no analysis; see {log}")
     return text
+
+
+def simulate(where, deck, name, columns):
+    """Run deck as NAME.sp in the run folder and read the table NAME.txt that its control block wrote."""
+    run(deck, where.folder / f"{name}.sp")
+    return measure.read_table(where.folder / f"{name}.txt", columns)
 
 
 def figure(name, value, digits=4):

@@ -23,9 +23,10 @@ First review
      - binding row
      - C1 12 pF, C2 0.35 pF, R3 10 kohm, C3 0.1 pF plus about 30 fF of V-to-I gate. Bandwidth means the open-loop
        unity-gain frequency.
-     - Bench ``filter`` (all corners): pole-zero and AC run of ``lf`` with the stopped ring as its vtune load, printing
-       the zero, both poles and the margin at pump codes 2 to 6 with the Kvco measured at that corner. Row
-       ``filter_margin``. The model's margin over every N and band comes with the model (pending).
+     - Bench ``filter`` (all corners): AC run of ``lf`` with the stopped ring as its vtune load, printing the zero and
+       both poles fitted to the transimpedance, and the bandwidth and margin of every pump code with the Kvco
+       measured at that corner. Row ``filter_margin`` judges the codes whose bandwidth lies in 2 to 5 MHz. The
+       model's margin over every N and band comes with the model (pending).
    * - R2
      - Eight bands at 1.18 spacing and 11% reach covered 3.97 to 1 against 4.15 needed for the corner spread.
      - binding rows
@@ -105,8 +106,11 @@ as it then stood, and each held.
      - Each band's reach must cover the selection error plus the measured supply and temperature drift, with R1
        rescaled to keep the bandwidth. The logic bench gets a run that calibrates at one extreme and relocks at the
        other.
-     - Drift measured by bench ``drift`` (ring at 1.71 and 1.89 V at the corner's temperature). The reach change
-       and the logic case are open (pending).
+     - Open (pending, review_S1). A loaded-ring sweep at the typical models (band 6, 0.85 V, outside CI) gave
+       868.8 MHz at 1.80 V and 27 C, 867.7 MHz at 1.71 V, and 896.1 MHz at 1.80 V and 105 C, so the supply moves
+       the ring by 0.1% and a warm-up from 27 to 105 C by 3.1%, on the schematic. At ss_hot a band reaches only 11%
+       above its centre at 1.25 V (tuning bench), which leaves no room once 9.5% of selection and 2% of count error
+       are spent.
    * - S2
      - A sweep after a loss of lock or a timeout runs with the tile clock open, so the tile sees a band near
        1.15 GHz at /1 or /2, or start-up's sw_rst_b cuts a high phase short.

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -206,3 +207,26 @@ def test_filter_roots_of_a_known_network():
 def test_filter_roots_refuse_too_few_points():
     with pytest.raises(measure.MeasureError):
         measure.filter_roots([1e4, 1e5], [1, 1])
+
+
+# A WRDATA FILE
+
+def test_phase_error_from_a_written_table():
+    case = Path(__file__).parent / "cases" / "two_clocks.txt"
+    time, wave = measure.read_table(case, ["ref", "fb"])
+    ref = measure.crossings(time, wave["ref"], 0.9)
+    fb = measure.crossings(time, wave["fb"], 0.9)
+    _, errors = measure.phase_errors(ref, fb, 20e-9)
+    assert errors.size == 5
+    assert errors == pytest.approx(np.full(5, 300e-12), abs=1e-13)
+
+
+def test_correction_follows_the_sign_of_the_starting_error():
+    rising_then_back = [0.7289, 0.7382, 0.7362, 0.7282]
+    assert measure.correction(rising_then_back, +675e-12) == pytest.approx(0.0093)
+    assert measure.correction(rising_then_back, -675e-12) == pytest.approx(0.0007)
+    falling = [0.8, 0.79, 0.78]
+    assert measure.correction(falling, -300e-12) == pytest.approx(0.02)
+    assert measure.correction(falling, +300e-12) == pytest.approx(-0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.correction([0.8], 1e-12)

@@ -40,7 +40,41 @@ divider on its own, so the band sweep can count fb with the filter held.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of the whole configuration (`signoff run signoff/clockgen.toml`) on the
+schematic, with estimated junction areas and wire loads and no layout, at the sign-off's corners tt (1.80 V, 27 C),
+ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Nothing is extracted yet.
+The settling run is the split form: behavioural oscillator and divider fitted to the loaded ring measured in the same
+bench at that corner, around the transistor bias, PFD, pump and filter. The ten-cycle run has every block on
+transistors.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench, form |
+|---|---|---|---|---|---|
+| range_low (MHz) | at most 400 | 226.6 | 200.6 | 233.1 | tuning, transistors |
+| range_high (MHz) | at least 800 | 1193 | 995.4 | 1376 | tuning, transistors |
+| band_overlap (%) | at least 5 | 24.4 | 6.5 | 55.3 | tuning, transistors |
+| lock_start (ps) | at least 2000 | 3141 | 4189 | 3085 | loop, split form |
+| lock_typical, lock_every_corner (ps) | at most 1000 | 23.0 | 33.9 | 8.5 | loop, split form |
+| static_phase_error (ps), stretch | at most 100 | 14.1 | 12.1 | 8.5 | loop, split form |
+| cycle_count | 0 | 0 | 0 | 0 | cycles, transistors |
+| cycle_correction (mV) | at least 1 | 9.4 | 11.6 | 3.4 | cycles, transistors |
+| ref_spur (dBc) | at most -35 | -44.0 | -60.4 | -42.5 | cycles, transistors |
+| power (mW), tile clock into 100 fF | at most 14 | 4.22 | | | cycles, transistors |
+| quadrature_systematic (ps), own row | at most 10 | 1.3 | | | spacing, transistors, mismatch off |
+| filter_margin (deg), own row | at least 45 | 47.0 | 44.9 | 49.6 | filter, transistors and measured Kvco |
+| bias_settling (us), own row | at most 0.5 | 0.09 | 0.17 | 0.10 | bias, transistors |
+| late_flag, own row | 0 | 0 | 0 | 0 | pfdlate, transistors |
+| preset_spread (mV), own row | at most 10 | 0.13 | 2.4 | 0.05 | preset, transistors |
+| reset_quiet, own row | 0 | 0 | 0 | 0 | swreset, transistors |
+| sweep_counts, own row | at least 4 | 5 | 4 | 6 | sweepcount, transistors |
+
+The rows of the model, the noise budget, the quadrature mismatch run, the switch bench, the logic, its reset test and
+its flow have no bench yet and stand on the pending list with every other miss. The tuning curves at tt are in
+`doc/plots/tuning_tt.png` and the settling run at tt in `doc/plots/lock_tt.png`, both from the same run, written by
+`scripts/plot_tuning.py` and `scripts/plot_lock.py`.
+
+The ring's measured gain differs from the plan's 0.375 fvco per volt: at the band that serves N = 16 it is 429 MHz/V
+at tt, 256 MHz/V at ss_hot and 595 MHz/V at ff_cold (filter bench). The benches take the pump code from it, as the
+code table will, so the bandwidth stays near 3 MHz.
 
 ## Sign-off
 

@@ -1,0 +1,50 @@
+# Settling run: which form, and how long each bench takes
+
+We timed the whole transistor loop first (design review R8). The ten-cycle bench runs every block on transistors
+for 230 ns (ring start, 30 ns to the first ref edge, then ten reference cycles at N = 16), with KLU and trap.
+
+| Run | Corner | Whole-loop part | Per 100 ns | 2 us projected |
+|---|---|---|---|---|
+| cycles, first version | tt | about 12.7 min | about 5.5 min | about 110 min |
+| cycles | ff_cold | about 17.5 min | about 7.6 min | about 150 min |
+
+Both runs shared the machine's eight cores with other simulations, so the times are on the high side, but a 2 us
+run is far past 20 minutes a corner either way. The settling run therefore uses the split form: the oscillator and
+divider are behavioural, fitted to the loaded ring measured at the same corner in the same bench (five control
+voltages of the band that calibration would choose), around the transistor bias, PFD, pump and filter. Each figure
+of the loop bench says which form made it. The ten-cycle bench stays on transistors alone.
+
+We closed the loop in steps at tt, swapping one block at a time from a behavioural deck (XSPICE PFD, behavioural
+pump, behavioural oscillator and divider, transistor filter). None of the swaps broke lock.
+
+| Form | Transistor blocks | Start error | Lock error | Static error | CPU |
+|---|---|---|---|---|---|
+| behavioural | lf | 3082 ps | 0.2 ps | 0.02 ps | 113 s |
+| pfd | pfd, lf | 3099 ps | 44 ps | 43 ps | 188 s |
+| pump | bias, cp, lf | 3142 ps | 24 ps | 22 ps | 379 s |
+| split | bias, pfd, cp, lf | see the loop bench | | | about 8 min |
+| full | every block | ten-cycle bench only | | | 16 to 20 min |
+
+The runs were `benches/loop.py --form NAME` at tt with band 6 and pump code 2, each with its own ring sweep.
+
+## Bench times
+
+Wall time of each bench at each corner in one run of the whole configuration with eight cores (`signoff run -j 8`,
+the benches in parallel). The ring sweeps for band choice and fit take about 2 minutes of each loop, cycles, filter
+and spacing run. The ten-cycle runs were made before the refined lock voltage was added, which costs about one more
+minute.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tuning | 1.9 min | 1.8 min | 2.1 min |
+| loop | 5.3 min | 5.3 min | 7.2 min |
+| cycles | 16.4 min | 15.6 min | 18.5 min |
+| filter | 1.3 min | 1.3 min | 1.6 min |
+| bias | under 0.1 min | under 0.1 min | under 0.1 min |
+| pfdlate | 0.5 min | 0.5 min | 0.6 min |
+| preset | under 0.1 min | under 0.1 min | under 0.1 min |
+| spacing | 7.9 min | not run | not run |
+| swreset | 4.5 min | 4.2 min | 5.6 min |
+| sweepcount | 9.1 min | 8.0 min | 8.9 min |
+
+The spec check took 20 minutes in all, and the planted fault reruns the loop bench at tt.
