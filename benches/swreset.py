@@ -17,10 +17,16 @@ BAND = 5
 
 
 def flops():
-    """Instance names of the switch box's flops, read from its netlist."""
+    """Each switch box flop's internal master node and its q, qb and mb nets, read from the netlist."""
     text = (spice.ROOT / "spice" / "swbox.spice").read_text()
+    ports = re.search(r"(?im)^\.subckt\s+swbox_dff\s+(.*)$", text)[1].split()
     body = text[text.index(".subckt swbox "):text.index(".ends", text.index(".subckt swbox "))]
-    return re.findall(r"(?im)^(x\w+)\s.*\sswbox_dff\s*(?:[;$].*)?$", body)
+    found = []
+    for line in re.findall(r"(?im)^(x\w+\s.*\sswbox_dff)\s*(?:[;$].*)?$", body):
+        words = line.split()
+        nets = dict(zip(ports, words[1:-1]))
+        found.append((words[0], nets["q"], nets["qb"], nets["mb"]))
+    return found
 
 
 def deck(where, level, name):
@@ -45,12 +51,12 @@ def deck(where, level, name):
              "xswbox vdd 0 p0 p90 p180 p270 low low low low en sw_rst_b tck swbox\n"
              "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
     ics = []
-    for flop in flops():
-        ics += [f"v(xswbox.{flop}.m1)={high:g}", f"v(xswbox.{flop}.mb)={vdd - high:g}",
-                f"v(xswbox.{flop}.q)={high:g}", f"v(xswbox.{flop}.qb)={vdd - high:g}"]
+    for flop, q, qb, mb in flops():
+        ics += [f"v(xswbox.{flop}.m1)={high:g}", f"v(xswbox.{mb})={vdd - high:g}",
+                f"v(xswbox.{q})={high:g}", f"v(xswbox.{qb})={vdd - high:g}"]
     text += "".join(f".ic {ic}\n" for ic in ics)
     return text + spice.control(f"tran 5p {STOP:.4e} 0 20p", f"{name}.txt",
-                                f"v(tclk) v(p0) v(en) v(xswbox.{flops()[0]}.q)")
+                                f"v(tclk) v(p0) v(en) v(xswbox.{flops()[0][1]})")
 
 
 def main():
@@ -65,7 +71,7 @@ def main():
     quiet, running = 0, []
     for name in runs:
         time, wave = measure.read_table(where.folder / f"{name}.txt", ["tclk", "p0", "en", "flop"])
-        # the first flop's output at the first time point shows the state the run started from
+        # the first flop's q at the first time point shows the state the run started from
         spice.figure(f"flop_start_{name}_v", float(wave["flop"][0]))
         ring = measure.crossings(time, wave["p0"], half)
         if np.count_nonzero(ring < EN_RISE) < 10:

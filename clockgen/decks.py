@@ -1,4 +1,3 @@
-"""Deck pieces that several benches share."""
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,4 +1,3 @@
-"""Closed-loop settling runs: behavioural, split and whole-transistor forms."""
 import math
 
 import numpy as np
@@ -120,7 +119,7 @@ def settling_deck(where, form, band, code, fit, start_error, release, stop):
         fvco = np.polyval(fit[::-1], 0.85)
         # The divider's first edge comes N ring cycles after its release, so the release sets the starting error.
         text += top_level(vdd, band, code, first_ref + start_error - N / fvco)
-        vtune, probes = "xdut.vtune", "v(ref) v(fb) v(xdut.vtune) v(xdut.vcp)"
+        probes = "v(ref) v(fb) v(xdut.vtune) v(xdut.vcp)"
     else:
         text += "xlf vcp vc1 vtune 0 lf\n"
         values = dict(lo=0.45 * vdd, hi=0.55 * vdd, vdd=vdd, half=vdd / 2, icp=(code + 1) * 12e-6)
@@ -142,15 +141,15 @@ def settling_deck(where, form, band, code, fit, start_error, release, stop):
         text += BEHAVIOURAL_OSC.format(a0=fit[0], a1=fit[1], a2=fit[2], vdd=vdd, f0=N * FREF, half=vdd / 2, fref=FREF,
                                        n=N, offset=offset)
         text += "cfb fb 0 10f\n"
-        vtune, probes = "vtune", "v(ref) v(fb) v(vtune) v(vcp)"
+        probes = "v(ref) v(fb) v(vtune) v(vcp)"
     text += spice.control(f"tran 10p {stop:.4e} 0 100p", "settle.txt", probes)
-    return text, vtune
+    return text
 
 
 def settle(where, form, band, code, fit, start_error=3.6e-9, release=90e-9 + 12e-9, cycles=150):
     """Run the settling deck and measure the phase error at the PFD's inputs."""
     stop = release + cycles * PERIOD
-    text, _ = settling_deck(where, form, band, code, fit, start_error, release, stop)
+    text = settling_deck(where, form, band, code, fit, start_error, release, stop)
     spice.run(text, where.folder / f"settle_{form}.sp")
     (where.folder / "release.txt").write_text(f"{release:.6e}\n")
     time, wave = measure.read_table(where.folder / "settle.txt", ["ref", "fb", "vtune", "vcp"])

@@ -1,4 +1,3 @@
-"""Waveform measurements shared by the benches."""
 import math
 
 import numpy as np

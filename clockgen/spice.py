@@ -1,4 +1,3 @@
-"""Running ngspice for the benches, with the corner that the sign-off hands over."""
 import os
 import re
 import subprocess

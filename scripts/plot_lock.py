@@ -1,4 +1,3 @@
-"""Plot of the settling run: control voltage and phase error against time. Writes a PNG."""
 import sys
 from pathlib import Path
 

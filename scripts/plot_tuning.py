@@ -1,4 +1,3 @@
-"""Tuning curves of every band from the tuning bench's table. Writes a PNG."""
 import sys
 
 import matplotlib
