@@ -40,8 +40,8 @@ divider on its own, so the band sweep can count fb with the filter held.
 
 ## Results
 
-Every figure below comes from one run of the whole configuration (`signoff run signoff/clockgen.toml`) on the
-schematic, with estimated junction areas and wire loads and no layout, at the sign-off's corners tt (1.80 V, 27 C),
+Every figure below comes from one run of `.ci/run` (and so of `signoff run signoff/clockgen.toml`) on a clean clone
+of commit 51b5ceb, on the schematic, with estimated junction areas and wire loads and no layout, at the sign-off's corners tt (1.80 V, 27 C),
 ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Nothing is extracted yet.
 The settling run is the split form: behavioural oscillator and divider fitted to the loaded ring measured in the same
 bench at that corner, around the transistor bias, PFD, pump and filter. The ten-cycle run has every block on
@@ -65,11 +65,13 @@ transistors.
 | late_flag, own row | 0 | 0 | 0 | 0 | pfdlate, transistors |
 | preset_spread (mV), own row | at most 10 | 0.13 | 2.4 | 0.05 | preset, transistors |
 | reset_quiet, own row | 0 | 0 | 0 | 0 | swreset, transistors |
+| reset_release, own row | at least 10 | 30 | 26 | 38 | swreset, transistors |
 | sweep_counts, own row | at least 4 | 5 | 4 | 6 | sweepcount, transistors |
+| sweep_count_exact, own row | 0 | 0 | 0 | 0 | sweepcount, transistors |
 
 The rows of the model, the noise budget, the quadrature mismatch run, the switch bench, the logic, its reset test and
 its flow have no bench yet and stand on the pending list with every other miss. The tuning curves at tt are in
-`doc/plots/tuning_tt.png` and the settling run at tt in `doc/plots/lock_tt.png`, both from the same run, written by
+`doc/plots/tuning_tt.png` and the settling run at tt in `doc/plots/lock_tt.png`, both from that run, written by
 `scripts/plot_tuning.py` and `scripts/plot_lock.py`.
 
 The ring's measured gain differs from the plan's 0.375 fvco per volt: at the band that serves N = 16 it is 429 MHz/V

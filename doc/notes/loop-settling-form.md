@@ -29,22 +29,21 @@ The runs were `benches/loop.py --form NAME` at tt with band 6 and pump code 2, e
 
 ## Bench times
 
-Wall time of each bench at each corner in one run of the whole configuration with eight cores (`signoff run -j 8`,
-the benches in parallel). The ring sweeps for band choice and fit take about 2 minutes of each loop, cycles, filter
-and spacing run. The ten-cycle runs were made before the refined lock voltage was added, which costs about one more
-minute.
+Wall time of each bench at each corner in the run of `.ci/run` on a clean clone of commit 51b5ceb, with eight cores
+(`signoff run`, the benches in parallel). The ring sweeps for band choice and fit take about 2 minutes of each loop,
+cycles, filter and spacing run.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tuning | 1.9 min | 1.8 min | 2.1 min |
-| loop | 5.3 min | 5.3 min | 7.2 min |
-| cycles | 16.4 min | 15.6 min | 18.5 min |
-| filter | 1.3 min | 1.3 min | 1.6 min |
+| tuning | 2.7 min | 2.3 min | 2.7 min |
+| loop | 6.6 min | 6.8 min | 9.4 min |
+| cycles | 17.8 min | 16.5 min | 19.1 min |
+| filter | 2.0 min | 1.6 min | 2.1 min |
 | bias | under 0.1 min | under 0.1 min | under 0.1 min |
-| pfdlate | 0.5 min | 0.5 min | 0.6 min |
+| pfdlate | 0.5 min | 0.6 min | 0.7 min |
 | preset | under 0.1 min | under 0.1 min | under 0.1 min |
-| spacing | 7.9 min | not run | not run |
-| swreset | 4.5 min | 4.2 min | 5.6 min |
-| sweepcount | 9.1 min | 8.0 min | 8.9 min |
+| spacing | 8.0 min | not run | not run |
+| swreset | 4.5 min | 4.2 min | 6.5 min |
+| sweepcount | 8.0 min | 7.4 min | 8.5 min |
 
-The spec check took 20 minutes in all, and the planted fault reruns the loop bench at tt.
+The spec check took 21 minutes in all, and the planted fault then reruns the loop bench at tt.
