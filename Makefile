@@ -32,9 +32,9 @@ tuning-plot: deps
 	signoff sim $(CONFIG) tuning --corner $(CORNER)
 	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUN)/tuning.csv doc/plots/tuning_$(CORNER).png "Tuning bench at $(CORNER), schematic with wire estimates"
 
-# Whole transistor loop for 100 ns at ff_cold, timed (R8 of the design review)
+# Whole transistor loop at ff_cold, timed (R8 of the design review): the ten-cycle bench
 timing: deps
-	signoff sim $(CONFIG) timing --corner ff_cold
+	time signoff sim $(CONFIG) cycles --corner ff_cold
 
 clean:
 	rm -rf build
