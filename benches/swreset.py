@@ -29,7 +29,7 @@ def flops():
     return found
 
 
-def deck(where, level, name):
+def deck(where, level, name, found):
     """Ring stopped, every switch box flop started at level, reset pulse, ring started, then en."""
     vdd = where.vdd
     high = vdd if level else 0.0
@@ -51,26 +51,32 @@ def deck(where, level, name):
              "xswbox vdd 0 p0 p90 p180 p270 low low low low en sw_rst_b tck swbox\n"
              "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
     ics = []
-    for flop, q, qb, mb in flops():
+    for flop, q, qb, mb in found:
         ics += [f"v(xswbox.{flop}.m1)={high:g}", f"v(xswbox.{mb})={vdd - high:g}",
                 f"v(xswbox.{q})={high:g}", f"v(xswbox.{qb})={vdd - high:g}"]
     text += "".join(f".ic {ic}\n" for ic in ics)
     return text + spice.control(f"tran 5p {STOP:.4e} 0 20p", f"{name}.txt",
-                                f"v(tclk) v(p0) v(en) v(xswbox.{flops()[0][1]})")
+                                f"v(tclk) v(p0) v(en) v(xswbox.{found[0][1]})")
 
 
 def main():
     where = spice.corner()
-    if not flops():
+    found = flops()
+    if not found:
         raise measure.MeasureError("no swbox_dff instance found in the switch box")
     runs = {"high": True, "low": False}
+    columns = ["tclk", "p0", "en", "flop"]
+
+    def one(name):
+        return spice.simulate(where, deck(where, runs[name], name, found), name, columns)
+
     with ThreadPoolExecutor(2) as pool:
-        list(pool.map(lambda item: spice.run(deck(where, item[1], item[0]), where.folder / f"{item[0]}.sp"), runs.items()))
+        tables = dict(zip(runs, pool.map(one, runs)))
 
     half = where.vdd / 2
     quiet, running = 0, []
     for name in runs:
-        time, wave = measure.read_table(where.folder / f"{name}.txt", ["tclk", "p0", "en", "flop"])
+        time, wave = tables[name]
         # the first flop's q at the first time point shows the state the run started from
         spice.figure(f"flop_start_{name}_v", float(wave["flop"][0]))
         ring = measure.crossings(time, wave["p0"], half)

@@ -150,9 +150,8 @@ def settle(where, form, band, code, fit, start_error=3.6e-9, release=90e-9 + 12e
     """Run the settling deck and measure the phase error at the PFD's inputs."""
     stop = release + cycles * PERIOD
     text = settling_deck(where, form, band, code, fit, start_error, release, stop)
-    spice.run(text, where.folder / f"settle_{form}.sp")
+    time, wave = spice.simulate(where, text, "settle", ["ref", "fb", "vtune", "vcp"])
     (where.folder / "release.txt").write_text(f"{release:.6e}\n")
-    time, wave = measure.read_table(where.folder / "settle.txt", ["ref", "fb", "vtune", "vcp"])
     half = where.vdd / 2
     ref_edges = measure.crossings(time, wave["ref"], half)
     fb_edges = measure.crossings(time, wave["fb"], half)
