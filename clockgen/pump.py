@@ -134,3 +134,116 @@ def compliance(volts, current, share=0.9):
     while last < volts.size - 1 and good[last + 1]:
         last += 1
     return float(volts[first]), float(volts[last])
+
+
+PERIOD = 20e-9
+ERROR = 8e-9
+CYCLES = 5
+RECOVERY = 2
+STARTS = (0.45, 0.85, 1.25)
+DIRECTIONS = ("up", "down")
+
+
+def fb_edges(direction, cycles=CYCLES, error=ERROR, period=PERIOD):
+    """fb rising edges that lag ref (up) or lead it (down) by error for a run of cycles, then align with it."""
+    sign = 1 if direction == "up" else -1
+    run = [(k + 1) * period + sign * error for k in range(cycles)]
+    return run + [(cycles + k + 1) * period for k in range(RECOVERY)]
+
+
+def long_pulses_deck(where, code, starts=STARTS):
+    """For each direction and start voltage, the real PFD and cp with their bias into the real filter, C1 started
+    there. ref runs at 50 MHz and fb lags or leads it by 8 ns."""
+    stop = (CYCLES + RECOVERY + 1.5) * PERIOD
+    text = spice.preamble(where, "pump under long pulses") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += decks.level_source("hi", "hi", [(0, True)], where.vdd)
+    text += decks.level_source("lo", "lo", [(0, False)], where.vdd)
+    ics, probes = [], []
+    for direction in DIRECTIONS:
+        for index, volts in enumerate(starts):
+            name = f"{direction}{index}"
+            text += decks.clock_source(f"ref_{name}", f"ref_{name}", PERIOD, delay=PERIOD - 50e-12)
+            text += decks.pulse_train(f"fb_{name}", f"fb_{name}", fb_edges(direction), 2e-9, where.vdd)
+            text += (f"xpfd_{name} vdd 0 ref_{name} fb_{name} lo up_{name} upb_{name} dn_{name} dnb_{name} late_{name} pfd\n"
+                     f"clate_{name} late_{name} 0 5f\n"
+                     f"vm_{name} vcp_{name} vlf_{name} 0\n")
+            stage = pump_stage(name, code, f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}", f"vcp_{name}")
+            text += stage.replace(f"xlf_{name} vcp_{name} ", f"xlf_{name} vlf_{name} ")
+            ics += [f"v(vc1_{name})={volts}", f"v(vlf_{name})={volts}", f"v(vtune_{name})={volts}"]
+            probes += [f"v(vlf_{name})", f"v(xcp_{name}.dm)", f"i(vm_{name})", f"v(up_{name})", f"v(dn_{name})"]
+    text += ".ic " + " ".join(ics) + "\n"
+    return text + spice.control(f"tran 20p {stop:.4e} 0 100p", "pump_pulses.txt", " ".join(probes))
+
+
+def comparison_starts(time, up, dn, level):
+    """Times at which up or dn rises while the other is low, one for each comparison."""
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if up.shape != dn.shape:
+        raise measure.MeasureError("up and dn need the same number of samples")
+    return measure.crossings(time, np.maximum(up, dn), level, "rise")
+
+
+def walk(time, vcp, dummy, starts, window=WINDOW, before=0.1e-9):
+    """Largest |dummy - vcp| just before a comparison starts, over the starts with vcp inside the window; None
+    when vcp lies outside the window at every start."""
+    time = np.asarray(time, dtype=float)
+    starts = np.asarray(starts, dtype=float) - before
+    starts = starts[(starts >= time[0]) & (starts <= time[-1])]
+    at_vcp = np.interp(starts, time, vcp)
+    at_dummy = np.interp(starts, time, dummy)
+    inside = (at_vcp >= window[0]) & (at_vcp <= window[1])
+    if not inside.any():
+        return None
+    return float(np.max(np.abs(at_dummy[inside] - at_vcp[inside])))
+
+
+def charge_error(time, current, vcp, up, dn, begin, end, volts, up_table, down_table, level):
+    """Charge into the filter from begin to end against the charge that the static up and down currents give over
+    the same vcp and switch waveforms, as a signed share."""
+    time = np.asarray(time, dtype=float)
+    current, vcp, up, dn = (np.asarray(wave, dtype=float) for wave in (current, vcp, up, dn))
+    if not time.shape == current.shape == vcp.shape == up.shape == dn.shape:
+        raise measure.MeasureError("the pulse waveforms need the same number of samples")
+    span = (time >= begin) & (time <= end)
+    if np.count_nonzero(span) < 3:
+        raise measure.MeasureError(f"fewer than three samples from {begin:g} s to {end:g} s")
+    static = np.interp(vcp, volts, up_table) * (up > level) - np.interp(vcp, volts, down_table) * (dn > level)
+    expected = np.trapezoid(static[span], time[span])
+    if expected == 0:
+        raise measure.MeasureError(f"no charge expected from {begin:g} s to {end:g} s")
+    return float(np.trapezoid(current[span], time[span]) / expected - 1)
+
+
+def long_pulses(where, code=7, starts=STARTS):
+    """Dummy-node walk and charge of the real PFD, cp and filter during runs of 8 ns errors of either sign, from C1
+    started at each voltage of starts, with the static currents at the same corner."""
+    grid = np.round(np.arange(0.0, where.vdd + 1e-6, SWEEP_STEP), 6)
+    static = currents(where, [code], grid)
+    names = [f"{probe}_{direction}{index}" for direction in DIRECTIONS for index in range(len(starts))
+             for probe in ("vcp", "dummy", "current", "up", "dn")]
+    time, wave = spice.simulate(where, long_pulses_deck(where, code, starts), "pump_pulses", names)
+
+    level = where.vdd / 2
+    walks = {direction: [] for direction in DIRECTIONS}
+    result = {"charge_pct": {direction: [] for direction in DIRECTIONS}, "starts": list(starts),
+              "static": static}
+    for direction in DIRECTIONS:
+        for index in range(len(starts)):
+            vcp, dummy, current, up, dn = (wave[f"{probe}_{direction}{index}"]
+                                           for probe in ("vcp", "dummy", "current", "up", "dn"))
+            begins = comparison_starts(time, up, dn, level)
+            if begins.size < CYCLES + 1:
+                raise measure.MeasureError(f"{direction} run from {starts[index]} V gave {begins.size} comparisons")
+            walks[direction].append(walk(time, vcp, dummy, begins))
+            error = charge_error(time, current, vcp, up, dn, begins[0] - 0.1e-9, begins[CYCLES] - 0.1e-9,
+                                 grid, static["up"][code], static["down"][code], level)
+            result["charge_pct"][direction].append(error * 100)
+    for direction in DIRECTIONS:
+        if all(value is None for value in walks[direction]):
+            raise measure.MeasureError(f"no {direction} run starts a comparison with vcp inside the window")
+    result["walk_mv"] = max(value for values in walks.values() for value in values if value is not None) * 1e3
+    result["walks_mv"] = {direction: [None if value is None else value * 1e3 for value in values]
+                          for direction, values in walks.items()}
+    return result
