@@ -154,7 +154,7 @@ def fb_edges(direction, cycles=CYCLES, error=ERROR, period=PERIOD):
 def long_pulses_deck(where, code, starts=STARTS):
     """For each direction and start voltage, the real PFD and cp with their bias into the real filter, C1 started
     there. ref runs at 50 MHz and fb lags or leads it by 8 ns."""
-    stop = (CYCLES + RECOVERY + 1.5) * PERIOD
+    stop = (CYCLES + RECOVERY + 0.75) * PERIOD
     text = spice.preamble(where, "pump under long pulses") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
     text += decks.level_source("hi", "hi", [(0, True)], where.vdd)

@@ -72,22 +72,31 @@ xhns dm hold ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * AMPLIFIER BIAS
 xad ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; diode for the 10 uA from the bias
 xan na ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 10 uA into the NMOS diode
-xand na na vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; NMOS bias for the amplifier
+xand na na vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; NMOS bias for the preset buffer
+
+* The amplifier tails get diodes of their own. Their large gates and the drain swing of the tails
+* would otherwise kick ib_amp and na, which also bias the preset buffer.
+xat nb ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 10 uA into the NMOS tail diode
+xatd nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; NMOS tail diode, as xand
+xpt pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 10 uA out of the PMOS tail diode
+xptd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; PMOS tail diode, as xad
 
 * REPLICA AMPLIFIER
 * Two single-stage OTAs in parallel. The NMOS pair covers the top of the window and the PMOS pair
-* the bottom, and both are low-threshold so they overlap around 0.8 V at 1.71 V.
-xant nt na vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 10 uA tail
-xan1 nm1 vcp nt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small, its gate charge is lost to the dummy
-xan2 dm dm nt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xan1
-xal1 nm1 nm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low Vsg keeps the input pair in saturation
-xal2 dm nm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xal1
-xapt pt ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 10 uA tail
-xap1 pm1 vcp pt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; small, its gate charge is lost to the dummy
-xap2 dm dm pt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xap1
-xbl1 pm1 pm1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; leaves the PMOS pair 0.4 V down to 0.45 V input
-xbl2 dm pm1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xbl1
-xcdm vss dm vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 3 pF, absorbs the steering steps
+* the bottom, and both are low-threshold so they overlap around 0.8 V at 1.71 V. During a long up or
+* dn pulse the idle half of the pump draws its whole current from dm, so near either end of the
+* window one OTA alone must source or sink 96 uA at code 7. Each tail is 130 uA for that reason.
+xant nt nb vss vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=65 ad=19.14 as=19.14 pd=151.1 ps=151.1 ; 13 times xatd, 130 uA tail
+xan1 nm1 vcp nt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; twice the width for gm at 65 uA, gate still small on vcp
+xan2 dm dm nt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches xan1
+xal1 nm1 nm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; keeps Vsg near 0.65 V at 130 uA, so the pair stays saturated at 1.25 V
+xal2 dm nm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; matches xal1, sources up to the tail into dm
+xapt pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=2 nf=65 ad=38.28 as=38.28 pd=283.1 ps=283.1 ; 13 times xptd, 130 uA tail
+xap1 pm1 vcp pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; twice the width for gm at 65 uA, gate still small on vcp
+xap2 dm dm pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; matches xap1
+xbl1 pm1 pm1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; Vgs near 0.65 V at 130 uA leaves the PMOS pair room down to 0.45 V
+xbl2 dm pm1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; matches xbl1, sinks up to the tail from dm
+xcdm vss dm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.85 pF, small enough that dm follows vcp within 30 mV by the next comparison
 
 * PRESET REFERENCE
 * The divider and the buffer below draw current only in hold.

@@ -109,3 +109,90 @@ def test_sweep_step_follows_a_grid():
 def test_sweep_step_falls_back_on_an_irregular_set():
     assert pump.sweep_step([0.2, 0.3, 0.45]) == pytest.approx(pump.SWEEP_STEP)
     assert pump.sweep_step([0.5]) == pytest.approx(pump.SWEEP_STEP)
+
+
+# COMPARISONS AND WALK
+
+def pulses(time, rises, width):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + width)] = 1.8
+    return wave
+
+
+def test_comparison_starts_take_the_first_switch_of_each_comparison():
+    time = np.linspace(0, 60e-9, 60001)
+    up = pulses(time, [10e-9], 8.3e-9)
+    dn = pulses(time, [18e-9, 30e-9, 50e-9], 0.3e-9) + pulses(time, [30e-9], 8e-9)
+    dn = np.minimum(dn, 1.8)
+    starts = pump.comparison_starts(time, up, dn, 0.9)
+    assert starts == pytest.approx([10e-9, 30e-9, 50e-9], abs=2e-12)
+
+
+def test_comparison_starts_refuse_unequal_waveforms():
+    with pytest.raises(measure.MeasureError):
+        pump.comparison_starts([0, 1, 2], [0, 1, 0], [0, 1], 0.5)
+
+
+def test_walk_samples_just_before_each_start_inside_the_window():
+    time = np.linspace(0, 40e-9, 4001)
+    vcp = np.where(time < 20e-9, 0.8, 1.4)
+    dummy = vcp + np.where(time < 20e-9, -0.03, 0.2)
+    assert pump.walk(time, vcp, dummy, [10e-9, 30e-9]) == pytest.approx(0.03)
+    dummy = vcp + np.where(time < 20e-9, 0.05, -0.2)
+    assert pump.walk(time, vcp, dummy, [10e-9, 30e-9]) == pytest.approx(0.05)
+
+
+def test_walk_is_none_when_vcp_never_lies_in_the_window():
+    time = np.linspace(0, 40e-9, 401)
+    vcp = np.full_like(time, 1.5)
+    assert pump.walk(time, vcp, vcp - 0.3, [10e-9, 30e-9]) is None
+
+
+# CHARGE AGAINST THE STATIC CURRENTS
+
+def test_charge_error_of_a_pump_at_nine_tenths_of_its_table():
+    time = np.linspace(0, 40e-9, 40001)
+    up = pulses(time, [5e-9], 8e-9)
+    dn = pulses(time, [25e-9], 4e-9)
+    vcp = 0.5 + time / 40e-9
+    volts = np.array([0.0, 1.8])
+    up_table, down_table = np.array([100e-6, 80e-6]), np.array([50e-6, 50e-6])
+    static = np.interp(vcp, volts, up_table) * (up > 0.9) - np.interp(vcp, volts, down_table) * (dn > 0.9)
+    error = pump.charge_error(time, 0.9 * static, vcp, up, dn, 0, 20e-9, volts, up_table, down_table, 0.9)
+    assert error == pytest.approx(-0.1, abs=1e-3)
+    error = pump.charge_error(time, 1.2 * static, vcp, up, dn, 20e-9, 40e-9, volts, up_table, down_table, 0.9)
+    assert error == pytest.approx(0.2, abs=1e-3)
+
+
+def test_charge_error_keeps_the_sign_of_a_down_run():
+    time = np.linspace(0, 20e-9, 20001)
+    dn = pulses(time, [5e-9], 8e-9)
+    up = np.zeros_like(time)
+    vcp = np.full_like(time, 0.8)
+    volts, table = np.array([0.0, 1.8]), np.array([96e-6, 96e-6])
+    current = -90e-6 * (dn > 0.9)
+    error = pump.charge_error(time, current, vcp, up, dn, 0, 20e-9, volts, table, table, 0.9)
+    assert error == pytest.approx(90 / 96 - 1, abs=1e-3)
+
+
+def test_charge_error_refuses_an_empty_span_or_no_pulse():
+    time = np.linspace(0, 20e-9, 201)
+    flat = np.zeros_like(time)
+    volts, table = np.array([0.0, 1.8]), np.array([96e-6, 96e-6])
+    with pytest.raises(measure.MeasureError):
+        pump.charge_error(time, flat, flat + 0.8, flat, flat, 0, 20e-9, volts, table, table, 0.9)
+    with pytest.raises(measure.MeasureError):
+        pump.charge_error(time, flat, flat + 0.8, flat + 1.8, flat, 30e-9, 40e-9, volts, table, table, 0.9)
+    with pytest.raises(measure.MeasureError):
+        pump.charge_error(time, flat[:-1], flat + 0.8, flat + 1.8, flat, 0, 20e-9, volts, table, table, 0.9)
+
+
+# DRIVE
+
+def test_fb_lags_for_up_and_leads_for_down_then_aligns():
+    up = pump.fb_edges("up", cycles=2)
+    down = pump.fb_edges("down", cycles=2)
+    assert up[:2] == pytest.approx([28e-9, 48e-9])
+    assert down[:2] == pytest.approx([12e-9, 32e-9])
+    assert up[2:] == pytest.approx([60e-9, 80e-9]) and down[2:] == up[2:]
