@@ -2,6 +2,7 @@ import numpy as np
 
 from clockgen import decks, measure, spice
 
+# STATIC CURRENTS
 UNIT = 12e-6
 VOLTS = tuple(round(0.2 + 0.1 * step, 2) for step in range(15))
 WINDOW = (0.45, 1.25)
@@ -22,14 +23,15 @@ def code_levels(code):
     return ["hi" if code >> bit & 1 else "lo" for bit in range(3)]
 
 
-def pump_stage(name, code, up, up_b, dn, dn_b, vcp, hold="lo"):
-    """One cp with its own bias and filter, the ring's V-to-I gate on vtune."""
+def pump_stage(name, code, up, up_b, dn, dn_b, vcp, filter_input=None):
+    """One cp out of hold with its own bias and filter, the ring's V-to-I gate on vtune. The filter takes vcp
+    unless filter_input names a node after a probe."""
     pump0, pump1, pump2 = code_levels(code)
     return (f"xbias_{name} vdd 0 ib_cp_{name} ib_amp_{name} ib_ring_{name} bias\n"
             f"xring_{name} ib_ring_{name} ib_ring_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-            f"xcp_{name} vdd 0 {up} {up_b} {dn} {dn_b} {pump0} {pump1} {pump2} {hold} ib_cp_{name} ib_amp_{name} "
+            f"xcp_{name} vdd 0 {up} {up_b} {dn} {dn_b} {pump0} {pump1} {pump2} lo ib_cp_{name} ib_amp_{name} "
             f"{vcp} vc1_{name} cp\n"
-            f"xlf_{name} {vcp} vc1_{name} vtune_{name} 0 lf\n"
+            f"xlf_{name} {filter_input or vcp} vc1_{name} vtune_{name} 0 lf\n"
             f"cvtune_{name} vtune_{name} 0 30f\n")
 
 
@@ -136,6 +138,7 @@ def compliance(volts, current, share=0.9):
     return float(volts[first]), float(volts[last])
 
 
+# LONG PULSES
 PERIOD = 20e-9
 ERROR = 8e-9
 CYCLES = 5
@@ -168,14 +171,15 @@ def long_pulses_deck(where, code, starts=STARTS):
             text += (f"xpfd_{name} vdd 0 ref_{name} fb_{name} lo up_{name} upb_{name} dn_{name} dnb_{name} late_{name} pfd\n"
                      f"clate_{name} late_{name} 0 5f\n"
                      f"vm_{name} vcp_{name} vlf_{name} 0\n")
-            stage = pump_stage(name, code, f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}", f"vcp_{name}")
-            text += stage.replace(f"xlf_{name} vcp_{name} ", f"xlf_{name} vlf_{name} ")
+            text += pump_stage(name, code, f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}", f"vcp_{name}",
+                               f"vlf_{name}")
             ics += [f"v(vc1_{name})={volts}", f"v(vlf_{name})={volts}", f"v(vtune_{name})={volts}"]
             probes += [f"v(vlf_{name})", f"v(xcp_{name}.dm)", f"i(vm_{name})", f"v(up_{name})", f"v(dn_{name})"]
     text += ".ic " + " ".join(ics) + "\n"
     return text + spice.control(f"tran 20p {stop:.4e} 0 100p", "pump_pulses.txt", " ".join(probes))
 
 
+# MEASUREMENTS
 def comparison_starts(time, up, dn, level):
     """Times at which up or dn rises while the other is low, one for each comparison."""
     up = np.asarray(up, dtype=float)
