@@ -75,7 +75,8 @@ xan na ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=2
 xand na na vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; NMOS bias for the preset buffer
 
 * The amplifier tails get diodes of their own. Their large gates and the drain swing of the tails
-* would otherwise kick ib_amp and na, which also bias the preset buffer.
+* would otherwise kick ib_amp and na, which also bias the preset buffer. The PMOS tail diode charges
+* about 4 pF of gate from 10 uA, so pb settles about 0.45 us after the supply, inside the bias wait.
 xat nb ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 ; 10 uA into the NMOS tail diode
 xatd nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; NMOS tail diode, as xand
 xpt pb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 ; 10 uA out of the PMOS tail diode
@@ -89,12 +90,12 @@ xptd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.7
 xant nt nb vss vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=65 ad=19.14 as=19.14 pd=151.1 ps=151.1 ; 13 times xatd, 130 uA tail
 xan1 nm1 vcp nt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; twice the width for gm at 65 uA, gate still small on vcp
 xan2 dm dm nt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; matches xan1
-xal1 nm1 nm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; keeps Vsg near 0.65 V at 130 uA, so the pair stays saturated at 1.25 V
+xal1 nm1 nm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; wide for 130 uA, Vsg stays near 0.7 V so the pair is saturated at 1.25 V
 xal2 dm nm1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; matches xal1, sources up to the tail into dm
 xapt pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=260 l=2 nf=65 ad=38.28 as=38.28 pd=283.1 ps=283.1 ; 13 times xptd, 130 uA tail
 xap1 pm1 vcp pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; twice the width for gm at 65 uA, gate still small on vcp
 xap2 dm dm pt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; matches xap1
-xbl1 pm1 pm1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; Vgs near 0.65 V at 130 uA leaves the PMOS pair room down to 0.45 V
+xbl1 pm1 pm1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; wide for 130 uA, Vgs near 0.8 V leaves the PMOS pair saturated at 0.45 V
 xbl2 dm pm1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; matches xbl1, sinks up to the tail from dm
 xcdm vss dm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 0.85 pF, small enough that dm follows vcp within 30 mV by the next comparison
 
