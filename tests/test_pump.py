@@ -143,6 +143,15 @@ def test_walk_samples_just_before_each_start_inside_the_window():
     assert pump.walk(time, vcp, dummy, [10e-9, 30e-9]) == pytest.approx(0.05)
 
 
+def test_walk_takes_the_worst_start_in_either_order():
+    time = np.linspace(0, 40e-9, 4001)
+    vcp = np.full_like(time, 0.8)
+    first = vcp + np.where(time < 20e-9, 0.02, -0.06)
+    second = vcp + np.where(time < 20e-9, -0.06, 0.02)
+    assert pump.walk(time, vcp, first, [10e-9, 30e-9]) == pytest.approx(0.06)
+    assert pump.walk(time, vcp, second, [10e-9, 30e-9]) == pytest.approx(0.06)
+
+
 def test_walk_is_none_when_vcp_never_lies_in_the_window():
     time = np.linspace(0, 40e-9, 401)
     vcp = np.full_like(time, 1.5)
