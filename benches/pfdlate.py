@@ -8,9 +8,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from clockgen import decks, measure, spice  # noqa: E402
 
 PERIOD = decks.FREF ** -1
-# fb less ref for each comparison: short and long lags, then short and long leads
-ERRORS = [0.5e-9] * 5 + [1.5e-9] * 5 + [-0.5e-9] * 5 + [-1.5e-9] * 5 + [0.2e-9] * 3
 FIRST = 20e-9
+
+# COMPARISONS
+# fb less ref for each comparison. Errors of a locked loop come first, then the sweep with lags and leads
+# taking turns, then a long lag and lead, and a last clean comparison so the one before it gets sampled.
+LOCKED = [0.0, 50e-12, -50e-12, 0.2e-9, -0.2e-9]
+SWEEP = [round(0.5e-9 + step * 50e-12, 15) for step in range(15)]
+ERRORS = LOCKED + [error for size in SWEEP for error in (size, -size)] + [1.5e-9, -1.5e-9, 0.0]
+
+# late must stay clear up to CLEAR_MAX and be set from SET_MIN on, both signs
+CLEAR_MAX = 0.5e-9
+SET_MIN = 1e-9
 
 
 def deck(where):
@@ -31,6 +40,43 @@ def deck(where):
     return text + spice.control(f"tran 5p {stop:.4e} 0 50p", "late.txt", "v(ref) v(late) v(up) v(dn)")
 
 
+# MEASUREMENT
+
+def sampled_flags(time, late, rises, half, count):
+    """late as the controller reads it for each of the first count comparisons: just before the next ref rise."""
+    if rises.size < count + 1:
+        raise measure.MeasureError(f"{rises.size} ref edges seen, {count + 1} needed")
+    return [bool(np.interp(rises[index + 1] - 50e-12, time, late) > half) for index in range(count)]
+
+
+def thresholds(errors, flags):
+    """Smallest error size that sets late, for lags (+1) and leads (-1); None where none does."""
+    if len(errors) != len(flags) or not errors:
+        raise measure.MeasureError("each error needs exactly one late level")
+    found = {}
+    for sign in (1, -1):
+        sizes = [abs(error) for error, flag in zip(errors, flags) if flag and error * sign > 0]
+        found[sign] = min(sizes) if sizes else None
+    return found
+
+
+def disagreements(errors, flags, clear_max=CLEAR_MAX, set_min=SET_MIN):
+    """Comparisons where late is set at or below clear_max, clear at or above set_min, or out of step with the
+    threshold of its own sign in between."""
+    limits = thresholds(errors, flags)
+    wrong = 0
+    for error, flag in zip(errors, flags):
+        size = abs(error)
+        if size <= clear_max:
+            wrong += flag
+        elif size >= set_min:
+            wrong += not flag
+        else:
+            threshold = limits[1 if error > 0 else -1]
+            wrong += flag != (threshold is not None and size >= threshold)
+    return wrong
+
+
 def main():
     where = spice.corner()
     time, wave = spice.simulate(where, deck(where), "late", ["ref", "late", "up", "dn"])
@@ -40,12 +86,12 @@ def main():
     if rises.size != len(ERRORS):
         raise measure.MeasureError(f"{rises.size} ref edges seen, {len(ERRORS)} sent")
 
-    # the controller samples late at the next rising edge of ref
-    wrong = 0
-    for index in range(len(ERRORS) - 1):
-        seen = np.interp(rises[index + 1] - 50e-12, time, wave["late"]) > half
-        wrong += seen != (abs(ERRORS[index]) > 1e-9)
-    spice.figure("late_errors", wrong)
+    # the last comparison only closes the run
+    errors = ERRORS[:-1]
+    flags = sampled_flags(time, wave["late"], rises, half, len(errors))
+    for error, flag in zip(errors, flags):
+        print(f"# error {error * 1e12:+7.0f} ps: late {int(flag)}")
+    spice.figure("late_errors", disagreements(errors, flags))
 
     changes = np.sort(np.r_[measure.crossings(time, wave["late"], half), measure.crossings(time, wave["late"], half, "fall")])
     delays = [change - falls[falls < change][-1] for change in changes if np.any(falls < change)]
@@ -58,6 +104,13 @@ def main():
     if pulses.size == 0:
         raise measure.MeasureError("neither up nor dn pulsed")
     spice.figure("pulse_min_ps", np.min(pulses) * 1e12)
+
+    limits = thresholds(errors, flags)
+    if None in limits.values():
+        raise measure.MeasureError("late never set for lags or for leads up to 1.5 ns")
+    spice.figure("late_threshold_lag_ps", limits[1] * 1e12)
+    spice.figure("late_threshold_lead_ps", limits[-1] * 1e12)
+    spice.figure("late_threshold_ps", max(limits.values()) * 1e12)
 
 
 if __name__ == "__main__":

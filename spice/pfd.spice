@@ -42,13 +42,13 @@ xtdp od2 vss qd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3
 xod3 dn_b od2 vdd vss pfd_inv wn=0.84 wp=4.2 ; as xod2
 
 * PULSE WIDTH DETECTOR
-* r ramps through 28 kohm while up or dn is high and is emptied at once when both are low.
+* r ramps through 24 kohm while up or dn is high and is emptied at once when both are low.
 * An NMOS threshold against a weak load detects it, because the threshold of an inverter moves
-* with vdd - |Vtp| and spread the detection time by almost 2 to 1 over the corners. The threshold
-* is about 1.2 ns at tt and 1.0 to 1.5 ns over the corners.
+* with vdd - |Vtp| and spread the detection time by almost 2 to 1 over the corners. late sets
+* for a phase error of 0.55 to 0.9 ns over the corners and the crossings, highest at ss_hot.
 xwn wn qu qd vdd vss pfd_nor2 wn=0.42 wp=1.68 ; stacked PMOS doubled
 xwi w wn vdd vss pfd_inv wn=0.42 wp=0.84 ; drives the 28 kohm only
-xwr w r vss sky130_fd_pr__res_high_po w=0.35 l=28 ; sets the threshold with the gate below
+xwr w r vss sky130_fd_pr__res_high_po w=0.35 l=24 ; keeps the threshold 0.1 ns under 1 ns at ss_hot
 xwd r wn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; fast reset
 xwc vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 50 fF, inverted over the whole ramp
 xwt lgb r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; trips near its threshold
