@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from clockgen import decks, measure, spice  # noqa: E402
+
+RATIOS = (9, 13, 15)
+MARGIN = 1.2  # test clock over the ring's fastest frequency
+PERIODS = 8  # fb periods judged for each ratio
+RESET_CYCLES = 6
+
+
+def fastest(where):
+    """The loaded ring at band 7 with vtune at vdd."""
+    frequencies, _, _ = decks.Sweep([(7, where.vdd)]).run(where, "fastest")
+    return float(frequencies[0])
+
+
+def driver(name, node, period, vdd):
+    """A phase buffer pair from complementary square waves, as the divider sees pdiv. The other output carries
+    the divider-input dummy, as in phbuf."""
+    edge = period / 6
+    text = ""
+    for suffix, delay in (("a", 0.0), ("b", period / 2)):
+        text += (f"v{name}{suffix} {name}{suffix}_src 0 pulse(0 {vdd:g} {delay:.5e} {edge:.4e} {edge:.4e} "
+                 f"{period / 2 - edge:.5e} {period:.5e})\n"
+                 f"r{name}{suffix} {name}{suffix}_src {name}{suffix} 100\n")
+    return (text + f"x{name}_buffer vdd 0 {name}a {name}b {node} {name}_dummy phbuf_pair\n"
+            f"x{name}_dummy {name}_dummy vdd 0 bench_stage\n"
+            f"cw_{node} {node} 0 4f\n")
+
+
+def deck(where, period, ratio):
+    release = RESET_CYCLES * period
+    stop = release + ratio * (PERIODS + 1.5) * period
+    code = ratio - 8
+    text = spice.preamble(where, f"divider at N = {ratio}, 1.2 times the ring's fastest rate")
+    text += f'.include "{decks.BENCH_PARTS}"\n' + "vdd vdd 0 {vdd}\n"
+    text += decks.level_source("rst_b", "rst_b", [(0, False), (release, True)], where.vdd)
+    for bit in range(4):
+        text += decks.level_source(f"n{bit}", f"n{bit}", [(0, bool(code >> bit & 1))], where.vdd)
+    text += driver("ck", "clk", period, where.vdd)
+    text += "xdiv vdd 0 clk n0 n1 n2 n3 rst_b fb div\n"
+    # fb load: its wire and a PFD input
+    text += "cfb fb 0 10f\nxfb fb vdd 0 bench_stage\n"
+    step = period / 50
+    return text + spice.control(f"tran {step / 5:.3e} {stop:.5e} 0 {step:.3e}", f"divider_{ratio}.txt", "v(clk) v(fb)")
+
+
+# MEASUREMENT
+
+def clock_period(edges):
+    """Mean period of a clock from its rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("a clock period needs three or more rising edges in order")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def miscounts(fb_edges, period, ratio, periods=PERIODS):
+    """fb periods that are not ratio clock periods long. Each period short of the number required counts as a
+    miscount too, so a divider that stops is never a pass. Returns (miscounts, counts)."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if not period > 0 or ratio < 1 or not np.all(np.isfinite(fb_edges)):
+        raise measure.MeasureError("the count needs a positive clock period, a ratio and finite fb edges")
+    counts = np.diff(fb_edges) / period
+    wrong = int(np.count_nonzero(np.abs(counts - ratio) > 0.5))
+    return wrong + max(0, periods - counts.size), counts
+
+
+def main():
+    where = spice.corner()
+    top = fastest(where)
+    test = MARGIN * top
+    spice.figure("fastest_mhz", top / 1e6)
+    spice.figure("test_mhz", test / 1e6)
+
+    half = where.vdd / 2
+    total = 0
+    for ratio in RATIOS:
+        time, wave = spice.simulate(where, deck(where, 1 / test, ratio), f"divider_{ratio}", ["clk", "fb"])
+        clock = measure.crossings(time, wave["clk"], half)
+        period = clock_period(clock[clock > RESET_CYCLES / test])
+        wrong, counts = miscounts(measure.crossings(time, wave["fb"], half), period, ratio)
+        print(f"# N = {ratio}: clock {1e-6 / period:.1f} MHz, counts {' '.join(f'{count:.2f}' for count in counts)}")
+        total += wrong
+    spice.figure("count_errors", total)
+
+
+if __name__ == "__main__":
+    main()
