@@ -44,7 +44,7 @@ def deck(where, period, ratio):
         text += decks.level_source(f"n{bit}", f"n{bit}", [(0, bool(code >> bit & 1))], where.vdd)
     text += driver("ck", "clk", period, where.vdd)
     text += "xdiv vdd 0 clk n0 n1 n2 n3 rst_b fb div\n"
-    # fb load: its wire and a PFD input
+    # fb wire and PFD input
     text += "cfb fb 0 10f\nxfb fb vdd 0 bench_stage\n"
     step = period / 50
     return text + spice.control(f"tran {step / 5:.3e} {stop:.5e} 0 {step:.3e}", f"divider_{ratio}.txt", "v(clk) v(fb)")

@@ -9,7 +9,7 @@ from clockgen import decks, measure, spice  # noqa: E402
 VOLTS = (0.45, 0.85, 1.25)
 
 # WINDOWS
-# Each window holds four periods of the slowest frequency its band can reach. Band 0 runs near 140 MHz at
+# Each window holds four periods of the slowest frequency its band can reach. Band 0 runs at 131 MHz at
 # 0.45 V at ss and -40 C, so its floor is taken as 100 MHz, and each band above it is 1.2 times faster.
 SLOWEST_BAND0 = 100e6
 BAND_STEP = 1.2
