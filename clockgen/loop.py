@@ -197,3 +197,29 @@ def cycles_deck(where, band, code, vlock, start_error, cycles):
     text += spice.control(f"tran 5p {stop:.4e} 0 20p", "cycles.txt",
                           "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk)")
     return text, first_ref, stop
+
+
+def settling_bench(where, form="split"):
+    """Band choice, fit and the settling run of the loop bench, its figures printed."""
+    band, frequencies = choose_band(where, N * FREF)
+    fit, kvco, points = fit_oscillator(where, band)
+    print(f"# form: {form}, {FORMS[form]}")
+    print(f"# band {band} chosen, f(0.85 V) by band: " + ", ".join(f"{f / 1e6:.0f}" for f in frequencies) + " MHz")
+    spice.figure("band", band)
+    spice.figure("kvco_mhz_per_v", kvco / 1e6)
+    code = pump_code(kvco)
+    spice.figure("pump_code", code)
+
+    start_error, release = 3.6e-9, 90e-9 + 12e-9
+    time, wave, paired, errors = settle(where, form, band, code, fit, start_error, release)
+    figures = measure.lock_figures(paired, errors)
+    settled = measure.settle_time(paired, errors, 100e-12)
+    spice.figure("start_error_ps", figures["start"] * 1e12)
+    spice.figure("lock_error_ps", figures["lock"] * 1e12)
+    spice.figure("static_error_ps", figures["static"] * 1e12)
+    if settled is not None:
+        spice.figure("settle_us", (settled - paired[0]) * 1e6)
+    if settled is None or settled > paired[-20]:
+        print("# the run ended before the phase error stayed within 100 ps for 20 cycles")
+    return {"band": band, "code": code, "fit": fit, "kvco": kvco, "start_error": start_error, "release": release,
+            "paired": paired, "errors": errors, "time": time, "wave": wave}
