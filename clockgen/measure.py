@@ -108,6 +108,79 @@ def spur_dbc(ripple_v, kvco_hz_per_v, fref):
     return 20 * math.log10(beta / 2)
 
 
+def phase_tone(edges, frequency_hz, start, stop, harmonics=4, drift_order=3):
+    """Amplitude beta (rad) and angle theta of the component beta sin(2 pi f t + theta) at frequency_hz in the phase
+    of an edge train, against a fitted straight line, over a whole number of its cycles from start. An edge that
+    comes early is a phase lead."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edge times must be a list of finite numbers")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must rise")
+    cycles = math.floor((stop - start) * frequency_hz + 1e-9)
+    if cycles < 1:
+        raise MeasureError("the window holds less than one cycle of the tone")
+    stop = start + cycles / frequency_hz
+    inside = edges[(edges >= start) & (edges < stop)]
+    unknowns = drift_order + 1 + 2 * harmonics
+    # Each harmonic needs more than two edges a cycle, and the fit needs a margin of edges over unknowns.
+    if inside.size < max(3 * unknowns, cycles * (2 * harmonics + 1)):
+        raise MeasureError(f"{inside.size} edges in {cycles} cycles are too few for the phase tone")
+    if edges[0] > start + 0.5 / frequency_hz or edges[-1] < stop - 0.5 / frequency_hz:
+        raise MeasureError("the edges do not cover the tone window")
+
+    count = np.arange(inside.size, dtype=float)
+    period = np.polyfit(count, inside, 1)[0]
+    # The loop's own slow correction stays in the fit as a low-order drift, or it would leak into the tone.
+    scaled = 2 * count / count[-1] - 1
+    drift = [scaled ** order for order in range(drift_order + 1)]
+    angle = 2 * np.pi * frequency_hz * (inside - start)
+    tones = [wave(k * angle) for k in range(1, harmonics + 1) for wave in (np.sin, np.cos)]
+    basis = np.stack([*drift, *tones], axis=1)
+    coefficients = np.linalg.lstsq(basis, inside, rcond=None)[0]
+    late_sin, late_cos = coefficients[drift_order + 1:drift_order + 3]
+    lead_sin, lead_cos = -2 * np.pi / period * late_sin, -2 * np.pi / period * late_cos
+    theta = math.atan2(lead_cos, lead_sin) - 2 * np.pi * frequency_hz * start
+    return float(np.hypot(lead_sin, lead_cos)), math.remainder(theta, 2 * np.pi)
+
+
+def sideband_dbc(beta):
+    """Each first sideband of a small phase modulation of amplitude beta (rad), against the carrier."""
+    if not beta >= 0:
+        raise MeasureError("a phase deviation amplitude is zero or more")
+    return -math.inf if beta == 0 else 20 * math.log10(beta / 2)
+
+
+def calibration_band(frequencies, n, fref=50e6, accept_pct=12):
+    """The band that calibration stores for N, from each band's frequency at vpre ({band: Hz}): the count at
+    N = 8 over 48 ref cycles must lie within accept_pct of 6N, and the nearest by ratio wins. None if none serves."""
+    target = 6 * n
+    counts = {band: int(frequency * 48 / (8 * fref)) for band, frequency in frequencies.items()}
+    if any(count < 0 for count in counts.values()):
+        raise MeasureError("a band frequency is negative")
+    serving = [band for band, count in sorted(counts.items())
+               if (100 - accept_pct) * target <= 100 * count <= (100 + accept_pct) * target]
+    if not serving:
+        return None
+    return min(serving, key=lambda band: abs(math.log(counts[band] / target)))
+
+
+def worst_placement(frequencies, divisions, fref=50e6):
+    """Over the divisions N, the N whose stored band at vpre runs farthest from N x fref by ratio: (N, band, and the
+    N that no band serves)."""
+    placed, unserved = [], []
+    for n in divisions:
+        band = calibration_band(frequencies, n, fref)
+        if band is None:
+            unserved.append(n)
+        else:
+            placed.append((abs(math.log(frequencies[band] / (n * fref))), n, band))
+    if not placed:
+        raise MeasureError("no band serves any N")
+    _, n, band = max(placed)
+    return n, band, unserved
+
+
 def count_error(clock_edges, fb_edges, n):
     """Largest |clock edges between consecutive fb edges - n|."""
     clock_edges = np.asarray(clock_edges, dtype=float)

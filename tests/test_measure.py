@@ -230,3 +230,98 @@ def test_correction_follows_the_sign_of_the_starting_error():
     assert measure.correction(falling, +300e-12) == pytest.approx(-0.01)
     with pytest.raises(measure.MeasureError):
         measure.correction([0.8], 1e-12)
+
+
+# PHASE TONE
+
+def modulated_edges(beta, theta=0.3, carrier=800e6, tone=50e6, count=400, drift=None):
+    """Rising edges of a clock whose phase is beta sin(2 pi tone t + theta) plus an optional slow drift (rad)."""
+    index = np.arange(count)
+    time = index / carrier
+    for _ in range(30):
+        phase = beta * np.sin(2 * np.pi * tone * time + theta) + (drift(time) if drift else 0)
+        time = (index - phase / (2 * np.pi)) / carrier
+    return time
+
+
+def test_phase_tone_of_a_known_modulation():
+    beta, theta = measure.phase_tone(modulated_edges(0.01), 50e6, 40e-9, 440e-9)
+    assert beta == pytest.approx(0.01, rel=1e-3)
+    assert theta == pytest.approx(0.3, abs=1e-3)
+    assert measure.sideband_dbc(beta) == pytest.approx(20 * math.log10(0.005), abs=0.05)
+
+
+def test_phase_tone_doubles_and_turns_with_the_modulation():
+    single, _ = measure.phase_tone(modulated_edges(0.01), 50e6, 40e-9, 440e-9)
+    double, _ = measure.phase_tone(modulated_edges(0.02), 50e6, 40e-9, 440e-9)
+    assert measure.sideband_dbc(double) - measure.sideband_dbc(single) == pytest.approx(6.0206, abs=0.02)
+    _, inverted = measure.phase_tone(modulated_edges(-0.01), 50e6, 40e-9, 440e-9)
+    assert inverted == pytest.approx(math.remainder(0.3 + math.pi, 2 * math.pi), abs=1e-3)
+
+
+def test_phase_tone_ignores_the_loop_correction():
+    def correction(time):
+        return 1.5 * (1 - np.exp(-time / 150e-9)) * np.cos(2 * np.pi * 3e6 * time)
+    beta, _ = measure.phase_tone(modulated_edges(0.01, count=200, drift=correction), 50e6, 60e-9, 230e-9)
+    assert measure.sideband_dbc(beta) == pytest.approx(20 * math.log10(0.005), abs=1.0)
+    quiet, _ = measure.phase_tone(modulated_edges(0.0, count=200, drift=correction), 50e6, 60e-9, 230e-9)
+    assert measure.sideband_dbc(quiet) < -60
+
+
+def test_phase_tone_refuses_few_or_garbled_edges():
+    edges = modulated_edges(0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_tone(edges[::8], 50e6, 40e-9, 440e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_tone(edges, 50e6, 40e-9, 50e-9)
+    swapped = edges.copy()
+    swapped[[100, 101]] = swapped[[101, 100]]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_tone(swapped, 50e6, 40e-9, 440e-9)
+    garbled = edges.copy()
+    garbled[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.phase_tone(garbled, 50e6, 40e-9, 440e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_tone(edges, 50e6, 40e-9, 900e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.sideband_dbc(float("nan"))
+
+
+# BAND CHOICE
+
+def test_calibration_band_takes_the_nearest_serving_band_in_either_order():
+    below = {4: 700e6, 5: 785e6, 6: 930e6}
+    above = {4: 660e6, 5: 815e6, 6: 940e6}
+    assert measure.calibration_band(below, 16) == 5
+    assert measure.calibration_band(above, 16) == 5
+    assert measure.calibration_band({5: 720e6, 6: 870e6}, 16) == 6
+    assert measure.calibration_band({5: 870e6, 6: 720e6}, 16) == 5
+
+
+def test_calibration_band_holds_the_acceptance_edge():
+    # counts 85 and 107 lie within 12% of 96; 84 and 108 don't
+    assert measure.calibration_band({0: 85 * 8.34e6}, 16) == 0
+    assert measure.calibration_band({0: 107 * 8.34e6}, 16) == 0
+    assert measure.calibration_band({0: 84 * 8.34e6}, 16) is None
+    assert measure.calibration_band({0: 108 * 8.34e6}, 16) is None
+
+
+def test_worst_placement_picks_the_farthest_in_either_order():
+    bands = {band: 320e6 * 1.2 ** band for band in range(8)}
+    n, band, unserved = measure.worst_placement(bands, range(8, 17))
+    ratio = abs(math.log(bands[band] / (n * 50e6)))
+    for other in range(8, 17):
+        chosen = measure.calibration_band(bands, other)
+        assert abs(math.log(bands[chosen] / (other * 50e6))) <= ratio
+    assert unserved == []
+    first = {0: 410e6, 1: 455e6}
+    second = {0: 395e6, 1: 430e6}
+    assert measure.worst_placement(first, [8, 9]) == (8, 0, [])
+    assert measure.worst_placement(second, [8, 9]) == (9, 1, [])
+
+
+def test_worst_placement_lists_unserved_divisions_and_fails_when_none_serve():
+    assert measure.worst_placement({0: 400e6}, [8, 16])[2] == [16]
+    with pytest.raises(measure.MeasureError):
+        measure.worst_placement({0: 100e6}, [8, 16])
