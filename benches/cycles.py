@@ -15,12 +15,16 @@ CYCLES = 10
 
 def main():
     where = spice.corner()
-    target = loop.N * loop.FREF
-    band, _ = loop.choose_band(where, target)
-    fit, _, _ = loop.fit_oscillator(where, band)
-    vlock, kvco = loop.refine_lock_voltage(where, band, loop.lock_voltage(fit, target), target)
+    point = loop.lock_point(where, loop.N)
+    band, vlock, kvco = point["band"], point["vlock"], point["kvco"]
     print("# form: every block on transistors, started in lock")
-    print(f"# band {band}, preset control voltage {vlock:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V")
+    print(f"# vpre {point['vpre']:.3f} V, f(vpre) by band: "
+          + ", ".join(f"{b}: {f / 1e6:.0f}" for b, f in point["frequencies"].items()) + " MHz")
+    print(f"# band {band}, lock voltage {vlock:.4f} V (secant estimate {point['estimate']:.4f} V), "
+          f"Kvco {kvco / 1e6:.0f} MHz/V")
+    spice.figure("band", band)
+    spice.figure("lock_voltage_v", vlock)
+    spice.figure("kvco_mhz_per_v", kvco / 1e6)
 
     code = loop.pump_code(kvco)
     spice.figure("pump_code", code)
@@ -52,9 +56,13 @@ def main():
     power = -np.trapezoid(wave["ivdd"][inside], time[inside]) / (end - start) * where.vdd
     spice.figure("power_mw", power * 1e3)
 
+    # SPUR
+    beta, _ = measure.phase_tone(ring_edges, loop.FREF, start + 2 * loop.PERIOD, end)
+    spice.figure("phase_tone_mrad", beta * 1e3)
+    spice.figure("ref_spur_dbc", measure.sideband_dbc(beta))
     ripple = measure.tone_amplitude(time, wave["vtune"], loop.FREF, start + 2 * loop.PERIOD, end)
     spice.figure("ripple_uv", ripple * 1e6)
-    spice.figure("ref_spur_dbc", measure.spur_dbc(ripple, kvco, loop.FREF))
+    spice.figure("ripple_spur_dbc", measure.spur_dbc(ripple, kvco, loop.FREF))
 
     tclk_edges = measure.crossings(time, wave["tclk"], half)
     spice.figure("tclk_mhz", measure.frequency(tclk_edges, start, end) / 1e6)

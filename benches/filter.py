@@ -11,13 +11,13 @@ from clockgen import loop, measure, spice  # noqa: E402
 CODES = range(8)
 
 
-def filter_deck(where, band):
+def filter_deck(where, band, vlock):
     """Transimpedance from the pump output to vtune, with the stopped ring as the vtune load. ngspice's pole-zero
     analysis gave hundreds of spurious roots with the ring's devices in the circuit, so the roots are fitted."""
     bits = " ".join("vdd" if high else "0" for high in loop.bits3(band))
     return (spice.preamble(where, "loop filter with its vtune load")
             + "vdd vdd 0 {vdd}\n"
-            + "vbias vcp_dc 0 dc 0.85\nrbias vcp_dc vcp 1g\n"
+            + f"vbias vcp_dc 0 dc {vlock:.4f}\nrbias vcp_dc vcp 1g\n"
             + "iin 0 vcp dc 0 ac 1\n"
             + "xlf vcp vc1 vtune 0 lf\n"
             + "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
@@ -45,12 +45,13 @@ def margin(frequency, transimpedance, icp, kvco):
 
 def main():
     where = spice.corner()
-    band, _ = loop.choose_band(where, loop.N * loop.FREF)
-    fit, kvco, _ = loop.fit_oscillator(where, band)
-    print(f"# band {band} for N = 16, measured Kvco {kvco / 1e6:.1f} MHz/V")
+    point = loop.lock_point(where, loop.N)
+    band, vlock, kvco = point["band"], point["vlock"], point["kvco"]
+    print(f"# band {band} for N = 16 chosen at vpre {point['vpre']:.3f} V, lock voltage {vlock:.4f} V, "
+          f"Kvco there {kvco / 1e6:.1f} MHz/V")
     spice.figure("kvco_mhz_per_v", kvco / 1e6)
 
-    frequency, columns = spice.simulate(where, filter_deck(where, band), "filter", ["re", "im"])
+    frequency, columns = spice.simulate(where, filter_deck(where, band, vlock), "filter", ["re", "im"])
     transimpedance = columns["re"] + 1j * columns["im"]
     zero, pole2, pole3 = measure.filter_roots(frequency, transimpedance)
     spice.figure("zero_mhz", zero / 1e6)

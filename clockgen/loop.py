@@ -42,7 +42,7 @@ BEHAVIOURAL_PUMP = """
 * BEHAVIOURAL PUMP
 .model loop_switch sw(vt={half:g} vh=0.05 ron=1k roff=1e12)
 bpump 0 vcp i={icp:g}*(v(up)-v(dn))/{vdd:g}
-vpre pre 0 0.85
+vpre pre 0 {vpre:g}
 shold1 vcp pre hold 0 loop_switch
 shold2 vc1 pre hold 0 loop_switch
 cpump_load_up up 0 5f
@@ -61,8 +61,15 @@ xfb_drive fb_raw fb vdd 0 bench_drive
 """
 
 
+
 R1, C1, C2 = 20e3, 12e-12, 0.35e-12
 TARGET_FC = 3.2e6
+WINDOW = (0.45, 1.25)
+FIT_VOLTS = (0.45, 0.65, 0.85, 1.05, 1.25)
+CANDIDATE_BANDS = range(3, 8)   # bands that can serve N = 16 at some corner with a +/-35% ring spread
+SLOPE_STEP = 0.2
+START_ERROR = 3.6e-9
+RELEASE = 90e-9 + 12e-9
 
 
 def bandwidth(code, kvco, n=N):
@@ -80,26 +87,123 @@ def bits3(code):
     return [bool(code >> bit & 1) for bit in range(3)]
 
 
-def fit_oscillator(where, band):
-    """f(vtune) of one band at this corner from five points of the loaded ring, and the divider's delay."""
-    volts = [0.45, 0.65, 0.85, 1.05, 1.25]
-    frequencies, time, wave = decks.Sweep([(band, v) for v in volts]).run(where, f"fit_band{band}")
-    coefficients = np.polyfit(volts, frequencies, 2)
-    kvco = np.polyval(np.polyder(coefficients), volts[2])
-    return coefficients[::-1], kvco, dict(zip(volts, frequencies))
+# OPERATING POINT
+
+def preset_deck(where, hold=100e-9):
+    """Bias, pump and filter with hold set from the start, so vc1 ends at the pump's own vpre."""
+    text = spice.preamble(where, "pump and filter in hold") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += decks.level_source("hold", "hold", [(0, True)], where.vdd, series=100)
+    text += decks.level_source("low", "low", [(0, False)], where.vdd)
+    text += ("xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+             "xring_diode ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xcp vdd 0 low vdd low vdd vdd vdd vdd hold ib_cp ib_amp vcp vc1 cp\n"
+             "xlf vcp vc1 vtune 0 lf\n"
+             "cvtune_gate vtune 0 30f\n"
+             ".ic v(vc1)=0.85 v(vcp)=0.85 v(vtune)=0.85\n")
+    return text + spice.control(f"tran 0.1n {hold:.3e} 0 0.5n", "vpre.txt", "v(vc1) v(vcp)")
 
 
-def choose_band(where, target):
-    """The band whose frequency at 0.85 V lies nearest the target by ratio, as calibration chooses."""
-    frequencies, _, _ = decks.Sweep([(band, 0.85) for band in range(8)]).run(where, "bands")
-    band = int(np.argmin(np.abs(np.log(frequencies / target))))
-    return band, frequencies
+def preset_voltage(where):
+    """vc1 after 100 ns of hold: where calibration counts the bands and where every lock starts."""
+    time, wave = spice.simulate(where, preset_deck(where), "vpre", ["vc1", "vcp"])
+    last = time >= time[-1] - 5e-9
+    vpre = float(np.mean(wave["vc1"][last]))
+    if not WINDOW[0] <= vpre <= WINDOW[1]:
+        raise measure.MeasureError(f"vpre is {vpre:.3f} V, outside the control window")
+    return vpre
 
 
-def top_level(vdd, band, code, div_release, ring_start=1e-9):
-    """The clock generator at N = 16 and /1, its codes fixed, tile clock into 100 fF; ref and hold come from the deck."""
+def gain(fit, volts):
+    """Slope of the fitted f(vtune) at volts."""
+    return float(np.polyval(np.polyder(np.asarray(fit)[::-1]), volts))
+
+
+def lock_voltage(fit, target, near=0.85):
+    """The control voltage at which the fitted band runs at target, the root nearest `near` inside the window."""
+    roots = np.roots(np.r_[fit[::-1][:-1], fit[0] - target])
+    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0.3 <= root.real <= 1.5]
+    if not inside:
+        raise measure.MeasureError(f"the chosen band can't reach {target / 1e6:.0f} MHz inside the window")
+    return min(inside, key=lambda volts: abs(volts - near))
+
+
+# BAND CHOICE AND FIT
+
+def band_frequencies(where, vpre, bands=range(8), settle=6e-9, window=14e-9, name="bands"):
+    """Frequency of each band at vpre, as the calibration sweep sees it."""
+    bands = list(bands)
+    frequencies, _, _ = decks.Sweep([(band, vpre) for band in bands], settle=settle, window=window).run(where, name)
+    return dict(zip(bands, frequencies))
+
+
+def choose_band(where, target, vpre=None):
+    """The band that calibration stores for target / 50 MHz, judged at vpre, and every band's frequency there."""
+    vpre = preset_voltage(where) if vpre is None else vpre
+    frequencies = band_frequencies(where, vpre)
+    n = round(target / FREF)
+    band = measure.calibration_band(frequencies, n)
+    if band is None:
+        raise measure.MeasureError(f"no band serves N = {n} at vpre {vpre:.3f} V")
+    return band, np.array([frequencies[b] for b in range(8)])
+
+
+def fit_bands(where, bands):
+    """f(vtune) of each band at this corner, a quadratic through five points of the loaded ring, lowest power first."""
+    bands = list(dict.fromkeys(bands))
+    settings = [(band, volts) for band in bands for volts in FIT_VOLTS]
+    frequencies, _, _ = decks.Sweep(settings).run(where, "fit")
+    size = len(FIT_VOLTS)
+    return {band: np.polyfit(FIT_VOLTS, frequencies[k * size:(k + 1) * size], 2)[::-1] for k, band in enumerate(bands)}
+
+
+def fit_oscillator(where, band, target=N * FREF, near=0.85):
+    """Fit of one band, its gain at the lock voltage for target, and the fitted points."""
+    fit = fit_bands(where, [band])[band]
+    return fit, gain(fit, lock_voltage(fit, target, near)), dict(zip(FIT_VOLTS, np.polyval(fit[::-1], FIT_VOLTS)))
+
+
+def refine_lock_voltage(where, band, vlock, target, step=0.02, name="refine"):
+    """Two longer-settled points on either side of the estimated lock voltage, interpolated to the target."""
+    sweep = decks.Sweep([(band, vlock - step), (band, vlock + step)], settle=12e-9)
+    frequencies, _, _ = sweep.run(where, name)
+    slope = (frequencies[1] - frequencies[0]) / (2 * step)
+    if slope <= 0:
+        raise measure.MeasureError("the ring does not speed up with vtune near the lock voltage")
+    return vlock - step + (target - frequencies[0]) / slope, slope
+
+
+def lock_point(where, n=N):
+    """Band, lock voltage and gain there for N, from two short sweeps.
+    The first measures the likely bands at vpre and 0.2 V away, which chooses the band and estimates the lock
+    voltage by a secant, and the second refines it."""
+    target = n * FREF
+    vpre = preset_voltage(where)
+    step = SLOPE_STEP if vpre + SLOPE_STEP <= WINDOW[1] else -SLOPE_STEP
+    bands = list(CANDIDATE_BANDS)
+    settings = [(band, volts) for band in bands for volts in (vpre, vpre + step)]
+    frequencies, _, _ = decks.Sweep(settings, window=10e-9).run(where, "bands")
+    at_vpre = dict(zip(bands, frequencies[0::2]))
+    band = measure.calibration_band(at_vpre, n)
+    if band is None:
+        raise measure.MeasureError(f"no band from {bands[0]} to {bands[-1]} serves N = {n} at vpre {vpre:.3f} V")
+    if band == bands[0] and at_vpre[band] > target:
+        raise measure.MeasureError(f"band {band} serves from above, so a band below the sweep may lie nearer")
+    index = bands.index(band)
+    slope = (frequencies[2 * index + 1] - frequencies[2 * index]) / step
+    if slope <= 0:
+        raise measure.MeasureError(f"band {band} does not speed up with vtune")
+    estimate = min(max(vpre + (target - at_vpre[band]) / slope, WINDOW[0]), WINDOW[1])
+    vlock, kvco = refine_lock_voltage(where, band, estimate, target)
+    return {"vpre": vpre, "band": band, "frequencies": at_vpre, "estimate": estimate, "vlock": vlock, "kvco": kvco}
+
+
+# SETTLING RUN
+
+def top_level(vdd, band, code, div_release, ring_start=1e-9, n=N):
+    """The clock generator at N and /1, its codes fixed, tile clock into 100 fF; ref and hold come from the deck."""
     names = ["n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2"]
-    levels = [False, False, False, True] + bits3(band) + bits3(code)
+    levels = [bool(n - 8 >> bit & 1) for bit in range(4)] + bits3(band) + bits3(code)
     text = "".join(decks.level_source(name, f"b{name}", [(0, high)], vdd) for name, high in zip(names, levels))
     text += decks.level_source("ring_en", "ring_en", [(0, False), (ring_start, True)], vdd)
     text += decks.level_source("div_rst_b", "div_rst_b", [(0, False), (div_release, True)], vdd)
@@ -107,22 +211,22 @@ def top_level(vdd, band, code, div_release, ring_start=1e-9):
                    "0 0 0 0 vdd vdd fb late tclk clockgen\ncload tclk 0 100f\n")
 
 
-def settling_deck(where, form, band, code, fit, start_error, release, stop):
-    """One settling run at N = 16 from the preset filter and codes, hold released at `release`."""
+def settling_deck(where, form, band, code, fit, start_error, release, stop, n=N, vpre=0.85, name="settle"):
+    """One settling run at N from the preset filter and codes, hold released at `release`."""
     vdd = where.vdd
-    text = spice.preamble(where, f"settling run, {form} form") + f'.include "{decks.BENCH_PARTS}"\n'
+    text = spice.preamble(where, f"settling run at N = {n}, {form} form") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
     text += decks.clock_source("ref", "ref", PERIOD, delay=PERIOD / 4)
     text += decks.level_source("hold", "hold", [(0, True), (release, False)], vdd, series=100)
     first_ref = PERIOD / 4 + math.ceil((release - PERIOD / 4) / PERIOD) * PERIOD
     if form == "full":
-        fvco = np.polyval(fit[::-1], 0.85)
+        fvco = np.polyval(fit[::-1], vpre)
         # The divider's first edge comes N ring cycles after its release, so the release sets the starting error.
-        text += top_level(vdd, band, code, first_ref + start_error - N / fvco)
+        text += top_level(vdd, band, code, first_ref + start_error - n / fvco, n=n)
         probes = "v(ref) v(fb) v(xdut.vtune) v(xdut.vcp)"
     else:
         text += "xlf vcp vc1 vtune 0 lf\n"
-        values = dict(lo=0.45 * vdd, hi=0.55 * vdd, vdd=vdd, half=vdd / 2, icp=(code + 1) * 12e-6)
+        values = dict(lo=0.45 * vdd, hi=0.55 * vdd, vdd=vdd, half=vdd / 2, icp=(code + 1) * 12e-6, vpre=vpre)
         transistors = TRANSISTOR_BLOCKS[form]
         text += ("xpfd vdd 0 ref fb hold up up_b dn dn_b late pfd\n" if "pfd" in transistors
                  else BEHAVIOURAL_PFD.format(**values))
@@ -138,20 +242,22 @@ def settling_deck(where, form, band, code, fit, start_error, release, stop):
             text += BEHAVIOURAL_PUMP.format(**values) + "cvtune_gate vtune 0 30f\n"
         # Offset so that the first fb edge after the release lags the first ref edge by start_error.
         offset = (first_ref + start_error) * FREF % 1.0
-        text += BEHAVIOURAL_OSC.format(a0=fit[0], a1=fit[1], a2=fit[2], vdd=vdd, f0=N * FREF, half=vdd / 2, fref=FREF,
-                                       n=N, offset=offset)
+        text += BEHAVIOURAL_OSC.format(a0=fit[0], a1=fit[1], a2=fit[2], vdd=vdd, f0=n * FREF, half=vdd / 2, fref=FREF,
+                                       n=n, offset=offset)
         text += "cfb fb 0 10f\n"
         probes = "v(ref) v(fb) v(vtune) v(vcp)"
-    text += spice.control(f"tran 10p {stop:.4e} 0 100p", "settle.txt", probes)
+    text += spice.control(f"tran 10p {stop:.4e} 0 100p", f"{name}.txt", probes)
     return text
 
 
-def settle(where, form, band, code, fit, start_error=3.6e-9, release=90e-9 + 12e-9, cycles=150):
+def settle(where, form, band, code, fit, start_error=START_ERROR, release=RELEASE, cycles=150, n=N, vpre=0.85,
+           name="settle"):
     """Run the settling deck and measure the phase error at the PFD's inputs."""
     stop = release + cycles * PERIOD
-    text = settling_deck(where, form, band, code, fit, start_error, release, stop)
-    time, wave = spice.simulate(where, text, "settle", ["ref", "fb", "vtune", "vcp"])
-    (where.folder / "release.txt").write_text(f"{release:.6e}\n")
+    text = settling_deck(where, form, band, code, fit, start_error, release, stop, n, vpre, name)
+    time, wave = spice.simulate(where, text, name, ["ref", "fb", "vtune", "vcp"])
+    if name == "settle":
+        (where.folder / "release.txt").write_text(f"{release:.6e}\n")
     half = where.vdd / 2
     ref_edges = measure.crossings(time, wave["ref"], half)
     fb_edges = measure.crossings(time, wave["fb"], half)
@@ -160,25 +266,78 @@ def settle(where, form, band, code, fit, start_error=3.6e-9, release=90e-9 + 12e
     return time, wave, paired, errors
 
 
-def lock_voltage(fit, target):
-    """The control voltage at which the fitted band runs at target, inside the window."""
-    roots = np.roots(np.r_[fit[::-1][:-1], fit[0] - target])
-    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0.3 <= root.real <= 1.5]
-    if not inside:
-        raise measure.MeasureError(f"the chosen band can't reach {target / 1e6:.0f} MHz inside the window")
-    return min(inside, key=lambda volts: abs(volts - 0.85))
+def settling_case(where, form, n, band, fit, vpre, name):
+    """Pump code from the gain at the lock voltage, then one settling run from vpre."""
+    target = n * FREF
+    try:
+        vlock = lock_voltage(fit, target, vpre)
+        kvco = gain(fit, vlock)
+    except measure.MeasureError as missed:
+        # Run it anyway with the gain at the window's end, so the miss shows as a lock error, not a crash.
+        print(f"# {missed}")
+        vlock = None
+        kvco = gain(fit, WINDOW[1] if np.polyval(fit[::-1], vpre) < target else WINDOW[0])
+    code = pump_code(kvco, n)
+    time, wave, paired, errors = settle(where, form, band, code, fit, n=n, vpre=vpre, name=name)
+    figures = measure.lock_figures(paired, errors)
+    settled = measure.settle_time(paired, errors, 100e-12)
+    return {"n": n, "band": band, "code": code, "fit": fit, "vlock": vlock, "kvco": kvco, "start_error": START_ERROR,
+            "release": RELEASE, "paired": paired, "errors": errors, "time": time, "wave": wave, "figures": figures,
+            "settled": settled}
 
 
-def refine_lock_voltage(where, band, vlock, target, step=0.02):
-    """A second, longer-settled measurement on either side of the fitted voltage, interpolated to the target.
-    The quadratic fit alone was 1 to 2% off near the top of the window at ss_hot."""
-    sweep = decks.Sweep([(band, vlock - step), (band, vlock + step)], settle=20e-9)
-    frequencies, _, _ = sweep.run(where, "refine")
-    slope = (frequencies[1] - frequencies[0]) / (2 * step)
-    if slope <= 0:
-        raise measure.MeasureError("the ring does not speed up with vtune near the lock voltage")
-    return vlock - step + (target - frequencies[0]) / slope, slope
+def settling_bench(where, form="split", worst=True):
+    """Band choice at vpre, fit and the settling run at N = 16, then the worst-placed band that calibration can
+    store at this corner; prints the loop bench's figures and returns the N = 16 run."""
+    vpre = preset_voltage(where)
+    frequencies = band_frequencies(where, vpre)
+    band = measure.calibration_band(frequencies, N)
+    if band is None:
+        raise measure.MeasureError(f"no band serves N = {N} at vpre {vpre:.3f} V")
+    worst_n, worst_band, unserved = measure.worst_placement(frequencies, range(8, 17), FREF)
+    fits = fit_bands(where, [band, worst_band] if worst else [band])
 
+    print(f"# form: {form}, {FORMS[form]}")
+    print(f"# f(vpre) by band: " + ", ".join(f"{frequencies[b] / 1e6:.0f}" for b in range(8)) + " MHz")
+    if unserved:
+        print("# no band serves N = " + ", ".join(map(str, unserved)) + " at vpre")
+    spice.figure("vpre_v", vpre)
+    spice.figure("band", band)
+
+    result = settling_case(where, form, N, band, fits[band], vpre, "settle")
+    if result["vlock"] is not None:
+        spice.figure("lock_voltage_v", result["vlock"])
+    spice.figure("kvco_mhz_per_v", result["kvco"] / 1e6)
+    spice.figure("pump_code", result["code"])
+    report(result, "")
+    result.update(vpre=vpre, frequencies=frequencies)
+
+    if worst:
+        case = settling_case(where, form, worst_n, worst_band, fits[worst_band], vpre, "settle_worst")
+        placement = frequencies[worst_band] / (worst_n * FREF) - 1
+        print(f"# worst-placed band: band {worst_band} for N = {worst_n}, {placement * 100:+.1f}% from the target at vpre")
+        spice.figure("worst_n", worst_n)
+        spice.figure("worst_band", worst_band)
+        spice.figure("worst_placement_pct", placement * 100)
+        spice.figure("worst_kvco_mhz_per_v", case["kvco"] / 1e6)
+        spice.figure("worst_pump_code", case["code"])
+        report(case, "worst_")
+        result["worst"] = case
+    return result
+
+
+def report(case, prefix):
+    figures, paired, settled = case["figures"], case["paired"], case["settled"]
+    spice.figure(f"{prefix}start_error_ps", figures["start"] * 1e12)
+    spice.figure(f"{prefix}lock_error_ps", figures["lock"] * 1e12)
+    spice.figure(f"{prefix}static_error_ps", figures["static"] * 1e12)
+    if settled is not None:
+        spice.figure(f"{prefix}settle_us", (settled - paired[0]) * 1e6)
+    if settled is None or settled > paired[-20]:
+        print(f"# {prefix or 'main '}run ended before the phase error stayed within 100 ps for 20 cycles")
+
+
+# TEN CYCLES ON TRANSISTORS
 
 def cycles_deck(where, band, code, vlock, start_error, cycles):
     """The whole transistor loop started in lock at N = 16, fb placed about start_error after ref. The first ref
@@ -197,29 +356,3 @@ def cycles_deck(where, band, code, vlock, start_error, cycles):
     text += spice.control(f"tran 5p {stop:.4e} 0 20p", "cycles.txt",
                           "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk)")
     return text, first_ref, stop
-
-
-def settling_bench(where, form="split"):
-    """Band choice, fit and the settling run of the loop bench, its figures printed."""
-    band, frequencies = choose_band(where, N * FREF)
-    fit, kvco, points = fit_oscillator(where, band)
-    print(f"# form: {form}, {FORMS[form]}")
-    print(f"# band {band} chosen, f(0.85 V) by band: " + ", ".join(f"{f / 1e6:.0f}" for f in frequencies) + " MHz")
-    spice.figure("band", band)
-    spice.figure("kvco_mhz_per_v", kvco / 1e6)
-    code = pump_code(kvco)
-    spice.figure("pump_code", code)
-
-    start_error, release = 3.6e-9, 90e-9 + 12e-9
-    time, wave, paired, errors = settle(where, form, band, code, fit, start_error, release)
-    figures = measure.lock_figures(paired, errors)
-    settled = measure.settle_time(paired, errors, 100e-12)
-    spice.figure("start_error_ps", figures["start"] * 1e12)
-    spice.figure("lock_error_ps", figures["lock"] * 1e12)
-    spice.figure("static_error_ps", figures["static"] * 1e12)
-    if settled is not None:
-        spice.figure("settle_us", (settled - paired[0]) * 1e6)
-    if settled is None or settled > paired[-20]:
-        print("# the run ended before the phase error stayed within 100 ps for 20 cycles")
-    return {"band": band, "code": code, "fit": fit, "kvco": kvco, "start_error": start_error, "release": release,
-            "paired": paired, "errors": errors, "time": time, "wave": wave}
