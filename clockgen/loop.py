@@ -298,7 +298,7 @@ def settling_bench(where, form="split", worst=True):
     fits = fit_bands(where, [band, worst_band] if worst else [band])
 
     print(f"# form: {form}, {FORMS[form]}")
-    print(f"# f(vpre) by band: " + ", ".join(f"{frequencies[b] / 1e6:.0f}" for b in range(8)) + " MHz")
+    print("# f(vpre) by band: " + ", ".join(f"{frequencies[b] / 1e6:.0f}" for b in range(8)) + " MHz")
     if unserved:
         print("# no band serves N = " + ", ".join(map(str, unserved)) + " at vpre")
     spice.figure("vpre_v", vpre)
@@ -313,7 +313,11 @@ def settling_bench(where, form="split", worst=True):
     result.update(vpre=vpre, frequencies=frequencies)
 
     if worst:
-        case = settling_case(where, form, worst_n, worst_band, fits[worst_band], vpre, "settle_worst")
+        if (worst_n, worst_band) == (N, band):
+            print("# the worst-placed band is the one for N = 16, so its run is not repeated")
+            case = dict(result)
+        else:
+            case = settling_case(where, form, worst_n, worst_band, fits[worst_band], vpre, "settle_worst")
         placement = frequencies[worst_band] / (worst_n * FREF) - 1
         print(f"# worst-placed band: band {worst_band} for N = {worst_n}, {placement * 100:+.1f}% from the target at vpre")
         spice.figure("worst_n", worst_n)
@@ -334,7 +338,8 @@ def report(case, prefix):
     if settled is not None:
         spice.figure(f"{prefix}settle_us", (settled - paired[0]) * 1e6)
     if settled is None or settled > paired[-20]:
-        print(f"# {prefix or 'main '}run ended before the phase error stayed within 100 ps for 20 cycles")
+        run = "worst-placed band's run" if prefix else "run at N = 16"
+        print(f"# the {run} ended before the phase error stayed within 100 ps for 20 cycles")
 
 
 # TEN CYCLES ON TRANSISTORS
