@@ -47,3 +47,25 @@ cycles, filter and spacing run.
 | sweepcount | 8.0 min | 7.4 min | 8.5 min |
 
 The spec check took 21 minutes in all, and the planted fault then reruns the loop bench at tt.
+
+## Bench times with the band chosen at vpre
+
+The loop bench now runs a second settling run for the worst-placed band (unless that band is the one for N = 16),
+and the ten-cycle bench replaced its three ring sweeps (all bands at 0.85 V, a five-point fit, the refine) with a
+sweep of bands 3 to 7 at vpre and 0.2 V away, then the refine. Its sweeps took 2.8 minutes before and 2.2 to 2.4
+minutes after, so the ten-cycle deck itself (16 to 19 minutes) sets the bench's time.
+
+The times below are wall times of `signoff sim signoff/clockgen.toml BENCH --corner CORNER`, one bench at a time
+beside five to ten simulations of other work on the eight cores (load average near 11), on commits 764d49d
+(before) and c2554c0 to 390f068 (after).
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop, before | 8.0 min | not run | not run |
+| loop | 13.5 min | 8.3 min | 16.9 min |
+| cycles, before | 18.3 min | not run | not run |
+| cycles | 18.7 min | 17.7 min | 21.1 min |
+| filter | 1.9 min | 1.7 min | 2.1 min |
+
+The loop bench is given 40 minutes and the cycles bench 45 minutes (`minutes` in signoff/clockgen.toml), at least
+twice the longest time above. The filter bench stays under 10 minutes and keeps the default limit.
