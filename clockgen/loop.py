@@ -61,7 +61,6 @@ xfb_drive fb_raw fb vdd 0 bench_drive
 """
 
 
-
 R1, C1, C2 = 20e3, 12e-12, 0.35e-12
 TARGET_FC = 3.2e6
 WINDOW = (0.45, 1.25)
@@ -158,9 +157,10 @@ def fit_bands(where, bands):
 
 
 def fit_oscillator(where, band, target=N * FREF, near=0.85):
-    """Fit of one band, its gain at the lock voltage for target, and the fitted points."""
-    fit = fit_bands(where, [band])[band]
-    return fit, gain(fit, lock_voltage(fit, target, near)), dict(zip(FIT_VOLTS, np.polyval(fit[::-1], FIT_VOLTS)))
+    """Fit of one band, its gain at the lock voltage for target, and the measured points."""
+    frequencies, _, _ = decks.Sweep([(band, volts) for volts in FIT_VOLTS]).run(where, f"fit_band{band}")
+    fit = np.polyfit(FIT_VOLTS, frequencies, 2)[::-1]
+    return fit, gain(fit, lock_voltage(fit, target, near)), dict(zip(FIT_VOLTS, frequencies))
 
 
 def refine_lock_voltage(where, band, vlock, target, step=0.02, name="refine"):
