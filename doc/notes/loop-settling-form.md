@@ -57,12 +57,12 @@ minutes after, so the ten-cycle deck itself (16 to 19 minutes) sets the bench's 
 
 The times below are wall times of `signoff sim signoff/clockgen.toml BENCH --corner CORNER`, one bench at a time
 beside five to ten simulations of other work on the eight cores (load average near 11), on commits 764d49d
-(before) and c2554c0 to 390f068 (after).
+(before) and c2554c0 to e2a4367 (after). The loop bench ran twice at tt.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | loop, before | 8.0 min | not run | not run |
-| loop | 13.5 min | 8.3 min | 16.9 min |
+| loop | 13.5 and 12.7 min | 8.3 min | 16.9 min |
 | cycles, before | 18.3 min | not run | not run |
 | cycles | 18.7 min | 17.7 min | 21.1 min |
 | filter | 1.9 min | 1.7 min | 2.1 min |
