@@ -12,6 +12,6 @@ Settling runs of the loop bench (split form, schematic, `signoff sim` on commits
 | ss_hot | 0.750 V | 7 (875 MHz) | 0.531 V | 394 MHz/V | 3 | 44.1 ps | 7 for N = 16, +9.3% | 44.1 ps |
 | ff_cold | 0.928 V | 5 (861 MHz) | 0.832 V | 602 MHz/V | 1 | 8.5 ps | 1 for N = 8, +9.9% | 2.5 ps |
 
-- Before the change, Kvco at 0.85 V was 429, 256 and 595 MHz/V (filter bench, clean-clone run of 51b5ceb), and the loop bench used pump codes 2, 5 and 1. At ss_hot the band for N = 16 now locks only 81 mV above the bottom of the window, where the slope is about half as large again as at 0.85 V, so the code dropped from 5 to 3.
+- Before the change, Kvco at 0.85 V was 429, 256 and 595 MHz/V (filter bench, clean-clone run of 51b5ceb), and the loop bench used pump codes 2, 5 and 1. At ss_hot the band chosen at vpre for N = 16 is band 7, which locks only 81 mV above the bottom of the window with a slope of 394 MHz/V, so the code dropped from 5 to 3. The band chosen at 0.85 V before is not in the recorded figures.
 - The ten-cycle and filter benches refine the lock voltage with two longer-settled points 20 mV either side of it. They find 0.728, 0.543 and 0.829 V at tt, ss_hot and ff_cold, against 0.721, 0.531 and 0.832 V from the loop bench's quadratic fit, and a local slope of 493, 337 and 654 MHz/V. The quadratic's slope is 15% high at ss_hot, near the bottom of the window, but both give the same pump code at every corner.
 - With the local slope the filter bench's worst margin over the codes that put the bandwidth in 2 to 5 MHz is 48.9, 46.5 and 47.9 deg at tt, ss_hot and ff_cold, against 47.0, 44.9 and 49.6 deg with the slope at 0.85 V. The higher gain at ss_hot moves the serving codes down, away from code 6, which had the 44.9 deg.
