@@ -1,0 +1,263 @@
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from clockgen import decks, loop, measure, spice
+
+PERIOD = decks.FREF ** -1
+BANDS = range(8)
+CODES = range(8)
+WORKERS = 3
+
+# Control voltages of the oscillator table. The last point is the supply itself, where the V-to-I saturates.
+TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
+
+# fb less ref for each comparison of the PFD bench: in lock, then lags and leads across the late threshold
+PFD_ZERO = [0.0] * 3
+PFD_LAGS = [round(0.6e-9 + 0.1e-9 * k, 12) for k in range(11)]
+PFD_ERRORS = PFD_ZERO + PFD_LAGS + PFD_ZERO + [-error for error in PFD_LAGS] + [0.0]
+PFD_FIRST = 20e-9
+
+DIV_CLOCK = 1.25e-9
+DIV_RELEASE = 20.3e-9
+
+
+def run_name(where):
+    """The run that made a set of parameters: bench, corner and commit."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown commit"
+    return f"signoff sim signoff/clockgen.toml model --corner {where.name} (vdd {where.vdd:g} V, {where.temp:g} C), {commit}"
+
+
+def models_lines(where):
+    """The corner's header, with the kit's root left as $PDK_ROOT so that the parameters travel."""
+    root = os.environ.get("PDK_ROOT", "")
+    lines = where.header.read_text().splitlines()
+    return [line.replace(root, "$PDK_ROOT") if root else line for line in lines]
+
+
+# OSCILLATOR TABLE
+
+def table_volts(where):
+    return [*TABLE_VOLTS, where.vdd]
+
+
+def oscillator_sweeps(where):
+    """The loaded-ring sweep split into three decks of whole bands."""
+    volts = table_volts(where)
+    groups = [(0, 1, 2), (3, 4, 5), (6, 7)]
+    # A 22 ns window keeps three edges of band 0 at 0.3 V at the slow corners.
+    return [(f"table{index}", decks.Sweep([(band, v) for band in group for v in volts], window=22e-9), group)
+            for index, group in enumerate(groups)]
+
+
+# PUMP CURVES AND PRESET LEVEL
+
+def pump_deck(where):
+    """Every code with up alone and dn alone on, vcp swept by DC, and one pump in hold on its filter."""
+    text = spice.preamble(where, "pump currents over vcp and preset level")
+    text += "vdd vdd 0 {vdd}\nvsweep sweep 0 0.8\n"
+    text += "rhigh high vdd 1k\nrlow low 0 1k\n"
+    for code in CODES:
+        bits = ["high" if high else "low" for high in loop.bits3(code)]
+        for side, (up, up_b, dn, dn_b) in {"up": ("high", "low", "low", "high"),
+                                          "dn": ("low", "high", "high", "low")}.items():
+            name = f"{side}{code}"
+            text += (f"xbias_{name} vdd 0 ib_cp_{name} ib_amp_{name} ib_ring_{name} bias\n"
+                     f"xd_{name} ib_ring_{name} ib_ring_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+                     f"xcp_{name} vdd 0 {up} {up_b} {dn} {dn_b} {' '.join(bits)} low ib_cp_{name} ib_amp_{name} "
+                     f"vcp_{name} vc1_{name} cp\n"
+                     f"vm_{name} sweep vcp_{name} 0\n"
+                     f"xlf_{name} vcp_{name} vc1_{name} vtune_{name} 0 lf\n")
+    text += ("xbias_hold vdd 0 ib_cp_hold ib_amp_hold ib_ring_hold bias\n"
+             "xd_hold ib_ring_hold ib_ring_hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xcp_hold vdd 0 low high low high high low low high ib_cp_hold ib_amp_hold vcp_hold vc1_hold cp\n"
+             "xlf_hold vcp_hold vc1_hold vtune_hold 0 lf\ncvtune_hold vtune_hold 0 30f\n")
+    probes = " ".join(f"i(vm_up{code}) i(vm_dn{code})" for code in CODES) + " v(vcp_hold)"
+    return text + spice.control(f"dc vsweep 0 {where.vdd:.3f} 0.05", "pump.txt", probes)
+
+
+def read_pump(where):
+    columns = [f"{side}{code}" for code in CODES for side in ("up", "dn")] + ["vpre"]
+    volts, wave = measure.read_table(where.folder / "pump.txt", columns)
+    if volts.size < 10:
+        raise measure.MeasureError("the pump sweep returned fewer than ten points")
+    # vm_ carries current from the sweep into vcp: negative while the pump sources
+    up = {code: (-wave[f"up{code}"]).tolist() for code in CODES}
+    down = {code: wave[f"dn{code}"].tolist() for code in CODES}
+    for code in CODES:
+        middle = np.argmin(np.abs(volts - 0.85))
+        expected = (code + 1) * 12e-6
+        for side, values in (("up", up), ("down", down)):
+            if not 0.5 * expected < values[code][middle] < 1.5 * expected:
+                raise measure.MeasureError(f"pump code {code} {side} gives {values[code][middle] * 1e6:.1f} uA at "
+                                           f"0.85 V, expected near {expected * 1e6:.0f} uA")
+    return {"volts": volts.tolist(), "up": up, "down": down}, float(wave["vpre"][0])
+
+
+# PFD
+
+def pfd_deck(where):
+    """PFD on the pump's steering inputs, ref and fb from pulse trains with the errors of PFD_ERRORS."""
+    ref = [PFD_FIRST + k * PERIOD for k in range(len(PFD_ERRORS))]
+    fb = [time + error for time, error in zip(ref, PFD_ERRORS)]
+    text = spice.preamble(where, "PFD delays, minimum pulse and late threshold") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += decks.pulse_train("ref", "ref", ref, PERIOD / 2, where.vdd)
+    text += decks.pulse_train("fb", "fb", fb, PERIOD / 2, where.vdd)
+    text += decks.level_source("clr", "clr", [(0, True), (10e-9, False)], where.vdd, series=100)
+    text += "xpfd vdd 0 ref fb clr up up_b dn dn_b late pfd\n"
+    text += "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+    text += "xd_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+    text += "xcp vdd 0 up up_b dn dn_b vdd vdd 0 clr ib_cp ib_amp vcp vc1 cp\n"
+    text += "xlf vcp vc1 vtune 0 lf\ncvtune vtune 0 30f\nclate late 0 5f\n"
+    stop = PFD_FIRST + (len(PFD_ERRORS) + 0.2) * PERIOD
+    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "pfd.txt", "v(ref) v(fb) v(up) v(dn) v(late)")
+
+
+def late_threshold(errors, flags):
+    """Error between the largest that left late low and the smallest that set it, for errors of one sign."""
+    errors = np.asarray(errors, dtype=float)
+    flags = np.asarray(flags, dtype=bool)
+    order = np.argsort(errors)
+    errors, flags = errors[order], flags[order]
+    if not flags.any() or flags.all():
+        raise measure.MeasureError("the late threshold lies outside the errors tried")
+    first = np.nonzero(flags)[0][0]
+    if not flags[first:].all():
+        raise measure.MeasureError("late is not monotonic in the phase error")
+    return 0.5 * (errors[first - 1] + errors[first])
+
+
+def read_pfd(where):
+    time, wave = measure.read_table(where.folder / "pfd.txt", ["ref", "fb", "up", "dn", "late"])
+    half = where.vdd / 2
+    rises = measure.crossings(time, wave["ref"], half)
+    falls = measure.crossings(time, wave["ref"], half, "fall")
+    if rises.size != len(PFD_ERRORS):
+        raise measure.MeasureError(f"{rises.size} ref edges seen in the PFD bench, {len(PFD_ERRORS)} sent")
+    up_rises = measure.crossings(time, wave["up"], half)
+    dn_rises = measure.crossings(time, wave["dn"], half)
+
+    # edge delays and the minimum pulse, from the comparisons in lock after the first
+    up_falls = measure.crossings(time, wave["up"], half, "fall")
+    delays, widths = [], []
+    for index, error in enumerate(PFD_ERRORS):
+        if error != 0 or index == 0:
+            continue
+        edge = rises[index]
+        for rising in (up_rises, dn_rises):
+            near = rising[(rising > edge - 0.5e-9) & (rising < edge + 2e-9)]
+            if near.size == 0:
+                raise measure.MeasureError(f"no up or dn pulse at comparison {index}")
+            delays.append(near[0] - edge)
+        start = up_rises[(up_rises > edge - 0.5e-9) & (up_rises < edge + 2e-9)][0]
+        widths.append(up_falls[up_falls > start][0] - start)
+
+    # late as the controller reads it at the next rising edge of ref
+    flags = [np.interp(rises[index + 1] - 50e-12, time, wave["late"]) > half for index in range(len(PFD_ERRORS) - 1)]
+    lags = [(e, f) for e, f in zip(PFD_ERRORS, flags) if e > 0 or e == 0]
+    leads = [(-e, f) for e, f in zip(PFD_ERRORS, flags) if e < 0 or e == 0]
+    lag_threshold = late_threshold(*zip(*lags))
+    lead_threshold = late_threshold(*zip(*leads))
+
+    changes = np.sort(np.r_[measure.crossings(time, wave["late"], half),
+                            measure.crossings(time, wave["late"], half, "fall")])
+    late_delays = [change - falls[falls < change][-1] for change in changes if np.any(falls < change)]
+    if not late_delays:
+        raise measure.MeasureError("late never changed in the PFD bench")
+    return {"edge_delay": float(np.mean(delays)), "min_pulse": float(np.median(widths)),
+            "late_lag": float(lag_threshold), "late_lead": float(lead_threshold),
+            "late_delay": float(np.mean(late_delays))}
+
+
+# DIVIDER
+
+def divider_deck(where):
+    """The divider at N = 16 from an 800 MHz clock with real edges, released from reset."""
+    text = spice.preamble(where, "divider delay") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += decks.clock_source("clk", "clk", DIV_CLOCK, delay=1e-9, edge=50e-12)
+    text += decks.level_source("rst_b", "rst_b", [(0, False), (DIV_RELEASE, True)], where.vdd)
+    text += "xdiv vdd 0 clk 0 0 0 vdd rst_b fb div\ncfb fb 0 10f\n"
+    stop = DIV_RELEASE + 3.2 * 16 * DIV_CLOCK
+    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "divider.txt", "v(clk) v(fb)")
+
+
+def read_divider(where):
+    time, wave = measure.read_table(where.folder / "divider.txt", ["clk", "fb"])
+    half = where.vdd / 2
+    clocks = measure.crossings(time, wave["clk"], half)
+    fb = measure.crossings(time, wave["fb"], half)
+    fb = fb[fb > DIV_RELEASE]
+    if fb.size < 2:
+        raise measure.MeasureError("the divider gave fewer than two fb edges after its release")
+    first = np.count_nonzero((clocks > DIV_RELEASE) & (clocks < fb[0]))
+    if first != 16:
+        raise measure.MeasureError(f"the first fb edge came {first} clocks after the release, not 16")
+    delays = [edge - clocks[clocks < edge][-1] for edge in fb]
+    return {"delay": float(np.mean(delays)), "first_count": int(first)}
+
+
+# FILTER
+
+def filter_deck(where, bias):
+    """Transimpedance of lf into every band's stopped ring as the vtune load, each at the preset level."""
+    text = spice.preamble(where, "loop filter with its vtune load, every band", klu=False)
+    text += "vdd vdd 0 {vdd}\n"
+    text += "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+    text += "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+    text += "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+    probes = []
+    for band in BANDS:
+        bits = " ".join("vdd" if high else "0" for high in loop.bits3(band))
+        text += (f"vbias{band} vcp_dc{band} 0 dc {bias:.4f}\nrbias{band} vcp_dc{band} vcp{band} 1g\n"
+                 f"iin{band} 0 vcp{band} dc 0 ac 1\n"
+                 f"xlf{band} vcp{band} vc1_{band} vtune{band} 0 lf\n"
+                 f"xring{band} vdd 0 vtune{band} {bits} 0 ib_ring r0_{band} r45_{band} r90_{band} r135_{band} "
+                 f"r180_{band} r225_{band} r270_{band} r315_{band} ring\n")
+        probes.append(f"real(v(vtune{band})) imag(v(vtune{band}))")
+    return text + spice.control("ac dec 40 10k 2g", "filter.txt", " ".join(probes))
+
+
+def read_filter(where):
+    names = [f"{part}{band}" for band in BANDS for part in ("re", "im")]
+    frequency, wave = measure.read_table(where.folder / "filter.txt", names)
+    return frequency, {band: wave[f"re{band}"] + 1j * wave[f"im{band}"] for band in BANDS}
+
+
+# ALL BLOCKS
+
+def measure_blocks(where):
+    """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters
+    with the filter's transimpedance beside them."""
+    jobs = {"pump": lambda: spice.run(pump_deck(where), where.folder / "pump.sp"),
+            "pfd": lambda: spice.run(pfd_deck(where), where.folder / "pfd.sp"),
+            "divider": lambda: spice.run(divider_deck(where), where.folder / "divider.sp")}
+    for name, sweep, _ in oscillator_sweeps(where):
+        jobs[name] = (lambda sweep=sweep, name=name: sweep.run(where, name)[0])
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    volts = table_volts(where)
+    table = {}
+    for name, _, group in oscillator_sweeps(where):
+        frequencies = np.asarray(results[name]).reshape(len(group), len(volts))
+        for band, row in zip(group, frequencies):
+            if np.any(np.diff(row) <= 0):
+                raise measure.MeasureError(f"band {band} does not speed up with vtune: {row / 1e6}")
+            table[band] = row.tolist()
+    pump, vpre = read_pump(where)
+    params = {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
+              "models": models_lines(where),
+              "oscillator": {"volts": volts, "table": [table[band] for band in BANDS]},
+              "pump": pump, "vpre": vpre, "pfd": read_pfd(where), "divider": read_divider(where)}
+
+    spice.run(filter_deck(where, vpre), where.folder / "filter.sp")
+    return params, read_filter(where)

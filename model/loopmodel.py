@@ -1,0 +1,403 @@
+import argparse
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from clockgen import measure, spice  # noqa: E402
+
+FREF = 50e6
+PERIOD = 1 / FREF
+REF_PHASE = PERIOD / 2   # first rising edge of ref
+SETUP = 0.4 * PERIOD     # register inputs change this long before the rising edge that samples them
+MODEL = Path(__file__).resolve().parent
+RTL = spice.ROOT / "rtl"
+INPUTS = ("rst_b", "wr", "rd", "addr", "wdata")
+WIDTHS = {"rst_b": 1, "wr": 1, "rd": 1, "addr": 5, "wdata": 8}
+
+# Controller outputs as (lowest bit, width) in the d_cosim output vector
+OUTPUTS = {"n": (0, 4), "band": (4, 3), "pump": (7, 3), "hold": (10, 1), "div_rst_b": (11, 1), "ring_en": (12, 1),
+           "sw_rst_b": (13, 1), "sel": (14, 2), "div": (16, 2), "en": (18, 1), "rdata": (19, 8), "irq": (27, 1),
+           "locked": (28, 1), "cal_fail": (29, 1)}
+
+# The phase matters only below about 1 GHz, where this step gives 32 points a cycle or more.
+MAX_STEP = 31e-12
+# Trap integration of the quadrature pair runs slow by about (2 pi f h)^2 / 12, under 0.2% at this step.
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# PARAMETERS
+
+def read_params(path):
+    try:
+        params = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"can't read model parameters from {path}: {error}") from None
+    for key in ("run", "oscillator", "pump", "vpre", "pfd", "divider"):
+        if key not in params:
+            raise ModelError(f"{path} has no {key!r}")
+    params["pump"]["up"] = {int(code): values for code, values in params["pump"]["up"].items()}
+    params["pump"]["down"] = {int(code): values for code, values in params["pump"]["down"].items()}
+    return params
+
+
+def write_params(params, path):
+    Path(path).write_text(json.dumps(params, indent=1) + "\n")
+
+
+def frequency(params, band, vtune):
+    """f(band, vtune) as the oscillator model interpolates its table."""
+    volts = params["oscillator"]["volts"]
+    return float(np.interp(vtune, volts, params["oscillator"]["table"][band]))
+
+
+def gain(params, band, vtune):
+    """Slope of the interpolated table at vtune, Hz/V."""
+    volts = np.asarray(params["oscillator"]["volts"])
+    row = np.asarray(params["oscillator"]["table"][band])
+    segment = int(np.clip(np.searchsorted(volts, vtune) - 1, 0, volts.size - 2))
+    return float((row[segment + 1] - row[segment]) / (volts[segment + 1] - volts[segment]))
+
+
+def lock_voltage(params, band, target):
+    """vtune at which the band runs at target, or None outside its table."""
+    volts = params["oscillator"]["volts"]
+    row = params["oscillator"]["table"][band]
+    if not row[0] <= target <= row[-1]:
+        return None
+    return float(np.interp(target, row, volts))
+
+
+def pump_current(params, code, vcp, side):
+    table = params["pump"]["up" if side == "up" else "down"][code]
+    return float(np.interp(vcp, params["pump"]["volts"], table))
+
+
+# STIMULUS
+
+def ref_edge_after(time_s):
+    """The first rising edge of ref at or after time_s."""
+    return REF_PHASE + math.ceil((time_s - REF_PHASE) / PERIOD - 1e-9) * PERIOD
+
+
+def write_register(time_s, addr, data):
+    edge = ref_edge_after(time_s + SETUP)
+    return [(edge - SETUP, "addr", addr), (edge - SETUP, "wdata", data), (edge - SETUP, "wr", 1),
+            (edge - SETUP + PERIOD, "wr", 0)]
+
+
+def read_register(time_s, addr):
+    edge = ref_edge_after(time_s + SETUP)
+    return [(edge - SETUP, "addr", addr), (edge - SETUP, "rd", 1), (edge - SETUP + PERIOD, "rd", 0)]
+
+
+def stimulus_file(stimulus, duration):
+    """d_source lines: ref, rst_b, wr, rd, addr[4:0], wdata[7:0], one line at every change."""
+    for time_s, name, value in stimulus:
+        if name not in INPUTS:
+            raise ModelError(f"stimulus input {name!r} is none of {', '.join(INPUTS)}")
+        if not 0 <= int(value) < 2 ** WIDTHS[name] or time_s < 0:
+            raise ModelError(f"stimulus {name} = {value} at {time_s:g} s is out of range")
+    changes = {}
+    for time_s, name, value in stimulus:
+        changes.setdefault(round(time_s, 15), []).append((name, int(value)))
+    edges = int(duration / (PERIOD / 2)) + 2
+    for index in range(edges):
+        changes.setdefault(round(REF_PHASE + index * PERIOD / 2, 15), []).append(("ref", 1 - index % 2))
+
+    state = {"ref": 0, "rst_b": 0, "wr": 0, "rd": 0, "addr": 0, "wdata": 0}
+    lines = ["* time ref rst_b wr rd addr[4:0] wdata[7:0]"]
+    for time_s in sorted({0.0, *changes}):
+        for name, value in changes.get(time_s, []):
+            state[name] = value
+        bits = [state["ref"], state["rst_b"], state["wr"], state["rd"]]
+        bits += [state["addr"] >> bit & 1 for bit in range(4, -1, -1)]
+        bits += [state["wdata"] >> bit & 1 for bit in range(7, -1, -1)]
+        lines.append(f"{time_s:.6e} " + " ".join(f"{bit}s" for bit in bits))
+    return "\n".join(lines) + "\n"
+
+
+# DECK
+
+def osc_model(params):
+    volts = params["oscillator"]["volts"]
+    if len(volts) != 7:
+        raise ModelError("the oscillator table needs exactly seven control voltages")
+    values = [f"v{k}={v:.4f}" for k, v in enumerate(volts)]
+    values += [f"f{band}_{k}={f:.6e}" for band, row in enumerate(params["oscillator"]["table"]) for k, f in enumerate(row)]
+    lines = [".model ring_model osc"]
+    for start in range(0, len(values), 8):
+        lines.append("+ " + " ".join(values[start:start + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def pump_expression(params, side):
+    """Current of one side as a function of the code bits and vcp, clipped as the measured pump clips."""
+    volts = params["pump"]["volts"]
+    tables = params["pump"]["up" if side == "up" else "down"]
+
+    def table(code):
+        points = ", ".join(f"{v:.3f}, {i:.4e}" for v, i in zip(volts, tables[code]))
+        return f"pwl(v(vcp), {points})"
+
+    def choose(bit, low_code):
+        if bit < 0:
+            return table(low_code)
+        return (f"(v(pump{bit}) > 0.5 ? {choose(bit - 1, low_code + (1 << bit))} : {choose(bit - 1, low_code)})")
+
+    return choose(2, 0)
+
+
+def deck(params, name, duration, fscale, netlist):
+    pfd = params["pfd"]
+    reset_delay, or_delay = 50e-12, 10e-12
+    and_delay = max(pfd["min_pulse"] - reset_delay - or_delay, 10e-12)
+    threshold = 0.5 * (pfd["late_lag"] + pfd["late_lead"]) + pfd["min_pulse"]
+    points = fscale or [(0.0, 1.0)]
+    scale = " ".join(f"{t:.6e} {f:.6f} {t + 1e-12:.6e} {f:.6f}" if k else f"0 {f:.6f}"
+                     for k, (t, f) in enumerate(points))
+    text = f"""* loop model {name}
+.include "models.spice"
+.include "{netlist}"
+.option method=trap
+
+* REFERENCE AND REGISTER PORT
+astimulus [ref rst_b wr rd a4 a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0] stimulus
+.model stimulus d_source(input_file="stimulus.txt")
+
+* CONTROLLER, DIVIDER AND SWITCH-BOX STAND-IN
+adigital [w7 w6 w5 w4 w3 w2 w1 w0 a4 a3 a2 a1 a0 rd wr rst_b late ref ring_d]
++ [tck fb c29 c28 c27 c26 c25 c24 c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
++ digital
+.model digital d_cosim simulation="ivlng" sim_args=["model_top"]
+
+* DIGITAL TO ANALOG
+adac [c4 c5 c6 c7 c8 c9 c10 c12 up dn any] [band0 band1 band2 pump0 pump1 pump2 hold ring_en upa dna anya] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
+
+* PFD
+* Tri-state flops cleared by hold, reset through the delay that gives the measured minimum pulse
+apullup one pullup
+.model pullup d_pullup
+aup one ref null clear up null pfd_flop
+adn one fb null clear dn null pfd_flop
+.model pfd_flop d_dff(clk_delay={pfd['edge_delay']:.4e} set_delay=10p reset_delay={reset_delay:.4e} rise_delay=1p fall_delay=1p)
+aboth [up dn] both pfd_and
+.model pfd_and d_and(rise_delay={and_delay:.4e} fall_delay={and_delay:.4e})
+aclear [both c10] clear pfd_or
+aany [up dn] any pfd_or
+.model pfd_or d_or(rise_delay={or_delay:.4e} fall_delay={or_delay:.4e})
+
+* LATE LEVEL
+* A ramp of 1 V/ns runs while up or dn is high, so the adc threshold in volts is the pulse length in ns.
+bramp 0 ramp i=1e-3*v(anya) - 1e-2*(1 - v(anya))*v(ramp)
+cramp ramp 0 1p
+aover [ramp] [over] late_adc
+.model late_adc adc_bridge(in_low={threshold * 1e9 - 0.005:.4f} in_high={threshold * 1e9:.4f} rise_delay=1p fall_delay=1p)
+aseen one over null seen_clear seen null seen_flop
+.model seen_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+aref_b ref ref_b fast_inverter
+.model fast_inverter d_inverter(rise_delay=1p fall_delay=1p)
+aref_late ref_b ref_late clear_delay
+.model clear_delay d_buffer(rise_delay=100p fall_delay=100p)
+aref_late_b ref_late ref_late_b fast_inverter
+aclear_pulse [ref_b ref_late_b] clear_pulse clear_and
+.model clear_and d_and(rise_delay=20p fall_delay=20p)
+aseen_clear [clear_pulse c10] seen_clear fast_or
+.model fast_or d_or(rise_delay=1p fall_delay=1p)
+alate seen ref_b null null late null late_flop
+.model late_flop d_dff(clk_delay={pfd['late_delay']:.4e} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+
+* PUMP
+bpump 0 vcp i=v(upa)*{pump_expression(params, 'up')}
++ - v(dna)*{pump_expression(params, 'down')}
+
+* HOLD PRESET
+bhold_vcp vcp 0 i=v(hold)*(v(vcp) - {params['vpre']:.4f})/1k
+bhold_vc1 vc1 0 i=v(hold)*(v(vc1) - {params['vpre']:.4f})/1k
+
+* FILTER
+xlf vcp vc1 vtune 0 lf
+* V-to-I gate and wiring of the ring on vtune
+cvtune_gate vtune 0 30f
+
+* OSCILLATOR
+vfscale fscale 0 pwl({scale})
+nring vtune band0 band1 band2 ring_en fscale ring ring_model
+{osc_model(params)}aring [ring] [ring_d] ring_adc
+.model ring_adc adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1p fall_delay=1p)
+
+.ic v(vcp)={params['vpre']:.4f} v(vc1)={params['vpre']:.4f} v(vtune)={params['vpre']:.4f}
+.control
+pre_osdi osc.osdi
+save v(vtune) v(vcp) v(vc1)
+tran 1n {duration:.6e} 0 {MAX_STEP:.3e} uic
+wrdata analog_full.txt v(vcp)
+linearize v(vtune) v(vcp)
+set wr_singlescale
+wrdata analog.txt v(vtune) v(vcp)
+.endc
+.end
+"""
+    return text
+
+
+# BUILD AND RUN
+
+def models_header(params):
+    """The corner's model includes, with the kit's root taken from this machine."""
+    root = os.environ.get("PDK_ROOT")
+    lines = params["models"]
+    if any("$PDK_ROOT" in line for line in lines) and not root:
+        raise ModelError("PDK_ROOT is not set, so the corner's models can't be found")
+    return "\n".join(line.replace("$PDK_ROOT", root or "") for line in lines) + "\n"
+
+
+def compile_digital(folder, params, fixed):
+    """OpenVAF for the oscillator and Icarus for the digital side, both into the run folder."""
+    for tool in ("openvaf", "iverilog"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not installed")
+    done = subprocess.run(["openvaf", str(MODEL / "osc.va"), "-o", str(folder / "osc.osdi")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError(f"openvaf failed: {done.stdout[-500:]} {done.stderr[-500:]}")
+
+    sources = [MODEL / "stand_ins.sv", MODEL / "model_top.sv"]
+    options = [f"-Pmodel_top.DIV_DELAY={round(params['divider']['delay'] * 1e12)}"]
+    if fixed is None:
+        rtl = sorted(RTL.glob("*.sv"))
+        if not any(path.name == "clockgen_ctrl.sv" for path in rtl):
+            raise ModelError("the controller rtl/clockgen_ctrl.sv is missing")
+        sources = [*rtl, MODEL / "ctrl_cosim.sv", *sources]
+        options += ["-DWITH_CONTROLLER", f"-I{RTL}"]
+    else:
+        options += [f"-Pmodel_top.FIXED_N={fixed['n']}", f"-Pmodel_top.FIXED_BAND={fixed['band']}",
+                    f"-Pmodel_top.FIXED_PUMP={fixed['pump']}",
+                    f"-Pmodel_top.FIXED_RELEASE={round(fixed['release'] * 1e12)}",
+                    f"-Pmodel_top.FIXED_DIV_RELEASE={round(fixed['div_release'] * 1e12)}",
+                    f"-Pmodel_top.FIXED_RING_ON={round(fixed['ring_on'] * 1e12)}"]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "model_top", "-o", str(folder / "model_top"), *options,
+                           *map(str, sources)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError(f"iverilog failed: {done.stdout[-800:]} {done.stderr[-800:]}")
+
+
+@dataclass
+class Trace:
+    ref_edges: np.ndarray
+    fb_edges: np.ndarray
+    outputs: dict
+    reads: list
+    tile_rises: np.ndarray
+    tile_falls: np.ndarray
+    vtune: tuple
+    vcp: tuple
+    folder: Path = None
+    extras: dict = field(default_factory=dict)
+
+    def errors(self):
+        return measure.phase_errors(self.ref_edges, self.fb_edges, PERIOD)
+
+    def value(self, name, time_s):
+        """An output's value at time_s, None before its first known value."""
+        value = None
+        for when, level in self.outputs[name]:
+            if when > time_s:
+                break
+            value = level
+        return value
+
+
+def read_events(path):
+    """fb, ref and tile-clock edges and controller output changes from the digital side's log."""
+    edges = {"fb": [], "ref": [], "tck_rise": [], "tck_fall": []}
+    changes = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"the digital side wrote no event log: {error}") from None
+    for line in lines:
+        parts = line.split()
+        if len(parts) == 2 and parts[0] in edges:
+            edges[parts[0]].append(float(parts[1]) * 1e-12)
+        elif len(parts) == 3 and parts[0] == "ctrl" and len(parts[2]) == 30:
+            changes.append((float(parts[1]) * 1e-12, parts[2]))
+        else:
+            raise ModelError(f"unreadable line in {path}: {line!r}")
+    outputs = {name: [] for name in OUTPUTS}
+    for time_s, bits in changes:
+        for name, (low, width) in OUTPUTS.items():
+            field_bits = bits[29 - (low + width - 1):30 - low]
+            value = None if any(bit not in "01" for bit in field_bits) else int(field_bits, 2)
+            if not outputs[name] or outputs[name][-1][1] != value:
+                outputs[name].append((time_s, value))
+    return {name: np.array(times) for name, times in edges.items()}, outputs
+
+
+def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None, measures=()):
+    """Run the loop model for duration seconds in folder/name and return its Trace. fixed = dict(n, band, pump,
+    release, div_release, ring_on) replaces the controller by fixed codes; measures are extra .meas lines."""
+    folder = Path(folder) / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    compile_digital(folder, params, fixed)
+    (folder / "models.spice").write_text(models_header(params))
+    (folder / "stimulus.txt").write_text(stimulus_file(stimulus, duration))
+    netlist = os.environ.get("SIGNOFF_NETLIST") or str(spice.ROOT / "spice" / "lf.spice")
+    text = deck(params, name, duration, fscale, netlist)
+    if measures:
+        text = text.replace("wrdata analog_full.txt v(vcp)\n", "".join(line + "\n" for line in measures))
+    else:
+        text = text.replace("wrdata analog_full.txt v(vcp)\n", "")
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    log = spice.run(text, folder / "model.sp", timeout_minutes=60)
+
+    edges, outputs = read_events(folder / "events.txt")
+    time_s, wave = measure.read_table(folder / "analog.txt", ["vtune", "vcp"])
+    reads = []
+    for when, entry, value in stimulus:
+        if entry == "rd" and value == 1:
+            sampled = ref_edge_after(when)
+            addr = [v for t, e, v in stimulus if e == "addr" and t <= when]
+            trace_outputs = outputs["rdata"]
+            data = None
+            for change, level in trace_outputs:
+                if change > sampled + PERIOD + PERIOD / 4:
+                    break
+                data = level
+            reads.append((when, addr[-1] if addr else 0, data))
+    trace = Trace(edges["ref"], edges["fb"], outputs, reads, edges["tck_rise"], edges["tck_fall"],
+                  (time_s, wave["vtune"]), (time_s, wave["vcp"]), folder)
+    trace.extras["log"] = log
+    return trace
+
+
+# FIXED-CODE STEP
+
+def fixed_step(params, band, code, n, start_error, release):
+    """Codes and switching times that start a fixed-code run with the first fb edge start_error after the first
+    ref edge after release. The ring starts from a known phase, so the edge times follow from f(band, vpre)."""
+    divide = 8 + n
+    fvco = frequency(params, band, params["vpre"])
+    first_ref = ref_edge_after(release)
+    delay = params["divider"]["delay"]
+    edge = divide + 2  # ring edge that clocks the first fb edge, counted from the ring's start
+    ring_on = first_ref + start_error - delay - (0.25 + edge) / fvco
+    div_release = ring_on + (0.25 + edge - divide + 0.5) / fvco
+    if ring_on < 30e-9:
+        raise ModelError("the release is too early for the ring to settle to its start phase")
+    return {"n": n, "band": band, "pump": code, "release": release, "div_release": div_release, "ring_on": ring_on}
