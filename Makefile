@@ -4,7 +4,7 @@ CORNER ?= tt
 LOOP_RUN := build/signoff/clockgen.sim.loop/spec/loop/$(CORNER)
 TUNING_RUN := build/signoff/clockgen.sim.tuning/spec/tuning/$(CORNER)
 
-.PHONY: all deps test unit signoff lock tuning-plot timing clean
+.PHONY: all deps test unit signoff lock tuning-plot timing rtl-check clean
 
 all: deps
 
@@ -35,6 +35,11 @@ tuning-plot: deps
 # Whole transistor loop at ff_cold, timed (R8 of the design review): the ten-cycle bench
 timing: deps
 	time signoff sim $(CONFIG) cycles --corner ff_cold
+
+# Controller synthesis: Yosys must read it, and no latch may be inferred
+rtl-check:
+	yosys -q -p "read_slang rtl/*.sv; synth -top clockgen_ctrl; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH*; check -assert"
+	iverilog -g2012 -I rtl -o /dev/null rtl/*.sv
 
 clean:
 	rm -rf build
