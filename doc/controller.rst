@@ -1,20 +1,390 @@
-Controller rules
-================
+Controller
+==========
 
-The controller is SystemVerilog clocked by ref and is not built yet. Its sequence follows the plan: a start-up
-that holds the switch box in reset, an upward band sweep by frequency count with the divider at N = 8, a code table
-of band and pump code for each N, lock after 32 cycles without late, and relock from the stored codes with the
-filter preset. The rules below came out of the second design review and bind the logic when it is written.
+The controller is synthesisable SystemVerilog in ``rtl/``, one module a file. Everything runs on the 50 MHz
+reference (``clk_ref``) except the band counter, which runs on ``fb``.
 
-* **Sweep under hold.** The band sweep keeps hold set (vtune at vpre) and div_rst_b released, so fb runs and is
-  counted. div_rst_b is asserted together with hold only for the preset before a lock.
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - File
+     - Contents
+   * - ``clockgen_ctrl.sv``
+     - Top level: reset synchroniser, registers, code table, sequencer and switch-box control.
+   * - ``band_counter.sv``
+     - Counts fb rising edges while a gate from the ref domain is open, and echoes the gate back.
+   * - ``band_choice.sv``
+     - Picks the serving band for each N from the sweep counts.
+   * - ``lock_detect.sv``
+     - Samples late, counts clean cycles after a release, watches the loss window and the relock timeout.
+   * - ``pump_table.svh``
+     - Acceptance limits, speed class and ``pump_code(speed, n, band)``, included by the top level.
+
+Sequence
+--------
+
+After ``rst_b`` rises the controller calibrates at once, whatever the enable bit says.
+
+* **Bias wait.** For 32 ref cycles the switch box is held in reset (``sw_rst_b`` low, ``en`` low, tile clock
+  low), the ring is off, ``hold`` is set and the divider is held.
+* **Sweep.** The ring is enabled with ``hold`` still set and the divider released at N = 8 (``n`` = 0). From band 0
+  upwards, each band gets 4 cycles to settle, then the counter gate opens for 48 cycles, so the count is
+  fvco / 8.33 MHz (96 at 800 MHz). The sweep stops after the first band that counts more than 115
+  (1.2 times 96) or after band 7. Bands above the stop read 255 and a band whose fb never ran reads 0.
+* **Band choice.** A band serves N when its count lies at most ``ACCEPT_BELOW_PCT`` below 6N or at most
+  ``ACCEPT_ABOVE_PCT`` above it (12% each), so the limit is taken on the side where the target lies. For each N
+  the nearest serving count below 6N and the nearest at or above it are kept, and the nearer one by ratio wins
+  (above x below < (6N)^2 picks the one above). A tie goes to the band below, which tunes upwards where the
+  window is wider. The table entry gets the band, ``pump_code`` and the valid bit. The choice takes 17 cycles.
+* **Lock.** Once calibrated and enabled, the controller locks at the requested N by the relock order below.
+  With the output held low at start-up, the safe state is already in force.
+
+Each band takes 56 to 68 ref cycles (4 to settle, 48 counting, 4 to 16 for the echo). With the bias wait, the
+reset synchroniser and the 19 cycles of the choice, a sweep of all eight bands ends 10.0 to 12.0 us after
+``rst_b`` rises, and a ring that stops the sweep early saves 1.1 us for each band left out.
+
+Relock order
+~~~~~~~~~~~~
+
+A write of CTRL_N with a new n while locked is an N step. It runs the same order as the first lock.
+
+1. ``locked`` falls. The safe state is taken from the larger of the ratio in force and the requested one:
+   twice that ratio for /1 and /2, the output held low (``en`` low) for /4. ``div`` moves towards it one bit at a
+   time and every step is followed by a wait of 8 ref cycles, so the switch box has taken it before the next
+   change. An output already held low needs no step.
+2. ``hold`` is set and ``div_rst_b`` falls on the same edge. One cycle later ``n``, ``band`` and ``pump`` are
+   applied from the table. After 4 cycles ``hold`` and ``div_rst_b`` are released together on a ref edge, so
+   the first ref and fb edges pair.
+3. Lock is declared after 32 consecutive ref cycles without ``late``. ``locked`` rises with the lock interrupt.
+4. The switch box leaves reset if it was held, then ``div`` steps to the requested ratio (through /2 between /1
+   and /4), ``sel`` steps one quarter forward at a time to the requested phase, and ``en`` opens last. Every
+   step is again followed by 8 cycles.
+
+The 8-cycle wait (160 ns) covers two periods of the slowest tile clock, a 140 MHz ring (band 0 at ss and
+-40 C) at /4, and three ring cycles of the switch box synchronisers, with a factor of two to spare.
+
+A change of ratio or phase alone while locked is applied by step 4 without a relock. Clearing the enable bit
+closes ``en``, waits, and puts the switch box into reset. The loop keeps running.
+
+Lock supervision
+~~~~~~~~~~~~~~~~
+
+* **Loss of lock.** While locked, 4 late cycles within a sliding window of 16 are a loss of lock. The loss
+  interrupt is raised, the output is stopped as for a repeated sweep, and the sweep runs again.
+* **Relock timeout.** No lock within 160 cycles of a release is a relock timeout. The timeout interrupt is raised,
+  ``hold`` is set, and that band is dropped for that N. The choice runs again for that N alone among the
+  remaining bands, and the relock order starts again from the preset with the safe state still in force.
+  The dropped bands are forgotten at the next sweep.
+* **Calibration failure.** When the entry for the requested N is not valid, the output is stopped, ``cal_fail``
+  is set and its interrupt raised. The controller then waits with ``hold`` set. Only a new write of CTRL_N starts
+  another sweep, so a failure never repeats by itself.
+
+Every path ends in lock or in the failure state. A timeout removes one band, so at most eight timeouts can
+follow each other for one N.
+
+Reset
+~~~~~
+
+``rst_b`` clears every flop asynchronously and is released through two flops, except for two groups:
+
+* The registers written through the bus are reset by ``rst_b`` directly, so a write on the first ref edge after
+  the release is kept. ``wr`` must be low while ``rst_b`` rises.
+* ``ring_en`` falls two to three ref cycles after ``rst_b``, while ``en`` and ``sw_rst_b`` fall at once. The
+  switch box can then close its output on a low phase while the ring still runs. Its two flops have no reset,
+  so ``ring_en`` is unknown until the second ref edge after power-up.
+
+Band counter crossing
+~~~~~~~~~~~~~~~~~~~~~
+
+The gate is a ref-domain flop. In the fb domain it passes two synchroniser flops, and a third flop marks the
+first fb edge with the gate open, which loads the count with 1. Every later fb edge with the gate open adds
+one, up to 255. The fb-domain gate returns to the ref domain through two more flops as the echo.
+
+The counted window is the 48-cycle gate shifted by the same synchroniser delay at both ends, so the count is
+exact to one fb edge. The count bus crosses without synchronisers. It is read when the echo has fallen, which is
+at least two ref cycles after its last change, so its paths are false paths for timing. At 17.5 MHz, the
+slowest fb (the 140 MHz ring above), the echo returns within about 9 ref cycles. A band whose echo never rose
+during the gate, or has not fallen 16 cycles after it, has no running fb and counts 0.
+
+Timing exceptions for the flow:
+
+* ``band_counter.fb_count`` to the ref domain: false path.
+* ``rst_b``, ``late`` and ``gate`` into the fb domain: synchronised, asynchronous inputs.
+* ``fb`` is a clock of its own, up to 1.2 times 800 MHz / 8 during the sweep (150 MHz).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 12 58
+
+   * - Port
+     - Dir
+     - Width
+     - Reset
+     - Meaning
+   * - clk_ref
+     - in
+     - 1
+     -
+     - Reference clock, 50 MHz.
+   * - rst_b
+     - in
+     - 1
+     -
+     - Asynchronous reset, active low, released synchronously inside.
+   * - fb
+     - in
+     - 1
+     -
+     - Divider output, the band counter clock.
+   * - late
+     - in
+     - 1
+     -
+     - PFD late level, sampled on the rising edge of clk_ref through two flops.
+   * - addr
+     - in
+     - 5
+     -
+     - Register address.
+   * - wdata
+     - in
+     - 8
+     -
+     - Write data.
+   * - wr
+     - in
+     - 1
+     -
+     - Write strobe, sampled on the rising edge of clk_ref.
+   * - rd
+     - in
+     - 1
+     -
+     - Read strobe, sampled on the rising edge of clk_ref.
+   * - rdata
+     - out
+     - 8
+     - 0x00
+     - Read data, registered and valid from the edge that sampled rd. It holds until the next read.
+   * - irq
+     - out
+     - 1
+     - 0
+     - High while any enabled IRQ bit is set, one cycle after the bit.
+   * - n
+     - out
+     - 4
+     - 0
+     - Divider code, N = 8 + n.
+   * - band
+     - out
+     - 3
+     - 0
+     - Band code, 0 slowest.
+   * - pump
+     - out
+     - 3
+     - 0
+     - Pump code, Icp = (code + 1) x 12 uA.
+   * - hold
+     - out
+     - 1
+     - 1
+     - Presets vcp and vc1 to vpre and clears the PFD.
+   * - div_rst_b
+     - out
+     - 1
+     - 0
+     - Divider reset, active low.
+   * - ring_en
+     - out
+     - 1
+     - 0
+     - Ring enable.
+   * - sw_rst_b
+     - out
+     - 1
+     - 0
+     - Switch box reset, active low.
+   * - sel
+     - out
+     - 2
+     - 00
+     - Phase select, Gray coded: 00 p0, 01 p90, 11 p180, 10 p270.
+   * - div
+     - out
+     - 2
+     - 00
+     - Post-divider: 00 /1, 01 /2, 11 /4.
+   * - en
+     - out
+     - 1
+     - 0
+     - Tile clock enable.
+   * - locked
+     - out
+     - 1
+     - 0
+     - Lock declared.
+   * - cal_fail
+     - out
+     - 1
+     - 0
+     - Calibration failed.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 8 10 54
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x00
+     - CTRL_N
+     - rw
+     - 0x08
+     - [3:0] requested n (a value above 8 is stored as 8), [7] enable.
+   * - 0x01
+     - CTRL_CLK
+     - rw
+     - 0x00
+     - [1:0] requested post-divider code (00 /1, 01 /2, 11 /4, and 10 is stored as 11), [3:2] requested phase in
+       quarter steps.
+   * - 0x02
+     - STATUS
+     - ro
+     - 0x00
+     - [0] locked, [1] cal_fail, [2] calibrated, [7:3] sequencer state.
+   * - 0x03
+     - CODES
+     - ro
+     - 0x00
+     - [2:0] band in use, [5:3] pump in use.
+   * - 0x04 to 0x0C
+     - TABLE0 to TABLE8
+     - rw
+     - 0x00
+     - [2:0] band, [5:3] pump, [6] valid, for N = 8 + index. A sweep rewrites every entry, and a timeout rewrites
+       the entry of its N.
+   * - 0x0D
+     - LOCK_COUNT
+     - rw
+     - 0x20
+     - Clean cycles that declare lock (32).
+   * - 0x0E
+     - LOSS
+     - rw
+     - 0xF4
+     - [3:0] late cycles that are a loss of lock (4, and 0 turns the check off), [7:4] window length less one (15).
+   * - 0x0F
+     - TIMEOUT
+     - rw
+     - 0xA0
+     - Relock timeout in ref cycles after a release (160).
+   * - 0x10
+     - IRQ
+     - w1c
+     - 0x00
+     - [0] lock, [1] loss of lock, [2] relock timeout, [3] calibration failure.
+   * - 0x11
+     - IRQ_ENABLE
+     - rw
+     - 0x0F
+     - Same bits as IRQ.
+   * - 0x12 to 0x19
+     - COUNT0 to COUNT7
+     - ro
+     - 0x00
+     - Sweep count of each band (255 above the band that stopped the sweep).
+
+Other addresses read 0.
+
+.. list-table:: Sequencer states in STATUS[7:3]
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Code
+     - State
+     - Activity
+   * - 0
+     - BIAS
+     - Bias wait after reset.
+   * - 1
+     - SWEEP
+     - Start of a sweep: ring on, hold, N = 8, divider released.
+   * - 2, 3, 4
+     - SETTLE, COUNT, DRAIN
+     - Per band: settle, gate open, wait for the echo and store the count.
+   * - 5
+     - CHOOSE
+     - Band choice.
+   * - 6
+     - IDLE
+     - Calibrated and not enabled, or about to lock.
+   * - 7
+     - SAFE
+     - Safe state being taken.
+   * - 8
+     - PRESET
+     - Hold and divider reset, codes applied.
+   * - 9
+     - ACQUIRE
+     - Released, waiting for lock or timeout.
+   * - 10
+     - RESTORE
+     - Locked, stepping to the requested ratio and phase, then opening en.
+   * - 11
+     - LOCKED
+     - Running.
+   * - 12
+     - STOP
+     - Closing en and putting the switch box into reset.
+   * - 13
+     - FAIL
+     - Calibration failed.
+
+Rules
+-----
+
+These rules bind the logic, and the logic bench checks each one.
+
+* **Sweep under hold.** The band sweep keeps ``hold`` set (vtune at vpre) and ``div_rst_b`` released, so fb runs
+  and is counted. ``div_rst_b`` is asserted together with ``hold`` only for the preset before a lock.
 * **Drift.** The stored band must leave room for the measured drift of supply and temperature after calibration.
   The logic bench calibrates at one supply and temperature extreme and then holds lock and relocks at the other.
-* **Repeated sweep.** Before any sweep after a loss of lock or a relock timeout, the controller closes en, waits
-  until the tile clock has stopped low, then asserts sw_rst_b. en reopens only after lock. Both triggers are logic
-  bench cases with the tile clock running.
-* **Control codes.** sel is Gray coded and div codes /1, /2, /4 as 00, 01, 11. The controller changes one bit of
-  either at a time and steps through /2 between /1 and /4, so no ring edge can capture a half-changed code.
+* **Repeated sweep.** Before any sweep after a loss of lock, and before the failure state, the controller closes
+  ``en``, waits until the tile clock has stopped low, then asserts ``sw_rst_b``. ``en`` reopens only after lock.
+  A relock timeout starts no sweep. It moves to the next band with the safe state in force.
+* **Control codes.** ``sel`` is Gray coded and ``div`` codes /1, /2, /4 as 00, 01, 11. The controller changes one
+  bit of either at a time, steps through /2 between /1 and /4, and steps ``sel`` one quarter forward at a time
+  with at least one tile-clock cycle between steps, so no ring edge can capture a half-changed code.
 * **Safe ratio.** The safe state is taken from the larger of the present and requested post-divider ratios (twice
-  that ratio for /1 and /2, the output held low for /4). It is in force before any code changes, and the requested
-  ratio is applied only after lock.
+  that ratio for /1 and /2, the output held low for /4). It is in force before any code changes, and the
+  requested ratio is applied only after lock.
+* **Ring stop.** ``en`` is low for at least two ref cycles before ``ring_en`` falls.
+* **No endless sequence.** A relock timeout drops a band for good until the next sweep, and only a register
+  write leaves the failure state.
+
+Pump code
+---------
+
+The pump code is the controller's own function of N, band and the sweep counts, ``pump_code(speed, n, band)`` in
+``rtl/pump_table.svh``. The speed class is 0 (slow) when the count of band ``SPEED_BAND`` is at most
+``SPEED_SLOW_MAX``, 2 (fast) when it is at least ``SPEED_FAST_MIN``, and 1 otherwise. Note that a band above
+the one that stopped the sweep reads 255, so a ring that is fast enough to stop before ``SPEED_BAND`` falls in
+the fast class whenever that class is enabled.
+
+The file in the tree is written by hand with the speed class off (the thresholds 0 and 255 are never used by the
+function) and code 3 (48 uA, nominal) in every entry. The first loop needed codes 2, 5 and 1 at N = 16 at tt,
+ss_hot and ff_cold, so one constant code cannot hold the bandwidth at all three corners. Whether a table by N
+and band is enough, or the speed class is needed, is decided from the model's open-loop gain at every N and
+band. The file is then generated by ``model/pump_table.py`` with the same names.

@@ -435,7 +435,7 @@ module clockgen_ctrl (
         S_IDLE: begin
           timer <= 8'd0;
           if (!enable) begin
-            if (en_q || !sw_rst_b_q) begin
+            if (en_q || sw_rst_b_q) begin
               stop_target <= S_IDLE;
               state <= S_STOP;
             end

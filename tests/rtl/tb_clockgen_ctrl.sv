@@ -263,6 +263,11 @@ module tb_clockgen_ctrl;
     request(4'd4, 2'b00, 2'd3);
     repeat (40) @(posedge clk_ref);
     check(div === 2'b00 && en === 1'b1 && locked === 1'b1, "ratio change alone did not reach /1 while locked");
+    write_reg(5'h00, 8'h04);
+    repeat (40) @(posedge clk_ref);
+    check(en === 1'b0 && sw_rst_b === 1'b0 && dut.state == dut.S_IDLE, "disable did not close the output");
+    repeat (10) @(posedge clk_ref);
+    check(dut.state == dut.S_IDLE, "disabled controller left idle");
 
     // no band serves N = 16
     start("cal_fail");
