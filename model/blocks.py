@@ -20,6 +20,8 @@ PFD_LAGS = [round(0.6e-9 + 0.1e-9 * k, 12) for k in range(11)]
 PFD_ERRORS = PFD_ZERO + PFD_LAGS + PFD_ZERO + [-error for error in PFD_LAGS] + [0.0]
 PFD_FIRST = 20e-9
 
+FILTER_TOP = 300e6
+
 DIV_CLOCK = 1.25e-9
 DIV_RELEASE = 20.3e-9
 
@@ -234,8 +236,7 @@ def read_filter(where):
 # ALL BLOCKS
 
 def measure_blocks(where):
-    """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters
-    with the filter's transimpedance beside them."""
+    """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters."""
     jobs = {"pump": lambda: spice.run(pump_deck(where), where.folder / "pump.sp"),
             "pfd": lambda: spice.run(pfd_deck(where), where.folder / "pfd.sp"),
             "divider": lambda: spice.run(divider_deck(where), where.folder / "divider.sp")}
@@ -260,4 +261,9 @@ def measure_blocks(where):
               "pump": pump, "vpre": vpre, "pfd": read_pfd(where), "divider": read_divider(where)}
 
     spice.run(filter_deck(where, vpre), where.folder / "filter.sp")
-    return params, read_filter(where)
+    frequency, transimpedance = read_filter(where)
+    keep = frequency <= FILTER_TOP
+    params["filter"] = {"frequency": frequency[keep].tolist(),
+                        "re": {str(band): transimpedance[band][keep].real.tolist() for band in BANDS},
+                        "im": {str(band): transimpedance[band][keep].imag.tolist() for band in BANDS}}
+    return params

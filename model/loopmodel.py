@@ -2,9 +2,12 @@ import argparse
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from clockgen import measure, spice  # noqa: E402
+from model import blocks, pump_table  # noqa: E402
 
 FREF = 50e6
 PERIOD = 1 / FREF
@@ -27,6 +31,10 @@ WIDTHS = {"rst_b": 1, "wr": 1, "rd": 1, "addr": 5, "wdata": 8}
 OUTPUTS = {"n": (0, 4), "band": (4, 3), "pump": (7, 3), "hold": (10, 1), "div_rst_b": (11, 1), "ring_en": (12, 1),
            "sw_rst_b": (13, 1), "sel": (14, 2), "div": (16, 2), "en": (18, 1), "rdata": (19, 8), "irq": (27, 1),
            "locked": (28, 1), "cal_fail": (29, 1)}
+
+# Every output of the digital side reaches ngspice this late. Icarus can't step back in time, and a shorter
+# delay than a rejected analog step ends the run with a time reversal.
+COSIM_DELAY = 100e-12
 
 # The phase matters only below about 1 GHz, where this step gives 32 points a cycle or more.
 MAX_STEP = 31e-12
@@ -180,7 +188,7 @@ astimulus [ref rst_b wr rd a4 a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0] stimulus
 adigital [w7 w6 w5 w4 w3 w2 w1 w0 a4 a3 a2 a1 a0 rd wr rst_b late ref ring_d]
 + [tck fb c29 c28 c27 c26 c25 c24 c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 + digital
-.model digital d_cosim simulation="ivlng" sim_args=["model_top"]
+.model digital d_cosim simulation="ivlng" sim_args=["model_top"] delay={COSIM_DELAY * 1e12:.0f}p
 
 * DIGITAL TO ANALOG
 adac [c4 c5 c6 c7 c8 c9 c10 c12 up dn any] [band0 band1 band2 pump0 pump1 pump2 hold ring_en upa dna anya] to_analog
@@ -204,7 +212,7 @@ aany [up dn] any pfd_or
 bramp 0 ramp i=1e-3*v(anya) - 1e-2*(1 - v(anya))*v(ramp)
 cramp ramp 0 1p
 aover [ramp] [over] late_adc
-.model late_adc adc_bridge(in_low={threshold * 1e9 - 0.005:.4f} in_high={threshold * 1e9:.4f} rise_delay=1p fall_delay=1p)
+.model late_adc adc_bridge(in_low={threshold * 1e9:.4f} in_high={threshold * 1e9:.4f} rise_delay=1p fall_delay=1p)
 aseen one over null seen_clear seen null seen_flop
 .model seen_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
 aref_b ref ref_b fast_inverter
@@ -236,7 +244,7 @@ cvtune_gate vtune 0 30f
 vfscale fscale 0 pwl({scale})
 nring vtune band0 band1 band2 ring_en fscale ring ring_model
 {osc_model(params)}aring [ring] [ring_d] ring_adc
-.model ring_adc adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1p fall_delay=1p)
+.model ring_adc adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 
 .ic v(vcp)={params['vpre']:.4f} v(vc1)={params['vpre']:.4f} v(vtune)={params['vpre']:.4f}
 .control
@@ -275,7 +283,10 @@ def compile_digital(folder, params, fixed):
         raise ModelError(f"openvaf failed: {done.stdout[-500:]} {done.stderr[-500:]}")
 
     sources = [MODEL / "stand_ins.sv", MODEL / "model_top.sv"]
-    options = [f"-Pmodel_top.DIV_DELAY={round(params['divider']['delay'] * 1e12)}"]
+    delay = params["divider"]["delay"] - COSIM_DELAY
+    if delay < 0:
+        raise ModelError("the divider is faster than the digital side's output delay")
+    options = [f"-Pmodel_top.DIV_DELAY={round(delay * 1e12)}"]
     if fixed is None:
         rtl = sorted(RTL.glob("*.sv"))
         if not any(path.name == "clockgen_ctrl.sv" for path in rtl):
@@ -321,7 +332,8 @@ class Trace:
 
 
 def read_events(path):
-    """fb, ref and tile-clock edges and controller output changes from the digital side's log."""
+    """fb, ref and tile-clock edges and controller output changes from the digital side's log, at the times
+    ngspice sees them."""
     edges = {"fb": [], "ref": [], "tck_rise": [], "tck_fall": []}
     changes = []
     try:
@@ -331,9 +343,9 @@ def read_events(path):
     for line in lines:
         parts = line.split()
         if len(parts) == 2 and parts[0] in edges:
-            edges[parts[0]].append(float(parts[1]) * 1e-12)
+            edges[parts[0]].append(float(parts[1]) * 1e-12 + (0 if parts[0] == "ref" else COSIM_DELAY))
         elif len(parts) == 3 and parts[0] == "ctrl" and len(parts[2]) == 30:
-            changes.append((float(parts[1]) * 1e-12, parts[2]))
+            changes.append((float(parts[1]) * 1e-12 + COSIM_DELAY, parts[2]))
         else:
             raise ModelError(f"unreadable line in {path}: {line!r}")
     outputs = {name: [] for name in OUTPUTS}
@@ -365,6 +377,8 @@ def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None,
     if "SPICE_USERINIT_DIR" not in os.environ:
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     log = spice.run(text, folder / "model.sp", timeout_minutes=60)
+    if re.search(r"Message: .*(failed to|cannot open|mismatched)", log):
+        raise ModelError(f"the digital side did not start cleanly; see {folder / 'model.log'}")
 
     edges, outputs = read_events(folder / "events.txt")
     time_s, wave = measure.read_table(folder / "analog.txt", ["vtune", "vcp"])
@@ -401,3 +415,230 @@ def fixed_step(params, band, code, n, start_error, release):
     if ring_on < 30e-9:
         raise ModelError("the release is too early for the ring to settle to its start phase")
     return {"n": n, "band": band, "pump": code, "release": release, "div_release": div_release, "ring_on": ring_on}
+
+
+# CONTROLLER'S VIEW OF THE RING
+
+def sweep_counts(params):
+    """Band counts as the sweep takes them at vpre: fb edges at N = 8 over 48 ref cycles, stopping after the
+    first band above 115, and 255 for the bands left out."""
+    counts, stopped = [], False
+    for band in range(8):
+        if stopped:
+            counts.append(255)
+            continue
+        count = min(int(frequency(params, band, params["vpre"]) * 48 * PERIOD / 8), 255)
+        counts.append(count)
+        stopped = count > 115
+    return counts
+
+
+def serves(count, divide, below_pct, above_pct):
+    target = 6 * divide
+    return count != 0 and target * (100 - below_pct) <= 100 * count <= target * (100 + above_pct)
+
+
+def serving_bands(params, table):
+    """{N: [bands]} by the controller's acceptance rule on the model's counts."""
+    counts = sweep_counts(params)
+    return {divide: [band for band in range(8) if serves(counts[band], divide, table["below"], table["above"])]
+            for divide in range(8, 17)}
+
+
+def speed_class(params, table):
+    count = sweep_counts(params)[table["speed_band"]]
+    if count <= table["slow_max"]:
+        return 0
+    return 2 if count >= table["fast_min"] else 1
+
+
+# OPEN LOOP
+
+def filter_response(params, band):
+    response = params["filter"]
+    return np.asarray(response["frequency"]), (np.asarray(response["re"][str(band)])
+                                               + 1j * np.asarray(response["im"][str(band)]))
+
+
+def open_loop(params, band, divide, code):
+    """Unity-gain frequency and phase margin at the lock voltage, or None where the band can't reach N x 50 MHz:
+    Icp(vcp) Z_lf(s) Kvco / (s N) exp(-s Tref / 2)."""
+    vlock = lock_voltage(params, band, divide * FREF)
+    if vlock is None:
+        return None
+    icp = 0.5 * (pump_current(params, code, vlock, "up") + pump_current(params, code, vlock, "down"))
+    kvco = gain(params, band, vlock)
+    frequency_hz, transimpedance = filter_response(params, band)
+    s = 2j * math.pi * frequency_hz
+    loop_gain = icp * transimpedance * kvco / (s * divide) * np.exp(-s * PERIOD / 2)
+    magnitude = np.abs(loop_gain)
+    above = np.nonzero(magnitude >= 1)[0]
+    if above.size == 0 or above[-1] + 1 >= magnitude.size:
+        raise ModelError("the open loop never crosses unity gain inside the filter sweep")
+    k = above[-1]
+    weight = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    fc = math.exp(math.log(frequency_hz[k]) + weight * math.log(frequency_hz[k + 1] / frequency_hz[k]))
+    phase = np.unwrap(np.angle(loop_gain))
+    margin = 180 + math.degrees(phase[k] + weight * (phase[k + 1] - phase[k]))
+    return {"fc": fc, "margin": margin, "vlock": vlock, "kvco": kvco, "icp": icp}
+
+
+# RELOCK SEQUENCE
+
+def step_circuit(start=8):
+    """Every ordered pair (a, b) of n = 0 to 8 with a != b exactly once, as one closed walk from start."""
+    unused = {a: [b for b in range(9) if b != a] for a in range(9)}
+    stack, walk = [start], []
+    while stack:
+        node = stack[-1]
+        if unused[node]:
+            stack.append(unused[node].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def cold_start_stimulus(n, ratio=0x00):
+    """Reset released mid-cycle, then CTRL_CLK and CTRL_N written in the first ref cycles."""
+    release = REF_PHASE + 2 * PERIOD - SETUP / 2
+    stimulus = [(0.0, "rst_b", 0), (release, "rst_b", 1)]
+    stimulus += write_register(release + PERIOD, 0x01, ratio)
+    stimulus += write_register(release + 2 * PERIOD, 0x00, 0x80 | n)
+    return stimulus, release
+
+
+@dataclass
+class Step:
+    before: int
+    after: int
+    write: float      # ref edge that samples the CTRL_N write
+    end: float
+    settle: float = None
+    lock: float = None
+    band: int = None
+    start_error: float = None
+    peak_vcp: float = None
+
+
+def step_run(params, folder, name, walk, first_step, spacing, fscale=None):
+    """One cold start at walk[0], then an N step to each later entry of walk, spacing apart."""
+    stimulus, release = cold_start_stimulus(walk[0])
+    steps = []
+    for index, (before, after) in enumerate(zip(walk[:-1], walk[1:])):
+        when = first_step + index * spacing
+        stimulus += write_register(when, 0x00, 0x80 | after)
+        edge = ref_edge_after(when + SETUP)
+        steps.append(Step(before, after, edge, edge + spacing))
+    duration = (steps[-1].end if steps else first_step) + PERIOD
+    measures = [f"meas tran peak{index} max v(vcp) from={step.write:.6e} to={step.end:.6e}"
+                for index, step in enumerate(steps)]
+    trace = run(params, stimulus, duration, folder, fscale=fscale, name=name, measures=measures)
+    peaks = dict(re.findall(r"^peak(\d+)\s*=\s*(\S+)", trace.extras["log"], re.M))
+    paired, errors = trace.errors()
+    for index, step in enumerate(steps):
+        inside = (paired > step.write) & (paired < step.end)
+        if np.count_nonzero(inside) < 20:
+            continue
+        step.settle = measure.settle_time(paired[inside], errors[inside], 1e-9)
+        if step.settle is not None and step.settle > paired[inside][-5]:
+            step.settle = None
+        rises = [t for t, v in trace.outputs["locked"] if v == 1 and step.write < t < step.end]
+        step.lock = rises[0] if rises else None
+        step.band = trace.value("band", step.end - PERIOD)
+        if step.band is not None:
+            step.start_error = frequency(params, step.band, params["vpre"]) / ((8 + step.after) * FREF) - 1
+        if str(index) in peaks:
+            step.peak_vcp = float(peaks[str(index)])
+    locked = [t for t, v in trace.outputs["locked"] if v == 1]
+    cold = locked[0] - release if locked and (not steps or locked[0] < steps[0].write) else None
+    return trace, steps, cold
+
+
+# BENCH MODEL
+
+FIRST_STEP = 18e-6
+SPACING = 3.5e-6
+RUNS = 3
+
+
+def print_steps(steps):
+    print("# step n a -> b, band, start frequency error, time to 1 ns, time to lock, peak vcp")
+    for step in steps:
+        settle = f"{(step.settle - step.write) * 1e6:.3f} us" if step.settle is not None else "never"
+        lock = f"{(step.lock - step.write) * 1e6:.3f} us" if step.lock is not None else "no lock"
+        error = f"{step.start_error * 100:+.1f}%" if step.start_error is not None else "-"
+        peak = f"{step.peak_vcp:.3f} V" if step.peak_vcp is not None else "-"
+        print(f"# {step.before} -> {step.after}: band {step.band}, {error}, {settle}, {lock}, {peak}")
+
+
+def relock_figures(runs):
+    """Cold start of each run and relock time of every step; a step that never settles counts its whole window."""
+    steps = [step for _, run_steps, _ in runs for step in run_steps]
+    for _, _, cold in runs:
+        spice.figure("coldstart_us", (cold if cold is not None else FIRST_STEP) * 1e6)
+    print_steps(steps)
+    times = [(step.settle if step.settle is not None else step.end) - step.write for step in steps]
+    worst = int(np.argmax(times))
+    print(f"# worst relock: n {steps[worst].before} -> {steps[worst].after}")
+    spice.figure("relock_us", times[worst] * 1e6)
+    locks = [(step.lock if step.lock is not None else step.end) - step.write for step in steps]
+    print(f"# longest time to declared lock: {max(locks) * 1e6:.3f} us")
+    print(f"# steps: {len(steps)}, settled: {sum(step.settle is not None for step in steps)}, "
+          f"locked: {sum(step.lock is not None for step in steps)}")
+
+
+def margin_figures(params, table):
+    print("# N, band, code, fc (MHz), margin (deg), lock voltage (V), Kvco (MHz/V)")
+    serving = serving_bands(params, table)
+    printed = 0
+    for divide in range(8, 17):
+        for band in serving[divide]:
+            code = pump_table.pump_code(table, params, divide, band)
+            result = open_loop(params, band, divide, code)
+            if result is None:
+                print(f"# {divide}, {band}, {code}: serves by count but can't reach {divide * 50} MHz")
+                continue
+            print(f"# {divide}, {band}, {code}, {result['fc'] / 1e6:.2f}, {result['margin']:.1f}, "
+                  f"{result['vlock']:.3f}, {result['kvco'] / 1e6:.0f}")
+            spice.figure("phase_margin_deg", result["margin"])
+            spice.figure("bandwidth_mhz", result["fc"] / 1e6)
+            printed += 1
+    if not printed:
+        raise ModelError("no band serves any N at this corner")
+
+
+def bench_model():
+    where = spice.corner()
+    started = time.time()
+    params = blocks.measure_blocks(where)
+    write_params(params, where.folder / "model_params.json")
+    print(f"# parameters from {params['run']}, written to model_params.json")
+    print_blocks(params)
+    print(f"# block benches took {(time.time() - started) / 60:.1f} min")
+
+    table = pump_table.read_table()
+    print(f"# sweep counts at vpre: {sweep_counts(params)}, speed class {speed_class(params, table)}")
+    margin_figures(params, table)
+
+    walk = step_circuit(0 if where.name.startswith("ff") else 8)
+    size = math.ceil((len(walk) - 1) / RUNS)
+    parts = [walk[index * size:(index + 1) * size + 1] for index in range(RUNS)]
+    started = time.time()
+    with ThreadPoolExecutor(RUNS) as pool:
+        futures = [pool.submit(step_run, params, where.folder, f"steps{index}", part, FIRST_STEP, SPACING)
+                   for index, part in enumerate(parts)]
+        runs = [future.result() for future in futures]
+    print(f"# relock runs took {(time.time() - started) / 60:.1f} min, cold starts at n = "
+          + ", ".join(str(part[0]) for part in parts))
+    relock_figures(runs)
+
+
+def print_blocks(params):
+    pfd, divider = params["pfd"], params["divider"]
+    print(f"# vpre {params['vpre']:.3f} V, PFD edge {pfd['edge_delay'] * 1e12:.0f} ps, minimum pulse "
+          f"{pfd['min_pulse'] * 1e12:.0f} ps, late threshold {pfd['late_lag'] * 1e12:.0f} / "
+          f"{pfd['late_lead'] * 1e12:.0f} ps (lag / lead), late {pfd['late_delay'] * 1e12:.0f} ps after ref falls, "
+          f"divider {divider['delay'] * 1e12:.0f} ps")
+    for band, row in enumerate(params["oscillator"]["table"]):
+        print(f"# band {band}: " + ", ".join(f"{f / 1e6:.0f}" for f in row) + " MHz at "
+              + ", ".join(f"{v:g}" for v in params["oscillator"]["volts"]) + " V")

@@ -10,7 +10,7 @@ module model_top #(
   parameter longint FIXED_DIV_RELEASE = 0, // ps, div_rst_b rises
   parameter longint FIXED_RING_ON = 0      // ps, ring_en rises
 ) (
-  input  logic [19:0] din,  // {wdata[7:0], addr[4:0], rd, wr, rst_b, late, clk_ref, clk}
+  input  logic [18:0] din,  // {wdata[7:0], addr[4:0], rd, wr, rst_b, late, clk_ref, clk}
   output logic [31:0] dout  // {tck, fb, controller outputs[29:0]}
 );
   logic clk, clk_ref, late, rst_b, wr, rd;
