@@ -23,10 +23,35 @@ signoff:
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 	signoff run $(CONFIG)
 
-# Typical lock run and its plot
+# Typical lock run and its plot, with the model's curve beside the settling run's
 lock: deps
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER); \
+	  test -s $(LOOP_RUN)/model_errors.txt || { echo "the loop bench left no comparison"; exit 1; }
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png
+
+# Model parameters of the three corners and of the drift ends, then the pump-code table from them
+MODEL_RUN := build/signoff/clockgen.sim.model/spec/model
+MODEL_PARAMS := build/model_params
+DRIFT_COLD := --at temp=-40 --at vdd=1.89 --at fit_only=1
+DRIFT_HOT := --at temp=105 --at vdd=1.71 --at fit_only=1
+
+model-cases: deps
+	mkdir -p $(MODEL_PARAMS)
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim $(CONFIG) model --corner $$corner; \
+	  cp $(MODEL_RUN)/$$corner/model_params.json $(MODEL_PARAMS)/model_$$corner.json || exit 1; \
+	done
+	for pair in tt:tt ss:ss_hot ff:ff_cold; do \
+	  process=$${pair%%:*}; corner=$${pair#*:}; \
+	  signoff sim $(CONFIG) model --corner $$corner $(DRIFT_COLD); \
+	  cp $(MODEL_RUN)/$$corner*/model_params.json $(MODEL_PARAMS)/model_$${process}_cold.json || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner $(DRIFT_HOT); \
+	  cp $(MODEL_RUN)/$$corner*/model_params.json $(MODEL_PARAMS)/model_$${process}_hot.json || exit 1; \
+	done
+	$(PYTHON) model/loopmodel.py --write-cases $(MODEL_PARAMS)
+
+pump-table: deps
+	$(PYTHON) model/pump_table.py
 
 tuning-plot: deps
 	signoff sim $(CONFIG) tuning --corner $(CORNER)

@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -9,7 +10,7 @@ from clockgen import decks, loop, measure, spice
 PERIOD = decks.FREF ** -1
 BANDS = range(8)
 CODES = range(8)
-WORKERS = 3
+WORKERS = 2
 
 # Control voltages of the oscillator table. The last point is the supply itself, where the V-to-I saturates.
 TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
@@ -33,7 +34,10 @@ def run_name(where):
                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "unknown commit"
-    return f"signoff sim signoff/clockgen.toml model --corner {where.name} (vdd {where.vdd:g} V, {where.temp:g} C), {commit}"
+    bench = "loop" if "loop" in sys.argv else "model"
+    fit_only = " --at fit_only=1" if float(os.environ.get("SIGNOFF_FIT_ONLY", "0")) else ""
+    return (f"signoff sim signoff/clockgen.toml {bench} --corner {where.name} --at temp={where.temp:g} "
+            f"--at vdd={where.vdd:g}{fit_only}, commit {commit}")
 
 
 def models_lines(where):
@@ -235,30 +239,37 @@ def read_filter(where):
 
 # ALL BLOCKS
 
-def measure_blocks(where):
-    """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters."""
+def measure_blocks(where, oscillator=True, beside=None):
+    """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters.
+    Without the oscillator sweep, the table is left out; beside is one more job that shares the workers."""
     jobs = {"pump": lambda: spice.run(pump_deck(where), where.folder / "pump.sp"),
             "pfd": lambda: spice.run(pfd_deck(where), where.folder / "pfd.sp"),
             "divider": lambda: spice.run(divider_deck(where), where.folder / "divider.sp")}
-    for name, sweep, _ in oscillator_sweeps(where):
-        jobs[name] = (lambda sweep=sweep, name=name: sweep.run(where, name)[0])
+    if beside is not None:
+        jobs = {"beside": beside, **jobs}
+    if oscillator:
+        for name, sweep, _ in oscillator_sweeps(where):
+            jobs[name] = (lambda sweep=sweep, name=name: sweep.run(where, name)[0])
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
-    volts = table_volts(where)
-    table = {}
-    for name, _, group in oscillator_sweeps(where):
-        frequencies = np.asarray(results[name]).reshape(len(group), len(volts))
-        for band, row in zip(group, frequencies):
-            if np.any(np.diff(row) <= 0):
-                raise measure.MeasureError(f"band {band} does not speed up with vtune: {row / 1e6}")
-            table[band] = row.tolist()
     pump, vpre = read_pump(where)
     params = {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
-              "models": models_lines(where),
-              "oscillator": {"volts": volts, "table": [table[band] for band in BANDS]},
-              "pump": pump, "vpre": vpre, "pfd": read_pfd(where), "divider": read_divider(where)}
+              "models": models_lines(where), "pump": pump, "vpre": vpre, "pfd": read_pfd(where),
+              "divider": read_divider(where)}
+    if beside is not None:
+        params["beside"] = results["beside"]
+    if oscillator:
+        volts = table_volts(where)
+        table = {}
+        for name, _, group in oscillator_sweeps(where):
+            frequencies = np.asarray(results[name]).reshape(len(group), len(volts))
+            for band, row in zip(group, frequencies):
+                if np.any(np.diff(row) <= 0):
+                    raise measure.MeasureError(f"band {band} does not speed up with vtune: {row / 1e6}")
+                table[band] = row.tolist()
+        params["oscillator"] = {"volts": volts, "table": [table[band] for band in BANDS]}
 
     spice.run(filter_deck(where, vpre), where.folder / "filter.sp")
     frequency, transimpedance = read_filter(where)

@@ -642,3 +642,99 @@ def print_blocks(params):
     for band, row in enumerate(params["oscillator"]["table"]):
         print(f"# band {band}: " + ", ".join(f"{f / 1e6:.0f}" for f in row) + " MHz at "
               + ", ".join(f"{v:g}" for v in params["oscillator"]["volts"]) + " V")
+
+
+# BENCH LOOP
+
+def settling_comparison(params, settled, folder):
+    """The model on the settling run's starting step: same band, code, start error and release, its oscillator
+    fitted as the settling run's. Returns the model's errors beside the settling run's, cycle by cycle."""
+    band, code = settled["band"], settled["code"]
+    fit = np.asarray(settled["fit"])
+    volts = np.asarray(params["oscillator"]["volts"]) if "oscillator" in params else None
+    volts = np.array([0.3, 0.45, 0.65, 0.85, 1.05, 1.25, params["vdd"]]) if volts is None else volts
+    # The settling run's quadratic holds from 0.45 to 1.25 V and is kept flat outside.
+    row = np.polyval(fit[::-1], np.clip(volts, 0.45, 1.25))
+    params = dict(params, oscillator={"volts": volts.tolist(), "table": [row.tolist()] * 8})
+
+    paired, errors = np.asarray(settled["paired"]), np.asarray(settled["errors"])
+    shift = ref_edge_after(settled["release"]) - paired[0]
+    release = settled["release"] + shift
+    duration = paired[-1] + shift + PERIOD
+    start = errors[0]
+    for attempt in range(2):
+        fixed = fixed_step(params, band, code, 8, start, release)
+        trace = run(params, [], duration, folder, name="compare", fixed=fixed)
+        model_paired, model_errors = trace.errors()
+        model_errors = model_errors[model_paired > release]
+        model_paired = model_paired[model_paired > release]
+        if model_paired.size == 0:
+            raise ModelError("the model gave no paired edge after the release")
+        # One correction of the ring's start for the trap method's small frequency error
+        start -= model_errors[0] - errors[0]
+    count = min(model_errors.size, errors.size)
+    if count < 0.9 * errors.size:
+        raise ModelError(f"the model paired {model_errors.size} edges against the settling run's {errors.size}")
+    model_vtune = (trace.vtune[0] - shift, trace.vtune[1])
+    return model_vtune, model_errors[:count], errors[:count], paired[:count]
+
+
+def bench_loop():
+    from clockgen import loop
+
+    where = spice.corner()
+    params = blocks.measure_blocks(where, oscillator=False, beside=lambda: loop.settling_bench(where, form="split"))
+    settled = params.pop("beside")
+    write_params(params, where.folder / "model_params.json")
+    model_vtune, model_errors, errors, paired = settling_comparison(params, settled, where.folder)
+    step = abs(errors[0])
+    difference = np.abs(model_errors - errors)
+    worst = int(np.argmax(difference))
+    np.savetxt(where.folder / "model_errors.txt", np.c_[paired, errors, model_errors],
+               header="ref edge (s), settling run error (s), model error (s)")
+    np.savetxt(where.folder / "model_vtune.txt", np.c_[model_vtune[0], model_vtune[1]], header="time (s), model vtune (V)")
+    print(f"# model on band {settled['band']}, code {settled['code']}, start {errors[0] * 1e9:.3f} ns "
+          f"(model {model_errors[0] * 1e9:.3f} ns), {errors.size} cycles compared")
+    print(f"# largest difference {difference[worst] * 1e12:.0f} ps at cycle {worst}")
+    spice.figure("model_error_pct", 100 * difference[worst] / step)
+
+
+# CASE FILES
+
+CASES = spice.ROOT / "tests" / "cases"
+CASE_NAMES = ["tt", "ss_hot", "ff_cold"] + [f"{process}_{end}" for process in ("tt", "ss", "ff") for end in ("cold", "hot")]
+
+
+def write_cases(folder):
+    """Copy the parameters that the model bench's runs left in folder (model_NAME.json) into tests/cases."""
+    missing = [name for name in CASE_NAMES if not (Path(folder) / f"model_{name}.json").exists()]
+    if missing:
+        raise ModelError(f"{folder} lacks the parameters of " + ", ".join(missing))
+    for name in CASE_NAMES:
+        write_params(read_params(Path(folder) / f"model_{name}.json"), CASES / f"model_{name}.json")
+    print(f"wrote {len(CASE_NAMES)} parameter files into tests/cases")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bench", choices=("model", "loop"))
+    parser.add_argument("--write-cases", metavar="FOLDER", help="copy the runs' parameters from FOLDER")
+    args = parser.parse_args()
+    if args.write_cases:
+        write_cases(args.write_cases)
+    elif args.bench == "loop":
+        bench_loop()
+    elif args.bench == "model":
+        if float(os.environ.get("SIGNOFF_FIT_ONLY", "0")):
+            where = spice.corner()
+            params = blocks.measure_blocks(where)
+            write_params(params, where.folder / "model_params.json")
+            print_blocks(params)
+        else:
+            bench_model()
+    else:
+        parser.error("give --bench model, --bench loop or --write-cases")
+
+
+if __name__ == "__main__":
+    main()

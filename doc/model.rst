@@ -1,0 +1,129 @@
+Loop model
+==========
+
+The loop model is a behavioural copy of the PLL in ngspice that runs a cold start in about a minute and a relock
+in a few seconds, so that the 72 N steps, the cold start and the logic bench can be simulated at every corner. It is
+refitted at every corner from block benches that run in the same bench, on the same models and netlists as the
+transistor benches. Every figure it gives is a model figure.
+
+The model is ``model/loopmodel.py``. It writes one ngspice deck for each run, compiles ``model/osc.va`` with
+OpenVAF and the digital side with Icarus into the run folder, and reads the results back.
+
+Blocks
+------
+
+Oscillator
+~~~~~~~~~~
+
+The ring is a quadrature pair :math:`(x, y)` with amplitude control, written in Verilog-A with continuous-time
+constructs only:
+
+.. math::
+
+   \dot x = e\,(-\omega y + k(1 - r^2)x) + (1 - e)\,k(-1 - x), \qquad
+   \dot y = e\,(\omega x + k(1 - r^2)y) - (1 - e)\,k\,y
+
+with :math:`r^2 = x^2 + y^2`, :math:`k` = 0.5 per ns, :math:`e` the ring enable and
+:math:`\omega = 2\pi f(\mathrm{band}, v_{tune}) \cdot \mathrm{fscale}`. The output is :math:`x`, and an
+adc_bridge at zero gives the ring clock. The state stays on the unit circle, so no phase grows over the run. While
+the ring is disabled the pair rests at :math:`(-1, 0)`, so it always starts from the same phase.
+
+:math:`f(\mathrm{band}, v_{tune})` is linear between seven control voltages (0.3, 0.45, 0.65, 0.85, 1.05 and
+1.25 V and vdd) and flat outside them, from the loaded-ring sweep of ``clockgen.decks.Sweep`` at the corner. The
+point at vdd is where the V-to-I saturates, so the model clips where the ring does. ``fscale`` is a PWL input that
+scales the whole table (drift cases of the logic bench).
+
+Note that the trap method runs a sampled oscillator slow by about :math:`(\omega h)^2/12`. With the step held
+under 31 ps (40 points a cycle at 800 MHz) this is 0.2%, which moves the lock voltage by about 4 mV.
+
+PFD and late level
+~~~~~~~~~~~~~~~~~~
+
+Two XSPICE flops with their data tied high are clocked by ref and fb. Their AND, delayed so that the up and dn
+pulses in lock last exactly the measured minimum pulse, clears both, and hold clears them too. The flop's clock
+delay is the measured ref-to-up delay.
+
+The late level copies the transistor PFD. A ramp of 1 V/ns runs while up or dn is high and is emptied when both are
+low. A bridge at the threshold voltage sets a seen flop, which is sampled on the falling edge of ref (delayed by the
+measured ref-to-late delay) and then cleared by a short pulse. hold clears the seen flop as clr does. The threshold
+is the mean of the measured lag and lead thresholds plus the minimum pulse, since the ramp also runs for that time in
+lock.
+
+Divider and switch box
+~~~~~~~~~~~~~~~~~~~~~~
+
+The divider and the switch-box stand-in are small SystemVerilog modules (``model/stand_ins.sv``) that run in the
+same Icarus process as the controller, because ngspice's Icarus interface can hold only one simulation. The
+divider loads N = 8 + n at terminal count, div_rst_b holds fb low, and the first fb edge comes N ring cycles after
+the release. fb follows the ring edge by the delay of the divider bench. The stand-in takes sel, div, en and
+sw_rst_b only when its /1, /2 and /4 outputs are all low, and forces its output low 20 ns after sw_rst_b falls, so
+the logic bench sees the tile clock's ratio and whether it runs.
+
+Every output of the digital side reaches ngspice 100 ps after Icarus makes it (the d_cosim delay). A shorter delay
+let ngspice reject an analog step after Icarus had moved on, which ends the run with a time reversal. The divider's
+own delay is shortened by the same 100 ps, and the event log is shifted to the times that ngspice sees.
+
+Pump
+~~~~
+
+The pump is a behavioural current
+
+.. math::
+
+   i_{cp} = u\,I_{up}(\mathrm{code}, v_{cp}) - d\,I_{dn}(\mathrm{code}, v_{cp})
+
+where :math:`u` and :math:`d` are the up and dn levels (20 ps edges) and :math:`I_{up}` and :math:`I_{dn}` are the
+DC curves of the real cp with its own bias, measured for every code from 0 V to vdd in 50 mV steps. The curves
+include compliance, so a large start error clips vcp as the transistors do. hold presets vcp and vc1 to the
+corner's vpre through 1 kohm each, with vpre taken from a cp held on its own filter.
+
+Filter
+~~~~~~
+
+The filter is ``lf`` itself, from $SIGNOFF_NETLIST on the corner's models, with 30 fF on vtune for the ring's
+V-to-I gate and wiring.
+
+Controller
+~~~~~~~~~~
+
+The controller is the RTL through d_cosim (``simulation="ivlng"``). ``model/ctrl_cosim.sv`` gathers its ports
+into one input vector ``din[18:0]`` and one output vector ``dout[29:0]``, and ``model/model_top.sv`` joins it to the
+stand-ins. The register port and ref come from a d_source file.
+
+Fitting
+-------
+
+Bench ``model`` measures every block at the corner before it runs the model. The decks run three at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Fitted from
+   * - f(band, vtune)
+     - Loaded-ring sweep, every band at the seven control voltages, 22 ns windows
+   * - Pump currents
+     - DC sweep of vcp with up alone and dn alone on, every code, each cp with its own bias
+   * - vpre
+     - A cp in hold on its own filter
+   * - PFD delays, minimum pulse, late threshold and delay
+     - Transient of the PFD on the cp, 25 comparisons: in lock, lags and leads from 0.6 to 1.6 ns in 0.1 ns steps
+   * - Divider delay
+     - Divider at N = 16 from an 800 MHz clock with real edges, checked for 16 cycles to the first fb edge
+   * - Z_lf(s)
+     - AC run of lf into every band's stopped ring at vpre, 10 kHz to 300 MHz
+
+Open loop
+---------
+
+For every N and every band that serves it by the controller's acceptance rule on the model's counts at vpre, the
+bench takes the controller's pump code from ``rtl/pump_table.svh`` and prints the unity-gain frequency and phase
+margin of
+
+.. math::
+
+   G(s) = I_{cp}(v_{lock})\, Z_{lf}(s)\, \frac{K_{vco}(v_{lock})}{s N}\, e^{-s T_{ref}/2}
+
+where :math:`v_{lock}` is the control voltage at which the band runs at N x 50 MHz, :math:`I_{cp}` is the mean of
+the up and down currents there and :math:`K_{vco}` is the slope of the table at that voltage.

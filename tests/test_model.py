@@ -1,0 +1,196 @@
+import math
+
+import numpy as np
+import pytest
+
+from clockgen import measure
+from model import blocks, loopmodel, pump_table
+
+
+def params_with(table, volts=(0.3, 0.45, 0.65, 0.85, 1.05, 1.25, 1.8), vpre=0.85):
+    return {"oscillator": {"volts": list(volts), "table": table}, "vpre": vpre}
+
+
+def linear_table(centres):
+    """Bands running at centre x (1 + 0.4 (v - 0.85)) Hz."""
+    volts = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25, 1.8)
+    return [[centre * (1 + 0.4 * (v - 0.85)) for v in volts] for centre in centres]
+
+
+# LATE THRESHOLD
+
+def test_late_threshold_between_last_low_and_first_high():
+    errors = [0.0, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9]
+    flags = [False, False, False, True, True]
+    assert math.isclose(blocks.late_threshold(errors, flags), 0.75e-9)
+
+
+def test_late_threshold_order_of_inputs_does_not_matter():
+    errors = [0.9e-9, 0.0, 0.8e-9, 0.6e-9, 0.7e-9]
+    flags = [True, False, True, False, False]
+    assert math.isclose(blocks.late_threshold(errors, flags), 0.75e-9)
+
+
+def test_late_threshold_outside_the_errors_tried_fails():
+    with pytest.raises(measure.MeasureError):
+        blocks.late_threshold([0.0, 0.5e-9], [False, False])
+
+
+def test_late_threshold_not_monotonic_fails():
+    with pytest.raises(measure.MeasureError):
+        blocks.late_threshold([0.0, 0.5e-9, 0.6e-9, 0.7e-9], [False, True, False, True])
+
+
+# OSCILLATOR TABLE
+
+def test_frequency_and_gain_of_the_table():
+    params = params_with(linear_table([800e6]))
+    assert math.isclose(loopmodel.frequency(params, 0, 0.85), 800e6)
+    assert math.isclose(loopmodel.gain(params, 0, 0.95), 0.4 * 800e6)
+    assert math.isclose(loopmodel.lock_voltage(params, 0, 800e6 * 1.04), 0.95)
+
+
+def test_table_is_flat_outside_its_voltages():
+    params = params_with(linear_table([800e6]))
+    assert loopmodel.frequency(params, 0, 0.0) == loopmodel.frequency(params, 0, 0.3)
+    assert loopmodel.frequency(params, 0, 2.5) == loopmodel.frequency(params, 0, 1.8)
+    assert loopmodel.lock_voltage(params, 0, 2e9) is None
+
+
+# SWEEP COUNTS AND ACCEPTANCE
+
+def test_sweep_counts_stop_after_the_first_band_above_115():
+    # fvco / 8.33 MHz: 400 MHz counts 48, 1 GHz counts 120
+    params = params_with(linear_table([400e6, 600e6, 1000e6, 1200e6, 1300e6, 1400e6, 1500e6, 1600e6]))
+    assert loopmodel.sweep_counts(params) == [48, 72, 120, 255, 255, 255, 255, 255]
+
+
+def test_acceptance_on_either_side():
+    assert loopmodel.serves(96, 16, 12, 12)
+    assert loopmodel.serves(85, 16, 12, 12) and not loopmodel.serves(84, 16, 12, 12)
+    assert loopmodel.serves(107, 16, 12, 12) and not loopmodel.serves(108, 16, 12, 12)
+    assert not loopmodel.serves(107, 16, 12, 5) and loopmodel.serves(85, 16, 12, 5)
+    assert not loopmodel.serves(0, 16, 100, 100)
+
+
+# OPEN LOOP
+
+def second_order(frequency, r1=20e3, c1=12e-12, c2=0.35e-12):
+    s = 2j * np.pi * frequency
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def test_open_loop_matches_the_loop_equation():
+    frequency = np.logspace(4, 8.5, 400)
+    transimpedance = second_order(frequency)
+    kvco = 0.4 * 800e6
+    params = params_with(linear_table([800e6] * 8))
+    params["filter"] = {"frequency": frequency.tolist(),
+                        "re": {str(b): transimpedance.real.tolist() for b in range(8)},
+                        "im": {str(b): transimpedance.imag.tolist() for b in range(8)}}
+    params["pump"] = {"volts": [0.0, 1.8], "up": {3: [48e-6, 48e-6]}, "down": {3: [48e-6, 48e-6]}}
+    result = loopmodel.open_loop(params, 0, 16, 3)
+    # well above the zero, fc is near Icp R1 Kvco / (2 pi N) x C1 / (C1 + C2)
+    expected = 48e-6 * 20e3 * kvco / (2 * math.pi * 16) * 12 / 12.35
+    assert result["fc"] == pytest.approx(expected, rel=0.08)
+    assert 40 < result["margin"] < 80
+    halved = dict(params, pump={"volts": [0.0, 1.8], "up": {3: [24e-6] * 2}, "down": {3: [24e-6] * 2}})
+    assert loopmodel.open_loop(params, 0, 16, 3)["fc"] > loopmodel.open_loop(halved, 0, 16, 3)["fc"]
+
+
+# RELOCK SEQUENCE
+
+def test_step_circuit_takes_every_ordered_pair_once():
+    walk = loopmodel.step_circuit(8)
+    pairs = list(zip(walk[:-1], walk[1:]))
+    assert len(pairs) == 72 and len(set(pairs)) == 72
+    assert all(a != b for a, b in pairs) and walk[0] == 8
+
+
+# STIMULUS AND EVENTS
+
+def test_register_write_is_set_up_before_a_rising_edge():
+    entries = loopmodel.write_register(1e-6, 0x00, 0x88)
+    edge = loopmodel.ref_edge_after(1e-6 + loopmodel.SETUP)
+    assert (edge - loopmodel.SETUP, "wr", 1) in entries and (edge - loopmodel.SETUP + loopmodel.PERIOD, "wr", 0) in entries
+    assert math.isclose((edge - loopmodel.REF_PHASE) / loopmodel.PERIOD, round((edge - loopmodel.REF_PHASE) / loopmodel.PERIOD))
+
+
+def test_stimulus_file_bits_msb_first():
+    text = loopmodel.stimulus_file([(15e-9, "addr", 0x12), (15e-9, "wdata", 0x81), (15e-9, "rst_b", 1)], 40e-9)
+    line = next(line for line in text.splitlines() if line.startswith("1.500000e-08"))
+    # ref rst_b wr rd | addr 10010 | wdata 10000001
+    assert line.split()[1:] == ["1s", "1s", "0s", "0s", "1s", "0s", "0s", "1s", "0s",
+                                "1s", "0s", "0s", "0s", "0s", "0s", "0s", "1s"]
+
+
+def test_stimulus_rejects_unknown_inputs_and_values():
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.stimulus_file([(0, "band", 1)], 1e-6)
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.stimulus_file([(0, "addr", 32)], 1e-6)
+
+
+def test_events_are_shifted_to_ngspice_time_and_decoded(tmp_path):
+    log = tmp_path / "events.txt"
+    bits = ["0"] * 30
+    bits[29 - 28] = "1"              # locked
+    bits[29 - 6], bits[29 - 4] = "1", "1"  # band 5
+    log.write_text("ref 10000\nfb 12000\nctrl 500 " + "".join(bits) + "\n")
+    edges, outputs = loopmodel.read_events(log)
+    assert edges["ref"][0] == pytest.approx(10e-9)
+    assert edges["fb"][0] == pytest.approx(12e-9 + loopmodel.COSIM_DELAY)
+    assert outputs["locked"] == [(pytest.approx(0.5e-9 + loopmodel.COSIM_DELAY), 1)]
+    assert outputs["band"][0][1] == 5 and outputs["n"][0][1] == 0
+
+
+def test_garbled_event_log_fails(tmp_path):
+    log = tmp_path / "events.txt"
+    log.write_text("ref 10000\nctrl 500 0101\n")
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.read_events(log)
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.read_events(tmp_path / "missing.txt")
+
+
+def test_missing_parameters_fail(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"run": "x"}')
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.read_params(path)
+
+
+# PUMP TABLE
+
+def result(fc, margin=55.0):
+    return {"fc": fc, "margin": margin}
+
+
+def test_best_code_keeps_every_corner_inside_and_nearest_the_target():
+    corners = [{code: result(1e6 * (code + 1)) for code in range(8)},
+               {code: result(1.3e6 * (code + 1)) for code in range(8)}]
+    # code 2: 3.0 and 3.9 MHz; code 1: 2.0 and 2.6 MHz leaves the aim; code 3: 5.2 MHz leaves it
+    assert pump_table.best_code(corners) == 2
+    assert pump_table.best_code(list(reversed(corners))) == 2
+
+
+def test_best_code_rejects_low_margin_and_reports_none():
+    corners = [{code: result(3.2e6, margin=44.0) for code in range(8)}]
+    assert pump_table.best_code(corners) is None
+
+
+def test_read_table_of_a_generated_file(tmp_path):
+    codes = {(speed, divide, band): (divide + band) % 8 for speed in range(3) for divide in range(8, 17)
+             for band in range(8)}
+    table = {"speed_band": 3, "slow_max": 50, "fast_min": 70, "below": 12, "above": 10}
+    path = tmp_path / "pump_table.svh"
+    path.write_text(pump_table.render(codes, table, ["run a"], True))
+    read = pump_table.read_table(path)
+    assert read["codes"] == codes and read["above"] == 10 and read["speed_band"] == 3
+
+
+def test_read_table_refuses_a_hand_written_file(tmp_path):
+    path = tmp_path / "pump_table.svh"
+    path.write_text("// Pump code table, written by hand\nlocalparam int SPEED_BAND = 4;\n")
+    with pytest.raises(loopmodel.ModelError):
+        pump_table.read_table(path)
