@@ -10,7 +10,7 @@ from clockgen import decks, loop, measure, spice
 PERIOD = decks.FREF ** -1
 BANDS = range(8)
 CODES = range(8)
-WORKERS = 2
+WORKERS = 3
 
 # Control voltages of the oscillator table. The last point is the supply itself, where the V-to-I saturates.
 TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
@@ -35,7 +35,7 @@ def run_name(where):
     except (OSError, subprocess.CalledProcessError):
         commit = "unknown commit"
     bench = "loop" if "loop" in sys.argv else "model"
-    fit_only = " --at fit_only=1" if float(os.environ.get("SIGNOFF_FIT_ONLY", "0")) else ""
+    fit_only = " --at table_only=1" if float(os.environ.get("SIGNOFF_TABLE_ONLY", "0")) else ""
     return (f"signoff sim signoff/clockgen.toml {bench} --corner {where.name} --at temp={where.temp:g} "
             f"--at vdd={where.vdd:g}{fit_only}, commit {commit}")
 
@@ -239,6 +239,27 @@ def read_filter(where):
 
 # ALL BLOCKS
 
+def measure_table(where):
+    """The oscillator table alone, for the drift ends."""
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(sweep.run, where, name) for name, sweep, _ in oscillator_sweeps(where)}
+        results = {name: future.result()[0] for name, future in futures.items()}
+    return {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
+            "oscillator": oscillator_table(where, results)}
+
+
+def oscillator_table(where, results):
+    volts = table_volts(where)
+    table = {}
+    for name, _, group in oscillator_sweeps(where):
+        frequencies = np.asarray(results[name]).reshape(len(group), len(volts))
+        for band, row in zip(group, frequencies):
+            if np.any(np.diff(row) <= 0):
+                raise measure.MeasureError(f"band {band} does not speed up with vtune: {row / 1e6}")
+            table[band] = row.tolist()
+    return {"volts": volts, "table": [table[band] for band in BANDS]}
+
+
 def measure_blocks(where, oscillator=True, beside=None):
     """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters.
     Without the oscillator sweep, the table is left out; beside is one more job that shares the workers."""
@@ -261,15 +282,7 @@ def measure_blocks(where, oscillator=True, beside=None):
     if beside is not None:
         params["beside"] = results["beside"]
     if oscillator:
-        volts = table_volts(where)
-        table = {}
-        for name, _, group in oscillator_sweeps(where):
-            frequencies = np.asarray(results[name]).reshape(len(group), len(volts))
-            for band, row in zip(group, frequencies):
-                if np.any(np.diff(row) <= 0):
-                    raise measure.MeasureError(f"band {band} does not speed up with vtune: {row / 1e6}")
-                table[band] = row.tolist()
-        params["oscillator"] = {"volts": volts, "table": [table[band] for band in BANDS]}
+        params["oscillator"] = oscillator_table(where, results)
 
     spice.run(filter_deck(where, vpre), where.folder / "filter.sp")
     frequency, transimpedance = read_filter(where)

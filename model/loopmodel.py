@@ -536,7 +536,10 @@ def step_run(params, folder, name, walk, first_step, spacing, fscale=None):
     peaks = dict(re.findall(r"^peak(\d+)\s*=\s*(\S+)", trace.extras["log"], re.M))
     paired, errors = trace.errors()
     for index, step in enumerate(steps):
-        inside = (paired > step.write) & (paired < step.end)
+        releases = [t for t, v in trace.outputs["hold"] if v == 0 and step.write < t < step.end]
+        if not releases:
+            continue
+        inside = (paired > releases[0]) & (paired < step.end)
         if np.count_nonzero(inside) < 20:
             continue
         step.settle = measure.settle_time(paired[inside], errors[inside], 1e-9)
@@ -702,17 +705,32 @@ def bench_loop():
 # CASE FILES
 
 CASES = spice.ROOT / "tests" / "cases"
-CASE_NAMES = ["tt", "ss_hot", "ff_cold"] + [f"{process}_{end}" for process in ("tt", "ss", "ff") for end in ("cold", "hot")]
+CASE_CORNERS = ("tt", "ss_hot", "ff_cold")
+DRIFT_BASE = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
 
 
 def write_cases(folder):
-    """Copy the parameters that the model bench's runs left in folder (model_NAME.json) into tests/cases."""
-    missing = [name for name in CASE_NAMES if not (Path(folder) / f"model_{name}.json").exists()]
+    """Copy the model bench's parameters from folder (model_CORNER.json) into tests/cases, and write the drift
+    ends (table_PROCESS_END.json, oscillator tables alone) as their corner's parameters with that table."""
+    folder = Path(folder)
+    names = [f"model_{corner}.json" for corner in CASE_CORNERS]
+    names += [f"table_{process}_{end}.json" for process in DRIFT_BASE for end in ("cold", "hot")]
+    missing = [name for name in names if not (folder / name).exists()]
     if missing:
-        raise ModelError(f"{folder} lacks the parameters of " + ", ".join(missing))
-    for name in CASE_NAMES:
-        write_params(read_params(Path(folder) / f"model_{name}.json"), CASES / f"model_{name}.json")
-    print(f"wrote {len(CASE_NAMES)} parameter files into tests/cases")
+        raise ModelError(f"{folder} lacks " + ", ".join(missing))
+    for corner in CASE_CORNERS:
+        write_params(read_params(folder / f"model_{corner}.json"), CASES / f"model_{corner}.json")
+    for process, corner in DRIFT_BASE.items():
+        base = read_params(folder / f"model_{corner}.json")
+        for end in ("cold", "hot"):
+            try:
+                table = json.loads((folder / f"table_{process}_{end}.json").read_text())
+                drift = dict(base, oscillator=table["oscillator"], vdd=table["vdd"], temp=table["temp"],
+                             run=f"{base['run']}; oscillator table from {table['run']}")
+            except (OSError, ValueError, KeyError) as error:
+                raise ModelError(f"unreadable drift table {process} {end}: {error}") from None
+            write_params(drift, CASES / f"model_{process}_{end}.json")
+    print(f"wrote {len(CASE_CORNERS) + 2 * len(DRIFT_BASE)} parameter files into tests/cases")
 
 
 def main():
@@ -725,11 +743,12 @@ def main():
     elif args.bench == "loop":
         bench_loop()
     elif args.bench == "model":
-        if float(os.environ.get("SIGNOFF_FIT_ONLY", "0")):
+        if float(os.environ.get("SIGNOFF_TABLE_ONLY", "0")):
             where = spice.corner()
-            params = blocks.measure_blocks(where)
-            write_params(params, where.folder / "model_params.json")
-            print_blocks(params)
+            table = blocks.measure_table(where)
+            write_params(table, where.folder / "model_table.json")
+            for band, row in enumerate(table["oscillator"]["table"]):
+                print(f"# band {band}: " + ", ".join(f"{f / 1e6:.0f}" for f in row) + " MHz")
         else:
             bench_model()
     else:
