@@ -553,8 +553,11 @@ def step_run(params, folder, name, walk, first_step, spacing, fscale=None):
         if str(index) in peaks:
             step.peak_vcp = float(peaks[str(index)])
     locked = [t for t, v in trace.outputs["locked"] if v == 1]
-    cold = locked[0] - release if locked and (not steps or locked[0] < steps[0].write) else None
-    return trace, steps, cold
+    if not locked:
+        raise ModelError(f"{name}: the cold start never declared lock")
+    if steps and locked[0] > steps[0].write:
+        print(f"# {name}: lock came only after the first N step was written")
+    return trace, steps, locked[0] - release
 
 
 # BENCH MODEL
@@ -578,7 +581,7 @@ def relock_figures(runs):
     """Cold start of each run and relock time of every step; a step that never settles counts its whole window."""
     steps = [step for _, run_steps, _ in runs for step in run_steps]
     for _, _, cold in runs:
-        spice.figure("coldstart_us", (cold if cold is not None else FIRST_STEP) * 1e6)
+        spice.figure("coldstart_us", cold * 1e6)
     print_steps(steps)
     times = [(step.settle if step.settle is not None else step.end) - step.write for step in steps]
     worst = int(np.argmax(times))

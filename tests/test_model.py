@@ -194,3 +194,24 @@ def test_read_table_refuses_a_hand_written_file(tmp_path):
     path.write_text("// Pump code table, written by hand\nlocalparam int SPEED_BAND = 4;\n")
     with pytest.raises(loopmodel.ModelError):
         pump_table.read_table(path)
+
+
+def test_reach_from_vpre_on_each_side():
+    params = params_with(linear_table([800e6]))
+    up, down = pump_table.reach(params, 0)
+    assert up == pytest.approx(0.16) and down == pytest.approx(0.16)
+
+
+def test_acceptance_leaves_the_drift_allowance():
+    params = params_with(linear_table([300e6 * 1.2 ** band for band in range(8)]))
+    below, above, up, down, drift = pump_table.acceptance({"a": params})
+    # 1 / (1 + 0.16 - 0.03) gives 11.5% below; 1 / (1 - 0.16 + 0.03) gives 14.9% above, capped at 12
+    assert (below, above, drift) == (11, 12, 0.03)
+
+
+def test_acceptance_falls_back_to_12_when_the_reach_leaves_gaps():
+    # 8% reach each way can't cover bands 1.2 apart, whatever the allowance
+    narrow = [[centre * (1 + 0.2 * (v - 0.85)) for v in (0.3, 0.45, 0.65, 0.85, 1.05, 1.25, 1.8)]
+              for centre in (300e6 * 1.2 ** band for band in range(8))]
+    below, above, up, down, drift = pump_table.acceptance({"a": params_with(narrow)})
+    assert (below, above, drift) == (12, 12, None)
