@@ -127,3 +127,41 @@ margin of
 
 where :math:`v_{lock}` is the control voltage at which the band runs at N x 50 MHz, :math:`I_{cp}` is the mean of
 the up and down currents there and :math:`K_{vco}` is the slope of the table at that voltage.
+
+Use from other benches
+----------------------
+
+``from model import loopmodel`` works from the project root. The logic bench closes its loops with these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Call
+     - Result
+   * - ``read_params(path)``, ``write_params(params, path)``
+     - Parameters as JSON. ``params["run"]`` names the run that made them.
+   * - ``run(params, stimulus, duration, folder, fscale=None, name="run")``
+     - One model run in ``folder/name``, returned as a ``Trace``. The stimulus is a list of
+       ``(time_s, input, value)`` with input ``rst_b``, ``wr``, ``rd``, ``addr`` or ``wdata``, each value held
+       until changed. ``fscale`` is a list of ``(time_s, factor)`` that scales f(band, vtune) from that time on.
+   * - ``write_register(time_s, addr, data)``, ``read_register(time_s, addr)``
+     - Stimulus entries for one access, set up 8 ns before the ref edge that samples it.
+   * - ``Trace.ref_edges``, ``Trace.fb_edges``
+     - Rising edges at the PFD inputs, in seconds.
+   * - ``Trace.errors()``
+     - fb less ref for every paired edge, as ``clockgen.measure.phase_errors`` gives it.
+   * - ``Trace.outputs[name]``, ``Trace.value(name, time_s)``
+     - Changes of every controller output as ``(time_s, value)``, None where a bit is unknown.
+   * - ``Trace.reads``
+     - ``(time_s, addr, rdata)`` for every read in the stimulus, rdata taken a quarter period after the edge on
+       which it is valid.
+   * - ``Trace.tile_rises``, ``Trace.tile_falls``, ``Trace.vtune``, ``Trace.vcp``
+     - Edges of the switch-box stand-in's output, and vtune and vcp on a 1 ns grid.
+   * - ``FREF``, ``PERIOD``, ``REF_PHASE``
+     - 50 MHz, 20 ns, and the first rising edge of ref at 10 ns.
+
+The first ref edge comes at 10 ns, and rst_b is low until the stimulus raises it. A 2 us run takes about 5 s and a
+20 us cold start about a minute on one core. The parameter files of the three corners and of the drift ends are
+in ``tests/cases`` (``model_tt.json``, ``model_ss_hot.json``, ``model_ff_cold.json``, and
+``model_tt_cold.json`` to ``model_ff_hot.json``), written by ``make model-cases``.
