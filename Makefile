@@ -32,8 +32,8 @@ lock: deps
 # Model parameters of the three corners and of the drift ends, then the pump-code table from them
 MODEL_RUN := build/signoff/clockgen.sim.model/spec/model
 MODEL_PARAMS := build/model_params
-DRIFT_COLD := --at temp=-40 --at vdd=1.89 --at fit_only=1
-DRIFT_HOT := --at temp=105 --at vdd=1.71 --at fit_only=1
+DRIFT_COLD := --at temp=-40 --at vdd=1.89 --at table_only=1
+DRIFT_HOT := --at temp=105 --at vdd=1.71 --at table_only=1
 
 model-cases: deps
 	mkdir -p $(MODEL_PARAMS)
@@ -41,12 +41,10 @@ model-cases: deps
 	  signoff sim $(CONFIG) model --corner $$corner; \
 	  cp $(MODEL_RUN)/$$corner/model_params.json $(MODEL_PARAMS)/model_$$corner.json || exit 1; \
 	done
-	for pair in tt:tt ss:ss_hot ff:ff_cold; do \
-	  process=$${pair%%:*}; corner=$${pair#*:}; \
-	  signoff sim $(CONFIG) model --corner $$corner $(DRIFT_COLD); \
-	  cp $(MODEL_RUN)/$$corner*/model_params.json $(MODEL_PARAMS)/model_$${process}_cold.json || exit 1; \
-	  signoff sim $(CONFIG) model --corner $$corner $(DRIFT_HOT); \
-	  cp $(MODEL_RUN)/$$corner*/model_params.json $(MODEL_PARAMS)/model_$${process}_hot.json || exit 1; \
+	for end in tt_cold:tt:"$(DRIFT_COLD)" tt_hot:tt:"$(DRIFT_HOT)" ss_cold:ss_hot:"$(DRIFT_COLD)" ff_hot:ff_cold:"$(DRIFT_HOT)"; do \
+	  name=$${end%%:*}; rest=$${end#*:}; corner=$${rest%%:*}; \
+	  signoff sim $(CONFIG) model --corner $$corner $${rest#*:}; \
+	  cp $(MODEL_RUN)/$$corner*/model_table.json $(MODEL_PARAMS)/table_$$name.json || exit 1; \
 	done
 	$(PYTHON) model/loopmodel.py --write-cases $(MODEL_PARAMS)
 

@@ -709,31 +709,31 @@ def bench_loop():
 
 CASES = spice.ROOT / "tests" / "cases"
 CASE_CORNERS = ("tt", "ss_hot", "ff_cold")
-DRIFT_BASE = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
+# Drift ends on each process: -40 C at 1.89 V (cold) and 105 C at 1.71 V (hot). ss hot and ff cold are the
+# corners ss_hot and ff_cold themselves, so their files serve both.
+DRIFT_ENDS = {"tt_cold": "tt", "tt_hot": "tt", "ss_cold": "ss_hot", "ff_hot": "ff_cold"}
 
 
 def write_cases(folder):
-    """Copy the model bench's parameters from folder (model_CORNER.json) into tests/cases, and write the drift
-    ends (table_PROCESS_END.json, oscillator tables alone) as their corner's parameters with that table."""
+    """Copy the model bench's parameters from folder (model_CORNER.json) into tests/cases, and write each drift end
+    (table_END.json, an oscillator table alone) as its corner's parameters with that table."""
     folder = Path(folder)
-    names = [f"model_{corner}.json" for corner in CASE_CORNERS]
-    names += [f"table_{process}_{end}.json" for process in DRIFT_BASE for end in ("cold", "hot")]
+    names = [f"model_{corner}.json" for corner in CASE_CORNERS] + [f"table_{end}.json" for end in DRIFT_ENDS]
     missing = [name for name in names if not (folder / name).exists()]
     if missing:
         raise ModelError(f"{folder} lacks " + ", ".join(missing))
     for corner in CASE_CORNERS:
         write_params(read_params(folder / f"model_{corner}.json"), CASES / f"model_{corner}.json")
-    for process, corner in DRIFT_BASE.items():
+    for end, corner in DRIFT_ENDS.items():
         base = read_params(folder / f"model_{corner}.json")
-        for end in ("cold", "hot"):
-            try:
-                table = json.loads((folder / f"table_{process}_{end}.json").read_text())
-                drift = dict(base, oscillator=table["oscillator"], vdd=table["vdd"], temp=table["temp"],
-                             run=f"{base['run']}; oscillator table from {table['run']}")
-            except (OSError, ValueError, KeyError) as error:
-                raise ModelError(f"unreadable drift table {process} {end}: {error}") from None
-            write_params(drift, CASES / f"model_{process}_{end}.json")
-    print(f"wrote {len(CASE_CORNERS) + 2 * len(DRIFT_BASE)} parameter files into tests/cases")
+        try:
+            table = json.loads((folder / f"table_{end}.json").read_text())
+            drift = dict(base, oscillator=table["oscillator"], vdd=table["vdd"], temp=table["temp"],
+                         run=f"{base['run']}; oscillator table from {table['run']}")
+        except (OSError, ValueError, KeyError) as error:
+            raise ModelError(f"unreadable drift table {end}: {error}") from None
+        write_params(drift, CASES / f"model_{end}.json")
+    print(f"wrote {len(CASE_CORNERS) + len(DRIFT_ENDS)} parameter files into tests/cases")
 
 
 def main():
