@@ -165,3 +165,48 @@ The first ref edge comes at 10 ns, and rst_b is low until the stimulus raises it
 20 us cold start about a minute on one core. The parameter files of the three corners and of the drift ends are
 in ``tests/cases`` (``model_tt.json``, ``model_ss_hot.json``, ``model_ff_cold.json``, and
 ``model_tt_cold.json`` to ``model_ff_hot.json``), written by ``make model-cases``.
+
+Pump codes
+----------
+
+The controller picks the pump code from N, the band and the sweep counts alone, through
+``pump_code(speed, n, band)`` in ``rtl/pump_table.svh``. The table is written by ``model/pump_table.py`` from the
+parameter files of the three corners (``make pump-table``). For every N and every band that serves it at some
+corner, the script takes the code whose bandwidth lies inside 2.4 to 4.2 MHz with 45 deg at every corner where that
+band serves that N, nearest 3.2 MHz by ratio at the worst corner. Where no code stays inside 2.4 to 4.2 MHz, it takes
+the best code inside 2 to 5 MHz. Only if some pair has no such code does it class the ring's speed by the sweep count
+of one band and give each class its own codes.
+
+We found one constant table by N and band sufficient, so the speed class is not used (``SPEED_SLOW_MAX`` 0,
+``SPEED_FAST_MIN`` 255). The first loop's codes 2, 5 and 1 came from Kvco at 0.85 V with the nominal Icp and R1.
+Taken at the lock voltage, with the measured pump curves and the real filter, the bandwidth of one code for one N and
+band spreads far less over the corners, and a slower ring serves each N with a higher band. The codes are 1 to 3. Only N = 13 on band 5 leaves the
+narrower window: code 3 gives 4.49 MHz at tt and code 2 would give 2.1 MHz at ss_hot, so code 3 is kept.
+
+.. list-table:: Open loop with the table's codes (model, schematic)
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Corner
+     - fc
+     - Smallest margin
+     - N and band pairs
+   * - tt
+     - 3.19 to 4.48 MHz
+     - 48.6 deg
+     - 11
+   * - ss_hot
+     - 2.79 to 3.64 MHz
+     - 50.8 deg
+     - 9
+   * - ff_cold
+     - 2.74 to 3.43 MHz
+     - 52.7 deg
+     - 11
+
+The acceptance limits are set in the same file. A count that lies 10% below 6N needs 11.1% of upward reach from
+vpre, and one 10% above needs 9.1% downward. The smallest reach of any band from its vpre over the three corners is
+14.1% up and 12.0% down, both on band 7 at ss_hot, where vpre (0.75 V) lies 0.30 V above the window floor and
+0.50 V below its top. The script takes the widest acceptance up to 12% that leaves a drift allowance of 3% on each
+side and still serves every N at every corner, and gives up the allowance in half percent steps where it must. The
+result is 10% on both sides with 2.5% left for drift. With 12% the allowance below would be 0.5%.
