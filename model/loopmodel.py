@@ -167,14 +167,25 @@ def pump_expression(params, side):
     return choose(2, 0)
 
 
+def fscale_points(fscale):
+    """PWL points of the frequency scale: each factor holds from its time on, with a 1 ps step."""
+    points, level = ["0 1"], 1.0
+    for time_s, factor in sorted(fscale or []):
+        if factor <= 0:
+            raise ModelError(f"fscale {factor} at {time_s:g} s is not positive")
+        points += [f"{time_s:.12e} {level:.6f}", f"{time_s + 1e-12:.12e} {factor:.6f}"] if time_s > 0 else []
+        if time_s <= 0:
+            points = [f"0 {factor:.6f}"]
+        level = factor
+    return " ".join(points)
+
+
 def deck(params, name, duration, fscale, netlist):
     pfd = params["pfd"]
     reset_delay, or_delay = 50e-12, 10e-12
     and_delay = max(pfd["min_pulse"] - reset_delay - or_delay, 10e-12)
     threshold = 0.5 * (pfd["late_lag"] + pfd["late_lead"]) + pfd["min_pulse"]
-    points = fscale or [(0.0, 1.0)]
-    scale = " ".join(f"{t:.6e} {f:.6f} {t + 1e-12:.6e} {f:.6f}" if k else f"0 {f:.6f}"
-                     for k, (t, f) in enumerate(points))
+    scale = fscale_points(fscale)
     text = f"""* loop model {name}
 .include "models.spice"
 .include "{netlist}"

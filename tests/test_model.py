@@ -215,3 +215,14 @@ def test_acceptance_falls_back_to_12_when_the_reach_leaves_gaps():
               for centre in (300e6 * 1.2 ** band for band in range(8))]
     below, above, up, down, drift = pump_table.acceptance({"a": params_with(narrow)})
     assert (below, above, drift) == (12, 12, None)
+
+
+def test_fscale_steps_hold_each_factor_from_its_time():
+    points = [float(value) for value in loopmodel.fscale_points([(10e-6, 1.02), (5e-6, 0.97)]).split()]
+    times, factors = points[0::2], points[1::2]
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(4e-6, times, factors) == 1.0
+    assert np.interp(7e-6, times, factors) == pytest.approx(0.97)
+    assert np.interp(12e-6, times, factors) == pytest.approx(1.02)
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.fscale_points([(1e-6, 0.0)])
