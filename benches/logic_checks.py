@@ -26,7 +26,8 @@ class Check:
 
 
 class Signal:
-    """One controller output as a list of (time, value) changes; the value holds until the next change."""
+    """One controller output as a list of (time, value) changes; the value holds until the next change, and
+    None stands for an unknown value."""
 
     def __init__(self, name, changes):
         if not changes:
@@ -35,7 +36,7 @@ class Signal:
         if any(later < earlier for earlier, later in zip(times, times[1:])):
             raise CheckError(f"output {name} has changes out of time order")
         self.name = name
-        self.changes = [(float(time), int(value)) for time, value in changes]
+        self.changes = [(float(time), None if value is None else int(value)) for time, value in changes]
 
     def at(self, time):
         """The value in force at time, after every change made at that instant."""
@@ -125,6 +126,10 @@ def control_steps(out, start=0.0):
         group = [changes[index]]
         while index + len(group) < len(changes) and changes[index + len(group)][0] - group[0][0] <= SAME_TIME:
             group.append(changes[index + len(group)])
+        if any(old is None or new is None for _, _, old, new in group):
+            problems.append(f"unknown sel or div at {group[0][0] * 1e6:.3f} us")
+            index += len(group)
+            continue
         bits = sum(bin(old ^ new).count("1") for _, _, old, new in group)
         if bits > 1:
             problems.append(f"{bits} control bits changed together at {group[0][0] * 1e6:.3f} us")
@@ -134,6 +139,8 @@ def control_steps(out, start=0.0):
             problems.append(f"div took 10 at {when * 1e6:.3f} us")
     last = None
     for when, old, new in out["sel"].steps(start):
+        if old is None or new is None:
+            continue
         if new != GRAY_NEXT[old]:
             problems.append(f"sel stepped {old:02b} to {new:02b} at {when * 1e6:.3f} us")
         n_code = out["n"].at(when)
@@ -212,9 +219,21 @@ def ring_stopped_after_en(out):
                  f"{len(out['ring_en'].falls())} ring stops")
 
 
+def known_outputs(out, stimulus):
+    """Every output has a known value from 100 ns after the first release of rst_b on."""
+    releases = [time for time, name, value in sorted(stimulus, key=lambda entry: entry[0])
+                if name == "rst_b" and value]
+    start = (releases[0] if releases else 0.0) + 100e-9
+    problems = [f"{name} unknown at {when * 1e6:.3f} us" for name, signal in out.items()
+                for when, value in signal.changes if value is None and when >= start]
+    problems += [f"{name} unknown at {start * 1e6:.3f} us" for name, signal in out.items()
+                 if signal.at(start) is None]
+    return Check("every output known after reset", not problems, "; ".join(problems[:3]) or "all known")
+
+
 def rules(trace, stimulus):
     out = signals(trace)
-    return [control_steps(out), safe_state(out, stimulus), opened_after_lock(out),
+    return [known_outputs(out, stimulus), control_steps(out), safe_state(out, stimulus), opened_after_lock(out),
             stopped_before_switch_reset(out, trace, stimulus), ring_stopped_after_en(out)]
 
 

@@ -156,3 +156,12 @@ def test_failure_needs_the_final_status_read():
     assert not checks.ends_failed(hung, out_of(hung), 1 * US, "fail").ok
     unread = trace(cal_fail=[(5 * US, 1)], irq=[(5 * US, 1)])
     assert not checks.ends_failed(unread, out_of(unread), 1 * US, "fail").ok
+
+
+def test_unknown_outputs_after_reset_fail():
+    stimulus = [(0.0, "rst_b", 0), (0.1 * US, "rst_b", 1)]
+    assert checks.known_outputs(out_of(trace()), stimulus).ok
+    late_x = trace(band=[(1 * US, None)])
+    assert not checks.known_outputs(out_of(late_x), stimulus).ok
+    early_x = out_of(trace(band=[(0.05 * US, None), (0.15 * US, 0)]))
+    assert checks.known_outputs(early_x, stimulus).ok

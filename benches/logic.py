@@ -1,0 +1,473 @@
+import argparse
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import logic_checks as checks  # noqa: E402
+from logic_checks import Check  # noqa: E402
+from model import loopmodel, pump_table  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+WORKERS = 3
+COLD_START_LIMIT = 20e-6
+RELOCK_LIMIT = 2e-6
+SWEEP_STOP = 115
+ACCEPT = (12, 12)             # below and above 6N, as in rtl/pump_table.svh
+WINDOW = (0.45, 1.25)         # vtune the pump holds in compliance at 1.71 V
+LAG = 2e-9
+LAG_CYCLES = 16
+STEADY_ERROR = 1.5e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# THE CONTROLLER'S VIEW OF THE MODEL
+
+def counts(params, scale=1.0):
+    """Sweep counts at vpre with the oscillator scaled, stopped after the first band above 115."""
+    found, stopped = [], False
+    for band in range(8):
+        if stopped:
+            found.append(255)
+            continue
+        count = min(int(loopmodel.frequency(params, band, params["vpre"]) * scale * 48 * loopmodel.PERIOD / 8), 255)
+        found.append(count)
+        stopped = count > SWEEP_STOP
+    return found
+
+
+def serving(band_counts, divide):
+    target = 6 * divide
+    return [band for band, count in enumerate(band_counts)
+            if count and target * (100 - ACCEPT[0]) <= 100 * count <= target * (100 + ACCEPT[1])]
+
+
+def choice(band_counts, divide, dropped=()):
+    """The band the controller picks for N: the serving count nearest 6N by ratio, a tie to the lower band."""
+    target = 6 * divide
+    bands = [band for band in serving(band_counts, divide) if band not in dropped]
+    if not bands:
+        return None
+    return min(bands, key=lambda band: (abs(math.log(band_counts[band] / target)), band))
+
+
+def reaches(params, band, divide, scale=1.0):
+    """Whether the scaled band runs at N x 50 MHz with vtune inside the pump's window."""
+    volts = loopmodel.lock_voltage(params, band, divide * loopmodel.FREF / scale)
+    return volts is not None and WINDOW[0] <= volts <= WINDOW[1]
+
+
+# STIMULUS
+
+@dataclass
+class Timeline:
+    stimulus: list = field(default_factory=list)
+    release: float = 0.0
+
+    def reset(self, fall, rise):
+        self.stimulus += [(fall, "rst_b", 0), (rise, "rst_b", 1)]
+        self.release = rise
+
+    def write(self, when, addr, data):
+        entries = loopmodel.write_register(when, addr, data)
+        self.stimulus += entries
+        return loopmodel.ref_edge_after(entries[0][0] + loopmodel.SETUP)
+
+    def read(self, when, addr):
+        self.stimulus += loopmodel.read_register(when, addr)
+
+    def request(self, when, n_code, ratio=0b00, phase=0):
+        """CTRL_CLK then CTRL_N; returns the edge that samples the CTRL_N write."""
+        self.write(when, checks.ADDR_CTRL_CLK, phase << 2 | ratio)
+        return self.write(when + loopmodel.PERIOD, checks.ADDR_CTRL_N, 0x80 | n_code)
+
+
+def cold(n_code, ratio=0b00, phase=0):
+    timeline = Timeline()
+    timeline.reset(0.0, loopmodel.REF_PHASE + 2 * loopmodel.PERIOD - loopmodel.SETUP / 2)
+    timeline.request(timeline.release + loopmodel.PERIOD, n_code, ratio, phase)
+    return timeline
+
+
+def quiet_edge(after):
+    """A time three quarters into a ref period, where fb and a 2 ns late copy of it are both low."""
+    return loopmodel.ref_edge_after(after) + 0.75 * loopmodel.PERIOD
+
+
+# SCENARIOS
+
+@dataclass
+class Scenario:
+    name: str
+    covers: str
+    corner: str
+    timeline: Timeline
+    duration: float
+    judge: object
+    fscale: list = None
+    options: dict = field(default_factory=dict)
+    drift: bool = False
+
+
+def released_bands(out, start):
+    """The band in force at every release of hold from start on."""
+    return [out["band"].at(when) for when in out["hold"].falls(start)]
+
+
+def first_after(signal, start, value):
+    for when, new in signal.changes:
+        if when >= start and new == value:
+            return when
+    return None
+
+
+def settled(out, trace, start, ratio, phase, divide, what):
+    """After the first lock from start on, the output comes to run at the requested ratio and phase, and the
+    tile clock has the right frequency there."""
+    gray = [0b00, 0b01, 0b11, 0b10][phase]
+    lock = first_after(out["locked"], start, 1)
+    if lock is None and out["locked"].at(start) == 1:
+        lock = start
+    if lock is None:
+        return [Check(what + ": output at the requested ratio and phase", False, "no lock")]
+    moments = sorted({lock} | {when for name in ("en", "div", "sel") for when, _, _ in out[name].steps(lock)})
+    ready = next((when for when in moments if out["en"].at(when) == 1 and out["div"].at(when) == ratio
+                  and out["sel"].at(when) == gray), None)
+    if ready is None:
+        return [Check(what + ": output at the requested ratio and phase", False,
+                      f"en {out['en'].changes[-1][1]}, div {out['div'].changes[-1][1]}, "
+                      f"sel {out['sel'].changes[-1][1]} at the end")]
+    expected = divide * loopmodel.FREF / checks.RATIO[ratio]
+    return [Check(what + ": output at the requested ratio and phase", True,
+                  f"{(ready - lock) * 1e6:.2f} us after lock"),
+            checks.tile_frequency(trace, ready + 0.1e-6, ready + 0.4e-6, expected, what + ": tile clock frequency")]
+
+
+def cold_start(corner, n_code, ratio, phase):
+    timeline = cold(n_code, ratio, phase)
+    timeline.read(18.5e-6, checks.ADDR_STATUS)
+    timeline.read(18.6e-6, checks.ADDR_TABLE0 + n_code)
+
+    def judge(trace, out):
+        found = [checks.lock_within(out, timeline.release, COLD_START_LIMIT, "locked within 20 us of reset")]
+        found += settled(out, trace, timeline.release, ratio, phase, 8 + n_code, "cold start")
+        status = checks.read_values(trace, checks.ADDR_STATUS)
+        entry = checks.read_values(trace, checks.ADDR_TABLE0 + n_code)
+        found.append(Check("calibrated and locked in STATUS, table entry valid",
+                           bool(status) and status[-1][1] & 0b101 == 0b101 and bool(entry)
+                           and entry[-1][1] is not None and entry[-1][1] & 0x40,
+                           f"STATUS {status[-1][1] if status else None}, entry {entry[-1][1] if entry else None}"))
+        return found
+
+    return Scenario(f"cold_start_{corner}", f"cold start at N = {8 + n_code} on the {corner} fit", corner,
+                    timeline, 19e-6, judge)
+
+
+def n_steps_and_loss():
+    """Cold start at N = 16 /2, N steps with writes, N and ratio together, a ratio and phase change alone,
+    then a 2 ns lag for 16 cycles with the tile clock running."""
+    timeline = cold(8, 0b01, 1)
+    steps = [(16e-6, 0, 0b01, 1), (19e-6, 4, 0b11, 1), (23e-6, 8, 0b00, 1)]
+    writes = [(timeline.request(when, code, ratio, phase), code, ratio, phase) for when, code, ratio, phase in steps]
+    alone = timeline.request(26e-6, 8, 0b01, 3)
+    lag_start = quiet_edge(28e-6)
+    lag_stop = lag_start + LAG_CYCLES * loopmodel.PERIOD
+    timeline.read(lag_stop + 0.2e-6, checks.ADDR_IRQ)
+
+    def judge(trace, out):
+        found = []
+        for index, (edge, code, ratio, phase) in enumerate(writes):
+            what = f"step {index + 1} to N = {8 + code} at /{checks.RATIO[ratio]}"
+            found.append(checks.lock_within(out, edge, RELOCK_LIMIT, what + ": relock within 2 us"))
+            changed = first_after(out["n"], edge, code)
+            found.append(Check(what + ": n applied", changed is not None, f"n = {out['n'].at(edge + 2.5e-6)}"))
+            if ratio == 0b11 and changed is not None:
+                found.append(Check(what + ": output held low before the codes change (S4)",
+                                   out["en"].at(changed) == 0, f"en {out['en'].at(changed)}"))
+            found += settled(out, trace, edge, ratio, phase, 8 + code, what)
+        found.append(Check("ratio and phase alone: no relock",
+                           not [when for when in out["locked"].falls(alone) if when < lag_start], "locked held"))
+        found += settled(out, trace, alone, 0b01, 3, 16, "ratio and phase alone")
+        found.append(checks.control_steps(out, alone))
+        falls = out["locked"].falls(lag_start)
+        found.append(Check("2 ns lag for 16 cycles: loss of lock (R4)", bool(falls) and falls[0] <= lag_stop,
+                           f"locked fell {(falls[0] - lag_start) * 1e9:.0f} ns after the lag began" if falls
+                           else "locked held through the lag"))
+        found.append(checks.irq_bits(trace, lag_stop, 0b0010, "loss of lock in IRQ"))
+        found.append(checks.lock_within(out, lag_stop, 16e-6, "lock again after the new sweep"))
+        found += settled(out, trace, lag_stop, 0b01, 3, 16, "after the new sweep")
+        return found
+
+    return Scenario("n_steps_and_loss_of_lock", "N steps with writes, N and ratio together (R9, S4), one control "
+                    "bit at a time (S3), a 2 ns lag raising loss of lock with the tile clock running (R4, S2)",
+                    "tt", timeline, 44e-6, judge, options={"fb_lag": (lag_start, lag_stop, LAG)})
+
+
+def calibration_fails(params):
+    """The oscillator scaled so that no band serves N = 16."""
+    scale = min((s / 100 for s in range(50, 151)),
+                key=lambda s: (bool(serving(counts(params, s), 16)), abs(s - 1)))
+    if serving(counts(params, scale), 16):
+        raise BenchError("no oscillator scale leaves N = 16 without a serving band")
+    timeline = cold(8)
+    timeline.read(13.5e-6, checks.ADDR_IRQ)
+    timeline.read(13.7e-6, checks.ADDR_STATUS)
+
+    def judge(trace, out):
+        return [Check("cal_fail set", first_after(out["cal_fail"], 0, 1) is not None, "cal_fail never set"),
+                checks.irq_bits(trace, 0, 0b1000, "calibration failure in IRQ"),
+                checks.never_locked(out, 0, "never locked"),
+                checks.tile_held_low(trace, 0, 14e-6, "tile clock held low"),
+                checks.ends_failed(trace, out, 13e-6, "failure state reached and held")]
+
+    return Scenario("calibration_fails", f"no band serves N = 16 with the oscillator at {scale:.2f} (R3)", "tt",
+                    timeline, 14e-6, judge, fscale=[(0.0, scale)])
+
+
+def steady_error(params):
+    """A leak out of vcp that the loop can only balance with up pulses 1.5 ns long."""
+    band = choice(counts(params), 16)
+    if band is None:
+        raise BenchError("no band serves N = 16 on the tt fit")
+    volts = loopmodel.lock_voltage(params, band, 16 * loopmodel.FREF) or params["vpre"]
+    code = int(pump_table_code(params, 16, band))
+    leak = loopmodel.pump_current(params, code, volts, "up") * STEADY_ERROR / loopmodel.PERIOD
+    timeline = cold(8)
+    timeline.read(23.5e-6, checks.ADDR_IRQ)
+    timeline.read(23.7e-6, checks.ADDR_STATUS)
+
+    def judge(trace, out):
+        return [checks.never_locked(out, 0, "a steady 1.5 ns error is never lock (R4)"),
+                checks.irq_bits(trace, 0, 0b0100, "relock timeout in IRQ"),
+                checks.ends_failed(trace, out, 23e-6, "every band times out into cal_fail")]
+
+    return Scenario("steady_error", f"a leak of {leak * 1e6:.2f} uA out of vcp holds a 1.5 ns error (R4)", "tt",
+                    timeline, 24e-6, judge, options={"vcp_leak": [(0.0, -leak)]})
+
+
+def band_cannot_reach(params):
+    """P1: calibrated as the model stands, then the ring moves so that the band chosen for some N no longer
+    reaches it while the next serving band does. Enabled only after the move."""
+    band_counts = counts(params)
+    for step in range(1, 41):
+        for scale in (1 + step / 200, 1 - step / 200):
+            for divide in range(16, 7, -1):
+                first = choice(band_counts, divide)
+                second = choice(band_counts, divide, dropped=(first,))
+                if (first is not None and second is not None and unreachable(params, first, divide, scale)
+                        and reaches(params, second, divide, scale)):
+                    return _band_cannot_reach(divide, first, second, scale)
+    raise BenchError("no oscillator scale leaves a chosen band out of reach and its neighbour in reach")
+
+
+def unreachable(params, band, divide, scale):
+    """The scaled band can't run at N x 50 MHz anywhere on its table."""
+    return loopmodel.lock_voltage(params, band, divide * loopmodel.FREF / scale) is None
+
+
+def _band_cannot_reach(divide, first, second, scale):
+    timeline = cold(divide - 8)
+    timeline.stimulus = [entry for entry in timeline.stimulus if entry[0] < timeline.release + 0.5 * loopmodel.PERIOD]
+    timeline.write(timeline.release + loopmodel.PERIOD, checks.ADDR_CTRL_N, divide - 8)
+    moved = 12.6e-6
+    timeline.read(12.4e-6, checks.ADDR_STATUS)
+    enabled = timeline.write(13e-6, checks.ADDR_CTRL_N, 0x80 | (divide - 8))
+    timeline.read(enabled + 6e-6, checks.ADDR_IRQ)
+
+    def judge(trace, out):
+        applied = released_bands(out, enabled)
+        locked = first_after(out["locked"], enabled, 1)
+        status = checks.read_values(trace, checks.ADDR_STATUS)
+        return [Check("calibrated before the ring moves", bool(status) and status[0][1] is not None
+                      and status[0][1] & 0b100, f"STATUS {status[0][1] if status else None}"),
+                checks.irq_bits(trace, enabled, 0b0100, "relock timeout in IRQ"),
+                Check(f"band {first} released first, then band {second}", applied[:2] == [first, second],
+                      f"bands released {applied}"),
+                Check(f"locked on band {second}", locked is not None and out["band"].at(locked) == second,
+                      f"locked on band {out['band'].at(locked)}" if locked else "no lock"),
+                checks.lock_within(out, enabled, 6e-6, "locked within one timeout and one relock")]
+
+    return Scenario("band_cannot_reach", f"at N = {divide} band {first} serves by count but cannot reach once the "
+                    f"ring moves by {scale:.3f}, band {second} can (P1, R5)", "tt", timeline, enabled + 6.5e-6, judge,
+                    fscale=[(0.0, 1.0), (moved, scale)])
+
+
+def timeout_to_fail(params):
+    """Locked at N_a with the tile clock running, the ring slows, then an N step to an N none of whose serving
+    bands reaches it any more: timeouts through every band, then cal_fail (R5, P1, S2)."""
+    band_counts = counts(params)
+    for scale in [1 - k / 100 for k in range(2, 31)]:
+        for first in range(8, 17):
+            band = choice(band_counts, first)
+            if band is None or not reaches(params, band, first, scale) or not reaches(params, band, first):
+                continue
+            for divide in range(16, 7, -1):
+                bands = serving(band_counts, divide)
+                if divide != first and bands and not any(reaches(params, b, divide, scale) for b in bands):
+                    return _timeout_to_fail(first, divide, bands, scale)
+    raise BenchError("no slowdown leaves one N locked and another without a reachable band")
+
+
+def _timeout_to_fail(first, divide, bands, scale):
+    timeline = cold(first - 8)
+    slow = 16e-6
+    edge = timeline.request(17e-6, divide - 8)
+    end = edge + len(bands) * 4e-6 + 2e-6
+    timeline.read(end - 0.4e-6, checks.ADDR_IRQ)
+    timeline.read(end - 0.2e-6, checks.ADDR_STATUS)
+
+    def judge(trace, out):
+        applied = sorted(set(released_bands(out, edge)))
+        return [checks.lock_within(out, 0, 16e-6, f"locked at N = {first} before the slowdown"),
+                Check("tile clock running at the N step", out["en"].at(edge) == 1, f"en {out['en'].at(edge)}"),
+                Check(f"every serving band {bands} tried", applied == sorted(bands), f"bands released {applied}"),
+                checks.irq_bits(trace, edge, 0b1100, "relock timeout and calibration failure in IRQ"),
+                checks.ends_failed(trace, out, edge, "cal_fail reached, no hang"),
+                checks.tile_held_low(trace, first_after(out["cal_fail"], edge, 1) or end, end,
+                                     "tile clock held low after cal_fail")]
+
+    return Scenario("timeout_to_cal_fail", f"locked at N = {first}, ring slowed to {scale:.2f}, then N = {divide} "
+                    f"whose bands {bands} no longer reach (R5, P1, S2)", "tt", timeline, end, judge,
+                    fscale=[(0.0, 1.0), (slow, scale)])
+
+
+def resets():
+    """A reset in the middle of a sweep and one in the middle of a relock with the tile clock running (R6)."""
+    timeline = cold(8)
+    sweep_reset = 5e-6
+    timeline.reset(sweep_reset, sweep_reset + 0.1e-6)
+    second = timeline.release
+    timeline.request(second + loopmodel.PERIOD, 8)
+    edge = timeline.request(second + 17e-6, 2)
+    relock_reset = edge + 6 * loopmodel.PERIOD
+    timeline.reset(relock_reset, relock_reset + 0.1e-6)
+    third = timeline.release
+    timeline.request(third + loopmodel.PERIOD, 2)
+
+    def judge(trace, out):
+        found = []
+        for what, when in (("sweep", sweep_reset), ("relock", relock_reset)):
+            found.append(Check(f"reset in the {what}: en and sw_rst_b low at once",
+                               out["en"].at(when + 1e-9) == 0 and out["sw_rst_b"].at(when + 1e-9) == 0,
+                               f"en {out['en'].at(when + 1e-9)}, sw_rst_b {out['sw_rst_b'].at(when + 1e-9)}"))
+        found.append(Check("relock interrupted with the tile clock running", out["en"].at(relock_reset) == 1,
+                           f"en {out['en'].at(relock_reset)} when the reset fell"))
+        found.append(checks.lock_within(out, second, COLD_START_LIMIT, "cold start after the reset in the sweep"))
+        found.append(checks.lock_within(out, third, COLD_START_LIMIT, "cold start after the reset in the relock"))
+        found += settled(out, trace, third, 0b00, 0, 10, "after the reset in the relock")
+        return found
+
+    return Scenario("resets", "a reset in the middle of a sweep and in the middle of a relock (R6)", "tt",
+                    timeline, third + 16e-6, judge)
+
+
+def drift(process, cold_params, hot_params):
+    """Calibrated on the cold, high-supply fit, then relocks on the hot, low-supply fit of the same process.
+    The run uses the hot fit, with the oscillator scaled to the cold one at the chosen band until the relocks."""
+    band = choice(counts(cold_params), 16)
+    if band is None:
+        raise BenchError(f"no band serves N = 16 on the cold {process} fit")
+    scale = (loopmodel.frequency(cold_params, band, cold_params["vpre"])
+             / loopmodel.frequency(hot_params, band, hot_params["vpre"]))
+    timeline = cold(8)
+    warm = 15e-6
+    edges = [timeline.request(16e-6 + 3e-6 * index, code) for index, code in enumerate((0, 8, 4))]
+
+    def judge(trace, out):
+        found = [checks.lock_within(out, 0, COLD_START_LIMIT, "cold start on the cold fit")]
+        found.append(Check("lock held through the warm-up", not out["locked"].falls(warm - 0.5e-6)
+                           or out["locked"].falls(warm - 0.5e-6)[0] >= edges[0], "loss of lock during the warm-up"))
+        for edge, code in zip(edges, (0, 8, 4)):
+            found.append(checks.lock_within(out, edge, RELOCK_LIMIT, f"relock to N = {8 + code} on the hot fit"))
+        return found
+
+    return Scenario(f"drift_{process}", f"calibrated at -40 C and 1.89 V, relocked at 105 C and 1.71 V, {process} "
+                    "(S1, P4)", f"{process}_hot_drift", timeline, 25.5e-6, judge,
+                    fscale=[(0.0, scale), (warm, 1.0)], drift=True)
+
+
+def pump_table_code(params, divide, band):
+    table = pump_table.read_table()
+    return pump_table.pump_code(table, params, divide, band)
+
+
+# RUNS
+
+def params_for(corner):
+    path = CASES / f"model_{corner}.json"
+    if not path.exists():
+        raise BenchError(f"{path.relative_to(ROOT)} is missing")
+    return loopmodel.read_params(path)
+
+
+def scenarios():
+    tt = params_for("tt")
+    found = [cold_start("tt", 8, 0b01, 1), cold_start("ss_hot", 8, 0b00, 0), cold_start("ff_cold", 0, 0b00, 0),
+             n_steps_and_loss(), calibration_fails(tt), steady_error(tt), band_cannot_reach(tt),
+             timeout_to_fail(tt), resets()]
+    for process in ("tt", "ss", "ff"):
+        found.append(drift(process, params_for(f"{process}_cold_drift"), params_for(f"{process}_hot_drift")))
+    return found
+
+
+def run_one(scenario, folder):
+    started = time.time()
+    params = params_for(scenario.corner)
+    trace = loopmodel.run(params, scenario.timeline.stimulus, scenario.duration, folder, fscale=scenario.fscale,
+                          name=scenario.name, **scenario.options)
+    out = checks.signals(trace)
+    found = scenario.judge(trace, out) + checks.rules(trace, scenario.timeline.stimulus)
+    return found, (time.time() - started) / 60
+
+
+def main():
+    parser = argparse.ArgumentParser(description="controller around the loop model")
+    parser.add_argument("--only", nargs="*", help="scenario names to run")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    chosen = [scenario for scenario in scenarios() if not args.only or scenario.name in args.only]
+    failures = drift_failures = 0
+    broken = []
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [(scenario, pool.submit(run_one, scenario, folder)) for scenario in chosen]
+        for scenario, future in futures:
+            print(f"# {scenario.name}: {scenario.covers}")
+            try:
+                found, minutes = future.result()
+            except Exception as error:  # a run that can't finish fails the bench
+                broken.append(scenario.name)
+                print(f"# {scenario.name}: run failed: {error}")
+                continue
+            for check in found:
+                print(f"# {scenario.name}: {check.name}: {'pass' if check.ok else 'FAIL'} ({check.detail})")
+                if not check.ok:
+                    if scenario.drift:
+                        drift_failures += 1
+                    else:
+                        failures += 1
+            print(f"# {scenario.name}: {minutes:.1f} min")
+    if drift_failures:
+        print("# the drift cases miss until the band bank is placed again from the extracted ring "
+              "(review S1); their failures are listed apart")
+    print(f"drift_failures = {drift_failures}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(chosen)}")
+    if broken:
+        print(f"logic bench: runs failed: {', '.join(broken)}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
