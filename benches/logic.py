@@ -177,10 +177,10 @@ def n_steps_and_loss():
     """Cold start at N = 16 /2, N steps with writes, N and ratio together, a ratio and phase change alone,
     then a 2 ns lag for 16 cycles with the tile clock running."""
     timeline = cold(8, 0b01, 1)
-    steps = [(16e-6, 0, 0b01, 1), (19e-6, 4, 0b11, 1), (23e-6, 8, 0b00, 1)]
+    steps = [(17e-6, 0, 0b01, 1), (20.5e-6, 4, 0b11, 1), (24e-6, 8, 0b00, 1)]
     writes = [(timeline.request(when, code, ratio, phase), code, ratio, phase) for when, code, ratio, phase in steps]
-    alone = timeline.request(26e-6, 8, 0b01, 3)
-    lag_start = quiet_edge(28e-6)
+    alone = timeline.request(27.5e-6, 8, 0b01, 3)
+    lag_start = quiet_edge(29.5e-6)
     lag_stop = lag_start + LAG_CYCLES * loopmodel.PERIOD
     timeline.read(lag_stop + 0.2e-6, checks.ADDR_IRQ)
 
@@ -210,7 +210,7 @@ def n_steps_and_loss():
 
     return Scenario("n_steps_and_loss_of_lock", "N steps with writes, N and ratio together (R9, S4), one control "
                     "bit at a time (S3), a 2 ns lag raising loss of lock with the tile clock running (R4, S2)",
-                    "tt", timeline, 44e-6, judge, options={"fb_lag": (lag_start, lag_stop, LAG)})
+                    "tt", timeline, 46e-6, judge, options={"fb_lag": (lag_start, lag_stop, LAG)})
 
 
 def calibration_fails(params):
@@ -372,28 +372,34 @@ def resets():
 
 
 def drift(process, cold_params, hot_params):
-    """Calibrated on the cold, high-supply fit, then relocks on the hot, low-supply fit of the same process.
-    The run uses the hot fit, with the oscillator scaled to the cold one at the chosen band until the relocks."""
+    """Calibrated on the cold, high-supply fit and relocked on the hot, low-supply fit of the same process. The
+    run uses the hot fit with the oscillator scaled to the cold one at the band chosen for N = 16, and the scale
+    returns to 1 in small steps once locked, as a warm-up."""
     band = choice(counts(cold_params), 16)
     if band is None:
-        raise BenchError(f"no band serves N = 16 on the cold {process} fit")
+        raise BenchError(f"no band serves N = 16 on the {process} cold fit")
     scale = (loopmodel.frequency(cold_params, band, cold_params["vpre"])
              / loopmodel.frequency(hot_params, band, hot_params["vpre"]))
     timeline = cold(8)
-    warm = 15e-6
-    edges = [timeline.request(16e-6 + 3e-6 * index, code) for index, code in enumerate((0, 8, 4))]
+    warm, warmed = 15e-6, 19e-6
+    ramp = [(warm + (warmed - warm) * k / 40, scale + (1 - scale) * k / 40) for k in range(41)]
+    codes = (0, 8, 4)
+    edges = [timeline.request(20e-6 + 3e-6 * index, code) for index, code in enumerate(codes)]
+    note = (f"cold counts {counts(cold_params)}, emulated {counts(hot_params, scale)}, "
+            f"warm-up by {(1 / scale - 1) * 100:+.1f}% from 15 to 19 us")
 
     def judge(trace, out):
-        found = [checks.lock_within(out, 0, COLD_START_LIMIT, "cold start on the cold fit")]
-        found.append(Check("lock held through the warm-up", not out["locked"].falls(warm - 0.5e-6)
-                           or out["locked"].falls(warm - 0.5e-6)[0] >= edges[0], "loss of lock during the warm-up"))
-        for edge, code in zip(edges, (0, 8, 4)):
+        found = [Check("emulated cold calibration", True, note),
+                 checks.lock_within(out, 0, COLD_START_LIMIT, "cold start on the cold fit")]
+        falls = [when for when in out["locked"].falls(warm) if when < edges[0]]
+        found.append(Check("lock held through the warm-up", not falls,
+                           f"lock lost at {falls[0] * 1e6:.2f} us" if falls else "held"))
+        for edge, code in zip(edges, codes):
             found.append(checks.lock_within(out, edge, RELOCK_LIMIT, f"relock to N = {8 + code} on the hot fit"))
         return found
 
     return Scenario(f"drift_{process}", f"calibrated at -40 C and 1.89 V, relocked at 105 C and 1.71 V, {process} "
-                    "(S1, P4)", f"{process}_hot_drift", timeline, 25.5e-6, judge,
-                    fscale=[(0.0, scale), (warm, 1.0)], drift=True)
+                    "(S1, P4)", f"{process}_hot", timeline, 29e-6, judge, fscale=[(0.0, scale)] + ramp, drift=True)
 
 
 def pump_table_code(params, divide, band):
@@ -416,7 +422,7 @@ def scenarios():
              n_steps_and_loss(), calibration_fails(tt), steady_error(tt), band_cannot_reach(tt),
              timeout_to_fail(tt), resets()]
     for process in ("tt", "ss", "ff"):
-        found.append(drift(process, params_for(f"{process}_cold_drift"), params_for(f"{process}_hot_drift")))
+        found.append(drift(process, params_for(f"{process}_cold"), params_for(f"{process}_hot")))
     return found
 
 
