@@ -426,10 +426,21 @@ def scenarios():
     return found
 
 
+def held(points):
+    """fscale points with the previous factor repeated 1 ns before each change, so that each factor holds until
+    the next one whether the model steps or interpolates between points."""
+    if not points:
+        return None
+    found = [points[0]]
+    for when, factor in points[1:]:
+        found += [(when - 1e-9, found[-1][1]), (when, factor)]
+    return found
+
+
 def run_one(scenario, folder):
     started = time.time()
     params = params_for(scenario.corner)
-    trace = loopmodel.run(params, scenario.timeline.stimulus, scenario.duration, folder, fscale=scenario.fscale,
+    trace = loopmodel.run(params, scenario.timeline.stimulus, scenario.duration, folder, fscale=held(scenario.fscale),
                           name=scenario.name, **scenario.options)
     out = checks.signals(trace)
     found = scenario.judge(trace, out) + checks.rules(trace, scenario.timeline.stimulus)
