@@ -23,10 +23,33 @@ signoff:
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 	signoff run $(CONFIG)
 
-# Typical lock run and its plot
+# Typical lock run and its plot, with the model's curve beside the settling run's
 lock: deps
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER); \
+	  test -s $(LOOP_RUN)/model_errors.txt || { echo "the loop bench left no comparison"; exit 1; }
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png
+
+# Model parameters of the three corners and of the drift ends, then the pump-code table from them
+MODEL_RUN := build/signoff/clockgen.sim.model/spec/model
+MODEL_PARAMS := build/model_params
+DRIFT_COLD := --at temp=-40 --at vdd=1.89 --at table_only=1
+DRIFT_HOT := --at temp=105 --at vdd=1.71 --at table_only=1
+
+model-cases: deps
+	mkdir -p $(MODEL_PARAMS)
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim $(CONFIG) model --corner $$corner; \
+	  cp $(MODEL_RUN)/$$corner/model_params.json $(MODEL_PARAMS)/model_$$corner.json || exit 1; \
+	done
+	for end in tt_cold:tt:"$(DRIFT_COLD)" tt_hot:tt:"$(DRIFT_HOT)" ss_cold:ss_hot:"$(DRIFT_COLD)" ff_hot:ff_cold:"$(DRIFT_HOT)"; do \
+	  name=$${end%%:*}; rest=$${end#*:}; corner=$${rest%%:*}; \
+	  signoff sim $(CONFIG) model --corner $$corner $${rest#*:}; \
+	  cp $(MODEL_RUN)/$$corner*/model_table.json $(MODEL_PARAMS)/table_$$name.json || exit 1; \
+	done
+	$(PYTHON) model/loopmodel.py --write-cases $(MODEL_PARAMS)
+
+pump-table: deps
+	$(PYTHON) model/pump_table.py
 
 tuning-plot: deps
 	signoff sim $(CONFIG) tuning --corner $(CORNER)
