@@ -20,7 +20,6 @@ WORKERS = 3
 COLD_START_LIMIT = 20e-6
 RELOCK_LIMIT = 2e-6
 SWEEP_STOP = 115
-ACCEPT = (12, 12)             # below and above 6N, as in rtl/pump_table.svh
 WINDOW = (0.45, 1.25)         # vtune the pump holds in compliance at 1.71 V
 LAG = 2e-9
 LAG_CYCLES = 16
@@ -47,9 +46,10 @@ def counts(params, scale=1.0):
 
 
 def serving(band_counts, divide):
+    table = pump_table.read_table()
     target = 6 * divide
     return [band for band, count in enumerate(band_counts)
-            if count and target * (100 - ACCEPT[0]) <= 100 * count <= target * (100 + ACCEPT[1])]
+            if count and target * (100 - table["below"]) <= 100 * count <= target * (100 + table["above"])]
 
 
 def choice(band_counts, divide, dropped=()):
@@ -235,31 +235,38 @@ def calibration_fails(params):
 
 
 def steady_error(params):
-    """A leak out of vcp that the loop can only balance with up pulses 1.5 ns long."""
-    band = choice(counts(params), 16)
+    """A leak out of vcp that the loop can only balance with up pulses 1.5 ns long, at the N with the most
+    serving bands, so that every one of them times out."""
+    band_counts = counts(params)
+    divide = max(range(16, 7, -1), key=lambda d: len(serving(band_counts, d)))
+    band = choice(band_counts, divide)
     if band is None:
-        raise BenchError("no band serves N = 16 on the tt fit")
-    volts = loopmodel.lock_voltage(params, band, 16 * loopmodel.FREF) or params["vpre"]
-    code = int(pump_table_code(params, 16, band))
+        raise BenchError("no band serves any N on the tt fit")
+    volts = loopmodel.lock_voltage(params, band, divide * loopmodel.FREF) or params["vpre"]
+    code = pump_table_code(params, divide, band)
     leak = loopmodel.pump_current(params, code, volts, "up") * STEADY_ERROR / loopmodel.PERIOD
-    timeline = cold(8)
-    timeline.read(23.5e-6, checks.ADDR_IRQ)
-    timeline.read(23.7e-6, checks.ADDR_STATUS)
+    bands = serving(band_counts, divide)
+    timeline = cold(divide - 8)
+    end = 13e-6 + 4e-6 * len(bands)
+    timeline.read(end - 0.4e-6, checks.ADDR_IRQ)
+    timeline.read(end - 0.2e-6, checks.ADDR_STATUS)
 
     def judge(trace, out):
+        tried = released_bands(out, 0)
         return [checks.never_locked(out, 0, "a steady 1.5 ns error is never lock (R4)"),
-                checks.irq_bits(trace, 0, 0b0100, "relock timeout in IRQ"),
-                checks.ends_failed(trace, out, 23e-6, "every band times out into cal_fail")]
+                Check(f"every serving band {bands} tried", sorted(set(tried)) == bands, f"bands released {tried}"),
+                checks.irq_bits(trace, 0, 0b1100, "relock timeout and calibration failure in IRQ"),
+                checks.ends_failed(trace, out, end - 1e-6, "every band times out into cal_fail")]
 
-    return Scenario("steady_error", f"a leak of {leak * 1e6:.2f} uA out of vcp holds a 1.5 ns error (R4)", "tt",
-                    timeline, 24e-6, judge, options={"vcp_leak": [(0.0, -leak)]})
+    return Scenario("steady_error", f"at N = {divide} a leak of {leak * 1e6:.2f} uA out of vcp holds a 1.5 ns error "
+                    f"on band {band} (R4, R5)", "tt", timeline, end, judge, options={"vcp_leak": [(0.0, -leak)]})
 
 
 def band_cannot_reach(params):
     """P1: calibrated as the model stands, then the ring moves so that the band chosen for some N no longer
     reaches it while the next serving band does. Enabled only after the move."""
     band_counts = counts(params)
-    for step in range(1, 41):
+    for step in range(1, 81):
         for scale in (1 + step / 200, 1 - step / 200):
             for divide in range(16, 7, -1):
                 first = choice(band_counts, divide)
@@ -306,16 +313,20 @@ def timeout_to_fail(params):
     """Locked at N_a with the tile clock running, the ring slows, then an N step to an N none of whose serving
     bands reaches it any more: timeouts through every band, then cal_fail (R5, P1, S2)."""
     band_counts = counts(params)
-    for scale in [1 - k / 100 for k in range(2, 31)]:
+    found = []
+    for scale in [1 + k / 100 for k in range(-35, 36) if k]:
         for first in range(8, 17):
             band = choice(band_counts, first)
             if band is None or not reaches(params, band, first, scale) or not reaches(params, band, first):
                 continue
-            for divide in range(16, 7, -1):
+            for divide in range(8, 17):
                 bands = serving(band_counts, divide)
-                if divide != first and bands and not any(reaches(params, b, divide, scale) for b in bands):
-                    return _timeout_to_fail(first, divide, bands, scale)
-    raise BenchError("no slowdown leaves one N locked and another without a reachable band")
+                if divide != first and bands and all(unreachable(params, b, divide, scale) for b in bands):
+                    found.append((-min(len(bands), 2), abs(scale - 1), first, divide, bands, scale))
+    if not found:
+        raise BenchError("no move of the ring leaves one N locked and another without a reachable band")
+    _, _, first, divide, bands, scale = min(found)
+    return _timeout_to_fail(first, divide, bands, scale)
 
 
 def _timeout_to_fail(first, divide, bands, scale):
@@ -417,12 +428,20 @@ def params_for(corner):
 
 
 def scenarios():
-    tt = params_for("tt")
-    found = [cold_start("tt", 8, 0b01, 1), cold_start("ss_hot", 8, 0b00, 0), cold_start("ff_cold", 0, 0b00, 0),
-             n_steps_and_loss(), calibration_fails(tt), steady_error(tt), band_cannot_reach(tt),
-             timeout_to_fail(tt), resets()]
+    """Every scenario by name, each built when asked for."""
+    tt = lambda: params_for("tt")  # noqa: E731
+    found = {"cold_start_tt": lambda: cold_start("tt", 8, 0b01, 1),
+             "cold_start_ss_hot": lambda: cold_start("ss_hot", 8, 0b00, 0),
+             "cold_start_ff_cold": lambda: cold_start("ff_cold", 0, 0b00, 0),
+             "n_steps_and_loss_of_lock": n_steps_and_loss,
+             "calibration_fails": lambda: calibration_fails(tt()),
+             "steady_error": lambda: steady_error(tt()),
+             "band_cannot_reach": lambda: band_cannot_reach(tt()),
+             "timeout_to_cal_fail": lambda: timeout_to_fail(tt()),
+             "resets": resets}
     for process in ("tt", "ss", "ff"):
-        found.append(drift(process, params_for(f"{process}_cold"), params_for(f"{process}_hot")))
+        found[f"drift_{process}"] = (lambda process=process: drift(process, params_for(f"{process}_cold"),
+                                                                   params_for(f"{process}_hot")))
     return found
 
 
@@ -450,14 +469,19 @@ def run_one(scenario, folder):
 def main():
     parser = argparse.ArgumentParser(description="controller around the loop model")
     parser.add_argument("--only", nargs="*", help="scenario names to run")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="runs side by side")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
 
-    chosen = [scenario for scenario in scenarios() if not args.only or scenario.name in args.only]
+    every = scenarios()
+    unknown = [name for name in args.only or [] if name not in every]
+    if unknown:
+        parser.error(f"no scenario {', '.join(unknown)}")
+    chosen = [build() for name, build in every.items() if not args.only or name in args.only]
     failures = drift_failures = 0
     broken = []
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(args.workers) as pool:
         futures = [(scenario, pool.submit(run_one, scenario, folder)) for scenario in chosen]
         for scenario, future in futures:
             print(f"# {scenario.name}: {scenario.covers}")

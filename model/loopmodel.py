@@ -261,6 +261,44 @@ wrdata analog.txt v(vtune) v(vcp)
     return text
 
 
+def disturbances(text, vcp_leak=None, fb_lag=None):
+    """Faults of the logic bench added to a deck. vcp_leak = [(time_s, amps)] is a current into vcp from each time
+    on. fb_lag = (start_s, stop_s, seconds) delays fb at the PFD and holds the pump off between start and stop, so
+    the PFD sees a steady lag while the ring keeps its frequency."""
+    if vcp_leak:
+        points = []
+        for when, amps in vcp_leak:
+            if points:
+                points.append((when - 1e-12, points[-1][1]))
+            points.append((when, amps))
+        values = " ".join(f"{when:.12e} {amps:.4e}" for when, amps in points)
+        text = text.replace("* HOLD PRESET\n", f"* LEAK INTO VCP\nileak 0 vcp pwl({values})\n\n* HOLD PRESET\n")
+    if fb_lag:
+        start, stop, seconds = fb_lag
+        edits = (("adn one fb null", "adn one fb_pfd null"),
+                 ("bpump 0 vcp i=v(upa)*", "bpump 0 vcp i=(1 - v(lag))*(v(upa)*"),
+                 ("\n\n* HOLD PRESET\n", ")\n\n* HOLD PRESET\n"))
+        for old, new in edits:
+            if text.count(old) != 1:
+                raise ModelError(f"the deck has no single {old.strip()!r} for the fb lag")
+            text = text.replace(old, new)
+        text = text.replace("* PUMP\n", f"""* FB LAG
+vlag lag 0 pwl(0 0 {start:.12e} 0 {start + 1e-12:.12e} 1 {stop:.12e} 1 {stop + 1e-12:.12e} 0)
+alag_bridge [lag] [lag_on] lag_adc
+.model lag_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
+alag_line fb fb_late lag_line
+.model lag_line d_buffer(rise_delay={seconds:.4e} fall_delay={seconds:.4e})
+alag_off lag_on lag_off fast_inverter
+alag_direct [fb lag_off] fb_direct lag_and
+alag_late [fb_late lag_on] fb_delayed lag_and
+.model lag_and d_and(rise_delay=1p fall_delay=1p)
+alag_pfd [fb_direct fb_delayed] fb_pfd fast_or
+
+* PUMP
+""")
+    return text
+
+
 # BUILD AND RUN
 
 def models_header(params):
@@ -358,9 +396,11 @@ def read_events(path):
     return {name: np.array(times) for name, times in edges.items()}, outputs
 
 
-def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None, measures=()):
+def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None, measures=(), vcp_leak=None,
+        fb_lag=None):
     """Run the loop model for duration seconds in folder/name and return its Trace. fixed = dict(n, band, pump,
-    release, div_release, ring_on) replaces the controller by fixed codes; measures are extra .meas lines."""
+    release, div_release, ring_on) replaces the controller by fixed codes; measures are extra .meas lines;
+    vcp_leak and fb_lag are the logic bench's faults (see disturbances)."""
     folder = Path(folder) / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -369,7 +409,7 @@ def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None,
     (folder / "models.spice").write_text(models_header(params))
     (folder / "stimulus.txt").write_text(stimulus_file(stimulus, duration))
     netlist = os.environ.get("SIGNOFF_NETLIST") or str(spice.ROOT / "spice" / "lf.spice")
-    text = deck(params, name, duration, fscale, netlist)
+    text = disturbances(deck(params, name, duration, fscale, netlist), vcp_leak, fb_lag)
     if measures:
         text = text.replace("wrdata analog_full.txt v(vcp)\n", "".join(line + "\n" for line in measures))
     else:
