@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from clockgen import decks, loop, measure, spice
+from clockgen import decks, loop, measure, pump, spice
 
 PERIOD = decks.FREF ** -1
 BANDS = range(8)
@@ -64,46 +64,38 @@ def oscillator_sweeps(where):
 
 # PUMP CURVES AND PRESET LEVEL
 
-def pump_deck(where):
-    """Every code with up alone and dn alone on, vcp swept by DC, and one pump in hold on its filter."""
-    text = spice.preamble(where, "pump currents over vcp and preset level")
-    text += "vdd vdd 0 {vdd}\nvsweep sweep 0 0.8\n"
-    text += "rhigh high vdd 1k\nrlow low 0 1k\n"
+def pump_curves(where):
+    """Up and down currents of every code from 0 V to vdd, from the pump's own DC deck."""
+    volts = np.round(np.arange(0.0, where.vdd + 1e-9, 0.05), 3)
+    table = pump.currents(where, codes=CODES, volts=volts)
+    middle = int(np.argmin(np.abs(volts - 0.85)))
     for code in CODES:
-        bits = ["high" if high else "low" for high in loop.bits3(code)]
-        for side, (up, up_b, dn, dn_b) in {"up": ("high", "low", "low", "high"),
-                                          "dn": ("low", "high", "high", "low")}.items():
-            name = f"{side}{code}"
-            text += (f"xbias_{name} vdd 0 ib_cp_{name} ib_amp_{name} ib_ring_{name} bias\n"
-                     f"xd_{name} ib_ring_{name} ib_ring_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
-                     f"xcp_{name} vdd 0 {up} {up_b} {dn} {dn_b} {' '.join(bits)} low ib_cp_{name} ib_amp_{name} "
-                     f"vcp_{name} vc1_{name} cp\n"
-                     f"vm_{name} sweep vcp_{name} 0\n"
-                     f"xlf_{name} vcp_{name} vc1_{name} vtune_{name} 0 lf\n")
-    text += ("xbias_hold vdd 0 ib_cp_hold ib_amp_hold ib_ring_hold bias\n"
-             "xd_hold ib_ring_hold ib_ring_hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
-             "xcp_hold vdd 0 low high low high high low low high ib_cp_hold ib_amp_hold vcp_hold vc1_hold cp\n"
-             "xlf_hold vcp_hold vc1_hold vtune_hold 0 lf\ncvtune_hold vtune_hold 0 30f\n")
-    probes = " ".join(f"i(vm_up{code}) i(vm_dn{code})" for code in CODES) + " v(vcp_hold)"
-    return text + spice.control(f"dc vsweep 0 {where.vdd:.3f} 0.05", "pump.txt", probes)
-
-
-def read_pump(where):
-    columns = [f"{side}{code}" for code in CODES for side in ("up", "dn")] + ["vpre"]
-    volts, wave = measure.read_table(where.folder / "pump.txt", columns)
-    if volts.size < 10:
-        raise measure.MeasureError("the pump sweep returned fewer than ten points")
-    # vm_ carries current from the sweep into vcp: negative while the pump sources
-    up = {code: (-wave[f"up{code}"]).tolist() for code in CODES}
-    down = {code: wave[f"dn{code}"].tolist() for code in CODES}
-    for code in CODES:
-        middle = np.argmin(np.abs(volts - 0.85))
         expected = (code + 1) * 12e-6
-        for side, values in (("up", up), ("down", down)):
-            if not 0.5 * expected < values[code][middle] < 1.5 * expected:
-                raise measure.MeasureError(f"pump code {code} {side} gives {values[code][middle] * 1e6:.1f} uA at "
-                                           f"0.85 V, expected near {expected * 1e6:.0f} uA")
-    return {"volts": volts.tolist(), "up": up, "down": down}, float(wave["vpre"][0])
+        for side in ("up", "down"):
+            value = table[side][code][middle]
+            if not 0.5 * expected < value < 1.5 * expected:
+                raise measure.MeasureError(f"pump code {code} {side} gives {value * 1e6:.1f} uA at 0.85 V, "
+                                           f"expected near {expected * 1e6:.0f} uA")
+    return table
+
+
+def preset_deck(where):
+    """One pump in hold on its own filter: vcp settles at vpre."""
+    text = spice.preamble(where, "preset level")
+    text += "vdd vdd 0 {vdd}\nrhigh high vdd 1k\nrlow low 0 1k\n"
+    text += ("xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+             "xd_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xcp vdd 0 low high low high high low low high ib_cp ib_amp vcp vc1 cp\n"
+             "xlf vcp vc1 vtune 0 lf\ncvtune vtune 0 30f\n")
+    return text + spice.control("tran 1n 20n", "preset.txt", "v(vcp)")
+
+
+def read_preset(where):
+    _, wave = measure.read_table(where.folder / "preset.txt", ["vcp"])
+    vpre = float(wave["vcp"][-1])
+    if not 0.45 < vpre < 1.25:
+        raise measure.MeasureError(f"vpre {vpre:.3f} V lies outside the control window")
+    return vpre
 
 
 # PFD
@@ -263,7 +255,8 @@ def oscillator_table(where, results):
 def measure_blocks(where, oscillator=True, beside=None):
     """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters.
     Without the oscillator sweep, the table is left out; beside is one more job that shares the workers."""
-    jobs = {"pump": lambda: spice.run(pump_deck(where), where.folder / "pump.sp"),
+    jobs = {"pump": lambda: pump_curves(where),
+            "preset": lambda: spice.run(preset_deck(where), where.folder / "preset.sp"),
             "pfd": lambda: spice.run(pfd_deck(where), where.folder / "pfd.sp"),
             "divider": lambda: spice.run(divider_deck(where), where.folder / "divider.sp")}
     if beside is not None:
@@ -275,9 +268,8 @@ def measure_blocks(where, oscillator=True, beside=None):
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
-    pump, vpre = read_pump(where)
     params = {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
-              "models": models_lines(where), "pump": pump, "vpre": vpre, "pfd": read_pfd(where),
+              "models": models_lines(where), "pump": results["pump"], "vpre": read_preset(where), "pfd": read_pfd(where),
               "divider": read_divider(where)}
     if beside is not None:
         params["beside"] = results["beside"]
