@@ -276,7 +276,7 @@ def measure_blocks(where, oscillator=True, beside=None):
     if oscillator:
         params["oscillator"] = oscillator_table(where, results)
 
-    spice.run(filter_deck(where, vpre), where.folder / "filter.sp")
+    spice.run(filter_deck(where, params["vpre"]), where.folder / "filter.sp")
     frequency, transimpedance = read_filter(where)
     keep = frequency <= FILTER_TOP
     params["filter"] = {"frequency": frequency[keep].tolist(),
