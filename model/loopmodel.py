@@ -437,7 +437,7 @@ def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None,
     for when, entry, value in stimulus:
         if entry == "rd" and value == 1:
             sampled = ref_edge_after(when)
-            addr = [v for t, e, v in stimulus if e == "addr" and t <= when]
+            addr = [v for t, e, v in sorted(stimulus, key=lambda entry: entry[0]) if e == "addr" and t <= when]
             trace_outputs = outputs["rdata"]
             data = None
             for change, level in trace_outputs:
