@@ -197,7 +197,7 @@ astimulus [ref rst_b wr rd a4 a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0] stimulus
 
 * CONTROLLER, DIVIDER AND SWITCH-BOX STAND-IN
 adigital [w7 w6 w5 w4 w3 w2 w1 w0 a4 a3 a2 a1 a0 rd wr rst_b late ref ring_d]
-+ [tck fb c29 c28 c27 c26 c25 c24 c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
++ [fb c29 c28 c27 c26 c25 c24 c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 + digital
 .model digital d_cosim simulation="ivlng" sim_args=["model_top"] delay={COSIM_DELAY * 1e12:.0f}p
 

@@ -11,7 +11,7 @@ module model_top #(
   parameter longint FIXED_RING_ON = 0      // ps, ring_en rises
 ) (
   input  logic [18:0] din,  // {wdata[7:0], addr[4:0], rd, wr, rst_b, late, clk_ref, clk}
-  output logic [31:0] dout  // {tck, fb, controller outputs[29:0]}
+  output logic [30:0] dout  // {fb, controller outputs[29:0]}
 );
   logic clk, clk_ref, late, rst_b, wr, rd;
   logic [4:0] addr;
@@ -52,7 +52,9 @@ module model_top #(
 
   model_divider #(.DELAY(DIV_DELAY)) divider (.clk(clk), .rst_b(div_rst_b), .n(n), .fb(fb));
   model_switch_box switch_box (.clk(clk), .sel(sel), .div(div), .en(en), .rst_b(sw_rst_b), .tck(tck));
-  assign dout = {tck, fb, ctrl};
+  // The tile clock stays in the log. Passed out at ring rate, its changes fell within the output delay of fb
+  // changes, and fb edges were lost at the PFD.
+  assign dout = {fb, ctrl};
 
   // EVENT LOG
   integer log_file;
