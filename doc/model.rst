@@ -57,7 +57,8 @@ same Icarus process as the controller, because ngspice's Icarus interface can ho
 divider loads N = 8 + n at terminal count, div_rst_b holds fb low, and the first fb edge comes N ring cycles after
 the release. fb follows the ring edge by the delay of the divider bench. The stand-in takes sel, div, en and
 sw_rst_b only when its /1, /2 and /4 outputs are all low, and forces its output low 20 ns after sw_rst_b falls, so
-the logic bench sees the tile clock's ratio and whether it runs.
+the logic bench sees the tile clock's ratio and whether it runs. The tile clock goes only to the event log, never
+out to ngspice, because its changes at ring rate cost fb edges at the PFD when they were passed out beside fb.
 
 Every output of the digital side reaches ngspice 100 ps after Icarus makes it (the d_cosim delay). A shorter delay
 let ngspice reject an analog step after Icarus had moved on, which ends the run with a time reversal. The divider's
