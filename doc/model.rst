@@ -165,7 +165,10 @@ Use from other benches
 The first ref edge comes at 10 ns, and rst_b is low until the stimulus raises it. A 2 us run takes about 5 s and a
 20 us cold start about a minute on one core. The parameter files of the three corners and of the drift ends are
 in ``tests/cases`` (``model_tt.json``, ``model_ss_hot.json``, ``model_ff_cold.json``, and
-``model_tt_cold.json`` to ``model_ff_hot.json``), written by ``make model-cases``.
+``model_tt_cold.json``, ``model_tt_hot.json`` and ``model_ff_hot.json``), written by ``make model-cases``. The
+drift ends are their corner's parameters with the oscillator table measured at -40 C and 1.89 V (cold) or at 105 C
+and 1.71 V (hot). The ss cold end is missing, because band 0 at 0.3 V runs too slowly there for the table's 22 ns
+windows. ss hot and ff cold are the corners ss_hot and ff_cold themselves.
 
 Pump codes
 ----------

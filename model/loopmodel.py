@@ -767,24 +767,32 @@ DRIFT_ENDS = {"tt_cold": "tt", "tt_hot": "tt", "ss_cold": "ss_hot", "ff_hot": "f
 
 def write_cases(folder):
     """Copy the model bench's parameters from folder (model_CORNER.json) into tests/cases, and write each drift end
-    (table_END.json, an oscillator table alone) as its corner's parameters with that table."""
+    (table_END.json, an oscillator table alone) as its corner's parameters with that table. Whatever is missing is
+    listed, and the call fails after writing the rest."""
     folder = Path(folder)
-    names = [f"model_{corner}.json" for corner in CASE_CORNERS] + [f"table_{end}.json" for end in DRIFT_ENDS]
-    missing = [name for name in names if not (folder / name).exists()]
+    missing = [f"model_{corner}.json" for corner in CASE_CORNERS if not (folder / f"model_{corner}.json").exists()]
     if missing:
         raise ModelError(f"{folder} lacks " + ", ".join(missing))
     for corner in CASE_CORNERS:
         write_params(read_params(folder / f"model_{corner}.json"), CASES / f"model_{corner}.json")
+    written = len(CASE_CORNERS)
     for end, corner in DRIFT_ENDS.items():
+        source = folder / f"table_{end}.json"
+        if not source.exists():
+            missing.append(source.name)
+            continue
         base = read_params(folder / f"model_{corner}.json")
         try:
-            table = json.loads((folder / f"table_{end}.json").read_text())
+            table = json.loads(source.read_text())
             drift = dict(base, oscillator=table["oscillator"], vdd=table["vdd"], temp=table["temp"],
                          run=f"{base['run']}; oscillator table from {table['run']}")
         except (OSError, ValueError, KeyError) as error:
             raise ModelError(f"unreadable drift table {end}: {error}") from None
         write_params(drift, CASES / f"model_{end}.json")
-    print(f"wrote {len(CASE_CORNERS) + len(DRIFT_ENDS)} parameter files into tests/cases")
+        written += 1
+    print(f"wrote {written} parameter files into tests/cases")
+    if missing:
+        raise ModelError(f"{folder} lacks " + ", ".join(missing))
 
 
 def main():
