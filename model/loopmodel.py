@@ -182,6 +182,7 @@ def fscale_points(fscale):
 
 def deck(params, name, duration, fscale, netlist):
     pfd = params["pfd"]
+    fb_delay = params["divider"]["delay"] - COSIM_DELAY
     reset_delay, or_delay = 50e-12, 10e-12
     and_delay = max(pfd["min_pulse"] - reset_delay - or_delay, 10e-12)
     threshold = 0.5 * (pfd["late_lag"] + pfd["late_lead"]) + pfd["min_pulse"]
@@ -197,9 +198,15 @@ astimulus [ref rst_b wr rd a4 a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0] stimulus
 
 * CONTROLLER, DIVIDER AND SWITCH-BOX STAND-IN
 adigital [w7 w6 w5 w4 w3 w2 w1 w0 a4 a3 a2 a1 a0 rd wr rst_b late ref ring_d]
-+ [fb c29 c28 c27 c26 c25 c24 c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
++ [fb_raw c29 c28 c27 c26 c25 c24 c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 + digital
 .model digital d_cosim simulation="ivlng" sim_args=["model_top"] delay={COSIM_DELAY * 1e12:.0f}p
+
+* DIVIDER DELAY
+* The divider's delay is made here, not in Icarus. An fb edge delayed inside Icarus and landing close to the next
+* ring edge at its input did not always reach the PFD (N = 10 at ss_hot).
+afb_delay fb_raw fb fb_line
+.model fb_line d_buffer(rise_delay={fb_delay:.4e} fall_delay={fb_delay:.4e})
 
 * DIGITAL TO ANALOG
 adac [c4 c5 c6 c7 c8 c9 c10 c12 up dn any] [band0 band1 band2 pump0 pump1 pump2 hold ring_en upa dna anya] to_analog
@@ -332,10 +339,9 @@ def compile_digital(folder, params, fixed):
         raise ModelError(f"openvaf failed: {done.stdout[-500:]} {done.stderr[-500:]}")
 
     sources = [MODEL / "stand_ins.sv", MODEL / "model_top.sv"]
-    delay = params["divider"]["delay"] - COSIM_DELAY
-    if delay < 0:
+    if params["divider"]["delay"] < COSIM_DELAY:
         raise ModelError("the divider is faster than the digital side's output delay")
-    options = [f"-Pmodel_top.DIV_DELAY={round(delay * 1e12)}"]
+    options = ["-Pmodel_top.DIV_DELAY=0"]
     if fixed is None:
         rtl = sorted(RTL.glob("*.sv"))
         if not any(path.name == "clockgen_ctrl.sv" for path in rtl):
@@ -380,7 +386,7 @@ class Trace:
         return value
 
 
-def read_events(path):
+def read_events(path, fb_delay=0.0):
     """fb, ref and tile-clock edges and controller output changes from the digital side's log, at the times
     ngspice sees them."""
     edges = {"fb": [], "ref": [], "tck_rise": [], "tck_fall": []}
@@ -393,6 +399,8 @@ def read_events(path):
         parts = line.split()
         if len(parts) == 2 and parts[0] in edges:
             edges[parts[0]].append(float(parts[1]) * 1e-12 + (0 if parts[0] == "ref" else COSIM_DELAY))
+            if parts[0] == "fb":
+                edges["fb"][-1] += fb_delay
         elif len(parts) == 3 and parts[0] == "ctrl" and len(parts[2]) == 30:
             changes.append((float(parts[1]) * 1e-12 + COSIM_DELAY, parts[2]))
         else:
@@ -431,7 +439,7 @@ def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None,
     if re.search(r"Message: .*(failed to|cannot open|mismatched)", log):
         raise ModelError(f"the digital side did not start cleanly; see {folder / 'model.log'}")
 
-    edges, outputs = read_events(folder / "events.txt")
+    edges, outputs = read_events(folder / "events.txt", params["divider"]["delay"] - COSIM_DELAY)
     time_s, wave = measure.read_table(folder / "analog.txt", ["vtune", "vcp"])
     reads = []
     for when, entry, value in stimulus:
