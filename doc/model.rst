@@ -61,8 +61,10 @@ the logic bench sees the tile clock's ratio and whether it runs. The tile clock 
 out to ngspice, because its changes at ring rate cost fb edges at the PFD when they were passed out beside fb.
 
 Every output of the digital side reaches ngspice 100 ps after Icarus makes it (the d_cosim delay). A shorter delay
-let ngspice reject an analog step after Icarus had moved on, which ends the run with a time reversal. The divider's
-own delay is shortened by the same 100 ps, and the event log is shifted to the times that ngspice sees.
+let ngspice reject an analog step after Icarus had moved on, which ends the run with a time reversal. Icarus gives fb
+on the ring edge itself, and an XSPICE buffer after the digital side adds the rest of the divider bench's delay.
+With that delay inside Icarus, an fb edge that landed close to the next ring edge at its input could fail to reach
+the PFD. The event log is shifted to the times that the PFD sees.
 
 Pump
 ~~~~
