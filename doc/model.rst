@@ -221,10 +221,10 @@ Results
 -------
 
 All figures below come from the model (schematic blocks with estimated wire loads, fitted in the same bench), from
-``signoff sim signoff/clockgen.toml model`` at each corner. The tt run is from commit 3097977, and the ss_hot and
-ff_cold runs are from commit 656c173, which only keeps the tile clock out of the d_cosim outputs. The relock runs
-start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold) and then take the 72 ordered N steps as one
-closed walk split over three runs, 3.5 us apart.
+``signoff sim signoff/clockgen.toml model`` at each corner. The ss_hot run is from commit 15a51ff, with the
+divider's delay after the digital side. The tt run (commit 3097977) and the ff_cold run (commit 656c173) came before
+that change and had no failing step. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at
+ff_cold) and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart.
 
 .. list-table::
    :header-rows: 1
@@ -240,11 +240,11 @@ closed walk split over three runs, 3.5 us apart.
      - 9.88 to 10.00
    * - relock_us, worst of 72 steps (limit 2)
      - 0.66
-     - 3.5 (15 steps fail, see below)
+     - 0.80
      - 0.62
    * - Longest time to declared lock
      - 1.38 us
-     - 1.50 us (steps that lock)
+     - 1.48 us
      - 1.36 us
    * - Starting frequency error of the steps
      - -7.9 to +8.8%
@@ -252,7 +252,7 @@ closed walk split over three runs, 3.5 us apart.
      - -7.9 to +7.4%
    * - Peak vcp over the steps
      - 1.19 V
-     - 1.57 V (a failing step)
+     - 1.19 V
      - 1.22 V
    * - phase_margin_deg, every serving N and band
      - 48.6 to 54.6
@@ -264,16 +264,8 @@ closed walk split over three runs, 3.5 us apart.
      - 2.75 to 3.43
    * - Bench wall time
      - 10.0 min
-     - 9.7 min
+     - 11.2 min
      - 10.4 min
-
-At ss_hot every step into N = 10 (band 4, code 3) settles to 0.1 ns within 0.7 us and declares lock, and then
-loses it as soon as the controller restores /1: vcp rises from 0.80 to 1.57 V in about 50 ns, which only an up pulse
-held over most of each period can do, so the PFD misses fb edges although the divider's own fb runs on. The loss of
-lock starts a new sweep, which also spoils the next two steps. Steps to N = 10 at tt and ff_cold, and every other step
-at ss_hot, settle within 0.8 us. We suspect the digital interface of the model, not the loop, because the fault
-starts on a change that reaches only the switch-box stand-in. It is not resolved, and the relock row is missed at
-ss_hot until it is.
 
 Bench ``loop`` compares the model with the settling run on the settling run's own starting step (band 6, code 2,
 3.14 ns at tt). The model's phase error stays within 421 ps of the settling run's, 13.4% of the step
