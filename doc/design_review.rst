@@ -143,3 +143,73 @@ as it then stood, and each held.
        keeps it released while hold is set.
      - Bench ``sweepcount``: the whole clock generator with hold set and div_rst_b released counts fb edges while
        vtune stays at vpre. Row ``sweep_counts``.
+
+Review of the first loop
+------------------------
+
+A reading of the landed netlists, benches and notes as at a design review gave nine findings. Each was checked
+against the netlists and the first loop's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Band 7 reaches 995 MHz at ss_hot on the schematic, and an extracted ring runs at 0.45 to 0.8 of its
+       schematic, so range_high fails after extraction. Band 0 lies wholly below 400 MHz at tt.
+     - binding rows, after layout
+     - Draw the ring, measure every band extracted at every corner, then place the bank again.
+     - Not built yet: the ring's layout (pending, layout and ring_extraction).
+   * - L2
+     - The pfet half of the V-to-I is referenced to vdd, so the top of band 7 moves 3.8% from 1.71 to 1.89 V.
+     - drift, spur
+     - Reference the V-to-I to the bias and print the supply pushing.
+     - Not built yet: goes with the ring's layout (pending, review_S1 and layout).
+   * - L3
+     - ref_spur came from the vtune ripple through a narrow-band FM formula, not from the ring's phase.
+     - figure
+     - The spur is the 50 MHz component of the phase of the pdiv edges against a fitted line with a slow drift
+       removed. The ripple figure stays as ripple_spur_dbc.
+     - Bench ``cycles`` (ref_spur_dbc, ripple_spur_dbc, phase_tone_mrad) at every corner.
+   * - L4
+     - The late bench tested 0.2, 0.5 and 1.5 ns, while late set near 1.05 ns at ss_hot, so a steady 1.02 ns
+       error was declared lock.
+     - lock detection
+     - The detector resistor went from 28 to 24 kohm. The threshold is 750, 900 and 600 to 650 ps at tt, ss_hot
+       and ff_cold (schematic).
+     - Bench ``pfdlate``: errors from 0.5 to 1.2 ns in 50 ps steps of both signs at every corner, row
+       ``late_threshold`` (below 1000 ps), and ``late_flag``.
+   * - L5
+     - The divider's highest count rate was never checked in CI.
+     - later stage
+     - None needed. The divider counts at 1.2 times the ring's fastest frequency at every corner.
+     - Bench ``divider``: N = 9, 13 and 15 at 1.2 times band 7 at vtune = vdd, row ``divider_rate``.
+   * - L6
+     - The replica amplifier's 10 uA tails let the dummy node walk 0.65 V during long pulses, so the sink left
+       saturation.
+     - relock, model agreement
+     - Tails of 130 uA with their own bias diodes and a 0.85 pF dummy capacitor. The walk is 27 to 74 mV.
+     - Bench ``pump`` (rows ``pump_walk``, ``pump_current_error``, ``pump_mismatch``) and the model's pump fit.
+   * - L7
+     - The benches chose the band and took Kvco at 0.85 V, not at the corner's vpre and lock voltage.
+     - conditions
+     - Each loop bench simulates vpre first, chooses the band by the calibration rule there, and takes Kvco at the
+       lock voltage.
+     - Benches ``loop``, ``cycles`` and ``filter``. The loop bench also settles the worst-placed band that the rule
+       allows (row ``lock_worst_band``).
+   * - L8
+     - The tuning bench's 14 ns window held fewer than three edges below about 215 MHz.
+     - bench
+     - Each band's window holds four periods of its slowest possible frequency.
+     - Bench ``tuning``, run once at ss and -40 C outside CI (131 MHz at band 0, 0.45 V).
+   * - L9
+     - The ten-cycle run at ff_cold passed its 30-minute limit on a loaded machine.
+     - CI
+     - Shorter sweeps before the ten-cycle deck, and a time-out of at least twice the recorded time on every bench
+       over 10 minutes.
+     - The ``minutes`` keys of signoff/clockgen.toml and the bench-time table in the note on the settling run's form.
