@@ -1,4 +1,6 @@
 import argparse
+import functools
+import itertools
 import math
 import os
 import sys
@@ -45,11 +47,17 @@ def counts(params, scale=1.0):
     return found
 
 
-def serving(band_counts, divide):
+@functools.lru_cache(maxsize=1)
+def acceptance():
     table = pump_table.read_table()
+    return table["below"], table["above"]
+
+
+def serving(band_counts, divide):
+    below, above = acceptance()
     target = 6 * divide
     return [band for band, count in enumerate(band_counts)
-            if count and target * (100 - table["below"]) <= 100 * count <= target * (100 + table["above"])]
+            if count and target * (100 - below) <= 100 * count <= target * (100 + above)]
 
 
 def choice(band_counts, divide, dropped=()):
@@ -59,6 +67,19 @@ def choice(band_counts, divide, dropped=()):
     if not bands:
         return None
     return min(bands, key=lambda band: (abs(math.log(band_counts[band] / target)), band))
+
+
+def settled_choice(band_counts, divide, dropped=()):
+    """The controller's choice when it holds for every count one edge higher or lower, else None, because the
+    counter's count depends on where its gate falls among the fb edges."""
+    near = [band for band, count in enumerate(band_counts) if count != 255 and abs(count / (6 * divide) - 1) < 0.2]
+    picks = set()
+    for shifts in itertools.product((-1, 0, 1), repeat=len(near)):
+        moved = list(band_counts)
+        for band, shift in zip(near, shifts):
+            moved[band] += shift
+        picks.add(choice(moved, divide, dropped))
+    return picks.pop() if len(picks) == 1 else None
 
 
 def reaches(params, band, divide, scale=1.0):
@@ -224,7 +245,9 @@ def calibration_fails(params):
     timeline.read(13.7e-6, checks.ADDR_STATUS)
 
     def judge(trace, out):
-        return [Check("cal_fail set", first_after(out["cal_fail"], 0, 1) is not None, "cal_fail never set"),
+        failed = first_after(out["cal_fail"], 0, 1)
+        return [Check("cal_fail set", failed is not None,
+                      f"set at {failed * 1e6:.2f} us" if failed is not None else "never set"),
                 checks.irq_bits(trace, 0, 0b1000, "calibration failure in IRQ"),
                 checks.never_locked(out, 0, "never locked"),
                 checks.tile_held_low(trace, 0, 14e-6, "tile clock held low"),
@@ -235,17 +258,19 @@ def calibration_fails(params):
 
 
 def steady_error(params):
-    """A leak out of vcp that the loop can only balance with up pulses 1.5 ns long, at the N with the most
-    serving bands, so that every one of them times out."""
+    """A leak out of vcp that the loop can only balance with up pulses of at least 1.5 ns, at the N with the most
+    serving bands, so that every one of them times out. The leak is sized on the band with the largest pump
+    current."""
     band_counts = counts(params)
     divide = max(range(16, 7, -1), key=lambda d: len(serving(band_counts, d)))
-    band = choice(band_counts, divide)
-    if band is None:
-        raise BenchError("no band serves any N on the tt fit")
-    volts = loopmodel.lock_voltage(params, band, divide * loopmodel.FREF) or params["vpre"]
-    code = pump_table_code(params, divide, band)
-    leak = loopmodel.pump_current(params, code, volts, "up") * STEADY_ERROR / loopmodel.PERIOD
     bands = serving(band_counts, divide)
+    if not bands:
+        raise BenchError("no band serves any N on the tt fit")
+    currents = []
+    for band in bands:
+        volts = loopmodel.lock_voltage(params, band, divide * loopmodel.FREF) or params["vpre"]
+        currents.append(loopmodel.pump_current(params, pump_table_code(params, divide, band), volts, "up"))
+    leak = max(currents) * STEADY_ERROR / loopmodel.PERIOD
     timeline = cold(divide - 8)
     end = 13e-6 + 4e-6 * len(bands)
     timeline.read(end - 0.4e-6, checks.ADDR_IRQ)
@@ -258,23 +283,42 @@ def steady_error(params):
                 checks.irq_bits(trace, 0, 0b1100, "relock timeout and calibration failure in IRQ"),
                 checks.ends_failed(trace, out, end - 1e-6, "every band times out into cal_fail")]
 
-    return Scenario("steady_error", f"at N = {divide} a leak of {leak * 1e6:.2f} uA out of vcp holds a 1.5 ns error "
-                    f"on band {band} (R4, R5)", "tt", timeline, end, judge, options={"vcp_leak": [(0.0, -leak)]})
+    return Scenario("steady_error", f"at N = {divide} a leak of {leak * 1e6:.2f} uA out of vcp holds an error of "
+                    f"1.5 ns or more on bands {bands} (R4, R5)", "tt", timeline, end, judge,
+                    options={"vcp_leak": [(0.0, -leak)]})
 
 
 def band_cannot_reach(params):
-    """P1: calibrated as the model stands, then the ring moves so that the band chosen for some N no longer
-    reaches it while the next serving band does. Enabled only after the move."""
-    band_counts = counts(params)
-    for step in range(1, 81):
-        for scale in (1 + step / 200, 1 - step / 200):
-            for divide in range(16, 7, -1):
-                first = choice(band_counts, divide)
-                second = choice(band_counts, divide, dropped=(first,))
-                if (first is not None and second is not None and unreachable(params, first, divide, scale)
-                        and reaches(params, second, divide, scale)):
-                    return _band_cannot_reach(divide, first, second, scale)
-    raise BenchError("no oscillator scale leaves a chosen band out of reach and its neighbour in reach")
+    """P1: two bands serve some N by count. After calibration the one that will not reach is written into the
+    table, the ring moves so that it cannot reach N while the other still does, and N is enabled. The relock must
+    time out, drop the written band and lock on the other. The other band's count lies at least one edge inside
+    the acceptance limits, so the count's own uncertainty cannot take it out."""
+    found = []
+    for k in range(-40, 41):
+        calibration = 1 + k / 200
+        band_counts = counts(params, calibration)
+        for divide in range(8, 17):
+            bands = serving(band_counts, divide)
+            if len(bands) != 2:
+                continue
+            for first, second in (bands, bands[::-1]):
+                if not firmly_serving(band_counts, divide, second):
+                    continue
+                for step in range(1, 81):
+                    for scale in (calibration * (1 + step / 200), calibration * (1 - step / 200)):
+                        if unreachable(params, first, divide, scale) and reaches(params, second, divide, scale):
+                            found.append((abs(calibration - 1) + step / 200, divide, first, second, calibration,
+                                          scale))
+    if not found:
+        raise BenchError("no ring scale gives two serving bands of which only one reaches after a move")
+    _, divide, first, second, calibration, scale = min(found)
+    code = pump_table_code(params, divide, first)
+    return _band_cannot_reach(divide, first, second, code, calibration, scale)
+
+
+def firmly_serving(band_counts, divide, band):
+    return all(band in serving([count + (shift if index == band else 0) for index, count in enumerate(band_counts)],
+                               divide) for shift in (-1, 1))
 
 
 def unreachable(params, band, divide, scale):
@@ -282,12 +326,13 @@ def unreachable(params, band, divide, scale):
     return loopmodel.lock_voltage(params, band, divide * loopmodel.FREF / scale) is None
 
 
-def _band_cannot_reach(divide, first, second, scale):
+def _band_cannot_reach(divide, first, second, code, calibration, scale):
     timeline = cold(divide - 8)
     timeline.stimulus = [entry for entry in timeline.stimulus if entry[0] < timeline.release + 0.5 * loopmodel.PERIOD]
     timeline.write(timeline.release + loopmodel.PERIOD, checks.ADDR_CTRL_N, divide - 8)
+    timeline.read(12.3e-6, checks.ADDR_STATUS)
+    timeline.write(12.4e-6, checks.ADDR_TABLE0 + divide - 8, 0x40 | code << 3 | first)
     moved = 12.6e-6
-    timeline.read(12.4e-6, checks.ADDR_STATUS)
     enabled = timeline.write(13e-6, checks.ADDR_CTRL_N, 0x80 | (divide - 8))
     timeline.read(enabled + 6e-6, checks.ADDR_IRQ)
 
@@ -295,7 +340,7 @@ def _band_cannot_reach(divide, first, second, scale):
         applied = released_bands(out, enabled)
         locked = first_after(out["locked"], enabled, 1)
         status = checks.read_values(trace, checks.ADDR_STATUS)
-        return [Check("calibrated before the ring moves", bool(status) and status[0][1] is not None
+        return [Check("calibrated before the table write and the move", bool(status) and status[0][1] is not None
                       and status[0][1] & 0b100, f"STATUS {status[0][1] if status else None}"),
                 checks.irq_bits(trace, enabled, 0b0100, "relock timeout in IRQ"),
                 Check(f"band {first} released first, then band {second}", applied[:2] == [first, second],
@@ -304,9 +349,10 @@ def _band_cannot_reach(divide, first, second, scale):
                       f"locked on band {out['band'].at(locked)}" if locked else "no lock"),
                 checks.lock_within(out, enabled, 6e-6, "locked within one timeout and one relock")]
 
-    return Scenario("band_cannot_reach", f"at N = {divide} band {first} serves by count but cannot reach once the "
-                    f"ring moves by {scale:.3f}, band {second} can (P1, R5)", "tt", timeline, enabled + 6.5e-6, judge,
-                    fscale=[(0.0, 1.0), (moved, scale)])
+    return Scenario("band_cannot_reach", f"at N = {divide} bands {first} and {second} serve by count with the ring at "
+                    f"{calibration:.3f}; band {first} is written into the table and cannot reach once the ring "
+                    f"moves to {scale:.3f}, band {second} can (P1, R5)", "tt", timeline, enabled + 6.5e-6, judge,
+                    fscale=[(0.0, calibration), (moved, scale)])
 
 
 def timeout_to_fail(params):
@@ -316,7 +362,7 @@ def timeout_to_fail(params):
     found = []
     for scale in [1 + k / 100 for k in range(-35, 36) if k]:
         for first in range(8, 17):
-            band = choice(band_counts, first)
+            band = settled_choice(band_counts, first)
             if band is None or not reaches(params, band, first, scale) or not reaches(params, band, first):
                 continue
             for divide in range(8, 17):
@@ -331,7 +377,8 @@ def timeout_to_fail(params):
 
 def _timeout_to_fail(first, divide, bands, scale):
     timeline = cold(first - 8)
-    slow = 16e-6
+    slow, slowed = 12.5e-6, 16.5e-6
+    ramp = [(slow + (slowed - slow) * k / 40, 1 + (scale - 1) * k / 40) for k in range(41)]
     edge = timeline.request(17e-6, divide - 8)
     end = edge + len(bands) * 4e-6 + 2e-6
     timeline.read(end - 0.4e-6, checks.ADDR_IRQ)
@@ -339,7 +386,9 @@ def _timeout_to_fail(first, divide, bands, scale):
 
     def judge(trace, out):
         applied = sorted(set(released_bands(out, edge)))
-        return [checks.lock_within(out, 0, 16e-6, f"locked at N = {first} before the slowdown"),
+        return [checks.lock_within(out, 0, slow, f"locked at N = {first} before the slowdown"),
+                Check("lock held through the slowdown", not [t for t in out["locked"].falls(slow) if t < edge],
+                      "loss of lock" if [t for t in out["locked"].falls(slow) if t < edge] else "held"),
                 Check("tile clock running at the N step", out["en"].at(edge) == 1, f"en {out['en'].at(edge)}"),
                 Check(f"every serving band {bands} tried", applied == sorted(bands), f"bands released {applied}"),
                 checks.irq_bits(trace, edge, 0b1100, "relock timeout and calibration failure in IRQ"),
@@ -347,9 +396,10 @@ def _timeout_to_fail(first, divide, bands, scale):
                 checks.tile_held_low(trace, first_after(out["cal_fail"], edge, 1) or end, end,
                                      "tile clock held low after cal_fail")]
 
-    return Scenario("timeout_to_cal_fail", f"locked at N = {first}, ring slowed to {scale:.2f}, then N = {divide} "
+    return Scenario("timeout_to_cal_fail", f"locked at N = {first}, ring slowed by {(1 - scale) * 100:.0f}% over "
+                    f"4 us, then N = {divide} "
                     f"whose bands {bands} no longer reach (R5, P1, S2)", "tt", timeline, end, judge,
-                    fscale=[(0.0, 1.0), (slow, scale)])
+                    fscale=[(0.0, 1.0)] + ramp)
 
 
 def resets():
@@ -469,7 +519,8 @@ def run_one(scenario, folder):
 def main():
     parser = argparse.ArgumentParser(description="controller around the loop model")
     parser.add_argument("--only", nargs="*", help="scenario names to run")
-    parser.add_argument("--workers", type=int, default=WORKERS, help="runs side by side")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("LOGIC_WORKERS", WORKERS)),
+                        help="runs side by side (LOGIC_WORKERS)")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)

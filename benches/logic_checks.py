@@ -12,6 +12,7 @@ ADDR_IRQ = 0x10
 STATE_FAIL = 13
 SAME_TIME = 1e-12
 STOP_GAP = 40e-9          # two ref cycles
+LATE_RESET = 60e-9        # three ref cycles
 
 
 class CheckError(RuntimeError):
@@ -89,8 +90,8 @@ def writes(stimulus):
 
 
 def resets(stimulus):
-    """(fall, rise) of every low pulse of rst_b after the first release."""
-    level = None
+    """(fall, rise) of every low pulse of rst_b, the one from time zero included."""
+    level = 1
     pulses = []
     for time, name, value in sorted(stimulus, key=lambda entry: entry[0]):
         if name != "rst_b":
@@ -104,7 +105,9 @@ def resets(stimulus):
 
 
 def in_reset(time, pulses):
-    return any(fall - SAME_TIME <= time <= (rise if rise is not None else float("inf")) + SAME_TIME
+    """Within a reset pulse or the three ref cycles after it, in which the late reset of the ring enable and
+    the switch-box codes can still act."""
+    return any(fall - SAME_TIME <= time <= (rise if rise is not None else float("inf")) + LATE_RESET
                for fall, rise in pulses)
 
 
@@ -115,12 +118,15 @@ def ratio_code(data):
 
 # RULES CHECKED IN EVERY SCENARIO
 
-def control_steps(out, start=0.0):
-    """S3: sel and div change one bit at a time, div never takes 10, sel steps one quarter forward, and two sel
-    steps are at least one tile-clock period apart."""
+def control_steps(out, start=0.0, stimulus=()):
+    """S3: outside reset, sel and div change one bit at a time, div never takes 10, sel steps one quarter
+    forward, and two sel steps are at least one tile-clock period apart."""
     problems = []
-    changes = sorted([(when, "sel", old, new) for when, old, new in out["sel"].steps(start)]
-                     + [(when, "div", old, new) for when, old, new in out["div"].steps(start)])
+    pulses = resets(stimulus)
+    changes = sorted([(when, "sel", old, new) for when, old, new in out["sel"].steps(start)
+                      if not in_reset(when, pulses)]
+                     + [(when, "div", old, new) for when, old, new in out["div"].steps(start)
+                        if not in_reset(when, pulses)])
     index = 0
     while index < len(changes):
         group = [changes[index]]
@@ -135,11 +141,11 @@ def control_steps(out, start=0.0):
             problems.append(f"{bits} control bits changed together at {group[0][0] * 1e6:.3f} us")
         index += len(group)
     for when, old, new in out["div"].steps(start):
-        if new == 0b10:
+        if new == 0b10 and not in_reset(when, pulses):
             problems.append(f"div took 10 at {when * 1e6:.3f} us")
     last = None
     for when, old, new in out["sel"].steps(start):
-        if old is None or new is None:
+        if old is None or new is None or in_reset(when, pulses):
             continue
         if new != GRAY_NEXT[old]:
             problems.append(f"sel stepped {old:02b} to {new:02b} at {when * 1e6:.3f} us")
@@ -180,12 +186,14 @@ def safe_state(out, stimulus):
                  "; ".join(problems[:3]) or f"{len(changes)} code changes")
 
 
-def opened_after_lock(out):
-    """S2: en opens, and div moves to a smaller ratio, only while lock is declared."""
+def opened_after_lock(out, stimulus=()):
+    """S2: outside reset, en opens, and div moves to a smaller ratio, only while lock is declared."""
+    pulses = resets(stimulus)
     problems = [f"en opened without lock at {when * 1e6:.3f} us" for when in out["en"].rises()
                 if out["locked"].at(when) != 1]
     problems += [f"div lowered without lock at {when * 1e6:.3f} us" for when, old, new in out["div"].steps()
-                 if RATIO.get(new, 4) < RATIO.get(old, 4) and out["locked"].at(when) != 1]
+                 if RATIO.get(new, 4) < RATIO.get(old, 4) and out["locked"].at(when) != 1
+                 and not in_reset(when, pulses)]
     return Check("tile clock reopened only after lock (S2)", not problems, "; ".join(problems[:3]) or
                  f"{len(out['en'].rises())} openings")
 
@@ -233,7 +241,8 @@ def known_outputs(out, stimulus):
 
 def rules(trace, stimulus):
     out = signals(trace)
-    return [known_outputs(out, stimulus), control_steps(out), safe_state(out, stimulus), opened_after_lock(out),
+    return [known_outputs(out, stimulus), control_steps(out, stimulus=stimulus), safe_state(out, stimulus),
+            opened_after_lock(out, stimulus),
             stopped_before_switch_reset(out, trace, stimulus), ring_stopped_after_en(out)]
 
 

@@ -85,8 +85,9 @@ module clockgen_ctrl (
 
   assign rst_sync_b = reset_sync[1];
 
-  // A reset closes en at once but stops the ring only two to three ref cycles later, so the switch box can
-  // close its output on a low phase while the ring still runs. These flops have no reset on purpose.
+  // A reset closes en at once but stops the ring and clears sel and div only two to three ref cycles later, so
+  // the switch box can close its output on a low phase while the ring still runs. These flops have no reset on
+  // purpose.
   always_ff @(posedge clk_ref)
     ring_stop <= {ring_stop[0], ~rst_b};
 
@@ -130,6 +131,9 @@ module clockgen_ctrl (
   logic       sw_rst_b_q;
   logic [1:0] sel_q;
   logic [1:0] div_q;
+  logic       code_write;             // sel_next and div_next go to sel and div
+  logic [1:0] sel_next;
+  logic [1:0] div_next;
   logic       en_q;
   logic       locked_q;
   logic       cal_fail_q;
@@ -352,13 +356,15 @@ module clockgen_ctrl (
       hold_q <= 1'b1;
       div_rst_b_q <= 1'b0;
       sw_rst_b_q <= 1'b0;
-      sel_q <= 2'b00;
-      div_q <= 2'b00;
+      code_write <= 1'b0;
+      sel_next <= 2'b00;
+      div_next <= 2'b00;
       en_q <= 1'b0;
       locked_q <= 1'b0;
       cal_fail_q <= 1'b0;
     end else begin
       choice_start <= 1'b0;
+      code_write <= 1'b0;
       irq_set <= 4'd0;
 
       case (state)
@@ -455,7 +461,9 @@ module clockgen_ctrl (
             en_q <= 1'b0;
             timer <= 8'(SWITCH_CYCLES - 1);
           end else if (en_q && div_q < safe_div) begin
-            div_q <= div_toward(div_q, safe_div);
+            code_write <= 1'b1;
+            sel_next <= sel_q;
+            div_next <= div_toward(div_q, safe_div);
             timer <= 8'(SWITCH_CYCLES - 1);
           end else begin
             hold_q <= 1'b1;
@@ -523,10 +531,14 @@ module clockgen_ctrl (
             sw_rst_b_q <= 1'b1;
             timer <= 8'(SWITCH_CYCLES - 1);
           end else if (div_q != req_div) begin
-            div_q <= div_toward(div_q, req_div);
+            code_write <= 1'b1;
+            sel_next <= sel_q;
+            div_next <= div_toward(div_q, req_div);
             timer <= 8'(SWITCH_CYCLES - 1);
           end else if (sel_q != gray(req_phase)) begin
-            sel_q <= gray_next(sel_q);
+            code_write <= 1'b1;
+            sel_next <= gray_next(sel_q);
+            div_next <= div_q;
             timer <= 8'(SWITCH_CYCLES - 1);
           end else if (!en_q) begin
             en_q <= 1'b1;
@@ -590,12 +602,21 @@ module clockgen_ctrl (
       endcase
     end
 
-  // RING ENABLE
+  // RING ENABLE AND SWITCH-BOX CODES
+  // These follow the late reset, so sel and div never change while the switch box can still pass a ring edge.
   always_ff @(posedge clk_ref)
-    if (ring_stop[1])
+    if (ring_stop[1]) begin
       ring_en <= 1'b0;
-    else if (rst_sync_b)
-      ring_en <= ring_run;
+      sel_q <= 2'b00;
+      div_q <= 2'b00;
+    end else begin
+      if (rst_sync_b)
+        ring_en <= ring_run;
+      if (code_write) begin
+        sel_q <= sel_next;
+        div_q <= div_next;
+      end
+    end
 
   // OUTPUTS
   assign n = n_q;

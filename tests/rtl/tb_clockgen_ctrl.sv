@@ -228,6 +228,7 @@ module tb_clockgen_ctrl;
   endtask
 
   logic [7:0] value;
+  logic [1:0] held_div;
   bit seen;
 
   // SCENARIOS
@@ -355,13 +356,14 @@ module tb_clockgen_ctrl;
     request(4'd2, 2'b00, 2'd0);
     repeat (10) @(posedge clk_ref);
     #(REF_PERIOD / 3);
+    held_div = div;
     rst_b = 1'b0;
     #1;
     check(en === 1'b0 && sw_rst_b === 1'b0 && hold === 1'b1, "reset did not close the output at once");
-    check(ring_en === 1'b1, "ring stopped with en");
+    check(ring_en === 1'b1 && div === held_div, "ring stopped or div changed with en");
     repeat (3) @(posedge clk_ref);
     #1;
-    check(ring_en === 1'b0, "ring still running three cycles into reset");
+    check(ring_en === 1'b0 && div === 2'b00, "ring still running or div not cleared three cycles into reset");
     rst_b = 1'b1;
     request(4'd2, 2'b00, 2'd0);
     expect_lock(1000, "lock after a reset in the relock");

@@ -165,3 +165,20 @@ def test_unknown_outputs_after_reset_fail():
     assert not checks.known_outputs(out_of(late_x), stimulus).ok
     early_x = out_of(trace(band=[(0.05 * US, None), (0.15 * US, 0)]))
     assert checks.known_outputs(early_x, stimulus).ok
+
+
+def test_reset_clears_the_codes_without_breaking_the_step_rules():
+    stimulus = [(0.0, "rst_b", 0), (0.1 * US, "rst_b", 1), (2 * US, "rst_b", 0), (2.1 * US, "rst_b", 1)]
+    fake = trace(n=[(0.0, 8)], en=[(1 * US, 1), (2 * US, 0)], locked=[(0.9 * US, 1), (2 * US, 0)],
+                 sel=[(1.2 * US, 0b01), (1.4 * US, 0b11)], div=[(1.5 * US, 0b01), (2.05 * US, 0b00)])
+    fake.outputs["sel"].append((2.05 * US, 0b00))
+    out = out_of(fake)
+    assert checks.control_steps(out, stimulus=stimulus).ok
+    assert checks.opened_after_lock(out, stimulus).ok
+    assert not checks.control_steps(out).ok
+    assert not checks.opened_after_lock(out).ok
+
+
+def test_resets_include_the_power_up_pulse():
+    stimulus = [(0.0, "rst_b", 0), (0.1 * US, "rst_b", 1), (2 * US, "rst_b", 0), (2.1 * US, "rst_b", 1)]
+    assert checks.resets(stimulus) == [(0.0, 0.1 * US), (2 * US, 2.1 * US)]
