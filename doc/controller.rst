@@ -90,9 +90,10 @@ Reset
 
 * The registers written through the bus are reset by ``rst_b`` directly, so a write on the first ref edge after
   the release is kept. ``wr`` must be low while ``rst_b`` rises.
-* ``ring_en`` falls two to three ref cycles after ``rst_b``, while ``en`` and ``sw_rst_b`` fall at once. The
-  switch box can then close its output on a low phase while the ring still runs. Its two flops have no reset,
-  so ``ring_en`` is unknown until the second ref edge after power-up.
+* ``ring_en``, ``sel`` and ``div`` are cleared two to three ref cycles after ``rst_b`` falls, while ``en`` and
+  ``sw_rst_b`` fall at once. The switch box can then close its output on a low phase while the ring still runs,
+  and no code changes while it can still pass a ring edge. The two flops of this late reset have no reset
+  themselves, so these three outputs are unknown until the second ref edge after power-up.
 
 Band counter crossing
 ~~~~~~~~~~~~~~~~~~~~~
