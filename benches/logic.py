@@ -529,15 +529,24 @@ def main():
     unknown = [name for name in args.only or [] if name not in every]
     if unknown:
         parser.error(f"no scenario {', '.join(unknown)}")
-    chosen = [build() for name, build in every.items() if not args.only or name in args.only]
+    chosen, broken = [], []
+    for name, build in every.items():
+        if args.only and name not in args.only:
+            continue
+        try:
+            chosen.append(build())
+        except (BenchError, loopmodel.ModelError) as error:
+            broken.append(name)
+            print(f"# {name}: can't be built: {error}")
     failures = drift_failures = 0
-    broken = []
     with ThreadPoolExecutor(args.workers) as pool:
-        futures = [(scenario, pool.submit(run_one, scenario, folder)) for scenario in chosen]
-        for scenario, future in futures:
+        # the longest runs go first, so that the workers finish together
+        futures = {scenario.name: pool.submit(run_one, scenario, folder)
+                   for scenario in sorted(chosen, key=lambda scenario: -scenario.duration)}
+        for scenario in chosen:
             print(f"# {scenario.name}: {scenario.covers}")
             try:
-                found, minutes = future.result()
+                found, minutes = futures[scenario.name].result()
             except Exception as error:  # a run that can't finish fails the bench
                 broken.append(scenario.name)
                 print(f"# {scenario.name}: run failed: {error}")
@@ -555,7 +564,7 @@ def main():
               "(review S1); their failures are listed apart")
     print(f"drift_failures = {drift_failures}")
     print(f"failures = {failures}")
-    print(f"cases = {len(chosen)}")
+    print(f"cases = {len(chosen) + len([name for name in broken if name not in futures])}")
     if broken:
         print(f"logic bench: runs failed: {', '.join(broken)}", file=sys.stderr)
         sys.exit(1)
