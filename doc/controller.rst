@@ -416,7 +416,7 @@ more inputs, used only by the logic bench:
   2 ns lag for 16 cycles while the ring keeps its frequency.
 
 The table gives the logic bench's scenarios and what they showed in the run of ``signoff sim
-signoff/clockgen.toml logic`` at commit ee6f01e, on the loop model fitted to the schematic blocks. All figures
+signoff/clockgen.toml logic`` at commit 360ed6f, on the loop model fitted to the schematic blocks. All figures
 are model figures.
 
 .. list-table::
@@ -428,7 +428,7 @@ are model figures.
      - Result
    * - cold_start_tt, cold_start_ss_hot, cold_start_ff_cold
      - Cold start at N = 16 (tt, ss_hot) and N = 8 (ff_cold), registers written in the first ref cycles.
-     - Locked 11.14, 11.28 and 10.00 us after reset. Output at the requested ratio and frequency.
+     - Locked 11.14, 11.30 and 10.00 us after reset. Output at the requested ratio and frequency.
    * - n_steps_and_loss_of_lock
      - N steps 16 to 8 at /2, 8 to 12 with /2 to /4 (S4), 12 to 16 at /1 (R9), a ratio and phase change
        alone (S3), then a 2 ns lag for 16 cycles with the tile clock running (R4, S2).
