@@ -9,10 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from clockgen import decks, measure, spice  # noqa: E402
 
-RESET_END = 10e-9
-RING_START = 20e-9
-EN_RISE = 80e-9
-STOP = 130e-9
+# The clear follows sw_rst_b by up to 120 ns (ss_hot), so the pulse is held past it.
+RESET_END = 150e-9
+RING_START = 160e-9
+EN_RISE = 220e-9
+STOP = 270e-9
 BAND = 5
 
 
@@ -54,9 +55,11 @@ def deck(where, level, name, found):
     for flop, q, qb, mb in found:
         ics += [f"v(xswbox.{flop}.m1)={high:g}", f"v(xswbox.{mb})={vdd - high:g}",
                 f"v(xswbox.{q})={high:g}", f"v(xswbox.{qb})={vdd - high:g}"]
+    # The delay node starts charged, as if sw_rst_b had just fallen, so the delayed clear is exercised.
+    ics.append(f"v(xswbox.dly)={vdd:g}")
     text += "".join(f".ic {ic}\n" for ic in ics)
     return text + spice.control(f"tran 5p {STOP:.4e} 0 20p", f"{name}.txt",
-                                f"v(tclk) v(p0) v(en) v(xswbox.{found[0][1]})")
+                                f"v(tclk) v(p0) v(en) v(xswbox.{found[0][1]}) v(xswbox.rst_bd)")
 
 
 def main():
@@ -65,7 +68,7 @@ def main():
     if not found:
         raise measure.MeasureError("no swbox_dff instance found in the switch box")
     runs = {"high": True, "low": False}
-    columns = ["tclk", "p0", "en", "flop"]
+    columns = ["tclk", "p0", "en", "flop", "cleared_b"]
 
     def one(name):
         return spice.simulate(where, deck(where, runs[name], name, found), name, columns)
@@ -79,6 +82,12 @@ def main():
         time, wave = tables[name]
         # the first flop's q at the first time point shows the state the run started from
         spice.figure(f"flop_start_{name}_v", float(wave["flop"][0]))
+        clear = measure.crossings(time, wave["cleared_b"], half, "fall")
+        if clear.size == 0 or clear[0] > RESET_END:
+            raise measure.MeasureError(f"the delayed clear never acted before the release in the {name} run")
+        spice.figure(f"clear_delay_{name}_ns", float(clear[0]) * 1e9)
+        stopped = (time > clear[0] + 2e-9) & (time < RESET_END)
+        spice.figure(f"tclk_stopped_ring_{name}_mv", float(np.max(wave["tclk"][stopped])) * 1e3)
         ring = measure.crossings(time, wave["p0"], half)
         if np.count_nonzero(ring < EN_RISE) < 10:
             raise measure.MeasureError(f"the ring did not run before en in the {name} run")

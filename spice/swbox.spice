@@ -11,8 +11,21 @@ xmip2 nb2 p180 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 xmin3 nb3 p270 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ standard input stage
 xmip3 nb3 p270 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ standard input stage
 
+* DELAYED CLEAR
+* While the ring runs, rst_b closes the output through the enable synchroniser. The clear and the
+* force-low follow only after 63 ns at the fastest corner (ff, low R and C, 105 C, 1.71 V) and
+* 120 ns at ss_hot. Closing takes at most 6.5 selected-clock cycles, so the force-low never cuts a
+* phase with a ring down to 100 MHz, and a stopped ring still ends low. Release takes about 2 ns.
+xrq rst_b rq vdd vss swbox_inv
+xdup dly rq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ recharges the cap in about 2 ns
+xddn dly rq dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, far below the resistor
+xdr dn vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=50 $ about 160 kohm, sets the delay with the cap
+xdc dly vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+xds dly dlyb vdd vss swbox_inv $ minimum, sees a slow edge only once a reset
+xdo dlyb rst_bd vdd vss swbox_inv wn=0.84 wp=1.68 $ sharpens the edge for the clear buffers
+
 * RESET BUFFERS
-xrst0 rst_b rst vdd vss swbox_inv wn=1.68 wp=3.36 $ clears all 21 flops within about 100 ps
+xrst0 rst_bd rst vdd vss swbox_inv wn=1.68 wp=3.36 $ clears all 23 flops within about 100 ps
 xrst1 rst rstb vdd vss swbox_inv wn=1.68 wp=3.36 $ same load as rst
 
 * PHASE ENABLES
@@ -32,12 +45,14 @@ xg3 nb3 eb3 x3 vdd vss swbox_nor2 wn=0.42 wp=1.68 $ stacked pfets, twice the nfe
 * four-input OR
 xo01 x0 x1 y01 vdd vss swbox_nor2 wn=0.42 wp=1.68 $ stacked pfets, twice the nfet width each
 xo23 x2 x3 y23 vdd vss swbox_nor2 wn=0.42 wp=1.68 $ stacked pfets, twice the nfet width each
-xoc y01 y23 c vdd vss swbox_nand2 wn=0.84 wp=1.26 $ drives two flop clocks, a gate and the clock inverter
+xoc y01 y23 c vdd vss swbox_nand2 wn=0.84 wp=1.26 $ drives four flop clocks, a gate and the clock inverter
 xcn c cn vdd vss swbox_inv wn=1.26 wp=2.52 $ clocks the fifteen falling-edge flops
 
 * PHASE SELECT
 * Synchroniser and state run on the fall of the selected clock. The state then settles before the
 * old phase's enable flop samples again, a period later, and a step costs a quarter period of low.
+* A step is taken only at the fall after the count wraps, so at most once per tile-clock cycle at
+* every ratio, and the quarter always lands in a low phase of the /1, /2 and /4 outputs.
 xs0a sel0 cn s0a s0ab s0a_m rst rstb vdd vss swbox_dff
 xs0b s0a cn s0 s0b s0b_m rst rstb vdd vss swbox_dff
 xs1a sel1 cn s1a s1ab s1a_m rst rstb vdd vss swbox_dff
@@ -46,8 +61,12 @@ xs1b s1a cn s1 s1b s1b_m rst rstb vdd vss swbox_dff
 * state g1 g0 in Gray code, one step later whenever it differs from the request
 xq0 s0 g0b s0b g0 same0 vdd vss swbox_aoi22
 xq1 s1 g1b s1b g1 same1 vdd vss swbox_aoi22
-xstep same0 same1 step vdd vss swbox_nand2 wn=0.42 wp=0.42 $ off the clock path, minimum
-xstepb step hold vdd vss swbox_inv wn=0.42 wp=0.84 $ off the clock path, minimum
+xdiff same0 same1 diff vdd vss swbox_nand2 wn=0.42 wp=0.42 $ off the clock path, minimum
+xagree diff agree vdd vss swbox_inv $ off the clock path, minimum
+xwhen agree last dstep vdd vss swbox_nor2 wn=0.42 wp=0.84 $ off the clock path, minimum
+* step is registered on the rise into count 0, from the decode of count 3, so it is ready half a
+* period before the state flops sample it
+xstf dstep c step hold stf_m rst rstb vdd vss swbox_dff
 xn1 step g0b hold g1b dg1 vdd vss swbox_aoi22
 xn0 step g1 hold g0b dg0 vdd vss swbox_aoi22
 xg1f dg1 cn g1 g1b g1f_m rst rstb vdd vss swbox_dff
@@ -74,7 +93,9 @@ xk1 dq1 c q1 q1b k1_m rst rstb vdd vss swbox_dff
 
 * RATIO AND ENABLE
 * synchronisers on the fall of the selected clock
-xen_a en cn ena enab en_a_m rst rstb vdd vss swbox_dff
+xenr en rst_b enrb vdd vss swbox_nand2 wn=0.42 wp=0.42 $ off the clock path, minimum
+xenq enrb enr vdd vss swbox_inv $ off the clock path, minimum
+xen_a enr cn ena enab en_a_m rst rstb vdd vss swbox_dff
 xen_b ena cn ens ensb en_b_m rst rstb vdd vss swbox_dff
 xd0a div0 cn d0a d0ab d0a_m rst rstb vdd vss swbox_dff
 xd0b d0a cn dv0 dv0b d0b_m rst rstb vdd vss swbox_dff
@@ -103,8 +124,8 @@ xu1 a1 c u1 vdd vss swbox_nand2 wn=0.84 wp=0.84 $ /1 path, sized for even edges
 xu2 a2 q0 u2 vdd vss swbox_nand2 wn=0.84 wp=0.84 $ matches the /1 path
 xu4 a4 q1 u4 vdd vss swbox_nand2 wn=0.84 wp=0.84 $ matches the /1 path
 xy u1 u2 u4 y vdd vss swbox_nand3 wn=1.26 wp=0.84 $ triple nfet stack
-* rst_b reaches the output gate directly, since the buffered clear is slower than the clock path
-xyr y rst_b ckb vdd vss swbox_nand2 wn=0.84 wp=0.84 $ two gates from rst_b to tck
+* the delayed reset reaches the output gate directly, since the buffered clear is slower than the clock path
+xyr y rst_bd ckb vdd vss swbox_nand2 wn=0.84 wp=0.84 $ two gates from rst_bd to tck
 xout ckb tck vdd vss swbox_inv wn=0.84 wp=1.68 $ drives the buffer input and wiring
 
 * WIRE ESTIMATES
@@ -120,6 +141,7 @@ cw_c c vss 4f
 cw_cn cn vss 8f
 cw_rst rst vss 8f
 cw_rstb rstb vss 8f
+cw_dly dly vss 2f
 cw_y y vss 1f
 cw_tck tck vss 3f
 cw_eb0 eb0 vss 2f
