@@ -9,11 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from clockgen import decks, measure, spice  # noqa: E402
 
-# The clear follows sw_rst_b by up to 120 ns (ss_hot), so the pulse is held past it.
-RESET_END = 150e-9
-RING_START = 160e-9
-EN_RISE = 220e-9
-STOP = 270e-9
+# The clear follows sw_rst_b by up to 81 ns (ss_hot), so the pulse is held past it.
+RESET_END = 120e-9
+RING_START = 130e-9
+EN_RISE = 190e-9
+STOP = 240e-9
 BAND = 5
 
 

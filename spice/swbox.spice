@@ -13,15 +13,16 @@ xmip3 nb3 p270 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 
 * DELAYED CLEAR
 * While the ring runs, rst_b closes the output through the enable synchroniser. The clear and the
-* force-low follow only after 63 ns at the fastest corner (ff, low R and C, 105 C, 1.71 V) and
-* 120 ns at ss_hot. Closing takes at most 6.5 selected-clock cycles, so the force-low never cuts a
-* phase with a ring down to 100 MHz, and a stopped ring still ends low. Release takes about 2 ns.
-xrq rst_b rq vdd vss swbox_inv
+* force-low follow only after 42 ns at the fastest corner (ff, low R and C, 105 C, 1.71 V), 58 ns
+* for ss at -40 C and 81 ns at ss_hot. Closing takes at most 6.5 selected-clock cycles, which is
+* 42 ns for a 155 MHz ring and 46 ns for the 140 MHz of band 0 at ss and -40 C, so the force-low
+* never cuts a phase, and a stopped ring still ends low. Release takes about 2 ns.
+xrq rst_b rq vdd vss swbox_inv $ minimum, drives two small gates
 xdup dly rq vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ recharges the cap in about 2 ns
 xddn dly rq dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, far below the resistor
-xdr dn vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=50 $ about 160 kohm, sets the delay with the cap
-xdc dly vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-xds dly dlyb vdd vss swbox_inv $ minimum, sees a slow edge only once a reset
+xdr dn vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=32 $ about 100 kohm, sets the delay with the cap
+xdc dly vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, sets the delay with the resistor
+xds dly dlyb vdd vss swbox_inv $ minimum, sees the slow edge once per reset
 xdo dlyb rst_bd vdd vss swbox_inv wn=0.84 wp=1.68 $ sharpens the edge for the clear buffers
 
 * RESET BUFFERS
@@ -58,7 +59,7 @@ xs0b s0a cn s0 s0b s0b_m rst rstb vdd vss swbox_dff
 xs1a sel1 cn s1a s1ab s1a_m rst rstb vdd vss swbox_dff
 xs1b s1a cn s1 s1b s1b_m rst rstb vdd vss swbox_dff
 
-* state g1 g0 in Gray code, one step later whenever it differs from the request
+* state g1 g0 in Gray code, one step later at a wrap whenever it differs from the request
 xq0 s0 g0b s0b g0 same0 vdd vss swbox_aoi22
 xq1 s1 g1b s1b g1 same1 vdd vss swbox_aoi22
 xdiff same0 same1 diff vdd vss swbox_nand2 wn=0.42 wp=0.42 $ off the clock path, minimum

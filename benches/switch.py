@@ -1,0 +1,270 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from clockgen import decks, measure, spice, switching  # noqa: E402
+
+TARGET = 800e6
+VTUNE = 0.85
+SWEEP_BANDS = (4, 5, 6, 7)
+RING_START = 1e-9
+RESET_END = 3e-9
+LEAD = 40e-9  # the ring runs fast for about 40 ns after ring_en
+LATENCY = 8  # ring cycles from a control edge to the wrap that applies it, with margin
+OFFSET = 3 / 8  # a case's k-th switch lands 3k/8 of a ring period on, so eight of them fill every eighth
+LONG_RESET = 90e-9  # past the delayed clear at every corner (81 ns at ss_hot)
+CONTROLS = ("sel0", "sel1", "div0", "div1", "en", "sw_rst_b", "band0", "band1", "band2")
+GRAY = ((0, 0), (1, 0), (1, 1), (0, 1))  # (sel0, sel1) for p0, p90, p180, p270
+RATIO_CODE = {1: (0, 0), 2: (1, 0), 4: (1, 1)}  # (div0, div1)
+
+# Switches each case must make, and whether its edges must land in every eighth of the ring period. Band edges
+# reach the ring directly and are not retimed, so their landing is printed only.
+CASES = {
+    "sel_div1": (8, True),
+    "sel_div2": (2, False),
+    "sel_div4": (2, False),
+    "ratio": (8, True),
+    "enable": (8, True),
+    "reset": (8, True),
+    "band": (2, False),
+    "jump": (2, False),
+}
+
+
+@dataclass
+class Switch:
+    case: str
+    time: float
+    old: tuple  # (ratio, open) before the switch
+    new: tuple
+    retune: bool
+
+
+@dataclass
+class Plan:
+    """The control levels of one deck, built in time order, and the switches of every case in it."""
+    name: str
+    band: int
+    period: float
+    ratio: int = 1
+    sel: int = 0
+    enabled: bool = True
+    released: bool = True
+    time: float = LEAD
+    wait: float = 0.0
+    levels: dict = field(default_factory=dict)
+    switches: list = field(default_factory=list)
+    counts: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.levels = {name: [(0.0, False)] for name in CONTROLS}
+        self.levels["en"] = [(0.0, True)]
+        self.levels["sw_rst_b"] = [(0.0, False), (RESET_END, True)]
+        for bit in range(3):
+            self.levels[f"band{bit}"] = [(0.0, bool(self.band >> bit & 1))]
+
+    def state(self):
+        return self.ratio, self.enabled and self.released
+
+    def switch(self, case, changes, cycles, align=True, update=None):
+        """Wait out the last switch, then move to this case's next landing position, apply the changes, and
+        keep the output still for `cycles` ring periods."""
+        self.time += self.wait
+        if align:
+            count = self.counts.get(case, 0)
+            self.counts[case] = count + 1
+            elapsed = (self.time - LEAD) / self.period
+            self.time += ((count * OFFSET - elapsed) % 1.0) * self.period
+        old = self.state()
+        for control, high in changes:
+            self.levels[control].append((self.time, bool(high)))
+        if update:
+            update()
+        self.switches.append(Switch(case, self.time, old, self.state(), not align))
+        self.wait = cycles * self.period
+
+    def step(self, case):
+        old, self.sel = GRAY[self.sel], (self.sel + 1) % 4
+        bit = 0 if old[0] != GRAY[self.sel][0] else 1
+        self.switch(case, [(f"sel{bit}", GRAY[self.sel][bit])], LATENCY + self.ratio)
+
+    def divide(self, ratio):
+        old, new = RATIO_CODE[self.ratio], RATIO_CODE[ratio]
+        changed = [bit for bit in range(2) if old[bit] != new[bit]]
+        if len(changed) != 1:
+            raise ValueError(f"/{self.ratio} to /{ratio} is not a one-bit step")
+        cycles = LATENCY + max(self.ratio, ratio)
+        self.switch("ratio", [(f"div{changed[0]}", new[changed[0]])], cycles, update=lambda: setattr(self, "ratio", ratio))
+
+    def enable(self, high):
+        self.switch("enable", [("en", high)], LATENCY + self.ratio, update=lambda: setattr(self, "enabled", high))
+
+    def reset(self, low, hold=None):
+        cycles = hold / self.period if hold else LATENCY + self.ratio
+        self.switch("reset", [("sw_rst_b", not low)], cycles, update=lambda: setattr(self, "released", not low))
+
+    def retune(self, case, band, slowdown):
+        """Change the band at once, as the controller does, and wait two tile periods of the slower ring."""
+        changes = [(f"band{bit}", band >> bit & 1) for bit in range(3) if (band >> bit & 1) != (self.band >> bit & 1)]
+        self.band = band
+        self.switch(case, changes, 2 * self.ratio * slowdown + 2, align=False)
+
+    def stop(self):
+        return self.time + self.wait
+
+
+def plans(band, period):
+    """The three decks. Every control moves one bit at a time, as the controller does, and a band change is
+    made only under the safe ratio."""
+    select = Plan("select", band, period)
+    for _ in range(8):
+        select.step("sel_div1")
+    select.divide(2)
+    for _ in range(2):
+        select.step("sel_div2")
+    select.divide(4)
+    for _ in range(2):
+        select.step("sel_div4")
+    # the ring jumps by two bands (about 44%) while /4 is in force, as in a relock from N = 11 to 16
+    select.retune("jump", max(band - 2, 0), 1.6)
+    select.retune("jump", band, 1.6)
+
+    ratio = Plan("ratio", band, period)
+    for _ in range(2):
+        for step in (2, 4, 2, 1):
+            ratio.divide(step)
+    for _ in range(4):
+        ratio.enable(False)
+        ratio.enable(True)
+
+    reset = Plan("reset", band, period)
+    for _ in range(3):
+        reset.reset(True)
+        reset.reset(False)
+    reset.reset(True, hold=LONG_RESET)
+    reset.reset(False)
+    # N = 16 to 8 and back to 16 (four bands, about 2.1 times), with /2 in force as the safe ratio of /1
+    reset.divide(2)
+    reset.retune("band", max(band - 4, 0), 2.4)
+    reset.retune("band", band, 2.4)
+    return [select, ratio, reset]
+
+
+def deck(where, plan):
+    vdd = where.vdd
+    text = spice.preamble(where, f"switch bench, {plan.name} deck") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += f"vtune tune_src 0 {VTUNE}\nrtune tune_src vtune 10k\n"
+    text += decks.level_source("ring_en", "ring_en", [(0, False), (RING_START, True)], vdd)
+    for name in CONTROLS:
+        text += decks.level_source(name, name, plan.levels[name], vdd)
+    text += ("xring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
+             "xphbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
+             "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+             "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xdiv vdd 0 pdiv 0 0 0 0 vdd fb div\ncfb fb 0 10f\n"
+             "xswbox vdd 0 p0 p90 p180 p270 sel0 sel1 div0 div1 en sw_rst_b tck swbox\n"
+             "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
+    return text + spice.control(f"tran 5p {plan.stop():.4e} 0 20p", f"switch_{plan.name}.txt",
+                                "v(tclk) v(p0) v(xswbox.rst_bd)")
+
+
+def choose_band(where):
+    """The slowest swept band at or above the target at VTUNE, or the fastest one."""
+    sweep = decks.Sweep([(band, VTUNE) for band in SWEEP_BANDS], settle=4e-9, window=10e-9, start=95e-9)
+    frequencies, _, _ = sweep.run(where, "bands")
+    for band, frequency in zip(SWEEP_BANDS, frequencies):
+        print(f"# band {band}: {frequency / 1e6:.1f} MHz at {VTUNE} V")
+    fast = [index for index, frequency in enumerate(frequencies) if frequency >= TARGET]
+    index = fast[0] if fast else int(np.argmax(frequencies))
+    return SWEEP_BANDS[index], float(frequencies[index])
+
+
+def main():
+    where = spice.corner()
+    band, frequency = choose_band(where)
+    spice.figure("ring_mhz", frequency / 1e6)
+    print(f"# ring at band {band}, {VTUNE} V")
+    decks_planned = plans(band, 1 / frequency)
+
+    def one(plan):
+        return spice.simulate(where, deck(where, plan), f"switch_{plan.name}", ["tclk", "p0", "cleared_b"])
+
+    with ThreadPoolExecutor(3) as pool:
+        tables = list(pool.map(one, decks_planned))
+
+    half = where.vdd / 2
+    shares = {case: [] for case in CASES}
+    ring_shares = {case: [] for case in CASES}
+    landings = {case: [] for case in CASES}
+    for plan, (time, wave) in zip(decks_planned, tables):
+        rises = measure.crossings(time, wave["tclk"], half, "rise")
+        falls = measure.crossings(time, wave["tclk"], half, "fall")
+        ring_rises = measure.crossings(time, wave["p0"], half, "rise")
+        ring_falls = measure.crossings(time, wave["p0"], half, "fall")
+        times = [switch.time for switch in plan.switches]
+        ends = times[1:] + [time[-1]]
+
+        # tile periods from the ring's own period on each side and the ratio in force
+        old_ring, new_ring = [], []
+        for switch, until in zip(plan.switches, ends):
+            before = switching.steady_period(ring_rises, switch.time - 8 * plan.period, switch.time)
+            after = switching.steady_period(ring_rises, switch.time + 3 * plan.period, until) if switch.retune else before
+            if before is None or after is None:
+                raise measure.MeasureError(f"the ring did not run around the switch at {switch.time:.4g} s")
+            old_ring.append(before)
+            new_ring.append(after)
+        old = [ring * switch.old[0] if switch.old[1] else None for switch, ring in zip(plan.switches, old_ring)]
+        new = [ring * switch.new[0] if switch.new[1] else None for switch, ring in zip(plan.switches, new_ring)]
+        results = switching.switch_shares(rises, falls, times, time[-1], old, new)
+        fractions, _ = switching.landing_positions(ring_rises, times)
+        for switch, result, fraction in zip(plan.switches, results, fractions):
+            shares[switch.case].append(result[0])
+            landings[switch.case].append(fraction)
+            print(f"# {plan.name} {switch.time * 1e9:7.2f} ns {switch.case:8s} /{switch.old[0]} to /{switch.new[0]} "
+                  f"at {fraction:.3f} of the ring period: {result[1] * 1e12:.0f} ps, {result[0] * 100:.1f}%")
+
+        # the ring's own phases around a band change show any extra edge
+        retuned = [index for index, switch in enumerate(plan.switches) if switch.retune]
+        if retuned:
+            ring_results = switching.switch_shares(ring_rises, ring_falls, [times[i] for i in retuned], time[-1],
+                                                   [old_ring[i] for i in retuned], [new_ring[i] for i in retuned])
+            for index, result in zip(retuned, ring_results):
+                ring_shares[plan.switches[index].case].append(result[0])
+
+        if plan.name == "reset":
+            cleared = measure.crossings(time, wave["cleared_b"], half, "fall")
+            cleared = cleared[cleared > RESET_END + 1e-9]
+            if cleared.size != 1:
+                raise measure.MeasureError(f"the delayed clear acted {cleared.size} times in the reset deck, not once")
+            long_pulse = [switch.time for switch in plan.switches if switch.case == "reset"][6]
+            spice.figure("reset_clear_ns", (cleared[0] - long_pulse) * 1e9)
+
+    worst = 1.0
+    missing = []
+    for case, (wanted, retimed) in CASES.items():
+        made = len(shares[case])
+        occupied = switching.occupied(landings[case])
+        print(f"# {case}: {made} switches at {occupied} distinct eighths of the ring period")
+        spice.figure(f"{case}_switches", made)
+        spice.figure(f"{case}_positions", occupied)
+        if made < wanted or (retimed and occupied < 8):
+            missing.append(case)
+        if made:
+            spice.figure(f"{case}_min_phase_pct", min(shares[case]) * 100)
+            worst = min(worst, min(shares[case]))
+        if ring_shares[case]:
+            spice.figure(f"{case}_ring_min_phase_pct", min(ring_shares[case]) * 100)
+    spice.figure("min_phase_pct", worst * 100)
+    if missing:
+        raise measure.MeasureError(f"too few switches or landing positions in {', '.join(missing)}")
+
+
+if __name__ == "__main__":
+    main()
