@@ -16,7 +16,9 @@ RING_START = 1e-9
 RESET_END = 3e-9
 LEAD = 40e-9  # the ring runs fast for about 40 ns after ring_en
 LATENCY = 8  # ring cycles from a control edge to the wrap that applies it, with margin
-OFFSET = 3 / 8  # a case's k-th switch lands 3k/8 of a ring period on, so eight of them fill every eighth
+# A case's k-th switch lands k/8 of a ring period on. Consecutive eighths keep their order when the ring drifts
+# from the sweep's frequency, up to 1.7% of a period per switch.
+OFFSET = 1 / 8
 LONG_RESET = 90e-9  # past the delayed clear at every corner (81 ns at ss_hot)
 CONTROLS = ("sel0", "sel1", "div0", "div1", "en", "sw_rst_b", "band0", "band1", "band2")
 GRAY = ((0, 0), (1, 0), (1, 1), (0, 1))  # (sel0, sel1) for p0, p90, p180, p270
@@ -177,7 +179,9 @@ def deck(where, plan):
 
 def choose_band(where):
     """The slowest swept band at or above the target at VTUNE, or the fastest one."""
-    sweep = decks.Sweep([(band, VTUNE) for band in SWEEP_BANDS], settle=4e-9, window=10e-9, start=95e-9)
+    # The ring is still speeding up by about 0.1% between 100 and 200 ns after ring_en, so the bands are
+    # measured near the middle of the decks' switching.
+    sweep = decks.Sweep([(band, VTUNE) for band in SWEEP_BANDS], settle=4e-9, window=10e-9, start=130e-9)
     frequencies, _, _ = sweep.run(where, "bands")
     for band, frequency in zip(SWEEP_BANDS, frequencies):
         print(f"# band {band}: {frequency / 1e6:.1f} MHz at {VTUNE} V")
