@@ -124,7 +124,7 @@ xa4 da4 cn a4 a4b a4_m rst rstb vdd vss swbox_dff
 xu1 a1 c u1 vdd vss swbox_nand2 wn=0.84 wp=0.84 $ /1 path, sized for even edges
 xu2 a2 q0 u2 vdd vss swbox_nand2 wn=0.84 wp=0.84 $ matches the /1 path
 xu4 a4 q1 u4 vdd vss swbox_nand2 wn=0.84 wp=0.84 $ matches the /1 path
-xy u1 u2 u4 y vdd vss swbox_nand3 wn=1.26 wp=0.84 $ triple nfet stack
+xy u1 u2 u4 y vdd vss swbox_nand3 wn=2.52 wp=0.84 $ triple nfet stack, wide so the fall keeps up with the rise
 * the delayed reset reaches the output gate directly, since the buffered clear is slower than the clock path
 xyr y rst_bd ckb vdd vss swbox_nand2 wn=0.84 wp=0.84 $ two gates from rst_bd to tck
 xout ckb tck vdd vss swbox_inv wn=0.84 wp=1.68 $ drives the buffer input and wiring
