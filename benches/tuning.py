@@ -1,5 +1,4 @@
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -8,32 +7,10 @@ from clockgen import decks, measure, spice  # noqa: E402
 
 VOLTS = (0.45, 0.85, 1.25)
 
-# WINDOWS
-# Each window holds four periods of the slowest frequency its band can reach. Band 0 runs at 131 MHz at
-# 0.45 V at ss and -40 C, so its floor is taken as 100 MHz, and each band above it is 1.2 times faster.
-SLOWEST_BAND0 = 100e6
-BAND_STEP = 1.2
-PERIODS = 4
-
-
-def window(band):
-    return PERIODS / (SLOWEST_BAND0 * BAND_STEP ** band)
-
-
-@dataclass
-class BandSweep(decks.Sweep):
-    """The ring sweep with a window of its own for each setting."""
-    windows: tuple = ()
-
-    def times(self, index):
-        begin = self.start + sum(self.settle + width for width in self.windows[:index])
-        return begin, begin + self.settle, begin + self.settle + self.windows[index]
-
-
 def main():
     where = spice.corner()
     settings = [(band, volts) for band in range(8) for volts in VOLTS]
-    sweep = BandSweep(settings, windows=tuple(window(band) for band, _ in settings))
+    sweep = decks.BandSweep(settings, windows=tuple(decks.band_window(band) for band, _ in settings))
     frequencies, _, _ = sweep.run(where, "tuning")
     bands = [tuple(frequencies[3 * band:3 * band + 3]) for band in range(8)]
 

@@ -102,3 +102,25 @@ class Sweep:
             _, start, stop = self.times(index)
             frequencies.append(measure.frequency(edges, start, stop))
         return np.array(frequencies), time, wave
+
+
+# WINDOWS BY BAND
+# Each window holds four periods of the slowest frequency its band can reach. Band 0 runs at 131 MHz at
+# 0.45 V at ss and -40 C, so its floor is taken as 100 MHz, and each band above it is 1.2 times faster.
+SLOWEST_BAND0 = 100e6
+BAND_STEP = 1.2
+PERIODS = 4
+
+
+def band_window(band):
+    return PERIODS / (SLOWEST_BAND0 * BAND_STEP ** band)
+
+
+@dataclass
+class BandSweep(Sweep):
+    """The ring sweep with a window of its own for each setting."""
+    windows: tuple = ()
+
+    def times(self, index):
+        begin = self.start + sum(self.settle + width for width in self.windows[:index])
+        return begin, begin + self.settle, begin + self.settle + self.windows[index]

@@ -57,9 +57,12 @@ def oscillator_sweeps(where):
     """The loaded-ring sweep split into three decks of whole bands."""
     volts = table_volts(where)
     groups = [(0, 1, 2), (3, 4, 5), (6, 7)]
-    # A 22 ns window keeps three edges of band 0 at 0.3 V at the slow corners.
-    return [(f"table{index}", decks.Sweep([(band, v) for band in group for v in volts], window=22e-9), group)
-            for index, group in enumerate(groups)]
+    sweeps = []
+    for index, group in enumerate(groups):
+        settings = [(band, v) for band in group for v in volts]
+        windows = tuple(decks.band_window(band) for band, _ in settings)
+        sweeps.append((f"table{index}", decks.BandSweep(settings, windows=windows), group))
+    return sweeps
 
 
 # PUMP CURVES AND PRESET LEVEL
