@@ -13,8 +13,8 @@ deps:
 	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
 	  (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-numpy python3-matplotlib python3-pytest)
 
-# What CI runs: unit tests of the measurement code, then the whole sign-off
-test: deps unit signoff
+# What CI runs: unit tests, the controller's synthesis check, then the whole sign-off
+test: deps unit rtl-check signoff
 
 unit:
 	$(PYTHON) -m pytest -q
