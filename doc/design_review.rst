@@ -25,8 +25,9 @@ First review
        unity-gain frequency.
      - Bench ``filter`` (all corners): AC run of ``lf`` with the stopped ring as its vtune load, printing the zero and
        both poles fitted to the transimpedance, and the bandwidth and margin of every pump code with the Kvco
-       measured at that corner. Row ``filter_margin`` judges the codes whose bandwidth lies in 2 to 5 MHz. The
-       model's margin over every N and band comes with the model (pending).
+       measured at the lock voltage. Row ``filter_margin`` judges the codes whose bandwidth lies in 2 to 5 MHz.
+       Bench ``model`` prints phase_margin_deg and bandwidth_mhz for every N and band that can serve it, with the
+       controller's pump code (rows ``phase_margin`` and ``loop_bandwidth``).
    * - R2
      - Eight bands at 1.18 spacing and 11% reach covered 3.97 to 1 against 4.15 needed for the corner spread.
      - binding rows
@@ -36,25 +37,30 @@ First review
    * - R3
      - Calibration judged bands at vpre and left no drift margin.
      - binding rows
-     - Count with N = 8 over 48 cycles, choose by ratio, 12% acceptance, upward sweep.
-     - Logic bench cases. The logic is not built yet (pending).
+     - Count with N = 8 over 48 cycles, choose by ratio, upward sweep. The acceptance is 10% on either side of
+       6N, from the reach of band 7 at ss_hot (model).
+     - Bench ``logic``: cold start at each corner's fit, and a calibration that can't succeed (cal_fail, the
+       interrupt, the tile clock held low). Bench ``model``: the cold start at every corner.
    * - R4
      - late was cleared by the edge that samples it, so lock was always declared.
      - lock detection
      - late changes only at the ref falling edge and holds for a whole period.
-     - PFD case in bench ``pfdlate`` (late after 0.5 ns and 1.5 ns errors). The logic-bench case comes with the logic
-       (pending).
+     - Bench ``pfdlate`` (errors from 0.5 to 1.2 ns in 50 ps steps, row ``late_threshold``). Bench ``logic``: a
+       steady 1.5 ns error never declared lock, and a 2 ns lag for 16 cycles that raises loss of lock.
    * - R5
      - A relock that can't lock never ended.
      - binding row, hang
-     - Relock timeout after 100 cycles, with an interrupt and a new sweep.
-     - Logic bench (not built yet, pending).
+     - Relock timeout after 160 cycles (P2). The band is dropped for that N and the next serving band is tried,
+       then cal_fail (P1).
+     - Bench ``logic``: a relock that can't lock times out into the next band and finally cal_fail, and a band that
+       serves by count but can't reach its target.
    * - R6
      - swbox had no reset, so with the ring stopped tck kept its power-up level.
      - start-up and reset
      - rst_b clears every flop and forces tck low.
      - Bench ``swreset`` (all corners): ring stopped, flops started high and low, then the ring started. Row
-       ``reset_quiet``. The logic-bench case comes with the logic (pending).
+       ``reset_quiet``. Bench ``logic``: resets in the middle of a sweep and of a relock. Bench ``switch``: sw_rst_b
+       while the ring runs.
    * - R7
      - The divider loaded p0 alone, skewing quadrature by about 17 ps.
      - binding row
@@ -70,13 +76,15 @@ First review
      - The band was applied before the safe ratio took effect.
      - binding row
      - The safe ratio is requested first.
-     - Switch bench and logic bench (not built yet, pending).
+     - Bench ``switch`` (case band: the band changed under the safe ratio while the tile clock runs). Bench
+       ``logic``: the safe state is in force at every code change.
    * - R10
      - Four cycles of hold moved C1 only 30% of the way to vpre, and the PFD was not cleared.
      - margin
      - hold ties vc1 to vpre through about 1 kohm and clears the PFD.
      - Bench ``loop`` (its starting error after a release from hold) and bench ``preset`` (vcp and vc1 after 80 ns of
-       hold from 0.3 V and 1.5 V). The model's relock run comes with the model (pending).
+       hold from 0.3 V and 1.5 V). Bench ``model``: every one of the 72 N steps, with its starting frequency error
+       and peak vcp.
    * - R11
      - The bias wait was shorter than the bias settling.
      - margin
@@ -106,7 +114,8 @@ as it then stood, and each held.
      - Each band's reach must cover the selection error plus the measured supply and temperature drift, with R1
        rescaled to keep the bandwidth. The logic bench gets a run that calibrates at one extreme and relocks at the
        other.
-     - Open (pending, review_S1). A loaded-ring sweep at the typical models (band 6, 0.85 V, outside CI) gave
+     - Open (pending, review_S1). Bench ``logic`` has the drift cases on tt, ss and ff (calibration at -40 C and
+       1.89 V, relocks at 105 C and 1.71 V), kept as listed misses while they fail. A loaded-ring sweep at the typical models (band 6, 0.85 V, outside CI) gave
        868.8 MHz at 1.80 V and 27 C, 867.7 MHz at 1.71 V, and 896.1 MHz at 1.80 V and 105 C, so the supply moves
        the ring by 0.1% and a warm-up from 27 to 105 C by 3.1%, on the schematic. At ss_hot a band reaches only 11%
        above its centre at 1.25 V (tuning bench), which leaves no room once 9.5% of selection and 2% of count error
@@ -117,24 +126,25 @@ as it then stood, and each held.
      - binding row
      - Before any repeated sweep the controller closes en, waits until the output has stopped low, then asserts
        sw_rst_b, and reopens en only after lock.
-     - Rule for the controller, with a logic-bench case for both triggers with the tile clock running (not built
-       yet, pending).
+     - Bench ``logic``: a loss of lock and a relock timeout with the tile clock running, and the rule that the tile
+       clock has stopped low before sw_rst_b, checked in every scenario.
    * - S3
      - sel and div cross into the oscillator domain as separate bits, so a ring edge inside their skew can capture
        a half-changed code (/1 for /2, or a phase a quarter early).
      - binding row
      - sel is Gray coded (00, 01, 11, 10 for p0, p90, p180, p270) and div codes /1, /2, /4 as 00, 01, 11, so every
        legal step changes one bit. The controller changes one bit at a time and steps through /2.
-     - Codes are in ``swbox``. The switch bench with control timing swept across the ring edge is not built yet
-       (pending).
+     - Bench ``switch``: every sel step and ratio change with each control edge landing in eight positions across
+       the ring period. Bench ``logic``: one control bit at a time, checked in every scenario.
    * - S4
      - With N and the ratio changed together (400 MHz at /1 to 200 MHz at /4), the safe ratio taken from the
        present ratio lets an overshooting ring give 560 MHz to the tile.
      - binding row
      - The safe state is derived from the larger of the present and requested ratios, and the requested ratio is
        applied only after lock.
-     - Rule for the controller, with a switch-bench case of combined changes with overshoot (not built yet,
-       pending).
+     - Bench ``switch`` (case jump: a ring jump of about 44% under /4). Bench ``logic``: N and ratio changed
+       together, and the safe state checked at every code change. The logic fault (safe state from the ratio in
+       force alone) is caught by it.
    * - S5
      - hold also reset the divider, so during the sweep (hold set for a fixed vtune) fb never toggled and every band
        counted zero.
@@ -213,3 +223,47 @@ against the netlists and the first loop's own figures.
      - Shorter sweeps before the ten-cycle deck, and a time-out of at least twice the recorded time on every bench
        over 10 minutes.
      - The ``minutes`` keys of signoff/clockgen.toml and the bench-time table in the note on the settling run's form.
+
+Review of the plan for the logic, model and layout
+--------------------------------------------------
+
+A reading of the new sections of the plan against the specification and the first loop's figures gave five
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At ss_hot a band counting 105 at vpre serves N = 16 by count but can't reach 800 MHz downwards, and the sweep
+       picked it again after every timeout.
+     - hang
+     - A band is judged on the side where the target lies. After a timeout the band is dropped for that N and the
+       next serving band is tried, then cal_fail.
+     - Bench ``logic``: a band that serves by count but can't reach, and a timeout into the next band and cal_fail.
+   * - P2
+     - A 100-cycle timeout fired on a relock that met the 2 us row.
+     - row passes while the design fails
+     - Timeout of 160 cycles. The model's pump clips as the transistors do.
+     - Bench ``model``: time to 1 ns and to declared lock for each of the 72 N steps.
+   * - P3
+     - sw_rst_b while the ring ran cut a tile-clock phase to about 25%.
+     - binding row
+     - sw_rst_b closes the output through the enable path. The clear and force-low come from a delayed copy (45 to
+       81 ns over the corners), so a stopped ring still ends low.
+     - Bench ``switch`` (case reset) and bench ``swreset``.
+   * - P4
+     - The drift case compared two processes, not drift.
+     - test meaningless
+     - Calibrate on one process at -40 C and 1.89 V and relock on the same process at 105 C and 1.71 V.
+     - Bench ``logic``, drift cases on tt, ss and ff from the model's tables at those ends.
+   * - P5
+     - The switch bench as planned would overrun the 30-minute run limit.
+     - bench
+     - Three decks side by side, each control toggling at a period that is not a multiple of the ring's.
+     - The recorded times in the note on the switch bench's run time.
