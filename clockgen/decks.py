@@ -124,3 +124,23 @@ class BandSweep(Sweep):
     def times(self, index):
         begin = self.start + sum(self.settle + width for width in self.windows[:index])
         return begin, begin + self.settle, begin + self.settle + self.windows[index]
+
+
+def pfd_errors_deck(where, title, errors, first, max_step, table, probes):
+    """The PFD with ref and fb from pulse trains, fb placed errors[k] after the k-th ref edge, and the pump's
+    steering inputs as its load."""
+    period = FREF ** -1
+    ref = [first + k * period for k in range(len(errors))]
+    fb = [time + error for time, error in zip(ref, errors)]
+    text = spice.preamble(where, title) + f'.include "{BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += pulse_train("ref", "ref", ref, period / 2, where.vdd)
+    text += pulse_train("fb", "fb", fb, period / 2, where.vdd)
+    text += level_source("clr", "clr", [(0, True), (10e-9, False)], where.vdd, series=100)
+    text += "xpfd vdd 0 ref fb clr up up_b dn dn_b late pfd\n"
+    text += "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+    text += "xd_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+    text += "xcp vdd 0 up up_b dn dn_b vdd vdd 0 clr ib_cp ib_amp vcp vc1 cp\n"
+    text += "xlf vcp vc1 vtune 0 lf\ncvtune vtune 0 30f\nclate late 0 5f\n"
+    stop = first + (len(errors) + 0.2) * period
+    return text + spice.control(f"tran 5p {stop:.4e} 0 {max_step}", table, probes)

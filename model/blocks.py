@@ -106,21 +106,8 @@ def read_preset(where):
 # PFD
 
 def pfd_deck(where):
-    """PFD on the pump's steering inputs, ref and fb from pulse trains with the errors of PFD_ERRORS."""
-    ref = [PFD_FIRST + k * PERIOD for k in range(len(PFD_ERRORS))]
-    fb = [time + error for time, error in zip(ref, PFD_ERRORS)]
-    text = spice.preamble(where, "PFD delays, minimum pulse and late threshold") + f'.include "{decks.BENCH_PARTS}"\n'
-    text += "vdd vdd 0 {vdd}\n"
-    text += decks.pulse_train("ref", "ref", ref, PERIOD / 2, where.vdd)
-    text += decks.pulse_train("fb", "fb", fb, PERIOD / 2, where.vdd)
-    text += decks.level_source("clr", "clr", [(0, True), (10e-9, False)], where.vdd, series=100)
-    text += "xpfd vdd 0 ref fb clr up up_b dn dn_b late pfd\n"
-    text += "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
-    text += "xd_ring ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
-    text += "xcp vdd 0 up up_b dn dn_b vdd vdd 0 clr ib_cp ib_amp vcp vc1 cp\n"
-    text += "xlf vcp vc1 vtune 0 lf\ncvtune vtune 0 30f\nclate late 0 5f\n"
-    stop = PFD_FIRST + (len(PFD_ERRORS) + 0.2) * PERIOD
-    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "pfd.txt", "v(ref) v(fb) v(up) v(dn) v(late)")
+    return decks.pfd_errors_deck(where, "PFD delays, minimum pulse and late threshold", PFD_ERRORS, PFD_FIRST, "20p",
+                                 "pfd.txt", "v(ref) v(fb) v(up) v(dn) v(late)")
 
 
 def late_threshold(errors, flags):
