@@ -262,7 +262,10 @@ def steady_error(params):
     serving bands, so that every one of them times out. The leak is sized on the band with the largest pump
     current."""
     band_counts = counts(params)
-    divide = max(range(16, 7, -1), key=lambda d: len(serving(band_counts, d)))
+    settled = [d for d in range(16, 7, -1) if settled_serving(band_counts, d) is not None]
+    if not settled:
+        raise BenchError("no N has serving bands that hold for a count one edge either way on the tt fit")
+    divide = max(settled, key=lambda d: len(serving(band_counts, d)))
     bands = serving(band_counts, divide)
     if not bands:
         raise BenchError("no band serves any N on the tt fit")
@@ -314,6 +317,18 @@ def band_cannot_reach(params):
     _, divide, first, second, calibration, scale = min(found)
     code = pump_table_code(params, divide, first)
     return _band_cannot_reach(divide, first, second, code, calibration, scale)
+
+
+def settled_serving(band_counts, divide):
+    """The serving bands for N when each band's place in or out of them holds for its count one edge higher or
+    lower, else None, because the counter's count depends on where its gate falls among the fb edges."""
+    bands = serving(band_counts, divide)
+    for band in range(len(band_counts)):
+        for shift in (-1, 1):
+            shifted = [count + (shift if index == band else 0) for index, count in enumerate(band_counts)]
+            if (band in serving(shifted, divide)) != (band in bands):
+                return None
+    return bands
 
 
 def firmly_serving(band_counts, divide, band):
