@@ -62,9 +62,9 @@ transistors.
 | lock_typical, lock_every_corner (ps) | at most 1000 | 22.9 | 43.1 | 9.7 | loop, split form |
 | static_phase_error (ps), stretch | at most 100 | 15.7 | 38.0 | 6.9 | loop, split form |
 | model_agreement (%) | at most 20 | 12.3 | 14.7 | 14.5 | loop, model against split form |
-| cycle_count | 0 | 0 | 0 | @@ | cycles, schematic |
-| cycle_correction (mV) | at least 1 | 9.5 | 16.7 | @@ | cycles, schematic |
-| ref_spur (dBc) | at most -35 | -44.9 | -42.9 | @@ | cycles, schematic (from the pdiv edge phase) |
+| cycle_count | 0 | 0 | 0 | 0 | cycles, schematic |
+| cycle_correction (mV) | at least 1 | 9.5 | 16.7 | 3.4 | cycles, schematic |
+| ref_spur (dBc) | at most -35 | -44.9 | -42.9 | -42.1 | cycles, schematic (from the pdiv edge phase) |
 | power (mW), tile clock into 100 fF | at most 14 | 4.65 | | | cycles, schematic |
 | relock (us), worst of 72 N steps | at most 2 | 0.64 | 0.80 | 0.62 | model |
 | cold_start (us) | at most 20 | 11.22 | 11.36 | 10.08 | model |
@@ -83,17 +83,17 @@ Rows of the project's own, from the same run:
 | filter_margin (deg) | at least 45 | 48.9 | 46.5 | 47.9 | filter, schematic and measured Kvco |
 | late_threshold (ps) | at most 1000 | 750 | 900 | 650 | pfdlate, schematic |
 | late_flag | 0 | 0 | 0 | 0 | pfdlate, schematic |
-| divider_rate (miscounts) | 0 | @@ | @@ | @@ | divider, schematic |
-| pump_walk (mV) | at most 100 | @@ | @@ | @@ | pump, schematic |
-| pump_current_error (%) | at most 8 | @@ | @@ | @@ | pump, schematic |
-| pump_mismatch (%) | at most 5 | @@ | @@ | @@ | pump, schematic |
-| quadrature_systematic (ps) | at most 10 | @@ | | | spacing, schematic, mismatch off |
+| divider_rate (miscounts) | 0 | 0 | 0 | 0 | divider, schematic |
+| pump_walk (mV) | at most 100 | 31.9 | 74.1 | 27.3 | pump, schematic |
+| pump_current_error (%) | at most 8 | 3.5 | 4.1 | 2.7 | pump, schematic |
+| pump_mismatch (%) | at most 5 | 2.9 | 3.2 | 3.3 | pump, schematic |
+| quadrature_systematic (ps) | at most 10 | 1.4 | | | spacing, schematic, mismatch off |
 | bias_settling (us) | at most 0.5 | 0.09 | 0.17 | 0.10 | bias, schematic |
 | preset_spread (mV) | at most 10 | 0.04 | 2.31 | 0.0001 | preset, schematic |
-| reset_quiet | 0 | @@ | @@ | @@ | swreset, schematic |
-| reset_release | at least 10 | @@ | @@ | @@ | swreset, schematic |
-| sweep_counts | at least 4 | @@ | @@ | @@ | sweepcount, schematic |
-| sweep_count_exact | 0 | @@ | @@ | @@ | sweepcount, schematic |
+| reset_quiet | 0 | 0 | 0 | 0 | swreset, schematic |
+| reset_release | at least 10 | 30 | 26 | 38 | swreset, schematic |
+| sweep_counts | at least 4 | 5 | 4 | 6 | sweepcount, schematic |
+| sweep_count_exact | 0 | 0 | 0 | 0 | sweepcount, schematic |
 
 The logic bench ran twelve scenarios around the loop model (cold start at each corner's fit, N steps with register
 writes and a loss of lock, a calibration that can't succeed, a steady 1.5 ns error, a band that serves by count but
