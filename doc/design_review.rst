@@ -222,7 +222,9 @@ against the netlists and the first loop's own figures.
      - CI
      - Shorter sweeps before the ten-cycle deck, and a time-out of at least twice the recorded time on every bench
        over 10 minutes.
-     - The ``minutes`` keys of signoff/clockgen.toml and the bench-time table in the note on the settling run's form.
+     - The ``minutes`` keys of signoff/clockgen.toml, and the bench times in the notes on the settling run's form
+       and on the clean-clone run. Under the whole run's load the ten-cycle bench still passes 30 minutes (pending,
+       ci_time).
 
 Review of the plan for the logic, model and layout
 --------------------------------------------------
@@ -266,4 +268,5 @@ findings.
      - The switch bench as planned would overrun the 30-minute run limit.
      - bench
      - Three decks side by side, each control toggling at a period that is not a multiple of the ring's.
-     - The recorded times in the note on the switch bench's run time.
+     - The recorded times in the notes on the switch bench's run time and on the clean-clone run (30 to 38 minutes
+       a corner under that run's load, pending, ci_time).
