@@ -70,7 +70,7 @@ transistors.
 | cold_start (us) | at most 20 | 11.22 | 11.36 | 10.08 | model |
 | phase_margin (deg), every N and serving band | at least 45 | 48.6 | 50.9 | 52.7 | model |
 | loop_bandwidth (MHz), every N and serving band | 2 to 5 | 3.19 to 4.48 | 2.79 to 3.63 | 2.74 to 3.42 | model |
-| logic_bench (failures) | 0 | see below | | | logic, model (no corner) |
+| logic_bench (failures) | 0 | 1, see below | | | logic, model (no corner) |
 | logic_cases | at least 5 | 12 | | | logic, model (no corner) |
 | reset_known (unknown bits) | 0 | 0 | | | reset, Icarus |
 | reset_checked (bits) | at least 1 | 2160 | | | reset, Icarus |
@@ -118,6 +118,13 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 `signoff/clockgen.toml` at the typical, slow-hot and fast-cold corners and holds every figure to the specification.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands on the pending list, `signoff/pending`, which CI prints. This release is open.
+
+The clean-clone run of commit 1f818e5 ended SIGNOFF FAIL. The logic bench failed one check (above), so the logic
+fault could catch nothing, and the model's pump fit stopped with an error on a pump far from its nominal currents,
+so both pump faults ended in a crash rather than a missed row. Both were mended after that run: the fit now models
+the pump as measured (with the pump-code fault, `signoff sim signoff/clockgen.toml model --corner tt` then missed
+loop_bandwidth at 7.3 MHz and phase_margin at 31.8 deg). The whole run has not been repeated since. It took about
+100 minutes on 8 cores, which stands on the pending list as ci_time.
 
 ## Use
 
