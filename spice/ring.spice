@@ -3,24 +3,27 @@
 
 * FIXED CURRENT
 xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; takes the 10 uA of ib_ring, low overdrive for rail compliance
-xfix rail ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=18 ad=20.9 as=20.9 pd=154 ps=154 ; fixed part, 180 uA
+xfix rail ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 ad=27.8 as=27.8 pd=205 ps=205 ; fixed part, 240 uA
 
 * TUNING CURRENT
 xnref nb ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA copy for the nfet bias
 xndio nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nfet diode, long for matching
-* Low side. The pfet takes (vdd - vtune - vsg)/R from the sink, and the diode td carries
-* the rest, which grows with vtune until the pfet turns off near vdd - 0.45 V.
-xnsink td nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 50 uA, above the pfet half at the window bottom at ff_cold
-xrdegp vdd vsp vss sky130_fd_pr__res_high_po w=1 l=80 ; about 27 kohm, low-side gain
-xvip td vtune vsp vsp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; lvt in its own well, stays on up to the window top
+xnsink td nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 50 uA, above the pair's 30 uA at the window bottom
+* Low side. A degenerated pfet pair compares vtune with nb, so its share of td runs from twice
+* the tail current at the window bottom to none above 1 V and never depends on vdd.
+xpt1 sp1 ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; 15 uA tail
+xpt2 sp2 ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; 15 uA tail
+xrdegp sp1 sp2 vss sky130_fd_pr__res_high_po w=1 l=60 ; about 20 kohm, low-side gain
+xvip td vtune sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; lvt in its own well, on at the window bottom
+xvir vss nb sp2 sp2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; matches xvip
 * High side. The lvt nfet adds (vtune - vgs)/R from about 0.6 V up. The tail nfet in series
 * is in triode inside the window and limits the current above it.
 xvin td vtune vsn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; lvt, conducts from about 0.6 V
 xrdegn vsn vtl vss sky130_fd_pr__res_high_po w=1 l=30 ; about 10 kohm, high-side gain
 xlim vtl nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 as=3.48 pd=27.5 ps=27.5 ; limits the high side to 60 uA
 xnmin td nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 20 uA floor keeps the td pole fast
-xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8 ; l=0.5 for a small gate load on td
-xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=100 ad=58 as=58 pd=458 ps=458 ; 10 times the tuning diode
+xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6 ; l=0.5 for a small gate load on td, wide for a low overdrive
+xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=532 l=0.5 nf=266 ad=154 as=154 pd=1218 ps=1218 ; 13.3 times the tuning diode, saturated up to a 1.5 V rail at ss_hot
 xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF rail decoupling
 
 * START CONTROL
@@ -97,6 +100,8 @@ cw_o225 o225 vss 5f
 cw_o270 o270 vss 5f
 cw_o315 o315 vss 5f
 cw_rail rail vss 20f
+cw_sp1 sp1 vss 2f
+cw_sp2 sp2 vss 2f
 cw_vtune vtune vss 5f
 .ends ring
 
@@ -104,24 +109,24 @@ cw_vtune vtune vss 5f
 
 * STAGE SWITCHES
 * Only stage 0 switches them. The others keep them on so that every stage has the same delay.
-xps ph run_b rail rail sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=13 as=13 pd=90.6 ps=90.6 ; six times the inverter pfet, small drop
-xns nl run vss vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.6 ps=44.6 ; six times the inverter nfet
+xps ph run_b rail rail sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; six times the inverter pfet, small drop
+xns nl run vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; six times the inverter nfet
 
 * INVERTERS
-xpma ya xa ph rail sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.17 as=2.17 pd=15.6 ps=15.6 ; lvt for overdrive under the rail, twice the nfet
-xnma ya xa nl vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 ; lvt, sets the speed of the top band
-xpmb yb xb ph rail sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.17 as=2.17 pd=15.6 ps=15.6 ; lvt for overdrive under the rail, twice the nfet
-xnmb yb xb nl vss sky130_fd_pr__nfet_01v8_lvt w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 ; lvt, sets the speed of the top band
+xpma ya xa ph rail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for overdrive under the rail, twice the nfet
+xnma ya xa nl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; lvt, sets the speed of the top band against the fixed loads
+xpmb yb xb ph rail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for overdrive under the rail, twice the nfet
+xnmb yb xb nl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; lvt, sets the speed of the top band against the fixed loads
 
 * LATCH
 * The latch has its own switches. Sharing the inverter switch nodes would leave a path
 * from yb to ya through them while the stage is held.
-xpsl phl run_b rail rail sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.6 ps=48.6 ; six times the latch pfet
-xnsl nll run vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6 ; six times the latch nfet
-xlpa ya yb phl rail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the inverter, so the latched state is unstable
-xlna ya yb nll vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the inverter
-xlpb yb ya phl rail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; half the inverter
-xlnb yb ya nll vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the inverter
+xpsl phl run_b rail rail sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; six times the latch pfet
+xnsl nll run vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; six times the latch nfet
+xlpa ya yb phl rail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half the inverter, so the latched state is unstable
+xlna ya yb nll vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half the inverter
+xlpb yb ya phl rail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half the inverter
+xlnb yb ya nll vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half the inverter
 
 * HOLD DEVICES
 xhna ya hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, the stage and its latch are off while it holds
@@ -131,20 +136,20 @@ xhpb yb hold_b rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 .ends ring_stage
 
 .subckt ring_bank node vss s1 s2 s3 s4 s5 s6 s7
-* Unit k is about 0.2 x 1.2^(7-k) of the node load at band 7, so each band step is near 1.2.
+* Unit k is about 0.215 x 1.215^(7-k) of the node load at band 7, so each band step is near 1.215.
 * Switch width 1 um per 16 fF keeps Ron x C under 10 ps.
-xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w=4.24 l=4.24 ; 36 fF
-xm1 x1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.652 as=0.652 pd=5.08 ps=5.08 ; switch for 36 fF
-xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 ; 30 fF
-xm2 x2 s2 vss vss sky130_fd_pr__nfet_01v8 w=1.88 l=0.15 ad=0.545 as=0.545 pd=4.34 ps=4.34 ; switch for 30 fF
-xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54 ; 25 fF
-xm3 x3 s3 vss vss sky130_fd_pr__nfet_01v8 w=1.56 l=0.15 ad=0.452 as=0.452 pd=3.7 ps=3.7 ; switch for 25 fF
-xc4 node x4 sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24 ; 21 fF
-xm4 x4 s4 vss vss sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.38 as=0.38 pd=3.2 ps=3.2 ; switch for 21 fF
-xc5 node x5 sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92 ; 17 fF
-xm5 x5 s5 vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 ad=0.307 as=0.307 pd=2.7 ps=2.7 ; switch for 17 fF
-xc6 node x6 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65 ; 14 fF
-xm6 x6 s6 vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 ad=0.255 as=0.255 pd=2.34 ps=2.34 ; switch for 14 fF
-xc7 node x7 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 ; 12 fF
-xm7 x7 s7 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.217 as=0.217 pd=2.08 ps=2.08 ; switch for 12 fF
+xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67 ; 44 fF
+xm1 x1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 ; switch for 44 fF
+xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w=4.23 l=4.23 ; 36 fF
+xm2 x2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.65 as=0.65 pd=5.06 ps=5.06 ; switch for 36 fF
+xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=3.84 l=3.84 ; 30 fF
+xm3 x3 s3 vss vss sky130_fd_pr__nfet_01v8 w=1.84 l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26 ; switch for 30 fF
+xc4 node x4 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49 ; 24 fF
+xm4 x4 s4 vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 ad=0.441 as=0.441 pd=3.62 ps=3.62 ; switch for 24 fF
+xc5 node x5 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 ; 20 fF
+xm5 x5 s5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08 ; switch for 20 fF
+xc6 node x6 sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 ; 16 fF
+xm6 x6 s6 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.299 as=0.299 pd=2.64 ps=2.64 ; switch for 16 fF
+xc7 node x7 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 ; 14 fF
+xm7 x7 s7 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.246 as=0.246 pd=2.28 ps=2.28 ; switch for 14 fF
 .ends ring_bank
