@@ -139,7 +139,7 @@ def stage(layout):
              ("nmb", size["nm"]), ("nslb", size["nsl"]), ("lnb", size["ln"]), ("hnb", size["hn"])]
     p_row = [("hpa", size["hp"]), ("lpa", size["lp"]), ("psla", size["psl"]), ("pma", size["pm"]), ("ps", size["ps"]),
              ("pmb", size["pm"]), ("pslb", size["psl"]), ("lpb", size["lp"]), ("hpb", size["hp"])]
-    nets = ["nll", "nl", "run", "hold_a", "xa", "ya", "yb", "xb", "hold_b", "run_b", "ph", "phl"]
+    nets = ["nll", "xa", "nl", "run", "ya", "hold_a", "ph", "phl", "hold_b", "yb", "run_b", "xb"]  # nodes apart from their complements
     wiring = {
         "hna": {"d": "ya", "g": "hold_a", "s": "vss"}, "lna": {"d": "ya", "g": "yb", "s": "nll"},
         "nsla": {"d": "nll", "g": "run", "s": "vss"}, "nma": {"d": "ya", "g": "xa", "s": "nl"},
@@ -257,12 +257,100 @@ def tile(layout):
     return canvas
 
 
+# CORE
+GAP_HALF = 1.5
+LOOPS = [("rail", 1.2), ("vss", 1.2), ("vdd", 0.8)] + [(f"s{unit}", 0.5) for unit in range(1, 8)]
+PHASES = [("o0", "o180"), ("o45", "o225"), ("o90", "o270"), ("o135", "o315")]
+
+
+def link(layout, name, outputs, inputs, crossed):
+    """Wires across the gap from one tile's outputs (met1, heights outputs) to the next tile's input risers
+    (met2, heights inputs = (xa, xb)). Crossed: ya goes to xb and yb to xa."""
+    canvas = Canvas(layout, name)
+    (y_a, y_b), (h_xa, h_xb) = outputs, inputs
+    routes = [(y_a, h_xb, -0.5), (y_b, h_xa, 0.3)] if crossed else [(y_a, h_xa, 0.3), (y_b, h_xb, -0.5)]
+    for level, target, column in routes:
+        canvas.wire("met1", [(-GAP_HALF, level), (column, level)], WIRE)
+        canvas.via("via1", column, level)
+        canvas.wire("met2", [(column, level), (column, target), (GAP_HALF + 0.2, target)], 0.2)
+    return canvas
+
+
+def core(layout, top):
+    """Four tiles turned by quarter turns about the centre, so that every node sees the same wiring, and
+    the supply and switch-line loops around them."""
+    part = tile(layout)
+    west, south, east, north = part.size
+    width, height = east - west, north - south
+    base = db.DCplxTrans(1, 0, False, -GAP_HALF - east, GAP_HALF - south)
+    frames = [db.DCplxTrans(1, -90 * k, False, 0, 0) * base for k in range(4)]
+    turns = [db.DCplxTrans(1, -90 * k, False, 0, 0) for k in range(4)]
+    pins = []
+    for frame in frames:
+        top.cell.insert(db.DCellInstArray(part.cell.cell_index(), frame))
+        pins.append({net: (metal, frame * box) for net, (metal, box) in part.pins.items()})
+
+    # links between the tiles
+    outputs = (centre(pins[0]["ya"][1])[1], centre(pins[0]["yb"][1])[1])
+    inputs = (centre(pins[1]["xa"][1])[1], centre(pins[1]["xb"][1])[1])
+    crossed = link(layout, "ring_link_crossed", outputs, inputs, True)
+    straight = link(layout, "ring_link_straight", outputs, inputs, False)
+    for k in range(4):
+        top.cell.insert(db.DCellInstArray((crossed if k < 3 else straight).cell.cell_index(), turns[k]))
+        for net, name in zip(("ya", "yb"), PHASES[k]):
+            x, y = centre(pins[0][net][1])
+            top.label("met1", name, *centre(turns[k] * db.DBox(-GAP_HALF, y - 0.1, -GAP_HALF + 0.4, y + 0.1)))
+
+    # loops
+    reach = GAP_HALF + max(width, height) + 2.0
+    loops = {}
+    for net, wide in LOOPS:
+        half = reach + wide / 2
+        for box in ((-half - wide / 2, -half - wide / 2, half + wide / 2, -half + wide / 2),
+                    (-half - wide / 2, half - wide / 2, half + wide / 2, half + wide / 2),
+                    (-half - wide / 2, -half, -half + wide / 2, half), (half - wide / 2, -half, half + wide / 2, half)):
+            top.box("met3", *box)
+        loops[net] = half
+        reach += wide + 0.6
+    top.loops, top.reach = loops, reach
+
+    # spokes from every tile to the loops, drawn for the first tile and turned
+    spokes = Canvas(layout, "ring_spokes")
+    for net in ("vss", "rail"):
+        box = pins[0][net][1]
+        x = centre(box)[0]
+        spokes.wire("met2", [(x, box.bottom), (x, loops[net])], 0.3)
+        spokes.via("via2", x, loops[net])
+    for net, loop in [(f"s{unit}", f"s{unit}") for unit in range(1, 8)] + [("vss_a", "vss"), ("vss_b", "vss")]:
+        box = pins[0][net][1]
+        y = centre(box)[1]
+        spokes.via("via1", box.left + 0.2, y)
+        spokes.wire("met2", [(box.left + 0.2, y), (-loops[loop], y)], 0.2)
+        spokes.via("via2", -loops[loop], y)
+    for k in range(4):
+        top.cell.insert(db.DCellInstArray(spokes.cell.cell_index(), turns[k]))
+
+    # stage controls: the first stage takes run and run_b, the others are tied on
+    ties = {"run": "vdd", "run_b": "vss", "hold_a": "vss", "hold_b": "rail"}
+    for k in range(1, 4):
+        for net, loop in ties.items():
+            box = pins[0][net][1]
+            x = centre(box)[0]
+            top.wire("met2", [centre(turns[k] * db.DBox(x, box.bottom, x, box.bottom)), centre(turns[k] * db.DBox(x, loops[loop], x, loops[loop]))], 0.2)
+            top.via("via2", *centre(turns[k] * db.DBox(x, loops[loop], x, loops[loop])))
+    return pins
+
+
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
-    top = tile(layout)
-    for net in ("rail", "vss", "xa", "xb", "ya", "yb", "run", "run_b", "hold_a", "hold_b", "s1", "s2", "s3", "s4", "s5", "s6", "s7"):
-        metal, box = top.pins[net]
+    top = Canvas(layout, "ring")
+    pins = core(layout, top)
+    for net in ("rail", "vss", "vdd") + tuple(f"s{unit}" for unit in range(1, 8)):
+        half = top.loops[net]
+        top.label("met3", net, 0, -half)
+    for net in ("run", "run_b", "hold_a", "hold_b"):
+        metal, box = pins[0][net]
         top.label(metal, net, *centre(box))
     layout.write(str(path))
     return top
