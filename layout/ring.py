@@ -37,7 +37,8 @@ def centre(box):
 
 
 # DEVICE ROWS
-def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vdd", aligned=False):
+def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vdd", aligned=False, stagger=None,
+          n_offset=0.0):
     """nfets below a channel of met1 tracks and pfets above it, drains and gates facing the channel. Rows are
     lists of (instance, (kind, width, length, fingers, lvt)); wiring gives each instance's d, g and s nets.
     A terminal on its row's supply goes to the row's tie, every other one drops on met2 to its track."""
@@ -49,7 +50,15 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
             cells[size] = mos(layout, f"{name}_{kind}{len(cells)}", kind, width, length, fingers, lvt)
 
     places = {}
-    if aligned:
+    if stagger is not None:
+        # one pitch for both rows, the pfets shifted so that their drops fall between those of the nfets
+        width = max(cells[size].size[2] for _, size in n_row + p_row)
+        pitch = 0.6 + width + GAP + 0.6 + 1.2
+        for row, shift in ((n_row, 0.0), (p_row, stagger)):
+            for index, (instance, size) in enumerate(row):
+                places[instance] = 0.6 + index * pitch + shift
+        right = max(places[instance] + cells[size].size[2] for instance, size in n_row + p_row) + 0.6
+    elif aligned:
         x = 0.0
         for (n_name, n_size), (p_name, p_size) in zip(n_row, p_row):
             width = max(cells[n_size].size[2], cells[p_size].size[2])
@@ -58,8 +67,8 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
         right = x - GAP
     else:
         right = 0.0
-        for row in (n_row, p_row):
-            x = 0.0
+        for row, start in ((n_row, n_offset), (p_row, 0.0)):
+            x = start
             for instance, size in row:
                 places[instance] = x + 0.6
                 x += 0.6 + cells[size].size[2] + GAP + 0.6
@@ -341,17 +350,210 @@ def core(layout, top):
     return pins
 
 
+# PERIPHERY
+P, N = "p", "n"
+TUNE = {
+    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 72, 1, 18, False),
+    "tdio": (P, 20, 0.5, 10, False), "tune": (P, 200, 0.5, 100, False),
+    "ndio": (N, 2, 1, 1, False), "nsink": (N, 10, 1, 5, False), "nmin": (N, 4, 1, 2, False),
+    "lim": (N, 12, 1, 6, False), "vin": (N, 10, 0.5, 2, True), "vip": (P, 16, 0.5, 4, True),
+}
+START = {"ibp": (P, 0.84, 0.15, 1, False), "irp": (P, 1.68, 0.15, 1, False),
+         "ibn": (N, 0.42, 0.15, 1, False), "irn": (N, 0.84, 0.15, 1, False)}
+DECODER_P = (P, 0.84, 0.15, 1, False)
+DECODER_P3 = (P, 1.26, 0.15, 1, False)      # three in series
+DECODER_N = (N, 0.42, 0.15, 1, False)
+RESISTORS = {"rdegp": 80, "rdegn": 30, "ren": 59}  # res_high_po, 1 um wide, length in um
+CAPS = {"crail": 16, "cen": 5}                      # cap_mim_m3_1, square side in um
+
+
+def tuning(layout):
+    n_row = [(name, TUNE[name]) for name in ("ndio", "nsink", "nmin", "lim", "vin")]
+    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "fix", "tdio", "tune")]
+    nets = ["vtl", "vsn", "vtune", "nb", "td", "ib_ring", "rail"]
+    wiring = {
+        "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "nref": {"d": "nb", "g": "ib_ring", "s": "vdd"},
+        "fix": {"d": "rail", "g": "ib_ring", "s": "vdd"}, "tdio": {"d": "td", "g": "td", "s": "vdd"},
+        "tune": {"d": "rail", "g": "td", "s": "vdd"}, "ndio": {"d": "nb", "g": "nb", "s": "vss"},
+        "nsink": {"d": "td", "g": "nb", "s": "vss"}, "nmin": {"d": "td", "g": "nb", "s": "vss"},
+        "lim": {"d": "vtl", "g": "nb", "s": "vss"}, "vin": {"d": "td", "g": "vtune", "s": "vsn"},
+    }
+    # the nfets sit under the middle of the tuning pfet, where no pfet drop comes down
+    return block(layout, "ring_tuning", n_row, p_row, nets, wiring, n_offset=50.0)
+
+
+def low_side(layout):
+    """The lvt pfet of the V-to-I in a well of its own, tied to its source."""
+    return block(layout, "ring_vip", [], [("vip", TUNE["vip"])], ["vtune", "td"], {"vip": {"d": "td", "g": "vtune", "s": "vsp"}},
+                 p_supply="vsp")
+
+
+def start(layout):
+    n_row = [("ibn", START["ibn"]), ("irn", START["irn"])]
+    p_row = [("ibp", START["ibp"]), ("irp", START["irp"])]
+    wiring = {"ibp": {"d": "run_b", "g": "en_rc", "s": "vdd"}, "irp": {"d": "run", "g": "run_b", "s": "vdd"},
+              "ibn": {"d": "run_b", "g": "en_rc", "s": "vss"}, "irn": {"d": "run", "g": "run_b", "s": "vss"}}
+    return block(layout, "ring_start", n_row, p_row, ["en_rc", "run_b", "run"], wiring, aligned=True)
+
+
+def decoder(layout):
+    """Thermometer decoder of the band: unit k is switched in while the band is below k."""
+    p_row = [("d1pa", DECODER_P3, "d1a", "band0", "vdd"), ("d1pb", DECODER_P3, "d1b", "band1", "d1a"),
+             ("d1pc", DECODER_P3, "s1", "band2", "d1b"), ("d2pa", DECODER_P, "d2a", "band1", "vdd"),
+             ("d2pb", DECODER_P, "s2", "band2", "d2a"), ("d3pa", DECODER_P, "d3a", "band0", "vdd"),
+             ("d3pb", DECODER_P, "d3a", "band1", "vdd"), ("d3pc", DECODER_P, "s3", "band2", "d3a"),
+             ("d4p", DECODER_P, "s4", "band2", "vdd"), ("d5pa", DECODER_P, "d5a", "band0", "vdd"),
+             ("d5pb", DECODER_P, "s5", "band1", "d5a"), ("d5pc", DECODER_P, "s5", "band2", "vdd"),
+             ("d6pa", DECODER_P, "s6", "band1", "vdd"), ("d6pb", DECODER_P, "s6", "band2", "vdd"),
+             ("d7pa", DECODER_P, "s7", "band0", "vdd"), ("d7pb", DECODER_P, "s7", "band1", "vdd"),
+             ("d7pc", DECODER_P, "s7", "band2", "vdd")]
+    n_row = [("d1na", DECODER_N, "s1", "band0", "vss"), ("d1nb", DECODER_N, "s1", "band1", "vss"),
+             ("d1nc", DECODER_N, "s1", "band2", "vss"), ("d2na", DECODER_N, "s2", "band1", "vss"),
+             ("d2nb", DECODER_N, "s2", "band2", "vss"), ("d3na", DECODER_N, "s3", "band0", "d3b"),
+             ("d3nb", DECODER_N, "d3b", "band1", "vss"), ("d3nc", DECODER_N, "s3", "band2", "vss"),
+             ("d4n", DECODER_N, "s4", "band2", "vss"), ("d5na", DECODER_N, "d5b", "band0", "vss"),
+             ("d5nb", DECODER_N, "d5b", "band1", "vss"), ("d5nc", DECODER_N, "s5", "band2", "d5b"),
+             ("d6na", DECODER_N, "s6", "band1", "d6a"), ("d6nb", DECODER_N, "d6a", "band2", "vss"),
+             ("d7na", DECODER_N, "s7", "band0", "d7a"), ("d7nb", DECODER_N, "d7a", "band1", "d7b"),
+             ("d7nc", DECODER_N, "d7b", "band2", "vss")]
+    nets = ["band0", "band1", "band2", "d1a", "d1b", "d2a", "d3a", "d5a", "d3b", "d5b", "d6a", "d7a", "d7b",
+            "s1", "s2", "s3", "s4", "s5", "s6", "s7"]
+    wiring = {name: {"d": d, "g": g, "s": s} for name, _, d, g, s in p_row + n_row}
+    return block(layout, "ring_decoder", [row[:2] for row in n_row], [row[:2] for row in p_row], nets, wiring, stagger=1.48)
+
+
+def track_to(top, pins, net, x, side="west"):
+    """Carry a block's track (or tie) on met1 to x and put a via1 there."""
+    box = pins[net][1]
+    y = centre(box)[1]
+    if side == "west":
+        top.box("met1", x - 0.2, box.bottom, box.left + 0.5, box.top)
+    else:
+        top.box("met1", box.right - 0.5, box.bottom, x + 0.2, box.top)
+    top.via("via1", x, y)
+    return y
+
+
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = Canvas(layout, "ring")
     pins = core(layout, top)
-    for net in ("rail", "vss", "vdd") + tuple(f"s{unit}" for unit in range(1, 8)):
-        half = top.loops[net]
-        top.label("met3", net, 0, -half)
-    for net in ("run", "run_b", "hold_a", "hold_b"):
-        metal, box = pins[0][net]
-        top.label(metal, net, *centre(box))
+    loops, reach = top.loops, top.reach
+    for net in ("vdd", "vss"):
+        top.label("met3", net, 0, -loops[net])
+
+    # DECODER, east of the loops
+    part = decoder(layout)
+    x0, y0 = reach + 3.0 - part.size[0], 4.0 - part.size[1]
+    dec = top.place(part, x0, y0)
+    for net in [f"s{unit}" for unit in range(1, 8)] + ["vdd", "vss"]:
+        y = track_to(top, dec, net, x0 - 1.0 if net.startswith("s") else x0 - 1.6)
+        x = x0 - 1.0 if net.startswith("s") else x0 - 1.6
+        top.wire("met2", [(x, y), (loops[net], y)], 0.2 if net.startswith("s") else 0.3)
+        top.via("via2", loops[net], y)
+    for net in ("band0", "band1", "band2"):
+        box = dec[net][1]
+        top.label("met1", net, box.right - 0.3, centre(box)[1])
+
+    # START CONTROL, north of the loops over the first tile's control pins
+    part = start(layout)
+    risers = {net: centre(pins[0][net][1])[0] for net in ("run", "run_b", "hold_a", "hold_b")}
+    x0 = max(risers.values()) + 0.6 - part.size[0]
+    y0 = reach + 3.0 - part.size[1]
+    st = top.place(part, x0, y0)
+    for track in ("run", "run_b"):
+        box = st[track][1]
+        top.box("met1", min(risers.values()) - 0.3, box.bottom, box.left + 0.5, box.top)
+    for net, track in (("run", "run"), ("run_b", "run_b"), ("hold_a", "run_b"), ("hold_b", "run")):
+        box = pins[0][net][1]
+        y = centre(st[track][1])[1]
+        top.wire("met2", [(risers[net], box.bottom), (risers[net], y)], 0.2)
+        top.via("via1", risers[net], y)
+    east = x0 + part.size[2]
+    for net, x in (("vdd", east + 0.8), ("vss", east + 1.6)):
+        y = track_to(top, st, net, x, side="east")
+        top.wire("met2", [(x, y), (x, loops[net])], 0.3)
+        top.via("via2", x, loops[net])
+
+    # en through its RC: the resistor lies above the block, the capacitor east of it
+    stack_x = east + 3.0
+    enrc_y = track_to(top, st, "en_rc", stack_x, side="east")
+    top.stack(stack_x, enrc_y, "met1", "met4")
+    length = RESISTORS["ren"]
+    ren = top.place(res_high_po(layout, "ring_ren", 1.0, length), stack_x + length, y0 + part.size[3] + 3.0, rotation=90)
+    b_box = ren["b"][1]
+    top.wire("met2", [(stack_x - 1.0, enrc_y), (stack_x - 1.0, centre(b_box)[1])], 0.2)
+    top.via("via1", stack_x - 1.0, enrc_y)
+    top.via("via1", stack_x - 1.0, centre(b_box)[1])
+    top.box("met1", stack_x - 1.2, b_box.bottom, b_box.right, b_box.top)
+    top.label("met1", "en", *centre(ren["a"][1]))
+    side = CAPS["cen"]
+    cen = top.place(mim(layout, "ring_cen", side, side), stack_x + 1.8, enrc_y - side / 2)
+    top.box("met4", stack_x - 0.25, enrc_y - 0.3, cen["top"][1].left + 0.5, enrc_y + 0.3)
+    plate = cen["bottom"][1]
+    strip = st["vss"][1]
+    top.box("met1", strip.right - 0.5, strip.bottom, centre(plate)[0] + 0.2, strip.top)
+    top.via("via1", centre(plate)[0], centre(strip)[1])
+    top.wire("met2", [(centre(plate)[0], centre(strip)[1]), (centre(plate)[0], plate.bottom + 0.4)], 0.3)
+    top.via("via2", centre(plate)[0], plate.bottom + 0.4)
+
+    # V-TO-I AND FIXED CURRENT, south of the loops, with their nets on a bus of met2 columns to the west
+    part = tuning(layout)
+    x0, y0 = -24.0 - part.size[0], -reach - 3.0 - part.size[3]
+    tu = top.place(part, x0, y0)
+    names = ["rail", "vdd", "vss", "ib_ring", "vtune", "td", "vsn", "vtl", "vsp"]
+    columns = {net: -28.0 - 0.7 * index for index, net in enumerate(names)}
+    spans = {net: [] for net in names}
+    for net in ("rail", "vdd", "vss", "ib_ring", "vtune", "td", "vsn", "vtl"):
+        spans[net].append(track_to(top, tu, net, columns[net]))
+    for net in ("rail", "vdd", "vss"):
+        spans[net].append(-loops[net])
+        top.via("via2", columns[net], -loops[net])
+
+    part = low_side(layout)
+    vi = top.place(part, x0, tu["vss"][1].bottom - 2.0 - part.size[3])
+    for net in ("td", "vtune", "vsp"):
+        spans[net].append(track_to(top, vi, net, columns[net]))
+
+    # resistors west of the bus, each end on met1 across to its column
+    def resistor(name, x, y_top, top_net, bottom_net):
+        length = RESISTORS[name]
+        pins_ = top.place(res_high_po(layout, f"ring_{name}", 1.0, length), x, y_top - length - 2.1)
+        for pin, net in (("b", top_net), ("a", bottom_net)):
+            box = pins_[pin][1]
+            y = centre(box)[1]
+            top.box("met1", box.left, y - 0.15, columns[net] + 0.2, y + 0.15)
+            top.via("via1", columns[net], y)
+            spans[net].append(y)
+
+    resistor("rdegp", columns["vsp"] - 3.0, -reach - 1.2, "vdd", "vsp")
+    resistor("rdegn", columns["vsp"] - 6.0, vi["vsp"][1].bottom - 6.0, "vtl", "vsn")
+
+    # rail decoupling, the top plate through a stack, the bottom plate to vss on met1
+    side = CAPS["crail"]
+    cap_x, cap_y = columns["vsp"] - 9.0 - 1.8 - side, -reach - 6.0 - side
+    crail = top.place(mim(layout, "ring_crail", side, side, bottom_side="left"), cap_x, cap_y)
+    stack_x, stack_y = cap_x + side + 1.8, cap_y + side / 2
+    top.box("met4", crail["top"][1].right - 0.5, stack_y - 0.4, stack_x + 0.25, stack_y + 0.4)
+    top.stack(stack_x, stack_y, "met1", "met4")
+    top.box("met1", stack_x, stack_y - 0.15, columns["rail"] + 0.2, stack_y + 0.15)
+    top.via("via1", columns["rail"], stack_y)
+    spans["rail"].append(stack_y)
+    plate = crail["bottom"][1]
+    low = cap_y - 1.5
+    top.via("via2", centre(plate)[0], plate.bottom + 0.4)
+    top.wire("met2", [(centre(plate)[0], plate.bottom + 0.4), (centre(plate)[0], low)], 0.3)
+    top.via("via1", centre(plate)[0], low)
+    top.box("met1", centre(plate)[0], low - 0.15, columns["vss"] + 0.2, low + 0.15)
+    top.via("via1", columns["vss"], low)
+    spans["vss"].append(low)
+
+    for net, ys in spans.items():
+        top.wire("met2", [(columns[net], min(ys)), (columns[net], max(ys))], 0.3 if net in ("rail", "vdd", "vss") else 0.2)
+    top.label("met2", "vtune", columns["vtune"], min(spans["vtune"]))
+    top.label("met2", "ib_ring", columns["ib_ring"], min(spans["ib_ring"]))
+
     layout.write(str(path))
     return top
 
