@@ -87,17 +87,6 @@ xb225 o225 vss s1 s2 s3 s4 s5 s6 s7 ring_bank
 xb270 o270 vss s1 s2 s3 s4 s5 s6 s7 ring_bank
 xb315 o315 vss s1 s2 s3 s4 s5 s6 s7 ring_bank
 
-* WIRE ESTIMATES
-cw_o0 o0 vss 5f
-cw_o45 o45 vss 5f
-cw_o90 o90 vss 5f
-cw_o135 o135 vss 5f
-cw_o180 o180 vss 5f
-cw_o225 o225 vss 5f
-cw_o270 o270 vss 5f
-cw_o315 o315 vss 5f
-cw_rail rail vss 20f
-cw_vtune vtune vss 5f
 .ends ring
 
 .subckt ring_stage rail vss xa xb ya yb run run_b hold_a hold_b off_n off_p
