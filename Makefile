@@ -4,7 +4,7 @@ CORNER ?= tt
 LOOP_RUN := build/signoff/clockgen.sim.loop/spec/loop/$(CORNER)
 TUNING_RUN := build/signoff/clockgen.sim.tuning/spec/tuning/$(CORNER)
 
-.PHONY: all deps test unit signoff lock tuning-plot timing rtl-check clean
+.PHONY: all deps test unit signoff lock tuning-plot timing rtl-check clean layout layout-plot
 
 all: deps
 
@@ -63,6 +63,15 @@ timing: deps
 rtl-check:
 	yosys -q -p "read_slang rtl/*.sv; synth -top clockgen_ctrl; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH*; check -assert"
 	iverilog -g2012 -I rtl -o /dev/null rtl/*.sv
+
+# Ring layout: the GDS from the klayout.db script (never committed), and its picture
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+
+layout:
+	$(PYTHON_KLAYOUT) layout/ring.py build/gds/ring.gds
+
+layout-plot: layout
+	$(PYTHON_KLAYOUT) layout/ring.py build/gds/ring.gds --plot doc/plots/ring_layout.png
 
 clean:
 	rm -rf build

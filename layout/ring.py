@@ -558,9 +558,29 @@ def build(path):
     return top
 
 
+def plot(gds, png):
+    """The drawn GDS rendered with the kit's layer colours."""
+    import os
+
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(png), 900, 900)
+
+
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", nargs="?", default="build/gds/ring.gds")
+    parser.add_argument("--plot", help="render the GDS into this PNG instead of drawing it")
     arguments = parser.parse_args()
-    Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
-    build(arguments.gds)
+    if arguments.plot:
+        if not Path(arguments.gds).exists():
+            sys.exit(f"{arguments.gds} is missing: run make layout first")
+        plot(arguments.gds, arguments.plot)
+    else:
+        Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
+        build(arguments.gds)
