@@ -65,7 +65,7 @@ rtl-check:
 	iverilog -g2012 -I rtl -o /dev/null rtl/*.sv
 
 # Ring layout: the GDS from the klayout.db script (never committed), and its picture
-PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout:
 	$(PYTHON_KLAYOUT) layout/ring.py build/gds/ring.gds
