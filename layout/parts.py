@@ -166,23 +166,6 @@ def tap_strip(canvas, kind, left, bottom, right, top):
     return canvas.box("met1", x - 0.145, bottom, x + 0.145, top)
 
 
-def guard_ring(canvas, kind, left, bottom, right, top, width=0.41):
-    """Four tap strips around a box; the met1 of the ring is returned as its four boxes."""
-    sides = [(left - width, bottom - width, right + width, bottom), (left - width, top, right + width, top + width),
-             (left - width, bottom, left, top), (right, bottom, right + width, top)]
-    metal = []
-    for index, (x1, y1, x2, y2) in enumerate(sides):
-        if index < 2:
-            metal.append(tap_strip(canvas, kind, x1, y1, x2, y2))
-        else:
-            # the corners already hold the contacts of the long strips
-            canvas.box("tap", x1, y1, x2, y2)
-            canvas.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-            inner = tap_strip(canvas, kind, x1, y1 + 0.3, x2, y2 - 0.3)
-            metal.append(canvas.box("met1", inner.left, y1 - 0.2, inner.right, y2 + 0.2))
-    return metal
-
-
 # POLY RESISTOR
 def res_high_po(layout, name, width, length):
     """P+ poly resistor, body vertical, contact slots 0.19 x 2.0 at both heads. Pins a (bottom), b (top)."""

@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from parts import Canvas, guard_ring, mim, mos, res_high_po, snap, tap_strip  # noqa: E402
+from parts import Canvas, mim, mos, res_high_po, tap_strip  # noqa: E402
 
 # SIZES
 # Width, length and finger count of every device, as in the ring's schematic. Fingers are a layout choice
@@ -143,7 +143,7 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
 # STAGE
 def stage(layout):
     """One ring stage, the two halves mirrored about the tail switches."""
-    size = {key: value for key, value in STAGE.items()}
+    size = STAGE
     n_row = [("hna", size["hn"]), ("lna", size["ln"]), ("nsla", size["nsl"]), ("nma", size["nm"]), ("ns", size["ns"]),
              ("nmb", size["nm"]), ("nslb", size["nsl"]), ("lnb", size["ln"]), ("hnb", size["hn"])]
     p_row = [("hpa", size["hp"]), ("lpa", size["lp"]), ("psla", size["psl"]), ("pma", size["pm"]), ("ps", size["ps"]),
