@@ -9,20 +9,35 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from parts import Canvas, mim, mos, res_high_po, tap_strip  # noqa: E402
 
 # SIZES
-# Width, length and finger count of every device, as in the ring's schematic. Fingers are a layout choice
-# where the schematic gives none; a device split in two halves is drawn as two parallel devices.
+# Kind, width, length, finger count and lvt of every device, as in the ring's schematic, which gives each
+# size its reason. Fingers are a layout choice where the schematic gives none; a device split in two
+# halves is drawn as two parallel devices.
+P, N = "p", "n"
 STAGE = {
-    "ps": ("p", 45, 0.15, 10, False), "psl": ("p", 12, 0.15, 3, False),   # psl: each half of 24
-    "pm": ("p", 7.5, 0.35, 2, True), "lp": ("p", 4, 0.35, 1, True), "hp": ("p", 0.84, 0.15, 1, False),
-    "ns": ("n", 22, 0.15, 4, False), "nsl": ("n", 6, 0.15, 2, False),     # nsl: each half of 12
-    "nm": ("n", 3.75, 0.15, 1, True), "ln": ("n", 2, 0.15, 1, True), "hn": ("n", 0.42, 0.15, 1, False),
+    "ps": (P, 45, 0.15, 10, False), "psl": (P, 12, 0.15, 3, False),   # psl: each half of 24
+    "pm": (P, 7.5, 0.35, 2, True), "lp": (P, 4, 0.35, 1, True), "hp": (P, 0.84, 0.15, 1, False),
+    "ns": (N, 22, 0.15, 4, False), "nsl": (N, 6, 0.15, 2, False),     # nsl: each half of 12
+    "nm": (N, 3.75, 0.15, 1, True), "ln": (N, 2, 0.15, 1, True), "hn": (N, 0.42, 0.15, 1, False),
 }
+TUNE = {
+    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 72, 1, 18, False),
+    "tdio": (P, 20, 0.5, 10, False), "tune": (P, 200, 0.5, 100, False),
+    "ndio": (N, 2, 1, 1, False), "nsink": (N, 10, 1, 5, False), "nmin": (N, 4, 1, 2, False),
+    "lim": (N, 12, 1, 6, False), "vin": (N, 10, 0.5, 2, True), "vip": (P, 16, 0.5, 4, True),
+}
+START = {"ibp": (P, 0.84, 0.15, 1, False), "irp": (P, 1.68, 0.15, 1, False),
+         "ibn": (N, 0.42, 0.15, 1, False), "irn": (N, 0.84, 0.15, 1, False)}
+DECODER_P = (P, 0.84, 0.15, 1, False)
+DECODER_P3 = (P, 1.26, 0.15, 1, False)      # three in series
+DECODER_N = (N, 0.42, 0.15, 1, False)
+RESISTORS = {"rdegp": 80, "rdegn": 30, "ren": 59}  # res_high_po, 1 um wide, length in um
+CAPS = {"crail": 16, "cen": 5}                      # cap_mim_m3_1, square side in um
 # Bank units: MIM side and switch width (um), unit 1 first.
 BANK = [(4.24, 2.25), (3.87, 1.88), (3.54, 1.56), (3.24, 1.31), (2.92, 1.06), (2.65, 0.88), (2.45, 0.75)]
 
-TRACK = 0.5
-WIRE = 0.3
-GAP = 0.4
+TRACK = 0.5                                         # channel track pitch
+WIRE = 0.3                                          # channel track width
+GAP = 0.4                                           # between devices in a row
 
 
 def drop(canvas, x, y_from, y_to, width=0.2):
@@ -351,22 +366,6 @@ def core(layout, top):
 
 
 # PERIPHERY
-P, N = "p", "n"
-TUNE = {
-    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 72, 1, 18, False),
-    "tdio": (P, 20, 0.5, 10, False), "tune": (P, 200, 0.5, 100, False),
-    "ndio": (N, 2, 1, 1, False), "nsink": (N, 10, 1, 5, False), "nmin": (N, 4, 1, 2, False),
-    "lim": (N, 12, 1, 6, False), "vin": (N, 10, 0.5, 2, True), "vip": (P, 16, 0.5, 4, True),
-}
-START = {"ibp": (P, 0.84, 0.15, 1, False), "irp": (P, 1.68, 0.15, 1, False),
-         "ibn": (N, 0.42, 0.15, 1, False), "irn": (N, 0.84, 0.15, 1, False)}
-DECODER_P = (P, 0.84, 0.15, 1, False)
-DECODER_P3 = (P, 1.26, 0.15, 1, False)      # three in series
-DECODER_N = (N, 0.42, 0.15, 1, False)
-RESISTORS = {"rdegp": 80, "rdegn": 30, "ren": 59}  # res_high_po, 1 um wide, length in um
-CAPS = {"crail": 16, "cen": 5}                      # cap_mim_m3_1, square side in um
-
-
 def tuning(layout):
     n_row = [(name, TUNE[name]) for name in ("ndio", "nsink", "nmin", "lim", "vin")]
     p_row = [(name, TUNE[name]) for name in ("bias", "nref", "fix", "tdio", "tune")]
