@@ -116,13 +116,16 @@ def mos(layout, name, kind, width, length, fingers=1, lvt=False):
     for index in range(fingers):
         left = SD + index * pitch
         canvas.box("poly", left, -0.13, left + length, bar_low)
-    canvas.box("poly", -0.6, bar_low, right - SD, bar_high)
-    gate_x, gate_y = -0.435, (bar_low + bar_high) / 2
-    canvas.rect("licon", gate_x, gate_y, LICON, LICON)
-    canvas.rect("npc", gate_x, gate_y, 0.37, 0.37)
-    canvas.rect("li", gate_x, gate_y, 0.33, 0.33)
-    canvas.rect("mcon", gate_x, gate_y, LICON, LICON)
-    canvas.pins["g"] = ("met1", canvas.rect("met1", gate_x, gate_y, 0.33, 0.33))
+    # a long bar is contacted at both ends
+    both_ends = fingers >= 18
+    canvas.box("poly", -0.6, bar_low, right + 0.6 if both_ends else right - SD, bar_high)
+    for pin, gate_x in (("g", -0.435), ("g2", right + 0.435))[:2 if both_ends else 1]:
+        gate_y = (bar_low + bar_high) / 2
+        canvas.rect("licon", gate_x, gate_y, LICON, LICON)
+        canvas.rect("npc", gate_x, gate_y, 0.37, 0.37)
+        canvas.rect("li", gate_x, gate_y, 0.33, 0.33)
+        canvas.rect("mcon", gate_x, gate_y, LICON, LICON)
+        canvas.pins[pin] = ("met1", canvas.rect("met1", gate_x, gate_y, 0.33, 0.33))
 
     # sources down, drains up
     source_bus, drain_bus = (-0.55, -0.25), (finger + 0.7, finger + 1.0)
@@ -138,7 +141,7 @@ def mos(layout, name, kind, width, length, fingers=1, lvt=False):
             drains.append(x)
     canvas.pins["s"] = ("met1", canvas.box("met1", sources[0] - STRIP / 2, source_bus[0], sources[-1] + STRIP / 2, source_bus[1]))
     canvas.pins["d"] = ("met1", canvas.box("met1", drains[0] - STRIP / 2, drain_bus[0], drains[-1] + STRIP / 2, drain_bus[1]))
-    canvas.size = (-0.6, -0.55, right, drain_bus[1])
+    canvas.size = (-0.6, -0.55, right + 0.6 if both_ends else right, drain_bus[1])
     return canvas
 
 

@@ -118,6 +118,8 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
     for instance, pins in wiring.items():
         row = "n" if instance in dict(n_row) else "p"
         supply = n_supply if row == "n" else p_supply
+        if "g2" in devices[instance]:
+            pins = {**pins, "g2": pins["g"]}
         for pin, net in pins.items():
             box = devices[instance][pin][1]
             if pin == "s" and net == supply:
@@ -126,7 +128,7 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
                 else:
                     canvas.box("met1", box.left, box.top - 0.05, box.right, ties["p"].bottom + 0.05)
                 continue
-            if pin == "g":
+            if pin in ("g", "g2"):
                 x, y = centre(box)
             elif pin == "s":
                 x, y = box.left + 0.13, (box.bottom + box.top) / 2
