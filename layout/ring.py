@@ -14,26 +14,28 @@ from parts import Canvas, mim, mos, res_high_po, tap_strip  # noqa: E402
 # halves is drawn as two parallel devices.
 P, N = "p", "n"
 STAGE = {
-    "ps": (P, 45, 0.15, 10, False), "psl": (P, 12, 0.15, 3, False),   # psl: each half of 24
-    "pm": (P, 7.5, 0.35, 2, True), "lp": (P, 4, 0.35, 1, True), "hp": (P, 0.84, 0.15, 1, False),
-    "ns": (N, 22, 0.15, 4, False), "nsl": (N, 6, 0.15, 2, False),     # nsl: each half of 12
-    "nm": (N, 3.75, 0.15, 1, True), "ln": (N, 2, 0.15, 1, True), "hn": (N, 0.42, 0.15, 1, False),
+    "ps": (P, 60, 0.15, 12, False), "psl": (P, 15, 0.15, 3, False),   # psl: each half of 30
+    "pm": (P, 10, 0.35, 2, True), "lp": (P, 5, 0.35, 1, True), "hp": (P, 0.84, 0.15, 1, False),
+    "ns": (N, 30, 0.15, 6, False), "nsl": (N, 7.5, 0.15, 2, False),   # nsl: each half of 15
+    "nm": (N, 5, 0.15, 1, True), "ln": (N, 2.5, 0.15, 1, True), "hn": (N, 0.42, 0.15, 1, False),
 }
 TUNE = {
-    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 72, 1, 18, False),
-    "tdio": (P, 20, 0.5, 10, False), "tune": (P, 200, 0.5, 100, False),
+    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 96, 1, 24, False),
+    "pt1": (P, 6, 1, 1, False), "pt2": (P, 6, 1, 1, False),
+    "tdio": (P, 40, 0.5, 20, False), "tune": (P, 532, 0.5, 266, False),
     "ndio": (N, 2, 1, 1, False), "nsink": (N, 10, 1, 5, False), "nmin": (N, 4, 1, 2, False),
-    "lim": (N, 12, 1, 6, False), "vin": (N, 10, 0.5, 2, True), "vip": (P, 16, 0.5, 4, True),
+    "lim": (N, 12, 1, 6, False), "vin": (N, 10, 0.5, 2, True),
+    "vip": (P, 16, 0.5, 4, True), "vir": (P, 16, 0.5, 4, True),
 }
 START = {"ibp": (P, 0.84, 0.15, 1, False), "irp": (P, 1.68, 0.15, 1, False),
          "ibn": (N, 0.42, 0.15, 1, False), "irn": (N, 0.84, 0.15, 1, False)}
 DECODER_P = (P, 0.84, 0.15, 1, False)
 DECODER_P3 = (P, 1.26, 0.15, 1, False)      # three in series
 DECODER_N = (N, 0.42, 0.15, 1, False)
-RESISTORS = {"rdegp": 80, "rdegn": 30, "ren": 59}  # res_high_po, 1 um wide, length in um
+RESISTORS = {"rdegp": 60, "rdegn": 30, "ren": 59}  # res_high_po, 1 um wide, length in um
 CAPS = {"crail": 16, "cen": 5}                      # cap_mim_m3_1, square side in um
 # Bank units: MIM side and switch width (um), unit 1 first.
-BANK = [(4.24, 2.25), (3.87, 1.88), (3.54, 1.56), (3.24, 1.31), (2.92, 1.06), (2.65, 0.88), (2.45, 0.75)]
+BANK = [(4.67, 2.72), (4.23, 2.24), (3.84, 1.84), (3.49, 1.52), (3.16, 1.25), (2.87, 1.03), (2.6, 0.85)]
 
 TRACK = 0.5                                         # channel track pitch
 WIRE = 0.3                                          # channel track width
@@ -370,23 +372,24 @@ def core(layout, top):
 # PERIPHERY
 def tuning(layout):
     n_row = [(name, TUNE[name]) for name in ("ndio", "nsink", "nmin", "lim", "vin")]
-    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "fix", "tdio", "tune")]
-    nets = ["vtl", "vsn", "vtune", "nb", "td", "ib_ring", "rail"]
+    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2", "fix", "tdio", "tune")]
+    nets = ["vtl", "vsn", "vtune", "nb", "td", "ib_ring", "rail", "sp1", "sp2"]
     wiring = {
         "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "nref": {"d": "nb", "g": "ib_ring", "s": "vdd"},
         "fix": {"d": "rail", "g": "ib_ring", "s": "vdd"}, "tdio": {"d": "td", "g": "td", "s": "vdd"},
+        "pt1": {"d": "sp1", "g": "ib_ring", "s": "vdd"}, "pt2": {"d": "sp2", "g": "ib_ring", "s": "vdd"},
         "tune": {"d": "rail", "g": "td", "s": "vdd"}, "ndio": {"d": "nb", "g": "nb", "s": "vss"},
         "nsink": {"d": "td", "g": "nb", "s": "vss"}, "nmin": {"d": "td", "g": "nb", "s": "vss"},
         "lim": {"d": "vtl", "g": "nb", "s": "vss"}, "vin": {"d": "td", "g": "vtune", "s": "vsn"},
     }
     # the nfets sit under the middle of the tuning pfet, where no pfet drop comes down
-    return block(layout, "ring_tuning", n_row, p_row, nets, wiring, n_offset=50.0)
+    return block(layout, "ring_tuning", n_row, p_row, nets, wiring, n_offset=80.0)
 
 
-def low_side(layout):
-    """The lvt pfet of the V-to-I in a well of its own, tied to its source."""
-    return block(layout, "ring_vip", [], [("vip", TUNE["vip"])], ["vtune", "td"], {"vip": {"d": "td", "g": "vtune", "s": "vsp"}},
-                 p_supply="vsp")
+def low_side(layout, name, drain, gate, source):
+    """One lvt pfet of the V-to-I's low-side pair, in a well of its own tied to its source."""
+    return block(layout, f"ring_{name}", [], [(name, TUNE[name])], [gate, drain], {name: {"d": drain, "g": gate, "s": source}},
+                 p_supply=source)
 
 
 def start(layout):
@@ -503,52 +506,56 @@ def build(path):
     part = tuning(layout)
     x0, y0 = -24.0 - part.size[0], -reach - 3.0 - part.size[3]
     tu = top.place(part, x0, y0)
-    names = ["rail", "vdd", "vss", "ib_ring", "vtune", "td", "vsn", "vtl", "vsp"]
+    names = ["rail", "vdd", "vss", "ib_ring", "vtune", "td", "vsn", "vtl", "nb", "sp1", "sp2"]
     columns = {net: -28.0 - 0.7 * index for index, net in enumerate(names)}
     spans = {net: [] for net in names}
-    for net in ("rail", "vdd", "vss", "ib_ring", "vtune", "td", "vsn", "vtl"):
+    for net in ("rail", "vdd", "vss", "ib_ring", "vtune", "td", "vsn", "vtl", "nb", "sp1", "sp2"):
         spans[net].append(track_to(top, tu, net, columns[net]))
     for net in ("rail", "vdd", "vss"):
         spans[net].append(-loops[net])
         top.via("via2", columns[net], -loops[net])
 
-    part = low_side(layout)
-    vi = top.place(part, x0, tu["vss"][1].bottom - 2.0 - part.size[3])
-    for net in ("td", "vtune", "vsp"):
+    part = low_side(layout, "vip", "td", "vtune", "sp1")
+    y_vip = tu["vss"][1].bottom - 2.0 - part.size[3]
+    vi = top.place(part, x0, y_vip)
+    for net in ("td", "vtune", "sp1"):
         spans[net].append(track_to(top, vi, net, columns[net]))
+    y_vir = y_vip + part.size[1] - 2.0
+    part = low_side(layout, "vir", "vss", "nb", "sp2")
+    y_vir -= part.size[3]
+    vr = top.place(part, x0, y_vir)
+    for net in ("vss", "nb", "sp2"):
+        spans[net].append(track_to(top, vr, net, columns[net]))
 
-    # resistors west of the bus, each end on met1 across to its column
+    # Resistors and the rail capacitor lie west of the bus. They reach their columns on met3, which
+    # crosses the blocks' met1 runs to the bus freely.
+    def to_column(x, y, net):
+        top.box("met3", x - 0.25, y - 0.25, columns[net] + 0.25, y + 0.25)
+        top.via("via2", columns[net], y)
+        spans[net].append(y)
+
     def resistor(name, x, y_top, top_net, bottom_net):
         length = RESISTORS[name]
         pins_ = top.place(res_high_po(layout, f"ring_{name}", 1.0, length), x, y_top - length - 2.1)
         for pin, net in (("b", top_net), ("a", bottom_net)):
-            box = pins_[pin][1]
-            y = centre(box)[1]
-            top.box("met1", box.left, y - 0.15, columns[net] + 0.2, y + 0.15)
-            top.via("via1", columns[net], y)
-            spans[net].append(y)
+            px, py = centre(pins_[pin][1])
+            top.stack(px, py, "met1", "met3")
+            to_column(px, py, net)
 
-    resistor("rdegp", columns["vsp"] - 3.0, -reach - 1.2, "vdd", "vsp")
-    resistor("rdegn", columns["vsp"] - 6.0, vi["vsp"][1].bottom - 6.0, "vtl", "vsn")
+    resistor("rdegp", columns["sp2"] - 3.0, -reach - 1.2, "sp2", "sp1")
+    resistor("rdegn", columns["sp2"] - 6.0, y_vir + part.size[1] - 3.0, "vtl", "vsn")
 
-    # rail decoupling, the top plate through a stack, the bottom plate to vss on met1
     side = CAPS["crail"]
-    cap_x, cap_y = columns["vsp"] - 9.0 - 1.8 - side, -reach - 6.0 - side
+    cap_x, cap_y = columns["sp2"] - 9.0 - 1.8 - side, -reach - 6.0 - side
     crail = top.place(mim(layout, "ring_crail", side, side, bottom_side="left"), cap_x, cap_y)
     stack_x, stack_y = cap_x + side + 1.8, cap_y + side / 2
     top.box("met4", crail["top"][1].right - 0.5, stack_y - 0.4, stack_x + 0.25, stack_y + 0.4)
-    top.stack(stack_x, stack_y, "met1", "met4")
-    top.box("met1", stack_x, stack_y - 0.15, columns["rail"] + 0.2, stack_y + 0.15)
-    top.via("via1", columns["rail"], stack_y)
-    spans["rail"].append(stack_y)
+    top.via("via3", stack_x, stack_y)
+    to_column(stack_x, stack_y, "rail")
     plate = crail["bottom"][1]
-    low = cap_y - 1.5
-    top.via("via2", centre(plate)[0], plate.bottom + 0.4)
-    top.wire("met2", [(centre(plate)[0], plate.bottom + 0.4), (centre(plate)[0], low)], 0.3)
-    top.via("via1", centre(plate)[0], low)
-    top.box("met1", centre(plate)[0], low - 0.15, columns["vss"] + 0.2, low + 0.15)
-    top.via("via1", columns["vss"], low)
-    spans["vss"].append(low)
+    low = cap_y - 2.6
+    top.box("met3", plate.left, low - 0.25, plate.right, plate.bottom + 0.1)
+    to_column(plate.left + 0.25, low, "vss")
 
     for net, ys in spans.items():
         top.wire("met2", [(columns[net], min(ys)), (columns[net], max(ys))], 0.3 if net in ("rail", "vdd", "vss") else 0.2)
