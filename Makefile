@@ -19,7 +19,8 @@ test: deps unit rtl-check signoff
 unit:
 	$(PYTHON) -m pytest -q
 
-signoff:
+# The ring is simulated from its drawn layout, so the GDS comes first.
+signoff: layout
 	@echo "pending items (signoff/pending):"; cat signoff/pending
 	signoff run $(CONFIG)
 
