@@ -3,7 +3,7 @@
 
 * FIXED CURRENT
 xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; takes the 10 uA of ib_ring, low overdrive for rail compliance
-xfix rail ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 ad=27.8 as=27.8 pd=205 ps=205 ; fixed part, 240 uA
+xfix rail ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=172 l=1 nf=43 ad=49.9 as=49.9 pd=369 ps=369 ; fixed part, 430 uA
 
 * TUNING CURRENT
 xnref nb ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA copy for the nfet bias
@@ -23,7 +23,7 @@ xrdegn vsn vtl vss sky130_fd_pr__res_high_po w=1 l=30 ; about 10 kohm, high-side
 xlim vtl nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 as=3.48 pd=27.5 ps=27.5 ; limits the high side to 60 uA
 xnmin td nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 20 uA floor keeps the td pole fast
 xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6 ; l=0.5 for a small gate load on td, wide for a low overdrive
-xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=532 l=0.5 nf=266 ad=154 as=154 pd=1218 ps=1218 ; 13.3 times the tuning diode, saturated up to a 1.5 V rail at ss_hot
+xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=480 ad=278 as=278 pd=2198 ps=2198 ; 24 times the tuning diode
 xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF rail decoupling
 
 * START CONTROL
@@ -96,24 +96,24 @@ xb315 o315 vss s1 s2 s3 s4 s5 s6 s7 ring_bank
 
 * STAGE SWITCHES
 * Only stage 0 switches them. The others keep them on so that every stage has the same delay.
-xps ph run_b rail rail sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; six times the inverter pfet, small drop
-xns nl run vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; six times the inverter nfet
+xps ph run_b rail rail sky130_fd_pr__pfet_01v8 w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58 ; six times the inverter pfet, small drop
+xns nl run vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 ; six times the inverter nfet
 
 * INVERTERS
-xpma ya xa ph rail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for overdrive under the rail, twice the nfet
-xnma ya xa nl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; lvt, sets the speed of the top band against the fixed loads
-xpmb yb xb ph rail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for overdrive under the rail, twice the nfet
-xnmb yb xb nl vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; lvt, sets the speed of the top band against the fixed loads
+xpma ya xa ph rail sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; lvt for overdrive under the rail, twice the nfet
+xnma ya xa nl vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; lvt, wide against about 46 fF of drawn wiring on each node
+xpmb yb xb ph rail sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; lvt for overdrive under the rail, twice the nfet
+xnmb yb xb nl vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; lvt, wide against about 46 fF of drawn wiring on each node
 
 * LATCH
 * The latch has its own switches. Sharing the inverter switch nodes would leave a path
 * from yb to ya through them while the stage is held.
-xpsl phl run_b rail rail sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; six times the latch pfet
-xnsl nll run vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; six times the latch nfet
-xlpa ya yb phl rail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half the inverter, so the latched state is unstable
-xlna ya yb nll vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half the inverter
-xlpb yb ya phl rail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half the inverter
-xlnb yb ya nll vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; half the inverter
+xpsl phl run_b rail rail sky130_fd_pr__pfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 ; six times the latch pfet
+xnsl nll run vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; six times the latch nfet
+xlpa ya yb phl rail sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; half the inverter, so the latched state is unstable
+xlna ya yb nll vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; half the inverter
+xlpb yb ya phl rail sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; half the inverter
+xlnb yb ya nll vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; half the inverter
 
 * HOLD DEVICES
 xhna ya hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, the stage and its latch are off while it holds
@@ -123,20 +123,21 @@ xhpb yb hold_b rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 .ends ring_stage
 
 .subckt ring_bank node vss s1 s2 s3 s4 s5 s6 s7
-* Unit k is about 0.215 x 1.215^(7-k) of the node load at band 7, so each band step is near 1.215.
+* Unit k is 0.15 x 1.15^(7-k) of 195 fF, the node load at band 7 with the drawn node wiring,
+* so each band step is near 1.15.
 * Switch width 1 um per 16 fF keeps Ron x C under 10 ps.
-xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w=4.67 l=4.67 ; 44 fF
-xm1 x1 s1 vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=0.15 ad=0.789 as=0.789 pd=6.02 ps=6.02 ; switch for 44 fF
-xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w=4.23 l=4.23 ; 36 fF
-xm2 x2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=0.15 ad=0.65 as=0.65 pd=5.06 ps=5.06 ; switch for 36 fF
-xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=3.84 l=3.84 ; 30 fF
-xm3 x3 s3 vss vss sky130_fd_pr__nfet_01v8 w=1.84 l=0.15 ad=0.534 as=0.534 pd=4.26 ps=4.26 ; switch for 30 fF
-xc4 node x4 sky130_fd_pr__cap_mim_m3_1 w=3.49 l=3.49 ; 24 fF
-xm4 x4 s4 vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.15 ad=0.441 as=0.441 pd=3.62 ps=3.62 ; switch for 24 fF
-xc5 node x5 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16 ; 20 fF
-xm5 x5 s5 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.362 as=0.362 pd=3.08 ps=3.08 ; switch for 20 fF
-xc6 node x6 sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 ; 16 fF
-xm6 x6 s6 vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.299 as=0.299 pd=2.64 ps=2.64 ; switch for 16 fF
-xc7 node x7 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 ; 14 fF
-xm7 x7 s7 vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.246 as=0.246 pd=2.28 ps=2.28 ; switch for 14 fF
+xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w=5.82 l=5.82 ; 68 fF
+xm1 x1 s1 vss vss sky130_fd_pr__nfet_01v8 w=4.23 l=0.15 ad=1.227 as=1.227 pd=9.04 ps=9.04 ; switch for 68 fF
+xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42 ; 59 fF
+xm2 x2 s2 vss vss sky130_fd_pr__nfet_01v8 w=3.68 l=0.15 ad=1.067 as=1.067 pd=7.94 ps=7.94 ; switch for 59 fF
+xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 ; 51 fF
+xm3 x3 s3 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; switch for 51 fF
+xc4 node x4 sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 ; 44 fF
+xm4 x4 s4 vss vss sky130_fd_pr__nfet_01v8 w=2.78 l=0.15 ad=0.806 as=0.806 pd=6.14 ps=6.14 ; switch for 44 fF
+xc5 node x5 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; 39 fF
+xm5 x5 s5 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42 ; switch for 39 fF
+xc6 node x6 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 ; 34 fF
+xm6 x6 s6 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; switch for 34 fF
+xc7 node x7 sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 ; 29 fF
+xm7 x7 s7 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.15 ad=0.531 as=0.531 pd=4.24 ps=4.24 ; switch for 29 fF
 .ends ring_bank
