@@ -14,15 +14,15 @@ from parts import Canvas, mim, mos, res_high_po, tap_strip  # noqa: E402
 # halves is drawn as two parallel devices.
 P, N = "p", "n"
 STAGE = {
-    "ps": (P, 60, 0.15, 12, False), "psl": (P, 15, 0.15, 3, False),   # psl: each half of 30
-    "pm": (P, 10, 0.35, 2, True), "lp": (P, 5, 0.35, 1, True), "hp": (P, 0.84, 0.15, 1, False),
-    "ns": (N, 30, 0.15, 6, False), "nsl": (N, 7.5, 0.15, 2, False),   # nsl: each half of 15
-    "nm": (N, 5, 0.15, 1, True), "ln": (N, 2.5, 0.15, 1, True), "hn": (N, 0.42, 0.15, 1, False),
+    "ps": (P, 108, 0.15, 18, False), "psl": (P, 27, 0.15, 5, False),  # psl: each half of 54
+    "pm": (P, 18, 0.35, 3, True), "lp": (P, 9, 0.35, 2, True), "hp": (P, 0.84, 0.15, 1, False),
+    "ns": (N, 54, 0.15, 9, False), "nsl": (N, 13.5, 0.15, 3, False),  # nsl: each half of 27
+    "nm": (N, 9, 0.15, 2, True), "ln": (N, 4.5, 0.15, 1, True), "hn": (N, 0.42, 0.15, 1, False),
 }
 TUNE = {
-    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 96, 1, 24, False),
+    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 172, 1, 43, False),
     "pt1": (P, 6, 1, 1, False), "pt2": (P, 6, 1, 1, False),
-    "tdio": (P, 40, 0.5, 20, False), "tune": (P, 532, 0.5, 266, False),
+    "tdio": (P, 40, 0.5, 20, False), "tune": (P, 480, 0.5, 240, False),  # tune: each half of 960
     "ndio": (N, 2, 1, 1, False), "nsink": (N, 10, 1, 5, False), "nmin": (N, 4, 1, 2, False),
     "lim": (N, 12, 1, 6, False), "vin": (N, 10, 0.5, 2, True),
     "vip": (P, 16, 0.5, 4, True), "vir": (P, 16, 0.5, 4, True),
@@ -35,7 +35,7 @@ DECODER_N = (N, 0.42, 0.15, 1, False)
 RESISTORS = {"rdegp": 60, "rdegn": 30, "ren": 59}  # res_high_po, 1 um wide, length in um
 CAPS = {"crail": 16, "cen": 5}                      # cap_mim_m3_1, square side in um
 # Bank units: MIM side and switch width (um), unit 1 first.
-BANK = [(4.67, 2.72), (4.23, 2.24), (3.84, 1.84), (3.49, 1.52), (3.16, 1.25), (2.87, 1.03), (2.6, 0.85)]
+BANK = [(5.82, 4.23), (5.42, 3.68), (5.06, 3.2), (4.72, 2.78), (4.4, 2.42), (4.1, 2.1), (3.82, 1.83)]
 
 TRACK = 0.5                                         # channel track pitch
 WIRE = 0.3                                          # channel track width
@@ -372,18 +372,23 @@ def core(layout, top):
 # PERIPHERY
 def tuning(layout):
     n_row = [(name, TUNE[name]) for name in ("ndio", "nsink", "nmin", "lim", "vin")]
-    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2", "fix", "tdio", "tune")]
+    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2", "fix", "tdio")]
     nets = ["vtl", "vsn", "vtune", "nb", "td", "ib_ring", "rail", "sp1", "sp2"]
     wiring = {
         "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "nref": {"d": "nb", "g": "ib_ring", "s": "vdd"},
         "fix": {"d": "rail", "g": "ib_ring", "s": "vdd"}, "tdio": {"d": "td", "g": "td", "s": "vdd"},
         "pt1": {"d": "sp1", "g": "ib_ring", "s": "vdd"}, "pt2": {"d": "sp2", "g": "ib_ring", "s": "vdd"},
-        "tune": {"d": "rail", "g": "td", "s": "vdd"}, "ndio": {"d": "nb", "g": "nb", "s": "vss"},
+        "ndio": {"d": "nb", "g": "nb", "s": "vss"},
         "nsink": {"d": "td", "g": "nb", "s": "vss"}, "nmin": {"d": "td", "g": "nb", "s": "vss"},
         "lim": {"d": "vtl", "g": "nb", "s": "vss"}, "vin": {"d": "td", "g": "vtune", "s": "vsn"},
     }
-    # the nfets sit under the middle of the tuning pfet, where no pfet drop comes down
-    return block(layout, "ring_tuning", n_row, p_row, nets, wiring, n_offset=80.0)
+    # the nfets sit under the middle of the fixed-current pfet, where no pfet drop comes down
+    return block(layout, "ring_tuning", n_row, p_row, nets, wiring, n_offset=25.0)
+
+
+def mirror_half(layout, name):
+    """Half of the tuning mirror's output pfet in a row of its own."""
+    return block(layout, f"ring_{name}", [], [(name, TUNE["tune"])], ["td", "rail"], {name: {"d": "rail", "g": "td", "s": "vdd"}})
 
 
 def low_side(layout, name, drain, gate, source):
@@ -526,6 +531,14 @@ def build(path):
     vr = top.place(part, x0, y_vir)
     for net in ("vss", "nb", "sp2"):
         spans[net].append(track_to(top, vr, net, columns[net]))
+    y_half = y_vir + part.size[1]
+    for name in ("tunea", "tuneb"):
+        part = mirror_half(layout, name)
+        y_half -= 2.0 + part.size[3]
+        half = top.place(part, x0, y_half)
+        y_half += part.size[1]
+        for net in ("td", "rail", "vdd"):
+            spans[net].append(track_to(top, half, net, columns[net]))
 
     # Resistors and the rail capacitor lie west of the bus. They reach their columns on met3, which
     # crosses the blocks' met1 runs to the bus freely.
@@ -543,7 +556,7 @@ def build(path):
             to_column(px, py, net)
 
     resistor("rdegp", columns["sp2"] - 3.0, -reach - 1.2, "sp2", "sp1")
-    resistor("rdegn", columns["sp2"] - 6.0, y_vir + part.size[1] - 3.0, "vtl", "vsn")
+    resistor("rdegn", columns["sp2"] - 6.0, y_half - 3.0, "vtl", "vsn")
 
     side = CAPS["crail"]
     cap_x, cap_y = columns["sp2"] - 9.0 - 1.8 - side, -reach - 6.0 - side
