@@ -105,8 +105,9 @@ class Sweep:
 
 
 # WINDOWS BY BAND
-# Each window holds four periods of the slowest frequency its band can reach. Band 0 runs at 131 MHz at
-# 0.45 V at ss and -40 C, so its floor is taken as 100 MHz, and each band above it is 1.2 times faster.
+# Each window holds four periods of the slowest frequency its band can reach. The floor is 100 MHz for band 0
+# and 1.2 times higher for each band above it. The schematic's slowest setting (band 0 at 0.45 V at ss and
+# -40 C) must stay above the floor when scaled by 0.45, the lowest ratio of an extracted ring to its schematic.
 SLOWEST_BAND0 = 100e6
 BAND_STEP = 1.2
 PERIODS = 4
