@@ -8,22 +8,22 @@ xfix rail ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=172 l=1 nf=43 ad=49.9 as=49.
 * TUNING CURRENT
 xnref nb ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA copy for the nfet bias
 xndio nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nfet diode, long for matching
-xnsink td nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; 50 uA, above the pair's 30 uA at the window bottom
+xnsink td nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=5.22 as=5.22 pd=41.2 ps=41.2 ; 90 uA, above the pair's 75 uA at the window bottom
 * Low side. A degenerated pfet pair compares vtune with nb, so its share of td runs from twice
 * the tail current at the window bottom to none above 1 V and never depends on vdd.
-xpt1 sp1 ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; 15 uA tail
-xpt2 sp2 ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; 15 uA tail
-xrdegp sp1 sp2 vss sky130_fd_pr__res_high_po w=1 l=60 ; about 20 kohm, low-side gain
+xpt1 sp1 ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6 ; 37.5 uA tail
+xpt2 sp2 ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6 ; 37.5 uA tail
+xrdegp sp1 sp2 vss sky130_fd_pr__res_high_po w=1 l=24 ; about 8 kohm, low-side gain, steep for the short reach below vpre at ss_hot
 xvip td vtune sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; lvt in its own well, on at the window bottom
 xvir vss nb sp2 sp2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; matches xvip
 * High side. The lvt nfet adds (vtune - vgs)/R from about 0.6 V up. The tail nfet in series
 * is in triode inside the window and limits the current above it.
-xvin td vtune vsn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; lvt, conducts from about 0.6 V
-xrdegn vsn vtl vss sky130_fd_pr__res_high_po w=1 l=30 ; about 10 kohm, high-side gain
-xlim vtl nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6 ad=3.48 as=3.48 pd=27.5 ps=27.5 ; limits the high side to 60 uA
-xnmin td nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; 20 uA floor keeps the td pole fast
-xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6 ; l=0.5 for a small gate load on td, wide for a low overdrive
-xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=480 ad=278 as=278 pd=2198 ps=2198 ; 24 times the tuning diode
+xvin td vtune vsn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.6 ps=36.6 ; lvt, conducts from about 0.6 V
+xrdegn vsn vtl vss sky130_fd_pr__res_high_po w=1 l=16.8 ; about 5.6 kohm, high-side gain
+xlim vtl nb vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=6.38 as=6.38 pd=50.4 ps=50.4 ; limits the high side to 110 uA
+xnmin td nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3 ; 40 uA floor keeps the td pole fast
+xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=36 ad=20.9 as=20.9 pd=165 ps=165 ; l=0.5 for a small gate load on td, wide for a low overdrive
+xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=480 ad=278 as=278 pd=2198 ps=2198 ; 13.3 times the tuning diode, so td carries enough current for a fast pole
 xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF rail decoupling
 
 * START CONTROL
