@@ -4,7 +4,7 @@ CORNER ?= tt
 LOOP_RUN := build/signoff/clockgen.sim.loop/spec/loop/$(CORNER)
 TUNING_RUN := build/signoff/clockgen.sim.tuning/spec/tuning/$(CORNER)
 
-.PHONY: all deps test unit signoff lock tuning-plot timing rtl-check clean layout layout-plot
+.PHONY: all deps test unit signoff netlist lock tuning-plot timing rtl-check clean layout layout-plot
 
 all: deps
 
@@ -19,10 +19,17 @@ test: deps unit rtl-check signoff
 unit:
 	$(PYTHON) -m pytest -q
 
-# The ring is simulated from its drawn layout, so the GDS comes first.
-signoff: layout
+# The ring is simulated from its drawn layout, so its netlist comes first.
+signoff: netlist
 	@echo "pending items (signoff/pending):"; cat signoff/pending
+	signoff run signoff/ring.toml
 	signoff run $(CONFIG)
+
+# The clock generator's benches simulate signoff's extraction of the ring with its fingers merged
+netlist: layout
+	signoff extract signoff/ring.toml ring
+	mkdir -p build/netlist
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ring.spice build/netlist/ring.spice
 
 # Typical lock run and its plot, with the model's curve beside the settling run's
 lock: deps
