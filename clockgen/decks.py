@@ -7,6 +7,11 @@ from clockgen import measure, spice
 BENCH_PARTS = spice.ROOT / "benches" / "bench_parts.spice"
 FREF = 50e6
 
+# The ring runs fast for about 40 ns after en while ib_ring and its tuning diode settle, so a sweep's first
+# window opens 50 ns after en. Nothing moves before en, so en comes as soon as the operating point is set.
+RING_ENABLE = 1e-9
+RING_SETTLE = 50e-9
+
 
 def level_source(name, node, points, vdd, edge=100e-12, series=1000):
     """A logic input through a real source impedance: (time, high) steps between 0 and vdd."""
@@ -64,7 +69,7 @@ class Sweep:
     settings: list
     settle: float = 6e-9
     window: float = 14e-9
-    start: float = 100e-9
+    start: float = RING_ENABLE + RING_SETTLE
     probes: tuple = ("p0",)
     loads: str = "stages"
 
@@ -87,8 +92,7 @@ class Sweep:
         text += f"vtune tune_src 0 pwl({' '.join(vtune)})\nrtune tune_src vtune 10k\n"
         for bit in range(3):
             text += level_source(f"band{bit}", f"band{bit}", bits[bit], where.vdd)
-        # The ring runs fast for about 40 ns after en while ib_ring and its tuning diode settle.
-        text += level_source("ring_en", "ring_en", [(0, False), (50e-9, True)], where.vdd)
+        text += level_source("ring_en", "ring_en", [(0, False), (RING_ENABLE, True)], where.vdd)
         text += oscillator_chain("vtune", ("band0", "band1", "band2"), loads=self.loads)
         probes = " ".join(f"v({probe})" for probe in self.probes)
         text += spice.control(f"tran 5p {end:.4e} 0 20p", f"{name}.txt", f"{probes} i(vdd)")
