@@ -8,8 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from clockgen import decks, loop, measure, spice  # noqa: E402
 
 BAND = 3
-RING_START = 80e-9
-WINDOW = (110e-9, 190e-9)
+# Hold presets the filter in the operating point already, so the ring starts at once.
+RING_START = 1e-9
+WINDOW = (RING_START + 30e-9, RING_START + 110e-9)
+# 50 steps a cycle up to 667 MHz, well above band 3 at vpre at every corner; a faster ring fails the run.
+MAX_STEP = 30e-12
+STEPS_PER_CYCLE = 50
 
 
 def deck(where):
@@ -27,7 +31,7 @@ def deck(where):
     text += decks.level_source("sw_rst_b", "sw_rst_b", [(0, False)], vdd)
     text += ("xdut vdd 0 ref div_rst_b bn0 bn1 bn2 bn3 bband0 bband1 bband2 bpump0 bpump1 bpump2 hold ring_en "
              "0 0 0 0 0 sw_rst_b fb late tclk clockgen\ncload tclk 0 100f\n")
-    return text + spice.control(f"tran 5p {WINDOW[1]:.4e} 0 20p", "count.txt",
+    return text + spice.control(f"tran 5p {WINDOW[1]:.4e} 0 {MAX_STEP:.3e}", "count.txt",
                                 "v(fb) v(xdut.pdiv) v(xdut.vtune) v(tclk)")
 
 
@@ -46,6 +50,11 @@ def main():
     spice.figure("vtune_v", float(np.mean(wave["vtune"][window])))
     spice.figure("vtune_ripple_mv", float(np.ptp(wave["vtune"][window])) * 1e3)
     spice.figure("tclk_high_v", float(np.max(wave["tclk"][window])))
+
+    ring_mhz = measure.frequency(ring, *WINDOW) / 1e6
+    spice.figure("ring_mhz", ring_mhz)
+    if ring_mhz * 1e6 * MAX_STEP * STEPS_PER_CYCLE > 1:
+        raise measure.MeasureError(f"the ring ran at {ring_mhz:.0f} MHz, too fast for a {MAX_STEP * 1e12:.0f} ps step")
 
 
 if __name__ == "__main__":
