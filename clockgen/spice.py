@@ -42,9 +42,57 @@ def preamble(where, title, method="trap", klu=True):
                       f'.include "{ROOT / "spice" / "clockgen.spice"}"', options, ""])
 
 
-def control(analysis, table, probes):
+def control(analysis, table, probes, after=""):
     """The batch control block: one analysis, then the probes written to table beside one time column."""
-    return f".control\n{analysis}\nset wr_singlescale\nwrdata {table} {probes}\n.endc\n.end\n"
+    return f".control\n{analysis}\nset wr_singlescale\nwrdata {table} {probes}\n{after}.endc\n.end\n"
+
+
+# STATE HAND-OVER
+# A quiet stretch can run with a coarse step in a deck of its own, and the next deck starts from every node
+# voltage at its end, held by .ic through the operating point.
+
+def snapshot(start, stop, table):
+    """Control lines, after a transient, that write every vector at start and at stop to table."""
+    return (f"let lin-tstart = {start:.9e}\nlet lin-tstop = {stop:.9e}\nlet lin-tstep = {stop - start:.9e}\n"
+            f"linearize\nset wr_vecnames\nwrdata {table} all\n")
+
+
+def read_snapshot(path, row=-1):
+    """Node voltages in one row of a snapshot table. Branch currents, device nodes (with #) and the time columns
+    are left out."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"can't read {path}: {error}") from None
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not lines or not rows:
+        raise SimulationError(f"{path} holds no snapshot")
+    names = lines[0].split()
+    if any(len(values) != len(names) for values in rows):
+        raise SimulationError(f"{path} has rows that don't match its {len(names)} names")
+    try:
+        values = [float(value) for value in rows[row]]
+    except ValueError:
+        raise SimulationError(f"{path} has a value that is not a number") from None
+    state = {name: value for name, value in zip(names, values) if name != "time" and "#" not in name}
+    if not state:
+        raise SimulationError(f"{path} holds no node voltage")
+    return state
+
+
+def initial_conditions(state):
+    """.ic lines that hold every node of state through the operating point."""
+    return "".join(f".ic v({node})={value:.9g}\n" for node, value in sorted(state.items()))
+
+
+def check_hand_over(before, after, tolerance=5e-3):
+    """The node voltages that a deck started from against those the previous deck ended with."""
+    missing = sorted(set(before) - set(after))
+    if missing:
+        raise SimulationError(f"{len(missing)} nodes did not carry over, {', '.join(missing[:3])} among them")
+    node = max(before, key=lambda name: abs(after[name] - before[name]))
+    if abs(after[node] - before[node]) > tolerance:
+        raise SimulationError(f"{node} started at {after[node]:.4f} V against {before[node]:.4f} V at the hand-over")
 
 
 def run(deck, path, timeout_minutes=40):
@@ -71,6 +119,16 @@ def simulate(where, deck, name, columns):
     """Run deck as NAME.sp in the run folder and read the table NAME.txt that its control block wrote."""
     run(deck, where.folder / f"{name}.sp")
     return measure.read_table(where.folder / f"{name}.txt", columns)
+
+
+def workers(most):
+    """Decks a bench may run at once: `most`, or fewer where CLOCKGEN_DECKS caps it on a shared machine."""
+    cap = os.environ.get("CLOCKGEN_DECKS")
+    if cap is None:
+        return most
+    if not cap.isdigit() or int(cap) < 1:
+        raise SimulationError(f"CLOCKGEN_DECKS is {cap!r}, not a whole number of decks")
+    return min(most, int(cap))
 
 
 def figure(name, value, digits=4):

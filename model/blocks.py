@@ -225,7 +225,7 @@ def read_filter(where):
 
 def measure_table(where):
     """The oscillator table alone, for the drift ends."""
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
         futures = {name: pool.submit(sweep.run, where, name) for name, sweep, _ in oscillator_sweeps(where)}
         results = {name: future.result()[0] for name, future in futures.items()}
     return {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
@@ -256,7 +256,7 @@ def measure_blocks(where, oscillator=True, beside=None):
     if oscillator:
         for name, sweep, _ in oscillator_sweeps(where):
             jobs[name] = (lambda sweep=sweep, name=name: sweep.run(where, name)[0])
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
         futures = {name: pool.submit(job) for name, job in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
 

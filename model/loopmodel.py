@@ -689,7 +689,7 @@ def bench_model():
     size = math.ceil((len(walk) - 1) / RUNS)
     parts = [walk[index * size:(index + 1) * size + 1] for index in range(RUNS)]
     started = time.time()
-    with ThreadPoolExecutor(RUNS) as pool:
+    with ThreadPoolExecutor(spice.workers(RUNS)) as pool:
         futures = [pool.submit(step_run, params, where.folder, f"steps{index}", part, FIRST_STEP, SPACING)
                    for index, part in enumerate(parts)]
         runs = [future.result() for future in futures]

@@ -1,0 +1,77 @@
+import pytest
+
+from clockgen import spice
+
+SNAPSHOT = """ time            in              out             time            vdd             vdd#branch      x1.z
+ 2.99000000e-09  1.80000000e+00  3.24589669e-01  2.99000000e-09  1.80000000e+00 -1.47541033e-04  1.62294835e-01
+ 3.00000000e-09  1.80000000e+00  3.24589702e-01  3.00000000e-09  1.80000000e+00 -1.47541030e-04  1.62294851e-01
+"""
+
+
+def written(tmp_path, text):
+    path = tmp_path / "state.txt"
+    path.write_text(text)
+    return path
+
+
+# SNAPSHOT
+
+def test_snapshot_keeps_node_voltages_of_the_chosen_row(tmp_path):
+    path = written(tmp_path, SNAPSHOT)
+    last = spice.read_snapshot(path)
+    assert last == pytest.approx({"in": 1.8, "out": 0.324589702, "vdd": 1.8, "x1.z": 0.162294851})
+    assert spice.read_snapshot(path, row=0)["x1.z"] == pytest.approx(0.162294835)
+
+
+def test_snapshot_lines_give_two_points_at_the_ends():
+    lines = spice.snapshot(1e-9, 2e-9, "state.txt")
+    assert "let lin-tstart = 1.000000000e-09" in lines
+    assert "let lin-tstep = 1.000000000e-09" in lines
+    assert lines.endswith("wrdata state.txt all\n")
+
+
+def test_initial_conditions_hold_every_node():
+    lines = spice.initial_conditions({"x1.z": 0.25, "out": 1.5})
+    assert lines == ".ic v(out)=1.5\n.ic v(x1.z)=0.25\n"
+
+
+@pytest.mark.parametrize("text", ["", " time  out\n", " time  out\n 1e-9  0.5  0.7\n", " time  out\n 1e-9  high\n",
+                                  " time  vdd#branch\n 1e-9  1e-3\n"])
+def test_garbled_snapshot_fails(tmp_path, text):
+    with pytest.raises(spice.SimulationError):
+        spice.read_snapshot(written(tmp_path, text))
+
+
+def test_missing_snapshot_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_snapshot(tmp_path / "none.txt")
+
+
+# HAND-OVER
+
+def test_hand_over_passes_a_small_step_and_fails_a_large_one():
+    before = {"a": 1.0, "b": 0.2}
+    spice.check_hand_over(before, {"a": 1.002, "b": 0.199, "c": 0.5})
+    with pytest.raises(spice.SimulationError, match="b started"):
+        spice.check_hand_over(before, {"a": 1.0, "b": 0.21})
+    with pytest.raises(spice.SimulationError, match="a started"):
+        spice.check_hand_over({"a": 0.21, "b": 1.0}, {"a": 0.2, "b": 1.0})
+
+
+def test_hand_over_fails_a_dropped_node():
+    with pytest.raises(spice.SimulationError, match="did not carry over"):
+        spice.check_hand_over({"a": 1.0, "b": 0.2}, {"a": 1.0})
+
+
+# WORKERS
+
+def test_workers_capped_from_the_environment(monkeypatch):
+    monkeypatch.delenv("CLOCKGEN_DECKS", raising=False)
+    assert spice.workers(3) == 3
+    monkeypatch.setenv("CLOCKGEN_DECKS", "2")
+    assert spice.workers(3) == 2
+    assert spice.workers(1) == 1
+    for bad in ("0", "two", "-1"):
+        monkeypatch.setenv("CLOCKGEN_DECKS", bad)
+        with pytest.raises(spice.SimulationError):
+            spice.workers(3)
