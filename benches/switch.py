@@ -158,6 +158,8 @@ def plans(band, period):
 
 
 def deck(where, plan):
+    """One plan on the ring, phase buffer, switch box and tile buffer. The divider plays no part in a switch, so
+    pdiv carries only the divider's input stage, as in the switch box reset bench."""
     vdd = where.vdd
     text = spice.preamble(where, f"switch bench, {plan.name} deck") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
@@ -170,7 +172,7 @@ def deck(where, plan):
              "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
              "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
              "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
-             "xdiv vdd 0 pdiv 0 0 0 0 vdd fb div\ncfb fb 0 10f\n"
+             "xload_pdiv pdiv vdd 0 bench_stage\n"
              "xswbox vdd 0 p0 p90 p180 p270 sel0 sel1 div0 div1 en sw_rst_b tck swbox\n"
              "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
     return text + spice.control(f"tran 5p {plan.stop():.4e} 0 20p", f"switch_{plan.name}.txt",
@@ -181,7 +183,8 @@ def choose_band(where):
     """The slowest swept band at or above the target at VTUNE, or the fastest one."""
     # The ring is still speeding up by about 0.1% between 100 and 200 ns after ring_en, so the bands are
     # measured near the middle of the decks' switching.
-    sweep = decks.Sweep([(band, VTUNE) for band in SWEEP_BANDS], settle=4e-9, window=10e-9, start=130e-9)
+    sweep = decks.Sweep([(band, VTUNE) for band in SWEEP_BANDS], settle=4e-9, window=10e-9,
+                        start=decks.RING_ENABLE + 80e-9)
     frequencies, _, _ = sweep.run(where, "bands")
     for band, frequency in zip(SWEEP_BANDS, frequencies):
         print(f"# band {band}: {frequency / 1e6:.1f} MHz at {VTUNE} V")
@@ -200,7 +203,7 @@ def main():
     def one(plan):
         return spice.simulate(where, deck(where, plan), f"switch_{plan.name}", ["tclk", "p0", "cleared_b"])
 
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(spice.workers(3)) as pool:
         tables = list(pool.map(one, decks_planned))
 
     half = where.vdd / 2
