@@ -16,6 +16,12 @@ EN_RISE = 190e-9
 STOP = 240e-9
 BAND = 5
 
+# Nothing oscillates before the ring starts, so the reset runs in a deck of its own with a coarse step, and the
+# second deck starts from its end state.
+SPLIT = RING_START - 1e-9
+QUIET_STEP = 100e-12
+PROBES = ["tclk", "p0", "en", "flop", "cleared_b"]
+
 
 def flops():
     """Each switch box flop's internal master node and its q, qb and mb nets, read from the netlist."""
@@ -30,18 +36,24 @@ def flops():
     return found
 
 
-def deck(where, level, name, found):
-    """Ring stopped, every switch box flop started at level, reset pulse, ring started, then en."""
+def deck(where, level, name, found, state=None):
+    """Ring stopped, every switch box flop started at level, reset pulse, ring started, then en. Without state the
+    deck runs the reset up to SPLIT; with state it runs on from SPLIT, its times counted from there."""
     vdd = where.vdd
     high = vdd if level else 0.0
-    text = spice.preamble(where, f"switch box reset with its flops started {name}") + f'.include "{decks.BENCH_PARTS}"\n'
-    text += "vdd vdd 0 {vdd}\n"
+    part = "reset" if state is None else "run"
+    text = spice.preamble(where, f"switch box reset with its flops started {name}, {part}")
+    text += f'.include "{decks.BENCH_PARTS}"\n' + "vdd vdd 0 {vdd}\n"
     text += "vtune tune_src 0 0.85\nrtune tune_src vtune 10k\n"
     for bit, on in enumerate(b == "1" for b in f"{BAND:03b}"[::-1]):
         text += decks.level_source(f"band{bit}", f"band{bit}", [(0, on)], vdd)
-    text += decks.level_source("ring_en", "ring_en", [(0, False), (RING_START, True)], vdd)
-    text += decks.level_source("sw_rst_b", "sw_rst_b", [(0, False), (RESET_END, True)], vdd)
-    text += decks.level_source("en", "en", [(0, False), (EN_RISE, True)], vdd)
+    shift = 0.0 if state is None else SPLIT
+    events = {"ring_en": [(0, False), (RING_START, True)], "sw_rst_b": [(0, False), (RESET_END, True)],
+              "en": [(0, False), (EN_RISE, True)]}
+    for source, points in events.items():
+        held = [on for at, on in points if at <= shift][-1]
+        text += decks.level_source(source, source, [(0, held)] + [(at - shift, on) for at, on in points if at > shift],
+                                   vdd)
     text += decks.level_source("low", "low", [(0, False)], vdd)
     text += ("xring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
              "xphbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
@@ -51,6 +63,11 @@ def deck(where, level, name, found):
              "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
              "xswbox vdd 0 p0 p90 p180 p270 low low low low en sw_rst_b tck swbox\n"
              "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
+    probes = f"v(tclk) v(p0) v(en) v(xswbox.{found[0][1]}) v(xswbox.rst_bd)"
+    if state is not None:
+        text += spice.initial_conditions(state)
+        return text + spice.control(f"tran 5p {STOP - SPLIT:.4e} 0 20p", f"{name}_run.txt", probes,
+                                    spice.snapshot(0.0, 1e-12, f"{name}_start.txt"))
     ics = []
     for flop, q, qb, mb in found:
         ics += [f"v(xswbox.{flop}.m1)={high:g}", f"v(xswbox.{mb})={vdd - high:g}",
@@ -58,8 +75,8 @@ def deck(where, level, name, found):
     # The delay node starts charged, as if sw_rst_b had just fallen, so the delayed clear is exercised.
     ics.append(f"v(xswbox.dly)={vdd:g}")
     text += "".join(f".ic {ic}\n" for ic in ics)
-    return text + spice.control(f"tran 5p {STOP:.4e} 0 20p", f"{name}.txt",
-                                f"v(tclk) v(p0) v(en) v(xswbox.{found[0][1]}) v(xswbox.rst_bd)")
+    return text + spice.control(f"tran 5p {SPLIT:.4e} 0 {QUIET_STEP:.3e}", f"{name}_reset.txt", probes,
+                                spice.snapshot(SPLIT - 1e-12, SPLIT, f"{name}_state.txt"))
 
 
 def main():
@@ -68,12 +85,16 @@ def main():
     if not found:
         raise measure.MeasureError("no swbox_dff instance found in the switch box")
     runs = {"high": True, "low": False}
-    columns = ["tclk", "p0", "en", "flop", "cleared_b"]
 
     def one(name):
-        return spice.simulate(where, deck(where, runs[name], name, found), name, columns)
+        time, wave = spice.simulate(where, deck(where, runs[name], name, found), f"{name}_reset", PROBES)
+        state = spice.read_snapshot(where.folder / f"{name}_state.txt")
+        later, rest = spice.simulate(where, deck(where, runs[name], name, found, state), f"{name}_run", PROBES)
+        spice.check_hand_over(state, spice.read_snapshot(where.folder / f"{name}_start.txt", row=0))
+        keep = later > 0
+        return np.r_[time, later[keep] + SPLIT], {probe: np.r_[wave[probe], rest[probe][keep]] for probe in PROBES}
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(spice.workers(2)) as pool:
         tables = dict(zip(runs, pool.map(one, runs)))
 
     half = where.vdd / 2
