@@ -1,0 +1,153 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from clockgen import decks, loop, measure, quadrature, spice  # noqa: E402
+
+PHASES = ("p0", "p90", "p180", "p270")
+TARGET = loop.N * loop.FREF
+TOLERANCE = 0.01          # frequency within 1% of 800 MHz
+FIRST_BAND = 5
+GAIN_GUESS = 0.6          # d ln f / d vtune (1/V) for the first step; the secant replaces it
+SKIP = 1e-9               # first cycle after the operating point
+BAND_WINDOW = 6e-9
+FINAL_WINDOW = 10e-9      # six whole cycles of the four phases at 800 MHz
+CORRECTIONS = 3
+
+
+class Session:
+    """One ngspice process held open in pipe mode, so that every run of the search sees the same mismatch sample
+    and the netlist is read once."""
+
+    def __init__(self, where, deck, name):
+        self.where, self.name = where, name
+        path = where.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.log = open(where.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=where.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        self.command("echo loaded")
+
+    def command(self, text):
+        """Send one command and wait for ngspice to finish it; an error line fails the bench."""
+        self.process.stdin.write(f"{text}\necho @@done\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == "@@done":
+                break
+            lines.append(line)
+        else:
+            raise spice.SimulationError(f"ngspice ended during '{text}'; see {self.name}.log")
+        self.log.flush()
+        output = "".join(lines)
+        errors = [line for line in spice.ERROR.findall(output) if "warning" not in line.lower()]
+        if errors:
+            raise spice.SimulationError(f"'{text}' failed: {errors[:2]}; see {self.name}.log")
+        return output
+
+    def run(self, band, vtune, window):
+        """A transient from the operating point at one band and vtune; the phases from SKIP to its end."""
+        for bit, high in enumerate(loop.bits3(band)):
+            self.command(f"alter vband{bit} dc={self.where.vdd if high else 0:g}")
+        self.command(f"alter vtune dc={vtune:.5f}")
+        self.command(f"tran 5p {SKIP + window:.4e} 0 20p")
+        table = self.where.folder / f"{self.name}.txt"
+        self.command(f"set wr_singlescale\nwrdata {table} {' '.join(f'v({phase})' for phase in PHASES)}")
+        time, wave = measure.read_table(table, list(PHASES))
+        if time[-1] < SKIP + window * 0.999:
+            raise spice.SimulationError(f"the transient ended at {time[-1]:.4e} s, short of {SKIP + window:.4e} s")
+        inside = time >= SKIP
+        edges = [measure.crossings(time[inside], wave[phase][inside], self.where.vdd / 2) for phase in PHASES]
+        return measure.frequency(edges[0], SKIP, SKIP + window), edges
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+
+def deck(where, vtune, band):
+    """The loaded ring as in the loop, enabled from the start, with band and vtune from sources that the search
+    alters between runs."""
+    text = spice.preamble(where, "quadrature at 800 MHz") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += f"vtune tune_src 0 dc {vtune:.4f}\nrtune tune_src vtune 10k\n"
+    for bit, high in enumerate(loop.bits3(band)):
+        text += f"vband{bit} band{bit}_src 0 dc {where.vdd if high else 0:g}\nrband{bit} band{bit}_src band{bit} 1k\n"
+    # The ring is enabled in the operating point, so each run starts with the rail at its running voltage and
+    # the frequency settles within a cycle. From a held start the rail takes about 40 ns.
+    text += decks.level_source("ring_en", "ring_en", [(0, True)], where.vdd)
+    text += decks.oscillator_chain("vtune", ("band0", "band1", "band2"), loads="blocks")
+    return text + ".end\n"
+
+
+def mismatch_note(where):
+    header = where.header.read_text()
+    switch = re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", header)
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    if switch and float(switch.group(1)) == 1:
+        return f"mismatch on, sample seed {seed}"
+    return f"mismatch off (seed {seed})"
+
+
+def main():
+    where = spice.corner()
+    print(f"# {mismatch_note(where)}")
+    vpre = loop.preset_voltage(where)
+    print(f"# vpre {vpre:.4f} V")
+
+    session = Session(where, deck(where, vpre, FIRST_BAND), "quad")
+    try:
+        # BAND AT VPRE
+        band = FIRST_BAND
+        at_vpre = {}
+        while band is not None:
+            at_vpre[band] = session.run(band, vpre, BAND_WINDOW)[0]
+            band = quadrature.next_band(at_vpre, TARGET)
+        print("# at vpre: " + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in sorted(at_vpre.items())))
+        band = quadrature.chosen_band(at_vpre, loop.N)
+        print(f"# band {band} as calibration stores it for N = {loop.N}")
+
+        # VTUNE FOR 800 MHZ
+        points = [(vpre, at_vpre[band])]
+        volts = min(max(vpre + np.log(TARGET / at_vpre[band]) / GAIN_GUESS, loop.WINDOW[0]), loop.WINDOW[1])
+        for step in range(CORRECTIONS + 1):
+            frequency, edges = session.run(band, volts, FINAL_WINDOW)
+            points.append((volts, frequency))
+            print(f"# step {step}: {volts:.4f} V, {frequency / 1e6:.2f} MHz")
+            if abs(frequency / TARGET - 1) <= TOLERANCE:
+                break
+            volts = quadrature.secant(points, TARGET, loop.WINDOW)
+        else:
+            raise measure.MeasureError(f"vtune search ended at {frequency / 1e6:.1f} MHz in band {band} after "
+                                       f"{CORRECTIONS} corrections")
+    finally:
+        session.close()
+
+    # SPACINGS
+    spacings = quadrature.quarter_spacings(edges)
+    errors = quadrature.quarter_errors(spacings)
+    worst, (cycle, quarter) = quadrature.worst_error(errors)
+    print(f"# {len(spacings)} cycles; worst {worst * 1e12:+.2f} ps in cycle {cycle}, {PHASES[quarter]} to "
+          f"{PHASES[(quarter + 1) % 4]}")
+    spice.figure("band", band)
+    spice.figure("vtune_v", volts)
+    spice.figure("frequency_mhz", frequency / 1e6)
+    for index, phase in enumerate(PHASES):
+        spice.figure(f"spacing_{phase}_ps", np.mean(spacings[:, index]) * 1e12)
+    spice.figure("quad_error_ps", abs(worst) * 1e12)
+
+
+if __name__ == "__main__":
+    main()
