@@ -65,6 +65,9 @@ class Session:
         time, wave = measure.read_table(table, list(PHASES))
         if time[-1] < SKIP + window * 0.999:
             raise spice.SimulationError(f"the transient ended at {time[-1]:.4e} s, short of {SKIP + window:.4e} s")
+        first = measure.crossings(time, wave["p0"], self.where.vdd / 2)
+        if first.size == 0 or first[0] > SKIP:
+            raise measure.MeasureError(f"the ring did not start within {SKIP * 1e9:g} ns of the operating point")
         inside = time >= SKIP
         edges = [measure.crossings(time[inside], wave[phase][inside], self.where.vdd / 2) for phase in PHASES]
         return measure.frequency(edges[0], SKIP, SKIP + window), edges
@@ -86,8 +89,10 @@ def deck(where, vtune, band):
     for bit, high in enumerate(loop.bits3(band)):
         text += f"vband{bit} band{bit}_src 0 dc {where.vdd if high else 0:g}\nrband{bit} band{bit}_src band{bit} 1k\n"
     # The ring is enabled in the operating point, so each run starts with the rail at its running voltage and
-    # the frequency settles within a cycle. From a held start the rail takes about 40 ns.
+    # the frequency settles within a cycle. From a held start the rail takes about 40 ns. The operating point
+    # holds one pair of nodes apart, or the ring can sit a few ns near its balanced point before it starts.
     text += decks.level_source("ring_en", "ring_en", [(0, True)], where.vdd)
+    text += f".ic v(o0)=0 v(o180)={0.7 * where.vdd:.3f}\n"
     text += decks.oscillator_chain("vtune", ("band0", "band1", "band2"), loads="blocks")
     return text + ".end\n"
 
