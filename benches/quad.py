@@ -88,11 +88,14 @@ def deck(where, vtune, band):
     text += f"vtune tune_src 0 dc {vtune:.4f}\nrtune tune_src vtune 10k\n"
     for bit, high in enumerate(loop.bits3(band)):
         text += f"vband{bit} band{bit}_src 0 dc {where.vdd if high else 0:g}\nrband{bit} band{bit}_src band{bit} 1k\n"
-    # The ring is enabled in the operating point, so each run starts with the rail at its running voltage and
+    # The ring is enabled in the operating point, so each run starts with the rail close to its running voltage and
     # the frequency settles within a cycle. From a held start the rail takes about 40 ns. The operating point
-    # holds one pair of nodes apart, or the ring can sit a few ns near its balanced point before it starts.
+    # holds the ring's nodes at one instant of a cycle (o135 about to fall, then o0 to rise), because near its
+    # balanced point the ring can wait a few ns before it starts, and the operating point can fail to converge.
     text += decks.level_source("ring_en", "ring_en", [(0, True)], where.vdd)
-    text += f".ic v(o0)=0 v(o180)={0.7 * where.vdd:.3f}\n"
+    high = f"{0.7 * where.vdd:.3f}"
+    levels = {"o0": "0", "o45": "0", "o90": "0", "o135": high, "o180": high, "o225": high, "o270": high, "o315": "0"}
+    text += ".ic " + " ".join(f"v({node})={level}" for node, level in levels.items()) + "\n"
     text += decks.oscillator_chain("vtune", ("band0", "band1", "band2"), loads="blocks")
     return text + ".end\n"
 
