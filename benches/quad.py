@@ -92,8 +92,9 @@ def deck(where, vtune, band):
     # the frequency settles within a cycle. From a held start the rail takes about 40 ns. The operating point
     # holds the ring's nodes at one instant of a cycle (o135 about to fall, then o0 to rise), because near its
     # balanced point the ring can wait a few ns before it starts, and the operating point can fail to converge.
+    # The high nodes sit at half the supply, below the rail at every corner.
     text += decks.level_source("ring_en", "ring_en", [(0, True)], where.vdd)
-    high = f"{0.7 * where.vdd:.3f}"
+    high = f"{0.5 * where.vdd:.3f}"
     levels = {"o0": "0", "o45": "0", "o90": "0", "o135": high, "o180": high, "o225": high, "o270": high, "o315": "0"}
     text += ".ic " + " ".join(f"v({node})={level}" for node, level in levels.items()) + "\n"
     text += decks.oscillator_chain("vtune", ("band0", "band1", "band2"), loads="blocks")
