@@ -30,9 +30,10 @@ xload_p180 p180 vdd 0 bench_stage
 xload_p270 p270 vdd 0 bench_stage
 xload_pdiv pdiv vdd 0 bench_stage
 
-* The ring runs fast for about 40 ns after en, so ten periods are taken from 100 ns on.
+* The tuning current settles slowly on the gate load of the wide mirror: at tt the ring still ran 1.6%
+* fast 50 ns after en, so ten periods are taken from 400 ns on.
 .option method=trap klu
-.tran 5p 125n 0 20p
-.meas tran ten_periods trig v(p0) val={vdd/2} td=100n rise=1 targ v(p0) val={vdd/2} td=100n rise=11
+.tran 5p 420n 0 20p
+.meas tran ten_periods trig v(p0) val={vdd/2} td=400n rise=1 targ v(p0) val={vdd/2} td=400n rise=11
 .meas tran f_high_mhz param='10 / ten_periods / 1e6'
 .end

@@ -1,0 +1,5 @@
+# osc bench: the ring measured while its tuning current still settled
+
+- The first osc deck took ten periods of p0 from 100 ns, 50 ns after en, as the tuning bench's note on the start transient allowed for the first ring. On the ring re-sized for its drawn wiring it gave 996.8 MHz at tt, while the tuning bench's window at band 7 and 1.25 V gave 973.5 MHz on the same extracted ring.
+- A run of the same deck to 420 ns (tt, extracted) gave 981.5 MHz for ten periods from 400 ns, so the ring still ran 1.6% fast at 100 ns. The tuning mirror's output pfet is now 960 um wide, and its gate load slows the settling of td.
+- Fix: the osc deck takes its ten periods from 400 ns. A run takes about three times as long (13 minutes at tt on a loaded machine).
