@@ -21,10 +21,10 @@ STAGE = {
 }
 TUNE = {
     "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 172, 1, 43, False),
-    "pt1": (P, 6, 1, 1, False), "pt2": (P, 6, 1, 1, False),
-    "tdio": (P, 40, 0.5, 20, False), "tune": (P, 480, 0.5, 240, False),  # tune: each half of 960
-    "ndio": (N, 2, 1, 1, False), "nsink": (N, 10, 1, 5, False), "nmin": (N, 4, 1, 2, False),
-    "lim": (N, 12, 1, 6, False), "vin": (N, 10, 0.5, 2, True),
+    "pt1": (P, 15, 1, 3, False), "pt2": (P, 15, 1, 3, False),
+    "tdio": (P, 72, 0.5, 36, False), "tune": (P, 480, 0.5, 240, False),  # tune: each half of 960
+    "ndio": (N, 2, 1, 1, False), "nsink": (N, 18, 1, 9, False), "nmin": (N, 8, 1, 4, False),
+    "lim": (N, 22, 1, 11, False), "vin": (N, 18, 0.5, 4, True),
     "vip": (P, 16, 0.5, 4, True), "vir": (P, 16, 0.5, 4, True),
 }
 START = {"ibp": (P, 0.84, 0.15, 1, False), "irp": (P, 1.68, 0.15, 1, False),
@@ -32,7 +32,7 @@ START = {"ibp": (P, 0.84, 0.15, 1, False), "irp": (P, 1.68, 0.15, 1, False),
 DECODER_P = (P, 0.84, 0.15, 1, False)
 DECODER_P3 = (P, 1.26, 0.15, 1, False)      # three in series
 DECODER_N = (N, 0.42, 0.15, 1, False)
-RESISTORS = {"rdegp": 60, "rdegn": 30, "ren": 59}  # res_high_po, 1 um wide, length in um
+RESISTORS = {"rdegp": 24, "rdegn": 16.8, "ren": 59}  # res_high_po, 1 um wide, length in um
 CAPS = {"crail": 16, "cen": 5}                      # cap_mim_m3_1, square side in um
 # Bank units: MIM side and switch width (um), unit 1 first.
 BANK = [(5.82, 4.23), (5.42, 3.68), (5.06, 3.2), (4.72, 2.78), (4.4, 2.42), (4.1, 2.1), (3.82, 1.83)]
