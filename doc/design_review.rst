@@ -114,12 +114,14 @@ as it then stood, and each held.
      - Each band's reach must cover the selection error plus the measured supply and temperature drift, with R1
        rescaled to keep the bandwidth. The logic bench gets a run that calibrates at one extreme and relocks at the
        other.
-     - Open (pending, review_S1). Bench ``logic`` has the drift cases on tt, ss and ff (calibration at -40 C and
-       1.89 V, relocks at 105 C and 1.71 V), kept as listed misses while they fail. A loaded-ring sweep at the typical models (band 6, 0.85 V, outside CI) gave
-       868.8 MHz at 1.80 V and 27 C, 867.7 MHz at 1.71 V, and 896.1 MHz at 1.80 V and 105 C, so the supply moves
-       the ring by 0.1% and a warm-up from 27 to 105 C by 3.1%, on the schematic. At ss_hot a band reaches only 11%
-       above its centre at 1.25 V (tuning bench), which leaves no room once 9.5% of selection and 2% of count error
-       are spent.
+     - Open (pending, reach_margin). The ring was drawn, extracted and re-sized (note "Ring: bank placed for
+       extraction and for the count at vpre"), and bench ``reach`` now prints, at every corner on the extracted ring, the reach of every serving
+       band from its count at vpre after drifting to the far end of temperature and supply on the same process,
+       against a target accepted 10% away plus one count (row ``reach_margin``), and the targets left unserved
+       (row ``reach_targets``). On the schematic with the drawn wiring standing in, the margin was +0.2 to +4.0% at
+       tt and +0.15 to +3.6% at ss_hot, but down to -1.7% at ff_cold, where the bottom of the window runs 29 to 34%
+       faster at 105 C and 1.71 V than at -40 C and 1.89 V. Bench ``logic`` keeps the drift cases on tt, ss and
+       ff (calibration at -40 C and 1.89 V, relocks at 105 C and 1.71 V), as listed misses while they fail.
    * - S2
      - A sweep after a loss of lock or a timeout runs with the tile clock open, so the tile sees a band near
        1.15 GHz at /1 or /2, or start-up's sw_rst_b cuts a high phase short.
@@ -174,12 +176,19 @@ against the netlists and the first loop's own figures.
        schematic, so range_high fails after extraction. Band 0 lies wholly below 400 MHz at tt.
      - binding rows, after layout
      - Draw the ring, measure every band extracted at every corner, then place the bank again.
-     - Not built yet: the ring's layout (pending, layout and ring_extraction).
+     - The ring is drawn by ``layout/ring.py`` and every bench of the clock generator simulates its extraction.
+       The first drawn ring ran at 0.82 (band 0) to 0.58 (band 7) of its schematic, because each node carries
+       about 46 fF of drawn wiring against the 5 fF estimate. The stages, the V-to-I and the bank were re-sized
+       twice and drawn again. Benches ``tuning`` (range_low, range_high, band_overlap) and ``osc`` (ring's own
+       configuration, ring_range_high) on the extracted ring.
    * - L2
      - The pfet half of the V-to-I is referenced to vdd, so the top of band 7 moves 3.8% from 1.71 to 1.89 V.
      - drift, spur
      - Reference the V-to-I to the bias and print the supply pushing.
-     - Not built yet: goes with the ring's layout (pending, review_S1 and layout).
+     - The low half of the V-to-I is a degenerated pfet pair that compares vtune with the bias's nfet diode, so
+       no tuning current depends on vdd directly. Bench ``reach`` prints the pushing at 0.45, 0.85 and 1.25 V.
+       Row ``supply_pushing`` (at most 2% at 0.85 V from 1.71 to 1.89 V) is still missed at 3.2 to 4.1% on the
+       schematic, because the tuning mirror sits near triode at 1.71 V (pending).
    * - L3
      - ref_spur came from the vtune ripple through a narrow-band FM formula, not from the ring's phase.
      - figure
