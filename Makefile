@@ -20,10 +20,14 @@ unit:
 	$(PYTHON) -m pytest -q
 
 # The ring is simulated from its drawn layout, so its netlist comes first.
+# The ring's own configuration runs beside the clock generator's, and its report follows.
 signoff: netlist
 	@echo "pending items (signoff/pending):"; cat signoff/pending
-	signoff run signoff/ring.toml
-	signoff run $(CONFIG)
+	@signoff run signoff/ring.toml > build/ring_signoff.log 2>&1 & ring=$$!; \
+	  signoff run $(CONFIG); clockgen=$$?; \
+	  wait $$ring; ring_status=$$?; \
+	  echo "signoff run signoff/ring.toml:"; cat build/ring_signoff.log; \
+	  test $$clockgen -eq 0 && test $$ring_status -eq 0
 
 # The clock generator's benches simulate signoff's extraction of the ring with its fingers merged
 netlist: layout

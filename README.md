@@ -29,7 +29,7 @@ controller is synthesisable SystemVerilog under `rtl/`, clocked by the reference
 | pfd | `spice/pfd.spice` | Tri-state PFD with a reset delay, clear input and the `late` flag |
 | cp | `spice/cp.spice` | Current-steering pump, (code + 1) x 12 uA, replica amplifier, hold preset to vpre |
 | lf | `spice/lf.spice` | Third-order passive filter in res_high_po and cap_mim_m3_1 |
-| ring | `spice/ring.spice` | Four pseudo-differential stages with latches, V-to-I starving, eight bands |
+| ring | `spice/ring.spice`, drawn by `layout/ring.py` | Four pseudo-differential stages with latches, V-to-I starving referenced to the bias, eight bands |
 | phbuf | `spice/phbuf.spice` | Full-swing phase buffers, equal loads on every ring node |
 | div | `spice/div.spice` | TSPC programmable divider, N = 8 + n |
 | swbox | `spice/swbox.spice` | Phase multiplexer and /1, /2, /4 post-divider, retimed in the oscillator domain |
@@ -112,6 +112,28 @@ are in `doc/plots/tuning_tt.png` and the settling run at tt with the model's res
 The noise budget, the quadrature mismatch run, the controller's flow and the ring's layout have no bench yet and
 stand on the pending list with every other miss.
 
+## Layout of the ring
+
+The ring with its band bank is drawn by `layout/ring.py` on klayout.db, from plain shapes on the kit's layers, with
+every net wired in the script. `make layout` writes `build/gds/ring.gds`, which is built in CI and never committed.
+The four stage tiles are turned by quarter turns around the centre and joined by links of equal length, and each
+bank sits beside its node, so the eight ring nodes carry the same wiring within 3%. The ring's own configuration,
+`signoff/ring.toml`, checks it in the kit's KLayout deck and Magic's rules, matches it in Netgen, extracts it with
+capacitance only and runs bench `osc` (band 7 at the top of the control window, with the phase buffers as loads) on
+the extraction. The drawn ring measures 93,464 um2 (DRC check of `signoff run signoff/ring.toml` on the ring as now
+drawn). The layout is in `doc/plots/ring_layout.png`, written by `make layout-plot`.
+
+Every bench of `signoff/clockgen.toml` simulates the ring's extraction. Magic writes every gate finger as a
+transistor of its own, which made the ring four times slower to simulate than its schematic, so `make netlist` merges
+parallel fingers into one device with nf (`scripts/merge_fingers.py`) and the configuration names that netlist as the
+ring's extraction. On the first drawn ring this took 600 transistors to 171, and an `osc` deck at tt ran in 29 s
+instead of 65 s with the same frequency (704.44 against 704.43 MHz).
+
+The first drawn ring ran at 0.82 (band 0) to 0.58 (band 7) of its schematic, because each node carries about 46 fF of
+drawn wiring against the 5 fF estimate. The stages, the V-to-I and the bank were re-sized twice from that
+measurement and drawn again (the notes "Extracted ring against its schematic" and "Ring: bank placed for extraction
+and for the count at vpre").
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of
@@ -147,9 +169,11 @@ bench while designing.
 | Folder | Contents |
 |---|---|
 | `spice/` | the blocks and the top level |
+| `layout/` | the ring's klayout.db script and its device drawing |
 | `rtl/` | the controller, one module a file, and the generated pump-code table |
 | `model/` | the loop model: Verilog-A oscillator, digital stand-ins, the d_cosim wrapper, the model and loop benches, the pump-table generator |
 | `benches/` | command benches: Python drivers that write plain ngspice decks, the logic bench and reset test, and the bench's drive and load cells |
+| `scripts/` | plots, and the merge of the extracted ring's fingers |
 | `clockgen/` | measurement code shared by the benches (edges, frequency, phase error, tones, pump curves, switching phases) and the deck pieces |
 | `signoff/` | the configuration, the specification's rows (unchanged copies), the pending list |
 | `tests/` | unit tests, the controller's Icarus self-test in `tests/rtl/`, model parameters in `tests/cases/`, planted faults in `tests/faults/` |
