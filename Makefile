@@ -65,7 +65,7 @@ pump-table: deps
 
 tuning-plot: deps
 	signoff sim $(CONFIG) tuning --corner $(CORNER)
-	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUN)/tuning.csv doc/plots/tuning_$(CORNER).png "Tuning bench at $(CORNER), schematic with wire estimates"
+	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUN)/tuning.csv doc/plots/tuning_$(CORNER).png "Tuning bench at $(CORNER), extracted ring"
 
 # Whole transistor loop at ff_cold, timed (R8 of the design review): the ten-cycle bench
 timing: deps
