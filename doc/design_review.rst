@@ -65,8 +65,9 @@ First review
      - The divider loaded p0 alone, skewing quadrature by about 17 ps.
      - binding row
      - The divider is clocked from pdiv on the 45 deg path, and the other odd phases carry equal dummies.
-     - Bench ``spacing`` at tt with the real switch box and divider as loads, mismatch off. The quadrature row with
-       mismatch is pending.
+     - Bench ``spacing`` at tt with the real switch box and divider as loads, mismatch off. Bench ``quad`` runs the
+       quadrature row with ten mismatch samples at every corner. The ring's own crossings lie within 3 ps of even
+       quarters, but the phase buffers' duty error reaches 33 ps in one pair, so the row is missed (pending).
    * - R8
      - A 2 us transistor lock run takes 38 to 75 minutes a corner.
      - bench
