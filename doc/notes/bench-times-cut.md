@@ -53,13 +53,14 @@ The changed benches at the other corners (wall time equals CPU time here, with o
 | switch, CPU | 22.5 min | 19.5 min | 29.3 min |
 | swreset, CPU | 8.0 min | 8.8 min | 12.9 min |
 | sweepcount, CPU | 4.7 min | 4.5 min | 5.9 min |
-| divider, CPU | 13.2 min | see below | see below |
+| divider, CPU | 13.2 min | 13.0 min | 11.8 min |
 
 The figures did not move beyond the last digit. At tt, ss_hot and ff_cold the switch bench gave min_phase_pct 47.66,
 47.44 and 48.01 with eight landing positions in every retimed case (47.7, 47.4 and 48.0 before). swreset gave 30, 26
 and 38 tile-clock edges after en and no output before en (the same before), with the clear 61.1, 80.6 and 44.9 ns
 after sw_rst_b. sweepcount gave 5, 4 and 6 fb edges and no count error (the same before), and vtune 0.836 V at tt as
-before. The divider gave 1232 MHz as the fastest rate and no miscount at tt, and spacing gave 1.39 ps (1.4 before).
+before. The divider gave 1232, 1011 and 1441 MHz as the fastest rate and no miscount (the same before), and spacing gave
+1.39 ps at tt (1.4 before).
 
 ## Left as they were
 
