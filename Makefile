@@ -36,7 +36,7 @@ netlist: layout
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ring.spice build/netlist/ring.spice
 
 # Typical lock run and its plot, with the model's curve beside the settling run's
-lock: deps
+lock: deps netlist
 	signoff sim $(CONFIG) loop --corner $(CORNER); \
 	  test -s $(LOOP_RUN)/model_errors.txt || { echo "the loop bench left no comparison"; exit 1; }
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png
@@ -47,7 +47,7 @@ MODEL_PARAMS := build/model_params
 DRIFT_COLD := --at temp=-40 --at vdd=1.89 --at table_only=1
 DRIFT_HOT := --at temp=105 --at vdd=1.71 --at table_only=1
 
-model-cases: deps
+model-cases: deps netlist
 	mkdir -p $(MODEL_PARAMS)
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim $(CONFIG) model --corner $$corner; \
@@ -63,12 +63,12 @@ model-cases: deps
 pump-table: deps
 	$(PYTHON) model/pump_table.py
 
-tuning-plot: deps
+tuning-plot: deps netlist
 	signoff sim $(CONFIG) tuning --corner $(CORNER)
 	$(PYTHON) scripts/plot_tuning.py $(TUNING_RUN)/tuning.csv doc/plots/tuning_$(CORNER).png "Tuning bench at $(CORNER), extracted ring"
 
 # Whole transistor loop at ff_cold, timed (R8 of the design review): the ten-cycle bench
-timing: deps
+timing: deps netlist
 	time signoff sim $(CONFIG) cycles --corner ff_cold
 
 # Controller synthesis: Yosys must read it, and no latch may be inferred

@@ -44,73 +44,80 @@ divider on its own, so the band sweep can count fb with the filter held.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (and so of `signoff run signoff/clockgen.toml`) on a clean clone
-of commit 1f818e5, at the sign-off's corners tt (1.80 V, 27 C), ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold
-(ff, 1.89 V, -40 C, low R and C). The transistor figures are from the schematic, with estimated junction areas and
-wire loads and no layout. Nothing is extracted yet. The model figures come from the loop model fitted at that corner
-to block benches run in the same bench, and the settling run is the split form (behavioural oscillator and divider
-fitted in the same bench, around the transistor bias, PFD, pump and filter). The ten-cycle run has every block on
-transistors.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 63cf4ba, at the sign-off's corners tt
+(1.80 V, 27 C), ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The ring is
+its extracted layout (capacitance only) in every bench, and the other blocks are schematics with estimated junction
+areas and wire loads. The model figures come from the loop model fitted at that corner to block benches run in the
+same bench, and the settling run is the split form (behavioural oscillator and divider fitted in the same bench,
+around the transistor bias, PFD, pump and filter). The ten-cycle run has every block on transistors. Misses are in
+bold, and each stands on the pending list with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 226.6 | 200.5 | 233.0 | tuning, schematic |
-| range_high (MHz) | at least 800 | 1193 | 995.2 | 1376 | tuning, schematic |
-| band_overlap (%) | at least 5 | 24.3 | 6.4 | 55.1 | tuning, schematic |
-| glitch_free (%) | at least 45 | 47.7 | 47.4 | 48.0 | switch, schematic |
-| lock_start (ps) | at least 2000 | 3145 | 2982 | 3091 | loop, split form |
-| lock_typical, lock_every_corner (ps) | at most 1000 | 22.9 | 43.1 | 9.7 | loop, split form |
-| static_phase_error (ps), stretch | at most 100 | 15.7 | 38.0 | 6.9 | loop, split form |
-| model_agreement (%) | at most 20 | 12.3 | 14.7 | 14.5 | loop, model against split form |
-| cycle_count | 0 | 0 | 0 | 0 | cycles, schematic |
-| cycle_correction (mV) | at least 1 | 9.5 | 16.7 | 3.4 | cycles, schematic |
-| ref_spur (dBc) | at most -35 | -44.9 | -42.9 | -42.1 | cycles, schematic (from the pdiv edge phase) |
-| power (mW), tile clock into 100 fF | at most 14 | 4.65 | | | cycles, schematic |
-| relock (us), worst of 72 N steps | at most 2 | 0.64 | 0.80 | 0.62 | model |
-| cold_start (us) | at most 20 | 11.22 | 11.36 | 10.08 | model |
-| phase_margin (deg), every N and serving band | at least 45 | 48.6 | 50.9 | 52.7 | model |
-| loop_bandwidth (MHz), every N and serving band | 2 to 5 | 3.19 to 4.48 | 2.79 to 3.63 | 2.74 to 3.42 | model |
-| logic_bench (failures) | 0 | 1, see below | | | logic, model (no corner) |
+| range_low (MHz) | at most 400 | 267.7 | 235.0 | 295.7 | tuning, extracted ring |
+| range_high (MHz) | at least 800 | 1081 | 868.1 | 1260 | tuning, extracted ring |
+| band_overlap (%) | at least 5 | 32.7 | 11.7 | 52.2 | tuning, extracted ring |
+| quadrature (ps), worst of ten samples | at most 10 | **20.2** | **19.3**, one sample stopped | **22.7** | quad, extracted ring with mismatch |
+| glitch_free (%) | at least 45 | 47.8, **bench stopped** | 47.4 | 48.1, **bench stopped** | switch, extracted ring |
+| lock_start (ps) | at least 2000 | 3548 | 3729 | 3176 | loop, split form |
+| lock_typical, lock_every_corner (ps) | at most 1000 | 9.2 | 12.0 | 11.3 | loop, split form |
+| static_phase_error (ps), stretch | at most 100 | 8.5 | 12.0 | 9.5 | loop, split form |
+| model_agreement (%) | at most 20 | 4.5 | 2.8 | 11.1 | loop, model against split form |
+| cycle_count | 0 | 0 | 0 | 0 | cycles, extracted ring |
+| cycle_correction (mV) | at least 1 | 7.9 | 68.5 | 5.5 | cycles, extracted ring |
+| ref_spur (dBc) | at most -35 | **-29.8** | **-24.9** | -41.9 | cycles, extracted ring (from the pdiv edge phase) |
+| power (mW), tile clock into 100 fF | at most 14 | 8.01 | 7.33 | 8.70 | cycles, extracted ring |
+| relock (us), worst of 72 N steps | at most 2 | 0.56 | 0.84 | **3.5** | model |
+| cold_start (us) | at most 20 | 11.02 | 11.10 | **29.66** | model |
+| phase_margin (deg), every N and serving band | at least 45 | 47.5 | 49.4 | 50.1 | model |
+| loop_bandwidth (MHz), every N and serving band | 2 to 5 | 2.05 to 4.43 | **1.98** to 3.67 | 2.50 to 4.05 | model |
+| logic_bench (failures) | 0 | 0 | | | logic, model (no corner) |
 | logic_cases | at least 5 | 12 | | | logic, model (no corner) |
 | reset_known (unknown bits) | 0 | 0 | | | reset, Icarus |
 | reset_checked (bits) | at least 1 | 2160 | | | reset, Icarus |
+
+The drawn ring alone (`signoff run signoff/ring.toml`, in the same run) ended SIGNOFF PASS: DRC clean in both decks,
+LVS matched, the layout fault caught, and ring_range_high from bench `osc` on the extraction at 1082.5, 867.5 and
+1272.1 MHz at tt, ss_hot and ff_cold (at least 800).
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| lock_worst_band (ps) | at most 1000 | 30.0 (N = 9, band 3) | 43.1 (N = 16, band 7) | 2.1 (N = 8, band 1) | loop, split form |
-| filter_margin (deg) | at least 45 | 48.9 | 46.5 | 47.9 | filter, schematic and measured Kvco |
+| lock_worst_band (ps) | at most 1000 | 24.0 | 39.0 | 3.0 | loop, split form |
+| filter_margin (deg) | at least 45 | 47.4 | 57.3 | 48.5 | filter, schematic filter and measured Kvco |
 | late_threshold (ps) | at most 1000 | 750 | 900 | 650 | pfdlate, schematic |
 | late_flag | 0 | 0 | 0 | 0 | pfdlate, schematic |
-| divider_rate (miscounts) | 0 | 0 | 0 | 0 | divider, schematic |
 | pump_walk (mV) | at most 100 | 31.9 | 74.1 | 27.3 | pump, schematic |
 | pump_current_error (%) | at most 8 | 3.5 | 4.1 | 2.7 | pump, schematic |
 | pump_mismatch (%) | at most 5 | 2.9 | 3.2 | 3.3 | pump, schematic |
-| quadrature_systematic (ps) | at most 10 | 1.4 | | | spacing, schematic, mismatch off |
+| quadrature_systematic (ps) | at most 10 | 3.5 | | | spacing, extracted ring, mismatch off |
 | bias_settling (us) | at most 0.5 | 0.09 | 0.17 | 0.10 | bias, schematic |
 | preset_spread (mV) | at most 10 | 0.04 | 2.31 | 0.0001 | preset, schematic |
-| reset_quiet | 0 | 0 | 0 | 0 | swreset, schematic |
-| reset_release | at least 10 | 30 | 26 | 38 | swreset, schematic |
-| sweep_counts | at least 4 | 5 | 4 | 6 | sweepcount, schematic |
-| sweep_count_exact | 0 | 0 | 0 | 0 | sweepcount, schematic |
+| reset_quiet | 0 | 0 | 0 | 0 | swreset, extracted ring |
+| reset_release | at least 10 | 32 | 26 | 37 | swreset, extracted ring |
+| sweep_counts | at least 4 | 5 | 4 | 7 | sweepcount, extracted ring |
+| sweep_count_exact | 0 | 0 | 0 | 0 | sweepcount, extracted ring |
+| reach_targets | 0 | 0 | 0 | 0 | reach, extracted ring |
+| reach_margin (%) | at least 0 | **-3.6** | **-2.3** | **-6.4** | reach, extracted ring |
+| supply_pushing (%) | at most 2 | **3.5** | **4.5** | **4.0** | reach, extracted ring |
+| divider_rate (miscounts) | 0 | 0 | 0 | 0 | divider, schematic, at 1.2 times the extracted ring's fastest (1336, 1054, 1568 MHz) |
 
 The logic bench ran twelve scenarios around the loop model (cold start at each corner's fit, N steps with register
 writes and a loss of lock, a calibration that can't succeed, a steady 1.5 ns error, a band that serves by count but
-can't reach, a timeout into cal_fail, resets in a sweep and in a relock, and drift on tt, ss and ff). In that run one
-check of the steady-error case failed, because the case sat on a band at the edge of acceptance. The case was moved
-to an N whose bands hold for a count one edge either way, and the case alone then passed (the Controller document,
-section Verification). The three drift cases are listed misses, printed apart as drift_failures (5), until the band
-bank is placed again from the extracted ring.
+can't reach, a timeout into cal_fail, resets in a sweep and in a relock, and drift on tt, ss and ff), with no
+failure. Its model parameters in `tests/cases/` and the pump-code table are still those of the schematic ring, and
+the three drift cases are listed misses, printed apart as drift_failures (5), until they are generated again from the
+extracted ring.
 
-The model uses one pump-code table by N and band (codes 1 to 3), generated from the model's own fits at the three
-corners, and the bands are accepted within 10% of 6N. The ring's gain at the band that serves N = 16, taken at the
-lock voltage, is 457 MHz/V at tt, 394 MHz/V at ss_hot and 602 MHz/V at ff_cold (loop bench). The tuning curves at tt
-are in `doc/plots/tuning_tt.png` and the settling run at tt with the model's response beside it in
-`doc/plots/lock_tt.png`, both from the same run, written by `scripts/plot_tuning.py` and `scripts/plot_lock.py`.
+The ring's gain at the band that serves N = 16, taken at the lock voltage, is 394 MHz/V at tt, 231 MHz/V at ss_hot
+and 520 MHz/V at ff_cold (loop bench). The misses on the extracted ring (ref_spur, loop_bandwidth at ss_hot, relock
+and cold start at ff_cold, reach and pushing) are described in the note "Loop rows on the extracted ring" and on the
+pending list. The tuning curves at tt on the extracted ring are in `doc/plots/tuning_tt.png` (from the same run), and the settling run at tt with the model's response
+beside it in `doc/plots/lock_tt.png` is from the schematic ring's run of commit 1f818e5. Both are written by
+`scripts/plot_tuning.py` and `scripts/plot_lock.py`.
 
-The noise budget, the quadrature mismatch run, the controller's flow and the ring's layout have no bench yet and
-stand on the pending list with every other miss.
+The noise budget and the controller's flow have no bench yet and stand on the pending list with every other miss.
 
 ## Layout of the ring
 
@@ -150,15 +157,17 @@ loop_bandwidth at 7.3 MHz and phase_margin at 31.8 deg). The whole run has not b
 
 ## Use
 
-Two commands do all the set-up on a fresh machine (Debian, with ngspice, Icarus, OpenVAF, Yosys, the kit under
-`$PDK_ROOT` and `signoff`):
+Two commands do all the set-up on a fresh machine (Debian, with ngspice, Icarus, OpenVAF, Yosys, Magic, Netgen, the
+kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE`, and `signoff`). Both draw and extract the
+ring first (`make netlist`):
 
 | Command | What it does |
 |---|---|
 | `make lock` | installs the Python packages, runs the loop bench at typical (settling run and model) and writes `doc/plots/lock_tt.png` |
-| `make test` | installs the Python packages, runs the unit tests, checks that Yosys synthesises the controller without latches, then `signoff run` on the whole configuration |
+| `make test` | installs the Python packages, runs the unit tests, checks that Yosys synthesises the controller without latches, then `signoff run` on the ring's configuration and the clock generator's, side by side |
 
-`.ci/run` installs what it uses and calls `make test`. Other targets: `make tuning-plot` writes the tuning curves of
+`.ci/run` installs what it uses and calls `make test`. Other targets: `make layout` writes the ring's GDS,
+`make layout-plot` its picture, `make tuning-plot` writes the tuning curves of
 a corner (`CORNER=ss_hot`), `make model-cases` runs the model bench at the three corners and the drift ends and
 writes the model's parameters into `tests/cases/`, `make pump-table` generates `rtl/pump_table.svh` from them,
 `make rtl-check` runs the synthesis check alone, and `signoff sim signoff/clockgen.toml BENCH --corner tt` runs one
