@@ -119,9 +119,9 @@ as it then stood, and each held.
        extraction and for the count at vpre"), and bench ``reach`` now prints, at every corner on the extracted ring, the reach of every serving
        band from its count at vpre after drifting to the far end of temperature and supply on the same process,
        against a target accepted 10% away plus one count (row ``reach_margin``), and the targets left unserved
-       (row ``reach_targets``). On the schematic with the drawn wiring standing in, the margin was +0.2 to +4.0% at
-       tt and +0.15 to +3.6% at ss_hot, but down to -1.7% at ff_cold, where the bottom of the window runs 29 to 34%
-       faster at 105 C and 1.71 V than at -40 C and 1.89 V. Bench ``logic`` keeps the drift cases on tt, ss and
+       (row ``reach_targets``). On the extracted ring the worst margin is -3.6, -2.3 and -6.4% at tt, ss_hot and ff_cold
+       (clean-clone run of commit 63cf4ba), because the bottom of the window runs up to about 30% faster at the
+       other end of temperature and supply. Bench ``logic`` keeps the drift cases on tt, ss and
        ff (calibration at -40 C and 1.89 V, relocks at 105 C and 1.71 V), as listed misses while they fail.
    * - S2
      - A sweep after a loss of lock or a timeout runs with the tile clock open, so the tile sees a band near
@@ -188,8 +188,8 @@ against the netlists and the first loop's own figures.
      - Reference the V-to-I to the bias and print the supply pushing.
      - The low half of the V-to-I is a degenerated pfet pair that compares vtune with the bias's nfet diode, so
        no tuning current depends on vdd directly. Bench ``reach`` prints the pushing at 0.45, 0.85 and 1.25 V.
-       Row ``supply_pushing`` (at most 2% at 0.85 V from 1.71 to 1.89 V) is still missed at 3.2 to 4.1% on the
-       schematic, because the tuning mirror sits near triode at 1.71 V (pending).
+       Row ``supply_pushing`` (at most 2% at 0.85 V from 1.71 to 1.89 V) is still missed at 3.5, 4.5 and 4.0%
+       at tt, ss_hot and ff_cold on the extracted ring, because the tuning mirror sits near triode at 1.71 V (pending).
    * - L3
      - ref_spur came from the vtune ripple through a narrow-band FM formula, not from the ring's phase.
      - figure
