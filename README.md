@@ -148,12 +148,15 @@ The project needs `signoff`, the sign-off command installed on the machine. It r
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands on the pending list, `signoff/pending`, which CI prints. This release is open.
 
-The clean-clone run of commit 1f818e5 ended SIGNOFF FAIL. The logic bench failed one check (above), so the logic
-fault could catch nothing, and the model's pump fit stopped with an error on a pump far from its nominal currents,
-so both pump faults ended in a crash rather than a missed row. Both were mended after that run: the fit now models
-the pump as measured (with the pump-code fault, `signoff sim signoff/clockgen.toml model --corner tt` then missed
-loop_bandwidth at 7.3 MHz and phase_margin at 31.8 deg). The whole run has not been repeated since. It took about
-100 minutes on 8 cores, which stands on the pending list as ci_time.
+`make test` runs `signoff/ring.toml`, the drawn ring alone, beside `signoff/clockgen.toml`.
+
+The clean-clone run of commit 63cf4ba (results above) ended SIGNOFF PASS for `signoff/ring.toml`. For
+`signoff/clockgen.toml` its spec check failed 12 of 43 items, because the rows that the extracted ring missed were
+not yet on the pending list when the run started. They were put there after the run with their figures and reasons,
+with no change to the design or the benches, and the whole run has not been repeated since. In that run the logic fault was caught by logic_bench (2 failures), the pump-steering fault by
+lock_typical (8779 ps at tt), and the layout fault by lvs in the ring's configuration. The pump-code fault was still
+running when this was written. The spec
+check took 78.6 minutes on 8 cores, which stands on the pending list as ci_time.
 
 ## Use
 
