@@ -154,8 +154,9 @@ The clean-clone run of commit 63cf4ba (results above) ended SIGNOFF PASS for `si
 `signoff/clockgen.toml` its spec check failed 12 of 43 items, because the rows that the extracted ring missed were
 not yet on the pending list when the run started. They were put there after the run with their figures and reasons,
 with no change to the design or the benches, and the whole run has not been repeated since. In that run the logic fault was caught by logic_bench (2 failures), the pump-steering fault by
-lock_typical (8779 ps at tt), and the layout fault by lvs in the ring's configuration. The pump-code fault was still
-running when this was written. The spec
+lock_typical (8779 ps at tt), and the layout fault by lvs in the ring's configuration. The pump-code fault moved loop_bandwidth
+to 7.21 MHz at tt, but signoff can't count that catch while the row already fails at ss_hot, so it stands on the
+pending list too. The whole run took 103 minutes, and the spec
 check took 78.6 minutes on 8 cores, which stands on the pending list as ci_time.
 
 ## Use
