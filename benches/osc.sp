@@ -30,10 +30,11 @@ xload_p180 p180 vdd 0 bench_stage
 xload_p270 p270 vdd 0 bench_stage
 xload_pdiv pdiv vdd 0 bench_stage
 
-* The tuning current settles slowly on the gate load of the wide mirror: at tt the ring still ran 1.6%
-* fast 50 ns after en, so ten periods are taken from 400 ns on.
+* The ring's start pulls the rail down, which kicks td and the bias line ib_ring through the wide mirror, and
+* the bias takes about 150 ns to recover: at tt the ring still ran 1.5% fast 50 ns after en. Ten periods are
+* taken from 200 ns on, where the period lies within 0.02% of its value at 400 ns.
 .option method=trap klu
-.tran 5p 420n 0 20p
-.meas tran ten_periods trig v(p0) val={vdd/2} td=400n rise=1 targ v(p0) val={vdd/2} td=400n rise=11
+.tran 5p 220n 0 20p
+.meas tran ten_periods trig v(p0) val={vdd/2} td=200n rise=1 targ v(p0) val={vdd/2} td=200n rise=11
 .meas tran f_high_mhz param='10 / ten_periods / 1e6'
 .end
