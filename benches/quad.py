@@ -12,17 +12,19 @@ from clockgen import decks, loop, measure, quadrature, spice  # noqa: E402
 
 PHASES = ("p0", "p90", "p180", "p270")
 TARGET = loop.N * loop.FREF
-TOLERANCE = 0.01          # frequency within 1% of 800 MHz
+SEARCH_TOLERANCE = 0.004  # the search lands within 0.4% of 800 MHz
+TOLERANCE = 0.01          # the measured run must lie within 1%
 FIRST_BAND = 5
 GAIN_GUESS = 0.6          # d ln f / d vtune (1/V) for the first step; the secant replaces it
 SKIP = 1e-9               # first cycle after the operating point
-BAND_WINDOW = 6e-9
-FINAL_WINDOW = 10e-9      # six whole cycles of the four phases at 800 MHz
-CORRECTIONS = 3
+BAND_WINDOW = 5.5e-9      # three edges down to 370 MHz
+SEARCH_WINDOW = 4e-9      # three periods at 750 MHz, enough for 0.1%
+FINAL_WINDOW = 6.5e-9     # four whole cycles of the four phases at 800 MHz
+CORRECTIONS = 4
 
 
 class Session:
-    """One ngspice process held open in pipe mode, so that every run of the search sees the same mismatch sample
+    """One ngspice process held open in pipe mode, so that every run of a search sees the same mismatch sample
     and the netlist is read once."""
 
     def __init__(self, where, deck, name):
@@ -80,9 +82,10 @@ class Session:
         self.log.close()
 
 
-def deck(where, vtune, band):
-    """The loaded ring as in the loop, enabled from the start, with band and vtune from sources that the search
-    alters between runs."""
+def deck(where, vtune, band, loads):
+    """The ring and phase buffer, enabled from the start, with band and vtune from sources that a search alters
+    between runs. The search loads the phases with the standard input stage ("stages"), the measurement with the
+    divider, switch box and tile buffer as in the loop ("blocks")."""
     text = spice.preamble(where, "quadrature at 800 MHz") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
     text += f"vtune tune_src 0 dc {vtune:.4f}\nrtune tune_src vtune 10k\n"
@@ -97,7 +100,9 @@ def deck(where, vtune, band):
     high = f"{0.5 * where.vdd:.3f}"
     levels = {"o0": "0", "o45": "0", "o90": "0", "o135": high, "o180": high, "o225": high, "o270": high, "o315": "0"}
     text += ".ic " + " ".join(f"v({node})={level}" for node, level in levels.items()) + "\n"
-    text += decks.oscillator_chain("vtune", ("band0", "band1", "band2"), loads="blocks")
+    # Both decks place the ring, the phase buffer and the bias first and in the same order, so one seed draws the
+    # same mismatch for them in both, and the loads after them draw their own.
+    text += decks.oscillator_chain("vtune", ("band0", "band1", "band2"), loads=loads)
     return text + ".end\n"
 
 
@@ -110,41 +115,54 @@ def mismatch_note(where):
     return f"mismatch off (seed {seed})"
 
 
+def tune(session, band, volts, points, window, tolerance, limit):
+    """Runs of one band from `volts`, with secant steps on vtune through the (volts, Hz) points so far, until the
+    ring runs within tolerance of the target; returns the last volts, frequency and edges."""
+    for _ in range(limit):
+        frequency, edges = session.run(band, volts, window)
+        points.append((volts, frequency))
+        print(f"# {session.name}: band {band}, {volts:.4f} V, {frequency / 1e6:.2f} MHz")
+        if abs(frequency / TARGET - 1) <= tolerance:
+            return volts, frequency, edges
+        volts = quadrature.secant(points, TARGET, loop.WINDOW)
+    raise measure.MeasureError(f"vtune search ended at {frequency / 1e6:.1f} MHz in band {band} after {limit} runs")
+
+
 def main():
     where = spice.corner()
     print(f"# {mismatch_note(where)}")
     vpre = loop.preset_voltage(where)
     print(f"# vpre {vpre:.4f} V")
 
-    session = Session(where, deck(where, vpre, FIRST_BAND), "quad")
+    # BAND AND VTUNE ON THE LIGHT LOAD
+    search = Session(where, deck(where, vpre, FIRST_BAND, "stages"), "quad_search")
     try:
-        # BAND AT VPRE
         band = FIRST_BAND
         at_vpre = {}
         while band is not None:
-            at_vpre[band] = session.run(band, vpre, BAND_WINDOW)[0]
+            at_vpre[band] = search.run(band, vpre, BAND_WINDOW)[0]
             band = quadrature.next_band(at_vpre, TARGET)
         print("# at vpre: " + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in sorted(at_vpre.items())))
-        band = quadrature.chosen_band(at_vpre, loop.N)
-        print(f"# band {band} as calibration stores it for N = {loop.N}")
-
-        # VTUNE FOR 800 MHZ
+        band, serves = quadrature.chosen_band(at_vpre, loop.N)
+        if serves:
+            print(f"# band {band} as calibration stores it for N = {loop.N}")
+        else:
+            # The operating-point start reads a few percent slow, so a band can fall just outside calibration's
+            # acceptance here and inside it after the sweep's longer run.
+            print(f"# band {band}, nearest by count, lies outside calibration's acceptance for N = {loop.N} in this reading")
         points = [(vpre, at_vpre[band])]
         volts = min(max(vpre + np.log(TARGET / at_vpre[band]) / GAIN_GUESS, loop.WINDOW[0]), loop.WINDOW[1])
-        for step in range(CORRECTIONS + 1):
-            frequency, edges = session.run(band, volts, FINAL_WINDOW)
-            points.append((volts, frequency))
-            print(f"# step {step}: {volts:.4f} V, {frequency / 1e6:.2f} MHz")
-            if abs(frequency / TARGET - 1) <= TOLERANCE:
-                break
-            volts = quadrature.secant(points, TARGET, loop.WINDOW)
-        else:
-            raise measure.MeasureError(f"vtune search ended at {frequency / 1e6:.1f} MHz in band {band} after "
-                                       f"{CORRECTIONS} corrections")
+        volts, frequency, _ = tune(search, band, volts, points, SEARCH_WINDOW, SEARCH_TOLERANCE, CORRECTIONS + 1)
     finally:
-        session.close()
+        search.close()
 
-    # SPACINGS
+    # SPACINGS WITH THE REAL LOADS
+    final = Session(where, deck(where, volts, band, "blocks"), "quad")
+    try:
+        volts, frequency, edges = tune(final, band, volts, points, FINAL_WINDOW, TOLERANCE, 2)
+    finally:
+        final.close()
+
     spacings = quadrature.quarter_spacings(edges)
     errors = quadrature.quarter_errors(spacings)
     worst, (cycle, quarter) = quadrature.worst_error(errors)

@@ -84,13 +84,16 @@ def next_band(frequencies, target, bands=8):
     return None if band == 0 else max(band - step, 0)
 
 
-def chosen_band(frequencies, n):
-    """Calibration's band for N from the bands measured at vpre."""
-    band = calibration_band(frequencies, n)
-    if band is None:
-        raise MeasureError(f"no measured band serves N = {n} at vpre: "
-                           + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in sorted(frequencies.items())))
-    return band
+def chosen_band(frequencies, n, accept_pct=12):
+    """Calibration's band for N from the bands measured at vpre, and whether its count lies inside calibration's
+    acceptance. The band nearest by count ratio is calibration's choice whenever any band serves, so a reading a
+    few percent off still gives a band instead of stopping the bench."""
+    if not frequencies:
+        raise MeasureError("the band choice needs one measured band")
+    if min(frequencies.values()) < 8 * 50e6 / 48:
+        raise MeasureError("a band runs too slowly to count one edge in the calibration's gate")
+    band = calibration_band(frequencies, n, accept_pct=10 ** 6)
+    return band, calibration_band({band: frequencies[band]}, n, accept_pct=accept_pct) == band
 
 
 def secant(points, target, window):

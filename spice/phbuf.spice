@@ -28,24 +28,27 @@ cw_z315 z315 vss 2f
 .subckt phbuf_pair vdd vss ia ib oa ob
 * A weak latch across the first inverters moves both edges to the crossing of the
 * complementary inputs, so the duty does not follow the ring's rail.
-xp1a ma ia vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; small load on the ring node
-xn1a ma ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; trip point below mid supply, the ring swings to its rail
+* A rising output comes from the first nfet pulling its node down against the latch pfet, so that
+* nfet and the latch set the quadrature error under mismatch. They are wide and the latch long.
+xp1a ma ia vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weaker than the nfet, duty near 50% at every corner
+xn1a ma ia vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sigma(Vt) about 9 mV and a fast fall against the latch; five times the old width costs about 8% of ring speed
 xp2a oa ma vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98 ; edges under 60 ps into the input stage and 4 fF
 xn2a oa ma vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; half the pfet, equal edges
-xp1b mb ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 ; small load on the ring node
-xn1b mb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; trip point below mid supply, the ring swings to its rail
+xp1b mb ib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weaker than the nfet, duty near 50% at every corner
+xn1b mb ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; sigma(Vt) about 9 mV and a fast fall against the latch; five times the old width costs about 8% of ring speed
 xp2b ob mb vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98 ; edges under 60 ps into the input stage and 4 fF
 xn2b ob mb vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; half the pfet, equal edges
 
 * LATCH
-xlpa ma mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about half the first inverter
-xlna ma mb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about half the first inverter
-xlpb mb ma vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about half the first inverter
-xlnb mb ma vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about half the first inverter
+* Twice the minimum length for matching. A stronger latch delays the flip and spreads it more.
+xlpa ma mb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for matching, a tenth of the first nfet's W/L
+xlna ma mb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for matching, a tenth of the first nfet's W/L
+xlpb mb ma vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for matching, a tenth of the first nfet's W/L
+xlnb mb ma vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for matching, a tenth of the first nfet's W/L
 
 * WIRE ESTIMATES
-cw_ma ma vss 1f
-cw_mb mb vss 1f
+cw_ma ma vss 2f
+cw_mb mb vss 2f
 cw_oa oa vss 2f
 cw_ob ob vss 2f
 .ends phbuf_pair

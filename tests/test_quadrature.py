@@ -124,10 +124,27 @@ def test_band_search_refuses_bad_readings():
 
 
 def test_chosen_band_is_calibrations_nearest():
-    assert quadrature.chosen_band({5: 760e6, 6: 910e6}, 16) == 5
-    assert quadrature.chosen_band({5: 700e6, 6: 840e6}, 16) == 6
+    assert quadrature.chosen_band({5: 760e6, 6: 910e6}, 16) == (5, True)
+    assert quadrature.chosen_band({6: 910e6, 5: 760e6}, 16) == (5, True)
+    assert quadrature.chosen_band({5: 700e6, 6: 840e6}, 16) == (6, True)
+    assert quadrature.chosen_band({6: 840e6, 5: 700e6}, 16) == (6, True)
+
+
+def test_a_reading_outside_the_acceptance_still_gives_the_nearest_band():
+    # Band 7 read at 707.5 MHz counts 84 against 96, 12.5% low, so calibration's 12% rule takes no band.
+    assert quadrature.chosen_band({6: 615e6, 7: 707.5e6}, 16) == (7, False)
+    assert quadrature.chosen_band({5: 600e6, 6: 1000e6}, 16) == (6, False)
+    assert quadrature.chosen_band({6: 1000e6, 5: 600e6}, 16) == (6, False)
+    assert quadrature.chosen_band({0: 1100e6}, 16) == (0, False)
+
+
+def test_band_choice_refuses_bad_readings():
     with pytest.raises(MeasureError):
-        quadrature.chosen_band({5: 600e6, 6: 1000e6}, 16)
+        quadrature.chosen_band({}, 16)
+    with pytest.raises(MeasureError):
+        quadrature.chosen_band({5: 700e6, 6: 1e6}, 16)
+    with pytest.raises(MeasureError):
+        quadrature.chosen_band({5: -700e6}, 16)
 
 
 def test_secant_lands_on_a_straight_line():
