@@ -14,13 +14,16 @@ PHASES = ("p0", "p90", "p180", "p270")
 TARGET = loop.N * loop.FREF
 SEARCH_TOLERANCE = 0.004  # the search lands within 0.4% of 800 MHz
 TOLERANCE = 0.01          # the measured run must lie within 1%
-FIRST_BAND = 5
+FIRST_BAND = 6
 GAIN_GUESS = 0.6          # d ln f / d vtune (1/V) for the first step; the secant replaces it
-SKIP = 1e-9               # first cycle after the operating point
-BAND_WINDOW = 5.5e-9      # three edges down to 370 MHz
-SEARCH_WINDOW = 4e-9      # three periods at 750 MHz, enough for 0.1%
-FINAL_WINDOW = 6.5e-9     # four whole cycles of the four phases at 800 MHz
+START = 1e-9              # the ring must give its first p0 edge by then
+# The rail starts a little off its running voltage after the operating point, so the period shrinks by about 2%
+# over the first 5 ns and then stays within 0.1%. Each window opens after that.
+BAND_SETTLE, BAND_WINDOW = 3e-9, 8e-9        # three edges down to 375 MHz
+SEARCH_SETTLE, SEARCH_WINDOW = 5e-9, 4e-9    # three periods at 750 MHz, enough for 0.1%
+FINAL_SETTLE, FINAL_WINDOW = 6e-9, 6.5e-9    # four whole cycles of the four phases at 800 MHz
 CORRECTIONS = 4
+SECANT_SPAN = 0.01        # volts between two runs for a slope
 
 
 class Session:
@@ -56,23 +59,25 @@ class Session:
             raise spice.SimulationError(f"'{text}' failed: {errors[:2]}; see {self.name}.log")
         return output
 
-    def run(self, band, vtune, window):
-        """A transient from the operating point at one band and vtune; the phases from SKIP to its end."""
+    def run(self, band, vtune, settle, window):
+        """A transient from the operating point at one band and vtune; the frequency and the phases' rising edges
+        in the window after settle."""
         for bit, high in enumerate(loop.bits3(band)):
             self.command(f"alter vband{bit} dc={self.where.vdd if high else 0:g}")
         self.command(f"alter vtune dc={vtune:.5f}")
-        self.command(f"tran 5p {SKIP + window:.4e} 0 20p")
+        stop = settle + window
+        self.command(f"tran 5p {stop:.4e} 0 20p")
         table = self.where.folder / f"{self.name}.txt"
         self.command(f"set wr_singlescale\nwrdata {table} {' '.join(f'v({phase})' for phase in PHASES)}")
         time, wave = measure.read_table(table, list(PHASES))
-        if time[-1] < SKIP + window * 0.999:
-            raise spice.SimulationError(f"the transient ended at {time[-1]:.4e} s, short of {SKIP + window:.4e} s")
+        if time[-1] < stop * 0.999:
+            raise spice.SimulationError(f"the transient ended at {time[-1]:.4e} s, short of {stop:.4e} s")
         first = measure.crossings(time, wave["p0"], self.where.vdd / 2)
-        if first.size == 0 or first[0] > SKIP:
-            raise measure.MeasureError(f"the ring did not start within {SKIP * 1e9:g} ns of the operating point")
-        inside = time >= SKIP
+        if first.size == 0 or first[0] > START:
+            raise measure.MeasureError(f"the ring did not start within {START * 1e9:g} ns of the operating point")
+        inside = time >= settle
         edges = [measure.crossings(time[inside], wave[phase][inside], self.where.vdd / 2) for phase in PHASES]
-        return measure.frequency(edges[0], SKIP, SKIP + window), edges
+        return measure.frequency(edges[0], settle, stop), edges
 
     def close(self):
         if self.process.poll() is None:
@@ -115,22 +120,27 @@ def mismatch_note(where):
     return f"mismatch off (seed {seed})"
 
 
-def tune(session, band, volts, points, window, tolerance, limit):
-    """Runs of one band from `volts`, with secant steps on vtune through the (volts, Hz) points so far, until the
-    ring runs within tolerance of the target; returns the last volts, frequency and edges."""
+def tune(session, band, volts, settle, window, tolerance, limit):
+    """Runs of one band from `volts` until the ring runs within tolerance of the target; returns the last volts,
+    frequency and edges. Steps use the secant through this session's last two runs, or the guessed gain where they
+    lie too close to give a slope."""
+    points = []
     for _ in range(limit):
-        frequency, edges = session.run(band, volts, window)
+        frequency, edges = session.run(band, volts, settle, window)
         points.append((volts, frequency))
         print(f"# {session.name}: band {band}, {volts:.4f} V, {frequency / 1e6:.2f} MHz")
         if abs(frequency / TARGET - 1) <= tolerance:
             return volts, frequency, edges
-        volts = quadrature.secant(points, TARGET, loop.WINDOW)
+        if len(points) > 1 and abs(points[-1][0] - points[-2][0]) >= SECANT_SPAN:
+            volts = quadrature.secant(points, TARGET, loop.WINDOW)
+        else:
+            volts = min(max(volts + np.log(TARGET / frequency) / GAIN_GUESS, loop.WINDOW[0]), loop.WINDOW[1])
     raise measure.MeasureError(f"vtune search ended at {frequency / 1e6:.1f} MHz in band {band} after {limit} runs")
 
 
-def main():
-    where = spice.corner()
-    print(f"# {mismatch_note(where)}")
+def run_at_target(where):
+    """Band chosen at vpre and vtune searched on the light load, then the phases with the real loads within 1% of
+    800 MHz: (band, volts, frequency, edges)."""
     vpre = loop.preset_voltage(where)
     print(f"# vpre {vpre:.4f} V")
 
@@ -140,7 +150,7 @@ def main():
         band = FIRST_BAND
         at_vpre = {}
         while band is not None:
-            at_vpre[band] = search.run(band, vpre, BAND_WINDOW)[0]
+            at_vpre[band] = search.run(band, vpre, BAND_SETTLE, BAND_WINDOW)[0]
             band = quadrature.next_band(at_vpre, TARGET)
         print("# at vpre: " + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in sorted(at_vpre.items())))
         band, serves = quadrature.chosen_band(at_vpre, loop.N)
@@ -149,19 +159,27 @@ def main():
         else:
             # The operating-point start reads a few percent slow, so a band can fall just outside calibration's
             # acceptance here and inside it after the sweep's longer run.
-            print(f"# band {band}, nearest by count, lies outside calibration's acceptance for N = {loop.N} in this reading")
-        points = [(vpre, at_vpre[band])]
+            print(f"# band {band}, nearest by count, lies outside calibration's acceptance for N = {loop.N} "
+                  "in this reading")
         volts = min(max(vpre + np.log(TARGET / at_vpre[band]) / GAIN_GUESS, loop.WINDOW[0]), loop.WINDOW[1])
-        volts, frequency, _ = tune(search, band, volts, points, SEARCH_WINDOW, SEARCH_TOLERANCE, CORRECTIONS + 1)
+        volts, frequency, _ = tune(search, band, volts, SEARCH_SETTLE, SEARCH_WINDOW, SEARCH_TOLERANCE,
+                                   CORRECTIONS + 1)
     finally:
         search.close()
 
-    # SPACINGS WITH THE REAL LOADS
+    # PHASES WITH THE REAL LOADS
     final = Session(where, deck(where, volts, band, "blocks"), "quad")
     try:
-        volts, frequency, edges = tune(final, band, volts, points, FINAL_WINDOW, TOLERANCE, 2)
+        volts, frequency, edges = tune(final, band, volts, FINAL_SETTLE, FINAL_WINDOW, TOLERANCE, 2)
     finally:
         final.close()
+    return band, volts, frequency, edges
+
+
+def main():
+    where = spice.corner()
+    print(f"# {mismatch_note(where)}")
+    band, volts, frequency, edges = run_at_target(where)
 
     spacings = quadrature.quarter_spacings(edges)
     errors = quadrature.quarter_errors(spacings)
