@@ -22,7 +22,7 @@ STAGE = {
 TUNE = {
     "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 172, 1, 43, False),
     "pt1": (P, 15, 1, 3, False), "pt2": (P, 15, 1, 3, False),
-    "tdio": (P, 60, 0.5, 30, False), "tune": (P, 480, 0.5, 240, False),  # tune: each half of 960
+    "tdio": (P, 56, 0.5, 28, False), "tune": (P, 480, 0.5, 240, False),  # tune: each half of 960
     "ndio": (N, 2, 1, 1, False), "nsink": (N, 18, 1, 9, False), "nmin": (N, 8, 1, 4, False),
     "lim": (N, 22, 1, 11, False), "vin": (N, 18, 0.5, 4, True),
     "vip": (P, 16, 0.5, 4, True), "vir": (P, 16, 0.5, 4, True),

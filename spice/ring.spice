@@ -22,8 +22,8 @@ xvin td vtune vsn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=
 xrdegn vsn vtl vss sky130_fd_pr__res_high_po w=1 l=16.8 ; about 5.6 kohm, high-side gain
 xlim vtl nb vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=6.38 as=6.38 pd=50.4 ps=50.4 ; limits the high side to 110 uA
 xnmin td nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3 ; 40 uA floor keeps the td pole fast
-xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=30 ad=17.4 as=17.4 pd=137 ps=137 ; l=0.5 for a small gate load on td; a sixteenth of the tuning mirror, which centres the bank between band 0 at ff_cold and band 7 at ss_hot on the extracted ring
-xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=480 ad=278 as=278 pd=2198 ps=2198 ; 16 times the tuning diode
+xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=28 ad=16.2 as=16.2 pd=128 ps=128 ; l=0.5 for a small gate load on td; a seventeenth of the tuning mirror, which centres the bank between band 0 at ff_cold and band 7 at ss_hot on the extracted ring
+xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=480 ad=278 as=278 pd=2198 ps=2198 ; 17 times the tuning diode
 xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF rail decoupling
 
 * START CONTROL

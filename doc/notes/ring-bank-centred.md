@@ -16,3 +16,13 @@
 - Band 0 at ff_cold now counts 6.1% above N = 8 and band 7 at ss_hot 5.3% above the floor for N = 16. The reach
   margins improved from -2.33 and -6.42% but stay short, because the drift after calibration is set by the V-to-I's
   temperature behaviour at the window ends, which the diode doesn't change.
+- The phase buffer's wider first inverters then loaded every ring node more, and the two ends moved apart again.
+  The reach bench on the extracted ring with the new buffer gave, for two diode sizes (one run at each corner):
+
+| Tuning diode | Band 0 at vpre, ff_cold | Band 7 at vpre, ss_hot | Worst reach margin, ff_cold / ss_hot |
+|---|---|---|---|
+| 52 um | 447.5 MHz (11.9% above N = 8, outside the acceptance) | 771.9 MHz | -8.79 / -3.81% |
+| 56 um | 431.2 MHz (7.8% above) | 753.0 MHz (3.6% above 727) | -6.23 / -2.20% |
+
+- The diode went back to 56 um, which leaves 2.0% to the acceptance at ff_cold and 3.6% at ss_hot, and every target
+  is served at both corners.
