@@ -17,8 +17,8 @@ TOLERANCE = 0.01          # the measured run must lie within 1%
 FIRST_BAND = 6
 GAIN_GUESS = 0.6          # d ln f / d vtune (1/V) for the first step; the secant replaces it
 START = 1e-9              # the ring must give its first p0 edge by then
-# The rail starts a little off its running voltage after the operating point, so the period shrinks by about 2%
-# over the first 5 ns and then stays within 0.1%. Each window opens after that.
+# The ring starts a little off its running state after the operating point, so the period shrinks by about 2%
+# over the first 5 ns and then holds within 0.2%. Each window opens after that.
 BAND_SETTLE, BAND_WINDOW = 3e-9, 8e-9        # three edges down to 375 MHz
 SEARCH_SETTLE, SEARCH_WINDOW = 5e-9, 4e-9    # three periods at 750 MHz, enough for 0.1%
 FINAL_SETTLE, FINAL_WINDOW = 6e-9, 6.5e-9    # four whole cycles of the four phases at 800 MHz
