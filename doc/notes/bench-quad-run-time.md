@@ -12,9 +12,12 @@
   mismatch off, new phase buffer), and that drift moved single cycles' spacings by up to 4 ps. Every window now
   opens after the drift: band readings from 3 to 11 ns, search runs from 5 to 9 ns, the measurement from 6 to
   12.5 ns, where the periods agree within 0.2%.
-- A band reading from the operating-point start still runs a few percent slow. The bench takes the band nearest by
+- A band reading from the operating-point start still runs a few percent slow (band 7 at ss_hot, mismatch off: 707.5
+  MHz against 734.5 MHz in the reach bench, which reads 50 ns after a held start). The bench takes the band nearest by
   count to 6N, which is calibration's choice whenever any band serves, and says so when its count lies outside
-  calibration's 12% in this reading. It no longer stops there.
+  calibration's 12% in this reading. It no longer stops there. Where two bands lie near the same ratio either side of
+  800 MHz, the reading's offset can make it pick the other band than calibration would. The figure is still taken at
+  800 MHz.
 - A secant step uses only two runs of the same deck and window at least 10 mV apart, because a reading at vpre with
   a longer window once gave a slope of the wrong sign (tt, sample 5).
 - The spacing bench now runs the same search with mismatch off. It used to sweep all eight bands, fit five points of

@@ -8,3 +8,6 @@
 - We then held all eight ring nodes at one instant of a cycle (o135 high and about to fall, o0 low and about to rise, and their complements), with the high nodes at 0.7 vdd. That converged at tt and ss_hot, but at ff_cold the operating point again fell back to a transient operating point in samples 1 and 3, which ran for over 8 minutes before we stopped them. At ff_cold the ring's rail lies below 0.7 vdd (1.32 V), so the held nodes stood above the rail of the stages that drive them.
 - Fix: the high nodes are held at 0.5 vdd. The operating points of ff_cold samples 1 and 3 then converged by gmin stepping, and each run's first p0 edge came within 1 ns. The bench fails if it comes later.
 - The frequency depends on how the run starts, because the bias and the rail begin from the values of a ring that is not running. At band 5 and tt with seed 1, the held start settled at 758 MHz at 0.85 V after 150 ns. From the operating point the ring gave 754 MHz at 0.85 V with no node held, 760 MHz at 0.834 V with two nodes held and 752 MHz at 0.834 V with all eight held. The last lies nearest the held start, scaled by the measured gain of about 360 MHz/V. Within a run the frequency then moved by less than 0.2%. The spacing error scales with the period, so an error of 1% in frequency moves the figure by about 1%.
+- Later the ring was still seen to speed up by about 2% over the first 5 ns after the operating point, so every
+  window now opens 3 to 6 ns after it (note "Quadrature and spacing benches: search on a light load, measure once
+  with the real loads").

@@ -13,3 +13,9 @@ The phase buffer and the ring's sizes belong to their own blocks, so these are p
 - A differential first stage (a pair with a tail current, comparing ia with ib) would put the offset on one pair of devices that can be sized for matching while the ring node sees one gate.
 - Faster edges at the buffer inputs help in proportion, because the error is offset divided by slope.
 - Each change must be checked with the quadrature bench at all three corners and the spacing bench for the systematic part.
+
+## Outcome
+
+We widened the first stage and lengthened the latch (note "Phase buffer: sizing for quadrature under mismatch"). The
+quadrature bench then gave 5.62, 4.87 and 5.90 ps worst over ten samples at tt, ss_hot and ff_cold on the
+extracted ring.

@@ -73,7 +73,9 @@ below the reach bench's):
 Band 0 at ff_cold moved from 420.7 to 412.8 MHz (-1.9%). The bank was centred between band 0 at ff_cold and band 7
 at ss_hot, so about 3% more ring speed would centre it again. At ss_hot one sample (2) needed 1.222 V of the
 window's 1.25 V to reach 800 MHz in band 7, and six of ten read band 7 below calibration's 12% in the bench's
-own reading.
+own reading. The reach bench at ss_hot with the new buffer (mismatch off) reads band 7 at 734.5 MHz at vpre, which
+serves N = 16 (count 88 against 96), reaches 825.2 MHz at 1.25 V, and leaves a reach margin of -0.64% upwards
+(row reach_margin, still pending).
 
 Power at tt of the ring, buffer, divider, switch box and tile buffer near 800 MHz (quadrature deck with its real
 loads, mismatch off, 6 to 14 ns):
