@@ -13,11 +13,11 @@
 
 Each candidate drove the same recorded ring waveforms: the eight ring nodes of one run of the loaded ring with the
 first buffer and mismatch off (tt, band 6 at 0.86 V, 800.7 MHz; ss_hot, band 7 at 0.95 V, 798 MHz; ff_cold, band 5
-at 0.93 V, 810 MHz), played back through 200 ohm into the buffer alone with the standard input stage on each
-output. The tt recording was made without ngspice's HSPICE compatibility setting that signoff's start-up file
-sets, so its ring ran a few percent fast. It serves only to compare buffers. Seeds 1 to 14 drew the buffer's mismatch, and the table gives the
-spread (rms over seeds and quarters) of each quarter's mean error about its value at seed 0. The ring's own
-mismatch is not in it. Duty is that of p0 to p270 at seed 0.
+at 0.93 V, 810 MHz), played back through 200 ohm into the buffer alone with the standard input stage on each output.
+The tt recording was made without ngspice's HSPICE compatibility setting that signoff's start-up file sets, so its
+ring ran a few percent fast. It serves only to compare buffers. Seeds 1 to 12 or 1 to 14 drew the buffer's mismatch,
+and the table gives the spread (rms over seeds and quarters) of each quarter's mean error about its value at seed 0.
+The ring's own mismatch is not in it. Duty is that of p0 to p270 at seed 0.
 
 | Candidate | Random part (ps rms) | Duty tt (%) | Cost |
 |---|---|---|---|
