@@ -12,14 +12,24 @@ from clockgen import decks, measure, spice, switching  # noqa: E402
 TARGET = 800e6
 VTUNE = 0.85
 SWEEP_BANDS = (4, 5, 6, 7)
-RING_START = 1e-9
-RESET_END = 3e-9
-LEAD = 40e-9  # the ring runs fast for about 40 ns after ring_en
+# The ring speeds up for over 100 ns after ring_en while its tuning current settles, and then drifts slowly, so
+# the decks go on from a ring that has run that long: the sweep, then the chosen band alone, whose period is taken
+# just before the decks start from its end state.
+SWEEP_START = decks.RING_ENABLE + 80e-9
+BAND_SET = 1e-9
+SETTLE = 30e-9
+SETTLE_WINDOW = 16e-9
+RESET_END = 1e-9
+LEAD = 14e-9  # the tile clock opens about 9 ns after the release
 LATENCY = 8  # ring cycles from a control edge to the wrap that applies it, with margin
 # A case's k-th switch lands k/8 of a ring period on. Consecutive eighths keep their order when the ring drifts
 # from the sweep's frequency, up to 1.7% of a period per switch.
 OFFSET = 1 / 8
-LONG_RESET = 90e-9  # past the delayed clear at every corner (81 ns at ss_hot)
+# The long reset is held past the delayed clear, which is measured on the switch box alone at the same corner.
+CLEAR_FALL = 41e-9  # the delay node recharges fully first, which gives the longest delay
+CLEAR_STOP = CLEAR_FALL + 120e-9
+CLEAR_MARGIN = 5e-9
+STAND_INS = ("xload_p0.", "xload_p90.", "xload_p180.", "xload_p270.")  # the sweep's loads where the switch box sits
 CONTROLS = ("sel0", "sel1", "div0", "div1", "en", "sw_rst_b", "band0", "band1", "band2")
 GRAY = ((0, 0), (1, 0), (1, 1), (0, 1))  # (sel0, sel1) for p0, p90, p180, p270
 RATIO_CODE = {1: (0, 0), 2: (1, 0), 4: (1, 1)}  # (div0, div1)
@@ -120,7 +130,7 @@ class Plan:
         return self.time + self.wait
 
 
-def plans(band, period):
+def plans(band, period, long_reset):
     """The three decks. Every control moves one bit at a time, as the controller does, and a band change is
     made only under the safe ratio."""
     select = Plan("select", band, period)
@@ -148,7 +158,7 @@ def plans(band, period):
     for _ in range(3):
         reset.reset(True)
         reset.reset(False)
-    reset.reset(True, hold=LONG_RESET)
+    reset.reset(True, hold=long_reset)
     reset.reset(False)
     # N = 16 to 8 and back to 16 (four bands, about 2.1 times), with /2 in force as the safe ratio of /1
     reset.divide(2)
@@ -157,51 +167,126 @@ def plans(band, period):
     return [select, ratio, reset]
 
 
-def deck(where, plan):
-    """One plan on the ring, phase buffer, switch box and tile buffer. The divider plays no part in a switch, so
-    pdiv carries only the divider's input stage, as in the switch box reset bench."""
+CORE = ("xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
+        "xophbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
+        "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+        "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+        "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+        "xload_pdiv pdiv vdd 0 bench_stage\n")
+OUTPUT = "xswbox vdd 0 p0 p90 p180 p270 sel0 sel1 div0 div1 en sw_rst_b tck swbox\nxtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n"
+
+
+def deck(where, plan, state):
+    """One plan on the ring, phase buffer, switch box and tile buffer, from the settled ring's end state. The divider
+    plays no part in a switch, so pdiv carries only the divider's input stage, as in the switch box reset bench.
+    The ring's instance names are the sweep's, so that its nodes carry over."""
     vdd = where.vdd
     text = spice.preamble(where, f"switch bench, {plan.name} deck") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
     text += f"vtune tune_src 0 {VTUNE}\nrtune tune_src vtune 10k\n"
-    text += decks.level_source("ring_en", "ring_en", [(0, False), (RING_START, True)], vdd)
+    text += decks.level_source("ring_en", "ring_en", [(0, True)], vdd)
     for name in CONTROLS:
         text += decks.level_source(name, name, plan.levels[name], vdd)
-    text += ("xring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
-             "xphbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
-             "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
-             "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
-             "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
-             "xload_pdiv pdiv vdd 0 bench_stage\n"
-             "xswbox vdd 0 p0 p90 p180 p270 sel0 sel1 div0 div1 en sw_rst_b tck swbox\n"
-             "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
+    text += CORE + OUTPUT + spice.initial_conditions(state)
     return text + spice.control(f"tran 5p {plan.stop():.4e} 0 20p", f"switch_{plan.name}.txt",
-                                "v(tclk) v(p0) v(xswbox.rst_bd)")
+                                "v(tclk) v(p0) v(xswbox.rst_bd)",
+                                spice.snapshot(0.0, 1e-12, f"switch_{plan.name}_start.txt"))
+
+
+def clear_deck(where):
+    """The switch box alone with its phases held low: cleared, released, then sw_rst_b low until the delayed
+    clear acts."""
+    vdd = where.vdd
+    text = spice.preamble(where, "switch bench, delayed clear") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    for name in ("p0", "p90", "p180", "p270", "sel0", "sel1", "div0", "div1"):
+        text += decks.level_source(name, name, [(0, False)], vdd)
+    text += decks.level_source("en", "en", [(0, True)], vdd)
+    text += decks.level_source("sw_rst_b", "sw_rst_b", [(0, False), (RESET_END, True), (CLEAR_FALL, False)], vdd)
+    # nothing moves but the delay node's slow ramp, so a coarse step will do
+    return text + OUTPUT + spice.control(f"tran 5p {CLEAR_STOP:.4e} 0 500p", "switch_clear.txt", "v(xswbox.rst_bd)")
+
+
+def clear_delay(where):
+    time, wave = spice.simulate(where, clear_deck(where), "switch_clear", ["cleared_b"])
+    falls = measure.crossings(time, wave["cleared_b"], where.vdd / 2, "fall")
+    falls = falls[falls > CLEAR_FALL]
+    if falls.size != 1:
+        raise measure.MeasureError(f"the delayed clear acted {falls.size} times in {CLEAR_STOP * 1e9:.0f} ns, not once")
+    return float(falls[0] - CLEAR_FALL)
+
+
+def end_state(stop, table):
+    """Control lines that write every vector at stop. linearize refuses a step that rounds to more than its span,
+    so the step is a little short of it."""
+    return (f"setplot tran1\nlet lin-tstart = {stop - 1e-12:.9e}\nlet lin-tstop = {stop:.9e}\n"
+            f"let lin-tstep = 0.999e-12\nlinearize\nset wr_vecnames\nwrdata {table} all\n")
+
+
+@dataclass
+class HandOverSweep(decks.Sweep):
+    """The band sweep, which also writes every node at its end."""
+
+    def deck(self, where, name):
+        stop = self.times(len(self.settings) - 1)[2]
+        return super().deck(where, name).replace(".endc", end_state(stop, f"{name}_state.txt") + ".endc")
 
 
 def choose_band(where):
-    """The slowest swept band at or above the target at VTUNE, or the fastest one."""
-    # The ring is still speeding up by about 0.1% between 100 and 200 ns after ring_en, so the bands are
-    # measured near the middle of the decks' switching.
-    sweep = decks.Sweep([(band, VTUNE) for band in SWEEP_BANDS], settle=4e-9, window=10e-9,
-                        start=decks.RING_ENABLE + 80e-9)
+    """The slowest swept band at or above the target at VTUNE, or the fastest one, and the ring's state at the
+    sweep's end."""
+    sweep = HandOverSweep([(band, VTUNE) for band in SWEEP_BANDS], settle=4e-9, window=10e-9, start=SWEEP_START)
     frequencies, _, _ = sweep.run(where, "bands")
     for band, frequency in zip(SWEEP_BANDS, frequencies):
         print(f"# band {band}: {frequency / 1e6:.1f} MHz at {VTUNE} V")
     fast = [index for index, frequency in enumerate(frequencies) if frequency >= TARGET]
     index = fast[0] if fast else int(np.argmax(frequencies))
-    return SWEEP_BANDS[index], float(frequencies[index])
+    return SWEEP_BANDS[index], float(frequencies[index]), spice.read_snapshot(where.folder / "bands_state.txt")
+
+
+def settle(where, band, state):
+    """The loaded ring from the sweep's end, moved to the chosen band: its period over the last SETTLE_WINDOW, and
+    its end state without the loads that the switch box replaces."""
+    vdd = where.vdd
+    text = spice.preamble(where, "switch bench, ring at the chosen band") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += f"vtune tune_src 0 {VTUNE}\nrtune tune_src vtune 10k\n"
+    text += decks.level_source("ring_en", "ring_en", [(0, True)], vdd)
+    for bit in range(3):
+        text += decks.level_source(f"band{bit}", f"band{bit}", [(0, bool(SWEEP_BANDS[-1] >> bit & 1)),
+                                                                 (BAND_SET, bool(band >> bit & 1))], vdd)
+    text += decks.oscillator_chain("vtune", ("band0", "band1", "band2")) + spice.initial_conditions(state)
+    text += spice.control(f"tran 5p {SETTLE:.4e} 0 20p", "settle.txt", "v(p0)",
+                          spice.snapshot(0.0, 1e-12, "settle_start.txt") + end_state(SETTLE, "settle_state.txt"))
+    time, wave = spice.simulate(where, text, "settle", ["p0"])
+    spice.check_hand_over(state, spice.read_snapshot(where.folder / "settle_start.txt", row=0))
+    rises = measure.crossings(time, wave["p0"], vdd / 2, "rise")
+    period = 1 / measure.frequency(rises, SETTLE - SETTLE_WINDOW, SETTLE)
+    end = spice.read_snapshot(where.folder / "settle_state.txt")
+    end = {node: volts for node, volts in end.items() if not node.startswith(STAND_INS)}
+    if not any(node.startswith("xoring.") for node in end):
+        raise measure.MeasureError("the settled ring's end state holds no ring node")
+    return period, end
 
 
 def main():
     where = spice.corner()
-    band, frequency = choose_band(where)
+    with ThreadPoolExecutor(spice.workers(2)) as pool:
+        sweep = pool.submit(choose_band, where)
+        clear = pool.submit(clear_delay, where)
+        band, frequency, state = sweep.result()
+        delay = clear.result()
     spice.figure("ring_mhz", frequency / 1e6)
-    print(f"# ring at band {band}, {VTUNE} V")
-    decks_planned = plans(band, 1 / frequency)
+    period, state = settle(where, band, state)
+    print(f"# ring at band {band}, {VTUNE} V, {period * 1e12:.1f} ps once settled; delayed clear {delay * 1e9:.1f} ns "
+          "on the switch box alone")
+    decks_planned = plans(band, period, delay + CLEAR_MARGIN)
 
     def one(plan):
-        return spice.simulate(where, deck(where, plan), f"switch_{plan.name}", ["tclk", "p0", "cleared_b"])
+        name = f"switch_{plan.name}"
+        table = spice.simulate(where, deck(where, plan, state), name, ["tclk", "p0", "cleared_b"])
+        spice.check_hand_over(state, spice.read_snapshot(where.folder / f"{name}_start.txt", row=0))
+        return table
 
     with ThreadPoolExecutor(spice.workers(3)) as pool:
         tables = list(pool.map(one, decks_planned))
@@ -217,6 +302,9 @@ def main():
         ring_falls = measure.crossings(time, wave["p0"], half, "fall")
         times = [switch.time for switch in plan.switches]
         ends = times[1:] + [time[-1]]
+        ring_period = switching.steady_period(ring_rises, 0, times[0], count=8)
+        print(f"# {plan.name} deck: ring period {plan.period * 1e12:.1f} ps planned, {ring_period * 1e12:.1f} ps "
+              f"before the first switch, {np.median(np.diff(ring_rises[-9:])) * 1e12:.1f} ps at the end")
 
         # tile periods from the ring's own period on each side and the ratio in force
         old_ring, new_ring = [], []
