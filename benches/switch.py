@@ -303,6 +303,8 @@ def main():
         times = [switch.time for switch in plan.switches]
         ends = times[1:] + [time[-1]]
         ring_period = switching.steady_period(ring_rises, 0, times[0], count=8)
+        if ring_period is None:
+            raise measure.MeasureError(f"the ring did not run before the first switch of the {plan.name} deck")
         print(f"# {plan.name} deck: ring period {plan.period * 1e12:.1f} ps planned, {ring_period * 1e12:.1f} ps "
               f"before the first switch, {np.median(np.diff(ring_rises[-9:])) * 1e12:.1f} ps at the end")
 
