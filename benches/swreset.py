@@ -12,8 +12,10 @@ from clockgen import decks, measure, spice  # noqa: E402
 # The clear follows sw_rst_b by up to 81 ns (ss_hot), so the pulse is held past it.
 RESET_END = 120e-9
 RING_START = 130e-9
-EN_RISE = 190e-9
-STOP = 240e-9
+# A flop left set would reach the output within the enable path's 6.5 cycles of the selected clock, and the ring
+# makes about 20 cycles before en.
+EN_RISE = RING_START + 30e-9
+STOP = EN_RISE + 50e-9
 BAND = 5
 
 # Nothing oscillates before the ring starts, so the reset runs in a deck of its own with a coarse step, and the
