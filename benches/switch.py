@@ -12,9 +12,9 @@ from clockgen import decks, measure, spice, switching  # noqa: E402
 TARGET = 800e6
 VTUNE = 0.85
 SWEEP_BANDS = (4, 5, 6, 7)
-# The ring speeds up for over 100 ns after ring_en while its tuning current settles, and then drifts slowly, so
-# the decks go on from a ring that has run that long: the sweep, then the chosen band alone, whose period is taken
-# just before the decks start from its end state.
+# The ring starts fast and slows down for over 100 ns while its tuning current settles, so the decks go on from
+# a ring that has run that long: the band sweep, then the chosen band alone, whose period is taken just before the
+# decks start from its end state.
 SWEEP_START = decks.RING_ENABLE + 80e-9
 BAND_SET = 1e-9
 SETTLE = 30e-9
@@ -23,7 +23,7 @@ RESET_END = 1e-9
 LEAD = 14e-9  # the tile clock opens about 9 ns after the release
 LATENCY = 8  # ring cycles from a control edge to the wrap that applies it, with margin
 # A case's k-th switch lands k/8 of a ring period on. Consecutive eighths keep their order when the ring drifts
-# from the sweep's frequency, up to 1.7% of a period per switch.
+# from the planned period, up to 1.7% of a period per switch.
 OFFSET = 1 / 8
 # The long reset is held past the delayed clear, which is measured on the switch box alone at the same corner.
 CLEAR_FALL = 41e-9  # the delay node recharges fully first, which gives the longest delay
@@ -173,7 +173,8 @@ CORE = ("xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o1
         "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
         "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
         "xload_pdiv pdiv vdd 0 bench_stage\n")
-OUTPUT = "xswbox vdd 0 p0 p90 p180 p270 sel0 sel1 div0 div1 en sw_rst_b tck swbox\nxtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n"
+OUTPUT = ("xswbox vdd 0 p0 p90 p180 p270 sel0 sel1 div0 div1 en sw_rst_b tck swbox\n"
+          "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
 
 
 def deck(where, plan, state):
