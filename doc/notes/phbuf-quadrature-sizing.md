@@ -89,3 +89,7 @@ loads, mismatch off, 6 to 14 ns):
 The buffer itself draws about 0.2 mW more (1.03 against 0.81 mW in the playback at tt). Which band calibration
 stores at tt decides whether the row power rises by about 0.2 mW or falls. The stronger first stage drives the
 unchanged output inverter faster, so the switch box sees quicker edges than before.
+
+The switch bench at ss_hot with the new buffer (`CLOCKGEN_DECKS=2`, 16.8 minutes) gave min_phase_pct 47.79, against
+47.4 with the first buffer, with every case at 47.8% or more. It was not run at tt or ff_cold, and the ten-cycle
+bench, which prints the row power, was not run.
