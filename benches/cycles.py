@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -7,29 +8,55 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from clockgen import loop, measure, spice  # noqa: E402
 
-# The release is placed N ring periods ahead of the first ref edge; the divider's own delay then starts fb a few
-# hundred ps late.
-START_ERROR = 0.0
+# The ten cycles start with fb this late, well inside the lock detector's threshold, so that the correction shows.
+START_ERROR = 400e-12
 CYCLES = 10
 
 
-def main():
-    where = spice.corner()
-    point = loop.lock_point(where, loop.N)
-    band, vlock, kvco = point["band"], point["vlock"], point["kvco"]
-    print("# form: every block on transistors, started in lock")
-    print(f"# vpre {point['vpre']:.3f} V, f(vpre) by band: "
-          + ", ".join(f"{b}: {f / 1e6:.0f}" for b, f in point["frequencies"].items()) + " MHz")
-    print(f"# band {band}, lock voltage {vlock:.4f} V (secant estimate {point['estimate']:.4f} V), "
-          f"Kvco {kvco / 1e6:.0f} MHz/V")
-    spice.figure("band", band)
-    spice.figure("lock_voltage_v", vlock)
-    spice.figure("kvco_mhz_per_v", kvco / 1e6)
+def sampled_control(time, vtune, ref_edges, start, end):
+    """vtune 1 ns before each ref edge from start to end, when the pump has been idle for most of a period, so the
+    proportional step across R1 doesn't count as movement."""
+    before = ref_edges[(ref_edges >= start - 1e-12) & (ref_edges <= end + 1e-12)] - 1e-9
+    return np.interp(before, time, vtune)
 
-    code = loop.pump_code(kvco)
-    spice.figure("pump_code", code)
-    text, first_ref, stop = loop.cycles_deck(where, band, code, vlock, START_ERROR, CYCLES)
+
+def hand_over(where, name, state):
+    """The node voltages a deck started from against the start deck's last ones."""
+    spice.check_hand_over(state, spice.read_snapshot(where.folder / f"{name}_start.txt", row=0))
+
+
+def locked(where, point, first_fb, ref_delay):
+    """The spur and its lock figures from the loop core started in lock."""
+    text = loop.locked_deck(where, point["band"], point["code"], point["state"], first_fb, ref_delay)
+    time, wave = spice.simulate(where, text, "locked", ["ref", "fb", "pdiv", "vtune"])
+    hand_over(where, "locked", point["state"])
+    half = where.vdd / 2
+    ref_edges = measure.crossings(time, wave["ref"], half)
+    paired, errors = measure.phase_errors(ref_edges, measure.crossings(time, wave["fb"], half), loop.PERIOD)
+    if paired.size < loop.LOCKED_CYCLES + 2:
+        raise measure.MeasureError(f"only {paired.size} reference edges of the locked run found a feedback edge")
+    start, end = paired[1], paired[1] + loop.LOCKED_CYCLES * loop.PERIOD
+    inside = (paired >= start - 1e-12) & (paired <= end + 1e-12)
+    control = sampled_control(time, wave["vtune"], ref_edges, start, end)
+    print("# locked run, phase error at each ref edge: " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
+    spice.figure("locked_error_ps", np.max(np.abs(errors[inside])) * 1e12)
+    spice.figure("locked_drift_mv", (control.max() - control.min()) * 1e3)
+
+    # SPUR
+    beta, _ = measure.phase_tone(measure.crossings(time, wave["pdiv"], half), loop.FREF, start, end)
+    spice.figure("phase_tone_mrad", beta * 1e3)
+    spice.figure("ref_spur_dbc", measure.sideband_dbc(beta))
+    ripple = measure.tone_amplitude(time, wave["vtune"], loop.FREF, start, end)
+    spice.figure("ripple_uv", ripple * 1e6)
+    spice.figure("ripple_spur_dbc", measure.spur_dbc(ripple, point["kvco"], loop.FREF))
+
+
+def ten_cycles(where, point, first_fb, ref_delay):
+    """Count, correction and power over ten cycles of the whole clock generator started with fb START_ERROR late."""
+    text = loop.cycles_deck(where, point["band"], point["code"], point["state"], first_fb, ref_delay, START_ERROR,
+                            CYCLES)
     time, wave = spice.simulate(where, text, "cycles", ["ref", "fb", "pdiv", "vtune", "ivdd", "tclk"])
+    hand_over(where, "cycles", loop.top_level_state(point["state"]))
     half = where.vdd / 2
     ref_edges = measure.crossings(time, wave["ref"], half)
     fb_edges = measure.crossings(time, wave["fb"], half)
@@ -38,16 +65,15 @@ def main():
     if paired.size < CYCLES:
         raise measure.MeasureError(f"only {paired.size} reference edges found a feedback edge")
 
-    worst, counts = measure.count_error(ring_edges, fb_edges[fb_edges > first_ref - loop.PERIOD / 2], loop.N)
+    worst, counts = measure.count_error(ring_edges, fb_edges[fb_edges > paired[0] - loop.PERIOD / 2], loop.N)
     print("# ring cycles per reference cycle: " + " ".join(map(str, counts)))
+    print("# ten cycles, phase error at each ref edge: " + " ".join(f"{e * 1e12:.0f}" for e in errors) + " ps")
     spice.figure("count_error", worst)
 
-    # The control voltage is read 1 ns before each ref edge, when the pump has been idle for most of a period,
-    # so the proportional step across R1 doesn't count as movement. After a phase step it rises and comes back
-    # within the ten cycles, so its largest excursion is the correction.
+    # After a phase step the control voltage rises and comes back within the ten cycles, so its largest
+    # excursion is the correction.
     start, end = paired[0], paired[0] + CYCLES * loop.PERIOD
-    before = ref_edges[(ref_edges >= start - 1e-12) & (ref_edges <= end + 1e-12)] - 1e-9
-    control = np.interp(before, time, wave["vtune"])
+    control = sampled_control(time, wave["vtune"], ref_edges, start, end)
     spice.figure("start_phase_error_ps", errors[0] * 1e12)
     spice.figure("correction_mv", measure.correction(control, errors[0]) * 1e3)
     spice.figure("control_end_mv", (control[-1] - control[0]) * 1e3)
@@ -55,17 +81,37 @@ def main():
     inside = (time >= start) & (time <= end)
     power = -np.trapezoid(wave["ivdd"][inside], time[inside]) / (end - start) * where.vdd
     spice.figure("power_mw", power * 1e3)
+    spice.figure("tclk_mhz", measure.frequency(measure.crossings(time, wave["tclk"], half), start, end) / 1e6)
 
-    # SPUR
-    beta, _ = measure.phase_tone(ring_edges, loop.FREF, start + 2 * loop.PERIOD, end)
-    spice.figure("phase_tone_mrad", beta * 1e3)
-    spice.figure("ref_spur_dbc", measure.sideband_dbc(beta))
-    ripple = measure.tone_amplitude(time, wave["vtune"], loop.FREF, start + 2 * loop.PERIOD, end)
-    spice.figure("ripple_uv", ripple * 1e6)
-    spice.figure("ripple_spur_dbc", measure.spur_dbc(ripple, kvco, loop.FREF))
 
-    tclk_edges = measure.crossings(time, wave["tclk"], half)
-    spice.figure("tclk_mhz", measure.frequency(tclk_edges, start, end) / 1e6)
+def main():
+    where = spice.corner()
+    point = loop.lock_point(where, loop.N)
+    band, code, vlock, kvco = point["band"], point["code"], point["vlock"], point["kvco"]
+    print("# form: every block on transistors, started in lock")
+    print(f"# vpre {point['vpre']:.3f} V, f(vpre) by band: "
+          + ", ".join(f"{b}: {f / 1e6:.1f}" for b, f in point["frequencies"].items()) + " MHz")
+    print("# sweep counts: " + ", ".join(f"{b}: {c}" for b, c in point["counts"].items())
+          + f"; speed class {point['speed']}")
+    print(f"# band {band}, pump code {code} from the code table, lock voltage {vlock:.4f} V "
+          f"(secant estimate {point['estimate']:.4f} V), Kvco {kvco / 1e6:.0f} MHz/V")
+    spice.figure("band", band)
+    spice.figure("pump_code", code)
+    spice.figure("lock_voltage_v", vlock)
+    spice.figure("kvco_mhz_per_v", kvco / 1e6)
+
+    settled, ring = loop.settled_ring(where, band, vlock)
+    spice.figure("settled_mhz", settled / 1e6, 6)
+    first_fb, ref_delay, starting, point["state"] = loop.start(where, band, code, vlock, ring, settled)
+    print(f"# first fb edge {first_fb * 1e9:.4f} ns after the hand-over, ref drive delay {ref_delay * 1e12:.1f} ps")
+    spice.figure("start_mhz", starting / 1e6, 6)
+
+    # The locked run and the ten cycles are apart, so that no correction falls inside the spur's window.
+    with ThreadPoolExecutor(spice.workers(2)) as pool:
+        runs = [pool.submit(locked, where, point, first_fb, ref_delay),
+                pool.submit(ten_cycles, where, point, first_fb, ref_delay)]
+        for run in runs:
+            run.result()
 
 
 if __name__ == "__main__":

@@ -163,39 +163,84 @@ def fit_oscillator(where, band, target=N * FREF, near=0.85):
     return fit, gain(fit, lock_voltage(fit, target, near)), dict(zip(FIT_VOLTS, frequencies))
 
 
-def refine_lock_voltage(where, band, vlock, target, step=0.02, name="refine"):
-    """Two longer-settled points on either side of the estimated lock voltage, interpolated to the target."""
-    sweep = decks.Sweep([(band, vlock - step), (band, vlock + step)], settle=12e-9)
-    frequencies, _, _ = sweep.run(where, name)
-    slope = (frequencies[1] - frequencies[0]) / (2 * step)
-    if slope <= 0:
-        raise measure.MeasureError("the ring does not speed up with vtune near the lock voltage")
-    return vlock - step + (target - frequencies[0]) / slope, slope
+# LOCK POINT
+# The ring runs up to 12% fast after en while ib_ring, the rail and td settle (time constant about 20 ns), so
+# every window of the lock point opens only after it has settled to within 0.01%.
+RING_SETTLED = 150e-9
+REFINE_STEP = 0.015
+SWEEP_STOP = 115
 
 
-def lock_point(where, n=N):
-    """Band, lock voltage and gain there for N, from two short sweeps.
-    The first measures the likely bands at vpre and 0.2 V away, which chooses the band and estimates the lock
-    voltage by a secant, and the second refines it."""
+def sweep_counts(frequencies):
+    """The calibration sweep's count of each band ({band: Hz}): fb edges at N = 8 over 48 ref cycles, and full
+    scale for every band above the first one that counts past the sweep's stop."""
+    counts, stopped = {}, False
+    for band in sorted(frequencies):
+        if not frequencies[band] >= 0:
+            raise measure.MeasureError(f"band {band} has no frequency of zero or more: {frequencies[band]}")
+        counts[band] = 255 if stopped else min(int(frequencies[band] * 48 / (8 * FREF)), 255)
+        stopped = stopped or counts[band] > SWEEP_STOP
+    return counts
+
+
+def stored_codes(frequencies, n, table):
+    """Band, pump code and speed class that the controller stores for N, from each band's frequency at vpre
+    ({band: Hz}) and the generated code table: the serving band nearest 6N by ratio, a tie keeping the band below."""
+    counts = sweep_counts(frequencies)
+    target = 6 * n
+    serving = [band for band, count in counts.items()
+               if count and target * (100 - table["below"]) <= 100 * count <= target * (100 + table["above"])]
+    below = [band for band in serving if counts[band] < target]
+    above = [band for band in serving if counts[band] >= target]
+    if not serving:
+        return None, None, None, counts
+    if below and above:
+        low = max(below, key=lambda band: counts[band])
+        high = min(above, key=lambda band: counts[band])
+        band = high if counts[high] * counts[low] < target * target else low
+    else:
+        band = max(below, key=lambda band: counts[band]) if below else min(above, key=lambda band: counts[band])
+    if table["speed_band"] not in counts:
+        raise measure.MeasureError(f"the speed class needs band {table['speed_band']}, which was not measured")
+    speed_count = counts[table["speed_band"]]
+    speed = 0 if speed_count <= table["slow_max"] else 2 if speed_count >= table["fast_min"] else 1
+    return band, table["codes"].get((speed, n, band), 3), speed, counts
+
+
+def lock_point(where, n=N, table=None):
+    """Band and pump code as the controller stores them for N, the lock voltage of the settled ring and its gain
+    there. The band sweep at vpre and 0.2 V away estimates the lock voltage by a secant, and two settled points
+    15 mV either side of the estimate refine it."""
+    from model import pump_table
+
+    table = pump_table.read_table() if table is None else table
     target = n * FREF
     vpre = preset_voltage(where)
     step = SLOPE_STEP if vpre + SLOPE_STEP <= WINDOW[1] else -SLOPE_STEP
-    bands = list(CANDIDATE_BANDS)
-    settings = [(band, volts) for band in bands for volts in (vpre, vpre + step)]
-    frequencies, _, _ = decks.Sweep(settings, window=10e-9).run(where, "bands")
-    at_vpre = dict(zip(bands, frequencies[0::2]))
-    band = measure.calibration_band(at_vpre, n)
+    bands = sorted(set(CANDIDATE_BANDS) | {table["speed_band"]})
+    # Every band at vpre first, so that only the band changes between the windows that set the counts.
+    settings = [(band, vpre) for band in bands] + [(band, vpre + step) for band in bands]
+    frequencies, _, _ = decks.Sweep(settings, window=10e-9, start=RING_SETTLED).run(where, "bands")
+    at_vpre = dict(zip(bands, frequencies[:len(bands)]))
+    band, code, speed, counts = stored_codes(at_vpre, n, table)
     if band is None:
         raise measure.MeasureError(f"no band from {bands[0]} to {bands[-1]} serves N = {n} at vpre {vpre:.3f} V")
     if band == bands[0] and at_vpre[band] > target:
         raise measure.MeasureError(f"band {band} serves from above, so a band below the sweep may lie nearer")
     index = bands.index(band)
-    slope = (frequencies[2 * index + 1] - frequencies[2 * index]) / step
+    slope = (frequencies[len(bands) + index] - frequencies[index]) / step
     if slope <= 0:
         raise measure.MeasureError(f"band {band} does not speed up with vtune")
     estimate = min(max(vpre + (target - at_vpre[band]) / slope, WINDOW[0]), WINDOW[1])
-    vlock, kvco = refine_lock_voltage(where, band, estimate, target)
-    return {"vpre": vpre, "band": band, "frequencies": at_vpre, "estimate": estimate, "vlock": vlock, "kvco": kvco}
+
+    points = [(band, estimate - REFINE_STEP), (band, estimate + REFINE_STEP)]
+    found, _, _ = decks.Sweep(points, settle=10e-9, window=16e-9, start=RING_SETTLED).run(where, "refine")
+    kvco = (found[1] - found[0]) / (2 * REFINE_STEP)
+    if kvco <= 0:
+        raise measure.MeasureError("the ring does not speed up with vtune near the lock voltage")
+    vlock = points[0][1] + (target - found[0]) / kvco
+    return {"vpre": vpre, "band": band, "code": code, "speed": speed, "counts": counts, "frequencies": at_vpre,
+            "estimate": estimate, "vlock": vlock, "kvco": kvco}
 
 
 # SETTLING RUN
@@ -343,21 +388,135 @@ def report(case, prefix):
 
 
 # TEN CYCLES ON TRANSISTORS
+# The start deck runs the loop core from the settled ring at the lock voltage, releases the divider and stops
+# 2.5 ns before the first fb edge. The locked run and the ten cycles both start from its last state, with the
+# divider counting, so neither needs a lead-in.
+DIVIDER_RELEASE = 1.05e-9
+HAND_OVER_LEAD = 2.5e-9
+LOCKED_CYCLES = 8
+RING_NODES = ("xoring.", "xophbuf.", "xbias.", "ib_ring", "o0", "o45", "o90", "o135", "o180", "o225", "o270", "o315",
+              "p0", "p90", "p180", "p270", "pdiv")
+DRIVEN = ("vdd", "ref", "ref_in", "hold", "n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2",
+          "ring_en", "div_rst_b")
+INSTANCES = {"xoring.": "xdut.xring.", "xophbuf.": "xdut.xphbuf.", "xodiv.": "xdut.xdiv.", "xbias.": "xdut.xbias.",
+             "xpfd.": "xdut.xpfd.", "xcp.": "xdut.xcp.", "xlf.": "xdut.xlf."}
+PORTS = ("fb", "late")
 
-def cycles_deck(where, band, code, vlock, start_error, cycles):
-    """The whole transistor loop started in lock at N = 16, fb placed about start_error after ref. The first ref
-    edge comes 60 ns after the ring is enabled, because the ring runs up to 4% fast for its first 40 ns."""
+
+def settled_ring(where, band, vlock):
+    """The ring at the lock voltage after its start transient: its frequency over the last 16 ns, and every node of
+    the ring, phase buffer and bias at the end."""
+    sweep = decks.Sweep([(band, vlock)], settle=0, window=16e-9, start=RING_SETTLED)
+    stop = sweep.times(0)[2]
+    text = sweep.deck(where, "settled").replace(".endc", spice.snapshot(stop - 1e-12, stop, "settled_state.txt")
+                                                + ".endc")
+    time, wave = spice.simulate(where, text, "settled", ["p0", "ivdd"])
+    edges = measure.crossings(time, wave["p0"], where.vdd / 2)
+    state = spice.read_snapshot(where.folder / "settled_state.txt")
+    keep = {node: value for node, value in state.items()
+            if node.startswith(RING_NODES[:3]) or node in RING_NODES[3:]}
+    if len(keep) < 100:
+        raise measure.MeasureError(f"the settled ring's snapshot holds only {len(keep)} ring nodes")
+    return measure.frequency(edges, sweep.times(0)[1], stop), keep
+
+
+def top_level_node(node):
+    """A node of the loop core by its name inside the whole clock generator; None for the core's own loads."""
+    if node.startswith("xload_"):
+        return None
+    for old, new in INSTANCES.items():
+        if node.startswith(old):
+            return new + node[len(old):]
+    return node if node in PORTS else f"xdut.{node}"
+
+
+def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ring=None, vlock=None, after=""):
+    """The loop without the tile-clock path: bias, pfd, pump, filter, ring, phase buffer and divider at N = 16, the
+    four tile phases loaded by the standard input stage, ref a list of rising edges. With `ring` (the settled
+    ring's nodes) the deck starts the ring from it with the filter at vlock and releases the divider; otherwise
+    every node starts from `state`, a snapshot of the start deck."""
     vdd = where.vdd
-    first_ref = 60e-9
+    text = spice.preamble(where, title) + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += decks.pulse_train("ref", "ref", ref, PERIOD / 2, vdd)
+    text += decks.level_source("hold", "hold", [(0, False)], vdd, series=100)
+    levels = dict(zip(("n0", "n1", "n2", "n3"), [bool(N - 8 >> bit & 1) for bit in range(4)]))
+    levels.update(zip(("band0", "band1", "band2"), bits3(band)))
+    levels.update(zip(("pump0", "pump1", "pump2"), bits3(code)))
+    levels["ring_en"] = True
+    text += "".join(decks.level_source(name, name, [(0, high)], vdd) for name, high in levels.items())
+    release = [(0, False), (DIVIDER_RELEASE, True)] if ring is not None else [(0, True)]
+    text += decks.level_source("div_rst_b", "div_rst_b", release, vdd)
+    text += ("xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+             "xpfd vdd 0 ref fb hold up up_b dn dn_b late pfd\n"
+             "xcp vdd 0 up up_b dn dn_b pump0 pump1 pump2 hold ib_cp ib_amp vcp vc1 cp\n"
+             "xlf vcp vc1 vtune 0 lf\n"
+             "xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
+             "xophbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
+             "xodiv vdd 0 pdiv n0 n1 n2 n3 div_rst_b fb div\n")
+    text += "".join(f"xload_{phase} {phase} vdd 0 bench_stage\n" for phase in ("p0", "p90", "p180", "p270"))
+    if ring is not None:
+        text += spice.initial_conditions(ring)
+        text += "".join(f".ic v({node})={vlock:.6f}\n" for node in ("vc1", "vcp", "vtune"))
+        # Both PFD flops start cleared (y high, q low). hold stays low, because releasing it injects about 5 fC
+        # into vcp, which moved the ring 0.3% for the first 20 ns.
+        text += "".join(f".ic v(xpfd.{flop}.y)={vdd:g}\n" for flop in ("xfu", "xfd"))
+    else:
+        text += spice.initial_conditions(state)
+    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", table, probes, after)
+
+
+def start(where, band, code, vlock, ring, settled):
+    """The start deck: the loop core from the settled ring, run to just past its first fb edge, with one ref edge
+    after it so that the pump stays idle until then. Returns the first fb edge counted from the hand-over, the
+    delay of ref from its source edge to its crossing at the PFD, the ring's frequency before the fb edge and the
+    state at the hand-over."""
+    hand_over = DIVIDER_RELEASE + N / settled - HAND_OVER_LEAD
+    source_edge = DIVIDER_RELEASE + N / settled + 3e-9
+    stop = source_edge + 1.5e-9
+    text = core_deck(where, "start of the ten-cycle decks", band, code, [source_edge], stop, "start.txt",
+                     "v(ref) v(fb) v(pdiv)", ring=ring, vlock=vlock,
+                     after=spice.snapshot(hand_over - 1e-12, hand_over, "start_state.txt"))
+    time, wave = spice.simulate(where, text, "start", ["ref", "fb", "pdiv"])
+    half = where.vdd / 2
+    fb = measure.crossings(time, wave["fb"], half)
+    ref = measure.crossings(time, wave["ref"], half)
+    if fb.size == 0 or ref.size == 0 or fb[0] > ref[0] or fb[0] < hand_over:
+        raise measure.MeasureError("the start deck's first fb edge did not come between the hand-over and ref")
+    frequency = measure.frequency(measure.crossings(time, wave["pdiv"], half), 5e-9, fb[0])
+    state = {node: value for node, value in spice.read_snapshot(where.folder / "start_state.txt").items()
+             if node not in DRIVEN and not node.endswith("_src") and not node.startswith("xref_drive.")}
+    return float(fb[0] - hand_over), float(ref[0] - source_edge), frequency, state
+
+
+def locked_deck(where, band, code, state, first_fb, ref_delay, cycles=LOCKED_CYCLES):
+    """The loop core from the hand-over with fb at ref, one cycle to settle and `cycles` more for the spur."""
+    ref = [first_fb - ref_delay + k * PERIOD for k in range(cycles + 2)]
+    stop = ref[-1] + ref_delay + 1e-9
+    return core_deck(where, "loop in lock", band, code, ref, stop, "locked.txt", "v(ref) v(fb) v(pdiv) v(vtune)",
+                     state=state, after=spice.snapshot(0.0, 1e-12, "locked_start.txt"))
+
+
+def cycles_deck(where, band, code, state, first_fb, ref_delay, start_error, cycles):
+    """The whole clock generator at N = 16 and /1 from the hand-over, ref placed start_error before fb at the
+    first edge, tile clock into 100 fF."""
+    vdd = where.vdd
     text = spice.preamble(where, "ten cycles in lock") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
-    text += decks.clock_source("ref", "ref", PERIOD, delay=first_ref - 50e-12)
-    # hold is high only for the operating point, which clears the PFD, and falls in the first 100 ps so that
-    # the preset filter is not pulled towards vpre.
-    text += decks.level_source("hold", "hold", [(0, True), (1e-12, False)], vdd, series=100)
-    text += top_level(vdd, band, code, first_ref + start_error - N / (N * FREF), ring_start=0.5e-9)
-    text += f".ic v(xdut.vc1)={vlock:.4f} v(xdut.vcp)={vlock:.4f} v(xdut.vtune)={vlock:.4f}\n"
-    stop = first_ref + (cycles + 0.5) * PERIOD
-    text += spice.control(f"tran 5p {stop:.4e} 0 20p", "cycles.txt",
-                          "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk)")
-    return text, first_ref, stop
+    ref = [first_fb - start_error - ref_delay + k * PERIOD for k in range(cycles + 1)]
+    text += decks.pulse_train("ref", "ref", ref, PERIOD / 2, vdd)
+    text += decks.level_source("hold", "hold", [(0, False)], vdd, series=100)
+    names = ["n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2", "ring_en", "div_rst_b"]
+    levels = [bool(N - 8 >> bit & 1) for bit in range(4)] + bits3(band) + bits3(code) + [True, True]
+    text += "".join(decks.level_source(name, f"b{name}", [(0, high)], vdd) for name, high in zip(names, levels))
+    text += ("xdut vdd 0 ref bdiv_rst_b bn0 bn1 bn2 bn3 bband0 bband1 bband2 bpump0 bpump1 bpump2 hold bring_en "
+             "0 0 0 0 vdd vdd fb late tclk clockgen\ncload tclk 0 100f\n")
+    text += spice.initial_conditions(top_level_state(state))
+    stop = ref[-1] + ref_delay + PERIOD / 2
+    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "cycles.txt",
+                                "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk)",
+                                spice.snapshot(0.0, 1e-12, "cycles_start.txt"))
+
+
+def top_level_state(state):
+    return {top_level_node(node): value for node, value in state.items() if top_level_node(node) is not None}
