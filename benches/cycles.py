@@ -78,10 +78,13 @@ def ten_cycles(where, point, first_fb, ref_delay):
     spice.figure("correction_mv", measure.correction(control, errors[0]) * 1e3)
     spice.figure("control_end_mv", (control[-1] - control[0]) * 1e3)
 
-    inside = (time >= start) & (time <= end)
-    power = -np.trapezoid(wave["ivdd"][inside], time[inside]) / (end - start) * where.vdd
+    # The switch box and tile buffer start from the operating point at the hand-over and give irregular edges for
+    # about 15 ns, so power and the tile clock are taken over the last nine cycles.
+    settled = paired[1]
+    inside = (time >= settled) & (time <= end)
+    power = -np.trapezoid(wave["ivdd"][inside], time[inside]) / (end - settled) * where.vdd
     spice.figure("power_mw", power * 1e3)
-    spice.figure("tclk_mhz", measure.frequency(measure.crossings(time, wave["tclk"], half), start, end) / 1e6)
+    spice.figure("tclk_mhz", measure.frequency(measure.crossings(time, wave["tclk"], half), settled, end) / 1e6)
 
 
 def main():

@@ -466,6 +466,13 @@ def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ri
     return text + spice.control(f"tran 5p {stop:.4e} 0 20p", table, probes, after)
 
 
+def snapshot_at(time, table):
+    """Control lines that write every vector at `time`. linearize refuses an interval that rounds below its step,
+    so the interval is two steps and the snapshot is its last row."""
+    return (f"let lin-tstart = {time - 2e-12:.12e}\nlet lin-tstop = {time:.12e}\nlet lin-tstep = 1e-12\n"
+            f"linearize\nset wr_vecnames\nwrdata {table} all\n")
+
+
 def start(where, band, code, vlock, ring, settled):
     """The start deck: the loop core from the settled ring, run to just past its first fb edge, with one ref edge
     after it so that the pump stays idle until then. Returns the first fb edge counted from the hand-over, the
@@ -476,7 +483,7 @@ def start(where, band, code, vlock, ring, settled):
     stop = source_edge + 1.5e-9
     text = core_deck(where, "start of the ten-cycle decks", band, code, [source_edge], stop, "start.txt",
                      "v(ref) v(fb) v(pdiv)", ring=ring, vlock=vlock,
-                     after=spice.snapshot(hand_over - 1e-12, hand_over, "start_state.txt"))
+                     after=snapshot_at(hand_over, "start_state.txt"))
     time, wave = spice.simulate(where, text, "start", ["ref", "fb", "pdiv"])
     half = where.vdd / 2
     fb = measure.crossings(time, wave["fb"], half)
