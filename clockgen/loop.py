@@ -211,6 +211,7 @@ def lock_point(where, n=N, table=None):
     """Band and pump code as the controller stores them for N, the lock voltage of the settled ring and its gain
     there. The band sweep at vpre and 0.2 V away estimates the lock voltage by a secant, and two settled points
     15 mV either side of the estimate refine it."""
+    # model imports this package, so the table's reader is imported here
     from model import pump_table
 
     table = pump_table.read_table() if table is None else table
