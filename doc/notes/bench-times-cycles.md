@@ -17,7 +17,8 @@ CPU time (user and system) of one whole run, before (commit b776758) and after, 
 | Corner | Before, min | After, min |
 |---|---|---|
 | tt | 19.8 | 25.1 |
-| ss_hot | 18.2 | 24.0 |
+| ss_hot | 18.2 | 23.5 |
+| ff_cold | not run | 30.1 |
 
 - The ten cycles are now 212 ns of the whole clock generator against 270 ns, because the deck starts from the
   hand-over 2.5 ns before the first fb edge instead of enabling the ring 60 ns ahead.
