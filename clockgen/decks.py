@@ -7,10 +7,11 @@ from clockgen import measure, spice
 BENCH_PARTS = spice.ROOT / "benches" / "bench_parts.spice"
 FREF = 50e6
 
-# The ring runs fast for about 40 ns after en while ib_ring and its tuning diode settle, so a sweep's first
-# window opens 50 ns after en. Nothing moves before en, so en comes as soon as the operating point is set.
+# The ring's start pulls the rail down and kicks td and ib_ring through the wide mirror. The extracted ring runs
+# fast until the bias line recovers, within 0.01% only about 150 ns after en, so a sweep's first window opens then.
+# Nothing moves before en, so en comes as soon as the operating point is set.
 RING_ENABLE = 1e-9
-RING_SETTLE = 50e-9
+RING_SETTLE = 150e-9
 
 
 def level_source(name, node, points, vdd, edge=100e-12, series=1000):
