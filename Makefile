@@ -50,7 +50,7 @@ DRIFT_HOT := --at temp=105 --at vdd=1.71 --at table_only=1
 model-cases: deps netlist
 	mkdir -p $(MODEL_PARAMS)
 	for corner in tt ss_hot ff_cold; do \
-	  signoff sim $(CONFIG) model --corner $$corner; \
+	  signoff sim $(CONFIG) model --corner $$corner --at params_only=1; \
 	  cp $(MODEL_RUN)/$$corner/model_params.json $(MODEL_PARAMS)/model_$$corner.json || exit 1; \
 	done
 	for end in tt_cold:tt:"$(DRIFT_COLD)" tt_hot:tt:"$(DRIFT_HOT)" ss_cold:ss_hot:"$(DRIFT_COLD)" ff_hot:ff_cold:"$(DRIFT_HOT)"; do \

@@ -36,6 +36,7 @@ def run_name(where):
         commit = "unknown commit"
     bench = "loop" if "loop" in sys.argv else "model"
     fit_only = " --at table_only=1" if float(os.environ.get("SIGNOFF_TABLE_ONLY", "0")) else ""
+    fit_only += " --at params_only=1" if float(os.environ.get("SIGNOFF_PARAMS_ONLY", "0")) else ""
     return (f"signoff sim signoff/clockgen.toml {bench} --corner {where.name} --at temp={where.temp:g} "
             f"--at vdd={where.vdd:g}{fit_only}, commit {commit}")
 

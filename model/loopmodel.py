@@ -680,6 +680,10 @@ def bench_model():
     print(f"# parameters from {params['run']}, written to model_params.json")
     print_blocks(params)
     print(f"# block benches took {(time.time() - started) / 60:.1f} min")
+    # The case files need the parameters alone, and a relock run on a table made from other parameters would
+    # judge nothing.
+    if float(os.environ.get("SIGNOFF_PARAMS_ONLY", "0")):
+        return
 
     table = pump_table.read_table()
     print(f"# sweep counts at vpre: {sweep_counts(params)}, speed class {speed_class(params, table)}")
