@@ -1,4 +1,5 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -80,8 +81,12 @@ def main():
 
     half = where.vdd / 2
     total = 0
-    for ratio in RATIOS:
-        time, wave = spice.simulate(where, deck(where, 1 / test, ratio), f"divider_{ratio}", ["clk", "fb"])
+    # One deck for each N, side by side
+    with ThreadPoolExecutor(spice.workers(len(RATIOS))) as pool:
+        futures = [pool.submit(spice.simulate, where, deck(where, 1 / test, ratio), f"divider_{ratio}", ["clk", "fb"])
+                   for ratio in RATIOS]
+        runs = [future.result() for future in futures]
+    for ratio, (time, wave) in zip(RATIOS, runs):
         clock = measure.crossings(time, wave["clk"], half)
         period = clock_period(clock[clock > RESET_CYCLES / test])
         wrong, counts = miscounts(measure.crossings(time, wave["fb"], half), period, ratio)

@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -274,7 +275,7 @@ def settling_case(where, form, n, band, fit, vpre, name):
         kvco = gain(fit, vlock)
     except measure.MeasureError as missed:
         # Run it anyway with the gain at the window's end, so the miss shows as a lock error, not a crash.
-        print(f"# {missed}")
+        print(f"# {name}: {missed}")
         vlock = None
         kvco = gain(fit, WINDOW[1] if np.polyval(fit[::-1], vpre) < target else WINDOW[0])
     code = pump_code(kvco, n)
@@ -304,7 +305,16 @@ def settling_bench(where, form="split", worst=True):
     spice.figure("vpre_v", vpre)
     spice.figure("band", band)
 
-    result = settling_case(where, form, N, band, fits[band], vpre, "settle")
+    # The two settling runs share nothing, so they run side by side.
+    cases = {"settle": (N, band)}
+    if worst and (worst_n, worst_band) != (N, band):
+        cases["settle_worst"] = (worst_n, worst_band)
+    with ThreadPoolExecutor(spice.workers(len(cases))) as pool:
+        futures = {name: pool.submit(settling_case, where, form, n, chosen, fits[chosen], vpre, name)
+                   for name, (n, chosen) in cases.items()}
+        runs = {name: future.result() for name, future in futures.items()}
+
+    result = runs["settle"]
     if result["vlock"] is not None:
         spice.figure("lock_voltage_v", result["vlock"])
     spice.figure("kvco_mhz_per_v", result["kvco"] / 1e6)
@@ -313,11 +323,9 @@ def settling_bench(where, form="split", worst=True):
     result.update(vpre=vpre, frequencies=frequencies)
 
     if worst:
-        if (worst_n, worst_band) == (N, band):
+        if "settle_worst" not in runs:
             print("# the worst-placed band is the one for N = 16, so its run is not repeated")
-            case = dict(result)
-        else:
-            case = settling_case(where, form, worst_n, worst_band, fits[worst_band], vpre, "settle_worst")
+        case = runs.get("settle_worst", dict(result))
         placement = frequencies[worst_band] / (worst_n * FREF) - 1
         print(f"# worst-placed band: band {worst_band} for N = {worst_n}, {placement * 100:+.1f}% from the target at vpre")
         spice.figure("worst_n", worst_n)

@@ -5,6 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from benches import pfdlate
 from clockgen import decks, loop, measure, pump, spice
 
 PERIOD = decks.FREF ** -1
@@ -15,11 +16,13 @@ WORKERS = 3
 # Control voltages of the oscillator table. The last point is the supply itself, where the V-to-I saturates.
 TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
 
-# fb less ref for each comparison of the PFD bench: in lock, then lags and leads across the late threshold
-PFD_ZERO = [0.0] * 3
-PFD_LAGS = [round(0.6e-9 + 0.1e-9 * k, 12) for k in range(11)]
-PFD_ERRORS = PFD_ZERO + PFD_LAGS + PFD_ZERO + [-error for error in PFD_LAGS] + [0.0]
-PFD_FIRST = 20e-9
+# PFD BENCH
+# The comparisons and step are the pfdlate bench's own, after two more in lock for the edge delays, so that the
+# model's late threshold is the one that bench judges. A grid that started at 0.6 ns read 300 ps at ff_cold,
+# where 0.6 ns already sets late.
+PFD_ERRORS = [0.0, 0.0] + pfdlate.ERRORS
+PFD_STEP = pfdlate.SWEEP[1] - pfdlate.SWEEP[0]
+PFD_FIRST = pfdlate.FIRST
 
 FILTER_TOP = 300e6
 
@@ -107,12 +110,13 @@ def read_preset(where):
 # PFD
 
 def pfd_deck(where):
-    return decks.pfd_errors_deck(where, "PFD delays, minimum pulse and late threshold", PFD_ERRORS, PFD_FIRST, "20p",
+    return decks.pfd_errors_deck(where, "PFD delays, minimum pulse and late threshold", PFD_ERRORS, PFD_FIRST, "50p",
                                  "pfd.txt", "v(ref) v(fb) v(up) v(dn) v(late)")
 
 
-def late_threshold(errors, flags):
-    """Error between the largest that left late low and the smallest that set it, for errors of one sign."""
+def late_threshold(errors, flags, resolution):
+    """Error between the largest that left late low and the smallest that set it, for errors of one sign. The two
+    must lie at most resolution apart, so that a threshold below the sweep is not read as a midpoint."""
     errors = np.asarray(errors, dtype=float)
     flags = np.asarray(flags, dtype=bool)
     order = np.argsort(errors)
@@ -122,6 +126,9 @@ def late_threshold(errors, flags):
     first = np.nonzero(flags)[0][0]
     if not flags[first:].all():
         raise measure.MeasureError("late is not monotonic in the phase error")
+    if errors[first] - errors[first - 1] > resolution * 1.01:
+        raise measure.MeasureError(f"late sets from {errors[first] * 1e12:.0f} ps and is clear at "
+                                   f"{errors[first - 1] * 1e12:.0f} ps, a gap wider than the sweep's step")
     return 0.5 * (errors[first - 1] + errors[first])
 
 
@@ -154,8 +161,8 @@ def read_pfd(where):
     flags = [np.interp(rises[index + 1] - 50e-12, time, wave["late"]) > half for index in range(len(PFD_ERRORS) - 1)]
     lags = [(e, f) for e, f in zip(PFD_ERRORS, flags) if e > 0 or e == 0]
     leads = [(-e, f) for e, f in zip(PFD_ERRORS, flags) if e < 0 or e == 0]
-    lag_threshold = late_threshold(*zip(*lags))
-    lead_threshold = late_threshold(*zip(*leads))
+    lag_threshold = late_threshold(*zip(*lags), PFD_STEP)
+    lead_threshold = late_threshold(*zip(*leads), PFD_STEP)
 
     changes = np.sort(np.r_[measure.crossings(time, wave["late"], half),
                             measure.crossings(time, wave["late"], half, "fall")])
@@ -258,21 +265,30 @@ def measure_blocks(where, oscillator=True, beside=None):
         for name, sweep, _ in oscillator_sweeps(where):
             jobs[name] = (lambda sweep=sweep, name=name: sweep.run(where, name)[0])
     with ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
-        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        futures = {}
+        for name, job in jobs.items():
+            futures[name] = pool.submit(job)
+            if name == "preset":
+                # The filter is measured at vpre. It is queued after the preset deck, so it never waits for a
+                # worker that the preset deck still needs.
+                futures["filter"] = pool.submit(filter_at_vpre, where, futures["preset"])
         results = {name: future.result() for name, future in futures.items()}
 
     params = {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
               "models": models_lines(where), "pump": results["pump"], "vpre": read_preset(where), "pfd": read_pfd(where),
-              "divider": read_divider(where)}
+              "divider": read_divider(where), "filter": results["filter"]}
     if beside is not None:
         params["beside"] = results["beside"]
     if oscillator:
         params["oscillator"] = oscillator_table(where, results)
+    return params
 
-    spice.run(filter_deck(where, params["vpre"]), where.folder / "filter.sp")
+
+def filter_at_vpre(where, preset):
+    preset.result()
+    spice.run(filter_deck(where, read_preset(where)), where.folder / "filter.sp")
     frequency, transimpedance = read_filter(where)
     keep = frequency <= FILTER_TOP
-    params["filter"] = {"frequency": frequency[keep].tolist(),
-                        "re": {str(band): transimpedance[band][keep].real.tolist() for band in BANDS},
-                        "im": {str(band): transimpedance[band][keep].imag.tolist() for band in BANDS}}
-    return params
+    return {"frequency": frequency[keep].tolist(),
+            "re": {str(band): transimpedance[band][keep].real.tolist() for band in BANDS},
+            "im": {str(band): transimpedance[band][keep].imag.tolist() for band in BANDS}}

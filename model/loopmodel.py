@@ -731,15 +731,16 @@ def settling_comparison(params, settled, folder):
     release = settled["release"] + shift
     duration = paired[-1] + shift + PERIOD
     start = errors[0]
-    for attempt in range(2):
+    # The first run only places the ring's start. Its first paired edge gives one correction for the trap
+    # method's small frequency error, so it stops a few cycles after the release.
+    for stop in (release + 4 * PERIOD, duration):
         fixed = fixed_step(params, band, code, 8, start, release)
-        trace = run(params, [], duration, folder, name="compare", fixed=fixed)
+        trace = run(params, [], stop, folder, name="compare", fixed=fixed)
         model_paired, model_errors = trace.errors()
         model_errors = model_errors[model_paired > release]
         model_paired = model_paired[model_paired > release]
         if model_paired.size == 0:
             raise ModelError("the model gave no paired edge after the release")
-        # One correction of the ring's start for the trap method's small frequency error
         start -= model_errors[0] - errors[0]
     count = min(model_errors.size, errors.size)
     if count < 0.9 * errors.size:

@@ -22,23 +22,35 @@ def linear_table(centres):
 def test_late_threshold_between_last_low_and_first_high():
     errors = [0.0, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9]
     flags = [False, False, False, True, True]
-    assert math.isclose(blocks.late_threshold(errors, flags), 0.75e-9)
+    assert math.isclose(blocks.late_threshold(errors, flags, 0.1e-9), 0.75e-9)
 
 
 def test_late_threshold_order_of_inputs_does_not_matter():
     errors = [0.9e-9, 0.0, 0.8e-9, 0.6e-9, 0.7e-9]
     flags = [True, False, True, False, False]
-    assert math.isclose(blocks.late_threshold(errors, flags), 0.75e-9)
+    assert math.isclose(blocks.late_threshold(errors, flags, 0.1e-9), 0.75e-9)
 
 
 def test_late_threshold_outside_the_errors_tried_fails():
     with pytest.raises(measure.MeasureError):
-        blocks.late_threshold([0.0, 0.5e-9], [False, False])
+        blocks.late_threshold([0.0, 0.5e-9], [False, False], 0.1e-9)
 
 
 def test_late_threshold_not_monotonic_fails():
     with pytest.raises(measure.MeasureError):
-        blocks.late_threshold([0.0, 0.5e-9, 0.6e-9, 0.7e-9], [False, True, False, True])
+        blocks.late_threshold([0.0, 0.5e-9, 0.6e-9, 0.7e-9], [False, True, False, True], 0.1e-9)
+
+
+def test_late_threshold_below_the_sweep_fails():
+    # clear in lock and set at the first error of the sweep: no midpoint of 0 and 0.6 ns is a threshold
+    with pytest.raises(measure.MeasureError):
+        blocks.late_threshold([0.0, 0.6e-9, 0.7e-9, 0.8e-9], [False, True, True, True], 0.1e-9)
+
+
+def test_pfd_bench_repeats_the_pfdlate_comparisons():
+    from benches import pfdlate
+    assert blocks.PFD_ERRORS[-len(pfdlate.ERRORS):] == pfdlate.ERRORS
+    assert math.isclose(blocks.PFD_STEP, 50e-12)
 
 
 # OSCILLATOR TABLE
