@@ -17,9 +17,9 @@ WORKERS = 3
 TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
 
 # PFD BENCH
-# The comparisons and step are the pfdlate bench's own, after two more in lock for the edge delays, so that the
-# model's late threshold is the one that bench judges. A grid that started at 0.6 ns read 300 ps at ff_cold,
-# where 0.6 ns already sets late.
+# The comparisons are the pfdlate bench's own, after two more in lock for the edge delays, so that the model's
+# late threshold is the one that bench judges. A grid that started at 0.6 ns read 300 ps at ff_cold, where 0.6 ns
+# already sets late. The step stays at 20 ps, because 50 ps lengthened the minimum pulse by 18 ps there.
 PFD_ERRORS = [0.0, 0.0] + pfdlate.ERRORS
 PFD_STEP = pfdlate.SWEEP[1] - pfdlate.SWEEP[0]
 PFD_FIRST = pfdlate.FIRST
@@ -110,7 +110,7 @@ def read_preset(where):
 # PFD
 
 def pfd_deck(where):
-    return decks.pfd_errors_deck(where, "PFD delays, minimum pulse and late threshold", PFD_ERRORS, PFD_FIRST, "50p",
+    return decks.pfd_errors_deck(where, "PFD delays, minimum pulse and late threshold", PFD_ERRORS, PFD_FIRST, "20p",
                                  "pfd.txt", "v(ref) v(fb) v(up) v(dn) v(late)")
 
 
