@@ -111,7 +111,8 @@ Bench ``model`` measures every block at the corner before it runs the model. The
    * - vpre
      - A cp in hold on its own filter
    * - PFD delays, minimum pulse, late threshold and delay
-     - Transient of the PFD on the cp, 25 comparisons: in lock, lags and leads from 0.6 to 1.6 ns in 0.1 ns steps
+     - Transient of the PFD on the cp at a 20 ps step: two comparisons in lock, then the pfdlate bench's own (lags
+       and leads in turn from 0.5 to 1.2 ns in 50 ps steps)
    * - Divider delay
      - Divider at N = 16 from an 800 MHz clock with real edges, checked for 16 cycles to the first fb edge
    * - Z_lf(s)
