@@ -184,13 +184,14 @@ band serves that N, nearest 3.2 MHz by ratio at the worst corner. Where no code 
 the best code inside 2 to 5 MHz. Only if some pair has no such code does it class the ring's speed by the sweep count
 of one band and give each class its own codes.
 
-We found one constant table by N and band sufficient, so the speed class is not used (``SPEED_SLOW_MAX`` 0,
-``SPEED_FAST_MIN`` 255). The first loop's codes 2, 5 and 1 came from Kvco at 0.85 V with the nominal Icp and R1.
-Taken at the lock voltage, with the measured pump curves and the real filter, the bandwidth of one code for one N and
-band spreads far less over the corners, and a slower ring serves each N with a higher band. The codes are 1 to 3. Only N = 13 on band 5 leaves the
-narrower window: code 3 gives 4.49 MHz at tt and code 2 would give 2.1 MHz at ss_hot, so code 3 is kept.
+One constant table by N and band is sufficient on the extracted ring too, so the speed class is not used
+(``SPEED_SLOW_MAX`` 0, ``SPEED_FAST_MIN`` 255). The first loop's codes 2, 5 and 1 came from Kvco at 0.85 V with the
+nominal Icp and R1. Taken at the lock voltage, with the measured pump curves and the real filter, the bandwidth of
+one code for one N and band spreads far less over the corners, and a slower ring serves each N with a higher band.
+The codes are 2 to 4. The table of the schematic ring gave 1.98 MHz for N = 9 in band 3 at ss_hot on the extracted
+ring, where the gain falls by half over the window, and it was generated again from the extracted ring's fits.
 
-.. list-table:: Open loop with the table's codes (model, schematic)
+.. list-table:: Open loop with the table's codes (model, extracted ring, parameters of commit 70402cf)
    :header-rows: 1
    :widths: 20 25 25 30
 
@@ -199,24 +200,24 @@ narrower window: code 3 gives 4.49 MHz at tt and code 2 would give 2.1 MHz at ss
      - Smallest margin
      - N and band pairs
    * - tt
-     - 3.19 to 4.48 MHz
-     - 48.6 deg
-     - 11
-   * - ss_hot
-     - 2.79 to 3.64 MHz
-     - 50.8 deg
+     - 2.82 to 3.64 MHz
+     - 51.6 deg
      - 9
+   * - ss_hot
+     - 2.82 to 3.63 MHz
+     - 49.6 deg
+     - 11
    * - ff_cold
-     - 2.74 to 3.43 MHz
-     - 52.7 deg
+     - 2.96 to 3.79 MHz
+     - 51.0 deg
      - 11
 
-The acceptance limits are set in the same file. A count that lies 10% below 6N needs 11.1% of upward reach from
-vpre, and one 10% above needs 9.1% downward. The smallest reach of any band from its vpre over the three corners is
-14.1% up and 12.0% down, both on band 7 at ss_hot, where vpre (0.75 V) lies 0.30 V above the window floor and
+The acceptance limits are set in the same file. A count that lies 9% below 6N needs 9.9% of upward reach from
+vpre, and one 8% above needs 7.4% downward. The smallest reach of any band from its vpre over the three corners is
+13.3% up and 11.2% down, both on band 7 at ss_hot, where vpre (0.75 V) lies 0.30 V above the window floor and
 0.50 V below its top. The script takes the widest acceptance up to 12% that leaves a drift allowance of 3% on each
 side and still serves every N at every corner, and gives up the allowance in half percent steps where it must. The
-result is 10% on both sides with 2.5% left for drift. With 12% the allowance below would be 0.5%.
+result is 9% below and 8% above, with the whole 3% left for drift.
 
 Results
 -------

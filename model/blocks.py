@@ -255,15 +255,17 @@ def oscillator_table(where, results):
 def measure_blocks(where, oscillator=True, beside=None):
     """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters.
     Without the oscillator sweep, the table is left out; beside is one more job that shares the workers."""
-    jobs = {"pump": lambda: pump_curves(where),
-            "preset": lambda: spice.run(preset_deck(where), where.folder / "preset.sp"),
-            "pfd": lambda: spice.run(pfd_deck(where), where.folder / "pfd.sp"),
-            "divider": lambda: spice.run(divider_deck(where), where.folder / "divider.sp")}
+    # The longest decks are queued first, so that the workers finish together.
+    jobs = {}
     if beside is not None:
-        jobs = {"beside": beside, **jobs}
+        jobs["beside"] = beside
     if oscillator:
         for name, sweep, _ in oscillator_sweeps(where):
             jobs[name] = (lambda sweep=sweep, name=name: sweep.run(where, name)[0])
+    jobs.update({"pfd": lambda: spice.run(pfd_deck(where), where.folder / "pfd.sp"),
+                 "pump": lambda: pump_curves(where),
+                 "preset": lambda: spice.run(preset_deck(where), where.folder / "preset.sp"),
+                 "divider": lambda: spice.run(divider_deck(where), where.folder / "divider.sp")})
     with ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
         futures = {}
         for name, job in jobs.items():

@@ -316,7 +316,7 @@ module tb_clockgen_ctrl;
 
     // a band that serves by count but cannot reach its target, then its neighbour
     start("timeout_next_band");
-    centre[1] = 410.0e6;
+    centre[1] = 420.0e6;
     reach_below[2] = 0.01;
     request(4'd1, 2'b01, 2'd0);
     expect_lock(1400, "lock on the next band");
@@ -327,7 +327,7 @@ module tb_clockgen_ctrl;
 
     // neither serving band reaches: timeouts end in cal_fail with the tile clock running at the safe ratio
     start("timeout_cal_fail");
-    centre[1] = 410.0e6;
+    centre[1] = 420.0e6;
     reach_below[2] = 0.01;
     reach_above[1] = 0.05;
     request(4'd4, 2'b00, 2'd0);
