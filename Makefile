@@ -51,12 +51,14 @@ model-cases: deps netlist
 	mkdir -p $(MODEL_PARAMS)
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim $(CONFIG) model --corner $$corner --at params_only=1; \
-	  cp $(MODEL_RUN)/$$corner/model_params.json $(MODEL_PARAMS)/model_$$corner.json || exit 1; \
+	  cp $(MODEL_RUN)/$$corner*/model_params.json $(MODEL_PARAMS)/model_$$corner.json || exit 1; \
 	done
 	for end in tt_cold:tt:"$(DRIFT_COLD)" tt_hot:tt:"$(DRIFT_HOT)" ss_cold:ss_hot:"$(DRIFT_COLD)" ff_hot:ff_cold:"$(DRIFT_HOT)"; do \
 	  name=$${end%%:*}; rest=$${end#*:}; corner=$${rest%%:*}; \
 	  signoff sim $(CONFIG) model --corner $$corner $${rest#*:}; \
 	  cp $(MODEL_RUN)/$$corner*/model_table.json $(MODEL_PARAMS)/table_$$name.json || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner $$(echo $${rest#*:} | sed 's/table_only/preset_only/'); \
+	  cp $(MODEL_RUN)/$$corner*/model_preset.json $(MODEL_PARAMS)/preset_$$name.json || exit 1; \
 	done
 	$(PYTHON) model/loopmodel.py --write-cases $(MODEL_PARAMS)
 

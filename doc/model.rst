@@ -168,10 +168,10 @@ Use from other benches
 The first ref edge comes at 10 ns, and rst_b is low until the stimulus raises it. A 2 us run takes about 5 s and a
 20 us cold start about a minute on one core. The parameter files of the three corners and of the drift ends are
 in ``tests/cases`` (``model_tt.json``, ``model_ss_hot.json``, ``model_ff_cold.json``, and
-``model_tt_cold.json``, ``model_tt_hot.json`` and ``model_ff_hot.json``), written by ``make model-cases``. The
-drift ends are their corner's parameters with the oscillator table measured at -40 C and 1.89 V (cold) or at 105 C
-and 1.71 V (hot). The ss cold end is missing, because band 0 at 0.3 V runs too slowly there for the table's 22 ns
-windows. ss hot and ff cold are the corners ss_hot and ff_cold themselves.
+``model_tt_cold.json``, ``model_tt_hot.json``, ``model_ss_cold.json`` and ``model_ff_hot.json``), written by
+``make model-cases``, which runs the model bench with ``--at params_only=1`` so that it stops after the block
+benches. The drift ends are their corner's parameters with the oscillator table measured at -40 C and 1.89 V
+(cold) or at 105 C and 1.71 V (hot). ss hot and ff cold are the corners ss_hot and ff_cold themselves.
 
 Pump codes
 ----------
@@ -222,11 +222,11 @@ result is 9% below and 8% above, with the whole 3% left for drift.
 Results
 -------
 
-All figures below come from the model (schematic blocks with estimated wire loads, fitted in the same bench), from
-``signoff sim signoff/clockgen.toml model`` at each corner. The ss_hot run is from commit 15a51ff, with the
-divider's delay after the digital side. The tt run (commit 3097977) and the ff_cold run (commit 656c173) came before
-that change and had no failing step. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at
-ff_cold) and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart.
+All figures below come from the model on the extracted ring with the 60 um tuning diode. The parameters are those
+of ``signoff sim signoff/clockgen.toml model --at params_only=1`` at each corner (commit 70402cf), now in
+``tests/cases``, and the relock runs are the bench's own three runs on them, made outside signoff with the
+committed pump-code table. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold)
+and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart.
 
 .. list-table::
    :header-rows: 1
@@ -237,37 +237,37 @@ ff_cold) and then take the 72 ordered N steps as one closed walk split over thre
      - ss_hot
      - ff_cold
    * - coldstart_us (limit 20)
-     - 11.06 to 11.16
-     - 11.08 to 11.30
-     - 9.88 to 10.00
+     - 11.02 to 11.06
+     - 10.78 to 11.18
+     - 10.68 to 11.02
    * - relock_us, worst of 72 steps (limit 2)
-     - 0.66
-     - 0.80
-     - 0.62
+     - 0.60 (n 8 to 0)
+     - 0.74 (n 7 to 6)
+     - 0.58 (n 3 to 1)
    * - Longest time to declared lock
-     - 1.38 us
-     - 1.48 us
      - 1.36 us
+     - 1.46 us
+     - 1.32 us
    * - Starting frequency error of the steps
-     - -7.9 to +8.8%
-     - -8.5 to +9.4%
-     - -7.9 to +7.4%
+     - -4.8 to +5.8%
+     - -5.3 to +8.3%
+     - -5.8 to +6.0%
    * - Peak vcp over the steps
-     - 1.19 V
-     - 1.19 V
-     - 1.22 V
+     - 1.04 V
+     - 1.08 V
+     - 1.16 V
    * - phase_margin_deg, every serving N and band
-     - 48.6 to 54.6
-     - 50.8 to 55.6
-     - 52.7 to 53.7
+     - 51.6 (N = 16, band 6)
+     - 49.6 (N = 13, band 6)
+     - 51.0 (N = 9, band 1)
    * - bandwidth_mhz (limit 2 to 5)
-     - 3.19 to 4.49
-     - 2.79 to 3.64
-     - 2.75 to 3.43
-   * - Bench wall time
-     - 10.0 min
-     - 11.2 min
-     - 10.4 min
+     - 2.82 (N = 14, band 5) to 3.64 (N = 16, band 6)
+     - 2.82 (N = 11, band 5) to 3.63 (N = 13, band 6)
+     - 2.96 (N = 15, band 4) to 3.79 (N = 9, band 1)
+   * - CPU time of one relock run
+     - 4.0 to 5.2 min
+     - 4.7 to 5.0 min
+     - 4.2 to 5.0 min
 
 Bench ``loop`` compares the model with the settling run on the settling run's own starting step (band 6, code 2,
 3.14 ns at tt). The model's phase error stays within 421 ps of the settling run's, 13.4% of the step

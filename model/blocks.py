@@ -40,6 +40,7 @@ def run_name(where):
     bench = "loop" if "loop" in sys.argv else "model"
     fit_only = " --at table_only=1" if float(os.environ.get("SIGNOFF_TABLE_ONLY", "0")) else ""
     fit_only += " --at params_only=1" if float(os.environ.get("SIGNOFF_PARAMS_ONLY", "0")) else ""
+    fit_only += " --at preset_only=1" if float(os.environ.get("SIGNOFF_PRESET_ONLY", "0")) else ""
     return (f"signoff sim signoff/clockgen.toml {bench} --corner {where.name} --at temp={where.temp:g} "
             f"--at vdd={where.vdd:g}{fit_only}, commit {commit}")
 
@@ -97,6 +98,13 @@ def preset_deck(where):
              "xcp vdd 0 low high low high high low low high ib_cp ib_amp vcp vc1 cp\n"
              "xlf vcp vc1 vtune 0 lf\ncvtune vtune 0 30f\n")
     return text + spice.control("tran 1n 20n", "preset.txt", "v(vcp)")
+
+
+def measure_preset(where):
+    """The preset level alone, for the drift ends."""
+    spice.run(preset_deck(where), where.folder / "preset.sp")
+    return {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
+            "vpre": read_preset(where)}
 
 
 def read_preset(where):

@@ -780,8 +780,8 @@ DRIFT_ENDS = {"tt_cold": "tt", "tt_hot": "tt", "ss_cold": "ss_hot", "ff_hot": "f
 
 def write_cases(folder):
     """Copy the model bench's parameters from folder (model_CORNER.json) into tests/cases, and write each drift end
-    (table_END.json, an oscillator table alone) as its corner's parameters with that table. Whatever is missing is
-    listed, and the call fails after writing the rest."""
+    (table_END.json, an oscillator table alone, and preset_END.json, its preset level) as its corner's parameters
+    with that table and vpre. Whatever is missing is listed, and the call fails after writing the rest."""
     folder = Path(folder)
     missing = [f"model_{corner}.json" for corner in CASE_CORNERS if not (folder / f"model_{corner}.json").exists()]
     if missing:
@@ -790,15 +790,17 @@ def write_cases(folder):
         write_params(read_params(folder / f"model_{corner}.json"), CASES / f"model_{corner}.json")
     written = len(CASE_CORNERS)
     for end, corner in DRIFT_ENDS.items():
-        source = folder / f"table_{end}.json"
-        if not source.exists():
-            missing.append(source.name)
+        sources = [folder / f"table_{end}.json", folder / f"preset_{end}.json"]
+        if not all(source.exists() for source in sources):
+            missing += [source.name for source in sources if not source.exists()]
             continue
         base = read_params(folder / f"model_{corner}.json")
         try:
-            table = json.loads(source.read_text())
+            table, preset = (json.loads(source.read_text()) for source in sources)
+            # Calibration counts at the drift end's own preset level, which lies up to 0.22 V from the corner's.
             drift = dict(base, oscillator=table["oscillator"], vdd=table["vdd"], temp=table["temp"],
-                         run=f"{base['run']}; oscillator table from {table['run']}")
+                         vpre=preset["vpre"],
+                         run=f"{base['run']}; oscillator table from {table['run']}; vpre from {preset['run']}")
         except (OSError, ValueError, KeyError) as error:
             raise ModelError(f"unreadable drift table {end}: {error}") from None
         write_params(drift, CASES / f"model_{end}.json")
@@ -818,7 +820,12 @@ def main():
     elif args.bench == "loop":
         bench_loop()
     elif args.bench == "model":
-        if float(os.environ.get("SIGNOFF_TABLE_ONLY", "0")):
+        if float(os.environ.get("SIGNOFF_PRESET_ONLY", "0")):
+            where = spice.corner()
+            preset = blocks.measure_preset(where)
+            write_params(preset, where.folder / "model_preset.json")
+            print(f"# vpre {preset['vpre']:.3f} V")
+        elif float(os.environ.get("SIGNOFF_TABLE_ONLY", "0")):
             where = spice.corner()
             table = blocks.measure_table(where)
             write_params(table, where.folder / "model_table.json")

@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -238,3 +239,42 @@ def test_fscale_steps_hold_each_factor_from_its_time():
     assert np.interp(12e-6, times, factors) == pytest.approx(1.02)
     with pytest.raises(loopmodel.ModelError):
         loopmodel.fscale_points([(1e-6, 0.0)])
+
+
+# CASE FILES
+
+def small_params(vpre, run):
+    return {"run": run, "oscillator": {"volts": [0.3], "table": [[1e8]]}, "pump": {"up": {}, "down": {}},
+            "vpre": vpre, "pfd": {}, "divider": {}, "vdd": 1.8, "temp": 27}
+
+
+def test_drift_end_takes_its_own_preset_level(tmp_path, monkeypatch):
+    monkeypatch.setattr(loopmodel, "CASES", tmp_path / "cases")
+    (tmp_path / "cases").mkdir()
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    for corner in loopmodel.CASE_CORNERS:
+        loopmodel.write_params(small_params(0.80, f"base {corner}"), runs / f"model_{corner}.json")
+    for end in loopmodel.DRIFT_ENDS:
+        table = {"run": f"table {end}", "oscillator": {"volts": [0.3], "table": [[2e8]]}, "vdd": 1.89, "temp": -40}
+        (runs / f"table_{end}.json").write_text(json.dumps(table))
+        (runs / f"preset_{end}.json").write_text(json.dumps({"run": f"preset {end}", "vpre": 0.97}))
+    loopmodel.write_cases(runs)
+    cold = loopmodel.read_params(tmp_path / "cases" / "model_ss_cold.json")
+    assert cold["vpre"] == 0.97 and cold["oscillator"]["table"] == [[2e8]]
+    assert "preset ss_cold" in cold["run"] and "table ss_cold" in cold["run"]
+    assert loopmodel.read_params(tmp_path / "cases" / "model_ss_hot.json")["vpre"] == 0.80
+
+
+def test_drift_end_without_its_preset_level_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(loopmodel, "CASES", tmp_path / "cases")
+    (tmp_path / "cases").mkdir()
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    for corner in loopmodel.CASE_CORNERS:
+        loopmodel.write_params(small_params(0.80, corner), runs / f"model_{corner}.json")
+    for end in loopmodel.DRIFT_ENDS:
+        table = {"run": end, "oscillator": {"volts": [0.3], "table": [[2e8]]}, "vdd": 1.89, "temp": -40}
+        (runs / f"table_{end}.json").write_text(json.dumps(table))
+    with pytest.raises(loopmodel.ModelError, match="preset_tt_cold.json"):
+        loopmodel.write_cases(runs)
