@@ -26,6 +26,7 @@ WINDOW = (0.45, 1.25)         # vtune the pump holds in compliance at 1.71 V
 LAG = 2e-9
 LAG_CYCLES = 16
 STEADY_ERROR = 1.5e-9
+SLEW = 0.02e6                 # largest ring move a second in the timeout case, 2% a microsecond
 
 
 class BenchError(RuntimeError):
@@ -392,9 +393,12 @@ def timeout_to_fail(params):
 
 def _timeout_to_fail(first, divide, bands, scale):
     timeline = cold(first - 8)
-    slow, slowed = 12.5e-6, 16.5e-6
+    # The ring moves at most 2% a microsecond. A 16% move in 4 us (tt, extracted ring) pushed the locked loop's
+    # error past the late threshold near the top of the window, where the gain is lowest.
+    slow = 12.5e-6
+    slowed = slow + max(4e-6, abs(1 - scale) / SLEW)
     ramp = [(slow + (slowed - slow) * k / 40, 1 + (scale - 1) * k / 40) for k in range(41)]
-    edge = timeline.request(17e-6, divide - 8)
+    edge = timeline.request(slowed + 0.5e-6, divide - 8)
     end = edge + len(bands) * 4e-6 + 2e-6
     timeline.read(end - 0.4e-6, checks.ADDR_IRQ)
     timeline.read(end - 0.2e-6, checks.ADDR_STATUS)
@@ -412,7 +416,7 @@ def _timeout_to_fail(first, divide, bands, scale):
                                      "tile clock held low after cal_fail")]
 
     return Scenario("timeout_to_cal_fail", f"locked at N = {first}, ring slowed by {(1 - scale) * 100:.0f}% over "
-                    f"4 us, then N = {divide} "
+                    f"{(slowed - slow) * 1e6:.0f} us, then N = {divide} "
                     f"whose bands {bands} no longer reach (R5, P1, S2)", "tt", timeline, end, judge,
                     fscale=[(0.0, 1.0)] + ramp)
 
@@ -569,14 +573,9 @@ def main():
             for check in found:
                 print(f"# {scenario.name}: {check.name}: {'pass' if check.ok else 'FAIL'} ({check.detail})")
                 if not check.ok:
-                    if scenario.drift:
-                        drift_failures += 1
-                    else:
-                        failures += 1
+                    failures += 1
+                    drift_failures += scenario.drift
             print(f"# {scenario.name}: {minutes:.1f} min")
-    if drift_failures:
-        print("# the drift cases miss until the band bank is placed again from the extracted ring "
-              "(review S1); their failures are listed apart")
     print(f"drift_failures = {drift_failures}")
     print(f"failures = {failures}")
     print(f"cases = {len(chosen) + len([name for name in broken if name not in futures])}")
