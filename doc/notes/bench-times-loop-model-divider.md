@@ -33,9 +33,12 @@ deck at a time the wall time is the sum of the decks, so the times of single dec
 | model, block benches only, ss_hot | 1 | 15.2 min | 18.4 min | |
 | model, block benches only, ff_cold | 1 | 19.1 min | 22.5 min | table0 6.5, table1 4.1, table2 2.4, PFD 3.5, filter 3.5, divider 1.8 min |
 | model, relock runs alone, tt / ss_hot / ff_cold | 1 | | 13.5 / 14.4 / 14.0 min | three runs of 4 to 5 min each |
+| divider, tt | 2 | 11.8 min | 8.4 min | ring run 0.5 min, then N = 9 (3.0) beside N = 13 (4.3), then N = 15 (4.8) |
 
 With its decks side by side (CI leaves CLOCKGEN_DECKS unset), the loop bench at ff_cold needs the band choice and
 fit (5.5 min) and then the longer settling run (8.3 min), about 14 minutes of wall time on this load instead of 22
 for the same chain in series, because the block decks (PFD 6.5 min under this load, filter 2.8, divider 1.6) fit
 beside it. The figures of the changed benches were not run before and after on the same commit, so we can't show
-that they did not move. The loop bench's settling runs are the same decks as before.
+that they did not move. The loop bench's settling runs are the same decks as before. The divider bench at tt
+read 1094 MHz as the ring's fastest rate, tested at 1312 MHz, with no miscount. With three decks at once it
+needs the ring run and the N = 15 deck, about 6 minutes, against 11 minutes in CI with the decks in series.
