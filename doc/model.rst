@@ -270,7 +270,7 @@ and then take the 72 ordered N steps as one closed walk split over three runs, 3
      - 4.2 to 5.0 min
 
 Bench ``loop`` compares the model with the settling run on the settling run's own starting step. At ff_cold on the
-extracted ring (``signoff sim signoff/clockgen.toml loop --corner ff_cold`` at commit ca6cac1 with the settling
+extracted ring (``signoff sim signoff/clockgen.toml loop --corner ff_cold`` at commit 62ae239 with the settling
 runs side by side, CLOCKGEN_DECKS=1) the settling run took band 5 with code 2 (496 MHz/V at 0.899 V) and a start of
 3.375 ns, and the model's phase error stayed within 214 ps of the settling run's, 6.4% of the step
 (``model_error_pct``, limit 20%). The settling run's lock error was 13.1 ps, and 11.1 ps on the worst-placed band
