@@ -225,7 +225,8 @@ Results
 All figures below come from the model on the extracted ring with the 60 um tuning diode. The parameters are those
 of ``signoff sim signoff/clockgen.toml model --at params_only=1`` at each corner (commit 70402cf), now in
 ``tests/cases``, and the relock runs are the bench's own three runs on them, made outside signoff with the
-committed pump-code table. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold)
+committed pump-code table. The whole bench at ff_cold through signoff (commit 779c60c) gave the same parameters and
+the same figures. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold)
 and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart.
 
 .. list-table::

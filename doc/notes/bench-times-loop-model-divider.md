@@ -33,6 +33,7 @@ deck at a time the wall time is the sum of the decks, so the times of single dec
 | model, block benches only, ss_hot | 1 | 15.2 min | 18.4 min | |
 | model, block benches only, ff_cold | 1 | 19.1 min | 22.5 min | table0 6.5, table1 4.1, table2 2.4, PFD 3.5, filter 3.5, divider 1.8 min |
 | model, relock runs alone, tt / ss_hot / ff_cold | 1 | | 13.5 / 14.4 / 14.0 min | three runs of 4 to 5 min each |
+| model, whole bench, ff_cold | 3 | 29.2 min | 10.4 min | block benches 5.5 min, then the three relock runs side by side 4.8 min |
 | divider, tt | 2 | 11.8 min | 8.4 min | ring run 0.5 min, then N = 9 (3.0) beside N = 13 (4.3), then N = 15 (4.8) |
 
 With its decks side by side (CI leaves CLOCKGEN_DECKS unset), the loop bench at ff_cold needs the band choice and
