@@ -275,5 +275,7 @@ extracted ring (``signoff sim signoff/clockgen.toml loop --corner ff_cold`` at c
 runs side by side, CLOCKGEN_DECKS=1) the settling run took band 5 with code 2 (496 MHz/V at 0.899 V) and a start of
 3.375 ns, and the model's phase error stayed within 214 ps of the settling run's, 6.4% of the step
 (``model_error_pct``, limit 20%). The settling run's lock error was 13.1 ps, and 11.1 ps on the worst-placed band
-(band 0 for N = 8, 7.5% above its target at vpre). The loop bench was not run at tt or ss_hot on the extracted ring
-in this round. ``doc/plots/lock_tt.png`` shows both curves from an earlier run at tt on the schematic.
+(band 0 for N = 8, 7.5% above its target at vpre). At tt (commit 43a4d6e) the settling run took band 6 with code 3
+(381 MHz/V at 0.907 V) and a start of 3.733 ns, the model stayed within 195 ps (5.2%), and the lock errors were 9.9
+ps at N = 16 and 11.8 ps on the worst-placed band (band 4 for N = 11, 6.0% above). The loop bench was not run at
+ss_hot on the extracted ring in this round. ``doc/plots/lock_tt.png`` shows both curves from an earlier run at tt on the schematic.

@@ -29,6 +29,7 @@ deck at a time the wall time is the sum of the decks, so the times of single dec
 | Run | CLOCKGEN_DECKS | CPU | Wall | Longest chain of decks |
 |---|---|---|---|---|
 | loop, ff_cold | 1 | 25.3 min | 31.6 min | vpre, band sweep and fit 5.5 min, then settling runs 8.3 and 7.7 min |
+| loop, tt | 2 | 19.4 min | 8.9 min | vpre, band sweep and fit 3.2 min, then both settling runs side by side 5.5 min |
 | model, block benches only (`params_only`), tt | 1 | 16.3 min | 19.3 min | table sweeps 13 min in all |
 | model, block benches only, ss_hot | 1 | 15.2 min | 18.4 min | |
 | model, block benches only, ff_cold | 1 | 19.1 min | 22.5 min | table0 6.5, table1 4.1, table2 2.4, PFD 3.5, filter 3.5, divider 1.8 min |
