@@ -111,7 +111,8 @@ Bench ``model`` measures every block at the corner before it runs the model. The
    * - vpre
      - A cp in hold on its own filter
    * - PFD delays, minimum pulse, late threshold and delay
-     - Transient of the PFD on the cp, 25 comparisons: in lock, lags and leads from 0.6 to 1.6 ns in 0.1 ns steps
+     - Transient of the PFD on the cp at a 20 ps step: two comparisons in lock, then the pfdlate bench's own (lags
+       and leads in turn from 0.5 to 1.2 ns in 50 ps steps)
    * - Divider delay
      - Divider at N = 16 from an 800 MHz clock with real edges, checked for 16 cycles to the first fb edge
    * - Z_lf(s)
@@ -167,10 +168,10 @@ Use from other benches
 The first ref edge comes at 10 ns, and rst_b is low until the stimulus raises it. A 2 us run takes about 5 s and a
 20 us cold start about a minute on one core. The parameter files of the three corners and of the drift ends are
 in ``tests/cases`` (``model_tt.json``, ``model_ss_hot.json``, ``model_ff_cold.json``, and
-``model_tt_cold.json``, ``model_tt_hot.json`` and ``model_ff_hot.json``), written by ``make model-cases``. The
-drift ends are their corner's parameters with the oscillator table measured at -40 C and 1.89 V (cold) or at 105 C
-and 1.71 V (hot). The ss cold end is missing, because band 0 at 0.3 V runs too slowly there for the table's 22 ns
-windows. ss hot and ff cold are the corners ss_hot and ff_cold themselves.
+``model_tt_cold.json``, ``model_tt_hot.json``, ``model_ss_cold.json`` and ``model_ff_hot.json``), written by
+``make model-cases``, which runs the model bench with ``--at params_only=1`` so that it stops after the block
+benches. The drift ends are their corner's parameters with the oscillator table measured at -40 C and 1.89 V
+(cold) or at 105 C and 1.71 V (hot). ss hot and ff cold are the corners ss_hot and ff_cold themselves.
 
 Pump codes
 ----------
@@ -183,13 +184,14 @@ band serves that N, nearest 3.2 MHz by ratio at the worst corner. Where no code 
 the best code inside 2 to 5 MHz. Only if some pair has no such code does it class the ring's speed by the sweep count
 of one band and give each class its own codes.
 
-We found one constant table by N and band sufficient, so the speed class is not used (``SPEED_SLOW_MAX`` 0,
-``SPEED_FAST_MIN`` 255). The first loop's codes 2, 5 and 1 came from Kvco at 0.85 V with the nominal Icp and R1.
-Taken at the lock voltage, with the measured pump curves and the real filter, the bandwidth of one code for one N and
-band spreads far less over the corners, and a slower ring serves each N with a higher band. The codes are 1 to 3. Only N = 13 on band 5 leaves the
-narrower window: code 3 gives 4.49 MHz at tt and code 2 would give 2.1 MHz at ss_hot, so code 3 is kept.
+One constant table by N and band is sufficient on the extracted ring too, so the speed class is not used
+(``SPEED_SLOW_MAX`` 0, ``SPEED_FAST_MIN`` 255). The first loop's codes 2, 5 and 1 came from Kvco at 0.85 V with the
+nominal Icp and R1. Taken at the lock voltage, with the measured pump curves and the real filter, the bandwidth of
+one code for one N and band spreads far less over the corners, and a slower ring serves each N with a higher band.
+The codes are 2 to 4. The table of the schematic ring gave 1.98 MHz for N = 9 in band 3 at ss_hot on the extracted
+ring, where the gain falls by half over the window, and it was generated again from the extracted ring's fits.
 
-.. list-table:: Open loop with the table's codes (model, schematic)
+.. list-table:: Open loop with the table's codes (model, extracted ring, parameters of commit 70402cf)
    :header-rows: 1
    :widths: 20 25 25 30
 
@@ -198,33 +200,34 @@ narrower window: code 3 gives 4.49 MHz at tt and code 2 would give 2.1 MHz at ss
      - Smallest margin
      - N and band pairs
    * - tt
-     - 3.19 to 4.48 MHz
-     - 48.6 deg
-     - 11
-   * - ss_hot
-     - 2.79 to 3.64 MHz
-     - 50.8 deg
+     - 2.82 to 3.64 MHz
+     - 51.6 deg
      - 9
+   * - ss_hot
+     - 2.82 to 3.63 MHz
+     - 49.6 deg
+     - 11
    * - ff_cold
-     - 2.74 to 3.43 MHz
-     - 52.7 deg
+     - 2.96 to 3.79 MHz
+     - 51.0 deg
      - 11
 
-The acceptance limits are set in the same file. A count that lies 10% below 6N needs 11.1% of upward reach from
-vpre, and one 10% above needs 9.1% downward. The smallest reach of any band from its vpre over the three corners is
-14.1% up and 12.0% down, both on band 7 at ss_hot, where vpre (0.75 V) lies 0.30 V above the window floor and
+The acceptance limits are set in the same file. A count that lies 9% below 6N needs 9.9% of upward reach from
+vpre, and one 8% above needs 7.4% downward. The smallest reach of any band from its vpre over the three corners is
+13.3% up and 11.2% down, both on band 7 at ss_hot, where vpre (0.75 V) lies 0.30 V above the window floor and
 0.50 V below its top. The script takes the widest acceptance up to 12% that leaves a drift allowance of 3% on each
 side and still serves every N at every corner, and gives up the allowance in half percent steps where it must. The
-result is 10% on both sides with 2.5% left for drift. With 12% the allowance below would be 0.5%.
+result is 9% below and 8% above, with the whole 3% left for drift.
 
 Results
 -------
 
-All figures below come from the model (schematic blocks with estimated wire loads, fitted in the same bench), from
-``signoff sim signoff/clockgen.toml model`` at each corner. The ss_hot run is from commit 15a51ff, with the
-divider's delay after the digital side. The tt run (commit 3097977) and the ff_cold run (commit 656c173) came before
-that change and had no failing step. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at
-ff_cold) and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart.
+All figures below come from the model on the extracted ring with the 60 um tuning diode. The parameters are those
+of ``signoff sim signoff/clockgen.toml model --at params_only=1`` at each corner (commit 70402cf), now in
+``tests/cases``, and the relock runs are the bench's own three runs on them, made outside signoff with the
+committed pump-code table. The whole bench at ff_cold through signoff (commit 779c60c) gave the same parameters and
+the same figures. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold)
+and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart.
 
 .. list-table::
    :header-rows: 1
@@ -235,39 +238,44 @@ ff_cold) and then take the 72 ordered N steps as one closed walk split over thre
      - ss_hot
      - ff_cold
    * - coldstart_us (limit 20)
-     - 11.06 to 11.16
-     - 11.08 to 11.30
-     - 9.88 to 10.00
+     - 11.02 to 11.06
+     - 10.78 to 11.18
+     - 10.68 to 11.02
    * - relock_us, worst of 72 steps (limit 2)
-     - 0.66
-     - 0.80
-     - 0.62
+     - 0.60 (n 8 to 0)
+     - 0.74 (n 7 to 6)
+     - 0.58 (n 3 to 1)
    * - Longest time to declared lock
-     - 1.38 us
-     - 1.48 us
      - 1.36 us
+     - 1.46 us
+     - 1.32 us
    * - Starting frequency error of the steps
-     - -7.9 to +8.8%
-     - -8.5 to +9.4%
-     - -7.9 to +7.4%
+     - -4.8 to +5.8%
+     - -5.3 to +8.3%
+     - -5.8 to +6.0%
    * - Peak vcp over the steps
-     - 1.19 V
-     - 1.19 V
-     - 1.22 V
+     - 1.04 V
+     - 1.08 V
+     - 1.16 V
    * - phase_margin_deg, every serving N and band
-     - 48.6 to 54.6
-     - 50.8 to 55.6
-     - 52.7 to 53.7
+     - 51.6 (N = 16, band 6)
+     - 49.6 (N = 13, band 6)
+     - 51.0 (N = 9, band 1)
    * - bandwidth_mhz (limit 2 to 5)
-     - 3.19 to 4.49
-     - 2.79 to 3.64
-     - 2.75 to 3.43
-   * - Bench wall time
-     - 10.0 min
-     - 11.2 min
-     - 10.4 min
+     - 2.82 (N = 14, band 5) to 3.64 (N = 16, band 6)
+     - 2.82 (N = 11, band 5) to 3.63 (N = 13, band 6)
+     - 2.96 (N = 15, band 4) to 3.79 (N = 9, band 1)
+   * - CPU time of one relock run
+     - 4.0 to 5.2 min
+     - 4.7 to 5.0 min
+     - 4.2 to 5.0 min
 
-Bench ``loop`` compares the model with the settling run on the settling run's own starting step (band 6, code 2,
-3.14 ns at tt). The model's phase error stays within 421 ps of the settling run's, 13.4% of the step
-(``model_error_pct``, limit 20%). That run was made before the pump's replica amplifier changed, and the loop bench
-was not run again at ss_hot or ff_cold. ``doc/plots/lock_tt.png`` shows both curves from that run.
+Bench ``loop`` compares the model with the settling run on the settling run's own starting step. At ff_cold on the
+extracted ring (``signoff sim signoff/clockgen.toml loop --corner ff_cold`` at commit 62ae239 with the settling
+runs side by side, CLOCKGEN_DECKS=1) the settling run took band 5 with code 2 (496 MHz/V at 0.899 V) and a start of
+3.375 ns, and the model's phase error stayed within 214 ps of the settling run's, 6.4% of the step
+(``model_error_pct``, limit 20%). The settling run's lock error was 13.1 ps, and 11.1 ps on the worst-placed band
+(band 0 for N = 8, 7.5% above its target at vpre). At tt (commit 43a4d6e) the settling run took band 6 with code 3
+(381 MHz/V at 0.907 V) and a start of 3.733 ns, the model stayed within 195 ps (5.2%), and the lock errors were 9.9
+ps at N = 16 and 11.8 ps on the worst-placed band (band 4 for N = 11, 6.0% above). The loop bench was not run at
+ss_hot on the extracted ring in this round. ``doc/plots/lock_tt.png`` shows both curves from an earlier run at tt on the schematic.

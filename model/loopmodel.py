@@ -680,6 +680,10 @@ def bench_model():
     print(f"# parameters from {params['run']}, written to model_params.json")
     print_blocks(params)
     print(f"# block benches took {(time.time() - started) / 60:.1f} min")
+    # The case files need the parameters alone, and a relock run on a table made from other parameters would
+    # judge nothing.
+    if float(os.environ.get("SIGNOFF_PARAMS_ONLY", "0")):
+        return
 
     table = pump_table.read_table()
     print(f"# sweep counts at vpre: {sweep_counts(params)}, speed class {speed_class(params, table)}")
@@ -727,15 +731,16 @@ def settling_comparison(params, settled, folder):
     release = settled["release"] + shift
     duration = paired[-1] + shift + PERIOD
     start = errors[0]
-    for attempt in range(2):
+    # The first run only places the ring's start. Its first paired edge gives one correction for the trap
+    # method's small frequency error, so it stops a few cycles after the release.
+    for stop in (release + 4 * PERIOD, duration):
         fixed = fixed_step(params, band, code, 8, start, release)
-        trace = run(params, [], duration, folder, name="compare", fixed=fixed)
+        trace = run(params, [], stop, folder, name="compare", fixed=fixed)
         model_paired, model_errors = trace.errors()
         model_errors = model_errors[model_paired > release]
         model_paired = model_paired[model_paired > release]
         if model_paired.size == 0:
             raise ModelError("the model gave no paired edge after the release")
-        # One correction of the ring's start for the trap method's small frequency error
         start -= model_errors[0] - errors[0]
     count = min(model_errors.size, errors.size)
     if count < 0.9 * errors.size:
@@ -775,8 +780,8 @@ DRIFT_ENDS = {"tt_cold": "tt", "tt_hot": "tt", "ss_cold": "ss_hot", "ff_hot": "f
 
 def write_cases(folder):
     """Copy the model bench's parameters from folder (model_CORNER.json) into tests/cases, and write each drift end
-    (table_END.json, an oscillator table alone) as its corner's parameters with that table. Whatever is missing is
-    listed, and the call fails after writing the rest."""
+    (table_END.json, an oscillator table alone, and preset_END.json, its preset level) as its corner's parameters
+    with that table and vpre. Whatever is missing is listed, and the call fails after writing the rest."""
     folder = Path(folder)
     missing = [f"model_{corner}.json" for corner in CASE_CORNERS if not (folder / f"model_{corner}.json").exists()]
     if missing:
@@ -785,15 +790,17 @@ def write_cases(folder):
         write_params(read_params(folder / f"model_{corner}.json"), CASES / f"model_{corner}.json")
     written = len(CASE_CORNERS)
     for end, corner in DRIFT_ENDS.items():
-        source = folder / f"table_{end}.json"
-        if not source.exists():
-            missing.append(source.name)
+        sources = [folder / f"table_{end}.json", folder / f"preset_{end}.json"]
+        if not all(source.exists() for source in sources):
+            missing += [source.name for source in sources if not source.exists()]
             continue
         base = read_params(folder / f"model_{corner}.json")
         try:
-            table = json.loads(source.read_text())
+            table, preset = (json.loads(source.read_text()) for source in sources)
+            # Calibration counts at the drift end's own preset level, which lies up to 0.22 V from the corner's.
             drift = dict(base, oscillator=table["oscillator"], vdd=table["vdd"], temp=table["temp"],
-                         run=f"{base['run']}; oscillator table from {table['run']}")
+                         vpre=preset["vpre"],
+                         run=f"{base['run']}; oscillator table from {table['run']}; vpre from {preset['run']}")
         except (OSError, ValueError, KeyError) as error:
             raise ModelError(f"unreadable drift table {end}: {error}") from None
         write_params(drift, CASES / f"model_{end}.json")
@@ -813,7 +820,12 @@ def main():
     elif args.bench == "loop":
         bench_loop()
     elif args.bench == "model":
-        if float(os.environ.get("SIGNOFF_TABLE_ONLY", "0")):
+        if float(os.environ.get("SIGNOFF_PRESET_ONLY", "0")):
+            where = spice.corner()
+            preset = blocks.measure_preset(where)
+            write_params(preset, where.folder / "model_preset.json")
+            print(f"# vpre {preset['vpre']:.3f} V")
+        elif float(os.environ.get("SIGNOFF_TABLE_ONLY", "0")):
             where = spice.corner()
             table = blocks.measure_table(where)
             write_params(table, where.folder / "model_table.json")
