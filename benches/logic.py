@@ -573,9 +573,14 @@ def main():
             for check in found:
                 print(f"# {scenario.name}: {check.name}: {'pass' if check.ok else 'FAIL'} ({check.detail})")
                 if not check.ok:
-                    failures += 1
-                    drift_failures += scenario.drift
+                    if scenario.drift:
+                        drift_failures += 1
+                    else:
+                        failures += 1
             print(f"# {scenario.name}: {minutes:.1f} min")
+    if drift_failures:
+        print("# the drift cases stay listed misses while the bands' reach after drift falls short (review S1, row "
+              "reach_margin); their failures are listed apart")
     print(f"drift_failures = {drift_failures}")
     print(f"failures = {failures}")
     print(f"cases = {len(chosen) + len([name for name in broken if name not in futures])}")

@@ -67,7 +67,9 @@ First review
      - The divider is clocked from pdiv on the 45 deg path, and the other odd phases carry equal dummies.
      - Bench ``spacing`` at tt with the real switch box and divider as loads, mismatch off. Bench ``quad`` runs the
        quadrature row with ten mismatch samples at every corner. The ring's own crossings lie within 3 ps of even
-       quarters, but the phase buffers' duty error reaches 33 ps in one pair, so the row is missed (pending).
+       quarters. The phase buffers' first inverters were widened and their latch lengthened, because their
+       offsets under mismatch had set a duty error of up to 33 ps in one pair (note "Phase buffer: sizing for
+       quadrature under mismatch").
    * - R8
      - A 2 us transistor lock run takes 38 to 75 minutes a corner.
      - bench
@@ -195,7 +197,10 @@ against the netlists and the first loop's own figures.
      - figure
      - The spur is the 50 MHz component of the phase of the pdiv edges against a fitted line with a slow drift
        removed. The ripple figure stays as ripple_spur_dbc.
-     - Bench ``cycles`` (ref_spur_dbc, ripple_spur_dbc, phase_tone_mrad) at every corner.
+     - Bench ``cycles`` (ref_spur_dbc, ripple_spur_dbc, phase_tone_mrad) at every corner. The spur is taken in a
+       locked run that starts from the settled ring, with the controller's pump code, apart from the ten cycles
+       that start 400 ps off lock for the count and the correction (note "Ten-cycle bench: spur taken from a locked
+       run").
    * - L4
      - The late bench tested 0.2, 0.5 and 1.5 ns, while late set near 1.05 ns at ss_hot, so a steady 1.02 ns
        error was declared lock.

@@ -44,6 +44,7 @@ module tb_clockgen_ctrl;
       reach_below[b] = 0.15;
       reach_above[b] = 0.15;
     end
+    centre[3] = 560.0e6;  // counts 67 for N = 12, inside the table's 8% below 6N
     scale = 1.0;
     force_late = 1'b0;
   endtask
