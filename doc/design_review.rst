@@ -118,13 +118,16 @@ as it then stood, and each held.
        rescaled to keep the bandwidth. The logic bench gets a run that calibrates at one extreme and relocks at the
        other.
      - Open (pending, reach_margin). The ring was drawn, extracted and re-sized (note "Ring: bank placed for
-       extraction and for the count at vpre"), and bench ``reach`` now prints, at every corner on the extracted ring, the reach of every serving
-       band from its count at vpre after drifting to the far end of temperature and supply on the same process,
-       against a target accepted 10% away plus one count (row ``reach_margin``), and the targets left unserved
-       (row ``reach_targets``). On the extracted ring the worst margin is -3.6, -2.3 and -6.4% at tt, ss_hot and ff_cold
-       (clean-clone run of commit 63cf4ba), because the bottom of the window runs up to about 30% faster at the
-       other end of temperature and supply. Bench ``logic`` keeps the drift cases on tt, ss and
-       ff (calibration at -40 C and 1.89 V, relocks at 105 C and 1.71 V), as listed misses while they fail.
+       extraction and for the count at vpre"), and its bank centred by the tuning diode (note "Ring: bank centred
+       between band 0 at ff_cold and band 7 at ss_hot"). Bench ``reach`` prints, at every corner on the extracted
+       ring, the reach of every serving band from its count at vpre after drifting to the far end of temperature and
+       supply on the same process, against a target accepted 10% away plus one count (row ``reach_margin``), and
+       the targets left unserved (row ``reach_targets``). The worst margin is -2.20% at ss_hot and -6.23% at ff_cold
+       (reach bench runs on commit 9d62317), because the bottom of the window runs up to about 34% faster at the
+       other end of temperature and supply. Bench ``logic`` keeps the drift cases on tt, ss and ff (calibration at
+       -40 C and 1.89 V, relocks at 105 C and 1.71 V). On the parameters generated from the extracted ring, tt and
+       ss pass and ff relocks to N = 12 in 2.28 us against 2, a listed miss (note "Logic bench: drift case on ff
+       relocks to N = 12 in 2.28 us").
    * - S2
      - A sweep after a loss of lock or a timeout runs with the tile clock open, so the tile sees a band near
        1.15 GHz at /1 or /2, or start-up's sw_rst_b cuts a high phase short.
@@ -190,8 +193,9 @@ against the netlists and the first loop's own figures.
      - Reference the V-to-I to the bias and print the supply pushing.
      - The low half of the V-to-I is a degenerated pfet pair that compares vtune with the bias's nfet diode, so
        no tuning current depends on vdd directly. Bench ``reach`` prints the pushing at 0.45, 0.85 and 1.25 V.
-       Row ``supply_pushing`` (at most 2% at 0.85 V from 1.71 to 1.89 V) is still missed at 3.5, 4.5 and 4.0%
-       at tt, ss_hot and ff_cold on the extracted ring, because the tuning mirror sits near triode at 1.71 V (pending).
+       Row ``supply_pushing`` (at most 2% at 0.85 V from 1.71 to 1.89 V) is still missed, at 3.99 and 4.05% at
+       ss_hot and ff_cold on the extracted ring (reach bench runs on commit b776758), because the tuning mirror sits
+       near triode at 1.71 V (pending).
    * - L3
      - ref_spur came from the vtune ripple through a narrow-band FM formula, not from the ring's phase.
      - figure
@@ -226,7 +230,9 @@ against the netlists and the first loop's own figures.
      - Each loop bench simulates vpre first, chooses the band by the calibration rule there, and takes Kvco at the
        lock voltage.
      - Benches ``loop``, ``cycles`` and ``filter``. The loop bench also settles the worst-placed band that the rule
-       allows (row ``lock_worst_band``).
+       allows (row ``lock_worst_band``). The extracted ring runs fast until its bias line recovers from the ring's
+       start, about 150 ns after en, so every ring sweep opens its first window then (note "osc bench: the ring
+       measured while its tuning current still settled").
    * - L8
      - The tuning bench's 14 ns window held fewer than three edges below about 215 MHz.
      - bench
@@ -283,5 +289,6 @@ findings.
      - The switch bench as planned would overrun the 30-minute run limit.
      - bench
      - Three decks side by side, each control toggling at a period that is not a multiple of the ring's.
-     - The recorded times in the notes on the switch bench's run time and on the clean-clone run (30 to 38 minutes
-       a corner under that run's load, pending, ci_time).
+     - The recorded times in the notes on the switch bench's run time and on the clean-clone runs. The decks now
+       start from a settled ring at the chosen band, and the bench took 17.3, 17.6 and 20.5 minutes at tt, ss_hot and
+       ff_cold in the clean-clone run of commit 337adfa.
