@@ -30,7 +30,7 @@ controller is synthesisable SystemVerilog under `rtl/`, clocked by the reference
 | cp | `spice/cp.spice` | Current-steering pump, (code + 1) x 12 uA, replica amplifier, hold preset to vpre |
 | lf | `spice/lf.spice` | Third-order passive filter in res_high_po and cap_mim_m3_1 |
 | ring | `spice/ring.spice`, drawn by `layout/ring.py` | Four pseudo-differential stages with latches, V-to-I starving referenced to the bias, eight bands |
-| phbuf | `spice/phbuf.spice` | Full-swing phase buffers, equal loads on every ring node |
+| phbuf | `spice/phbuf.spice` | Full-swing phase buffers with wide first inverters and a long latch for matching, equal loads on every ring node |
 | div | `spice/div.spice` | TSPC programmable divider, N = 8 + n |
 | swbox | `spice/swbox.spice` | Phase multiplexer and /1, /2, /4 post-divider, retimed in the oscillator domain |
 | tbuf | `spice/tbuf.spice` | Tapered buffer into the 100 fF tile clock |
@@ -44,7 +44,7 @@ divider on its own, so the band sweep can count fb with the filter held.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 63cf4ba, at the sign-off's corners tt
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 337adfa, at the sign-off's corners tt
 (1.80 V, 27 C), ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The ring is
 its extracted layout (capacitance only) in every bench, and the other blocks are schematics with estimated junction
 areas and wire loads. The model figures come from the loop model fitted at that corner to block benches run in the
@@ -54,68 +54,69 @@ bold, and each stands on the pending list with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 267.7 | 235.0 | 295.7 | tuning, extracted ring |
-| range_high (MHz) | at least 800 | 1081 | 868.1 | 1260 | tuning, extracted ring |
-| band_overlap (%) | at least 5 | 32.7 | 11.7 | 52.2 | tuning, extracted ring |
-| quadrature (ps), worst of ten samples | at most 10 | **20.2** | **19.3**, one sample stopped | **22.7** | quad, extracted ring with mismatch |
-| glitch_free (%) | at least 45 | 47.8, **bench stopped** | 47.4 | 48.1, **bench stopped** | switch, extracted ring |
-| lock_start (ps) | at least 2000 | 3548 | 3729 | 3176 | loop, split form |
-| lock_typical, lock_every_corner (ps) | at most 1000 | 9.2 | 12.0 | 11.3 | loop, split form |
-| static_phase_error (ps), stretch | at most 100 | 8.5 | 12.0 | 9.5 | loop, split form |
-| model_agreement (%) | at most 20 | 4.5 | 2.8 | 11.1 | loop, model against split form |
+| range_low (MHz) | at most 400 | 259.5 | 226.9 | 287.2 | tuning, extracted ring |
+| range_high (MHz) | at least 800 | 1037 | 834.5 | 1207 | tuning, extracted ring |
+| band_overlap (%) | at least 5 | 33.5 | 12.5 | 52.7 | tuning, extracted ring |
+| quadrature (ps), worst of ten samples | at most 10 | 6.35 | 5.11 | 6.20 | quad, extracted ring with mismatch |
+| glitch_free (%) | at least 45 | 47.54 | 47.73 | 47.76 | switch, extracted ring |
+| lock_start (ps) | at least 2000 | 3794 | 4002 | 3402 | loop, split form |
+| lock_typical, lock_every_corner (ps) | at most 1000 | 9.5 | 13.0 | 11.7 | loop, split form |
+| static_phase_error (ps), stretch | at most 100 | 9.1 | 4.6 | 11.6 | loop, split form |
+| model_agreement (%) | at most 20 | 3.9 | 2.0 | 7.5 | loop, model against split form |
 | cycle_count | 0 | 0 | 0 | 0 | cycles, extracted ring |
-| cycle_correction (mV) | at least 1 | 7.9 | 68.5 | 5.5 | cycles, extracted ring |
-| ref_spur (dBc) | at most -35 | **-29.8** | **-24.9** | -41.9 | cycles, extracted ring (from the pdiv edge phase) |
-| power (mW), tile clock into 100 fF | at most 14 | 8.01 | 7.33 | 8.70 | cycles, extracted ring |
-| relock (us), worst of 72 N steps | at most 2 | 0.56 | 0.84 | **3.5** | model |
-| cold_start (us) | at most 20 | 11.02 | 11.10 | **29.66** | model |
-| phase_margin (deg), every N and serving band | at least 45 | 47.5 | 49.4 | 50.1 | model |
-| loop_bandwidth (MHz), every N and serving band | 2 to 5 | 2.05 to 4.43 | **1.98** to 3.67 | 2.50 to 4.05 | model |
+| cycle_correction (mV) | at least 1 | 7.7 | 16.6 | 4.5 | cycles, extracted ring |
+| ref_spur (dBc) | at most -35 | -49.2 | -58.7 | -56.6 | cycles, extracted ring, locked run (from the pdiv edge phase) |
+| power (mW), tile clock into 100 fF | at most 14 | 8.60 | 7.83 | 9.35 | cycles, extracted ring |
+| relock (us), worst of 72 N steps | at most 2 | 0.58 | 0.72 | 0.54 | model |
+| cold_start (us) | at most 20 | 11.04 | 11.22 | 11.04 | model |
+| phase_margin (deg), every N and serving band | at least 45 | 51.7 | 50.1 | 50.9 | model |
+| loop_bandwidth (MHz), every N and serving band | 2 to 5 | 2.87 to 3.61 | 2.97 to 3.57 | 2.95 to 3.83 | model |
 | logic_bench (failures) | 0 | 0 | | | logic, model (no corner) |
 | logic_cases | at least 5 | 12 | | | logic, model (no corner) |
 | reset_known (unknown bits) | 0 | 0 | | | reset, Icarus |
 | reset_checked (bits) | at least 1 | 2160 | | | reset, Icarus |
 
-The drawn ring alone (`signoff run signoff/ring.toml`, in the same run) ended SIGNOFF PASS: DRC clean in both decks,
-LVS matched, the layout fault caught, and ring_range_high from bench `osc` on the extraction at 1082.5, 867.5 and
-1272.1 MHz at tt, ss_hot and ff_cold (at least 800).
+The drawn ring alone (`signoff run signoff/ring.toml`, in the same run) ended SIGNOFF PASS: DRC clean in both
+decks, LVS matched, the layout fault caught, and ring_range_high from bench `osc` on the extraction at 1038.9, 833.5 and 1217.9 MHz
+at tt, ss_hot and ff_cold (at least 800).
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| lock_worst_band (ps) | at most 1000 | 24.0 | 39.0 | 3.0 | loop, split form |
-| filter_margin (deg) | at least 45 | 47.4 | 57.3 | 48.5 | filter, schematic filter and measured Kvco |
+| lock_worst_band (ps) | at most 1000 | 24.0 | 13.0 | 2.3 | loop, split form |
+| filter_margin (deg) | at least 45 | 47.1 | 48.0 | 50.1 | filter, schematic filter and measured Kvco |
 | late_threshold (ps) | at most 1000 | 750 | 900 | 650 | pfdlate, schematic |
 | late_flag | 0 | 0 | 0 | 0 | pfdlate, schematic |
 | pump_walk (mV) | at most 100 | 31.9 | 74.1 | 27.3 | pump, schematic |
 | pump_current_error (%) | at most 8 | 3.5 | 4.1 | 2.7 | pump, schematic |
 | pump_mismatch (%) | at most 5 | 2.9 | 3.2 | 3.3 | pump, schematic |
-| quadrature_systematic (ps) | at most 10 | 3.5 | | | spacing, extracted ring, mismatch off |
-| bias_settling (us) | at most 0.5 | 0.09 | 0.17 | 0.10 | bias, schematic |
+| quadrature_systematic (ps) | at most 10 | 3.3 | | | spacing, extracted ring, mismatch off |
+| bias_settling (us) | at most 0.5 | 0.10 | 0.17 | 0.09 | bias, schematic |
 | preset_spread (mV) | at most 10 | 0.04 | 2.31 | 0.0001 | preset, schematic |
 | reset_quiet | 0 | 0 | 0 | 0 | swreset, extracted ring |
-| reset_release | at least 10 | 32 | 26 | 37 | swreset, extracted ring |
+| reset_release | at least 10 | 29 | 27 | 35 | swreset, extracted ring |
 | sweep_counts | at least 4 | 5 | 4 | 7 | sweepcount, extracted ring |
 | sweep_count_exact | 0 | 0 | 0 | 0 | sweepcount, extracted ring |
 | reach_targets | 0 | 0 | 0 | 0 | reach, extracted ring |
-| reach_margin (%) | at least 0 | **-3.6** | **-2.3** | **-6.4** | reach, extracted ring |
-| supply_pushing (%) | at most 2 | **3.5** | **4.5** | **4.0** | reach, extracted ring |
-| divider_rate (miscounts) | 0 | 0 | 0 | 0 | divider, schematic, at 1.2 times the extracted ring's fastest (1336, 1054, 1568 MHz) |
+| reach_margin (%) | at least 0 | **-4.5** | **-2.2** | **-6.2** | reach, extracted ring |
+| supply_pushing (%) | at most 2 | **3.4** | **4.3** | **3.9** | reach, extracted ring |
+| divider_rate (miscounts) | 0 | 0 | 0 | 0 | divider, schematic, at 1.2 times the extracted ring's fastest (1061, 842.5, 1239 MHz) |
 
 The logic bench ran twelve scenarios around the loop model (cold start at each corner's fit, N steps with register
 writes and a loss of lock, a calibration that can't succeed, a steady 1.5 ns error, a band that serves by count but
 can't reach, a timeout into cal_fail, resets in a sweep and in a relock, and drift on tt, ss and ff), with no
-failure. Its model parameters in `tests/cases/` and the pump-code table are still those of the schematic ring, and
-the three drift cases are listed misses, printed apart as drift_failures (5), until they are generated again from the
-extracted ring.
+failure outside the drift cases. Its model parameters in `tests/cases/` and the pump-code table `rtl/pump_table.svh`
+were generated from the extracted ring at commit d8e7abc (`make model-cases`, `make pump-table`); one table of codes
+2 to 5 by N and band holds 2 to 5 MHz and 45 deg at every corner, with a band accepted 8% either side of 6N. The drift
+cases on tt and ss pass. On ff the relock to N = 12 after the warm-up took 2.28 us against 2, so that check is a
+listed miss, printed apart as drift_failures (1), while the bands' reach after drift falls short
+(row reach_margin; note "Logic bench: drift case on ff relocks to N = 12 in 2.28 us").
 
-The ring's gain at the band that serves N = 16, taken at the lock voltage, is 394 MHz/V at tt, 231 MHz/V at ss_hot
-and 520 MHz/V at ff_cold (loop bench). The misses on the extracted ring (ref_spur, loop_bandwidth at ss_hot, relock
-and cold start at ff_cold, reach and pushing) are described in the note "Loop rows on the extracted ring" and on the
-pending list. The tuning curves at tt on the extracted ring are in `doc/plots/tuning_tt.png` (from the same run), and the settling run at tt with the model's response
-beside it in `doc/plots/lock_tt.png` is from the schematic ring's run of commit 1f818e5. Both are written by
-`scripts/plot_tuning.py` and `scripts/plot_lock.py`.
+The ring's gain at the band that serves N = 16, taken at the lock voltage, is 379.6, 186.2 and 500.0 MHz/V at tt, ss_hot and
+ff_cold (loop bench). The tuning curves at tt on the extracted ring are in `doc/plots/tuning_tt.png` (tuning bench of
+the same run), and the settling run at tt with the model's response beside it in `doc/plots/lock_tt.png` is from the
+schematic ring's run of commit 1f818e5. Both are written by `scripts/plot_tuning.py` and `scripts/plot_lock.py`.
 
 The noise budget and the controller's flow have no bench yet and stand on the pending list with every other miss.
 
@@ -139,7 +140,9 @@ instead of 65 s with the same frequency (704.44 against 704.43 MHz).
 The first drawn ring ran at 0.82 (band 0) to 0.58 (band 7) of its schematic, because each node carries about 46 fF of
 drawn wiring against the 5 fF estimate. The stages, the V-to-I and the bank were re-sized twice from that
 measurement and drawn again (the notes "Extracted ring against its schematic" and "Ring: bank placed for extraction
-and for the count at vpre").
+and for the count at vpre"). The tuning diode then centres the bank between band 0 at ff_cold and band 7 at ss_hot,
+which the wider phase buffer had moved apart (note "Ring: bank centred between band 0 at ff_cold and band 7 at
+ss_hot").
 
 ## Sign-off
 
@@ -150,14 +153,11 @@ failed stands on the pending list, `signoff/pending`, which CI prints. This rele
 
 `make test` runs `signoff/ring.toml`, the drawn ring alone, beside `signoff/clockgen.toml`.
 
-The clean-clone run of commit 63cf4ba (results above) ended SIGNOFF PASS for `signoff/ring.toml`. For
-`signoff/clockgen.toml` its spec check failed 12 of 43 items, because the rows that the extracted ring missed were
-not yet on the pending list when the run started. They were put there after the run with their figures and reasons,
-with no change to the design or the benches, and the whole run has not been repeated since. In that run the logic fault was caught by logic_bench (2 failures), the pump-steering fault by
-lock_typical (8779 ps at tt), and the layout fault by lvs in the ring's configuration. The pump-code fault moved loop_bandwidth
-to 7.21 MHz at tt, but signoff can't count that catch while the row already fails at ss_hot, so it stands on the
-pending list too. The whole run took 103 minutes, and the spec
-check took 78.6 minutes on 8 cores, which stands on the pending list as ci_time.
+The clean-clone run of commit 337adfa (results above) ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
+`signoff/clockgen.toml`. Its spec check passed 37 of 43 items, and the six that failed (the flow's four rows, not built
+yet, and the project's own rows reach_margin and supply_pushing) stand on the pending list with their reasons. In that run the logic fault was caught by logic_bench (2 failures), the pump-steering fault by lock_typical (9562 ps at tt), the pump-code fault by loop_bandwidth (1.37 to 5.97 MHz), and the layout fault by lvs in the ring's configuration.
+The whole run took 106 minutes, and the spec check took 78 minutes on 8 cores, which stands on the pending list as
+ci_time.
 
 ## Use
 
