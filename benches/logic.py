@@ -56,9 +56,7 @@ def acceptance():
 
 def serving(band_counts, divide):
     below, above = acceptance()
-    target = 6 * divide
-    return [band for band, count in enumerate(band_counts)
-            if count and target * (100 - below) <= 100 * count <= target * (100 + above)]
+    return [band for band, count in enumerate(band_counts) if loopmodel.serves(count, divide, below, above)]
 
 
 def choice(band_counts, divide, dropped=()):

@@ -169,28 +169,28 @@ def fit_oscillator(where, band, target=N * FREF, near=0.85):
 # every window of the lock point opens only after it has settled to within 0.01%.
 RING_SETTLED = 150e-9
 REFINE_STEP = 0.015
-SWEEP_STOP = 115
 
 
 def sweep_counts(frequencies):
-    """The calibration sweep's count of each band ({band: Hz}): fb edges at N = 8 over 48 ref cycles, and full
-    scale for every band above the first one that counts past the sweep's stop."""
-    counts, stopped = {}, False
-    for band in sorted(frequencies):
+    """The calibration sweep's count of each band ({band: Hz}), as the model's controller view takes them."""
+    # model imports this package, so its modules are imported here
+    from model import loopmodel
+
+    bands = sorted(frequencies)
+    for band in bands:
         if not frequencies[band] >= 0:
             raise measure.MeasureError(f"band {band} has no frequency of zero or more: {frequencies[band]}")
-        counts[band] = 255 if stopped else min(int(frequencies[band] * 48 / (8 * FREF)), 255)
-        stopped = stopped or counts[band] > SWEEP_STOP
-    return counts
+    return dict(zip(bands, loopmodel.band_counts([frequencies[band] for band in bands])))
 
 
 def stored_codes(frequencies, n, table):
     """Band, pump code and speed class that the controller stores for N, from each band's frequency at vpre
     ({band: Hz}) and the generated code table: the serving band nearest 6N by ratio, a tie keeping the band below."""
+    from model import loopmodel, pump_table
+
     counts = sweep_counts(frequencies)
     target = 6 * n
-    serving = [band for band, count in counts.items()
-               if count and target * (100 - table["below"]) <= 100 * count <= target * (100 + table["above"])]
+    serving = [band for band, count in counts.items() if loopmodel.serves(count, n, table["below"], table["above"])]
     below = [band for band in serving if counts[band] < target]
     above = [band for band in serving if counts[band] >= target]
     if not serving:
@@ -203,16 +203,14 @@ def stored_codes(frequencies, n, table):
         band = max(below, key=lambda band: counts[band]) if below else min(above, key=lambda band: counts[band])
     if table["speed_band"] not in counts:
         raise measure.MeasureError(f"the speed class needs band {table['speed_band']}, which was not measured")
-    speed_count = counts[table["speed_band"]]
-    speed = 0 if speed_count <= table["slow_max"] else 2 if speed_count >= table["fast_min"] else 1
-    return band, table["codes"].get((speed, n, band), 3), speed, counts
+    speed = loopmodel.speed_of_count(counts[table["speed_band"]], table)
+    return band, pump_table.code_for(table, speed, n, band), speed, counts
 
 
 def lock_point(where, n=N, table=None):
     """Band and pump code as the controller stores them for N, the lock voltage of the settled ring and its gain
     there. The band sweep at vpre and 0.2 V away estimates the lock voltage by a secant, and two settled points
     15 mV either side of the estimate refine it."""
-    # model imports this package, so the table's reader is imported here
     from model import pump_table
 
     table = pump_table.read_table() if table is None else table

@@ -478,18 +478,23 @@ def fixed_step(params, band, code, n, start_error, release):
 
 # CONTROLLER'S VIEW OF THE RING
 
-def sweep_counts(params):
-    """Band counts as the sweep takes them at vpre: fb edges at N = 8 over 48 ref cycles, stopping after the
-    first band above 115, and 255 for the bands left out."""
+def band_counts(frequencies):
+    """Counts of bands in sweep order from their frequencies (Hz): fb edges at N = 8 over 48 ref cycles, stopping
+    after the first band above 115, and 255 for the bands left out."""
     counts, stopped = [], False
-    for band in range(8):
+    for value in frequencies:
         if stopped:
             counts.append(255)
             continue
-        count = min(int(frequency(params, band, params["vpre"]) * 48 * PERIOD / 8), 255)
+        count = min(int(value * 48 * PERIOD / 8), 255)
         counts.append(count)
         stopped = count > 115
     return counts
+
+
+def sweep_counts(params):
+    """Band counts as the sweep takes them at vpre."""
+    return band_counts([frequency(params, band, params["vpre"]) for band in range(8)])
 
 
 def serves(count, divide, below_pct, above_pct):
@@ -504,11 +509,14 @@ def serving_bands(params, table):
             for divide in range(8, 17)}
 
 
-def speed_class(params, table):
-    count = sweep_counts(params)[table["speed_band"]]
+def speed_of_count(count, table):
     if count <= table["slow_max"]:
         return 0
     return 2 if count >= table["fast_min"] else 1
+
+
+def speed_class(params, table):
+    return speed_of_count(sweep_counts(params)[table["speed_band"]], table)
 
 
 # OPEN LOOP

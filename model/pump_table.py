@@ -178,8 +178,13 @@ def read_table(path=TABLE):
     return table
 
 
+def code_for(table, speed, divide, band):
+    """The table's code for a speed class, N and band; 3 where the table has no entry."""
+    return table["codes"].get((speed, divide, band), 3)
+
+
 def pump_code(table, params, divide, band):
-    return table["codes"].get((loopmodel.speed_class(params, table), divide, band), 3)
+    return code_for(table, loopmodel.speed_class(params, table), divide, band)
 
 
 def main():

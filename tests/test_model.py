@@ -248,7 +248,9 @@ def small_params(vpre, run):
             "vpre": vpre, "pfd": {}, "divider": {}, "vdd": 1.8, "temp": 27}
 
 
-def test_drift_end_takes_its_own_preset_level(tmp_path, monkeypatch):
+def drift_runs(tmp_path, monkeypatch, presets):
+    """A folder of runs as make model-cases leaves them: each corner's parameters at vpre 0.80 V and each drift
+    end's oscillator table, with its preset level at 0.97 V where presets is set."""
     monkeypatch.setattr(loopmodel, "CASES", tmp_path / "cases")
     (tmp_path / "cases").mkdir()
     runs = tmp_path / "runs"
@@ -258,8 +260,13 @@ def test_drift_end_takes_its_own_preset_level(tmp_path, monkeypatch):
     for end in loopmodel.DRIFT_ENDS:
         table = {"run": f"table {end}", "oscillator": {"volts": [0.3], "table": [[2e8]]}, "vdd": 1.89, "temp": -40}
         (runs / f"table_{end}.json").write_text(json.dumps(table))
-        (runs / f"preset_{end}.json").write_text(json.dumps({"run": f"preset {end}", "vpre": 0.97}))
-    loopmodel.write_cases(runs)
+        if presets:
+            (runs / f"preset_{end}.json").write_text(json.dumps({"run": f"preset {end}", "vpre": 0.97}))
+    return runs
+
+
+def test_drift_end_takes_its_own_preset_level(tmp_path, monkeypatch):
+    loopmodel.write_cases(drift_runs(tmp_path, monkeypatch, presets=True))
     cold = loopmodel.read_params(tmp_path / "cases" / "model_ss_cold.json")
     assert cold["vpre"] == 0.97 and cold["oscillator"]["table"] == [[2e8]]
     assert "preset ss_cold" in cold["run"] and "table ss_cold" in cold["run"]
@@ -267,14 +274,6 @@ def test_drift_end_takes_its_own_preset_level(tmp_path, monkeypatch):
 
 
 def test_drift_end_without_its_preset_level_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(loopmodel, "CASES", tmp_path / "cases")
-    (tmp_path / "cases").mkdir()
-    runs = tmp_path / "runs"
-    runs.mkdir()
-    for corner in loopmodel.CASE_CORNERS:
-        loopmodel.write_params(small_params(0.80, corner), runs / f"model_{corner}.json")
-    for end in loopmodel.DRIFT_ENDS:
-        table = {"run": end, "oscillator": {"volts": [0.3], "table": [[2e8]]}, "vdd": 1.89, "temp": -40}
-        (runs / f"table_{end}.json").write_text(json.dumps(table))
+    runs = drift_runs(tmp_path, monkeypatch, presets=False)
     with pytest.raises(loopmodel.ModelError, match="preset_tt_cold.json"):
         loopmodel.write_cases(runs)
