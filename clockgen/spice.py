@@ -1,5 +1,8 @@
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -95,10 +98,85 @@ def check_hand_over(before, after, tolerance=5e-3):
         raise SimulationError(f"{node} started at {after[node]:.4f} V against {before[node]:.4f} V at the hand-over")
 
 
+# SHARED DECKS
+# Benches of one corner repeat some decks word for word (the band sweep, the block measurements of the loop model).
+# A deck is keyed by its text and the contents of the files it includes, and runs once in build/decks; every other
+# bench that asks for it waits for that run and takes a copy of its outputs. ngspice is deterministic, so the copy
+# is what its own run would have written.
+SHARED = ROOT / "build" / "decks"
+INCLUDE = re.compile(r'(?im)^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?')
+UNSHARED = re.compile(r"(?im)^\s*(?:wrdata|write|wrs2p|print.*>)\s+/|d_cosim|input_file|^\s*osdi|^\s*pre_osdi")
+
+
+def deck_key(deck):
+    """Digest of the deck's text with each project file it includes replaced by the digest of its contents."""
+    digest = hashlib.sha256()
+    init = os.environ.get("SPICE_USERINIT_DIR")
+    if init and Path(init, ".spiceinit").is_file():
+        digest.update(Path(init, ".spiceinit").read_bytes())
+    for line in deck.splitlines():
+        found = INCLUDE.match(line)
+        if found and not found.group(1).startswith(os.environ.get("PDK_ROOT", "/opt/pdk")):
+            digest.update(b"include " + file_digest(Path(found.group(1))).encode())
+        else:
+            digest.update(line.encode())
+        digest.update(b"\n")
+    return digest.hexdigest()[:32]
+
+
+def file_digest(path, depth=0):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"can't read the included file {path}: {error}") from None
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        found = INCLUDE.match(line)
+        if found and depth < 4 and not found.group(1).startswith(os.environ.get("PDK_ROOT", "/opt/pdk")):
+            included = Path(found.group(1))
+            digest.update(file_digest(included if included.is_absolute() else path.parent / included, depth + 1).encode())
+        else:
+            digest.update(line.encode())
+        digest.update(b"\n")
+    return digest.hexdigest()
+
+
+def shareable(deck):
+    """A deck that reads or writes nothing outside its own folder but the files it includes by absolute path."""
+    includes = [found.group(1) for found in INCLUDE.finditer(deck)]
+    return not UNSHARED.search(deck) and all(Path(name).is_absolute() for name in includes)
+
+
 def run(deck, path, timeout_minutes=40):
-    """Write and run one deck in batch mode; any error line fails the run."""
+    """Write and run one deck in batch mode; any error line fails the run. A deck that another bench of this build
+    has run already is not run again."""
     path = Path(path)
     path.write_text(deck)
+    if not shareable(deck):
+        return run_here(path, timeout_minutes)
+    SHARED.mkdir(parents=True, exist_ok=True)
+    key = deck_key(deck)
+    done = SHARED / key
+    with open(SHARED / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (done / "finished").is_file():
+            scratch = SHARED / f"{key}.{os.getpid()}"
+            shutil.rmtree(scratch, ignore_errors=True)
+            scratch.mkdir()
+            shutil.copy(path, scratch / path.name)
+            run_here(scratch / path.name, timeout_minutes)
+            (scratch / "finished").write_text(f"{path}\n")
+            shutil.rmtree(done, ignore_errors=True)
+            scratch.rename(done)
+        else:
+            print(f"# {path.name}: the same deck ran for {(done / 'finished').read_text().strip()}", file=sys.stderr)
+    for output in done.iterdir():
+        if output.name not in (path.name, "finished"):
+            shutil.copy(output, path.parent / output.name)
+    return path.with_suffix(".log").read_text()
+
+
+def run_here(path, timeout_minutes):
     log = path.with_suffix(".log")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,

@@ -75,3 +75,60 @@ def test_workers_capped_from_the_environment(monkeypatch):
         monkeypatch.setenv("CLOCKGEN_DECKS", bad)
         with pytest.raises(spice.SimulationError):
             spice.workers(3)
+
+
+# SHARED DECKS
+
+DECK = """* divider
+.include "{cells}"
+v1 in 0 1.8
+x1 in out half
+.control
+op
+wrdata {table} v(out)
+.endc
+.end
+"""
+
+
+def cells(tmp_path, ratio="1k"):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt half a y\nr1 a y 1k\nr2 y 0 {ratio}\n.ends\n")
+    return path
+
+
+def test_deck_key_follows_the_included_file(tmp_path):
+    path = cells(tmp_path)
+    deck = DECK.format(cells=path, table="out.txt")
+    first = spice.deck_key(deck)
+    assert spice.deck_key(deck) == first
+    cells(tmp_path, "3k")
+    assert spice.deck_key(deck) != first
+    assert spice.deck_key(deck.replace("1.8", "1.2")) != spice.deck_key(deck)
+
+
+def test_only_a_self_contained_deck_is_shared(tmp_path):
+    path = cells(tmp_path)
+    assert spice.shareable(DECK.format(cells=path, table="out.txt"))
+    assert not spice.shareable(DECK.format(cells=path, table=tmp_path / "out.txt"))
+    assert not spice.shareable(DECK.format(cells="cells.spice", table="out.txt"))
+    assert not spice.shareable(".model ctrl d_cosim(simulation=\"ctrl.vvp\")\n")
+
+
+def test_a_shared_deck_runs_once_and_each_folder_gets_its_outputs(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SHARED", tmp_path / "decks")
+    deck = DECK.format(cells=cells(tmp_path), table="out.txt")
+    for bench in ("one", "two"):
+        (tmp_path / bench).mkdir()
+        spice.run(deck, tmp_path / bench / "half.sp")
+        assert (tmp_path / bench / "out.txt").read_text().split()[-1].startswith("9.0000")
+    assert len([entry for entry in (tmp_path / "decks").iterdir() if entry.is_dir()]) == 1
+
+
+def test_a_failed_shared_deck_fails_every_bench_that_asks(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SHARED", tmp_path / "decks")
+    deck = DECK.format(cells=cells(tmp_path), table="out.txt").replace("x1 in out half", "x1 in out missing")
+    for bench in ("one", "two"):
+        (tmp_path / bench).mkdir()
+        with pytest.raises(spice.SimulationError):
+            spice.run(deck, tmp_path / bench / "half.sp")
