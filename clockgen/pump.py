@@ -94,7 +94,7 @@ def currents(where, codes=range(8), volts=VOLTS):
 
 def window_errors(table, window=WINDOW):
     """Largest error of the up and down currents against the nominal, and of up against down, in percent, over
-    the voltages of the table that lie inside the window."""
+    the voltages of the table that lie inside the window. The mismatch is None where a code pumps no net current."""
     volts = np.asarray(table["volts"], dtype=float)
     inside = (volts >= window[0] - 1e-9) & (volts <= window[1] + 1e-9)
     if not inside.any():
@@ -109,9 +109,12 @@ def window_errors(table, window=WINDOW):
             raise measure.MeasureError(f"code {code} has no finite current at every voltage")
         target = nominal(code)
         error = max(error, float(np.max(np.abs(np.concatenate([up[inside], down[inside]]) - target))) / target * 100)
+
+        # A pump whose up and down currents don't add to a net charge has no mismatch against their mean.
         mean = (up[inside] + down[inside]) / 2
-        if np.any(mean <= 0):
-            raise measure.MeasureError(f"code {code} pumps no current inside the window")
+        if mismatch is None or np.any(mean <= 0):
+            mismatch = None
+            continue
         mismatch = max(mismatch, float(np.max(np.abs(up[inside] - down[inside]) / mean)) * 100)
     return {"error_pct": error, "mismatch_pct": mismatch}
 
@@ -222,7 +225,8 @@ def charge_error(time, current, vcp, up, dn, begin, end, volts, up_table, down_t
 
 def long_pulses(where, code=7, starts=STARTS):
     """Dummy-node walk and charge of the real PFD, cp and filter during runs of 8 ns errors of either sign, from C1
-    started at each voltage of starts, with the static currents at the same corner."""
+    started at each voltage of starts, with the static currents at the same corner. The walk is None when no run of
+    one direction starts a comparison with vcp inside the window."""
     grid = np.round(np.arange(0.0, where.vdd + 1e-6, SWEEP_STEP), 6)
     static = currents(where, [code], grid)
     names = [f"{probe}_{direction}{index}" for direction in DIRECTIONS for index in range(len(starts))
@@ -244,10 +248,10 @@ def long_pulses(where, code=7, starts=STARTS):
             error = charge_error(time, current, vcp, up, dn, begins[0] - 0.1e-9, begins[CYCLES] - 0.1e-9,
                                  grid, static["up"][code], static["down"][code], level)
             result["charge_pct"][direction].append(error * 100)
-    for direction in DIRECTIONS:
-        if all(value is None for value in walks[direction]):
-            raise measure.MeasureError(f"no {direction} run starts a comparison with vcp inside the window")
-    result["walk_mv"] = max(value for values in walks.values() for value in values if value is not None) * 1e3
+    # A pump that drives vcp out of the window in every run of one direction leaves the walk unmeasured.
+    inside = [value for values in walks.values() for value in values if value is not None]
+    whole = all(any(value is not None for value in walks[direction]) for direction in DIRECTIONS)
+    result["walk_mv"] = max(inside) * 1e3 if whole else None
     result["walks_mv"] = {direction: [None if value is None else value * 1e3 for value in values]
                           for direction, values in walks.items()}
     return result

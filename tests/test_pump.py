@@ -59,6 +59,15 @@ def test_window_errors_see_a_low_current_as_an_error():
     assert errors["mismatch_pct"] == pytest.approx(0.0)
 
 
+def test_window_errors_give_no_mismatch_for_a_pump_with_no_net_current():
+    errors = pump.window_errors(table([1.0, 0.2], [1.0, -0.2]))
+    assert errors["error_pct"] == pytest.approx(120.0)
+    assert errors["mismatch_pct"] is None
+    errors = pump.window_errors(table([0.2, 1.0], [-0.2, 1.0]))
+    assert errors["error_pct"] == pytest.approx(120.0)
+    assert errors["mismatch_pct"] is None
+
+
 def test_window_errors_refuse_bad_tables():
     with pytest.raises(measure.MeasureError):
         pump.window_errors(table([1.0], [1.0], volts=(0.2, 1.6)))
