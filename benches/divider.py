@@ -6,18 +6,20 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clockgen import decks, measure, spice  # noqa: E402
+from clockgen import decks, loop, measure, spice  # noqa: E402
 
 RATIOS = (9, 13, 15)
 MARGIN = 1.2  # test clock over the ring's fastest frequency
 PERIODS = 8  # fb periods judged for each ratio
-RESET_CYCLES = 6
+RESET_CYCLES = 4  # three clock rises in reset, as the prescaler needs, and one to spare
+# The first fb edge comes N + 1 clock cycles after the release, so the last one counted comes after
+# (PERIODS + 1) N + 1 cycles. Two more cycles let it finish.
+TAIL_CYCLES = 3
 
 
 def fastest(where):
-    """The loaded ring at band 7 with vtune at vdd."""
-    frequencies, _, _ = decks.Sweep([(7, where.vdd)]).run(where, "fastest")
-    return float(frequencies[0])
+    """The loaded ring at band 7 with vtune at vdd, from the ring sweep that the tuning and reach benches share."""
+    return decks.ring_sweep(where, loop.preset_voltage(where))["fastest"]
 
 
 def driver(name, node, period, vdd):
@@ -36,7 +38,7 @@ def driver(name, node, period, vdd):
 
 def deck(where, period, ratio):
     release = RESET_CYCLES * period
-    stop = release + ratio * (PERIODS + 1.5) * period
+    stop = release + ((PERIODS + 1) * ratio + TAIL_CYCLES) * period
     code = ratio - 8
     text = spice.preamble(where, f"divider at N = {ratio}, 1.2 times the ring's fastest rate")
     text += f'.include "{decks.BENCH_PARTS}"\n' + "vdd vdd 0 {vdd}\n"

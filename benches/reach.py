@@ -28,8 +28,7 @@ def condition(where, temp, vdd, tag):
 
 
 def sweep(where, settings, name):
-    run = decks.BandSweep(settings, windows=tuple(decks.band_window(band) for band, _ in settings))
-    frequencies, _, _ = run.run(where, name)
+    frequencies, _, _ = decks.short_sweep(settings).run(where, name)
     return dict(zip(settings, frequencies))
 
 
@@ -39,8 +38,8 @@ def main():
     print(f"# {where.name}: {where.temp:g} C, {where.vdd:g} V, vpre {vpre:.3f} V")
 
     # CALIBRATION AT THE CORNER
-    own = sweep(where, [(band, volts) for band in range(8) for volts in (WINDOW[0], vpre, WINDOW[1])], "reach_own")
-    selected = {band: own[(band, vpre)] for band in range(8)}
+    own = decks.ring_sweep(where, vpre)["bands"]
+    selected = {band: row["vpre"] for band, row in enumerate(own)}
     needed = {band: reach.sides(f) for band, f in selected.items()}
     serving = [band for band in range(8) if any(needed[band])]
     missing = reach.unserved(selected)
@@ -50,24 +49,29 @@ def main():
     spice.figure("unserved_targets", len(missing))
 
     # DRIFT AFTER CALIBRATION
+    # Only the window end on a side that a band serves is read, the bottom for targets below and the top above.
     ends = [(temp, vdd) for temp, vdd in DRIFT_ENDS if (temp, vdd) != (where.temp, where.vdd)]
+    settings = [(band, volts) for band in serving for volts, side in zip(WINDOW, (1, 0)) if needed[band][side]]
     drifted = []
     for temp, vdd in ends:
         tag = f"{temp:+g}C_{vdd:g}V"
         other = condition(where, temp, vdd, tag)
-        drifted.append(sweep(other, [(band, volts) for band in serving for volts in WINDOW], f"reach_{tag}"))
+        drifted.append(sweep(other, settings, f"reach_{tag}"))
         print(f"# drift case: calibrated at {where.temp:g} C and {where.vdd:g} V, running at {temp:g} C and {vdd:g} V")
 
     for band in serving:
-        tops = [own[(band, WINDOW[1])]] + [table[(band, WINDOW[1])] for table in drifted]
-        bottoms = [own[(band, WINDOW[0])]] + [table[(band, WINDOW[0])] for table in drifted]
-        result = reach.margins(selected[band], tops, bottoms)
         up, down = needed[band]
-        print(f"# band {band}: f(vpre) {selected[band] / 1e6:.1f} MHz, up {result['reach_up_pct']:.1f}% "
-              f"(needs {result['need_up_pct']:.1f} + drift {result['drift_slow_pct']:.1f}), down "
-              f"{result['reach_down_pct']:.1f}% (needs {result['need_down_pct']:.1f} + drift "
-              f"{result['drift_fast_pct']:.1f}), serves {'up' if up else ''}{' and ' if up and down else ''}"
-              f"{'down' if down else ''}")
+        tops = [own[band]["high"]] + [table[(band, WINDOW[1])] for table in drifted if up]
+        bottoms = [own[band]["low"]] + [table[(band, WINDOW[0])] for table in drifted if down]
+        result = reach.margins(selected[band], tops, bottoms)
+        sides = []
+        if up:
+            sides.append(f"up {result['reach_up_pct']:.1f}% (needs {result['need_up_pct']:.1f} + drift "
+                         f"{result['drift_slow_pct']:.1f})")
+        if down:
+            sides.append(f"down {result['reach_down_pct']:.1f}% (needs {result['need_down_pct']:.1f} + drift "
+                         f"{result['drift_fast_pct']:.1f})")
+        print(f"# band {band}: f(vpre) {selected[band] / 1e6:.1f} MHz, {', '.join(sides)}")
         if up:
             print(f"# band {band} up margin {result['margin_up_pct']:.2f}%")
             spice.figure("reach_margin_pct", result["margin_up_pct"])

@@ -3,16 +3,15 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clockgen import decks, measure, spice  # noqa: E402
+from clockgen import decks, loop, measure, spice  # noqa: E402
 
 VOLTS = (0.45, 0.85, 1.25)
 
+
 def main():
     where = spice.corner()
-    settings = [(band, volts) for band in range(8) for volts in VOLTS]
-    sweep = decks.BandSweep(settings, windows=tuple(decks.band_window(band) for band, _ in settings))
-    frequencies, _, _ = sweep.run(where, "tuning")
-    bands = [tuple(frequencies[3 * band:3 * band + 3]) for band in range(8)]
+    sweep = decks.ring_sweep(where, loop.preset_voltage(where))
+    bands = [(row["low"], row["centre"], row["high"]) for row in sweep["bands"]]
 
     with open(where.folder / "tuning.csv", "w") as table:
         table.write("band," + ",".join(f"f_{volts:g}" for volts in VOLTS) + "\n")

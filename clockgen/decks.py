@@ -116,10 +116,13 @@ class Sweep:
 SLOWEST_BAND0 = 100e6
 BAND_STEP = 1.2
 PERIODS = 4
+# Three periods at the floor still give three edges, and the ring sweeps of the tuning, reach and divider benches
+# use them. The model's tables keep four.
+SHORT_PERIODS = 3
 
 
-def band_window(band):
-    return PERIODS / (SLOWEST_BAND0 * BAND_STEP ** band)
+def band_window(band, periods=PERIODS):
+    return periods / (SLOWEST_BAND0 * BAND_STEP ** band)
 
 
 @dataclass
@@ -130,6 +133,33 @@ class BandSweep(Sweep):
     def times(self, index):
         begin = self.start + sum(self.settle + width for width in self.windows[:index])
         return begin, begin + self.settle, begin + self.settle + self.windows[index]
+
+
+def short_sweep(settings):
+    return BandSweep(settings, windows=tuple(band_window(band, SHORT_PERIODS) for band, _ in settings))
+
+
+# SHARED RING SWEEP
+# The tuning, reach and divider benches of one corner ask for this one deck, so it runs once. Each band is read at
+# the window ends, at vpre and at 0.85 V, with vpre before 0.85 V, then band 7 at vdd gives the fastest rate.
+RING_VOLTS = (0.45, "vpre", 0.85, 1.25)
+FASTEST_WINDOW = 14e-9
+
+
+def ring_settings(vpre, vdd):
+    settings = [(band, vpre if volts == "vpre" else volts) for band in range(8) for volts in RING_VOLTS]
+    return settings + [(7, vdd)]
+
+
+def ring_sweep(where, vpre):
+    """The shared sweep: {"low", "vpre", "centre", "high"} frequencies of each band, and "fastest"."""
+    settings = ring_settings(vpre, where.vdd)
+    windows = tuple(band_window(band, SHORT_PERIODS) for band, _ in settings[:-1]) + (FASTEST_WINDOW,)
+    frequencies, _, _ = BandSweep(settings, windows=windows).run(where, "ring_sweep")
+    size = len(RING_VOLTS)
+    names = ("low", "vpre", "centre", "high")
+    bands = [dict(zip(names, frequencies[size * band:size * band + size])) for band in range(8)]
+    return {"bands": bands, "fastest": float(frequencies[-1])}
 
 
 def pfd_errors_deck(where, title, errors, first, max_step, table, probes):
