@@ -131,6 +131,9 @@ def file_digest(path, depth=0):
         raise SimulationError(f"can't read the included file {path}: {error}") from None
     digest = hashlib.sha256()
     for line in text.splitlines():
+        # signoff names the bench in the first comment of its cells file, so comments stay out of the key
+        if line.startswith("*"):
+            continue
         found = INCLUDE.match(line)
         if found and depth < 4 and not found.group(1).startswith(os.environ.get("PDK_ROOT", "/opt/pdk")):
             included = Path(found.group(1))
