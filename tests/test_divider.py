@@ -47,3 +47,16 @@ def test_miscounts_refuse_garbled_input():
         divider.miscounts(fb_edges([9] * 9), 0.0, 9)
     with pytest.raises(measure.MeasureError):
         divider.miscounts([1e-9, np.nan, 3e-9], PERIOD, 9)
+
+
+def test_deck_runs_past_the_last_fb_edge_counted():
+    from pathlib import Path
+
+    from clockgen import spice
+
+    where = spice.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."))
+    text = divider.deck(where, 1e-9, 13)
+    stop = float(text.split("tran ")[1].split()[1])
+    # release after 4 cycles, first fb edge 14 cycles later, eight periods of 13, then the tail
+    assert stop == pytest.approx((4 + 9 * 13 + 3) * 1e-9, rel=1e-4)
+    assert stop > (4 + 14 + 8 * 13) * 1e-9
