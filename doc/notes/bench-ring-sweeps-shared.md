@@ -37,18 +37,19 @@ time is the one measured at tt.
 | drift end at 105 C and 1.71 V | 489 (542 at ff_cold) | 365 (444 at ff_cold) | 190 | 224 |
 | pushing at 1.71 V and 1.89 V | 209 (217 at ff_cold) each | 199 (205) each | 114, 113 | 118, 120 |
 | divider at N = 9, 13 and 15, tt | 72, 102, 117 | 69, 98, 112 | 232, 324, 358 | |
-| divider at N = 9, 13 and 15, ff_cold | 62, 87, 100 | 59, 83, 95 | | 239, 303, 350 |
+| divider at N = 9, 13 and 15, ff_cold | 62, 87, 100 | 59, 83, 95 | | 239, 303, 358 |
 | quadrature, ten samples | | | 858 | not run |
 
 | CPU, minutes | tt before | tt after | ff_cold before | ff_cold after |
 |---|---|---|---|---|
-| tuning and reach | 26.7 | 17.2 | 26.1 | 15.9 |
-| divider | 17.1 | 15.2 | 17.2 | 14.9 |
+| tuning and reach | 25.4 | 17.2 | 24.5 | 15.9 |
+| divider | 17.1 | 15.2 | 17.3 | 15.0 |
 | quadrature | 14.3 | 14.3 | not run | not run |
-| all four | 58.1 | 46.7 | | |
+| tuning, reach and divider | 42.5 | 32.4 | 41.8 | 30.9 |
+| all four | 56.8 | 46.7 | | |
 
-The ring sweeps lost 36 to 39% of their CPU time and the divider 11 to 13%, so the four benches together lost 20% at
-tt. The rest of the time is in decks whose length the rows set:
+The ring sweeps lost 36 to 39% of their CPU time and the divider 11 to 13%. Tuning, reach and divider together
+lost 24% at tt and 26% at ff_cold, and with the quadrature bench the four lost 18% at tt. The rest of the time is in decks whose length the rows set:
 
 - The divider's decks count eight fb periods at 1.2 times the ring's fastest rate with 50 steps a clock cycle. The
   counted periods are 82 to 85% of each deck, and the first fb edge can't come sooner than N + 1 cycles after the
