@@ -49,7 +49,8 @@ time is the one measured at tt.
 | all four | 56.8 | 46.7 | | |
 
 The ring sweeps lost 36 to 39% of their CPU time and the divider 11 to 13%. Tuning, reach and divider together
-lost 24% at tt and 26% at ff_cold, and with the quadrature bench the four lost 18% at tt. The rest of the time is in decks whose length the rows set:
+lost 24% at tt and 26% at ff_cold, and with the quadrature bench the four lost 18% at tt. The rest of the time is
+in decks whose length the rows set:
 
 - The divider's decks count eight fb periods at 1.2 times the ring's fastest rate with 50 steps a clock cycle. The
   counted periods are 82 to 85% of each deck, and the first fb edge can't come sooner than N + 1 cycles after the
