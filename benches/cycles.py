@@ -1,5 +1,4 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -8,9 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from clockgen import loop, measure, spice  # noqa: E402
 
-# The ten cycles start with fb this late, well inside the lock detector's threshold, so that the correction shows.
+# ref comes on fb for the spur, then steps this much earlier, well inside the lock detector's threshold, so that
+# the correction shows.
 START_ERROR = 400e-12
 CYCLES = 10
+SPUR_CYCLES = 6     # from the second ref edge
+STEP_EDGE = 8       # one idle cycle after the spur window
 
 
 def sampled_control(time, vtune, ref_edges, start, end):
@@ -20,67 +22,51 @@ def sampled_control(time, vtune, ref_edges, start, end):
     return np.interp(before, time, vtune)
 
 
-def hand_over(where, name, state):
-    """The node voltages a deck started from against the start deck's last ones."""
-    spice.check_hand_over(state, spice.read_snapshot(where.folder / f"{name}_start.txt", row=0))
-
-
-def locked(where, point, first_fb, ref_delay):
-    """The spur and its lock figures from the loop core started in lock."""
-    text = loop.locked_deck(where, point["band"], point["code"], point["state"], first_fb, ref_delay)
-    time, wave = spice.simulate(where, text, "locked", ["ref", "fb", "pdiv", "vtune"])
-    hand_over(where, "locked", point["state"])
+def ten_cycles(where, point, first_fb, ref_delay):
+    """Spur, count, correction and power from ten cycles of the whole clock generator started in lock, ref stepped
+    START_ERROR earlier at edge STEP_EDGE."""
+    state = loop.top_level_state(point["state"])
+    state.update(loop.tile_path_state(where, point["state"]))
+    text = loop.cycles_deck(where, point["band"], point["code"], state, first_fb, ref_delay, START_ERROR, STEP_EDGE,
+                            CYCLES)
+    time, wave = spice.simulate(where, text, "cycles", ["ref", "fb", "pdiv", "vtune", "ivdd", "tclk"])
+    spice.check_hand_over(state, spice.read_snapshot(where.folder / "cycles_start.txt", row=0))
     half = where.vdd / 2
     ref_edges = measure.crossings(time, wave["ref"], half)
-    paired, errors = measure.phase_errors(ref_edges, measure.crossings(time, wave["fb"], half), loop.PERIOD)
-    if paired.size < loop.LOCKED_CYCLES + 2:
-        raise measure.MeasureError(f"only {paired.size} reference edges of the locked run found a feedback edge")
-    start, end = paired[1], paired[1] + loop.LOCKED_CYCLES * loop.PERIOD
+    fb_edges = measure.crossings(time, wave["fb"], half)
+    ring_edges = measure.crossings(time, wave["pdiv"], half)
+    paired, errors = measure.phase_errors(ref_edges, fb_edges, loop.PERIOD)
+    if paired.size < CYCLES + 1 or ref_edges.size != CYCLES + 1 or not np.array_equal(paired, ref_edges):
+        raise measure.MeasureError(f"only {paired.size} of {ref_edges.size} reference edges found a feedback edge")
+
+    worst, counts = measure.count_error(ring_edges, fb_edges[fb_edges > paired[0] - loop.PERIOD / 2], loop.N)
+    print("# ring cycles per reference cycle: " + " ".join(map(str, counts)))
+    print("# phase error at each ref edge: " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
+    spice.figure("count_error", worst)
+
+    # LOCKED WINDOW
+    start, end = paired[1], paired[1] + SPUR_CYCLES * loop.PERIOD
     inside = (paired >= start - 1e-12) & (paired <= end + 1e-12)
     control = sampled_control(time, wave["vtune"], ref_edges, start, end)
-    print("# locked run, phase error at each ref edge: " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
     spice.figure("locked_error_ps", np.max(np.abs(errors[inside])) * 1e12)
     spice.figure("locked_drift_mv", (control.max() - control.min()) * 1e3)
-
-    # SPUR
-    beta, _ = measure.phase_tone(measure.crossings(time, wave["pdiv"], half), loop.FREF, start, end)
+    beta, _ = measure.phase_tone(ring_edges, loop.FREF, start, end)
     spice.figure("phase_tone_mrad", beta * 1e3)
     spice.figure("ref_spur_dbc", measure.sideband_dbc(beta))
     ripple = measure.tone_amplitude(time, wave["vtune"], loop.FREF, start, end)
     spice.figure("ripple_uv", ripple * 1e6)
     spice.figure("ripple_spur_dbc", measure.spur_dbc(ripple, point["kvco"], loop.FREF))
 
-
-def ten_cycles(where, point, first_fb, ref_delay):
-    """Count, correction and power over ten cycles of the whole clock generator started with fb START_ERROR late."""
-    text = loop.cycles_deck(where, point["band"], point["code"], point["state"], first_fb, ref_delay, START_ERROR,
-                            CYCLES)
-    time, wave = spice.simulate(where, text, "cycles", ["ref", "fb", "pdiv", "vtune", "ivdd", "tclk"])
-    hand_over(where, "cycles", loop.top_level_state(point["state"]))
-    half = where.vdd / 2
-    ref_edges = measure.crossings(time, wave["ref"], half)
-    fb_edges = measure.crossings(time, wave["fb"], half)
-    ring_edges = measure.crossings(time, wave["pdiv"], half)
-    paired, errors = measure.phase_errors(ref_edges, fb_edges, loop.PERIOD)
-    if paired.size < CYCLES:
-        raise measure.MeasureError(f"only {paired.size} reference edges found a feedback edge")
-
-    worst, counts = measure.count_error(ring_edges, fb_edges[fb_edges > paired[0] - loop.PERIOD / 2], loop.N)
-    print("# ring cycles per reference cycle: " + " ".join(map(str, counts)))
-    print("# ten cycles, phase error at each ref edge: " + " ".join(f"{e * 1e12:.0f}" for e in errors) + " ps")
-    spice.figure("count_error", worst)
-
-    # After a phase step the control voltage rises and comes back within the ten cycles, so its largest
-    # excursion is the correction.
-    start, end = paired[0], paired[0] + CYCLES * loop.PERIOD
-    control = sampled_control(time, wave["vtune"], ref_edges, start, end)
-    spice.figure("start_phase_error_ps", errors[0] * 1e12)
-    spice.figure("correction_mv", measure.correction(control, errors[0]) * 1e3)
+    # CORRECTION
+    # After a phase step the control voltage rises and comes back within a few cycles, so its largest excursion
+    # from the sample before the step is the correction.
+    control = sampled_control(time, wave["vtune"], ref_edges, paired[STEP_EDGE], paired[-1])
+    spice.figure("start_phase_error_ps", errors[STEP_EDGE] * 1e12)
+    spice.figure("correction_mv", measure.correction(control, errors[STEP_EDGE]) * 1e3)
     spice.figure("control_end_mv", (control[-1] - control[0]) * 1e3)
 
-    # The switch box and tile buffer start from the operating point at the hand-over and give irregular edges for
-    # about 15 ns, so power and the tile clock are taken over the last nine cycles.
-    settled = paired[1]
+    # POWER
+    settled, end = paired[1], paired[-1]
     inside = (time >= settled) & (time <= end)
     power = -np.trapezoid(wave["ivdd"][inside], time[inside]) / (end - settled) * where.vdd
     spice.figure("power_mw", power * 1e3)
@@ -108,13 +94,7 @@ def main():
     first_fb, ref_delay, starting, point["state"] = loop.start(where, band, code, vlock, ring, settled)
     print(f"# first fb edge {first_fb * 1e9:.4f} ns after the hand-over, ref drive delay {ref_delay * 1e12:.1f} ps")
     spice.figure("start_mhz", starting / 1e6, 6)
-
-    # The locked run and the ten cycles are apart, so that no correction falls inside the spur's window.
-    with ThreadPoolExecutor(spice.workers(2)) as pool:
-        runs = [pool.submit(locked, where, point, first_fb, ref_delay),
-                pool.submit(ten_cycles, where, point, first_fb, ref_delay)]
-        for run in runs:
-            run.result()
+    ten_cycles(where, point, first_fb, ref_delay)
 
 
 if __name__ == "__main__":

@@ -396,11 +396,11 @@ def report(case, prefix):
 
 # TEN CYCLES ON TRANSISTORS
 # The start deck runs the loop core from the settled ring at the lock voltage, releases the divider and stops
-# 2.5 ns before the first fb edge. The locked run and the ten cycles both start from its last state, with the
-# divider counting, so neither needs a lead-in.
+# just past the first fb edge, with a snapshot 2.5 ns before it. The ten cycles start from that state with the
+# divider counting, so they need no lead-in.
 DIVIDER_RELEASE = 1.05e-9
 HAND_OVER_LEAD = 2.5e-9
-LOCKED_CYCLES = 8
+REF_AFTER_FB = 1e-9
 RING_NODES = ("xoring.", "xophbuf.", "xbias.", "ib_ring", "o0", "o45", "o90", "o135", "o180", "o225", "o270", "o315",
               "p0", "p90", "p180", "p270", "pdiv")
 DRIVEN = ("vdd", "ref", "ref_in", "hold", "n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2",
@@ -486,9 +486,9 @@ def start(where, band, code, vlock, ring, settled):
     delay of ref from its source edge to its crossing at the PFD, the ring's frequency before the fb edge and the
     state at the hand-over."""
     hand_over = DIVIDER_RELEASE + N / settled - HAND_OVER_LEAD
-    source_edge = DIVIDER_RELEASE + N / settled + 3e-9
-    stop = source_edge + 1.5e-9
-    text = core_deck(where, "start of the ten-cycle decks", band, code, [source_edge], stop, "start.txt",
+    source_edge = DIVIDER_RELEASE + N / settled + REF_AFTER_FB
+    stop = source_edge + 0.5e-9
+    text = core_deck(where, "start of the ten-cycle deck", band, code, [source_edge], stop, "start.txt",
                      "v(ref) v(fb) v(pdiv)", ring=ring, vlock=vlock,
                      after=snapshot_at(hand_over, "start_state.txt"))
     time, wave = spice.simulate(where, text, "start", ["ref", "fb", "pdiv"])
@@ -503,21 +503,37 @@ def start(where, band, code, vlock, ring, settled):
     return float(fb[0] - hand_over), float(ref[0] - source_edge), frequency, state
 
 
-def locked_deck(where, band, code, state, first_fb, ref_delay, cycles=LOCKED_CYCLES):
-    """The loop core from the hand-over with fb at ref, one cycle to settle and `cycles` more for the spur."""
-    ref = [first_fb - ref_delay + k * PERIOD for k in range(cycles + 2)]
-    stop = ref[-1] + ref_delay + 1e-9
-    return core_deck(where, "loop in lock", band, code, ref, stop, "locked.txt", "v(ref) v(fb) v(pdiv) v(vtune)",
-                     state=state, after=spice.snapshot(0.0, 1e-12, "locked_start.txt"))
+TILE_PATH = """
+.subckt tile_path vdd vss p0 p90 p180 p270 tclk
+xswbox vdd vss p0 p90 p180 p270 vss vss vss vss vdd vdd tck swbox
+xtbuf vdd vss tck tclk tbuf
+.ends tile_path
+"""
 
 
-def cycles_deck(where, band, code, state, first_fb, ref_delay, start_error, cycles):
-    """The whole clock generator at N = 16 and /1 from the hand-over, ref placed start_error before fb at the
-    first edge, tile clock into 100 fF."""
+def tile_path_state(where, state):
+    """Every node of the switch box and tile buffer, named as in the whole clock generator, at the operating point
+    that the ten-cycle deck would find with the phases held where the start deck left them."""
+    text = spice.preamble(where, "tile-clock path at the hand-over") + TILE_PATH + "vdd vdd 0 {vdd}\n"
+    text += "xdut vdd 0 p0 p90 p180 p270 tclk tile_path\ncload tclk 0 100f\n"
+    phases = {phase: state[phase] for phase in ("p0", "p90", "p180", "p270")}
+    text += spice.initial_conditions(phases)
+    text += spice.control("tran 1p 1p", "tile_path.txt", "v(tclk)", spice.snapshot(0.0, 1e-12, "tile_path_state.txt"))
+    spice.run(text, where.folder / "tile_path.sp")
+    found = {node: value for node, value in spice.read_snapshot(where.folder / "tile_path_state.txt", row=0).items()
+             if node.startswith("xdut.") or node == "tclk"}
+    if not any(node.startswith("xdut.xswbox.") for node in found) or "xdut.tck" not in found:
+        raise measure.MeasureError(f"the tile-clock path's operating point holds only {len(found)} nodes")
+    return found
+
+
+def cycles_deck(where, band, code, state, first_fb, ref_delay, step, step_edge, cycles):
+    """The whole clock generator at N = 16 and /1 from the hand-over, tile clock into 100 fF. ref comes on fb at
+    the first edge and `step` earlier from edge `step_edge` on; `state` holds every node by its top-level name."""
     vdd = where.vdd
     text = spice.preamble(where, "ten cycles in lock") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
-    ref = [first_fb - start_error - ref_delay + k * PERIOD for k in range(cycles + 1)]
+    ref = [first_fb - ref_delay + k * PERIOD - (step if k >= step_edge else 0) for k in range(cycles + 1)]
     text += decks.pulse_train("ref", "ref", ref, PERIOD / 2, vdd)
     text += decks.level_source("hold", "hold", [(0, False)], vdd, series=100)
     names = ["n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2", "ring_en", "div_rst_b"]
@@ -525,8 +541,8 @@ def cycles_deck(where, band, code, state, first_fb, ref_delay, start_error, cycl
     text += "".join(decks.level_source(name, f"b{name}", [(0, high)], vdd) for name, high in zip(names, levels))
     text += ("xdut vdd 0 ref bdiv_rst_b bn0 bn1 bn2 bn3 bband0 bband1 bband2 bpump0 bpump1 bpump2 hold bring_en "
              "0 0 0 0 vdd vdd fb late tclk clockgen\ncload tclk 0 100f\n")
-    text += spice.initial_conditions(top_level_state(state))
-    stop = ref[-1] + ref_delay + PERIOD / 2
+    text += spice.initial_conditions(state)
+    stop = ref[-1] + ref_delay + 1e-9
     return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "cycles.txt",
                                 "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk)",
                                 spice.snapshot(0.0, 1e-12, "cycles_start.txt"))

@@ -1,6 +1,6 @@
 import pytest
 
-from clockgen import loop, measure
+from clockgen import loop, measure, spice
 
 COUNT = 8 * 50e6 / 48  # one count of the calibration sweep, in Hz
 TABLE = {"speed_band": 4, "slow_max": 60, "fast_min": 80, "below": 10, "above": 10,
@@ -59,3 +59,23 @@ def test_pump_code_follows_the_speed_class_and_band():
 def test_stored_codes_need_the_speed_band():
     with pytest.raises(measure.MeasureError):
         loop.stored_codes(bands(96, first=6), 16, TABLE)
+
+
+# TEN-CYCLE DECK
+
+def ref_rises(deck):
+    """Rising source edges of the deck's ref pulse train."""
+    line = next(line for line in deck.splitlines() if line.startswith("vref "))
+    points = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times, values = [float(value) for value in points[::2]], [float(value) for value in points[1::2]]
+    return [times[k - 1] for k in range(1, len(times)) if values[k - 1] == 0 and values[k] > 0]
+
+
+def test_cycles_deck_steps_ref_earlier_from_its_step_edge(tmp_path):
+    where = spice.Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    deck = loop.cycles_deck(where, 6, 3, {"xdut.vtune": 0.9}, 2.5e-9, 0.12e-9, 400e-12, 8, 10)
+    expected = [2.38e-9 + k * 20e-9 - (400e-12 if k >= 8 else 0) for k in range(11)]
+    assert ref_rises(deck) == pytest.approx(expected, abs=1e-13)
+    assert ".ic v(xdut.vtune)=0.9\n" in deck
+    early = loop.cycles_deck(where, 6, 3, {}, 2.5e-9, 0.12e-9, -400e-12, 8, 10)
+    assert ref_rises(early)[8] - ref_rises(early)[7] == pytest.approx(20.4e-9, abs=1e-13)

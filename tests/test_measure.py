@@ -268,6 +268,17 @@ def test_phase_tone_ignores_the_loop_correction():
     assert measure.sideband_dbc(quiet) < -60
 
 
+def test_phase_tone_over_six_reference_cycles():
+    # the locked window of the ten-cycle run: a 40 ps walk of the phase error while the loop takes up the last
+    # frequency error
+    def walk(time):
+        return 0.2 * (1 - np.exp(-time / 80e-9))
+    beta, _ = measure.phase_tone(modulated_edges(0.004, count=200, drift=walk), 50e6, 20e-9, 140e-9)
+    assert measure.sideband_dbc(beta) == pytest.approx(20 * math.log10(0.002), abs=0.5)
+    quiet, _ = measure.phase_tone(modulated_edges(0.0, count=200, drift=walk), 50e6, 20e-9, 140e-9)
+    assert measure.sideband_dbc(quiet) < -70
+
+
 def test_phase_tone_refuses_few_or_garbled_edges():
     edges = modulated_edges(0.01)
     with pytest.raises(measure.MeasureError):
