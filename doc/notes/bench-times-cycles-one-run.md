@@ -70,12 +70,12 @@ CLOCKGEN_DECKS=2, against the clean-clone run of 337adfa:
 CPU time (user and system) and wall time of the whole bench under /usr/bin/time, CLOCKGEN_DECKS=2, on the 8-core
 machine at a load of 6 to 8. Before is estimated at the same load from this run's decks up to the start deck, plus
 the clean-clone run's locked and ten-cycle decks rerun here alone (tt: 431 s and 1028 s of CPU, ff_cold: 536 s and
-the ten-cycle deck below).
+1212 s).
 
 | Corner | Before, CPU min | After, CPU min | After, wall min |
 |---|---|---|---|
 | tt | 30.9 | 21.6 | 22.0 |
-| ff_cold | FF_BEFORE | 27.4 | 28.5 |
+| ff_cold | 37.9 | 27.4 | 28.5 |
 
 Wall time of each deck after the cut, in minutes:
 
@@ -84,8 +84,8 @@ Wall time of each deck after the cut, in minutes:
 | tt | 2.0 | 1.8 | 1.3 | 1.3 | 0.2 | 15.3 |
 | ff_cold | 2.7 | 1.9 | 1.9 | 2.1 | 0.2 | 19.5 |
 
-- CPU fell by 30% at tt, and by 34% if bands and refine are counted under the filter bench, which runs the same
-  decks. The locked run was most of it.
+- CPU fell by 30% at tt and 28% at ff_cold, and by 34% and 32% if bands and refine are counted under the filter
+  bench, which runs the same decks. The locked run was most of it. The cut falls short of the 40% aimed at.
 - Wall time hardly moved, because the locked run had run beside the ten cycles. The decks now run one after the
   other, and the ten cycles are 70% of the bench.
 - At ff_cold the bench took 28.5 minutes, over the 25 minutes aimed at. Its ten-cycle deck still runs gmin stepping
