@@ -21,7 +21,13 @@ SETTLE = 30e-9
 SETTLE_WINDOW = 16e-9
 RESET_END = 1e-9
 LEAD = 14e-9  # the tile clock opens about 9 ns after the release
+# The release and the opening of the output are the same in every deck, so they run once in a deck of their own,
+# which ends a few ring cycles before the first switch and writes every node for the case decks to start from.
+OPENED = LEAD - 4e-9
 LATENCY = 8  # ring cycles from a control edge to the wrap that applies it, with margin
+# en and sw_rst_b close the output within 6.4 ring cycles and open it within 6.8 (last runs at every corner), so
+# their switches wait a cycle less than a select or ratio step.
+GATE_LATENCY = 7
 # A case's k-th switch lands k/8 of a ring period on. Consecutive eighths keep their order when the ring drifts
 # from the planned period, up to 1.7% of a period per switch.
 OFFSET = 1 / 8
@@ -59,7 +65,9 @@ class Switch:
 
 @dataclass
 class Plan:
-    """The control levels of one deck, built in time order, and the switches of every case in it."""
+    """The control levels of one deck, built in time order, and the switches of every case in it. Times count
+    from the end of the opening deck, and counts holds how many switches of a case earlier decks made, so that a
+    case split over decks goes on to the next landing position."""
     name: str
     band: int
     period: float
@@ -67,16 +75,17 @@ class Plan:
     sel: int = 0
     enabled: bool = True
     released: bool = True
-    time: float = LEAD
+    time: float = LEAD - OPENED
     wait: float = 0.0
     levels: dict = field(default_factory=dict)
     switches: list = field(default_factory=list)
     counts: dict = field(default_factory=dict)
 
     def __post_init__(self):
+        self.first = self.time
         self.levels = {name: [(0.0, False)] for name in CONTROLS}
         self.levels["en"] = [(0.0, True)]
-        self.levels["sw_rst_b"] = [(0.0, False), (RESET_END, True)]
+        self.levels["sw_rst_b"] = [(0.0, True)]
         for bit in range(3):
             self.levels[f"band{bit}"] = [(0.0, bool(self.band >> bit & 1))]
 
@@ -90,7 +99,7 @@ class Plan:
         if align:
             count = self.counts.get(case, 0)
             self.counts[case] = count + 1
-            elapsed = (self.time - LEAD) / self.period
+            elapsed = (self.time - self.first) / self.period
             self.time += ((count * OFFSET - elapsed) % 1.0) * self.period
         old = self.state()
         for control, high in changes:
@@ -114,10 +123,10 @@ class Plan:
         self.switch("ratio", [(f"div{changed[0]}", new[changed[0]])], cycles, update=lambda: setattr(self, "ratio", ratio))
 
     def enable(self, high):
-        self.switch("enable", [("en", high)], LATENCY + self.ratio, update=lambda: setattr(self, "enabled", high))
+        self.switch("enable", [("en", high)], GATE_LATENCY + self.ratio, update=lambda: setattr(self, "enabled", high))
 
     def reset(self, low, hold=None):
-        cycles = hold / self.period if hold else LATENCY + self.ratio
+        cycles = hold / self.period if hold else GATE_LATENCY + self.ratio
         self.switch("reset", [("sw_rst_b", not low)], cycles, update=lambda: setattr(self, "released", not low))
 
     def retune(self, case, band, slowdown):
@@ -131,40 +140,46 @@ class Plan:
 
 
 def plans(band, period, long_reset):
-    """The three decks. Every control moves one bit at a time, as the controller does, and a band change is
-    made only under the safe ratio."""
+    """The case decks, which run side by side. Every control moves one bit at a time, as the controller does, and
+    a band change is made only under the safe ratio."""
     select = Plan("select", band, period)
     for _ in range(8):
         select.step("sel_div1")
-    select.divide(2)
+
+    divide = Plan("divide", band, period)
+    divide.divide(2)
     for _ in range(2):
-        select.step("sel_div2")
-    select.divide(4)
+        divide.step("sel_div2")
+    divide.divide(4)
     for _ in range(2):
-        select.step("sel_div4")
+        divide.step("sel_div4")
     # the ring jumps by two bands (about 44%) while /4 is in force, as in a relock from N = 11 to 16
-    select.retune("jump", max(band - 2, 0), 1.6)
-    select.retune("jump", band, 1.6)
+    divide.retune("jump", max(band - 2, 0), 1.6)
+    divide.retune("jump", band, 1.6)
 
     ratio = Plan("ratio", band, period)
     for _ in range(2):
         for step in (2, 4, 2, 1):
             ratio.divide(step)
+
+    enable = Plan("enable", band, period)
     for _ in range(4):
-        ratio.enable(False)
-        ratio.enable(True)
+        enable.enable(False)
+        enable.enable(True)
 
     reset = Plan("reset", band, period)
     for _ in range(3):
         reset.reset(True)
         reset.reset(False)
-    reset.reset(True, hold=long_reset)
-    reset.reset(False)
     # N = 16 to 8 and back to 16 (four bands, about 2.1 times), with /2 in force as the safe ratio of /1
     reset.divide(2)
     reset.retune("band", max(band - 4, 0), 2.4)
     reset.retune("band", band, 2.4)
-    return [select, ratio, reset]
+
+    hold = Plan("hold", band, period, counts={"reset": 6})
+    hold.reset(True, hold=long_reset)
+    hold.reset(False)
+    return [hold, divide, ratio, reset, select, enable]
 
 
 CORE = ("xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
@@ -177,10 +192,39 @@ OUTPUT = ("xswbox vdd 0 p0 p90 p180 p270 sel0 sel1 div0 div1 en sw_rst_b tck swb
           "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
 
 
+def opening_deck(where, band, state):
+    """The settled ring with the switch box added, released at RESET_END, up to OPENED, writing every node at its
+    end. The ring's instance names are the sweep's, so that its nodes carry over. The switch box starts from its
+    operating point here only."""
+    vdd = where.vdd
+    text = spice.preamble(where, "switch bench, switch box release") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += "vdd vdd 0 {vdd}\n"
+    text += f"vtune tune_src 0 {VTUNE}\nrtune tune_src vtune 10k\n"
+    text += decks.level_source("ring_en", "ring_en", [(0, True)], vdd)
+    levels = {name: [(0.0, False)] for name in CONTROLS}
+    levels["en"] = [(0.0, True)]
+    levels["sw_rst_b"] = [(0.0, False), (RESET_END, True)]
+    for bit in range(3):
+        levels[f"band{bit}"] = [(0.0, bool(band >> bit & 1))]
+    for name in CONTROLS:
+        text += decks.level_source(name, name, levels[name], vdd)
+    text += CORE + OUTPUT + spice.initial_conditions(state)
+    return text + spice.control(f"tran 5p {OPENED:.4e} 0 20p", "switch_opening.txt", "v(tclk) v(p0) v(xswbox.rst_bd)",
+                                spice.snapshot(0.0, 1e-12, "switch_opening_start.txt")
+                                + end_state(OPENED, "switch_opening_state.txt"))
+
+
+def opening(where, band, state):
+    """Every node at OPENED, the switch box's included."""
+    spice.simulate(where, opening_deck(where, band, state), "switch_opening", ["tclk", "p0", "cleared_b"])
+    spice.check_hand_over(state, spice.read_snapshot(where.folder / "switch_opening_start.txt", row=0))
+    return spice.read_snapshot(where.folder / "switch_opening_state.txt")
+
+
 def deck(where, plan, state):
-    """One plan on the ring, phase buffer, switch box and tile buffer, from the settled ring's end state. The divider
-    plays no part in a switch, so pdiv carries only the divider's input stage, as in the switch box reset bench.
-    The ring's instance names are the sweep's, so that its nodes carry over."""
+    """One plan on the ring, phase buffer, switch box and tile buffer, from the opening deck's end state. The
+    divider plays no part in a switch, so pdiv carries only the divider's input stage, as in the switch box reset
+    bench."""
     vdd = where.vdd
     text = spice.preamble(where, f"switch bench, {plan.name} deck") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
@@ -281,6 +325,7 @@ def main():
     period, state = settle(where, band, state)
     print(f"# ring at band {band}, {VTUNE} V, {period * 1e12:.1f} ps once settled; delayed clear {delay * 1e9:.1f} ns "
           "on the switch box alone")
+    state = opening(where, band, state)
     decks_planned = plans(band, period, delay + CLEAR_MARGIN)
 
     def one(plan):
@@ -289,8 +334,11 @@ def main():
         spice.check_hand_over(state, spice.read_snapshot(where.folder / f"{name}_start.txt", row=0))
         return table
 
-    with ThreadPoolExecutor(spice.workers(3)) as pool:
-        tables = list(pool.map(one, decks_planned))
+    # longest first, so that capped workers finish together
+    order = sorted(decks_planned, key=lambda plan: plan.stop(), reverse=True)
+    with ThreadPoolExecutor(spice.workers(len(order))) as pool:
+        done = dict(zip((plan.name for plan in order), pool.map(one, order)))
+    tables = [done[plan.name] for plan in decks_planned]
 
     half = where.vdd / 2
     shares = {case: [] for case in CASES}
@@ -336,13 +384,11 @@ def main():
             for index, result in zip(retuned, ring_results):
                 ring_shares[plan.switches[index].case].append(result[0])
 
-        if plan.name == "reset":
+        if plan.name == "hold":
             cleared = measure.crossings(time, wave["cleared_b"], half, "fall")
-            cleared = cleared[cleared > RESET_END + 1e-9]
             if cleared.size != 1:
-                raise measure.MeasureError(f"the delayed clear acted {cleared.size} times in the reset deck, not once")
-            long_pulse = [switch.time for switch in plan.switches if switch.case == "reset"][6]
-            spice.figure("reset_clear_ns", (cleared[0] - long_pulse) * 1e9)
+                raise measure.MeasureError(f"the delayed clear acted {cleared.size} times in the hold deck, not once")
+            spice.figure("reset_clear_ns", (cleared[0] - plan.switches[0].time) * 1e9)
 
     worst = 1.0
     missing = []
