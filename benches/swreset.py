@@ -12,16 +12,17 @@ from clockgen import decks, measure, spice  # noqa: E402
 # The clear follows sw_rst_b by up to 81 ns (ss_hot), so the pulse is held past it.
 RESET_END = 120e-9
 RING_START = 130e-9
-# A flop left set would reach the output within the enable path's 6.5 cycles of the selected clock, and the ring
-# makes about 20 cycles before en.
-EN_RISE = RING_START + 30e-9
+# A flop left set would reach the output within the enable path's 6.5 cycles of the selected clock. The ring
+# takes 3 to 5 ns to start and makes at least 9 cycles before en (ss_hot).
+EN_RISE = RING_START + 20e-9
 STOP = EN_RISE + 50e-9
 BAND = 5
 
 # Nothing oscillates before the ring starts, so the reset runs in a deck of its own with a coarse step, and the
-# second deck starts from its end state.
+# second deck starts from its end state. Only the delay node's ramp moves there, and the step shortens by itself
+# at the clear and the release.
 SPLIT = RING_START - 1e-9
-QUIET_STEP = 100e-12
+QUIET_STEP = 500e-12
 PROBES = ["tclk", "p0", "en", "flop", "cleared_b"]
 
 
