@@ -19,10 +19,10 @@ STOP = EN_RISE + 50e-9
 BAND = 5
 
 # Nothing oscillates before the ring starts, so the reset runs in a deck of its own with a coarse step, and the
-# second deck starts from its end state. Only the delay node's ramp moves there, and the step shortens by itself
-# at the clear and the release.
+# second deck starts from its end state. A step over 100 ps rings on tclk (trap) after the clear, by 15 mV at
+# 500 ps.
 SPLIT = RING_START - 1e-9
-QUIET_STEP = 500e-12
+QUIET_STEP = 100e-12
 PROBES = ["tclk", "p0", "en", "flop", "cleared_b"]
 
 
