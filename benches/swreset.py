@@ -19,10 +19,10 @@ STOP = EN_RISE + 50e-9
 BAND = 5
 
 # Nothing oscillates before the ring starts, so the reset runs in a deck of its own with a coarse step, and the
-# second deck starts from its end state. A step over 100 ps rings on tclk (trap) after the clear, by 15 mV at
-# 500 ps.
+# second deck starts from its end state. The reset deck integrates by gear, because trap at a 500 ps step rang tclk
+# by 15 mV after the clear.
 SPLIT = RING_START - 1e-9
-QUIET_STEP = 100e-12
+QUIET_STEP = 500e-12
 PROBES = ["tclk", "p0", "en", "flop", "cleared_b"]
 
 
@@ -45,7 +45,7 @@ def deck(where, level, name, found, state=None):
     vdd = where.vdd
     high = vdd if level else 0.0
     part = "reset" if state is None else "run"
-    text = spice.preamble(where, f"switch box reset with its flops started {name}, {part}")
+    text = spice.preamble(where, f"switch box reset with its flops started {name}, {part}", "gear" if state is None else "trap")
     text += f'.include "{decks.BENCH_PARTS}"\n' + "vdd vdd 0 {vdd}\n"
     text += "vtune tune_src 0 0.85\nrtune tune_src vtune 10k\n"
     for bit, on in enumerate(b == "1" for b in f"{BAND:03b}"[::-1]):
