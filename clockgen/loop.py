@@ -70,6 +70,9 @@ CANDIDATE_BANDS = range(3, 8)   # bands that can serve N = 16 at some corner wit
 SLOPE_STEP = 0.2
 START_ERROR = 3.6e-9
 RELEASE = 90e-9 + 12e-9
+# The slowest settling run on record (ss_hot, N = 16) held its lock error floor from cycle 62 after the release.
+# With 100 cycles the 20 cycles of the lock figures begin 18 cycles after that.
+SETTLE_CYCLES = 100
 
 
 def bandwidth(code, kvco, n=N):
@@ -146,15 +149,6 @@ def choose_band(where, target, vpre=None):
     if band is None:
         raise measure.MeasureError(f"no band serves N = {n} at vpre {vpre:.3f} V")
     return band, np.array([frequencies[b] for b in range(8)])
-
-
-def fit_bands(where, bands):
-    """f(vtune) of each band at this corner, a quadratic through five points of the loaded ring, lowest power first."""
-    bands = list(dict.fromkeys(bands))
-    settings = [(band, volts) for band in bands for volts in FIT_VOLTS]
-    frequencies, _, _ = decks.Sweep(settings).run(where, "fit")
-    size = len(FIT_VOLTS)
-    return {band: np.polyfit(FIT_VOLTS, frequencies[k * size:(k + 1) * size], 2)[::-1] for k, band in enumerate(bands)}
 
 
 def fit_oscillator(where, band, target=N * FREF, near=0.85):
@@ -295,8 +289,8 @@ def settling_deck(where, form, band, code, fit, start_error, release, stop, n=N,
     return text
 
 
-def settle(where, form, band, code, fit, start_error=START_ERROR, release=RELEASE, cycles=150, n=N, vpre=0.85,
-           name="settle"):
+def settle(where, form, band, code, fit, start_error=START_ERROR, release=RELEASE, cycles=SETTLE_CYCLES, n=N,
+           vpre=0.85, name="settle"):
     """Run the settling deck and measure the phase error at the PFD's inputs."""
     stop = release + cycles * PERIOD
     text = settling_deck(where, form, band, code, fit, start_error, release, stop, n, vpre, name)
@@ -311,18 +305,34 @@ def settle(where, form, band, code, fit, start_error=START_ERROR, release=RELEAS
     return time, wave, paired, errors
 
 
-def settling_case(where, form, n, band, fit, vpre, name):
-    """Pump code from the gain at the lock voltage, then one settling run from vpre."""
+def worst_stored(frequencies, table, divisions=range(8, 17)):
+    """Over the divisions N, the N whose band as the controller stores it runs farthest from N x 50 MHz at vpre by
+    ratio, from each band's frequency at vpre ({band: Hz}): (N, band, pump code) and the N that no band serves."""
+    placed, unserved = [], []
+    for n in divisions:
+        band, code, _, _ = stored_codes(frequencies, n, table)
+        if band is None:
+            unserved.append(n)
+        else:
+            placed.append((abs(math.log(frequencies[band] / (n * FREF))), n, band, code))
+    if not placed:
+        raise measure.MeasureError("no band serves any N")
+    _, n, band, code = max(placed)
+    return n, band, code, unserved
+
+
+def settling_case(where, form, n, band, code, fit, vpre, name):
+    """One settling run from vpre with the controller's band and pump code, and the fitted gain at the lock
+    voltage."""
     target = n * FREF
     try:
         vlock = lock_voltage(fit, target, vpre)
         kvco = gain(fit, vlock)
     except measure.MeasureError as missed:
-        # Run it anyway with the gain at the window's end, so the miss shows as a lock error, not a crash.
+        # Run it anyway, so the miss shows as a lock error, not a crash.
         print(f"# {name}: {missed}")
         vlock = None
         kvco = gain(fit, WINDOW[1] if np.polyval(fit[::-1], vpre) < target else WINDOW[0])
-    code = pump_code(kvco, n)
     time, wave, paired, errors = settle(where, form, band, code, fit, n=n, vpre=vpre, name=name)
     figures = measure.lock_figures(paired, errors)
     settled = measure.settle_time(paired, errors, 100e-12)
@@ -331,31 +341,37 @@ def settling_case(where, form, n, band, fit, vpre, name):
             "settled": settled}
 
 
-def settling_bench(where, form="split", worst=True):
-    """Band choice at vpre, fit and the settling run at N = 16, then the worst-placed band that calibration can
-    store at this corner; prints the loop bench's figures and returns the N = 16 run."""
+def settling_bench(where, form="split", worst=True, table=None):
+    """Band and pump code as the controller stores them for N = 16 at vpre, the fit and the settling run, then the
+    same for the worst-placed band that calibration can store at this corner; prints the loop bench's figures and
+    returns the N = 16 run."""
+    # model imports this package, so its modules are imported here
+    from model import blocks, pump_table
+
+    table = pump_table.read_table() if table is None else table
     vpre = preset_voltage(where)
     frequencies = band_frequencies(where, vpre)
-    band = measure.calibration_band(frequencies, N)
+    band, code, speed, _ = stored_codes(frequencies, N, table)
     if band is None:
         raise measure.MeasureError(f"no band serves N = {N} at vpre {vpre:.3f} V")
-    worst_n, worst_band, unserved = measure.worst_placement(frequencies, range(8, 17), FREF)
-    fits = fit_bands(where, [band, worst_band] if worst else [band])
+    worst_n, worst_band, worst_code, unserved = worst_stored(frequencies, table)
+    fits = blocks.table_fits(where, [band, worst_band] if worst else [band], FIT_VOLTS)
 
     print(f"# form: {form}, {FORMS[form]}")
     print("# f(vpre) by band: " + ", ".join(f"{frequencies[b] / 1e6:.0f}" for b in range(8)) + " MHz")
+    print(f"# pump codes from the controller's table, speed class {speed}")
     if unserved:
         print("# no band serves N = " + ", ".join(map(str, unserved)) + " at vpre")
     spice.figure("vpre_v", vpre)
     spice.figure("band", band)
 
     # The two settling runs share nothing, so they run side by side.
-    cases = {"settle": (N, band)}
+    cases = {"settle": (N, band, code)}
     if worst and (worst_n, worst_band) != (N, band):
-        cases["settle_worst"] = (worst_n, worst_band)
+        cases["settle_worst"] = (worst_n, worst_band, worst_code)
     with ThreadPoolExecutor(spice.workers(len(cases))) as pool:
-        futures = {name: pool.submit(settling_case, where, form, n, chosen, fits[chosen], vpre, name)
-                   for name, (n, chosen) in cases.items()}
+        futures = {name: pool.submit(settling_case, where, form, n, chosen, chosen_code, fits[chosen], vpre, name)
+                   for name, (n, chosen, chosen_code) in cases.items()}
         runs = {name: future.result() for name, future in futures.items()}
 
     result = runs["settle"]

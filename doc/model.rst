@@ -105,14 +105,16 @@ Bench ``model`` measures every block at the corner before it runs the model. The
    * - Parameter
      - Fitted from
    * - f(band, vtune)
-     - Loaded-ring sweep, every band at the seven control voltages, 22 ns windows
+     - Loaded-ring sweep, every band at the seven control voltages, each window opened 10 ns after the step and
+       two periods of the band's slowest frequency long
    * - Pump currents
      - DC sweep of vcp with up alone and dn alone on, every code, each cp with its own bias
    * - vpre
      - A cp in hold on its own filter
    * - PFD delays, minimum pulse, late threshold and delay
-     - Transient of the PFD on the cp at a 20 ps step: two comparisons in lock, then the pfdlate bench's own (lags
-       and leads in turn from 0.5 to 1.2 ns in 50 ps steps)
+     - Transient of the PFD on the cp at a 20 ps step: three comparisons in lock, then the pfdlate bench's lags
+       and leads in turn from 0.5 to 1 ns in 50 ps steps, the errors between those that must leave late clear and
+       those that must set it
    * - Divider delay
      - Divider at N = 16 from an 800 MHz clock with real edges, checked for 16 cycles to the first fb edge
    * - Z_lf(s)
@@ -227,7 +229,8 @@ of ``signoff sim signoff/clockgen.toml model --at params_only=1`` at each corner
 ``tests/cases``, and the relock runs are the bench's own three runs on them, made outside signoff with the
 committed pump-code table. The whole bench at ff_cold through signoff (commit 779c60c) gave the same parameters and
 the same figures. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold)
-and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart.
+and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart (2.5 us since the
+cut recorded in the note on the loop and model bench times).
 
 .. list-table::
    :header-rows: 1

@@ -15,12 +15,18 @@ WORKERS = 3
 
 # Control voltages of the oscillator table. The last point is the supply itself, where the V-to-I saturates.
 TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
+# After each step of vtune the ring rings at a few 0.1% for about 10 ns, so each window opens 10 ns after the
+# step and holds two periods of the slowest frequency its band can reach.
+TABLE_SETTLE = 10e-9
+TABLE_PERIODS = 2
 
 # PFD BENCH
-# The comparisons are the pfdlate bench's own, after two more in lock for the edge delays, so that the model's
-# late threshold is the one that bench judges. A grid that started at 0.6 ns read 300 ps at ff_cold, where 0.6 ns
-# already sets late. The step stays at 20 ps, because 50 ps lengthened the minimum pulse by 18 ps there.
-PFD_ERRORS = [0.0, 0.0] + pfdlate.ERRORS
+# Three comparisons in lock for the edge delays, then the pfdlate bench's lags and leads from its largest error
+# that must leave late clear to its smallest that must set it, so that the model's late threshold lies on the grid
+# that bench judges. A grid that started at 0.6 ns read 300 ps at ff_cold, where 0.6 ns already sets late. The
+# step stays at 20 ps, because 50 ps lengthened the minimum pulse by 18 ps there.
+PFD_SIZES = [size for size in pfdlate.SWEEP if pfdlate.CLEAR_MAX <= size <= pfdlate.SET_MIN * (1 + 1e-9)]
+PFD_ERRORS = [0.0, 0.0, 0.0] + [error for size in PFD_SIZES for error in (size, -size)] + [0.0]
 PFD_STEP = pfdlate.SWEEP[1] - pfdlate.SWEEP[0]
 PFD_FIRST = pfdlate.FIRST
 
@@ -65,8 +71,8 @@ def oscillator_sweeps(where):
     sweeps = []
     for index, group in enumerate(groups):
         settings = [(band, v) for band in group for v in volts]
-        windows = tuple(decks.band_window(band) for band, _ in settings)
-        sweeps.append((f"table{index}", decks.BandSweep(settings, windows=windows), group))
+        windows = tuple(decks.band_window(band) * TABLE_PERIODS / decks.PERIODS for band, _ in settings)
+        sweeps.append((f"table{index}", decks.BandSweep(settings, settle=TABLE_SETTLE, windows=windows), group))
     return sweeps
 
 
@@ -191,7 +197,7 @@ def divider_deck(where):
     text += decks.clock_source("clk", "clk", DIV_CLOCK, delay=1e-9, edge=50e-12)
     text += decks.level_source("rst_b", "rst_b", [(0, False), (DIV_RELEASE, True)], where.vdd)
     text += "xdiv vdd 0 clk 0 0 0 vdd rst_b fb div\ncfb fb 0 10f\n"
-    stop = DIV_RELEASE + 3.2 * 16 * DIV_CLOCK
+    stop = DIV_RELEASE + 2.2 * 16 * DIV_CLOCK
     return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "divider.txt", "v(clk) v(fb)")
 
 
@@ -228,7 +234,7 @@ def filter_deck(where, bias):
                  f"xring{band} vdd 0 vtune{band} {bits} 0 ib_ring r0_{band} r45_{band} r90_{band} r135_{band} "
                  f"r180_{band} r225_{band} r270_{band} r315_{band} ring\n")
         probes.append(f"real(v(vtune{band})) imag(v(vtune{band}))")
-    return text + spice.control("ac dec 40 10k 2g", "filter.txt", " ".join(probes))
+    return text + spice.control(f"ac dec 40 10k {FILTER_TOP:.0e}", "filter.txt", " ".join(probes))
 
 
 def read_filter(where):
@@ -246,6 +252,24 @@ def measure_table(where):
         results = {name: future.result()[0] for name, future in futures.items()}
     return {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
             "oscillator": oscillator_table(where, results)}
+
+
+def table_fits(where, bands, volts):
+    """Quadratic f(vtune) through the table's points at volts for each of bands, lowest power first. Only the
+    table decks that hold these bands run, and they are the model bench's own, so a build runs each once."""
+    grid = np.asarray(table_volts(where))
+    points = [int(np.argmin(np.abs(grid - volts_point))) for volts_point in volts]
+    if not np.allclose(grid[points], volts):
+        raise measure.MeasureError(f"the oscillator table has no point at some of {volts} V")
+    fits = {}
+    for name, sweep, group in oscillator_sweeps(where):
+        wanted = [band for band in dict.fromkeys(bands) if band in group]
+        if not wanted:
+            continue
+        rows = np.asarray(sweep.run(where, name)[0]).reshape(len(group), -1)
+        for band in wanted:
+            fits[band] = np.polyfit(volts, rows[group.index(band)][points], 2)[::-1]
+    return fits
 
 
 def oscillator_table(where, results):

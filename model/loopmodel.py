@@ -630,7 +630,9 @@ def step_run(params, folder, name, walk, first_step, spacing, fscale=None):
 # BENCH MODEL
 
 FIRST_STEP = 18e-6
-SPACING = 3.5e-6
+# The slowest declared lock on record came 1.46 us after its step. A step that never settles counts its whole
+# spacing, which stays past the 2 us that relock allows.
+SPACING = 2.5e-6
 RUNS = 3
 
 

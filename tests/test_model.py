@@ -48,9 +48,12 @@ def test_late_threshold_below_the_sweep_fails():
         blocks.late_threshold([0.0, 0.6e-9, 0.7e-9, 0.8e-9], [False, True, True, True], 0.1e-9)
 
 
-def test_pfd_bench_repeats_the_pfdlate_comparisons():
+def test_pfd_bench_repeats_the_pfdlate_comparisons_where_that_bench_judges_the_threshold():
     from benches import pfdlate
-    assert blocks.PFD_ERRORS[-len(pfdlate.ERRORS):] == pfdlate.ERRORS
+    judged = [error for error in pfdlate.ERRORS if pfdlate.CLEAR_MAX <= abs(error) <= pfdlate.SET_MIN * 1.000001]
+    assert blocks.PFD_ERRORS[3:-1] == judged
+    assert blocks.PFD_ERRORS[:3] == [0.0, 0.0, 0.0] and blocks.PFD_ERRORS[-1] == 0.0
+    assert math.isclose(min(map(abs, judged)), 0.5e-9) and math.isclose(max(map(abs, judged)), 1e-9)
     assert math.isclose(blocks.PFD_STEP, 50e-12)
 
 
@@ -277,3 +280,32 @@ def test_drift_end_without_its_preset_level_fails(tmp_path, monkeypatch):
     runs = drift_runs(tmp_path, monkeypatch, presets=False)
     with pytest.raises(loopmodel.ModelError, match="preset_tt_cold.json"):
         loopmodel.write_cases(runs)
+
+
+# LOOP BENCH FROM THE TABLE DECKS
+
+def test_table_fits_take_the_points_of_each_band_from_its_own_deck(monkeypatch):
+    class Where:
+        vdd = 1.8
+    volts = blocks.table_volts(Where)
+    ran = []
+
+    def fake_run(sweep, where, name):
+        ran.append(name)
+        # band b runs at (100 b + 300) MHz + (200 + 10 b) MHz/V
+        return np.array([(100 * band + 300 + (200 + 10 * band) * v) * 1e6 for band, v in sweep.settings]), None, None
+
+    monkeypatch.setattr(blocks.decks.BandSweep, "run", fake_run)
+    fits = blocks.table_fits(Where, [6, 1, 6], (0.45, 0.65, 0.85, 1.05, 1.25))
+    assert sorted(ran) == ["table0", "table2"]
+    assert sorted(fits) == [1, 6]
+    for band in (1, 6):
+        assert np.allclose(fits[band], [(100 * band + 300) * 1e6, (200 + 10 * band) * 1e6, 0], atol=1e3)
+    assert len(volts) == 7
+
+
+def test_table_fits_refuse_a_voltage_off_the_table():
+    class Where:
+        vdd = 1.8
+    with pytest.raises(measure.MeasureError):
+        blocks.table_fits(Where, [0], (0.45, 0.7))
