@@ -131,6 +131,9 @@ def file_digest(path, depth=0):
         raise SimulationError(f"can't read the included file {path}: {error}") from None
     digest = hashlib.sha256()
     for line in text.splitlines():
+        # signoff heads each bench's copy of the cells with that bench's name, so comment lines are left out
+        if line.startswith("*"):
+            continue
         found = INCLUDE.match(line)
         if found and depth < 4 and not found.group(1).startswith(os.environ.get("PDK_ROOT", "/opt/pdk")):
             included = Path(found.group(1))

@@ -229,8 +229,8 @@ of ``signoff sim signoff/clockgen.toml model --at params_only=1`` at each corner
 ``tests/cases``, and the relock runs are the bench's own three runs on them, made outside signoff with the
 committed pump-code table. The whole bench at ff_cold through signoff (commit 779c60c) gave the same parameters and
 the same figures. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold)
-and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart (2.5 us since the
-cut recorded in the note on the loop and model bench times).
+and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart in these runs. The
+bench now spaces the steps 2.5 us apart.
 
 .. list-table::
    :header-rows: 1

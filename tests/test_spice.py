@@ -107,6 +107,16 @@ def test_deck_key_follows_the_included_file(tmp_path):
     assert spice.deck_key(deck.replace("1.8", "1.2")) != spice.deck_key(deck)
 
 
+def test_deck_key_ignores_comment_lines_of_the_included_file(tmp_path):
+    path = cells(tmp_path)
+    deck = DECK.format(cells=path, table="out.txt")
+    first = spice.deck_key(deck)
+    path.write_text("* The cells of bench loop\n" + path.read_text())
+    assert spice.deck_key(deck) == first
+    path.write_text(path.read_text().replace("r2 y 0", "r2 y 1"))
+    assert spice.deck_key(deck) != first
+
+
 def test_only_a_self_contained_deck_is_shared(tmp_path):
     path = cells(tmp_path)
     assert spice.shareable(DECK.format(cells=path, table="out.txt"))
