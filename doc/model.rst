@@ -273,7 +273,10 @@ bench now spaces the steps 2.5 us apart.
      - 4.7 to 5.0 min
      - 4.2 to 5.0 min
 
-Bench ``loop`` compares the model with the settling run on the settling run's own starting step. At ff_cold on the
+Bench ``loop`` compares the model with the settling run on the settling run's own starting step. The settling runs
+take the band and pump code that the controller stores, run 100 reference cycles after the release, and take their
+oscillator fit from the five points of the model's table between 0.45 and 1.25 V, from the same decks as bench
+``model``. At ff_cold on the
 extracted ring (``signoff sim signoff/clockgen.toml loop --corner ff_cold`` at commit 62ae239 with the settling
 runs side by side, CLOCKGEN_DECKS=1) the settling run took band 5 with code 2 (496 MHz/V at 0.899 V) and a start of
 3.375 ns, and the model's phase error stayed within 214 ps of the settling run's, 6.4% of the step
