@@ -105,14 +105,16 @@ Bench ``model`` measures every block at the corner before it runs the model. The
    * - Parameter
      - Fitted from
    * - f(band, vtune)
-     - Loaded-ring sweep, every band at the seven control voltages, 22 ns windows
+     - Loaded-ring sweep, every band at the seven control voltages, each window opened 10 ns after the step and
+       two periods of the band's slowest frequency long
    * - Pump currents
      - DC sweep of vcp with up alone and dn alone on, every code, each cp with its own bias
    * - vpre
      - A cp in hold on its own filter
    * - PFD delays, minimum pulse, late threshold and delay
-     - Transient of the PFD on the cp at a 20 ps step: two comparisons in lock, then the pfdlate bench's own (lags
-       and leads in turn from 0.5 to 1.2 ns in 50 ps steps)
+     - Transient of the PFD on the cp at a 20 ps step: three comparisons in lock, then the pfdlate bench's lags
+       and leads in turn from 0.5 to 1 ns in 50 ps steps, the errors between those that must leave late clear and
+       those that must set it
    * - Divider delay
      - Divider at N = 16 from an 800 MHz clock with real edges, checked for 16 cycles to the first fb edge
    * - Z_lf(s)
@@ -227,7 +229,8 @@ of ``signoff sim signoff/clockgen.toml model --at params_only=1`` at each corner
 ``tests/cases``, and the relock runs are the bench's own three runs on them, made outside signoff with the
 committed pump-code table. The whole bench at ff_cold through signoff (commit 779c60c) gave the same parameters and
 the same figures. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold)
-and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart.
+and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart in these runs. The
+bench now spaces the steps 2.5 us apart.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +273,10 @@ and then take the 72 ordered N steps as one closed walk split over three runs, 3
      - 4.7 to 5.0 min
      - 4.2 to 5.0 min
 
-Bench ``loop`` compares the model with the settling run on the settling run's own starting step. At ff_cold on the
+Bench ``loop`` compares the model with the settling run on the settling run's own starting step. The settling runs
+take the band and pump code that the controller stores, run 100 reference cycles after the release, and take their
+oscillator fit from the five points of the model's table between 0.45 and 1.25 V, from the same decks as bench
+``model``. At ff_cold on the
 extracted ring (``signoff sim signoff/clockgen.toml loop --corner ff_cold`` at commit 62ae239 with the settling
 runs side by side, CLOCKGEN_DECKS=1) the settling run took band 5 with code 2 (496 MHz/V at 0.899 V) and a start of
 3.375 ns, and the model's phase error stayed within 214 ps of the settling run's, 6.4% of the step
