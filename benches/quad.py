@@ -35,6 +35,8 @@ class Session:
         path = where.folder / f"{name}.sp"
         path.write_text(deck)
         self.log = open(where.folder / f"{name}.log", "w")
+        self.share = spice.machine_share(deck)
+        self.share.__enter__()
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=where.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
@@ -85,6 +87,7 @@ class Session:
             self.process.stdin.close()
             self.process.wait()
         self.log.close()
+        self.share.__exit__(None, None, None)
 
 
 def deck(where, vtune, band, loads):

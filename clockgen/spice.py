@@ -5,6 +5,8 @@ import re
 import shutil
 import subprocess
 import sys
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -179,11 +181,61 @@ def run(deck, path, timeout_minutes=40):
     return path.with_suffix(".log").read_text()
 
 
+# MACHINE SHARE
+# Every bench of a build runs its decks side by side, and a deck holding the divider, the switch box or the whole
+# clock generator keeps 1 to 2 GB of device data, so all the benches of a sign-off run together could fill the
+# machine's memory. Each deck takes one of a few slots kept in build/slots before ngspice starts, and a heavy deck
+# also one of fewer heavy slots.
+SLOTS = ROOT / "build" / "slots"
+HEAVY = re.compile(r"(?im)^x\S*\s.*\s(?:swbox|div|clockgen)\s*$")
+
+
+def slot_counts():
+    """Decks at once, and heavy decks at once: two more than the cores, and one for each 2.5 GB of memory."""
+    cores = os.cpu_count() or 1
+    try:
+        memory = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2**30
+    except (ValueError, OSError):
+        memory = 8
+    return cores + 2, max(1, min(cores + 2, int(memory / 2.5)))
+
+
+def take_slot(kind, count):
+    """One free slot of kind, held until its file is closed, or None when all count are taken."""
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    for index in range(count):
+        handle = open(SLOTS / f"{kind}{index}", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            handle.close()
+    return None
+
+
+@contextmanager
+def machine_share(deck):
+    """Wait for a slot, and for a heavy slot when the deck holds a heavy block."""
+    decks, heavy = slot_counts()
+    kinds = [("deck", decks)] + ([("heavy", heavy)] if HEAVY.search(deck) else [])
+    held = []
+    try:
+        for kind, count in kinds:
+            while (handle := take_slot(kind, count)) is None:
+                time.sleep(0.5)
+            held.append(handle)
+        yield
+    finally:
+        for handle in held:
+            handle.close()
+
+
 def run_here(path, timeout_minutes):
     log = path.with_suffix(".log")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                              timeout=timeout_minutes * 60)
+        with machine_share(path.read_text()):
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                                  timeout=timeout_minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{path.name} ran past {timeout_minutes} minutes") from None
     text = done.stdout + done.stderr

@@ -201,10 +201,10 @@ against the netlists and the first loop's own figures.
      - figure
      - The spur is the 50 MHz component of the phase of the pdiv edges against a fitted line with a slow drift
        removed. The ripple figure stays as ripple_spur_dbc.
-     - Bench ``cycles`` (ref_spur_dbc, ripple_spur_dbc, phase_tone_mrad) at every corner. The spur is taken in a
-       locked run that starts from the settled ring, with the controller's pump code, apart from the ten cycles
-       that start 400 ps off lock for the count and the correction (note "Ten-cycle bench: spur taken from a locked
-       run").
+     - Bench ``cycles`` (ref_spur_dbc, ripple_spur_dbc, phase_tone_mrad) at every corner. The ten cycles of the
+       whole clock generator start in lock from the settled ring with the controller's pump code. The spur is taken
+       over the six cycles after the first edge, and ref steps 400 ps early at the eighth edge for the correction
+       (note "Ten-cycle bench: one run for the spur and the correction").
    * - L4
      - The late bench tested 0.2, 0.5 and 1.5 ns, while late set near 1.05 ns at ss_hot, so a steady 1.02 ns
        error was declared lock.
@@ -236,7 +236,7 @@ against the netlists and the first loop's own figures.
    * - L8
      - The tuning bench's 14 ns window held fewer than three edges below about 215 MHz.
      - bench
-     - Each band's window holds four periods of its slowest possible frequency.
+     - Each band's window holds three periods of its slowest possible frequency (four in the model's tables).
      - Bench ``tuning``, run once at ss and -40 C outside CI (131 MHz at band 0, 0.45 V).
    * - L9
      - The ten-cycle run at ff_cold passed its 30-minute limit on a loaded machine.

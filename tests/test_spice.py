@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from clockgen import spice
@@ -142,3 +144,29 @@ def test_a_failed_shared_deck_fails_every_bench_that_asks(tmp_path, monkeypatch)
         (tmp_path / bench).mkdir()
         with pytest.raises(spice.SimulationError):
             spice.run(deck, tmp_path / bench / "half.sp")
+
+
+# MACHINE SHARE
+
+def test_slots_run_out_and_come_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path / "slots")
+    first, second = spice.take_slot("deck", 2), spice.take_slot("deck", 2)
+    assert first is not None and second is not None
+    assert spice.take_slot("deck", 2) is None
+    first.close()
+    assert spice.take_slot("deck", 2) is not None
+    second.close()
+
+
+def test_heavy_decks_are_told_by_their_blocks():
+    assert spice.HEAVY.search("xdut vdd 0 ref fb clockgen\n")
+    assert spice.HEAVY.search("xsw vdd 0 p0 p90 p180 p270 s0 s1 d0 d1 en r t swbox\n")
+    assert spice.HEAVY.search("xdiv vdd 0 clk n0 n1 n2 n3 rst_b fb div\n")
+    assert not spice.HEAVY.search("xring vdd 0 vtune b0 b1 b2 en ib o0 o45 o90 o135 o180 o225 o270 o315 ring\n")
+    assert not spice.HEAVY.search("* the divider and the swbox\n")
+
+
+def test_slot_counts_follow_the_machine():
+    decks, heavy = spice.slot_counts()
+    assert decks == (os.cpu_count() or 1) + 2
+    assert 1 <= heavy <= decks
