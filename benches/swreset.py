@@ -12,9 +12,9 @@ from clockgen import decks, measure, spice  # noqa: E402
 # The clear follows sw_rst_b by up to 81 ns (ss_hot), so the pulse is held past it.
 RESET_END = 120e-9
 RING_START = 130e-9
-# A flop left set would reach the output within the enable path's 6.5 cycles of the selected clock. The ring
-# takes 3 to 5 ns to start and makes at least 9 cycles before en (ss_hot).
-EN_RISE = RING_START + 20e-9
+# A flop left set would reach the output within the enable path's 6.5 cycles of the selected clock, and the ring
+# makes at least the ten cycles that the bench asks for before en (15 at ss_hot).
+EN_RISE = RING_START + 30e-9
 STOP = EN_RISE + 50e-9
 BAND = 5
 
