@@ -28,9 +28,9 @@ From the last clean-clone run's tables, at every corner:
   reset and its release). A case split over decks goes on to its next eighth of the ring period.
 - Switch bench: en and sw_rst_b switches wait 7 ring cycles and a tile period instead of 8. Sel and ratio steps keep
   their wait, which the table shows they need.
-- Switch box reset bench: en comes 20 ns after ring_en instead of 30. At ss_hot the ring's first rise comes 4.6 ns
-  after ring_en at a 1.63 ns period, so it makes 9 cycles before en against the 6.5 that a flop left set needs to
-  reach the output. The reset decks run at a 500 ps step by gear (note "Switch box reset bench: tclk rang in the
+- Switch box reset bench: en came 20 ns after ring_en instead of 30, which left the ring fewer than the ten edges
+  before en that the bench asks for at ss_hot, so it is back at 30 ns (note "Switch box reset bench: en too early
+  for the ring at ss_hot"). The reset decks run at a 500 ps step by gear (note "Switch box reset bench: tclk rang in the
   reset deck at a coarse step").
 - Sweep count bench: not cut. Its fb periods grow from 14.6 to 15.7 ns (tt) over the deck, so the ring is still
   slowing by 7% through the 80 ns window, and at ss_hot fb_edges sits at the row's limit of 4. An earlier window
