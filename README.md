@@ -44,7 +44,7 @@ divider on its own, so the band sweep can count fb with the filter held.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 337adfa, at the sign-off's corners tt
+Every figure below comes from one run of `.ci/run` on a clean clone of commit fa1d6a2, at the sign-off's corners tt
 (1.80 V, 27 C), ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The ring is
 its extracted layout (capacitance only) in every bench, and the other blocks are schematics with estimated junction
 areas and wire loads. The model figures come from the loop model fitted at that corner to block benches run in the
@@ -54,23 +54,23 @@ bold, and each stands on the pending list with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 259.5 | 226.9 | 287.2 | tuning, extracted ring |
-| range_high (MHz) | at least 800 | 1037 | 834.5 | 1207 | tuning, extracted ring |
-| band_overlap (%) | at least 5 | 33.5 | 12.5 | 52.7 | tuning, extracted ring |
+| range_low (MHz) | at most 400 | 259.5 | 227.0 | 287.2 | tuning, extracted ring |
+| range_high (MHz) | at least 800 | 1038 | 834.6 | 1211 | tuning, extracted ring |
+| band_overlap (%) | at least 5 | 34.0 | 12.9 | 53.2 | tuning, extracted ring |
 | quadrature (ps), worst of ten samples | at most 10 | 6.35 | 5.11 | 6.20 | quad, extracted ring with mismatch |
-| glitch_free (%) | at least 45 | 47.54 | 47.73 | 47.76 | switch, extracted ring |
-| lock_start (ps) | at least 2000 | 3794 | 4002 | 3402 | loop, split form |
-| lock_typical, lock_every_corner (ps) | at most 1000 | 9.5 | 13.0 | 11.7 | loop, split form |
-| static_phase_error (ps), stretch | at most 100 | 9.1 | 4.6 | 11.6 | loop, split form |
-| model_agreement (%) | at most 20 | 3.9 | 2.0 | 7.5 | loop, model against split form |
+| glitch_free (%) | at least 45 | 47.54 | 47.75 | 47.77 | switch, extracted ring |
+| lock_start (ps) | at least 2000 | 3803 | 3970 | 3417 | loop, split form |
+| lock_typical, lock_every_corner (ps) | at most 1000 | 23.2 | 15.3 | 12.6 | loop, split form |
+| static_phase_error (ps), stretch | at most 100 | 10.3 | 9.5 | 10.5 | loop, split form |
+| model_agreement (%) | at most 20 | 4.6 | 3.2 | 7.6 | loop, model against split form |
 | cycle_count | 0 | 0 | 0 | 0 | cycles, extracted ring |
-| cycle_correction (mV) | at least 1 | 7.7 | 16.6 | 4.5 | cycles, extracted ring |
-| ref_spur (dBc) | at most -35 | -49.2 | -58.7 | -56.6 | cycles, extracted ring, locked run (from the pdiv edge phase) |
-| power (mW), tile clock into 100 fF | at most 14 | 8.60 | 7.83 | 9.35 | cycles, extracted ring |
-| relock (us), worst of 72 N steps | at most 2 | 0.58 | 0.72 | 0.54 | model |
-| cold_start (us) | at most 20 | 11.04 | 11.22 | 11.04 | model |
-| phase_margin (deg), every N and serving band | at least 45 | 51.7 | 50.1 | 50.9 | model |
-| loop_bandwidth (MHz), every N and serving band | 2 to 5 | 2.87 to 3.61 | 2.97 to 3.57 | 2.95 to 3.83 | model |
+| cycle_correction (mV) | at least 1 | 8.1 | 16.7 | 4.5 | cycles, extracted ring |
+| ref_spur (dBc) | at most -35 | -48.2 | -59.2 | -57.5 | cycles, extracted ring, six locked cycles of the ten (from the pdiv edge phase) |
+| power (mW), tile clock into 100 fF | at most 14 | 8.59 | 7.82 | 9.34 | cycles, extracted ring |
+| relock (us), worst of 72 N steps | at most 2 | 0.60 | 0.72 | 0.54 | model |
+| cold_start (us) | at most 20 | 11.06 | 11.20 | 11.08 | model |
+| phase_margin (deg), every N and serving band | at least 45 | 51.9 | 50.2 | 51.0 | model |
+| loop_bandwidth (MHz), every N and serving band | 2 to 5 | 2.84 to 3.58 | 2.96 to 3.55 | 2.93 to 3.80 | model |
 | logic_bench (failures) | 0 | 0 | | | logic, model (no corner) |
 | logic_cases | at least 5 | 12 | | | logic, model (no corner) |
 | reset_known (unknown bits) | 0 | 0 | | | reset, Icarus |
@@ -84,7 +84,7 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| lock_worst_band (ps) | at most 1000 | 24.0 | 13.0 | 2.3 | loop, split form |
+| lock_worst_band (ps) | at most 1000 | 25.6 | 15.3 | 8.9 | loop, split form |
 | filter_margin (deg) | at least 45 | 47.1 | 48.0 | 50.1 | filter, schematic filter and measured Kvco |
 | late_threshold (ps) | at most 1000 | 750 | 900 | 650 | pfdlate, schematic |
 | late_flag | 0 | 0 | 0 | 0 | pfdlate, schematic |
@@ -95,13 +95,17 @@ Rows of the project's own, from the same run:
 | bias_settling (us) | at most 0.5 | 0.10 | 0.17 | 0.09 | bias, schematic |
 | preset_spread (mV) | at most 10 | 0.04 | 2.31 | 0.0001 | preset, schematic |
 | reset_quiet | 0 | 0 | 0 | 0 | swreset, extracted ring |
-| reset_release | at least 10 | 29 | 27 | 35 | swreset, extracted ring |
+| reset_release | at least 10 | 30 | 27 | 35 | swreset, extracted ring |
 | sweep_counts | at least 4 | 5 | 4 | 7 | sweepcount, extracted ring |
 | sweep_count_exact | 0 | 0 | 0 | 0 | sweepcount, extracted ring |
 | reach_targets | 0 | 0 | 0 | 0 | reach, extracted ring |
-| reach_margin (%) | at least 0 | **-4.5** | **-2.2** | **-6.2** | reach, extracted ring |
+| reach_margin (%) | at least 0 | **-4.6** | **-2.3** | **-6.5** | reach, extracted ring |
 | supply_pushing (%) | at most 2 | **3.4** | **4.3** | **3.9** | reach, extracted ring |
-| divider_rate (miscounts) | 0 | 0 | 0 | 0 | divider, schematic, at 1.2 times the extracted ring's fastest (1061, 842.5, 1239 MHz) |
+| divider_rate (miscounts) | 0 | 0 | 0 | 0 | divider, schematic, at 1.2 times the extracted ring's fastest |
+
+In that run the switch box reset bench stopped at ss_hot, because en had been moved to 20 ns after the ring starts
+and the ring made fewer than the ten edges the bench asks for. With en back at 30 ns (commit cb09830), `signoff sim`
+of the bench at ss_hot gave reset_quiet 0 and reset_release 27, the figures in the table.
 
 The logic bench ran twelve scenarios around the loop model (cold start at each corner's fit, N steps with register
 writes and a loss of lock, a calibration that can't succeed, a steady 1.5 ns error, a band that serves by count but
@@ -113,7 +117,7 @@ cases on tt and ss pass. On ff the relock to N = 12 after the warm-up took 2.28 
 listed miss, printed apart as drift_failures (1), while the bands' reach after drift falls short
 (row reach_margin; note "Logic bench: drift case on ff relocks to N = 12 in 2.28 us").
 
-The ring's gain at the band that serves N = 16, taken at the lock voltage, is 379.6, 186.2 and 500.0 MHz/V at tt, ss_hot and
+The ring's gain at the band that serves N = 16, taken at the lock voltage, is 377.2, 174.9 and 490.3 MHz/V at tt, ss_hot and
 ff_cold (loop bench). The tuning curves at tt on the extracted ring are in `doc/plots/tuning_tt.png` (tuning bench of
 the same run), and the settling run at tt with the model's response beside it in `doc/plots/lock_tt.png` is from the
 schematic ring's run of commit 1f818e5. Both are written by `scripts/plot_tuning.py` and `scripts/plot_lock.py`.
@@ -153,11 +157,13 @@ failed stands on the pending list, `signoff/pending`, which CI prints. This rele
 
 `make test` runs `signoff/ring.toml`, the drawn ring alone, beside `signoff/clockgen.toml`.
 
-The clean-clone run of commit 337adfa (results above) ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for
-`signoff/clockgen.toml`. Its spec check passed 37 of 43 items, and the six that failed (the flow's four rows, not built
-yet, and the project's own rows reach_margin and supply_pushing) stand on the pending list with their reasons. In that run the logic fault was caught by logic_bench (2 failures), the pump-steering fault by lock_typical (9562 ps at tt), the pump-code fault by loop_bandwidth (1.37 to 5.97 MHz), and the layout fault by lvs in the ring's configuration.
-The whole run took 106 minutes, and the spec check took 78 minutes on 8 cores, which stands on the pending list as
-ci_time.
+The clean-clone run of commit fa1d6a2 (results above) ended SIGNOFF FAIL for `signoff/clockgen.toml` on the switch
+box reset bench at ss_hot alone (see above). Its spec check passed 35 of 43 items; the two reset rows had no value at
+ss_hot, and the six other items that failed (the flow's four rows, not built yet, and the project's own rows
+reach_margin and supply_pushing) stand on the pending list with their reasons. The logic fault was caught by
+logic_bench, the pump-steering fault by pump_current_error, the pump-code fault by loop_bandwidth, and the layout fault
+by lvs in the ring's configuration. The spec check took 67 minutes on 8 cores and the faults about 27, which stands
+on the pending list as ci_time. The whole run was not repeated after the reset bench was mended.
 
 ## Use
 
