@@ -244,9 +244,9 @@ against the netlists and the first loop's own figures.
      - Shorter sweeps before the ten-cycle deck, and a time-out of at least twice the recorded time on every bench
        over 10 minutes.
      - The ``minutes`` keys of signoff/clockgen.toml, and the bench times in the notes on the settling run's form
-       and on the clean-clone runs. In the clean-clone run of commit 337adfa the ten-cycle bench took 44 to 48
-       minutes under the whole run's load, with its locked run from a settled ring added, and still passes 30
-       minutes (pending, ci_time).
+       and on the clean-clone runs. In the clean-clone run of commit fa1d6a2 the ten-cycle bench took 32 to 34
+       minutes under the whole run's load, as one run of the whole clock generator, and still passes 30 minutes
+       (pending, ci_time).
 
 Review of the plan for the logic, model and layout
 --------------------------------------------------
