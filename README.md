@@ -161,9 +161,10 @@ The clean-clone run of commit fa1d6a2 (results above) ended SIGNOFF FAIL for `si
 box reset bench at ss_hot alone (see above). Its spec check passed 35 of 43 items; the two reset rows had no value at
 ss_hot, and the six other items that failed (the flow's four rows, not built yet, and the project's own rows
 reach_margin and supply_pushing) stand on the pending list with their reasons. The logic fault was caught by
-logic_bench, the pump-steering fault by pump_current_error, the pump-code fault by loop_bandwidth, and the layout fault
-by lvs in the ring's configuration. The spec check took 67 minutes on 8 cores and the faults about 27, which stands
-on the pending list as ci_time. The whole run was not repeated after the reset bench was mended.
+logic_bench (2 failures), the pump-steering fault by pump_current_error (101.6 to 102.3%), the pump-code fault by
+loop_bandwidth (1.33 to 5.91 MHz), and the layout fault by lvs in the ring's configuration, which ended SIGNOFF PASS
+(osc on the extraction as before). The spec check took 67 minutes on 8 cores and the faults 23, 91 minutes for the
+whole run, which stands on the pending list as ci_time. The whole run was not repeated after the reset bench was mended.
 
 ## Use
 

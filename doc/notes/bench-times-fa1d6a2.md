@@ -25,7 +25,7 @@ time of one run under the run's load (about 10), from the bench's command file t
 | spacing | 2.0 | | |
 | logic (no corner) | 8.4 | | |
 
-- The spec check took 67 minutes (4002 s), against 78 in the run of commit 337adfa. The faults took about 27: each
+- The spec check took 67 minutes (4002 s), against 78 in the run of commit 337adfa. The faults took 23 (1357 s), and the whole run 91: each
   fault's run gets two of the eight cores, so the model bench behind the pump-code fault ran tt and ss_hot (12 and
   13 minutes) and then ff_cold.
 - The ten-cycle bench started 16 minutes in, behind the thirty quadrature samples and the ring sweeps, and set the
