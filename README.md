@@ -95,7 +95,7 @@ Rows of the project's own, from the same run:
 | bias_settling (us) | at most 0.5 | 0.10 | 0.17 | 0.09 | bias, schematic |
 | preset_spread (mV) | at most 10 | 0.04 | 2.31 | 0.0001 | preset, schematic |
 | reset_quiet | 0 | 0 | 0 | 0 | swreset, extracted ring |
-| reset_release | at least 10 | 30 | 27 | 35 | swreset, extracted ring |
+| reset_release | at least 10 | 29 | 27 | 35 | swreset, extracted ring |
 | sweep_counts | at least 4 | 5 | 4 | 7 | sweepcount, extracted ring |
 | sweep_count_exact | 0 | 0 | 0 | 0 | sweepcount, extracted ring |
 | reach_targets | 0 | 0 | 0 | 0 | reach, extracted ring |
@@ -105,7 +105,7 @@ Rows of the project's own, from the same run:
 
 In that run the switch box reset bench stopped at ss_hot, because en had been moved to 20 ns after the ring starts
 and the ring made fewer than the ten edges the bench asks for. With en back at 30 ns (commit cb09830), `signoff sim`
-of the bench at ss_hot gave reset_quiet 0 and reset_release 27, the figures in the table.
+of the bench at each corner gave reset_quiet 0 and reset_release 29, 27 and 35, the figures in the table.
 
 The logic bench ran twelve scenarios around the loop model (cold start at each corner's fit, N steps with register
 writes and a loss of lock, a calibration that can't succeed, a steady 1.5 ns error, a band that serves by count but
