@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from contextlib import ExitStack
 from pathlib import Path
 
 import numpy as np
@@ -35,8 +36,8 @@ class Session:
         path = where.folder / f"{name}.sp"
         path.write_text(deck)
         self.log = open(where.folder / f"{name}.log", "w")
-        self.share = spice.machine_share(deck)
-        self.share.__enter__()
+        self.share = ExitStack()
+        self.share.enter_context(spice.machine_share(deck))
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=where.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
@@ -87,7 +88,7 @@ class Session:
             self.process.stdin.close()
             self.process.wait()
         self.log.close()
-        self.share.__exit__(None, None, None)
+        self.share.close()
 
 
 def deck(where, vtune, band, loads):

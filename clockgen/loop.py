@@ -308,17 +308,9 @@ def settle(where, form, band, code, fit, start_error=START_ERROR, release=RELEAS
 def worst_stored(frequencies, table, divisions=range(8, 17)):
     """Over the divisions N, the N whose band as the controller stores it runs farthest from N x 50 MHz at vpre by
     ratio, from each band's frequency at vpre ({band: Hz}): (N, band, pump code) and the N that no band serves."""
-    placed, unserved = [], []
-    for n in divisions:
-        band, code, _, _ = stored_codes(frequencies, n, table)
-        if band is None:
-            unserved.append(n)
-        else:
-            placed.append((abs(math.log(frequencies[band] / (n * FREF))), n, band, code))
-    if not placed:
-        raise measure.MeasureError("no band serves any N")
-    _, n, band, code = max(placed)
-    return n, band, code, unserved
+    n, band, unserved = measure.worst_placement(frequencies, divisions, FREF,
+                                                lambda n: stored_codes(frequencies, n, table)[0])
+    return n, band, stored_codes(frequencies, n, table)[1], unserved
 
 
 def settling_case(where, form, n, band, code, fit, vpre, name):

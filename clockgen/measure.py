@@ -165,12 +165,12 @@ def calibration_band(frequencies, n, fref=50e6, accept_pct=12):
     return min(serving, key=lambda band: abs(math.log(counts[band] / target)))
 
 
-def worst_placement(frequencies, divisions, fref=50e6):
+def worst_placement(frequencies, divisions, fref=50e6, store=None):
     """Over the divisions N, the N whose stored band at vpre runs farthest from N x fref by ratio: (N, band, and the
-    N that no band serves)."""
+    N that no band serves). store(N) gives the band stored for N, or None; the calibration band by default."""
     placed, unserved = [], []
     for n in divisions:
-        band = calibration_band(frequencies, n, fref)
+        band = calibration_band(frequencies, n, fref) if store is None else store(n)
         if band is None:
             unserved.append(n)
         else:

@@ -116,13 +116,7 @@ def deck_key(deck):
     init = os.environ.get("SPICE_USERINIT_DIR")
     if init and Path(init, ".spiceinit").is_file():
         digest.update(Path(init, ".spiceinit").read_bytes())
-    for line in deck.splitlines():
-        found = INCLUDE.match(line)
-        if found and not found.group(1).startswith(os.environ.get("PDK_ROOT", "/opt/pdk")):
-            digest.update(b"include " + file_digest(Path(found.group(1))).encode())
-        else:
-            digest.update(line.encode())
-        digest.update(b"\n")
+    digest.update(text_digest(deck).encode())
     return digest.hexdigest()[:32]
 
 
@@ -131,15 +125,21 @@ def file_digest(path, depth=0):
         text = path.read_text()
     except OSError as error:
         raise SimulationError(f"can't read the included file {path}: {error}") from None
+    # signoff names the bench in the first comment of its cells file, so comments stay out of the key
+    return text_digest(text, path.parent, depth, comments=False)
+
+
+def text_digest(text, folder=None, depth=0, comments=True):
     digest = hashlib.sha256()
     for line in text.splitlines():
-        # signoff names the bench in the first comment of its cells file, so comments stay out of the key
-        if line.startswith("*"):
+        if not comments and line.startswith("*"):
             continue
         found = INCLUDE.match(line)
         if found and depth < 4 and not found.group(1).startswith(os.environ.get("PDK_ROOT", "/opt/pdk")):
             included = Path(found.group(1))
-            digest.update(file_digest(included if included.is_absolute() else path.parent / included, depth + 1).encode())
+            if folder is not None and not included.is_absolute():
+                included = folder / included
+            digest.update(b"include " + file_digest(included, depth + 1).encode())
         else:
             digest.update(line.encode())
         digest.update(b"\n")
