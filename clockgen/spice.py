@@ -186,7 +186,8 @@ def run(deck, path, timeout_minutes=40):
 # clock generator keeps 1 to 2 GB of device data, so all the benches of a sign-off run together could fill the
 # machine's memory. Each deck takes one of a few slots kept in build/slots before ngspice starts, and a heavy deck
 # also one of fewer heavy slots.
-SLOTS = ROOT / "build" / "slots"
+# CLOCKGEN_SLOTS names one folder for several checkouts that share the machine.
+SLOTS = Path(os.environ.get("CLOCKGEN_SLOTS", ROOT / "build" / "slots"))
 HEAVY = re.compile(r"(?im)^x\S*\s.*\s(?:swbox|div|clockgen)\s*$")
 
 
