@@ -94,7 +94,8 @@ def currents(where, codes=range(8), volts=VOLTS):
 
 def window_errors(table, window=WINDOW):
     """Largest error of the up and down currents against the nominal, and of up against down, in percent, over
-    the voltages of the table that lie inside the window. The mismatch is None where a code pumps no net current."""
+    the voltages of the table that lie inside the window. The mismatch is taken against the smaller of the two
+    currents' mean and the nominal, or against the nominal where the mean is not positive."""
     volts = np.asarray(table["volts"], dtype=float)
     inside = (volts >= window[0] - 1e-9) & (volts <= window[1] + 1e-9)
     if not inside.any():
@@ -110,12 +111,10 @@ def window_errors(table, window=WINDOW):
         target = nominal(code)
         error = max(error, float(np.max(np.abs(np.concatenate([up[inside], down[inside]]) - target))) / target * 100)
 
-        # A pump whose up and down currents don't add to a net charge has no mismatch against their mean.
+        # A broken pump's up and down currents can cancel, and then their mean gives no scale.
         mean = (up[inside] + down[inside]) / 2
-        if mismatch is None or np.any(mean <= 0):
-            mismatch = None
-            continue
-        mismatch = max(mismatch, float(np.max(np.abs(up[inside] - down[inside]) / mean)) * 100)
+        scale = np.where(mean > 0, np.minimum(mean, target), target)
+        mismatch = max(mismatch, float(np.max(np.abs(up[inside] - down[inside]) / scale)) * 100)
     return {"error_pct": error, "mismatch_pct": mismatch}
 
 
@@ -255,3 +254,12 @@ def long_pulses(where, code=7, starts=STARTS):
     result["walks_mv"] = {direction: [None if value is None else value * 1e3 for value in values]
                           for direction, values in walks.items()}
     return result
+
+
+def measured_walk(result):
+    """The walk of a long-pulse result in mV. A pump that drove vcp out of the window in every run of one
+    direction left it unmeasured, and that fails."""
+    if result.get("walk_mv") is None:
+        raise measure.MeasureError("no run of one direction starts a comparison with vcp inside the window, "
+                                   "so the walk can't be measured")
+    return result["walk_mv"]

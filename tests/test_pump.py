@@ -41,7 +41,7 @@ def test_code_bits_are_lsb_first():
 def test_window_errors_of_a_known_table():
     errors = pump.window_errors(table([1.05, 1.0], [0.97, 1.0]))
     assert errors["error_pct"] == pytest.approx(5.0)
-    assert errors["mismatch_pct"] == pytest.approx(0.08 / 1.01 * 100)
+    assert errors["mismatch_pct"] == pytest.approx(8.0)
 
 
 def test_window_errors_pick_the_worst_code_in_either_order():
@@ -49,8 +49,8 @@ def test_window_errors_pick_the_worst_code_in_either_order():
     second = pump.window_errors(table([1.02, 1.10], [1.0, 1.0]))
     assert first["error_pct"] == pytest.approx(10.0)
     assert second["error_pct"] == pytest.approx(10.0)
-    assert first["mismatch_pct"] == pytest.approx(0.10 / 1.05 * 100)
-    assert second["mismatch_pct"] == pytest.approx(0.10 / 1.05 * 100)
+    assert first["mismatch_pct"] == pytest.approx(10.0)
+    assert second["mismatch_pct"] == pytest.approx(10.0)
 
 
 def test_window_errors_see_a_low_current_as_an_error():
@@ -59,13 +59,20 @@ def test_window_errors_see_a_low_current_as_an_error():
     assert errors["mismatch_pct"] == pytest.approx(0.0)
 
 
-def test_window_errors_give_no_mismatch_for_a_pump_with_no_net_current():
+def test_window_errors_scale_the_mismatch_by_the_smaller_of_mean_and_nominal():
+    low = pump.window_errors(table([0.94], [0.90]))
+    assert low["mismatch_pct"] == pytest.approx(0.04 / 0.92 * 100)
+    high = pump.window_errors(table([1.10], [1.06]))
+    assert high["mismatch_pct"] == pytest.approx(4.0)
+
+
+def test_window_errors_take_the_nominal_where_up_and_down_cancel():
     errors = pump.window_errors(table([1.0, 0.2], [1.0, -0.2]))
     assert errors["error_pct"] == pytest.approx(120.0)
-    assert errors["mismatch_pct"] is None
+    assert errors["mismatch_pct"] == pytest.approx(40.0)
     errors = pump.window_errors(table([0.2, 1.0], [-0.2, 1.0]))
     assert errors["error_pct"] == pytest.approx(120.0)
-    assert errors["mismatch_pct"] is None
+    assert errors["mismatch_pct"] == pytest.approx(40.0)
 
 
 def test_window_errors_refuse_bad_tables():
@@ -214,3 +221,11 @@ def test_fb_lags_for_up_and_leads_for_down_then_aligns():
     assert up[:2] == pytest.approx([28e-9, 48e-9])
     assert down[:2] == pytest.approx([12e-9, 32e-9])
     assert up[2:] == pytest.approx([60e-9, 80e-9]) and down[2:] == up[2:]
+
+
+def test_measured_walk_fails_when_no_run_was_measured():
+    assert pump.measured_walk({"walk_mv": 31.5}) == pytest.approx(31.5)
+    with pytest.raises(measure.MeasureError):
+        pump.measured_walk({"walk_mv": None})
+    with pytest.raises(measure.MeasureError):
+        pump.measured_walk({})
