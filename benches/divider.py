@@ -6,30 +6,37 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clockgen import decks, loop, measure, spice  # noqa: E402
+from clockgen import decks, measure, spice  # noqa: E402
 
 RATIOS = (9, 13, 15)
 MARGIN = 1.2  # test clock over the ring's fastest frequency
 PERIODS = 8  # fb periods judged for each ratio
-RESET_CYCLES = 4  # three clock rises in reset, as the prescaler needs, and one to spare
-# The first fb edge comes N + 1 clock cycles after the release, so the last one counted comes after
-# (PERIODS + 1) N + 1 cycles. Two more cycles let it finish.
+# Each deck starts at another ratio and takes its own in reset, so the count tests the preset from n.
+# Between them the changes move every bit of n.
+STARTS = {9: 14, 13: 16, 15: 8}
+# The prescaler rests after three clock rises in reset. n changes after two cycles, and the release
+# comes four and a half cycles later, half a cycle from the clock edges.
+CHANGE_CYCLES = 2
+RESET_CYCLES = 6.5
+# The first fb edge comes one clk-to-fb delay (under 1.3 cycles at the test rate) after the N-th clock
+# rise from the release, so the last one counted comes about (PERIODS + 1) N + 1.3 cycles after it.
 TAIL_CYCLES = 3
 
 
 def fastest(where):
-    """The loaded ring at band 7 with vtune at vdd, from the ring sweep that the tuning and reach benches share."""
-    return decks.ring_sweep(where, loop.preset_voltage(where))["fastest"]
+    """The loaded ring at band 7 with vtune at vdd, in a sweep of that one setting."""
+    frequencies, _, _ = decks.BandSweep([(7, where.vdd)], windows=(decks.FASTEST_WINDOW,)).run(where, "fastest")
+    return float(frequencies[0])
 
 
 def driver(name, node, period, vdd):
-    """A phase buffer pair from complementary square waves, as the divider sees pdiv. The other output carries
-    the divider-input dummy, as in phbuf."""
-    edge = period / 6
+    """A phase buffer pair from complementary sine waves through 100 ohm, as the ring's nodes drive the pair that
+    makes pdiv. The other output carries the divider-input dummy, as in phbuf."""
+    # A sine source sets no breakpoints, so the step stays near period / 50, under half the steps of square
+    # waves, with the same edges at clk.
     text = ""
-    for suffix, delay in (("a", 0.0), ("b", period / 2)):
-        text += (f"v{name}{suffix} {name}{suffix}_src 0 pulse(0 {vdd:g} {delay:.5e} {edge:.4e} {edge:.4e} "
-                 f"{period / 2 - edge:.5e} {period:.5e})\n"
+    for suffix, phase in (("a", 0), ("b", 180)):
+        text += (f"v{name}{suffix} {name}{suffix}_src 0 sin({vdd / 2:g} {vdd / 2:g} {1 / period:.6e} 0 0 {phase})\n"
                  f"r{name}{suffix} {name}{suffix}_src {name}{suffix} 100\n")
     return (text + f"x{name}_buffer vdd 0 {name}a {name}b {node} {name}_dummy phbuf_pair\n"
             f"x{name}_dummy {name}_dummy vdd 0 bench_stage\n"
@@ -37,14 +44,15 @@ def driver(name, node, period, vdd):
 
 
 def deck(where, period, ratio):
+    """The divider from a phase buffer stage, started at another ratio that changes to `ratio` in reset."""
     release = RESET_CYCLES * period
     stop = release + ((PERIODS + 1) * ratio + TAIL_CYCLES) * period
-    code = ratio - 8
     text = spice.preamble(where, f"divider at N = {ratio}, 1.2 times the ring's fastest rate")
     text += f'.include "{decks.BENCH_PARTS}"\n' + "vdd vdd 0 {vdd}\n"
     text += decks.level_source("rst_b", "rst_b", [(0, False), (release, True)], where.vdd)
     for bit in range(4):
-        text += decks.level_source(f"n{bit}", f"n{bit}", [(0, bool(code >> bit & 1))], where.vdd)
+        levels = [(0, bool(STARTS[ratio] - 8 >> bit & 1)), (CHANGE_CYCLES * period, bool(ratio - 8 >> bit & 1))]
+        text += decks.level_source(f"n{bit}", f"n{bit}", levels, where.vdd)
     text += driver("ck", "clk", period, where.vdd)
     text += "xdiv vdd 0 clk n0 n1 n2 n3 rst_b fb div\n"
     # fb wire and PFD input

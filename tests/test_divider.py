@@ -49,14 +49,50 @@ def test_miscounts_refuse_garbled_input():
         divider.miscounts([1e-9, np.nan, 3e-9], PERIOD, 9)
 
 
-def test_deck_runs_past_the_last_fb_edge_counted():
+def corner():
     from pathlib import Path
 
     from clockgen import spice
 
-    where = spice.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."))
-    text = divider.deck(where, 1e-9, 13)
+    return spice.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."))
+
+
+def test_deck_runs_past_the_last_fb_edge_counted():
+    text = divider.deck(corner(), 1e-9, 13)
     stop = float(text.split("tran ")[1].split()[1])
-    # release after 4 cycles, first fb edge 14 cycles later, eight periods of 13, then the tail
-    assert stop == pytest.approx((4 + 9 * 13 + 3) * 1e-9, rel=1e-4)
-    assert stop > (4 + 14 + 8 * 13) * 1e-9
+    # release after 6.5 cycles, eight periods of 13 after the first fb edge, then the tail
+    assert stop == pytest.approx((6.5 + 9 * 13 + 3) * 1e-9, rel=1e-4)
+    assert stop > (6.5 + 13 + 1.3 + 8 * 13) * 1e-9
+
+
+def source_levels(text, name):
+    """(time, volts) corners of a pwl source in a deck."""
+    line = next(line for line in text.splitlines() if line.startswith(f"v{name} "))
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_deck_changes_n_in_reset():
+    moved = set()
+    for ratio in divider.RATIOS:
+        text = divider.deck(corner(), 1e-9, ratio)
+        release = source_levels(text, "rst_b")[1][0]
+        start = final = 0
+        for bit in range(4):
+            levels = source_levels(text, f"n{bit}")
+            start |= (levels[0][1] > 0.9) << bit
+            final |= (levels[-1][1] > 0.9) << bit
+            if len(levels) > 1:
+                moved.add(bit)
+                assert levels[-1][0] < release - 3e-9
+        assert final == ratio - 8
+        assert start != final
+    assert moved == {0, 1, 2, 3}
+
+
+def test_driver_is_two_complementary_sines():
+    text = divider.driver("ck", "clk", 1e-9, 1.8)
+    sines = [line for line in text.splitlines() if "sin(" in line]
+    assert len(sines) == 2
+    assert [float(line.split()[-1].rstrip(")")) for line in sines] == [0, 180]
+    assert all(float(line.split()[5]) == pytest.approx(1e9) for line in sines)
