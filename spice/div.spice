@@ -14,7 +14,7 @@ xrst0 rst_b rst vdd vss div_inv wn=0.42 wp=0.84 $ light load on the port
 xrst1 rst rb vdd vss div_inv wn=0.64 wp=1.26 $ two phase gates and two gates
 xsync rst ck rsn rsb vdd vss div_sff
 xrun rst rsn run vdd vss div_nor2
-xrunb run runb vdd vss div_inv wn=0.42 wp=0.84
+xrunb run runb vdd vss div_inv wn=0.42 wp=0.84 $ one gate, minimum
 
 * PRESCALER
 * Divide by 2, or by 3 while mc is high at the rise that leaves state p1 p2 = 01. In reset p2 is
@@ -39,22 +39,22 @@ xphyb phy phyb vdd vss div_inv wn=0.42 wp=0.84 $ ten transfer and keeper gates
 * set, so the period is 2(k + 4) + n0 = 8 + n clocks. Reset forces state 5, so the first count clock
 * loads k. n changes only in reset, so it is read directly.
 xtc cb2 c1 cb0 tc vdd vss div_nor3
-xtcb tc tcb vdd vss div_inv wn=0.42 wp=0.84
+xtcb tc tcb vdd vss div_inv wn=0.42 wp=0.84 $ one gate, minimum
 
 * bit 0 toggles, or takes n1
-xt0 tc n1 t0b vdd vss div_nand2 wn=0.42 wp=0.84
+xt0 tc n1 t0b vdd vss div_nand2 wn=0.42 wp=0.84 $ one gate, minimum
 xdc0 run c0 t0b dc0 vdd vss div_nand3
 xc0 dc0 c0 cb0 phx phxb phy phyb vdd vss div_dff
 
 * bit 1 toggles when bit 0 is low, or takes n2
 xnd1 c1 c0 cb1 cb0 nd1 vdd vss div_aoi22
-xt1 tc n2 t1b vdd vss div_nand2 wn=0.42 wp=0.84
+xt1 tc n2 t1b vdd vss div_nand2 wn=0.42 wp=0.84 $ one gate, minimum
 xdc1 nd1 t1b runb dc1 vdd vss div_aoi21
 xc1 dc1 c1 cb1 phx phxb phy phyb vdd vss div_dff
 
 * bit 2 toggles when bits 1 and 0 are low, or takes n3
 xz c1 c0 z vdd vss div_nor2
-xzb z zb vdd vss div_inv wn=0.42 wp=0.84
+xzb z zb vdd vss div_inv wn=0.42 wp=0.84 $ one gate, minimum
 xnd2 c2 zb cb2 z nd2 vdd vss div_aoi22
 xt2 tcb n3 t2 vdd vss div_nor2
 xdc2 nd2 t2 run dc2 vdd vss div_oai21
@@ -63,15 +63,15 @@ xc2 dc2 c2 cb2 phx phxb phy phyb vdd vss div_dff
 * SWALLOW REQUEST
 * w is registered from state 7, so it rises on the count clock that enters state 6 and cannot pulse
 * on a reload.
-xnb0 n0 nb0 vdd vss div_inv wn=0.42 wp=0.84
+xnb0 n0 nb0 vdd vss div_inv wn=0.42 wp=0.84 $ one gate, minimum, and a light load on the port
 xdw cb2 cb1 cb0 nb0 dw vdd vss div_nor4
 xw dw w wb phx phxb phy phyb vdd vss div_dff
 xmcb w rsn mcb vdd vss div_nor2
 xmc mcb mc vdd vss div_inv wn=0.42 wp=0.84 $ two gates of the prescaler
 
 * OUTPUT
-* f rises on the count clock that enters state 5. fb is taken from fq through three inverters to
-* match the old 0.73 ns from clk at tt.
+* f rises on the count clock that enters state 5. fb is taken from fq through three inverters, which
+* keeps the delay from clk near 0.73 ns at tt, where the loop model and the ten-cycle start expect it.
 xdf cb2 cb1 c0 rst df vdd vss div_nor4
 xf df f fq phx phxb phy phyb vdd vss div_dff
 xfo0 fq fo vdd vss div_inv wn=0.42 wp=0.42 $ light load on the flop, slow rise for the delay
@@ -167,9 +167,9 @@ xmpd y d p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps
 xmna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ stack of three
 xmnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ stack of three
 xmnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86 $ stack of three
-xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ count domain, minimum
-xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ count domain, minimum
-xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ count domain, minimum
+xmpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ single pull-up, as in an inverter
+xmpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ single pull-up, as in an inverter
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ single pull-up, as in an inverter
 .ends div_nand3
 
 * y = not (a and b or c)
@@ -189,7 +189,7 @@ xmnb y b n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 xmnc n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stacked pair
 xmpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair
 xmpb y b p1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair
-xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ count domain, minimum
+xmpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ single pull-up, as in an inverter
 .ends div_oai21
 
 * TSPC FLOPS
