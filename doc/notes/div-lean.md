@@ -50,7 +50,9 @@ one 14 ps after it.
 
 The deck is the divider delay deck of the loop model (clock through two inverters with 50 ps edges, release at
 20.3 ns, 10 fF and a standard input stage on fb), with the divider on a supply of its own. The power is averaged between fb rising edges.
-The new divider gave 16 clock rises at ss_hot and ff_cold too, with delays of 961 ps and 559 ps.
+The new divider gave 16 clock rises at ss_hot and ff_cold too, with delays of 961 ps and 559 ps. With the
+release at 1.05 ns and the clock running from time zero, as in the start of the ten-cycle run, both dividers
+gave 16 clock rises at tt, for two clock phases, and the new one's first fb edge came 19 ps earlier.
 
 ## Bench results
 
