@@ -28,6 +28,10 @@ LAG_CYCLES = 16
 STEADY_ERROR = 1.5e-9
 SLEW = 0.02e6                 # largest ring move a second in the timeout case, 2% a microsecond
 
+# Listed misses, counted apart as drift_misses. On ff the bands lose the most reach from -40 C and 1.89 V to
+# 105 C and 1.71 V, and the relock to N = 12 after the warm-up slews vtune for longer than 2 us.
+DRIFT_MISSES = {"ff": ("relock to N = 12 on the hot fit",)}
+
 
 class BenchError(RuntimeError):
     pass
@@ -136,7 +140,8 @@ class Scenario:
     judge: object
     fscale: list = None
     options: dict = field(default_factory=dict)
-    drift: bool = False
+    misses: tuple = ()        # names of checks that are listed misses, counted apart from failures
+    notes: list = field(default_factory=list)
 
 
 def released_bands(out, start):
@@ -163,13 +168,14 @@ def settled(out, trace, start, ratio, phase, divide, what):
     moments = sorted({lock} | {when for name in ("en", "div", "sel") for when, _, _ in out[name].steps(lock)})
     ready = next((when for when in moments if out["en"].at(when) == 1 and out["div"].at(when) == ratio
                   and out["sel"].at(when) == gray), None)
+    opened = Check(what + ": output at the requested ratio and phase", ready is not None,
+                   f"{(ready - lock) * 1e6:.2f} us after lock" if ready is not None else
+                   f"en {out['en'].changes[-1][1]}, div {out['div'].changes[-1][1]}, "
+                   f"sel {out['sel'].changes[-1][1]} at the end")
     if ready is None:
-        return [Check(what + ": output at the requested ratio and phase", False,
-                      f"en {out['en'].changes[-1][1]}, div {out['div'].changes[-1][1]}, "
-                      f"sel {out['sel'].changes[-1][1]} at the end")]
+        return [opened]
     expected = divide * loopmodel.FREF / checks.RATIO[ratio]
-    return [Check(what + ": output at the requested ratio and phase", True,
-                  f"{(ready - lock) * 1e6:.2f} us after lock"),
+    return [opened,
             checks.tile_frequency(trace, ready + 0.1e-6, ready + 0.4e-6, expected, what + ": tile clock frequency")]
 
 
@@ -449,15 +455,17 @@ def resets():
                     timeline, third + 16e-6, judge)
 
 
-def drift(process, cold_params, hot_params):
+def drift(process, cold_params, hot_params, misses=()):
     """Calibrated on the cold, high-supply fit and relocked on the hot, low-supply fit of the same process. The
     run uses the hot fit with the oscillator scaled to the cold one at the band chosen for N = 16, and the scale
-    returns to 1 in small steps once locked, as a warm-up."""
+    returns to 1 in small steps once locked, as a warm-up. The emulated sweep must lead the controller to the
+    cold fit's band for N = 16, where the model's choice holds for every count one edge either way."""
     band = choice(counts(cold_params), 16)
     if band is None:
         raise BenchError(f"no band serves N = 16 on the {process} cold fit")
     scale = (loopmodel.frequency(cold_params, band, cold_params["vpre"])
              / loopmodel.frequency(hot_params, band, hot_params["vpre"]))
+    emulated = settled_choice(counts(hot_params, scale), 16)
     timeline = cold(8)
     warm, warmed = 15e-6, 19e-6
     ramp = [(warm + (warmed - warm) * k / 40, scale + (1 - scale) * k / 40) for k in range(41)]
@@ -467,7 +475,11 @@ def drift(process, cold_params, hot_params):
             f"warm-up by {(1 / scale - 1) * 100:+.1f}% from 15 to 19 us")
 
     def judge(trace, out):
-        found = [Check("emulated cold calibration", True, note),
+        released = released_bands(out, 0)
+        found = [Check(f"emulated cold calibration: N = 16 on band {band}, the cold fit's choice",
+                       emulated == band and released[:1] == [band],
+                       f"settled choice on the emulated counts {emulated}, first release on band "
+                       f"{released[0] if released else None}"),
                  checks.lock_within(out, 0, COLD_START_LIMIT, "cold start on the cold fit")]
         falls = [when for when in out["locked"].falls(warm) if when < edges[0]]
         found.append(Check("lock held through the warm-up", not falls,
@@ -477,7 +489,8 @@ def drift(process, cold_params, hot_params):
         return found
 
     return Scenario(f"drift_{process}", f"calibrated at -40 C and 1.89 V, relocked at 105 C and 1.71 V, {process} "
-                    "(S1, P4)", f"{process}_hot", timeline, 29e-6, judge, fscale=[(0.0, scale)] + ramp, drift=True)
+                    "(S1, P4)", f"{process}_hot", timeline, 29e-6, judge, fscale=[(0.0, scale)] + ramp,
+                    misses=tuple(misses), notes=[note])
 
 
 def pump_table_code(params, divide, band):
@@ -508,7 +521,8 @@ def scenarios():
              "resets": resets}
     for process in ("tt", "ss", "ff"):
         found[f"drift_{process}"] = (lambda process=process: drift(process, params_for(f"{process}_cold"),
-                                                                   params_for(f"{process}_hot")))
+                                                                   params_for(f"{process}_hot"),
+                                                                   DRIFT_MISSES.get(process, ())))
     return found
 
 
@@ -555,31 +569,40 @@ def main():
         except (BenchError, loopmodel.ModelError) as error:
             broken.append(name)
             print(f"# {name}: can't be built: {error}")
-    failures = drift_failures = 0
+    failures = drift_misses = 0
+    listed = []
     with ThreadPoolExecutor(args.workers) as pool:
         # the longest runs go first, so that the workers finish together
         futures = {scenario.name: pool.submit(run_one, scenario, folder)
                    for scenario in sorted(chosen, key=lambda scenario: -scenario.duration)}
         for scenario in chosen:
             print(f"# {scenario.name}: {scenario.covers}")
+            for note in scenario.notes:
+                print(f"# {scenario.name}: {note}")
             try:
                 found, minutes = futures[scenario.name].result()
             except Exception as error:  # a run that can't finish fails the bench
                 broken.append(scenario.name)
                 print(f"# {scenario.name}: run failed: {error}")
                 continue
+            names = [check.name for check in found]
+            absent = [name for name in scenario.misses if name not in names]
+            if absent:
+                broken.append(scenario.name)
+                print(f"# {scenario.name}: listed miss not checked: {', '.join(absent)}")
             for check in found:
-                print(f"# {scenario.name}: {check.name}: {'pass' if check.ok else 'FAIL'} ({check.detail})")
-                if not check.ok:
-                    if scenario.drift:
-                        drift_failures += 1
-                    else:
-                        failures += 1
+                missed = check.name in scenario.misses and not check.ok
+                print(f"# {scenario.name}: {check.name}: "
+                      f"{'pass' if check.ok else 'listed miss' if missed else 'FAIL'} ({check.detail})")
+                if missed:
+                    drift_misses += 1
+                    listed.append(f"{scenario.name}, {check.name}: {check.detail}")
+                elif not check.ok:
+                    failures += 1
             print(f"# {scenario.name}: {minutes:.1f} min")
-    if drift_failures:
-        print("# the drift cases stay listed misses while the bands' reach after drift falls short (review S1, row "
-              "reach_margin); their failures are listed apart")
-    print(f"drift_failures = {drift_failures}")
+    for entry in listed:
+        print(f"# listed miss {entry}")
+    print(f"drift_misses = {drift_misses}")
     print(f"failures = {failures}")
     print(f"cases = {len(chosen) + len([name for name in broken if name not in futures])}")
     if broken:

@@ -218,6 +218,34 @@ def stopped_before_switch_reset(out, trace, stimulus):
                  f"{len(out['sw_rst_b'].falls())} switch-box resets")
 
 
+def ratio_under_divider_reset(out, stimulus):
+    """Q2: n changes only with div_rst_b low. Outside a reset pulse, div_rst_b has been low for a ref cycle
+    before the change and stays low for a ref cycle after it, because the divider takes n only in reset."""
+    problems = []
+    pulses = resets(stimulus)
+    changes = out["n"].steps()
+    for when, old, new in changes:
+        level = out["div_rst_b"].at(when)
+        if level == 1 or (level is None and old is not None):
+            problems.append(f"n changed {old} to {new} with div_rst_b {'high' if level else 'unknown'} at "
+                            f"{when * 1e6:.3f} us")
+            continue
+        if level is None:
+            continue
+        held = [fall for fall in out["div_rst_b"].falls() if fall <= when + SAME_TIME]
+        reset_pulse = any(fall - SAME_TIME <= when <= (rise if rise is not None else float("inf"))
+                          for fall, rise in pulses)
+        if not reset_pulse and held and when - held[-1] < REF_PERIOD - SAME_TIME:
+            problems.append(f"n changed {(when - held[-1]) * 1e9:.1f} ns after div_rst_b fell at "
+                            f"{when * 1e6:.3f} us")
+        released = out["div_rst_b"].rises(when - SAME_TIME)
+        if released and released[0] - when < REF_PERIOD - SAME_TIME:
+            problems.append(f"divider released {(released[0] - when) * 1e9:.1f} ns after n changed at "
+                            f"{when * 1e6:.3f} us")
+    return Check("n changed only under divider reset (Q2)", not problems, "; ".join(problems[:3]) or
+                 f"{len(changes)} changes of n")
+
+
 def ring_stopped_after_en(out):
     """R6: ring_en falls only when en has been low for two ref cycles."""
     problems = [f"ring stopped at {when * 1e6:.3f} us with en low for less than two cycles"
@@ -242,7 +270,7 @@ def known_outputs(out, stimulus):
 def rules(trace, stimulus):
     out = signals(trace)
     return [known_outputs(out, stimulus), control_steps(out, stimulus=stimulus), safe_state(out, stimulus),
-            opened_after_lock(out, stimulus),
+            ratio_under_divider_reset(out, stimulus), opened_after_lock(out, stimulus),
             stopped_before_switch_reset(out, trace, stimulus), ring_stopped_after_en(out)]
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "reset_tb.sv"
 WIDTH = 30
-SAMPLES = {"reset": 8, "released": 64}
+SAMPLES = {"power_on": 9, "reset": 9, "released": 64, "stop": 9}
 LINE = re.compile(r"^sample (\w+) ([01xzXZ]+)$")
 
 

@@ -24,12 +24,12 @@ reference (``clk_ref``) except the band counter, which runs on ``fb``.
 Sequence
 --------
 
-After ``rst_b`` rises the controller calibrates at once, whatever the enable bit says.
+After the resets rise the controller calibrates at once, whatever the enable bit says.
 
 * **Bias wait.** For 32 ref cycles the switch box is held in reset (``sw_rst_b`` low, ``en`` low, tile clock
   low), the ring is off, ``hold`` is set and the divider is held.
-* **Sweep.** The ring is enabled with ``hold`` still set and the divider released at N = 8 (``n`` = 0). From band 0
-  upwards, each band gets 4 cycles to settle, then the counter gate opens for 48 cycles, so the count is
+* **Sweep.** The ring is enabled with ``hold`` still set and the divider in reset. One cycle later ``n`` is set
+  to 0 (N = 8), and one cycle after that the divider is released. From band 0 upwards, each band gets 4 cycles to settle, then the counter gate opens for 48 cycles, so the count is
   fvco / 8.33 MHz (96 at 800 MHz). The sweep stops after the first band that counts more than 115
   (1.2 times 96) or after band 7. Bands above the stop read 255 and a band whose fb never ran reads 0.
 * **Band choice.** A band serves N when its count lies at most ``ACCEPT_BELOW_PCT`` below 6N or at most
@@ -41,8 +41,9 @@ After ``rst_b`` rises the controller calibrates at once, whatever the enable bit
   With the output held low at start-up, the safe state is already in force.
 
 Each band takes 56 to 68 ref cycles (4 to settle, 48 counting, 4 to 16 for the echo). With the bias wait, the
-reset synchroniser and the 19 cycles of the choice, a sweep of all eight bands ends 10.0 to 12.0 us after
-``rst_b`` rises, and a ring that stops the sweep early saves 1.1 us for each band left out.
+reset synchroniser, the 3 cycles of the sweep's start and the 19 cycles of the choice, a sweep of all eight bands
+ends 10.1 to 12.0 us after ``rst_b`` rises, and a ring that stops the sweep early saves 1.1 us for each band left
+out.
 
 Relock order
 ~~~~~~~~~~~~
@@ -86,14 +87,20 @@ follow each other for one N.
 Reset
 ~~~~~
 
-``rst_b`` clears every flop asynchronously and is released through two flops, except for two groups:
+The controller has two asynchronous resets, both active low. ``por_b`` is the power-on reset. It is asserted
+from power-up until the supply is good, while the ring has never run, and it clears every flop at once. ``rst_b``
+is the functional reset and can be asserted at any time, also with the tile clock running. Either reset clears
+every flop asynchronously and is released through two flops, except for two groups:
 
-* The registers written through the bus are reset by ``rst_b`` directly, so a write on the first ref edge after
-  the release is kept. ``wr`` must be low while ``rst_b`` rises.
-* ``ring_en``, ``sel`` and ``div`` are cleared two to three ref cycles after ``rst_b`` falls, while ``en`` and
-  ``sw_rst_b`` fall at once. The switch box can then close its output on a low phase while the ring still runs,
-  and no code changes while it can still pass a ring edge. The two flops of this late reset have no reset
-  themselves, so these three outputs are unknown until the second ref edge after power-up.
+* The registers written through the bus are reset without the synchroniser, so a write on the first ref edge
+  after the release is kept. ``wr`` must be low while the resets rise.
+* On ``rst_b``, ``ring_en``, ``sel`` and ``div`` are cleared two to three ref cycles after it falls, while ``en``
+  and ``sw_rst_b`` fall at once. The switch box can then close its output on a low phase while the ring still
+  runs, and no code changes while it can still pass a ring edge. ``por_b`` clears these three at once as well,
+  so every output is known from the first instant of power-up.
+
+``por_b`` must not be asserted while the ring runs, because clearing ``ring_en``, ``sel`` and ``div`` at once
+can cut a tile-clock phase.
 
 Band counter crossing
 ~~~~~~~~~~~~~~~~~~~~~
@@ -111,7 +118,7 @@ during the gate, or has not fallen 16 cycles after it, has no running fb and cou
 Timing exceptions for the flow:
 
 * ``band_counter.fb_count`` to the ref domain: false path.
-* ``rst_b``, ``late`` and ``gate`` into the fb domain: synchronised, asynchronous inputs.
+* ``rst_b``, ``por_b``, ``late`` and ``gate`` into the fb domain: synchronised, asynchronous inputs.
 * ``fb`` is a clock of its own, up to 1.2 times 800 MHz / 8 during the sweep (150 MHz).
 
 Ports
@@ -135,7 +142,14 @@ Ports
      - in
      - 1
      -
-     - Asynchronous reset, active low, released synchronously inside.
+     - Functional reset, asynchronous, active low, released synchronously inside. The ring stops two to three
+       ref cycles after it falls.
+   * - por_b
+     - in
+     - 1
+     -
+     - Power-on reset, asynchronous, active low, released synchronously inside. It clears every output at once
+       and is asserted only before the ring has run.
    * - fb
      - in
      - 1
@@ -321,7 +335,7 @@ Other addresses read 0.
      - Bias wait after reset.
    * - 1
      - SWEEP
-     - Start of a sweep: ring on, hold, N = 8, divider released.
+     - Start of a sweep: ring on, hold, N = 8 with the divider in reset.
    * - 2, 3, 4
      - SETTLE, COUNT, DRAIN
      - Per band: settle, gate open, wait for the echo and store the count.
@@ -359,7 +373,10 @@ Rules
 These rules bind the logic, and the logic bench checks each one.
 
 * **Sweep under hold.** The band sweep keeps ``hold`` set (vtune at vpre) and ``div_rst_b`` released, so fb runs
-  and is counted. ``div_rst_b`` is asserted together with ``hold`` only for the preset before a lock.
+  and is counted. ``div_rst_b`` is asserted for the start of a sweep and, together with ``hold``, for the preset
+  before a lock.
+* **Ratio under divider reset.** The divider takes ``n`` only in reset and re-times nothing. ``n`` changes only
+  while ``div_rst_b`` is low, at least one ref cycle after it falls and at least one before it rises.
 * **Drift.** The stored band must leave room for the measured drift of supply and temperature after calibration.
   The logic bench calibrates at one supply and temperature extreme and then holds lock and relocks at the other.
 * **Repeated sweep.** Before any sweep after a loss of lock, and before the failure state, the controller closes

@@ -24,8 +24,8 @@ REF_PHASE = PERIOD / 2   # first rising edge of ref
 SETUP = 0.4 * PERIOD     # register inputs change this long before the rising edge that samples them
 MODEL = Path(__file__).resolve().parent
 RTL = spice.ROOT / "rtl"
-INPUTS = ("rst_b", "wr", "rd", "addr", "wdata")
-WIDTHS = {"rst_b": 1, "wr": 1, "rd": 1, "addr": 5, "wdata": 8}
+INPUTS = ("rst_b", "por_b", "wr", "rd", "addr", "wdata")
+WIDTHS = {"rst_b": 1, "por_b": 1, "wr": 1, "rd": 1, "addr": 5, "wdata": 8}
 
 # Controller outputs as (lowest bit, width) in the d_cosim output vector
 OUTPUTS = {"n": (0, 4), "band": (4, 3), "pump": (7, 3), "hold": (10, 1), "div_rst_b": (11, 1), "ring_en": (12, 1),
@@ -111,12 +111,16 @@ def read_register(time_s, addr):
 
 
 def stimulus_file(stimulus, duration):
-    """d_source lines: ref, rst_b, wr, rd, addr[4:0], wdata[7:0], one line at every change."""
+    """d_source lines: ref, rst_b, por_b, wr, rd, addr[4:0], wdata[7:0], one line at every change. The power-on
+    reset is low from time zero and, unless the stimulus drives it, rises with the first release of rst_b."""
     for time_s, name, value in stimulus:
         if name not in INPUTS:
             raise ModelError(f"stimulus input {name!r} is none of {', '.join(INPUTS)}")
         if not 0 <= int(value) < 2 ** WIDTHS[name] or time_s < 0:
             raise ModelError(f"stimulus {name} = {value} at {time_s:g} s is out of range")
+    if not any(name == "por_b" for _, name, _ in stimulus):
+        release = min((time_s for time_s, name, value in stimulus if name == "rst_b" and value), default=None)
+        stimulus = [*stimulus, *([(release, "por_b", 1)] if release is not None else [])]
     changes = {}
     for time_s, name, value in stimulus:
         changes.setdefault(round(time_s, 15), []).append((name, int(value)))
@@ -124,12 +128,12 @@ def stimulus_file(stimulus, duration):
     for index in range(edges):
         changes.setdefault(round(REF_PHASE + index * PERIOD / 2, 15), []).append(("ref", 1 - index % 2))
 
-    state = {"ref": 0, "rst_b": 0, "wr": 0, "rd": 0, "addr": 0, "wdata": 0}
-    lines = ["* time ref rst_b wr rd addr[4:0] wdata[7:0]"]
+    state = {"ref": 0, "rst_b": 0, "por_b": 0, "wr": 0, "rd": 0, "addr": 0, "wdata": 0}
+    lines = ["* time ref rst_b por_b wr rd addr[4:0] wdata[7:0]"]
     for time_s in sorted({0.0, *changes}):
         for name, value in changes.get(time_s, []):
             state[name] = value
-        bits = [state["ref"], state["rst_b"], state["wr"], state["rd"]]
+        bits = [state["ref"], state["rst_b"], state["por_b"], state["wr"], state["rd"]]
         bits += [state["addr"] >> bit & 1 for bit in range(4, -1, -1)]
         bits += [state["wdata"] >> bit & 1 for bit in range(7, -1, -1)]
         lines.append(f"{time_s:.6e} " + " ".join(f"{bit}s" for bit in bits))
@@ -193,11 +197,11 @@ def deck(params, name, duration, fscale, netlist):
 .option method=trap
 
 * REFERENCE AND REGISTER PORT
-astimulus [ref rst_b wr rd a4 a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0] stimulus
+astimulus [ref rst_b por_b wr rd a4 a3 a2 a1 a0 w7 w6 w5 w4 w3 w2 w1 w0] stimulus
 .model stimulus d_source(input_file="stimulus.txt")
 
 * CONTROLLER, DIVIDER AND SWITCH-BOX STAND-IN
-adigital [w7 w6 w5 w4 w3 w2 w1 w0 a4 a3 a2 a1 a0 rd wr rst_b late ref ring_d]
+adigital [por_b w7 w6 w5 w4 w3 w2 w1 w0 a4 a3 a2 a1 a0 rd wr rst_b late ref ring_d]
 + [fb_raw c29 c28 c27 c26 c25 c24 c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 + digital
 .model digital d_cosim simulation="ivlng" sim_args=["model_top"] delay={COSIM_DELAY * 1e12:.0f}p

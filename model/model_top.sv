@@ -10,13 +10,13 @@ module model_top #(
   parameter longint FIXED_DIV_RELEASE = 0, // ps, div_rst_b rises
   parameter longint FIXED_RING_ON = 0      // ps, ring_en rises
 ) (
-  input  logic [18:0] din,  // {wdata[7:0], addr[4:0], rd, wr, rst_b, late, clk_ref, clk}
+  input  logic [19:0] din,  // {por_b, wdata[7:0], addr[4:0], rd, wr, rst_b, late, clk_ref, clk}
   output logic [30:0] dout  // {fb, controller outputs[29:0]}
 );
-  logic clk, clk_ref, late, rst_b, wr, rd;
+  logic clk, clk_ref, late, rst_b, por_b, wr, rd;
   logic [4:0] addr;
   logic [7:0] wdata;
-  assign {wdata, addr, rd, wr, rst_b, late, clk_ref, clk} = din;
+  assign {por_b, wdata, addr, rd, wr, rst_b, late, clk_ref, clk} = din;
 
   logic fb, tck;
   logic [29:0] ctrl;
@@ -31,7 +31,7 @@ module model_top #(
   assign en = ctrl[18];
 
 `ifdef WITH_CONTROLLER
-  ctrl_cosim controller (.din({wdata, addr, rd, wr, rst_b, late, fb, clk_ref}), .dout(ctrl));
+  ctrl_cosim controller (.din({por_b, wdata, addr, rd, wr, rst_b, late, fb, clk_ref}), .dout(ctrl));
 `else
   // FIXED CODES
   // Switch box in reset; ring, hold and divider switched at the given times

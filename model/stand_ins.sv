@@ -9,23 +9,23 @@ module model_divider #(
   input  logic [3:0] n,
   output logic       fb
 );
-  // N = 8 + n is loaded at terminal count, and the first fb edge comes N clocks after the release.
+  // N = 8 + n is preset only while in reset, as the divider does, and the first fb edge comes N clocks after the
+  // release. A change of n while it counts is not seen.
   logic [4:0] count, modulus;
   logic fb_next;
   initial begin
     count = 0;
-    modulus = 16;
     fb_next = 0;
     fb = 0;
   end
+  always_latch
+    if (!rst_b) modulus = 5'd8 + n;
   always @(posedge clk or negedge rst_b)
     if (!rst_b) begin
       count <= 0;
-      modulus <= 5'd8 + n;
       fb_next <= 0;
     end else if (count + 1 == modulus) begin
       count <= 0;
-      modulus <= 5'd8 + n;
       fb_next <= 1;
     end else begin
       count <= count + 1;

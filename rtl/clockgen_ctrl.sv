@@ -4,6 +4,7 @@
 module clockgen_ctrl (
   input  logic       clk_ref,
   input  logic       rst_b,
+  input  logic       por_b,
   input  logic       fb,
   input  logic       late,
   input  logic [4:0] addr,
@@ -73,23 +74,29 @@ module clockgen_ctrl (
   } state_t;
 
   // RESET
+  logic       reset_b;                // either reset
   logic [1:0] reset_sync;
   logic       rst_sync_b;
   logic [1:0] ring_stop;
 
-  always_ff @(posedge clk_ref or negedge rst_b)
-    if (!rst_b)
+  assign reset_b = rst_b & por_b;
+
+  always_ff @(posedge clk_ref or negedge reset_b)
+    if (!reset_b)
       reset_sync <= 2'b00;
     else
       reset_sync <= {reset_sync[0], 1'b1};
 
   assign rst_sync_b = reset_sync[1];
 
-  // A reset closes en at once but stops the ring and clears sel and div only two to three ref cycles later, so
-  // the switch box can close its output on a low phase while the ring still runs. These flops have no reset on
-  // purpose.
-  always_ff @(posedge clk_ref)
-    ring_stop <= {ring_stop[0], ~rst_b};
+  // rst_b closes en at once but stops the ring and clears sel and div only two to three ref cycles later, so
+  // the switch box can close its output on a low phase while the ring still runs. Only the power-on reset,
+  // asserted before the ring has ever run, clears them at once.
+  always_ff @(posedge clk_ref or negedge por_b)
+    if (!por_b)
+      ring_stop <= 2'b11;
+    else
+      ring_stop <= {ring_stop[0], ~rst_b};
 
   // REGISTERS
   logic [3:0]      req_n;
@@ -244,10 +251,10 @@ module clockgen_ctrl (
   assign safe_div = larger_ratio == 2'b00 ? 2'b01 : 2'b11;
 
   // REGISTER WRITES
-  // These registers are reset by rst_b itself, so a write on the first ref edge after its release is kept.
-  // wr is low while rst_b rises, so the asynchronous release needs no synchroniser here.
-  always_ff @(posedge clk_ref or negedge rst_b)
-    if (!rst_b) begin
+  // These registers are reset without the synchroniser, so a write on the first ref edge after the release is
+  // kept. wr is low while the resets rise, so the asynchronous release needs no synchroniser here.
+  always_ff @(posedge clk_ref or negedge reset_b)
+    if (!reset_b) begin
       req_n <= 4'd8;
       enable <= 1'b0;
       req_div <= 2'b00;
@@ -376,20 +383,32 @@ module clockgen_ctrl (
             timer <= timer - 8'd1;
 
         // BAND SWEEP
-        S_SWEEP: begin
-          ring_run <= 1'b1;
-          hold_q <= 1'b1;
-          div_rst_b_q <= 1'b1;
-          n_q <= 4'd0;
-          band_q <= 3'd0;
-          sweep_band <= 3'd0;
-          counts <= '0;
-          excluded <= '0;
-          calibrated <= 1'b0;
-          locked_q <= 1'b0;
-          timer <= 8'(SETTLE_CYCLES - 1);
-          state <= S_SETTLE;
-        end
+        // The divider takes n only in reset, so it is held for a cycle on each side of the change to N = 8.
+        // The state is entered with the timer at zero.
+        S_SWEEP:
+          case (timer)
+            8'd0: begin
+              ring_run <= 1'b1;
+              hold_q <= 1'b1;
+              div_rst_b_q <= 1'b0;
+              calibrated <= 1'b0;
+              locked_q <= 1'b0;
+              timer <= 8'd2;
+            end
+            8'd2: begin
+              n_q <= 4'd0;
+              band_q <= 3'd0;
+              sweep_band <= 3'd0;
+              counts <= '0;
+              excluded <= '0;
+              timer <= 8'd1;
+            end
+            default: begin
+              div_rst_b_q <= 1'b1;
+              timer <= 8'(SETTLE_CYCLES - 1);
+              state <= S_SETTLE;
+            end
+          endcase
 
         S_SETTLE:
           if (timer == 8'd0) begin
@@ -604,8 +623,12 @@ module clockgen_ctrl (
 
   // RING ENABLE AND SWITCH-BOX CODES
   // These follow the late reset, so sel and div never change while the switch box can still pass a ring edge.
-  always_ff @(posedge clk_ref)
-    if (ring_stop[1]) begin
+  always_ff @(posedge clk_ref or negedge por_b)
+    if (!por_b) begin
+      ring_en <= 1'b0;
+      sel_q <= 2'b00;
+      div_q <= 2'b00;
+    end else if (ring_stop[1]) begin
       ring_en <= 1'b0;
       sel_q <= 2'b00;
       div_q <= 2'b00;

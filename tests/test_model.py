@@ -135,8 +135,8 @@ def test_register_write_is_set_up_before_a_rising_edge():
 def test_stimulus_file_bits_msb_first():
     text = loopmodel.stimulus_file([(15e-9, "addr", 0x12), (15e-9, "wdata", 0x81), (15e-9, "rst_b", 1)], 40e-9)
     line = next(line for line in text.splitlines() if line.startswith("1.500000e-08"))
-    # ref rst_b wr rd | addr 10010 | wdata 10000001
-    assert line.split()[1:] == ["1s", "1s", "0s", "0s", "1s", "0s", "0s", "1s", "0s",
+    # ref rst_b por_b wr rd | addr 10010 | wdata 10000001
+    assert line.split()[1:] == ["1s", "1s", "1s", "0s", "0s", "1s", "0s", "0s", "1s", "0s",
                                 "1s", "0s", "0s", "0s", "0s", "0s", "0s", "1s"]
 
 

@@ -9,6 +9,7 @@ module tb_clockgen_ctrl;
   // DUT
   logic       clk_ref = 1'b0;
   logic       rst_b = 1'b0;
+  logic       por_b;
   logic       fb = 1'b0;
   logic       late = 1'b0;
   logic [4:0] addr = 5'd0;
@@ -53,6 +54,12 @@ module tb_clockgen_ctrl;
     return (8.0 + code) * FREF;
   endfunction
 
+  // The divider takes n only while in reset.
+  logic [3:0] n_divider;
+  always_latch
+    if (div_rst_b !== 1'b1)
+      n_divider = n;
+
   always @(posedge clk_ref) begin
     real goal, low, high;
     if (ring_en !== 1'b1)
@@ -62,7 +69,7 @@ module tb_clockgen_ctrl;
     else begin
       low = centre[band] * scale * (1.0 - reach_below[band]);
       high = centre[band] * scale * (1.0 + reach_above[band]);
-      goal = target_of(n);
+      goal = target_of(n_divider);
       if (goal < low) goal = low;
       if (goal > high) goal = high;
       fvco = fvco + 0.1 * (goal - fvco);
@@ -71,7 +78,7 @@ module tb_clockgen_ctrl;
 
   always @(negedge clk_ref) begin
     real ratio;
-    ratio = fvco / target_of(n);
+    ratio = fvco / target_of(n_divider);
     late <= force_late || (ring_en === 1'b1 && hold === 1'b0 && (ratio > 1.003 || ratio < 0.997));
   end
 
@@ -80,7 +87,7 @@ module tb_clockgen_ctrl;
       fb = 1'b0;
       @(posedge clk_ref);
     end else
-      #(1.0e12 * (8.0 + n) / fvco / 2.0) fb = ~fb;
+      #(1.0e12 * (8.0 + n_divider) / fvco / 2.0) fb = ~fb;
   end
 
   // REGISTER ACCESS
@@ -131,7 +138,8 @@ module tb_clockgen_ctrl;
 
   // RULE MONITORS
   // These run through every scenario: one control bit at a time, forward phase steps, the safe state before
-  // any code change, en closed before sw_rst_b, en reopened only after lock, and the ring stopped after en.
+  // any code change, n changed only under divider reset, en closed before sw_rst_b, en reopened only after
+  // lock, and the ring stopped after en.
   logic [1:0] old_sel = 2'b00, old_div = 2'b00;
   logic [1:0] ratio_before = 2'b00;      // div in force when the last request was written
   logic [1:0] ratio_requested = 2'b00;
@@ -178,6 +186,25 @@ module tb_clockgen_ctrl;
       end
     end
   end
+
+  // n and div_rst_b fall together in a reset, so the level is read a picosecond after the change.
+  realtime divider_reset = 0.0, n_change = -1.0e9;
+
+  always @(negedge div_rst_b)
+    divider_reset = $realtime;
+
+  always @(n)
+    if ($realtime > 0) begin
+      n_change = $realtime;
+      #1;
+      check(div_rst_b === 1'b0, "n changed with the divider running");
+      if (!in_reset)
+        check(n_change - divider_reset >= REF_PERIOD, "n changed less than a cycle after div_rst_b fell");
+    end
+
+  always @(posedge div_rst_b)
+    if ($realtime > 0)
+      check($realtime - n_change >= REF_PERIOD, "divider released less than a cycle after n changed");
 
   always @(negedge en)
     en_fall = $realtime;
@@ -234,8 +261,10 @@ module tb_clockgen_ctrl;
 
   // SCENARIOS
   initial begin
+    por_b = 1'b0;
     nominal_ring();
     repeat (3) @(posedge clk_ref);
+    por_b = 1'b1;
 
     // cold start at N = 16, /2, phase 1
     start("cold_start");
@@ -354,7 +383,8 @@ module tb_clockgen_ctrl;
     request(4'd8, 2'b00, 2'd0);
     expect_lock(1000, "first lock");
     expect_open(2'b00, 2'b00, "first lock");
-    request(4'd2, 2'b00, 2'd0);
+    // N = 12, because band 2 counts 55 or 56 by the gate's phase, on the edge of the acceptance for N = 10
+    request(4'd4, 2'b00, 2'd0);
     repeat (10) @(posedge clk_ref);
     #(REF_PERIOD / 3);
     held_div = div;
@@ -366,9 +396,9 @@ module tb_clockgen_ctrl;
     #1;
     check(ring_en === 1'b0 && div === 2'b00, "ring still running or div not cleared three cycles into reset");
     rst_b = 1'b1;
-    request(4'd2, 2'b00, 2'd0);
+    request(4'd4, 2'b00, 2'd0);
     expect_lock(1000, "lock after a reset in the relock");
-    check(n === 4'd2, "relock after the reset not at N = 10");
+    check(n === 4'd4, "relock after the reset not at N = 12");
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

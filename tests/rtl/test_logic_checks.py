@@ -98,6 +98,47 @@ def test_code_change_without_hold_fails():
     assert not checks.safe_state(out_of(fake), []).ok
 
 
+# DIVIDER RESET AROUND A CHANGE OF N
+
+def divider_step(fall, change, rise, stimulus=()):
+    """Divider running from 0.5 us, held from fall to rise, and n changed from 8 to 0 at change."""
+    fake = trace(n=[(0.0, 8), (change, 0)], div_rst_b=[(0.5 * US, 1), (fall, 0), (rise, 1)])
+    return checks.ratio_under_divider_reset(out_of(fake), list(stimulus))
+
+
+def test_n_changes_a_cycle_inside_the_divider_reset():
+    assert divider_step(1.98 * US, 2 * US, 2.02 * US).ok
+    assert divider_step(1.9 * US, 2 * US, 2.1 * US).ok
+
+
+def test_n_changed_with_the_divider_running_fails():
+    assert not divider_step(2.1 * US, 2 * US, 2.2 * US).ok
+    assert not divider_step(1.8 * US, 2 * US, 1.9 * US).ok
+
+
+def test_divider_reset_shorter_than_a_cycle_on_either_side_fails():
+    assert not divider_step(1.99 * US, 2 * US, 2.1 * US).ok      # held 10 ns before
+    assert not divider_step(1.9 * US, 2 * US, 2.01 * US).ok      # released 10 ns after
+    assert not divider_step(2 * US, 2 * US, 2.1 * US).ok         # held at the same instant
+
+
+def test_a_reset_pulse_may_clear_n_with_the_divider_reset():
+    stimulus = [(0.0, "rst_b", 0), (0.1 * US, "rst_b", 1), (2 * US, "rst_b", 0), (2.1 * US, "rst_b", 1)]
+    assert divider_step(2 * US, 2 * US, 3 * US, stimulus).ok
+    assert not divider_step(2 * US, 2 * US, 3 * US).ok
+    running = trace(n=[(0.0, 8), (2 * US, 0)], div_rst_b=[(0.5 * US, 1)])
+    assert not checks.ratio_under_divider_reset(out_of(running), stimulus).ok
+
+
+def test_n_known_only_at_power_up_passes_and_unknown_divider_reset_later_fails():
+    fake = trace()
+    fake.outputs["n"] = [(0.0, None), (0.01 * US, 8)]
+    fake.outputs["div_rst_b"] = [(0.0, None), (0.01 * US, 0)]
+    assert checks.ratio_under_divider_reset(out_of(fake), [(0.0, "rst_b", 0), (0.1 * US, "rst_b", 1)]).ok
+    later = trace(n=[(0.0, 8), (2 * US, 0)], div_rst_b=[(1 * US, None)])
+    assert not checks.ratio_under_divider_reset(out_of(later), []).ok
+
+
 # OPENING, STOPPING AND THE RING
 
 def test_en_opens_only_with_lock():
