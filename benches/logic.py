@@ -27,6 +27,9 @@ LAG = 2e-9
 LAG_CYCLES = 16
 STEADY_ERROR = 1.5e-9
 SLEW = 0.02e6                 # largest ring move a second in the timeout case, 2% a microsecond
+# A cold start has locked and opened the output by then (11.3 us at most, sweeping all eight bands), so the runs
+# go on from there.
+SETTLED = 12.5e-6
 
 # Listed misses, counted apart as drift_misses. On ff the bands lose the most reach from -40 C and 1.89 V to
 # 105 C and 1.71 V, and the relock to N = 12 after the warm-up slews vtune for longer than 2 us.
@@ -181,8 +184,8 @@ def settled(out, trace, start, ratio, phase, divide, what):
 
 def cold_start(corner, n_code, ratio, phase):
     timeline = cold(n_code, ratio, phase)
-    timeline.read(18.5e-6, checks.ADDR_STATUS)
-    timeline.read(18.6e-6, checks.ADDR_TABLE0 + n_code)
+    timeline.read(SETTLED + 0.4e-6, checks.ADDR_STATUS)
+    timeline.read(SETTLED + 0.5e-6, checks.ADDR_TABLE0 + n_code)
 
     def judge(trace, out):
         found = [checks.lock_within(out, timeline.release, COLD_START_LIMIT, "locked within 20 us of reset")]
@@ -196,17 +199,17 @@ def cold_start(corner, n_code, ratio, phase):
         return found
 
     return Scenario(f"cold_start_{corner}", f"cold start at N = {8 + n_code} on the {corner} fit", corner,
-                    timeline, 19e-6, judge)
+                    timeline, SETTLED + 1e-6, judge)
 
 
 def n_steps_and_loss():
     """Cold start at N = 16 /2, N steps with writes, N and ratio together, a ratio and phase change alone,
     then a 2 ns lag for 16 cycles with the tile clock running."""
     timeline = cold(8, 0b01, 1)
-    steps = [(17e-6, 0, 0b01, 1), (20.5e-6, 4, 0b11, 1), (24e-6, 8, 0b00, 1)]
+    steps = [(SETTLED + 1e-6, 0, 0b01, 1), (SETTLED + 4.5e-6, 4, 0b11, 1), (SETTLED + 8e-6, 8, 0b00, 1)]
     writes = [(timeline.request(when, code, ratio, phase), code, ratio, phase) for when, code, ratio, phase in steps]
-    alone = timeline.request(27.5e-6, 8, 0b01, 3)
-    lag_start = quiet_edge(29.5e-6)
+    alone = timeline.request(SETTLED + 11.5e-6, 8, 0b01, 3)
+    lag_start = quiet_edge(SETTLED + 13.5e-6)
     lag_stop = lag_start + LAG_CYCLES * loopmodel.PERIOD
     timeline.read(lag_stop + 0.2e-6, checks.ADDR_IRQ)
 
@@ -236,7 +239,8 @@ def n_steps_and_loss():
 
     return Scenario("n_steps_and_loss_of_lock", "N steps with writes, N and ratio together (R9, S4), one control "
                     "bit at a time (S3), a 2 ns lag raising loss of lock with the tile clock running (R4, S2)",
-                    "tt", timeline, 46e-6, judge, options={"fb_lag": (lag_start, lag_stop, LAG)})
+                    "tt", timeline, lag_stop + SETTLED + 0.5e-6, judge,
+                    options={"fb_lag": (lag_start, lag_stop, LAG)})
 
 
 def calibration_fails(params):
@@ -246,8 +250,8 @@ def calibration_fails(params):
     if serving(counts(params, scale), 16):
         raise BenchError("no oscillator scale leaves N = 16 without a serving band")
     timeline = cold(8)
-    timeline.read(13.5e-6, checks.ADDR_IRQ)
-    timeline.read(13.7e-6, checks.ADDR_STATUS)
+    timeline.read(11.4e-6, checks.ADDR_IRQ)
+    timeline.read(11.6e-6, checks.ADDR_STATUS)
 
     def judge(trace, out):
         failed = first_after(out["cal_fail"], 0, 1)
@@ -255,11 +259,11 @@ def calibration_fails(params):
                       f"set at {failed * 1e6:.2f} us" if failed is not None else "never set"),
                 checks.irq_bits(trace, 0, 0b1000, "calibration failure in IRQ"),
                 checks.never_locked(out, 0, "never locked"),
-                checks.tile_held_low(trace, 0, 14e-6, "tile clock held low"),
-                checks.ends_failed(trace, out, 13e-6, "failure state reached and held")]
+                checks.tile_held_low(trace, 0, 12e-6, "tile clock held low"),
+                checks.ends_failed(trace, out, 11e-6, "failure state reached and held")]
 
     return Scenario("calibration_fails", f"no band serves N = 16 with the oscillator at {scale:.2f} (R3)", "tt",
-                    timeline, 14e-6, judge, fscale=[(0.0, scale)])
+                    timeline, 12e-6, judge, fscale=[(0.0, scale)])
 
 
 def steady_error(params):
@@ -280,7 +284,7 @@ def steady_error(params):
         currents.append(loopmodel.pump_current(params, pump_table_code(params, divide, band), volts, "up"))
     leak = max(currents) * STEADY_ERROR / loopmodel.PERIOD
     timeline = cold(divide - 8)
-    end = 13e-6 + 4e-6 * len(bands)
+    end = SETTLED + 4e-6 * len(bands)
     timeline.read(end - 0.4e-6, checks.ADDR_IRQ)
     timeline.read(end - 0.2e-6, checks.ADDR_STATUS)
 
@@ -432,7 +436,7 @@ def resets():
     timeline.reset(sweep_reset, sweep_reset + 0.1e-6)
     second = timeline.release
     timeline.request(second + loopmodel.PERIOD, 8)
-    edge = timeline.request(second + 17e-6, 2)
+    edge = timeline.request(second + SETTLED, 2)
     relock_reset = edge + 6 * loopmodel.PERIOD
     timeline.reset(relock_reset, relock_reset + 0.1e-6)
     third = timeline.release
@@ -452,7 +456,7 @@ def resets():
         return found
 
     return Scenario("resets", "a reset in the middle of a sweep and in the middle of a relock (R6)", "tt",
-                    timeline, third + 16e-6, judge)
+                    timeline, third + SETTLED + 1e-6, judge)
 
 
 def drift(process, cold_params, hot_params, misses=()):
@@ -467,12 +471,12 @@ def drift(process, cold_params, hot_params, misses=()):
              / loopmodel.frequency(hot_params, band, hot_params["vpre"]))
     emulated = settled_choice(counts(hot_params, scale), 16)
     timeline = cold(8)
-    warm, warmed = 15e-6, 19e-6
+    warm, warmed = SETTLED, SETTLED + 4e-6
     ramp = [(warm + (warmed - warm) * k / 40, scale + (1 - scale) * k / 40) for k in range(41)]
     codes = (0, 8, 4)
-    edges = [timeline.request(20e-6 + 3e-6 * index, code) for index, code in enumerate(codes)]
+    edges = [timeline.request(warmed + 1e-6 + 3e-6 * index, code) for index, code in enumerate(codes)]
     note = (f"cold counts {counts(cold_params)}, emulated {counts(hot_params, scale)}, "
-            f"warm-up by {(1 / scale - 1) * 100:+.1f}% from 15 to 19 us")
+            f"warm-up by {(1 / scale - 1) * 100:+.1f}% from {warm * 1e6:.1f} to {warmed * 1e6:.1f} us")
 
     def judge(trace, out):
         released = released_bands(out, 0)
@@ -489,7 +493,8 @@ def drift(process, cold_params, hot_params, misses=()):
         return found
 
     return Scenario(f"drift_{process}", f"calibrated at -40 C and 1.89 V, relocked at 105 C and 1.71 V, {process} "
-                    "(S1, P4)", f"{process}_hot", timeline, 29e-6, judge, fscale=[(0.0, scale)] + ramp,
+                    "(S1, P4)", f"{process}_hot", timeline, edges[-1] + 3e-6, judge,
+                    fscale=[(0.0, scale)] + ramp,
                     misses=tuple(misses), notes=[note])
 
 

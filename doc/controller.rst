@@ -29,14 +29,16 @@ After the resets rise the controller calibrates at once, whatever the enable bit
 * **Bias wait.** For 32 ref cycles the switch box is held in reset (``sw_rst_b`` low, ``en`` low, tile clock
   low), the ring is off, ``hold`` is set and the divider is held.
 * **Sweep.** The ring is enabled with ``hold`` still set and the divider in reset. One cycle later ``n`` is set
-  to 0 (N = 8), and one cycle after that the divider is released. From band 0 upwards, each band gets 4 cycles to settle, then the counter gate opens for 48 cycles, so the count is
-  fvco / 8.33 MHz (96 at 800 MHz). The sweep stops after the first band that counts more than 115
-  (1.2 times 96) or after band 7. Bands above the stop read 255 and a band whose fb never ran reads 0.
+  to 0 (N = 8), and one cycle after that the divider is released. From band 0 upwards, each band gets 4 cycles
+  to settle, then the counter gate opens for 48 cycles, so the count is fvco / 8.33 MHz (96 at 800 MHz). The
+  sweep stops after the first band that counts more than 115 (1.2 times 96) or after band 7. Bands above the stop
+  read 255 and a band whose fb never ran reads 0.
 * **Band choice.** A band serves N when its count lies at most ``ACCEPT_BELOW_PCT`` below 6N or at most
-  ``ACCEPT_ABOVE_PCT`` above it (9% and 8%, from the model), so the limit is taken on the side where the target lies. For each N
-  the nearest serving count below 6N and the nearest at or above it are kept, and the nearer one by ratio wins
-  (above x below < (6N)^2 picks the one above). A tie goes to the band below, which tunes upwards where the
-  window is wider. The table entry gets the band, ``pump_code`` and the valid bit. The choice takes 17 cycles.
+  ``ACCEPT_ABOVE_PCT`` above it (9% and 8%, from the model), so the limit is taken on the side where the target
+  lies. For each N the nearest serving count below 6N and the nearest at or above it are kept, and the nearer one
+  by ratio wins (above x below < (6N)^2 picks the one above). A tie goes to the band below, which tunes upwards
+  where the window is wider. The table entry gets the band, ``pump_code`` and the valid bit. The choice takes 17
+  cycles.
 * **Lock.** Once calibrated and enabled, the controller locks at the requested N by the relock order below.
   With the output held low at start-up, the safe state is already in force.
 
@@ -414,17 +416,21 @@ Verification
 
 Three benches check the logic.
 
-* **Reset test** (bench ``reset``). The RTL alone in Icarus with ``rst_b`` held low and every input driven, both
-  clocks running. Every output bit is sampled in 8 cycles of reset and 64 cycles after the release, with reads of
-  every address, and any x or z counts as an unknown bit.
+* **Reset test** (bench ``reset``). The RTL alone in Icarus with every input driven and both clocks running.
+  ``por_b`` and ``rst_b`` are asserted at time zero. Every output bit is sampled 1 ps after a reset asserts and on
+  each falling ref edge after it: 9 samples with both resets low, 9 with ``rst_b`` alone low after ``por_b`` has
+  risen, 64 after the release with reads of every address, and 9 after ``rst_b`` falls again with the ring
+  running. Any x or z counts as an unknown bit.
 * **Self-test** (``tests/rtl``, pytest). The RTL in Icarus around a behavioural stand-in of the loop, with a
   frequency table per band and a late flag from the frequency error. It runs the sequences before they meet the
   model, with the rule monitors of the logic bench.
 * **Logic bench** (bench ``logic``). The RTL through d_cosim around the loop model, from the committed model
   parameters of each corner, three runs side by side. Every scenario checks itself, and every run is also held to
   the rules above: known outputs after reset, one control bit at a time, the safe state at every code change,
-  ``en`` and smaller ratios only under lock, the tile clock stopped low before ``sw_rst_b``, and ``en`` low for two
-  cycles before ``ring_en`` falls.
+  ``n`` changed only under divider reset, ``en`` and smaller ratios only under lock, the tile clock stopped low
+  before ``sw_rst_b``, and ``en`` low for two cycles before ``ring_en`` falls. Every failed check counts in
+  ``failures``, except a listed miss, which counts in ``drift_misses`` and stands on the pending list. The one
+  listed miss is the relock to N = 12 on the hot ff fit after drift.
 
 The model cannot express two of the faults through its oscillator scale or register writes, so its runs take two
 more inputs, used only by the logic bench:
