@@ -13,6 +13,9 @@ STATE_FAIL = 13
 SAME_TIME = 1e-12
 STOP_GAP = 40e-9          # two ref cycles
 LATE_RESET = 60e-9        # three ref cycles
+# Ref edges reach the digital side up to 1 ps early, on its 1 ps time step, so one ref cycle between two
+# controller edges can read 19.999 ns.
+EDGE_TOLERANCE = 10e-12
 
 
 class CheckError(RuntimeError):
@@ -235,12 +238,13 @@ def ratio_under_divider_reset(out, stimulus):
         held = [fall for fall in out["div_rst_b"].falls() if fall <= when + SAME_TIME]
         reset_pulse = any(fall - SAME_TIME <= when <= (rise if rise is not None else float("inf"))
                           for fall, rise in pulses)
-        if not reset_pulse and held and when - held[-1] < REF_PERIOD - SAME_TIME:
-            problems.append(f"n changed {(when - held[-1]) * 1e9:.1f} ns after div_rst_b fell at "
+        if not reset_pulse and held and when - held[-1] < REF_PERIOD - EDGE_TOLERANCE:
+            problems.append(f"n changed {(when - held[-1]) * 1e9:.3f} ns after div_rst_b fell at "
                             f"{when * 1e6:.3f} us")
-        released = out["div_rst_b"].rises(when - SAME_TIME)
-        if released and released[0] - when < REF_PERIOD - SAME_TIME:
-            problems.append(f"divider released {(released[0] - when) * 1e9:.1f} ns after n changed at "
+        # a rise undone at the same instant, as when a reset meets the releasing ref edge, releases nothing
+        released = [rise for rise in out["div_rst_b"].rises(when - SAME_TIME) if out["div_rst_b"].at(rise) == 1]
+        if released and released[0] - when < REF_PERIOD - EDGE_TOLERANCE:
+            problems.append(f"divider released {(released[0] - when) * 1e9:.3f} ns after n changed at "
                             f"{when * 1e6:.3f} us")
     return Check("n changed only under divider reset (Q2)", not problems, "; ".join(problems[:3]) or
                  f"{len(changes)} changes of n")
@@ -255,16 +259,14 @@ def ring_stopped_after_en(out):
                  f"{len(out['ring_en'].falls())} ring stops")
 
 
-def known_outputs(out, stimulus):
-    """Every output has a known value from 100 ns after the first release of rst_b on."""
-    releases = [time for time, name, value in sorted(stimulus, key=lambda entry: entry[0])
-                if name == "rst_b" and value]
-    start = (releases[0] if releases else 0.0) + 100e-9
+def known_outputs(out, stimulus=()):
+    """Every output has a known value from the first instant the trace reports on, when both resets are low."""
+    start = min(signal.changes[0][0] for signal in out.values())
     problems = [f"{name} unknown at {when * 1e6:.3f} us" for name, signal in out.items()
-                for when, value in signal.changes if value is None and when >= start]
+                for when, value in signal.changes if value is None and when > start + SAME_TIME]
     problems += [f"{name} unknown at {start * 1e6:.3f} us" for name, signal in out.items()
                  if signal.at(start) is None]
-    return Check("every output known after reset", not problems, "; ".join(problems[:3]) or "all known")
+    return Check("every output known from power-up", not problems, "; ".join(problems[:3]) or "all known")
 
 
 def rules(trace, stimulus):

@@ -426,9 +426,9 @@ Three benches check the logic.
   model, with the rule monitors of the logic bench.
 * **Logic bench** (bench ``logic``). The RTL through d_cosim around the loop model, from the committed model
   parameters of each corner, three runs side by side. Every scenario checks itself, and every run is also held to
-  the rules above: known outputs after reset, one control bit at a time, the safe state at every code change,
-  ``n`` changed only under divider reset, ``en`` and smaller ratios only under lock, the tile clock stopped low
-  before ``sw_rst_b``, and ``en`` low for two cycles before ``ring_en`` falls. Every failed check counts in
+  the rules above: every output known from power-up, one control bit at a time, the safe state at every code
+  change, ``n`` changed only under divider reset, ``en`` and smaller ratios only under lock, the tile clock stopped
+  low before ``sw_rst_b``, and ``en`` low for two cycles before ``ring_en`` falls. Every failed check counts in
   ``failures``, except a listed miss, which counts in ``drift_misses`` and stands on the pending list. The one
   listed miss is the relock to N = 12 on the hot ff fit after drift.
 

@@ -111,6 +111,21 @@ def test_n_changes_a_cycle_inside_the_divider_reset():
     assert divider_step(1.9 * US, 2 * US, 2.1 * US).ok
 
 
+def test_one_cycle_read_a_picosecond_short_passes_and_ten_picoseconds_short_fails():
+    assert divider_step(2 * US - 19.999e-9, 2 * US, 2 * US + 19.999e-9).ok
+    assert not divider_step(2 * US - 19.98e-9, 2 * US, 2.1 * US).ok
+    assert not divider_step(1.9 * US, 2 * US, 2 * US + 19.98e-9).ok
+
+
+def test_a_release_undone_at_the_same_instant_is_no_release():
+    stimulus = [(0.0, "rst_b", 0), (0.1 * US, "rst_b", 1), (2 * US, "rst_b", 0), (2.1 * US, "rst_b", 1)]
+    fake = trace(n=[(0.0, 8), (2 * US, 0)], div_rst_b=[(0.5 * US, 1), (1.9 * US, 0), (2 * US, 1), (2 * US, 0),
+                                                        (3 * US, 1)])
+    assert checks.ratio_under_divider_reset(out_of(fake), stimulus).ok
+    held = trace(n=[(0.0, 8), (2 * US, 0)], div_rst_b=[(0.5 * US, 1), (1.9 * US, 0), (2 * US, 1)])
+    assert not checks.ratio_under_divider_reset(out_of(held), stimulus).ok
+
+
 def test_n_changed_with_the_divider_running_fails():
     assert not divider_step(2.1 * US, 2 * US, 2.2 * US).ok
     assert not divider_step(1.8 * US, 2 * US, 1.9 * US).ok
@@ -199,13 +214,18 @@ def test_failure_needs_the_final_status_read():
     assert not checks.ends_failed(unread, out_of(unread), 1 * US, "fail").ok
 
 
-def test_unknown_outputs_after_reset_fail():
+def test_outputs_unknown_after_the_first_instant_fail():
     stimulus = [(0.0, "rst_b", 0), (0.1 * US, "rst_b", 1)]
     assert checks.known_outputs(out_of(trace()), stimulus).ok
     late_x = trace(band=[(1 * US, None)])
     assert not checks.known_outputs(out_of(late_x), stimulus).ok
     early_x = out_of(trace(band=[(0.05 * US, None), (0.15 * US, 0)]))
-    assert checks.known_outputs(early_x, stimulus).ok
+    assert not checks.known_outputs(early_x, stimulus).ok
+    power_up = trace()
+    power_up.outputs["sel"] = [(0.0, None), (0.0, 0)]
+    assert checks.known_outputs(out_of(power_up), stimulus).ok
+    power_up.outputs["sel"] = [(0.0, None), (0.05 * US, 0)]
+    assert not checks.known_outputs(out_of(power_up), stimulus).ok
 
 
 def test_reset_clears_the_codes_without_breaking_the_step_rules():

@@ -8,5 +8,6 @@
 - Cause: the bands of the ff ring lose the most reach between the two ends (reach bench at ff_cold, worst margin
   -6.2%), so after the warm-up the cold-chosen band's lock voltage for N = 12 lies far from the preset level, and
   the loop spends the extra time slewing vtune.
-- The drift cases count as listed misses (drift_failures), apart from failures, until the V-to-I holds the
-  bands' reach over temperature (row reach_margin on the pending list).
+- This relock alone is a listed miss, counted apart as drift_misses and kept on the pending list until the V-to-I
+  holds the bands' reach over temperature (row reach_margin). Every other check of the drift cases counts in
+  failures (note "Logic bench: every drift check counts").
