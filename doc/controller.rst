@@ -441,9 +441,8 @@ more inputs, used only by the logic bench:
   2 ns lag for 16 cycles while the ring keeps its frequency.
 
 The table gives the logic bench's scenarios and what they showed in ``signoff sim signoff/clockgen.toml logic`` at
-commit d2070cf, on the loop model fitted to the extracted ring (parameters of the model bench at commit 70402cf,
-drift-end preset levels at commit 094edb0). All figures are model figures. The run gave failures 0, drift_failures
-0 and cases 12.
+commit COMMIT, on the loop model fitted to the extracted ring (model bench at commit d8e7abc, parameters in
+``tests/cases``). All figures are model figures. The run gave failures 0, drift_misses 1 and cases 12.
 
 .. list-table::
    :header-rows: 1
@@ -454,32 +453,33 @@ drift-end preset levels at commit 094edb0). All figures are model figures. The r
      - Result
    * - cold_start_tt, cold_start_ss_hot, cold_start_ff_cold
      - Cold start at N = 16 (tt, ss_hot) and N = 8 (ff_cold), registers written in the first ref cycles.
-     - Locked 11.06, 11.18 and 11.02 us after reset. Output at the requested ratio and frequency.
+     - Locked 11.08, 11.26 and 11.10 us after the release of reset. Output at the requested ratio and frequency.
    * - n_steps_and_loss_of_lock
      - N steps 16 to 8 at /2, 8 to 12 with /2 to /4 (S4), 12 to 16 at /1 (R9), a ratio and phase change
        alone (S3), then a 2 ns lag for 16 cycles with the tile clock running (R4, S2).
-     - Relocks in 1.36, 1.28 and 1.22 us. Output held low before the codes changed for /4. Loss of lock
-       145 ns into the lag, lock again 10.4 us later after a new sweep.
+     - Relocks in 1.26, 1.28 and 1.28 us. Output held low before the codes changed for /4. Loss of lock
+       145 ns into the lag, lock again 10.47 us later after a new sweep.
    * - calibration_fails
-     - Ring scaled by 0.82, so no band serves N = 16 (R3).
+     - Ring scaled by 0.84, so no band serves N = 16 (R3).
      - cal_fail and its interrupt at 10.09 us, no lock, no tile-clock edge, failure state held.
    * - steady_error
      - A leak out of vcp holding 1.5 ns or more at an N whose serving bands hold for a count one edge either way
        (N = 16, band 6 on the tt fit) (R4, R5).
      - Never locked. The band timed out, then cal_fail.
    * - band_cannot_reach
-     - Band 4 written into the table for N = 13, then the ring moved so it cannot reach 650 MHz while band 5
+     - Band 3 written into the table for N = 11, then the ring moved so it cannot reach 550 MHz while band 4
        can (P1, R5).
-     - Timeout on band 4, lock on band 5 4.98 us after enable.
+     - Timeout on band 3, lock on band 4 4.96 us after enable.
    * - timeout_to_cal_fail
-     - Locked at N = 10 with the tile clock running, ring slowed by 16% over 8 us (at most 2% a microsecond),
-       then N = 8 whose only band no longer reaches (R5, P1, S2).
+     - Locked at N = 9 with the tile clock running, ring slowed by 15% over 8 us (at most 2% a microsecond),
+       then N = 14 whose only band no longer reaches (R5, P1, S2).
      - Lock held through the slowdown, timeout, output stopped low, cal_fail.
    * - resets
      - Reset in the middle of a sweep and in the middle of a relock with the tile clock running (R6).
-     - Output closed at once, ring stopped two cycles later, cold start again in 11.07 and 10.88 us.
+     - Output closed at once, ring stopped two cycles later, cold start again in 11.09 and 10.76 us.
    * - drift_tt, drift_ss, drift_ff
      - Calibrated on the -40 C, 1.89 V fit and relocked on the 105 C, 1.71 V fit of each process (S1, P4), each
        end with its own preset level.
-     - Every cold start and warm-up held lock. Relocks on the hot fit to N = 8, 16 and 12 locked in 1.44, 1.42
-       and 1.44 us (tt), 0.94, 1.34 and 1.40 us (ss) and 1.38, 1.34 and 1.78 us (ff).
+     - N = 16 on the cold fit's band, and every cold start and warm-up held lock. Relocks on the hot fit to
+       N = 8, 16 and 12 locked in 1.42, 1.46 and 1.46 us (tt), 1.70, 1.38 and 1.52 us (ss) and 1.40, 1.38 and
+       2.28 us (ff). The last is the listed miss.
