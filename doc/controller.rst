@@ -441,7 +441,7 @@ more inputs, used only by the logic bench:
   2 ns lag for 16 cycles while the ring keeps its frequency.
 
 The table gives the logic bench's scenarios and what they showed in ``signoff sim signoff/clockgen.toml logic`` at
-commit COMMIT, on the loop model fitted to the extracted ring (model bench at commit d8e7abc, parameters in
+commit af3ae2b, on the loop model fitted to the extracted ring (model bench at commit d8e7abc, parameters in
 ``tests/cases``). All figures are model figures. The run gave failures 0, drift_misses 1 and cases 12.
 
 .. list-table::

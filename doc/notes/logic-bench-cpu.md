@@ -10,6 +10,11 @@ loaded the 8-core machine (load 17 to 27).
 | commit ddb4390, por_b and the sweep's divider reset, same timelines | 448 | 158 | 10.1 |
 | commit fafbcaa, runs going on from 12.5 us | 371 | 138 | 8.5 |
 | commit fafbcaa with safe_ratio_from_present_only.patch | 361 | 128 | 8.2 |
+| commit 6bcd0f0 with safe_ratio_not_doubled_after_lock.patch | 317 | 127 | 7.4 |
+| commit af3ae2b, the same runs as fafbcaa | 318 | 122 | 7.3 |
+
+The runs of fafbcaa and af3ae2b simulate the same decks, so the load alone moved the figure by 1.2 CPU-minutes.
+The reset test took 1.3 CPU-seconds (af3ae2b).
 
 ## Where the time goes
 
