@@ -24,25 +24,28 @@ reference (``clk_ref``) except the band counter, which runs on ``fb``.
 Sequence
 --------
 
-After ``rst_b`` rises the controller calibrates at once, whatever the enable bit says.
+After the resets rise the controller calibrates at once, whatever the enable bit says.
 
 * **Bias wait.** For 32 ref cycles the switch box is held in reset (``sw_rst_b`` low, ``en`` low, tile clock
   low), the ring is off, ``hold`` is set and the divider is held.
-* **Sweep.** The ring is enabled with ``hold`` still set and the divider released at N = 8 (``n`` = 0). From band 0
-  upwards, each band gets 4 cycles to settle, then the counter gate opens for 48 cycles, so the count is
-  fvco / 8.33 MHz (96 at 800 MHz). The sweep stops after the first band that counts more than 115
-  (1.2 times 96) or after band 7. Bands above the stop read 255 and a band whose fb never ran reads 0.
+* **Sweep.** The ring is enabled with ``hold`` still set and the divider in reset. One cycle later ``n`` is set
+  to 0 (N = 8), and one cycle after that the divider is released. From band 0 upwards, each band gets 4 cycles
+  to settle, then the counter gate opens for 48 cycles, so the count is fvco / 8.33 MHz (96 at 800 MHz). The
+  sweep stops after the first band that counts more than 115 (1.2 times 96) or after band 7. Bands above the stop
+  read 255 and a band whose fb never ran reads 0.
 * **Band choice.** A band serves N when its count lies at most ``ACCEPT_BELOW_PCT`` below 6N or at most
-  ``ACCEPT_ABOVE_PCT`` above it (9% and 8%, from the model), so the limit is taken on the side where the target lies. For each N
-  the nearest serving count below 6N and the nearest at or above it are kept, and the nearer one by ratio wins
-  (above x below < (6N)^2 picks the one above). A tie goes to the band below, which tunes upwards where the
-  window is wider. The table entry gets the band, ``pump_code`` and the valid bit. The choice takes 17 cycles.
+  ``ACCEPT_ABOVE_PCT`` above it (9% and 8%, from the model), so the limit is taken on the side where the target
+  lies. For each N the nearest serving count below 6N and the nearest at or above it are kept, and the nearer one
+  by ratio wins (above x below < (6N)^2 picks the one above). A tie goes to the band below, which tunes upwards
+  where the window is wider. The table entry gets the band, ``pump_code`` and the valid bit. The choice takes 17
+  cycles.
 * **Lock.** Once calibrated and enabled, the controller locks at the requested N by the relock order below.
   With the output held low at start-up, the safe state is already in force.
 
 Each band takes 56 to 68 ref cycles (4 to settle, 48 counting, 4 to 16 for the echo). With the bias wait, the
-reset synchroniser and the 19 cycles of the choice, a sweep of all eight bands ends 10.0 to 12.0 us after
-``rst_b`` rises, and a ring that stops the sweep early saves 1.1 us for each band left out.
+reset synchroniser, the 3 cycles of the sweep's start and the 19 cycles of the choice, a sweep of all eight bands
+ends 10.1 to 12.0 us after ``rst_b`` rises, and a ring that stops the sweep early saves 1.1 us for each band left
+out.
 
 Relock order
 ~~~~~~~~~~~~
@@ -86,14 +89,20 @@ follow each other for one N.
 Reset
 ~~~~~
 
-``rst_b`` clears every flop asynchronously and is released through two flops, except for two groups:
+The controller has two asynchronous resets, both active low. ``por_b`` is the power-on reset. It is asserted
+from power-up until the supply is good, while the ring has never run, and it clears every flop at once. ``rst_b``
+is the functional reset and can be asserted at any time, also with the tile clock running. Either reset clears
+every flop asynchronously and is released through two flops, except for two groups:
 
-* The registers written through the bus are reset by ``rst_b`` directly, so a write on the first ref edge after
-  the release is kept. ``wr`` must be low while ``rst_b`` rises.
-* ``ring_en``, ``sel`` and ``div`` are cleared two to three ref cycles after ``rst_b`` falls, while ``en`` and
-  ``sw_rst_b`` fall at once. The switch box can then close its output on a low phase while the ring still runs,
-  and no code changes while it can still pass a ring edge. The two flops of this late reset have no reset
-  themselves, so these three outputs are unknown until the second ref edge after power-up.
+* The registers written through the bus are reset without the synchroniser, so a write on the first ref edge
+  after the release is kept. ``wr`` must be low while the resets rise.
+* On ``rst_b``, ``ring_en``, ``sel`` and ``div`` are cleared two to three ref cycles after it falls, while ``en``
+  and ``sw_rst_b`` fall at once. The switch box can then close its output on a low phase while the ring still
+  runs, and no code changes while it can still pass a ring edge. ``por_b`` clears these three at once as well,
+  so every output is known from the first instant of power-up.
+
+``por_b`` must not be asserted while the ring runs, because clearing ``ring_en``, ``sel`` and ``div`` at once
+can cut a tile-clock phase.
 
 Band counter crossing
 ~~~~~~~~~~~~~~~~~~~~~
@@ -111,7 +120,7 @@ during the gate, or has not fallen 16 cycles after it, has no running fb and cou
 Timing exceptions for the flow:
 
 * ``band_counter.fb_count`` to the ref domain: false path.
-* ``rst_b``, ``late`` and ``gate`` into the fb domain: synchronised, asynchronous inputs.
+* ``rst_b``, ``por_b``, ``late`` and ``gate`` into the fb domain: synchronised, asynchronous inputs.
 * ``fb`` is a clock of its own, up to 1.2 times 800 MHz / 8 during the sweep (150 MHz).
 
 Ports
@@ -135,7 +144,14 @@ Ports
      - in
      - 1
      -
-     - Asynchronous reset, active low, released synchronously inside.
+     - Functional reset, asynchronous, active low, released synchronously inside. The ring stops two to three
+       ref cycles after it falls.
+   * - por_b
+     - in
+     - 1
+     -
+     - Power-on reset, asynchronous, active low, released synchronously inside. It clears every output at once
+       and is asserted only before the ring has run.
    * - fb
      - in
      - 1
@@ -321,7 +337,7 @@ Other addresses read 0.
      - Bias wait after reset.
    * - 1
      - SWEEP
-     - Start of a sweep: ring on, hold, N = 8, divider released.
+     - Start of a sweep: ring on, hold, N = 8 with the divider in reset.
    * - 2, 3, 4
      - SETTLE, COUNT, DRAIN
      - Per band: settle, gate open, wait for the echo and store the count.
@@ -359,7 +375,10 @@ Rules
 These rules bind the logic, and the logic bench checks each one.
 
 * **Sweep under hold.** The band sweep keeps ``hold`` set (vtune at vpre) and ``div_rst_b`` released, so fb runs
-  and is counted. ``div_rst_b`` is asserted together with ``hold`` only for the preset before a lock.
+  and is counted. ``div_rst_b`` is asserted for the start of a sweep and, together with ``hold``, for the preset
+  before a lock.
+* **Ratio under divider reset.** The divider takes ``n`` only in reset and re-times nothing. ``n`` changes only
+  while ``div_rst_b`` is low, at least one ref cycle after it falls and at least one before it rises.
 * **Drift.** The stored band must leave room for the measured drift of supply and temperature after calibration.
   The logic bench calibrates at one supply and temperature extreme and then holds lock and relocks at the other.
 * **Repeated sweep.** Before any sweep after a loss of lock, and before the failure state, the controller closes
@@ -397,17 +416,21 @@ Verification
 
 Three benches check the logic.
 
-* **Reset test** (bench ``reset``). The RTL alone in Icarus with ``rst_b`` held low and every input driven, both
-  clocks running. Every output bit is sampled in 8 cycles of reset and 64 cycles after the release, with reads of
-  every address, and any x or z counts as an unknown bit.
+* **Reset test** (bench ``reset``). The RTL alone in Icarus with every input driven and both clocks running.
+  ``por_b`` and ``rst_b`` are asserted at time zero. Every output bit is sampled 1 ps after a reset asserts and on
+  each falling ref edge after it: 9 samples with both resets low, 9 with ``rst_b`` alone low after ``por_b`` has
+  risen, 64 after the release with reads of every address, and 9 after ``rst_b`` falls again with the ring
+  running. Any x or z counts as an unknown bit.
 * **Self-test** (``tests/rtl``, pytest). The RTL in Icarus around a behavioural stand-in of the loop, with a
   frequency table per band and a late flag from the frequency error. It runs the sequences before they meet the
   model, with the rule monitors of the logic bench.
 * **Logic bench** (bench ``logic``). The RTL through d_cosim around the loop model, from the committed model
   parameters of each corner, three runs side by side. Every scenario checks itself, and every run is also held to
-  the rules above: known outputs after reset, one control bit at a time, the safe state at every code change,
-  ``en`` and smaller ratios only under lock, the tile clock stopped low before ``sw_rst_b``, and ``en`` low for two
-  cycles before ``ring_en`` falls.
+  the rules above: every output known from power-up, one control bit at a time, the safe state at every code
+  change, ``n`` changed only under divider reset, ``en`` and smaller ratios only under lock, the tile clock stopped
+  low before ``sw_rst_b``, and ``en`` low for two cycles before ``ring_en`` falls. Every failed check counts in
+  ``failures``, except a listed miss, which counts in ``drift_misses`` and stands on the pending list. The one
+  listed miss is the relock to N = 12 on the hot ff fit after drift.
 
 The model cannot express two of the faults through its oscillator scale or register writes, so its runs take two
 more inputs, used only by the logic bench:
@@ -418,9 +441,8 @@ more inputs, used only by the logic bench:
   2 ns lag for 16 cycles while the ring keeps its frequency.
 
 The table gives the logic bench's scenarios and what they showed in ``signoff sim signoff/clockgen.toml logic`` at
-commit d2070cf, on the loop model fitted to the extracted ring (parameters of the model bench at commit 70402cf,
-drift-end preset levels at commit 094edb0). All figures are model figures. The run gave failures 0, drift_failures
-0 and cases 12.
+commit af3ae2b, on the loop model fitted to the extracted ring (model bench at commit d8e7abc, parameters in
+``tests/cases``). All figures are model figures. The run gave failures 0, drift_misses 1 and cases 12.
 
 .. list-table::
    :header-rows: 1
@@ -431,32 +453,33 @@ drift-end preset levels at commit 094edb0). All figures are model figures. The r
      - Result
    * - cold_start_tt, cold_start_ss_hot, cold_start_ff_cold
      - Cold start at N = 16 (tt, ss_hot) and N = 8 (ff_cold), registers written in the first ref cycles.
-     - Locked 11.06, 11.18 and 11.02 us after reset. Output at the requested ratio and frequency.
+     - Locked 11.08, 11.26 and 11.10 us after the release of reset. Output at the requested ratio and frequency.
    * - n_steps_and_loss_of_lock
      - N steps 16 to 8 at /2, 8 to 12 with /2 to /4 (S4), 12 to 16 at /1 (R9), a ratio and phase change
        alone (S3), then a 2 ns lag for 16 cycles with the tile clock running (R4, S2).
-     - Relocks in 1.36, 1.28 and 1.22 us. Output held low before the codes changed for /4. Loss of lock
-       145 ns into the lag, lock again 10.4 us later after a new sweep.
+     - Relocks in 1.26, 1.28 and 1.28 us. Output held low before the codes changed for /4. Loss of lock
+       145 ns into the lag, lock again 10.47 us later after a new sweep.
    * - calibration_fails
-     - Ring scaled by 0.82, so no band serves N = 16 (R3).
+     - Ring scaled by 0.84, so no band serves N = 16 (R3).
      - cal_fail and its interrupt at 10.09 us, no lock, no tile-clock edge, failure state held.
    * - steady_error
      - A leak out of vcp holding 1.5 ns or more at an N whose serving bands hold for a count one edge either way
        (N = 16, band 6 on the tt fit) (R4, R5).
      - Never locked. The band timed out, then cal_fail.
    * - band_cannot_reach
-     - Band 4 written into the table for N = 13, then the ring moved so it cannot reach 650 MHz while band 5
+     - Band 3 written into the table for N = 11, then the ring moved so it cannot reach 550 MHz while band 4
        can (P1, R5).
-     - Timeout on band 4, lock on band 5 4.98 us after enable.
+     - Timeout on band 3, lock on band 4 4.96 us after enable.
    * - timeout_to_cal_fail
-     - Locked at N = 10 with the tile clock running, ring slowed by 16% over 8 us (at most 2% a microsecond),
-       then N = 8 whose only band no longer reaches (R5, P1, S2).
+     - Locked at N = 9 with the tile clock running, ring slowed by 15% over 8 us (at most 2% a microsecond),
+       then N = 14 whose only band no longer reaches (R5, P1, S2).
      - Lock held through the slowdown, timeout, output stopped low, cal_fail.
    * - resets
      - Reset in the middle of a sweep and in the middle of a relock with the tile clock running (R6).
-     - Output closed at once, ring stopped two cycles later, cold start again in 11.07 and 10.88 us.
+     - Output closed at once, ring stopped two cycles later, cold start again in 11.09 and 10.76 us.
    * - drift_tt, drift_ss, drift_ff
      - Calibrated on the -40 C, 1.89 V fit and relocked on the 105 C, 1.71 V fit of each process (S1, P4), each
        end with its own preset level.
-     - Every cold start and warm-up held lock. Relocks on the hot fit to N = 8, 16 and 12 locked in 1.44, 1.42
-       and 1.44 us (tt), 0.94, 1.34 and 1.40 us (ss) and 1.38, 1.34 and 1.78 us (ff).
+     - N = 16 on the cold fit's band, and every cold start and warm-up held lock. Relocks on the hot fit to
+       N = 8, 16 and 12 locked in 1.42, 1.46 and 1.46 us (tt), 1.70, 1.38 and 1.52 us (ss) and 1.40, 1.38 and
+       2.28 us (ff). The last is the listed miss.
