@@ -35,10 +35,11 @@ netlist: layout
 	mkdir -p build/netlist
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ring.spice build/netlist/ring.spice
 
-# Typical lock run and its plot, with the model's curve beside the settling run's
+# Lock run of the loop bench and its plot, with the model's curve beside the settling run's
 lock: deps netlist
 	signoff sim $(CONFIG) loop --corner $(CORNER); \
-	  test -s $(LOOP_RUN)/model_errors.txt || { echo "the loop bench left no comparison"; exit 1; }
+	  for made in model_errors.txt comparison_params.json; do \
+	    test -s $(LOOP_RUN)/$$made || { echo "the loop bench left no $$made"; exit 1; }; done
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/plots/lock_$(CORNER).png
 
 # Model parameters of the three corners and of the drift ends, then the pump-code table from them

@@ -1,5 +1,6 @@
 import math
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -50,16 +51,141 @@ cpump_load_up up 0 5f
 cpump_load_dn dn 0 5f
 """
 
+# BEHAVIOURAL OSCILLATOR AND DIVIDER
+# One XSPICE oscillator at the ring's frequency over N gives the fb edges directly, each as an event at its own
+# time, so the step follows the PFD's edges and not the ring. A B-source phase integrator with a tanh divider,
+# used before, left fb edges that lead ref on the coarse step's grid (250 ps steps at tt, band 4 for N = 11).
+# While hold resets the divider the control sits below the window, where the oscillator runs at exactly 50 MHz,
+# so the first fb edge after the release is where the starting phase puts it.
 BEHAVIOURAL_OSC = """
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
-* The phase integrator holds only the excess phase, so its value stays small and reltol keeps it exact.
-* It is held at zero while hold resets the divider, so the first fb edge after the release is where offset puts it.
-bphase 0 excess i={{(1-v(hold)/{vdd:g})*({a0:.6e}+{a1:.6e}*min(max(v(vtune),0),{vdd:g})+{a2:.6e}*pow(min(max(v(vtune),0),{vdd:g}),2)-{f0:.6e})*1e-9}}
-cphase excess 0 1e-9
-bdiv fb_raw 0 v={{{half:g}*(1+tanh(40*sin(2*pi*({fref:.6e}*time+v(excess)/{n}-{offset:.6f}))))}}
+bcontrol control 0 v={{v(hold) > {half:g} ? -1 : min(max(v(vtune), 0), {vdd:g})}}
+afb_osc control fb_d fb_osc
+.model fb_osc d_osc(cntl_array=[{controls}] freq_array=[{frequencies}]
++ duty_cycle=0.5 init_phase={phase:.4f} rise_delay=1e-12 fall_delay=1e-12)
+afb_dac [fb_d] [fb_raw] fb_dac
+.model fb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={half:g} t_rise=100p t_fall=100p)
 xfb_drive fb_raw fb vdd 0 bench_drive
-.ic v(excess)=0
 """
+OSC_STEP = 0.02   # V between control points, a few ppm of interpolation error on the quadratic
+
+
+def oscillator_table(fit, n, vdd, fref=FREF):
+    """Control voltages and fb frequencies of the behavioural oscillator: fref from -1 V (held) and the fitted
+    f(vtune) / N from 0 V to vdd."""
+    volts = np.round(np.arange(0.0, vdd + 1e-9, OSC_STEP), 4)
+    frequencies = np.polyval(np.asarray(fit)[::-1], volts) / n
+    if np.any(frequencies <= 0):
+        raise measure.MeasureError("the fitted oscillator runs at zero or less inside 0 V to vdd")
+    return np.r_[-1.0, -0.5, volts], np.r_[fref, fref, frequencies]
+
+
+def start_phase(first_edge, fref=FREF):
+    """init_phase of the oscillator in degrees. Its output rises at phase 180, so this puts a rising edge at
+    first_edge while it runs at fref."""
+    return (180.0 - 360.0 * first_edge * fref) % 360.0
+
+
+# VTUNE LOAD
+# The stopped ring loads vtune only through its V-to-I. The split form takes every device and capacitor of the
+# ring's netlist whose nodes all lie among these as a load cell, with the wiring from them to any other node
+# returned to vss. load_check compares the cell with the whole stopped ring at every run.
+VTUNE_NODES = ("vdd", "vss", "vtune", "ib_ring", "nb", "td", "sp1", "sp2", "vsn", "vtl", "rail")
+LOAD_CHECK_HZ = (1e6, 3e6, 10e6, 30e6, 100e6)
+LOAD_TOLERANCE = 0.05
+
+
+def vtune_load(netlist):
+    """The load cell as subcircuit vtune_load (vdd vss vtune ib_ring), from subcircuit ring in netlist."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"can't read the ring's netlist: {error}") from None
+    cell, inside, seen = [], False, False
+    for line in lines:
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1].lower() == "ring"
+            seen = seen or inside
+            continue
+        if not inside or head.startswith("*"):
+            continue
+        if head.startswith(".ends"):
+            inside = False
+            continue
+        if head.startswith("+"):
+            raise measure.MeasureError("the ring's netlist has a continued line, which the load cell can't read")
+        if head.startswith("c") and len(words) >= 4:
+            nodes = words[1:3]
+            if not any(node in VTUNE_NODES for node in nodes):
+                continue
+            nodes = [node if node in VTUNE_NODES else "vss" for node in nodes]
+            if nodes[0] != nodes[1]:
+                cell.append(" ".join([words[0], *nodes, *words[3:]]))
+        elif head.startswith("x"):
+            model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+            if model is not None and all(node in VTUNE_NODES for node in words[1:model]):
+                cell.append(" ".join(words))
+    if not seen:
+        raise measure.MeasureError(f"{netlist} holds no subcircuit ring")
+    gates = [line for line in cell if line.lower().startswith("x") and "vtune" in line.split()[1:5]]
+    if len(gates) < 2:
+        raise measure.MeasureError(f"the load cell found {len(gates)} devices on vtune in the ring's netlist")
+    return ".subckt vtune_load vdd vss vtune ib_ring\n" + "\n".join(cell) + "\n.ends vtune_load\n"
+
+
+def load_check_deck(where, band, volts):
+    """The whole stopped ring and the load cell side by side, each from its own bias, vtune driven at each of volts."""
+    text = spice.preamble(where, "vtune load of the stopped ring and of its load cell") + vtune_load(where.netlist)
+    text += "vdd vdd 0 {vdd}\n"
+    bits = " ".join("vdd" if high else "0" for high in bits3(band))
+    probes = []
+    for index, level in enumerate(volts):
+        for kind in ("ring", "cell"):
+            name = f"{kind}{index}"
+            text += (f"xbias_{name} vdd 0 icp_{name} iamp_{name} ib_{name} bias\n"
+                     f"xcp_diode_{name} icp_{name} icp_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+                     f"xamp_diode_{name} iamp_{name} iamp_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+                     f"vt_{name} vt_{name} 0 dc {level:.4f} ac 1\n")
+            if kind == "ring":
+                text += (f"x{name} vdd 0 vt_{name} {bits} 0 ib_{name} "
+                         + " ".join(f"{name}_o{phase}" for phase in range(0, 360, 45)) + " ring\n")
+            else:
+                text += f"x{name} vdd 0 vt_{name} ib_{name} vtune_load\n"
+            probes.append(f"real(i(vt_{name})) imag(i(vt_{name}))")
+    start, stop = LOAD_CHECK_HZ[0], LOAD_CHECK_HZ[-1]
+    return text + spice.control(f"ac dec 20 {start:.0e} {stop:.0e}", "load_check.txt", " ".join(probes))
+
+
+def load_mismatch(frequency, ring, cell, points=LOAD_CHECK_HZ):
+    """Largest |Y_cell - Y_ring| / |Y_ring| of the vtune admittance at points, from complex currents at 1 V."""
+    frequency = np.asarray(frequency)
+    if frequency.size < 2 or points[0] < frequency[0] * (1 - 1e-9) or points[-1] > frequency[-1] * (1 + 1e-9):
+        raise measure.MeasureError("the load check did not sweep the frequencies asked for")
+    ring_at = np.interp(points, frequency, ring.real) + 1j * np.interp(points, frequency, ring.imag)
+    cell_at = np.interp(points, frequency, cell.real) + 1j * np.interp(points, frequency, cell.imag)
+    if np.any(np.abs(ring_at) == 0) or not np.all(np.isfinite(cell_at)):
+        raise measure.MeasureError("the load check gave no admittance")
+    return float(np.max(np.abs(cell_at - ring_at) / np.abs(ring_at)))
+
+
+def load_check(where, band, volts):
+    """The load cell against the whole stopped ring at each of volts; fails past LOAD_TOLERANCE."""
+    spice.run(load_check_deck(where, band, volts), where.folder / "load_check.sp")
+    names = [f"{part}_{kind}{index}" for index in range(len(volts)) for kind in ("ring", "cell") for part in ("re", "im")]
+    frequency, wave = measure.read_table(where.folder / "load_check.txt", names)
+    worst = 0.0
+    for index, level in enumerate(volts):
+        ring, cell = (wave[f"re_{kind}{index}"] + 1j * wave[f"im_{kind}{index}"] for kind in ("ring", "cell"))
+        mismatch = load_mismatch(frequency, ring, cell)
+        print(f"# vtune load cell against the stopped ring at {level:.3f} V: {mismatch * 100:.2f}% apart at most")
+        worst = max(worst, mismatch)
+    if worst > LOAD_TOLERANCE:
+        raise measure.MeasureError(f"the vtune load cell is {worst * 100:.1f}% from the stopped ring")
+    return worst
 
 
 R1, C1, C2 = 20e3, 12e-12, 0.35e-12
@@ -73,6 +199,8 @@ RELEASE = 90e-9 + 12e-9
 # The slowest settling run on record (ss_hot, N = 16) held its lock error floor from cycle 62 after the release.
 # With 100 cycles the 20 cycles of the lock figures begin 18 cycles after that.
 SETTLE_CYCLES = 100
+# Between the PFD's edges only the filter moves, so the step may grow to 1 ns there.
+SETTLE_MAX_STEP = 1e-9
 
 
 def bandwidth(code, kvco, n=N):
@@ -274,18 +402,17 @@ def settling_deck(where, form, band, code, fit, start_error, release, stop, n=N,
                 text += decks.level_source(f"pump{bit}", f"pump{bit}", [(0, high)], vdd)
             text += ("xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
                      "xcp vdd 0 up up_b dn dn_b pump0 pump1 pump2 hold ib_cp ib_amp vcp vc1 cp\n")
-            # The stopped ring stands in as the real load on vtune.
-            text += (f"xring_load vdd 0 vtune {' '.join('vdd' if b else '0' for b in bits3(band))} 0 ib_ring "
-                     "r0 r45 r90 r135 r180 r225 r270 r315 ring\n")
+            text += vtune_load(where.netlist) + "xvtune_load vdd 0 vtune ib_ring vtune_load\n"
         else:
             text += BEHAVIOURAL_PUMP.format(**values) + "cvtune_gate vtune 0 30f\n"
-        # Offset so that the first fb edge after the release lags the first ref edge by start_error.
-        offset = (first_ref + start_error) * FREF % 1.0
-        text += BEHAVIOURAL_OSC.format(a0=fit[0], a1=fit[1], a2=fit[2], vdd=vdd, f0=n * FREF, half=vdd / 2, fref=FREF,
-                                       n=n, offset=offset)
+        # The first fb edge after the release lags the first ref edge by start_error.
+        controls, frequencies = oscillator_table(fit, n, vdd)
+        text += BEHAVIOURAL_OSC.format(half=vdd / 2, vdd=vdd, phase=start_phase(first_ref + start_error),
+                                       controls=" ".join(f"{v:g}" for v in controls),
+                                       frequencies=" ".join(f"{f:.7e}" for f in frequencies))
         text += "cfb fb 0 10f\n"
         probes = "v(ref) v(fb) v(vtune) v(vcp)"
-    text += spice.control(f"tran 10p {stop:.4e} 0 100p", f"{name}.txt", probes)
+    text += spice.control(f"tran 10p {stop:.4e} 0 {SETTLE_MAX_STEP:.0e}", f"{name}.txt", probes)
     return text
 
 
@@ -297,12 +424,16 @@ def settle(where, form, band, code, fit, start_error=START_ERROR, release=RELEAS
     time, wave = spice.simulate(where, text, name, ["ref", "fb", "vtune", "vcp"])
     if name == "settle":
         (where.folder / "release.txt").write_text(f"{release:.6e}\n")
-    half = where.vdd / 2
+    paired, errors = trace_errors(time, wave, where.vdd / 2, release)
+    return time, wave, paired, errors
+
+
+def trace_errors(time, wave, half, release):
+    """Phase error fb less ref at each rising ref edge after the release, from the settling run's waveforms."""
     ref_edges = measure.crossings(time, wave["ref"], half)
     fb_edges = measure.crossings(time, wave["fb"], half)
     ref_edges = ref_edges[ref_edges > release]
-    paired, errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
-    return time, wave, paired, errors
+    return measure.phase_errors(ref_edges, fb_edges, PERIOD)
 
 
 def worst_stored(frequencies, table, divisions=range(8, 17)):
@@ -333,10 +464,24 @@ def settling_case(where, form, n, band, code, fit, vpre, name):
             "settled": settled}
 
 
-def settling_bench(where, form="split", worst=True, table=None):
-    """Band and pump code as the controller stores them for N = 16 at vpre, the fit and the settling run, then the
-    same for the worst-placed band that calibration can store at this corner; prints the loop bench's figures and
-    returns the N = 16 run."""
+def row_fit(volts, row, fit_volts=FIT_VOLTS):
+    """Quadratic f(vtune) through the points of a table row at fit_volts, lowest power first."""
+    volts = np.asarray(volts, dtype=float)
+    row = np.asarray(row, dtype=float)
+    if volts.shape != row.shape:
+        raise measure.MeasureError(f"a table row of {row.size} points against {volts.size} control voltages")
+    points = [int(np.argmin(np.abs(volts - level))) for level in fit_volts]
+    if not np.allclose(volts[points], fit_volts):
+        raise measure.MeasureError(f"the oscillator table has no point at some of {fit_volts} V")
+    return np.polyfit(fit_volts, row[points], 2)[::-1]
+
+
+def settling_bench(where, form="split", worst=True, table=None, beside=None):
+    """Band and pump code as the controller stores them for N = 16 at vpre, the band's row of the oscillator table,
+    its fit and the settling run, then the same for the worst-placed band that calibration can store at this
+    corner; prints the loop bench's figures and returns the N = 16 run with the rows. beside(band, code, pool) is
+    called once the codes are known, with a pool of two workers for its decks, and its result is returned as
+    "beside"."""
     # model imports this package, so its modules are imported here
     from model import blocks, pump_table
 
@@ -347,7 +492,6 @@ def settling_bench(where, form="split", worst=True, table=None):
     if band is None:
         raise measure.MeasureError(f"no band serves N = {N} at vpre {vpre:.3f} V")
     worst_n, worst_band, worst_code, unserved = worst_stored(frequencies, table)
-    fits = blocks.table_fits(where, [band, worst_band] if worst else [band], FIT_VOLTS)
 
     print(f"# form: {form}, {FORMS[form]}")
     print("# f(vpre) by band: " + ", ".join(f"{frequencies[b] / 1e6:.0f}" for b in range(8)) + " MHz")
@@ -357,14 +501,25 @@ def settling_bench(where, form="split", worst=True, table=None):
     spice.figure("vpre_v", vpre)
     spice.figure("band", band)
 
-    # The two settling runs share nothing, so they run side by side.
     cases = {"settle": (N, band, code)}
     if worst and (worst_n, worst_band) != (N, band):
         cases["settle_worst"] = (worst_n, worst_band, worst_code)
-    with ThreadPoolExecutor(spice.workers(len(cases))) as pool:
+    with ThreadPoolExecutor(spice.workers(2)) as pool:
+        extra = beside(band, code, pool) if beside is not None else None
+        rows = blocks.band_rows(where, [chosen for _, chosen, _ in cases.values()])
+        volts = blocks.table_volts(where)
+        fits = {chosen: row_fit(volts, row) for chosen, row in rows.items()}
+        try:
+            checked = [vpre, lock_voltage(fits[band], N * FREF, vpre)]
+        except measure.MeasureError:
+            checked = [vpre]
+        load_check(where, band, checked)
+        # The two settling runs share nothing, so they run side by side.
         futures = {name: pool.submit(settling_case, where, form, n, chosen, chosen_code, fits[chosen], vpre, name)
                    for name, (n, chosen, chosen_code) in cases.items()}
         runs = {name: future.result() for name, future in futures.items()}
+        if extra is not None:
+            extra = {name: future.result() if hasattr(future, "result") else future for name, future in extra.items()}
 
     result = runs["settle"]
     if result["vlock"] is not None:
@@ -372,7 +527,7 @@ def settling_bench(where, form="split", worst=True, table=None):
     spice.figure("kvco_mhz_per_v", result["kvco"] / 1e6)
     spice.figure("pump_code", result["code"])
     report(result, "")
-    result.update(vpre=vpre, frequencies=frequencies)
+    result.update(vpre=vpre, frequencies=frequencies, rows=rows, volts=volts, beside=extra)
 
     if worst:
         if "settle_worst" not in runs:

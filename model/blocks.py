@@ -326,3 +326,63 @@ def filter_at_vpre(where, preset):
     return {"frequency": frequency[keep].tolist(),
             "re": {str(band): transimpedance[band][keep].real.tolist() for band in BANDS},
             "im": {str(band): transimpedance[band][keep].imag.tolist() for band in BANDS}}
+
+
+# LOOP BENCH
+# The loop bench's comparison needs the table rows of the bands it runs, the pump at the code in use and the PFD's
+# edge delay and minimum pulse. Each is measured here as the model bench measures it, in a shorter deck.
+PFD_LOCKED = 4
+
+
+def band_rows(where, bands, name="rows"):
+    """Rows of the oscillator table for the given bands alone, in one deck with the windows of oscillator_sweeps:
+    {band: [Hz at each of table_volts]}."""
+    volts = table_volts(where)
+    bands = list(dict.fromkeys(bands))
+    settings = [(band, v) for band in bands for v in volts]
+    windows = tuple(decks.band_window(band) * TABLE_PERIODS / decks.PERIODS for band, _ in settings)
+    frequencies = decks.BandSweep(settings, settle=TABLE_SETTLE, windows=windows).run(where, name)[0]
+    rows = np.asarray(frequencies).reshape(len(bands), len(volts))
+    for band, row in zip(bands, rows):
+        if np.any(np.diff(row) <= 0):
+            raise measure.MeasureError(f"band {band} does not speed up with vtune: {row / 1e6}")
+    return {band: row.tolist() for band, row in zip(bands, rows)}
+
+
+def pump_at(where, code):
+    """Up and down currents of one code from 0 V to vdd, on the grid of pump_curves."""
+    volts = np.round(np.arange(0.0, where.vdd + 1e-9, 0.05), 3)
+    return pump.currents(where, codes=[code], volts=volts)
+
+
+def pfd_lock_deck(where):
+    return decks.pfd_errors_deck(where, "PFD edge delay and minimum pulse", [0.0] * PFD_LOCKED, PFD_FIRST, "20p",
+                                 "pfd_lock.txt", "v(ref) v(fb) v(up) v(dn)")
+
+
+def read_pfd_lock(where):
+    """Edge delay and minimum pulse from the comparisons in lock after the first."""
+    time, wave = measure.read_table(where.folder / "pfd_lock.txt", ["ref", "fb", "up", "dn"])
+    return pfd_lock_figures(time, wave, where.vdd / 2)
+
+
+def pfd_lock_figures(time, wave, half):
+    rises = measure.crossings(time, wave["ref"], half)
+    if rises.size != PFD_LOCKED:
+        raise measure.MeasureError(f"{rises.size} ref edges seen in the PFD deck, {PFD_LOCKED} sent")
+    up_rises = measure.crossings(time, wave["up"], half)
+    dn_rises = measure.crossings(time, wave["dn"], half)
+    up_falls = measure.crossings(time, wave["up"], half, "fall")
+    delays, widths = [], []
+    for edge in rises[1:]:
+        for rising in (up_rises, dn_rises):
+            near = rising[(rising > edge - 0.5e-9) & (rising < edge + 2e-9)]
+            if near.size == 0:
+                raise measure.MeasureError(f"no up or dn pulse at the ref edge at {edge * 1e9:.2f} ns")
+            delays.append(near[0] - edge)
+        start = up_rises[(up_rises > edge - 0.5e-9) & (up_rises < edge + 2e-9)][0]
+        ends = up_falls[up_falls > start]
+        if ends.size == 0:
+            raise measure.MeasureError(f"the up pulse at {start * 1e9:.2f} ns never ends")
+        widths.append(ends[0] - start)
+    return {"edge_delay": float(np.mean(delays)), "min_pulse": float(np.median(widths))}

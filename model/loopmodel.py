@@ -725,17 +725,40 @@ def print_blocks(params):
 
 # BENCH LOOP
 
-def settling_comparison(params, settled, folder):
-    """The model on the settling run's starting step: same band, code, start error and release, its oscillator
-    fitted as the settling run's. Returns the model's errors beside the settling run's, cycle by cycle."""
-    band, code = settled["band"], settled["code"]
-    fit = np.asarray(settled["fit"])
-    volts = np.asarray(params["oscillator"]["volts"]) if "oscillator" in params else None
-    volts = np.array([0.3, 0.45, 0.65, 0.85, 1.05, 1.25, params["vdd"]]) if volts is None else volts
-    # The settling run's quadratic holds from 0.45 to 1.25 V and is kept flat outside.
-    row = np.polyval(fit[::-1], np.clip(volts, 0.45, 1.25))
-    params = dict(params, oscillator={"volts": volts.tolist(), "table": [row.tolist()] * 8})
+def comparison_params(where, settled, pfd, pump_one):
+    """Model parameters for the fixed-code comparison from the loop bench's own decks: the oscillator table's rows
+    of the bands it ran, the pump at the code in use and the PFD's edge delay and minimum pulse. Bands and codes
+    that were not measured run at zero, so a run on the wrong row or code can't lock."""
+    code = settled["code"]
+    volts = [float(level) for level in settled["volts"]]
+    rows = {int(band): [float(value) for value in row] for band, row in settled["rows"].items()}
+    if settled["band"] not in rows:
+        raise ModelError(f"no table row was measured for band {settled['band']}")
+    for band, row in rows.items():
+        if len(row) != len(volts) or not 0 <= band < 8:
+            raise ModelError(f"table row of band {band} has {len(row)} points against {len(volts)} voltages")
+    table = [rows.get(band, [0.0] * len(volts)) for band in range(8)]
+    if code not in pump_one["up"] or code not in pump_one["down"]:
+        raise ModelError(f"the pump was not measured at code {code}")
+    idle = [0.0] * len(pump_one["volts"])
+    pump = {"volts": pump_one["volts"],
+            "up": {other: pump_one["up"][code] if other == code else idle for other in range(8)},
+            "down": {other: pump_one["down"][code] if other == code else idle for other in range(8)}}
+    # Nothing reads late without the controller, so its threshold lies past half a period.
+    pfd = {"edge_delay": pfd["edge_delay"], "min_pulse": pfd["min_pulse"], "late_lag": PERIOD / 2,
+           "late_lead": PERIOD / 2, "late_delay": 1e-12}
+    # The divider's lag shifts every fb edge alike, and the comparison's start correction takes it out, so the
+    # model gets none beyond the digital side's own output delay.
+    divider = {"delay": COSIM_DELAY + 1e-12}
+    return {"run": blocks.run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
+            "models": blocks.models_lines(where), "vpre": settled["vpre"], "pump": pump, "pfd": pfd,
+            "divider": divider, "oscillator": {"volts": volts, "table": table}}
 
+
+def settling_comparison(params, settled, folder):
+    """The model on the settling run's starting step: same band, code, start error and release, with its own
+    oscillator table. Returns the model's errors beside the settling run's, cycle by cycle."""
+    band, code = settled["band"], settled["code"]
     paired, errors = np.asarray(settled["paired"]), np.asarray(settled["errors"])
     shift = ref_edge_after(settled["release"]) - paired[0]
     release = settled["release"] + shift
@@ -752,31 +775,66 @@ def settling_comparison(params, settled, folder):
         if model_paired.size == 0:
             raise ModelError("the model gave no paired edge after the release")
         start -= model_errors[0] - errors[0]
-    count = min(model_errors.size, errors.size)
-    if count < 0.9 * errors.size:
-        raise ModelError(f"the model paired {model_errors.size} edges against the settling run's {errors.size}")
+    model_errors, errors, paired = matched_errors(model_errors, errors, paired)
     model_vtune = (trace.vtune[0] - shift, trace.vtune[1])
-    return model_vtune, model_errors[:count], errors[:count], paired[:count]
+    return model_vtune, model_errors, errors, paired
+
+
+def matched_errors(model_errors, errors, paired):
+    """The two error sequences cut to a common length, which must hold nine tenths of the settling run's."""
+    count = min(len(model_errors), len(errors))
+    if count < 0.9 * len(errors) or count < 2:
+        raise ModelError(f"the model paired {len(model_errors)} edges against the settling run's {len(errors)}")
+    return np.asarray(model_errors)[:count], np.asarray(errors)[:count], np.asarray(paired)[:count]
+
+
+def model_error(model_errors, errors):
+    """Largest difference between the model's and the settling run's phase errors, in percent of the starting
+    error, and the cycle where it lies."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if model_errors.shape != errors.shape or errors.size < 2:
+        raise ModelError("the model's and the settling run's errors must be two sequences of one length")
+    if not np.all(np.isfinite(model_errors)) or not np.all(np.isfinite(errors)):
+        raise ModelError("a phase error that is not a number")
+    step = abs(errors[0])
+    if step == 0:
+        raise ModelError("the settling run started with no phase error")
+    difference = np.abs(model_errors - errors)
+    worst = int(np.argmax(difference))
+    return 100 * difference[worst] / step, worst
+
+
+def pfd_lock(where):
+    spice.run(blocks.pfd_lock_deck(where), where.folder / "pfd_lock.sp")
+    return blocks.read_pfd_lock(where)
 
 
 def bench_loop():
     from clockgen import loop
 
     where = spice.corner()
-    params = blocks.measure_blocks(where, oscillator=False, beside=lambda: loop.settling_bench(where, form="split"))
-    settled = params.pop("beside")
-    write_params(params, where.folder / "model_params.json")
+
+    def beside(band, code, pool):
+        return {"pfd": pool.submit(pfd_lock, where), "pump": pool.submit(blocks.pump_at, where, code)}
+
+    settled = loop.settling_bench(where, form="split", beside=beside)
+    params = comparison_params(where, settled, settled["beside"]["pfd"], settled["beside"]["pump"])
+    write_params(params, where.folder / "comparison_params.json")
+    pfd = params["pfd"]
+    print(f"# comparison from {params['run']}: PFD edge {pfd['edge_delay'] * 1e12:.0f} ps, minimum pulse "
+          f"{pfd['min_pulse'] * 1e12:.0f} ps, band {settled['band']} row "
+          + ", ".join(f"{f / 1e6:.0f}" for f in params["oscillator"]["table"][settled["band"]]) + " MHz at "
+          + ", ".join(f"{v:g}" for v in params["oscillator"]["volts"]) + " V")
     model_vtune, model_errors, errors, paired = settling_comparison(params, settled, where.folder)
-    step = abs(errors[0])
-    difference = np.abs(model_errors - errors)
-    worst = int(np.argmax(difference))
     np.savetxt(where.folder / "model_errors.txt", np.c_[paired, errors, model_errors],
                header="ref edge (s), settling run error (s), model error (s)")
     np.savetxt(where.folder / "model_vtune.txt", np.c_[model_vtune[0], model_vtune[1]], header="time (s), model vtune (V)")
+    percent, worst = model_error(model_errors, errors)
     print(f"# model on band {settled['band']}, code {settled['code']}, start {errors[0] * 1e9:.3f} ns "
           f"(model {model_errors[0] * 1e9:.3f} ns), {errors.size} cycles compared")
-    print(f"# largest difference {difference[worst] * 1e12:.0f} ps at cycle {worst}")
-    spice.figure("model_error_pct", 100 * difference[worst] / step)
+    print(f"# largest difference {abs(model_errors[worst] - errors[worst]) * 1e12:.0f} ps at cycle {worst}")
+    spice.figure("model_error_pct", percent)
 
 
 # CASE FILES

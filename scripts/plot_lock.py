@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -20,15 +21,23 @@ def main(run, output):
         model_time, model_vtune = np.loadtxt(run / "model_vtune.txt", unpack=True)
     except OSError as error:
         raise SystemExit(f"the loop bench left no model comparison in {run}: {error}")
-    figure_pct = next((line.split("=", 1)[1].strip() for line in (run / "command.log").read_text().splitlines()
-                       if line.startswith("model_error_pct")), "not printed")
+    try:
+        made_by = json.loads((run / "comparison_params.json").read_text())["run"]
+        log = (run / "command.log").read_text().splitlines()
+    except (OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"the loop bench left no run record in {run}: {error}")
+    commit = made_by.rsplit("commit ", 1)[-1] if "commit " in made_by else "unknown commit"
+    figure_pct = next((line.split("=", 1)[1].strip() for line in log if line.startswith("model_error_pct")), None)
+    if figure_pct is None:
+        raise SystemExit(f"the loop bench printed no model_error_pct in {run / 'command.log'}")
+    corner = run.name
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     top.plot(time * 1e6, wave["vtune"], lw=0.8, label="settling run (split form)")
     top.plot(model_time * 1e6, model_vtune, lw=0.8, ls="--", label="loop model")
     top.set_ylabel("vtune (V)")
-    top.set_title(f"Settling run and loop model at N = 16, {run.name}, schematic; model_error_pct {figure_pct}",
-                  fontsize=9)
+    top.set_title(f"Bench loop at {corner}, commit {commit}, N = 16: settling run in split form on the extracted\n"
+                  f"ring's table and loop model with its own table; model_error_pct {figure_pct}", fontsize=8)
     top.legend(fontsize=7)
     bottom.plot(paired * 1e6, errors * 1e9, ".-", ms=3, lw=0.8, label="settling run (split form)")
     bottom.plot(paired * 1e6, model_errors * 1e9, ".--", ms=2, lw=0.8, label="loop model")
