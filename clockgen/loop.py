@@ -51,39 +51,17 @@ cpump_load_up up 0 5f
 cpump_load_dn dn 0 5f
 """
 
-# BEHAVIOURAL OSCILLATOR AND DIVIDER
-# One XSPICE oscillator at the ring's frequency over N gives the fb edges directly, each as an event at its own
-# time, so the step follows the PFD's edges and not the ring. A B-source phase integrator with a tanh divider,
-# used before, left fb edges that lead ref on the coarse step's grid (250 ps steps at tt, band 4 for N = 11).
-# While hold resets the divider the control sits below the window, where the oscillator runs at exactly 50 MHz,
-# so the first fb edge after the release is where the starting phase puts it.
 BEHAVIOURAL_OSC = """
 * BEHAVIOURAL OSCILLATOR AND DIVIDER
-bcontrol control 0 v={{v(hold) > {half:g} ? -1 : min(max(v(vtune), 0), {vdd:g})}}
-afb_osc control fb_d fb_osc
-.model fb_osc d_osc(cntl_array=[{controls}] freq_array=[{frequencies}]
-+ duty_cycle=0.5 init_phase={phase:.4f} rise_delay=1e-12 fall_delay=1e-12)
-afb_dac [fb_d] [fb_raw] fb_dac
-.model fb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={half:g} t_rise=100p t_fall=100p)
+* One phase integrator gives the fb edges directly. It holds only the excess phase, so its value stays small and
+* reltol keeps it exact. It is held at zero while hold resets the divider, so the first fb edge after the release
+* is where offset puts it. The fit holds between its end points and is flat outside them.
+bphase 0 excess i={{(1-v(hold)/{vdd:g})*({a0:.6e}+{a1:.6e}*min(max(v(vtune),{low:g}),{high:g})+{a2:.6e}*pow(min(max(v(vtune),{low:g}),{high:g}),2)-{f0:.6e})*1e-9}}
+cphase excess 0 1e-9
+bdiv fb_raw 0 v={{{half:g}*(1+tanh(40*sin(2*pi*({fref:.6e}*time+v(excess)/{n}-{offset:.6f}))))}}
 xfb_drive fb_raw fb vdd 0 bench_drive
+.ic v(excess)=0
 """
-OSC_STEP = 0.02   # V between control points, a few ppm of interpolation error on the quadratic
-
-
-def oscillator_table(fit, n, vdd, fref=FREF):
-    """Control voltages and fb frequencies of the behavioural oscillator: fref from -1 V (held) and the fitted
-    f(vtune) / N from 0 V to vdd."""
-    volts = np.round(np.arange(0.0, vdd + 1e-9, OSC_STEP), 4)
-    frequencies = np.polyval(np.asarray(fit)[::-1], volts) / n
-    if np.any(frequencies <= 0):
-        raise measure.MeasureError("the fitted oscillator runs at zero or less inside 0 V to vdd")
-    return np.r_[-1.0, -0.5, volts], np.r_[fref, fref, frequencies]
-
-
-def start_phase(first_edge, fref=FREF):
-    """init_phase of the oscillator in degrees. Its output rises at phase 180, so this puts a rising edge at
-    first_edge while it runs at fref."""
-    return (180.0 - 360.0 * first_edge * fref) % 360.0
 
 
 # VTUNE LOAD
@@ -199,8 +177,10 @@ RELEASE = 90e-9 + 12e-9
 # The slowest settling run on record (ss_hot, N = 16) held its lock error floor from cycle 62 after the release.
 # With 100 cycles the 20 cycles of the lock figures begin 18 cycles after that.
 SETTLE_CYCLES = 100
-# Between the PFD's edges only the filter moves, so the step may grow to 1 ns there.
-SETTLE_MAX_STEP = 1e-9
+# The integrator's fb edge gives the solver no warning, so an edge that comes between ref's edges lands on the
+# step's grid. 100 ps kept the transient within 30 ps of a run at 20 ps (tt, band 4 for N = 11), where 250 ps
+# steps put the errors on a 250 ps grid and 1 ns steps broke the lock.
+SETTLE_MAX_STEP = 100e-12
 
 
 def bandwidth(code, kvco, n=N):
@@ -405,11 +385,10 @@ def settling_deck(where, form, band, code, fit, start_error, release, stop, n=N,
             text += vtune_load(where.netlist) + "xvtune_load vdd 0 vtune ib_ring vtune_load\n"
         else:
             text += BEHAVIOURAL_PUMP.format(**values) + "cvtune_gate vtune 0 30f\n"
-        # The first fb edge after the release lags the first ref edge by start_error.
-        controls, frequencies = oscillator_table(fit, n, vdd)
-        text += BEHAVIOURAL_OSC.format(half=vdd / 2, vdd=vdd, phase=start_phase(first_ref + start_error),
-                                       controls=" ".join(f"{v:g}" for v in controls),
-                                       frequencies=" ".join(f"{f:.7e}" for f in frequencies))
+        # Offset so that the first fb edge after the release lags the first ref edge by start_error.
+        offset = (first_ref + start_error) * FREF % 1.0
+        text += BEHAVIOURAL_OSC.format(a0=fit[0], a1=fit[1], a2=fit[2], vdd=vdd, f0=n * FREF, half=vdd / 2, fref=FREF,
+                                       n=n, offset=offset, low=FIT_VOLTS[0], high=FIT_VOLTS[-1])
         text += "cfb fb 0 10f\n"
         probes = "v(ref) v(fb) v(vtune) v(vcp)"
     text += spice.control(f"tran 10p {stop:.4e} 0 {SETTLE_MAX_STEP:.0e}", f"{name}.txt", probes)

@@ -277,22 +277,3 @@ def test_pfd_lock_figures_of_known_pulses():
     with pytest.raises(measure.MeasureError):
         blocks.pfd_lock_figures(time, wave, 0.5)
 
-
-# BEHAVIOURAL OSCILLATOR
-
-def test_oscillator_table_runs_at_the_fit_over_n_and_at_fref_while_held():
-    controls, frequencies = loop.oscillator_table(FIT, 16, 1.8)
-    assert controls[:2].tolist() == [-1.0, -0.5] and frequencies[:2].tolist() == [loop.FREF, loop.FREF]
-    at = int(np.argmin(np.abs(controls - 1.0)))
-    assert controls[at] == pytest.approx(1.0) and frequencies[at] == pytest.approx(850e6 / 16)
-    assert controls[-1] == pytest.approx(1.8) and np.all(np.diff(controls) > 0)
-    with pytest.raises(measure.MeasureError):
-        loop.oscillator_table(np.array([-100e6, 400e6, 0.0]), 16, 1.8)
-
-
-def test_start_phase_puts_the_rising_edge_at_the_time_asked():
-    # the oscillator rises at phase 180 degrees
-    for first_edge in (0.0, 5e-9, 107.3e-9):
-        phase = loop.start_phase(first_edge)
-        assert ((phase / 360 + first_edge * loop.FREF) % 1.0) == pytest.approx(0.5)
-    assert loop.start_phase(5e-9) == pytest.approx(90.0)
