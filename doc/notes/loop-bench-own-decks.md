@@ -55,9 +55,11 @@ We tried larger time steps in the settling run, and they broke it:
 - An XSPICE d_osc at the ring's frequency over N gives fb edges as events and let the step grow to 1 ns. Its
   phase does not follow a fast change of its control: a step from 50 to 100 MHz a quarter period after an edge
   moved the next edge 1.6 ns early. The pump's first pulses change the ring's frequency by about 20% within a
-  nanosecond, and model_error_pct at tt rose from 4.6 to 17.9%, so it was dropped.
+  nanosecond, and its settling run at tt gave model_error_pct 17.9% (commit a179244, with the quadratic still
+  taken up to vdd), so it was dropped.
 - A capacitor on a smooth bump of the phase near each fb edge did not shorten the step, and a PWL source with
-  corners every 100 ps around each ref edge cost more steps than a 100 ps limit and broke the lock at cycle 8.
+  corners every 100 ps around each ref edge cost twice the steps of a 100 ps limit and left the 20 ps run by
+  1.1 ns at cycle 8.
 
 The settling run therefore keeps the integrator at a 100 ps maximum step.
 
