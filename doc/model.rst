@@ -214,12 +214,12 @@ ring, where the gain falls by half over the window, and it was generated again f
      - 51.0 deg
      - 11
 
-The acceptance limits are set in the same file. A count that lies 9% below 6N needs 9.9% of upward reach from
+The acceptance limits are set in the same file. A count that lies 8% below 6N needs 8.7% of upward reach from
 vpre, and one 8% above needs 7.4% downward. The smallest reach of any band from its vpre over the three corners is
 13.3% up and 11.2% down, both on band 7 at ss_hot, where vpre (0.75 V) lies 0.30 V above the window floor and
 0.50 V below its top. The script takes the widest acceptance up to 12% that leaves a drift allowance of 3% on each
 side and still serves every N at every corner, and gives up the allowance in half percent steps where it must. The
-result is 9% below and 8% above, with the whole 3% left for drift.
+table now in rtl/pump_table.svh holds 8% below and 8% above.
 
 Results
 -------
