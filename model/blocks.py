@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -15,10 +16,17 @@ WORKERS = 3
 
 # Control voltages of the oscillator table. The last point is the supply itself, where the V-to-I saturates.
 TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
-# After each step of vtune the ring rings at a few 0.1% for about 10 ns, so each window opens 10 ns after the
-# step and holds two periods of the slowest frequency its band can reach.
-TABLE_SETTLE = 10e-9
-TABLE_PERIODS = 2
+# The table deck sets vtune once for each level and runs every band there, in serpentine order, so that most
+# settings follow a band change alone. After a vtune step the ring overshoots and then creeps back over tens of
+# ns through the tuning mirror, while after a band change it settles within a few periods.
+LEVEL_SETTLE = 25e-9
+BAND_SETTLE = 3e-9
+# Each window holds whole periods of the four phases from their first rising edge in it, at least one and a
+# quarter periods of the slowest frequency the band can reach, and never less than the shortest window of the
+# earlier two-period windows, 5.6 ns for band 7.
+TABLE_PHASES = ("p0", "p90", "p180", "p270")
+WINDOW_PERIODS = 1.25
+SHORTEST_WINDOW = 5.6e-9
 
 # PFD BENCH
 # Three comparisons in lock for the edge delays, then the pfdlate bench's lags and leads from its largest error
@@ -32,8 +40,11 @@ PFD_FIRST = pfdlate.FIRST
 
 FILTER_TOP = 300e6
 
+# Six clock cycles in reset, as the divider bench gives, then the release 0.55 ns after a clock edge. The first
+# and second fb edges came 716.996 ps after their clock edges at tt, so the deck stops after the first.
 DIV_CLOCK = 1.25e-9
-DIV_RELEASE = 20.3e-9
+DIV_RELEASE = 1e-9 + 6 * DIV_CLOCK + 0.55e-9
+DIV_STOP = DIV_RELEASE + 18.5 * DIV_CLOCK
 
 
 def run_name(where):
@@ -64,16 +75,86 @@ def table_volts(where):
     return [*TABLE_VOLTS, where.vdd]
 
 
-def oscillator_sweeps(where):
-    """The loaded-ring sweep split into three decks of whole bands."""
+def whole_periods(edges, start, stop):
+    """Mean frequency over the whole periods inside a window, from each phase's rising edges (a list of arrays):
+    every phase with two edges or more in the window gives its periods from its first to its last edge."""
+    periods, span = 0, 0.0
+    for phase in edges:
+        phase = np.asarray(phase, dtype=float)
+        inside = phase[(phase >= start) & (phase <= stop)]
+        if inside.size >= 2:
+            periods += inside.size - 1
+            span += inside[-1] - inside[0]
+    if periods == 0 or not span > 0:
+        raise measure.MeasureError(f"no phase holds a whole period between {start:g} s and {stop:g} s")
+    return periods / span
+
+
+def table_window(band):
+    return max(SHORTEST_WINDOW, decks.band_window(band, WINDOW_PERIODS))
+
+
+class TableSweep(decks.BandSweep):
+    """The loaded ring through settings that each have a settle time and a window of their own. roles names each
+    setting: a table point, or a count at vpre."""
+
+    def __init__(self, settings, settles, roles):
+        super().__init__(settings, windows=tuple(table_window(band) for band, _ in settings), probes=TABLE_PHASES)
+        self.settles, self.roles = tuple(settles), tuple(roles)
+        if not len(self.settles) == len(self.roles) == len(settings):
+            raise measure.MeasureError("every setting of the table deck needs a settle time and a role")
+
+    def times(self, index):
+        begin = self.start + sum(self.settles[:index]) + sum(self.windows[:index])
+        return begin, begin + self.settles[index], begin + self.settles[index] + self.windows[index]
+
+    def run(self, where, name="table"):
+        time, wave = spice.simulate(where, self.deck(where, name), name, [*self.probes, "ivdd"])
+        edges = [measure.crossings(time, wave[phase], where.vdd / 2) for phase in self.probes]
+        frequencies = [whole_periods(edges, *self.times(index)[1:]) for index in range(len(self.settings))]
+        return np.array(frequencies), time, wave
+
+
+def table_sweep(where, bands, vpre=None):
+    """Every band of bands at every table voltage, and at vpre when it is given, one vtune level at a time from
+    the lowest. The first level is set before the ring starts, so its first setting needs no settle time."""
+    levels = [(volts, "table") for volts in table_volts(where)]
+    if vpre is not None:
+        levels.append((vpre, "vpre"))
+    levels.sort(key=lambda level: level[0])
+    bands = sorted(dict.fromkeys(bands))
+    settings, settles, roles = [], [], []
+    for number, (volts, role) in enumerate(levels):
+        for position, band in enumerate(bands if number % 2 == 0 else bands[::-1]):
+            settings.append((band, volts))
+            roles.append(role)
+            settles.append(0.0 if not settings[:-1] else LEVEL_SETTLE if position == 0 else BAND_SETTLE)
+    return TableSweep(settings, settles, roles)
+
+
+def oscillator_table(where, sweep, frequencies):
+    """{"volts", "table"} of the model and each band's frequency at vpre where the sweep holds it."""
     volts = table_volts(where)
-    groups = [(0, 1, 2), (3, 4, 5), (6, 7)]
-    sweeps = []
-    for index, group in enumerate(groups):
-        settings = [(band, v) for band in group for v in volts]
-        windows = tuple(decks.band_window(band) * TABLE_PERIODS / decks.PERIODS for band, _ in settings)
-        sweeps.append((f"table{index}", decks.BandSweep(settings, settle=TABLE_SETTLE, windows=windows), group))
-    return sweeps
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (len(sweep.settings),):
+        raise measure.MeasureError(f"{frequencies.size} frequencies for {len(sweep.settings)} settings of the table")
+    bands = sorted({band for band, _ in sweep.settings})
+    table = {band: [None] * len(volts) for band in bands}
+    at_vpre = {}
+    for (band, level), role, value in zip(sweep.settings, sweep.roles, frequencies):
+        if role == "vpre":
+            at_vpre[band] = float(value)
+            continue
+        point = int(np.argmin(np.abs(np.asarray(volts) - level)))
+        if not math.isclose(volts[point], level) or table[band][point] is not None:
+            raise measure.MeasureError(f"band {band} at {level} V is not one new point of the table")
+        table[band][point] = float(value)
+    for band, row in table.items():
+        if None in row:
+            raise measure.MeasureError(f"band {band} lacks a point of the table")
+        if np.any(np.diff(row) <= 0):
+            raise measure.MeasureError(f"band {band} does not speed up with vtune: {np.asarray(row) / 1e6}")
+    return {"volts": volts, "table": [table[band] for band in bands]}, [at_vpre[band] for band in sorted(at_vpre)]
 
 
 # PUMP CURVES AND PRESET LEVEL
@@ -197,8 +278,7 @@ def divider_deck(where):
     text += decks.clock_source("clk", "clk", DIV_CLOCK, delay=1e-9, edge=50e-12)
     text += decks.level_source("rst_b", "rst_b", [(0, False), (DIV_RELEASE, True)], where.vdd)
     text += "xdiv vdd 0 clk 0 0 0 vdd rst_b fb div\ncfb fb 0 10f\n"
-    stop = DIV_RELEASE + 2.2 * 16 * DIV_CLOCK
-    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "divider.txt", "v(clk) v(fb)")
+    return text + spice.control(f"tran 5p {DIV_STOP:.4e} 0 20p", "divider.txt", "v(clk) v(fb)")
 
 
 def read_divider(where):
@@ -207,8 +287,8 @@ def read_divider(where):
     clocks = measure.crossings(time, wave["clk"], half)
     fb = measure.crossings(time, wave["fb"], half)
     fb = fb[fb > DIV_RELEASE]
-    if fb.size < 2:
-        raise measure.MeasureError("the divider gave fewer than two fb edges after its release")
+    if fb.size == 0:
+        raise measure.MeasureError("the divider gave no fb edge after its release")
     first = np.count_nonzero((clocks > DIV_RELEASE) & (clocks < fb[0]))
     if first != 16:
         raise measure.MeasureError(f"the first fb edge came {first} clocks after the release, not 16")
@@ -217,95 +297,73 @@ def read_divider(where):
 
 
 # FILTER
+# The stopped ring loads vtune through its V-to-I gate alone, and the responses into the eight bands' rings agreed
+# within 0.006% at every corner and drift end (parameter files of commit d8e7abc), so one ring is the load.
+LOAD_BAND = 0
+
 
 def filter_deck(where, bias):
-    """Transimpedance of lf into every band's stopped ring as the vtune load, each at the preset level."""
-    text = spice.preamble(where, "loop filter with its vtune load, every band", klu=False)
+    """Transimpedance of lf into a stopped ring as the vtune load, at the preset level."""
+    text = spice.preamble(where, "loop filter with its vtune load", klu=False)
     text += "vdd vdd 0 {vdd}\n"
     text += "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
     text += "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
     text += "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
-    probes = []
-    for band in BANDS:
-        bits = " ".join("vdd" if high else "0" for high in loop.bits3(band))
-        text += (f"vbias{band} vcp_dc{band} 0 dc {bias:.4f}\nrbias{band} vcp_dc{band} vcp{band} 1g\n"
-                 f"iin{band} 0 vcp{band} dc 0 ac 1\n"
-                 f"xlf{band} vcp{band} vc1_{band} vtune{band} 0 lf\n"
-                 f"xring{band} vdd 0 vtune{band} {bits} 0 ib_ring r0_{band} r45_{band} r90_{band} r135_{band} "
-                 f"r180_{band} r225_{band} r270_{band} r315_{band} ring\n")
-        probes.append(f"real(v(vtune{band})) imag(v(vtune{band}))")
-    return text + spice.control(f"ac dec 40 10k {FILTER_TOP:.0e}", "filter.txt", " ".join(probes))
+    bits = " ".join("vdd" if high else "0" for high in loop.bits3(LOAD_BAND))
+    text += (f"vbias vcp_dc 0 dc {bias:.4f}\nrbias vcp_dc vcp 1g\niin 0 vcp dc 0 ac 1\n"
+             "xlf vcp vc1 vtune 0 lf\n"
+             f"xring vdd 0 vtune {bits} 0 ib_ring r0 r45 r90 r135 r180 r225 r270 r315 ring\n")
+    return text + spice.control(f"ac dec 40 10k {FILTER_TOP:.0e}", "filter.txt", "real(v(vtune)) imag(v(vtune))")
 
 
 def read_filter(where):
-    names = [f"{part}{band}" for band in BANDS for part in ("re", "im")]
-    frequency, wave = measure.read_table(where.folder / "filter.txt", names)
-    return frequency, {band: wave[f"re{band}"] + 1j * wave[f"im{band}"] for band in BANDS}
+    frequency, wave = measure.read_table(where.folder / "filter.txt", ["re", "im"])
+    if frequency.size < 8 or not np.all(np.diff(frequency) > 0) or not np.all(np.isfinite(wave["re"] + wave["im"])):
+        raise measure.MeasureError("the filter response is not a rising sweep of finite values")
+    return frequency, wave["re"] + 1j * wave["im"]
 
 
 # ALL BLOCKS
 
 def measure_table(where):
     """The oscillator table alone, for the drift ends."""
-    with ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
-        futures = {name: pool.submit(sweep.run, where, name) for name, sweep, _ in oscillator_sweeps(where)}
-        results = {name: future.result()[0] for name, future in futures.items()}
+    sweep = table_sweep(where, BANDS)
+    oscillator, _ = oscillator_table(where, sweep, sweep.run(where, "table")[0])
     return {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
-            "oscillator": oscillator_table(where, results)}
+            "oscillator": oscillator}
 
 
 def table_fits(where, bands, volts):
-    """Quadratic f(vtune) through the table's points at volts for each of bands, lowest power first. Only the
-    table decks that hold these bands run, and they are the model bench's own, so a build runs each once."""
+    """Quadratic f(vtune) through the table's points at volts for each of bands, lowest power first, from a table
+    deck of these bands alone."""
     grid = np.asarray(table_volts(where))
     points = [int(np.argmin(np.abs(grid - volts_point))) for volts_point in volts]
     if not np.allclose(grid[points], volts):
         raise measure.MeasureError(f"the oscillator table has no point at some of {volts} V")
-    fits = {}
-    for name, sweep, group in oscillator_sweeps(where):
-        wanted = [band for band in dict.fromkeys(bands) if band in group]
-        if not wanted:
-            continue
-        rows = np.asarray(sweep.run(where, name)[0]).reshape(len(group), -1)
-        for band in wanted:
-            fits[band] = np.polyfit(volts, rows[group.index(band)][points], 2)[::-1]
-    return fits
-
-
-def oscillator_table(where, results):
-    volts = table_volts(where)
-    table = {}
-    for name, _, group in oscillator_sweeps(where):
-        frequencies = np.asarray(results[name]).reshape(len(group), len(volts))
-        for band, row in zip(group, frequencies):
-            if np.any(np.diff(row) <= 0):
-                raise measure.MeasureError(f"band {band} does not speed up with vtune: {row / 1e6}")
-            table[band] = row.tolist()
-    return {"volts": volts, "table": [table[band] for band in BANDS]}
+    wanted = sorted(dict.fromkeys(bands))
+    sweep = table_sweep(where, wanted)
+    oscillator, _ = oscillator_table(where, sweep, sweep.run(where, "fit_table")[0])
+    return {band: np.polyfit(volts, np.asarray(row)[points], 2)[::-1]
+            for band, row in zip(wanted, oscillator["table"])}
 
 
 def measure_blocks(where, oscillator=True, beside=None):
     """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters.
     Without the oscillator sweep, the table is left out; beside is one more job that shares the workers."""
-    # The longest decks are queued first, so that the workers finish together.
     jobs = {}
     if beside is not None:
         jobs["beside"] = beside
-    if oscillator:
-        for name, sweep, _ in oscillator_sweeps(where):
-            jobs[name] = (lambda sweep=sweep, name=name: sweep.run(where, name)[0])
     jobs.update({"pfd": lambda: spice.run(pfd_deck(where), where.folder / "pfd.sp"),
                  "pump": lambda: pump_curves(where),
-                 "preset": lambda: spice.run(preset_deck(where), where.folder / "preset.sp"),
                  "divider": lambda: spice.run(divider_deck(where), where.folder / "divider.sp")})
     with ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
-        futures = {}
-        for name, job in jobs.items():
-            futures[name] = pool.submit(job)
-            if name == "preset":
-                # The filter is measured at vpre. It is queued after the preset deck, so it never waits for a
-                # worker that the preset deck still needs.
-                futures["filter"] = pool.submit(filter_at_vpre, where, futures["preset"])
+        # The table and the filter are measured at vpre, so they are queued after the preset deck and never wait
+        # for a worker that the preset deck still needs. The table deck is the longest, so it goes first.
+        futures = {"preset": pool.submit(spice.run, preset_deck(where), where.folder / "preset.sp")}
+        if oscillator:
+            futures["table"] = pool.submit(table_at_vpre, where, futures["preset"])
+        futures.update({name: pool.submit(job) for name, job in jobs.items()})
+        futures["filter"] = pool.submit(filter_at_vpre, where, futures["preset"])
         results = {name: future.result() for name, future in futures.items()}
 
     params = {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
@@ -314,8 +372,18 @@ def measure_blocks(where, oscillator=True, beside=None):
     if beside is not None:
         params["beside"] = results["beside"]
     if oscillator:
-        params["oscillator"] = oscillator_table(where, results)
+        params["oscillator"], params["ring_at_vpre"] = results["table"]
     return params
+
+
+def table_at_vpre(where, preset):
+    """The table of every band, with each band's frequency at vpre from the same deck."""
+    preset.result()
+    sweep = table_sweep(where, BANDS, read_preset(where))
+    oscillator, at_vpre = oscillator_table(where, sweep, sweep.run(where, "table")[0])
+    if len(oscillator["table"]) != len(BANDS) or len(at_vpre) != len(BANDS):
+        raise measure.MeasureError("the table deck does not hold every band at every voltage and at vpre")
+    return oscillator, at_vpre
 
 
 def filter_at_vpre(where, preset):
@@ -323,6 +391,5 @@ def filter_at_vpre(where, preset):
     spice.run(filter_deck(where, read_preset(where)), where.folder / "filter.sp")
     frequency, transimpedance = read_filter(where)
     keep = frequency <= FILTER_TOP
-    return {"frequency": frequency[keep].tolist(),
-            "re": {str(band): transimpedance[band][keep].real.tolist() for band in BANDS},
-            "im": {str(band): transimpedance[band][keep].imag.tolist() for band in BANDS}}
+    return {"frequency": frequency[keep].tolist(), "re": transimpedance[keep].real.tolist(),
+            "im": transimpedance[keep].imag.tolist()}

@@ -32,13 +32,18 @@ OUTPUTS = {"n": (0, 4), "band": (4, 3), "pump": (7, 3), "hold": (10, 1), "div_rs
            "sw_rst_b": (13, 1), "sel": (14, 2), "div": (16, 2), "en": (18, 1), "rdata": (19, 8), "irq": (27, 1),
            "locked": (28, 1), "cal_fail": (29, 1)}
 
-# Every output of the digital side reaches ngspice this late. Icarus can't step back in time, and a shorter
-# delay than a rejected analog step ends the run with a time reversal.
-COSIM_DELAY = 100e-12
+# Every output of the digital side reaches ngspice this late. Icarus can't step back in time, and a delay
+# shorter than a rejected analog step ends the run with a time reversal, so it is kept at twice the longest step.
+COSIM_DELAY = 200e-12
 
-# The phase matters only below about 1 GHz, where this step gives 32 points a cycle or more.
+# The oscillator's pair turns once in four ring periods, so at 1 GHz this step gives 128 points a turn. Trap
+# integration runs the pair slow by about (2 pi f h / 4)^2 / 12, 0.02% here.
 MAX_STEP = 31e-12
-# Trap integration of the quadrature pair runs slow by about (2 pi f h)^2 / 12, under 0.2% at this step.
+# The relock runs take a longer step. The ring clock then moves by up to one step at each edge, 9% of the relock's
+# 1 ns bound, while the error crosses that bound at about 10 ps a reference cycle, so the settle time moves by a
+# cycle at most. Trap runs the pair 0.2% slow at 1 GHz, as the relock runs did before at 31 ps with the pair at
+# the ring's own rate.
+RELOCK_STEP = 90e-12
 
 
 class ModelError(RuntimeError):
@@ -180,7 +185,7 @@ def fscale_points(fscale):
     return " ".join(points)
 
 
-def deck(params, name, duration, fscale, netlist):
+def deck(params, name, duration, fscale, netlist, max_step=MAX_STEP):
     pfd = params["pfd"]
     fb_delay = params["divider"]["delay"] - COSIM_DELAY
     reset_delay, or_delay = 50e-12, 10e-12
@@ -260,15 +265,17 @@ cvtune_gate vtune 0 30f
 
 * OSCILLATOR
 vfscale fscale 0 pwl({scale})
-nring vtune band0 band1 band2 ring_en fscale ring ring_model
-{osc_model(params)}aring [ring] [ring_d] ring_adc
+nring vtune band0 band1 band2 ring_en fscale ring ring45 ring90 ring135 ring_model
+{osc_model(params)}aring [ring ring45 ring90 ring135] [sign0 sign45 sign90 sign135] ring_adc
 .model ring_adc adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+aring_clock [sign0 sign45 sign90 sign135] ring_d ring_xor
+.model ring_xor d_xor(rise_delay=1p fall_delay=1p)
 
 .ic v(vcp)={params['vpre']:.4f} v(vc1)={params['vpre']:.4f} v(vtune)={params['vpre']:.4f}
 .control
 pre_osdi osc.osdi
 save v(vtune) v(vcp) v(vc1)
-tran 1n {duration:.6e} 0 {MAX_STEP:.3e} uic
+tran 1n {duration:.6e} 0 {max_step:.3e} uic
 wrdata analog_full.txt v(vcp)
 linearize v(vtune) v(vcp)
 set wr_singlescale
@@ -416,10 +423,12 @@ def read_events(path, fb_delay=0.0):
 
 
 def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None, measures=(), vcp_leak=None,
-        fb_lag=None):
+        fb_lag=None, max_step=MAX_STEP):
     """Run the loop model for duration seconds in folder/name and return its Trace. fixed = dict(n, band, pump,
     release, div_release, ring_on) replaces the controller by fixed codes; measures are extra .meas lines;
-    vcp_leak and fb_lag are the logic bench's faults (see disturbances)."""
+    vcp_leak and fb_lag are the logic bench's faults (see disturbances); max_step is the solver's longest step."""
+    if not 0 < max_step <= COSIM_DELAY / 2:
+        raise ModelError(f"a step of {max_step * 1e12:.0f} ps is not under half the digital side's output delay")
     folder = Path(folder) / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -428,7 +437,7 @@ def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None,
     (folder / "models.spice").write_text(models_header(params))
     (folder / "stimulus.txt").write_text(stimulus_file(stimulus, duration))
     netlist = os.environ.get("SIGNOFF_NETLIST") or str(spice.ROOT / "spice" / "lf.spice")
-    text = disturbances(deck(params, name, duration, fscale, netlist), vcp_leak, fb_lag)
+    text = disturbances(deck(params, name, duration, fscale, netlist, max_step), vcp_leak, fb_lag)
     if measures:
         text = text.replace("wrdata analog_full.txt v(vcp)\n", "".join(line + "\n" for line in measures))
     else:
@@ -478,6 +487,13 @@ def fixed_step(params, band, code, n, start_error, release):
 
 # CONTROLLER'S VIEW OF THE RING
 
+def count_of(frequency_hz):
+    """The calibration count of a ring frequency: fb edges at N = 8 over 48 ref cycles, at most 255."""
+    if not 0 <= frequency_hz < math.inf:
+        raise ModelError(f"{frequency_hz} Hz is not a ring frequency")
+    return min(int(frequency_hz * 48 * PERIOD / 8), 255)
+
+
 def band_counts(frequencies):
     """Counts of bands in sweep order from their frequencies (Hz): fb edges at N = 8 over 48 ref cycles, stopping
     after the first band above 115, and 255 for the bands left out."""
@@ -486,10 +502,22 @@ def band_counts(frequencies):
         if stopped:
             counts.append(255)
             continue
-        count = min(int(value * 48 * PERIOD / 8), 255)
+        count = count_of(value)
         counts.append(count)
         stopped = count > 115
     return counts
+
+
+def table_count_errors(params, measured):
+    """Each band's count at vpre from the model's table against its count from the ring's own frequency at vpre
+    (measured, Hz, band 0 first): [(band, model count, ring count)] and the largest difference. Every band is
+    compared, also those that the sweep leaves out, since the table holds them all."""
+    table = params["oscillator"]["table"]
+    if len(measured) != len(table):
+        raise ModelError(f"{len(measured)} bands counted on the ring against {len(table)} in the table")
+    rows = [(band, count_of(frequency(params, band, params["vpre"])), count_of(value))
+            for band, value in enumerate(measured)]
+    return rows, max(abs(model - ring) for _, model, ring in rows)
 
 
 def sweep_counts(params):
@@ -522,9 +550,12 @@ def speed_class(params, table):
 # OPEN LOOP
 
 def filter_response(params, band):
+    """Transimpedance of lf into the ring's vtune load. Older parameter files hold one response for each band."""
     response = params["filter"]
-    return np.asarray(response["frequency"]), (np.asarray(response["re"][str(band)])
-                                               + 1j * np.asarray(response["im"][str(band)]))
+    real, imaginary = response["re"], response["im"]
+    if isinstance(real, dict):
+        real, imaginary = real[str(band)], imaginary[str(band)]
+    return np.asarray(response["frequency"]), np.asarray(real) + 1j * np.asarray(imaginary)
 
 
 def open_loop(params, band, divide, code):
@@ -587,7 +618,43 @@ class Step:
     peak_vcp: float = None
 
 
-def step_run(params, folder, name, walk, first_step, spacing, fscale=None):
+# RELOCK AND COLD START TIMES
+
+SETTLE_BOUND = 1e-9
+SETTLED_EDGES = 5     # paired edges inside the window from the settle time on
+WINDOW_EDGES = 20     # paired edges a window needs before it is judged
+
+
+def settle_after(paired, errors, release, end):
+    """The paired edge after release from which every error up to end stays within 1 ns, or None if the window
+    holds fewer than 20 paired edges or the error is still outside within its last five."""
+    paired, errors = np.asarray(paired, dtype=float), np.asarray(errors, dtype=float)
+    if paired.shape != errors.shape or not np.all(np.isfinite(errors)) or np.any(np.diff(paired) <= 0):
+        raise ModelError("paired edges and errors must be rising times with one finite error each")
+    inside = (paired > release) & (paired < end)
+    if np.count_nonzero(inside) < WINDOW_EDGES:
+        return None
+    settle = measure.settle_time(paired[inside], errors[inside], SETTLE_BOUND)
+    if settle is not None and settle > paired[inside][-SETTLED_EDGES]:
+        return None
+    return settle
+
+
+def first_change(changes, value, after, before=math.inf):
+    """Time of the first change of an output to value between after and before, None if there is none."""
+    times = [when for when, level in changes if level == value and after < when < before]
+    return times[0] if times else None
+
+
+def cold_start_time(locked, release):
+    """Time from the release of reset to the first declared lock."""
+    lock = first_change(locked, 1, release)
+    if lock is None:
+        raise ModelError("the cold start never declared lock")
+    return lock - release
+
+
+def step_run(params, folder, name, walk, first_step, spacing, fscale=None, max_step=RELOCK_STEP):
     """One cold start at walk[0], then an N step to each later entry of walk, spacing apart."""
     stimulus, release = cold_start_stimulus(walk[0])
     steps = []
@@ -599,40 +666,36 @@ def step_run(params, folder, name, walk, first_step, spacing, fscale=None):
     duration = (steps[-1].end if steps else first_step) + PERIOD
     measures = [f"meas tran peak{index} max v(vcp) from={step.write:.6e} to={step.end:.6e}"
                 for index, step in enumerate(steps)]
-    trace = run(params, stimulus, duration, folder, fscale=fscale, name=name, measures=measures)
+    trace = run(params, stimulus, duration, folder, fscale=fscale, name=name, measures=measures, max_step=max_step)
     peaks = dict(re.findall(r"^peak(\d+)\s*=\s*(\S+)", trace.extras["log"], re.M))
     paired, errors = trace.errors()
     for index, step in enumerate(steps):
-        releases = [t for t, v in trace.outputs["hold"] if v == 0 and step.write < t < step.end]
-        if not releases:
+        release = first_change(trace.outputs["hold"], 0, step.write, step.end)
+        if release is None:
             continue
-        inside = (paired > releases[0]) & (paired < step.end)
-        if np.count_nonzero(inside) < 20:
-            continue
-        step.settle = measure.settle_time(paired[inside], errors[inside], 1e-9)
-        if step.settle is not None and step.settle > paired[inside][-5]:
-            step.settle = None
-        rises = [t for t, v in trace.outputs["locked"] if v == 1 and step.write < t < step.end]
-        step.lock = rises[0] if rises else None
+        step.settle = settle_after(paired, errors, release, step.end)
+        step.lock = first_change(trace.outputs["locked"], 1, step.write, step.end)
         step.band = trace.value("band", step.end - PERIOD)
         if step.band is not None:
             step.start_error = frequency(params, step.band, params["vpre"]) / ((8 + step.after) * FREF) - 1
         if str(index) in peaks:
             step.peak_vcp = float(peaks[str(index)])
-    locked = [t for t, v in trace.outputs["locked"] if v == 1]
-    if not locked:
-        raise ModelError(f"{name}: the cold start never declared lock")
-    if steps and locked[0] > steps[0].write:
+    try:
+        cold = cold_start_time(trace.outputs["locked"], release)
+    except ModelError as error:
+        raise ModelError(f"{name}: {error}") from None
+    if steps and release + cold > steps[0].write:
         print(f"# {name}: lock came only after the first N step was written")
-    return trace, steps, locked[0] - release
+    return trace, steps, cold
 
 
 # BENCH MODEL
 
 FIRST_STEP = 18e-6
-# The slowest declared lock on record came 1.46 us after its step. A step that never settles counts its whole
-# spacing, which stays past the 2 us that relock allows.
-SPACING = 2.5e-6
+# A step that never settles counts its whole spacing, which stays past the 2 us that relock allows with five
+# reference cycles to spare for the settle test. The slowest declared lock on record came 1.46 us after its step,
+# so every step still starts from lock.
+SPACING = 2.2e-6
 RUNS = 3
 
 
@@ -646,13 +709,29 @@ def print_steps(steps):
         print(f"# {step.before} -> {step.after}: band {step.band}, {error}, {settle}, {lock}, {peak}")
 
 
+def relock_times(steps):
+    """Time from each step's write to its settle time, or to the end of its window where it never settled."""
+    if not steps:
+        raise ModelError("there is no N step to judge")
+    times = []
+    for step in steps:
+        if not step.write < step.end:
+            raise ModelError(f"step {step.before} -> {step.after} ends before it starts")
+        if step.settle is not None and not step.write < step.settle <= step.end:
+            raise ModelError(f"step {step.before} -> {step.after} settles outside its window")
+        times.append((step.settle if step.settle is not None else step.end) - step.write)
+    return times
+
+
 def relock_figures(runs):
     """Cold start of each run and relock time of every step; a step that never settles counts its whole window."""
     steps = [step for _, run_steps, _ in runs for step in run_steps]
+    times = relock_times(steps)
     for _, _, cold in runs:
+        if not cold > 0:
+            raise ModelError(f"a cold start of {cold:g} s is not a time after the release")
         spice.figure("coldstart_us", cold * 1e6)
     print_steps(steps)
-    times = [(step.settle if step.settle is not None else step.end) - step.write for step in steps]
     worst = int(np.argmax(times))
     print(f"# worst relock: n {steps[worst].before} -> {steps[worst].after}")
     spice.figure("relock_us", times[worst] * 1e6)
@@ -660,6 +739,13 @@ def relock_figures(runs):
     print(f"# longest time to declared lock: {max(locks) * 1e6:.3f} us")
     print(f"# steps: {len(steps)}, settled: {sum(step.settle is not None for step in steps)}, "
           f"locked: {sum(step.lock is not None for step in steps)}")
+
+
+def table_check(params):
+    rows, worst = table_count_errors(params, params["ring_at_vpre"])
+    print(f"# counts at vpre {params['vpre']:.3f} V, band: from the table, from the ring")
+    print("# " + ", ".join(f"{band}: {model}, {ring}" for band, model, ring in rows))
+    spice.figure("table_count_error", worst)
 
 
 def margin_figures(params, table):
@@ -690,6 +776,7 @@ def bench_model():
     print(f"# parameters from {params['run']}, written to model_params.json")
     print_blocks(params)
     print(f"# block benches took {(time.time() - started) / 60:.1f} min")
+    table_check(params)
     # The case files need the parameters alone, and a relock run on a table made from other parameters would
     # judge nothing.
     if float(os.environ.get("SIGNOFF_PARAMS_ONLY", "0")):

@@ -8,10 +8,10 @@
    vt < v3 ? `SEGMENT(a2, a3, v2, v3) : vt < v4 ? `SEGMENT(a3, a4, v3, v4) : \
    vt < v5 ? `SEGMENT(a4, a5, v4, v5) : `SEGMENT(a5, a6, v5, v6))
 
-module osc(vtune, band0, band1, band2, en, fscale, out);
+module osc(vtune, band0, band1, band2, en, fscale, out, out45, out90, out135);
   input vtune, band0, band1, band2, en, fscale;
-  output out;
-  electrical vtune, band0, band1, band2, en, fscale, out;
+  output out, out45, out90, out135;
+  electrical vtune, band0, band1, band2, en, fscale, out, out45, out90, out135;
   electrical x, y;
 
   // TUNING TABLE
@@ -80,6 +80,12 @@ module osc(vtune, band0, band1, band2, en, fscale, out);
   parameter real f7_6 = 0;
 
   parameter real rate = 0.5e9;  // amplitude and stop time constant, 2 ns
+  // The pair turns once in four ring periods. Its four outputs change sign every 45 degrees, so the exclusive or
+  // of their signs is the ring clock, and the solver's step can be four times longer for the same accuracy.
+  parameter real turns = 4;
+  // Rest point while disabled, in the middle of a sector where every output is negative
+  parameter real rest_x = -0.382683;
+  parameter real rest_y = -0.923880;
 
   real vt, f, w, e, r2, k, kick;
   integer band;
@@ -101,15 +107,20 @@ module osc(vtune, band0, band1, band2, en, fscale, out);
 
     // STATE EQUATIONS
     // Time is counted in ns so that the state currents are of order one.
-    w = 2 * `M_PI * f * V(fscale) * 1e-9;
+    w = 2 * `M_PI * f * V(fscale) * 1e-9 / turns;
     k = rate * 1e-9;
     e = min(max(V(en), 0), 1);
     r2 = V(x) * V(x) + V(y) * V(y);
 
     // The origin is an equilibrium, so a small push near it starts the pair.
     kick = k * exp(-20 * r2);
-    I(x) <+ 1e-9 * ddt(V(x)) - e * (-w * V(y) + k * (1 - r2) * V(x)) - (1 - e) * k * (-1 - V(x));
-    I(y) <+ 1e-9 * ddt(V(y)) - e * (w * V(x) + k * (1 - r2) * V(y) + kick) + (1 - e) * k * V(y);
+    I(x) <+ 1e-9 * ddt(V(x)) - e * (-w * V(y) + k * (1 - r2) * V(x)) - (1 - e) * k * (rest_x - V(x));
+    I(y) <+ 1e-9 * ddt(V(y)) - e * (w * V(x) + k * (1 - r2) * V(y) + kick) - (1 - e) * k * (rest_y - V(y));
+
+    // OUTPUTS
     V(out) <+ V(x);
+    V(out45) <+ V(x) + V(y);
+    V(out90) <+ V(y);
+    V(out135) <+ V(y) - V(x);
   end
 endmodule

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -282,30 +283,310 @@ def test_drift_end_without_its_preset_level_fails(tmp_path, monkeypatch):
         loopmodel.write_cases(runs)
 
 
-# LOOP BENCH FROM THE TABLE DECKS
+# OSCILLATOR TABLE DECK
 
-def test_table_fits_take_the_points_of_each_band_from_its_own_deck(monkeypatch):
-    class Where:
-        vdd = 1.8
-    volts = blocks.table_volts(Where)
+class Corner:
+    vdd = 1.8
+
+    def __init__(self, folder=None):
+        self.folder = folder
+
+
+def phase_edges(frequency, start, stop, offset=0.3e-9):
+    """Rising edges of p0, p90, p180 and p270 of a ring at one frequency."""
+    period = 1 / frequency
+    return [np.arange(start + offset + quarter * period / 4, stop, period) for quarter in range(4)]
+
+
+def test_whole_periods_give_the_ring_frequency():
+    edges = phase_edges(512e6, 0, 40e-9)
+    assert blocks.whole_periods(edges, 10e-9, 16e-9) == pytest.approx(512e6, rel=1e-9)
+    assert blocks.whole_periods(edges, 10e-9, 10e-9 + 1.25 / 512e6) == pytest.approx(512e6, rel=1e-9)
+
+
+def test_whole_periods_take_the_phases_that_complete_one():
+    # a window of 1.2 periods that opens 0.15 periods before one phase's edge: that phase alone holds two edges
+    period = 1 / 300e6
+    edges = phase_edges(300e6, 0, 40e-9)
+    start = edges[0][3] + 0.6 * period
+    assert blocks.whole_periods(edges, start, start + 1.2 * period) == pytest.approx(300e6, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.whole_periods(edges, start, start + 0.2 * period)
+
+
+def test_whole_periods_fail_without_edges():
+    with pytest.raises(measure.MeasureError):
+        blocks.whole_periods([np.array([]), np.array([1e-9])], 0, 1e-8)
+
+
+def test_table_sweep_runs_each_level_once_with_every_band_in_serpentine_order():
+    sweep = blocks.table_sweep(Corner(), range(8), vpre=0.9)
+    levels = [volts for _, volts in sweep.settings]
+    assert levels == sorted(levels)
+    assert sorted(dict.fromkeys(levels)) == [0.3, 0.45, 0.65, 0.85, 0.9, 1.05, 1.25, 1.8]
+    bands = [band for band, _ in sweep.settings]
+    assert bands[:8] == list(range(8)) and bands[8:16] == list(range(7, -1, -1))
+    assert sorted(sweep.settings) == sorted({(band, volts) for band in range(8) for volts in set(levels)})
+    assert [role for (_, volts), role in zip(sweep.settings, sweep.roles) if role == "vpre"] == ["vpre"] * 8
+    assert all(volts == 0.9 for (_, volts), role in zip(sweep.settings, sweep.roles) if role == "vpre")
+    # the first setting waits for the ring's start, a level step for the tuning path, a band change briefly
+    assert sweep.settles[0] == 0
+    for index in range(1, len(sweep.settings)):
+        stepped = sweep.settings[index][1] != sweep.settings[index - 1][1]
+        assert sweep.settles[index] == (blocks.LEVEL_SETTLE if stepped else blocks.BAND_SETTLE)
+    assert sweep.times(1)[0] == pytest.approx(sweep.start + sweep.windows[0])
+    assert sweep.windows[0] == pytest.approx(1.25 / 100e6) and sweep.windows[7] == blocks.SHORTEST_WINDOW
+
+
+def table_frequency(band, volts):
+    return (300e6 + 60e6 * band) * (1 + 0.5 * volts)
+
+
+def test_oscillator_table_puts_every_setting_in_its_band_and_voltage():
+    sweep = blocks.table_sweep(Corner(), range(8), vpre=0.9)
+    frequencies = [table_frequency(band, volts) for band, volts in sweep.settings]
+    oscillator, at_vpre = blocks.oscillator_table(Corner(), sweep, frequencies)
+    assert oscillator["volts"] == [0.3, 0.45, 0.65, 0.85, 1.05, 1.25, 1.8]
+    for band in range(8):
+        assert oscillator["table"][band] == pytest.approx([table_frequency(band, v) for v in oscillator["volts"]])
+        assert at_vpre[band] == pytest.approx(table_frequency(band, 0.9))
+
+
+def test_oscillator_table_refuses_a_band_that_slows_down_or_a_count_that_does_not_match():
+    sweep = blocks.table_sweep(Corner(), range(8))
+    frequencies = [table_frequency(band, volts) for band, volts in sweep.settings]
+    slowed = [f * (0.5 if (band, volts) == (3, 1.05) else 1) for f, (band, volts) in zip(frequencies, sweep.settings)]
+    with pytest.raises(measure.MeasureError, match="band 3"):
+        blocks.oscillator_table(Corner(), sweep, slowed)
+    with pytest.raises(measure.MeasureError):
+        blocks.oscillator_table(Corner(), sweep, frequencies[:-1])
+
+
+def test_table_fits_run_only_the_bands_asked_for(monkeypatch):
     ran = []
 
     def fake_run(sweep, where, name):
-        ran.append(name)
+        ran.append(sorted({band for band, _ in sweep.settings}))
         # band b runs at (100 b + 300) MHz + (200 + 10 b) MHz/V
         return np.array([(100 * band + 300 + (200 + 10 * band) * v) * 1e6 for band, v in sweep.settings]), None, None
 
-    monkeypatch.setattr(blocks.decks.BandSweep, "run", fake_run)
-    fits = blocks.table_fits(Where, [6, 1, 6], (0.45, 0.65, 0.85, 1.05, 1.25))
-    assert sorted(ran) == ["table0", "table2"]
+    monkeypatch.setattr(blocks.TableSweep, "run", fake_run)
+    fits = blocks.table_fits(Corner(), [6, 1, 6], (0.45, 0.65, 0.85, 1.05, 1.25))
+    assert ran == [[1, 6]]
     assert sorted(fits) == [1, 6]
     for band in (1, 6):
         assert np.allclose(fits[band], [(100 * band + 300) * 1e6, (200 + 10 * band) * 1e6, 0], atol=1e3)
-    assert len(volts) == 7
 
 
 def test_table_fits_refuse_a_voltage_off_the_table():
-    class Where:
-        vdd = 1.8
     with pytest.raises(measure.MeasureError):
-        blocks.table_fits(Where, [0], (0.45, 0.7))
+        blocks.table_fits(Corner(), [0], (0.45, 0.7))
+
+
+# TABLE AGAINST THE RING AT VPRE
+
+def test_counts_of_ring_frequencies():
+    assert loopmodel.count_of(400e6) == 48 and loopmodel.count_of(800e6) == 96
+    assert loopmodel.count_of(799e6) == 95 and loopmodel.count_of(3e9) == 255
+    for garbled in (-1.0, math.nan, math.inf):
+        with pytest.raises(loopmodel.ModelError):
+            loopmodel.count_of(garbled)
+
+
+def test_table_count_errors_take_the_largest_difference_in_either_order():
+    params = params_with(linear_table([400e6 + 50e6 * band for band in range(8)]), vpre=0.85)
+    model = [loopmodel.count_of(400e6 + 50e6 * band) for band in range(8)]
+    ring = [400e6 + 50e6 * band for band in range(8)]
+    assert loopmodel.table_count_errors(params, ring)[1] == 0
+    for high, low in ((2, 6), (6, 2)):
+        shifted = list(ring)
+        shifted[high] += 3 * 50e6 / 6     # three counts up
+        shifted[low] -= 2 * 50e6 / 6      # two counts down
+        rows, worst = loopmodel.table_count_errors(params, shifted)
+        assert worst == 3
+        assert rows[high] == (high, model[high], model[high] + 3) and rows[low][2] == model[low] - 2
+
+
+def test_table_count_errors_see_two_bands_swapped():
+    params = params_with(linear_table([400e6 + 50e6 * band for band in range(8)]), vpre=0.85)
+    ring = [400e6 + 50e6 * band for band in range(8)]
+    ring[2], ring[5] = ring[5], ring[2]
+    assert loopmodel.table_count_errors(params, ring)[1] == 18
+
+
+def test_table_count_errors_refuse_a_short_or_garbled_count():
+    params = params_with(linear_table([400e6] * 8))
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.table_count_errors(params, [400e6] * 7)
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.table_count_errors(params, [400e6] * 7 + [math.nan])
+
+
+# RELOCK AND COLD START TIMES
+
+def decaying_errors(start_error, cycles=60, release=1e-6):
+    """Paired edges every reference period from the release, the error falling by e every ten cycles."""
+    paired = release + loopmodel.PERIOD * (1 + np.arange(cycles))
+    return paired, start_error * np.exp(-np.arange(cycles) / 10)
+
+
+def test_settle_after_finds_the_first_edge_within_1_ns_for_either_sign():
+    # 4 ns e^(-k/10) is within 1 ns from k = 14 on (10 ln 4 = 13.9); a 2 ns bound would give k = 7
+    for sign in (1, -1):
+        paired, errors = decaying_errors(sign * 4e-9)
+        assert loopmodel.settle_after(paired, errors, 1e-6, paired[-1] + 1e-9) == paired[14]
+
+
+def test_settle_after_is_none_for_a_step_that_stays_out_or_a_short_window():
+    paired, errors = decaying_errors(4e-9)
+    assert loopmodel.settle_after(paired, np.full(paired.size, 1.5e-9), 1e-6, 3e-6) is None
+    assert loopmodel.settle_after(paired, errors, 1e-6, paired[18]) is None
+    # inside only from the last three edges of the window on
+    late = np.where(np.arange(paired.size) < 37, 2e-9, 0.0)
+    assert loopmodel.settle_after(paired, late, 1e-6, paired[40]) is None
+    assert loopmodel.settle_after(paired, late, 1e-6, paired[45]) == paired[37]
+
+
+def test_settle_after_refuses_garbled_edges():
+    paired, errors = decaying_errors(4e-9)
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.settle_after(paired, errors[:-1], 1e-6, 3e-6)
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.settle_after(paired[::-1], errors, 1e-6, 3e-6)
+    garbled = errors.copy()
+    garbled[5] = math.nan
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.settle_after(paired, garbled, 1e-6, 3e-6)
+
+
+def relock_step(before, after, write, settle_after_write):
+    step = loopmodel.Step(before, after, write, write + loopmodel.SPACING)
+    step.settle = None if settle_after_write is None else write + settle_after_write
+    return step
+
+
+def figures(text, name):
+    return [float(value) for value in re.findall(rf"^{name} = (\S+)$", text, re.M)]
+
+
+def test_relock_figures_print_the_worst_step_in_either_order(capsys):
+    for times in ((0.3e-6, 0.7e-6, 0.5e-6), (0.7e-6, 0.5e-6, 0.3e-6)):
+        steps = [relock_step(8, n, 20e-6 + 3e-6 * n, time_s) for n, time_s in enumerate(times)]
+        loopmodel.relock_figures([(None, steps[:2], 11e-6), (None, steps[2:], 12.5e-6)])
+        printed = capsys.readouterr().out
+        assert figures(printed, "relock_us") == [pytest.approx(0.7)]
+        assert figures(printed, "coldstart_us") == [pytest.approx(11), pytest.approx(12.5)]
+
+
+def test_relock_figures_count_a_step_that_never_settles_as_its_whole_window(capsys):
+    steps = [relock_step(8, 0, 20e-6, 0.4e-6), relock_step(0, 3, 23e-6, None)]
+    loopmodel.relock_figures([(None, steps, 11e-6)])
+    assert figures(capsys.readouterr().out, "relock_us") == [pytest.approx(loopmodel.SPACING * 1e6)]
+    assert loopmodel.SPACING > 2e-6 + loopmodel.SETTLED_EDGES * loopmodel.PERIOD
+
+
+def test_relock_figures_refuse_garbled_steps():
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.relock_figures([(None, [], 11e-6)])
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.relock_figures([(None, [relock_step(8, 0, 20e-6, -0.1e-6)], 11e-6)])
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.relock_figures([(None, [relock_step(8, 0, 20e-6, 3e-6)], 11e-6)])
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.relock_figures([(None, [relock_step(8, 0, 20e-6, 0.5e-6)], -1e-6)])
+
+
+def test_cold_start_counts_from_the_release_to_the_first_lock():
+    locked = [(0.0, None), (0.05e-6, 0), (11.2e-6, 1), (30e-6, 0), (31e-6, 1)]
+    assert loopmodel.cold_start_time(locked, 0.05e-6) == pytest.approx(11.15e-6)
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.cold_start_time([(0.0, 0)], 0.05e-6)
+    assert loopmodel.first_change([(1.0, 1), (2.0, 0), (3.0, 1)], 1, 1.5) == 3.0
+    assert loopmodel.first_change([(1.0, 1), (2.0, 0), (3.0, 1)], 1, 1.5, 2.5) is None
+
+
+# PFD AND DIVIDER DELAYS
+
+def write_waves(path, step, stop, signals, vdd=1.8):
+    """A wrdata table of logic signals on a grid of step, each given as the times at which it toggles, starting
+    low, with ramps of two steps centred on those times."""
+    time = np.arange(0, stop, step)
+    columns = [time]
+    for toggles in signals:
+        points_t, points_v, level = [0.0], [0.0], 0.0
+        for when in sorted(toggles):
+            points_t += [when - step, when + step]
+            points_v += [level, vdd - level]
+            level = vdd - level
+        columns.append(np.interp(time, points_t, points_v))
+    np.savetxt(path, np.stack(columns, axis=1))
+
+
+def pfd_waves(path, edge=330e-12, pulse=340e-12, late_delay=190e-12, lag=0.72e-9, lead=0.62e-9):
+    ref, fb, up, dn, late = [], [], [], [], []
+    level = False
+    for index, error in enumerate(blocks.PFD_ERRORS):
+        rise = blocks.PFD_FIRST + index * blocks.PERIOD
+        ref += [rise, rise + blocks.PERIOD / 2]
+        fb += [rise + error, rise + error + blocks.PERIOD / 2]
+        up_rise, dn_rise = rise + edge, rise + error + edge
+        reset = max(up_rise, dn_rise) + pulse
+        up += [up_rise, reset]
+        dn += [dn_rise, reset]
+        flag = error > lag or -error > lead
+        if flag != level:
+            late.append(rise + blocks.PERIOD / 2 + late_delay)
+            level = flag
+    stop = blocks.PFD_FIRST + (len(blocks.PFD_ERRORS) + 0.2) * blocks.PERIOD
+    write_waves(path, 10e-12, stop, [ref, fb, up, dn, late])
+
+
+def test_read_pfd_gives_the_delays_pulse_and_thresholds_of_each_sign(tmp_path):
+    pfd_waves(tmp_path / "pfd.txt")
+    pfd = blocks.read_pfd(Corner(tmp_path))
+    assert pfd["edge_delay"] == pytest.approx(330e-12, abs=1e-12)
+    assert pfd["min_pulse"] == pytest.approx(340e-12, abs=1e-12)
+    assert pfd["late_lag"] == pytest.approx(0.725e-9, abs=1e-12)
+    assert pfd["late_lead"] == pytest.approx(0.625e-9, abs=1e-12)
+    assert pfd["late_delay"] == pytest.approx(190e-12, abs=1e-12)
+    pfd_waves(tmp_path / "pfd.txt", lag=0.62e-9, lead=0.72e-9)
+    swapped = blocks.read_pfd(Corner(tmp_path))
+    assert swapped["late_lag"] == pytest.approx(0.625e-9, abs=1e-12)
+    assert swapped["late_lead"] == pytest.approx(0.725e-9, abs=1e-12)
+
+
+def test_read_pfd_refuses_a_short_or_garbled_trace(tmp_path):
+    pfd_waves(tmp_path / "pfd.txt")
+    data = np.loadtxt(tmp_path / "pfd.txt")
+    np.savetxt(tmp_path / "pfd.txt", data[: data.shape[0] // 2])
+    with pytest.raises(measure.MeasureError):
+        blocks.read_pfd(Corner(tmp_path))
+    np.savetxt(tmp_path / "pfd.txt", data[:, :4])
+    with pytest.raises(measure.MeasureError):
+        blocks.read_pfd(Corner(tmp_path))
+    pfd_waves(tmp_path / "pfd.txt", lag=2e-9, lead=2e-9)
+    with pytest.raises(measure.MeasureError):
+        blocks.read_pfd(Corner(tmp_path))
+
+
+def divider_waves(path, count=16, delay=717e-12):
+    clocks = 1.1e-9 + blocks.DIV_CLOCK * np.arange(40)
+    toggles = sorted([*clocks, *(clocks + blocks.DIV_CLOCK / 2)])
+    after = clocks[clocks > blocks.DIV_RELEASE]
+    fb = [after[count - 1] + delay] if count else []
+    write_waves(path, 5e-12, blocks.DIV_STOP, [toggles, fb])
+
+
+def test_read_divider_gives_the_delay_after_sixteen_clocks(tmp_path):
+    divider_waves(tmp_path / "divider.txt")
+    divider = blocks.read_divider(Corner(tmp_path))
+    assert divider["delay"] == pytest.approx(717e-12, abs=1e-12) and divider["first_count"] == 16
+    divider_waves(tmp_path / "divider.txt", delay=1.1e-9)
+    assert blocks.read_divider(Corner(tmp_path))["delay"] == pytest.approx(1.1e-9, abs=1e-12)
+
+
+def test_read_divider_refuses_a_wrong_count_or_no_edge(tmp_path):
+    for count in (15, 0):
+        divider_waves(tmp_path / "divider.txt", count=count)
+        with pytest.raises(measure.MeasureError):
+            blocks.read_divider(Corner(tmp_path))
