@@ -20,13 +20,17 @@ constructs only:
 
 .. math::
 
-   \dot x = e\,(-\omega y + k(1 - r^2)x) + (1 - e)\,k(-1 - x), \qquad
-   \dot y = e\,(\omega x + k(1 - r^2)y) - (1 - e)\,k\,y
+   \dot x = e\,(-\omega y + k(1 - r^2)x) + (1 - e)\,k(x_0 - x), \qquad
+   \dot y = e\,(\omega x + k(1 - r^2)y) + (1 - e)\,k(y_0 - y)
 
 with :math:`r^2 = x^2 + y^2`, :math:`k` = 0.5 per ns, :math:`e` the ring enable and
-:math:`\omega = 2\pi f(\mathrm{band}, v_{tune}) \cdot \mathrm{fscale}`. The output is :math:`x`, and an
-adc_bridge at zero gives the ring clock. The state stays on the unit circle, so no phase grows over the run. While
-the ring is disabled the pair rests at :math:`(-1, 0)`, so it always starts from the same phase.
+:math:`\omega = 2\pi f(\mathrm{band}, v_{tune}) \cdot \mathrm{fscale} / 4`. The pair turns once in four ring
+periods. Its outputs :math:`x`, :math:`x + y`, :math:`y` and :math:`y - x` change sign every 45 degrees, and the
+exclusive or of their signs (four adc_bridges at zero and a d_xor) is the ring clock, so the solver needs a quarter
+of the points for the same accuracy. The state stays on the unit circle, so no phase grows over the run. While the
+ring is disabled the pair rests at 247.5 degrees, :math:`(x_0, y_0) = (-0.383, -0.924)`, in the middle of a sector
+where all four outputs are negative, so the clock is low and the first rising edge comes a quarter ring period
+after the enable.
 
 :math:`f(\mathrm{band}, v_{tune})` is linear between seven control voltages (0.3, 0.45, 0.65, 0.85, 1.05 and
 1.25 V and vdd) and flat outside them, from the loaded-ring sweep of ``clockgen.decks.Sweep`` at the corner. The
@@ -34,7 +38,9 @@ point at vdd is where the V-to-I saturates, so the model clips where the ring do
 scales the whole table (drift cases of the logic bench).
 
 Note that the trap method runs a sampled oscillator slow by about :math:`(\omega h)^2/12`. With the step held
-under 31 ps (40 points a cycle at 800 MHz) this is 0.2%, which moves the lock voltage by about 4 mV.
+under 31 ps (128 points a turn at 1 GHz) this is 0.02%. The model bench's relock runs take steps of up to 90 ps,
+0.2% at 1 GHz, and the ring clock then lags each sign change by up to one step, under a tenth of the relock's 1 ns
+bound.
 
 PFD and late level
 ~~~~~~~~~~~~~~~~~~
@@ -60,8 +66,9 @@ sw_rst_b only when its /1, /2 and /4 outputs are all low, and forces its output 
 the logic bench sees the tile clock's ratio and whether it runs. The tile clock goes only to the event log, never
 out to ngspice, because its changes at ring rate cost fb edges at the PFD when they were passed out beside fb.
 
-Every output of the digital side reaches ngspice 100 ps after Icarus makes it (the d_cosim delay). A shorter delay
-let ngspice reject an analog step after Icarus had moved on, which ends the run with a time reversal. Icarus gives fb
+Every output of the digital side reaches ngspice 200 ps after Icarus makes it (the d_cosim delay), twice the
+longest step. A delay of 1 ps let ngspice reject an analog step after Icarus had moved on, which ends the run with
+a time reversal. Icarus gives fb
 on the ring edge itself, and an XSPICE buffer after the digital side adds the rest of the divider bench's delay.
 With that delay inside Icarus, an fb edge that landed close to the next ring edge at its input could fail to reach
 the PFD. The event log is shifted to the times that the PFD sees.

@@ -40,9 +40,9 @@ COSIM_DELAY = 200e-12
 # integration runs the pair slow by about (2 pi f h / 4)^2 / 12, 0.02% here.
 MAX_STEP = 31e-12
 # The relock runs take a longer step. The ring clock then moves by up to one step at each edge, 9% of the relock's
-# 1 ns bound, while the error crosses that bound at about 10 ps a reference cycle, so the settle time moves by a
-# cycle at most. Trap runs the pair 0.2% slow at 1 GHz, as the relock runs did before at 31 ps with the pair at
-# the ring's own rate.
+# 1 ns bound, while the error passes that bound at 60 to 100 ps a reference cycle, so the settle time moves by
+# about one cycle. Trap runs the pair 0.2% slow at 1 GHz, as the relock runs did at 31 ps with the pair at the
+# ring's own rate.
 RELOCK_STEP = 90e-12
 
 
@@ -696,7 +696,8 @@ FIRST_STEP = 18e-6
 # reference cycles to spare for the settle test. The slowest declared lock on record came 1.46 us after its step,
 # so every step still starts from lock.
 SPACING = 2.2e-6
-RUNS = 3
+# Every run begins with a cold start of 18 us, so the 72 steps go in one run.
+RUNS = 1
 
 
 def print_steps(steps):
