@@ -18,10 +18,11 @@ WORKERS = 3
 TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
 # The table deck sets vtune once for each level and runs every band there, in serpentine order, so that most
 # settings follow a band change alone. After a vtune step of 0.15 to 0.2 V the ring's period overshoots by 3 to
-# 11%, undershoots by up to 0.6% near 10 ns and comes within 0.2% only after 25 ns, while after a band change at
-# vdd it stays within 0.12% from 2 ns on (tt, bands 3 and 4, 40 ns after each change).
+# 11%, undershoots by up to 0.6% near 10 ns and comes within 0.2% only after 25 ns (tt, bands 3 and 4, 40 ns
+# after each change). A band change that turns bit 0 off (5 to 4, 3 to 2) keeps the old frequency for about
+# 3 ns and is settled about 4.2 ns after the change, the others within 2 ns.
 LEVEL_SETTLE = 25e-9
-BAND_SETTLE = 3e-9
+BAND_SETTLE = 5e-9
 # Each window holds whole periods of the four phases from their first rising edge in it, at least one and a
 # quarter periods of the slowest frequency the band can reach, and never less than the shortest window of the
 # earlier two-period windows, 5.6 ns for band 7.
