@@ -16,13 +16,17 @@ vtune step, and the next band began with a step from vdd back to 0.3 V.
 - The step from vdd back to 0.3 V with the band change was worse. In the old decks the periods 10 to 14 ns after
   it lay 1.5 to 4.9% from the last two periods of the window, which still moved (table decks of the same run, bands
   1, 2, 4, 5 and 7), so the 0.3 V point of every band but the first in a deck was read inside that swing.
-- A band change alone at vdd left the period within 0.12% from 2 ns on.
+- A band change alone at vdd (3 to 4) left the period within 0.12% from 2 ns on.
+- The first run of the new deck, with 3 ns after each band change (model bench at tt, commit 31caeb6), showed that
+  a change turning bit 0 off is slower. After 5 to 4 the ring kept band 5's frequency for about 3 ns and settled
+  about 4.2 ns after the change, and 3 to 2 and 1 to 0 behaved alike, so band 4's points at 0.45 V, vpre, 1.05 V
+  and vdd held one period still 6% fast. The other changes settled within 2 ns.
 - The 3 ns ramp delayed the overshoot and left the ring 0.6% off at 10 ns, no better than the step.
 
 ## Fix
 
 - One deck steps vtune through the table's voltages (and vpre) from the lowest, once each, and runs every band at
-  each level in serpentine order. A level change waits 25 ns, a band change 3 ns, and the first level waits for
+  each level in serpentine order. A level change waits 25 ns, a band change 5 ns, and the first level waits for
   the ring's start (150 ns). Every point is now read within 0.2% of its settled value, against 0.65% before and
   up to 5% at the old 0.3 V points.
 - Each window holds whole periods of p0, p90, p180 and p270 from their first rising edge in it, at least 1.25
