@@ -668,25 +668,31 @@ def step_run(params, folder, name, walk, first_step, spacing, fscale=None, max_s
                 for index, step in enumerate(steps)]
     trace = run(params, stimulus, duration, folder, fscale=fscale, name=name, measures=measures, max_step=max_step)
     peaks = dict(re.findall(r"^peak(\d+)\s*=\s*(\S+)", trace.extras["log"], re.M))
-    paired, errors = trace.errors()
-    for index, step in enumerate(steps):
-        release = first_change(trace.outputs["hold"], 0, step.write, step.end)
-        if release is None:
-            continue
-        step.settle = settle_after(paired, errors, release, step.end)
-        step.lock = first_change(trace.outputs["locked"], 1, step.write, step.end)
-        step.band = trace.value("band", step.end - PERIOD)
-        if step.band is not None:
-            step.start_error = frequency(params, step.band, params["vpre"]) / ((8 + step.after) * FREF) - 1
-        if str(index) in peaks:
-            step.peak_vcp = float(peaks[str(index)])
     try:
-        cold = cold_start_time(trace.outputs["locked"], release)
+        cold = judge_steps(params, trace, steps, release, peaks)
     except ModelError as error:
         raise ModelError(f"{name}: {error}") from None
     if steps and release + cold > steps[0].write:
         print(f"# {name}: lock came only after the first N step was written")
     return trace, steps, cold
+
+
+def judge_steps(params, trace, steps, release, peaks=None):
+    """Settle and lock times, band and start error of every step from the trace, and the cold start's time from
+    the release of reset to its first declared lock."""
+    paired, errors = trace.errors()
+    for index, step in enumerate(steps):
+        hold_release = first_change(trace.outputs["hold"], 0, step.write, step.end)
+        if hold_release is None:
+            continue
+        step.settle = settle_after(paired, errors, hold_release, step.end)
+        step.lock = first_change(trace.outputs["locked"], 1, step.write, step.end)
+        step.band = trace.value("band", step.end - PERIOD)
+        if step.band is not None:
+            step.start_error = frequency(params, step.band, params["vpre"]) / ((8 + step.after) * FREF) - 1
+        if peaks and str(index) in peaks:
+            step.peak_vcp = float(peaks[str(index)])
+    return cold_start_time(trace.outputs["locked"], release)
 
 
 # BENCH MODEL

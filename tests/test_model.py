@@ -590,3 +590,44 @@ def test_read_divider_refuses_a_wrong_count_or_no_edge(tmp_path):
         divider_waves(tmp_path / "divider.txt", count=count)
         with pytest.raises(measure.MeasureError):
             blocks.read_divider(Corner(tmp_path))
+
+
+def synthetic_run(first=18e-6, spacing=2.2e-6, release=0.05e-6, cold_lock=11.05e-6):
+    """Two N steps after a cold start: hold falls four cycles after each write and the error then falls from 4 ns
+    (first step) or -3 ns (second) by e every ten cycles, so the first settles 14 cycles after its release and the
+    second 11 (10 ln 3 = 11.0)."""
+    period = loopmodel.PERIOD
+    ref = loopmodel.REF_PHASE + period * np.arange(int((first + 2 * spacing) / period))
+    steps = [loopmodel.Step(8, 0, first, first + spacing), loopmodel.Step(0, 5, first + spacing, first + 2 * spacing)]
+    error = np.zeros(ref.size)
+    hold, locked = [(0.0, 1), (release + 10 * period, 0)], [(0.0, 0), (cold_lock, 1)]
+    for step, start in zip(steps, (4e-9, -3.001e-9)):
+        hold_release = step.write + 4 * period
+        hold += [(step.write + period, 1), (hold_release, 0)]
+        after = ref > hold_release
+        error[after] = start * np.exp(-np.arange(np.count_nonzero(after)) / 10)
+        locked += [(step.write + period, 0), (hold_release + 40 * period, 1)]
+    outputs = {"hold": hold, "locked": locked, "band": [(0.0, 3)]}
+    trace = loopmodel.Trace(ref, ref + error, outputs, [], np.array([]), np.array([]), (None, None), (None, None))
+    return trace, steps, release
+
+
+def test_judge_steps_times_each_step_from_its_hold_release_and_the_cold_start_from_reset():
+    params = params_with(linear_table([400e6 + 50e6 * band for band in range(8)]))
+    trace, steps, release = synthetic_run()
+    cold = loopmodel.judge_steps(params, trace, steps, release)
+    assert cold == pytest.approx(11.05e-6 - release)
+    period = loopmodel.PERIOD
+    first_edge = [trace.ref_edges[trace.ref_edges > step.write + 4 * period][0] for step in steps]
+    assert steps[0].settle == pytest.approx(first_edge[0] + 14 * period)
+    assert steps[1].settle == pytest.approx(first_edge[1] + 11 * period)
+    assert steps[0].lock == pytest.approx(steps[0].write + 44 * period)
+    assert steps[0].band == 3 and steps[1].start_error == pytest.approx(loopmodel.frequency(params, 3, 0.85) / 650e6 - 1)
+
+
+def test_judge_steps_fails_without_a_cold_start_lock():
+    params = params_with(linear_table([400e6] * 8))
+    trace, steps, release = synthetic_run()
+    trace.outputs["locked"] = [(0.0, 0)]
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.judge_steps(params, trace, steps, release)
