@@ -112,8 +112,10 @@ Bench ``model`` measures every block at the corner before it runs the model. The
    * - Parameter
      - Fitted from
    * - f(band, vtune)
-     - Loaded-ring sweep, every band at the seven control voltages, each window opened 10 ns after the step and
-       two periods of the band's slowest frequency long
+     - One loaded-ring deck that sets each control voltage once, lowest first, and runs every band there. A
+       window opens 25 ns after a vtune step and 5 ns after a band change, and holds whole periods of p0, p90,
+       p180 and p270, at least 1.25 periods of the band's slowest frequency and at least 5.6 ns. The same deck
+       runs every band at vpre for the table check (row table_count)
    * - Pump currents
      - DC sweep of vcp with up alone and dn alone on, every code, each cp with its own bias
    * - vpre
@@ -123,9 +125,11 @@ Bench ``model`` measures every block at the corner before it runs the model. The
        and leads in turn from 0.5 to 1 ns in 50 ps steps, the errors between those that must leave late clear and
        those that must set it
    * - Divider delay
-     - Divider at N = 16 from an 800 MHz clock with real edges, checked for 16 cycles to the first fb edge
+     - Divider at N = 16 from an 800 MHz clock with real edges, six cycles in reset, checked for 16 cycles to
+       the first fb edge, where the deck stops
    * - Z_lf(s)
-     - AC run of lf into every band's stopped ring at vpre, 10 kHz to 300 MHz
+     - AC run of lf into a stopped ring at vpre, 10 kHz to 300 MHz. The eight bands' rings gave the same load
+       within 0.006%, so one is used for every band
 
 Open loop
 ---------
@@ -237,7 +241,8 @@ of ``signoff sim signoff/clockgen.toml model --at params_only=1`` at each corner
 committed pump-code table. The whole bench at ff_cold through signoff (commit 779c60c) gave the same parameters and
 the same figures. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold)
 and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart in these runs. The
-bench now spaces the steps 2.5 us apart.
+bench now runs the whole walk after one cold start, the steps 2.2 us apart, at a step of up to 90 ps (note
+"Model bench: CPU time and the table against the ring at vpre").
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +287,8 @@ bench now spaces the steps 2.5 us apart.
 
 Bench ``loop`` compares the model with the settling run on the settling run's own starting step. The settling runs
 take the band and pump code that the controller stores, run 100 reference cycles after the release, and take their
-oscillator fit from the five points of the model's table between 0.45 and 1.25 V, from the same decks as bench
-``model``. At ff_cold on the
+oscillator fit from the five points of the model's table between 0.45 and 1.25 V, from a table deck of its
+own that holds only the bands it runs. At ff_cold on the
 extracted ring (``signoff sim signoff/clockgen.toml loop --corner ff_cold`` at commit 62ae239 with the settling
 runs side by side, CLOCKGEN_DECKS=1) the settling run took band 5 with code 2 (496 MHz/V at 0.899 V) and a start of
 3.375 ns, and the model's phase error stayed within 214 ps of the settling run's, 6.4% of the step
