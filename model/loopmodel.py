@@ -698,9 +698,9 @@ def judge_steps(params, trace, steps, release, peaks=None):
 # BENCH MODEL
 
 FIRST_STEP = 18e-6
-# A step that never settles counts its whole spacing, which stays past the 2 us that relock allows with five
-# reference cycles to spare for the settle test. The slowest declared lock on record came 1.46 us after its step,
-# so every step still starts from lock.
+# A step that never settles counts its whole spacing, which stays past the 2 us that relock allows, and a step
+# that settles at 2 us still has ten reference cycles left for the five that the settle test needs. The slowest
+# declared lock on record came 1.46 us after its step, so every step still starts from lock.
 SPACING = 2.2e-6
 # Every run begins with a cold start of 18 us, so the 72 steps go in one run.
 RUNS = 1
@@ -755,24 +755,32 @@ def table_check(params):
     spice.figure("table_count_error", worst)
 
 
-def margin_figures(params, table):
+def margin_figures(params, table, pairs=None):
+    """Open loop of every N and band that serves it by the model's counts at vpre, or of the given (N, band)
+    pairs; returns the pairs printed."""
     print("# N, band, code, fc (MHz), margin (deg), lock voltage (V), Kvco (MHz/V)")
-    serving = serving_bands(params, table)
-    printed = 0
-    for divide in range(8, 17):
-        for band in serving[divide]:
-            code = pump_table.pump_code(table, params, divide, band)
-            result = open_loop(params, band, divide, code)
-            if result is None:
-                print(f"# {divide}, {band}, {code}: serves by count but can't reach {divide * 50} MHz")
-                continue
-            print(f"# {divide}, {band}, {code}, {result['fc'] / 1e6:.2f}, {result['margin']:.1f}, "
-                  f"{result['vlock']:.3f}, {result['kvco'] / 1e6:.0f}")
-            spice.figure("phase_margin_deg", result["margin"])
-            spice.figure("bandwidth_mhz", result["fc"] / 1e6)
-            printed += 1
-    if not printed:
+    stored = pairs is not None
+    if not stored:
+        serving = serving_bands(params, table)
+        pairs = [(divide, band) for divide in range(8, 17) for band in serving[divide]]
+        for divide in range(8, 17):
+            if not serving[divide]:
+                print(f"# no band serves N = {divide} by the model's count at vpre")
+    printed = []
+    for divide, band in pairs:
+        code = pump_table.pump_code(table, params, divide, band)
+        result = open_loop(params, band, divide, code)
+        if result is None:
+            print(f"# {divide}, {band}, {code}: serves by count but can't reach {divide * 50} MHz")
+            continue
+        print(f"# {divide}, {band}, {code}, {result['fc'] / 1e6:.2f}, {result['margin']:.1f}, "
+              f"{result['vlock']:.3f}, {result['kvco'] / 1e6:.0f}")
+        spice.figure("phase_margin_deg", result["margin"])
+        spice.figure("bandwidth_mhz", result["fc"] / 1e6)
+        printed.append((divide, band))
+    if not printed and not stored:
         raise ModelError("no band serves any N at this corner")
+    return printed
 
 
 def bench_model():
@@ -791,7 +799,7 @@ def bench_model():
 
     table = pump_table.read_table()
     print(f"# sweep counts at vpre: {sweep_counts(params)}, speed class {speed_class(params, table)}")
-    margin_figures(params, table)
+    judged = margin_figures(params, table)
 
     walk = step_circuit(0 if where.name.startswith("ff") else 8)
     size = math.ceil((len(walk) - 1) / RUNS)
@@ -804,6 +812,15 @@ def bench_model():
     print(f"# relock runs took {(time.time() - started) / 60:.1f} min, cold starts at n = "
           + ", ".join(str(part[0]) for part in parts))
     relock_figures(runs)
+
+    # The controller counts whole fb edges in its gate, so a band whose count at vpre lies within a fraction of a
+    # count of the acceptance limit can serve in the relock runs where the model's truncated count does not. Such
+    # pairs are judged too.
+    stored = sorted({(8 + step.after, step.band) for _, steps, _ in runs for step in steps if step.band is not None})
+    more = [pair for pair in stored if pair not in judged]
+    if more:
+        print("# pairs that the controller stored in the relock runs beside those above")
+        margin_figures(params, table, more)
 
 
 def print_blocks(params):

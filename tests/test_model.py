@@ -631,3 +631,24 @@ def test_judge_steps_fails_without_a_cold_start_lock():
     trace.outputs["locked"] = [(0.0, 0)]
     with pytest.raises(loopmodel.ModelError):
         loopmodel.judge_steps(params, trace, steps, release)
+
+
+def test_margin_figures_name_an_unserved_n_and_judge_stored_pairs(capsys):
+    frequency = np.logspace(4, 8.5, 400)
+    transimpedance = second_order(frequency)
+    params = params_with(linear_table([350e6 * 1.15 ** band for band in range(8)]))
+    params["filter"] = {"frequency": frequency.tolist(), "re": transimpedance.real.tolist(),
+                        "im": transimpedance.imag.tolist()}
+    params["pump"] = {"volts": [0.0, 1.8], "up": {c: [(c + 1) * 12e-6] * 2 for c in range(8)},
+                      "down": {c: [(c + 1) * 12e-6] * 2 for c in range(8)}}
+    table = {"below": 9, "above": 8, "speed_band": 4, "slow_max": 0, "fast_min": 255, "codes": {}}
+    counts = loopmodel.sweep_counts(params)
+    judged = loopmodel.margin_figures(params, table)
+    printed = capsys.readouterr().out
+    served = {divide for divide, _ in judged}
+    for divide in range(8, 17):
+        assert (divide in served) != (f"no band serves N = {divide} " in printed)
+    assert all(loopmodel.serves(counts[band], divide, 9, 8) for divide, band in judged)
+    assert len(figures(printed, "phase_margin_deg")) == len(judged)
+    assert loopmodel.margin_figures(params, table, [(16, 7)]) == [(16, 7)]
+    assert len(figures(capsys.readouterr().out, "bandwidth_mhz")) == 1
