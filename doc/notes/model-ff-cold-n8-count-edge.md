@@ -9,6 +9,9 @@
   itself 51.90 in the same deck. The gate counts whole fb edges, 51 or 52 depending on where the ring's phase lies
   when it opens, so the controller rejects band 0 whenever it catches 52. No other band can serve N = 8, so the
   sweep fails. We infer this from the timing, since the model's event log does not hold the counts.
+- Cold starts at N = 8 of 12 us outside signoff, on the model of the same commit: with this run's parameters at a
+  31 ps step the sweep also ended in cal_fail (9.99 us), and with the old parameters of tests/cases at the bench's
+  90 ps step it locked at 11.11 us. The miss follows the table, not the relock runs' longer step.
 - The old table read band 0 at 51.68 counts there, because its 0.85 and 1.05 V points were read in the tuning
   path's undershoot (note "Model bench: oscillator table read while the ring still settled"). The runs of commit
   fa1d6a2 caught 51 at that count and met both rows. With the table read after the ring settled, and the ring's own
