@@ -20,13 +20,17 @@ constructs only:
 
 .. math::
 
-   \dot x = e\,(-\omega y + k(1 - r^2)x) + (1 - e)\,k(-1 - x), \qquad
-   \dot y = e\,(\omega x + k(1 - r^2)y) - (1 - e)\,k\,y
+   \dot x = e\,(-\omega y + k(1 - r^2)x) + (1 - e)\,k(x_0 - x), \qquad
+   \dot y = e\,(\omega x + k(1 - r^2)y) + (1 - e)\,k(y_0 - y)
 
 with :math:`r^2 = x^2 + y^2`, :math:`k` = 0.5 per ns, :math:`e` the ring enable and
-:math:`\omega = 2\pi f(\mathrm{band}, v_{tune}) \cdot \mathrm{fscale}`. The output is :math:`x`, and an
-adc_bridge at zero gives the ring clock. The state stays on the unit circle, so no phase grows over the run. While
-the ring is disabled the pair rests at :math:`(-1, 0)`, so it always starts from the same phase.
+:math:`\omega = 2\pi f(\mathrm{band}, v_{tune}) \cdot \mathrm{fscale} / 4`. The pair turns once in four ring
+periods. Its outputs :math:`x`, :math:`x + y`, :math:`y` and :math:`y - x` change sign every 45 degrees, and the
+exclusive or of their signs (four adc_bridges at zero and a d_xor) is the ring clock, so the solver needs a quarter
+of the points for the same accuracy. The state stays on the unit circle, so no phase grows over the run. While the
+ring is disabled the pair rests at 247.5 degrees, :math:`(x_0, y_0) = (-0.383, -0.924)`, in the middle of a sector
+where all four outputs are negative, so the clock is low and the first rising edge comes a quarter ring period
+after the enable.
 
 :math:`f(\mathrm{band}, v_{tune})` is linear between seven control voltages (0.3, 0.45, 0.65, 0.85, 1.05 and
 1.25 V and vdd) and flat outside them, from the loaded-ring sweep of ``clockgen.decks.Sweep`` at the corner. The
@@ -34,7 +38,9 @@ point at vdd is where the V-to-I saturates, so the model clips where the ring do
 scales the whole table (drift cases of the logic bench).
 
 Note that the trap method runs a sampled oscillator slow by about :math:`(\omega h)^2/12`. With the step held
-under 31 ps (40 points a cycle at 800 MHz) this is 0.2%, which moves the lock voltage by about 4 mV.
+under 31 ps (128 points a turn at 1 GHz) this is 0.02%. The model bench's relock runs take steps of up to 90 ps,
+0.2% at 1 GHz, and the ring clock then lags each sign change by up to one step, under a tenth of the relock's 1 ns
+bound.
 
 PFD and late level
 ~~~~~~~~~~~~~~~~~~
@@ -60,8 +66,9 @@ sw_rst_b only when its /1, /2 and /4 outputs are all low, and forces its output 
 the logic bench sees the tile clock's ratio and whether it runs. The tile clock goes only to the event log, never
 out to ngspice, because its changes at ring rate cost fb edges at the PFD when they were passed out beside fb.
 
-Every output of the digital side reaches ngspice 100 ps after Icarus makes it (the d_cosim delay). A shorter delay
-let ngspice reject an analog step after Icarus had moved on, which ends the run with a time reversal. Icarus gives fb
+Every output of the digital side reaches ngspice 200 ps after Icarus makes it (the d_cosim delay), twice the
+longest step. A delay of 1 ps let ngspice reject an analog step after Icarus had moved on, which ends the run with
+a time reversal. Icarus gives fb
 on the ring edge itself, and an XSPICE buffer after the digital side adds the rest of the divider bench's delay.
 With that delay inside Icarus, an fb edge that landed close to the next ring edge at its input could fail to reach
 the PFD. The event log is shifted to the times that the PFD sees.
@@ -105,8 +112,10 @@ Bench ``model`` measures every block at the corner before it runs the model. The
    * - Parameter
      - Fitted from
    * - f(band, vtune)
-     - Loaded-ring sweep, every band at the seven control voltages, each window opened 10 ns after the step and
-       two periods of the band's slowest frequency long
+     - One loaded-ring deck that sets each control voltage once, lowest first, and runs every band there. A
+       window opens 25 ns after a vtune step and 5 ns after a band change, and holds whole periods of p0, p90,
+       p180 and p270, at least 1.25 periods of the band's slowest frequency and at least 5.6 ns. The same deck
+       runs every band at vpre for the table check (row table_count)
    * - Pump currents
      - DC sweep of vcp with up alone and dn alone on, every code, each cp with its own bias
    * - vpre
@@ -116,9 +125,11 @@ Bench ``model`` measures every block at the corner before it runs the model. The
        and leads in turn from 0.5 to 1 ns in 50 ps steps, the errors between those that must leave late clear and
        those that must set it
    * - Divider delay
-     - Divider at N = 16 from an 800 MHz clock with real edges, checked for 16 cycles to the first fb edge
+     - Divider at N = 16 from an 800 MHz clock with real edges, six cycles in reset, checked for 16 cycles to
+       the first fb edge, where the deck stops
    * - Z_lf(s)
-     - AC run of lf into every band's stopped ring at vpre, 10 kHz to 300 MHz
+     - AC run of lf into a stopped ring at vpre, 10 kHz to 300 MHz. The eight bands' rings gave the same load
+       within 0.006%, so one is used for every band
 
 Open loop
 ---------
@@ -230,7 +241,8 @@ of ``signoff sim signoff/clockgen.toml model --at params_only=1`` at each corner
 committed pump-code table. The whole bench at ff_cold through signoff (commit 779c60c) gave the same parameters and
 the same figures. The relock runs start with a cold start at n = 8, 7 and 5 (n = 0, 3 and 2 at ff_cold)
 and then take the 72 ordered N steps as one closed walk split over three runs, 3.5 us apart in these runs. The
-bench now spaces the steps 2.5 us apart.
+bench now runs the whole walk after one cold start, the steps 2.2 us apart, at a step of up to 90 ps (note
+"Model bench: CPU time and the table against the ring at vpre").
 
 .. list-table::
    :header-rows: 1
@@ -275,8 +287,8 @@ bench now spaces the steps 2.5 us apart.
 
 Bench ``loop`` compares the model with the settling run on the settling run's own starting step. The settling runs
 take the band and pump code that the controller stores, run 100 reference cycles after the release, and take their
-oscillator fit from the five points of the model's table between 0.45 and 1.25 V, from the same decks as bench
-``model``. At ff_cold on the
+oscillator fit from the five points of the model's table between 0.45 and 1.25 V, from a table deck of its
+own that holds only the bands it runs. At ff_cold on the
 extracted ring (``signoff sim signoff/clockgen.toml loop --corner ff_cold`` at commit 62ae239 with the settling
 runs side by side, CLOCKGEN_DECKS=1) the settling run took band 5 with code 2 (496 MHz/V at 0.899 V) and a start of
 3.375 ns, and the model's phase error stayed within 214 ps of the settling run's, 6.4% of the step
