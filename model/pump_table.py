@@ -115,10 +115,27 @@ def reach(params, band):
     return top / centre - 1, 1 - floor / centre
 
 
+def gate_counts(params, band):
+    """The two counts that the sweep's gate can catch for a band at vpre. It counts whole fb edges, so a band of
+    x counts reads floor(x) or floor(x) + 1, by where the ring's phase lies when the gate opens."""
+    count = loopmodel.frequency(params, band, params["vpre"]) * 48 * loopmodel.PERIOD / 8
+    return math.floor(count), math.floor(count) + 1
+
+
+def firmly_served(params, table):
+    """Whether every N has a band, among those the sweep counts, that serves it at either count its gate can
+    catch."""
+    swept = [band for band, count in enumerate(loopmodel.sweep_counts(params)) if count != 255]
+    return all(any(all(loopmodel.serves(count, divide, table["below"], table["above"])
+                       for count in gate_counts(params, band)) for band in swept)
+               for divide in DIVIDES)
+
+
 def acceptance(corners):
     """The widest acceptance, at most 12% on each side, that leaves every band at every corner a drift allowance
-    beyond what its worst accepted count needs on the side of its target, and still serves every N. The allowance
-    starts at DRIFT and is given up in half percent steps until every N is served."""
+    beyond what its worst accepted count needs on the side of its target, and still serves every N at either count
+    of the sweep's gate. The allowance starts at DRIFT and is given up in half percent steps until every N is
+    served."""
     up = min(reach(params, band)[0] for params in corners.values() for band in range(8))
     down = min(reach(params, band)[1] for params in corners.values() for band in range(8))
     for step in range(int(DRIFT * 200), -1, -1):
@@ -127,7 +144,7 @@ def acceptance(corners):
         below = min(12, math.floor(100 * (1 - 1 / (1 + up - drift))))
         above = min(12, math.floor(100 * (1 / (1 - down + drift) - 1)))
         table = {"below": below, "above": above}
-        if all(bands for params in corners.values() for bands in loopmodel.serving_bands(params, table).values()):
+        if all(firmly_served(params, table) for params in corners.values()):
             return below, above, up, down, drift
     return 12, 12, up, down, None
 

@@ -3,7 +3,7 @@ localparam int SPEED_BAND = 4;         // band whose sweep count classes the rin
 localparam int SPEED_SLOW_MAX = 0;     // count at or below which the class is slow (0)
 localparam int SPEED_FAST_MIN = 255;   // count at or above which the class is fast (2); otherwise typical (1)
 localparam int ACCEPT_BELOW_PCT = 8;  // a band serves N when its count lies at most this far below 6N ...
-localparam int ACCEPT_ABOVE_PCT = 8;  // ... or at most this far above 6N
+localparam int ACCEPT_ABOVE_PCT = 9;  // ... or at most this far above 6N
 
 function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3:0] n, input logic [2:0] band);
   logic [2:0] code;
@@ -29,6 +29,7 @@ function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3
     {2'd0, 4'd5, 3'd6}: code = 3'd3;
     {2'd0, 4'd6, 3'd4}: code = 3'd2;
     {2'd0, 4'd6, 3'd5}: code = 3'd3;
+    {2'd0, 4'd6, 3'd6}: code = 3'd2;
     {2'd0, 4'd6, 3'd7}: code = 3'd3;
     {2'd0, 4'd7, 3'd4}: code = 3'd2;
     {2'd0, 4'd7, 3'd5}: code = 3'd2;
@@ -58,6 +59,7 @@ function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3
     {2'd1, 4'd5, 3'd6}: code = 3'd3;
     {2'd1, 4'd6, 3'd4}: code = 3'd2;
     {2'd1, 4'd6, 3'd5}: code = 3'd3;
+    {2'd1, 4'd6, 3'd6}: code = 3'd2;
     {2'd1, 4'd6, 3'd7}: code = 3'd3;
     {2'd1, 4'd7, 3'd4}: code = 3'd2;
     {2'd1, 4'd7, 3'd5}: code = 3'd2;
@@ -87,6 +89,7 @@ function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3
     {2'd2, 4'd5, 3'd6}: code = 3'd3;
     {2'd2, 4'd6, 3'd4}: code = 3'd2;
     {2'd2, 4'd6, 3'd5}: code = 3'd3;
+    {2'd2, 4'd6, 3'd6}: code = 3'd2;
     {2'd2, 4'd6, 3'd7}: code = 3'd3;
     {2'd2, 4'd7, 3'd4}: code = 3'd2;
     {2'd2, 4'd7, 3'd5}: code = 3'd2;

@@ -652,3 +652,26 @@ def test_margin_figures_name_an_unserved_n_and_judge_stored_pairs(capsys):
     assert len(figures(printed, "phase_margin_deg")) == len(judged)
     assert loopmodel.margin_figures(params, table, [(16, 7)]) == [(16, 7)]
     assert len(figures(capsys.readouterr().out, "bandwidth_mhz")) == 1
+
+
+# ACCEPTANCE AT EITHER GATE COUNT
+
+def count_table(counts):
+    """Bands whose sweep count at vpre is exactly the given count before truncation."""
+    return params_with(linear_table([count * 8 / (48 * loopmodel.PERIOD) for count in counts]))
+
+
+def test_gate_counts_are_the_two_whole_counts_around_the_band():
+    params = count_table([51.9, 60.5])
+    assert pump_table.gate_counts(params, 0) == (51, 52)
+    assert pump_table.gate_counts(params, 1) == (60, 61)
+
+
+def test_a_band_must_serve_at_both_gate_counts():
+    # band 0 alone serves N = 8 from above: 52 lies 8.3% above 48
+    params = count_table([51.9, 60.5, 66.5, 72.5, 78.5, 84.5, 90.5, 96.5])
+    assert not pump_table.firmly_served(params, {"below": 8, "above": 8})
+    assert pump_table.firmly_served(params, {"below": 8, "above": 9})
+    low = count_table([45.2, 53.5, 60.5, 66.5, 72.5, 78.5, 84.5, 92.5])
+    assert not pump_table.firmly_served(low, {"below": 6, "above": 9})
+    assert pump_table.firmly_served(low, {"below": 7, "above": 9})
