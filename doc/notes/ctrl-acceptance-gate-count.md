@@ -13,3 +13,6 @@
   (fc 2.87 to 3.61 MHz and at least 51.7 deg over the ten pairs there, model).
 - The proper fix is the reach-based acceptance that the architecture plans for review D14, with a V-to-I flat in
   temperature. The reach margin row stays on the pending list until then.
+- The model bench at ff_cold on commit 17a26f0 (model fitted to the schematic blocks and the extracted ring) then
+  gave coldstart_us 11.12 and relock_us 0.56, phase margin 51.1 to 53.3 deg and bandwidth 2.95 to 3.86 MHz, in
+  10.0 CPU-minutes.
