@@ -1,12 +1,8 @@
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from clockgen import loop, measure, spice  # noqa: E402
+from clockgen import loop, measure, spice
 
 CODES = range(8)
 
@@ -43,34 +39,22 @@ def margin(frequency, transimpedance, icp, kvco):
     return fc, 180 + math.degrees(angle)
 
 
-def main():
-    where = spice.corner()
-    point = loop.lock_point(where, loop.N)
-    band, vlock, kvco = point["band"], point["vlock"], point["kvco"]
-    print(f"# band {band} for N = 16 chosen at vpre {point['vpre']:.3f} V, lock voltage {vlock:.4f} V, "
-          f"Kvco there {kvco / 1e6:.1f} MHz/V")
-    spice.figure("kvco_mhz_per_v", kvco / 1e6)
-
+def filter_figures(where, band, vlock, kvco):
+    """Zero, poles and the margin of every pump code from the filter's AC run at the lock point, in print order.
+    The code table only holds codes whose bandwidth lies in 2 to 5 MHz, so those are the ones judged."""
     frequency, columns = spice.simulate(where, filter_deck(where, band, vlock), "filter", ["re", "im"])
     transimpedance = columns["re"] + 1j * columns["im"]
     zero, pole2, pole3 = measure.filter_roots(frequency, transimpedance)
-    spice.figure("zero_mhz", zero / 1e6)
-    spice.figure("pole2_mhz", pole2 / 1e6)
-    spice.figure("pole3_mhz", pole3 / 1e6)
-
-    # The code table only holds codes whose bandwidth lies in 2 to 5 MHz, so those are the ones judged.
+    figures = {"zero_mhz": zero / 1e6, "pole2_mhz": pole2 / 1e6, "pole3_mhz": pole3 / 1e6}
     serving = []
     for code in CODES:
         fc, phase_margin = margin(frequency, transimpedance, (code + 1) * 12e-6, kvco)
-        spice.figure(f"fc_code{code}_mhz", fc / 1e6)
-        spice.figure(f"margin_code{code}_deg", phase_margin)
+        figures[f"fc_code{code}_mhz"] = fc / 1e6
+        figures[f"margin_code{code}_deg"] = phase_margin
         if 2e6 <= fc <= 5e6:
             serving.append(phase_margin)
     if not serving:
         raise measure.MeasureError("no pump code puts the bandwidth inside 2 to 5 MHz at this Kvco")
-    spice.figure("serving_codes", len(serving))
-    spice.figure("margin_deg", min(serving))
-
-
-if __name__ == "__main__":
-    main()
+    figures["serving_codes"] = len(serving)
+    figures["margin_deg"] = min(serving)
+    return figures

@@ -163,6 +163,9 @@ def fit_oscillator(where, band, target=N * FREF, near=0.85):
 # every window of the lock point opens only after it has settled to within 0.01%.
 RING_SETTLED = 150e-9
 REFINE_STEP = 0.015
+# A band change in the running ring settled to within 0.05% in 8 ns in the band sweep.
+REFINE_LEAD = 30e-9
+SET_BY_SWEEP = ("vtune", "band0", "band1", "band2", "ring_en")
 
 
 def sweep_counts(frequencies):
@@ -201,10 +204,66 @@ def stored_codes(frequencies, n, table):
     return band, pump_table.code_for(table, speed, n, band), speed, counts
 
 
-def lock_point(where, n=N, table=None):
+def secant_estimate(vpre, step, at_vpre, at_step, target):
+    """Lock voltage by the secant through the band's frequencies at vpre and vpre + step, kept inside the window."""
+    slope = (at_step - at_vpre) / step
+    if not slope > 0:
+        raise measure.MeasureError(f"the band does not speed up with vtune: {at_vpre:g} Hz to {at_step:g} Hz")
+    return min(max(vpre + (target - at_vpre) / slope, WINDOW[0]), WINDOW[1])
+
+
+def refined_lock(volts, found, target):
+    """Lock voltage and Kvco there from two settled points (V) either side of it and their frequencies (Hz)."""
+    (low, high), (slow, fast) = volts, found
+    kvco = (fast - slow) / (high - low)
+    if not kvco > 0:
+        raise measure.MeasureError("the ring does not speed up with vtune near the lock voltage")
+    vlock = low + (target - slow) / kvco
+    if not WINDOW[0] <= vlock <= WINDOW[1]:
+        raise measure.MeasureError(f"the lock voltage {vlock:.4f} V lies outside the control window")
+    return vlock, kvco
+
+
+def row_points(estimate, volts, margin=0.05):
+    """The points of the model's table around the estimate: the nearest below estimate - margin, the nearest above
+    estimate + margin, and any between, so that the segment in use is measured wherever the lock voltage falls."""
+    volts = sorted(volts)
+    below = [v for v in volts if v <= estimate - margin]
+    above = [v for v in volts if v >= estimate + margin]
+    if not below or not above:
+        raise measure.MeasureError(f"the model's table has no point beyond {estimate:.3f} +/- {margin} V")
+    return [v for v in volts if below[-1] <= v <= above[0]]
+
+
+def ring_run(where, sweep, name, state=None, keep=None):
+    """Frequencies in a ring sweep's windows and every node at time `keep`, the end by default. With `state`, every
+    node of an earlier ring deck, the ring runs on from it with en high from the start instead of starting cold."""
+    keep = sweep.times(len(sweep.settings) - 1)[2] if keep is None else keep
+    text = sweep.deck(where, name)
+    if state is not None:
+        enable = decks.level_source("ring_en", "ring_en", [(0, False), (decks.RING_ENABLE, True)], where.vdd)
+        if text.count(enable) != 1:
+            raise spice.SimulationError("the ring sweep's deck has no single ring_en source to hold high")
+        text = text.replace(enable, decks.level_source("ring_en", "ring_en", [(0, True)], where.vdd))
+        held = {node: value for node, value in state.items() if not node.endswith("_src") and node not in SET_BY_SWEEP}
+        text = text.replace(".control\n", spice.initial_conditions(held) + ".control\n", 1)
+    # One interval from the start to keep, so that the snapshot's rows are the hand-over and the state kept.
+    text = text.replace(".endc", spice.snapshot(0.0, keep, f"{name}_state.txt") + ".endc")
+    time, wave = spice.simulate(where, text, name, ["p0", "ivdd"])
+    snapshot = where.folder / f"{name}_state.txt"
+    if state is not None:
+        spice.check_hand_over(held, spice.read_snapshot(snapshot, row=0))
+    edges = measure.crossings(time, wave["p0"], where.vdd / 2)
+    frequencies = [measure.frequency(edges, *sweep.times(index)[1:]) for index in range(len(sweep.settings))]
+    return np.array(frequencies), spice.read_snapshot(snapshot)
+
+
+def lock_point(where, n=N, table=None, row_volts=(), row_periods=2):
     """Band and pump code as the controller stores them for N, the lock voltage of the settled ring and its gain
     there. The band sweep at vpre and 0.2 V away estimates the lock voltage by a secant, and two settled points
-    15 mV either side of the estimate refine it."""
+    15 mV either side of the estimate refine it. The same deck measures the band at those of row_volts that
+    bracket the estimate, each over row_periods of the slowest frequency the band can reach, for the model's
+    oscillator row."""
     from model import pump_table
 
     table = pump_table.read_table() if table is None else table
@@ -214,7 +273,7 @@ def lock_point(where, n=N, table=None):
     bands = sorted(set(CANDIDATE_BANDS) | {table["speed_band"]})
     # Every band at vpre first, so that only the band changes between the windows that set the counts.
     settings = [(band, vpre) for band in bands] + [(band, vpre + step) for band in bands]
-    frequencies, _, _ = decks.Sweep(settings, window=10e-9, start=RING_SETTLED).run(where, "bands")
+    frequencies, state = ring_run(where, decks.Sweep(settings, window=10e-9, start=RING_SETTLED), "bands")
     at_vpre = dict(zip(bands, frequencies[:len(bands)]))
     band, code, speed, counts = stored_codes(at_vpre, n, table)
     if band is None:
@@ -222,19 +281,20 @@ def lock_point(where, n=N, table=None):
     if band == bands[0] and at_vpre[band] > target:
         raise measure.MeasureError(f"band {band} serves from above, so a band below the sweep may lie nearer")
     index = bands.index(band)
-    slope = (frequencies[len(bands) + index] - frequencies[index]) / step
-    if slope <= 0:
-        raise measure.MeasureError(f"band {band} does not speed up with vtune")
-    estimate = min(max(vpre + (target - at_vpre[band]) / slope, WINDOW[0]), WINDOW[1])
+    estimate = secant_estimate(vpre, step, frequencies[index], frequencies[len(bands) + index], target)
 
-    points = [(band, estimate - REFINE_STEP), (band, estimate + REFINE_STEP)]
-    found, _, _ = decks.Sweep(points, settle=10e-9, window=16e-9, start=RING_SETTLED).run(where, "refine")
-    kvco = (found[1] - found[0]) / (2 * REFINE_STEP)
-    if kvco <= 0:
-        raise measure.MeasureError("the ring does not speed up with vtune near the lock voltage")
-    vlock = points[0][1] + (target - found[0]) / kvco
+    refine = [estimate - REFINE_STEP, estimate + REFINE_STEP]
+    row = row_points(estimate, row_volts) if row_volts else []
+    points = [(band, volts) for volts in refine + row]
+    windows = (16e-9, 16e-9) + (decks.band_window(band, row_periods),) * len(row)
+    # The refine deck runs on from the band sweep's last state, so its first window opens REFINE_LEAD after the
+    # band change. The ring's state at the end of the upper refine point is where the settled ring starts.
+    sweep = decks.BandSweep(points, settle=10e-9, windows=windows, start=REFINE_LEAD - 10e-9)
+    found, state = ring_run(where, sweep, "refine", state, keep=sweep.times(1)[2])
+    vlock, kvco = refined_lock(refine, found[:2], target)
     return {"vpre": vpre, "band": band, "code": code, "speed": speed, "counts": counts, "frequencies": at_vpre,
-            "estimate": estimate, "vlock": vlock, "kvco": kvco}
+            "estimate": estimate, "vlock": vlock, "kvco": kvco, "row": dict(zip(row, found[2:])),
+            "ring_state": state}
 
 
 # SETTLING RUN
@@ -409,6 +469,8 @@ def report(case, prefix):
 DIVIDER_RELEASE = 1.05e-9
 HAND_OVER_LEAD = 2.5e-9
 REF_AFTER_FB = 1e-9
+# A 15 mV step of vtune from a settled ring moved its frequency to within 0.05% of the new value in 8 ns.
+SETTLED_LEAD = 20e-9
 RING_NODES = ("xoring.", "xophbuf.", "xbias.", "ib_ring", "o0", "o45", "o90", "o135", "o180", "o225", "o270", "o315",
               "p0", "p90", "p180", "p270", "pdiv")
 DRIVEN = ("vdd", "ref", "ref_in", "hold", "n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2",
@@ -418,21 +480,16 @@ INSTANCES = {"xoring.": "xdut.xring.", "xophbuf.": "xdut.xphbuf.", "xodiv.": "xd
 PORTS = ("fb", "late")
 
 
-def settled_ring(where, band, vlock):
-    """The ring at the lock voltage after its start transient: its frequency over the last 16 ns, and every node of
-    the ring, phase buffer and bias at the end."""
-    sweep = decks.Sweep([(band, vlock)], settle=0, window=16e-9, start=RING_SETTLED)
-    stop = sweep.times(0)[2]
-    text = sweep.deck(where, "settled").replace(".endc", spice.snapshot(stop - 1e-12, stop, "settled_state.txt")
-                                                + ".endc")
-    time, wave = spice.simulate(where, text, "settled", ["p0", "ivdd"])
-    edges = measure.crossings(time, wave["p0"], where.vdd / 2)
-    state = spice.read_snapshot(where.folder / "settled_state.txt")
+def settled_ring(where, band, vlock, state):
+    """The ring at the lock voltage, run on from `state` (every node of the refine deck at a point near it): its
+    frequency over 16 ns after SETTLED_LEAD, and every node of the ring, phase buffer and bias at the end."""
+    sweep = decks.Sweep([(band, vlock)], settle=SETTLED_LEAD, window=16e-9, start=0)
+    (frequency,), state = ring_run(where, sweep, "settled", state)
     keep = {node: value for node, value in state.items()
             if node.startswith(RING_NODES[:3]) or node in RING_NODES[3:]}
     if len(keep) < 100:
         raise measure.MeasureError(f"the settled ring's snapshot holds only {len(keep)} ring nodes")
-    return measure.frequency(edges, sweep.times(0)[1], stop), keep
+    return frequency, keep
 
 
 def top_level_node(node):
@@ -481,30 +538,37 @@ def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ri
     return text + spice.control(f"tran 5p {stop:.4e} 0 20p", table, probes, after)
 
 
-def snapshot_at(time, table):
-    """Control lines that write every vector at `time`. linearize refuses an interval that rounds below its step,
-    so the interval is two steps and the snapshot is its last row."""
-    return (f"let lin-tstart = {time - 2e-12:.12e}\nlet lin-tstop = {time:.12e}\nlet lin-tstep = 1e-12\n"
-            f"linearize\nset wr_vecnames\nwrdata {table} all\n")
-
-
 def start(where, band, code, vlock, ring, settled):
     """The start deck: the loop core from the settled ring, run to just past its first fb edge, with one ref edge
     after it so that the pump stays idle until then. Returns the first fb edge counted from the hand-over, the
     delay of ref from its source edge to its crossing at the PFD, the ring's frequency before the fb edge and the
     state at the hand-over."""
-    hand_over = DIVIDER_RELEASE + N / settled - HAND_OVER_LEAD
-    source_edge = DIVIDER_RELEASE + N / settled + REF_AFTER_FB
+    # The ring's phase at the start moves the first fb edge by up to two ring periods from N / settled, so the
+    # hand-over is taken HAND_OVER_LEAD before the fb edge that the deck finds.
+    predicted = DIVIDER_RELEASE + N / settled
+    source_edge = predicted + REF_AFTER_FB
     stop = source_edge + 0.5e-9
-    text = core_deck(where, "start of the ten-cycle deck", band, code, [source_edge], stop, "start.txt",
-                     "v(ref) v(fb) v(pdiv)", ring=ring, vlock=vlock,
-                     after=snapshot_at(hand_over, "start_state.txt"))
-    time, wave = spice.simulate(where, text, "start", ["ref", "fb", "pdiv"])
     half = where.vdd / 2
+    after = (f"meas tran first_fb when v(fb)={half:g} rise=1\n"
+             f"let lin-tstart = first_fb - {HAND_OVER_LEAD + 2e-12:.12e}\n"
+             f"let lin-tstop = first_fb - {HAND_OVER_LEAD:.12e}\nlet lin-tstep = 1e-12\n"
+             "linearize\nset wr_vecnames\nwrdata start_state.txt all\n")
+    text = core_deck(where, "start of the ten-cycle deck", band, code, [source_edge], stop, "start.txt",
+                     "v(ref) v(fb) v(pdiv)", ring=ring, vlock=vlock, after=after)
+    time, wave = spice.simulate(where, text, "start", ["ref", "fb", "pdiv"])
     fb = measure.crossings(time, wave["fb"], half)
     ref = measure.crossings(time, wave["ref"], half)
-    if fb.size == 0 or ref.size == 0 or fb[0] > ref[0] or fb[0] < hand_over:
-        raise measure.MeasureError("the start deck's first fb edge did not come between the hand-over and ref")
+    if fb.size == 0 or ref.size == 0 or fb[0] > ref[0] or fb[0] - HAND_OVER_LEAD < DIVIDER_RELEASE + 10e-9:
+        raise measure.MeasureError("the start deck's first fb edge did not come between the release and ref")
+    hand_over = fb[0] - HAND_OVER_LEAD
+    lines = (where.folder / "start_state.txt").read_text().splitlines()
+    try:
+        taken = float(lines[-1].split()[lines[0].split().index("time")])
+    except (IndexError, ValueError):
+        raise measure.MeasureError("the start deck's snapshot has no time column") from None
+    if abs(taken - hand_over) > 1e-12:
+        raise measure.MeasureError(f"the start deck's snapshot is at {taken * 1e9:.4f} ns, not at the hand-over "
+                                   f"{hand_over * 1e9:.4f} ns")
     frequency = measure.frequency(measure.crossings(time, wave["pdiv"], half), 5e-9, fb[0])
     state = {node: value for node, value in spice.read_snapshot(where.folder / "start_state.txt").items()
              if node not in DRIVEN and not node.endswith("_src") and not node.startswith("xref_drive.")}
@@ -552,7 +616,7 @@ def cycles_deck(where, band, code, state, first_fb, ref_delay, step, step_edge, 
     text += spice.initial_conditions(state)
     stop = ref[-1] + ref_delay + 1e-9
     return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "cycles.txt",
-                                "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk)",
+                                "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk) v(xdut.up) v(xdut.dn)",
                                 spice.snapshot(0.0, 1e-12, "cycles_start.txt"))
 
 
