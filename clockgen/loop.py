@@ -163,8 +163,6 @@ def fit_oscillator(where, band, target=N * FREF, near=0.85):
 # every window of the lock point opens only after it has settled to within 0.01%.
 RING_SETTLED = 150e-9
 REFINE_STEP = 0.015
-# A band change in the running ring settled to within 0.05% in 8 ns in the band sweep.
-REFINE_LEAD = 30e-9
 SET_BY_SWEEP = ("vtune", "band0", "band1", "band2", "ring_en")
 
 
@@ -236,9 +234,11 @@ def row_points(estimate, volts, margin=0.05):
 
 
 def ring_run(where, sweep, name, state=None, keep=None):
-    """Frequencies in a ring sweep's windows and every node at time `keep`, the end by default. With `state`, every
-    node of an earlier ring deck, the ring runs on from it with en high from the start instead of starting cold."""
-    keep = sweep.times(len(sweep.settings) - 1)[2] if keep is None else keep
+    """Frequencies in a ring sweep's windows, and every node at time `keep` when it is given. With `state`, every
+    node of an earlier ring deck, the ring runs on from it with en high from the start instead of starting cold, and
+    the snapshot is taken at the end unless `keep` says otherwise."""
+    if state is not None and keep is None:
+        keep = sweep.times(len(sweep.settings) - 1)[2]
     text = sweep.deck(where, name)
     if state is not None:
         enable = decks.level_source("ring_en", "ring_en", [(0, False), (decks.RING_ENABLE, True)], where.vdd)
@@ -248,14 +248,15 @@ def ring_run(where, sweep, name, state=None, keep=None):
         held = {node: value for node, value in state.items() if not node.endswith("_src") and node not in SET_BY_SWEEP}
         text = text.replace(".control\n", spice.initial_conditions(held) + ".control\n", 1)
     # One interval from the start to keep, so that the snapshot's rows are the hand-over and the state kept.
-    text = text.replace(".endc", spice.snapshot(0.0, keep, f"{name}_state.txt") + ".endc")
+    if keep is not None:
+        text = text.replace(".endc", spice.snapshot(0.0, keep, f"{name}_state.txt") + ".endc")
     time, wave = spice.simulate(where, text, name, ["p0", "ivdd"])
     snapshot = where.folder / f"{name}_state.txt"
     if state is not None:
         spice.check_hand_over(held, spice.read_snapshot(snapshot, row=0))
     edges = measure.crossings(time, wave["p0"], where.vdd / 2)
     frequencies = [measure.frequency(edges, *sweep.times(index)[1:]) for index in range(len(sweep.settings))]
-    return np.array(frequencies), spice.read_snapshot(snapshot)
+    return np.array(frequencies), None if keep is None else spice.read_snapshot(snapshot)
 
 
 def lock_point(where, n=N, table=None, row_volts=(), row_periods=2):
@@ -273,7 +274,7 @@ def lock_point(where, n=N, table=None, row_volts=(), row_periods=2):
     bands = sorted(set(CANDIDATE_BANDS) | {table["speed_band"]})
     # Every band at vpre first, so that only the band changes between the windows that set the counts.
     settings = [(band, vpre) for band in bands] + [(band, vpre + step) for band in bands]
-    frequencies, state = ring_run(where, decks.Sweep(settings, window=10e-9, start=RING_SETTLED), "bands")
+    frequencies, _ = ring_run(where, decks.Sweep(settings, window=10e-9, start=RING_SETTLED), "bands")
     at_vpre = dict(zip(bands, frequencies[:len(bands)]))
     band, code, speed, counts = stored_codes(at_vpre, n, table)
     if band is None:
@@ -287,10 +288,11 @@ def lock_point(where, n=N, table=None, row_volts=(), row_periods=2):
     row = row_points(estimate, row_volts) if row_volts else []
     points = [(band, volts) for volts in refine + row]
     windows = (16e-9, 16e-9) + (decks.band_window(band, row_periods),) * len(row)
-    # The refine deck runs on from the band sweep's last state, so its first window opens REFINE_LEAD after the
-    # band change. The ring's state at the end of the upper refine point is where the settled ring starts.
-    sweep = decks.BandSweep(points, settle=10e-9, windows=windows, start=REFINE_LEAD - 10e-9)
-    found, state = ring_run(where, sweep, "refine", state, keep=sweep.times(1)[2])
+    # The refine deck starts the ring afresh. Run on from the band sweep's last state, 30 ns after the change from
+    # band 7, its frequency still wandered by 0.2% within each window and Kvco read 6% low. The ring's state at the
+    # end of the upper refine point is where the settled ring starts.
+    sweep = decks.BandSweep(points, settle=10e-9, windows=windows, start=RING_SETTLED)
+    found, state = ring_run(where, sweep, "refine", keep=sweep.times(1)[2])
     vlock, kvco = refined_lock(refine, found[:2], target)
     return {"vpre": vpre, "band": band, "code": code, "speed": speed, "counts": counts, "frequencies": at_vpre,
             "estimate": estimate, "vlock": vlock, "kvco": kvco, "row": dict(zip(row, found[2:])),
