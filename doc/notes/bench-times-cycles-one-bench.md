@@ -55,3 +55,10 @@ other blocks schematic:
   instead of 41.5 ps and the vtune ripple that holds the loop there falls from 918 to 346 uV. The spur follows it,
   from -48.2 to -57.5 dBc. The spur figure therefore rests on how closely the loop starts in lock.
 - The step edge's error is 390.3 ps at tt against 367.6 ps, because the locked error before the step is smaller.
+
+## Operating point of the ten-cycle deck
+
+The same ten-cycle decks rerun by hand with a 10 ps transient give the cost of the start: at tt 37.6 s of CPU (24 s
+of subcircuit expansion, an operating point of 45 Newton iterations in 13 s), and at ff_cold 161 s (20 s of
+expansion, dynamic gmin stepping over 174 iterations in 140 s). An operating point at ff_cold that converges
+without gmin stepping would take about 2 CPU minutes off the bench there. That was not tried.
