@@ -13,9 +13,12 @@ with other runs. CPU time rises with the load, so each figure gives the load ave
 
 | Corner | Before, CPU min | After, CPU min | After, wall min |
 |---|---|---|---|
-| tt | 16.6 (commit 5241676, load 0 rising to 30) | 15.1 (commit 2ff3f6e, load 15 to 20) | 18.5 |
+| tt | 16.6 (commit 5241676, load 0 rising to 30) | 15.1 (commit afd6c94, load 15 to 20) | 18.5 |
 | ss_hot | not measured | 15.2 (commit afd6c94, load 13 to 15) | 15.5 |
 | ff_cold | 27.4 (commit a6f5cc2, load 6 to 8) | 17.6 (commit afd6c94, load 4 to 7) | 17.5 |
+
+The run at tt was made before the last edit of commit afd6c94, which only dropped a snapshot that the band sweep
+wrote and nothing read. Its decks are otherwise the commit's.
 
 Wall time of each deck at ff_cold in that run, near its CPU time at that load, in seconds: vpre 1, band sweep 99,
 refine 85, settled ring 11, start 51, tile-clock path 6, ten cycles 780, filter and pump curves 2 each.
@@ -39,7 +42,7 @@ hundred transistors it drops. These are estimates from the device counts, not ru
 ## Figures
 
 The rows of the ten-cycle bench before (clean-clone run of fa1d6a2, the filter row from the filter bench; tt also
-rerun at commit 5241676) and after (tt at commit 2ff3f6e, ss_hot and ff_cold at commit afd6c94), extracted ring,
+rerun at commit 5241676) and after (commit afd6c94), extracted ring,
 other blocks schematic:
 
 | Row | Limit | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |

@@ -36,7 +36,7 @@ within 0.2 ps and the phase part read 9.5% on the same waveform. The four model 
 
 | Corner, commit | Transistors: error at edges 8, 9, 10 (ps) | Model (ps) | Correction, transistors / model (mV) | Phase part | Correction part |
 |---|---|---|---|---|---|
-| tt, 2ff3f6e | 390.3, 265.9, 131.4 | 390.8, 232.8, 101.8 | 7.90 / 7.40 | 13.0% | 6.3% |
+| tt, afd6c94 | 390.3, 265.9, 131.4 | 390.8, 232.8, 101.8 | 7.90 / 7.40 | 13.0% | 6.3% |
 | ss_hot, afd6c94 | 369.7, 287.4, 176.7 | 370.3, 258.3, 142.3 | 16.71 / 13.93 | 18.1% | 16.6% |
 | ff_cold, afd6c94 | 399.0, 277.4, 159.5 | 400.1, 257.1, 140.1 | 4.57 / 4.04 | 9.0% | 11.6% |
 

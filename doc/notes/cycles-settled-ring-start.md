@@ -17,7 +17,7 @@ loop pulling in from that offset.
 - The refine deck snapshots every node at the end of its upper point, and the settled ring runs on from that state
   with en high from the start: 20 ns after the 17 mV step to the lock voltage, then the 16 ns window. The deck is
   36 ns instead of 166 ns. After a 30 mV step the refine deck's ring was within 0.05% of its new frequency in 8 ns.
-- In the run of commit 2ff3f6e at tt the settled ring measured 800.31 MHz, the start deck 800.26 MHz, and the
+- In the run of commit afd6c94 at tt the settled ring measured 800.31 MHz, the start deck 800.26 MHz, and the
   locked error stayed within 12.0 ps (extracted ring, other blocks schematic).
 - The ring's phase at the hand-over sets where the first fb edge falls, and with the new state it fell 1.65 ns
   before N / f of the release, only 0.85 ns after the old hand-over. The start deck now measures its first fb edge
