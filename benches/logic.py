@@ -1,7 +1,6 @@
 import argparse
 import functools
 import itertools
-import math
 import os
 import sys
 import time
@@ -14,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import logic_checks as checks  # noqa: E402
 from logic_checks import Check  # noqa: E402
+from clockgen import calibration  # noqa: E402
 from model import loopmodel, pump_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +21,6 @@ CASES = ROOT / "tests" / "cases"
 WORKERS = 3
 COLD_START_LIMIT = 20e-6
 RELOCK_LIMIT = 2e-6
-SWEEP_STOP = 115
 WINDOW = (0.45, 1.25)         # vtune the pump holds in compliance at 1.71 V
 LAG = 2e-9
 LAG_CYCLES = 16
@@ -43,36 +42,23 @@ class BenchError(RuntimeError):
 # THE CONTROLLER'S VIEW OF THE MODEL
 
 def counts(params, scale=1.0):
-    """Sweep counts at vpre with the oscillator scaled, stopped after the first band above 115."""
-    found, stopped = [], False
-    for band in range(8):
-        if stopped:
-            found.append(255)
-            continue
-        count = min(int(loopmodel.frequency(params, band, params["vpre"]) * scale * 48 * loopmodel.PERIOD / 8), 255)
-        found.append(count)
-        stopped = count > SWEEP_STOP
-    return found
+    """Sweep counts at vpre with the oscillator scaled."""
+    return calibration.band_counts([loopmodel.frequency(params, band, params["vpre"]) * scale for band in range(8)])
 
 
 @functools.lru_cache(maxsize=1)
-def acceptance():
-    table = pump_table.read_table()
-    return table["below"], table["above"]
+def table():
+    return calibration.read_table()
 
 
 def serving(band_counts, divide):
-    below, above = acceptance()
-    return [band for band, count in enumerate(band_counts) if loopmodel.serves(count, divide, below, above)]
+    below, above = table()["below"], table()["above"]
+    return [band for band, count in enumerate(band_counts) if calibration.serves(count, divide, below, above)]
 
 
 def choice(band_counts, divide, dropped=()):
-    """The band the controller picks for N: the serving count nearest 6N by ratio, a tie to the lower band."""
-    target = 6 * divide
-    bands = [band for band in serving(band_counts, divide) if band not in dropped]
-    if not bands:
-        return None
-    return min(bands, key=lambda band: (abs(math.log(band_counts[band] / target)), band))
+    """The band the controller picks for N from the counts in sweep order."""
+    return calibration.choice(dict(enumerate(band_counts)), divide, table(), dropped)
 
 
 def settled_choice(band_counts, divide, dropped=()):
@@ -499,8 +485,7 @@ def drift(process, cold_params, hot_params, misses=()):
 
 
 def pump_table_code(params, divide, band):
-    table = pump_table.read_table()
-    return pump_table.pump_code(table, params, divide, band)
+    return pump_table.pump_code(table(), params, divide, band)
 
 
 # RUNS

@@ -8,22 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from clockgen import decks, measure, spice  # noqa: E402
 
 PERIOD = decks.FREF ** -1
-FIRST = 20e-9
-
-# COMPARISONS
-# fb less ref for each comparison. Errors of a locked loop come first, then the sweep with lags and leads
-# taking turns, then a long lag and lead, and a last clean comparison so the one before it gets sampled.
-LOCKED = [0.0, 50e-12, -50e-12, 0.2e-9, -0.2e-9]
-SWEEP = [round(0.5e-9 + step * 50e-12, 15) for step in range(15)]
-ERRORS = LOCKED + [error for size in SWEEP for error in (size, -size)] + [1.5e-9, -1.5e-9, 0.0]
-
-# late must stay clear up to CLEAR_MAX and be set from SET_MIN on, both signs
-CLEAR_MAX = 0.5e-9
-SET_MIN = 1e-9
-
-
-def deck(where):
-    return decks.pfd_errors_deck(where, "PFD late flag", ERRORS, FIRST, "50p", "late.txt", "v(ref) v(late) v(up) v(dn)")
 
 
 # MEASUREMENT
@@ -46,7 +30,7 @@ def thresholds(errors, flags):
     return found
 
 
-def disagreements(errors, flags, clear_max=CLEAR_MAX, set_min=SET_MIN):
+def disagreements(errors, flags, clear_max=decks.LATE_CLEAR_MAX, set_min=decks.LATE_SET_MIN):
     """Comparisons where late is set at or below clear_max, clear at or above set_min, or out of step with the
     threshold of its own sign in between."""
     limits = thresholds(errors, flags)
@@ -65,15 +49,15 @@ def disagreements(errors, flags, clear_max=CLEAR_MAX, set_min=SET_MIN):
 
 def main():
     where = spice.corner()
-    time, wave = spice.simulate(where, deck(where), "late", ["ref", "late", "up", "dn"])
+    time, wave = spice.simulate(where, decks.late_deck(where), "late", ["ref", "late", "up", "dn"])
     half = where.vdd / 2
     rises = measure.crossings(time, wave["ref"], half)
     falls = measure.crossings(time, wave["ref"], half, "fall")
-    if rises.size != len(ERRORS):
-        raise measure.MeasureError(f"{rises.size} ref edges seen, {len(ERRORS)} sent")
+    if rises.size != len(decks.PFD_ERRORS):
+        raise measure.MeasureError(f"{rises.size} ref edges seen, {len(decks.PFD_ERRORS)} sent")
 
     # the last comparison only closes the run
-    errors = ERRORS[:-1]
+    errors = decks.PFD_ERRORS[:-1]
     flags = sampled_flags(time, wave["late"], rises, half, len(errors))
     for error, flag in zip(errors, flags):
         print(f"# error {error * 1e12:+7.0f} ps: late {int(flag)}")

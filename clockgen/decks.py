@@ -180,3 +180,21 @@ def pfd_errors_deck(where, title, errors, first, max_step, table, probes):
     text += "xlf vcp vc1 vtune 0 lf\ncvtune vtune 0 30f\nclate late 0 5f\n"
     stop = first + (len(errors) + 0.2) * period
     return text + spice.control(f"tran 5p {stop:.4e} 0 {max_step}", table, probes)
+
+
+# PFD LATE DECK
+# fb less ref for each comparison. Errors of a locked loop come first, then the sweep with lags and leads
+# taking turns, then a long lag and lead, and a last clean comparison so the one before it gets sampled.
+PFD_FIRST = 20e-9
+PFD_LOCKED = [0.0, 50e-12, -50e-12, 0.2e-9, -0.2e-9]
+PFD_SWEEP = [round(0.5e-9 + step * 50e-12, 15) for step in range(15)]
+PFD_ERRORS = PFD_LOCKED + [error for size in PFD_SWEEP for error in (size, -size)] + [1.5e-9, -1.5e-9, 0.0]
+
+# late must stay clear up to LATE_CLEAR_MAX and be set from LATE_SET_MIN on, both signs
+LATE_CLEAR_MAX = 0.5e-9
+LATE_SET_MIN = 1e-9
+
+
+def late_deck(where):
+    return pfd_errors_deck(where, "PFD late flag", PFD_ERRORS, PFD_FIRST, "50p", "late.txt",
+                           "v(ref) v(late) v(up) v(dn)")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clockgen import decks, measure, spice
+from clockgen import calibration, decks, measure, spice
 
 FREF = decks.FREF
 PERIOD = 1 / FREF
@@ -274,42 +274,6 @@ REFINE_STEP = 0.015
 SET_BY_SWEEP = ("vtune", "band0", "band1", "band2", "ring_en")
 
 
-def sweep_counts(frequencies):
-    """The calibration sweep's count of each band ({band: Hz}), as the model's controller view takes them."""
-    # model imports this package, so its modules are imported here
-    from model import loopmodel
-
-    bands = sorted(frequencies)
-    for band in bands:
-        if not frequencies[band] >= 0:
-            raise measure.MeasureError(f"band {band} has no frequency of zero or more: {frequencies[band]}")
-    return dict(zip(bands, loopmodel.band_counts([frequencies[band] for band in bands])))
-
-
-def stored_codes(frequencies, n, table):
-    """Band, pump code and speed class that the controller stores for N, from each band's frequency at vpre
-    ({band: Hz}) and the generated code table: the serving band nearest 6N by ratio, a tie keeping the band below."""
-    from model import loopmodel, pump_table
-
-    counts = sweep_counts(frequencies)
-    target = 6 * n
-    serving = [band for band, count in counts.items() if loopmodel.serves(count, n, table["below"], table["above"])]
-    below = [band for band in serving if counts[band] < target]
-    above = [band for band in serving if counts[band] >= target]
-    if not serving:
-        return None, None, None, counts
-    if below and above:
-        low = max(below, key=lambda band: counts[band])
-        high = min(above, key=lambda band: counts[band])
-        band = high if counts[high] * counts[low] < target * target else low
-    else:
-        band = max(below, key=lambda band: counts[band]) if below else min(above, key=lambda band: counts[band])
-    if table["speed_band"] not in counts:
-        raise measure.MeasureError(f"the speed class needs band {table['speed_band']}, which was not measured")
-    speed = loopmodel.speed_of_count(counts[table["speed_band"]], table)
-    return band, pump_table.code_for(table, speed, n, band), speed, counts
-
-
 def secant_estimate(vpre, step, at_vpre, at_step, target):
     """Lock voltage by the secant through the band's frequencies at vpre and vpre + step, kept inside the window."""
     slope = (at_step - at_vpre) / step
@@ -373,9 +337,7 @@ def lock_point(where, n=N, table=None, row_volts=(), row_periods=2):
     15 mV either side of the estimate refine it. The same deck measures the band at those of row_volts that
     bracket the estimate, each over row_periods of the slowest frequency the band can reach, for the model's
     oscillator row."""
-    from model import pump_table
-
-    table = pump_table.read_table() if table is None else table
+    table = calibration.read_table() if table is None else table
     target = n * FREF
     vpre = preset_voltage(where)
     step = SLOPE_STEP if vpre + SLOPE_STEP <= WINDOW[1] else -SLOPE_STEP
@@ -384,7 +346,7 @@ def lock_point(where, n=N, table=None, row_volts=(), row_periods=2):
     settings = [(band, vpre) for band in bands] + [(band, vpre + step) for band in bands]
     frequencies, _ = ring_run(where, decks.Sweep(settings, window=10e-9, start=RING_SETTLED), "bands")
     at_vpre = dict(zip(bands, frequencies[:len(bands)]))
-    band, code, speed, counts = stored_codes(at_vpre, n, table)
+    band, code, speed, counts = calibration.stored_codes(at_vpre, n, table)
     if band is None:
         raise measure.MeasureError(f"no band from {bands[0]} to {bands[-1]} serves N = {n} at vpre {vpre:.3f} V")
     if band == bands[0] and at_vpre[band] > target:
@@ -481,8 +443,8 @@ def worst_stored(frequencies, table, divisions=range(8, 17)):
     """Over the divisions N, the N whose band as the controller stores it runs farthest from N x 50 MHz at vpre by
     ratio, from each band's frequency at vpre ({band: Hz}): (N, band, pump code) and the N that no band serves."""
     n, band, unserved = measure.worst_placement(frequencies, divisions, FREF,
-                                                lambda n: stored_codes(frequencies, n, table)[0])
-    return n, band, stored_codes(frequencies, n, table)[1], unserved
+                                                lambda n: calibration.stored_codes(frequencies, n, table)[0])
+    return n, band, calibration.stored_codes(frequencies, n, table)[1], unserved
 
 
 def settling_case(where, form, n, band, code, fit, vpre, name):
@@ -517,19 +479,17 @@ def row_fit(volts, row, fit_volts=FIT_VOLTS):
     return np.polyfit(fit_volts, row[points], 2)[::-1]
 
 
-def settling_bench(where, form="split", worst=True, table=None, beside=None):
+def settling_bench(where, table_rows, form="split", worst=True, table=None, beside=None):
     """Band and pump code as the controller stores them for N = 16 at vpre, the band's row of the oscillator table,
     its fit and the settling run, then the same for the worst-placed band that calibration can store at this
-    corner; prints the loop bench's figures and returns the N = 16 run with the rows. beside(band, code, pool) is
+    corner; prints the loop bench's figures and returns the N = 16 run with the rows. table_rows(where, bands)
+    measures the model's table rows of those bands and gives ({band: [Hz]}, volts). beside(band, code, pool) is
     called once the codes are known, with a pool of two workers for its decks, and its result is returned as
     "beside"."""
-    # model imports this package, so its modules are imported here
-    from model import blocks, pump_table
-
-    table = pump_table.read_table() if table is None else table
+    table = calibration.read_table() if table is None else table
     vpre = preset_voltage(where)
     frequencies = band_frequencies(where, vpre)
-    band, code, speed, _ = stored_codes(frequencies, N, table)
+    band, code, speed, _ = calibration.stored_codes(frequencies, N, table)
     if band is None:
         raise measure.MeasureError(f"no band serves N = {N} at vpre {vpre:.3f} V")
     worst_n, worst_band, worst_code, unserved = worst_stored(frequencies, table)
@@ -547,8 +507,7 @@ def settling_bench(where, form="split", worst=True, table=None, beside=None):
         cases["settle_worst"] = (worst_n, worst_band, worst_code)
     with ThreadPoolExecutor(spice.workers(2)) as pool:
         extra = beside(band, code, pool) if beside is not None else None
-        rows = blocks.band_rows(where, [chosen for _, chosen, _ in cases.values()])
-        volts = blocks.table_volts(where)
+        rows, volts = table_rows(where, [chosen for _, chosen, _ in cases.values()])
         fits = {chosen: row_fit(volts, row) for chosen, row in rows.items()}
         try:
             checked = [vpre, lock_voltage(fits[band], N * FREF, vpre)]

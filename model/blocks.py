@@ -6,7 +6,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import pfdlate
 from clockgen import decks, loop, measure, pump, spice
 
 PERIOD = decks.FREF ** -1
@@ -35,10 +34,11 @@ SHORTEST_WINDOW = 5.6e-9
 # that must leave late clear to its smallest that must set it, so that the model's late threshold lies on the grid
 # that bench judges. A grid that started at 0.6 ns read 300 ps at ff_cold, where 0.6 ns already sets late. The
 # step stays at 20 ps, because 50 ps lengthened the minimum pulse by 18 ps there.
-PFD_SIZES = [size for size in pfdlate.SWEEP if pfdlate.CLEAR_MAX <= size <= pfdlate.SET_MIN * (1 + 1e-9)]
+PFD_SIZES = [size for size in decks.PFD_SWEEP
+             if decks.LATE_CLEAR_MAX <= size <= decks.LATE_SET_MIN * (1 + 1e-9)]
 PFD_ERRORS = [0.0, 0.0, 0.0] + [error for size in PFD_SIZES for error in (size, -size)] + [0.0]
-PFD_STEP = pfdlate.SWEEP[1] - pfdlate.SWEEP[0]
-PFD_FIRST = pfdlate.FIRST
+PFD_STEP = decks.PFD_SWEEP[1] - decks.PFD_SWEEP[0]
+PFD_FIRST = decks.PFD_FIRST
 
 FILTER_TOP = 300e6
 
@@ -410,6 +410,11 @@ def band_rows(where, bands, name="rows"):
     frequencies = sweep.run(where, name)[0]
     table, _ = oscillator_table(where, sweep, frequencies)
     return dict(zip(sorted(dict.fromkeys(bands)), table["table"]))
+
+
+def table_rows(where, bands):
+    """The rows of band_rows with the table's volts, as the settling run takes them."""
+    return band_rows(where, bands), table_volts(where)
 
 
 def pump_at(where, code):

@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clockgen import measure, spice  # noqa: E402
+from clockgen import calibration, loop, measure, spice  # noqa: E402
 from model import blocks, pump_table  # noqa: E402
 
 FREF = 50e6
@@ -502,27 +502,6 @@ def fixed_step(params, band, code, n, start_error, release):
 
 # CONTROLLER'S VIEW OF THE RING
 
-def count_of(frequency_hz):
-    """The calibration count of a ring frequency: fb edges at N = 8 over 48 ref cycles, at most 255."""
-    if not 0 <= frequency_hz < math.inf:
-        raise ModelError(f"{frequency_hz} Hz is not a ring frequency")
-    return min(int(frequency_hz * 48 * PERIOD / 8), 255)
-
-
-def band_counts(frequencies):
-    """Counts of bands in sweep order from their frequencies (Hz): fb edges at N = 8 over 48 ref cycles, stopping
-    after the first band above 115, and 255 for the bands left out."""
-    counts, stopped = [], False
-    for value in frequencies:
-        if stopped:
-            counts.append(255)
-            continue
-        count = count_of(value)
-        counts.append(count)
-        stopped = count > 115
-    return counts
-
-
 def table_count_errors(params, measured):
     """Each band's count at vpre from the model's table against its count from the ring's own frequency at vpre
     (measured, Hz, band 0 first): [(band, model count, ring count)] and the largest difference. Every band is
@@ -530,36 +509,26 @@ def table_count_errors(params, measured):
     table = params["oscillator"]["table"]
     if len(measured) != len(table):
         raise ModelError(f"{len(measured)} bands counted on the ring against {len(table)} in the table")
-    rows = [(band, count_of(frequency(params, band, params["vpre"])), count_of(value))
+    rows = [(band, calibration.count_of(frequency(params, band, params["vpre"])), calibration.count_of(value))
             for band, value in enumerate(measured)]
     return rows, max(abs(model - ring) for _, model, ring in rows)
 
 
 def sweep_counts(params):
     """Band counts as the sweep takes them at vpre."""
-    return band_counts([frequency(params, band, params["vpre"]) for band in range(8)])
-
-
-def serves(count, divide, below_pct, above_pct):
-    target = 6 * divide
-    return count != 0 and target * (100 - below_pct) <= 100 * count <= target * (100 + above_pct)
+    return calibration.band_counts([frequency(params, band, params["vpre"]) for band in range(8)])
 
 
 def serving_bands(params, table):
     """{N: [bands]} by the controller's acceptance rule on the model's counts."""
     counts = sweep_counts(params)
-    return {divide: [band for band in range(8) if serves(counts[band], divide, table["below"], table["above"])]
+    return {divide: [band for band in range(8)
+                     if calibration.serves(counts[band], divide, table["below"], table["above"])]
             for divide in range(8, 17)}
 
 
-def speed_of_count(count, table):
-    if count <= table["slow_max"]:
-        return 0
-    return 2 if count >= table["fast_min"] else 1
-
-
 def speed_class(params, table):
-    return speed_of_count(sweep_counts(params)[table["speed_band"]], table)
+    return calibration.speed_of_count(sweep_counts(params)[table["speed_band"]], table)
 
 
 # OPEN LOOP
@@ -812,7 +781,7 @@ def bench_model():
     if float(os.environ.get("SIGNOFF_PARAMS_ONLY", "0")):
         return
 
-    table = pump_table.read_table()
+    table = calibration.read_table()
     print(f"# sweep counts at vpre: {sweep_counts(params)}, speed class {speed_class(params, table)}")
     judged = margin_figures(params, table)
 
@@ -937,14 +906,12 @@ def pfd_lock(where):
 
 
 def bench_loop():
-    from clockgen import loop
-
     where = spice.corner()
 
     def beside(band, code, pool):
         return {"pfd": pool.submit(pfd_lock, where), "pump": pool.submit(blocks.pump_at, where, code)}
 
-    settled = loop.settling_bench(where, form="split", beside=beside)
+    settled = loop.settling_bench(where, blocks.table_rows, form="split", beside=beside)
     params = comparison_params(where, settled, settled["beside"]["pfd"], settled["beside"]["pump"])
     write_params(params, where.folder / "comparison_params.json")
     pfd = params["pfd"]

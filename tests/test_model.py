@@ -5,7 +5,7 @@ import re
 import numpy as np
 import pytest
 
-from clockgen import measure
+from clockgen import calibration, decks, measure
 from model import blocks, loopmodel, pump_table
 
 
@@ -50,8 +50,8 @@ def test_late_threshold_below_the_sweep_fails():
 
 
 def test_pfd_bench_repeats_the_pfdlate_comparisons_where_that_bench_judges_the_threshold():
-    from benches import pfdlate
-    judged = [error for error in pfdlate.ERRORS if pfdlate.CLEAR_MAX <= abs(error) <= pfdlate.SET_MIN * 1.000001]
+    judged = [error for error in decks.PFD_ERRORS
+              if decks.LATE_CLEAR_MAX <= abs(error) <= decks.LATE_SET_MIN * 1.000001]
     assert blocks.PFD_ERRORS[3:-1] == judged
     assert blocks.PFD_ERRORS[:3] == [0.0, 0.0, 0.0] and blocks.PFD_ERRORS[-1] == 0.0
     assert math.isclose(min(map(abs, judged)), 0.5e-9) and math.isclose(max(map(abs, judged)), 1e-9)
@@ -83,11 +83,11 @@ def test_sweep_counts_stop_after_the_first_band_above_115():
 
 
 def test_acceptance_on_either_side():
-    assert loopmodel.serves(96, 16, 12, 12)
-    assert loopmodel.serves(85, 16, 12, 12) and not loopmodel.serves(84, 16, 12, 12)
-    assert loopmodel.serves(107, 16, 12, 12) and not loopmodel.serves(108, 16, 12, 12)
-    assert not loopmodel.serves(107, 16, 12, 5) and loopmodel.serves(85, 16, 12, 5)
-    assert not loopmodel.serves(0, 16, 100, 100)
+    assert calibration.serves(96, 16, 12, 12)
+    assert calibration.serves(85, 16, 12, 12) and not calibration.serves(84, 16, 12, 12)
+    assert calibration.serves(107, 16, 12, 12) and not calibration.serves(108, 16, 12, 12)
+    assert not calibration.serves(107, 16, 12, 5) and calibration.serves(85, 16, 12, 5)
+    assert not calibration.serves(0, 16, 100, 100)
 
 
 # OPEN LOOP
@@ -202,15 +202,15 @@ def test_read_table_of_a_generated_file(tmp_path):
     table = {"speed_band": 3, "slow_max": 50, "fast_min": 70, "below": 12, "above": 10}
     path = tmp_path / "pump_table.svh"
     path.write_text(pump_table.render(codes, table, ["run a"], True))
-    read = pump_table.read_table(path)
+    read = calibration.read_table(path)
     assert read["codes"] == codes and read["above"] == 10 and read["speed_band"] == 3
 
 
 def test_read_table_refuses_a_hand_written_file(tmp_path):
     path = tmp_path / "pump_table.svh"
     path.write_text("// Pump code table, written by hand\nlocalparam int SPEED_BAND = 4;\n")
-    with pytest.raises(loopmodel.ModelError):
-        pump_table.read_table(path)
+    with pytest.raises(measure.MeasureError):
+        calibration.read_table(path)
 
 
 def test_reach_from_vpre_on_each_side():
@@ -386,16 +386,16 @@ def test_table_fits_refuse_a_voltage_off_the_table():
 # TABLE AGAINST THE RING AT VPRE
 
 def test_counts_of_ring_frequencies():
-    assert loopmodel.count_of(400e6) == 48 and loopmodel.count_of(800e6) == 96
-    assert loopmodel.count_of(799e6) == 95 and loopmodel.count_of(3e9) == 255
+    assert calibration.count_of(400e6) == 48 and calibration.count_of(800e6) == 96
+    assert calibration.count_of(799e6) == 95 and calibration.count_of(3e9) == 255
     for garbled in (-1.0, math.nan, math.inf):
-        with pytest.raises(loopmodel.ModelError):
-            loopmodel.count_of(garbled)
+        with pytest.raises(measure.MeasureError):
+            calibration.count_of(garbled)
 
 
 def test_table_count_errors_take_the_largest_difference_in_either_order():
     params = params_with(linear_table([400e6 + 50e6 * band for band in range(8)]), vpre=0.85)
-    model = [loopmodel.count_of(400e6 + 50e6 * band) for band in range(8)]
+    model = [calibration.count_of(400e6 + 50e6 * band) for band in range(8)]
     ring = [400e6 + 50e6 * band for band in range(8)]
     assert loopmodel.table_count_errors(params, ring)[1] == 0
     for high, low in ((2, 6), (6, 2)):
@@ -418,7 +418,7 @@ def test_table_count_errors_refuse_a_short_or_garbled_count():
     params = params_with(linear_table([400e6] * 8))
     with pytest.raises(loopmodel.ModelError):
         loopmodel.table_count_errors(params, [400e6] * 7)
-    with pytest.raises(loopmodel.ModelError):
+    with pytest.raises(measure.MeasureError):
         loopmodel.table_count_errors(params, [400e6] * 7 + [math.nan])
 
 
@@ -648,7 +648,7 @@ def test_margin_figures_name_an_unserved_n_and_judge_stored_pairs(capsys):
     served = {divide for divide, _ in judged}
     for divide in range(8, 17):
         assert (divide in served) != (f"no band serves N = {divide} " in printed)
-    assert all(loopmodel.serves(counts[band], divide, 9, 8) for divide, band in judged)
+    assert all(calibration.serves(counts[band], divide, 9, 8) for divide, band in judged)
     assert len(figures(printed, "phase_margin_deg")) == len(judged)
     assert loopmodel.margin_figures(params, table, [(16, 7)]) == [(16, 7)]
     assert len(figures(capsys.readouterr().out, "bandwidth_mhz")) == 1

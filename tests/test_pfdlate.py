@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import pfdlate
-from clockgen import measure
+from clockgen import decks, measure
 
 
 def flags_for(errors, lag, lead):
@@ -39,7 +39,7 @@ def test_thresholds_refuse_unpaired_input():
 # DISAGREEMENTS
 
 def test_a_clean_sweep_has_no_disagreement():
-    errors = pfdlate.ERRORS[:-1]
+    errors = decks.PFD_ERRORS[:-1]
     assert pfdlate.disagreements(errors, flags_for(errors, 0.75e-9, 0.7e-9)) == 0
 
 
