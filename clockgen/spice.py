@@ -1,12 +1,11 @@
 import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
+import threading
 import time
-from contextlib import contextmanager
+from contextlib import ExitStack, contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -100,95 +99,22 @@ def check_hand_over(before, after, tolerance=5e-3):
         raise SimulationError(f"{node} started at {after[node]:.4f} V against {before[node]:.4f} V at the hand-over")
 
 
-# SHARED DECKS
-# Benches of one corner repeat some decks word for word (the band sweep, the block measurements of the loop model).
-# A deck is keyed by its text and the contents of the files it includes, and runs once in build/decks; every other
-# bench that asks for it waits for that run and takes a copy of its outputs. ngspice is deterministic, so the copy
-# is what its own run would have written.
-SHARED = ROOT / "build" / "decks"
-INCLUDE = re.compile(r'(?im)^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)"?')
-UNSHARED = re.compile(r"(?im)^\s*(?:wrdata|write|wrs2p|print.*>)\s+/|d_cosim|input_file|^\s*osdi|^\s*pre_osdi")
-
-
-def deck_key(deck):
-    """Digest of the deck's text with each project file it includes replaced by the digest of its contents."""
-    digest = hashlib.sha256()
-    init = os.environ.get("SPICE_USERINIT_DIR")
-    if init and Path(init, ".spiceinit").is_file():
-        digest.update(Path(init, ".spiceinit").read_bytes())
-    digest.update(text_digest(deck).encode())
-    return digest.hexdigest()[:32]
-
-
-def file_digest(path, depth=0):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SimulationError(f"can't read the included file {path}: {error}") from None
-    # signoff names the bench in the first comment of its cells file, so comments stay out of the key
-    return text_digest(text, path.parent, depth, comments=False)
-
-
-def text_digest(text, folder=None, depth=0, comments=True):
-    digest = hashlib.sha256()
-    for line in text.splitlines():
-        if not comments and line.startswith("*"):
-            continue
-        found = INCLUDE.match(line)
-        if found and depth < 4 and not found.group(1).startswith(os.environ.get("PDK_ROOT", "/opt/pdk")):
-            included = Path(found.group(1))
-            if folder is not None and not included.is_absolute():
-                included = folder / included
-            digest.update(b"include " + file_digest(included, depth + 1).encode())
-        else:
-            digest.update(line.encode())
-        digest.update(b"\n")
-    return digest.hexdigest()
-
-
-def shareable(deck):
-    """A deck that reads or writes nothing outside its own folder but the files it includes by absolute path."""
-    includes = [found.group(1) for found in INCLUDE.finditer(deck)]
-    return not UNSHARED.search(deck) and all(Path(name).is_absolute() for name in includes)
-
-
 def run(deck, path, timeout_minutes=40):
-    """Write and run one deck in batch mode; any error line fails the run. A deck that another bench of this build
-    has run already is not run again."""
+    """Write and run one deck in batch mode in its own folder; any error line fails the run."""
     path = Path(path)
     path.write_text(deck)
-    if not shareable(deck):
-        return run_here(path, timeout_minutes)
-    SHARED.mkdir(parents=True, exist_ok=True)
-    key = deck_key(deck)
-    done = SHARED / key
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (done / "finished").is_file():
-            scratch = SHARED / f"{key}.{os.getpid()}"
-            shutil.rmtree(scratch, ignore_errors=True)
-            scratch.mkdir()
-            shutil.copy(path, scratch / path.name)
-            run_here(scratch / path.name, timeout_minutes)
-            (scratch / "finished").write_text(f"{path}\n")
-            shutil.rmtree(done, ignore_errors=True)
-            scratch.rename(done)
-        else:
-            print(f"# {path.name}: the same deck ran for {(done / 'finished').read_text().strip()}", file=sys.stderr)
-    for output in done.iterdir():
-        if output.name not in (path.name, "finished"):
-            shutil.copy(output, path.parent / output.name)
-    return path.with_suffix(".log").read_text()
+    return run_here(path, timeout_minutes)
 
 
 # MACHINE SHARE
 # Every bench of a build runs its decks side by side, and a deck holding the divider, the switch box or the whole
 # clock generator keeps 1 to 2 GB of device data, so all the benches of a sign-off run together could fill the
 # machine's memory. Each deck takes one of a few slots kept in build/slots before ngspice starts, and a heavy deck
-# also one of fewer heavy slots.
+# first one of fewer heavy slots.
 # CLOCKGEN_SLOTS names one folder for several checkouts that share the machine.
 SLOTS = Path(os.environ.get("CLOCKGEN_SLOTS", ROOT / "build" / "slots"))
 HEAVY = re.compile(r"(?im)^x\S*\s.*\s(?:swbox|div|clockgen)\s*$")
+POLL = 0.5  # seconds between looks while a deck waits
 
 
 def slot_counts():
@@ -201,40 +127,202 @@ def slot_counts():
     return cores + 2, max(1, min(cores + 2, int(memory / 2.5)))
 
 
-def take_slot(kind, count):
-    """One free slot of kind, held until its file is closed, or None when all count are taken."""
+def take_slot(kind, count, behind=0):
+    """One free slot of kind, held until its file is closed, or None unless more than `behind` are free."""
     SLOTS.mkdir(parents=True, exist_ok=True)
+    free = []
     for index in range(count):
         handle = open(SLOTS / f"{kind}{index}", "w")
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            return handle
         except BlockingIOError:
             handle.close()
+            continue
+        free.append(handle)
+        if len(free) > behind:
+            break
+    for handle in free[1:]:
+        handle.close()
+    if len(free) > behind:
+        return free[0]
+    if free:
+        free[0].close()
     return None
 
 
+# DECK COST
+# Waiting decks queue by their expected cost, simulated time times devices, so that the longest decks start first
+# and the short ones fill in behind them.
+INCLUDE = re.compile(r'(?im)^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?')
+TRAN = re.compile(r"(?im)^\s*tran\s+\S+\s+(\S+)")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
+    if not found:
+        raise SimulationError(f"{text!r} is not a number")
+    return float(found.group(1)) * SCALE.get(found.group(2), 1.0)
+
+
+def netlist_lines(text, folder, depth=0):
+    """The deck's lines with every project file it includes in place; the kit's own files stay out."""
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = []
+    for line in text.splitlines():
+        found = INCLUDE.match(line)
+        if not found:
+            lines.append(line)
+            continue
+        included = Path(found.group(1))
+        if not included.is_absolute() and folder is not None:
+            included = Path(folder) / included
+        if depth < 4 and not str(included).startswith(kit) and included.is_file():
+            lines += netlist_lines(included.read_text(errors="replace"), included.parent, depth + 1)
+    return lines
+
+
+def device_count(text, folder=None):
+    """Devices of the deck once every subcircuit of the project is expanded; a kit device counts one."""
+    bodies, top, open_subcircuits, commands = {}, [], [], False
+    for line in netlist_lines(text, folder):
+        words = line.split()
+        if not words or words[0][0] in "*+$;":
+            continue
+        head = words[0].lower()
+        if head in (".control", ".endc"):
+            commands = head == ".control"
+        elif commands:
+            continue
+        elif head == ".subckt" and len(words) > 1:
+            open_subcircuits.append((words[1].lower(), []))
+        elif head == ".ends" and open_subcircuits:
+            name, body = open_subcircuits.pop()
+            bodies[name] = body
+        elif not head.startswith(".") and head[0] not in "0123456789":
+            (open_subcircuits[-1][1] if open_subcircuits else top).append(words)
+
+    sizes = {}
+
+    def size(name, depth=0):
+        if name not in bodies or depth > 20:
+            return 1
+        if name not in sizes:
+            sizes[name] = count(bodies[name], depth + 1)
+        return sizes[name]
+
+    def count(body, depth):
+        total = 0
+        for words in body:
+            if words[0][0].lower() == "x":
+                names = [word for word in words[1:] if "=" not in word]
+                total += size(names[-1].lower(), depth) if names else 1
+            else:
+                total += 1
+        return total
+
+    return count(top, 0)
+
+
+def deck_cost(deck, folder=None, stop=None):
+    """Expected cost of a deck: its transient's length (or stop) in ns times its devices."""
+    if stop is None:
+        found = TRAN.findall(deck)
+        stop = max((spice_number(value) for value in found), default=1e-9)
+    return stop * 1e9 * device_count(deck, folder)
+
+
+# QUEUE
+# A waiting deck holds a ticket file locked in SLOTS/queue, named by its kind, cost and arrival. It takes a slot
+# only when fewer waiting decks rank above it than slots are free. A ticket that no process holds locked was left
+# by a bench that died, and is removed by the first deck that meets it.
+
+def rank(name):
+    kind, cost, arrival, *_ = name.split("_")
+    return kind, -float(cost), int(arrival), name
+
+
 @contextmanager
-def machine_share(deck):
-    """Wait for a slot, and for a heavy slot when the deck holds a heavy block."""
-    decks, heavy = slot_counts()
-    kinds = [("deck", decks)] + ([("heavy", heavy)] if HEAVY.search(deck) else [])
-    held = []
+def ticket(kind, cost):
+    queue = SLOTS / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    name = f"{kind}_{cost:.6e}_{time.time_ns()}_{os.getpid()}_{threading.get_ident()}"
+    # The ticket is locked before it is given its name, so a named ticket that can be locked is a dead one
+    scratch = queue / f".{name}"
+    handle = open(scratch, "w")
     try:
-        for kind, count in kinds:
-            while (handle := take_slot(kind, count)) is None:
-                time.sleep(0.5)
-            held.append(handle)
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        scratch.rename(queue / name)
+        yield name
+    finally:
+        (queue / name).unlink(missing_ok=True)
+        scratch.unlink(missing_ok=True)
+        handle.close()
+
+
+def alive(path):
+    """Whether a process still holds the ticket; a dead one is removed."""
+    try:
+        handle = open(path)
+    except FileNotFoundError:
+        return False
+    with handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_SH | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        path.unlink(missing_ok=True)
+        return False
+
+
+def waiting_ahead(mine, most):
+    """Live tickets that rank above mine in its own queue, counted up to most."""
+    kind, *key = rank(mine)
+    ahead = 0
+    for path in (SLOTS / "queue").iterdir():
+        if path.name.startswith(".") or path.name == mine:
+            continue
+        try:
+            other_kind, *other = rank(path.name)
+        except ValueError:
+            continue
+        if other_kind == kind and other < key and alive(path):
+            ahead += 1
+            if ahead >= most:
+                break
+    return ahead
+
+
+@contextmanager
+def slot_in_turn(kind, count, cost):
+    """One slot of kind, taken in the queue's order and held until the block ends."""
+    with ticket(kind, cost) as mine:
+        while (handle := take_slot(kind, count, waiting_ahead(mine, count))) is None:
+            time.sleep(POLL)
+    try:
         yield
     finally:
-        for handle in held:
-            handle.close()
+        handle.close()
+
+
+@contextmanager
+def machine_share(deck, cost=None, folder=None):
+    """Wait for a heavy slot when the deck holds a heavy block, then for a slot. cost orders the waiting decks,
+    from the deck's own transient when it is not given."""
+    if cost is None:
+        cost = deck_cost(deck, folder)
+    decks, heavy = slot_counts()
+    kinds = ([("heavy", heavy)] if HEAVY.search(deck) else []) + [("deck", decks)]
+    with ExitStack() as held:
+        for kind, count in kinds:
+            held.enter_context(slot_in_turn(kind, count, cost))
+        yield
 
 
 def run_here(path, timeout_minutes):
     log = path.with_suffix(".log")
     try:
-        with machine_share(path.read_text()):
+        with machine_share(path.read_text(), folder=path.parent):
             done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
                                   timeout=timeout_minutes * 60)
     except subprocess.TimeoutExpired:

@@ -1,4 +1,6 @@
 import os
+import threading
+import time
 
 import pytest
 
@@ -79,73 +81,6 @@ def test_workers_capped_from_the_environment(monkeypatch):
             spice.workers(3)
 
 
-# SHARED DECKS
-
-DECK = """* divider
-.include "{cells}"
-v1 in 0 1.8
-x1 in out half
-.control
-op
-wrdata {table} v(out)
-.endc
-.end
-"""
-
-
-def cells(tmp_path, ratio="1k"):
-    path = tmp_path / "cells.spice"
-    path.write_text(f".subckt half a y\nr1 a y 1k\nr2 y 0 {ratio}\n.ends\n")
-    return path
-
-
-def test_deck_key_follows_the_included_file(tmp_path):
-    path = cells(tmp_path)
-    deck = DECK.format(cells=path, table="out.txt")
-    first = spice.deck_key(deck)
-    assert spice.deck_key(deck) == first
-    cells(tmp_path, "3k")
-    assert spice.deck_key(deck) != first
-    assert spice.deck_key(deck.replace("1.8", "1.2")) != spice.deck_key(deck)
-
-
-def test_deck_key_ignores_comments_in_an_included_file(tmp_path):
-    path = cells(tmp_path)
-    deck = DECK.format(cells=path, table="out.txt")
-    first = spice.deck_key(deck)
-    path.write_text("* The cells of bench other\n" + path.read_text())
-    assert spice.deck_key(deck) == first
-    path.write_text(path.read_text().replace("1k", "2k"))
-    assert spice.deck_key(deck) != first
-
-
-def test_only_a_self_contained_deck_is_shared(tmp_path):
-    path = cells(tmp_path)
-    assert spice.shareable(DECK.format(cells=path, table="out.txt"))
-    assert not spice.shareable(DECK.format(cells=path, table=tmp_path / "out.txt"))
-    assert not spice.shareable(DECK.format(cells="cells.spice", table="out.txt"))
-    assert not spice.shareable(".model ctrl d_cosim(simulation=\"ctrl.vvp\")\n")
-
-
-def test_a_shared_deck_runs_once_and_each_folder_gets_its_outputs(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "SHARED", tmp_path / "decks")
-    deck = DECK.format(cells=cells(tmp_path), table="out.txt")
-    for bench in ("one", "two"):
-        (tmp_path / bench).mkdir()
-        spice.run(deck, tmp_path / bench / "half.sp")
-        assert (tmp_path / bench / "out.txt").read_text().split()[-1].startswith("9.0000")
-    assert len([entry for entry in (tmp_path / "decks").iterdir() if entry.is_dir()]) == 1
-
-
-def test_a_failed_shared_deck_fails_every_bench_that_asks(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "SHARED", tmp_path / "decks")
-    deck = DECK.format(cells=cells(tmp_path), table="out.txt").replace("x1 in out half", "x1 in out missing")
-    for bench in ("one", "two"):
-        (tmp_path / bench).mkdir()
-        with pytest.raises(spice.SimulationError):
-            spice.run(deck, tmp_path / bench / "half.sp")
-
-
 # MACHINE SHARE
 
 def test_slots_run_out_and_come_back(tmp_path, monkeypatch):
@@ -170,3 +105,130 @@ def test_slot_counts_follow_the_machine():
     decks, heavy = spice.slot_counts()
     assert decks == (os.cpu_count() or 1) + 2
     assert 1 <= heavy <= decks
+
+
+def test_a_slot_is_left_for_the_decks_ahead(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path / "slots")
+    taken = spice.take_slot("deck", 3)
+    assert spice.take_slot("deck", 3, behind=2) is None
+    second = spice.take_slot("deck", 3, behind=1)
+    assert second is not None
+    assert spice.take_slot("deck", 3, behind=1) is None
+    third = spice.take_slot("deck", 3)
+    assert third is not None
+    for handle in (taken, second, third):
+        handle.close()
+
+
+# QUEUE
+
+def test_the_dearer_deck_ranks_first_in_either_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path / "slots")
+    for costs in ((5.0, 1.0), (1.0, 5.0)):
+        with spice.ticket("deck", costs[0]) as first, spice.ticket("deck", costs[1]) as second:
+            dear, cheap = (first, second) if costs[0] > costs[1] else (second, first)
+            assert spice.waiting_ahead(dear, 10) == 0
+            assert spice.waiting_ahead(cheap, 10) == 1
+        assert not list((tmp_path / "slots" / "queue").iterdir())
+
+
+def test_equal_costs_queue_by_arrival_and_kinds_apart(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path / "slots")
+    with spice.ticket("deck", 2.0) as early, spice.ticket("deck", 2.0) as late, spice.ticket("heavy", 9.0) as heavy:
+        assert spice.waiting_ahead(early, 10) == 0
+        assert spice.waiting_ahead(late, 10) == 1
+        assert spice.waiting_ahead(heavy, 10) == 0
+
+
+def test_a_dead_ticket_is_removed_and_does_not_hold_the_queue(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path / "slots")
+    queue = tmp_path / "slots" / "queue"
+    queue.mkdir(parents=True)
+    dead = queue / "deck_9.000000e+09_1_99999_1"
+    dead.write_text("")
+    (queue / "deck_garbled").write_text("")
+    with spice.ticket("deck", 1.0) as mine:
+        assert spice.waiting_ahead(mine, 10) == 0
+    assert not dead.exists()
+
+
+def test_the_dearer_waiting_deck_gets_the_free_slot(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(spice, "POLL", 0.01)
+    blocker = spice.take_slot("deck", 1)
+    order, started = [], []
+
+    def wait(cost):
+        with spice.slot_in_turn("deck", 1, cost):
+            order.append(cost)
+            time.sleep(0.05)
+
+    for cost in (1.0, 7.0):
+        started.append(threading.Thread(target=wait, args=(cost,)))
+        started[-1].start()
+        while len(list((tmp_path / "slots" / "queue").glob("deck_*"))) < len(started):
+            time.sleep(0.01)
+    blocker.close()
+    for thread in started:
+        thread.join(5)
+    assert order == [7.0, 1.0]
+
+
+def test_a_heavy_deck_waits_for_its_heavy_slot_without_a_deck_slot(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "SLOTS", tmp_path / "slots")
+    monkeypatch.setattr(spice, "POLL", 0.01)
+    monkeypatch.setattr(spice, "slot_counts", lambda: (2, 1))
+    heavy = spice.take_slot("heavy", 1)
+    ran = threading.Event()
+
+    def heavy_deck():
+        with spice.machine_share("xdiv vdd 0 clk n0 n1 n2 n3 rst_b fb div\n", cost=1.0):
+            ran.set()
+
+    thread = threading.Thread(target=heavy_deck)
+    thread.start()
+    time.sleep(0.1)
+    assert not ran.is_set()
+    both = spice.take_slot("deck", 2, behind=1)
+    assert both is not None
+    both.close()
+    heavy.close()
+    thread.join(5)
+    assert ran.is_set()
+
+
+# DECK COST
+
+CELLS = """* two devices and a subcircuit of them
+.subckt pair a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends pair
+.subckt quad a y vdd vss
+x1 a m vdd vss pair
+x2 m y vdd vss pair
+cw m vss 2f
+.ends quad
+"""
+
+
+def test_deck_cost_is_simulated_time_times_expanded_devices(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "kit").mkdir()
+    (tmp_path / "kit" / "models.spice").write_text(".subckt quad a y\nr1 a y 1\n.ends quad\n")
+    deck = (f'* test\n.include "{tmp_path / "kit" / "models.spice"}"\n.include "cells.spice"\nvdd vdd 0 1.8\n'
+            "x1 in out vdd 0 quad\nx2 out z vdd 0 pair\n+ w=2\nr1 z 0 1k\n.control\ntran 5p 12.5n 0 20p\n.endc\n.end\n")
+    assert spice.device_count(deck, tmp_path) == 1 + 5 + 2 + 1
+    assert spice.deck_cost(deck, tmp_path) == pytest.approx(12.5 * 9)
+    assert spice.deck_cost(deck, tmp_path, stop=2e-9) == pytest.approx(2 * 9)
+    assert spice.deck_cost(deck.replace("12.5n", "1.25e-07"), tmp_path) == pytest.approx(125 * 9)
+
+
+def test_spice_numbers_take_their_scale():
+    assert spice.spice_number("12.5n") == pytest.approx(12.5e-9)
+    assert spice.spice_number("3meg") == pytest.approx(3e6)
+    assert spice.spice_number("2.5e-07") == pytest.approx(2.5e-7)
+    assert spice.spice_number("4ns") == pytest.approx(4e-9)
+    with pytest.raises(spice.SimulationError):
+        spice.spice_number("n12")
