@@ -1,12 +1,11 @@
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clockgen import decks, loop, measure, spice  # noqa: E402
+from clockgen import decks, measure, spice  # noqa: E402
 
 RATIOS = (9, 13, 15)
 MARGIN = 1.2  # test clock over the ring's fastest frequency
@@ -15,11 +14,6 @@ RESET_CYCLES = 4  # three clock rises in reset, as the prescaler needs, and one 
 # The first fb edge comes N + 1 clock cycles after the release, so the last one counted comes after
 # (PERIODS + 1) N + 1 cycles. Two more cycles let it finish.
 TAIL_CYCLES = 3
-
-
-def fastest(where):
-    """The loaded ring at band 7 with vtune at vdd, from the ring sweep that the tuning and reach benches share."""
-    return decks.ring_sweep(where, loop.preset_voltage(where))["fastest"]
 
 
 def driver(name, node, period, vdd):
@@ -74,28 +68,24 @@ def miscounts(fb_edges, period, ratio, periods=PERIODS):
     return wrong + max(0, periods - counts.size), counts
 
 
-def main():
-    where = spice.corner()
-    top = fastest(where)
+def rate_decks(where, top):
+    """The count-rate decks, {name: deck}, clocked at MARGIN times the ring's fastest frequency top."""
+    return {f"divider_{ratio}": deck(where, 1 / (MARGIN * top), ratio) for ratio in RATIOS}
+
+
+def count_rate(where, top):
+    """Figures of the count-rate decks once they have run."""
     test = MARGIN * top
     spice.figure("fastest_mhz", top / 1e6)
     spice.figure("test_mhz", test / 1e6)
 
     half = where.vdd / 2
     total = 0
-    # One deck for each N, side by side
-    with ThreadPoolExecutor(spice.workers(len(RATIOS))) as pool:
-        futures = [pool.submit(spice.simulate, where, deck(where, 1 / test, ratio), f"divider_{ratio}", ["clk", "fb"])
-                   for ratio in RATIOS]
-        runs = [future.result() for future in futures]
-    for ratio, (time, wave) in zip(RATIOS, runs):
+    for ratio in RATIOS:
+        time, wave = measure.read_table(where.folder / f"divider_{ratio}.txt", ["clk", "fb"])
         clock = measure.crossings(time, wave["clk"], half)
         period = clock_period(clock[clock > RESET_CYCLES / test])
         wrong, counts = miscounts(measure.crossings(time, wave["fb"], half), period, ratio)
         print(f"# N = {ratio}: clock {1e-6 / period:.1f} MHz, counts {' '.join(f'{count:.2f}' for count in counts)}")
         total += wrong
     spice.figure("count_errors", total)
-
-
-if __name__ == "__main__":
-    main()

@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from clockgen import decks, loop, measure, quadrature, spice  # noqa: E402
 
 PHASES = ("p0", "p90", "p180", "p270")
+RING_PAIRS = (("o0", "o180"), ("o90", "o270"), ("o180", "o0"), ("o270", "o90"))  # the ring nodes behind each phase
 TARGET = loop.N * loop.FREF
 SEARCH_TOLERANCE = 0.004  # the search lands within 0.4% of 800 MHz
 TOLERANCE = 0.01          # the measured run must lie within 1%
@@ -25,6 +26,8 @@ SEARCH_SETTLE, SEARCH_WINDOW = 5e-9, 4e-9    # three periods at 750 MHz, enough 
 FINAL_SETTLE, FINAL_WINDOW = 6e-9, 6.5e-9    # four whole cycles of the four phases at 800 MHz
 CORRECTIONS = 4
 SECANT_SPAN = 0.01        # volts between two runs for a slope
+# Simulated time that orders a session's wait for its slot: about eight runs of a search and the final run
+SESSION_TIME = 90e-9
 
 
 class Session:
@@ -33,11 +36,12 @@ class Session:
 
     def __init__(self, where, deck, name):
         self.where, self.name = where, name
+        self.runs = []
         path = where.folder / f"{name}.sp"
         path.write_text(deck)
         self.log = open(where.folder / f"{name}.log", "w")
         self.share = ExitStack()
-        self.share.enter_context(spice.machine_share(deck))
+        self.share.enter_context(spice.machine_share(deck, spice.deck_cost(deck, where.folder, SESSION_TIME)))
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", path.name], cwd=where.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, bufsize=1)
@@ -64,15 +68,16 @@ class Session:
 
     def run(self, band, vtune, settle, window):
         """A transient from the operating point at one band and vtune; the frequency and the phases' rising edges
-        in the window after settle."""
+        in the window after settle. Each run's waves inside the window are kept in runs."""
         for bit, high in enumerate(loop.bits3(band)):
             self.command(f"alter vband{bit} dc={self.where.vdd if high else 0:g}")
         self.command(f"alter vtune dc={vtune:.5f}")
         stop = settle + window
         self.command(f"tran 5p {stop:.4e} 0 20p")
         table = self.where.folder / f"{self.name}.txt"
-        self.command(f"set wr_singlescale\nwrdata {table} {' '.join(f'v({phase})' for phase in PHASES)}")
-        time, wave = measure.read_table(table, list(PHASES))
+        nodes = [*PHASES, *dict.fromkeys(node for pair in RING_PAIRS for node in pair)]
+        self.command(f"set wr_singlescale\nwrdata {table} {' '.join(f'v({node})' for node in nodes)}")
+        time, wave = measure.read_table(table, nodes)
         if time[-1] < stop * 0.999:
             raise spice.SimulationError(f"the transient ended at {time[-1]:.4e} s, short of {stop:.4e} s")
         first = measure.crossings(time, wave["p0"], self.where.vdd / 2)
@@ -80,7 +85,9 @@ class Session:
             raise measure.MeasureError(f"the ring did not start within {START * 1e9:g} ns of the operating point")
         inside = time >= settle
         edges = [measure.crossings(time[inside], wave[phase][inside], self.where.vdd / 2) for phase in PHASES]
-        return measure.frequency(edges[0], settle, stop), edges
+        frequency = measure.frequency(edges[0], settle, stop)
+        self.runs.append((band, vtune, frequency, time[inside], {node: wave[node][inside] for node in nodes}))
+        return frequency, edges
 
     def close(self):
         if self.process.poll() is None:
@@ -93,22 +100,16 @@ class Session:
 
 def deck(where, vtune, band, loads):
     """The ring and phase buffer, enabled from the start, with band and vtune from sources that a search alters
-    between runs. The search loads the phases with the standard input stage ("stages"), the measurement with the
-    divider, switch box and tile buffer as in the loop ("blocks")."""
+    between runs. The phases are loaded with the input stages of the divider and the switch box, their load cells
+    ("stages"), or with the whole divider, switch box and tile buffer as in the loop ("blocks")."""
     text = spice.preamble(where, "quadrature at 800 MHz") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
     text += f"vtune tune_src 0 dc {vtune:.4f}\nrtune tune_src vtune 10k\n"
     for bit, high in enumerate(loop.bits3(band)):
         text += f"vband{bit} band{bit}_src 0 dc {where.vdd if high else 0:g}\nrband{bit} band{bit}_src band{bit} 1k\n"
     # The ring is enabled in the operating point, so each run starts with the rail close to its running voltage and
-    # the frequency settles within a cycle. From a held start the rail takes about 40 ns. The operating point
-    # holds the ring's nodes at one instant of a cycle (o135 about to fall, then o0 to rise), because near its
-    # balanced point the ring can wait a few ns before it starts, and the operating point can fail to converge.
-    # The high nodes sit at half the supply, below the rail at every corner.
-    text += decks.level_source("ring_en", "ring_en", [(0, True)], where.vdd)
-    high = f"{0.5 * where.vdd:.3f}"
-    levels = {"o0": "0", "o45": "0", "o90": "0", "o135": high, "o180": high, "o225": high, "o270": high, "o315": "0"}
-    text += ".ic " + " ".join(f"v({node})={level}" for node, level in levels.items()) + "\n"
+    # the frequency settles within a cycle. From a held start the rail takes about 40 ns.
+    text += decks.running_start(where.vdd)
     # Both decks place the ring, the phase buffer and the bias first and in the same order, so one seed draws the
     # same mismatch for them in both, and the loads after them draw their own.
     text += decks.oscillator_chain("vtune", ("band0", "band1", "band2"), loads=loads)
@@ -143,18 +144,17 @@ def tune(session, band, volts, settle, window, tolerance, limit):
 
 
 def run_at_target(where):
-    """Band chosen at vpre and vtune searched on the light load, then the phases with the real loads within 1% of
-    800 MHz: (band, volts, frequency, edges)."""
+    """Band chosen at vpre, vtune searched, then the phases measured within 1% of 800 MHz, all in one session
+    with the load cells on the phases: (session, band, volts, frequency, edges). The session is closed."""
     vpre = loop.preset_voltage(where)
     print(f"# vpre {vpre:.4f} V")
-
-    # BAND AND VTUNE ON THE LIGHT LOAD
-    search = Session(where, deck(where, vpre, FIRST_BAND, "stages"), "quad_search")
+    session = Session(where, deck(where, vpre, FIRST_BAND, "stages"), "quad_search")
     try:
+        # BAND AT VPRE
         band = FIRST_BAND
         at_vpre = {}
         while band is not None:
-            at_vpre[band] = search.run(band, vpre, BAND_SETTLE, BAND_WINDOW)[0]
+            at_vpre[band] = session.run(band, vpre, BAND_SETTLE, BAND_WINDOW)[0]
             band = quadrature.next_band(at_vpre, TARGET)
         print("# at vpre: " + ", ".join(f"band {b} {f / 1e6:.1f} MHz" for b, f in sorted(at_vpre.items())))
         band, serves = quadrature.chosen_band(at_vpre, loop.N)
@@ -165,25 +165,20 @@ def run_at_target(where):
             # acceptance here and inside it after the sweep's longer run.
             print(f"# band {band}, nearest by count, lies outside calibration's acceptance for N = {loop.N} "
                   "in this reading")
-        volts = min(max(vpre + np.log(TARGET / at_vpre[band]) / GAIN_GUESS, loop.WINDOW[0]), loop.WINDOW[1])
-        volts, frequency, _ = tune(search, band, volts, SEARCH_SETTLE, SEARCH_WINDOW, SEARCH_TOLERANCE,
-                                   CORRECTIONS + 1)
-    finally:
-        search.close()
 
-    # PHASES WITH THE REAL LOADS
-    final = Session(where, deck(where, volts, band, "blocks"), "quad")
-    try:
-        volts, frequency, edges = tune(final, band, volts, FINAL_SETTLE, FINAL_WINDOW, TOLERANCE, 2)
+        # VTUNE, THEN THE MEASUREMENT
+        volts = min(max(vpre + np.log(TARGET / at_vpre[band]) / GAIN_GUESS, loop.WINDOW[0]), loop.WINDOW[1])
+        volts, _, _ = tune(session, band, volts, SEARCH_SETTLE, SEARCH_WINDOW, SEARCH_TOLERANCE, CORRECTIONS + 1)
+        volts, frequency, edges = tune(session, band, volts, FINAL_SETTLE, FINAL_WINDOW, TOLERANCE, 2)
     finally:
-        final.close()
-    return band, volts, frequency, edges
+        session.close()
+    return session, band, volts, frequency, edges
 
 
 def main():
     where = spice.corner()
     print(f"# {mismatch_note(where)}")
-    band, volts, frequency, edges = run_at_target(where)
+    _, band, volts, frequency, edges = run_at_target(where)
 
     spacings = quadrature.quarter_spacings(edges)
     errors = quadrature.quarter_errors(spacings)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clockgen import decks, loop, measure, reach, spice  # noqa: E402
+from clockgen import decks, measure, reach, spice  # noqa: E402
 
 WINDOW = (0.45, 1.25)
 SUPPLIES = (1.71, 1.89)
@@ -27,39 +27,61 @@ def condition(where, temp, vdd, tag):
     return dataclasses.replace(where, temp=temp, vdd=vdd, header=header)
 
 
-def sweep(where, settings, name):
-    frequencies, _, _ = decks.short_sweep(settings).run(where, name)
-    return dict(zip(settings, frequencies))
+@dataclasses.dataclass
+class Calibration:
+    """The bands as calibration counts them at the corner's vpre, from the bench's own ring sweep."""
+    own: list
+    selected: dict
+    needed: dict
+    serving: list
 
 
-def main():
-    where = spice.corner()
-    vpre = loop.preset_voltage(where)
-    print(f"# {where.name}: {where.temp:g} C, {where.vdd:g} V, vpre {vpre:.3f} V")
-
-    # CALIBRATION AT THE CORNER
-    own = decks.ring_sweep(where, vpre)["bands"]
+def calibration(own):
     selected = {band: row["vpre"] for band, row in enumerate(own)}
     needed = {band: reach.sides(f) for band, f in selected.items()}
-    serving = [band for band in range(8) if any(needed[band])]
-    missing = reach.unserved(selected)
+    return Calibration(own, selected, needed, [band for band in range(8) if any(needed[band])])
+
+
+def sweeps(where, calibrated):
+    """The drift and pushing decks: {name: (condition, sweep)}. Only the window end on a side that a band serves
+    is read after drift, the bottom for targets below and the top above."""
+    planned = {}
+    settings = [(band, volts) for band in calibrated.serving for volts, side in zip(WINDOW, (1, 0))
+                if calibrated.needed[band][side]]
+    for temp, vdd in DRIFT_ENDS:
+        if (temp, vdd) != (where.temp, where.vdd) and settings:
+            tag = f"{temp:+g}C_{vdd:g}V"
+            planned[f"reach_{tag}"] = (condition(where, temp, vdd, tag), decks.short_sweep(settings))
+    band = reach.serving_band(calibrated.selected, PUSHING_TARGET)
+    for vdd in SUPPLIES:
+        planned[f"pushing_{vdd:g}V"] = (condition(where, where.temp, vdd, f"{vdd:g}V"),
+                                        decks.short_sweep([(band, volts) for volts in PUSHING_VOLTS]))
+    return planned
+
+
+def frequencies(planned, name):
+    other, sweep = planned[name]
+    found, _, _ = sweep.read(other, name)
+    return dict(zip(sweep.settings, found))
+
+
+def report(where, calibrated, planned):
+    """Reach and pushing figures from the calibration and the drift and pushing decks that have run."""
+    selected, needed, own = calibrated.selected, calibrated.needed, calibrated.own
     print("# f(vpre) by band: " + ", ".join(f"{band}: {f / 1e6:.1f}" for band, f in selected.items()) + " MHz")
+    missing = reach.unserved(selected)
     for target in missing:
         print(f"# no band serves {target / 1e6:.0f} MHz")
     spice.figure("unserved_targets", len(missing))
 
     # DRIFT AFTER CALIBRATION
-    # Only the window end on a side that a band serves is read, the bottom for targets below and the top above.
-    ends = [(temp, vdd) for temp, vdd in DRIFT_ENDS if (temp, vdd) != (where.temp, where.vdd)]
-    settings = [(band, volts) for band in serving for volts, side in zip(WINDOW, (1, 0)) if needed[band][side]]
-    drifted = []
-    for temp, vdd in ends:
-        tag = f"{temp:+g}C_{vdd:g}V"
-        other = condition(where, temp, vdd, tag)
-        drifted.append(sweep(other, settings, f"reach_{tag}"))
-        print(f"# drift case: calibrated at {where.temp:g} C and {where.vdd:g} V, running at {temp:g} C and {vdd:g} V")
-
-    for band in serving:
+    drifted = [frequencies(planned, name) for name in planned if name.startswith("reach_")]
+    for name in planned:
+        if name.startswith("reach_"):
+            other = planned[name][0]
+            print(f"# drift case: calibrated at {where.temp:g} C and {where.vdd:g} V, running at {other.temp:g} C "
+                  f"and {other.vdd:g} V")
+    for band in calibrated.serving:
         up, down = needed[band]
         tops = [own[band]["high"]] + [table[(band, WINDOW[1])] for table in drifted if up]
         bottoms = [own[band]["low"]] + [table[(band, WINDOW[0])] for table in drifted if down]
@@ -80,16 +102,9 @@ def main():
             spice.figure("reach_margin_pct", result["margin_down_pct"])
 
     # SUPPLY PUSHING
-    band = reach.serving_band(selected, PUSHING_TARGET)
-    settings = [(band, volts) for volts in PUSHING_VOLTS]
-    low, high = (sweep(condition(where, where.temp, vdd, f"{vdd:g}V"), settings, f"pushing_{vdd:g}V")
-                 for vdd in SUPPLIES)
-    for volts in PUSHING_VOLTS:
-        percent, slope = reach.pushing(low[(band, volts)], high[(band, volts)], SUPPLIES)
-        print(f"# band {band} at {volts:g} V: {low[(band, volts)] / 1e6:.1f} MHz at {SUPPLIES[0]:g} V, "
+    low, high = (frequencies(planned, f"pushing_{vdd:g}V") for vdd in SUPPLIES)
+    for (band, volts), slow in low.items():
+        percent, slope = reach.pushing(slow, high[(band, volts)], SUPPLIES)
+        print(f"# band {band} at {volts:g} V: {slow / 1e6:.1f} MHz at {SUPPLIES[0]:g} V, "
               f"{high[(band, volts)] / 1e6:.1f} MHz at {SUPPLIES[1]:g} V, {percent:+.2f}%, {slope:+.1f} MHz/V")
         spice.figure(f"pushing_{volts:g}_pct".replace(".", "v"), abs(percent))
-
-
-if __name__ == "__main__":
-    main()

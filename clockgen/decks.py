@@ -44,6 +44,16 @@ def pulse_train(name, node, rises, width, vdd, edge=100e-12):
             f"x{name}_drive {name}_in {node} vdd 0 bench_drive\n")
 
 
+def running_start(vdd, prefix="o"):
+    """ring_en high in the operating point, with the ring's nodes held at one instant of a cycle (o135 about to
+    fall, then o0 to rise). Near its balanced point the ring can wait a few ns before it starts, and the operating
+    point can fail to converge. The high nodes sit at half the supply, below the rail at every corner."""
+    high = f"{0.5 * vdd:.3f}"
+    levels = {"0": "0", "45": "0", "90": "0", "135": high, "180": high, "225": high, "270": high, "315": "0"}
+    return (level_source("ring_en", "ring_en", [(0, True)], vdd) +
+            ".ic " + " ".join(f"v({prefix}{node})={level}" for node, level in levels.items()) + "\n")
+
+
 def oscillator_chain(vtune, band, prefix="o", loads="stages"):
     """Ring and phase buffer with their loads: the standard input stages that begin swbox and div ("stages"),
     or the divider at N = 8, the switch box at /1 and the tile buffer into 100 fF ("blocks")."""
@@ -73,6 +83,7 @@ class Sweep:
     start: float = RING_ENABLE + RING_SETTLE
     probes: tuple = ("p0",)
     loads: str = "stages"
+    running: bool = False  # the ring runs from the operating point on, not from en
 
     def times(self, index):
         begin = self.start + index * (self.settle + self.window)
@@ -93,14 +104,22 @@ class Sweep:
         text += f"vtune tune_src 0 pwl({' '.join(vtune)})\nrtune tune_src vtune 10k\n"
         for bit in range(3):
             text += level_source(f"band{bit}", f"band{bit}", bits[bit], where.vdd)
-        text += level_source("ring_en", "ring_en", [(0, False), (RING_ENABLE, True)], where.vdd)
+        if self.running:
+            text += running_start(where.vdd)
+        else:
+            text += level_source("ring_en", "ring_en", [(0, False), (RING_ENABLE, True)], where.vdd)
         text += oscillator_chain("vtune", ("band0", "band1", "band2"), loads=self.loads)
         probes = " ".join(f"v({probe})" for probe in self.probes)
         text += spice.control(f"tran 5p {end:.4e} 0 20p", f"{name}.txt", f"{probes} i(vdd)")
         return text
 
     def run(self, where, name="sweep"):
-        time, wave = spice.simulate(where, self.deck(where, name), name, [*self.probes, "ivdd"])
+        spice.run(self.deck(where, name), where.folder / f"{name}.sp")
+        return self.read(where, name)
+
+    def read(self, where, name="sweep"):
+        """Frequencies of every setting from the table that the deck wrote, with the table itself."""
+        time, wave = measure.read_table(where.folder / f"{name}.txt", [*self.probes, "ivdd"])
         edges = measure.crossings(time, wave["p0"], where.vdd / 2)
         frequencies = []
         for index in range(len(self.settings)):
@@ -116,13 +135,25 @@ class Sweep:
 SLOWEST_BAND0 = 100e6
 BAND_STEP = 1.2
 PERIODS = 4
-# Three periods at the floor still give three edges, and the ring sweeps of the tuning, reach and divider benches
-# use them. The model's tables keep four.
+# The ring sweeps of the tuning bench take three periods at a floor of their own, 160 MHz for band 0 and 1.15 times
+# higher for each band above it, which still gives three edges. On the extracted ring at ss_hot every band ran at
+# least 1.4 times that floor at 0.45 V (band 0 at 227 MHz), and the window floor runs faster at cold. The model's
+# tables keep four periods at the older floor.
 SHORT_PERIODS = 3
+SHORT_FLOOR = 160e6
+SHORT_STEP = 1.15
+# These sweeps start with the ring running from the operating point, whose bias line then comes back from the
+# start's kick within 0.6% by 30 ns (band 0 at 0.45 V, tt), about as close as a reading 6 ns after each step. From
+# a held start en would need 150 ns.
+RUNNING_SETTLE = 30e-9
 
 
 def band_window(band, periods=PERIODS):
     return periods / (SLOWEST_BAND0 * BAND_STEP ** band)
+
+
+def short_window(band):
+    return SHORT_PERIODS / (SHORT_FLOOR * SHORT_STEP ** band)
 
 
 @dataclass
@@ -136,14 +167,15 @@ class BandSweep(Sweep):
 
 
 def short_sweep(settings):
-    return BandSweep(settings, windows=tuple(band_window(band, SHORT_PERIODS) for band, _ in settings))
+    """The tuning bench's sweep of its own settings, from the running ring."""
+    return BandSweep(settings, windows=tuple(short_window(band) for band, _ in settings), start=RUNNING_SETTLE,
+                     running=True)
 
 
-# SHARED RING SWEEP
-# The tuning, reach and divider benches of one corner ask for this one deck, so it runs once. Each band is read at
-# the window ends, at vpre and at 0.85 V, with vpre before 0.85 V, then band 7 at vdd gives the fastest rate.
+# RING SWEEP
+# Each band is read at the window ends, at vpre and at 0.85 V, with vpre before 0.85 V, then band 7 at vdd gives
+# the fastest rate.
 RING_VOLTS = (0.45, "vpre", 0.85, 1.25)
-FASTEST_WINDOW = 14e-9
 
 
 def ring_settings(vpre, vdd):
@@ -152,10 +184,8 @@ def ring_settings(vpre, vdd):
 
 
 def ring_sweep(where, vpre):
-    """The shared sweep: {"low", "vpre", "centre", "high"} frequencies of each band, and "fastest"."""
-    settings = ring_settings(vpre, where.vdd)
-    windows = tuple(band_window(band, SHORT_PERIODS) for band, _ in settings[:-1]) + (FASTEST_WINDOW,)
-    frequencies, _, _ = BandSweep(settings, windows=windows).run(where, "ring_sweep")
+    """{"low", "vpre", "centre", "high"} frequencies of each band, and "fastest"."""
+    frequencies, _, _ = short_sweep(ring_settings(vpre, where.vdd)).run(where, "ring_sweep")
     size = len(RING_VOLTS)
     names = ("low", "vpre", "centre", "high")
     bands = [dict(zip(names, frequencies[size * band:size * band + size])) for band in range(8)]

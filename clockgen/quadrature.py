@@ -105,3 +105,30 @@ def secant(points, target, window):
         raise MeasureError(f"the ring does not speed up with vtune between {v0:.3f} V and {v1:.3f} V")
     volts = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
     return min(max(volts, window[0]), window[1])
+
+
+# LOAD CELLS
+
+def buffer_delays(inputs, outputs):
+    """Delay from each rising crossing of a buffer's input to its output's rising edge, for every cycle between two
+    input crossings. The output must rise exactly once in every cycle."""
+    inputs, outputs = edge_train(inputs, "the input"), edge_train(outputs, "the output")
+    if inputs.size < 2:
+        raise MeasureError("a buffer delay needs two input crossings or more")
+    delays = []
+    for start, stop in zip(inputs[:-1], inputs[1:]):
+        inside = outputs[(outputs > start) & (outputs <= stop)]
+        if inside.size != 1:
+            raise MeasureError(f"the output rises {inside.size} times in the cycle from {start:.4e} s")
+        delays.append(inside[0] - start)
+    return np.array(delays)
+
+
+def largest_change(reference, other):
+    """Largest difference, in magnitude, between two sets of figures taken the same way."""
+    reference, other = np.asarray(reference, dtype=float), np.asarray(other, dtype=float)
+    if reference.shape != other.shape or reference.size == 0:
+        raise MeasureError(f"the figures to compare have shapes {reference.shape} and {other.shape}")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(other))):
+        raise MeasureError("the figures to compare must be finite")
+    return float(np.max(np.abs(other - reference)))

@@ -151,9 +151,10 @@ def take_slot(kind, count, behind=0):
 
 
 # DECK COST
-# Waiting decks queue by their expected cost, simulated time times devices, so that the longest decks start first
+# Waiting decks queue by their expected cost, simulated time times transistors, so that the longest decks start first
 # and the short ones fill in behind them.
 INCLUDE = re.compile(r'(?im)^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?')
+TRANSISTOR = re.compile(r"(?i)^sky130_fd_pr__[np]fet")
 TRAN = re.compile(r"(?im)^\s*tran\s+\S+\s+(\S+)")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -183,7 +184,8 @@ def netlist_lines(text, folder, depth=0):
 
 
 def device_count(text, folder=None):
-    """Devices of the deck once every subcircuit of the project is expanded; a kit device counts one."""
+    """Transistors of the deck once every subcircuit of the project is expanded. Resistors and capacitors cost
+    little beside them and are left out."""
     bodies, top, open_subcircuits, commands = {}, [], [], False
     for line in netlist_lines(text, folder):
         words = line.split()
@@ -206,7 +208,7 @@ def device_count(text, folder=None):
 
     def size(name, depth=0):
         if name not in bodies or depth > 20:
-            return 1
+            return int(bool(TRANSISTOR.search(name)))
         if name not in sizes:
             sizes[name] = count(bodies[name], depth + 1)
         return sizes[name]
@@ -217,7 +219,7 @@ def device_count(text, folder=None):
             if words[0][0].lower() == "x":
                 names = [word for word in words[1:] if "=" not in word]
                 total += size(names[-1].lower(), depth) if names else 1
-            else:
+            elif words[0][0].lower() == "m":
                 total += 1
         return total
 
@@ -225,7 +227,7 @@ def device_count(text, folder=None):
 
 
 def deck_cost(deck, folder=None, stop=None):
-    """Expected cost of a deck: its transient's length (or stop) in ns times its devices."""
+    """Expected cost of a deck: its transient's length (or stop) in ns times its transistors."""
     if stop is None:
         found = TRAN.findall(deck)
         stop = max((spice_number(value) for value in found), default=1e-9)

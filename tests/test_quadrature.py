@@ -161,3 +161,47 @@ def test_secant_refuses_a_falling_or_flat_ring():
         quadrature.secant([(0.8, 760e6), (0.8, 760e6)], 800e6, (0.45, 1.25))
     with pytest.raises(MeasureError):
         quadrature.secant([(0.8, 760e6)], 800e6, (0.45, 1.25))
+
+
+# LOAD CELLS
+
+def test_buffer_delay_of_a_known_buffer():
+    inputs = 0.2e-9 + np.arange(6) * PERIOD
+    delays = quadrature.buffer_delays(inputs, inputs[:-1] + 83e-12)
+    assert delays == pytest.approx([83e-12] * 5, abs=1e-16)
+    # an output edge before the first input crossing is left out
+    assert quadrature.buffer_delays(inputs, np.r_[inputs[0] - 0.5e-9, inputs[:-1] + 83e-12]).size == 5
+
+
+def test_buffer_delay_follows_a_late_edge():
+    inputs = np.arange(4) * PERIOD
+    outputs = inputs[:-1] + np.array([80e-12, 95e-12, 80e-12])
+    assert quadrature.buffer_delays(inputs, outputs) == pytest.approx([80e-12, 95e-12, 80e-12], abs=1e-16)
+
+
+def test_buffer_delay_fails_a_missing_or_doubled_edge():
+    inputs = np.arange(5) * PERIOD
+    outputs = inputs[:-1] + 80e-12
+    with pytest.raises(MeasureError):
+        quadrature.buffer_delays(inputs, np.delete(outputs, 2))
+    with pytest.raises(MeasureError):
+        quadrature.buffer_delays(inputs, np.sort(np.r_[outputs, outputs[1] + 0.3e-9]))
+    with pytest.raises(MeasureError):
+        quadrature.buffer_delays(inputs[:1], outputs)
+    with pytest.raises(MeasureError):
+        quadrature.buffer_delays(inputs[::-1], outputs)
+
+
+def test_largest_change_in_either_order_and_sign():
+    assert quadrature.largest_change([80e-12, 90e-12], [80.4e-12, 88.5e-12]) == pytest.approx(1.5e-12)
+    assert quadrature.largest_change([80.4e-12, 88.5e-12], [80e-12, 90e-12]) == pytest.approx(1.5e-12)
+    assert quadrature.largest_change([1e-12, -2e-12], [-1e-12, -2e-12]) == pytest.approx(2e-12)
+
+
+def test_largest_change_refuses_unlike_or_garbled_figures():
+    with pytest.raises(MeasureError):
+        quadrature.largest_change([1e-12, 2e-12], [1e-12])
+    with pytest.raises(MeasureError):
+        quadrature.largest_change([], [])
+    with pytest.raises(MeasureError):
+        quadrature.largest_change([1e-12], [np.nan])

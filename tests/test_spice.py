@@ -212,17 +212,18 @@ cw m vss 2f
 """
 
 
-def test_deck_cost_is_simulated_time_times_expanded_devices(tmp_path, monkeypatch):
+def test_deck_cost_is_simulated_time_times_expanded_transistors(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
     (tmp_path / "cells.spice").write_text(CELLS)
     (tmp_path / "kit").mkdir()
     (tmp_path / "kit" / "models.spice").write_text(".subckt quad a y\nr1 a y 1\n.ends quad\n")
     deck = (f'* test\n.include "{tmp_path / "kit" / "models.spice"}"\n.include "cells.spice"\nvdd vdd 0 1.8\n'
             "x1 in out vdd 0 quad\nx2 out z vdd 0 pair\n+ w=2\nr1 z 0 1k\n.control\ntran 5p 12.5n 0 20p\n.endc\n.end\n")
-    assert spice.device_count(deck, tmp_path) == 1 + 5 + 2 + 1
-    assert spice.deck_cost(deck, tmp_path) == pytest.approx(12.5 * 9)
-    assert spice.deck_cost(deck, tmp_path, stop=2e-9) == pytest.approx(2 * 9)
-    assert spice.deck_cost(deck.replace("12.5n", "1.25e-07"), tmp_path) == pytest.approx(125 * 9)
+    assert spice.device_count(deck, tmp_path) == 4 + 2
+    assert spice.device_count(deck + "m1 a b c d nmos\n", tmp_path) == 7
+    assert spice.deck_cost(deck, tmp_path) == pytest.approx(12.5 * 6)
+    assert spice.deck_cost(deck, tmp_path, stop=2e-9) == pytest.approx(2 * 6)
+    assert spice.deck_cost(deck.replace("12.5n", "1.25e-07"), tmp_path) == pytest.approx(125 * 6)
 
 
 def test_spice_numbers_take_their_scale():
