@@ -148,7 +148,7 @@ def run_at_target(where):
     with the load cells on the phases: (session, band, volts, frequency, edges). The session is closed."""
     vpre = loop.preset_voltage(where)
     print(f"# vpre {vpre:.4f} V")
-    session = Session(where, deck(where, vpre, FIRST_BAND, "stages"), "quad_search")
+    session = Session(where, deck(where, vpre, FIRST_BAND, "stages"), "quad")
     try:
         # BAND AT VPRE
         band = FIRST_BAND

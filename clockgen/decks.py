@@ -110,7 +110,9 @@ class Sweep:
             text += level_source("ring_en", "ring_en", [(0, False), (RING_ENABLE, True)], where.vdd)
         text += oscillator_chain("vtune", ("band0", "band1", "band2"), loads=self.loads)
         probes = " ".join(f"v({probe})" for probe in self.probes)
-        text += spice.control(f"tran 5p {end:.4e} 0 20p", f"{name}.txt", f"{probes} i(vdd)")
+        # the running sweeps log their CPU time
+        text += spice.control(f"tran 5p {end:.4e} 0 20p", f"{name}.txt", f"{probes} i(vdd)",
+                              "rusage time\n" if self.running else "")
         return text
 
     def run(self, where, name="sweep"):
@@ -142,9 +144,9 @@ PERIODS = 4
 SHORT_PERIODS = 3
 SHORT_FLOOR = 160e6
 SHORT_STEP = 1.15
-# These sweeps start with the ring running from the operating point, whose bias line then comes back from the
-# start's kick within 0.6% by 30 ns (band 0 at 0.45 V, tt), about as close as a reading 6 ns after each step. From
-# a held start en would need 150 ns.
+# These sweeps start with the ring running from the operating point. The bias line then comes back from the start's
+# kick to within 0.6 to 0.7% of the settled frequency by 30 ns (bands 0 at 0.45 V and 7 at 1.25 V, tt), about as
+# close as a reading 6 ns after each step, where a held start needs 150 ns after en.
 RUNNING_SETTLE = 30e-9
 
 

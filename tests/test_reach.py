@@ -61,3 +61,48 @@ def test_pushing_sign_and_slope():
     assert percent < 0 and slope < 0
     with pytest.raises(MeasureError):
         reach.pushing(0.0, 800e6)
+
+
+# DRIFT AND PUSHING DECKS OF THE TUNING BENCH
+
+def corner(tmp_path, temp, vdd):
+    from clockgen import spice
+    header = tmp_path / "header.spice"
+    header.write_text(f"* corner\n.temp {temp:g}\n.param vdd={vdd:g}\n")
+    return spice.Corner("c", vdd, temp, header, tmp_path / "cells.spice", tmp_path)
+
+
+def own_bands():
+    # f(vpre) of 330 MHz times 1.2 per band: bands 1 to 5 serve, band 1 only upwards and band 5 only downwards
+    return [{"low": 260e6 * 1.2 ** band, "vpre": 330e6 * 1.2 ** band, "centre": 335e6 * 1.2 ** band,
+             "high": 420e6 * 1.2 ** band} for band in range(8)]
+
+
+def test_drift_decks_read_only_the_served_ends(tmp_path):
+    from benches import reach as bench
+    calibrated = bench.calibration(own_bands())
+    assert calibrated.serving == [1, 2, 3, 4, 5]
+    planned = bench.sweeps(corner(tmp_path, 27, 1.8), calibrated)
+    assert sorted(planned) == ["pushing_1.71V", "pushing_1.89V", "reach_+105C_1.71V", "reach_-40C_1.89V"]
+    settings = planned["reach_-40C_1.89V"][1].settings
+    assert (1, 1.25) in settings and (1, 0.45) not in settings
+    assert (5, 0.45) in settings and (5, 1.25) not in settings
+    assert (4, 0.45) in settings and (4, 1.25) in settings
+    other = planned["reach_+105C_1.71V"][0]
+    assert (other.temp, other.vdd) == (105.0, 1.71)
+    assert ".temp 105\n.param vdd=1.71" in other.header.read_text()
+    assert planned["pushing_1.89V"][1].settings == [(5, 0.45), (5, 0.85), (5, 1.25)]
+
+
+def test_no_drift_deck_at_the_corner_itself(tmp_path):
+    from benches import reach as bench
+    planned = bench.sweeps(corner(tmp_path, 105, 1.71), bench.calibration(own_bands()))
+    assert sorted(planned) == ["pushing_1.71V", "pushing_1.89V", "reach_-40C_1.89V"]
+
+
+def test_a_header_without_one_temperature_fails(tmp_path):
+    from benches import reach as bench
+    where = corner(tmp_path, 27, 1.8)
+    where.header.write_text("* corner\n.param vdd=1.8\n")
+    with pytest.raises(MeasureError):
+        bench.sweeps(where, bench.calibration(own_bands()))
