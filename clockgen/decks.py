@@ -110,9 +110,7 @@ class Sweep:
             text += level_source("ring_en", "ring_en", [(0, False), (RING_ENABLE, True)], where.vdd)
         text += oscillator_chain("vtune", ("band0", "band1", "band2"), loads=self.loads)
         probes = " ".join(f"v({probe})" for probe in self.probes)
-        # the running sweeps log their CPU time
-        text += spice.control(f"tran 5p {end:.4e} 0 20p", f"{name}.txt", f"{probes} i(vdd)",
-                              "rusage time\n" if self.running else "")
+        text += spice.control(f"tran 5p {end:.4e} 0 20p", f"{name}.txt", f"{probes} i(vdd)")
         return text
 
     def run(self, where, name="sweep"):
