@@ -135,13 +135,11 @@ class Sweep:
 SLOWEST_BAND0 = 100e6
 BAND_STEP = 1.2
 PERIODS = 4
-# The ring sweeps of the tuning bench take three periods at a floor of their own, 160 MHz for band 0 and 1.15 times
-# higher for each band above it, which still gives three edges. On the extracted ring at ss_hot every band ran at
-# least 1.4 times that floor at 0.45 V (band 0 at 227 MHz), and the window floor runs faster at cold. The model's
-# tables keep four periods at the older floor.
+# Three periods at the floor still give three edges, and the ring sweeps of the tuning bench use them. The
+# model's tables keep four. Windows cut to the extracted ring's floors (160 MHz for band 0, 1.15 a band) moved
+# the worst overlap up by 0.4 to 2.2 points, because each reading then ends earlier in the ring's recovery from
+# the step before it.
 SHORT_PERIODS = 3
-SHORT_FLOOR = 160e6
-SHORT_STEP = 1.15
 # These sweeps start with the ring running from the operating point. The bias line then comes back from the start's
 # kick to within 0.6 to 0.7% of the settled frequency by 30 ns (bands 0 at 0.45 V and 7 at 1.25 V, tt), about as
 # close as a reading 6 ns after each step, where a held start needs 150 ns after en.
@@ -150,10 +148,6 @@ RUNNING_SETTLE = 30e-9
 
 def band_window(band, periods=PERIODS):
     return periods / (SLOWEST_BAND0 * BAND_STEP ** band)
-
-
-def short_window(band):
-    return SHORT_PERIODS / (SHORT_FLOOR * SHORT_STEP ** band)
 
 
 @dataclass
@@ -168,14 +162,15 @@ class BandSweep(Sweep):
 
 def short_sweep(settings):
     """The tuning bench's sweep of its own settings, from the running ring."""
-    return BandSweep(settings, windows=tuple(short_window(band) for band, _ in settings), start=RUNNING_SETTLE,
-                     running=True)
+    windows = tuple(band_window(band, SHORT_PERIODS) for band, _ in settings)
+    return BandSweep(settings, windows=windows, start=RUNNING_SETTLE, running=True)
 
 
 # RING SWEEP
 # Each band is read at the window ends, at vpre and at 0.85 V, with vpre before 0.85 V, then band 7 at vdd gives
 # the fastest rate.
 RING_VOLTS = (0.45, "vpre", 0.85, 1.25)
+FASTEST_WINDOW = 14e-9
 
 
 def ring_settings(vpre, vdd):
@@ -185,7 +180,10 @@ def ring_settings(vpre, vdd):
 
 def ring_sweep(where, vpre):
     """{"low", "vpre", "centre", "high"} frequencies of each band, and "fastest"."""
-    frequencies, _, _ = short_sweep(ring_settings(vpre, where.vdd)).run(where, "ring_sweep")
+    settings = ring_settings(vpre, where.vdd)
+    windows = tuple(band_window(band, SHORT_PERIODS) for band, _ in settings[:-1]) + (FASTEST_WINDOW,)
+    sweep = BandSweep(settings, windows=windows, start=RUNNING_SETTLE, running=True)
+    frequencies, _, _ = sweep.run(where, "ring_sweep")
     size = len(RING_VOLTS)
     names = ("low", "vpre", "centre", "high")
     bands = [dict(zip(names, frequencies[size * band:size * band + size])) for band in range(8)]

@@ -23,15 +23,14 @@ def test_band_sweep_stacks_its_own_windows():
 
 
 def test_short_windows_hold_three_periods_at_each_floor():
-    assert decks.short_window(0) == pytest.approx(18.75e-9)
-    assert decks.short_window(5) * 160e6 * 1.15 ** 5 == pytest.approx(3)
-    assert decks.short_window(7) < decks.short_window(6) < decks.short_window(0)
+    assert decks.band_window(0, decks.SHORT_PERIODS) == pytest.approx(30e-9)
+    assert decks.band_window(5, decks.SHORT_PERIODS) * 100e6 * 1.2 ** 5 == pytest.approx(3)
 
 
 def test_a_running_sweep_starts_from_the_operating_point():
     where = spice.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."))
     sweep = decks.short_sweep([(0, 0.45), (7, 1.25)])
-    assert sweep.times(0) == pytest.approx((30e-9, 36e-9, 54.75e-9))
+    assert sweep.times(0) == pytest.approx((30e-9, 36e-9, 66e-9))
     deck = sweep.deck(where, "sweep")
     assert "vring_en ring_en_src 0 pwl(0 1.8)" in deck
     assert ".ic v(o0)=0 v(o45)=0 v(o90)=0 v(o135)=0.900" in deck
@@ -58,8 +57,8 @@ def test_ring_sweep_sorts_each_band_and_the_fastest_rate(monkeypatch):
     monkeypatch.setattr(decks.BandSweep, "run", fake_run)
     result = decks.ring_sweep(where, 0.8)
     assert seen["name"] == "ring_sweep"
-    assert seen["windows"][-1] == pytest.approx(decks.short_window(7))
-    assert seen["windows"][0] == pytest.approx(18.75e-9)
+    assert seen["windows"][-1] == pytest.approx(14e-9)
+    assert seen["windows"][0] == pytest.approx(30e-9)
     assert result["bands"][0] == {"low": 100e6, "vpre": 101e6, "centre": 102e6, "high": 103e6}
     assert result["bands"][7]["high"] == pytest.approx(131e6)
     assert result["fastest"] == pytest.approx(132e6)
