@@ -39,11 +39,15 @@ CPU is user plus system time of `signoff sim signoff/clockgen.toml quad --corner
 spacing bench under /usr/bin/time, with CLOCKGEN_SLOTS=/work/slots and CLOCKGEN_DECKS=2, on the 8-core machine
 shared with other simulations (load 17 to 26).
 
-| Bench, corner | quad_error_ps, worst of ten | CPU before, min | CPU after, min |
+| Bench, corner | Figure, ps | CPU before, min | CPU after, min |
 |---|---|---|---|
-| quad, tt | 5.95 (6.35 before) | 1.1 a sample (note on the quadrature run time) | 0.37 a sample |
-| quad, ss_hot | | 1.3 a sample | |
-| quad, ff_cold | | 1.8 a sample | |
-| spacing, tt | | 1.3 (wall) | 1.35 |
+| quad, tt, quad_error_ps worst of ten | 5.95 (6.35 before) | 1.1 a sample (note on the quadrature run time) | 0.37 a sample |
+| quad, ss_hot | 5.13 (5.11 before) | 1.3 a sample | 0.46 a sample |
+| quad, ff_cold | 5.89 (6.20 before) | 1.8 a sample | 0.50 a sample |
+| spacing, tt, spacing_error_ps | 3.30 (3.3 before) | 1.3 (wall time) | 1.35 |
 
-The samples' values moved because the load cells draw their own mismatch where the whole blocks drew theirs.
+The figures before are those of the clean-clone run of fa1d6a2, and the CPU before is from the note on the
+quadrature run time (the whole-block measurement deck was then the larger part of each sample). The samples' values
+moved because the load cells draw their own mismatch where the whole blocks drew theirs. The ten samples at each
+corner ran on commits 8ae4db1 (tt, ss_hot) and 413fa91 (ff_cold), whose quadrature code is that of the
+branch's last commit.
