@@ -137,7 +137,7 @@ BAND_STEP = 1.2
 PERIODS = 4
 # Three periods at the floor still give three edges, and the ring sweeps of the tuning bench use them. The
 # model's tables keep four. Windows cut to the extracted ring's floors (160 MHz for band 0, 1.15 a band) moved
-# the worst overlap up by 0.4 to 2.2 points, because each reading then ends earlier in the ring's recovery from
+# the worst overlap up by 0.4 to 2.6 points, because each reading then ends earlier in the ring's recovery from
 # the step before it.
 SHORT_PERIODS = 3
 # These sweeps start with the ring running from the operating point. The bias line then comes back from the start's
