@@ -108,7 +108,7 @@ def deck(where, vtune, band, loads):
     for bit, high in enumerate(loop.bits3(band)):
         text += f"vband{bit} band{bit}_src 0 dc {where.vdd if high else 0:g}\nrband{bit} band{bit}_src band{bit} 1k\n"
     # The ring is enabled in the operating point, so each run starts with the rail close to its running voltage and
-    # the frequency settles within a cycle. From a held start the rail takes about 40 ns.
+    # the frequency within 2% of its settled value. From a held start the rail takes about 40 ns.
     text += decks.running_start(where.vdd)
     # Both decks place the ring, the phase buffer and the bias first and in the same order, so one seed draws the
     # same mismatch for them in both, and the loads after them draw their own.
