@@ -31,8 +31,8 @@ because one run under a load of about 20 had not finished after 30 minutes.
   time. The divider decks (69 to 141 ns) are as they were.
 - Windows on the extracted ring's floors (160 MHz for band 0 and 1.15 a band, three periods) would have cut the
   sweep to 622 ns and a drift deck to 201 ns at tt. The runs showed the worst overlap 0.4, 0.8 and 2.6 points
-  higher at ss_hot, tt and ff_cold than with the old floors, because each reading then ends earlier in the ring's recovery from the step
-  before it, so the windows stayed on the old floors.
+  higher at ss_hot, tt and ff_cold than with the old floors, because each reading then ends earlier in the ring's
+  recovery from the step before it, so the windows stayed on the old floors.
 
 | Deck, tt | Simulated before, ns | Simulated after, ns |
 |---|---|---|
@@ -45,16 +45,16 @@ because one run under a load of about 20 had not finished after 30 minutes.
 
 CPU is user plus system time of `signoff sim signoff/clockgen.toml tuning --corner C` under /usr/bin/time, children
 included, with CLOCKGEN_SLOTS=/work/slots and CLOCKGEN_DECKS=2, commit e2bbc47, extracted ring, other blocks
-schematic. The machine was shared with other simulations at a load of 10 to 20. The times before are the sum of the
-tuning, reach and divider benches in the note on the shared ring sweeps, at a load of 5 to 8. A ring deck took about
-three times the CPU per simulated ns at a load near 28 as at a load of 5 to 8, so the two columns do not compare
-directly. The simulated time of the ring decks at tt fell from 2044 to 1439 ns (30%).
+schematic, on the 8-core machine shared with other simulations. The times before are the sum of the tuning, reach
+and divider benches in the note on the shared ring sweeps, at a load of 5 to 8. The runs after at a load of 4 to 9
+compare with them, and those at a load of 10 to 20 show how much the CPU time grows under load. The simulated time of
+the ring decks at tt fell from 2044 to 1439 ns (30%).
 
-| Corner | CPU before, min | CPU after, min | Wall time after, min |
-|---|---|---|---|
-| tt | 32.4 | 19.4 | 20.3 |
-| ss_hot | | 15.1 | 17.9 |
-| ff_cold | 30.9 | 18.6 | 21.5 |
+| Corner | CPU before, min | CPU after, load 4 to 9, min | Wall time, min | CPU after, load 10 to 20, min |
+|---|---|---|---|---|
+| tt | 32.4 | 15.9 | 9.9 | 19.4 |
+| ss_hot | | 11.9 | 7.6 | 15.1 |
+| ff_cold | 30.9 | 14.7 | 9.4 | 18.6 |
 
 The target of 10 CPU-minutes a corner is not reached. The divider decks, which hold the whole divider, are left to
 the lean divider. The further levers for the ring decks are a longer settle after each band change with the
