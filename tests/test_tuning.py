@@ -27,6 +27,17 @@ def test_short_windows_hold_three_periods_at_each_floor():
     assert decks.band_window(5, decks.SHORT_PERIODS) * 100e6 * 1.2 ** 5 == pytest.approx(3)
 
 
+def test_a_running_sweep_starts_from_the_operating_point():
+    where = spice.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."))
+    sweep = decks.short_sweep([(0, 0.45), (7, 1.25)])
+    assert sweep.times(0) == pytest.approx((30e-9, 36e-9, 66e-9))
+    deck = sweep.deck(where, "sweep")
+    assert "vring_en ring_en_src 0 pwl(0 1.8)" in deck
+    assert ".ic v(o0)=0 v(o45)=0 v(o90)=0 v(o135)=0.900" in deck
+    held = decks.Sweep([(0, 0.45)]).deck(where, "sweep")
+    assert ".ic" not in held and "pwl(0 0 1.0000e-09 0 1.1000e-09 1.8)" in held
+
+
 def test_ring_settings_read_vpre_before_the_centre_and_end_at_vdd():
     settings = decks.ring_settings(0.8361, 1.8)
     assert settings[:5] == [(0, 0.45), (0, 0.8361), (0, 0.85), (0, 1.25), (1, 0.45)]
