@@ -16,8 +16,8 @@ run folder and runs ngspice there, and the bench reads only what that run wrote.
 
 ## Two runs in the same checkout
 
-`CLOCKGEN_SLOTS=/work/slots CLOCKGEN_DECKS=2 signoff sim signoff/clockgen.toml tuning --corner tt`, run twice in
-/work/wt/infra.
+`CLOCKGEN_DECKS=2 signoff sim signoff/clockgen.toml tuning --corner tt`, run twice in one checkout
+with the deck slots in a folder shared with other checkouts.
 
 | Deck | Run 1, log written | Run 2, log written | Data rows, both runs |
 |---|---|---|---|
@@ -37,5 +37,5 @@ about 15 and run 2 15.9 under a load of 5 to 9.
 
 After the runs, build/ held outside the benches' run folders only the ring's layout products (build/gds,
 build/extracted, build/netlist, build/signoff/ring.extract.ring) and, in each sim folder of signoff, the cell
-netlists, the start-up file and the report tables that signoff writes for that run. The slots folder is
-/work/slots, outside the checkout, and holds only lock files and the waiting decks' tickets.
+netlists, the start-up file and the report tables that signoff writes for that run. The slots folder,
+named by CLOCKGEN_SLOTS outside the checkout in these runs, holds only lock files and the waiting decks' tickets.

@@ -36,7 +36,7 @@ whole blocks 3.30 ps (3.3 in the clean-clone run of fa1d6a2).
 ## Figures and CPU
 
 CPU is user plus system time of `signoff sim signoff/clockgen.toml quad --corner C` (ten samples) and of the
-spacing bench under /usr/bin/time, with CLOCKGEN_SLOTS=/work/slots and CLOCKGEN_DECKS=2, on the 8-core machine
+spacing bench under /usr/bin/time, with CLOCKGEN_DECKS=2 and the deck slots shared with other checkouts, on the 8-core machine
 shared with other simulations (load 17 to 26).
 
 | Bench, corner | Figure, ps | CPU before, min | CPU after, min |

@@ -44,7 +44,7 @@ because one run under a load of about 20 had not finished after 30 minutes.
 ## Figures and CPU
 
 CPU is user plus system time of `signoff sim signoff/clockgen.toml tuning --corner C` under /usr/bin/time, children
-included, with CLOCKGEN_SLOTS=/work/slots and CLOCKGEN_DECKS=2, commit e2bbc47, extracted ring, other blocks
+included, with CLOCKGEN_DECKS=2 and the deck slots shared with other checkouts, commit e2bbc47, extracted ring, other blocks
 schematic, on the 8-core machine shared with other simulations. The times before are the sum of the tuning, reach
 and divider benches in the note on the shared ring sweeps, at a load of 5 to 8. The runs after at a load of 4 to 9
 compare with them, and those at a load of 10 to 20 show how much the CPU time grows under load. The simulated time of
