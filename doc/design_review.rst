@@ -293,3 +293,147 @@ findings.
      - The recorded times in the notes on the switch bench's run time and on the clean-clone runs. The decks now
        start from a settled ring at the chosen band, and the bench took 17.3, 17.6 and 20.5 minutes at tt, ss_hot and
        ff_cold in the clean-clone run of commit 337adfa.
+
+Review of the controller, the model and the drawn ring
+------------------------------------------------------
+
+A reading of the landed netlists, layout script, benches, model, RTL, tests and sign-off files, beside a clean-clone
+run of CI and runs at the specification's crossings, gave fourteen findings. D8 to D11 and D14 belong to the ring's
+next drawing and are not mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A deck cache in build/decks handed one bench's outputs to the others and was never cleared, so a second
+       sign-off in the same checkout simulated none of those decks.
+     - sign-off independence
+     - The cache is gone. The tuning bench prints the tuning, reach, pushing and divider rows from its one ring
+       sweep, the ten-cycle bench prints the filter rows, and the loop bench runs its own short decks.
+     - Two runs of ``signoff sim signoff/clockgen.toml tuning --corner tt`` in one checkout, every deck simulated
+       both times (note "Benches simulate their own decks again"), and the clean-clone run in the README.
+   * - D2
+     - A clean-clone run took 492 CPU-minutes, about four hours on a 2-core machine.
+     - CI
+     - Lean divider and switch box, the quadrature bench on the blocks' input stages, the loop bench's own decks with
+       a load cell on vtune, one table deck and a quarter-rate oscillator pair in the model bench, one lock point in
+       the ten-cycle bench, and deck slots given to the dearest waiting deck first.
+     - The CPU-minutes of the clean-clone run in the README, and each bench's in its note.
+   * - D3
+     - The model's agreement was taken with the settling run's own oscillator fit, so a wrong table row moved
+       nothing.
+     - figure not what the row claims
+     - The loop bench runs the model on its own table rows. The model bench counts each band of its table against
+       the ring, and the ten-cycle bench runs the model on the ten-cycle start.
+     - Rows ``model_agreement``, ``table_count`` and ``model_step_agreement``.
+   * - D4
+     - The reset test waited three reference edges, and ring_en, sel and div were unknown before them.
+     - figure not what the row claims
+     - A power-on reset ``por_b`` clears ring_en, sel and div at once. The test samples from time zero.
+     - Bench ``reset`` (rows ``reset_known`` and ``reset_checked``).
+   * - D5
+     - The drift checks counted only toward a figure that no row judged, and one was hard-wired to pass.
+     - test meaningless
+     - Every drift check counts in failures except the named miss, printed as drift_misses and on the pending list.
+     - Bench ``logic``, and the planted patch that stops doubling the safe ratio after the first lock, caught with
+       6 failures (note "Logic bench: drift checks counted").
+   * - D6
+     - The code behind model_error_pct, relock_us, coldstart_us, the PFD and divider delays, the oscillator table
+       and Kvco at the lock voltage had no known-answer test.
+     - measurement
+     - Synthetic traces with known answers, worst picks in both orders, and garbled inputs that must fail.
+     - The unit tests of the loop, the model and the ten-cycle bench.
+   * - D7
+     - The pump bench left out a figure it could not measure and exited normally.
+     - a check that can't run passes
+     - The static currents and the long pulses are two benches. Bench ``pulses`` fails when the walk can't be
+       measured, and the mismatch is scaled so that every pump has one.
+     - A unit test of the unmeasured walk, and the steering fault caught by ``pump_current_error``.
+   * - D8
+     - The ring's supply and tuning current run through 0.3 um wires that the capacitance-only extraction can't
+       see.
+     - range rows at ss_hot, tape-out
+     - Not mended yet. The ring's next drawing sizes every wire for its current.
+     - Not covered yet.
+   * - D9
+     - The drawn ring is mostly empty space, and its wiring doubled the power.
+     - power, area
+     - Not mended yet. The ring's next drawing has a compact core.
+     - Not covered yet.
+   * - D10
+     - The V-to-I follows supply and temperature as strongly as vtune.
+     - reach, drift relock
+     - Not mended yet.
+     - Rows ``reach_margin`` and ``supply_pushing`` and the drift miss stand on the pending list.
+   * - D11
+     - The ring's whole current is mirrored from three small devices.
+     - jitter
+     - Not mended yet.
+     - Not covered yet. The noise budget is not built.
+   * - D12
+     - lock_tt.png and ring_layout.png came from older commits.
+     - documents
+     - Both made again by ``make lock`` (loop bench at tt, split form and model) and ``make layout-plot``.
+     - The plots' captions.
+   * - D13
+     - The divider (600 transistors) re-timed n while counting, and each of the switch box's flops carried its own
+       clock inverters.
+     - CI cost, power
+     - A divider of 246 transistors that presets from n in reset, and one clock pair for each clock domain of the
+       switch box. The synchronisers' resolution time constant is measured (note "Switch box: resolution time
+       constant of the synchronisers").
+     - The tuning bench's divider decks (``divider_rate``), the sweep count, switch, switch box reset and ten-cycle
+       benches.
+   * - D14
+     - At ss, -40 C and 1.71 V calibration finds no band for N = 16.
+     - binding rows at an allowed point
+     - Not mended yet. Acceptance by reach comes with the ring's next drawing.
+     - Not covered yet.
+
+Review of the plan for the next pieces
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - 200 CPU-minutes could not be reached with the levers first named.
+     - CI
+     - The budget is 240 CPU-minutes, aiming at 200, with at most 20 for one bench at one corner.
+     - The CPU-minutes of the clean-clone run in the README.
+   * - Q2
+     - The controller changed n with the divider released, which a divider without re-timing would miscount.
+     - lean divider miscounts
+     - div_rst_b falls a reference cycle before n changes and rises a cycle after. The divider presets from n in
+       reset.
+     - Bench ``logic`` counts any change of n with div_rst_b high as a failure. The tuning bench's divider decks
+       change n in reset.
+   * - Q3
+     - The model's eight-band table was compared with nothing, and the ten-cycle comparison saw only 80 ps of
+       movement against a 400 ps step.
+     - figure not what the row claims
+     - The table's count of each band against the ring's, and the ten-cycle comparison judged against the
+       transistor run's own movement.
+     - Rows ``table_count`` and ``model_step_agreement``.
+   * - Q4
+     - Clearing the ring at once on rst_b cuts a tile-clock phase.
+     - binding row
+     - The power-on reset clears at once, and rst_b keeps the late stop.
+     - Bench ``reset``, and the switch bench's reset case.
+   * - Q5
+     - Drawing the ring after the crossings and the datasheet would void them.
+     - documents
+     - The ring is drawn again before the flow, noise budget, crossings and datasheet.
+     - The order of the pieces on the pending list.
