@@ -35,6 +35,10 @@ OFFSET = 1 / 8
 CLEAR_FALL = 41e-9  # the delay node recharges fully first, which gives the longest delay
 CLEAR_STOP = CLEAR_FALL + 120e-9
 CLEAR_MARGIN = 5e-9
+# Step limit of every deck that times the ring, the ring deck included, so that the planned period holds in the
+# case decks. The accuracy of the phases at this limit is in the note "Switch bench: CPU time of the lean switch
+# box".
+STEP = 40e-12
 STAND_INS = ("xload_p0.", "xload_p90.", "xload_p180.", "xload_p270.")  # the sweep's loads where the switch box sits
 CONTROLS = ("sel0", "sel1", "div0", "div1", "en", "sw_rst_b", "band0", "band1", "band2")
 GRAY = ((0, 0), (1, 0), (1, 1), (0, 1))  # (sel0, sel1) for p0, p90, p180, p270
@@ -66,8 +70,8 @@ class Switch:
 @dataclass
 class Plan:
     """The control levels of one deck, built in time order, and the switches of every case in it. Times count
-    from the end of the opening deck, and counts holds how many switches of a case earlier decks made, so that a
-    case split over decks goes on to the next landing position."""
+    from the end of the opening deck, and counts holds how many switches of each case the deck has made, which
+    sets the landing position of the next one."""
     name: str
     band: int
     period: float
@@ -130,10 +134,12 @@ class Plan:
         self.switch("reset", [("sw_rst_b", not low)], cycles, update=lambda: setattr(self, "released", not low))
 
     def retune(self, case, band, slowdown):
-        """Change the band at once, as the controller does, and wait two tile periods of the slower ring."""
+        """Change the band at once, as the controller does, and wait one tile period of the slower ring and two
+        ring cycles, or long enough for two periods of the slower ring after the three cycles that the new period
+        is measured from."""
         changes = [(f"band{bit}", band >> bit & 1) for bit in range(3) if (band >> bit & 1) != (self.band >> bit & 1)]
         self.band = band
-        self.switch(case, changes, 2 * self.ratio * slowdown + 2, align=False)
+        self.switch(case, changes, max(self.ratio * slowdown + 2, 3 + 2 * slowdown), align=False)
 
     def stop(self):
         return self.time + self.wait
@@ -141,12 +147,19 @@ class Plan:
 
 def plans(band, period, long_reset):
     """The case decks, which run side by side. Every control moves one bit at a time, as the controller does, and
-    a band change is made only under the safe ratio."""
+    a band change is made only under the safe ratio. Each deck holds two sequences, each started at /1 with the
+    output open, so that fewer decks pay the switch box's set-up."""
     select = Plan("select", band, period)
     for _ in range(8):
         select.step("sel_div1")
+    for _ in range(4):
+        select.enable(False)
+        select.enable(True)
 
     divide = Plan("divide", band, period)
+    for _ in range(2):
+        for step in (2, 4, 2, 1):
+            divide.divide(step)
     divide.divide(2)
     for _ in range(2):
         divide.step("sel_div2")
@@ -157,17 +170,10 @@ def plans(band, period, long_reset):
     divide.retune("jump", max(band - 2, 0), 1.6)
     divide.retune("jump", band, 1.6)
 
-    ratio = Plan("ratio", band, period)
-    for _ in range(2):
-        for step in (2, 4, 2, 1):
-            ratio.divide(step)
-
-    enable = Plan("enable", band, period)
-    for _ in range(4):
-        enable.enable(False)
-        enable.enable(True)
-
+    # the long reset first, since it ends with everything cleared and released at /1
     reset = Plan("reset", band, period)
+    reset.reset(True, hold=long_reset)
+    reset.reset(False)
     for _ in range(3):
         reset.reset(True)
         reset.reset(False)
@@ -175,11 +181,7 @@ def plans(band, period, long_reset):
     reset.divide(2)
     reset.retune("band", max(band - 4, 0), 2.4)
     reset.retune("band", band, 2.4)
-
-    hold = Plan("hold", band, period, counts={"reset": 6})
-    hold.reset(True, hold=long_reset)
-    hold.reset(False)
-    return [hold, divide, ratio, reset, select, enable]
+    return [reset, divide, select]
 
 
 CORE = ("xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
@@ -209,7 +211,7 @@ def opening_deck(where, band, state):
     for name in CONTROLS:
         text += decks.level_source(name, name, levels[name], vdd)
     text += CORE + OUTPUT + spice.initial_conditions(state)
-    return text + spice.control(f"tran 5p {OPENED:.4e} 0 20p", "switch_opening.txt", "v(tclk) v(p0) v(xswbox.rst_bd)",
+    return text + spice.control(f"tran 5p {OPENED:.4e} 0 {STEP:.3e}", "switch_opening.txt", "v(tclk) v(p0) v(xswbox.rst_bd)",
                                 spice.snapshot(0.0, 1e-12, "switch_opening_start.txt")
                                 + end_state(OPENED, "switch_opening_state.txt"))
 
@@ -233,7 +235,7 @@ def deck(where, plan, state):
     for name in CONTROLS:
         text += decks.level_source(name, name, plan.levels[name], vdd)
     text += CORE + OUTPUT + spice.initial_conditions(state)
-    return text + spice.control(f"tran 5p {plan.stop():.4e} 0 20p", f"switch_{plan.name}.txt",
+    return text + spice.control(f"tran 5p {plan.stop():.4e} 0 {STEP:.3e}", f"switch_{plan.name}.txt",
                                 "v(tclk) v(p0) v(xswbox.rst_bd)",
                                 spice.snapshot(0.0, 1e-12, f"switch_{plan.name}_start.txt"))
 
@@ -301,7 +303,7 @@ def settle(where, band, state):
         text += decks.level_source(f"band{bit}", f"band{bit}", [(0, bool(SWEEP_BANDS[-1] >> bit & 1)),
                                                                  (BAND_SET, bool(band >> bit & 1))], vdd)
     text += decks.oscillator_chain("vtune", ("band0", "band1", "band2")) + spice.initial_conditions(state)
-    text += spice.control(f"tran 5p {SETTLE:.4e} 0 20p", "settle.txt", "v(p0)",
+    text += spice.control(f"tran 5p {SETTLE:.4e} 0 {STEP:.3e}", "settle.txt", "v(p0)",
                           spice.snapshot(0.0, 1e-12, "settle_start.txt") + end_state(SETTLE, "settle_state.txt"))
     time, wave = spice.simulate(where, text, "settle", ["p0"])
     spice.check_hand_over(state, spice.read_snapshot(where.folder / "settle_start.txt", row=0))
@@ -384,10 +386,10 @@ def main():
             for index, result in zip(retuned, ring_results):
                 ring_shares[plan.switches[index].case].append(result[0])
 
-        if plan.name == "hold":
+        if plan.name == "reset":
             cleared = measure.crossings(time, wave["cleared_b"], half, "fall")
             if cleared.size != 1:
-                raise measure.MeasureError(f"the delayed clear acted {cleared.size} times in the hold deck, not once")
+                raise measure.MeasureError(f"the delayed clear acted {cleared.size} times in the reset deck, not once")
             spice.figure("reset_clear_ns", (cleared[0] - plan.switches[0].time) * 1e9)
 
     worst = 1.0

@@ -23,6 +23,9 @@ BAND = 5
 # by 15 mV after the clear.
 SPLIT = RING_START - 1e-9
 QUIET_STEP = 500e-12
+# The run decks only count tile-clock edges and look for any rise before en, so they take the switch bench's
+# coarser step limit.
+RUN_STEP = 40e-12
 PROBES = ["tclk", "p0", "en", "flop", "cleared_b"]
 
 
@@ -69,7 +72,7 @@ def deck(where, level, name, found, state=None):
     probes = f"v(tclk) v(p0) v(en) v(xswbox.{found[0][1]}) v(xswbox.rst_bd)"
     if state is not None:
         text += spice.initial_conditions(state)
-        return text + spice.control(f"tran 5p {STOP - SPLIT:.4e} 0 20p", f"{name}_run.txt", probes,
+        return text + spice.control(f"tran 5p {STOP - SPLIT:.4e} 0 {RUN_STEP:.3e}", f"{name}_run.txt", probes,
                                     spice.snapshot(0.0, 1e-12, f"{name}_start.txt"))
     ics = []
     for flop, q, qb, mb in found:

@@ -87,3 +87,37 @@ def occupied(fractions, bins=8):
         shifted = (fractions - start + 1e-9) % 1.0
         best = max(best, np.unique(np.minimum((shifted * bins).astype(int), bins - 1)).size)
     return int(best)
+
+
+# SYNCHRONISER RESOLUTION
+
+def resolution_time_constant(offsets, delays):
+    """Time constant of a flop's resolution from its clock-to-output delays at data offsets (seconds from the
+    metastable point, all on the side that is captured): the least-squares slope of delay against -ln(offset),
+    and the delay that the fit gives at an offset of 1 s."""
+    offsets = np.asarray(offsets, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != delays.shape:
+        raise MeasureError("every offset needs one delay")
+    if offsets.size < 3:
+        raise MeasureError("a resolution fit needs three offsets or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(delays))):
+        raise MeasureError("an offset or delay is not finite")
+    if np.any(offsets <= 0):
+        raise MeasureError("offsets must be positive distances from the metastable point")
+    if np.unique(offsets).size < 3:
+        raise MeasureError("a resolution fit needs three distinct offsets")
+    slope, intercept = np.polyfit(-np.log(offsets), delays, 1)
+    if slope <= 0:
+        raise MeasureError("the delay does not grow towards the metastable point")
+    return float(slope), float(intercept)
+
+
+def failure_interval(tau, delay_at_one_second, resolve, clock_hz, data_hz):
+    """Mean time between failures of a synchroniser whose delay is delay_at_one_second - tau ln(offset): a data
+    edge fails when it lands closer to the metastable point, on either side, than the offset whose delay is the
+    time `resolve` that the next stage allows."""
+    if min(tau, resolve, clock_hz, data_hz) <= 0:
+        raise MeasureError("tau, the resolution time and both rates must be positive")
+    window = 2 * np.exp((delay_at_one_second - resolve) / tau)
+    return float(1 / (window * clock_hz * data_hz))

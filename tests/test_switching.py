@@ -174,3 +174,43 @@ def test_occupied_counts_repeats_once_and_needs_the_whole_period():
     assert switching.occupied([0.1, 0.1, 0.6, 0.6]) == 2
     # eight landings in the first half of the period can't fill more than five eighths
     assert switching.occupied(np.linspace(0.0, 0.45, 8)) <= 5
+
+
+# SYNCHRONISER RESOLUTION
+
+def test_resolution_time_constant_of_a_known_flop():
+    offsets = np.logspace(-16, -11, 9)
+    tau, at_one = 25e-12, -0.5e-9
+    delays = at_one - tau * np.log(offsets)
+    fitted, intercept = switching.resolution_time_constant(offsets, delays)
+    assert fitted == pytest.approx(tau, rel=1e-6)
+    assert intercept == pytest.approx(at_one, rel=1e-6)
+    doubled, _ = switching.resolution_time_constant(offsets, at_one - 2 * tau * np.log(offsets))
+    assert doubled == pytest.approx(2 * tau, rel=1e-6)
+
+
+def test_resolution_time_constant_refuses_bad_input():
+    offsets = np.logspace(-15, -12, 4)
+    delays = 1e-10 - 20e-12 * np.log(offsets)
+    with pytest.raises(MeasureError):
+        switching.resolution_time_constant(offsets[:2], delays[:2])
+    with pytest.raises(MeasureError):
+        switching.resolution_time_constant(-offsets, delays)
+    with pytest.raises(MeasureError):
+        switching.resolution_time_constant(offsets, delays[::-1])
+    with pytest.raises(MeasureError):
+        switching.resolution_time_constant(offsets, np.r_[delays[:3], np.nan])
+    with pytest.raises(MeasureError):
+        switching.resolution_time_constant(offsets, delays[:3])
+
+
+def test_failure_interval_grows_by_e_for_each_tau_of_resolution():
+    tau, at_one = 20e-12, -0.4e-9
+    base = switching.failure_interval(tau, at_one, 1.0e-9, 800e6, 6.25e6)
+    # offsets under exp((at_one - resolve) / tau) fail on both sides, at each data edge with chance window * clock
+    window = 2 * np.exp((at_one - 1.0e-9) / tau)
+    assert base == pytest.approx(1 / (window * 800e6 * 6.25e6))
+    assert switching.failure_interval(tau, at_one, 1.0e-9 + tau, 800e6, 6.25e6) == pytest.approx(base * np.e)
+    assert switching.failure_interval(tau, at_one, 1.0e-9, 800e6, 12.5e6) == pytest.approx(base / 2)
+    with pytest.raises(MeasureError):
+        switching.failure_interval(0.0, at_one, 1.0e-9, 800e6, 6.25e6)
