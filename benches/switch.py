@@ -35,8 +35,8 @@ OFFSET = 1 / 8
 CLEAR_FALL = 41e-9  # the delay node recharges fully first, which gives the longest delay
 CLEAR_STOP = CLEAR_FALL + 120e-9
 CLEAR_MARGIN = 5e-9
-# Step limit of every deck that times the ring, the ring deck included, so that the planned period holds in the
-# case decks. The accuracy of the phases at this limit is in the note "Switch bench: CPU time of the lean switch
+# Step limit of every deck that runs the ring, so that the period planned from the ring deck holds in the case
+# decks. The accuracy of the phases at this limit is in the note "Switch bench: CPU time of the lean switch
 # box".
 STEP = 40e-12
 STAND_INS = ("xload_p0.", "xload_p90.", "xload_p180.", "xload_p270.")  # the sweep's loads where the switch box sits
@@ -147,16 +147,11 @@ class Plan:
 
 def plans(band, period, long_reset):
     """The case decks, which run side by side. Every control moves one bit at a time, as the controller does, and
-    a band change is made only under the safe ratio. Each deck holds two sequences, each started at /1 with the
-    output open, so that fewer decks pay the switch box's set-up."""
-    select = Plan("select", band, period)
-    for _ in range(8):
-        select.step("sel_div1")
-    for _ in range(4):
-        select.enable(False)
-        select.enable(True)
-
+    a band change is made only under the safe ratio. Each deck holds several sequences, each started at /1 with
+    the output open, so that only two decks pay the switch box's set-up."""
     divide = Plan("divide", band, period)
+    for _ in range(8):
+        divide.step("sel_div1")
     for _ in range(2):
         for step in (2, 4, 2, 1):
             divide.divide(step)
@@ -170,8 +165,10 @@ def plans(band, period, long_reset):
     divide.retune("jump", max(band - 2, 0), 1.6)
     divide.retune("jump", band, 1.6)
 
-    # the long reset first, since it ends with everything cleared and released at /1
     reset = Plan("reset", band, period)
+    for _ in range(4):
+        reset.enable(False)
+        reset.enable(True)
     reset.reset(True, hold=long_reset)
     reset.reset(False)
     for _ in range(3):
@@ -181,7 +178,7 @@ def plans(band, period, long_reset):
     reset.divide(2)
     reset.retune("band", max(band - 4, 0), 2.4)
     reset.retune("band", band, 2.4)
-    return [reset, divide, select]
+    return [reset, divide]
 
 
 CORE = ("xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
@@ -272,11 +269,15 @@ def end_state(stop, table):
 
 @dataclass
 class HandOverSweep(decks.Sweep):
-    """The band sweep, which also writes every node at its end."""
+    """The band sweep at the case decks' step limit, which also writes every node at its end."""
 
     def deck(self, where, name):
         stop = self.times(len(self.settings) - 1)[2]
-        return super().deck(where, name).replace(".endc", end_state(stop, f"{name}_state.txt") + ".endc")
+        text = super().deck(where, name).replace(".endc", end_state(stop, f"{name}_state.txt") + ".endc")
+        limit = f"{stop:.4e} 0 20p\n"
+        if text.count(limit) != 1:
+            raise measure.MeasureError("the band sweep's deck has no transient line with a 20 ps step limit")
+        return text.replace(limit, f"{stop:.4e} 0 {STEP:.3e}\n")
 
 
 def choose_band(where):
@@ -390,7 +391,8 @@ def main():
             cleared = measure.crossings(time, wave["cleared_b"], half, "fall")
             if cleared.size != 1:
                 raise measure.MeasureError(f"the delayed clear acted {cleared.size} times in the reset deck, not once")
-            spice.figure("reset_clear_ns", (cleared[0] - plan.switches[0].time) * 1e9)
+            held = next(switch for switch in plan.switches if switch.case == "reset")
+            spice.figure("reset_clear_ns", (cleared[0] - held.time) * 1e9)
 
     worst = 1.0
     missing = []
