@@ -32,7 +32,7 @@ xrst1 rst rstb vdd vss swbox_inv wn=1.68 wp=3.36 $ same load as rst
 * PHASE ENABLES
 * Each enable flop is clocked by the fall of its own phase, so it opens and closes only while that
 * phase is low. The selected clock is the OR of the enabled phases. Each phase is a clock domain of
-* one flop, whose pair is the flop's former own clock inverters.
+* one flop, with a pair of minimum inverters.
 xk0b nb0 k0b vdd vss swbox_inv $ light load on the phase
 xk0 k0b k0 vdd vss swbox_inv $ one flop
 xk1b nb1 k1b vdd vss swbox_inv $ light load on the phase
@@ -59,9 +59,9 @@ xoc y01 y23 c vdd vss swbox_nand2 wn=0.84 wp=1.26 $ drives the two domain buffer
 
 * DOMAIN CLOCKS
 * The four flops on the rise of c share one complement and true pair, and the fifteen on its fall
-* another. Each pair is as many inverters from c as the flops' former own clock inverters were, and
-* its true side follows its complement by 50 to 60 ps (40 ps before), so every flop samples within
-* 40 ps of where it did and a flop fed from its own domain still holds for 70 ps or more.
+* another. Each pair is as many inverters from c as a flop's own two inverters would be, so the
+* retiming below keeps its margins. The true side trails its complement by 50 to 60 ps at tt, and a
+* flop fed from its own domain still holds for 70 ps or more.
 xrb c rise_ckb vdd vss swbox_inv wn=1.26 wp=2.52 $ four flops and the true inverter, fan-out 3
 xrt rise_ckb rise_ck vdd vss swbox_inv wn=1.26 wp=2.52 $ four flops, fan-out 2, short skew
 xcn c cn vdd vss swbox_inv wn=0.84 wp=1.68 $ one inverter, fan-out 4
