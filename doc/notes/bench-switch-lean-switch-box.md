@@ -31,15 +31,15 @@ The ring deck of the switch bench at tt (band 7, 0.85 V) was run at both limits 
 period over its last 16 ns was 1129.8 ps at 20 ps and 1135.2 ps at 40 ps, 0.48% longer. The shortest high or low
 phase of p0 read 49.84% of the period at 20 ps and 49.51% at 40 ps, and the high phases spread by 7 ps instead of
 3 ps. The ring deck and the case decks run at the same limit, so the planned period still holds in the case decks
-(1135.2 ps planned and 1133.0 ps before the first switch in the tt run of c993da3, 1294.9 and 1294.6 ps at ss_hot), and every retimed
-case filled its eight eighths at every corner. We take a phase share at this step to read within 0.5 points, against
+(1135.2 ps planned and 1133.0 ps before the first switch in the tt run of c993da3, 1294.9 and 1294.6 ps at
+ss_hot), and every retimed case filled its eight eighths at every corner. We take a phase share at this step to read within 0.5 points, against
 figures of 46.5% or more and the limit of 45%.
 
 ## Results
 
 CPU (user and system) of `signoff sim signoff/clockgen.toml BENCH --corner CORNER` under /usr/bin/time, extracted
 ring and schematic switch box, CLOCKGEN_DECKS=3 for the switch bench and 2 for the reset bench, on the 8-core machine
-shared with other simulations (load 8 to 24). Before is the figure recorded in the note "Switch and switch box reset
+shared with other simulations (load 8 to 24 unless the table says otherwise). Before is the figure recorded in the note "Switch and switch box reset
 benches: what was cut", and for the reset bench also a run of commit 5241676 in the same session as the cuts.
 
 | Bench | Corner | Before, min | After, min | Wall after, min | Commit |
@@ -48,14 +48,17 @@ benches: what was cut", and for the reset bench also a run of commit 5241676 in 
 | switch | tt | | 10.0 | 5.9 | 0c61926 |
 | switch | ss_hot | 22.7 | 11.1 | 14.4 | 0c61926 |
 | switch | ff_cold | 24.2 | 17.2 | 12.8 | 0c61926 |
+| switch | ff_cold | | 16.1 | 9.7 | 7a297ae, comments only since 0c61926, load 4 to 5 |
 | swreset | tt | 7.6, and 5.9 at 5241676 | 4.1 | 2.3 | 0c61926 |
 | swreset | ss_hot | | 3.4 | 6.2 | 0c61926 |
 | swreset | ff_cold | | 6.9 | 6.5 | 0c61926 |
+| swreset | ff_cold | | 6.1 | 3.1 | 7a297ae, load 4 to 5 |
 
-- The targets were 10 minutes a corner for the switch bench and 3 for the reset bench, and neither is met at any
-  corner. The reset bench comes nearest at ss_hot. ff_cold costs half as much again as tt or more in both benches,
-  with the same decks and about the same simulated time. These runs kept no step counts, so the cause is still
-  open.
+- The targets were 10 minutes a corner for the switch bench and 3 for the reset bench. The switch bench reaches
+  10.0 at tt only, and the reset bench comes nearest at ss_hot with 3.4. ff_cold costs about 1.5 times tt in both
+  benches with the same decks and about the same simulated time, also when run again on a quieter machine. Its
+  decks take about 10% more time points a ns (31.8 against 28.9 in the opening deck), so most of the difference
+  lies in the cost of each point. The logs hold no iteration counts, so that cause is not yet confirmed.
 - In the reset bench at tt, the two reset decks and the set-up of all four decks took about a third of the time
   (from the decks' own timing in a run of c993da3), and the two run decks the rest.
 

@@ -12,16 +12,16 @@ through 100 ohm and a bench_drive stage, then cn, fall_ckb and fall_ck with the 
 estimates, loaded by fifteen swbox_dff flops. One of them is the flop under test, whose q drives the second flop's
 data input as in the switch box, and the thirteen others hold their data low. The data input rises through a
 bench_drive stage from a pulse source whose delay is the swept variable. The deck includes the corner's model
-header as signoff writes it and runs with signoff's ngspice start-up file, trap, a 1 ps step limit and reltol 1e-7 (abstol 1e-14,
-vntol 1e-9), because at reltol 1e-5 the delay stopped growing below offsets of about 1e-14 s.
+header as signoff writes it and runs with signoff's ngspice start-up file, trap, a 1 ps step limit and reltol 1e-7
+(abstol 1e-14, vntol 1e-9), because at reltol 1e-5 the delay stopped growing below offsets of about 1e-15 s.
 
 - A bisection on the source delay, one deck per step, finds the metastable point to 7e-18 s: data edges earlier
   than it are captured, later ones are not.
 - Every captured step gives a clock-to-output delay (fall_ck to q, 50% crossings) at its offset from the final
   point, so the bisection itself lays the offsets out about a factor of two apart from 6e-11 s down to 4e-18 s.
 - tau is the least-squares slope of the delay against -ln(offset) over the range where the points lie on a straight
-  line (clockgen.switching.resolution_time_constant). Below about 1e-15 s (tt) and 4e-16 s (ss_hot) the delay
-  stops growing, which is the limit of the simulator's tolerances, and those points are left out.
+  line (clockgen.switching.resolution_time_constant). Below about 4e-16 s the delay stops growing at both
+  corners, which is the limit of the simulator's tolerances, and those points are left out.
 - A data edge fails when the first flop's output is still unresolved when the second samples, one period later
   less the second flop's setup (the data-to-clock offset of the metastable point, 86 ps at tt and 114 ps at ss_hot).
   Both sides of the metastable point are taken as equally wide (clockgen.switching.failure_interval).
