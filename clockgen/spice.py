@@ -245,6 +245,17 @@ def rank(name):
 
 
 @contextmanager
+def queue_turn():
+    """The queue held still while one deck reads it and tries for a slot, so that a ticket can't arrive between
+    the count of the decks ahead and the try."""
+    queue = SLOTS / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    with open(SLOTS / "queue.lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+
+
+@contextmanager
 def ticket(kind, cost):
     queue = SLOTS / "queue"
     queue.mkdir(parents=True, exist_ok=True)
@@ -254,7 +265,8 @@ def ticket(kind, cost):
     handle = open(scratch, "w")
     try:
         fcntl.flock(handle, fcntl.LOCK_EX)
-        scratch.rename(queue / name)
+        with queue_turn():
+            scratch.rename(queue / name)
         yield name
     finally:
         (queue / name).unlink(missing_ok=True)
@@ -299,7 +311,11 @@ def waiting_ahead(mine, most):
 def slot_in_turn(kind, count, cost):
     """One slot of kind, taken in the queue's order and held until the block ends."""
     with ticket(kind, cost) as mine:
-        while (handle := take_slot(kind, count, waiting_ahead(mine, count))) is None:
+        while True:
+            with queue_turn():
+                handle = take_slot(kind, count, waiting_ahead(mine, count))
+            if handle is not None:
+                break
             time.sleep(POLL)
     try:
         yield
