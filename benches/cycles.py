@@ -191,7 +191,7 @@ def model_step(params, band, code, start_error, folder):
     # placement for the trap method's small frequency error over the ring's lead-in.
     for duration in [first_ref + 2e-9] * PLACEMENT_RUNS + [stop]:
         fixed = loopmodel.fixed_step(params, band, code, loop.N - 8, start, MODEL_RELEASE)
-        trace = loopmodel.run_at_step(MODEL_STEP, params, [], duration, folder, name="model_step", fixed=fixed)
+        trace = loopmodel.run(params, [], duration, folder, name="model_step", fixed=fixed, max_step=MODEL_STEP)
         paired, errors = trace.errors()
         keep = paired > first_ref - loop.PERIOD / 2
         paired, errors = paired[keep], errors[keep]

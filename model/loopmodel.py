@@ -472,17 +472,6 @@ def run(params, stimulus, duration, folder, fscale=None, name="run", fixed=None,
     return trace
 
 
-def run_at_step(max_step, *args, **kwargs):
-    """run() with the analog step held to max_step. The digital side sees each ring edge at the first analog step
-    past it, so a comparison of single edges finer than MAX_STEP needs a shorter step."""
-    global MAX_STEP
-    kept, MAX_STEP = MAX_STEP, max_step
-    try:
-        return run(*args, **kwargs)
-    finally:
-        MAX_STEP = kept
-
-
 # FIXED-CODE STEP
 
 def fixed_step(params, band, code, n, start_error, release):
