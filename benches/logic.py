@@ -29,6 +29,9 @@ SLEW = 0.02e6                 # largest ring move a second in the timeout case, 
 # A cold start has locked and opened the output by then (11.3 us at most, sweeping all eight bands), so the runs
 # go on from there.
 SETTLED = 12.5e-6
+# Runs take the relock runs' step unless a case needs the model's own. Only fb and the tile clock come from the
+# ring, and they lag it by up to a step, which no check resolves.
+STEP = loopmodel.RELOCK_STEP
 
 # Listed misses, counted apart as drift_misses. On ff the bands lose the most reach from -40 C and 1.89 V to
 # 105 C and 1.71 V, and the relock to N = 12 after the warm-up slews vtune for longer than 2 us.
@@ -130,6 +133,7 @@ class Scenario:
     fscale: list = None
     options: dict = field(default_factory=dict)
     misses: tuple = ()        # names of checks that are listed misses, counted apart from failures
+    step: float = STEP
     notes: list = field(default_factory=list)
 
 
@@ -248,8 +252,10 @@ def calibration_fails(params):
                 checks.tile_held_low(trace, 0, 12e-6, "tile clock held low"),
                 checks.ends_failed(trace, out, 11e-6, "failure state reached and held")]
 
+    # The scale is the one nearest 1 that leaves N = 16 unserved, so a band sits a fraction of a count outside
+    # acceptance. At 90 ps the controller's sweep counted that band in and locked on it.
     return Scenario("calibration_fails", f"no band serves N = 16 with the oscillator at {scale:.2f} (R3)", "tt",
-                    timeline, 12e-6, judge, fscale=[(0.0, scale)])
+                    timeline, 12e-6, judge, fscale=[(0.0, scale)], step=loopmodel.MAX_STEP)
 
 
 def steady_error(params):
@@ -441,8 +447,10 @@ def resets():
         found += settled(out, trace, third, 0b00, 0, 10, "after the reset in the relock")
         return found
 
+    # At 90 ps the model's PFD came out of the reset in the relock with up and dn both stuck high, which the late
+    # level can't see, so lock was declared with the ring 1% fast.
     return Scenario("resets", "a reset in the middle of a sweep and in the middle of a relock (R6)", "tt",
-                    timeline, third + SETTLED + 1e-6, judge)
+                    timeline, third + SETTLED + 1e-6, judge, step=loopmodel.MAX_STEP)
 
 
 def drift(process, cold_params, hot_params, misses=()):
@@ -531,7 +539,7 @@ def run_one(scenario, folder):
     started = time.time()
     params = params_for(scenario.corner)
     trace = loopmodel.run(params, scenario.timeline.stimulus, scenario.duration, folder, fscale=held(scenario.fscale),
-                          name=scenario.name, **scenario.options)
+                          name=scenario.name, max_step=scenario.step, **scenario.options)
     out = checks.signals(trace)
     found = scenario.judge(trace, out) + checks.rules(trace, scenario.timeline.stimulus)
     return found, (time.time() - started) / 60
