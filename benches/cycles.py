@@ -256,8 +256,7 @@ def comparison(where, point, time, wave, currents):
 
 def main():
     where = spice.corner()
-    point = loop.lock_point(where, loop.N, row_volts=blocks.table_volts(where),
-                           row_periods=blocks.TABLE_PERIODS)
+    point = loop.lock_point(where, loop.N, row_volts=blocks.table_volts(where))
     band, code, vlock, kvco = point["band"], point["code"], point["vlock"], point["kvco"]
     print("# form: every block on transistors, started in lock")
     print(f"# vpre {point['vpre']:.3f} V, f(vpre) by band: "
