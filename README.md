@@ -31,96 +31,98 @@ controller is synthesisable SystemVerilog under `rtl/`, clocked by the reference
 | lf | `spice/lf.spice` | Third-order passive filter in res_high_po and cap_mim_m3_1 |
 | ring | `spice/ring.spice`, drawn by `layout/ring.py` | Four pseudo-differential stages with latches, V-to-I starving referenced to the bias, eight bands |
 | phbuf | `spice/phbuf.spice` | Full-swing phase buffers with wide first inverters and a long latch for matching, equal loads on every ring node |
-| div | `spice/div.spice` | TSPC programmable divider, N = 8 + n |
-| swbox | `spice/swbox.spice` | Phase multiplexer and /1, /2, /4 post-divider, retimed in the oscillator domain |
+| div | `spice/div.spice` | TSPC divider, N = 8 + n, a 2/3 prescaler and a down counter that presets from n in reset (246 transistors) |
+| swbox | `spice/swbox.spice` | Phase multiplexer and /1, /2, /4 post-divider, retimed in the oscillator domain, one clock pair for each clock domain (706 transistors) |
 | tbuf | `spice/tbuf.spice` | Tapered buffer into the 100 fF tile clock |
 | clockgen | `spice/clockgen.spice` | Top level, leaves only |
-| controller | `rtl/clockgen_ctrl.sv` and its modules | Sequencer, band sweep by count, code table, lock and loss-of-lock detection, relock timeout, registers, switch-box control |
+| controller | `rtl/clockgen_ctrl.sv` and its modules | Sequencer, band sweep by count, code table, lock and loss-of-lock detection, relock timeout, registers, switch-box control, a power-on reset `por_b` of its own |
 | loop model | `model/` | Verilog-A oscillator, XSPICE PFD, the controller and stand-ins through d_cosim, pump and filter fitted at each corner |
 
 The top-level ports are `vdd vss ref div_rst_b n0 n1 n2 n3 band0 band1 band2 pump0 pump1 pump2 hold ring_en
 sel0 sel1 div0 div1 en sw_rst_b fb late tclk`. hold clears the PFD and presets the filter, and div_rst_b resets the
-divider on its own, so the band sweep can count fb with the filter held.
+divider on its own, so the band sweep can count fb with the filter held. The controller lowers div_rst_b a
+reference cycle before it changes n and raises it a cycle after, so the divider re-times nothing.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit fa1d6a2, at the sign-off's corners tt
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a44894e, at the sign-off's corners tt
 (1.80 V, 27 C), ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The ring is
 its extracted layout (capacitance only) in every bench, and the other blocks are schematics with estimated junction
-areas and wire loads. The model figures come from the loop model fitted at that corner to block benches run in the
-same bench, and the settling run is the split form (behavioural oscillator and divider fitted in the same bench,
-around the transistor bias, PFD, pump and filter). The ten-cycle run has every block on transistors. Misses are in
-bold, and each stands on the pending list with its reason.
+areas and wire loads. Each bench simulates its own decks in its own run folder. The model figures come from the loop
+model fitted at that corner to block decks of the same bench, and the settling run is the split form (behavioural
+oscillator and divider fitted in the same bench, around the transistor bias, PFD, pump and filter). The ten-cycle
+run has every block on transistors. Misses are in bold, and each stands on the pending list with its reason.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 259.5 | 227.0 | 287.2 | tuning, extracted ring |
-| range_high (MHz) | at least 800 | 1038 | 834.6 | 1211 | tuning, extracted ring |
-| band_overlap (%) | at least 5 | 34.0 | 12.9 | 53.2 | tuning, extracted ring |
-| quadrature (ps), worst of ten samples | at most 10 | 6.35 | 5.11 | 6.20 | quad, extracted ring with mismatch |
-| glitch_free (%) | at least 45 | 47.54 | 47.75 | 47.77 | switch, extracted ring |
-| lock_start (ps) | at least 2000 | 3803 | 3970 | 3417 | loop, split form |
-| lock_typical, lock_every_corner (ps) | at most 1000 | 23.2 | 15.3 | 12.6 | loop, split form |
-| static_phase_error (ps), stretch | at most 100 | 10.3 | 9.5 | 10.5 | loop, split form |
-| model_agreement (%) | at most 20 | 4.6 | 3.2 | 7.6 | loop, model against split form |
+| range_low (MHz) | at most 400 | 258.8 | 225.9 | 286.9 | tuning, extracted ring |
+| range_high (MHz) | at least 800 | 1039 | 834.6 | 1211 | tuning, extracted ring |
+| band_overlap (%) | at least 5 | 34.05 | 12.87 | 52.88 | tuning, extracted ring |
+| quadrature (ps), worst of ten samples | at most 10 | 5.95 | 5.13 | 5.89 | quad, extracted ring with mismatch, blocks' input stages as loads |
+| glitch_free (%) | at least 45 | 46.74 | 47.20 | 46.66 | switch, extracted ring |
+| lock_start (ps) | at least 2000 | 3797 | 4026 | 3396 | loop, split form |
+| lock_typical, lock_every_corner (ps) | at most 1000 | 9.6 | 14.7 | 13.3 | loop, split form |
+| static_phase_error (ps), stretch | at most 100 | 9.1 | 9.9 | 10.1 | loop, split form |
+| model_agreement (%) | at most 20 | 10.5 | 7.2 | 9.8 | loop, model on its own table against the split form |
 | cycle_count | 0 | 0 | 0 | 0 | cycles, extracted ring |
-| cycle_correction (mV) | at least 1 | 8.1 | 16.7 | 4.5 | cycles, extracted ring |
-| ref_spur (dBc) | at most -35 | -48.2 | -59.2 | -57.5 | cycles, extracted ring, six locked cycles of the ten (from the pdiv edge phase) |
-| power (mW), tile clock into 100 fF | at most 14 | 8.59 | 7.82 | 9.34 | cycles, extracted ring |
-| relock (us), worst of 72 N steps | at most 2 | 0.60 | 0.72 | 0.54 | model |
-| cold_start (us) | at most 20 | 11.06 | 11.20 | 11.08 | model |
-| phase_margin (deg), every N and serving band | at least 45 | 51.9 | 50.2 | 51.0 | model |
-| loop_bandwidth (MHz), every N and serving band | 2 to 5 | 2.84 to 3.58 | 2.96 to 3.55 | 2.93 to 3.80 | model |
+| cycle_correction (mV) | at least 1 | 7.8 | 16.7 | 4.5 | cycles, extracted ring |
+| ref_spur (dBc) | at most -35 | -57.9 | -57.4 | -53.7 | cycles, extracted ring, six locked cycles of the ten (from the pdiv edge phase) |
+| power (mW), tile clock into 100 fF | at most 14 | 8.44 | 7.67 | 9.16 | cycles, extracted ring |
+| relock (us), worst of 72 N steps | at most 2 | 0.58 | 0.72 | 0.56 | model |
+| cold_start (us) | at most 20 | 11.10 | 11.28 | 11.12 | model |
+| phase_margin (deg), every N and serving band | at least 45 | 51.7 | 46.5 | 51.1 | model |
+| loop_bandwidth (MHz), every N and serving band | 2 to 5 | 2.87 to 3.61 | 3.06 to 4.10 | 2.95 to 3.86 | model |
 | logic_bench (failures) | 0 | 0 | | | logic, model (no corner) |
 | logic_cases | at least 5 | 12 | | | logic, model (no corner) |
-| reset_known (unknown bits) | 0 | 0 | | | reset, Icarus |
-| reset_checked (bits) | at least 1 | 2160 | | | reset, Icarus |
+| reset_known (unknown bits) | 0 | 0 | | | reset, Icarus, from time zero |
+| reset_checked (bits) | at least 1 | 2730 | | | reset, Icarus |
 
 The drawn ring alone (`signoff run signoff/ring.toml`, in the same run) ended SIGNOFF PASS: DRC clean in both
-decks, LVS matched, the layout fault caught, and ring_range_high from bench `osc` on the extraction at 1038.9, 833.5 and 1217.9 MHz
-at tt, ss_hot and ff_cold (at least 800).
+decks, LVS matched, the layout fault caught, and ring_range_high from bench `osc` on the extraction at 1038.9, 833.5
+and 1217.9 MHz at tt, ss_hot and ff_cold (at least 800).
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| lock_worst_band (ps) | at most 1000 | 25.6 | 15.3 | 8.9 | loop, split form |
-| filter_margin (deg) | at least 45 | 47.1 | 48.0 | 50.1 | filter, schematic filter and measured Kvco |
+| lock_worst_band (ps) | at most 1000 | 22.4 | 14.7 | 1.5 | loop, split form |
+| filter_margin (deg) | at least 45 | 47.1 | 48.0 | 50.1 | cycles, schematic filter and measured Kvco |
+| model_step_agreement (%) | at most 20 | 12.4 | 18.1 | 11.0 | cycles, model against the ten cycles after the 400 ps step |
+| table_count (counts) | at most 1 | 1 | 1 | 1 | model, its table against the ring at vpre |
 | late_threshold (ps) | at most 1000 | 750 | 900 | 650 | pfdlate, schematic |
 | late_flag | 0 | 0 | 0 | 0 | pfdlate, schematic |
-| pump_walk (mV) | at most 100 | 31.9 | 74.1 | 27.3 | pump, schematic |
+| pump_walk (mV) | at most 100 | 31.9 | 74.1 | 27.3 | pulses, schematic |
 | pump_current_error (%) | at most 8 | 3.5 | 4.1 | 2.7 | pump, schematic |
 | pump_mismatch (%) | at most 5 | 2.9 | 3.2 | 3.3 | pump, schematic |
-| quadrature_systematic (ps) | at most 10 | 3.3 | | | spacing, extracted ring, mismatch off |
-| bias_settling (us) | at most 0.5 | 0.10 | 0.17 | 0.09 | bias, schematic |
+| quadrature_systematic (ps) | at most 10 | 3.28 | | | spacing, extracted ring, mismatch off, whole blocks as loads |
+| quadrature_load_cells (ps) | at most 1 | 0.29 | | | spacing, whole blocks against their input stages |
+| bias_settling (us) | at most 0.5 | 0.09 | 0.17 | 0.10 | bias, schematic |
 | preset_spread (mV) | at most 10 | 0.04 | 2.31 | 0.0001 | preset, schematic |
 | reset_quiet | 0 | 0 | 0 | 0 | swreset, extracted ring |
 | reset_release | at least 10 | 29 | 27 | 35 | swreset, extracted ring |
 | sweep_counts | at least 4 | 5 | 4 | 7 | sweepcount, extracted ring |
 | sweep_count_exact | 0 | 0 | 0 | 0 | sweepcount, extracted ring |
-| reach_targets | 0 | 0 | 0 | 0 | reach, extracted ring |
-| reach_margin (%) | at least 0 | **-4.6** | **-2.3** | **-6.5** | reach, extracted ring |
-| supply_pushing (%) | at most 2 | **3.4** | **4.3** | **3.9** | reach, extracted ring |
-| divider_rate (miscounts) | 0 | 0 | 0 | 0 | divider, schematic, at 1.2 times the extracted ring's fastest |
-
-In that run the switch box reset bench stopped at ss_hot, because en had been moved to 20 ns after the ring starts
-and the ring made fewer than the ten edges the bench asks for. With en back at 30 ns (commit cb09830), `signoff sim`
-of the bench at each corner gave reset_quiet 0 and reset_release 29, 27 and 35, the figures in the table.
+| reach_targets | 0 | 0 | 0 | 0 | tuning, extracted ring |
+| reach_margin (%) | at least 0 | **-4.6** | **-2.3** | **-6.4** | tuning, extracted ring |
+| supply_pushing (%) | at most 2 | **3.4** | **4.3** | **3.9** | tuning, extracted ring |
+| divider_rate (miscounts) | 0 | 0 | 0 | 0 | tuning, schematic divider at 1.2 times the extracted ring's fastest |
 
 The logic bench ran twelve scenarios around the loop model (cold start at each corner's fit, N steps with register
 writes and a loss of lock, a calibration that can't succeed, a steady 1.5 ns error, a band that serves by count but
-can't reach, a timeout into cal_fail, resets in a sweep and in a relock, and drift on tt, ss and ff), with no
-failure outside the drift cases. Its model parameters in `tests/cases/` and the pump-code table `rtl/pump_table.svh`
-were generated from the extracted ring at commit d8e7abc (`make model-cases`, `make pump-table`); one table of codes
-2 to 5 by N and band holds 2 to 5 MHz and 45 deg at every corner, with a band accepted 8% either side of 6N. The drift
-cases on tt and ss pass. On ff the relock to N = 12 after the warm-up took 2.28 us against 2, so that check is a
-listed miss, printed apart as drift_failures (1), while the bands' reach after drift falls short
-(row reach_margin; note "Logic bench: drift case on ff relocks to N = 12 in 2.28 us").
+can't reach, a timeout into cal_fail, resets in a sweep and in a relock, and drift on tt, ss and ff) with no failure.
+Every check counts in its failures, n never changed with div_rst_b high, and the one named miss counts apart: on ff
+the relock to N = 12 after drift took 2.28 us against 2 (drift_misses 1, on the pending list). A planted patch that
+stops doubling the safe ratio after the first lock gave 6 failures (note "Logic bench: drift checks counted"). Ten
+scenarios step at the model's relock step of 90 ps and two at 31 ps (note "Logic bench: the relock step of 90 ps").
+Its model parameters in `tests/cases/` were generated from the extracted ring at commit d8e7abc (`make model-cases`).
+The pump-code table `rtl/pump_table.svh` is generated from them by `make pump-table`, with an acceptance that serves
+every N at both counts the sweep's gate can catch, 8% below and 9% above 6N (note "Acceptance held at both counts of
+the sweep's gate"). One table of codes by N and band holds 2 to 5 MHz and 45 deg at every corner of the model bench.
 
-The ring's gain at the band that serves N = 16, taken at the lock voltage, is 377.2, 174.9 and 490.3 MHz/V at tt, ss_hot and
-ff_cold (loop bench). The tuning curves at tt on the extracted ring are in `doc/plots/tuning_tt.png` (tuning bench of
-the same run), and the settling run at tt with the model's response beside it in `doc/plots/lock_tt.png` is from the
-schematic ring's run of commit 1f818e5. Both are written by `scripts/plot_tuning.py` and `scripts/plot_lock.py`.
+The ring's gain at the band that serves N = 16, taken at the lock voltage, is 382.5, 190.8 and 499.4 MHz/V at tt,
+ss_hot and ff_cold (loop bench). The tuning curves at tt are in `doc/plots/tuning_tt.png` (tuning bench), and the
+settling run at tt with the model's response beside it is in `doc/plots/lock_tt.png` (loop bench), both from the same
+run and written by `scripts/plot_tuning.py` and `scripts/plot_lock.py`.
 
 The noise budget and the controller's flow have no bench yet and stand on the pending list with every other miss.
 
@@ -157,14 +159,17 @@ failed stands on the pending list, `signoff/pending`, which CI prints. This rele
 
 `make test` runs `signoff/ring.toml`, the drawn ring alone, beside `signoff/clockgen.toml`.
 
-The clean-clone run of commit fa1d6a2 (results above) ended SIGNOFF FAIL for `signoff/clockgen.toml` on the switch
-box reset bench at ss_hot alone (see above). Its spec check passed 35 of 43 items; the two reset rows had no value at
-ss_hot, and the six other items that failed (the flow's four rows, not built yet, and the project's own rows
-reach_margin and supply_pushing) stand on the pending list with their reasons. The logic fault was caught by
-logic_bench (2 failures), the pump-steering fault by pump_current_error (101.6 to 102.3%), the pump-code fault by
-loop_bandwidth (1.33 to 5.91 MHz), and the layout fault by lvs in the ring's configuration, which ended SIGNOFF PASS
-(osc on the extraction as before). The spec check took 67 minutes on 8 cores and the faults 23, 91 minutes for the
-whole run, which stands on the pending list as ci_time. The whole run was not repeated after the reset bench was mended.
+The clean-clone run of commit a44894e (results above) ended SIGNOFF OPEN for `signoff/clockgen.toml` and SIGNOFF
+PASS for `signoff/ring.toml`. The spec check passed 40 of 46 items, and the six that failed (the flow's four rows, not
+built yet, and the project's own rows reach_margin and supply_pushing) stand on the pending list with their reasons.
+The logic fault was caught by logic_bench (2 failures), the pump-steering fault by pump_current_error (101.6 to
+102.3%), the pump-code fault by loop_bandwidth (1.41 to 6.55 MHz), and the layout fault by lvs in the ring's
+configuration.
+
+The whole `.ci/run` took 330.7 CPU-minutes (321.8 user and 8.9 system, from bash's `time` around it) and 54 minutes
+of wall time on 8 cores. The spec check took 39 minutes and the faults 15. That is over the 240 CPU-minutes that a
+2-core machine can finish inside CI's 120 minutes, so it stands on the pending list as ci_time. Each bench's
+CPU-minutes at each corner are in the note "Bench CPU time against the CI budget", and none passes 20.
 
 ## Use
 
@@ -194,7 +199,7 @@ bench while designing.
 | `model/` | the loop model: Verilog-A oscillator, digital stand-ins, the d_cosim wrapper, the model and loop benches, the pump-table generator |
 | `benches/` | command benches: Python drivers that write plain ngspice decks, the logic bench and reset test, and the bench's drive and load cells |
 | `scripts/` | plots, and the merge of the extracted ring's fingers |
-| `clockgen/` | measurement code shared by the benches (edges, frequency, phase error, tones, pump curves, switching phases) and the deck pieces |
+| `clockgen/` | measurement code that the benches call (edges, frequency, phase error, tones, pump curves, switching phases), the deck pieces, the deck slots and the controller's band and pump-code rules; it imports nothing above it |
 | `signoff/` | the configuration, the specification's rows (unchanged copies), the pending list |
-| `tests/` | unit tests, the controller's Icarus self-test in `tests/rtl/`, model parameters in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | unit tests, the controller's Icarus self-test in `tests/rtl/`, model parameters in `tests/cases/`, planted faults in `tests/faults/` (the four of the configurations, and one the logic bench was run with once) |
 | `doc/` | controller, loop model and design review documents, design notes, plots |
