@@ -236,23 +236,10 @@ def read_pfd(where):
     falls = measure.crossings(time, wave["ref"], half, "fall")
     if rises.size != len(PFD_ERRORS):
         raise measure.MeasureError(f"{rises.size} ref edges seen in the PFD bench, {len(PFD_ERRORS)} sent")
-    up_rises = measure.crossings(time, wave["up"], half)
-    dn_rises = measure.crossings(time, wave["dn"], half)
 
     # edge delays and the minimum pulse, from the comparisons in lock after the first
-    up_falls = measure.crossings(time, wave["up"], half, "fall")
-    delays, widths = [], []
-    for index, error in enumerate(PFD_ERRORS):
-        if error != 0 or index == 0:
-            continue
-        edge = rises[index]
-        for rising in (up_rises, dn_rises):
-            near = rising[(rising > edge - 0.5e-9) & (rising < edge + 2e-9)]
-            if near.size == 0:
-                raise measure.MeasureError(f"no up or dn pulse at comparison {index}")
-            delays.append(near[0] - edge)
-        start = up_rises[(up_rises > edge - 0.5e-9) & (up_rises < edge + 2e-9)][0]
-        widths.append(up_falls[up_falls > start][0] - start)
+    locked = [rises[index] for index, error in enumerate(PFD_ERRORS) if error == 0 and index > 0]
+    edges = edge_figures(time, wave, half, locked)
 
     # late as the controller reads it at the next rising edge of ref
     flags = [np.interp(rises[index + 1] - 50e-12, time, wave["late"]) > half for index in range(len(PFD_ERRORS) - 1)]
@@ -266,9 +253,8 @@ def read_pfd(where):
     late_delays = [change - falls[falls < change][-1] for change in changes if np.any(falls < change)]
     if not late_delays:
         raise measure.MeasureError("late never changed in the PFD bench")
-    return {"edge_delay": float(np.mean(delays)), "min_pulse": float(np.median(widths)),
-            "late_lag": float(lag_threshold), "late_lead": float(lead_threshold),
-            "late_delay": float(np.mean(late_delays))}
+    return dict(edges, late_lag=float(lag_threshold), late_lead=float(lead_threshold),
+                late_delay=float(np.mean(late_delays)))
 
 
 # DIVIDER
@@ -438,11 +424,17 @@ def pfd_lock_figures(time, wave, half):
     rises = measure.crossings(time, wave["ref"], half)
     if rises.size != PFD_LOCKED:
         raise measure.MeasureError(f"{rises.size} ref edges seen in the PFD deck, {PFD_LOCKED} sent")
+    return edge_figures(time, wave, half, rises[1:])
+
+
+def edge_figures(time, wave, half, edges):
+    """Mean delay from each ref edge in lock to the up and dn rises, and the median up pulse there, the minimum
+    pulse."""
     up_rises = measure.crossings(time, wave["up"], half)
     dn_rises = measure.crossings(time, wave["dn"], half)
     up_falls = measure.crossings(time, wave["up"], half, "fall")
     delays, widths = [], []
-    for edge in rises[1:]:
+    for edge in edges:
         for rising in (up_rises, dn_rises):
             near = rising[(rising > edge - 0.5e-9) & (rising < edge + 2e-9)]
             if near.size == 0:
