@@ -299,8 +299,8 @@ def band_cannot_reach(params):
     the acceptance limits, so the count's own uncertainty cannot take it out."""
     found = []
     for k in range(-40, 41):
-        calibration = 1 + k / 200
-        band_counts = counts(params, calibration)
+        calibrated = 1 + k / 200
+        band_counts = counts(params, calibrated)
         for divide in range(8, 17):
             bands = serving(band_counts, divide)
             if len(bands) != 2:
@@ -309,15 +309,15 @@ def band_cannot_reach(params):
                 if not firmly_serving(band_counts, divide, second):
                     continue
                 for step in range(1, 81):
-                    for scale in (calibration * (1 + step / 200), calibration * (1 - step / 200)):
+                    for scale in (calibrated * (1 + step / 200), calibrated * (1 - step / 200)):
                         if unreachable(params, first, divide, scale) and reaches(params, second, divide, scale):
-                            found.append((abs(calibration - 1) + step / 200, divide, first, second, calibration,
+                            found.append((abs(calibrated - 1) + step / 200, divide, first, second, calibrated,
                                           scale))
     if not found:
         raise BenchError("no ring scale gives two serving bands of which only one reaches after a move")
-    _, divide, first, second, calibration, scale = min(found)
+    _, divide, first, second, calibrated, scale = min(found)
     code = pump_table_code(params, divide, first)
-    return _band_cannot_reach(divide, first, second, code, calibration, scale)
+    return _band_cannot_reach(divide, first, second, code, calibrated, scale)
 
 
 def settled_serving(band_counts, divide):
@@ -342,7 +342,7 @@ def unreachable(params, band, divide, scale):
     return loopmodel.lock_voltage(params, band, divide * loopmodel.FREF / scale) is None
 
 
-def _band_cannot_reach(divide, first, second, code, calibration, scale):
+def _band_cannot_reach(divide, first, second, code, calibrated, scale):
     timeline = cold(divide - 8)
     timeline.stimulus = [entry for entry in timeline.stimulus if entry[0] < timeline.release + 0.5 * loopmodel.PERIOD]
     timeline.write(timeline.release + loopmodel.PERIOD, checks.ADDR_CTRL_N, divide - 8)
@@ -366,9 +366,9 @@ def _band_cannot_reach(divide, first, second, code, calibration, scale):
                 checks.lock_within(out, enabled, 6e-6, "locked within one timeout and one relock")]
 
     return Scenario("band_cannot_reach", f"at N = {divide} bands {first} and {second} serve by count with the ring at "
-                    f"{calibration:.3f}; band {first} is written into the table and cannot reach once the ring "
+                    f"{calibrated:.3f}; band {first} is written into the table and cannot reach once the ring "
                     f"moves to {scale:.3f}, band {second} can (P1, R5)", "tt", timeline, enabled + 6.5e-6, judge,
-                    fscale=[(0.0, calibration), (moved, scale)])
+                    fscale=[(0.0, calibrated), (moved, scale)])
 
 
 def timeout_to_fail(params):
