@@ -239,31 +239,13 @@ def lock_voltage(fit, target, near=0.85):
     return min(inside, key=lambda volts: abs(volts - near))
 
 
-# BAND CHOICE AND FIT
+# BAND CHOICE
 
 def band_frequencies(where, vpre, bands=range(8), settle=6e-9, window=14e-9, name="bands"):
     """Frequency of each band at vpre, as the calibration sweep sees it."""
     bands = list(bands)
     frequencies, _, _ = decks.Sweep([(band, vpre) for band in bands], settle=settle, window=window).run(where, name)
     return dict(zip(bands, frequencies))
-
-
-def choose_band(where, target, vpre=None):
-    """The band that calibration stores for target / 50 MHz, judged at vpre, and every band's frequency there."""
-    vpre = preset_voltage(where) if vpre is None else vpre
-    frequencies = band_frequencies(where, vpre)
-    n = round(target / FREF)
-    band = measure.calibration_band(frequencies, n)
-    if band is None:
-        raise measure.MeasureError(f"no band serves N = {n} at vpre {vpre:.3f} V")
-    return band, np.array([frequencies[b] for b in range(8)])
-
-
-def fit_oscillator(where, band, target=N * FREF, near=0.85):
-    """Fit of one band, its gain at the lock voltage for target, and the measured points."""
-    frequencies, _, _ = decks.Sweep([(band, volts) for volts in FIT_VOLTS]).run(where, f"fit_band{band}")
-    fit = np.polyfit(FIT_VOLTS, frequencies, 2)[::-1]
-    return fit, gain(fit, lock_voltage(fit, target, near)), dict(zip(FIT_VOLTS, frequencies))
 
 
 # LOCK POINT

@@ -321,35 +321,16 @@ def measure_table(where):
             "oscillator": oscillator}
 
 
-def table_fits(where, bands, volts):
-    """Quadratic f(vtune) through the table's points at volts for each of bands, lowest power first, from a table
-    deck of these bands alone."""
-    grid = np.asarray(table_volts(where))
-    points = [int(np.argmin(np.abs(grid - volts_point))) for volts_point in volts]
-    if not np.allclose(grid[points], volts):
-        raise measure.MeasureError(f"the oscillator table has no point at some of {volts} V")
-    wanted = sorted(dict.fromkeys(bands))
-    sweep = table_sweep(where, wanted)
-    oscillator, _ = oscillator_table(where, sweep, sweep.run(where, "fit_table")[0])
-    return {band: np.polyfit(volts, np.asarray(row)[points], 2)[::-1]
-            for band, row in zip(wanted, oscillator["table"])}
-
-
-def measure_blocks(where, oscillator=True, beside=None):
-    """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters.
-    Without the oscillator sweep, the table is left out; beside is one more job that shares the workers."""
-    jobs = {}
-    if beside is not None:
-        jobs["beside"] = beside
-    jobs.update({"pfd": lambda: spice.run(pfd_deck(where), where.folder / "pfd.sp"),
-                 "pump": lambda: pump_curves(where),
-                 "divider": lambda: spice.run(divider_deck(where), where.folder / "divider.sp")})
+def measure_blocks(where):
+    """Run the block benches at this corner, at most WORKERS decks at once, and return the model parameters."""
+    jobs = {"pfd": lambda: spice.run(pfd_deck(where), where.folder / "pfd.sp"),
+            "pump": lambda: pump_curves(where),
+            "divider": lambda: spice.run(divider_deck(where), where.folder / "divider.sp")}
     with ThreadPoolExecutor(spice.workers(WORKERS)) as pool:
         # The table and the filter are measured at vpre, so they are queued after the preset deck and never wait
         # for a worker that the preset deck still needs. The table deck is the longest, so it goes first.
         futures = {"preset": pool.submit(spice.run, preset_deck(where), where.folder / "preset.sp")}
-        if oscillator:
-            futures["table"] = pool.submit(table_at_vpre, where, futures["preset"])
+        futures["table"] = pool.submit(table_at_vpre, where, futures["preset"])
         futures.update({name: pool.submit(job) for name, job in jobs.items()})
         futures["filter"] = pool.submit(filter_at_vpre, where, futures["preset"])
         results = {name: future.result() for name, future in futures.items()}
@@ -357,10 +338,7 @@ def measure_blocks(where, oscillator=True, beside=None):
     params = {"run": run_name(where), "corner": where.name, "vdd": where.vdd, "temp": where.temp,
               "models": models_lines(where), "pump": results["pump"], "vpre": read_preset(where), "pfd": read_pfd(where),
               "divider": read_divider(where), "filter": results["filter"]}
-    if beside is not None:
-        params["beside"] = results["beside"]
-    if oscillator:
-        params["oscillator"], params["ring_at_vpre"] = results["table"]
+    params["oscillator"], params["ring_at_vpre"] = results["table"]
     return params
 
 

@@ -362,7 +362,7 @@ def test_oscillator_table_refuses_a_band_that_slows_down_or_a_count_that_does_no
         blocks.oscillator_table(Corner(), sweep, frequencies[:-1])
 
 
-def test_table_fits_run_only_the_bands_asked_for(monkeypatch):
+def test_band_rows_run_only_the_bands_asked_for(monkeypatch):
     ran = []
 
     def fake_run(sweep, where, name):
@@ -371,16 +371,12 @@ def test_table_fits_run_only_the_bands_asked_for(monkeypatch):
         return np.array([(100 * band + 300 + (200 + 10 * band) * v) * 1e6 for band, v in sweep.settings]), None, None
 
     monkeypatch.setattr(blocks.TableSweep, "run", fake_run)
-    fits = blocks.table_fits(Corner(), [6, 1, 6], (0.45, 0.65, 0.85, 1.05, 1.25))
+    rows = blocks.band_rows(Corner(), [6, 1, 6])
     assert ran == [[1, 6]]
-    assert sorted(fits) == [1, 6]
+    assert sorted(rows) == [1, 6]
+    volts = np.asarray(blocks.table_volts(Corner()))
     for band in (1, 6):
-        assert np.allclose(fits[band], [(100 * band + 300) * 1e6, (200 + 10 * band) * 1e6, 0], atol=1e3)
-
-
-def test_table_fits_refuse_a_voltage_off_the_table():
-    with pytest.raises(measure.MeasureError):
-        blocks.table_fits(Corner(), [0], (0.45, 0.7))
+        assert np.allclose(rows[band], (100 * band + 300 + (200 + 10 * band) * volts) * 1e6)
 
 
 # TABLE AGAINST THE RING AT VPRE
