@@ -337,19 +337,39 @@ def machine_share(deck, cost=None, folder=None):
         yield
 
 
+def ngspice(path, log, timeout_minutes):
+    """Run one deck in batch mode with its output in log. Returns the exit code and the CPU seconds (user and
+    system) that the run took, which the log's last line also gives."""
+    killed = threading.Event()
+
+    def kill():
+        killed.set()
+        process.kill()
+
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_minutes * 60, kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        out.write(f"\ndeck CPU time {seconds:.1f} s\n")
+    if killed.is_set():
+        raise SimulationError(f"{path.name} ran past {timeout_minutes} minutes")
+    return process.returncode, seconds
+
+
 def run_here(path, timeout_minutes):
     log = path.with_suffix(".log")
-    try:
-        with machine_share(path.read_text(), folder=path.parent):
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                                  timeout=timeout_minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path.name} ran past {timeout_minutes} minutes") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
+    with machine_share(path.read_text(), folder=path.parent):
+        returncode, _ = ngspice(path, log, timeout_minutes)
+    text = log.read_text(errors="replace")
     errors = [line for line in ERROR.findall(text) if "warning" not in line.lower()]
-    if done.returncode != 0 or errors:
-        raise SimulationError(f"{path.name} failed (exit {done.returncode}): {errors[:2]}; see {log}")
+    if returncode != 0 or errors:
+        raise SimulationError(f"{path.name} failed (exit {returncode}): {errors[:2]}; see {log}")
     if "No. of Data Rows" not in text:
         raise SimulationError(f"{path.name} ran no analysis; see {log}")
     return text

@@ -233,3 +233,21 @@ def test_spice_numbers_take_their_scale():
     assert spice.spice_number("4ns") == pytest.approx(4e-9)
     with pytest.raises(spice.SimulationError):
         spice.spice_number("n12")
+
+
+# BATCH RUN
+
+def test_batch_run_logs_its_cpu_time(tmp_path):
+    deck = tmp_path / "divide.sp"
+    deck.write_text("* divider\nv1 in 0 1\nr1 in out 1k\nr2 out 0 1k\n.control\nop\nprint v(out)\n.endc\n.end\n")
+    code, seconds = spice.ngspice(deck, tmp_path / "divide.log", 1)
+    text = (tmp_path / "divide.log").read_text()
+    assert code == 0 and "5.0" in text and seconds >= 0
+    assert text.rstrip().splitlines()[-1].startswith("deck CPU time ")
+
+
+def test_batch_run_that_fails_gives_its_exit_code(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nv1 in 0 1\nr1 in nowhere\n.end\n")
+    code, _ = spice.ngspice(deck, tmp_path / "broken.log", 1)
+    assert code != 0 or "error" in (tmp_path / "broken.log").read_text().lower()
