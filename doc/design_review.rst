@@ -323,8 +323,12 @@ next drawing and are not mended yet.
      - CI
      - Lean divider and switch box, the quadrature bench on the blocks' input stages, the loop bench's own decks with
        a load cell on vtune, one table deck and a quarter-rate oscillator pair in the model bench, one lock point in
-       the ten-cycle bench, and deck slots given to the dearest waiting deck first.
-     - The CPU-minutes of the clean-clone run in the README, and each bench's in its note.
+       the ten-cycle bench, and deck slots given to the dearest waiting deck first. The pump-code fault is judged
+       by the pump bench, which reads every code's current (149% at tt with the bits reversed), because the margin
+       and bandwidth lines keep their place in the model bench, whose figures the specification names, and a rerun
+       of that bench at three corners cost about 30 CPU-minutes.
+     - The CPU-minutes of the clean-clone run in the README, and each bench's in its note. Every deck's log ends
+       with its own CPU time.
    * - D3
      - The model's agreement was taken with the settling run's own oscillator fit, so a wrong table row moved
        nothing.
