@@ -20,13 +20,17 @@ RESET_CYCLES = 6.5
 # The first fb edge comes one clk-to-fb delay (under 1.3 cycles at the test rate) after the N-th clock
 # rise from the release, so the last one counted comes about (PERIODS + 1) N + 1.3 cycles after it.
 TAIL_CYCLES = 3
+# The solver's step follows the clk edge from the phase buffer pair, about 45 ps from 10 to 90% at tt, and not
+# the clock period. A clk edge shorter than one and a half steps fails the run.
+MAX_STEP = 20e-12
+EDGE_STEPS = 1.5
 
 
 def driver(name, node, period, vdd):
     """A phase buffer pair from complementary sine waves through 100 ohm, as the ring's nodes drive the pair that
     makes pdiv. The other output carries the divider-input dummy, as in phbuf."""
-    # A sine source sets no breakpoints, so the step stays near period / 50, under half the steps of square
-    # waves, with the same edges at clk.
+    # A sine source sets no breakpoints, so the step stays at its limit, with the same edges at clk as square
+    # waves give.
     text = ""
     for suffix, phase in (("a", 0), ("b", 180)):
         text += (f"v{name}{suffix} {name}{suffix}_src 0 sin({vdd / 2:g} {vdd / 2:g} {1 / period:.6e} 0 0 {phase})\n"
@@ -50,7 +54,7 @@ def deck(where, period, ratio):
     text += "xdiv vdd 0 clk n0 n1 n2 n3 rst_b fb div\n"
     # fb wire and PFD input
     text += "cfb fb 0 10f\nxfb fb vdd 0 bench_stage\n"
-    step = period / 50
+    step = MAX_STEP
     return text + spice.control(f"tran {step / 5:.3e} {stop:.5e} 0 {step:.3e}", f"divider_{ratio}.txt", "v(clk) v(fb)")
 
 
@@ -62,6 +66,16 @@ def clock_period(edges):
     if edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
         raise measure.MeasureError("a clock period needs three or more rising edges in order")
     return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def rise_time(time, wave, vdd):
+    """Median 10 to 90% rise time of a clock, from each 10% crossing to the 90% crossing that follows it."""
+    lows = measure.crossings(time, wave, 0.1 * vdd)
+    highs = measure.crossings(time, wave, 0.9 * vdd)
+    rises = [highs[highs > low][0] - low for low in lows[:-1] if np.any(highs > low)]
+    if len(rises) < 3:
+        raise measure.MeasureError("a rise time needs three clock edges or more")
+    return float(np.median(rises))
 
 
 def miscounts(fb_edges, period, ratio, periods=PERIODS):
@@ -93,6 +107,11 @@ def count_rate(where, top):
         clock = measure.crossings(time, wave["clk"], half)
         period = clock_period(clock[clock > RESET_CYCLES / test])
         wrong, counts = miscounts(measure.crossings(time, wave["fb"], half), period, ratio)
-        print(f"# N = {ratio}: clock {1e-6 / period:.1f} MHz, counts {' '.join(f'{count:.2f}' for count in counts)}")
+        edge = rise_time(time, wave["clk"], where.vdd)
+        print(f"# N = {ratio}: clock {1e-6 / period:.1f} MHz, clk edge {edge * 1e12:.0f} ps, "
+              f"counts {' '.join(f'{count:.2f}' for count in counts)}")
+        if edge < EDGE_STEPS * MAX_STEP:
+            raise measure.MeasureError(f"the clk edge of {edge * 1e12:.0f} ps is too fast for a "
+                                       f"{MAX_STEP * 1e12:.0f} ps step")
         total += wrong
     spice.figure("count_errors", total)

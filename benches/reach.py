@@ -10,7 +10,7 @@ from clockgen import decks, measure, reach, spice  # noqa: E402
 WINDOW = (0.45, 1.25)
 SUPPLIES = (1.71, 1.89)
 DRIFT_ENDS = ((-40.0, 1.89), (105.0, 1.71))
-PUSHING_VOLTS = (0.45, 0.85, 1.25)
+PUSHING_VTUNE = 0.85
 PUSHING_TARGET = 800e6
 
 
@@ -44,18 +44,20 @@ def calibration(own):
 
 def sweeps(where, calibrated):
     """The drift and pushing decks: {name: (condition, sweep)}. Only the window end on a side that a band serves
-    is read after drift, the bottom for targets below and the top above."""
+    is read after drift, the bottom for targets below and the top above, one window end at a time. The pushing
+    decks read the band that serves 800 MHz at 0.85 V alone."""
     planned = {}
-    settings = [(band, volts) for band in calibrated.serving for volts, side in zip(WINDOW, (1, 0))
-                if calibrated.needed[band][side]]
+    levels = [(volts, [band for band in calibrated.serving if calibrated.needed[band][side]])
+              for volts, side in zip(WINDOW, (1, 0))]
+    levels = [(volts, bands) for volts, bands in levels if bands]
     for temp, vdd in DRIFT_ENDS:
-        if (temp, vdd) != (where.temp, where.vdd) and settings:
+        if (temp, vdd) != (where.temp, where.vdd) and levels:
             tag = f"{temp:+g}C_{vdd:g}V"
-            planned[f"reach_{tag}"] = (condition(where, temp, vdd, tag), decks.short_sweep(settings))
+            planned[f"reach_{tag}"] = (condition(where, temp, vdd, tag), decks.level_sweep(levels))
     band = reach.serving_band(calibrated.selected, PUSHING_TARGET)
     for vdd in SUPPLIES:
         planned[f"pushing_{vdd:g}V"] = (condition(where, where.temp, vdd, f"{vdd:g}V"),
-                                        decks.short_sweep([(band, volts) for volts in PUSHING_VOLTS]))
+                                        decks.level_sweep([(PUSHING_VTUNE, [band])]))
     return planned
 
 

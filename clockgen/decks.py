@@ -135,15 +135,6 @@ class Sweep:
 SLOWEST_BAND0 = 100e6
 BAND_STEP = 1.2
 PERIODS = 4
-# Three periods at the floor still give three edges, and the ring sweeps of the tuning bench use them. The
-# model's tables keep four. Windows cut to the extracted ring's floors (160 MHz for band 0, 1.15 a band) moved
-# the worst overlap up by 0.4 to 2.6 points, because each reading then ends earlier in the ring's recovery from
-# the step before it.
-SHORT_PERIODS = 3
-# These sweeps start with the ring running from the operating point. The bias line then comes back from the start's
-# kick to within 0.6 to 0.7% of the settled frequency by 30 ns (bands 0 at 0.45 V and 7 at 1.25 V, tt), about as
-# close as a reading 6 ns after each step, where a held start needs 150 ns after en.
-RUNNING_SETTLE = 30e-9
 
 
 def band_window(band, periods=PERIODS):
@@ -160,34 +151,107 @@ class BandSweep(Sweep):
         return begin, begin + self.settle, begin + self.settle + self.windows[index]
 
 
-def short_sweep(settings):
-    """The tuning bench's sweep of its own settings, from the running ring."""
-    windows = tuple(band_window(band, SHORT_PERIODS) for band, _ in settings)
-    return BandSweep(settings, windows=windows, start=RUNNING_SETTLE, running=True)
+# LEVEL SWEEPS
+# A level sweep sets vtune once for each level and runs its bands there in serpentine order, so that most settings
+# follow a band change alone. Runs of the loaded ring at tt with 20 to 60 ns on each setting showed why (extracted
+# ring, commit 6658399). A band change at a fixed vtune was settled within 0.1% after 2 to 5 ns, 5 to 4 at 1.25 V
+# being the slowest. A vtune step of 0.4 V kicks the ring's bias line, and the ring then creeps back to its settled
+# frequency, 0.3 to 0.5% off 30 ns after the step and within 0.1% after 55 ns. The running start leaves the same
+# creep, 0.7% at 30 ns and 0.25% at 45 ns on band 0, and more on the fast bands (band 7 read 0.55% low 45 ns in).
+# After a step of 0.014 V the ring was within 0.15% from 5 ns on.
+FIRST_SETTLE = 45e-9
+LEVEL_SETTLE = 30e-9
+SMALL_STEP = 0.1
+SMALL_SETTLE = 15e-9
+BAND_SETTLE = 5e-9
+# Each window holds whole periods of the four phases from their first rising edge in it, at least one and a
+# quarter periods of the band's floor and at least 5.6 ns, as the model's table decks take them.
+LEVEL_PHASES = ("p0", "p90", "p180", "p270")
+LEVEL_WINDOW_PERIODS = 1.25
+SHORTEST_WINDOW = 5.6e-9
+
+
+def level_window(band):
+    return max(SHORTEST_WINDOW, band_window(band, LEVEL_WINDOW_PERIODS))
+
+
+def whole_periods(edges, start, stop):
+    """Mean frequency over the whole periods inside a window, from each phase's rising edges (a list of arrays):
+    every phase with two edges or more in the window gives its periods from its first to its last edge."""
+    periods, span = 0, 0.0
+    for phase in edges:
+        phase = np.asarray(phase, dtype=float)
+        inside = phase[(phase >= start) & (phase <= stop)]
+        if inside.size >= 2:
+            periods += inside.size - 1
+            span += inside[-1] - inside[0]
+    if periods == 0 or not span > 0:
+        raise measure.MeasureError(f"no phase holds a whole period between {start:g} s and {stop:g} s")
+    return periods / span
+
+
+@dataclass
+class LevelSweep(BandSweep):
+    """The ring sweep with a settle time and a window of its own for each setting, read on the four phases."""
+    settles: tuple = ()
+
+    def times(self, index):
+        begin = self.start + sum(self.settles[:index]) + sum(self.windows[:index])
+        return begin, begin + self.settles[index], begin + self.settles[index] + self.windows[index]
+
+    def read(self, where, name="sweep"):
+        time, wave = measure.read_table(where.folder / f"{name}.txt", [*self.probes, "ivdd"])
+        edges = [measure.crossings(time, wave[phase], where.vdd / 2) for phase in self.probes]
+        frequencies = [whole_periods(edges, *self.times(index)[1:]) for index in range(len(self.settings))]
+        return np.array(frequencies), time, wave
+
+
+def level_sweep(levels, first_settle=FIRST_SETTLE, descending=False):
+    """A running ring through [(vtune, bands)] in the order given, the bands of each level in serpentine order,
+    the first level's from the highest band when descending is set."""
+    settings, settles = [], []
+    for number, (volts, bands) in enumerate(levels):
+        order = sorted(set(bands), reverse=(number % 2 == 0) == descending)
+        for band in order:
+            if not settings:
+                settle = first_settle
+            elif settings[-1][1] == volts:
+                settle = BAND_SETTLE
+            elif abs(settings[-1][1] - volts) <= SMALL_STEP:
+                settle = SMALL_SETTLE
+            else:
+                settle = LEVEL_SETTLE
+            settings.append((band, volts))
+            settles.append(settle)
+    if not settings:
+        raise measure.MeasureError("a level sweep needs one setting or more")
+    windows = tuple(level_window(band) for band, _ in settings)
+    return LevelSweep(settings, windows=windows, settles=tuple(settles), start=0.0, probes=LEVEL_PHASES, running=True)
 
 
 # RING SWEEP
-# Each band is read at the window ends, at vpre and at 0.85 V, with vpre before 0.85 V, then band 7 at vdd gives
-# the fastest rate.
+# Each band is read at the window ends, at vpre and at 0.85 V, one level at a time from band 0 up, so that the start's
+# creep falls on band 0 at 0.45 V, which only range_low reads. Band 7 at vdd comes last for the fastest rate, and it
+# waits until the ring is within 0.1%, because the divider's test rate follows from it.
 RING_VOLTS = (0.45, "vpre", 0.85, 1.25)
-FASTEST_WINDOW = 14e-9
+FASTEST_SETTLE = 55e-9
 
 
-def ring_settings(vpre, vdd):
-    settings = [(band, vpre if volts == "vpre" else volts) for band in range(8) for volts in RING_VOLTS]
-    return settings + [(7, vdd)]
+def ring_levels(vpre, vdd):
+    levels = [(vpre if volts == "vpre" else volts, range(8)) for volts in RING_VOLTS]
+    return levels + [(vdd, [7])]
 
 
 def ring_sweep(where, vpre):
     """{"low", "vpre", "centre", "high"} frequencies of each band, and "fastest"."""
-    settings = ring_settings(vpre, where.vdd)
-    windows = tuple(band_window(band, SHORT_PERIODS) for band, _ in settings[:-1]) + (FASTEST_WINDOW,)
-    sweep = BandSweep(settings, windows=windows, start=RUNNING_SETTLE, running=True)
+    sweep = level_sweep(ring_levels(vpre, where.vdd))
+    sweep.settles = sweep.settles[:-1] + (FASTEST_SETTLE,)
     frequencies, _, _ = sweep.run(where, "ring_sweep")
-    size = len(RING_VOLTS)
+    found = {setting: frequency for setting, frequency in zip(sweep.settings, frequencies)}
     names = ("low", "vpre", "centre", "high")
-    bands = [dict(zip(names, frequencies[size * band:size * band + size])) for band in range(8)]
-    return {"bands": bands, "fastest": float(frequencies[-1])}
+    bands = [{name: found[(band, vpre if volts == "vpre" else volts)] for name, volts in zip(names, RING_VOLTS)}
+             for band in range(8)]
+    return {"bands": bands, "fastest": float(found[(7, where.vdd)])}
 
 
 def pfd_errors_deck(where, title, errors, first, max_step, table, probes):

@@ -96,3 +96,37 @@ def test_driver_is_two_complementary_sines():
     assert len(sines) == 2
     assert [float(line.split()[-1].rstrip(")")) for line in sines] == [0, 180]
     assert all(float(line.split()[5]) == pytest.approx(1e9) for line in sines)
+
+
+def trapezoid_clock(rise, period=1e-9, vdd=1.8, cycles=8):
+    """A clock with linear edges of `rise` from 0 to vdd, sampled every 1 ps."""
+    time = np.arange(0, cycles * period, 1e-12)
+    phase = time % period
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / rise, 0, 1)
+    return time, vdd * (up - down)
+
+
+def test_rise_time_of_known_edges():
+    for rise in (40e-12, 80e-12):
+        time, wave = trapezoid_clock(rise)
+        assert divider.rise_time(time, wave, 1.8) == pytest.approx(0.8 * rise, abs=1e-12)
+
+
+def test_rise_time_ignores_the_fall():
+    time, wave = trapezoid_clock(40e-12)
+    fall = np.clip(((time % 1e-9) - 0.5e-9) / 200e-12, 0, 1)
+    wave = 1.8 * (np.clip((time % 1e-9) / 40e-12, 0, 1) - fall)
+    assert divider.rise_time(time, wave, 1.8) == pytest.approx(32e-12, abs=1e-12)
+
+
+def test_rise_time_needs_edges():
+    time = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        divider.rise_time(time, np.zeros_like(time), 1.8)
+
+
+def test_deck_step_follows_the_edge_not_the_period():
+    for period in (0.5e-9, 1e-9):
+        text = divider.deck(corner(), period, 13)
+        assert float(text.split("tran ")[1].split()[3]) == pytest.approx(divider.MAX_STEP)

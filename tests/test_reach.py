@@ -91,7 +91,9 @@ def test_drift_decks_read_only_the_served_ends(tmp_path):
     other = planned["reach_+105C_1.71V"][0]
     assert (other.temp, other.vdd) == (105.0, 1.71)
     assert ".temp 105\n.param vdd=1.71" in other.header.read_text()
-    assert planned["pushing_1.89V"][1].settings == [(5, 0.45), (5, 0.85), (5, 1.25)]
+    # the bottoms from band 2 up, then the tops from band 4 down, so that one vtune step lies between them
+    assert settings == [(2, 0.45), (3, 0.45), (4, 0.45), (5, 0.45), (4, 1.25), (3, 1.25), (2, 1.25), (1, 1.25)]
+    assert planned["pushing_1.89V"][1].settings == [(5, 0.85)]
 
 
 def test_no_drift_deck_at_the_corner_itself(tmp_path):
