@@ -12,6 +12,9 @@ SUPPLIES = (1.71, 1.89)
 DRIFT_ENDS = ((-40.0, 1.89), (105.0, 1.71))
 PUSHING_VTUNE = 0.85
 PUSHING_TARGET = 800e6
+# The drift and pushing windows are set from the bench's own reading of each setting at the corner, with room for
+# the ring to run 40% slower there. The window ends moved by 8 to 34% between the drift ends.
+DRIFT_FLOOR = 0.6
 
 
 def condition(where, temp, vdd, tag):
@@ -47,17 +50,21 @@ def sweeps(where, calibrated):
     is read after drift, the bottom for targets below and the top above, one window end at a time. The pushing
     decks read the band that serves 800 MHz at 0.85 V alone."""
     planned = {}
+    own = calibrated.own
     levels = [(volts, [band for band in calibrated.serving if calibrated.needed[band][side]])
               for volts, side in zip(WINDOW, (1, 0))]
     levels = [(volts, bands) for volts, bands in levels if bands]
+    floors = {(band, volts): DRIFT_FLOOR * own[band][end] for volts, end in zip(WINDOW, ("low", "high"))
+              for band in range(len(own))}
     for temp, vdd in DRIFT_ENDS:
         if (temp, vdd) != (where.temp, where.vdd) and levels:
             tag = f"{temp:+g}C_{vdd:g}V"
-            planned[f"reach_{tag}"] = (condition(where, temp, vdd, tag), decks.level_sweep(levels))
+            planned[f"reach_{tag}"] = (condition(where, temp, vdd, tag), decks.level_sweep(levels, floors=floors))
     band = reach.serving_band(calibrated.selected, PUSHING_TARGET)
+    floor = {(band, PUSHING_VTUNE): DRIFT_FLOOR * own[band]["centre"]}
     for vdd in SUPPLIES:
         planned[f"pushing_{vdd:g}V"] = (condition(where, where.temp, vdd, f"{vdd:g}V"),
-                                        decks.level_sweep([(PUSHING_VTUNE, [band])]))
+                                        decks.level_sweep([(PUSHING_VTUNE, [band])], floors=floor))
     return planned
 
 

@@ -165,14 +165,21 @@ SMALL_STEP = 0.1
 SMALL_SETTLE = 15e-9
 BAND_SETTLE = 5e-9
 # Each window holds whole periods of the four phases from their first rising edge in it, at least one and a
-# quarter periods of the band's floor and at least 5.6 ns, as the model's table decks take them.
+# quarter periods of the slowest frequency the setting can reach. With no reading to go by, the floor is that of
+# the extracted ring, 150 MHz for band 0 and 1.2 times higher a band, and the window is at least 5.6 ns, as the
+# model's table decks take them. At ss_hot the ring ran 1.5 to 1.9 times above that floor at 0.45 V (band 0 at
+# 226 MHz).
 LEVEL_PHASES = ("p0", "p90", "p180", "p270")
 LEVEL_WINDOW_PERIODS = 1.25
 SHORTEST_WINDOW = 5.6e-9
+EXTRACTED_BAND0 = 150e6
 
 
-def level_window(band):
-    return max(SHORTEST_WINDOW, band_window(band, LEVEL_WINDOW_PERIODS))
+def level_window(band, floor=None):
+    """The window of a setting in band, from its floor where a reading gives one."""
+    if floor is not None:
+        return LEVEL_WINDOW_PERIODS / floor
+    return max(SHORTEST_WINDOW, LEVEL_WINDOW_PERIODS / (EXTRACTED_BAND0 * BAND_STEP ** band))
 
 
 def whole_periods(edges, start, stop):
@@ -206,12 +213,12 @@ class LevelSweep(BandSweep):
         return np.array(frequencies), time, wave
 
 
-def level_sweep(levels, first_settle=FIRST_SETTLE, descending=False):
-    """A running ring through [(vtune, bands)] in the order given, the bands of each level in serpentine order,
-    the first level's from the highest band when descending is set."""
+def level_sweep(levels, first_settle=FIRST_SETTLE, floors=None):
+    """A running ring through [(vtune, bands)] in the order given, the bands of each level in serpentine order from
+    the lowest. floors gives the slowest frequency of a (band, vtune) setting where it is known."""
     settings, settles = [], []
     for number, (volts, bands) in enumerate(levels):
-        order = sorted(set(bands), reverse=(number % 2 == 0) == descending)
+        order = sorted(set(bands), reverse=number % 2 == 1)
         for band in order:
             if not settings:
                 settle = first_settle
@@ -225,15 +232,18 @@ def level_sweep(levels, first_settle=FIRST_SETTLE, descending=False):
             settles.append(settle)
     if not settings:
         raise measure.MeasureError("a level sweep needs one setting or more")
-    windows = tuple(level_window(band) for band, _ in settings)
+    floors = floors or {}
+    windows = tuple(level_window(band, floors.get((band, volts))) for band, volts in settings)
     return LevelSweep(settings, windows=windows, settles=tuple(settles), start=0.0, probes=LEVEL_PHASES, running=True)
 
 
 # RING SWEEP
 # Each band is read at the window ends, at vpre and at 0.85 V, one level at a time from band 0 up, so that the start's
-# creep falls on band 0 at 0.45 V, which only range_low reads. Band 7 at vdd comes last for the fastest rate, and it
-# waits until the ring is within 0.1%, because the divider's test rate follows from it.
+# creep falls on band 0 at 0.45 V, which only range_low reads, and band 0 is read 30 ns after the start. Band 7 at
+# vdd comes last for the fastest rate, and it waits until the ring is within 0.1%, because the divider's test rate
+# follows from it.
 RING_VOLTS = (0.45, "vpre", 0.85, 1.25)
+RING_FIRST_SETTLE = 30e-9
 FASTEST_SETTLE = 55e-9
 
 
@@ -244,7 +254,7 @@ def ring_levels(vpre, vdd):
 
 def ring_sweep(where, vpre):
     """{"low", "vpre", "centre", "high"} frequencies of each band, and "fastest"."""
-    sweep = level_sweep(ring_levels(vpre, where.vdd))
+    sweep = level_sweep(ring_levels(vpre, where.vdd), first_settle=RING_FIRST_SETTLE)
     sweep.settles = sweep.settles[:-1] + (FASTEST_SETTLE,)
     frequencies, _, _ = sweep.run(where, "ring_sweep")
     found = {setting: frequency for setting, frequency in zip(sweep.settings, frequencies)}

@@ -49,25 +49,29 @@ def test_whole_periods_refuse_a_window_without_a_period():
 
 
 def test_level_sweep_runs_the_bands_in_serpentine_order_with_their_settles():
-    sweep = decks.level_sweep([(0.45, [2, 0, 1]), (0.5, [0, 1]), (1.25, [1])], descending=True)
-    assert sweep.settings == [(2, 0.45), (1, 0.45), (0, 0.45), (0, 0.5), (1, 0.5), (1, 1.25)]
+    sweep = decks.level_sweep([(0.45, [2, 0, 1]), (0.5, [0, 1]), (1.25, [1, 2])])
+    assert sweep.settings == [(0, 0.45), (1, 0.45), (2, 0.45), (1, 0.5), (0, 0.5), (1, 1.25), (2, 1.25)]
     assert sweep.settles == (decks.FIRST_SETTLE, decks.BAND_SETTLE, decks.BAND_SETTLE, decks.SMALL_SETTLE,
-                             decks.BAND_SETTLE, decks.LEVEL_SETTLE)
+                             decks.BAND_SETTLE, decks.LEVEL_SETTLE, decks.BAND_SETTLE)
     assert sweep.probes == ("p0", "p90", "p180", "p270") and sweep.running
-    rising = decks.level_sweep([(0.45, [2, 0, 1])])
-    assert rising.settings == [(0, 0.45), (1, 0.45), (2, 0.45)]
+    assert decks.level_sweep([(0.85, [3])], first_settle=20e-9).settles == (20e-9,)
     with pytest.raises(measure.MeasureError):
         decks.level_sweep([(0.45, [])])
 
 
 def test_level_windows_hold_a_period_and_a_quarter_of_the_floor_or_5_6_ns():
-    assert decks.level_window(0) == pytest.approx(12.5e-9)
-    assert decks.level_window(2) * 100e6 * 1.2 ** 2 == pytest.approx(1.25)
+    assert decks.level_window(0) == pytest.approx(1.25 / 150e6)
+    assert decks.level_window(1) * 150e6 * 1.2 == pytest.approx(1.25)
     assert decks.level_window(7) == pytest.approx(5.6e-9)
+    # a floor from a reading sets the window alone, in both orders of size
+    assert decks.level_window(7, 500e6) == pytest.approx(2.5e-9)
+    assert decks.level_window(0, 100e6) == pytest.approx(12.5e-9)
+    sweep = decks.level_sweep([(0.45, [0, 7])], floors={(7, 0.45): 500e6})
+    assert sweep.windows == pytest.approx((1.25 / 150e6, 2.5e-9))
 
 
 def test_level_sweep_stacks_settles_and_windows_from_time_zero():
-    sweep = decks.level_sweep([(0.45, [0, 7])])
+    sweep = decks.level_sweep([(0.45, [0, 7])], floors={(0, 0.45): 100e6})
     assert sweep.times(0) == pytest.approx((0.0, 45e-9, 57.5e-9))
     assert sweep.times(1) == pytest.approx((57.5e-9, 62.5e-9, 68.1e-9))
     where = spice.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), Path("."))
@@ -78,7 +82,7 @@ def test_level_sweep_stacks_settles_and_windows_from_time_zero():
 
 
 def test_level_sweep_reads_each_setting_from_its_own_window(tmp_path):
-    sweep = decks.level_sweep([(0.45, [0, 7])])
+    sweep = decks.level_sweep([(0.45, [0, 7])], floors={(0, 0.45): 100e6})
     where = spice.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), tmp_path)
     # 300 MHz up to the band change, 900 MHz after it, four phases a quarter period apart
     time = np.arange(0, 70e-9, 5e-12)
@@ -105,7 +109,7 @@ def test_ring_sweep_sorts_each_band_and_the_fastest_rate(monkeypatch):
     assert len(settings) == 33
     assert settings[:2] == [(0, 0.45), (1, 0.45)] and settings[8:10] == [(7, 0.8), (6, 0.8)]
     assert settings[-3:] == [(1, 1.25), (0, 1.25), (7, 1.8)]
-    assert seen["settles"][0] == decks.FIRST_SETTLE and seen["settles"][-1] == decks.FASTEST_SETTLE
+    assert seen["settles"][0] == decks.RING_FIRST_SETTLE and seen["settles"][-1] == decks.FASTEST_SETTLE
     assert result["bands"][0] == {"low": pytest.approx(100.45e6), "vpre": pytest.approx(100.8e6),
                                   "centre": pytest.approx(100.85e6), "high": pytest.approx(101.25e6)}
     assert result["bands"][7]["high"] == pytest.approx(171.25e6)
