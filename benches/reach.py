@@ -47,12 +47,14 @@ def calibration(own):
 
 def sweeps(where, calibrated):
     """The drift and pushing decks: {name: (condition, sweep)}. Only the window end on a side that a band serves
-    is read after drift, the bottom for targets below and the top above, one window end at a time. The pushing
-    decks read the band that serves 800 MHz at 0.85 V alone."""
+    is read after drift, the bottom for targets below and the top above, one window end at a time. The tops come
+    first, after the start, and the bottoms after the step down, so that the creep after each reads the tops low
+    and the bottoms high, which only understates a reach. The pushing decks read the band that serves 800 MHz at
+    0.85 V alone."""
     planned = {}
     own = calibrated.own
     levels = [(volts, [band for band in calibrated.serving if calibrated.needed[band][side]])
-              for volts, side in zip(WINDOW, (1, 0))]
+              for volts, side in zip(WINDOW[::-1], (0, 1))]
     levels = [(volts, bands) for volts, bands in levels if bands]
     floors = {(band, volts): DRIFT_FLOOR * own[band][end] for volts, end in zip(WINDOW, ("low", "high"))
               for band in range(len(own))}

@@ -153,12 +153,13 @@ class BandSweep(Sweep):
 
 # LEVEL SWEEPS
 # A level sweep sets vtune once for each level and runs its bands there in serpentine order, so that most settings
-# follow a band change alone. Runs of the loaded ring at tt with 20 to 60 ns on each setting showed why (extracted
-# ring, commit 6658399). A band change at a fixed vtune was settled within 0.1% after 2 to 5 ns, 5 to 4 at 1.25 V
-# being the slowest. A vtune step of 0.4 V kicks the ring's bias line, and the ring then creeps back to its settled
-# frequency, 0.3 to 0.5% off 30 ns after the step and within 0.1% after 55 ns. The running start leaves the same
-# creep, 0.7% at 30 ns and 0.25% at 45 ns on band 0, and more on the fast bands (band 7 read 0.55% low 45 ns in).
-# After a step of 0.014 V the ring was within 0.15% from 5 ns on.
+# follow a band change alone. Runs of the loaded ring with 20 to 110 ns on each setting showed why (extracted ring,
+# commits 6658399 and b305c33). A band change at a fixed vtune was settled within 0.1% after 2 to 5 ns at tt, 5 to
+# 4 at 1.25 V being the slowest. A vtune step kicks the ring's bias line, and the ring then creeps back to its
+# settled frequency: 0.3 to 0.5% low 30 ns after a step of 0.4 V up at tt and within 0.1% after 55 ns, and 0.53%
+# low 30 ns after a step of 0.3 V up to vpre at ss_hot, 0.26% at 45 ns. The running start leaves the same creep,
+# 0.7% at 30 ns and 0.25% at 45 ns on band 0 at tt, and more on the fast bands. After a step of 0.014 V the ring was
+# within 0.15% from 5 ns on.
 FIRST_SETTLE = 45e-9
 LEVEL_SETTLE = 30e-9
 SMALL_STEP = 0.1
@@ -238,12 +239,13 @@ def level_sweep(levels, first_settle=FIRST_SETTLE, floors=None):
 
 
 # RING SWEEP
-# Each band is read at the window ends, at vpre and at 0.85 V, one level at a time from band 0 up, so that the start's
-# creep falls on band 0 at 0.45 V, which only range_low reads, and band 0 is read 30 ns after the start. Band 7 at
-# vdd comes last for the fastest rate, and it waits until the ring is within 0.1%, because the divider's test rate
-# follows from it.
-RING_VOLTS = (0.45, "vpre", 0.85, 1.25)
-RING_FIRST_SETTLE = 30e-9
+# Each band is read at the window ends, at 0.85 V and at vpre, one level at a time, band 0 at 0.45 V first. A reading
+# that follows a vtune step can be up to 0.5% low, so the levels come in an order where that error is on the safe
+# side or falls where no row reads: 0.85 V follows the step from 0.45 V, vpre, which the calibration counts use,
+# follows 0.85 V after a step of 0.1 V or less, and 1.25 V starts with band 7, whose top a low reading only
+# understates. Band 7 at vdd comes last for the fastest rate, and it waits until the ring is within 0.1%,
+# because the divider's test rate follows from it.
+RING_VOLTS = (0.45, 0.85, "vpre", 1.25)
 FASTEST_SETTLE = 55e-9
 
 
@@ -254,11 +256,11 @@ def ring_levels(vpre, vdd):
 
 def ring_sweep(where, vpre):
     """{"low", "vpre", "centre", "high"} frequencies of each band, and "fastest"."""
-    sweep = level_sweep(ring_levels(vpre, where.vdd), first_settle=RING_FIRST_SETTLE)
+    sweep = level_sweep(ring_levels(vpre, where.vdd))
     sweep.settles = sweep.settles[:-1] + (FASTEST_SETTLE,)
     frequencies, _, _ = sweep.run(where, "ring_sweep")
     found = {setting: frequency for setting, frequency in zip(sweep.settings, frequencies)}
-    names = ("low", "vpre", "centre", "high")
+    names = ("low", "centre", "vpre", "high")
     bands = [{name: found[(band, vpre if volts == "vpre" else volts)] for name, volts in zip(names, RING_VOLTS)}
              for band in range(8)]
     return {"bands": bands, "fastest": float(found[(7, where.vdd)])}

@@ -91,11 +91,11 @@ def test_drift_decks_read_only_the_served_ends(tmp_path):
     other = planned["reach_+105C_1.71V"][0]
     assert (other.temp, other.vdd) == (105.0, 1.71)
     assert ".temp 105\n.param vdd=1.71" in other.header.read_text()
-    # the bottoms from band 2 up, then the tops from band 4 down, so that one vtune step lies between them
-    assert settings == [(2, 0.45), (3, 0.45), (4, 0.45), (5, 0.45), (4, 1.25), (3, 1.25), (2, 1.25), (1, 1.25)]
+    # the tops from band 1 up, then the bottoms from band 5 down, so that one vtune step lies between them
+    assert settings == [(1, 1.25), (2, 1.25), (3, 1.25), (4, 1.25), (5, 0.45), (4, 0.45), (3, 0.45), (2, 0.45)]
     # windows of a period and a quarter at 0.6 of the bench's own reading at the corner
-    assert planned["reach_-40C_1.89V"][1].windows[0] * 0.6 * 260e6 * 1.2 ** 2 == pytest.approx(1.25)
-    assert planned["reach_-40C_1.89V"][1].windows[-1] * 0.6 * 420e6 * 1.2 == pytest.approx(1.25)
+    assert planned["reach_-40C_1.89V"][1].windows[0] * 0.6 * 420e6 * 1.2 == pytest.approx(1.25)
+    assert planned["reach_-40C_1.89V"][1].windows[-1] * 0.6 * 260e6 * 1.2 ** 2 == pytest.approx(1.25)
     assert planned["pushing_1.89V"][1].settings == [(5, 0.85)]
     assert planned["pushing_1.89V"][1].windows[0] * 0.6 * 335e6 * 1.2 ** 5 == pytest.approx(1.25)
 

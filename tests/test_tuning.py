@@ -107,9 +107,11 @@ def test_ring_sweep_sorts_each_band_and_the_fastest_rate(monkeypatch):
     assert seen["name"] == "ring_sweep"
     settings = seen["settings"]
     assert len(settings) == 33
-    assert settings[:2] == [(0, 0.45), (1, 0.45)] and settings[8:10] == [(7, 0.8), (6, 0.8)]
+    assert settings[:2] == [(0, 0.45), (1, 0.45)] and settings[8:10] == [(7, 0.85), (6, 0.85)]
+    assert settings[16:18] == [(0, 0.8), (1, 0.8)] and settings[24] == (7, 1.25)
     assert settings[-3:] == [(1, 1.25), (0, 1.25), (7, 1.8)]
-    assert seen["settles"][0] == decks.RING_FIRST_SETTLE and seen["settles"][-1] == decks.FASTEST_SETTLE
+    assert seen["settles"][16] == decks.SMALL_SETTLE and seen["settles"][24] == decks.LEVEL_SETTLE
+    assert seen["settles"][0] == decks.FIRST_SETTLE and seen["settles"][-1] == decks.FASTEST_SETTLE
     assert result["bands"][0] == {"low": pytest.approx(100.45e6), "vpre": pytest.approx(100.8e6),
                                   "centre": pytest.approx(100.85e6), "high": pytest.approx(101.25e6)}
     assert result["bands"][7]["high"] == pytest.approx(171.25e6)
