@@ -11,11 +11,9 @@ BAND = 3
 # Hold presets the filter in the operating point already, so the ring starts at once.
 RING_START = 1e-9
 WINDOW = (RING_START + 30e-9, RING_START + 110e-9)
-# 40 steps a cycle up to 667 MHz, above band 3 at vpre at every corner (646 MHz at ff_cold); a faster ring fails
-# the run. The figures are counts of whole cycles: at tt a 40 ps step against 30 ps read the ring 0.08% slower,
-# moved the fb edges by 20 to 90 ps and left every count as it was.
-MAX_STEP = 37.5e-12
-STEPS_PER_CYCLE = 40
+# 50 steps a cycle up to 667 MHz, well above band 3 at vpre at every corner; a faster ring fails the run.
+MAX_STEP = 30e-12
+STEPS_PER_CYCLE = 50
 
 
 def deck(where):
