@@ -168,8 +168,8 @@ BAND_SETTLE = 5e-9
 # Each window holds whole periods of the four phases from their first rising edge in it, at least one and a
 # quarter periods of the slowest frequency the setting can reach. With no reading to go by, the floor is that of
 # the extracted ring, 150 MHz for band 0 and 1.2 times higher a band, and the window is at least 5.6 ns, as the
-# model's table decks take them. At ss_hot the ring ran 1.5 to 1.9 times above that floor at 0.45 V (band 0 at
-# 226 MHz).
+# model's table decks take them. The floor sets the windows of bands 0 to 2, where the ring ran 1.40 to 1.50 times
+# above it at ss_hot and 0.45 V, and bands 3 to 7 take 5.6 ns, at least 1.9 periods there.
 LEVEL_PHASES = ("p0", "p90", "p180", "p270")
 LEVEL_WINDOW_PERIODS = 1.25
 SHORTEST_WINDOW = 5.6e-9
@@ -240,7 +240,7 @@ def level_sweep(levels, first_settle=FIRST_SETTLE, floors=None):
 
 # RING SWEEP
 # Each band is read at the window ends, at 0.85 V and at vpre, one level at a time, band 0 at 0.45 V first. A reading
-# that follows a vtune step can be up to 0.5% low, so the levels come in an order where that error is on the safe
+# that follows a vtune step up can be up to 0.5% low, so the levels come in an order where that error is on the safe
 # side or falls where no row reads: 0.85 V follows the step from 0.45 V, vpre, which the calibration counts use,
 # follows 0.85 V after a step of 0.1 V or less, and 1.25 V starts with band 7, whose top a low reading only
 # understates. Band 7 at vdd comes last for the fastest rate, and it waits until the ring is within 0.1%,

@@ -1,0 +1,36 @@
+# Sweep count bench: CPU left as it was
+
+The sweep count bench runs the whole clock generator for 111 ns with hold set, the divider released at N = 8 and
+the tile clock held, and counts fb edges over the 80 ns window that the row names. The deck takes about 3,800
+steps at its 30 ps limit, and each step costs 49 to 86 ms of CPU, since the switch box, the divider and the ring
+are all in it. No cut of it was kept.
+
+## What sets its length
+
+- The window is the row's 80 ns, 72% of the run.
+- The 30 ns before it are the ring's start and the divider's reset and first period. At tt the ring's first pdiv
+  edge came 4.6 ns after ring_en, the release 10 ns after ring_en leaves three clock rises in reset at every
+  corner, and the first fb edge came 14.3 ns after the release (11.5 ns at ff_cold, 17.5 ns at ss_hot). The window
+  opens 20 ns after the release, 2.5 ns after the first fb edge at ss_hot, so the count never holds the first
+  period's latency. A release and a window moved earlier would save about 3 ns.
+
+## The step
+
+The step holds 50 cycles of the ring up to 667 MHz, and band 3 runs at 419, 518 and 645 MHz at vpre at ss_hot, tt
+and ff_cold. The deck at tt with a 40 ps step read the ring 0.08% slower than at 30 ps, moved the fb edges by 20 to
+90 ps, left every count as it was and took 23% fewer steps. At ff_cold a 37.5 ps step (41 steps a cycle) took 17%
+fewer steps but only 2% less CPU, at 86 ms a step against 73 ms, because each larger step needs more iterations.
+The counts, the fb edges (at most 80 ps later) and ring_mhz (645.3 against 645.7 MHz) hardly moved. The step went
+back to 30 ps, because the cut was small where the bench is dearest and would have loosened the guard that fails a
+ring too fast for its step from 50 to 40 steps a cycle.
+
+## Runs
+
+CPU is user plus system time of `signoff sim signoff/clockgen.toml sweepcount --corner C` under /usr/bin/time, with
+CLOCKGEN_DECKS=2 on the shared 8-core machine, schematic blocks and the extracted ring.
+
+SWEEPCOUNT_TABLE
+
+The bench stays above 3 CPU-minutes at ff_cold, and near it at tt. A cut would need a cheaper deck, for example the
+switch box as its input stages, checked once against the whole block, which changes what the bench checks and was
+not done here.
