@@ -10,8 +10,11 @@ from clockgen import decks, measure, reach, spice  # noqa: E402
 WINDOW = (0.45, 1.25)
 SUPPLIES = (1.71, 1.89)
 DRIFT_ENDS = ((-40.0, 1.89), (105.0, 1.71))
-PUSHING_VOLTS = (0.45, 0.85, 1.25)
+PUSHING_VTUNE = 0.85
 PUSHING_TARGET = 800e6
+# The drift and pushing windows are set from the bench's own reading of each setting at the corner, with room for
+# the ring to run 40% slower there. The window ends moved by 8 to 34% between the drift ends.
+DRIFT_FLOOR = 0.6
 
 
 def condition(where, temp, vdd, tag):
@@ -44,18 +47,26 @@ def calibration(own):
 
 def sweeps(where, calibrated):
     """The drift and pushing decks: {name: (condition, sweep)}. Only the window end on a side that a band serves
-    is read after drift, the bottom for targets below and the top above."""
+    is read after drift, the bottom for targets below and the top above, one window end at a time. The tops come
+    first, after the start, and the bottoms after the step down, so that the creep after each reads the tops low
+    and the bottoms high, which only understates a reach. The pushing decks read the band that serves 800 MHz at
+    0.85 V alone."""
     planned = {}
-    settings = [(band, volts) for band in calibrated.serving for volts, side in zip(WINDOW, (1, 0))
-                if calibrated.needed[band][side]]
+    own = calibrated.own
+    levels = [(volts, [band for band in calibrated.serving if calibrated.needed[band][side]])
+              for volts, side in zip(WINDOW[::-1], (0, 1))]
+    levels = [(volts, bands) for volts, bands in levels if bands]
+    floors = {(band, volts): DRIFT_FLOOR * own[band][end] for volts, end in zip(WINDOW, ("low", "high"))
+              for band in range(len(own))}
     for temp, vdd in DRIFT_ENDS:
-        if (temp, vdd) != (where.temp, where.vdd) and settings:
+        if (temp, vdd) != (where.temp, where.vdd) and levels:
             tag = f"{temp:+g}C_{vdd:g}V"
-            planned[f"reach_{tag}"] = (condition(where, temp, vdd, tag), decks.short_sweep(settings))
+            planned[f"reach_{tag}"] = (condition(where, temp, vdd, tag), decks.level_sweep(levels, floors=floors))
     band = reach.serving_band(calibrated.selected, PUSHING_TARGET)
+    floor = {(band, PUSHING_VTUNE): DRIFT_FLOOR * own[band]["centre"]}
     for vdd in SUPPLIES:
         planned[f"pushing_{vdd:g}V"] = (condition(where, where.temp, vdd, f"{vdd:g}V"),
-                                        decks.short_sweep([(band, volts) for volts in PUSHING_VOLTS]))
+                                        decks.level_sweep([(PUSHING_VTUNE, [band])], floors=floor))
     return planned
 
 
