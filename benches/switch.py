@@ -189,12 +189,13 @@ CORE = ("xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o1
         "xload_pdiv pdiv vdd 0 bench_stage\n")
 OUTPUT = ("xswbox vdd 0 p0 p90 p180 p270 sel0 sel1 div0 div1 en sw_rst_b tck swbox\n"
           "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
+OUTPUT_NODES = ("xswbox.", "xtbuf.", "tck", "tclk")
 
 
-def opening_deck(where, band, state):
+def opening_deck(where, band, state, cleared):
     """The settled ring with the switch box added, released at RESET_END, up to OPENED, writing every node at its
-    end. The ring's instance names are the sweep's, so that its nodes carry over. The switch box starts from its
-    operating point here only."""
+    end. The ring's instance names are the sweep's, so that its nodes carry over. The switch box and tile buffer
+    start from the cleared state of the delayed-clear deck, whose controls are the same at its start."""
     vdd = where.vdd
     text = spice.preamble(where, "switch bench, switch box release") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
@@ -207,15 +208,15 @@ def opening_deck(where, band, state):
         levels[f"band{bit}"] = [(0.0, bool(band >> bit & 1))]
     for name in CONTROLS:
         text += decks.level_source(name, name, levels[name], vdd)
-    text += CORE + OUTPUT + spice.initial_conditions(state)
+    text += CORE + OUTPUT + spice.initial_conditions({**cleared, **state})
     return text + spice.control(f"tran 5p {OPENED:.4e} 0 {STEP:.3e}", "switch_opening.txt", "v(tclk) v(p0) v(xswbox.rst_bd)",
                                 spice.snapshot(0.0, 1e-12, "switch_opening_start.txt")
                                 + end_state(OPENED, "switch_opening_state.txt"))
 
 
-def opening(where, band, state):
+def opening(where, band, state, cleared):
     """Every node at OPENED, the switch box's included."""
-    spice.simulate(where, opening_deck(where, band, state), "switch_opening", ["tclk", "p0", "cleared_b"])
+    spice.simulate(where, opening_deck(where, band, state, cleared), "switch_opening", ["tclk", "p0", "cleared_b"])
     spice.check_hand_over(state, spice.read_snapshot(where.folder / "switch_opening_start.txt", row=0))
     return spice.read_snapshot(where.folder / "switch_opening_state.txt")
 
@@ -239,7 +240,7 @@ def deck(where, plan, state):
 
 def clear_deck(where):
     """The switch box alone with its phases held low: cleared, released, then sw_rst_b low until the delayed
-    clear acts."""
+    clear acts. Every node at its start is written for the opening deck."""
     vdd = where.vdd
     text = spice.preamble(where, "switch bench, delayed clear") + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
@@ -248,16 +249,22 @@ def clear_deck(where):
     text += decks.level_source("en", "en", [(0, True)], vdd)
     text += decks.level_source("sw_rst_b", "sw_rst_b", [(0, False), (RESET_END, True), (CLEAR_FALL, False)], vdd)
     # nothing moves but the delay node's slow ramp, so a coarse step will do
-    return text + OUTPUT + spice.control(f"tran 5p {CLEAR_STOP:.4e} 0 500p", "switch_clear.txt", "v(xswbox.rst_bd)")
+    return text + OUTPUT + spice.control(f"tran 5p {CLEAR_STOP:.4e} 0 500p", "switch_clear.txt", "v(xswbox.rst_bd)",
+                                         spice.snapshot(0.0, 1e-12, "switch_clear_start.txt"))
 
 
 def clear_delay(where):
+    """The delayed clear's delay, and the switch box's and tile buffer's nodes at the deck's start."""
     time, wave = spice.simulate(where, clear_deck(where), "switch_clear", ["cleared_b"])
     falls = measure.crossings(time, wave["cleared_b"], where.vdd / 2, "fall")
     falls = falls[falls > CLEAR_FALL]
     if falls.size != 1:
         raise measure.MeasureError(f"the delayed clear acted {falls.size} times in {CLEAR_STOP * 1e9:.0f} ns, not once")
-    return float(falls[0] - CLEAR_FALL)
+    start = spice.read_snapshot(where.folder / "switch_clear_start.txt", row=0)
+    cleared = {node: volts for node, volts in start.items() if node.startswith(OUTPUT_NODES)}
+    if not any(node.startswith("xswbox.") for node in cleared):
+        raise measure.MeasureError("the delayed-clear deck's start state holds no switch box node")
+    return float(falls[0] - CLEAR_FALL), cleared
 
 
 def end_state(stop, table):
@@ -323,12 +330,12 @@ def main():
         sweep = pool.submit(choose_band, where)
         clear = pool.submit(clear_delay, where)
         band, frequency, state = sweep.result()
-        delay = clear.result()
+        delay, cleared = clear.result()
     spice.figure("ring_mhz", frequency / 1e6)
     period, state = settle(where, band, state)
     print(f"# ring at band {band}, {VTUNE} V, {period * 1e12:.1f} ps once settled; delayed clear {delay * 1e9:.1f} ns "
           "on the switch box alone")
-    state = opening(where, band, state)
+    state = opening(where, band, state, cleared)
     decks_planned = plans(band, period, delay + CLEAR_MARGIN)
 
     def one(plan):
