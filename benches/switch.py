@@ -208,6 +208,8 @@ def opening_deck(where, band, state, cleared):
         levels[f"band{bit}"] = [(0.0, bool(band >> bit & 1))]
     for name in CONTROLS:
         text += decks.level_source(name, name, levels[name], vdd)
+    # The switch box's nodes that follow the phases start at the clear deck's levels and settle within picoseconds,
+    # while the flops are still cleared and tck is held low.
     text += CORE + OUTPUT + spice.initial_conditions({**cleared, **state})
     return text + spice.control(f"tran 5p {OPENED:.4e} 0 {STEP:.3e}", "switch_opening.txt", "v(tclk) v(p0) v(xswbox.rst_bd)",
                                 spice.snapshot(0.0, 1e-12, "switch_opening_start.txt")
