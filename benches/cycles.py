@@ -16,7 +16,12 @@ START_ERROR = 400e-12
 CYCLES = 10
 SPUR_CYCLES = 6     # from the second ref edge
 STEP_EDGE = 8       # one idle cycle after the spur window
-PROBES = ("ref", "fb", "pdiv", "vtune", "ivdd", "tclk", "up", "dn")
+PROBES = ("ref", "fb", "pdiv", "vtune", "ivdd", "up", "dn")
+# The switch box starts from an operating point with the phases held, and its phase select can take a few
+# quarter-period steps before it settles at p0. Its power is read over whole tile-clock periods after that.
+TILE_LEAD = 20e-9
+TILE_CYCLES = 8
+TILE_REGULAR = 0.01
 
 
 def sampled_control(time, vtune, ref_edges, start, end):
@@ -39,11 +44,41 @@ def loop_edges(time, wave, vdd, cycles=CYCLES):
     return ref_edges, fb_edges, ring_edges, errors
 
 
-def cycle_figures(time, wave, vdd, kvco):
-    """Count, spur, correction and power of the ten-cycle run, in print order, and the notes printed before them."""
-    for name in ("vtune", "ivdd"):
-        if np.shape(wave[name]) != np.shape(time) or not np.all(np.isfinite(wave[name])):
-            raise measure.MeasureError(f"the ten-cycle run's {name} is not a finite waveform on its time points")
+def supply_power(time, current, start, end, vdd):
+    """Mean power drawn from a supply between start and end, from the current into its source (negative when the
+    supply delivers), with both ends interpolated."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if current.shape != time.shape or not np.all(np.isfinite(current)):
+        raise measure.MeasureError("a supply current is not a finite waveform on its time points")
+    if not time[0] <= start < end <= time[-1]:
+        raise measure.MeasureError(f"the power window {start:g} s to {end:g} s lies outside the run")
+    inside = (time > start) & (time < end)
+    points = np.r_[start, time[inside], end]
+    return -np.trapezoid(np.interp(points, time, current), points) / (end - start) * vdd
+
+
+def tile_figures(time, wave, vdd, lead=TILE_LEAD, cycles=TILE_CYCLES):
+    """Power of the switch box and tile buffer and the tile clock's frequency over `cycles` whole tile-clock periods
+    from the first rising edge after `lead`; every period must lie within TILE_REGULAR of their mean."""
+    edges = measure.crossings(time, wave["tclk"], vdd / 2)
+    edges = edges[edges >= lead]
+    if edges.size < cycles + 1:
+        raise measure.MeasureError(f"the tile clock has {edges.size} rising edges after {lead * 1e9:g} ns, "
+                                   f"{cycles + 1} needed")
+    edges = edges[:cycles + 1]
+    periods = np.diff(edges)
+    if np.max(np.abs(periods / periods.mean() - 1)) > TILE_REGULAR:
+        raise measure.MeasureError("the tile clock's periods are not yet regular: "
+                                   + " ".join(f"{period * 1e12:.1f}" for period in periods) + " ps")
+    return {"tile_power_mw": supply_power(time, wave["ivdd"], edges[0], edges[-1], vdd) * 1e3,
+            "tclk_mhz": cycles / (edges[-1] - edges[0]) / 1e6}
+
+
+def cycle_figures(time, wave, vdd, kvco, tile):
+    """Count, spur, correction and power of the ten-cycle run, in print order, and the notes printed before them.
+    tile holds the figures of the tile-clock path (tile_figures), whose power is added to the core's."""
+    if np.shape(wave["vtune"]) != np.shape(time) or not np.all(np.isfinite(wave["vtune"])):
+        raise measure.MeasureError("the ten-cycle run's vtune is not a finite waveform on its time points")
     ref_edges, fb_edges, ring_edges, errors = loop_edges(time, wave, vdd)
     figures, notes = {}, []
     worst, counts = measure.count_error(ring_edges, fb_edges[fb_edges > ref_edges[0] - loop.PERIOD / 2], loop.N)
@@ -73,24 +108,27 @@ def cycle_figures(time, wave, vdd, kvco):
     figures["control_end_mv"] = (control[-1] - control[0]) * 1e3
 
     # POWER
-    settled, end = ref_edges[1], ref_edges[-1]
-    inside = (time >= settled) & (time <= end)
-    power = -np.trapezoid(wave["ivdd"][inside], time[inside]) / (end - settled) * vdd
-    figures["power_mw"] = power * 1e3
-    figures["tclk_mhz"] = measure.frequency(measure.crossings(time, wave["tclk"], vdd / 2), settled, end) / 1e6
+    figures["core_power_mw"] = supply_power(time, wave["ivdd"], ref_edges[1], ref_edges[-1], vdd) * 1e3
+    figures.update(tile)
+    figures["power_mw"] = figures["core_power_mw"] + tile["tile_power_mw"]
     return figures, notes
 
 
 def ten_cycles(where, point, first_fb, ref_delay):
-    """Ten cycles of the whole clock generator started in lock, ref stepped START_ERROR earlier at edge
-    STEP_EDGE: the waveforms."""
-    state = loop.top_level_state(point["state"])
-    state.update(loop.tile_path_state(where, point["state"]))
+    """Ten cycles of the loop core started in lock, ref stepped START_ERROR earlier at edge STEP_EDGE: the
+    waveforms."""
+    state = point["state"]
     text = loop.cycles_deck(where, point["band"], point["code"], state, first_fb, ref_delay, START_ERROR, STEP_EDGE,
                             CYCLES)
     time, wave = spice.simulate(where, text, "cycles", list(PROBES))
     spice.check_hand_over(state, spice.read_snapshot(where.folder / "cycles_start.txt", row=0))
     return time, wave
+
+
+def tile_path(where, band, vlock, ring):
+    """The tile-clock path's figures from its own deck on the settled ring."""
+    stop = TILE_LEAD + (TILE_CYCLES + 1.5) / (loop.N * loop.FREF)
+    return tile_figures(*loop.tile_power(where, band, vlock, ring, stop), where.vdd)
 
 
 # MODEL ON THE SAME STEP
@@ -276,13 +314,15 @@ def main():
                                       pump.currents(where, codes=[code], volts=pump_volts(where))))
         settled, ring = loop.settled_ring(where, band, vlock, point["ring_state"])
         spice.figure("settled_mhz", settled / 1e6, 6)
+        tile = pool.submit(tile_path, where, band, vlock, ring)
         first_fb, ref_delay, starting, point["state"] = loop.start(where, band, code, vlock, ring, settled)
         print(f"# first fb edge {first_fb * 1e9:.4f} ns after the hand-over, ref drive delay "
               f"{ref_delay * 1e12:.1f} ps")
         spice.figure("start_mhz", starting / 1e6, 6)
         time, wave = ten_cycles(where, point, first_fb, ref_delay)
         filtered, currents = beside.result()
-    figures, notes = cycle_figures(time, wave, where.vdd, kvco)
+        tiled = tile.result()
+    figures, notes = cycle_figures(time, wave, where.vdd, kvco, tiled)
     for note in notes:
         print(f"# {note}")
     for name, value in figures.items():

@@ -552,9 +552,7 @@ RING_NODES = ("xoring.", "xophbuf.", "xbias.", "ib_ring", "o0", "o45", "o90", "o
               "p0", "p90", "p180", "p270", "pdiv")
 DRIVEN = ("vdd", "ref", "ref_in", "hold", "n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2",
           "ring_en", "div_rst_b")
-INSTANCES = {"xoring.": "xdut.xring.", "xophbuf.": "xdut.xphbuf.", "xodiv.": "xdut.xdiv.", "xbias.": "xdut.xbias.",
-             "xpfd.": "xdut.xpfd.", "xcp.": "xdut.xcp.", "xlf.": "xdut.xlf."}
-PORTS = ("fb", "late")
+TILE_PHASES = ("p0", "p90", "p180", "p270")
 
 
 def settled_ring(where, band, vlock, state):
@@ -569,24 +567,17 @@ def settled_ring(where, band, vlock, state):
     return frequency, keep
 
 
-def top_level_node(node):
-    """A node of the loop core by its name inside the whole clock generator; None for the core's own loads."""
-    if node.startswith("xload_"):
-        return None
-    for old, new in INSTANCES.items():
-        if node.startswith(old):
-            return new + node[len(old):]
-    return node if node in PORTS else f"xdut.{node}"
-
-
-def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ring=None, vlock=None, after=""):
+def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ring=None, vlock=None, after="",
+              load_supply="vdd"):
     """The loop without the tile-clock path: bias, pfd, pump, filter, ring, phase buffer and divider at N = 16, the
-    four tile phases loaded by the standard input stage, ref a list of rising edges. With `ring` (the settled
-    ring's nodes) the deck starts the ring from it with the filter at vlock and releases the divider; otherwise
-    every node starts from `state`, a snapshot of the start deck."""
+    four tile phases loaded by the standard input stage on load_supply, ref a list of rising edges. With `ring`
+    (the settled ring's nodes) the deck starts the ring from it with the filter at vlock and releases the divider;
+    otherwise every node starts from `state`, a snapshot of the start deck."""
     vdd = where.vdd
     text = spice.preamble(where, title) + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
+    if load_supply != "vdd":
+        text += f"v{load_supply} {load_supply} 0 {{vdd}}\n"
     text += decks.pulse_train("ref", "ref", ref, PERIOD / 2, vdd)
     text += decks.level_source("hold", "hold", [(0, False)], vdd, series=100)
     levels = dict(zip(("n0", "n1", "n2", "n3"), [bool(N - 8 >> bit & 1) for bit in range(4)]))
@@ -603,7 +594,7 @@ def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ri
              "xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
              "xophbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
              "xodiv vdd 0 pdiv n0 n1 n2 n3 div_rst_b fb div\n")
-    text += "".join(f"xload_{phase} {phase} vdd 0 bench_stage\n" for phase in ("p0", "p90", "p180", "p270"))
+    text += "".join(f"xload_{phase} {phase} {load_supply} 0 bench_stage\n" for phase in TILE_PHASES)
     if ring is not None:
         text += spice.initial_conditions(ring)
         text += "".join(f".ic v({node})={vlock:.6f}\n" for node in ("vc1", "vcp", "vtune"))
@@ -661,8 +652,8 @@ xtbuf vdd vss tck tclk tbuf
 
 
 def tile_path_state(where, state):
-    """Every node of the switch box and tile buffer, named as in the whole clock generator, at the operating point
-    that the ten-cycle deck would find with the phases held where the start deck left them."""
+    """Every node of the switch box and tile buffer, named as in the tile power deck, at their operating point with
+    the phases held where `state` leaves them."""
     text = spice.preamble(where, "tile-clock path at the hand-over") + TILE_PATH + "vdd vdd 0 {vdd}\n"
     text += "xdut vdd 0 p0 p90 p180 p270 tclk tile_path\ncload tclk 0 100f\n"
     phases = {phase: state[phase] for phase in ("p0", "p90", "p180", "p270")}
@@ -677,25 +668,47 @@ def tile_path_state(where, state):
 
 
 def cycles_deck(where, band, code, state, first_fb, ref_delay, step, step_edge, cycles):
-    """The whole clock generator at N = 16 and /1 from the hand-over, tile clock into 100 fF. ref comes on fb at
-    the first edge and `step` earlier from edge `step_edge` on; `state` holds every node by its top-level name."""
-    vdd = where.vdd
-    text = spice.preamble(where, "ten cycles in lock") + f'.include "{decks.BENCH_PARTS}"\n'
-    text += "vdd vdd 0 {vdd}\n"
+    """The loop core at N = 16 from the hand-over, its tile phases loaded by the switch box's input stages on a
+    supply of their own, so that i(vdd) is the core's. ref comes on fb at the first edge and `step` earlier from
+    edge `step_edge` on; `state` is the start deck's snapshot."""
     ref = [first_fb - ref_delay + k * PERIOD - (step if k >= step_edge else 0) for k in range(cycles + 1)]
-    text += decks.pulse_train("ref", "ref", ref, PERIOD / 2, vdd)
-    text += decks.level_source("hold", "hold", [(0, False)], vdd, series=100)
-    names = ["n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2", "ring_en", "div_rst_b"]
-    levels = [bool(N - 8 >> bit & 1) for bit in range(4)] + bits3(band) + bits3(code) + [True, True]
-    text += "".join(decks.level_source(name, f"b{name}", [(0, high)], vdd) for name, high in zip(names, levels))
-    text += ("xdut vdd 0 ref bdiv_rst_b bn0 bn1 bn2 bn3 bband0 bband1 bband2 bpump0 bpump1 bpump2 hold bring_en "
-             "0 0 0 0 vdd vdd fb late tclk clockgen\ncload tclk 0 100f\n")
-    text += spice.initial_conditions(state)
     stop = ref[-1] + ref_delay + 1e-9
-    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "cycles.txt",
-                                "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk) v(xdut.up) v(xdut.dn)",
-                                spice.snapshot(0.0, 1e-12, "cycles_start.txt"))
+    return core_deck(where, "ten cycles in lock", band, code, ref, stop, "cycles.txt",
+                     "v(ref) v(fb) v(pdiv) v(vtune) i(vdd) v(up) v(dn)", state=state, load_supply="vdd_load",
+                     after=spice.snapshot(0.0, 1e-12, "cycles_start.txt"))
 
 
-def top_level_state(state):
-    return {top_level_node(node): value for node, value in state.items() if top_level_node(node) is not None}
+# TILE-CLOCK PATH POWER
+# The ten cycles load the phases with the switch box's input stages alone. The switch box and tile buffer run in a
+# deck of their own on the settled ring at the lock voltage, on a supply of their own, and their power is added to
+# the core's.
+
+def tile_power_deck(where, band, vlock, ring, tile, stop):
+    """The settled ring at vlock, run on from `ring` (its nodes), with its phases into the switch box at /1 and the
+    tile buffer into 100 fF on vdd_tile, started from `tile` (their operating point), and pdiv into the divider's
+    input stage."""
+    vdd = where.vdd
+    text = spice.preamble(where, "tile-clock path on the settled ring") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += TILE_PATH + "vdd vdd 0 {vdd}\nvdd_tile vdd_tile 0 {vdd}\n"
+    text += f"vtune tune_src 0 dc {vlock:.6f}\nrtune tune_src vtune 10k\n"
+    levels = dict(zip(("band0", "band1", "band2"), bits3(band)), ring_en=True)
+    text += "".join(decks.level_source(name, name, [(0, high)], vdd) for name, high in levels.items())
+    text += ("xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+             "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
+             "xophbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
+             "xload_pdiv pdiv vdd 0 bench_stage\n"
+             "xdut vdd_tile 0 p0 p90 p180 p270 tclk tile_path\ncload tclk 0 100f\n")
+    text += spice.initial_conditions({**ring, **tile})
+    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "tile_power.txt", "v(tclk) i(vdd_tile)",
+                                spice.snapshot(0.0, 1e-12, "tile_power_start.txt"))
+
+
+def tile_power(where, band, vlock, ring, stop):
+    """Run the tile power deck from the settled ring's nodes for `stop`: its time, tclk and supply current."""
+    held = {**ring, **tile_path_state(where, ring)}
+    time, wave = spice.simulate(where, tile_power_deck(where, band, vlock, ring, held, stop), "tile_power",
+                                ["tclk", "ivdd"])
+    spice.check_hand_over(held, spice.read_snapshot(where.folder / "tile_power_start.txt", row=0))
+    return time, wave

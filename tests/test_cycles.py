@@ -16,10 +16,14 @@ def ref_rises(deck):
 
 def test_cycles_deck_steps_ref_earlier_from_its_step_edge(tmp_path):
     where = spice.Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    deck = loop.cycles_deck(where, 6, 3, {"xdut.vtune": 0.9}, 2.5e-9, 0.12e-9, 400e-12, 8, 10)
+    deck = loop.cycles_deck(where, 6, 3, {"vtune": 0.9}, 2.5e-9, 0.12e-9, 400e-12, 8, 10)
     expected = [2.38e-9 + k * 20e-9 - (400e-12 if k >= 8 else 0) for k in range(11)]
     assert ref_rises(deck) == pytest.approx(expected, abs=1e-13)
-    assert ".ic v(xdut.vtune)=0.9\n" in deck
+    assert ".ic v(vtune)=0.9\n" in deck
+    # the input stages that stand for the switch box draw from their own supply, so i(vdd) is the core's
+    assert "vvdd_load vdd_load 0 {vdd}\n" in deck
+    assert all(f"xload_{phase} {phase} vdd_load 0 bench_stage\n" in deck for phase in loop.TILE_PHASES)
+    assert "i(vdd)" in deck and " clockgen\n" not in deck and "swbox" not in deck
     early = loop.cycles_deck(where, 6, 3, {}, 2.5e-9, 0.12e-9, -400e-12, 8, 10)
     assert ref_rises(early)[8] - ref_rises(early)[7] == pytest.approx(20.4e-9, abs=1e-13)
 
@@ -77,6 +81,7 @@ def test_row_points_bracket_the_estimate():
 VDD = 1.8
 RAMP = 20e-12
 ERRORS = [0, -30, -30, -30, -30, -30, -30, -30, 370, 250, 110]   # ps, fb less ref at each ref edge
+TILE = {"tile_power_mw": 1.2, "tclk_mhz": 800}
 
 
 def square(time, rises, falls):
@@ -103,13 +108,12 @@ def synthetic_run(errors=ERRORS, beta=0.004, correction=(6e-3, 8e-3), step=400e-
     ends = np.maximum(up, dn) + 200e-12
     wave = {"ref": square(time, ref, ref + loop.PERIOD / 2), "fb": square(time, fb, fb + loop.PERIOD / 2),
             "pdiv": square(time, ring, ring + period / 2), "vtune": vtune, "ivdd": np.full_like(time, -4.5e-3),
-            "tclk": square(time, ring + 0.3e-9, ring + 0.3e-9 + period / 2),
             "up": square(time, up, ends), "dn": square(time, dn, ends)}
     return time, wave
 
 
 def test_cycle_figures_of_a_known_run():
-    figures, notes = cycles.cycle_figures(*synthetic_run(), VDD, 400e6)
+    figures, notes = cycles.cycle_figures(*synthetic_run(), VDD, 400e6, TILE)
     assert figures["count_error"] == 0
     assert notes[0] == "ring cycles per reference cycle: " + " ".join(["16"] * 10)
     assert figures["locked_error_ps"] == pytest.approx(30, abs=0.01)
@@ -119,23 +123,24 @@ def test_cycle_figures_of_a_known_run():
     assert figures["start_phase_error_ps"] == pytest.approx(370, abs=0.01)
     assert figures["correction_mv"] == pytest.approx(8, abs=1e-6)
     assert figures["control_end_mv"] == pytest.approx(8, abs=1e-6)
-    assert figures["power_mw"] == pytest.approx(8.1, rel=1e-4)
-    assert figures["tclk_mhz"] == pytest.approx(800, rel=1e-4)
+    assert figures["core_power_mw"] == pytest.approx(8.1, rel=1e-9)
+    assert figures["power_mw"] == pytest.approx(9.3, rel=1e-9)
+    assert figures["tclk_mhz"] == 800
 
 
 def test_cycle_figures_spur_doubles_with_the_tone():
-    small = cycles.cycle_figures(*synthetic_run(beta=0.002), VDD, 400e6)[0]["ref_spur_dbc"]
-    large = cycles.cycle_figures(*synthetic_run(beta=0.004), VDD, 400e6)[0]["ref_spur_dbc"]
+    small = cycles.cycle_figures(*synthetic_run(beta=0.002), VDD, 400e6, TILE)[0]["ref_spur_dbc"]
+    large = cycles.cycle_figures(*synthetic_run(beta=0.004), VDD, 400e6, TILE)[0]["ref_spur_dbc"]
     assert large - small == pytest.approx(6.02, abs=0.2)
 
 
 def test_correction_sign_follows_the_step():
     # fb early after a late ref: the correction is a fall of vtune, and a rise counts against it
     early = [-e for e in ERRORS]
-    falling = cycles.cycle_figures(*synthetic_run(early, correction=(-6e-3, -8e-3), step=-400e-12), VDD, 400e6)[0]
+    falling = cycles.cycle_figures(*synthetic_run(early, correction=(-6e-3, -8e-3), step=-400e-12), VDD, 400e6, TILE)[0]
     assert falling["start_phase_error_ps"] == pytest.approx(-370, abs=0.01)
     assert falling["correction_mv"] == pytest.approx(8, abs=1e-6)
-    rising = cycles.cycle_figures(*synthetic_run(early, correction=(6e-3, 8e-3), step=-400e-12), VDD, 400e6)[0]
+    rising = cycles.cycle_figures(*synthetic_run(early, correction=(6e-3, 8e-3), step=-400e-12), VDD, 400e6, TILE)[0]
     assert rising["correction_mv"] == pytest.approx(-6, abs=1e-6)
 
 
@@ -143,10 +148,70 @@ def test_cycle_figures_fail_on_a_lost_feedback_edge_or_a_garbled_wave():
     time, wave = synthetic_run()
     lost = dict(wave, fb=np.where((time > 60e-9) & (time < 80e-9), 0.0, wave["fb"]))
     with pytest.raises(measure.MeasureError):
-        cycles.cycle_figures(time, lost, VDD, 400e6)
+        cycles.cycle_figures(time, lost, VDD, 400e6, TILE)
     garbled = dict(wave, vtune=np.where(time > 150e-9, np.nan, wave["vtune"]))
     with pytest.raises(measure.MeasureError):
-        cycles.cycle_figures(time, garbled, VDD, 400e6)
+        cycles.cycle_figures(time, garbled, VDD, 400e6, TILE)
+
+
+# POWER
+
+def test_supply_power_of_a_known_current_between_samples():
+    # 2 mA, then 5 mA from 10 ns: 3.5 mA mean from 5 to 15 ns, with both ends between samples
+    time = np.linspace(0, 30e-9, 31)
+    current = np.where(time < 10e-9, -2e-3, -5e-3)
+    current[10] = -2e-3
+    assert cycles.supply_power(time, current, 5.5e-9, 15.5e-9, VDD) \
+        == pytest.approx(VDD * (4.5 * 2 + 3.5 + 4.5 * 5) / 10 * 1e-3, rel=1e-12)
+    assert cycles.supply_power(time, -current, 5.5e-9, 15.5e-9, VDD) < 0
+
+
+def test_supply_power_refuses_a_garbled_current_or_window():
+    time = np.linspace(0, 30e-9, 31)
+    with pytest.raises(measure.MeasureError):
+        cycles.supply_power(time, np.where(time > 20e-9, np.nan, -1e-3), 1e-9, 25e-9, VDD)
+    with pytest.raises(measure.MeasureError):
+        cycles.supply_power(time, np.full(30, -1e-3), 1e-9, 25e-9, VDD)
+    for start, end in ((1e-9, 31e-9), (10e-9, 10e-9), (12e-9, 8e-9)):
+        with pytest.raises(measure.MeasureError):
+            cycles.supply_power(time, np.full_like(time, -1e-3), start, end, VDD)
+
+
+def tile_run(shift=0.0, edges=40):
+    """A tile clock at 800 MHz from 1 ns, its fourth edge `shift` late and every later one with it, and a supply
+    current of 0.5 mA with a 4 mA spike of 50 ps at every rising edge: 0.5 + 4 x 0.05 / 1.25 = 0.66 mA."""
+    time = np.arange(0, 40e-9, 1e-12)
+    rises = 1e-9 + np.arange(edges) * 1.25e-9 + np.where(np.arange(edges) >= 3, shift, 0)
+    rises = rises[rises < 39e-9]
+    current = np.full_like(time, -0.5e-3)
+    for rise in rises:
+        current[(time >= rise) & (time < rise + 50e-12)] -= 4e-3
+    return time, {"tclk": square(time, rises, rises + 0.625e-9), "ivdd": current}
+
+
+def test_tile_figures_of_a_known_path():
+    figures = cycles.tile_figures(*tile_run(), VDD)
+    assert figures["tclk_mhz"] == pytest.approx(800, rel=1e-6)
+    assert figures["tile_power_mw"] == pytest.approx(0.66 * VDD, rel=1e-3)
+    # four periods from 1 ns take the same mean
+    assert cycles.tile_figures(*tile_run(), VDD, lead=1e-9, cycles=4)["tile_power_mw"] \
+        == pytest.approx(0.66 * VDD, rel=1e-3)
+
+
+def test_tile_figures_wait_for_a_regular_clock():
+    # a quarter-period step inside the window fails, and passes once the window opens after it
+    time, wave = tile_run(shift=0.3125e-9)
+    with pytest.raises(measure.MeasureError):
+        cycles.tile_figures(time, wave, VDD, lead=1e-9)
+    assert cycles.tile_figures(time, wave, VDD, lead=6e-9)["tclk_mhz"] == pytest.approx(800, rel=1e-6)
+
+
+def test_tile_figures_fail_without_enough_edges():
+    time, wave = tile_run(edges=20)
+    with pytest.raises(measure.MeasureError):
+        cycles.tile_figures(time, wave, VDD)
+    with pytest.raises(measure.MeasureError):
+        cycles.tile_figures(time, dict(wave, tclk=np.zeros_like(time)), VDD)
 
 
 def test_loop_delays_of_a_known_run():
