@@ -20,7 +20,7 @@ PROBES = ("ref", "fb", "pdiv", "vtune", "ivdd", "up", "dn")
 # The switch box starts from an operating point with the phases held, and its phase select can take a few
 # quarter-period steps before it settles at p0. Its power is read over whole tile-clock periods after that.
 TILE_LEAD = 20e-9
-TILE_CYCLES = 8
+TILE_CYCLES = 4
 TILE_REGULAR = 0.01
 
 

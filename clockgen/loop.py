@@ -252,6 +252,9 @@ def band_frequencies(where, vpre, bands=range(8), settle=6e-9, window=14e-9, nam
 # The ring runs up to 12% fast after en while ib_ring, the rail and td settle (time constant about 20 ns), so
 # every window of the lock point opens only after it has settled to within 0.01%.
 RING_SETTLED = 150e-9
+# Step limit of every deck from the refine deck to the ten cycles, 50 steps of an 800 MHz period. The trap
+# method's period error grows with the step, so the lock voltage is found at the step that the loop runs at.
+LOOP_STEP = 25e-12
 REFINE_STEP = 0.015
 SET_BY_SWEEP = ("vtune", "band0", "band1", "band2", "ring_en")
 
@@ -287,13 +290,23 @@ def row_points(estimate, volts, margin=0.05):
     return [v for v in volts if below[-1] <= v <= above[0]]
 
 
-def ring_run(where, sweep, name, state=None, keep=None):
+def step_limit(text, stop, max_step):
+    """A ring sweep's deck, ending at stop, with max_step in place of its 20 ps limit."""
+    limit = f"tran 5p {stop:.4e} 0 20p\n"
+    if text.count(limit) != 1:
+        raise spice.SimulationError("the ring sweep's deck has no single transient line with a 20 ps limit")
+    return text.replace(limit, limit.replace(" 20p", f" {max_step * 1e12:g}p"))
+
+
+def ring_run(where, sweep, name, state=None, keep=None, max_step=None):
     """Frequencies in a ring sweep's windows, and every node at time `keep` when it is given. With `state`, every
     node of an earlier ring deck, the ring runs on from it with en high from the start instead of starting cold, and
-    the snapshot is taken at the end unless `keep` says otherwise."""
+    the snapshot is taken at the end unless `keep` says otherwise. max_step replaces the sweep's 20 ps limit."""
     if state is not None and keep is None:
         keep = sweep.times(len(sweep.settings) - 1)[2]
     text = sweep.deck(where, name)
+    if max_step is not None:
+        text = step_limit(text, sweep.times(len(sweep.settings) - 1)[2], max_step)
     if state is not None:
         enable = decks.level_source("ring_en", "ring_en", [(0, False), (decks.RING_ENABLE, True)], where.vdd)
         if text.count(enable) != 1:
@@ -344,7 +357,7 @@ def lock_point(where, n=N, table=None, row_volts=(), row_periods=2):
     # band 7, its frequency still wandered by 0.2% within each window and Kvco read 6% low. The ring's state at the
     # end of the upper refine point is where the settled ring starts.
     sweep = decks.BandSweep(points, settle=10e-9, windows=windows, start=RING_SETTLED)
-    found, state = ring_run(where, sweep, "refine", keep=sweep.times(1)[2])
+    found, state = ring_run(where, sweep, "refine", keep=sweep.times(1)[2], max_step=LOOP_STEP)
     vlock, kvco = refined_lock(refine, found[:2], target)
     return {"vpre": vpre, "band": band, "code": code, "speed": speed, "counts": counts, "frequencies": at_vpre,
             "estimate": estimate, "vlock": vlock, "kvco": kvco, "row": dict(zip(row, found[2:])),
@@ -559,7 +572,7 @@ def settled_ring(where, band, vlock, state):
     """The ring at the lock voltage, run on from `state` (every node of the refine deck at a point near it): its
     frequency over 16 ns after SETTLED_LEAD, and every node of the ring, phase buffer and bias at the end."""
     sweep = decks.Sweep([(band, vlock)], settle=SETTLED_LEAD, window=16e-9, start=0)
-    (frequency,), state = ring_run(where, sweep, "settled", state)
+    (frequency,), state = ring_run(where, sweep, "settled", state, max_step=LOOP_STEP)
     keep = {node: value for node, value in state.items()
             if node.startswith(RING_NODES[:3]) or node in RING_NODES[3:]}
     if len(keep) < 100:
@@ -603,7 +616,7 @@ def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ri
         text += "".join(f".ic v(xpfd.{flop}.y)={vdd:g}\n" for flop in ("xfu", "xfd"))
     else:
         text += spice.initial_conditions(state)
-    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", table, probes, after)
+    return text + spice.control(f"tran 5p {stop:.4e} 0 {LOOP_STEP * 1e12:g}p", table, probes, after)
 
 
 def start(where, band, code, vlock, ring, settled):
@@ -701,7 +714,7 @@ def tile_power_deck(where, band, vlock, ring, tile, stop):
              "xload_pdiv pdiv vdd 0 bench_stage\n"
              "xdut vdd_tile 0 p0 p90 p180 p270 tclk tile_path\ncload tclk 0 100f\n")
     text += spice.initial_conditions({**ring, **tile})
-    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "tile_power.txt", "v(tclk) i(vdd_tile)",
+    return text + spice.control(f"tran 5p {stop:.4e} 0 {LOOP_STEP * 1e12:g}p", "tile_power.txt", "v(tclk) i(vdd_tile)",
                                 spice.snapshot(0.0, 1e-12, "tile_power_start.txt"))
 
 

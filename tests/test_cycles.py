@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import cycles
-from clockgen import loop, measure, spice
+from clockgen import decks, loop, measure, spice
 
 # TEN-CYCLE DECK
 
@@ -24,8 +24,20 @@ def test_cycles_deck_steps_ref_earlier_from_its_step_edge(tmp_path):
     assert "vvdd_load vdd_load 0 {vdd}\n" in deck
     assert all(f"xload_{phase} {phase} vdd_load 0 bench_stage\n" in deck for phase in loop.TILE_PHASES)
     assert "i(vdd)" in deck and " clockgen\n" not in deck and "swbox" not in deck
+    assert f"0 {loop.LOOP_STEP * 1e12:g}p\n" in deck
     early = loop.cycles_deck(where, 6, 3, {}, 2.5e-9, 0.12e-9, -400e-12, 8, 10)
     assert ref_rises(early)[8] - ref_rises(early)[7] == pytest.approx(20.4e-9, abs=1e-13)
+
+
+def test_ring_sweep_runs_at_the_loop_step(tmp_path):
+    where = spice.Corner("tt", 1.8, 27.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    sweep = decks.Sweep([(6, 0.9)], settle=20e-9, window=16e-9, start=0)
+    text = loop.step_limit(sweep.deck(where, "settled"), 36e-9, 25e-12)
+    assert "tran 5p 3.6000e-08 0 25p\n" in text and "20p" not in text
+    with pytest.raises(spice.SimulationError):
+        loop.step_limit(sweep.deck(where, "settled"), 40e-9, 25e-12)
+    with pytest.raises(spice.SimulationError):
+        loop.step_limit(text, 36e-9, 25e-12)
 
 
 # LOCK VOLTAGE AND KVCO
