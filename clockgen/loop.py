@@ -172,7 +172,6 @@ WINDOW = (0.45, 1.25)
 FIT_VOLTS = (0.45, 0.65, 0.85, 1.05, 1.25)
 CANDIDATE_BANDS = range(3, 8)   # bands that can serve N = 16 at some corner with a +/-35% ring spread
 SLOPE_STEP = 0.2
-SLOPE_SETTLE = 10e-9
 START_ERROR = 3.6e-9
 RELEASE = 90e-9 + 12e-9
 # The slowest settling run on record (ss_hot, N = 16) held its lock error floor from cycle 62 after the release.
@@ -329,28 +328,26 @@ def ring_run(where, sweep, name, state=None, keep=None, max_step=None):
 
 def lock_point(where, n=N, table=None, row_volts=(), row_periods=2):
     """Band and pump code as the controller stores them for N, the lock voltage of the settled ring and its gain
-    there. The band sweep at vpre and the chosen band 0.2 V away estimate the lock voltage by a secant, and two
-    settled points 15 mV either side of the estimate refine it. The same deck measures the band at those of
-    row_volts that bracket the estimate, each over row_periods of the slowest frequency the band can reach, for
-    the model's oscillator row."""
+    there. The band sweep at vpre and 0.2 V away estimates the lock voltage by a secant, and two settled points
+    15 mV either side of the estimate refine it. The same deck measures the band at those of row_volts that
+    bracket the estimate, each over row_periods of the slowest frequency the band can reach, for the model's
+    oscillator row."""
     table = calibration.read_table() if table is None else table
     target = n * FREF
     vpre = preset_voltage(where)
     step = SLOPE_STEP if vpre + SLOPE_STEP <= WINDOW[1] else -SLOPE_STEP
     bands = sorted(set(CANDIDATE_BANDS) | {table["speed_band"]})
-    sweep = decks.Sweep([(band, vpre) for band in bands], window=10e-9, start=RING_SETTLED)
-    frequencies, swept = ring_run(where, sweep, "bands", keep=sweep.times(len(bands) - 1)[2])
-    at_vpre = dict(zip(bands, frequencies))
+    # Every band at vpre first, so that only the band changes between the windows that set the counts.
+    settings = [(band, vpre) for band in bands] + [(band, vpre + step) for band in bands]
+    frequencies, _ = ring_run(where, decks.Sweep(settings, window=10e-9, start=RING_SETTLED), "bands")
+    at_vpre = dict(zip(bands, frequencies[:len(bands)]))
     band, code, speed, counts = calibration.stored_codes(at_vpre, n, table)
     if band is None:
         raise measure.MeasureError(f"no band from {bands[0]} to {bands[-1]} serves N = {n} at vpre {vpre:.3f} V")
     if band == bands[0] and at_vpre[band] > target:
         raise measure.MeasureError(f"band {band} serves from above, so a band below the sweep may lie nearer")
-    # Only the chosen band is read 0.2 V away, run on from the sweep's end. That reading sets no count, and the
-    # refine points bracket the estimate, so a ring still settling from the step by about 0.5% is close enough.
-    slope = decks.Sweep([(band, vpre + step)], settle=SLOPE_SETTLE, window=10e-9, start=0)
-    (stepped,), _ = ring_run(where, slope, "slope", swept)
-    estimate = secant_estimate(vpre, step, at_vpre[band], stepped, target)
+    index = bands.index(band)
+    estimate = secant_estimate(vpre, step, frequencies[index], frequencies[len(bands) + index], target)
 
     refine = [estimate - REFINE_STEP, estimate + REFINE_STEP]
     row = row_points(estimate, row_volts) if row_volts else []
