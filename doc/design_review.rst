@@ -202,9 +202,10 @@ against the netlists and the first loop's own figures.
      - The spur is the 50 MHz component of the phase of the pdiv edges against a fitted line with a slow drift
        removed. The ripple figure stays as ripple_spur_dbc.
      - Bench ``cycles`` (ref_spur_dbc, ripple_spur_dbc, phase_tone_mrad) at every corner. The ten cycles of the
-       whole clock generator start in lock from the settled ring with the controller's pump code. The spur is taken
-       over the six cycles after the first edge, and ref steps 400 ps early at the eighth edge for the correction
-       (note "Ten-cycle bench: one run for the spur and the correction").
+       loop core, with the switch box's input stages on the phases, start in lock from the settled ring with the
+       controller's pump code. The spur is taken over the six cycles after the first edge, and ref steps 400 ps
+       early at the eighth edge for the correction (notes "Ten-cycle bench: one run for the spur and the
+       correction" and "Ten-cycle bench: ten cycles on the loop core, tile-clock path in a deck of its own").
    * - L4
      - The late bench tested 0.2, 0.5 and 1.5 ns, while late set near 1.05 ns at ss_hot, so a steady 1.02 ns
        error was declared lock.
