@@ -12,18 +12,20 @@ User and system time of `signoff sim signoff/clockgen.toml cycles --corner C` un
 CLOCKGEN_DECKS=2 and the deck slots shared with other checkouts, on the 8-core machine shared with other simulations.
 CPU time rises with the load, so each figure gives the load average during the run.
 
-| Corner | Before, CPU min | After (534d5f7), CPU min | After, wall min |
+| Corner | Before, CPU min | After, first run, CPU min (wall) | After, second run, CPU min (wall) |
 |---|---|---|---|
-| tt | 11.9 (6658399, load 5 to 7) | 7.9 (load 9 to 11) | 7.1 |
-| ss_hot | 15.2 (afd6c94, before the lean divider and switch box) | 8.0 (load 6 to 8) | 7.0 |
-| ff_cold | 17.6 (afd6c94, before the lean divider and switch box) | 11.8 (load 10 to 12) | 11.1 |
+| tt | 11.9 (6658399, load 5 to 7) | 7.9 (7.1), load 9 to 11 | 8.3 (7.4), load 4 to 6 |
+| ss_hot | 15.2 (afd6c94, before the lean divider and switch box) | 8.0 (7.0), load 6 to 8 | 7.8 (6.9), load 4 to 6 |
+| ff_cold | 17.6 (afd6c94, before the lean divider and switch box) | 11.8 (11.1), load 10 to 12 | 8.9 (7.9), load 5 to 6 |
 
-The loop core alone, still at 20 ps (916587e), took 8.7 CPU-minutes at tt (load 9 to 14) and 11.0 at ff_cold (load
-10 to 12). The target of 10 CPU-minutes a corner is met at tt and ss_hot, not at ff_cold.
+Both runs are of the code of 534d5f7, tt, ss_hot and ff_cold one after another, the second set in the order
+ff_cold, tt, ss_hot. Their figures agree to the last digit. The loop core alone, still at 20 ps (916587e), took 8.7
+CPU-minutes at tt (load 9 to 14) and 11.0 at ff_cold (load 10 to 12). The target of 10 CPU-minutes a corner is met
+at tt and ss_hot in both runs, and at ff_cold only in the second, on a quieter machine.
 
 ## Decks
 
-CPU seconds of each deck from its log's last line, same runs:
+CPU seconds of each deck from its log's last line, first runs:
 
 | Deck | tt before | tt after | ss_hot after | ff_cold after |
 |---|---|---|---|---|
@@ -39,8 +41,9 @@ CPU seconds of each deck from its log's last line, same runs:
 
 The rest of each run, about 20 s, is the loop model's four runs and Python.
 
-- The band sweep ran unchanged and still took 86.6 to 105.0 s at tt and 127.3 to 160.8 s at ff_cold from one run to
-  the next, which is the spread that load alone gives.
+- The band sweep ran unchanged and still took 86.6 to 133.9 s at tt and 100.4 to 160.8 s at ff_cold from one run
+  to the next, which is the spread that the machine's load alone gives. In the second runs the ten cycles took
+  182.2 s at tt and 216.2 s at ff_cold.
 - ff_cold costs about 1.3 times tt in every deck with the same time points. Its operating points need dynamic gmin
   stepping, 451 iterations and about 20 s in the start deck and 137 iterations and about 8 s in the ten cycles
   (rusage of the start and ten-cycle decks cut to 50 ps), against 8 iterations in the ten cycles at tt. More Newton
@@ -70,4 +73,5 @@ and the clean-clone run of a44894e at ss_hot and ff_cold (every block in the ten
 - The spur moved by -0.3, +1.8 and -2.9 dB. It follows how closely the ten cycles start in lock (settled ring at
   800.27, 800.47 and 800.21 MHz), and keeps 20 dB or more to the limit at every corner.
 - model_step_agreement at ss_hot is the part of the correction (18.17%), 1.8 points under the limit (1.9 before).
-  At ff_cold it rose by 2.2 points to 13.2% (phase part), from a start error of 378.8 ps against about 400 ps.
+  At ff_cold it rose by 2.2 points to 13.17%, also the part of the correction (the model's 3.82 mV against
+  4.40 mV), from a start error of 378.8 ps against about 400 ps.
