@@ -46,8 +46,8 @@ The rest of each run, about 20 s, is the loop model's four runs and Python.
   182.2 s at tt and 216.2 s at ff_cold.
 - ff_cold costs about 1.3 times tt in every deck with the same time points. Its operating points need dynamic gmin
   stepping, 451 iterations and about 20 s in the start deck and 137 iterations and about 8 s in the ten cycles
-  (rusage of the start and ten-cycle decks with the transient cut to 50 ps), against 8 iterations in the ten cycles at tt. More Newton
-  iterations (itl1 = 400 or 1000) did not avoid the gmin stepping.
+  (rusage of both decks with the transient cut to 50 ps), against 8 iterations in the ten cycles at tt. More
+  Newton iterations (itl1 = 400 or 1000) did not avoid the gmin stepping.
 - What is left at ff_cold: the ten cycles (40%), the band sweep (23%) and the refine deck (16%). The slope deck would
   take about 35 s off the band sweep there but moves the lock point. Running the switch box and tile buffer inside
   the settled ring deck would save about 15 s, at the cost of a different load on the ring that the start deck
