@@ -252,6 +252,9 @@ def band_frequencies(where, vpre, bands=range(8), settle=6e-9, window=14e-9, nam
 # The ring runs up to 12% fast after en while ib_ring, the rail and td settle (time constant about 20 ns), so
 # every window of the lock point opens only after it has settled to within 0.01%.
 RING_SETTLED = 150e-9
+# Step limit of every deck from the refine deck to the ten cycles, 50 steps of an 800 MHz period. The trap
+# method's period error grows with the step, so the lock voltage is found at the step that the loop runs at.
+LOOP_STEP = 25e-12
 REFINE_STEP = 0.015
 SET_BY_SWEEP = ("vtune", "band0", "band1", "band2", "ring_en")
 
@@ -287,13 +290,23 @@ def row_points(estimate, volts, margin=0.05):
     return [v for v in volts if below[-1] <= v <= above[0]]
 
 
-def ring_run(where, sweep, name, state=None, keep=None):
+def step_limit(text, stop, max_step):
+    """A ring sweep's deck, ending at stop, with max_step in place of its 20 ps limit."""
+    limit = f"tran 5p {stop:.4e} 0 20p\n"
+    if text.count(limit) != 1:
+        raise spice.SimulationError("the ring sweep's deck has no single transient line with a 20 ps limit")
+    return text.replace(limit, limit.replace(" 20p", f" {max_step * 1e12:g}p"))
+
+
+def ring_run(where, sweep, name, state=None, keep=None, max_step=None):
     """Frequencies in a ring sweep's windows, and every node at time `keep` when it is given. With `state`, every
     node of an earlier ring deck, the ring runs on from it with en high from the start instead of starting cold, and
-    the snapshot is taken at the end unless `keep` says otherwise."""
+    the snapshot is taken at the end unless `keep` says otherwise. max_step replaces the sweep's 20 ps limit."""
     if state is not None and keep is None:
         keep = sweep.times(len(sweep.settings) - 1)[2]
     text = sweep.deck(where, name)
+    if max_step is not None:
+        text = step_limit(text, sweep.times(len(sweep.settings) - 1)[2], max_step)
     if state is not None:
         enable = decks.level_source("ring_en", "ring_en", [(0, False), (decks.RING_ENABLE, True)], where.vdd)
         if text.count(enable) != 1:
@@ -344,7 +357,7 @@ def lock_point(where, n=N, table=None, row_volts=(), row_periods=2):
     # band 7, its frequency still wandered by 0.2% within each window and Kvco read 6% low. The ring's state at the
     # end of the upper refine point is where the settled ring starts.
     sweep = decks.BandSweep(points, settle=10e-9, windows=windows, start=RING_SETTLED)
-    found, state = ring_run(where, sweep, "refine", keep=sweep.times(1)[2])
+    found, state = ring_run(where, sweep, "refine", keep=sweep.times(1)[2], max_step=LOOP_STEP)
     vlock, kvco = refined_lock(refine, found[:2], target)
     return {"vpre": vpre, "band": band, "code": code, "speed": speed, "counts": counts, "frequencies": at_vpre,
             "estimate": estimate, "vlock": vlock, "kvco": kvco, "row": dict(zip(row, found[2:])),
@@ -552,16 +565,14 @@ RING_NODES = ("xoring.", "xophbuf.", "xbias.", "ib_ring", "o0", "o45", "o90", "o
               "p0", "p90", "p180", "p270", "pdiv")
 DRIVEN = ("vdd", "ref", "ref_in", "hold", "n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2",
           "ring_en", "div_rst_b")
-INSTANCES = {"xoring.": "xdut.xring.", "xophbuf.": "xdut.xphbuf.", "xodiv.": "xdut.xdiv.", "xbias.": "xdut.xbias.",
-             "xpfd.": "xdut.xpfd.", "xcp.": "xdut.xcp.", "xlf.": "xdut.xlf."}
-PORTS = ("fb", "late")
+TILE_PHASES = ("p0", "p90", "p180", "p270")
 
 
 def settled_ring(where, band, vlock, state):
     """The ring at the lock voltage, run on from `state` (every node of the refine deck at a point near it): its
     frequency over 16 ns after SETTLED_LEAD, and every node of the ring, phase buffer and bias at the end."""
     sweep = decks.Sweep([(band, vlock)], settle=SETTLED_LEAD, window=16e-9, start=0)
-    (frequency,), state = ring_run(where, sweep, "settled", state)
+    (frequency,), state = ring_run(where, sweep, "settled", state, max_step=LOOP_STEP)
     keep = {node: value for node, value in state.items()
             if node.startswith(RING_NODES[:3]) or node in RING_NODES[3:]}
     if len(keep) < 100:
@@ -569,24 +580,17 @@ def settled_ring(where, band, vlock, state):
     return frequency, keep
 
 
-def top_level_node(node):
-    """A node of the loop core by its name inside the whole clock generator; None for the core's own loads."""
-    if node.startswith("xload_"):
-        return None
-    for old, new in INSTANCES.items():
-        if node.startswith(old):
-            return new + node[len(old):]
-    return node if node in PORTS else f"xdut.{node}"
-
-
-def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ring=None, vlock=None, after=""):
+def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ring=None, vlock=None, after="",
+              load_supply="vdd"):
     """The loop without the tile-clock path: bias, pfd, pump, filter, ring, phase buffer and divider at N = 16, the
-    four tile phases loaded by the standard input stage, ref a list of rising edges. With `ring` (the settled
-    ring's nodes) the deck starts the ring from it with the filter at vlock and releases the divider; otherwise
-    every node starts from `state`, a snapshot of the start deck."""
+    four tile phases loaded by the standard input stage on load_supply, ref a list of rising edges. With `ring`
+    (the settled ring's nodes) the deck starts the ring from it with the filter at vlock and releases the divider;
+    otherwise every node starts from `state`, a snapshot of the start deck."""
     vdd = where.vdd
     text = spice.preamble(where, title) + f'.include "{decks.BENCH_PARTS}"\n'
     text += "vdd vdd 0 {vdd}\n"
+    if load_supply != "vdd":
+        text += f"v{load_supply} {load_supply} 0 {{vdd}}\n"
     text += decks.pulse_train("ref", "ref", ref, PERIOD / 2, vdd)
     text += decks.level_source("hold", "hold", [(0, False)], vdd, series=100)
     levels = dict(zip(("n0", "n1", "n2", "n3"), [bool(N - 8 >> bit & 1) for bit in range(4)]))
@@ -603,7 +607,7 @@ def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ri
              "xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
              "xophbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
              "xodiv vdd 0 pdiv n0 n1 n2 n3 div_rst_b fb div\n")
-    text += "".join(f"xload_{phase} {phase} vdd 0 bench_stage\n" for phase in ("p0", "p90", "p180", "p270"))
+    text += "".join(f"xload_{phase} {phase} {load_supply} 0 bench_stage\n" for phase in TILE_PHASES)
     if ring is not None:
         text += spice.initial_conditions(ring)
         text += "".join(f".ic v({node})={vlock:.6f}\n" for node in ("vc1", "vcp", "vtune"))
@@ -612,7 +616,7 @@ def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ri
         text += "".join(f".ic v(xpfd.{flop}.y)={vdd:g}\n" for flop in ("xfu", "xfd"))
     else:
         text += spice.initial_conditions(state)
-    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", table, probes, after)
+    return text + spice.control(f"tran 5p {stop:.4e} 0 {LOOP_STEP * 1e12:g}p", table, probes, after)
 
 
 def start(where, band, code, vlock, ring, settled):
@@ -661,8 +665,8 @@ xtbuf vdd vss tck tclk tbuf
 
 
 def tile_path_state(where, state):
-    """Every node of the switch box and tile buffer, named as in the whole clock generator, at the operating point
-    that the ten-cycle deck would find with the phases held where the start deck left them."""
+    """Every node of the switch box and tile buffer, named as in the tile power deck, at their operating point with
+    the phases held where `state` leaves them."""
     text = spice.preamble(where, "tile-clock path at the hand-over") + TILE_PATH + "vdd vdd 0 {vdd}\n"
     text += "xdut vdd 0 p0 p90 p180 p270 tclk tile_path\ncload tclk 0 100f\n"
     phases = {phase: state[phase] for phase in ("p0", "p90", "p180", "p270")}
@@ -677,25 +681,47 @@ def tile_path_state(where, state):
 
 
 def cycles_deck(where, band, code, state, first_fb, ref_delay, step, step_edge, cycles):
-    """The whole clock generator at N = 16 and /1 from the hand-over, tile clock into 100 fF. ref comes on fb at
-    the first edge and `step` earlier from edge `step_edge` on; `state` holds every node by its top-level name."""
-    vdd = where.vdd
-    text = spice.preamble(where, "ten cycles in lock") + f'.include "{decks.BENCH_PARTS}"\n'
-    text += "vdd vdd 0 {vdd}\n"
+    """The loop core at N = 16 from the hand-over, its tile phases loaded by the switch box's input stages on a
+    supply of their own, so that i(vdd) is the core's. ref comes on fb at the first edge and `step` earlier from
+    edge `step_edge` on; `state` is the start deck's snapshot."""
     ref = [first_fb - ref_delay + k * PERIOD - (step if k >= step_edge else 0) for k in range(cycles + 1)]
-    text += decks.pulse_train("ref", "ref", ref, PERIOD / 2, vdd)
-    text += decks.level_source("hold", "hold", [(0, False)], vdd, series=100)
-    names = ["n0", "n1", "n2", "n3", "band0", "band1", "band2", "pump0", "pump1", "pump2", "ring_en", "div_rst_b"]
-    levels = [bool(N - 8 >> bit & 1) for bit in range(4)] + bits3(band) + bits3(code) + [True, True]
-    text += "".join(decks.level_source(name, f"b{name}", [(0, high)], vdd) for name, high in zip(names, levels))
-    text += ("xdut vdd 0 ref bdiv_rst_b bn0 bn1 bn2 bn3 bband0 bband1 bband2 bpump0 bpump1 bpump2 hold bring_en "
-             "0 0 0 0 vdd vdd fb late tclk clockgen\ncload tclk 0 100f\n")
-    text += spice.initial_conditions(state)
     stop = ref[-1] + ref_delay + 1e-9
-    return text + spice.control(f"tran 5p {stop:.4e} 0 20p", "cycles.txt",
-                                "v(ref) v(fb) v(xdut.pdiv) v(xdut.vtune) i(vdd) v(tclk) v(xdut.up) v(xdut.dn)",
-                                spice.snapshot(0.0, 1e-12, "cycles_start.txt"))
+    return core_deck(where, "ten cycles in lock", band, code, ref, stop, "cycles.txt",
+                     "v(ref) v(fb) v(pdiv) v(vtune) i(vdd) v(up) v(dn)", state=state, load_supply="vdd_load",
+                     after=spice.snapshot(0.0, 1e-12, "cycles_start.txt"))
 
 
-def top_level_state(state):
-    return {top_level_node(node): value for node, value in state.items() if top_level_node(node) is not None}
+# TILE-CLOCK PATH POWER
+# The ten cycles load the phases with the switch box's input stages alone. The switch box and tile buffer run in a
+# deck of their own on the settled ring at the lock voltage, on a supply of their own, and their power is added to
+# the core's.
+
+def tile_power_deck(where, band, vlock, ring, tile, stop):
+    """The settled ring at vlock, run on from `ring` (its nodes), with its phases into the switch box at /1 and the
+    tile buffer into 100 fF on vdd_tile, started from `tile` (their operating point), and pdiv into the divider's
+    input stage."""
+    vdd = where.vdd
+    text = spice.preamble(where, "tile-clock path on the settled ring") + f'.include "{decks.BENCH_PARTS}"\n'
+    text += TILE_PATH + "vdd vdd 0 {vdd}\nvdd_tile vdd_tile 0 {vdd}\n"
+    text += f"vtune tune_src 0 dc {vlock:.6f}\nrtune tune_src vtune 10k\n"
+    levels = dict(zip(("band0", "band1", "band2"), bits3(band)), ring_en=True)
+    text += "".join(decks.level_source(name, name, [(0, high)], vdd) for name, high in levels.items())
+    text += ("xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+             "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+             "xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
+             "xophbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
+             "xload_pdiv pdiv vdd 0 bench_stage\n"
+             "xdut vdd_tile 0 p0 p90 p180 p270 tclk tile_path\ncload tclk 0 100f\n")
+    text += spice.initial_conditions({**ring, **tile})
+    return text + spice.control(f"tran 5p {stop:.4e} 0 {LOOP_STEP * 1e12:g}p", "tile_power.txt", "v(tclk) i(vdd_tile)",
+                                spice.snapshot(0.0, 1e-12, "tile_power_start.txt"))
+
+
+def tile_power(where, band, vlock, ring, stop):
+    """Run the tile power deck from the settled ring's nodes for `stop`: its time, tclk and supply current."""
+    held = {**ring, **tile_path_state(where, ring)}
+    time, wave = spice.simulate(where, tile_power_deck(where, band, vlock, ring, held, stop), "tile_power",
+                                ["tclk", "ivdd"])
+    spice.check_hand_over(held, spice.read_snapshot(where.folder / "tile_power_start.txt", row=0))
+    return time, wave
