@@ -150,6 +150,22 @@ def band_window(band, periods=PERIODS):
     return periods / (SLOWEST_BAND0 * BAND_STEP ** band)
 
 
+# WINDOWS OF WHOLE PERIODS
+# The model's table and the loop bench's band deck take whole periods of the four phases from their first rising
+# edge in each window, so a window of one period at the band's floor, and never under 4 ns, gives every phase at
+# least one period. At tt these windows read the table within 0.032% of windows of 1.25 periods and 5.6 ns.
+PHASES = ("p0", "p90", "p180", "p270")
+WINDOW_PERIODS = 1.0
+SHORTEST_WINDOW = 4e-9
+# These decks start with the ring running. Band 0 at 0.45 V came within 0.044% (ss_hot), 0.013% (tt) and 0.003%
+# (ff_cold) of its settled frequency 100 ns after such a start, as close as 150 ns after en from a held ring.
+RUNNING_READ = 100e-9
+
+
+def period_window(band):
+    return max(SHORTEST_WINDOW, band_window(band, WINDOW_PERIODS))
+
+
 @dataclass
 class BandSweep(Sweep):
     """The ring sweep with a window of its own for each setting."""
@@ -190,13 +206,14 @@ def ring_sweep(where, vpre):
     return {"bands": bands, "fastest": float(frequencies[-1])}
 
 
-def pfd_errors_deck(where, title, errors, first, max_step, table, probes):
+def pfd_errors_deck(where, title, errors, first, max_step, table, probes, trtol=None):
     """The PFD with ref and fb from pulse trains, fb placed errors[k] after the k-th ref edge, and the pump's
-    steering inputs as its load."""
+    steering inputs as its load. trtol, when given, sets the solver's truncation error tolerance."""
     period = FREF ** -1
     ref = [first + k * period for k in range(len(errors))]
     fb = [time + error for time, error in zip(ref, errors)]
     text = spice.preamble(where, title) + f'.include "{BENCH_PARTS}"\n'
+    text += f".option trtol={trtol:g}\n" if trtol is not None else ""
     text += "vdd vdd 0 {vdd}\n"
     text += pulse_train("ref", "ref", ref, period / 2, where.vdd)
     text += pulse_train("fb", "fb", fb, period / 2, where.vdd)

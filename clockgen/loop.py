@@ -177,10 +177,13 @@ RELEASE = 90e-9 + 12e-9
 # The slowest settling run on record (ss_hot, N = 16) held its lock error floor from cycle 62 after the release.
 # With 100 cycles the 20 cycles of the lock figures begin 18 cycles after that.
 SETTLE_CYCLES = 100
-# The integrator's fb edge gives the solver no warning, so an edge that comes between ref's edges lands on the
-# step's grid. 100 ps kept the transient within 30 ps of a run at 20 ps (tt, band 4 for N = 11), where 250 ps
-# steps put the errors on a 250 ps grid and 1 ns steps broke the lock.
-SETTLE_MAX_STEP = 100e-12
+# At the default truncation tolerance the integrator's fb edge gives the solver no warning, so an edge that comes
+# between ref's edges lands on the step's grid: 250 ps steps put the errors on a 250 ps grid. A tolerance of 3
+# finds the edges and lets the step grow to 1 ns between them. At tt (band 6, N = 16) every error stayed within
+# 17.5 ps of a run at a fixed 20 ps step (lock 5.9 against 2.2 ps, static 4.3 against 2.0 ps), where a fixed
+# 100 ps step stayed within 28.8 ps (9.6 and 9.1 ps), and the run took two thirds of the 100 ps run's time.
+SETTLE_MAX_STEP = 1e-9
+SETTLE_TRTOL = 3
 
 
 def bandwidth(code, kvco, n=N):
@@ -241,11 +244,20 @@ def lock_voltage(fit, target, near=0.85):
 
 # BAND CHOICE
 
-def band_frequencies(where, vpre, bands=range(8), settle=6e-9, window=14e-9, name="bands"):
-    """Frequency of each band at vpre, as the calibration sweep sees it."""
+# A band change settles within 4.2 ns (note "Model bench: oscillator table read while the ring still settled").
+BAND_SETTLE = 5e-9
+
+
+def band_frequencies(where, vpre, bands=range(8), name="bands"):
+    """Frequency of each band at vpre, as the calibration sweep sees it, from whole periods of the four phases in
+    the windows of the model's table deck."""
     bands = list(bands)
-    frequencies, _, _ = decks.Sweep([(band, vpre) for band in bands], settle=settle, window=window).run(where, name)
-    return dict(zip(bands, frequencies))
+    sweep = decks.BandSweep([(band, vpre) for band in bands], settle=BAND_SETTLE, start=decks.RUNNING_READ,
+                            probes=decks.PHASES, running=True,
+                            windows=tuple(decks.period_window(band) for band in bands))
+    time, wave = spice.simulate(where, sweep.deck(where, name), name, [*decks.PHASES, "ivdd"])
+    edges = [measure.crossings(time, wave[phase], where.vdd / 2) for phase in decks.PHASES]
+    return {band: measure.whole_periods(edges, *sweep.times(index)[1:]) for index, band in enumerate(bands)}
 
 
 # LOCK POINT
@@ -368,7 +380,7 @@ def settling_deck(where, form, band, code, fit, start_error, release, stop, n=N,
     """One settling run at N from the preset filter and codes, hold released at `release`."""
     vdd = where.vdd
     text = spice.preamble(where, f"settling run at N = {n}, {form} form") + f'.include "{decks.BENCH_PARTS}"\n'
-    text += "vdd vdd 0 {vdd}\n"
+    text += f".option trtol={SETTLE_TRTOL}\nvdd vdd 0 {{vdd}}\n"
     text += decks.clock_source("ref", "ref", PERIOD, delay=PERIOD / 4)
     text += decks.level_source("hold", "hold", [(0, True), (release, False)], vdd, series=100)
     first_ref = PERIOD / 4 + math.ceil((release - PERIOD / 4) / PERIOD) * PERIOD
@@ -397,7 +409,7 @@ def settling_deck(where, form, band, code, fit, start_error, release, stop, n=N,
                                        n=n, offset=offset, low=FIT_VOLTS[0], high=FIT_VOLTS[-1])
         text += "cfb fb 0 10f\n"
         probes = "v(ref) v(fb) v(vtune) v(vcp)"
-    text += spice.control(f"tran 10p {stop:.4e} 0 {SETTLE_MAX_STEP:.0e}", f"{name}.txt", probes)
+    text += spice.control(f"save {probes}\ntran 10p {stop:.4e} 0 {SETTLE_MAX_STEP:.0e}", f"{name}.txt", probes)
     return text
 
 

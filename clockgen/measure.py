@@ -35,6 +35,21 @@ def frequency(edges, start, stop):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def whole_periods(edges, start, stop):
+    """Mean frequency over the whole periods inside a window, from each phase's rising edges (a list of arrays):
+    every phase with two edges or more in the window gives its periods from its first to its last edge."""
+    periods, span = 0, 0.0
+    for phase in edges:
+        phase = np.asarray(phase, dtype=float)
+        inside = phase[(phase >= start) & (phase <= stop)]
+        if inside.size >= 2:
+            periods += inside.size - 1
+            span += inside[-1] - inside[0]
+    if periods == 0 or not span > 0:
+        raise MeasureError(f"no phase holds a whole period between {start:g} s and {stop:g} s")
+    return periods / span
+
+
 def tuning_summary(bands):
     """Range and worst overlap from each band's (low, centre, high) frequencies, band 0 first."""
     if len(bands) < 2:

@@ -13,8 +13,12 @@ BANDS = range(8)
 CODES = range(8)
 WORKERS = 3
 
-# Control voltages of the oscillator table. The last point is the supply itself, where the V-to-I saturates.
+# Control voltages of the oscillator table that the ten-cycle bench's model reads. The last point is the supply
+# itself, where the V-to-I saturates.
 TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
+# The model's own table spans the control window. The model holds it flat outside, and neither its relock runs nor
+# the open loop of any pair it judges leave the window (note "Model bench: table inside the control window").
+WINDOW_VOLTS = (0.45, 0.65, 0.85, 1.05, 1.25)
 # The table deck sets vtune once for each level and runs every band there, in serpentine order, so that most
 # settings follow a band change alone. After a vtune step of 0.15 to 0.2 V the ring's period overshoots by 3 to
 # 11%, undershoots by up to 0.6% near 10 ns and comes within 0.2% only after 25 ns (tt, bands 3 and 4, 40 ns
@@ -22,18 +26,16 @@ TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
 # 3 ns and is settled about 4.2 ns after the change, the others within 2 ns.
 LEVEL_SETTLE = 25e-9
 BAND_SETTLE = 5e-9
-# Each window holds whole periods of the four phases from their first rising edge in it, at least one and a
-# quarter periods of the slowest frequency the band can reach, and never less than the shortest window of the
-# earlier two-period windows, 5.6 ns for band 7.
-TABLE_PHASES = ("p0", "p90", "p180", "p270")
-WINDOW_PERIODS = 1.25
-SHORTEST_WINDOW = 5.6e-9
 
 # PFD BENCH
 # Three comparisons in lock for the edge delays, then the pfdlate bench's lags and leads from its largest error
 # that must leave late clear to its smallest that must set it, so that the model's late threshold lies on the grid
-# that bench judges. A grid that started at 0.6 ns read 300 ps at ff_cold, where 0.6 ns already sets late. The
-# step stays at 20 ps, because 50 ps lengthened the minimum pulse by 18 ps there.
+# that bench judges. A grid that started at 0.6 ns read 300 ps at ff_cold, where 0.6 ns already sets late.
+# The solver's step follows the truncation error at a tolerance of 1, up to 200 ps between the edges. At tt that
+# read the edge delay, minimum pulse and late delay within 0.1 ps of a run at a 5 ps step, where a fixed 20 ps step
+# read them 2 to 4 ps long, and it took 36% of that run's time.
+PFD_MAX_STEP = "200p"
+PFD_TRTOL = 1
 PFD_SIZES = [size for size in decks.PFD_SWEEP
              if decks.LATE_CLEAR_MAX <= size <= decks.LATE_SET_MIN * (1 + 1e-9)]
 PFD_ERRORS = [0.0, 0.0, 0.0] + [error for size in PFD_SIZES for error in (size, -size)] + [0.0]
@@ -77,32 +79,14 @@ def table_volts(where):
     return [*TABLE_VOLTS, where.vdd]
 
 
-def whole_periods(edges, start, stop):
-    """Mean frequency over the whole periods inside a window, from each phase's rising edges (a list of arrays):
-    every phase with two edges or more in the window gives its periods from its first to its last edge."""
-    periods, span = 0, 0.0
-    for phase in edges:
-        phase = np.asarray(phase, dtype=float)
-        inside = phase[(phase >= start) & (phase <= stop)]
-        if inside.size >= 2:
-            periods += inside.size - 1
-            span += inside[-1] - inside[0]
-    if periods == 0 or not span > 0:
-        raise measure.MeasureError(f"no phase holds a whole period between {start:g} s and {stop:g} s")
-    return periods / span
-
-
-def table_window(band):
-    return max(SHORTEST_WINDOW, decks.band_window(band, WINDOW_PERIODS))
-
-
 class TableSweep(decks.BandSweep):
-    """The loaded ring through settings that each have a settle time and a window of their own. roles names each
-    setting: a table point, or a count at vpre."""
+    """The loaded ring through settings that each have a settle time and a window of their own, from a running
+    start. roles names each setting: a point of the table at volts, or a count at vpre."""
 
-    def __init__(self, settings, settles, roles):
-        super().__init__(settings, windows=tuple(table_window(band) for band, _ in settings), probes=TABLE_PHASES)
-        self.settles, self.roles = tuple(settles), tuple(roles)
+    def __init__(self, settings, settles, roles, volts=WINDOW_VOLTS):
+        super().__init__(settings, windows=tuple(decks.period_window(band) for band, _ in settings),
+                         start=decks.RUNNING_READ, probes=decks.PHASES, running=True)
+        self.settles, self.roles, self.volts = tuple(settles), tuple(roles), [float(level) for level in volts]
         if not len(self.settles) == len(self.roles) == len(settings):
             raise measure.MeasureError("every setting of the table deck needs a settle time and a role")
 
@@ -110,17 +94,22 @@ class TableSweep(decks.BandSweep):
         begin = self.start + sum(self.settles[:index]) + sum(self.windows[:index])
         return begin, begin + self.settles[index], begin + self.settles[index] + self.windows[index]
 
+    def deck(self, where, name):
+        text = super().deck(where, name)
+        kept = "save " + " ".join(f"v({probe})" for probe in self.probes) + " i(vdd)\n"
+        return text.replace(".control\ntran ", ".control\n" + kept + "tran ", 1)
+
     def run(self, where, name="table"):
         time, wave = spice.simulate(where, self.deck(where, name), name, [*self.probes, "ivdd"])
         edges = [measure.crossings(time, wave[phase], where.vdd / 2) for phase in self.probes]
-        frequencies = [whole_periods(edges, *self.times(index)[1:]) for index in range(len(self.settings))]
+        frequencies = [measure.whole_periods(edges, *self.times(index)[1:]) for index in range(len(self.settings))]
         return np.array(frequencies), time, wave
 
 
 def table_sweep(where, bands, vpre=None):
-    """Every band of bands at every table voltage, and at vpre when it is given, one vtune level at a time from
-    the lowest. The first level is set before the ring starts, so its first setting needs no settle time."""
-    levels = [(volts, "table") for volts in table_volts(where)]
+    """Every band of bands at every voltage of the model's table, and at vpre when it is given, one vtune level at
+    a time from the lowest. The first level is set from the start, so its first setting needs no settle time."""
+    levels = [(volts, "table") for volts in WINDOW_VOLTS]
     if vpre is not None:
         levels.append((vpre, "vpre"))
     levels.sort(key=lambda level: level[0])
@@ -136,7 +125,7 @@ def table_sweep(where, bands, vpre=None):
 
 def oscillator_table(where, sweep, frequencies):
     """{"volts", "table"} of the model and each band's frequency at vpre where the sweep holds it."""
-    volts = table_volts(where)
+    volts = sweep.volts
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.shape != (len(sweep.settings),):
         raise measure.MeasureError(f"{frequencies.size} frequencies for {len(sweep.settings)} settings of the table")
@@ -207,8 +196,8 @@ def read_preset(where):
 # PFD
 
 def pfd_deck(where):
-    return decks.pfd_errors_deck(where, "PFD delays, minimum pulse and late threshold", PFD_ERRORS, PFD_FIRST, "20p",
-                                 "pfd.txt", "v(ref) v(fb) v(up) v(dn) v(late)")
+    return decks.pfd_errors_deck(where, "PFD delays, minimum pulse and late threshold", PFD_ERRORS, PFD_FIRST,
+                                 PFD_MAX_STEP, "pfd.txt", "v(ref) v(fb) v(up) v(dn) v(late)", PFD_TRTOL)
 
 
 def late_threshold(errors, flags, resolution):
@@ -369,7 +358,7 @@ PFD_LOCKED = 4
 
 def band_rows(where, bands, name="rows"):
     """Rows of the oscillator table for the given bands alone, from the model bench's own table deck:
-    {band: [Hz at each of table_volts]}."""
+    {band: [Hz at each of WINDOW_VOLTS]}."""
     sweep = table_sweep(where, bands)
     frequencies = sweep.run(where, name)[0]
     table, _ = oscillator_table(where, sweep, frequencies)
@@ -378,7 +367,7 @@ def band_rows(where, bands, name="rows"):
 
 def table_rows(where, bands):
     """The rows of band_rows with the table's volts, as the settling run takes them."""
-    return band_rows(where, bands), table_volts(where)
+    return band_rows(where, bands), list(WINDOW_VOLTS)
 
 
 def pump_at(where, code):
@@ -388,8 +377,8 @@ def pump_at(where, code):
 
 
 def pfd_lock_deck(where):
-    return decks.pfd_errors_deck(where, "PFD edge delay and minimum pulse", [0.0] * PFD_LOCKED, PFD_FIRST, "20p",
-                                 "pfd_lock.txt", "v(ref) v(fb) v(up) v(dn)")
+    return decks.pfd_errors_deck(where, "PFD edge delay and minimum pulse", [0.0] * PFD_LOCKED, PFD_FIRST,
+                                 PFD_MAX_STEP, "pfd_lock.txt", "v(ref) v(fb) v(up) v(dn)", PFD_TRTOL)
 
 
 def read_pfd_lock(where):

@@ -147,12 +147,35 @@ def stimulus_file(stimulus, duration):
 
 # DECK
 
+# The oscillator model takes seven control voltages and holds its table flat outside them.
+OSC_POINTS = 7
+
+
+def osc_points(volts, table):
+    """The table at exactly seven control voltages. A shorter table gets points 0.1 V beyond its ends, alternately
+    below and above, each with its end's frequencies, so that the model still holds it flat outside its own
+    voltages."""
+    volts, rows = [float(v) for v in volts], [[float(f) for f in row] for row in table]
+    if not 2 <= len(volts) <= OSC_POINTS or np.any(np.diff(volts) <= 0):
+        raise ModelError(f"the oscillator table needs two to {OSC_POINTS} rising control voltages, got {volts}")
+    if any(len(row) != len(volts) for row in rows):
+        raise ModelError("a row of the oscillator table does not match its control voltages")
+    below = True
+    while len(volts) < OSC_POINTS:
+        if below:
+            volts.insert(0, volts[0] - 0.1)
+            rows = [[row[0], *row] for row in rows]
+        else:
+            volts.append(volts[-1] + 0.1)
+            rows = [[*row, row[-1]] for row in rows]
+        below = not below
+    return volts, rows
+
+
 def osc_model(params):
-    volts = params["oscillator"]["volts"]
-    if len(volts) != 7:
-        raise ModelError("the oscillator table needs exactly seven control voltages")
+    volts, table = osc_points(params["oscillator"]["volts"], params["oscillator"]["table"])
     values = [f"v{k}={v:.4f}" for k, v in enumerate(volts)]
-    values += [f"f{band}_{k}={f:.6e}" for band, row in enumerate(params["oscillator"]["table"]) for k, f in enumerate(row)]
+    values += [f"f{band}_{k}={f:.6e}" for band, row in enumerate(table) for k, f in enumerate(row)]
     lines = [".model ring_model osc"]
     for start in range(0, len(values), 8):
         lines.append("+ " + " ".join(values[start:start + 8]))

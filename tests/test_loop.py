@@ -277,3 +277,55 @@ def test_pfd_lock_figures_of_known_pulses():
     with pytest.raises(measure.MeasureError):
         blocks.pfd_lock_figures(time, wave, 0.5)
 
+
+
+# BAND FREQUENCIES AT VPRE
+
+def phase_waves(sweep, frequencies, step=5e-12):
+    """p0 to p270 of a ring at each setting's frequency from the start of its setting, 0 to 1.8 V."""
+    stop = sweep.times(len(sweep.settings) - 1)[2] + 1e-9
+    time = np.arange(0.0, stop, step)
+    phase = np.zeros_like(time)
+    for index, frequency in enumerate(frequencies):
+        begin = sweep.times(index)[0] if index else 0.0
+        inside = time >= begin
+        phase[inside] = phase[inside.argmax() - 1] + frequency * (time[inside] - begin) if index else frequency * time
+    waves = {f"p{90 * quarter}": 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * (phase - quarter / 4))) for quarter in range(4)}
+    return time, {**waves, "ivdd": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("order", [[500e6, 700e6], [700e6, 500e6]])
+def test_band_frequencies_take_whole_periods_of_each_band_in_its_window(monkeypatch, tmp_path, order):
+    frequencies = dict(zip([3, 6], order))
+    seen = {}
+
+    def fake_simulate(where, deck, name, columns):
+        sweep = seen["sweep"]
+        return phase_waves(sweep, [frequencies[band] for band, _ in sweep.settings])
+
+    original = loop.decks.BandSweep
+
+    def keep_sweep(*args, **kwargs):
+        seen["sweep"] = original(*args, **kwargs)
+        return seen["sweep"]
+
+    monkeypatch.setattr(loop.spice, "simulate", fake_simulate)
+    monkeypatch.setattr(loop.decks, "BandSweep", keep_sweep)
+    where = type("Where", (), {"vdd": 1.8, "folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n"})
+    found = loop.band_frequencies(where, 0.8, bands=[3, 6])
+    assert found[3] == pytest.approx(frequencies[3], rel=2e-3)
+    assert found[6] == pytest.approx(frequencies[6], rel=2e-3)
+    sweep = seen["sweep"]
+    assert sweep.running and sweep.start == loop.decks.RUNNING_READ and sweep.settle == loop.BAND_SETTLE
+    assert sweep.windows == (loop.decks.period_window(3), loop.decks.period_window(6))
+
+
+def test_band_frequencies_fail_when_a_window_holds_no_whole_period(monkeypatch, tmp_path):
+    def flat(where, deck, name, columns):
+        time = np.arange(0.0, 400e-9, 10e-12)
+        return time, {**{f"p{90 * quarter}": np.zeros_like(time) for quarter in range(4)}, "ivdd": time * 0}
+
+    monkeypatch.setattr(loop.spice, "simulate", flat)
+    where = type("Where", (), {"vdd": 1.8, "folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n"})
+    with pytest.raises(measure.MeasureError):
+        loop.band_frequencies(where, 0.8, bands=[3, 6])

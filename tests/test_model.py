@@ -300,8 +300,8 @@ def phase_edges(frequency, start, stop, offset=0.3e-9):
 
 def test_whole_periods_give_the_ring_frequency():
     edges = phase_edges(512e6, 0, 40e-9)
-    assert blocks.whole_periods(edges, 10e-9, 16e-9) == pytest.approx(512e6, rel=1e-9)
-    assert blocks.whole_periods(edges, 10e-9, 10e-9 + 1.25 / 512e6) == pytest.approx(512e6, rel=1e-9)
+    assert measure.whole_periods(edges, 10e-9, 16e-9) == pytest.approx(512e6, rel=1e-9)
+    assert measure.whole_periods(edges, 10e-9, 10e-9 + 1.25 / 512e6) == pytest.approx(512e6, rel=1e-9)
 
 
 def test_whole_periods_take_the_phases_that_complete_one():
@@ -309,33 +309,34 @@ def test_whole_periods_take_the_phases_that_complete_one():
     period = 1 / 300e6
     edges = phase_edges(300e6, 0, 40e-9)
     start = edges[0][3] + 0.6 * period
-    assert blocks.whole_periods(edges, start, start + 1.2 * period) == pytest.approx(300e6, rel=1e-9)
+    assert measure.whole_periods(edges, start, start + 1.2 * period) == pytest.approx(300e6, rel=1e-9)
     with pytest.raises(measure.MeasureError):
-        blocks.whole_periods(edges, start, start + 0.2 * period)
+        measure.whole_periods(edges, start, start + 0.2 * period)
 
 
 def test_whole_periods_fail_without_edges():
     with pytest.raises(measure.MeasureError):
-        blocks.whole_periods([np.array([]), np.array([1e-9])], 0, 1e-8)
+        measure.whole_periods([np.array([]), np.array([1e-9])], 0, 1e-8)
 
 
 def test_table_sweep_runs_each_level_once_with_every_band_in_serpentine_order():
     sweep = blocks.table_sweep(Corner(), range(8), vpre=0.9)
     levels = [volts for _, volts in sweep.settings]
     assert levels == sorted(levels)
-    assert sorted(dict.fromkeys(levels)) == [0.3, 0.45, 0.65, 0.85, 0.9, 1.05, 1.25, 1.8]
+    assert sorted(dict.fromkeys(levels)) == [0.45, 0.65, 0.85, 0.9, 1.05, 1.25]
     bands = [band for band, _ in sweep.settings]
     assert bands[:8] == list(range(8)) and bands[8:16] == list(range(7, -1, -1))
     assert sorted(sweep.settings) == sorted({(band, volts) for band in range(8) for volts in set(levels)})
     assert [role for (_, volts), role in zip(sweep.settings, sweep.roles) if role == "vpre"] == ["vpre"] * 8
     assert all(volts == 0.9 for (_, volts), role in zip(sweep.settings, sweep.roles) if role == "vpre")
-    # the first setting waits for the ring's start, a level step for the tuning path, a band change briefly
-    assert sweep.settles[0] == 0
+    # the first setting waits for the running ring's start, a level step for the tuning path, a band change briefly
+    assert sweep.running and sweep.start == decks.RUNNING_READ and sweep.settles[0] == 0
     for index in range(1, len(sweep.settings)):
         stepped = sweep.settings[index][1] != sweep.settings[index - 1][1]
         assert sweep.settles[index] == (blocks.LEVEL_SETTLE if stepped else blocks.BAND_SETTLE)
     assert sweep.times(1)[0] == pytest.approx(sweep.start + sweep.windows[0])
-    assert sweep.windows[0] == pytest.approx(1.25 / 100e6) and sweep.windows[7] == blocks.SHORTEST_WINDOW
+    assert sweep.windows[0] == pytest.approx(1 / 100e6) and sweep.windows[7] == decks.SHORTEST_WINDOW == 4e-9
+    assert sweep.windows[3] == pytest.approx(1 / (100e6 * 1.2 ** 3))
 
 
 def table_frequency(band, volts):
@@ -346,7 +347,7 @@ def test_oscillator_table_puts_every_setting_in_its_band_and_voltage():
     sweep = blocks.table_sweep(Corner(), range(8), vpre=0.9)
     frequencies = [table_frequency(band, volts) for band, volts in sweep.settings]
     oscillator, at_vpre = blocks.oscillator_table(Corner(), sweep, frequencies)
-    assert oscillator["volts"] == [0.3, 0.45, 0.65, 0.85, 1.05, 1.25, 1.8]
+    assert oscillator["volts"] == [0.45, 0.65, 0.85, 1.05, 1.25]
     for band in range(8):
         assert oscillator["table"][band] == pytest.approx([table_frequency(band, v) for v in oscillator["volts"]])
         assert at_vpre[band] == pytest.approx(table_frequency(band, 0.9))
@@ -374,7 +375,7 @@ def test_band_rows_run_only_the_bands_asked_for(monkeypatch):
     rows = blocks.band_rows(Corner(), [6, 1, 6])
     assert ran == [[1, 6]]
     assert sorted(rows) == [1, 6]
-    volts = np.asarray(blocks.table_volts(Corner()))
+    volts = np.asarray(blocks.WINDOW_VOLTS)
     for band in (1, 6):
         assert np.allclose(rows[band], (100 * band + 300 + (200 + 10 * band) * volts) * 1e6)
 
@@ -671,3 +672,38 @@ def test_a_band_must_serve_at_both_gate_counts():
     low = count_table([45.2, 53.5, 60.5, 66.5, 72.5, 78.5, 84.5, 92.5])
     assert not pump_table.firmly_served(low, {"below": 6, "above": 9})
     assert pump_table.firmly_served(low, {"below": 7, "above": 9})
+
+
+# OSCILLATOR MODEL POINTS
+
+def test_a_window_table_is_held_flat_beyond_both_ends_at_seven_points():
+    volts = [0.45, 0.65, 0.85, 1.05, 1.25]
+    rows = [[400e6, 450e6, 500e6, 540e6, 570e6], [500e6, 560e6, 620e6, 670e6, 700e6]]
+    padded, table = loopmodel.osc_points(volts, rows)
+    assert padded == pytest.approx([0.35, 0.45, 0.65, 0.85, 1.05, 1.25, 1.35])
+    assert table[0] == [400e6, *rows[0], 570e6] and table[1] == [500e6, *rows[1], 700e6]
+    text = loopmodel.osc_model({"oscillator": {"volts": volts, "table": rows}})
+    assert "v0=0.3500" in text and "v6=1.3500" in text and "f1_0=5.000000e+08" in text and "f1_6=7.000000e+08" in text
+    # the model's own interpolation agrees inside the window and is flat outside it
+    params = {"oscillator": {"volts": volts, "table": rows}}
+    assert loopmodel.frequency(params, 1, 0.3) == 500e6 and loopmodel.frequency(params, 1, 1.8) == 700e6
+
+
+def test_a_full_table_keeps_its_seven_points():
+    volts = [0.3, 0.45, 0.65, 0.85, 1.05, 1.25, 1.8]
+    rows = [[float(k + 1) for k in range(7)]]
+    assert loopmodel.osc_points(volts, rows) == (volts, rows)
+
+
+@pytest.mark.parametrize("volts, rows", [([0.45], [[1.0]]), ([0.1 * k for k in range(8)], [[1.0] * 8]),
+                                         ([0.45, 0.85, 0.65], [[1.0, 2.0, 3.0]]), ([0.45, 0.85], [[1.0]])])
+def test_a_garbled_oscillator_table_fails(volts, rows):
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.osc_points(volts, rows)
+
+
+def test_pfd_decks_set_their_own_truncation_tolerance_and_leave_the_late_deck_alone(tmp_path):
+    where = type("Where", (), {"vdd": 1.8, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"})
+    assert ".option trtol=1\n" in blocks.pfd_deck(where) and " 0 200p\n" in blocks.pfd_deck(where)
+    assert ".option trtol=1\n" in blocks.pfd_lock_deck(where)
+    assert "trtol" not in decks.late_deck(where) and " 0 50p\n" in decks.late_deck(where)
