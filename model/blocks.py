@@ -108,7 +108,9 @@ class TableSweep(decks.BandSweep):
 
 def table_sweep(where, bands, vpre=None):
     """Every band of bands at every voltage of the model's table, and at vpre when it is given, one vtune level at
-    a time from the lowest. The first level is set from the start, so its first setting needs no settle time."""
+    a time from the lowest. The first level is set from the start, so its first setting needs no settle time.
+    The first band after a level step reads up to 0.3% off (band 7 at 1.25 V, tt), so the bands run down at the
+    first level, which puts every level of the table's earlier decks that started at 0.3 V in its old order."""
     levels = [(volts, "table") for volts in WINDOW_VOLTS]
     if vpre is not None:
         levels.append((vpre, "vpre"))
@@ -116,7 +118,7 @@ def table_sweep(where, bands, vpre=None):
     bands = sorted(dict.fromkeys(bands))
     settings, settles, roles = [], [], []
     for number, (volts, role) in enumerate(levels):
-        for position, band in enumerate(bands if number % 2 == 0 else bands[::-1]):
+        for position, band in enumerate(bands[::-1] if number % 2 == 0 else bands):
             settings.append((band, volts))
             roles.append(role)
             settles.append(0.0 if not settings[:-1] else LEVEL_SETTLE if position == 0 else BAND_SETTLE)

@@ -325,7 +325,7 @@ def test_table_sweep_runs_each_level_once_with_every_band_in_serpentine_order():
     assert levels == sorted(levels)
     assert sorted(dict.fromkeys(levels)) == [0.45, 0.65, 0.85, 0.9, 1.05, 1.25]
     bands = [band for band, _ in sweep.settings]
-    assert bands[:8] == list(range(8)) and bands[8:16] == list(range(7, -1, -1))
+    assert bands[:8] == list(range(7, -1, -1)) and bands[8:16] == list(range(8))
     assert sorted(sweep.settings) == sorted({(band, volts) for band in range(8) for volts in set(levels)})
     assert [role for (_, volts), role in zip(sweep.settings, sweep.roles) if role == "vpre"] == ["vpre"] * 8
     assert all(volts == 0.9 for (_, volts), role in zip(sweep.settings, sweep.roles) if role == "vpre")
@@ -335,8 +335,9 @@ def test_table_sweep_runs_each_level_once_with_every_band_in_serpentine_order():
         stepped = sweep.settings[index][1] != sweep.settings[index - 1][1]
         assert sweep.settles[index] == (blocks.LEVEL_SETTLE if stepped else blocks.BAND_SETTLE)
     assert sweep.times(1)[0] == pytest.approx(sweep.start + sweep.windows[0])
-    assert sweep.windows[0] == pytest.approx(1 / 100e6) and sweep.windows[7] == decks.SHORTEST_WINDOW == 4e-9
-    assert sweep.windows[3] == pytest.approx(1 / (100e6 * 1.2 ** 3))
+    # band 7 first, band 0 last, then band 3 at the next level
+    assert sweep.windows[7] == pytest.approx(1 / 100e6) and sweep.windows[0] == decks.SHORTEST_WINDOW == 4e-9
+    assert sweep.windows[11] == pytest.approx(1 / (100e6 * 1.2 ** 3))
 
 
 def table_frequency(band, volts):
