@@ -16,8 +16,9 @@ WORKERS = 3
 # Control voltages of the oscillator table that the ten-cycle bench's model reads. The last point is the supply
 # itself, where the V-to-I saturates.
 TABLE_VOLTS = (0.3, 0.45, 0.65, 0.85, 1.05, 1.25)
-# The model's own table spans the control window. The model holds it flat outside, and neither its relock runs nor
-# the open loop of any pair it judges leave the window (note "Model bench: table inside the control window").
+# The model's own table spans the control window, and the model holds it flat outside. Neither its relock runs nor
+# the open loop of any pair it judges leave the window (note "Model and loop benches: table inside the control
+# window and a tighter solver tolerance").
 WINDOW_VOLTS = (0.45, 0.65, 0.85, 1.05, 1.25)
 # The table deck sets vtune once for each level and runs every band there, in serpentine order, so that most
 # settings follow a band change alone. After a vtune step of 0.15 to 0.2 V the ring's period overshoots by 3 to
