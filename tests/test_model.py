@@ -708,3 +708,11 @@ def test_pfd_decks_set_their_own_truncation_tolerance_and_leave_the_late_deck_al
     assert ".option trtol=1\n" in blocks.pfd_deck(where) and " 0 200p\n" in blocks.pfd_deck(where)
     assert ".option trtol=1\n" in blocks.pfd_lock_deck(where)
     assert "trtol" not in decks.late_deck(where) and " 0 50p\n" in decks.late_deck(where)
+
+
+def test_table_deck_starts_the_ring_running_and_keeps_only_what_it_reads(tmp_path):
+    where = type("Where", (), {"vdd": 1.8, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"})
+    text = blocks.table_sweep(where, [2, 5], vpre=0.8).deck(where, "rows")
+    assert "vring_en ring_en_src 0 pwl(0 1.8)\n" in text and ".ic v(o0)=0" in text
+    assert ".control\nsave v(p0) v(p90) v(p180) v(p270) i(vdd)\ntran 5p " in text
+    assert "wrdata rows.txt v(p0) v(p90) v(p180) v(p270) i(vdd)\n" in text
