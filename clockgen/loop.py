@@ -179,10 +179,11 @@ RELEASE = 90e-9 + 12e-9
 SETTLE_CYCLES = 100
 # At the default truncation tolerance the integrator's fb edge gives the solver no warning, so an edge that comes
 # between ref's edges lands on the step's grid: 250 ps steps put the errors on a 250 ps grid. A tolerance of 3
-# finds the edges and lets the step grow to 1 ns between them. At tt (band 6, N = 16) every error stayed within
-# 17.5 ps of a run at a fixed 20 ps step (lock 5.9 against 2.2 ps, static 4.3 against 2.0 ps), where a fixed
-# 100 ps step stayed within 28.8 ps (9.6 and 9.1 ps), and the run took two thirds of the 100 ps run's time.
-SETTLE_MAX_STEP = 1e-9
+# finds the edges near ref's, and the step may grow to 200 ps between them. At tt every error stayed within 22 ps
+# (band 6, N = 16) and 29 ps (band 4, N = 11) of runs at a fixed 20 ps step, where a fixed 100 ps step stayed
+# within 29 and 37 ps. With 400 ps or 1 ns allowed, an fb edge far from ref moved by up to 220 or 620 ps while the
+# band 4 run acquired lock.
+SETTLE_MAX_STEP = 200e-12
 SETTLE_TRTOL = 3
 
 
