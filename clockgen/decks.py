@@ -151,9 +151,9 @@ def band_window(band, periods=PERIODS):
 
 
 # WINDOWS OF WHOLE PERIODS
-# The model's table and the loop bench's band deck take whole periods of the four phases from their first rising
-# edge in each window, so a window of one period at the band's floor, and never under 4 ns, gives every phase at
-# least one period. At tt these windows read the table within 0.032% of windows of 1.25 periods and 5.6 ns.
+# The loop bench's band deck takes whole periods of the four phases from their first rising edge in each window,
+# so a window of one period at the band's floor, and never under 4 ns, gives every phase at least one period. At
+# tt such windows read the model's table deck within 0.032% of its windows of 1.25 periods and 5.6 ns.
 PHASES = ("p0", "p90", "p180", "p270")
 WINDOW_PERIODS = 1.0
 SHORTEST_WINDOW = 4e-9

@@ -27,6 +27,13 @@ WINDOW_VOLTS = (0.45, 0.65, 0.85, 1.05, 1.25)
 # 3 ns and is settled about 4.2 ns after the change, the others within 2 ns.
 LEVEL_SETTLE = 25e-9
 BAND_SETTLE = 5e-9
+# Each window holds whole periods of the four phases from their first rising edge in it, at least one and a
+# quarter periods of the slowest frequency the band can reach, and never less than 5.6 ns. Windows of one period
+# and 4 ns read band 7 at ss_hot 0.02% lower at 0.65 and 0.85 V, because each band then came sooner after its
+# level step, and that moved the controller's count of band 7 at vpre from 89 to 88 in the relock runs, so no band
+# served N = 16 (note "Model and loop benches: table inside the control window and a tighter solver tolerance").
+WINDOW_PERIODS = 1.25
+SHORTEST_WINDOW = 5.6e-9
 
 # PFD BENCH
 # Three comparisons in lock for the edge delays, then the pfdlate bench's lags and leads from its largest error
@@ -80,12 +87,16 @@ def table_volts(where):
     return [*TABLE_VOLTS, where.vdd]
 
 
+def table_window(band):
+    return max(SHORTEST_WINDOW, decks.band_window(band, WINDOW_PERIODS))
+
+
 class TableSweep(decks.BandSweep):
     """The loaded ring through settings that each have a settle time and a window of their own, from a running
     start. roles names each setting: a point of the table at volts, or a count at vpre."""
 
     def __init__(self, settings, settles, roles, volts=WINDOW_VOLTS):
-        super().__init__(settings, windows=tuple(decks.period_window(band) for band, _ in settings),
+        super().__init__(settings, windows=tuple(table_window(band) for band, _ in settings),
                          start=decks.RUNNING_READ, probes=decks.PHASES, running=True)
         self.settles, self.roles, self.volts = tuple(settles), tuple(roles), [float(level) for level in volts]
         if not len(self.settles) == len(self.roles) == len(settings):

@@ -336,8 +336,8 @@ def test_table_sweep_runs_each_level_once_with_every_band_in_serpentine_order():
         assert sweep.settles[index] == (blocks.LEVEL_SETTLE if stepped else blocks.BAND_SETTLE)
     assert sweep.times(1)[0] == pytest.approx(sweep.start + sweep.windows[0])
     # band 7 first, band 0 last, then band 3 at the next level
-    assert sweep.windows[7] == pytest.approx(1 / 100e6) and sweep.windows[0] == decks.SHORTEST_WINDOW == 4e-9
-    assert sweep.windows[11] == pytest.approx(1 / (100e6 * 1.2 ** 3))
+    assert sweep.windows[7] == pytest.approx(1.25 / 100e6) and sweep.windows[0] == blocks.SHORTEST_WINDOW == 5.6e-9
+    assert sweep.windows[11] == pytest.approx(1.25 / (100e6 * 1.2 ** 3))
 
 
 def table_frequency(band, volts):
