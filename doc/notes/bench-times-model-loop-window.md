@@ -21,7 +21,7 @@ start, sampled every 1 ns) it stayed inside:
 |---|---|---|
 | tt | 0.663 to 0.994 V | 0.636 to 1.046 V |
 | ss_hot | 0.538 to 1.131 V | 0.509 to 1.216 V |
-| ff_cold | FFV | FFC |
+| ff_cold | 0.700 to 1.067 V | 0.675 to 1.101 V |
 
 Every pair that the margin rows judged before is judged now, each at a lock voltage inside the window. A target
 that lies above f(1.25 V) would now print "can't reach" where before it was judged on the flat stretch up to vdd,
@@ -123,11 +123,11 @@ CLOCKGEN_DECKS=2 and the shared slots, on the 8-core machine shared with other h
 commit 6658399 run here (model at tt and ss_hot, loop at tt) or the last measured figure (model at ff_cold, loop at
 ss_hot and ff_cold). After is commit 9e25e7c, the benches run one corner after another, a model run beside a loop
 run. Under load the same deck takes longer: the divider deck took 8.4 s in the run before and 9.5 s in the run
-after at tt, so the after figures read up to about a tenth high.
+after at tt (19.6 s at ff_cold), so the after figures read high.
 
 | Bench | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after |
 |---|---|---|---|---|---|---|
-| model (CPU-minutes) | 9.34 | 8.31 | 9.14 | 8.02 | 10.0 | MFF |
+| model (CPU-minutes) | 9.34 | 8.31 | 9.14 | 8.02 | 10.0 | 8.46 |
 | loop (CPU-minutes) | 9.07 | 6.49 | 4.3 | 4.25 | 8.2 | 6.75 |
 
 The decks at tt, CPU seconds from each deck's log:
@@ -154,11 +154,11 @@ is commit 6658399 run here where it was run, and otherwise the clean-clone run o
 
 | Figure (limit) | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after |
 |---|---|---|---|---|---|---|
-| relock_us (at most 2) | 0.58 | 0.58 | 0.72 | 0.72 | 0.56 | RFF |
-| coldstart_us (at most 20) | 11.1 | 11.1 | 11.28 | 11.3 | 11.12 | CFF |
-| phase_margin_deg, smallest (at least 45) | 51.70 | 51.70 | 46.51 | 46.57 | 51.1 | PFF |
-| bandwidth_mhz (2 to 5) | 2.865 to 3.614 | 2.867 to 3.613 | 3.058 to 4.095 | 3.053 to 4.085 | 2.95 to 3.86 | BFF |
-| table_count_error (at most 1) | 1 | 1 | 1 | 0 | 1 | TFF |
+| relock_us (at most 2) | 0.58 | 0.58 | 0.72 | 0.72 | 0.56 | 0.56 |
+| coldstart_us (at most 20) | 11.1 | 11.1 | 11.28 | 11.3 | 11.12 | 11.12 |
+| phase_margin_deg, smallest (at least 45) | 51.70 | 51.70 | 46.51 | 46.57 | 51.1 | 51.11 |
+| bandwidth_mhz (2 to 5) | 2.865 to 3.614 | 2.867 to 3.613 | 3.058 to 4.095 | 3.053 to 4.085 | 2.95 to 3.86 | 2.947 to 3.856 |
+| table_count_error (at most 1) | 1 | 1 | 1 | 0 | 1 | 1 |
 | start_error_ps (at least 2000) | 3797 | 3772 | 4026 | 4014 | 3396 | 3402 |
 | lock_error_ps (at most 1000) | 9.56 | 6.48 | 14.7 | 9.49 | 13.3 | 4.08 |
 | static_error_ps (at most 100) | 9.06 | 4.01 | 9.9 | 4.46 | 10.1 | 2.17 |
