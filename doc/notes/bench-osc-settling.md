@@ -8,3 +8,6 @@
   wide mirror pulls td down by 22 mV and ib_ring by 46 mV. ib_ring recovers over about 150 ns. The ten-period time
   was 8.906, 9.319, 9.451, 9.464, 9.464 and 9.463 ns from 60, 100, 150, 200, 300 and 400 ns.
 - Second fix: the osc deck takes its ten periods from 200 ns and stops at 220 ns, which halves its run.
+- Third change: the quiet 50 ns before en only cost time steps at the 20 ps limit, so en now rises at 1 ns and the
+  ten periods are taken from 151 ns, still 150 ns after en. At tt (extracted ring, commit after 708ebca) the deck
+  read 1038.9 MHz, as before, in 4.0 CPU-minutes.
