@@ -580,6 +580,19 @@ def settled_ring(where, band, vlock, state):
     return frequency, keep
 
 
+def core_blocks(load_supply="vdd"):
+    """Bias, pfd, pump, filter, ring, phase buffer and divider on vdd, with the four tile phases loaded by the
+    standard input stage on load_supply."""
+    text = ("xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+            "xpfd vdd 0 ref fb hold up up_b dn dn_b late pfd\n"
+            "xcp vdd 0 up up_b dn dn_b pump0 pump1 pump2 hold ib_cp ib_amp vcp vc1 cp\n"
+            "xlf vcp vc1 vtune 0 lf\n"
+            "xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
+            "xophbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
+            "xodiv vdd 0 pdiv n0 n1 n2 n3 div_rst_b fb div\n")
+    return text + "".join(f"xload_{phase} {phase} {load_supply} 0 bench_stage\n" for phase in TILE_PHASES)
+
+
 def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ring=None, vlock=None, after="",
               load_supply="vdd"):
     """The loop without the tile-clock path: bias, pfd, pump, filter, ring, phase buffer and divider at N = 16, the
@@ -600,14 +613,7 @@ def core_deck(where, title, band, code, ref, stop, table, probes, state=None, ri
     text += "".join(decks.level_source(name, name, [(0, high)], vdd) for name, high in levels.items())
     release = [(0, False), (DIVIDER_RELEASE, True)] if ring is not None else [(0, True)]
     text += decks.level_source("div_rst_b", "div_rst_b", release, vdd)
-    text += ("xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
-             "xpfd vdd 0 ref fb hold up up_b dn dn_b late pfd\n"
-             "xcp vdd 0 up up_b dn dn_b pump0 pump1 pump2 hold ib_cp ib_amp vcp vc1 cp\n"
-             "xlf vcp vc1 vtune 0 lf\n"
-             "xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o180 o225 o270 o315 ring\n"
-             "xophbuf vdd 0 o0 o45 o90 o135 o180 o225 o270 o315 p0 p90 p180 p270 pdiv phbuf\n"
-             "xodiv vdd 0 pdiv n0 n1 n2 n3 div_rst_b fb div\n")
-    text += "".join(f"xload_{phase} {phase} {load_supply} 0 bench_stage\n" for phase in TILE_PHASES)
+    text += core_blocks(load_supply)
     if ring is not None:
         text += spice.initial_conditions(ring)
         text += "".join(f".ic v({node})={vlock:.6f}\n" for node in ("vc1", "vcp", "vtune"))
