@@ -36,6 +36,9 @@ def deck(where):
 def count_figures(time, wave, vdd):
     """fb edges in WINDOW, their count error against the ring's edges at N = 8, vtune's mean and ripple and the
     ring's frequency over WINDOW."""
+    missing = [name for name in ("fb", "pdiv", "vtune") if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"the count deck's table has no {', '.join(missing)}")
     half = vdd / 2
     fb = measure.crossings(time, wave["fb"], half)
     ring = measure.crossings(time, wave["pdiv"], half)
