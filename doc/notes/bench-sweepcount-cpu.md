@@ -47,3 +47,5 @@ The note on the lean divider gave 3.6, 3.0 and 4.4 CPU-minutes.
 The bench stays above 3 CPU-minutes at ff_cold and near it at tt and ss_hot. A cut would need a cheaper deck, for
 example the switch box as its input stages, checked once against the whole block, which changes what the bench
 checks and was not done here.
+
+That cut was made later, with the loop core of the ten-cycle bench, in the note "Sweep count bench on the loop core".
