@@ -26,13 +26,13 @@ CLOCKGEN_DECKS=2:
   ring's edges set it, so a coarser deck saves in proportion to its limit and no more.
 - Not all of the hold is unmeasured. The close at 77.75 ns is a reset switch whose tile-clock edges are judged up
   to the release, and the delayed clear falls at 139.1 ns, inside the hold, where reset_clear_ns is read.
-- At twice the step (20 steps a ring cycle) the hold deck would save about half of the 1,530 quiet points, some
+- At twice the step limit (about 14 steps a ring cycle) the hold deck would save about half of the 1,530 quiet points, some
   30 s a corner at tt and less at ff_cold, where the hold is shortest. The bench costs 12.0, 10.8 and 18.6
   CPU-minutes at tt, ss_hot and ff_cold, and the load on the machine moves a deck's CPU by about 10%, so the cut
   would lie within the spread and leave ff_cold far from 8 minutes.
 - The ring's state at the end of a coarse hold would be handed to a deck at 40 ps, and the note "Switch and switch
-  box reset benches: CPU time at ff_cold" records that a step change moved the ring's period by several ps over the
-  reset deck. The later reset, ratio and band switches, whose landing positions must fill eight eighths of the ring
+  box reset benches: CPU time at ff_cold" records that device bypass with a 20 ps limit moved the ring's period in
+  the case decks by about 4 ps. The later reset, ratio and band switches, whose landing positions must fill eight eighths of the ring
   period, would rest on that state.
 
 The bench was left as it was. Its rows at tt in this run: glitch_free 46.64% (at least 45), with
