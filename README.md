@@ -166,10 +166,12 @@ The logic fault was caught by logic_bench (2 failures), the pump-steering fault 
 102.3%), the pump-code fault by loop_bandwidth (1.41 to 6.55 MHz), and the layout fault by lvs in the ring's
 configuration.
 
-The whole `.ci/run` took 330.7 CPU-minutes (321.8 user and 8.9 system, from bash's `time` around it) and 54 minutes
-of wall time on 8 cores. The spec check took 39 minutes and the faults 15. That is over the 240 CPU-minutes that a
-2-core machine can finish inside CI's 120 minutes, so it stands on the pending list as ci_time. Each bench's
-CPU-minutes at each corner are in the note "Bench CPU time against the CI budget", and none passes 20.
+The whole `.ci/run` on a clean clone of commit bb65574 took 225.9 CPU-minutes (219.2 user and 6.7 system, from
+bash's `time` around it) and 31 minutes of wall time on 8 cores, inside the 240 CPU-minutes that a 2-core machine can
+finish in CI's 120 minutes. That run ended SIGNOFF OPEN for `signoff/clockgen.toml` (every failed item on the pending
+list, all four faults caught) and SIGNOFF PASS for `signoff/ring.toml`. The figures in the tables above are still
+those of commit a44894e. Each bench's CPU-minutes at each corner are in the bench notes, and every deck's log ends
+with its own CPU time.
 
 ## Use
 
