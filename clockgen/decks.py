@@ -199,21 +199,6 @@ def level_window(band, floor=None):
     return max(SHORTEST_WINDOW, LEVEL_WINDOW_PERIODS / (EXTRACTED_BAND0 * BAND_STEP ** band))
 
 
-def whole_periods(edges, start, stop):
-    """Mean frequency over the whole periods inside a window, from each phase's rising edges (a list of arrays):
-    every phase with two edges or more in the window gives its periods from its first to its last edge."""
-    periods, span = 0, 0.0
-    for phase in edges:
-        phase = np.asarray(phase, dtype=float)
-        inside = phase[(phase >= start) & (phase <= stop)]
-        if inside.size >= 2:
-            periods += inside.size - 1
-            span += inside[-1] - inside[0]
-    if periods == 0 or not span > 0:
-        raise measure.MeasureError(f"no phase holds a whole period between {start:g} s and {stop:g} s")
-    return periods / span
-
-
 @dataclass
 class LevelSweep(BandSweep):
     """The ring sweep with a settle time and a window of its own for each setting, read on the four phases."""
@@ -226,7 +211,7 @@ class LevelSweep(BandSweep):
     def read(self, where, name="sweep"):
         time, wave = measure.read_table(where.folder / f"{name}.txt", [*self.probes, "ivdd"])
         edges = [measure.crossings(time, wave[phase], where.vdd / 2) for phase in self.probes]
-        frequencies = [whole_periods(edges, *self.times(index)[1:]) for index in range(len(self.settings))]
+        frequencies = [measure.whole_periods(edges, *self.times(index)[1:]) for index in range(len(self.settings))]
         return np.array(frequencies), time, wave
 
 

@@ -34,18 +34,18 @@ def test_a_level_sweep_starts_from_the_operating_point():
 def test_whole_periods_of_four_phases():
     period = 2e-9
     edges = [np.arange(40) * period + offset for offset in (0.0, 0.5e-9, 1.0e-9, 1.5e-9)]
-    assert decks.whole_periods(edges, 3e-9, 20e-9) == pytest.approx(1 / period)
+    assert measure.whole_periods(edges, 3e-9, 20e-9) == pytest.approx(1 / period)
     # a phase with one edge in the window adds nothing, and a halved rate is caught
     slow = [np.arange(20) * 2 * period + offset for offset in (0.0, 1e-9, 2e-9, 3e-9)]
-    assert decks.whole_periods(slow, 3e-9, 20e-9) == pytest.approx(0.5 / period)
-    assert decks.whole_periods([np.array([1e-9, 3e-9, 5e-9]), np.array([2.5e-9])], 0, 6e-9) == pytest.approx(5e8)
+    assert measure.whole_periods(slow, 3e-9, 20e-9) == pytest.approx(0.5 / period)
+    assert measure.whole_periods([np.array([1e-9, 3e-9, 5e-9]), np.array([2.5e-9])], 0, 6e-9) == pytest.approx(5e8)
 
 
 def test_whole_periods_refuse_a_window_without_a_period():
     with pytest.raises(measure.MeasureError):
-        decks.whole_periods([np.array([1e-9, 5e-9]), np.array([2e-9])], 0.5e-9, 4e-9)
+        measure.whole_periods([np.array([1e-9, 5e-9]), np.array([2e-9])], 0.5e-9, 4e-9)
     with pytest.raises(measure.MeasureError):
-        decks.whole_periods([], 0, 1e-9)
+        measure.whole_periods([], 0, 1e-9)
 
 
 def test_level_sweep_runs_the_bands_in_serpentine_order_with_their_settles():
