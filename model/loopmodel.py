@@ -532,10 +532,10 @@ def sweep_counts(params):
 
 
 def serving_bands(params, table):
-    """{N: [bands]} by the controller's acceptance rule on the model's counts."""
+    """{N: [bands]} by the controller's reach rule on the model's counts, in the speed class they give."""
     counts = sweep_counts(params)
-    return {divide: [band for band in range(8)
-                     if calibration.serves(counts[band], divide, table["below"], table["above"])]
+    speed = speed_class(params, table)
+    return {divide: [band for band in range(8) if calibration.band_serves(counts[band], divide, table, speed, band)]
             for divide in range(8, 17)}
 
 

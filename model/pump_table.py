@@ -9,17 +9,23 @@ from clockgen import calibration  # noqa: E402
 from model import loopmodel  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CLASSES = ("ss_hot", "tt", "ff_cold")   # corners of speed classes 0 (slow), 1 and 2 (fast)
 CASES = ROOT / "tests" / "cases"
 TARGET_FC = 3.2e6
 AIM = (2.4e6, 4.2e6)
 LIMITS = (2e6, 5e6)
 WINDOW = (1.25, 0.45)
-DRIFT = 0.03
 MARGIN = 45.0
 DIVIDES = range(8, 17)
 CODES = range(8)
+# header function, width and the value of the unused class, which serves nothing
+REACH_FUNCTIONS = (("span_up", 11, 0, "a count times this covers 6N above it"),
+                   ("span_down", 11, 2047, "a count times this covers 6N below it"),
+                   ("top_count", 8, 0, "highest 6N that the window top holds after drift"),
+                   ("floor_count", 8, 255, "lowest 6N that the window floor holds after drift"))
 
+
+# PUMP CODES
 
 def fits(result, window):
     return result is not None and window[0] <= result["fc"] <= window[1] and result["margin"] >= MARGIN
@@ -42,76 +48,18 @@ def nearest_code(results):
     return min(reachable, key=lambda code: abs(math.log(results[code]["fc"] / TARGET_FC)))
 
 
-def corner_results(params, table):
-    """{(N, band): {code: open-loop result}} for every band that serves N at this corner."""
-    serving = loopmodel.serving_bands(params, table)
-    return {(divide, band): {code: loopmodel.open_loop(params, band, divide, code) for code in CODES}
-            for divide in DIVIDES for band in serving[divide]}
+# SPEED CLASSES
 
-
-def constant_table(corners, table):
-    """One code for each N and band over every corner where that band serves N, or the misses."""
-    results = {name: corner_results(params, table) for name, params in corners.items()}
-    keys = sorted({key for result in results.values() for key in result})
-    codes, misses = {}, []
-    for key in keys:
-        seen = [result[key] for result in results.values() if key in result]
-        code = best_code(seen) or best_code(seen, LIMITS)
-        if code is None:
-            misses.append(key)
-        else:
-            codes[key] = code
-    return codes, misses, results
-
-
-def speed_thresholds(corners, band):
-    """Thresholds between the three corners' counts of one band: slow at or below, fast at or above."""
-    counts = {name: loopmodel.sweep_counts(params)[band] for name, params in corners.items()}
-    slow, typical, fast = counts["ss_hot"], counts["tt"], counts["ff_cold"]
-    if not slow < typical < fast or fast >= 255:
-        return None
-    return (slow + typical) // 2, (typical + fast + 1) // 2, counts
-
-
-def classed_table(corners, table):
-    """Codes by speed class, N and band, each class from its own corner, with the speed band whose counts
-    separate the corners most evenly."""
-    choices = []
-    for band in range(8):
-        thresholds = speed_thresholds(corners, band)
-        if thresholds is not None:
-            slow_max, fast_min, counts = thresholds
-            spread = min(counts["tt"] - counts["ss_hot"], counts["ff_cold"] - counts["tt"]) / counts["tt"]
-            choices.append((spread, band, slow_max, fast_min))
-    if not choices:
-        raise loopmodel.ModelError("no band's count separates the three corners")
-    _, band, slow_max, fast_min = max(choices)
-    table = dict(table, speed_band=band, slow_max=slow_max, fast_min=fast_min)
-    codes, misses = {}, []
-    for speed, name in enumerate(("ss_hot", "tt", "ff_cold")):
-        params = corners[name]
-        if loopmodel.speed_class(params, table) != speed:
-            raise loopmodel.ModelError(f"{name} does not fall in speed class {speed}")
-        serving = loopmodel.serving_bands(params, table)
-        for divide in DIVIDES:
-            for band_code in range(8):
-                results = {code: loopmodel.open_loop(params, band_code, divide, code) for code in CODES}
-                if band_code in serving[divide]:
-                    code = best_code([results]) or best_code([results], LIMITS)
-                    if code is None:
-                        misses.append((name, divide, band_code))
-                        code = nearest_code(results)
-                else:
-                    code = nearest_code(results)
-                codes[(speed, divide, band_code)] = code
-    return codes, misses, table
-
-
-def reach(params, band):
-    """How far the band tunes from vpre up to the window top and down to its floor, as fractions."""
-    centre = loopmodel.frequency(params, band, params["vpre"])
-    top, floor = (loopmodel.frequency(params, band, volts) for volts in WINDOW)
-    return top / centre - 1, 1 - floor / centre
+def classes(cases):
+    """The case files of each speed class, its own corner first: {corner: {name: params}}."""
+    found = {}
+    for corner in CLASSES:
+        names = [corner] + [end for end, base in loopmodel.DRIFT_ENDS.items() if base == corner]
+        missing = [name for name in names if name not in cases]
+        if missing:
+            raise loopmodel.ModelError("no case file for " + ", ".join(missing))
+        found[corner] = {name: cases[name] for name in names}
+    return found
 
 
 def gate_counts(params, band):
@@ -121,48 +69,122 @@ def gate_counts(params, band):
     return math.floor(count), math.floor(count) + 1
 
 
-def firmly_served(params, table):
-    """Whether every N has a band, among those the sweep counts, that serves it at either count its gate can
-    catch."""
-    swept = [band for band, count in enumerate(loopmodel.sweep_counts(params)) if count != calibration.NOT_SWEPT]
-    return all(any(all(calibration.serves(count, divide, table["below"], table["above"])
-                       for count in gate_counts(params, band)) for band in swept)
-               for divide in DIVIDES)
+def swept(params, band):
+    """Whether the sweep reaches the band whatever the lower bands' gate counts."""
+    return all(gate_counts(params, lower)[1] <= calibration.SWEEP_STOP for lower in range(band))
 
 
-def acceptance(corners):
-    """The widest acceptance, at most 12% on each side, that leaves every band at every corner a drift allowance
-    beyond what its worst accepted count needs on the side of its target, and still serves every N at either count
-    of the sweep's gate. The allowance starts at DRIFT and is given up in half percent steps until every N is
-    served."""
-    up = min(reach(params, band)[0] for params in corners.values() for band in range(8))
-    down = min(reach(params, band)[1] for params in corners.values() for band in range(8))
-    for step in range(int(DRIFT * 200), -1, -1):
-        drift = step / 200
-        # count c = 6N (1 - b) needs 1 / (1 - b) - 1 upwards; c = 6N (1 + a) needs 1 - 1 / (1 + a) downwards
-        below = min(12, math.floor(100 * (1 - 1 / (1 + up - drift))))
-        above = min(12, math.floor(100 * (1 / (1 - down + drift) - 1)))
-        table = {"below": below, "above": above}
-        if all(firmly_served(params, table) for params in corners.values()):
-            return below, above, up, down, drift
-    return 12, 12, up, down, None
+def speed_thresholds(grouped):
+    """The speed band and its thresholds: of the bands that the sweep counts at every case file, the one whose
+    gate counts leave the widest gap between the classes, each threshold in the middle of its gap. None where no
+    band leaves a gap of two counts."""
+    choices = []
+    for band in range(8):
+        if not all(swept(params, band) for group in grouped.values() for params in group.values()):
+            continue
+        spans = [[count for params in grouped[corner].values() for count in gate_counts(params, band)]
+                 for corner in CLASSES]
+        gaps = [min(spans[index + 1]) - max(spans[index]) for index in range(2)]
+        if min(gaps) >= 2:
+            slow_max = (max(spans[0]) + min(spans[1])) // 2
+            fast_min = (max(spans[1]) + min(spans[2]) + 1) // 2
+            choices.append((min(gaps), -band, band, slow_max, fast_min))
+    if not choices:
+        return None
+    _, _, band, slow_max, fast_min = max(choices)
+    return band, slow_max, fast_min
 
 
-def render(codes, table, runs, classed):
-    lines = [f"{calibration.HEADER} from {'; '.join(runs)}; do not edit.",
+# REACH
+
+def band_reach(group, band):
+    """Reach of one band in one class: the spans up and down from vpre as ratios to the band's frequency there,
+    the widest that any case file of the class shows, and the window ends as counts, the slowest top less a count
+    and the fastest floor plus a count over every case file of the class. A band calibrated at one end of
+    temperature and supply so still reaches at the other."""
+    counts = [calibration.band_count(loopmodel.frequency(params, band, volts))
+              for params in group.values() for volts in WINDOW]
+    if min(counts) < 1:
+        raise loopmodel.ModelError(f"band {band} counts under one at a window end")
+    spans = [[loopmodel.frequency(params, band, volts) / loopmodel.frequency(params, band, params["vpre"])
+              for params in group.values()] for volts in WINDOW]
+    return {"span_up": math.floor(calibration.REACH_SCALE * max(spans[0])),
+            "span_down": math.ceil(calibration.REACH_SCALE * min(spans[1])),
+            "top_count": math.floor(min(counts[0::2])) - 1,
+            "floor_count": math.ceil(max(counts[1::2])) + 1}
+
+
+def reach_constants(grouped):
+    """{name: {(speed, band): value}} for each of the reach constants."""
+    found = {name: {} for name in calibration.REACH}
+    for speed, corner in enumerate(CLASSES):
+        for band in range(8):
+            for name, value in band_reach(grouped[corner], band).items():
+                found[name][(speed, band)] = value
+    return found
+
+
+def unserved(params, table):
+    """The N for which no band serves at both counts that the gate can catch, at this case file."""
+    speed = loopmodel.speed_class(params, table)
+    bands = [band for band in range(8) if swept(params, band)]
+    return [divide for divide in DIVIDES
+            if not any(all(calibration.band_serves(count, divide, table, speed, band)
+                           for count in gate_counts(params, band)) for band in bands)]
+
+
+def classed_codes(grouped, table):
+    """Codes by speed class, N and band. A pair that serves at the class's corner takes the code that holds every
+    case file of the class where it serves inside the aim, else the corner alone inside the aim, else inside the
+    limits; one that serves only at drift ends takes the code that holds those ends inside the aim, else the
+    limits; any other pair takes the code nearest the target at the corner. Also returns the pairs that serve at
+    the corner where no code holds."""
+    codes, misses = {}, []
+    for speed, corner in enumerate(CLASSES):
+        group = grouped[corner]
+        serving = {name: loopmodel.serving_bands(params, table) for name, params in group.items()}
+        for divide in DIVIDES:
+            for band in range(8):
+                results = {name: {code: loopmodel.open_loop(params, band, divide, code) for code in CODES}
+                           for name, params in group.items()}
+                ends = [results[name] for name in group if band in serving[name][divide]]
+                if band in serving[corner][divide]:
+                    own = [results[corner]]
+                    code = best_code(ends) or best_code(own) or best_code(own, LIMITS)
+                    if code is None:
+                        misses.append((corner, divide, band))
+                else:
+                    code = (best_code(ends) or best_code(ends, LIMITS)) if ends else None
+                codes[(speed, divide, band)] = code if code is not None else nearest_code(results[corner])
+    return codes, misses
+
+
+# HEADER
+
+def render(codes, table, sources):
+    scale = calibration.REACH_SCALE
+    lines = [f"{calibration.HEADER} from {'; '.join(sources)}; do not edit.",
              f"localparam int SPEED_BAND = {table['speed_band']};         // band whose sweep count classes the ring's speed",
-             f"localparam int SPEED_SLOW_MAX = {table['slow_max']};     // count at or below which the class is slow (0)",
-             f"localparam int SPEED_FAST_MIN = {table['fast_min']};   // count at or above which the class is fast (2); otherwise typical (1)",
-             f"localparam int ACCEPT_BELOW_PCT = {table['below']};  // a band serves N when its count lies at most this far below 6N ...",
-             f"localparam int ACCEPT_ABOVE_PCT = {table['above']};  // ... or at most this far above 6N",
-             "",
-             "function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3:0] n, input logic [2:0] band);",
-             "  logic [2:0] code;",
-             "  case ({speed, n, band})"]
+             f"localparam int SPEED_SLOW_MAX = {table['slow_max']};    // count at or below which the class is slow (0)",
+             f"localparam int SPEED_FAST_MIN = {table['fast_min']};    // count at or above which the class is fast (2); otherwise typical (1)",
+             f"localparam int REACH_SCALE = {scale};  // spans are in parts per thousand of the count",
+             ""]
+    for name, width, unused, about in REACH_FUNCTIONS:
+        lines += [f"// {about}, by speed class and band",
+                  f"function automatic logic [{width - 1}:0] {name}(input logic [1:0] speed, input logic [2:0] band);",
+                  f"  logic [{width - 1}:0] value;",
+                  "  case ({speed, band})"]
+        for speed in range(3):
+            for band in range(8):
+                lines.append(f"    {{2'd{speed}, 3'd{band}}}: value = {width}'d{table[name][(speed, band)]};")
+        lines += [f"    default: value = {width}'d{unused};", "  endcase", "  return value;", "endfunction", ""]
+    lines += ["function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3:0] n, input logic [2:0] band);",
+              "  logic [2:0] code;",
+              "  case ({speed, n, band})"]
     for speed in range(3):
         for divide in DIVIDES:
             for band in range(8):
-                code = codes.get((speed, divide, band)) if classed else codes.get((divide, band))
+                code = codes.get((speed, divide, band))
                 if code is not None:
                     lines.append(f"    {{2'd{speed}, 4'd{divide - 8}, 3'd{band}}}: code = 3'd{code};")
     lines += ["    default: code = 3'd3;", "  endcase", "  return code;", "endfunction", ""]
@@ -173,38 +195,56 @@ def pump_code(table, params, divide, band):
     return calibration.code_for(table, loopmodel.speed_class(params, table), divide, band)
 
 
+def read_cases(folder):
+    """Every model case file in folder by name (model_NAME.json)."""
+    names = list(CLASSES) + list(loopmodel.DRIFT_ENDS)
+    missing = [name for name in names if not (Path(folder) / f"model_{name}.json").exists()]
+    if missing:
+        raise loopmodel.ModelError(f"{folder} lacks " + ", ".join(f"model_{name}.json" for name in missing))
+    return {name: loopmodel.read_params(Path(folder) / f"model_{name}.json") for name in names}
+
+
+def make_table(cases):
+    """The speed classes, reach constants and codes from the case files, and the serving pairs that no code
+    holds."""
+    grouped = classes(cases)
+    speed = speed_thresholds(grouped)
+    if speed is None:
+        raise loopmodel.ModelError("no band's count separates the three speed classes")
+    band, slow_max, fast_min = speed
+    table = {"speed_band": band, "slow_max": slow_max, "fast_min": fast_min}
+    table |= reach_constants(grouped)
+    for speed_class, corner in enumerate(CLASSES):
+        for name, params in grouped[corner].items():
+            if loopmodel.speed_class(params, table) != speed_class:
+                raise loopmodel.ModelError(f"{name} does not fall in speed class {speed_class}")
+    table["codes"], misses = classed_codes(grouped, table)
+    return table, misses, grouped
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--output", default=str(calibration.TABLE))
+    parser.add_argument("--cases", default=str(CASES))
     args = parser.parse_args()
-    corners = {name: loopmodel.read_params(CASES / f"model_{name}.json") for name in CORNERS}
-    runs = [corners[name]["run"] for name in CORNERS]
-    below, above, up, down, drift = acceptance(corners)
-    print(f"smallest reach from vpre over the corners: {100 * up:.1f}% up, {100 * down:.1f}% down")
-    if drift is None:
-        print("no acceptance inside the reach serves every N, so 12% is kept on both sides")
-    else:
-        print(f"acceptance {below}% below and {above}% above 6N leaves {100 * drift:.1f}% for drift")
-    table = {"speed_band": 4, "slow_max": 0, "fast_min": 255, "below": below, "above": above}
-
-    codes, misses, results = constant_table(corners, table)
-    if not misses:
-        print("one constant table by N and band holds 2 to 5 MHz and 45 deg at every corner")
-        for name, result in results.items():
-            worst = [(result[key][code]["fc"], result[key][code]["margin"]) for key, code in codes.items()
-                     if key in result]
-            print(f"{name}: fc {min(f for f, _ in worst) / 1e6:.2f} to {max(f for f, _ in worst) / 1e6:.2f} MHz, "
-                  f"margin at least {min(m for _, m in worst):.1f} deg over {len(worst)} N and band pairs")
-        constant = {(speed, divide, band): code for (divide, band), code in codes.items() for speed in range(3)}
-        Path(args.output).write_text(render(constant, table, runs, True))
-        return
-    print("a constant table misses at " + ", ".join(f"N = {d} band {b}" for d, b in misses))
-    codes, misses, table = classed_table(corners, table)
-    for name, divide, band in misses:
-        print(f"no code holds 2 to 5 MHz and 45 deg at {name}, N = {divide}, band {band}")
+    cases = read_cases(args.cases)
+    table, misses, grouped = make_table(cases)
     print(f"speed class from band {table['speed_band']}: slow at or below {table['slow_max']}, "
           f"fast at or above {table['fast_min']}")
-    Path(args.output).write_text(render(codes, table, runs, True))
+    for speed, corner in enumerate(CLASSES):
+        print(f"class {speed} ({', '.join(grouped[corner])}): "
+              + "; ".join(f"{name} " + ", ".join(str(table[name][(speed, band)]) for band in range(8))
+                          for name in calibration.REACH))
+        for name, params in grouped[corner].items():
+            gaps = unserved(params, table)
+            if gaps:
+                print(f"{name}: no band serves N = {', '.join(map(str, gaps))} at both gate counts")
+    for corner, divide, band in misses:
+        print(f"no code holds 2 to 5 MHz and 45 deg at {corner}, N = {divide}, band {band}")
+    folder = Path(args.cases)
+    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    sources = [f"{shown}/model_{name}.json ({cases[name]['run']})" for name in cases]
+    Path(args.output).write_text(render(table["codes"], table, sources))
 
 
 if __name__ == "__main__":

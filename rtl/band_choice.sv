@@ -1,13 +1,11 @@
-// Band choice: for each N, the serving band whose sweep count lies nearest 6N by ratio.
+// Band choice: for each N, the band that reaches 6N from vpre and whose sweep count lies nearest it by ratio.
 `timescale 1ps/1ps
 
-module band_choice #(
-  parameter int ACCEPT_BELOW_PCT = 12,
-  parameter int ACCEPT_ABOVE_PCT = 12
-) (
+module band_choice (
   input  logic            clk_ref,
   input  logic            rst_sync_b,
   input  logic            start,
+  input  logic [1:0]      speed,        // speed class of the counts, taken at start
   input  logic [8:0]      lanes,        // one bit for each n to choose
   input  logic [7:0][7:0] counts,       // sweep count of each band
   input  logic [71:0]     excluded,     // bit 8n + band: dropped after a relock timeout
@@ -18,9 +16,12 @@ module band_choice #(
   output logic            done
 );
 
+  `include "pump_table.svh"
+
   typedef enum logic [1:0] {IDLE, SCAN, DECIDE} phase_t;
 
   phase_t          phase;
+  logic [1:0]      speed_q;
   logic [3:0]      index;
   logic [8:0]      lanes_q;
   logic [8:0]      below_found, above_found;
@@ -28,7 +29,8 @@ module band_choice #(
   logic [8:0][2:0] below_band, above_band;
 
   logic [7:0]  count;
-  logic [15:0] scaled;
+  logic [19:0] reach_up, reach_down;  // count times the band's spans
+  logic [7:0]  top, floor;
   logic [8:0]  below_better, above_better;
   logic [15:0] product;
   logic [15:0] target_square;
@@ -44,18 +46,25 @@ module band_choice #(
   end
 
   assign count = counts[index[2:0]];
-  assign scaled = 16'(count) * 16'd100;
+  assign reach_up = 20'(count) * 20'(span_up(speed_q, index[2:0]));
+  assign reach_down = 20'(count) * 20'(span_down(speed_q, index[2:0]));
+  assign top = top_count(speed_q, index[2:0]);
+  assign floor = floor_count(speed_q, index[2:0]);
   assign product = 16'(above_count[index]) * 16'(below_count[index]);
   assign target_square = target_of(index) * target_of(index);
 
   always_comb begin
     for (int lane = 0; lane < 9; lane++) begin
       logic [15:0] target;
+      logic [19:0] scaled_target;
       logic        serving;
       target = target_of(4'(lane));
-      serving = count != 8'd0 && !lane_excluded[lane]
-                && scaled >= target * 16'(100 - ACCEPT_BELOW_PCT)
-                && scaled <= target * 16'(100 + ACCEPT_ABOVE_PCT);
+      scaled_target = 20'(target) * 20'(REACH_SCALE);
+      // the window ends after drift hold 6N, and the span from vpre covers it on the side of the target
+      serving = count != 8'd0 && count != 8'hff && !lane_excluded[lane]
+                && 16'(floor) <= target && target <= 16'(top)
+                && (16'(count) > target || reach_up >= scaled_target)
+                && (16'(count) < target || reach_down <= scaled_target);
       below_better[lane] = serving && 16'(count) < target
                            && (!below_found[lane] || count > below_count[lane]);
       above_better[lane] = serving && 16'(count) >= target
@@ -70,6 +79,7 @@ module band_choice #(
   always_ff @(posedge clk_ref or negedge rst_sync_b)
     if (!rst_sync_b) begin
       phase <= IDLE;
+      speed_q <= 2'd0;
       index <= 4'd0;
       lanes_q <= 9'd0;
       below_found <= 9'd0;
@@ -89,6 +99,7 @@ module band_choice #(
       case (phase)
         IDLE:
           if (start) begin
+            speed_q <= speed;
             lanes_q <= lanes;
             below_found <= 9'd0;
             above_found <= 9'd0;

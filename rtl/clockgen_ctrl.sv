@@ -190,13 +190,11 @@ module clockgen_ctrl (
   logic       choice_done;
   logic [1:0] speed;
 
-  band_choice #(
-    .ACCEPT_BELOW_PCT(ACCEPT_BELOW_PCT),
-    .ACCEPT_ABOVE_PCT(ACCEPT_ABOVE_PCT)
-  ) choice (
+  band_choice choice (
     .clk_ref(clk_ref),
     .rst_sync_b(rst_sync_b),
     .start(choice_start),
+    .speed(speed),
     .lanes(choice_lanes),
     .counts(counts),
     .excluded(excluded),
