@@ -54,14 +54,20 @@ def table():
     return calibration.read_table()
 
 
+def speed(band_counts):
+    return calibration.speed_of(dict(enumerate(band_counts)), table())
+
+
 def serving(band_counts, divide):
-    below, above = table()["below"], table()["above"]
-    return [band for band, count in enumerate(band_counts) if calibration.serves(count, divide, below, above)]
+    """The bands that reach N by the controller's rule, in the speed class the counts give."""
+    found = speed(band_counts)
+    return [band for band, count in enumerate(band_counts)
+            if calibration.band_serves(count, divide, table(), found, band)]
 
 
 def choice(band_counts, divide, dropped=()):
     """The band the controller picks for N from the counts in sweep order."""
-    return calibration.choice(dict(enumerate(band_counts)), divide, table(), dropped)
+    return calibration.choice(dict(enumerate(band_counts)), divide, table(), speed(band_counts), dropped)
 
 
 def settled_choice(band_counts, divide, dropped=()):
@@ -234,10 +240,12 @@ def n_steps_and_loss():
 
 
 def calibration_fails(params):
-    """The oscillator scaled so that no band serves N = 16."""
-    scale = min((s / 100 for s in range(50, 151)),
-                key=lambda s: (bool(serving(counts(params, s), 16)), abs(s - 1)))
-    if serving(counts(params, scale), 16):
+    """The oscillator scaled so that no band serves N = 16, whichever of its two counts the gate catches."""
+    def served(scale):
+        return any(serving([count + shift for count in counts(params, scale)], 16) for shift in (0, 1))
+
+    scale = min((s / 100 for s in range(50, 151)), key=lambda s: (served(s), abs(s - 1)))
+    if served(scale):
         raise BenchError("no oscillator scale leaves N = 16 without a serving band")
     timeline = cold(8)
     timeline.read(11.4e-6, checks.ADDR_IRQ)
@@ -252,8 +260,8 @@ def calibration_fails(params):
                 checks.tile_held_low(trace, 0, 12e-6, "tile clock held low"),
                 checks.ends_failed(trace, out, 11e-6, "failure state reached and held")]
 
-    # The scale is the one nearest 1 that leaves N = 16 unserved, so a band sits a fraction of a count outside
-    # acceptance. At 90 ps the controller's sweep counted that band in and locked on it.
+    # The scale is the one nearest 1 that leaves N = 16 unserved, so a band sits about a count outside its
+    # reach. At 90 ps the controller's sweep once counted such a band in and locked on it.
     return Scenario("calibration_fails", f"no band serves N = 16 with the oscillator at {scale:.2f} (R3)", "tt",
                     timeline, 12e-6, judge, fscale=[(0.0, scale)], step=loopmodel.MAX_STEP)
 

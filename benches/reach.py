@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clockgen import decks, measure, reach, spice  # noqa: E402
+from clockgen import calibration as band_choice, decks, measure, reach, spice  # noqa: E402
 
 WINDOW = (0.45, 1.25)
 SUPPLIES = (1.71, 1.89)
@@ -32,17 +32,22 @@ def condition(where, temp, vdd, tag):
 
 @dataclasses.dataclass
 class Calibration:
-    """The bands as calibration counts them at the corner's vpre, from the bench's own ring sweep."""
+    """The bands as calibration counts them at the corner's vpre, from the bench's own ring sweep, and the targets
+    that the controller's rule accepts for each."""
     own: list
     selected: dict
+    targets: dict
     needed: dict
     serving: list
+    table: dict
 
 
-def calibration(own):
+def calibration(own, table=None):
+    table = band_choice.read_table() if table is None else table
     selected = {band: row["vpre"] for band, row in enumerate(own)}
-    needed = {band: reach.sides(f) for band, f in selected.items()}
-    return Calibration(own, selected, needed, [band for band in range(8) if any(needed[band])])
+    targets = reach.accepted(selected, table)
+    needed = {band: reach.sides(f, targets[band]) for band, f in selected.items()}
+    return Calibration(own, selected, targets, needed, [band for band in range(8) if any(needed[band])], table)
 
 
 def sweeps(where, calibrated):
@@ -62,7 +67,7 @@ def sweeps(where, calibrated):
         if (temp, vdd) != (where.temp, where.vdd) and levels:
             tag = f"{temp:+g}C_{vdd:g}V"
             planned[f"reach_{tag}"] = (condition(where, temp, vdd, tag), decks.level_sweep(levels, floors=floors))
-    band = reach.serving_band(calibrated.selected, PUSHING_TARGET)
+    band = reach.serving_band(calibrated.selected, PUSHING_TARGET, calibrated.table)
     floor = {(band, PUSHING_VTUNE): DRIFT_FLOOR * own[band]["centre"]}
     for vdd in SUPPLIES:
         planned[f"pushing_{vdd:g}V"] = (condition(where, where.temp, vdd, f"{vdd:g}V"),
@@ -80,7 +85,7 @@ def report(where, calibrated, planned):
     """Reach and pushing figures from the calibration and the drift and pushing decks that have run."""
     selected, needed, own = calibrated.selected, calibrated.needed, calibrated.own
     print("# f(vpre) by band: " + ", ".join(f"{band}: {f / 1e6:.1f}" for band, f in selected.items()) + " MHz")
-    missing = reach.unserved(selected)
+    missing = reach.unserved(selected, calibrated.table)
     for target in missing:
         print(f"# no band serves {target / 1e6:.0f} MHz")
     spice.figure("unserved_targets", len(missing))
@@ -96,7 +101,7 @@ def report(where, calibrated, planned):
         up, down = needed[band]
         tops = [own[band]["high"]] + [table[(band, WINDOW[1])] for table in drifted if up]
         bottoms = [own[band]["low"]] + [table[(band, WINDOW[0])] for table in drifted if down]
-        result = reach.margins(selected[band], tops, bottoms)
+        result = reach.margins(selected[band], tops, bottoms, calibrated.targets[band])
         sides = []
         if up:
             sides.append(f"up {result['reach_up_pct']:.1f}% (needs {result['need_up_pct']:.1f} + drift "
@@ -104,7 +109,8 @@ def report(where, calibrated, planned):
         if down:
             sides.append(f"down {result['reach_down_pct']:.1f}% (needs {result['need_down_pct']:.1f} + drift "
                          f"{result['drift_fast_pct']:.1f})")
-        print(f"# band {band}: f(vpre) {selected[band] / 1e6:.1f} MHz, {', '.join(sides)}")
+        served = ", ".join(f"{target / 1e6:.0f}" for target in calibrated.targets[band])
+        print(f"# band {band}: f(vpre) {selected[band] / 1e6:.1f} MHz, serves {served} MHz, {', '.join(sides)}")
         if up:
             print(f"# band {band} up margin {result['margin_up_pct']:.2f}%")
             spice.figure("reach_margin_pct", result["margin_up_pct"])

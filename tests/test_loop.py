@@ -5,7 +5,11 @@ from clockgen import loop, measure
 from model import blocks, loopmodel
 
 COUNT = 8 * 50e6 / 48  # one count of the calibration sweep, in Hz
-TABLE = {"speed_band": 4, "slow_max": 0, "fast_min": 255, "below": 9, "above": 8,
+# spans of 9% up and 8% down for every class and band, no limit at the window ends
+CLASSED = [(speed, band) for speed in range(3) for band in range(8)]
+TABLE = {"speed_band": 4, "slow_max": 0, "fast_min": 255, "span_up": dict.fromkeys(CLASSED, 1090),
+         "span_down": dict.fromkeys(CLASSED, 926), "top_count": dict.fromkeys(CLASSED, 255),
+         "floor_count": dict.fromkeys(CLASSED, 0),
          "codes": {(1, n, band): (n + band) % 8 for n in range(8, 17) for band in range(8)}}
 
 

@@ -82,12 +82,21 @@ def test_sweep_counts_stop_after_the_first_band_above_115():
     assert loopmodel.sweep_counts(params) == [48, 72, 120, 255, 255, 255, 255, 255]
 
 
-def test_acceptance_on_either_side():
-    assert calibration.serves(96, 16, 12, 12)
-    assert calibration.serves(85, 16, 12, 12) and not calibration.serves(84, 16, 12, 12)
-    assert calibration.serves(107, 16, 12, 12) and not calibration.serves(108, 16, 12, 12)
-    assert not calibration.serves(107, 16, 12, 5) and calibration.serves(85, 16, 12, 5)
-    assert not calibration.serves(0, 16, 100, 100)
+def uniform(span_up=1090, span_down=926, top_count=255, floor_count=0, speed_band=4, slow_max=0, fast_min=255):
+    """A table whose reach is the same for every class and band."""
+    keys = [(speed, band) for speed in range(3) for band in range(8)]
+    return {"speed_band": speed_band, "slow_max": slow_max, "fast_min": fast_min, "codes": {},
+            "span_up": dict.fromkeys(keys, span_up), "span_down": dict.fromkeys(keys, span_down),
+            "top_count": dict.fromkeys(keys, top_count), "floor_count": dict.fromkeys(keys, floor_count)}
+
+
+def test_serving_bands_take_the_reach_on_the_side_of_the_target():
+    # counts 88 and 104 around 96: 88 x 1.090 = 95.9 falls short, 104 x 0.926 = 96.3 too
+    params = count_table([40.5, 50.5, 60.5, 70.5, 80.5, 88.5, 104.5, 112.5])
+    assert loopmodel.serving_bands(params, uniform())[16] == []
+    assert loopmodel.serving_bands(params, uniform(span_up=1091))[16] == [5]
+    assert loopmodel.serving_bands(params, uniform(span_down=923))[16] == [6]
+    assert loopmodel.serving_bands(params, uniform(span_up=1091, span_down=923, top_count=95))[16] == []
 
 
 # OPEN LOOP
@@ -196,16 +205,6 @@ def test_best_code_rejects_low_margin_and_reports_none():
     assert pump_table.best_code(corners) is None
 
 
-def test_read_table_of_a_generated_file(tmp_path):
-    codes = {(speed, divide, band): (divide + band) % 8 for speed in range(3) for divide in range(8, 17)
-             for band in range(8)}
-    table = {"speed_band": 3, "slow_max": 50, "fast_min": 70, "below": 12, "above": 10}
-    path = tmp_path / "pump_table.svh"
-    path.write_text(pump_table.render(codes, table, ["run a"], True))
-    read = calibration.read_table(path)
-    assert read["codes"] == codes and read["above"] == 10 and read["speed_band"] == 3
-
-
 def test_read_table_refuses_a_hand_written_file(tmp_path):
     path = tmp_path / "pump_table.svh"
     path.write_text("// Pump code table, written by hand\nlocalparam int SPEED_BAND = 4;\n")
@@ -213,25 +212,50 @@ def test_read_table_refuses_a_hand_written_file(tmp_path):
         calibration.read_table(path)
 
 
-def test_reach_from_vpre_on_each_side():
-    params = params_with(linear_table([800e6]))
-    up, down = pump_table.reach(params, 0)
-    assert up == pytest.approx(0.16) and down == pytest.approx(0.16)
+def test_band_reach_takes_the_widest_span_and_the_window_ends_after_drift_in_either_order():
+    # bands at centre x (1 + 0.4 (v - 0.85)): 1.16 at 1.25 V and 0.84 at 0.45 V, at 800 and 760 MHz
+    fast, slow = params_with(linear_table([800e6])), params_with(linear_table([760e6]))
+    slow["oscillator"]["table"][0][5] *= 1.02  # a wider span up at the slow end alone
+    count = 8 * 50e6 / 48
+    for group in ({"a": fast, "b": slow}, {"b": slow, "a": fast}):
+        found = pump_table.band_reach(group, 0)
+        assert found["span_up"] == math.floor(1000 * 1.16 * 1.02)
+        assert found["span_down"] == 840
+        assert found["top_count"] == math.floor(760e6 * 1.16 * 1.02 / count) - 1  # the slow top, less a count
+        assert found["floor_count"] == math.ceil(800e6 * 0.84 / count) + 1     # the fast floor, plus a count
 
 
-def test_acceptance_leaves_the_drift_allowance():
-    params = params_with(linear_table([300e6 * 1.2 ** band for band in range(8)]))
-    below, above, up, down, drift = pump_table.acceptance({"a": params})
-    # 1 / (1 + 0.16 - 0.03) gives 11.5% below; 1 / (1 - 0.16 + 0.03) gives 14.9% above, capped at 12
-    assert (below, above, drift) == (11, 12, 0.03)
+def test_band_reach_refuses_a_band_that_does_not_run():
+    with pytest.raises(loopmodel.ModelError):
+        pump_table.band_reach({"a": params_with(linear_table([1e6]))}, 0)
 
 
-def test_acceptance_falls_back_to_12_when_the_reach_leaves_gaps():
-    # 8% reach each way can't cover bands 1.2 apart, whatever the allowance
-    narrow = [[centre * (1 + 0.2 * (v - 0.85)) for v in (0.3, 0.45, 0.65, 0.85, 1.05, 1.25, 1.8)]
-              for centre in (300e6 * 1.2 ** band for band in range(8))]
-    below, above, up, down, drift = pump_table.acceptance({"a": params_with(narrow)})
-    assert (below, above, drift) == (12, 12, None)
+def speed_groups(slow, typical, fast):
+    """Classes of case files whose band 4 counts as given and whose other bands count alike."""
+    def group(counts):
+        return {f"f{index}": count_table([30.5, 40.5, 50.5, 60.5, count, 90.5, 100.5, 110.5])
+                for index, count in enumerate(counts)}
+    return {"ss_hot": group(slow), "tt": group(typical), "ff_cold": group(fast)}
+
+
+def test_speed_thresholds_lie_in_the_middle_of_the_gaps_in_either_order():
+    # gate counts 57 to 58, 68 to 70 and 83 to 87
+    assert pump_table.speed_thresholds(speed_groups([57.3, 57.9], [69.9, 68.2], [86.4, 83.3])) == (4, 63, 77)
+    assert pump_table.speed_thresholds(speed_groups([57.9, 57.3], [68.2, 69.9], [83.3, 86.4])) == (4, 63, 77)
+
+
+def test_speed_thresholds_need_a_gap_between_every_class():
+    assert pump_table.speed_thresholds(speed_groups([57.3, 66.5], [69.9, 68.2], [86.4, 83.3])) is None
+    assert pump_table.speed_thresholds(speed_groups([69.9], [57.3], [86.4])) is None
+
+
+def test_classes_need_every_drift_end():
+    cases = {name: params_with(linear_table([800e6])) for name in pump_table.CLASSES}
+    cases |= {name: cases[corner] for name, corner in loopmodel.DRIFT_ENDS.items()}
+    assert list(pump_table.classes(cases)["tt"]) == ["tt", "tt_cold", "tt_hot"]
+    del cases["ss_cold"]
+    with pytest.raises(loopmodel.ModelError):
+        pump_table.classes(cases)
 
 
 def test_fscale_steps_hold_each_factor_from_its_time():
@@ -639,14 +663,14 @@ def test_margin_figures_name_an_unserved_n_and_judge_stored_pairs(capsys):
                         "im": transimpedance.imag.tolist()}
     params["pump"] = {"volts": [0.0, 1.8], "up": {c: [(c + 1) * 12e-6] * 2 for c in range(8)},
                       "down": {c: [(c + 1) * 12e-6] * 2 for c in range(8)}}
-    table = {"below": 9, "above": 8, "speed_band": 4, "slow_max": 0, "fast_min": 255, "codes": {}}
+    table = uniform()
     counts = loopmodel.sweep_counts(params)
     judged = loopmodel.margin_figures(params, table)
     printed = capsys.readouterr().out
     served = {divide for divide, _ in judged}
     for divide in range(8, 17):
         assert (divide in served) != (f"no band serves N = {divide} " in printed)
-    assert all(calibration.serves(counts[band], divide, 9, 8) for divide, band in judged)
+    assert all(calibration.band_serves(counts[band], divide, table, 1, band) for divide, band in judged)
     assert len(figures(printed, "phase_margin_deg")) == len(judged)
     assert loopmodel.margin_figures(params, table, [(16, 7)]) == [(16, 7)]
     assert len(figures(capsys.readouterr().out, "bandwidth_mhz")) == 1
@@ -666,13 +690,14 @@ def test_gate_counts_are_the_two_whole_counts_around_the_band():
 
 
 def test_a_band_must_serve_at_both_gate_counts():
-    # band 0 alone serves N = 8 from above: 52 lies 8.3% above 48
+    # band 0 alone serves N = 8 from above: 51 and 52 x 0.923 reach 48, 52 x 0.924 does not
     params = count_table([51.9, 60.5, 66.5, 72.5, 78.5, 84.5, 90.5, 96.5])
-    assert not pump_table.firmly_served(params, {"below": 8, "above": 8})
-    assert pump_table.firmly_served(params, {"below": 8, "above": 9})
+    assert 8 in pump_table.unserved(params, uniform(span_up=1000, span_down=924))
+    assert 8 not in pump_table.unserved(params, uniform(span_up=1000, span_down=923))
+    # from below, 45 x 1.067 = 48.0 but 44 could not; 45 and 46 are the counts here
     low = count_table([45.2, 53.5, 60.5, 66.5, 72.5, 78.5, 84.5, 92.5])
-    assert not pump_table.firmly_served(low, {"below": 6, "above": 9})
-    assert pump_table.firmly_served(low, {"below": 7, "above": 9})
+    assert 8 in pump_table.unserved(low, uniform(span_up=1066, span_down=2047))
+    assert 8 not in pump_table.unserved(low, uniform(span_up=1067, span_down=2047))
 
 
 # OSCILLATOR MODEL POINTS

@@ -4,53 +4,88 @@ from clockgen import reach
 from clockgen.measure import MeasureError
 
 
+COUNT = 8 * 50e6 / 48  # one count of the calibration sweep, in Hz
+CLASSED = [(speed, band) for speed in range(3) for band in range(8)]
+# spans of 10% either way for every class and band, and no limit at the window ends
+TABLE = {"speed_band": 4, "slow_max": 0, "fast_min": 255, "codes": {},
+         "span_up": dict.fromkeys(CLASSED, 1100), "span_down": dict.fromkeys(CLASSED, 900),
+         "top_count": dict.fromkeys(CLASSED, 255), "floor_count": dict.fromkeys(CLASSED, 0)}
+
+
+def at_counts(*counts):
+    return {band: (count + 0.5) * COUNT for band, count in enumerate(counts)}
+
+
+def test_accepted_targets_follow_the_rule_at_either_gate_count():
+    found = reach.accepted(at_counts(43, 57, 68, 82, 98, 104, 110, 112), TABLE)
+    # 43 x 1.1 = 47.3 misses 48, but the gate can catch 44, and 44 x 1.1 = 48.4
+    assert found[0] == [400e6]
+    # 57 reaches 60 up and, at 58, 54 down (58 x 0.9 = 52.2)
+    assert found[1] == [450e6, 500e6]
+    assert found[4] == [750e6, 800e6]
+    narrow = dict(TABLE, top_count=dict.fromkeys(CLASSED, 59))
+    assert reach.accepted(at_counts(43, 57, 68, 82, 98, 104, 110, 112), narrow)[1] == [450e6]
+
+
 def test_sides_follow_the_accepted_targets():
-    assert reach.sides(760e6) == (True, True)     # 800 above, 700 and 750 below
-    assert reach.sides(850e6) == (False, True)    # 800 only, below
-    assert reach.sides(380e6) == (True, False)    # 400 only, above
-    assert reach.sides(1000e6) == (False, False)
+    assert reach.sides(760e6, [700e6, 750e6, 800e6]) == (True, True)
+    assert reach.sides(850e6, [800e6]) == (False, True)
+    assert reach.sides(380e6, [400e6]) == (True, False)
+    assert reach.sides(1000e6, []) == (False, False)
 
 
-def test_unserved_targets_are_listed():
-    assert reach.unserved({0: 400e6, 1: 480e6, 2: 580e6, 3: 700e6, 4: 800e6}) == []
-    assert reach.unserved({0: 400e6, 1: 800e6}) == [450e6, 500e6, 550e6, 600e6, 650e6, 700e6]
+def test_unserved_targets_need_a_band_at_both_gate_counts():
+    assert reach.unserved(at_counts(44, 57, 68, 82, 98, 104, 110, 112), TABLE) == []
+    # band 0 serves 400 MHz only when the gate catches 44
+    assert reach.unserved(at_counts(43, 57, 68, 82, 98, 104, 110, 112), TABLE) == [400e6]
+    assert reach.unserved(at_counts(48, 96, 100, 110, 112, 113, 114, 115), TABLE) == [
+        450e6, 500e6, 550e6, 600e6, 650e6, 700e6]
 
 
 def test_serving_band_is_nearest_by_ratio_in_both_orders():
-    assert reach.serving_band({5: 760e6, 6: 830e6}, 800e6) == 6
-    assert reach.serving_band({5: 830e6, 6: 760e6}, 800e6) == 5
+    # 91 x 101 = 9191 < 96^2, so the band above is nearer
+    assert reach.serving_band(at_counts(40, 50, 60, 70, 80, 91, 101), 800e6, TABLE) == 6
+    assert reach.serving_band(at_counts(40, 50, 60, 70, 80, 101, 91), 800e6, TABLE) == 5
     with pytest.raises(MeasureError):
-        reach.serving_band({0: 400e6}, 800e6)
+        reach.serving_band(at_counts(40, 50, 60, 70, 80, 84, 85), 800e6, TABLE)
 
 
 def test_margins_on_a_known_band():
-    # Selected at 100, tops 120 at the corner and 116 after drift, bottoms 85 and 88.
-    result = reach.margins(100.0, [120.0, 116.0], [85.0, 88.0])
+    # Selected at 100, tops 120 at the corner and 116 after drift, bottoms 85 and 88, targets 90 and 110 accepted.
+    result = reach.margins(100.0, [120.0, 116.0], [85.0, 88.0], [90.0, 95.0, 105.0, 110.0])
     assert result["reach_up_pct"] == pytest.approx(20.0)
     assert result["reach_down_pct"] == pytest.approx(15.0)
     assert result["drift_slow_pct"] == pytest.approx(100 * 4 / 120)
     assert result["drift_fast_pct"] == pytest.approx(100 * 3 / 85)
-    assert result["need_up_pct"] == pytest.approx(100 * (1.02 / 0.9 - 1))
-    assert result["margin_up_pct"] == pytest.approx(100 * (116 / (100 / 0.9 * 1.02) - 1))
-    assert result["margin_down_pct"] == pytest.approx(100 * (100 / 1.1 / 1.02 / 88 - 1))
+    assert result["need_up_pct"] == pytest.approx(10.0)
+    assert result["need_down_pct"] == pytest.approx(10.0)
+    assert result["margin_up_pct"] == pytest.approx(100 * (116 / 110 - 1))
+    assert result["margin_down_pct"] == pytest.approx(100 * (90 / 88 - 1))
 
 
 def test_margins_take_the_worst_condition_in_either_order():
-    first = reach.margins(100.0, [120.0, 112.0, 118.0], [85.0, 87.0, 89.0])
-    second = reach.margins(100.0, [120.0, 118.0, 112.0], [85.0, 89.0, 87.0])
+    targets = [90.0, 111.0]
+    first = reach.margins(100.0, [120.0, 110.0, 118.0], [85.0, 87.0, 91.0], targets)
+    second = reach.margins(100.0, [120.0, 118.0, 110.0], [85.0, 91.0, 87.0], targets[::-1])
     assert first["margin_up_pct"] == pytest.approx(second["margin_up_pct"])
-    assert first["margin_up_pct"] == pytest.approx(100 * (112 / (100 / 0.9 * 1.02) - 1))
-    assert first["margin_down_pct"] == pytest.approx(100 * (100 / 1.1 / 1.02 / 89 - 1))
-    assert first["margin_up_pct"] < 0 < first["margin_down_pct"] + 1
+    assert first["margin_up_pct"] == pytest.approx(100 * (110 / 111 - 1))
+    assert first["margin_down_pct"] == pytest.approx(second["margin_down_pct"])
+    assert first["margin_down_pct"] == pytest.approx(100 * (90 / 91 - 1))
+    assert first["margin_up_pct"] < 0 and first["margin_down_pct"] < 0
+
+
+def test_margins_leave_out_a_side_without_a_target():
+    result = reach.margins(100.0, [120.0], [85.0], [110.0])
+    assert result["margin_down_pct"] is None and result["margin_up_pct"] == pytest.approx(100 * (120 / 110 - 1))
 
 
 def test_margins_refuse_a_band_that_does_not_tune_across_vpre():
     with pytest.raises(MeasureError):
-        reach.margins(100.0, [95.0], [85.0])
+        reach.margins(100.0, [95.0], [85.0], [90.0])
     with pytest.raises(MeasureError):
-        reach.margins(100.0, [], [85.0])
+        reach.margins(100.0, [], [85.0], [90.0])
     with pytest.raises(MeasureError):
-        reach.margins(100.0, [120.0], [float("nan")])
+        reach.margins(100.0, [120.0], [float("nan")], [90.0])
 
 
 def test_pushing_sign_and_slope():
@@ -80,7 +115,7 @@ def own_bands():
 
 def test_drift_decks_read_only_the_served_ends(tmp_path):
     from benches import reach as bench
-    calibrated = bench.calibration(own_bands())
+    calibrated = bench.calibration(own_bands(), TABLE)
     assert calibrated.serving == [1, 2, 3, 4, 5]
     planned = bench.sweeps(corner(tmp_path, 27, 1.8), calibrated)
     assert sorted(planned) == ["pushing_1.71V", "pushing_1.89V", "reach_+105C_1.71V", "reach_-40C_1.89V"]
@@ -102,7 +137,7 @@ def test_drift_decks_read_only_the_served_ends(tmp_path):
 
 def test_no_drift_deck_at_the_corner_itself(tmp_path):
     from benches import reach as bench
-    planned = bench.sweeps(corner(tmp_path, 105, 1.71), bench.calibration(own_bands()))
+    planned = bench.sweeps(corner(tmp_path, 105, 1.71), bench.calibration(own_bands(), TABLE))
     assert sorted(planned) == ["pushing_1.71V", "pushing_1.89V", "reach_-40C_1.89V"]
 
 
@@ -111,4 +146,4 @@ def test_a_header_without_one_temperature_fails(tmp_path):
     where = corner(tmp_path, 27, 1.8)
     where.header.write_text("* corner\n.param vdd=1.8\n")
     with pytest.raises(MeasureError):
-        bench.sweeps(where, bench.calibration(own_bands()))
+        bench.sweeps(where, bench.calibration(own_bands(), TABLE))

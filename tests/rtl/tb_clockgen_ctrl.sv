@@ -39,13 +39,16 @@ module tb_clockgen_ctrl;
   real fvco = 0.0;
   bit  force_late = 1'b0;
 
+  // The bands count as the typical corner's do at vpre (40, 46, 53, 60, 69, 80, 91 and 105), half a count above
+  // each, so the speed class is typical.
+  int typical_counts [0:7] = '{40, 46, 53, 60, 69, 80, 91, 105};
+
   task automatic nominal_ring();
     for (int b = 0; b < 8; b++) begin
-      centre[b] = 320.0e6 * (1.2 ** b);
+      centre[b] = (typical_counts[b] + 0.5) * 8.0 * FREF / 48.0;
       reach_below[b] = 0.15;
       reach_above[b] = 0.15;
     end
-    centre[3] = 560.0e6;  // counts 67 for N = 12, inside the table's 8% below 6N
     scale = 1.0;
     force_late = 1'b0;
   endtask
@@ -271,10 +274,11 @@ module tb_clockgen_ctrl;
     request(4'd8, 2'b01, 2'd1);
     expect_lock(1000, "cold start within 20 us");
     read_reg(5'h0c, value);
-    check(value[6] && value[2:0] == 3'd5, $sformatf("TABLE8 reads %02x, expected band 5 and valid", value));
-    check(value[5:3] == dut.pump_code(dut.speed, 4'd8, 3'd5), "TABLE8 pump code is not the table's");
-    read_reg(5'h17, value);
-    check(value >= 8'd94 && value <= 8'd97, $sformatf("band 5 counted %0d, expected 95 or 96", value));
+    check(value[6] && value[2:0] == 3'd6, $sformatf("TABLE8 reads %02x, expected band 6 and valid", value));
+    check(dut.speed == 2'd1, "the ring is not classed typical");
+    check(value[5:3] == dut.pump_code(dut.speed, 4'd8, 3'd6), "TABLE8 pump code is not the table's");
+    read_reg(5'h18, value);
+    check(value >= 8'd90 && value <= 8'd92, $sformatf("band 6 counted %0d, expected 91 or 92", value));
     read_reg(5'h02, value);
     check(value[2:0] == 3'b101, $sformatf("STATUS reads %02x", value));
     expect_open(2'b01, 2'b01, "cold start");
@@ -344,22 +348,21 @@ module tb_clockgen_ctrl;
     expect_lock(1000, "lock after the new sweep");
     expect_open(2'b00, 2'b00, "lock after the new sweep");
 
-    // a band that serves by count but cannot reach its target, then its neighbour
+    // a band that serves by its reach but cannot reach its target, then its neighbour: N = 9 (54) is served by
+    // band 2 (53) from below and band 3 (60) from above, and band 2 is the nearer
     start("timeout_next_band");
-    centre[1] = 420.0e6;
-    reach_below[2] = 0.01;
+    reach_above[2] = 0.0;
     request(4'd1, 2'b01, 2'd0);
     expect_lock(1400, "lock on the next band");
-    check(band === 3'd1, "timeout did not move N = 9 to band 1");
+    check(band === 3'd3, "timeout did not move N = 9 to band 3");
     read_reg(5'h10, value);
     check(value[2] && value[0], "relock timeout or lock missing from IRQ");
     expect_open(2'b01, 2'b00, "lock on the next band");
 
     // neither serving band reaches: timeouts end in cal_fail with the tile clock running at the safe ratio
     start("timeout_cal_fail");
-    centre[1] = 420.0e6;
-    reach_below[2] = 0.01;
-    reach_above[1] = 0.05;
+    reach_above[2] = 0.0;
+    reach_below[3] = 0.05;
     request(4'd4, 2'b00, 2'd0);
     expect_lock(1000, "first lock at N = 12");
     expect_open(2'b00, 2'b00, "first lock at N = 12");
