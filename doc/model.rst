@@ -134,7 +134,7 @@ Bench ``model`` measures every block at the corner before it runs the model. The
 Open loop
 ---------
 
-For every N and every band that serves it by the controller's acceptance rule on the model's counts at vpre, the
+For every N and every band that serves it by the controller's reach rule on the model's counts at vpre, the
 bench takes the controller's pump code from ``rtl/pump_table.svh`` and prints the unity-gain frequency and phase
 margin of
 
@@ -225,12 +225,12 @@ ring, where the gain falls by half over the window, and it was generated again f
      - 51.0 deg
      - 11
 
-The acceptance limits are set in the same file. A count that lies 8% below 6N needs 8.7% of upward reach from
-vpre, and one 8% above needs 7.4% downward. The smallest reach of any band from its vpre over the three corners is
-13.3% up and 11.2% down, both on band 7 at ss_hot, where vpre (0.75 V) lies 0.30 V above the window floor and
-0.50 V below its top. The script takes the widest acceptance up to 12% that leaves a drift allowance of 3% on each
-side and still serves every N at every corner, and gives up the allowance in half percent steps where it must. The
-table now in rtl/pump_table.svh holds 8% below and 8% above.
+The reach constants are set in the same file, for each speed class and band. The window top less a count and the
+window floor plus a count are taken as counts at the slowest top and the fastest floor over the class's case files
+(its corner and the drift ends of the same process), so a band calibrated at one end of temperature and supply
+still reaches at the other. The spans up and down from vpre are the widest that any case file of the class shows,
+and they keep a band whose count lies far from the class's own curves from serving. From the case files of commit
+d8e7abc every N is served at both counts the sweep's gate can catch, at every case file.
 
 Results
 -------

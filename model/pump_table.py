@@ -133,29 +133,46 @@ def unserved(params, table):
                            for count in gate_counts(params, band)) for band in bands)]
 
 
+def balanced_code(results, seen, window):
+    """Of the codes that hold the corner's result inside window with 45 deg, the one whose fc lies nearest TARGET_FC
+    by ratio at its worst over the seen results, whatever their margin; None when no code holds the corner."""
+    good = [code for code in CODES if fits(results[code], window)
+            and all(result[code] is not None for result in seen)]
+    if not good:
+        return None
+    return min(good, key=lambda code: max(abs(math.log(result[code]["fc"] / TARGET_FC)) for result in seen))
+
+
 def classed_codes(grouped, table):
-    """Codes by speed class, N and band. A pair that serves at the class's corner takes the code that holds every
-    case file of the class where it serves inside the aim, else the corner alone inside the aim, else inside the
-    limits; one that serves only at drift ends takes the code that holds those ends inside the aim, else the
-    limits; any other pair takes the code nearest the target at the corner. Also returns the pairs that serve at
-    the corner where no code holds."""
+    """Codes by speed class, N and band. A pair that the corner stores takes the code that holds the corner inside
+    the aim, else inside the limits. A pair that serves at the corner without being stored there can be stored
+    after drift, so of the codes that hold the corner it takes the one nearest the target at its worst over every
+    case file of the class where it serves. A pair that serves only at drift ends takes the code that holds them
+    inside the aim, else the limits, and any other pair the code nearest the target at the corner. Also returns the
+    pairs that serve at the corner where no code holds."""
     codes, misses = {}, []
     for speed, corner in enumerate(CLASSES):
         group = grouped[corner]
         serving = {name: loopmodel.serving_bands(params, table) for name, params in group.items()}
+        counts = dict(enumerate(loopmodel.sweep_counts(group[corner])))
         for divide in DIVIDES:
+            stored = calibration.choice(counts, divide, table, speed)
             for band in range(8):
                 results = {name: {code: loopmodel.open_loop(params, band, divide, code) for code in CODES}
                            for name, params in group.items()}
-                ends = [results[name] for name in group if band in serving[name][divide]]
-                if band in serving[corner][divide]:
-                    own = [results[corner]]
-                    code = best_code(ends) or best_code(own) or best_code(own, LIMITS)
-                    if code is None:
-                        misses.append((corner, divide, band))
+                own = results[corner]
+                seen = [results[name] for name in group if band in serving[name][divide]]
+                if band == stored:
+                    code = best_code([own]) or best_code([own], LIMITS)
+                elif band in serving[corner][divide]:
+                    code = balanced_code(own, seen, AIM) or balanced_code(own, seen, LIMITS)
+                elif seen:
+                    code = best_code(seen) or best_code(seen, LIMITS)
                 else:
-                    code = (best_code(ends) or best_code(ends, LIMITS)) if ends else None
-                codes[(speed, divide, band)] = code if code is not None else nearest_code(results[corner])
+                    code = None
+                if code is None and band in serving[corner][divide]:
+                    misses.append((corner, divide, band))
+                codes[(speed, divide, band)] = code if code is not None else nearest_code(own)
     return codes, misses
 
 

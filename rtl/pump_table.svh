@@ -160,7 +160,7 @@ function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3
     {2'd0, 4'd2, 3'd2}: code = 3'd3;
     {2'd0, 4'd2, 3'd3}: code = 3'd3;
     {2'd0, 4'd2, 3'd4}: code = 3'd4;
-    {2'd0, 4'd2, 3'd5}: code = 3'd3;
+    {2'd0, 4'd2, 3'd5}: code = 3'd2;
     {2'd0, 4'd2, 3'd6}: code = 3'd3;
     {2'd0, 4'd2, 3'd7}: code = 3'd3;
     {2'd0, 4'd3, 3'd0}: code = 3'd3;
@@ -176,7 +176,7 @@ function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3
     {2'd0, 4'd4, 3'd2}: code = 3'd3;
     {2'd0, 4'd4, 3'd3}: code = 3'd3;
     {2'd0, 4'd4, 3'd4}: code = 3'd3;
-    {2'd0, 4'd4, 3'd5}: code = 3'd5;
+    {2'd0, 4'd4, 3'd5}: code = 3'd4;
     {2'd0, 4'd4, 3'd6}: code = 3'd2;
     {2'd0, 4'd4, 3'd7}: code = 3'd3;
     {2'd0, 4'd5, 3'd0}: code = 3'd3;
@@ -193,7 +193,7 @@ function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3
     {2'd0, 4'd6, 3'd3}: code = 3'd3;
     {2'd0, 4'd6, 3'd4}: code = 3'd3;
     {2'd0, 4'd6, 3'd5}: code = 3'd3;
-    {2'd0, 4'd6, 3'd6}: code = 3'd5;
+    {2'd0, 4'd6, 3'd6}: code = 3'd4;
     {2'd0, 4'd6, 3'd7}: code = 3'd3;
     {2'd0, 4'd7, 3'd0}: code = 3'd3;
     {2'd0, 4'd7, 3'd1}: code = 3'd3;
@@ -317,7 +317,7 @@ function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3
     {2'd2, 4'd3, 3'd7}: code = 3'd3;
     {2'd2, 4'd4, 3'd0}: code = 3'd3;
     {2'd2, 4'd4, 3'd1}: code = 3'd3;
-    {2'd2, 4'd4, 3'd2}: code = 3'd2;
+    {2'd2, 4'd4, 3'd2}: code = 3'd3;
     {2'd2, 4'd4, 3'd3}: code = 3'd2;
     {2'd2, 4'd4, 3'd4}: code = 3'd1;
     {2'd2, 4'd4, 3'd5}: code = 3'd2;
@@ -353,7 +353,7 @@ function automatic logic [2:0] pump_code(input logic [1:0] speed, input logic [3
     {2'd2, 4'd8, 3'd3}: code = 3'd3;
     {2'd2, 4'd8, 3'd4}: code = 3'd4;
     {2'd2, 4'd8, 3'd5}: code = 3'd2;
-    {2'd2, 4'd8, 3'd6}: code = 3'd1;
+    {2'd2, 4'd8, 3'd6}: code = 3'd2;
     {2'd2, 4'd8, 3'd7}: code = 3'd2;
     default: code = 3'd3;
   endcase

@@ -115,9 +115,11 @@ the relock to N = 12 after drift took 2.28 us against 2 (drift_misses 1, on the 
 stops doubling the safe ratio after the first lock gave 6 failures (note "Logic bench: drift checks counted"). Ten
 scenarios step at the model's relock step of 90 ps and two at 31 ps (note "Logic bench: the relock step of 90 ps").
 Its model parameters in `tests/cases/` were generated from the extracted ring at commit d8e7abc (`make model-cases`).
-The pump-code table `rtl/pump_table.svh` is generated from them by `make pump-table`, with an acceptance that serves
-every N at both counts the sweep's gate can catch, 8% below and 9% above 6N (note "Acceptance held at both counts of
-the sweep's gate"). One table of codes by N and band holds 2 to 5 MHz and 45 deg at every corner of the model bench.
+The pump-code table `rtl/pump_table.svh` is generated from them by `make pump-table`. It holds three speed classes,
+each with its own reach constants by band, and a band serves N when its window ends after drift hold 6N with a count
+to spare and its span from vpre covers 6N on the side of the target (note "Calibration by reach"). Every N is
+served at both counts the sweep's gate can catch at every case file, and the codes keep every N and serving band
+within 2 to 5 MHz and 45 deg at every corner of the model bench.
 
 The ring's gain at the band that serves N = 16, taken at the lock voltage, is 382.5, 190.8 and 499.4 MHz/V at tt,
 ss_hot and ff_cold (loop bench). The tuning curves at tt are in `doc/plots/tuning_tt.png` (tuning bench), and the

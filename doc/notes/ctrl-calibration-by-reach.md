@@ -1,0 +1,100 @@
+# Calibration by reach
+
+Calibration now accepts a band for N by its reach from vpre, judged by constants of the ring's speed class, in
+place of a fixed count window about 6N. The controller (rtl/band_choice.sv), the benches' band choice
+(clockgen/calibration.py) and the tuning bench's reach rows (clockgen/reach.py) use the same rule from the same
+generated header, rtl/pump_table.svh.
+
+## Rule
+
+A band counted at `count` serves N when both tests hold:
+
+- the window ends after drift hold the target: `floor_count <= 6N <= top_count`;
+- the span from vpre covers the target on its side: `count x span_up >= 1000 x 6N` when 6N lies above the count,
+  `count x span_down <= 1000 x 6N` when it lies below, and both at the count itself.
+
+A count of 0 (no fb) or 255 (above the sweep's stop) never serves. Of the serving bands the nearest by ratio is
+stored, as before, and a relock timeout still drops that band for that N and chooses again. The speed class comes
+from the count of `SPEED_BAND` in the finished sweep, and band_choice latches it when the choice starts, so every
+band of one choice is judged by one class.
+
+## Constants
+
+model/pump_table.py groups the case files by speed class: ss_hot with ss_cold, tt with tt_cold and tt_hot, ff_cold
+with ff_hot. For each class and band it writes:
+
+| Constant | From the class's case files |
+|---|---|
+| `top_count` | slowest window top (1.25 V), in counts, less one count |
+| `floor_count` | fastest window floor (0.45 V), in counts, plus one count |
+| `span_up` | widest ratio of the window top to f(vpre), in thousandths, rounded down |
+| `span_down` | smallest ratio of the window floor to f(vpre), in thousandths, rounded up |
+
+The window ends are taken over every case file of the class, so a band calibrated at one end of temperature and
+supply still reaches after drifting to the other. The spans only keep a band whose count lies far from the class's
+own curves (a ring far slower or faster than its class) from serving.
+
+The speed band is the band that the sweep counts at every case file and whose gate counts leave the widest gap
+between the classes. Each threshold lies in the middle of its gap. The generator fails when a case file falls
+outside its own class, when a drift end is missing, or when no band separates the classes.
+
+From the case files of commit d8e7abc (`make pump-table`): band 4, slow at or below 63, fast at or above 77 (band 4
+counts 57 to 58 at ss_hot and ss_cold, 68 to 70 at tt and its ends, 83 to 87 at ff_cold and ff_hot).
+
+| Class | Constant | Band 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 slow | top_count | 35 | 40 | 47 | 55 | 63 | 74 | 85 | 99 |
+| | floor_count | 29 | 33 | 38 | 44 | 52 | 60 | 68 | 81 |
+| | span_up | 1162 | 1162 | 1162 | 1161 | 1158 | 1156 | 1154 | 1148 |
+| | span_down | 610 | 616 | 621 | 617 | 632 | 636 | 630 | 646 |
+| 1 typical | top_count | 44 | 51 | 58 | 67 | 76 | 87 | 99 | 112 |
+| | floor_count | 37 | 42 | 48 | 54 | 63 | 72 | 80 | 93 |
+| | span_up | 1201 | 1200 | 1198 | 1197 | 1194 | 1190 | 1187 | 1178 |
+| | span_down | 636 | 641 | 645 | 642 | 653 | 658 | 652 | 668 |
+| 2 fast | top_count | 56 | 63 | 72 | 81 | 91 | 102 | 114 | 126 |
+| | floor_count | 47 | 54 | 61 | 68 | 78 | 87 | 96 | 109 |
+| | span_up | 1175 | 1174 | 1174 | 1172 | 1170 | 1169 | 1167 | 1163 |
+| | span_down | 667 | 671 | 674 | 672 | 681 | 685 | 680 | 696 |
+
+Every N is served at both counts the sweep's gate can catch, at all seven case files.
+
+## Why the window ends are counts and not ratios
+
+The first form tried wrote one ratio a side, the band's window end over f(vpre) less one count and less the drift
+to the other end of the same process, and accepted `count x reach_up >= 6N`. With these case files it can't serve
+N = 16 at ss_hot. Band 7 counted at ss_cold (787 MHz at vpre 0.969 V, count 94) keeps only 834 MHz at the window
+top after drifting to ss_hot, a reach of 1.048. At ss_hot itself band 7 counts 89 to 90, and 90 x 1.048 = 94.3
+falls short of 96, although its top there (834 MHz, count 100) holds 800 MHz. Nor can any ratio serve the point
+of review D14 (ss, -40 C, 1.71 V): band 7 counts 85 there (710 MHz at vpre 0.861 V) and needs a ratio of 1.129,
+while band 7 at ss_hot spans only 1.118 from its own vpre. The tuning curves turn with temperature (review D10), so
+f(vpre) moves about 6% between the ends of ss while the window top stays near 834 to 903 MHz. A ratio scaled from
+f(vpre) follows that move and the window end in counts does not.
+
+## Pump codes
+
+The codes are taken by class from its own corner. A pair that serves at the corner takes the code that holds every
+case file of the class where it serves inside 2.4 to 4.2 MHz and 45 deg, else the corner alone inside those, else
+inside 2 to 5 MHz. A pair that serves only at a drift end takes the code that holds those ends. Every pair that
+was stored at tt, ss_hot or ff_cold before keeps its code. The pairs that the wider rule adds and that are not
+stored take their own codes, and over every serving pair the model gives 2.53 to 3.83 MHz and at least 50.1 deg at
+the three corners (open loop of the model, case files of d8e7abc).
+
+The drift ends are not judged by any row, and there the stored pairs run outside the corner's aim (open loop of the
+model on the drift-end case files):
+
+| Case file | Stored pair | Code before, now | fc (MHz) and margin (deg) before | now |
+|---|---|---|---|---|
+| ss_cold | N = 12, band 5 | 3, 5 | 5.30, 38.0 | 7.34, 23.3 |
+| ss_cold | N = 14, band 6 | 2, 5 | 4.15, 46.2 | 7.35, 23.2 |
+| tt_hot | N = 16, band 7 | 5, 2 | 3.66, 51.5 | 1.94, 56.1 |
+| ff_hot | N = 13, band 4 | 3, 2 | 2.14, 52.7 | 1.68, 50.5 |
+
+Each of these bands now also serves the same N at its class's corner without being stored there, so it takes the
+corner's own code. The other stored pairs keep their codes: ss_cold runs them at 4.6 to 7.3 MHz and 23 to 43 deg,
+and ff_hot at 1.6 to 1.9 MHz, as before. A code that holds both ends of ss or of ff inside 2 to 5 MHz does not
+exist for most pairs. Giving the drift ends a say in the choice (tried: the code that holds every case file where
+the pair serves, for every pair the corner does not store) moved the corners' unstored pairs to 4.42 MHz and 47.5
+deg at tt and 4.98 MHz and 46.2 deg at ff_cold, and left ss_cold at 23 deg, so it was not kept. The pump code
+calibration that the architecture plans (the gain measured from two preset levels) is the cure.
+
+## Runs
