@@ -205,6 +205,18 @@ def test_best_code_rejects_low_margin_and_reports_none():
     assert pump_table.best_code(corners) is None
 
 
+def test_balanced_code_holds_the_corner_and_is_nearest_at_the_worst_end_in_either_order():
+    corner = {code: result(1e6 * (code + 1)) for code in range(8)}
+    hot = {code: result(0.4e6 * (code + 1), margin=30.0) for code in range(8)}
+    # codes 1 to 3 hold the corner inside the aim (2.4 to 4.2 MHz only for 2 and 3); the hot end wants the highest
+    assert pump_table.balanced_code(corner, [corner, hot], pump_table.AIM) == 3
+    assert pump_table.balanced_code(corner, [hot, corner], pump_table.AIM) == 3
+    assert pump_table.balanced_code(corner, [corner, hot], pump_table.LIMITS) == 4
+    # alone, the corner takes the code nearest 3.2 MHz
+    assert pump_table.balanced_code(corner, [corner], pump_table.AIM) == 2
+    assert pump_table.balanced_code({code: None for code in range(8)}, [hot], pump_table.AIM) is None
+
+
 def test_read_table_refuses_a_hand_written_file(tmp_path):
     path = tmp_path / "pump_table.svh"
     path.write_text("// Pump code table, written by hand\nlocalparam int SPEED_BAND = 4;\n")

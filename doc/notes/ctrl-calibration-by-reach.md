@@ -72,29 +72,30 @@ f(vpre) follows that move and the window end in counts does not.
 
 ## Pump codes
 
-The codes are taken by class from its own corner. A pair that serves at the corner takes the code that holds every
-case file of the class where it serves inside 2.4 to 4.2 MHz and 45 deg, else the corner alone inside those, else
-inside 2 to 5 MHz. A pair that serves only at a drift end takes the code that holds those ends. Every pair that
-was stored at tt, ss_hot or ff_cold before keeps its code. The pairs that the wider rule adds and that are not
-stored take their own codes, and over every serving pair the model gives 2.53 to 3.83 MHz and at least 50.1 deg at
-the three corners (open loop of the model, case files of d8e7abc).
+The codes are taken by class from its own corner.
 
-The drift ends are not judged by any row, and there the stored pairs run outside the corner's aim (open loop of the
-model on the drift-end case files):
+- A pair that the corner stores takes the code that holds the corner inside 2.4 to 4.2 MHz and 45 deg, else
+  inside 2 to 5 MHz. Every pair stored at tt, ss_hot or ff_cold keeps the code it had.
+- A pair that serves at the corner without being stored there can be stored after drift (the logic bench's drift
+  case on ff stores N = 12 on band 2). Of the codes that hold the corner, it takes the one nearest 3.2 MHz at its
+  worst over every case file of the class where it serves.
+- A pair that serves only at drift ends takes the code that holds them, and any other pair the code nearest
+  3.2 MHz at the corner.
+
+Over every serving pair the model gives 2.53 to 3.89 MHz and at least 50.1 deg at the three corners (open loop of
+the model, case files of d8e7abc). The drift ends are not judged by any row, and there some stored pairs run
+outside the aim:
 
 | Case file | Stored pair | Code before, now | fc (MHz) and margin (deg) before | now |
 |---|---|---|---|---|
-| ss_cold | N = 12, band 5 | 3, 5 | 5.30, 38.0 | 7.34, 23.3 |
-| ss_cold | N = 14, band 6 | 2, 5 | 4.15, 46.2 | 7.35, 23.2 |
+| ss_cold | N = 12, band 5 | 3, 4 | 5.30, 38.0 | 6.37, 30.3 |
+| ss_cold | N = 14, band 6 | 2, 4 | 4.15, 46.2 | 6.38, 30.2 |
 | tt_hot | N = 16, band 7 | 5, 2 | 3.66, 51.5 | 1.94, 56.1 |
 | ff_hot | N = 13, band 4 | 3, 2 | 2.14, 52.7 | 1.68, 50.5 |
 
-Each of these bands now also serves the same N at its class's corner without being stored there, so it takes the
-corner's own code. The other stored pairs keep their codes: ss_cold runs them at 4.6 to 7.3 MHz and 23 to 43 deg,
-and ff_hot at 1.6 to 1.9 MHz, as before. A code that holds both ends of ss or of ff inside 2 to 5 MHz does not
-exist for most pairs. Giving the drift ends a say in the choice (tried: the code that holds every case file where
-the pair serves, for every pair the corner does not store) moved the corners' unstored pairs to 4.42 MHz and 47.5
-deg at tt and 4.98 MHz and 46.2 deg at ff_cold, and left ss_cold at 23 deg, so it was not kept. The pump code
-calibration that the architecture plans (the gain measured from two preset levels) is the cure.
+Each of these bands now also serves the same N at its class's corner, which bounds its code. The other stored
+pairs keep their codes, and ss_cold runs them at 4.6 to 7.3 MHz and 23 to 43 deg and ff_hot at 1.6 to 1.9 MHz, as
+before. For most pairs no code holds both ends of ss or of ff inside 2 to 5 MHz, so the gain measured by the
+calibration itself, which the architecture plans for that case, is the next step.
 
 ## Runs
