@@ -99,3 +99,74 @@ before. For most pairs no code holds both ends of ss or of ff inside 2 to 5 MHz,
 calibration itself, which the architecture plans for that case, is the next step.
 
 ## Runs
+
+Every run below is `signoff sim signoff/clockgen.toml BENCH --corner C` on the extracted ring of the last release
+and the schematic blocks, with the table generated from the case files of d8e7abc. The loop runs at tt and at ss,
+-40 C were made on commits 4198055 and f5cd416, whose table differs from the final one (d197129) only in the codes
+of pairs that no corner stores, so the bands and codes they ran are those of the final table. The other runs are
+of d197129 and a72d1d5.
+
+Loop bench (split form):
+
+| Row | tt | ss_hot | ff_cold | ss_hot at -40 C |
+|---|---|---|---|---|
+| band, pump code for N = 16 | 6, 3 | 7, 5 | 5, 2 | 7, 5 |
+| lock_start (ps) | 3772 | 4014 | 3402 | 4364 |
+| lock_typical, lock_every_corner (ps) | 6.48 | 9.49 | 4.08 | 9.75 |
+| static_phase_error (ps) | 4.01 | 4.46 | 2.17 | 4.79 |
+| model_agreement (%) | 10.24 | 7.37 | 10.1 | 19.13 |
+| lock_worst_band (ps) | 7.67 | 9.49 | 0.62 | 9.75 |
+
+At ss, -40 C and 1.71 V (vpre 0.861 V) the bands run 234, 272, 317, 370, 433, 509, 600 and 710 MHz at vpre. Band 4
+counts 51, so the class is slow, and band 7 counts 85: 85 x 1.148 = 97.6 covers 96, and its window top holds 96 in
+the slow class (`top_count` 99). Calibration stores band 7 for N = 16, where it stopped before with "no band serves
+N = 16 at vpre 0.861 V". The band locks at 1.08 V on a Kvco of 408 MHz/V, and model_agreement, 19.13% against 20,
+is the closest row there.
+
+Tuning bench:
+
+| Row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| range_low (MHz) | 258.8 | 225.8 | 286.9 |
+| range_high (MHz) | 1035 | 833.5 | 1204 |
+| band_overlap (%) | 32.6 | 12.88 | 52.17 |
+| reach_targets | 0 | 0 | 0 |
+| reach_margin (%), worst | 2.33 | 3.60 | 0.03 |
+| supply_pushing (%), missed and pending as before | 3.3 | 4.05 | 3.85 |
+| divider_rate | 0 | 0 | 0 |
+
+reach_margin, -3.7, -1.1 and -5.9% before with a 10% window, is met at every corner, because no band is accepted
+for a target that its window end can't hold after drift. The ring is the same. At ff_cold band 6 serves 800 MHz
+from 925.9 MHz at vpre, and its floor after the drift to 105 C and 1.71 V reads 799.8 MHz on the ring, against the
+786 MHz of the ff_hot case file: the one count to spare holds it by 0.03%.
+
+Model bench:
+
+| Row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| relock (us) | 0.58 | 0.72 | 0.56 |
+| cold_start (us) | 11.1 | 11.3 | 11.12 |
+| phase_margin (deg), every N and serving band | 51.28 | 46.57 | 51.08 |
+| loop_bandwidth (MHz) | 2.867 to 3.702 | 2.541 to 4.085 | 2.947 to 3.862 |
+| table_count | 1 | 0 | 1 |
+| serving pairs judged | 15 | 13 | 12 |
+
+The logic bench ran its twelve scenarios with 0 failures and the one listed miss (drift on ff, the relock to
+N = 12 on band 2 in 2.26 us against 2). Under the new rule the failing calibration scales the oscillator to 0.78
+(0.84 before), the steady error holds N = 16 on bands 6 and 7, and the timeout case locks at N = 11, slows the ring
+by 20% over 10 us and asks for N = 10 on band 3. The reset bench gave 0 unknown bits of 2730, and the sweep count
+bench at tt 5 edges with no count error. The unit tests (353) and `make rtl-check` (Yosys read_slang, no latch,
+Icarus) pass.
+
+CPU-minutes (user and system, children included, load 1 to 7 on the 8-core machine). The figures before are from
+the note on bench CPU time against the CI budget, taken at a load of 4 to 25, so most of the drop is load.
+
+| Bench | tt | ss_hot | ff_cold | Before (tt, ss_hot, ff_cold) |
+|---|---|---|---|---|
+| loop | 4.27 | 2.75 | 4.99 | 6.3, 4.3, 8.2 |
+| loop at ss_hot, -40 C | | 3.07 | | failed in the band choice |
+| tuning | 5.49 | 3.99 | 3.31 | 15.9, 11.9, 14.7 (old divider decks) |
+| model | 4.49 | 4.70 | 6.02 | 9.5, 11.3, 10.0 |
+| logic (no corner) | 3.89 | | | 4.4 |
+| reset (no corner) | 0.02 | | | 0.0 |
+| sweepcount | 1.39 | | | 3.6 |
