@@ -108,14 +108,14 @@ of d197129 and a72d1d5.
 
 Loop bench (split form):
 
-| Row | tt | ss_hot | ff_cold | ss_hot at -40 C |
-|---|---|---|---|---|
-| band, pump code for N = 16 | 6, 3 | 7, 5 | 5, 2 | 7, 5 |
-| lock_start (ps) | 3772 | 4014 | 3402 | 4364 |
-| lock_typical, lock_every_corner (ps) | 6.48 | 9.49 | 4.08 | 9.75 |
-| static_phase_error (ps) | 4.01 | 4.46 | 2.17 | 4.79 |
-| model_agreement (%) | 10.24 | 7.37 | 10.1 | 19.13 |
-| lock_worst_band (ps) | 7.67 | 9.49 | 0.62 | 9.75 |
+| Row | tt | ss_hot | ff_cold | ss_hot at -40 C | ff_cold at 105 C, 1.71 V |
+|---|---|---|---|---|---|
+| band, pump code for N = 16 | 6, 3 | 7, 5 | 5, 2 | 7, 5 | 5, 2 |
+| lock_start (ps) | 3772 | 4014 | 3402 | 4364 | 3677 |
+| lock_typical, lock_every_corner (ps) | 6.48 | 9.49 | 4.08 | 9.75 | 12.87 |
+| static_phase_error (ps) | 4.01 | 4.46 | 2.17 | 4.79 | 10.94 |
+| model_agreement (%) | 10.24 | 7.37 | 10.1 | 19.13 | 6.15 |
+| lock_worst_band (ps) | 7.67 | 9.49 | 0.62 | 9.75 | 31.28 |
 
 At ss, -40 C and 1.71 V (vpre 0.861 V) the bands run 234, 272, 317, 370, 433, 509, 600 and 710 MHz at vpre. Band 4
 counts 51, so the class is slow, and band 7 counts 85: 85 x 1.148 = 97.6 covers 96, and its window top holds 96 in
@@ -165,6 +165,7 @@ the note on bench CPU time against the CI budget, taken at a load of 4 to 25, so
 |---|---|---|---|---|
 | loop | 4.27 | 2.75 | 4.99 | 6.3, 4.3, 8.2 |
 | loop at ss_hot, -40 C | | 3.07 | | failed in the band choice |
+| loop at ff_cold, 105 C, 1.71 V | | | 3.81 | |
 | tuning | 5.49 | 3.99 | 3.31 | 15.9, 11.9, 14.7 (old divider decks) |
 | model | 4.49 | 4.70 | 6.02 | 9.5, 11.3, 10.0 |
 | logic (no corner) | 3.89 | | | 4.4 |
