@@ -103,8 +103,8 @@ calibration itself, which the architecture plans for that case, is the next step
 Every run below is `signoff sim signoff/clockgen.toml BENCH --corner C` on the extracted ring of the last release
 and the schematic blocks, with the table generated from the case files of d8e7abc. The loop runs at tt and at ss,
 -40 C were made on commits 4198055 and f5cd416, whose table differs from the final one (d197129) only in the codes
-of pairs that no corner stores, so the bands and codes they ran are those of the final table. The other runs are
-of d197129 and a72d1d5.
+of pairs that no corner stores, so the bands and codes they ran are those of the final table. The other runs are of
+d197129 and the commits after it, which change tests and documents only.
 
 Loop bench (split form):
 
