@@ -123,6 +123,19 @@ the slow class (`top_count` 99). Calibration stores band 7 for N = 16, where it 
 N = 16 at vpre 0.861 V". The band locks at 1.08 V on a Kvco of 408 MHz/V, and model_agreement, 19.13% against 20,
 is the closest row there.
 
+The ten-cycle bench at ss, -40 C and 1.71 V now runs too (it stopped in the band choice before). It stores band 7
+for N = 16 at code 5 (slow class), locks at 1.018 V on a Kvco of 434 MHz/V, and gives cycle_count 0,
+cycle_correction 8.75 mV, ref_spur -59.0 dBc, power 6.46 mW and filter_margin 46.9 deg, all met, and
+model_step_agreement 32.2% against 20, missed. Two things stand out there:
+
+- Code 5 was chosen for ss_hot, where band 7 locks on 191 MHz/V. On 434 MHz/V the bench's own filter figures give
+  5.9 MHz and 35 deg at code 5, against 3.2 MHz and 52.7 deg at code 2. The speed class follows the process and not
+  the temperature, so one code by class can't serve both, and the gain measured by the calibration itself, which
+  the architecture plans for that case, is needed here.
+- The model that the bench fits takes its oscillator from points 0.2 V apart, 562 MHz/V between 0.85 and 1.05 V,
+  where the ring bends to 434 MHz/V at the lock voltage. The model then settles faster than the transistors after
+  the step (11 ps against 101 ps two cycles on), which is the 32.2%.
+
 Tuning bench:
 
 | Row | tt | ss_hot | ff_cold |
@@ -166,6 +179,7 @@ the note on bench CPU time against the CI budget, taken at a load of 4 to 25, so
 | loop | 4.27 | 2.75 | 4.99 | 6.3, 4.3, 8.2 |
 | loop at ss_hot, -40 C | | 3.07 | | failed in the band choice |
 | loop at ff_cold, 105 C, 1.71 V | | | 3.81 | |
+| cycles at ss_hot, -40 C | | 5.66 | | failed in the band choice |
 | tuning | 5.49 | 3.99 | 3.31 | 15.9, 11.9, 14.7 (old divider decks) |
 | model | 4.49 | 4.70 | 6.02 | 9.5, 11.3, 10.0 |
 | logic (no corner) | 3.89 | | | 4.4 |
