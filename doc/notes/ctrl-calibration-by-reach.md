@@ -64,9 +64,10 @@ The first form tried wrote one ratio a side, the band's window end over f(vpre) 
 to the other end of the same process, and accepted `count x reach_up >= 6N`. With these case files it can't serve
 N = 16 at ss_hot. Band 7 counted at ss_cold (787 MHz at vpre 0.969 V, count 94) keeps only 834 MHz at the window
 top after drifting to ss_hot, a reach of 1.048. At ss_hot itself band 7 counts 89 to 90, and 90 x 1.048 = 94.3
-falls short of 96, although its top there (834 MHz, count 100) holds 800 MHz. Nor can any ratio serve the point
-of review D14 (ss, -40 C, 1.71 V): band 7 counts 85 there (710 MHz at vpre 0.861 V) and needs a ratio of 1.129,
-while band 7 at ss_hot spans only 1.118 from its own vpre. The tuning curves turn with temperature (review D10), so
+falls short of 96, although its top there (834 MHz, count 100) holds 800 MHz. Nor can a ratio that band 7 bears at
+ss_hot serve the point of review D14 (ss, -40 C, 1.71 V): band 7 counts 85 there (710 MHz at vpre 0.861 V) and
+needs 1.129, while at ss_hot it spans only 1.118 from its own vpre. The span test passes it only because the span
+is the widest of the class (1.148, from ss_cold), and the window top in counts (99) is what holds the reach. The tuning curves turn with temperature (review D10), so
 f(vpre) moves about 6% between the ends of ss while the window top stays near 834 to 903 MHz. A ratio scaled from
 f(vpre) follows that move and the window end in counts does not.
 
