@@ -124,6 +124,18 @@ the slow class (`top_count` 99). Calibration stores band 7 for N = 16, where it 
 N = 16 at vpre 0.861 V". The band locks at 1.08 V on a Kvco of 408 MHz/V, and model_agreement, 19.13% against 20,
 is the closest row there.
 
+Ten-cycle bench (every block on transistors), where the band and code for N = 16 are those of before at the
+three corners:
+
+| Row | tt | ss_hot | ff_cold | ss_hot at -40 C |
+|---|---|---|---|---|
+| cycle_count | 0 | 0 | 0 | 0 |
+| cycle_correction (mV) | 7.76 | 16.74 | 4.40 | 8.75 |
+| ref_spur (dBc) | -58.2 | -55.6 | -56.6 | -59.0 |
+| power (mW) | 8.45 | 7.68 | 9.17 | 6.46 |
+| filter_margin (deg) | 47.5 | 48.5 | 50.0 | 46.9 |
+| model_step_agreement (%) | 11.6 | 18.2 | 13.2 | **32.2** |
+
 The ten-cycle bench at ss, -40 C and 1.71 V now runs too (it stopped in the band choice before). It stores band 7
 for N = 16 at code 5 (slow class), locks at 1.018 V on a Kvco of 434 MHz/V, and gives cycle_count 0,
 cycle_correction 8.75 mV, ref_spur -59.0 dBc, power 6.46 mW and filter_margin 46.9 deg, all met, and
@@ -180,6 +192,7 @@ the note on bench CPU time against the CI budget, taken at a load of 4 to 25, so
 | loop | 4.27 | 2.75 | 4.99 | 6.3, 4.3, 8.2 |
 | loop at ss_hot, -40 C | | 3.07 | | failed in the band choice |
 | loop at ff_cold, 105 C, 1.71 V | | | 3.81 | |
+| cycles | 5.21 | 6.09 | 8.93 | 15.1, 15.2, 17.6 |
 | cycles at ss_hot, -40 C | | 5.66 | | failed in the band choice |
 | tuning | 5.49 | 3.99 | 3.31 | 15.9, 11.9, 14.7 (old divider decks) |
 | model | 4.49 | 4.70 | 6.02 | 9.5, 11.3, 10.0 |
