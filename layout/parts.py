@@ -66,6 +66,22 @@ class Canvas:
                 side = max(size + 2 * enclosure, MIN_PAD[metal])
                 self.rect(metal, x, y, side, side)
 
+    def array(self, kind, box):
+        """As many cuts as fit in box (the cut area), with both metals over the box and their enclosures.
+        Returns the number of cuts."""
+        lower, upper, size, enclosure = VIA_PADS[kind]
+        space = {"via1": 0.17, "via2": 0.2, "via3": 0.2}[kind]
+        columns = max(1, math.floor((box.width() - size) / (size + space)) + 1)
+        rows = max(1, math.floor((box.height() - size) / (size + space)) + 1)
+        x0 = box.center().x - (columns - 1) * (size + space) / 2
+        y0 = box.center().y - (rows - 1) * (size + space) / 2
+        for i in range(columns):
+            for j in range(rows):
+                self.rect(kind, x0 + i * (size + space), y0 + j * (size + space), size, size)
+        for metal in (lower, upper):
+            self.box(metal, box.left - enclosure, box.bottom - enclosure, box.right + enclosure, box.top + enclosure)
+        return columns * rows
+
     def stack(self, x, y, lower, upper):
         """Vias from metal lower up to metal upper at one point."""
         order = ["met1", "met2", "met3", "met4"]
@@ -86,7 +102,7 @@ def contact_column(canvas, x, bottom, top):
     """licon, li, mcon and met1 down a strip between bottom and top (edges of the diffusion or tap)."""
     count = max(1, math.floor((top - bottom - 0.12 - LICON) / LICON_PITCH) + 1)
     span = (count - 1) * LICON_PITCH
-    first = (bottom + top) / 2 - span / 2
+    first = snap((bottom + top) / 2 - span / 2)
     ys = [first + index * LICON_PITCH for index in range(count)]
     for y in ys:
         canvas.rect("licon", x, y, LICON, LICON)
@@ -97,9 +113,10 @@ def contact_column(canvas, x, bottom, top):
 
 
 # TRANSISTORS
-def mos(layout, name, kind, width, length, fingers=1, lvt=False):
+def mos(layout, name, kind, width, length, fingers=1, lvt=False, strap=False):
     """Fingers side by side. Sources run down to a met1 bus below the diffusion, drains over the gate bar to a
-    met1 bus above it, and the gate bar is contacted at its left end. Pins: g, d, s (met1 boxes)."""
+    met1 bus above it, and the gate bar is contacted at its left end. Pins: g, d, s (met1 boxes). A strapped
+    gate bar is contacted between the drain strips as well and joined by a met2 strap (pin strap)."""
     canvas = Canvas(layout, name)
     finger = snap(width / fingers)
     if abs(finger * fingers - width) > 1e-6:
@@ -117,7 +134,7 @@ def mos(layout, name, kind, width, length, fingers=1, lvt=False):
         left = SD + index * pitch
         canvas.box("poly", left, -0.13, left + length, bar_low)
     # a long bar is contacted at both ends
-    both_ends = fingers >= 18
+    both_ends = fingers >= 18 and not strap
     canvas.box("poly", -0.6, bar_low, right + 0.6 if both_ends else right - SD, bar_high)
     for pin, gate_x in (("g", -0.435), ("g2", right + 0.435))[:2 if both_ends else 1]:
         gate_y = (bar_low + bar_high) / 2
@@ -126,6 +143,21 @@ def mos(layout, name, kind, width, length, fingers=1, lvt=False):
         canvas.rect("li", gate_x, gate_y, 0.33, 0.33)
         canvas.rect("mcon", gate_x, gate_y, LICON, LICON)
         canvas.pins[pin] = ("met1", canvas.rect("met1", gate_x, gate_y, 0.33, 0.33))
+
+    # gate strap
+    # The bar is contacted over every second source column, between the drain strips that cross it.
+    if strap:
+        gate_y = (bar_low + bar_high) / 2
+        columns = [index * pitch + SD / 2 for index in range(2, fingers, 2)]
+        canvas.box("npc", -0.62, gate_y - 0.185, max(columns + [-0.25]) + 0.185, gate_y + 0.185)
+        for x in [-0.435] + columns:
+            if x > 0:
+                canvas.rect("licon", x, gate_y, LICON, LICON)
+                canvas.rect("li", x, gate_y, 0.33, 0.19)
+                canvas.rect("mcon", x, gate_y, LICON, LICON)
+                canvas.rect("met1", x, gate_y, 0.33, 0.33)
+            canvas.rect("via1", x, gate_y, 0.15, 0.15)
+        canvas.pins["strap"] = ("met2", canvas.box("met2", -0.6, gate_y - 0.15, max(columns + [-0.435]) + 0.16, gate_y + 0.15))
 
     # sources down, drains up
     source_bus, drain_bus = (-0.55, -0.25), (finger + 0.7, finger + 1.0)
@@ -153,7 +185,7 @@ def tap_strip(canvas, kind, left, bottom, right, top):
     if right - left >= top - bottom:
         y = (bottom + top) / 2
         count = max(1, math.floor((right - left - 0.24 - LICON) / LICON_PITCH) + 1)
-        first = (left + right) / 2 - (count - 1) * LICON_PITCH / 2
+        first = snap((left + right) / 2 - (count - 1) * LICON_PITCH / 2)
         for index in range(count):
             canvas.rect("licon", first + index * LICON_PITCH, y, LICON, LICON)
             canvas.rect("mcon", first + index * LICON_PITCH, y, LICON, LICON)
@@ -161,7 +193,7 @@ def tap_strip(canvas, kind, left, bottom, right, top):
         return canvas.box("met1", left, y - 0.145, right, y + 0.145)
     x = (left + right) / 2
     count = max(1, math.floor((top - bottom - 0.24 - LICON) / LICON_PITCH) + 1)
-    first = (bottom + top) / 2 - (count - 1) * LICON_PITCH / 2
+    first = snap((bottom + top) / 2 - (count - 1) * LICON_PITCH / 2)
     for index in range(count):
         canvas.rect("licon", x, first + index * LICON_PITCH, LICON, LICON)
         canvas.rect("mcon", x, first + index * LICON_PITCH, LICON, LICON)
@@ -193,8 +225,10 @@ def res_high_po(layout, name, width, length):
 
 
 # MIM CAPACITOR
-def mim(layout, name, width, length, bottom_side="right"):
-    """cap_mim_m3_1: capm over a met3 plate that reaches out on one side for via2. Pins top (met4), bottom (met3)."""
+def mim(layout, name, width, length, bottom_side="right", edge=False):
+    """cap_mim_m3_1: capm over a met3 plate that reaches out on one side for via2. Pins top (met4), bottom (met3).
+    An edge-contacted capacitor has its top plate's met4 only over a pair of via3 near the middle of its lower
+    edge, because Magic counts met4 over the capm as wiring to the bottom plate (about 3 fF on a 6 um unit)."""
     canvas = Canvas(layout, name)
     canvas.box("capm", 0, 0, width, length)
     reach = 0.14 + 0.1 + 0.5
@@ -204,6 +238,12 @@ def mim(layout, name, width, length, bottom_side="right"):
     else:
         plate = canvas.box("met3", -reach, -0.14, width + 0.14, length + 0.14)
         canvas.pins["bottom"] = ("met3", db.DBox(-reach, -0.14, -0.24, length + 0.14))
+    if edge:
+        for x in (width / 2 - 0.2, width / 2 + 0.2):
+            canvas.rect("via3", x, 0.52, 0.2, 0.2)
+        canvas.pins["top"] = ("met4", canvas.box("met4", width / 2 - 0.45, 0.27, width / 2 + 0.45, 0.77))
+        canvas.size = (plate.left, plate.bottom, plate.right, plate.top)
+        return canvas
     inner = 0.42
     count_x = max(1, math.floor((width - 2 * inner - 0.2) / 0.4) + 1)
     count_y = max(1, math.floor((length - 2 * inner - 0.2) / 0.4) + 1)

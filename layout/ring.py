@@ -10,23 +10,29 @@ from parts import Canvas, mim, mos, res_high_po, tap_strip  # noqa: E402
 
 # SIZES
 # Kind, width, length, finger count and lvt of every device, as in the ring's schematic, which gives each
-# size its reason. Fingers are a layout choice where the schematic gives none; a device split in two
-# halves is drawn as two parallel devices.
+# size its reason. Fingers are a layout choice where the schematic gives none. Every placement below is
+# computed from these tables, so a new size or device needs only its row here and its wiring.
 P, N = "p", "n"
 STAGE = {
-    "ps": (P, 108, 0.15, 18, False), "psl": (P, 27, 0.15, 5, False),  # psl: each half of 54
-    "pm": (P, 18, 0.35, 3, True), "lp": (P, 9, 0.35, 2, True), "hp": (P, 0.84, 0.15, 1, False),
-    "ns": (N, 54, 0.15, 9, False), "nsl": (N, 13.5, 0.15, 3, False),  # nsl: each half of 27
-    "nm": (N, 9, 0.15, 2, True), "ln": (N, 4.5, 0.15, 1, True), "hn": (N, 0.42, 0.15, 1, False),
+    "ps": (P, 108, 0.15, 24, False), "psl": (P, 54, 0.15, 12, False),
+    "pm": (P, 18, 0.35, 4, True), "lp": (P, 9, 0.35, 2, True), "hp": (P, 0.84, 0.15, 1, False),
+    "ns": (N, 54, 0.15, 24, False), "nsl": (N, 27, 0.15, 12, False),
+    "nm": (N, 9, 0.15, 4, True), "ln": (N, 4.5, 0.15, 2, True), "hn": (N, 0.42, 0.15, 1, False),
 }
 TUNE = {
-    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False), "fix": (P, 172, 1, 43, False),
+    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False),
     "pt1": (P, 15, 1, 3, False), "pt2": (P, 15, 1, 3, False),
-    "tdio": (P, 56, 0.5, 28, False), "tune": (P, 480, 0.5, 240, False),  # tune: each half of 960
     "ndio": (N, 2, 1, 1, False), "nsink": (N, 18, 1, 9, False), "nmin": (N, 8, 1, 4, False),
     "lim": (N, 22, 1, 11, False), "vin": (N, 18, 0.5, 4, True),
     "vip": (P, 16, 0.5, 4, True), "vir": (P, 16, 0.5, 4, True),
 }
+# Mirror rows, bottom first: size of one row, row count, gate and drain nets. The tuning mirror's 480
+# fingers are split in rows of 60, so that each row's drain and gate straps stay short.
+MIRROR = [
+    ("fix", (P, 172, 1, 43, False), 1, "ib_ring", "rail"),
+    ("tune", (P, 120, 0.5, 60, False), 8, "td", "rail"),
+    ("tdio", (P, 56, 0.5, 28, False), 1, "td", "td"),
+]
 START = {"ibp": (P, 0.84, 0.15, 1, False), "irp": (P, 1.68, 0.15, 1, False),
          "ibn": (N, 0.42, 0.15, 1, False), "irn": (N, 0.84, 0.15, 1, False)}
 DECODER_P = (P, 0.84, 0.15, 1, False)
@@ -34,12 +40,37 @@ DECODER_P3 = (P, 1.26, 0.15, 1, False)      # three in series
 DECODER_N = (N, 0.42, 0.15, 1, False)
 RESISTORS = {"rdegp": 24, "rdegn": 16.8, "ren": 59}  # res_high_po, 1 um wide, length in um
 CAPS = {"crail": 16, "cen": 5}                      # cap_mim_m3_1, square side in um
-# Bank units: MIM side and switch width (um), unit 1 first.
+# Bank units: MIM side and switch width (um), unit 1 first. Each switch is drawn as two fingers.
 BANK = [(5.82, 4.23), (5.42, 3.68), (5.06, 3.2), (4.72, 2.78), (4.4, 2.42), (4.1, 2.1), (3.82, 1.83)]
+
+# CURRENTS
+# DC currents at ss_hot, band 7, vtune at the top of the window (1.25 V), from the osc deck of commit 6658399
+# with the ring's supplies and the mirror's drains probed (doc/notes/layout-ring-compact-core.md). A
+# stage's share is a quarter of the rail current.
+CURRENT = {"tune": 2.47e-3, "fix": 0.32e-3, "rail": 2.78e-3, "vdd": 3.05e-3, "vss": 3.04e-3, "td": 0.27e-3}
+CURRENT["stage"] = CURRENT["rail"] / 4
+CURRENT["row"] = CURRENT["tune"] / MIRROR[1][2]
+
+# METALS
+# Sheet resistance at ss_hot: the kit's res_high corner (rm1 0.139, rm3 0.0533 ohm/sq at 30 C) raised by
+# its tc1 (3.18e-3 and 3.42e-3 per K) to 105 C. Cut resistance likewise (rcvia 11.85, rcvia2 and rcvia3
+# 6.62 ohm). The current limits are the kit's DCCURRENTDENSITY AVERAGE of each layer (sky130_fd_sc_hd
+# technology LEF, Iavg_max at Tj = 90 C), and a wire may carry half of it, for the 105 C corner.
+SHEET = {"met1": 0.172, "met2": 0.172, "met3": 0.067, "met4": 0.067}
+LIMIT = {"met1": 2.8e-3, "met2": 2.8e-3, "met3": 6.8e-3, "met4": 6.8e-3}   # A per um of width
+CUT = {"via1": (12.8, 0.29e-3), "via2": (7.8, 0.48e-3), "via3": (7.8, 0.48e-3)}  # ohm, A per cut
+DROP = 0.010
+WIRES = []
 
 TRACK = 0.5                                         # channel track pitch
 WIRE = 0.3                                          # channel track width
+NODE = 0.2                                          # ring node track width
 GAP = 0.4                                           # between devices in a row
+TUNING_OFFSET = 0.0                                 # nfet row of the V-to-I against its pfet row
+
+
+def centre(box):
+    return (box.left + box.right) / 2, (box.bottom + box.top) / 2
 
 
 def drop(canvas, x, y_from, y_to, width=0.2):
@@ -49,8 +80,41 @@ def drop(canvas, x, y_from, y_to, width=0.2):
     canvas.wire("met2", [(x, y_from), (x, y_to)], width)
 
 
-def centre(box):
-    return (box.left + box.right) / 2, (box.bottom + box.top) / 2
+# SUPPLY WIRES
+def supply(canvas, name, metal, points, width, current, share=1.0, draw=True):
+    """A supply or tuning wire with its DC current. The drop is worked from the sheet resistance over the
+    whole path; share < 1 is for a wire that collects its current evenly along its length (a tie or strap fed
+    from one end), whose drop is half that of the full current at the far end."""
+    length = sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))
+    drop_v = current * share * SHEET[metal] * length / width
+    limit = LIMIT[metal] * width / 2
+    if drop_v >= DROP or current > limit:
+        raise ValueError(f"{name}: {current * 1e3:.2f} mA on {width} um of {metal} over {length:.1f} um drops "
+                         f"{drop_v * 1e3:.1f} mV, limit {limit * 1e3:.2f} mA")
+    # flush at both ends of the path, squared at its corners
+    last = len(points) - 2 if draw else -1
+    for index, ((x1, y1), (x2, y2)) in enumerate(zip(points, points[1:] if draw else [])):
+        grow_start = 0.0 if index == 0 else width / 2
+        grow_end = 0.0 if index == last else width / 2
+        if abs(x1 - x2) < 1e-6:
+            low, high = (y1 - grow_start, y2 + grow_end) if y2 >= y1 else (y2 - grow_end, y1 + grow_start)
+            canvas.box(metal, x1 - width / 2, low, x1 + width / 2, high)
+        else:
+            low, high = (x1 - grow_start, x2 + grow_end) if x2 >= x1 else (x2 - grow_end, x1 + grow_start)
+            canvas.box(metal, low, y1 - width / 2, high, y1 + width / 2)
+    WIRES.append((name, metal, width, length, current, drop_v, limit))
+    return drop_v
+
+
+def cuts(canvas, name, kind, box, current):
+    """A via array carrying a DC current, checked as a supply wire."""
+    count = canvas.array(kind, box)
+    resistance, limit = CUT[kind]
+    drop_v = current * resistance / count
+    if drop_v >= DROP or current > limit * count / 2:
+        raise ValueError(f"{name}: {count} {kind} cuts for {current * 1e3:.2f} mA drop {drop_v * 1e3:.1f} mV")
+    WIRES.append((name, kind, count, 0.0, current, drop_v, limit * count / 2))
+    return drop_v
 
 
 # DEVICE ROWS
@@ -60,25 +124,27 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
     lists of (instance, (kind, width, length, fingers, lvt)); wiring gives each instance's d, g and s nets.
     A terminal on its row's supply goes to the row's tie, every other one drops on met2 to its track."""
     canvas = Canvas(layout, name)
-    cells = {}
+    made, cells = {}, {}
     for instance, size in n_row + p_row:
-        if size not in cells:
-            kind, width, length, fingers, lvt = size
-            cells[size] = mos(layout, f"{name}_{kind}{len(cells)}", kind, width, length, fingers, lvt)
+        kind, width, length, fingers, lvt = size
+        strap = fingers >= 6 and wiring[instance]["s"] == (n_supply if kind == "n" else p_supply)
+        if (size, strap) not in made:
+            made[(size, strap)] = mos(layout, f"{name}_{kind}{len(made)}", kind, width, length, fingers, lvt, strap)
+        cells[instance] = made[(size, strap)]
 
     places = {}
     if stagger is not None:
         # one pitch for both rows, the pfets shifted so that their drops fall between those of the nfets
-        width = max(cells[size].size[2] for _, size in n_row + p_row)
+        width = max(cells[instance].size[2] for instance, _ in n_row + p_row)
         pitch = 0.6 + width + GAP + 0.6 + 1.2
         for row, shift in ((n_row, 0.0), (p_row, stagger)):
             for index, (instance, size) in enumerate(row):
                 places[instance] = 0.6 + index * pitch + shift
-        right = max(places[instance] + cells[size].size[2] for instance, size in n_row + p_row) + 0.6
+        right = max(places[instance] + cells[instance].size[2] for instance, size in n_row + p_row) + 0.6
     elif aligned:
         x = 0.0
         for (n_name, n_size), (p_name, p_size) in zip(n_row, p_row):
-            width = max(cells[n_size].size[2], cells[p_size].size[2])
+            width = max(cells[n_name].size[2], cells[p_name].size[2])
             places[n_name] = places[p_name] = x + 0.6
             x += 0.6 + width + GAP + 0.6
         right = x - GAP
@@ -88,10 +154,10 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
             x = start
             for instance, size in row:
                 places[instance] = x + 0.6
-                x += 0.6 + cells[size].size[2] + GAP + 0.6
+                x += 0.6 + cells[instance].size[2] + GAP + 0.6
             right = max(right, x - GAP)
-    n_top = max([cells[size].size[3] for _, size in n_row] or [0])
-    p_depth = max([cells[size].size[3] for _, size in p_row] or [0])
+    n_top = max([cells[instance].size[3] for instance, _ in n_row] or [0])
+    p_depth = max([cells[instance].size[3] for instance, _ in p_row] or [0])
 
     channel_low = n_top + 0.35
     tracks = {net: channel_low + TRACK / 2 + index * TRACK for index, net in enumerate(nets)}
@@ -100,9 +166,9 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
 
     devices = {}
     for instance, size in n_row:
-        devices[instance] = canvas.place(cells[size], places[instance], 0)
+        devices[instance] = canvas.place(cells[instance], places[instance], 0)
     for instance, size in p_row:
-        devices[instance] = canvas.place(cells[size], places[instance], p_base, mirror=True)
+        devices[instance] = canvas.place(cells[instance], places[instance], p_base, mirror=True)
 
     # substrate and well ties
     ties = {}
@@ -119,12 +185,12 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
     runs = []
     for instance, pins in wiring.items():
         row = "n" if instance in dict(n_row) else "p"
-        supply = n_supply if row == "n" else p_supply
+        row_supply = n_supply if row == "n" else p_supply
         if "g2" in devices[instance]:
             pins = {**pins, "g2": pins["g"]}
         for pin, net in pins.items():
             box = devices[instance][pin][1]
-            if pin == "s" and net == supply:
+            if pin == "s" and net == row_supply:
                 if row == "n":
                     canvas.box("met1", box.left, ties["n"].top - 0.05, box.right, box.bottom + 0.05)
                 else:
@@ -136,11 +202,20 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
                 x, y = box.left + 0.13, (box.bottom + box.top) / 2
             else:
                 x, y = box.right - 0.13, (box.bottom + box.top) / 2
-            end = centre(ties[row])[1] if net == supply else tracks[net]
+            end = centre(ties[row])[1] if net == row_supply else tracks[net]
             drop(canvas, x, y, end)
             runs.append((x, min(y, end), max(y, end), net))
 
-    # met2 drops of different nets must not meet (lines 0.2 wide, pads 0.32, spacing 0.14)
+    check_drops(name, runs)
+
+    canvas.tracks = tracks
+    canvas.devices = devices
+    canvas.size = (-0.8, -1.7 if n_row else channel_low - 0.5, right + 0.8, p_base + 1.9 if p_row else channel_high + 0.5)
+    return canvas
+
+
+def check_drops(name, runs):
+    """met2 drops of different nets must not meet (lines 0.2 wide, pads 0.32, spacing 0.14)."""
     for index, (x1, low1, high1, net1) in enumerate(runs):
         for x2, low2, high2, net2 in runs[index + 1:]:
             if net1 == net2:
@@ -153,141 +228,299 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
             if lines or pads or corners:
                 raise ValueError(f"{name}: drops of {net1} and {net2} meet near x = {x1:.3f}")
 
-    canvas.tracks = tracks
-    canvas.devices = devices
-    canvas.size = (-0.8, -1.7 if n_row else channel_low - 0.5, right + 0.8, p_base + 1.9 if p_row else channel_high + 0.5)
-    return canvas
+
+def bridge(canvas, runs, tracks):
+    """Join the track ends of two drops of one net that lie too close for their pads to stand apart."""
+    for index, (x1, low1, high1, net1) in enumerate(runs):
+        for x2, low2, high2, net2 in runs[index + 1:]:
+            if net1 == net2 and 0 < abs(x1 - x2) < 0.65:
+                for y in {low1, high1} & {low2, high2} & {tracks.get(net1)}:
+                    for metal in ("met1", "met2"):
+                        canvas.box(metal, min(x1, x2) - 0.16, y - 0.16, max(x1, x2) + 0.16, y + 0.16)
+
+
+def pin_drop(canvas, box, pin, end, runs, net):
+    """Drop from a device pin (met1 box) on met2 to the height end."""
+    if pin in ("g", "g2"):
+        x, y = centre(box)
+    elif pin == "s":
+        x, y = box.left + 0.13, (box.bottom + box.top) / 2
+    else:
+        x, y = box.right - 0.13, (box.bottom + box.top) / 2
+    drop(canvas, x, y, end)
+    runs.append((x, min(y, end), max(y, end), net))
+
+
+def gate_to_source(canvas, pins):
+    """A gate tied to the device's own source, on met1 beside the device."""
+    pad, source = pins["g"][1], pins["s"][1]
+    canvas.box("met1", pad.left, min(pad.bottom, source.bottom), pad.right, max(pad.top, source.top))
+    canvas.box("met1", pad.left, source.bottom, source.left + 0.1, source.top)
 
 
 # STAGE
+# Groups west to east: the outer pfet (switch), the inner pfets, the inner nfets and the outer nfet. The
+# switches sit outside the inverters they feed, with their drain bus facing the inverters' source bus, so ph,
+# phl, nl and nll are short met1 sheets and the channel holds only the ring nodes and the hold gates.
+STAGE_GROUPS = [
+    ("psl", ("lpb", "lpa"), ("lnb", "lna"), "nsl"),
+    (None, ("hpa", "hpb"), ("hna", "hnb"), None),
+    ("ps", ("pma", "pmb"), ("nma", "nmb"), "ns"),
+]
+STAGE_WIRING = {  # drain, gate, source
+    "lnb": ("yb", "ya", "nll"), "lna": ("ya", "yb", "nll"), "nsl": ("nll", "run", "vss"),
+    "hna": ("ya", "hold_a", "vss"), "hnb": ("yb", "vss", "vss"),
+    "nma": ("ya", "xa", "nl"), "nmb": ("yb", "xb", "nl"), "ns": ("nl", "run", "vss"),
+    "lpb": ("yb", "ya", "phl"), "lpa": ("ya", "yb", "phl"), "psl": ("phl", "run_b", "rail"),
+    "hpa": ("ya", "rail", "rail"), "hpb": ("yb", "hold_b", "rail"),
+    "pma": ("ya", "xa", "ph"), "pmb": ("yb", "xb", "ph"), "ps": ("ph", "run_b", "rail"),
+}
+STAGE_KIND = {"lnb": "ln", "lna": "ln", "nsl": "nsl", "hna": "hn", "hnb": "hn", "nma": "nm", "nmb": "nm", "ns": "ns",
+              "lpb": "lp", "lpa": "lp", "psl": "psl", "hpa": "hp", "hpb": "hp", "pma": "pm", "pmb": "pm", "ps": "ps"}
+# Channel tracks, bottom first, with the pitch from the track below. Complements lie apart and every node
+# track has at least 0.6 um to its neighbours.
+CHANNEL = [("xa", 0.0), ("ya", 1.0), ("hold_a", 0.8), ("hold_b", 0.6), ("yb", 0.8), ("xb", 1.0)]
+STAGE_RISERS = ["hold_b", "hold_a", "run_b", "run"]  # west of the stage, east first, to the north edge
+RISER_PITCH = 0.6
+
+
 def stage(layout):
-    """One ring stage, the two halves mirrored about the tail switches."""
-    size = STAGE
-    n_row = [("hna", size["hn"]), ("lna", size["ln"]), ("nsla", size["nsl"]), ("nma", size["nm"]), ("ns", size["ns"]),
-             ("nmb", size["nm"]), ("nslb", size["nsl"]), ("lnb", size["ln"]), ("hnb", size["hn"])]
-    p_row = [("hpa", size["hp"]), ("lpa", size["lp"]), ("psla", size["psl"]), ("pma", size["pm"]), ("ps", size["ps"]),
-             ("pmb", size["pm"]), ("pslb", size["psl"]), ("lpb", size["lp"]), ("hpb", size["hp"])]
-    nets = ["nll", "xa", "nl", "run", "ya", "hold_a", "ph", "phl", "hold_b", "yb", "run_b", "xb"]  # nodes apart from their complements
-    wiring = {
-        "hna": {"d": "ya", "g": "hold_a", "s": "vss"}, "lna": {"d": "ya", "g": "yb", "s": "nll"},
-        "nsla": {"d": "nll", "g": "run", "s": "vss"}, "nma": {"d": "ya", "g": "xa", "s": "nl"},
-        "ns": {"d": "nl", "g": "run", "s": "vss"}, "nmb": {"d": "yb", "g": "xb", "s": "nl"},
-        "nslb": {"d": "nll", "g": "run", "s": "vss"}, "lnb": {"d": "yb", "g": "ya", "s": "nll"},
-        "hnb": {"d": "yb", "g": "vss", "s": "vss"},
-        "hpa": {"d": "ya", "g": "rail", "s": "rail"}, "lpa": {"d": "ya", "g": "yb", "s": "phl"},
-        "psla": {"d": "phl", "g": "run_b", "s": "rail"}, "pma": {"d": "ya", "g": "xa", "s": "ph"},
-        "ps": {"d": "ph", "g": "run_b", "s": "rail"}, "pmb": {"d": "yb", "g": "xb", "s": "ph"},
-        "pslb": {"d": "phl", "g": "run_b", "s": "rail"}, "lpb": {"d": "yb", "g": "ya", "s": "phl"},
-        "hpb": {"d": "yb", "g": "hold_b", "s": "rail"},
-    }
-    return block(layout, "ring_stage", n_row, p_row, nets, wiring, "vss", "rail", aligned=True)
+    """One ring stage. Pins: node and input tracks (met1), control risers (met2), rail and vss (met3)."""
+    canvas = Canvas(layout, "ring_stage")
+    cells = {}
+
+    def cell(instance):
+        key = STAGE_KIND[instance]
+        if key not in cells:
+            kind, width, length, fingers, lvt = STAGE[key]
+            cells[key] = mos(layout, f"ring_stage_{key}", kind, width, length, fingers, lvt, strap=fingers >= 6)
+        return cells[key]
+
+    def extent(instance):
+        return cell(instance).size[2] + 0.6
+
+    # columns
+    places, x = {}, 0.0
+    for outer_p, inner_p, inner_n, outer_n in STAGE_GROUPS:
+        outers = [name for name in (outer_p, outer_n) if name]
+        width = max([extent(name) for name in outers] +
+                    [sum(extent(name) for name in row) + 1.0 * (len(row) - 1) for row in (inner_p, inner_n)])
+        for name in outers:
+            places[name] = x + 0.6
+        for row in (inner_p, inner_n):
+            places[row[0]] = x + 0.6
+            places[row[-1]] = x + width - cell(row[-1]).size[2]
+        x += width + 1.0
+    right = x - 1.0
+
+    # rows
+    outer_n = [group[3] for group in STAGE_GROUPS if group[3]]
+    outer_p = [group[0] for group in STAGE_GROUPS if group[0]]
+    inner_n = [name for group in STAGE_GROUPS for name in group[2]]
+    inner_p = [name for group in STAGE_GROUPS for name in group[1]]
+    y_outer_n = -0.85 - max(cell(name).size[3] for name in outer_n)
+    channel_low = max(cell(name).size[3] for name in inner_n) + 0.35
+    tracks, y = {}, channel_low + 0.25
+    for net, pitch in CHANNEL:
+        y += pitch
+        tracks[net] = y
+    channel_high = y + 0.25
+    p_base = channel_high + 0.35 + max(cell(name).size[3] for name in inner_p)
+    y_outer_p = p_base + 0.85 + max(cell(name).size[3] for name in outer_p)
+
+    devices = {}
+    for row, y0, mirror in ((inner_n, 0.0, False), (outer_n, y_outer_n, False), (inner_p, p_base, True),
+                            (outer_p, y_outer_p, True)):
+        for name in row:
+            devices[name] = canvas.place(cell(name), places[name], y0, mirror=mirror)
+
+    # ties; each is widened outwards, because it carries the stage's current
+    vss_tie = tap_strip(canvas, "p", -0.4, y_outer_n - 1.55, right + 0.4, y_outer_n - 1.14)
+    vss_tie = canvas.box("met1", -5.0, vss_tie.bottom - 0.8, right + 0.4, vss_tie.top)
+    rail_tie = tap_strip(canvas, "n", -0.4, y_outer_p + 1.14, right + 0.4, y_outer_p + 1.55)
+    rail_tie = canvas.box("met1", -5.0, rail_tie.bottom, right + 0.4, rail_tie.top + 0.8)
+    deepest = max(cell(name).size[3] - 1.0 for name in inner_p)
+    canvas.box("nwell", -0.8, p_base - deepest - 0.18, right + 0.8, y_outer_p + 1.9)
+    supply(canvas, "stage vss tie", "met1", [(-5.0, centre(vss_tie)[1]), (right, centre(vss_tie)[1])],
+           vss_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA collected along 29 um of 1.1 um met1: 0.9 mV
+    supply(canvas, "stage rail tie", "met1", [(-5.0, centre(rail_tie)[1]), (right, centre(rail_tie)[1])],
+           rail_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA spread along 29 um of 1.1 um met1: 0.9 mV
+
+    # switch to inverter sheets (ph, phl, nl, nll)
+    for outer, inner in [(group[3], group[2]) for group in STAGE_GROUPS if group[3]]:
+        drain = devices[outer]["d"][1]
+        sources = [devices[name]["s"][1] for name in inner]
+        canvas.box("met1", min([drain.left] + [box.left for box in sources]), drain.bottom,
+                   max([drain.right] + [box.right for box in sources]), max(box.top for box in sources))
+    for outer, inner in [(group[0], group[1]) for group in STAGE_GROUPS if group[0]]:
+        drain = devices[outer]["d"][1]
+        sources = [devices[name]["s"][1] for name in inner]
+        canvas.box("met1", min([drain.left] + [box.left for box in sources]), min(box.bottom for box in sources),
+                   max([drain.right] + [box.right for box in sources]), drain.top)
+
+    # sources on a supply go straight to their tie; a gate on a supply goes to its own source
+    runs = []
+    for name, (drain_net, gate_net, source_net) in STAGE_WIRING.items():
+        pins = devices[name]
+        if source_net in ("vss", "rail"):
+            box = pins["s"][1]
+            if source_net == "vss":
+                canvas.box("met1", box.left, vss_tie.top - 0.05, box.right, box.bottom + 0.05)
+            else:
+                canvas.box("met1", box.left, box.top - 0.05, box.right, rail_tie.bottom + 0.05)
+        if gate_net == source_net:
+            gate_to_source(canvas, pins)
+        if name in inner_n + inner_p:
+            pin_drop(canvas, pins["d"][1], "d", tracks[drain_net], runs, drain_net)
+            if gate_net != source_net:
+                pin_drop(canvas, pins["g"][1], "g", tracks[gate_net], runs, gate_net)
+    check_drops("ring_stage", runs)
+    bridge(canvas, runs, tracks)
+
+    # channel tracks
+    for net, y in tracks.items():
+        xs = [x for x, low, high, run_net in runs if run_net == net]
+        canvas.pins[net] = ("met1", canvas.box("met1", min(xs) - 0.2, y - NODE / 2, max(xs) + 0.2, y + NODE / 2))
+
+    # switch gates: each row's gate straps joined, then on met1 to the risers
+    risers = {net: -1.0 - RISER_PITCH * index for index, net in enumerate(STAGE_RISERS)}
+    for row, net in ((outer_n, "run"), (outer_p, "run_b")):
+        straps = [devices[name]["strap"][1] for name in row]
+        y = centre(straps[0])[1]
+        canvas.wire("met2", [(min(box.left for box in straps), y), (max(box.right for box in straps), y)], 0.3)
+        pad = devices[row[0]]["g"][1]
+        canvas.box("met1", risers[net] - 0.2, pad.bottom, pad.right, pad.top)
+        canvas.via("via1", risers[net], y)
+    for net in ("hold_a", "hold_b"):
+        box = canvas.pins[net][1]
+        canvas.box("met1", risers[net] - 0.2, box.bottom, box.left + 0.5, box.top)
+        canvas.via("via1", risers[net], tracks[net])
+    north = rail_tie.top + 0.4
+    starts = {"run": centre(devices[outer_n[0]]["g"][1])[1], "run_b": centre(devices[outer_p[0]]["g"][1])[1],
+              "hold_a": tracks["hold_a"], "hold_b": tracks["hold_b"]}
+    for net, x in risers.items():
+        canvas.wire("met2", [(x, starts[net]), (x, north)], 0.2)
+        canvas.pins[net] = ("met2", db.DBox(x - 0.1, north - 0.3, x + 0.1, north))
+
+    # supplies up to met3 at the west end
+    for net, tie, west in (("vss", vss_tie, -4.8), ("rail", rail_tie, right - 1.6)):
+        area = db.DBox(west, tie.bottom + 0.1, west + 1.4, tie.top - 0.1)
+        cuts(canvas, f"stage {net} via1", "via1", area, CURRENT["stage"])  # 0.7 mA on 12 via1: 0.6 mV
+        cuts(canvas, f"stage {net} via2", "via2", area, CURRENT["stage"])  # 0.7 mA on 6 via2: 0.8 mV
+    x_supply = -4.1
+    supply(canvas, "stage vss riser", "met3", [(x_supply, centre(vss_tie)[1]), (x_supply, north)], 1.4,
+           CURRENT["stage"])  # 0.7 mA over 32 um of 1.4 um met3: 0.9 mV
+    canvas.pins["vss"] = ("met3", db.DBox(x_supply - 0.7, north - 0.7, x_supply + 0.7, north))
+    canvas.pins["rail"] = ("met3", db.DBox(right - 1.6, rail_tie.bottom, right - 0.2, rail_tie.top))
+
+    canvas.tracks = tracks
+    canvas.size = (-5.0, vss_tie.bottom, right + 0.8, north)
+    return canvas
 
 
 # BANK
 def bank(layout):
-    """The seven units of one node in a row: switches above a substrate tie, MIMs above the switches, the top
-    plates joined by a met4 bar. Pins: g1 to g7 (gate pads), vss, top."""
+    """The seven units of one node in a row: switches above a substrate tie, with their gate pads dropping to
+    one met1 track each below the tie, then the met4 bar of the top plates, then the MIMs. Each MIM is
+    contacted at its lower edge and joined to the bar by a short stub, so no met4 lies over a capm, where
+    Magic counts it as node wiring to the bottom plate. Pins: s1 to s7, vss, top (the bar)."""
     canvas = Canvas(layout, "ring_bank")
+    switches = {unit: mos(layout, f"bank_m{unit}", "n", width, 0.15, 2) for unit, (_, width) in enumerate(BANK, 1)}
     y_switch = 1.55
-    y_mim = y_switch + max(width for _, width in BANK) + 1.0 + 0.4
+    bar_low = y_switch + max(cell.size[3] for cell in switches.values()) + 0.3
+    bar_high = bar_low + 0.5
+    capm_y = bar_high + 0.55
+    tracks = {unit: -0.6 - (unit - 1) * TRACK for unit in switches}
     x = 0.8
-    for unit, (side, width) in enumerate(BANK, start=1):
+    stubs = []
+    for unit, (side, _) in enumerate(BANK, 1):
         capm_x = x + 0.14
-        canvas.place(mim(layout, f"bank_c{unit}", side, side), capm_x, y_mim)
+        cap = canvas.place(mim(layout, f"bank_c{unit}", side, side, edge=True), capm_x, capm_y)
         plate_x = capm_x + side + 0.49
-        switch = canvas.place(mos(layout, f"bank_m{unit}", "n", width, 0.15, 1), plate_x - 0.585, y_switch)
+        switch = canvas.place(switches[unit], plate_x - 0.585, y_switch)
         drain = switch["d"][1]
         canvas.via("via1", plate_x, centre(drain)[1])
-        canvas.wire("met2", [(plate_x, centre(drain)[1]), (plate_x, y_mim + 0.3)], 0.2)
-        canvas.via("via2", plate_x, y_mim + 0.3)
+        canvas.wire("met2", [(plate_x, centre(drain)[1]), (plate_x, capm_y + 0.3)], 0.2)
+        canvas.via("via2", plate_x, capm_y + 0.3)
         source = switch["s"][1]
         canvas.box("met1", source.left, 0.3, source.right, source.bottom + 0.05)
-        canvas.pins[f"g{unit}"] = switch["g"]
+        pad_x, pad_y = centre(switch["g"][1])
+        drop(canvas, pad_x, pad_y, tracks[unit])
+        canvas.pins[f"s{unit}"] = ("met1", canvas.box("met1", -1.0, tracks[unit] - WIRE / 2, pad_x + 0.2,
+                                                      tracks[unit] + WIRE / 2))
+        pad = cap["top"][1]
+        stubs.append(canvas.box("met4", pad.left, bar_low, pad.right, pad.top))
         x = plate_x + 0.25 + 1.4
     right = x - 1.4 + 0.4
-    canvas.pins["vss"] = ("met1", tap_strip(canvas, "p", 0, 0, right, 0.41))
-    canvas.pins["top"] = ("met4", canvas.box("met4", 0.8 + 0.14 + 0.3, y_mim + 0.4, right, y_mim + 1.2))
-    canvas.size = (0, -0.13, right, y_mim + BANK[0][0] + 0.14)
+    canvas.pins["vss"] = ("met1", tap_strip(canvas, "p", -1.0, 0, right, 0.41))
+    canvas.pins["top"] = ("met4", canvas.box("met4", stubs[0].left, bar_low, right + 0.5, bar_high))
+    canvas.size = (-1.0, tracks[len(BANK)] - 0.3, right + 0.5, capm_y + BANK[0][0] + 0.14)
     return canvas
 
 
 # TILE
 def tile(layout):
-    """A stage with the banks of its two outputs. The stage sits at the east end with its channel running out of
-    the east edge; the banks lie west of it, one either side of the channel's continuation, which carries the
-    switch lines out of the west edge. Pins in the stage's coordinates; the inner corner is at size[2], size[1]."""
+    """A stage with the banks of its two outputs. The stage sits at the east end with its node tracks running
+    out of the east edge; the banks lie west of it, mirrored about the middle of the node tracks with their
+    capacitors facing, and their switch lines leave by the west edge. Pins in the stage's coordinates; the
+    inner corner is at size[2], size[1]."""
     canvas = Canvas(layout, "ring_tile")
     part = stage(layout)
     pins = canvas.place(part, 0, 0)
     tracks = part.tracks
     left, bottom, right, top = part.size
-    middle = (tracks["nll"] + tracks["phl"]) / 2
+    middle = (tracks["ya"] + tracks["yb"]) / 2
 
-    # banks
+    # banks: yb's above, ya's below, each reached by its own via stack and met4 riser of equal length
     bank_cell = bank(layout)
-    stack_a, stack_b = -4.4, -5.4
+    stack_a, stack_b = left - 0.6, left - 1.6
     bank_x = stack_b - 1.65 - bank_cell.size[2]
-    upper = canvas.place(bank_cell, bank_x, middle + 2.05)
-    lower = canvas.place(bank_cell, bank_x, middle - 2.05, mirror=True)
-    west = bank_x - 1.0
-    south = min(bottom - 0.6, middle - 2.05 - bank_cell.size[3] - 0.6)
-    north = max(top + 0.6, middle + 2.05 + bank_cell.size[3] + 0.6)
-    east = right + 0.4
+    upper = canvas.place(bank_cell, bank_x, middle + 1.5 + bank_cell.size[3], mirror=True)
+    lower = canvas.place(bank_cell, bank_x, middle - 1.5 - bank_cell.size[3])
+    west = bank_x + bank_cell.size[0] - 0.6
+    east = right + 1.6
 
-    # switch lines
-    s_tracks = {f"s{unit}": middle + (unit - 4) * TRACK for unit in range(1, 8)}
-    for unit in range(1, 8):
-        net = f"s{unit}"
-        pad_x = centre(upper[f"g{unit}"][1])[0]
-        canvas.pins[net] = ("met1", canvas.box("met1", west, s_tracks[net] - WIRE / 2, pad_x + 0.2, s_tracks[net] + WIRE / 2))
-        drop(canvas, pad_x, centre(upper[f"g{unit}"][1])[1], s_tracks[net])
-        drop(canvas, pad_x, centre(lower[f"g{unit}"][1])[1], s_tracks[net])
-    for name, pins_ in (("vss_a", upper), ("vss_b", lower)):
+    for unit in range(1, len(BANK) + 1):
+        for pins_, end in ((upper, "n"), (lower, "s")):
+            box = pins_[f"s{unit}"][1]
+            canvas.pins[f"s{unit}{end}"] = ("met1", canvas.box("met1", west, box.bottom, box.right, box.top))
+    for pins_, end in ((upper, "n"), (lower, "s")):
         box = pins_["vss"][1]
-        canvas.pins[name] = ("met1", canvas.box("met1", west, box.bottom, box.left + 0.5, box.top))
+        canvas.pins[f"vss{end}"] = ("met1", canvas.box("met1", west, box.bottom, box.left + 0.5, box.top))
 
     # node tracks west to the bank stacks, east to the edge
     for net in ("ya", "yb"):
         box = pins[net][1]
         canvas.pins[net] = ("met1", canvas.box("met1", stack_b - 0.2, box.bottom, east, box.top))
-    for net, stack, bar in (("ya", stack_a, upper["top"][1]), ("yb", stack_b, lower["top"][1])):
+    for net, stack, bar in (("yb", stack_a, upper["top"][1]), ("ya", stack_b, lower["top"][1])):
         y = tracks[net]
         canvas.stack(stack, y, "met1", "met4")
         canvas.box("met4", bar.left, bar.bottom, stack + 0.25, bar.top)
         canvas.wire("met4", [(stack, y), (stack, centre(bar)[1])], 0.5)
 
     # inputs up from the south edge
-    for net, x in (("xa", right - 0.5), ("xb", right)):
+    south = bottom - 0.6
+    for net, x in (("xa", right + 0.3), ("xb", right + 0.9)):
         box = pins[net][1]
         canvas.box("met1", box.left, box.bottom, x + 0.2, box.top)
         canvas.via("via1", x, tracks[net])
         canvas.wire("met2", [(x, south), (x, tracks[net])], 0.2)
         canvas.pins[net] = ("met2", db.DBox(x - 0.1, south, x + 0.1, south + 0.3))
 
-    # risers to the north edge
-    for net, x in (("run", -1.0), ("run_b", -1.6), ("hold_a", -2.2), ("hold_b", -2.8)):
-        box = pins[net][1]
-        canvas.box("met1", x - 0.2, box.bottom, box.left + 0.5, box.top)
-        canvas.via("via1", x, tracks[net])
-        canvas.wire("met2", [(x, tracks[net]), (x, north)], 0.2)
-        canvas.pins[net] = ("met2", db.DBox(x - 0.1, north - 0.3, x + 0.1, north))
-    strip = pins["vss"][1]
-    canvas.box("met1", -3.6, strip.bottom, strip.left + 0.5, strip.top)
-    canvas.via("via1", -3.4, centre(strip)[1])
-    canvas.wire("met2", [(-3.4, centre(strip)[1]), (-3.4, north)], 0.3)
-    canvas.pins["vss"] = ("met2", db.DBox(-3.55, north - 0.3, -3.25, north))
-    strip = pins["rail"][1]
-    canvas.via("via1", 0.165, centre(strip)[1])
-    canvas.wire("met2", [(0.165, centre(strip)[1]), (0.165, north)], 0.3)
-    canvas.pins["rail"] = ("met2", db.DBox(0.015, north - 0.3, 0.315, north))
-
-    canvas.size = (west, south, east, north)
+    for net in ("run", "run_b", "hold_a", "hold_b", "rail", "vss"):
+        canvas.pins[net] = pins[net]
+    canvas.size = (west, south, east, max(top, middle + 1.5 + bank_cell.size[3] - bank_cell.size[1]))
+    canvas.reach = middle - 1.5 - bank_cell.size[3] + bank_cell.size[1]   # lowest point of the lower bank
     return canvas
 
 
 # CORE
 GAP_HALF = 1.5
-LOOPS = [("rail", 1.2), ("vss", 1.2), ("vdd", 0.8)] + [(f"s{unit}", 0.5) for unit in range(1, 8)]
+# Loops around the four tiles, innermost first: net, width, metal. The rail loop is fed from the mirror at
+# the south and the vss loop carries the return to the vss pin beside it; each side carries at most half
+# of its current.
+LOOPS = [("rail", 4.0, "met4"), ("vss", 4.0, "met3"), ("vdd", 0.8, "met3")] + \
+    [(f"s{unit}", 0.5, "met3") for unit in range(1, 8)]
 PHASES = [("o0", "o180"), ("o45", "o225"), ("o90", "o270"), ("o135", "o315")]
 
 
@@ -298,7 +531,7 @@ def link(layout, name, outputs, inputs, crossed):
     (y_a, y_b), (h_xa, h_xb) = outputs, inputs
     routes = [(y_a, h_xb, -0.5), (y_b, h_xa, 0.3)] if crossed else [(y_a, h_xa, 0.3), (y_b, h_xb, -0.5)]
     for level, target, column in routes:
-        canvas.wire("met1", [(-GAP_HALF, level), (column, level)], WIRE)
+        canvas.wire("met1", [(-GAP_HALF, level), (column, level)], NODE)
         canvas.via("via1", column, level)
         canvas.wire("met2", [(column, level), (column, target), (GAP_HALF + 0.2, target)], 0.2)
     return canvas
@@ -309,7 +542,7 @@ def core(layout, top):
     the supply and switch-line loops around them."""
     part = tile(layout)
     west, south, east, north = part.size
-    width, height = east - west, north - south
+    width, height = east - west, north - min(south, part.reach)
     base = db.DCplxTrans(1, 0, False, -GAP_HALF - east, GAP_HALF - south)
     frames = [db.DCplxTrans(1, -90 * k, False, 0, 0) * base for k in range(4)]
     turns = [db.DCplxTrans(1, -90 * k, False, 0, 0) for k in range(4)]
@@ -331,25 +564,32 @@ def core(layout, top):
 
     # loops
     reach = GAP_HALF + max(width, height) + 2.0
-    loops = {}
-    for net, wide in LOOPS:
+    loops, metals = {}, {}
+    for net, wide, metal in LOOPS:
         half = reach + wide / 2
-        for box in ((-half - wide / 2, -half - wide / 2, half + wide / 2, -half + wide / 2),
-                    (-half - wide / 2, half - wide / 2, half + wide / 2, half + wide / 2),
-                    (-half - wide / 2, -half, -half + wide / 2, half), (half - wide / 2, -half, half + wide / 2, half)):
-            top.box("met3", *box)
-        loops[net] = half
+        corners = [(-half, -half), (half, -half), (half, half), (-half, half), (-half, -half)]
+        top.wire(metal, corners, wide)
+        if net in ("rail", "vss"):
+            for side in range(4):
+                # each side carries at most half of the current: 1.4 mA over 180 um of 4 um met4 or met3, 4.2 mV
+                supply(top, f"{net} loop", metal, corners[side:side + 2], wide, CURRENT[net] / 2, draw=False)
+        loops[net], metals[net] = half, metal
         reach += wide + 0.6
-    top.loops, top.reach = loops, reach
+    top.loops, top.reach, top.metals = loops, reach, metals
 
     # spokes from every tile to the loops, drawn for the first tile and turned
     spokes = Canvas(layout, "ring_spokes")
-    for net in ("vss", "rail"):
-        box = pins[0][net][1]
-        x = centre(box)[0]
-        spokes.wire("met2", [(x, box.bottom), (x, loops[net])], 0.3)
-        spokes.via("via2", x, loops[net])
-    for net, loop in [(f"s{unit}", f"s{unit}") for unit in range(1, 8)] + [("vss_a", "vss"), ("vss_b", "vss")]:
+    box = pins[0]["rail"][1]
+    x, y = centre(box)
+    cuts(spokes, "tile rail via3", "via3", box, CURRENT["stage"])  # 0.7 mA on 6 via3: 0.9 mV
+    supply(spokes, "tile rail spoke", "met4", [(x, box.bottom), (x, loops["rail"])], 1.4,
+           CURRENT["stage"])  # 0.7 mA over 58 um of 1.4 um met4: 2.0 mV
+    box = pins[0]["vss"][1]
+    x = centre(box)[0]
+    supply(spokes, "tile vss spoke", "met3", [(x, box.bottom), (x, loops["vss"])], 1.4,
+           CURRENT["stage"])  # 0.7 mA over 60 um of 1.4 um met3: 2.0 mV
+    for net in [f"s{unit}{end}" for unit in range(1, 8) for end in "ns"] + ["vssn", "vsss"]:
+        loop = net[:-1]
         box = pins[0][net][1]
         y = centre(box)[1]
         spokes.via("via1", box.left + 0.2, y)
@@ -364,31 +604,25 @@ def core(layout, top):
         for net, loop in ties.items():
             box = pins[0][net][1]
             x = centre(box)[0]
-            top.wire("met2", [centre(turns[k] * db.DBox(x, box.bottom, x, box.bottom)), centre(turns[k] * db.DBox(x, loops[loop], x, loops[loop]))], 0.2)
-            top.via("via2", *centre(turns[k] * db.DBox(x, loops[loop], x, loops[loop])))
+            start, end = turns[k] * db.DPoint(x, box.bottom), turns[k] * db.DPoint(x, loops[loop])
+            top.wire("met2", [(start.x, start.y), (end.x, end.y)], 0.2)
+            top.stack(end.x, end.y, "met2", metals[loop])
     return pins
 
 
 # PERIPHERY
 def tuning(layout):
     n_row = [(name, TUNE[name]) for name in ("ndio", "nsink", "nmin", "lim", "vin")]
-    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2", "fix", "tdio")]
-    nets = ["vtl", "vsn", "vtune", "nb", "td", "ib_ring", "rail", "sp1", "sp2"]
+    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2")]
+    nets = ["vtl", "vsn", "vtune", "nb", "td", "ib_ring", "sp1", "sp2"]
     wiring = {
         "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "nref": {"d": "nb", "g": "ib_ring", "s": "vdd"},
-        "fix": {"d": "rail", "g": "ib_ring", "s": "vdd"}, "tdio": {"d": "td", "g": "td", "s": "vdd"},
         "pt1": {"d": "sp1", "g": "ib_ring", "s": "vdd"}, "pt2": {"d": "sp2", "g": "ib_ring", "s": "vdd"},
         "ndio": {"d": "nb", "g": "nb", "s": "vss"},
         "nsink": {"d": "td", "g": "nb", "s": "vss"}, "nmin": {"d": "td", "g": "nb", "s": "vss"},
         "lim": {"d": "vtl", "g": "nb", "s": "vss"}, "vin": {"d": "td", "g": "vtune", "s": "vsn"},
     }
-    # the nfets sit under the middle of the fixed-current pfet, where no pfet drop comes down
-    return block(layout, "ring_tuning", n_row, p_row, nets, wiring, n_offset=25.0)
-
-
-def mirror_half(layout, name):
-    """Half of the tuning mirror's output pfet in a row of its own."""
-    return block(layout, f"ring_{name}", [], [(name, TUNE["tune"])], ["td", "rail"], {name: {"d": "rail", "g": "td", "s": "vdd"}})
+    return block(layout, "ring_tuning", n_row, p_row, nets, wiring, n_offset=TUNING_OFFSET)
 
 
 def low_side(layout, name, drain, gate, source):
@@ -443,22 +677,92 @@ def track_to(top, pins, net, x, side="west"):
     return y
 
 
+
+
+# MIRROR
+def mirror(layout):
+    """The rows of MIRROR in one well, each pfet turned so that its drain bus and gate bar face down and its
+    sources rise to a vdd tie above it. Gate straps run east to the td and ib_ring columns; the rail rows'
+    drains go up through via arrays to a met3 strap over the row and west to the rail column; the ties run
+    west to the vdd column. Pins: td, ib_ring (met2 columns), rail and vdd (met3 columns)."""
+    canvas = Canvas(layout, "ring_mirror")
+    cells = {name: mos(layout, f"ring_{name}", *size, strap=True) for name, size, _, _, _ in MIRROR}
+    right = max(cell.size[2] for cell in cells.values())
+    columns = {"td": right + 1.0, "ib_ring": right + 1.6}
+    x_rail, x_vdd = (-2.8, -1.0), (-6.0, -3.6)
+    spans = {net: [] for net in ("td", "ib_ring", "rail", "vdd")}
+    y = 0.0
+    for name, size, count, gate, drain in MIRROR:
+        cell = cells[name]
+        current = CURRENT["row"] if name == "tune" else CURRENT[name] if name in CURRENT else CURRENT["td"]
+        for _ in range(count):
+            origin = y + cell.size[3]
+            pins = canvas.place(cell, 0, origin, mirror=True)
+
+            # sources on the tie
+            source = pins["s"][1]
+            tie = tap_strip(canvas, "n", -0.4, origin + 1.14, right + 0.4, origin + 1.55)
+            canvas.box("met1", source.left, source.top - 0.05, source.right, tie.bottom + 0.05)
+            canvas.box("met1", x_vdd[0], source.bottom, tie.left, tie.top)
+            area = db.DBox(x_vdd[0] + 0.2, source.bottom + 0.1, x_vdd[1] - 0.2, tie.top - 0.1)
+            cuts(canvas, f"{name} vdd via1", "via1", area, current)  # 0.3 mA on 7 via1: 0.6 mV
+            cuts(canvas, f"{name} vdd via2", "via2", area, current)  # 0.3 mA on 5 via2: 0.5 mV
+            supply(canvas, f"{name} tie", "met1", [(x_vdd[0], centre(tie)[1]), (tie.right, centre(tie)[1])],
+                   tie.top - source.bottom, current, share=0.5)  # 0.3 mA along 60 um of 1.3 um met1: 1.2 mV
+            spans["vdd"].append(centre(tie)[1])
+
+            # gate strap east to its column
+            strap = pins["strap"][1]
+            canvas.box("met2", strap.right - 0.1, strap.bottom, columns[gate] + 0.15, strap.top)
+            spans[gate].append(centre(strap)[1])
+
+            # drains
+            bus = pins["d"][1]
+            line = db.DBox(bus.left + 0.1, centre(bus)[1] - 0.075, bus.right - 0.1, centre(bus)[1] + 0.075)
+            cuts(canvas, f"{name} drain via1", "via1", line, current)  # 0.3 mA on 140 via1: under 0.1 mV
+            if drain == "rail":
+                line = db.DBox(bus.left + 0.1, centre(bus)[1] - 0.1, bus.right - 0.1, centre(bus)[1] + 0.1)
+                cuts(canvas, f"{name} drain via2", "via2", line, current)  # 0.3 mA on 110 via2
+                strap_y = (bus.bottom + origin - 0.6) / 2
+                supply(canvas, f"{name} drain strap", "met3", [(x_rail[0], strap_y), (bus.right, strap_y)],
+                       origin - 0.6 - bus.bottom, current, share=0.5)  # 0.31 mA along 50 um of 2.5 um met3: 0.2 mV
+                spans["rail"].append(strap_y)
+            else:
+                canvas.box("met2", bus.right - 0.1, bus.bottom - 0.01, columns[drain] + 0.15, bus.top + 0.01)
+                spans[drain].append(centre(bus)[1])
+            y = origin + 1.9 + 0.4
+    canvas.box("nwell", -0.8 + x_vdd[0], -0.2, right + 0.8, y - 0.4)
+    spans["td"].append(y - 0.5)
+    spans["ib_ring"].append(y - 0.5)
+
+    for net, x in columns.items():
+        canvas.pins[net] = ("met2", canvas.box("met2", x - 0.15, min(spans[net]) - 0.15, x + 0.15, max(spans[net]) + 0.15))
+    rail = supply(canvas, "mirror rail column", "met3", [(sum(x_rail) / 2, min(spans["rail"])),
+                                                         (sum(x_rail) / 2, y)], x_rail[1] - x_rail[0],
+                  CURRENT["rail"], share=0.5)  # 2.8 mA collected along 48 um of 1.8 um met3: 2.5 mV
+    canvas.pins["rail"] = ("met3", db.DBox(x_rail[0], y - 1.0, x_rail[1], y))
+    supply(canvas, "mirror vdd column", "met3", [(sum(x_vdd) / 2, min(spans["vdd"])), (sum(x_vdd) / 2, y)],
+           x_vdd[1] - x_vdd[0], CURRENT["vdd"], share=0.5)  # 3.05 mA along 55 um of 2.4 um met3: 2.3 mV
+    canvas.pins["vdd"] = ("met3", db.DBox(x_vdd[0], y - 1.0, x_vdd[1], y))
+    canvas.size = (x_vdd[0] - 0.8, -0.2, columns["ib_ring"] + 0.6, y)
+    del rail
+    return canvas
+
+
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = Canvas(layout, "ring")
     pins = core(layout, top)
     loops, reach = top.loops, top.reach
-    for net in ("vdd", "vss"):
-        top.label("met3", net, 0, -loops[net])
 
     # DECODER, east of the loops
     part = decoder(layout)
     x0, y0 = reach + 3.0 - part.size[0], 4.0 - part.size[1]
     dec = top.place(part, x0, y0)
     for net in [f"s{unit}" for unit in range(1, 8)] + ["vdd", "vss"]:
-        y = track_to(top, dec, net, x0 - 1.0 if net.startswith("s") else x0 - 1.6)
         x = x0 - 1.0 if net.startswith("s") else x0 - 1.6
+        y = track_to(top, dec, net, x)
         top.wire("met2", [(x, y), (loops[net], y)], 0.2 if net.startswith("s") else 0.3)
         top.via("via2", loops[net], y)
     for net in ("band0", "band1", "band2"):
@@ -507,43 +811,81 @@ def build(path):
     top.wire("met2", [(centre(plate)[0], centre(strip)[1]), (centre(plate)[0], plate.bottom + 0.4)], 0.3)
     top.via("via2", centre(plate)[0], plate.bottom + 0.4)
 
-    # V-TO-I AND FIXED CURRENT, south of the loops, with their nets on a bus of met2 columns to the west
-    part = tuning(layout)
-    x0, y0 = -24.0 - part.size[0], -reach - 3.0 - part.size[3]
+    # MIRROR, south of the loops, its rail column under the feed to the rail loop
+    mirror_part, tuning_part = mirror(layout), tuning(layout)
+    side = CAPS["crail"]
+    span_west = mirror_part.size[0] - 2.0 - side - 0.74
+    span_east = mirror_part.size[2] + 6.0 + tuning_part.size[2] - tuning_part.size[0] + 7.5
+    x_mirror = -(span_west + span_east) / 2
+    y_mirror = -reach - 3.0 - mirror_part.size[3]
+    mi = top.place(mirror_part, x_mirror, y_mirror)
+    box = mi["rail"][1]
+    x = centre(box)[0]
+    cuts(top, "rail feed via3", "via3", box, CURRENT["rail"])  # 2.8 mA on 12 via3: 1.8 mV
+    supply(top, "rail feed", "met4", [(x, box.bottom), (x, -loops["rail"])], 2.4,
+           CURRENT["rail"])  # 2.8 mA over 25 um of 2.4 um met4: 2.0 mV
+    box = mi["vdd"][1]
+    x = centre(box)[0]
+    top.label("met3", "vdd", x, centre(box)[1])
+    top.via("via2", x, box.top - 0.3)
+    top.wire("met2", [(x, box.top - 0.3), (x, -loops["vdd"])], 0.3)
+    top.via("via2", x, -loops["vdd"])
+    top.label("met3", "vss", 6.0, -loops["vss"])
+
+    # rail capacitor west of the mirror, its top plate on met4 to the feed
+    mirror_top = y_mirror + mirror_part.size[3]
+    cap_x, cap_y = x_mirror + mirror_part.size[0] - 2.0 - side, mirror_top - side
+    crail = top.place(mim(layout, "ring_crail", side, side, bottom_side="left"), cap_x, cap_y)
+    feed = mi["rail"][1]
+    top.box("met4", crail["top"][1].right - 0.5, feed.bottom, feed.right, feed.top)
+    plate = crail["bottom"][1]
+    x = centre(plate)[0]
+    top.via("via2", x, plate.top - 0.4)
+    top.wire("met2", [(x, plate.top - 0.4), (x, -loops["vss"])], 0.3)
+    top.via("via2", x, -loops["vss"])
+
+    # V-TO-I, east of the mirror, its nets on met2 columns between them
+    part = tuning_part
+    mirror_east = x_mirror + mirror_part.size[2]
+    x0 = mirror_east + 6.0 - part.size[0]
+    y0 = mirror_top - part.size[3]
     tu = top.place(part, x0, y0)
-    names = ["rail", "vdd", "vss", "ib_ring", "vtune", "td", "vsn", "vtl", "nb", "sp1", "sp2"]
-    columns = {net: -28.0 - 0.7 * index for index, net in enumerate(names)}
+    east = x0 + part.size[2]
+    names = ["vtune", "nb", "vsn", "vtl", "sp1", "sp2"]
+    columns = {net: mirror_east + 1.4 + 0.7 * index for index, net in enumerate(names)}
+    columns["td"], columns["ib_ring"] = centre(mi["td"][1])[0], centre(mi["ib_ring"][1])[0]
     spans = {net: [] for net in names}
-    for net in ("rail", "vdd", "vss", "ib_ring", "vtune", "td", "vsn", "vtl", "nb", "sp1", "sp2"):
+    for net in names:
         spans[net].append(track_to(top, tu, net, columns[net]))
-    for net in ("rail", "vdd", "vss"):
-        spans[net].append(-loops[net])
-        top.via("via2", columns[net], -loops[net])
+    for net in ("td", "ib_ring"):
+        track_to(top, tu, net, columns[net])
+    spokes = {"vdd": east + 0.8, "vss": east + 1.6}
+    lowest = {}
+    for net, x in spokes.items():
+        lowest[net] = track_to(top, tu, net, x, side="east")
 
-    part = low_side(layout, "vip", "td", "vtune", "sp1")
-    y_vip = tu["vss"][1].bottom - 2.0 - part.size[3]
-    vi = top.place(part, x0, y_vip)
-    for net in ("td", "vtune", "sp1"):
-        spans[net].append(track_to(top, vi, net, columns[net]))
-    y_vir = y_vip + part.size[1] - 2.0
-    part = low_side(layout, "vir", "vss", "nb", "sp2")
-    y_vir -= part.size[3]
-    vr = top.place(part, x0, y_vir)
-    for net in ("vss", "nb", "sp2"):
-        spans[net].append(track_to(top, vr, net, columns[net]))
-    y_half = y_vir + part.size[1]
-    for name in ("tunea", "tuneb"):
-        part = mirror_half(layout, name)
-        y_half -= 2.0 + part.size[3]
-        half = top.place(part, x0, y_half)
-        y_half += part.size[1]
-        for net in ("td", "rail", "vdd"):
-            spans[net].append(track_to(top, half, net, columns[net]))
+    y_low = y0 + part.size[1]
+    for name, drain, gate, source in (("vip", "td", "vtune", "sp1"), ("vir", "vss", "nb", "sp2")):
+        side_part = low_side(layout, name, drain, gate, source)
+        y_low -= 2.0 + side_part.size[3]
+        block_pins = top.place(side_part, x0, y_low)
+        y_low += side_part.size[1]
+        for net in (drain, gate, source):
+            if net == "vss":
+                lowest[net] = track_to(top, block_pins, net, spokes[net], side="east")
+            elif net in spans:
+                spans[net].append(track_to(top, block_pins, net, columns[net]))
+            else:
+                track_to(top, block_pins, net, columns[net])
+    for net, x in spokes.items():
+        supply(top, f"v-to-i {net}", "met2", [(x, lowest[net]), (x, -loops[net])], 0.6,
+               CURRENT["td"])  # 0.27 mA over 40 um of 0.6 um met2: 3.1 mV
+        top.via("via2", x, -loops[net])
 
-    # Resistors and the rail capacitor lie west of the bus. They reach their columns on met3, which
-    # crosses the blocks' met1 runs to the bus freely.
+    # Resistors lie east of the V-to-I. They reach their columns on met3, which crosses the blocks' met1 and
+    # met2 freely.
     def to_column(x, y, net):
-        top.box("met3", x - 0.25, y - 0.25, columns[net] + 0.25, y + 0.25)
+        top.box("met3", columns[net] - 0.25, y - 0.25, x + 0.25, y + 0.25)
         top.via("via2", columns[net], y)
         spans[net].append(y)
 
@@ -555,25 +897,13 @@ def build(path):
             top.stack(px, py, "met1", "met3")
             to_column(px, py, net)
 
-    resistor("rdegp", columns["sp2"] - 3.0, -reach - 1.2, "sp2", "sp1")
-    resistor("rdegn", columns["sp2"] - 6.0, y_half - 3.0, "vtl", "vsn")
-
-    side = CAPS["crail"]
-    cap_x, cap_y = columns["sp2"] - 9.0 - 1.8 - side, -reach - 6.0 - side
-    crail = top.place(mim(layout, "ring_crail", side, side, bottom_side="left"), cap_x, cap_y)
-    stack_x, stack_y = cap_x + side + 1.8, cap_y + side / 2
-    top.box("met4", crail["top"][1].right - 0.5, stack_y - 0.4, stack_x + 0.25, stack_y + 0.4)
-    top.via("via3", stack_x, stack_y)
-    to_column(stack_x, stack_y, "rail")
-    plate = crail["bottom"][1]
-    low = cap_y - 2.6
-    top.box("met3", plate.left, low - 0.25, plate.right, plate.bottom + 0.1)
-    to_column(plate.left + 0.25, low, "vss")
+    resistor("rdegp", east + 3.5, mirror_top - 1.0, "sp2", "sp1")
+    resistor("rdegn", east + 6.5, mirror_top - 4.0, "vtl", "vsn")
 
     for net, ys in spans.items():
-        top.wire("met2", [(columns[net], min(ys)), (columns[net], max(ys))], 0.3 if net in ("rail", "vdd", "vss") else 0.2)
+        top.wire("met2", [(columns[net], min(ys)), (columns[net], max(ys))], 0.2)
     top.label("met2", "vtune", columns["vtune"], min(spans["vtune"]))
-    top.label("met2", "ib_ring", columns["ib_ring"], min(spans["ib_ring"]))
+    top.label("met2", "ib_ring", columns["ib_ring"], centre(mi["ib_ring"][1])[1])
 
     layout.write(str(path))
     return top
