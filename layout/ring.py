@@ -73,10 +73,10 @@ def centre(box):
     return (box.left + box.right) / 2, (box.bottom + box.top) / 2
 
 
-def drop(canvas, x, y_from, y_to, width=0.2):
-    """via1 at both ends of a met2 run between two met1 shapes at x."""
+def drop(canvas, x, y_from, y_to, width=0.2, end="via1"):
+    """A met2 run at x from a met1 shape (via1) to a met1 or met3 shape (end: via1 or via2)."""
     canvas.via("via1", x, y_from)
-    canvas.via("via1", x, y_to)
+    canvas.via(end, x, y_to)
     canvas.wire("met2", [(x, y_from), (x, y_to)], width)
 
 
@@ -214,40 +214,42 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
     return canvas
 
 
-def check_drops(name, runs):
-    """met2 drops of different nets must not meet (lines 0.2 wide, pads 0.32, spacing 0.14)."""
+def check_drops(name, runs, pad=0.32):
+    """met2 drops of different nets must not meet (lines 0.2 wide, pads as given, spacing 0.14)."""
     for index, (x1, low1, high1, net1) in enumerate(runs):
         for x2, low2, high2, net2 in runs[index + 1:]:
             if net1 == net2:
                 continue
             dx = abs(x1 - x2)
             lines = dx < 0.34 and low1 < high2 + 0.3 and low2 < high1 + 0.3
-            pads = dx < 0.4 and any(low2 - 0.3 < y < high2 + 0.3 for y in (low1, high1))
-            pads = pads or (dx < 0.4 and any(low1 - 0.3 < y < high1 + 0.3 for y in (low2, high2)))
-            corners = dx < 0.46 and any(abs(y1 - y2) < 0.46 for y1 in (low1, high1) for y2 in (low2, high2))
+            near, reach = pad / 2 + 0.24, pad / 2 + 0.14
+            pads = dx < near and any(low2 - reach < y < high2 + reach for y in (low1, high1))
+            pads = pads or (dx < near and any(low1 - reach < y < high1 + reach for y in (low2, high2)))
+            corners = dx < pad + 0.14 and any(abs(y1 - y2) < pad + 0.14 for y1 in (low1, high1) for y2 in (low2, high2))
             if lines or pads or corners:
                 raise ValueError(f"{name}: drops of {net1} and {net2} meet near x = {x1:.3f}")
 
 
-def bridge(canvas, runs, tracks):
+def bridge(canvas, runs, tracks, metals):
     """Join the track ends of two drops of one net that lie too close for their pads to stand apart."""
     for index, (x1, low1, high1, net1) in enumerate(runs):
         for x2, low2, high2, net2 in runs[index + 1:]:
-            if net1 == net2 and 0 < abs(x1 - x2) < 0.65:
+            if net1 == net2 and 0 < abs(x1 - x2) < 0.7:
                 for y in {low1, high1} & {low2, high2} & {tracks.get(net1)}:
-                    for metal in ("met1", "met2"):
-                        canvas.box(metal, min(x1, x2) - 0.16, y - 0.16, max(x1, x2) + 0.16, y + 0.16)
+                    for metal in ("met2", metals[net1]):
+                        half = {"met1": 0.16, "met2": 0.185, "met3": 0.25}[metal]
+                        canvas.box(metal, min(x1, x2) - half, y - half, max(x1, x2) + half, y + half)
 
 
-def pin_drop(canvas, box, pin, end, runs, net):
-    """Drop from a device pin (met1 box) on met2 to the height end."""
+def pin_drop(canvas, box, pin, end, runs, net, metal="met1"):
+    """Drop from a device pin (met1 box) on met2 to a track on metal at the height end."""
     if pin in ("g", "g2"):
         x, y = centre(box)
     elif pin == "s":
         x, y = box.left + 0.13, (box.bottom + box.top) / 2
     else:
         x, y = box.right - 0.13, (box.bottom + box.top) / 2
-    drop(canvas, x, y, end)
+    drop(canvas, x, y, end, end="via1" if metal == "met1" else "via2")
     runs.append((x, min(y, end), max(y, end), net))
 
 
@@ -277,11 +279,15 @@ STAGE_WIRING = {  # drain, gate, source
 }
 STAGE_KIND = {"lnb": "ln", "lna": "ln", "nsl": "nsl", "hna": "hn", "hnb": "hn", "nma": "nm", "nmb": "nm", "ns": "ns",
               "lpb": "lp", "lpa": "lp", "psl": "psl", "hpa": "hp", "hpb": "hp", "pma": "pm", "pmb": "pm", "ps": "ps"}
-# Channel tracks, bottom first, with the pitch from the track below. Complements lie apart and every node
-# track has at least 0.6 um to its neighbours.
-CHANNEL = [("xa", 0.0), ("ya", 1.0), ("hold_a", 0.8), ("hold_b", 0.6), ("yb", 0.8), ("xb", 1.0)]
-STAGE_RISERS = ["hold_b", "hold_a", "run_b", "run"]  # west of the stage, east first, to the north edge
+# Channel tracks, bottom first, with the pitch from the track below and the metal. The ring nodes run on met3,
+# where no neighbour on their own metal lies near them; complements lie apart.
+CHANNEL = [("xa", 0.0, "met1"), ("ya", 1.5, "met1"), ("hold_a", 0.9, "met1"), ("hold_b", 0.6, "met1"),
+           ("yb", 0.9, "met1"), ("xb", 1.5, "met1")]
+METAL = {net: metal for net, _, metal in CHANNEL}
+STAGE_RISERS = ["hold_b", "hold_a", "run_b", "run"]  # west of the node via stacks, east first, to the north edge
 RISER_PITCH = 0.6
+RISER_START = -2.6                                   # the node via stacks lie between it and the devices
+WEST = RISER_START - RISER_PITCH * len(STAGE_RISERS) - 1.8  # stage's west edge, past the vss riser
 
 
 def stage(layout):
@@ -321,7 +327,7 @@ def stage(layout):
     y_outer_n = -0.85 - max(cell(name).size[3] for name in outer_n)
     channel_low = max(cell(name).size[3] for name in inner_n) + 0.35
     tracks, y = {}, channel_low + 0.25
-    for net, pitch in CHANNEL:
+    for net, pitch, _ in CHANNEL:
         y += pitch
         tracks[net] = y
     channel_high = y + 0.25
@@ -336,14 +342,14 @@ def stage(layout):
 
     # ties; each is widened outwards, because it carries the stage's current
     vss_tie = tap_strip(canvas, "p", -0.4, y_outer_n - 1.55, right + 0.4, y_outer_n - 1.14)
-    vss_tie = canvas.box("met1", -5.0, vss_tie.bottom - 0.8, right + 0.4, vss_tie.top)
+    vss_tie = canvas.box("met1", WEST, vss_tie.bottom - 0.8, right + 0.4, vss_tie.top)
     rail_tie = tap_strip(canvas, "n", -0.4, y_outer_p + 1.14, right + 0.4, y_outer_p + 1.55)
-    rail_tie = canvas.box("met1", -5.0, rail_tie.bottom, right + 0.4, rail_tie.top + 0.8)
+    rail_tie = canvas.box("met1", WEST, rail_tie.bottom, right + 0.4, rail_tie.top + 0.8)
     deepest = max(cell(name).size[3] - 1.0 for name in inner_p)
     canvas.box("nwell", -0.8, p_base - deepest - 0.18, right + 0.8, y_outer_p + 1.9)
-    supply(canvas, "stage vss tie", "met1", [(-5.0, centre(vss_tie)[1]), (right, centre(vss_tie)[1])],
+    supply(canvas, "stage vss tie", "met1", [(WEST, centre(vss_tie)[1]), (right, centre(vss_tie)[1])],
            vss_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA collected along 29 um of 1.1 um met1: 0.9 mV
-    supply(canvas, "stage rail tie", "met1", [(-5.0, centre(rail_tie)[1]), (right, centre(rail_tie)[1])],
+    supply(canvas, "stage rail tie", "met1", [(WEST, centre(rail_tie)[1]), (right, centre(rail_tie)[1])],
            rail_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA spread along 29 um of 1.1 um met1: 0.9 mV
 
     # switch to inverter sheets (ph, phl, nl, nll)
@@ -371,19 +377,20 @@ def stage(layout):
         if gate_net == source_net:
             gate_to_source(canvas, pins)
         if name in inner_n + inner_p:
-            pin_drop(canvas, pins["d"][1], "d", tracks[drain_net], runs, drain_net)
+            pin_drop(canvas, pins["d"][1], "d", tracks[drain_net], runs, drain_net, METAL[drain_net])
             if gate_net != source_net:
-                pin_drop(canvas, pins["g"][1], "g", tracks[gate_net], runs, gate_net)
-    check_drops("ring_stage", runs)
-    bridge(canvas, runs, tracks)
+                pin_drop(canvas, pins["g"][1], "g", tracks[gate_net], runs, gate_net, METAL[gate_net])
+    check_drops("ring_stage", runs, pad=0.37)
+    bridge(canvas, runs, tracks, METAL)
 
     # channel tracks
     for net, y in tracks.items():
         xs = [x for x, low, high, run_net in runs if run_net == net]
-        canvas.pins[net] = ("met1", canvas.box("met1", min(xs) - 0.2, y - NODE / 2, max(xs) + 0.2, y + NODE / 2))
+        width = NODE if METAL[net] == "met1" else 0.3
+        canvas.pins[net] = (METAL[net], canvas.box(METAL[net], min(xs) - 0.25, y - width / 2, max(xs) + 0.25, y + width / 2))
 
     # switch gates: each row's gate straps joined, then on met1 to the risers
-    risers = {net: -1.0 - RISER_PITCH * index for index, net in enumerate(STAGE_RISERS)}
+    risers = {net: RISER_START - RISER_PITCH * index for index, net in enumerate(STAGE_RISERS)}
     for row, net in ((outer_n, "run"), (outer_p, "run_b")):
         straps = [devices[name]["strap"][1] for name in row]
         y = centre(straps[0])[1]
@@ -402,40 +409,44 @@ def stage(layout):
         canvas.wire("met2", [(x, starts[net]), (x, north)], 0.2)
         canvas.pins[net] = ("met2", db.DBox(x - 0.1, north - 0.3, x + 0.1, north))
 
-    # supplies up to met3 at the west end
-    for net, tie, west in (("vss", vss_tie, -4.8), ("rail", rail_tie, right - 1.6)):
+    # supplies up to met3 through via arrays
+    x_vss = WEST + 0.2
+    for net, tie, west in (("vss", vss_tie, x_vss), ("rail", rail_tie, 0.5)):
         area = db.DBox(west, tie.bottom + 0.1, west + 1.4, tie.top - 0.1)
         cuts(canvas, f"stage {net} via1", "via1", area, CURRENT["stage"])  # 0.7 mA on 12 via1: 0.6 mV
         cuts(canvas, f"stage {net} via2", "via2", area, CURRENT["stage"])  # 0.7 mA on 6 via2: 0.8 mV
-    x_supply = -4.1
-    supply(canvas, "stage vss riser", "met3", [(x_supply, centre(vss_tie)[1]), (x_supply, north)], 1.4,
+    supply(canvas, "stage vss riser", "met3", [(x_vss + 0.7, centre(vss_tie)[1]), (x_vss + 0.7, north)], 1.4,
            CURRENT["stage"])  # 0.7 mA over 32 um of 1.4 um met3: 0.9 mV
-    canvas.pins["vss"] = ("met3", db.DBox(x_supply - 0.7, north - 0.7, x_supply + 0.7, north))
-    canvas.pins["rail"] = ("met3", db.DBox(right - 1.6, rail_tie.bottom, right - 0.2, rail_tie.top))
+    canvas.pins["vss"] = ("met3", db.DBox(x_vss, north - 1.4, x_vss + 1.4, north))
+    canvas.pins["rail"] = ("met3", db.DBox(0.5, rail_tie.bottom, 1.9, rail_tie.top))
 
     canvas.tracks = tracks
-    canvas.size = (-5.0, vss_tie.bottom, right + 0.8, north)
+    canvas.size = (WEST, vss_tie.bottom, right + 0.8, north)
     return canvas
 
 
 # BANK
-def bank(layout):
-    """The seven units of one node in a row: switches above a substrate tie, with their gate pads dropping to
-    one met1 track each below the tie, then the met4 bar of the top plates, then the MIMs. Each MIM is
-    contacted at its lower edge and joined to the bar by a short stub, so no met4 lies over a capm, where
-    Magic counts it as node wiring to the bottom plate. Pins: s1 to s7, vss, top (the bar)."""
-    canvas = Canvas(layout, "ring_bank")
-    switches = {unit: mos(layout, f"bank_m{unit}", "n", width, 0.15, 2) for unit, (_, width) in enumerate(BANK, 1)}
+# A node's seven units in two rows that face each other across the met4 bar of their top plates. Each MIM
+# is contacted by a pair of via3 at its edge next to the bar and joined to it by a short stub, so no met4
+# lies over a capm, where Magic counts it as node wiring to the bottom plate.
+BANK_ROWS = [(1, 2, 3), (4, 5, 6, 7)]
+
+
+def bank_row(layout, name, units):
+    """Switches above a substrate tie, their gate pads dropping to one met1 track each below the tie, and the
+    MIMs above them, tops aligned. Pins: s<unit> tracks, vss, t<unit> (stub ends at the top edge)."""
+    canvas = Canvas(layout, name)
+    switches = {unit: mos(layout, f"bank_m{unit}", "n", BANK[unit - 1][1], 0.15, 2) for unit in units}
     y_switch = 1.55
-    bar_low = y_switch + max(cell.size[3] for cell in switches.values()) + 0.3
-    bar_high = bar_low + 0.5
-    capm_y = bar_high + 0.55
-    tracks = {unit: -0.6 - (unit - 1) * TRACK for unit in switches}
+    tallest = max(BANK[unit - 1][0] for unit in units)
+    capm_top = y_switch + max(cell.size[3] for cell in switches.values()) + 0.45 + tallest
+    tracks = {unit: -0.6 - index * TRACK for index, unit in enumerate(units)}
     x = 0.8
-    stubs = []
-    for unit, (side, _) in enumerate(BANK, 1):
-        capm_x = x + 0.14
-        cap = canvas.place(mim(layout, f"bank_c{unit}", side, side, edge=True), capm_x, capm_y)
+    for unit in units:
+        side = BANK[unit - 1][0]
+        capm_x, capm_y = x + 0.14, capm_top - side
+        cap = canvas.place(mim(layout, f"bank_c{unit}", side, side, bottom_side="left", edge=True), capm_x + side,
+                           capm_top, rotation=180)
         plate_x = capm_x + side + 0.49
         switch = canvas.place(switches[unit], plate_x - 0.585, y_switch)
         drain = switch["d"][1]
@@ -449,12 +460,31 @@ def bank(layout):
         canvas.pins[f"s{unit}"] = ("met1", canvas.box("met1", -1.0, tracks[unit] - WIRE / 2, pad_x + 0.2,
                                                       tracks[unit] + WIRE / 2))
         pad = cap["top"][1]
-        stubs.append(canvas.box("met4", pad.left, bar_low, pad.right, pad.top))
+        canvas.pins[f"t{unit}"] = ("met4", canvas.box("met4", pad.left, pad.bottom, pad.right, capm_top + 0.75))
         x = plate_x + 0.25 + 1.4
     right = x - 1.4 + 0.4
     canvas.pins["vss"] = ("met1", tap_strip(canvas, "p", -1.0, 0, right, 0.41))
-    canvas.pins["top"] = ("met4", canvas.box("met4", stubs[0].left, bar_low, right + 0.5, bar_high))
-    canvas.size = (-1.0, tracks[len(BANK)] - 0.3, right + 0.5, capm_y + BANK[0][0] + 0.14)
+    canvas.size = (-1.0, tracks[units[-1]] - 0.3, right, capm_top + 0.75)
+    return canvas
+
+
+def bank(layout):
+    """Row A below the bar, row B turned over above it. Pins: s<unit> (row A's at the bottom, row B's at the
+    top), vss_a, vss_b, top (the bar)."""
+    canvas = Canvas(layout, "ring_bank")
+    rows = [bank_row(layout, f"ring_bank_{index}", units) for index, units in enumerate(BANK_ROWS)]
+    pins_a = canvas.place(rows[0], 0, 0)
+    bar_low = rows[0].size[3]
+    bar_high = bar_low + 0.5
+    pins_b = canvas.place(rows[1], 0, bar_high + rows[1].size[3], mirror=True)
+    right = max(row.size[2] for row in rows)
+    stubs = [pins[f"t{unit}"][1] for pins, units in ((pins_a, BANK_ROWS[0]), (pins_b, BANK_ROWS[1])) for unit in units]
+    canvas.pins["top"] = ("met4", canvas.box("met4", min(box.left for box in stubs), bar_low, right + 0.5, bar_high))
+    for pins, units in ((pins_a, BANK_ROWS[0]), (pins_b, BANK_ROWS[1])):
+        for unit in units:
+            canvas.pins[f"s{unit}"] = pins[f"s{unit}"]
+    canvas.pins["vss_a"], canvas.pins["vss_b"] = pins_a["vss"], pins_b["vss"]
+    canvas.size = (-1.0, rows[0].size[1], right + 0.5, bar_high + rows[1].size[3] - rows[1].size[1])
     return canvas
 
 
@@ -473,44 +503,46 @@ def tile(layout):
 
     # banks: yb's above, ya's below, each reached by its own via stack and met4 riser of equal length
     bank_cell = bank(layout)
-    stack_a, stack_b = left - 0.6, left - 1.6
-    bank_x = stack_b - 1.65 - bank_cell.size[2]
-    upper = canvas.place(bank_cell, bank_x, middle + 1.5 + bank_cell.size[3], mirror=True)
-    lower = canvas.place(bank_cell, bank_x, middle - 1.5 - bank_cell.size[3])
+    stack_a, stack_b = -0.6, -1.6
+    bank_x = left - 1.6 - bank_cell.size[2]
+    upper = canvas.place(bank_cell, bank_x, middle + 1.5 - bank_cell.size[1])
+    lower = canvas.place(bank_cell, bank_x, middle - 1.5 + bank_cell.size[1], mirror=True)
     west = bank_x + bank_cell.size[0] - 0.6
-    east = right + 1.6
+    east = right + 2.2
 
     for unit in range(1, len(BANK) + 1):
         for pins_, end in ((upper, "n"), (lower, "s")):
             box = pins_[f"s{unit}"][1]
             canvas.pins[f"s{unit}{end}"] = ("met1", canvas.box("met1", west, box.bottom, box.right, box.top))
     for pins_, end in ((upper, "n"), (lower, "s")):
-        box = pins_["vss"][1]
-        canvas.pins[f"vss{end}"] = ("met1", canvas.box("met1", west, box.bottom, box.left + 0.5, box.top))
+        for row in "ab":
+            box = pins_[f"vss_{row}"][1]
+            canvas.pins[f"vss{row}{end}"] = ("met1", canvas.box("met1", west, box.bottom, box.left + 0.5, box.top))
 
     # node tracks west to the bank stacks, east to the edge
     for net in ("ya", "yb"):
         box = pins[net][1]
-        canvas.pins[net] = ("met1", canvas.box("met1", stack_b - 0.2, box.bottom, east, box.top))
+        canvas.pins[net] = (METAL[net], canvas.box(METAL[net], stack_b - 0.25, box.bottom, east, box.top))
     for net, stack, bar in (("yb", stack_a, upper["top"][1]), ("ya", stack_b, lower["top"][1])):
         y = tracks[net]
-        canvas.stack(stack, y, "met1", "met4")
+        canvas.stack(stack, y, METAL[net], "met4")
         canvas.box("met4", bar.left, bar.bottom, stack + 0.25, bar.top)
         canvas.wire("met4", [(stack, y), (stack, centre(bar)[1])], 0.5)
 
     # inputs up from the south edge
     south = bottom - 0.6
-    for net, x in (("xa", right + 0.3), ("xb", right + 0.9)):
+    for net, x in (("xa", right + 0.3), ("xb", right + 1.5)):
         box = pins[net][1]
-        canvas.box("met1", box.left, box.bottom, x + 0.2, box.top)
-        canvas.via("via1", x, tracks[net])
+        canvas.box(METAL[net], box.left, box.bottom, x + 0.25, box.top)
+        canvas.via("via1" if METAL[net] == "met1" else "via2", x, tracks[net])
         canvas.wire("met2", [(x, south), (x, tracks[net])], 0.2)
         canvas.pins[net] = ("met2", db.DBox(x - 0.1, south, x + 0.1, south + 0.3))
 
     for net in ("run", "run_b", "hold_a", "hold_b", "rail", "vss"):
         canvas.pins[net] = pins[net]
-    canvas.size = (west, south, east, max(top, middle + 1.5 + bank_cell.size[3] - bank_cell.size[1]))
-    canvas.reach = middle - 1.5 - bank_cell.size[3] + bank_cell.size[1]   # lowest point of the lower bank
+    height = bank_cell.size[3] - bank_cell.size[1]
+    canvas.size = (west, south, east, max(top, middle + 1.5 + height))
+    canvas.reach = middle - 1.5 - height   # the lower bank reaches below the south edge, far from the corner
     return canvas
 
 
@@ -530,9 +562,10 @@ def link(layout, name, outputs, inputs, crossed):
     canvas = Canvas(layout, name)
     (y_a, y_b), (h_xa, h_xb) = outputs, inputs
     routes = [(y_a, h_xb, -0.5), (y_b, h_xa, 0.3)] if crossed else [(y_a, h_xa, 0.3), (y_b, h_xb, -0.5)]
+    metal = METAL["ya"]
     for level, target, column in routes:
-        canvas.wire("met1", [(-GAP_HALF, level), (column, level)], NODE)
-        canvas.via("via1", column, level)
+        canvas.wire(metal, [(-GAP_HALF, level), (column, level)], NODE if metal == "met1" else 0.3)
+        canvas.via("via1" if metal == "met1" else "via2", column, level)
         canvas.wire("met2", [(column, level), (column, target), (GAP_HALF + 0.2, target)], 0.2)
     return canvas
 
@@ -560,7 +593,7 @@ def core(layout, top):
         top.cell.insert(db.DCellInstArray((crossed if k < 3 else straight).cell.cell_index(), turns[k]))
         for net, name in zip(("ya", "yb"), PHASES[k]):
             x, y = centre(pins[0][net][1])
-            top.label("met1", name, *centre(turns[k] * db.DBox(-GAP_HALF, y - 0.1, -GAP_HALF + 0.4, y + 0.1)))
+            top.label(METAL["ya"], name, *centre(turns[k] * db.DBox(-GAP_HALF, y - 0.1, -GAP_HALF + 0.4, y + 0.1)))
 
     # loops
     reach = GAP_HALF + max(width, height) + 2.0
@@ -588,8 +621,8 @@ def core(layout, top):
     x = centre(box)[0]
     supply(spokes, "tile vss spoke", "met3", [(x, box.bottom), (x, loops["vss"])], 1.4,
            CURRENT["stage"])  # 0.7 mA over 60 um of 1.4 um met3: 2.0 mV
-    for net in [f"s{unit}{end}" for unit in range(1, 8) for end in "ns"] + ["vssn", "vsss"]:
-        loop = net[:-1]
+    for net in [f"s{unit}{end}" for unit in range(1, 8) for end in "ns"] + [f"vss{row}{end}" for row in "ab" for end in "ns"]:
+        loop = net[:-2] if net.startswith("vss") else net[:-1]
         box = pins[0][net][1]
         y = centre(box)[1]
         spokes.via("via1", box.left + 0.2, y)
@@ -756,19 +789,6 @@ def build(path):
     pins = core(layout, top)
     loops, reach = top.loops, top.reach
 
-    # DECODER, east of the loops
-    part = decoder(layout)
-    x0, y0 = reach + 3.0 - part.size[0], 4.0 - part.size[1]
-    dec = top.place(part, x0, y0)
-    for net in [f"s{unit}" for unit in range(1, 8)] + ["vdd", "vss"]:
-        x = x0 - 1.0 if net.startswith("s") else x0 - 1.6
-        y = track_to(top, dec, net, x)
-        top.wire("met2", [(x, y), (loops[net], y)], 0.2 if net.startswith("s") else 0.3)
-        top.via("via2", loops[net], y)
-    for net in ("band0", "band1", "band2"):
-        box = dec[net][1]
-        top.label("met1", net, box.right - 0.3, centre(box)[1])
-
     # START CONTROL, north of the loops over the first tile's control pins
     part = start(layout)
     risers = {net: centre(pins[0][net][1])[0] for net in ("run", "run_b", "hold_a", "hold_b")}
@@ -904,6 +924,23 @@ def build(path):
         top.wire("met2", [(columns[net], min(ys)), (columns[net], max(ys))], 0.2)
     top.label("met2", "vtune", columns["vtune"], min(spans["vtune"]))
     top.label("met2", "ib_ring", columns["ib_ring"], centre(mi["ib_ring"][1])[1])
+
+    # DECODER, below the mirror, its outputs and supplies on met4 lanes east of it, over the V-to-I, up to
+    # the loops
+    part = decoder(layout)
+    nets = [f"s{unit}" for unit in range(1, 8)] + ["vdd", "vss"]
+    x_lanes = loops["vss"] - 2.0 - 0.9 * len(nets)
+    x_dec, y_dec = x_lanes - 1.0 - part.size[2], min(y_low, y_mirror) - 2.0 - part.size[3]
+    dec = top.place(part, x_dec, y_dec)
+    for index, net in enumerate(nets):
+        x = x_lanes + 0.9 * index
+        y = track_to(top, dec, net, x, side="east")
+        top.stack(x, y, "met2", "met4")
+        top.wire("met4", [(x, y), (x, -loops[net])], 0.3)
+        top.stack(x, -loops[net], "met3", "met4")
+    for net in ("band0", "band1", "band2"):
+        box = dec[net][1]
+        top.label("met1", net, box.right - 0.3, centre(box)[1])
 
     layout.write(str(path))
     return top
