@@ -281,8 +281,8 @@ STAGE_KIND = {"lnb": "ln", "lna": "ln", "nsl": "nsl", "hna": "hn", "hnb": "hn", 
               "lpb": "lp", "lpa": "lp", "psl": "psl", "hpa": "hp", "hpb": "hp", "pma": "pm", "pmb": "pm", "ps": "ps"}
 # Channel tracks, bottom first, with the pitch from the track below and the metal. The ring nodes run on met3,
 # where no neighbour on their own metal lies near them; complements lie apart.
-CHANNEL = [("xa", 0.0, "met1"), ("ya", 1.5, "met1"), ("hold_a", 0.9, "met1"), ("hold_b", 0.6, "met1"),
-           ("yb", 0.9, "met1"), ("xb", 1.5, "met1")]
+CHANNEL = [("xa", 0.0, "met1"), ("ya", 1.0, "met1"), ("hold_a", 0.8, "met1"), ("hold_b", 0.6, "met1"),
+           ("yb", 0.8, "met1"), ("xb", 1.0, "met1")]
 METAL = {net: metal for net, _, metal in CHANNEL}
 STAGE_RISERS = ["hold_b", "hold_a", "run_b", "run"]  # west of the node via stacks, east first, to the north edge
 RISER_PITCH = 0.6
@@ -334,23 +334,38 @@ def stage(layout):
     p_base = channel_high + 0.35 + max(cell(name).size[3] for name in inner_p)
     y_outer_p = p_base + 0.85 + max(cell(name).size[3] for name in outer_p)
 
+    # the inner rows line up their drain buses along the channel, so a short device sits nearer to it
+    n_top = channel_low - 0.35
+    p_low = channel_high + 0.35
+    flipped = {row[0] for group in STAGE_GROUPS if group[0] for row in group[1:3]}
     devices = {}
-    for row, y0, mirror in ((inner_n, 0.0, False), (outer_n, y_outer_n, False), (inner_p, p_base, True),
+    for row, y0, mirror in ((inner_n, None, False), (outer_n, y_outer_n, False), (inner_p, None, True),
                             (outer_p, y_outer_p, True)):
         for name in row:
-            devices[name] = canvas.place(cell(name), places[name], y0, mirror=mirror)
+            if y0 is not None:
+                y = y0
+            elif mirror:
+                y = p_low + cell(name).size[3]
+            else:
+                y = n_top - cell(name).size[3]
+            if name in flipped:
+                # turned end for end, so that the pair's gate pads meet in the middle of the group
+                x = places[name] - 0.6 + cell(name).size[2]
+                devices[name] = canvas.place(cell(name), x, y, rotation=180, mirror=not mirror)
+            else:
+                devices[name] = canvas.place(cell(name), places[name], y, mirror=mirror)
 
-    # ties; each is widened outwards, because it carries the stage's current
+    # ties; each is widened up to the source bus it serves, because it carries the stage's current
     vss_tie = tap_strip(canvas, "p", -0.4, y_outer_n - 1.55, right + 0.4, y_outer_n - 1.14)
-    vss_tie = canvas.box("met1", WEST, vss_tie.bottom - 0.8, right + 0.4, vss_tie.top)
+    vss_tie = canvas.box("met1", WEST, vss_tie.bottom, right + 0.4, y_outer_n - 0.55)
     rail_tie = tap_strip(canvas, "n", -0.4, y_outer_p + 1.14, right + 0.4, y_outer_p + 1.55)
-    rail_tie = canvas.box("met1", WEST, rail_tie.bottom, right + 0.4, rail_tie.top + 0.8)
+    rail_tie = canvas.box("met1", WEST, y_outer_p + 0.55, right + 0.4, rail_tie.top)
     deepest = max(cell(name).size[3] - 1.0 for name in inner_p)
     canvas.box("nwell", -0.8, p_base - deepest - 0.18, right + 0.8, y_outer_p + 1.9)
     supply(canvas, "stage vss tie", "met1", [(WEST, centre(vss_tie)[1]), (right, centre(vss_tie)[1])],
-           vss_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA collected along 29 um of 1.1 um met1: 0.9 mV
+           vss_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA collected along 31 um of 0.94 um met1: 2.0 mV
     supply(canvas, "stage rail tie", "met1", [(WEST, centre(rail_tie)[1]), (right, centre(rail_tie)[1])],
-           rail_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA spread along 29 um of 1.1 um met1: 0.9 mV
+           rail_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA spread along 31 um of 0.94 um met1: 2.0 mV
 
     # switch to inverter sheets (ph, phl, nl, nll)
     for outer, inner in [(group[3], group[2]) for group in STAGE_GROUPS if group[3]]:
@@ -402,7 +417,7 @@ def stage(layout):
         box = canvas.pins[net][1]
         canvas.box("met1", risers[net] - 0.2, box.bottom, box.left + 0.5, box.top)
         canvas.via("via1", risers[net], tracks[net])
-    north = rail_tie.top + 0.4
+    north = y_outer_p + 1.9
     starts = {"run": centre(devices[outer_n[0]]["g"][1])[1], "run_b": centre(devices[outer_p[0]]["g"][1])[1],
               "hold_a": tracks["hold_a"], "hold_b": tracks["hold_b"]}
     for net, x in risers.items():
@@ -421,7 +436,7 @@ def stage(layout):
     canvas.pins["rail"] = ("met3", db.DBox(0.5, rail_tie.bottom, 1.9, rail_tie.top))
 
     canvas.tracks = tracks
-    canvas.size = (WEST, vss_tie.bottom, right + 0.8, north)
+    canvas.size = (WEST, y_outer_n - 1.7, right + 0.8, north)
     return canvas
 
 
