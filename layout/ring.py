@@ -362,10 +362,12 @@ def stage(layout):
     rail_tie = canvas.box("met1", WEST, y_outer_p + 0.55, right + 0.4, rail_tie.top)
     deepest = max(cell(name).size[3] - 1.0 for name in inner_p)
     canvas.box("nwell", -0.8, p_base - deepest - 0.18, right + 0.8, y_outer_p + 1.9)
+    # 0.69 mA spread along 30 um of 0.94 um met1 (5.50 ohm): 1.91 mV, limit 1.32 mA
     supply(canvas, "stage vss tie", "met1", [(WEST, centre(vss_tie)[1]), (right, centre(vss_tie)[1])],
-           vss_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA collected along 31 um of 0.94 um met1: 2.0 mV
+           vss_tie.height(), CURRENT["stage"], share=0.5)
+    # 0.69 mA spread along 30 um of 0.94 um met1 (5.50 ohm): 1.91 mV, limit 1.32 mA
     supply(canvas, "stage rail tie", "met1", [(WEST, centre(rail_tie)[1]), (right, centre(rail_tie)[1])],
-           rail_tie.height(), CURRENT["stage"], share=0.5)  # 0.7 mA spread along 31 um of 0.94 um met1: 2.0 mV
+           rail_tie.height(), CURRENT["stage"], share=0.5)
 
     # switch to inverter sheets (ph, phl, nl, nll)
     for outer, inner in [(group[3], group[2]) for group in STAGE_GROUPS if group[3]]:
@@ -428,10 +430,13 @@ def stage(layout):
     x_vss = WEST + 0.2
     for net, tie, west in (("vss", vss_tie, x_vss), ("rail", rail_tie, 0.5)):
         area = db.DBox(west, tie.bottom + 0.1, west + 1.4, tie.top - 0.1)
-        cuts(canvas, f"stage {net} via1", "via1", area, CURRENT["stage"])  # 0.7 mA on 12 via1: 0.6 mV
-        cuts(canvas, f"stage {net} via2", "via2", area, CURRENT["stage"])  # 0.7 mA on 6 via2: 0.8 mV
+        # each tie: 0.69 mA on 8 via1 cuts (1.60 ohm): 1.11 mV, limit 1.16 mA
+        cuts(canvas, f"stage {net} via1", "via1", area, CURRENT["stage"])
+        # each tie: 0.69 mA on 6 via2 cuts (1.30 ohm): 0.90 mV, limit 1.44 mA
+        cuts(canvas, f"stage {net} via2", "via2", area, CURRENT["stage"])
+    # 0.69 mA over 28 um of 1.4 um met3 (1.32 ohm): 0.92 mV, limit 4.76 mA
     supply(canvas, "stage vss riser", "met3", [(x_vss + 0.7, centre(vss_tie)[1]), (x_vss + 0.7, north)], 1.4,
-           CURRENT["stage"])  # 0.7 mA over 32 um of 1.4 um met3: 0.9 mV
+           CURRENT["stage"])
     canvas.pins["vss"] = ("met3", db.DBox(x_vss, north - 1.4, x_vss + 1.4, north))
     canvas.pins["rail"] = ("met3", db.DBox(0.5, rail_tie.bottom, 1.9, rail_tie.top))
 
@@ -619,7 +624,8 @@ def core(layout, top):
         top.wire(metal, corners, wide)
         if net in ("rail", "vss"):
             for side in range(4):
-                # each side carries at most half of the current: 1.4 mA over 180 um of 4 um met4 or met3, 4.2 mV
+                # Each side carries at most half of the current. vss, the larger: 1.52 mA over 146 um of 4 um
+                # met3 (2.44 ohm): 3.71 mV, limit 13.60 mA; rail 1.39 mA on met4: 3.18 mV
                 supply(top, f"{net} loop", metal, corners[side:side + 2], wide, CURRENT[net] / 2, draw=False)
         loops[net], metals[net] = half, metal
         reach += wide + 0.6
@@ -629,13 +635,16 @@ def core(layout, top):
     spokes = Canvas(layout, "ring_spokes")
     box = pins[0]["rail"][1]
     x, y = centre(box)
-    cuts(spokes, "tile rail via3", "via3", box, CURRENT["stage"])  # 0.7 mA on 6 via3: 0.9 mV
+    # 0.69 mA on 6 via3 cuts (1.30 ohm): 0.90 mV, limit 1.44 mA
+    cuts(spokes, "tile rail via3", "via3", box, CURRENT["stage"])
+    # 0.69 mA over 39 um of 1.4 um met4 (1.88 ohm): 1.31 mV, limit 4.76 mA
     supply(spokes, "tile rail spoke", "met4", [(x, box.bottom), (x, loops["rail"])], 1.4,
-           CURRENT["stage"])  # 0.7 mA over 58 um of 1.4 um met4: 2.0 mV
+           CURRENT["stage"])
     box = pins[0]["vss"][1]
     x = centre(box)[0]
+    # 0.69 mA over 44 um of 1.4 um met3 (2.10 ohm): 1.46 mV, limit 4.76 mA
     supply(spokes, "tile vss spoke", "met3", [(x, box.bottom), (x, loops["vss"])], 1.4,
-           CURRENT["stage"])  # 0.7 mA over 60 um of 1.4 um met3: 2.0 mV
+           CURRENT["stage"])
     for net in [f"s{unit}{end}" for unit in range(1, 8) for end in "ns"] + [f"vss{row}{end}" for row in "ab" for end in "ns"]:
         loop = net[:-2] if net.startswith("vss") else net[:-1]
         box = pins[0][net][1]
@@ -745,7 +754,7 @@ def mirror(layout):
         current = CURRENT["row"] if name == "tune" else CURRENT[name] if name in CURRENT else CURRENT["td"]
         for _ in range(count):
             origin = y + cell.size[3]
-            pins = canvas.place(cell, 0, origin, mirror=True)
+            pins = canvas.place(cell, right - cell.size[2], origin, mirror=True)
 
             # sources on the tie
             source = pins["s"][1]
@@ -753,10 +762,14 @@ def mirror(layout):
             canvas.box("met1", source.left, source.top - 0.05, source.right, tie.bottom + 0.05)
             canvas.box("met1", x_vdd[0], source.bottom, tie.left, tie.top)
             area = db.DBox(x_vdd[0] + 0.2, source.bottom + 0.1, x_vdd[1] - 0.2, tie.top - 0.1)
-            cuts(canvas, f"{name} vdd via1", "via1", area, current)  # 0.3 mA on 7 via1: 0.6 mV
-            cuts(canvas, f"{name} vdd via2", "via2", area, current)  # 0.3 mA on 5 via2: 0.5 mV
+            # each tuning row: 0.31 mA on 18 via1 cuts (0.71 ohm): 0.22 mV, limit 2.61 mA
+            cuts(canvas, f"{name} vdd via1", "via1", area, current)
+            # each tuning row: 0.31 mA on 15 via2 cuts (0.52 ohm): 0.16 mV, limit 3.60 mA
+            cuts(canvas, f"{name} vdd via2", "via2", area, current)
+            # the fixed-current row, the largest: 0.32 mA spread along 62 um of 1.24 um met1 (8.62 ohm):
+            # 1.38 mV, limit 1.74 mA
             supply(canvas, f"{name} tie", "met1", [(x_vdd[0], centre(tie)[1]), (tie.right, centre(tie)[1])],
-                   tie.top - source.bottom, current, share=0.5)  # 0.3 mA along 60 um of 1.3 um met1: 1.2 mV
+                   tie.top - source.bottom, current, share=0.5)
             spans["vdd"].append(centre(tie)[1])
 
             # gate strap east to its column
@@ -767,13 +780,16 @@ def mirror(layout):
             # drains
             bus = pins["d"][1]
             line = db.DBox(bus.left + 0.1, centre(bus)[1] - 0.075, bus.right - 0.1, centre(bus)[1] + 0.075)
-            cuts(canvas, f"{name} drain via1", "via1", line, current)  # 0.3 mA on 140 via1: under 0.1 mV
+            # each tuning row: 0.31 mA on 143 via1 cuts (0.09 ohm): 0.03 mV, limit 20.73 mA
+            cuts(canvas, f"{name} drain via1", "via1", line, current)
             if drain == "rail":
                 line = db.DBox(bus.left + 0.1, centre(bus)[1] - 0.1, bus.right - 0.1, centre(bus)[1] + 0.1)
-                cuts(canvas, f"{name} drain via2", "via2", line, current)  # 0.3 mA on 110 via2
+                # each tuning row: 0.31 mA on 115 via2 cuts (0.07 ohm): 0.02 mV, limit 27.60 mA
+                cuts(canvas, f"{name} drain via2", "via2", line, current)
                 strap_y = (bus.bottom + origin - 0.6) / 2
+                # each tuning row: 0.31 mA spread along 58 um of 2.4 um met3 (1.61 ohm): 0.25 mV, limit 8.16 mA
                 supply(canvas, f"{name} drain strap", "met3", [(x_rail[0], strap_y), (bus.right, strap_y)],
-                       origin - 0.6 - bus.bottom, current, share=0.5)  # 0.31 mA along 50 um of 2.5 um met3: 0.2 mV
+                       origin - 0.6 - bus.bottom, current, share=0.5)
                 spans["rail"].append(strap_y)
             else:
                 canvas.box("met2", bus.right - 0.1, bus.bottom - 0.01, columns[drain] + 0.15, bus.top + 0.01)
@@ -785,12 +801,14 @@ def mirror(layout):
 
     for net, x in columns.items():
         canvas.pins[net] = ("met2", canvas.box("met2", x - 0.15, min(spans[net]) - 0.15, x + 0.15, max(spans[net]) + 0.15))
+    # 2.78 mA spread along 53 um of 1.8 um met3 (1.97 ohm): 2.73 mV, limit 6.12 mA
     rail = supply(canvas, "mirror rail column", "met3", [(sum(x_rail) / 2, min(spans["rail"])),
                                                          (sum(x_rail) / 2, y)], x_rail[1] - x_rail[0],
-                  CURRENT["rail"], share=0.5)  # 2.8 mA collected along 48 um of 1.8 um met3: 2.5 mV
+                  CURRENT["rail"], share=0.5)
     canvas.pins["rail"] = ("met3", db.DBox(x_rail[0], y - 1.0, x_rail[1], y))
+    # 3.05 mA spread along 49 um of 2.4 um met3 (1.36 ohm): 2.07 mV, limit 8.16 mA
     supply(canvas, "mirror vdd column", "met3", [(sum(x_vdd) / 2, min(spans["vdd"])), (sum(x_vdd) / 2, y)],
-           x_vdd[1] - x_vdd[0], CURRENT["vdd"], share=0.5)  # 3.05 mA along 55 um of 2.4 um met3: 2.3 mV
+           x_vdd[1] - x_vdd[0], CURRENT["vdd"], share=0.5)
     canvas.pins["vdd"] = ("met3", db.DBox(x_vdd[0], y - 1.0, x_vdd[1], y))
     canvas.size = (x_vdd[0] - 0.8, -0.2, columns["ib_ring"] + 0.6, y)
     del rail
@@ -856,15 +874,25 @@ def build(path):
     mi = top.place(mirror_part, x_mirror, y_mirror)
     box = mi["rail"][1]
     x = centre(box)[0]
-    cuts(top, "rail feed via3", "via3", box, CURRENT["rail"])  # 2.8 mA on 12 via3: 1.8 mV
+    # 2.78 mA on 12 via3 cuts (0.65 ohm): 1.81 mV, limit 2.88 mA
+    cuts(top, "rail feed via3", "via3", box, CURRENT["rail"])
+    # 2.78 mA over 20 um of 2.4 um met4 (0.57 ohm): 1.58 mV, limit 8.16 mA
     supply(top, "rail feed", "met4", [(x, box.bottom), (x, -loops["rail"])], 2.4,
-           CURRENT["rail"])  # 2.8 mA over 25 um of 2.4 um met4: 2.0 mV
+           CURRENT["rail"])
     box = mi["vdd"][1]
     x = centre(box)[0]
     top.label("met3", "vdd", x, centre(box)[1])
     top.via("via2", x, box.top - 0.3)
-    top.wire("met2", [(x, box.top - 0.3), (x, -loops["vdd"])], 0.3)
+    # The V-to-I, decoder and start control draw their supply through the vdd loop; CURRENT["td"] (all of the
+    # supply current that is not the rail's) bounds it.
+    # 0.27 mA over 12 um of 0.4 um met2 (5.16 ohm): 1.39 mV, limit 0.56 mA
+    supply(top, "vdd link", "met2", [(x, box.top - 0.3), (x, -loops["vdd"])], 0.4,
+           CURRENT["td"])
     top.via("via2", x, -loops["vdd"])
+    half = loops["vdd"]
+    # 0.27 mA over 303 um of 0.8 um met3 (25.41 ohm): 6.86 mV, limit 2.72 mA
+    supply(top, "vdd loop", "met3", [(-half, -half), (half, -half), (half, half)], LOOPS[2][1],
+           CURRENT["td"], draw=False)
     top.label("met3", "vss", 6.0, -loops["vss"])
 
     # rail capacitor west of the mirror, its top plate on met4 to the feed
@@ -894,6 +922,15 @@ def build(path):
         spans[net].append(track_to(top, tu, net, columns[net]))
     for net in ("td", "ib_ring"):
         track_to(top, tu, net, columns[net])
+    # td carries the tuning diode's current from the mirror's column to the V-to-I's sinks along its track
+    column = mi["td"][1]
+    y_td = centre(tu["td"][1])[1]
+    # 0.27 mA over 10 um of 0.3 um met2 (5.53 ohm): 1.49 mV, limit 0.42 mA
+    supply(top, "td column", "met2", [(centre(column)[0], column.top), (centre(column)[0], y_td)], 0.3,
+           CURRENT["td"], draw=False)
+    # 0.27 mA spread along 53 um of 0.3 um met1 (30.42 ohm): 4.11 mV, limit 0.42 mA
+    supply(top, "td track", "met1", [(centre(column)[0], y_td), (tu["td"][1].right, y_td)], WIRE,
+           CURRENT["td"], share=0.5, draw=False)
     spokes = {"vdd": east + 0.8, "vss": east + 1.6}
     lowest = {}
     for net, x in spokes.items():
@@ -913,8 +950,9 @@ def build(path):
             else:
                 track_to(top, block_pins, net, columns[net])
     for net, x in spokes.items():
+        # each, vss the longer: 0.27 mA over 55 um of 0.6 um met2 (15.70 ohm): 4.24 mV, limit 0.84 mA
         supply(top, f"v-to-i {net}", "met2", [(x, lowest[net]), (x, -loops[net])], 0.6,
-               CURRENT["td"])  # 0.27 mA over 40 um of 0.6 um met2: 3.1 mV
+               CURRENT["td"])
         top.via("via2", x, -loops[net])
 
     # Resistors lie east of the V-to-I. They reach their columns on met3, which crosses the blocks' met1 and
@@ -979,6 +1017,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", nargs="?", default="build/gds/ring.gds")
     parser.add_argument("--plot", help="render the GDS into this PNG instead of drawing it")
+    parser.add_argument("--wires", action="store_true", help="print every supply wire's current, drop and limit")
     arguments = parser.parse_args()
     if arguments.plot:
         if not Path(arguments.gds).exists():
@@ -987,3 +1026,8 @@ if __name__ == "__main__":
     else:
         Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
         build(arguments.gds)
+        if arguments.wires:
+            print(f"{'wire':28} {'metal':6} {'width':>6} {'length':>7} {'mA':>6} {'mV':>5} {'limit mA':>8}")
+            for name, metal, width, length, current, drop_v, limit in WIRES:
+                print(f"{name:28} {metal:6} {width:6.2f} {length:7.1f} {current * 1e3:6.2f} {drop_v * 1e3:5.2f} "
+                      f"{limit * 1e3:8.2f}")
