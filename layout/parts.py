@@ -145,7 +145,7 @@ def mos(layout, name, kind, width, length, fingers=1, lvt=False, strap=False):
         canvas.pins[pin] = ("met1", canvas.rect("met1", gate_x, gate_y, 0.33, 0.33))
 
     # gate strap
-    # The bar is contacted over every second source column, between the drain strips that cross it.
+    # The bar is contacted over each inner source column, between the drain strips that cross it.
     if strap:
         gate_y = (bar_low + bar_high) / 2
         columns = [index * pitch + SD / 2 for index in range(2, fingers, 2)]
