@@ -45,8 +45,8 @@ BANK = [(5.82, 4.23), (5.42, 3.68), (5.06, 3.2), (4.72, 2.78), (4.4, 2.42), (4.1
 
 # CURRENTS
 # DC currents at ss_hot, band 7, vtune at the top of the window (1.25 V), from the osc deck of commit 6658399
-# with the ring's supplies and the mirror's drains probed (doc/notes/layout-ring-compact-core.md). A
-# stage's share is a quarter of the rail current.
+# with the ring's supplies and the mirror's drains probed (note "Ring layout: compact core and wires sized for
+# their current"). A stage's share is a quarter of the rail current.
 CURRENT = {"tune": 2.47e-3, "fix": 0.32e-3, "rail": 2.78e-3, "vdd": 3.05e-3, "vss": 3.04e-3, "td": 0.27e-3}
 CURRENT["stage"] = CURRENT["rail"] / 4
 CURRENT["row"] = CURRENT["tune"] / MIRROR[1][2]
@@ -66,7 +66,6 @@ TRACK = 0.5                                         # channel track pitch
 WIRE = 0.3                                          # channel track width
 NODE = 0.2                                          # ring node track width
 GAP = 0.4                                           # between devices in a row
-TUNING_OFFSET = 0.0                                 # nfet row of the V-to-I against its pfet row
 
 
 def centre(box):
@@ -679,7 +678,7 @@ def tuning(layout):
         "nsink": {"d": "td", "g": "nb", "s": "vss"}, "nmin": {"d": "td", "g": "nb", "s": "vss"},
         "lim": {"d": "vtl", "g": "nb", "s": "vss"}, "vin": {"d": "td", "g": "vtune", "s": "vsn"},
     }
-    return block(layout, "ring_tuning", n_row, p_row, nets, wiring, n_offset=TUNING_OFFSET)
+    return block(layout, "ring_tuning", n_row, p_row, nets, wiring)
 
 
 def low_side(layout, name, drain, gate, source):
@@ -802,7 +801,7 @@ def mirror(layout):
     for net, x in columns.items():
         canvas.pins[net] = ("met2", canvas.box("met2", x - 0.15, min(spans[net]) - 0.15, x + 0.15, max(spans[net]) + 0.15))
     # 2.78 mA spread along 53 um of 1.8 um met3 (1.97 ohm): 2.73 mV, limit 6.12 mA
-    rail = supply(canvas, "mirror rail column", "met3", [(sum(x_rail) / 2, min(spans["rail"])),
+    supply(canvas, "mirror rail column", "met3", [(sum(x_rail) / 2, min(spans["rail"])),
                                                          (sum(x_rail) / 2, y)], x_rail[1] - x_rail[0],
                   CURRENT["rail"], share=0.5)
     canvas.pins["rail"] = ("met3", db.DBox(x_rail[0], y - 1.0, x_rail[1], y))
@@ -811,7 +810,6 @@ def mirror(layout):
            x_vdd[1] - x_vdd[0], CURRENT["vdd"], share=0.5)
     canvas.pins["vdd"] = ("met3", db.DBox(x_vdd[0], y - 1.0, x_vdd[1], y))
     canvas.size = (x_vdd[0] - 0.8, -0.2, columns["ib_ring"] + 0.6, y)
-    del rail
     return canvas
 
 
