@@ -64,9 +64,24 @@ Every supply, rail and tuning wire is drawn through `supply` or `cuts` in the sc
 
 The tuning mirror is drawn as eight rows of 60 fingers. Every gate bar of six fingers or more is contacted over each inner source column and strapped in met2, so the mirror's gate bar, 28 kohm of poly per half before, is now poly segments of about 230 ohm between contacts on a 27 ohm strap a row.
 
-## Oscillator at ss_hot
+## Benches at ss_hot on the new extraction
 
-`signoff sim signoff/ring.toml osc --corner ss_hot` on commit 1ee32af: f_high_mhz 950.05, ring_range_high met. Before (commit 6658399): 833.53 MHz. The faster ring comes from the lighter nodes, so the bank must be placed again from this extraction, as planned.
+The osc bench (`signoff sim signoff/ring.toml osc --corner ss_hot`) and the clock generator's tuning bench (`signoff sim signoff/clockgen.toml tuning --corner ss_hot`) ran once each on commit 1ee32af, the same geometry as the commits after it, against commit 6658399 before (the clean-clone run of commit a44894e for the tuning rows). Both use the extracted ring, capacitance only.
+
+| figure | before | after |
+|---|---|---|
+| osc f_high_mhz (ring_range_high, at least 800) | 833.5 | 950.0 |
+| tuning f_low_mhz (range_low, at most 400) | 225.9 | 238.7 |
+| tuning f_high_mhz (range_high, at least 800) | 834.6 | 951.8 |
+| tuning overlap_pct (band_overlap, at least 5) | 12.87 | 7.50 |
+| tuning unserved_targets (at most 0) | 0 | 0 |
+| tuning reach_margin_pct (at least 0, pending) | -2.3 | -2.17 |
+| tuning pushing_0v85_pct (at most 2, pending) | 4.3 | 4.34 |
+| tuning count_errors (at most 0) | 0 | 0 |
+
+The lighter nodes make the ring about 14% faster and widen each band step, so the overlap shrinks. The bank is to be placed again from this extraction.
+
+CPU time of the runs (user and system, children included): osc 6.4 CPU-minutes (4.9 before; the current probes' run of the same deck 4.8), tuning 8.2 CPU-minutes (11.9 in note "Bench CPU time against the CI budget", with the old divider decks).
 
 ## Changing a size or adding a device
 
