@@ -369,6 +369,8 @@ def stage(layout):
            rail_tie.height(), CURRENT["stage"], share=0.5)
 
     # switch to inverter sheets (ph, phl, nl, nll)
+    # Each sheet is as wide as its group and 0.9 um long: at most the stage's 0.69 mA across 5.6 um of met1
+    # (0.03 ohm), 0.02 mV; limit 7.8 mA.
     for outer, inner in [(group[3], group[2]) for group in STAGE_GROUPS if group[3]]:
         drain = devices[outer]["d"][1]
         sources = [devices[name]["s"][1] for name in inner]
