@@ -83,6 +83,12 @@ The lighter nodes make the ring about 14% faster and widen each band step, so th
 
 CPU time of the runs (user and system, children included): osc 6.4 CPU-minutes (4.9 before; the current probes' run of the same deck 4.8), tuning 8.2 CPU-minutes (11.9 in note "Bench CPU time against the CI budget", with the old divider decks).
 
+## Extraction with resistance
+
+A scratch copy of signoff/ring.toml with `parasitics = "rc"` on the ring (not committed) ran the osc bench at ss_hot once, outside CI, on commit 1ee32af. Magic's resistance extraction served: it extracted 115 of the 118 nets and wrote 58,376 resistors and 3,201 capacitors, against none and 3,201 in the capacitance-only netlist, most of them on vdd (37,657), vss (7,612), rail (6,886) and td (3,209). The simulation did not: signoff stopped it at its 30-minute time-out before the 220 ns of the deck were done, where the capacitance-only deck takes 6.4 CPU-minutes.
+
+A shortened copy of the deck (112 ns, the ten periods taken from 100 ns) was then run by ngspice alone on both netlists. On the capacitance-only netlist it gave f_high 953.9 MHz in 2.9 CPU-minutes, against 950.0 MHz from the full deck. On the resistance netlist it had not finished after 44 CPU-minutes and was stopped, so no figure with resistance is recorded. A figure needs a netlist with resistance only on the supply, rail and tuning nets, or series resistors merged, before the deck is run; the hand figures in the wire table stand meanwhile.
+
 ## Changing a size or adding a device
 
 Sizes live in the tables at the top of the script (STAGE, TUNE, MIRROR, START, DECODER_*, RESISTORS, CAPS, BANK), and every row, channel, bank and periphery block is placed from the sizes of its cells, so a new width, length or finger count needs only its table entry. A device is added by its table entry and its wiring: a stage device in STAGE_GROUPS, STAGE_WIRING and STAGE_KIND, a V-to-I or bias device in the n_row or p_row of `tuning` with its nets, a mirror row in MIRROR, a bank unit in BANK and BANK_ROWS. A resistor or capacitor gets a RESISTORS or CAPS entry and a placement in `build` beside the others, joined to its column on met3. A new supply current goes into CURRENT, and `supply` then refuses any wire too narrow for it.
