@@ -6,7 +6,7 @@ The ring was drawn again by layout/ring.py around today's schematic (spice/ring.
 
 - Each stage has its tail switches outside the inverters they feed: ps and psl above the inner pfets, ns and nsl below the inner nfets, each switch's drain bus facing the sources it serves. So ph, phl, nl and nll are short met1 sheets, and the channel between the inner rows holds only xa, ya, hold_a, hold_b, yb and xb.
 - The inner rows line up their drain buses along the channel, and the left device of each input and latch pair is turned end for end, so the pair's gate pads meet in the middle of the group.
-- Each node's bank is two rows of units facing each other across the met4 bar of their top plates. Each MIM is contacted by two via3 at its edge next to the bar and joined to it by a short stub. Magic counts met4 over a capm as wiring to the bottom plate, about 2.3 fF on a 6 um unit, so no met4 lies over a capm.
+- Each node's bank is two rows of units facing each other across the met4 bar of their top plates. Each MIM is contacted by two via3 at its edge next to the bar and joined to it by a short stub. Magic counts met4 over a capm as wiring to the bottom plate, 2 to 3 fF a unit, so no met4 lies over a capm.
 - The four tiles keep their quarter turns about the centre, inside loops of rail (met4, 4 um), vss (met3, 4 um), vdd and the seven switch lines. The mirror, the V-to-I, the rail capacitor and the decoder lie south of the loops, the start control and its RC north.
 
 ## Node wiring
