@@ -1,29 +1,38 @@
 * Four-phase ring oscillator with band bank
 .subckt ring vdd vss vtune band0 band1 band2 en ib_ring o0 o45 o90 o135 o180 o225 o270 o315
 
-* FIXED CURRENT
-xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; takes the 10 uA of ib_ring, low overdrive for rail compliance
-xfix rail ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=172 l=1 nf=43 ad=49.9 as=49.9 pd=369 ps=369 ; fixed part, 430 uA
+* BIAS REFERENCES
+* Each reference device has ten times the area of the first ring's at the same W/L, and an RC of about 400 kHz
+* lies between it and its mirror gates, below the loop's 2 to 5 MHz, so their flicker noise is filtered where the
+* loop can't correct it. While the ring is stopped a switch shorts each resistor, so the filtered gates follow the
+* bias as fast as the diodes do and are settled before en.
+xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.65 pd=25.8 ps=25.8 ; takes the 10 uA of ib_ring, 40 um2 against 4 for flicker
+xrib ib_ring ibf vss sky130_fd_pr__res_high_po w=0.35 l=200 ; about 200 kohm
+xcib ibf vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; about 2 pF to vdd, pole near 400 kHz
+xbib ibf run ib_ring vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; shorts xrib while stopped
+xnref nb ibf vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.65 pd=25.8 ps=25.8 ; 10 uA copy for the nfet bias, the geometry of xbias
+xndio nb nb vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=3.2 ad=1.83 as=1.83 pd=13.2 ps=13.2 ; nfet diode, 20 um2 against 2
+xrnb nb nbf vss sky130_fd_pr__res_high_po w=0.35 l=200 ; about 200 kohm
+xcnb nbf vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; about 2 pF to vss, pole near 400 kHz
+xbnb nbf run_b nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; shorts xrnb while stopped
 
 * TUNING CURRENT
-xnref nb ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA copy for the nfet bias
-xndio nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nfet diode, long for matching
-xnsink td nb vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=5.22 as=5.22 pd=41.2 ps=41.2 ; 90 uA, above the pair's 75 uA at the window bottom
+xnsink td nbf vss vss sky130_fd_pr__nfet_01v8 w=60.8 l=3.2 nf=8 ad=17.6 as=17.6 pd=122 ps=122 ; 96.5 uA, near the pair's 103 uA at the window bottom, the geometry of xndio
+xnmin td nbf vss vss sky130_fd_pr__nfet_01v8 w=44.1 l=3.2 nf=6 ad=12.8 as=12.8 pd=88.8 ps=88.8 ; 70 uA floor, which keeps the td pole fast and carries the fixed part of the rail current
 * Low side. A degenerated pfet pair compares vtune with nb, so its share of td runs from twice
 * the tail current at the window bottom to none above 1 V and never depends on vdd.
-xpt1 sp1 ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6 ; 37.5 uA tail
-xpt2 sp2 ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.6 ps=30.6 ; 37.5 uA tail
-xrdegp sp1 sp2 vss sky130_fd_pr__res_high_po w=1 l=24 ; about 8 kohm, low-side gain, steep for the short reach below vpre at ss_hot
-xvip td vtune sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; lvt in its own well, on at the window bottom
-xvir vss nb sp2 sp2 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6 ; matches xvip
+xpt1 sp1 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=1 nf=4 ad=4.41 as=4.41 pd=31 ps=31 ; 51.5 uA tail; short, because it enters triode at the window top and its gate charge would move ibf
+xpt2 sp2 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=15.2 l=1 nf=4 ad=4.41 as=4.41 pd=31 ps=31 ; 51.5 uA tail
+xrdegp sp1 sp2 vss sky130_fd_pr__res_high_po w=1 l=17.5 ; about 5.9 kohm, 0.3 V of span with the tails
+xvip td vtune sp1 sp1 sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.6 ps=34.6 ; lvt in its own well, on at the window bottom
+xvir vss nb sp2 sp2 sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.6 ps=34.6 ; matches xvip; on nb, not nbf, because its source follows vtune and would move the filtered node
 * High side. The lvt nfet adds (vtune - vgs)/R from about 0.6 V up. The tail nfet in series
 * is in triode inside the window and limits the current above it.
-xvin td vtune vsn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.5 ad=5.22 as=5.22 pd=36.6 ps=36.6 ; lvt, conducts from about 0.6 V
-xrdegn vsn vtl vss sky130_fd_pr__res_high_po w=1 l=16.8 ; about 5.6 kohm, high-side gain
-xlim vtl nb vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=11 ad=6.38 as=6.38 pd=50.4 ps=50.4 ; limits the high side to 110 uA
-xnmin td nb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3 ; 40 uA floor keeps the td pole fast
-xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=28 ad=16.2 as=16.2 pd=128 ps=128 ; l=0.5 for a small gate load on td; a seventeenth of the tuning mirror, which centres the bank between band 0 at ff_cold and band 7 at ss_hot on the extracted ring
-xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=960 l=0.5 nf=480 ad=278 as=278 pd=2198 ps=2198 ; 17 times the tuning diode
+xvin td vtune vsn vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=0.5 ad=5.6 as=5.6 pd=39.2 ps=39.2 ; lvt, conducts from about 0.6 V
+xrdegn vsn vtl vss sky130_fd_pr__res_high_po w=1 l=15.5 ; about 5.3 kohm, high-side gain
+xlim vtl nbf vss vss sky130_fd_pr__nfet_01v8 w=35.5 l=1 nf=8 ad=10.3 as=10.3 pd=71.6 ps=71.6 ; limits the high side to about 117 uA; short, because it is in triode inside the window and its gate charge would move nbf
+xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=28 ad=16.2 as=16.2 pd=113 ps=113 ; l=0.35 for a small gate load on td, wide for a low overdrive, so the mirror keeps its headroom at 1.71 V
+xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=666 l=0.35 nf=333 ad=193 as=193 pd=1.33e+03 ps=1.33e+03 ; 12 times the tuning diode
 xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF rail decoupling
 
 * START CONTROL
@@ -96,24 +105,24 @@ xb315 o315 vss s1 s2 s3 s4 s5 s6 s7 ring_bank
 
 * STAGE SWITCHES
 * Only stage 0 switches them. The others keep them on so that every stage has the same delay.
-xps ph run_b rail rail sky130_fd_pr__pfet_01v8 w=108 l=0.15 ad=31.32 as=31.32 pd=216.58 ps=216.58 ; six times the inverter pfet, small drop
-xns nl run vss vss sky130_fd_pr__nfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 ; six times the inverter nfet
+xps ph run_b rail rail sky130_fd_pr__pfet_01v8 w=81 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; six times the inverter pfet, small drop
+xns nl run vss vss sky130_fd_pr__nfet_01v8 w=40.5 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; six times the inverter nfet
 
 * INVERTERS
-xpma ya xa ph rail sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; lvt for overdrive under the rail, twice the nfet
-xnma ya xa nl vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; lvt, wide against about 46 fF of drawn wiring on each node
-xpmb yb xb ph rail sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; lvt for overdrive under the rail, twice the nfet
-xnmb yb xb nl vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; lvt, wide against about 46 fF of drawn wiring on each node
+xpma ya xa ph rail sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; lvt for overdrive under the rail, twice the nfet
+xnma ya xa nl vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt, 1.2 times the first ring's for 20 fF of wiring on each node
+xpmb yb xb ph rail sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; lvt for overdrive under the rail, twice the nfet
+xnmb yb xb nl vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt, 1.2 times the first ring's for 20 fF of wiring on each node
 
 * LATCH
 * The latch has its own switches. Sharing the inverter switch nodes would leave a path
 * from yb to ya through them while the stage is held.
-xpsl phl run_b rail rail sky130_fd_pr__pfet_01v8 w=54 l=0.15 ad=15.66 as=15.66 pd=108.58 ps=108.58 ; six times the latch pfet
-xnsl nll run vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 ad=7.83 as=7.83 pd=54.58 ps=54.58 ; six times the latch nfet
-xlpa ya yb phl rail sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; half the inverter, so the latched state is unstable
-xlna ya yb nll vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; half the inverter
-xlpb yb ya phl rail sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; half the inverter
-xlnb yb ya nll vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; half the inverter
+xpsl phl run_b rail rail sky130_fd_pr__pfet_01v8 w=40.5 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; six times the latch pfet
+xnsl nll run vss vss sky130_fd_pr__nfet_01v8 w=20.25 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; six times the latch nfet
+xlpa ya yb phl rail sky130_fd_pr__pfet_01v8_lvt w=6.75 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; half the inverter, so the latched state is unstable
+xlna ya yb nll vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half the inverter
+xlpb yb ya phl rail sky130_fd_pr__pfet_01v8_lvt w=6.75 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; half the inverter
+xlnb yb ya nll vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half the inverter
 
 * HOLD DEVICES
 xhna ya hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, the stage and its latch are off while it holds
@@ -123,21 +132,21 @@ xhpb yb hold_b rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 .ends ring_stage
 
 .subckt ring_bank node vss s1 s2 s3 s4 s5 s6 s7
-* Unit k is 0.15 x 1.15^(7-k) of 195 fF, the node load at band 7 with the drawn node wiring,
+* Unit k is 0.15 x 1.15^(7-k) of 155 fF, the node load at band 7 with 20 fF of node wiring,
 * so each band step is near 1.15.
 * Switch width 1 um per 16 fF keeps Ron x C under 10 ps.
-xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w=5.82 l=5.82 ; 68 fF
-xm1 x1 s1 vss vss sky130_fd_pr__nfet_01v8 w=4.23 l=0.15 ad=1.227 as=1.227 pd=9.04 ps=9.04 ; switch for 68 fF
-xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w=5.42 l=5.42 ; 59 fF
-xm2 x2 s2 vss vss sky130_fd_pr__nfet_01v8 w=3.68 l=0.15 ad=1.067 as=1.067 pd=7.94 ps=7.94 ; switch for 59 fF
-xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=5.06 l=5.06 ; 51 fF
-xm3 x3 s3 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; switch for 51 fF
-xc4 node x4 sky130_fd_pr__cap_mim_m3_1 w=4.72 l=4.72 ; 44 fF
-xm4 x4 s4 vss vss sky130_fd_pr__nfet_01v8 w=2.78 l=0.15 ad=0.806 as=0.806 pd=6.14 ps=6.14 ; switch for 44 fF
-xc5 node x5 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 ; 39 fF
-xm5 x5 s5 vss vss sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0.702 as=0.702 pd=5.42 ps=5.42 ; switch for 39 fF
-xc6 node x6 sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1 ; 34 fF
-xm6 x6 s6 vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; switch for 34 fF
-xc7 node x7 sky130_fd_pr__cap_mim_m3_1 w=3.82 l=3.82 ; 29 fF
-xm7 x7 s7 vss vss sky130_fd_pr__nfet_01v8 w=1.83 l=0.15 ad=0.531 as=0.531 pd=4.24 ps=4.24 ; switch for 29 fF
+xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w=5.19 l=5.19 ; 54 fF
+xm1 x1 s1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.975 as=0.975 pd=7.30 ps=7.30 ; switch for 54 fF
+xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w=4.84 l=4.84 ; 47 fF
+xm2 x2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2.92 l=0.15 ad=0.848 as=0.848 pd=6.43 ps=6.43 ; switch for 47 fF
+xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=4.51 l=4.51 ; 41 fF
+xm3 x3 s3 vss vss sky130_fd_pr__nfet_01v8 w=2.54 l=0.15 ad=0.737 as=0.737 pd=5.66 ps=5.66 ; switch for 41 fF
+xc4 node x4 sky130_fd_pr__cap_mim_m3_1 w=4.20 l=4.20 ; 35 fF
+xm4 x4 s4 vss vss sky130_fd_pr__nfet_01v8 w=2.21 l=0.15 ad=0.641 as=0.641 pd=5.00 ps=5.00 ; switch for 35 fF
+xc5 node x5 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=3.92 ; 31 fF
+xm5 x5 s5 vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.557 as=0.557 pd=4.42 ps=4.42 ; switch for 31 fF
+xc6 node x6 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66 ; 27 fF
+xm6 x6 s6 vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 ad=0.485 as=0.485 pd=3.92 ps=3.92 ; switch for 27 fF
+xc7 node x7 sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41 ; 23 fF
+xm7 x7 s7 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.421 as=0.421 pd=3.49 ps=3.49 ; switch for 23 fF
 .ends ring_bank
