@@ -132,21 +132,21 @@ xhpb yb hold_b rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 .ends ring_stage
 
 .subckt ring_bank node vss s1 s2 s3 s4 s5 s6 s7
-* Unit k is 0.15 x 1.15^(7-k) of 155 fF, the node load at band 7 with 20 fF of node wiring,
-* so each band step is near 1.15.
+* Unit k is 0.17 x 1.17^(7-k) of 155 fF, the node load at band 7 with 20 fF of node wiring,
+* so each band step is near 1.17.
 * Switch width 1 um per 16 fF keeps Ron x C under 10 ps.
-xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w=5.19 l=5.19 ; 54 fF
-xm1 x1 s1 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.975 as=0.975 pd=7.30 ps=7.30 ; switch for 54 fF
-xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w=4.84 l=4.84 ; 47 fF
-xm2 x2 s2 vss vss sky130_fd_pr__nfet_01v8 w=2.92 l=0.15 ad=0.848 as=0.848 pd=6.43 ps=6.43 ; switch for 47 fF
-xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=4.51 l=4.51 ; 41 fF
-xm3 x3 s3 vss vss sky130_fd_pr__nfet_01v8 w=2.54 l=0.15 ad=0.737 as=0.737 pd=5.66 ps=5.66 ; switch for 41 fF
-xc4 node x4 sky130_fd_pr__cap_mim_m3_1 w=4.20 l=4.20 ; 35 fF
-xm4 x4 s4 vss vss sky130_fd_pr__nfet_01v8 w=2.21 l=0.15 ad=0.641 as=0.641 pd=5.00 ps=5.00 ; switch for 35 fF
-xc5 node x5 sky130_fd_pr__cap_mim_m3_1 w=3.92 l=3.92 ; 31 fF
-xm5 x5 s5 vss vss sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.557 as=0.557 pd=4.42 ps=4.42 ; switch for 31 fF
-xc6 node x6 sky130_fd_pr__cap_mim_m3_1 w=3.66 l=3.66 ; 27 fF
-xm6 x6 s6 vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=0.15 ad=0.485 as=0.485 pd=3.92 ps=3.92 ; switch for 27 fF
-xc7 node x7 sky130_fd_pr__cap_mim_m3_1 w=3.41 l=3.41 ; 23 fF
-xm7 x7 s7 vss vss sky130_fd_pr__nfet_01v8 w=1.45 l=0.15 ad=0.421 as=0.421 pd=3.49 ps=3.49 ; switch for 23 fF
+xc1 node x1 sky130_fd_pr__cap_mim_m3_1 w=5.81 l=5.81 ; 68 fF
+xm1 x1 s1 vss vss sky130_fd_pr__nfet_01v8 w=4.22 l=0.15 ad=1.225 as=1.225 pd=9.03 ps=9.03 ; switch for 68 fF
+xc2 node x2 sky130_fd_pr__cap_mim_m3_1 w=5.37 l=5.37 ; 58 fF
+xm2 x2 s2 vss vss sky130_fd_pr__nfet_01v8 w=3.61 l=0.15 ad=1.047 as=1.047 pd=7.80 ps=7.80 ; switch for 58 fF
+xc3 node x3 sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 ; 49 fF
+xm3 x3 s3 vss vss sky130_fd_pr__nfet_01v8 w=3.09 l=0.15 ad=0.895 as=0.895 pd=6.75 ps=6.75 ; switch for 49 fF
+xc4 node x4 sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59 ; 42 fF
+xm4 x4 s4 vss vss sky130_fd_pr__nfet_01v8 w=2.64 l=0.15 ad=0.765 as=0.765 pd=5.86 ps=5.86 ; switch for 42 fF
+xc5 node x5 sky130_fd_pr__cap_mim_m3_1 w=4.25 l=4.25 ; 36 fF
+xm5 x5 s5 vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.654 as=0.654 pd=5.09 ps=5.09 ; switch for 36 fF
+xc6 node x6 sky130_fd_pr__cap_mim_m3_1 w=3.93 l=3.93 ; 31 fF
+xm6 x6 s6 vss vss sky130_fd_pr__nfet_01v8 w=1.93 l=0.15 ad=0.559 as=0.559 pd=4.43 ps=4.43 ; switch for 31 fF
+xc7 node x7 sky130_fd_pr__cap_mim_m3_1 w=3.63 l=3.63 ; 26 fF
+xm7 x7 s7 vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.15 ad=0.478 as=0.478 pd=3.87 ps=3.87 ; switch for 26 fF
 .ends ring_bank
