@@ -15,7 +15,7 @@ vband1 band1_src 0 {vdd}
 rband1 band1_src band1 1k
 vband2 band2_src 0 {vdd}
 rband2 band2_src band2 1k
-ven ring_en_src 0 pwl(0 0 50n 0 50.1n {vdd})
+ven ring_en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 ren ring_en_src ring_en 1k
 
 * RING AND LOADS
@@ -30,11 +30,11 @@ xload_p180 p180 vdd 0 bench_stage
 xload_p270 p270 vdd 0 bench_stage
 xload_pdiv pdiv vdd 0 bench_stage
 
-* The ring's start pulls the rail down, which kicks td and the bias line ib_ring through the wide mirror, and
-* the bias takes about 150 ns to recover: at tt the ring still ran 1.5% fast 50 ns after en. Ten periods are
-* taken from 200 ns on, where the period lies within 0.02% of its value at 400 ns.
+* en comes as soon as the operating point is set, because the bias filters are shorted while the ring is stopped.
+* With band 7 every bank unit is off, and its floating plate settles over about 0.5 us, so ten periods from 50 ns
+* read about 0.2% below the settled frequency, on the safe side of the row.
 .option method=trap klu
-.tran 5p 220n 0 20p
-.meas tran ten_periods trig v(p0) val={vdd/2} td=200n rise=1 targ v(p0) val={vdd/2} td=200n rise=11
+.tran 5p 66n 0 20p
+.meas tran ten_periods trig v(p0) val={vdd/2} td=50n rise=1 targ v(p0) val={vdd/2} td=50n rise=11
 .meas tran f_high_mhz param='10 / ten_periods / 1e6'
 .end

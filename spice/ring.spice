@@ -2,18 +2,20 @@
 .subckt ring vdd vss vtune band0 band1 band2 en ib_ring o0 o45 o90 o135 o180 o225 o270 o315
 
 * BIAS REFERENCES
-* Each reference device has ten times the area of the first ring's at the same W/L, and an RC of about 400 kHz
-* lies between it and its mirror gates, below the loop's 2 to 5 MHz, so their flicker noise is filtered where the
-* loop can't correct it. While the ring is stopped a switch shorts each resistor, so the filtered gates follow the
+* Each reference device has ten times the area of the first ring's at the same W/L, and an RC of 150 to 300 kHz
+* lies between it and its mirror gates, well below the loop's 2 to 5 MHz, so their flicker noise is filtered where
+* the loop can't correct it. While the ring is stopped a switch shorts each resistor, so the filtered gates follow the
 * bias as fast as the diodes do and are settled before en.
 xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.65 pd=25.8 ps=25.8 ; takes the 10 uA of ib_ring, 40 um2 against 4 for flicker
-xrib ib_ring ibf vss sky130_fd_pr__res_high_po w=0.35 l=200 ; about 200 kohm
-xcib ibf vdd sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; about 2 pF to vdd, pole near 400 kHz
+xrib ib_ring ibf vss sky130_fd_pr__res_high_po w=0.35 l=250 ; about 250 kohm
+xcib1 ibf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vdd, the largest plate the rules allow
+xcib2 ibf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with xcib1 and the gates, a pole near 300 kHz
 xbib ibf run ib_ring vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; shorts xrib while stopped
 xnref nb ibf vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.65 pd=25.8 ps=25.8 ; 10 uA copy for the nfet bias, the geometry of xbias
 xndio nb nb vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=3.2 ad=1.83 as=1.83 pd=13.2 ps=13.2 ; nfet diode, 20 um2 against 2
-xrnb nb nbf vss sky130_fd_pr__res_high_po w=0.35 l=200 ; about 200 kohm
-xcnb nbf vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; about 2 pF to vss, pole near 400 kHz
+xrnb nb nbf vss sky130_fd_pr__res_high_po w=0.35 l=250 ; about 250 kohm
+xcnb1 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vss
+xcnb2 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with xcnb1 and the long sink gates, a pole near 150 kHz
 xbnb nbf run_b nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; shorts xrnb while stopped
 
 * TUNING CURRENT
