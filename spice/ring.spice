@@ -34,7 +34,7 @@ xvin td vtune vsn vss sky130_fd_pr__nfet_01v8_lvt w=19.3 l=0.5 ad=5.6 as=5.6 pd=
 xrdegn vsn vtl vss sky130_fd_pr__res_high_po w=1 l=15.5 ; about 5.3 kohm, high-side gain
 xlim vtl nbf vss vss sky130_fd_pr__nfet_01v8 w=35.5 l=1 nf=8 ad=10.3 as=10.3 pd=71.6 ps=71.6 ; limits the high side to about 117 uA; short, because it is in triode inside the window and its gate charge would move nbf
 xtdio td td vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=0.35 nf=28 ad=16.2 as=16.2 pd=113 ps=113 ; l=0.35 for a small gate load on td, wide for a low overdrive, so the mirror keeps its headroom at 1.71 V
-xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=666 l=0.35 nf=333 ad=193 as=193 pd=1.33e+03 ps=1.33e+03 ; 12 times the tuning diode
+xtune rail td vdd vdd sky130_fd_pr__pfet_01v8 w=688 l=0.35 nf=344 ad=200 as=200 pd=1.38e+03 ps=1.38e+03 ; 12.3 times the tuning diode, which centres the bank between band 0 at ff_cold and band 7 at ss_hot
 xcrail rail vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF rail decoupling
 
 * START CONTROL
@@ -107,30 +107,30 @@ xb315 o315 vss s1 s2 s3 s4 s5 s6 s7 ring_bank
 
 * STAGE SWITCHES
 * Only stage 0 switches them. The others keep them on so that every stage has the same delay.
-xps ph run_b rail rail sky130_fd_pr__pfet_01v8 w=81 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; six times the inverter pfet, small drop
-xns nl run vss vss sky130_fd_pr__nfet_01v8 w=40.5 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; six times the inverter nfet
+xps ph run_b rail rail sky130_fd_pr__pfet_01v8 w=81 l=0.15 ad=23.49 as=23.49 pd=162.6 ps=162.6 ; six times the inverter pfet, small drop
+xns nl run vss vss sky130_fd_pr__nfet_01v8 w=40.5 l=0.15 ad=11.74 as=11.74 pd=81.58 ps=81.58 ; six times the inverter nfet
 
 * INVERTERS
-xpma ya xa ph rail sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; lvt for overdrive under the rail, twice the nfet
-xnma ya xa nl vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt, 1.2 times the first ring's for 20 fF of wiring on each node
-xpmb yb xb ph rail sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; lvt for overdrive under the rail, twice the nfet
-xnmb yb xb nl vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; lvt, 1.2 times the first ring's for 20 fF of wiring on each node
+xpma ya xa ph rail sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 ad=3.915 as=3.915 pd=27.58 ps=27.58 ; lvt for overdrive under the rail, twice the nfet
+xnma ya xa nl vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=0.15 ad=1.957 as=1.957 pd=14.08 ps=14.08 ; lvt, 1.35 times the first ring's, for 20 fF of wiring on each node and 800 MHz at ss_hot with room for extraction
+xpmb yb xb ph rail sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 ad=3.915 as=3.915 pd=27.58 ps=27.58 ; lvt for overdrive under the rail, twice the nfet
+xnmb yb xb nl vss sky130_fd_pr__nfet_01v8_lvt w=6.75 l=0.15 ad=1.957 as=1.957 pd=14.08 ps=14.08 ; lvt, 1.35 times the first ring's, for 20 fF of wiring on each node and 800 MHz at ss_hot with room for extraction
 
 * LATCH
 * The latch has its own switches. Sharing the inverter switch nodes would leave a path
 * from yb to ya through them while the stage is held.
-xpsl phl run_b rail rail sky130_fd_pr__pfet_01v8 w=40.5 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; six times the latch pfet
-xnsl nll run vss vss sky130_fd_pr__nfet_01v8 w=20.25 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; six times the latch nfet
-xlpa ya yb phl rail sky130_fd_pr__pfet_01v8_lvt w=6.75 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; half the inverter, so the latched state is unstable
-xlna ya yb nll vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half the inverter
-xlpb yb ya phl rail sky130_fd_pr__pfet_01v8_lvt w=6.75 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; half the inverter
-xlnb yb ya nll vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half the inverter
+xpsl phl run_b rail rail sky130_fd_pr__pfet_01v8 w=40.5 l=0.15 ad=11.74 as=11.74 pd=81.58 ps=81.58 ; six times the latch pfet
+xnsl nll run vss vss sky130_fd_pr__nfet_01v8 w=20.25 l=0.15 ad=5.872 as=5.872 pd=41.08 ps=41.08 ; six times the latch nfet
+xlpa ya yb phl rail sky130_fd_pr__pfet_01v8_lvt w=6.75 l=0.35 ad=1.957 as=1.957 pd=14.08 ps=14.08 ; half the inverter, so the latched state is unstable
+xlna ya yb nll vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; half the inverter
+xlpb yb ya phl rail sky130_fd_pr__pfet_01v8_lvt w=6.75 l=0.35 ad=1.957 as=1.957 pd=14.08 ps=14.08 ; half the inverter
+xlnb yb ya nll vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; half the inverter
 
 * HOLD DEVICES
-xhna ya hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, the stage and its latch are off while it holds
-xhpa ya off_p rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; copy of hpb, kept off
-xhnb yb off_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; copy of hna, kept off
-xhpb yb hold_b rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; holds yb high while the stage is off
+xhna ya hold_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, the stage and its latch are off while it holds
+xhpa ya off_p rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; copy of hpb, kept off
+xhnb yb off_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; copy of hna, kept off
+xhpb yb hold_b rail rail sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds yb high while the stage is off
 .ends ring_stage
 
 .subckt ring_bank node vss s1 s2 s3 s4 s5 s6 s7
