@@ -8,3 +8,23 @@
   wide mirror pulls td down by 22 mV and ib_ring by 46 mV. ib_ring recovers over about 150 ns. The ten-period time
   was 8.906, 9.319, 9.451, 9.464, 9.464 and 9.463 ns from 60, 100, 150, 200, 300 and 400 ns.
 - Second fix: the osc deck takes its ten periods from 200 ns and stops at 220 ns, which halves its run.
+
+## Compact core
+
+- The ring sized for a compact core shorts its bias filters while stopped and has no mirror gate on a filtered
+  node with its drain on the rail, so nothing moves before en and the start no longer kicks the bias line. en
+  comes at 1 ns.
+- A run of the deck to 600 ns at ss_hot, with en at 50 ns (schematic with 20 fF of estimated wiring on each ring
+  node, ring of commit 80616df), read ten periods of 856.2, 857.2, 857.6, 858.2,
+  858.5, 858.8, 859.0 and 859.3 MHz from 60, 80, 100, 150, 200, 300, 400 and 580 ns. ibf, nbf, td and ib_ring
+  held within 0.1 mV from 60 ns on.
+- The drift that remains is the bank's. The same run at band 0, with every unit switched in, read 272.32 MHz from
+  60 ns on, within 0.001%. At band 7 every unit is off, and its bottom plate floats on its switch's junction and
+  settles over about 0.5 us.
+- Third fix: the deck takes its ten periods from 50 ns, 49 ns after en, and stops at 66 ns instead of 220 ns. It
+  read 857.6 MHz at ss_hot on the same ring and estimate, 0.2% below the settled frequency, which is on the safe
+  side of the row's lower limit. On the ring of commit 91bc655 with the same estimate it read 855.6 MHz at ss_hot
+  and took 26 CPU-seconds.
+- `signoff sim signoff/ring.toml osc --corner ss_hot` with this deck on the extraction of the ring as drawn before
+  the compact core took 1.7 CPU-minutes (100.5 s) and read 837.3 MHz. That ring still kicks its bias line at the
+  start and reads fast 49 ns after en, so the run stands for the deck's cost only, until the compact core is drawn.
