@@ -2,7 +2,7 @@
 .subckt ring vdd vss vtune band0 band1 band2 en ib_ring o0 o45 o90 o135 o180 o225 o270 o315
 
 * BIAS REFERENCES
-* Each reference device has ten times the area of the first ring's at the same W/L, and an RC of 150 to 300 kHz
+* Each reference device has ten times the area of the first ring's at the same W/L, and an RC of 130 to 300 kHz
 * lies between it and its mirror gates, well below the loop's 2 to 5 MHz, so their flicker noise is filtered where
 * the loop can't correct it. While the ring is stopped a switch shorts each resistor, so the filtered gates follow the
 * bias as fast as the diodes do and are settled before en.
@@ -15,10 +15,12 @@ xnref nb ibf vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.65 pd=25.
 xndio nb nb vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=3.2 ad=1.83 as=1.83 pd=13.2 ps=13.2 ; nfet diode, 20 um2 against 2
 xrnb nb nbf vss sky130_fd_pr__res_high_po w=0.35 l=250 ; about 250 kohm
 xcnb1 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vss
-xcnb2 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with xcnb1 and the long sink gates, a pole near 150 kHz
+xcnb2 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with xcnb1 and the long sink gates, a pole near 130 kHz
 xbnb nbf run_b nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; shorts xrnb while stopped
 
 * TUNING CURRENT
+* Copies that stay in saturation have the reference's geometry. The tails and the limiter are l=1, where a 4 um
+* pfet finger carries about 13.6 uA and a 2 um nfet finger 6.6 uA from the long references at tt.
 xnsink td nbf vss vss sky130_fd_pr__nfet_01v8 w=60.8 l=3.2 nf=8 ad=17.6 as=17.6 pd=122 ps=122 ; 96.5 uA, near the pair's 103 uA at the window bottom, the geometry of xndio
 xnmin td nbf vss vss sky130_fd_pr__nfet_01v8 w=44.1 l=3.2 nf=6 ad=12.8 as=12.8 pd=88.8 ps=88.8 ; 70 uA floor, which keeps the td pole fast and carries the fixed part of the rail current
 * Low side. A degenerated pfet pair compares vtune with nb, so its share of td runs from twice
