@@ -63,5 +63,9 @@ point. The reach figure is the worst over the serving bands and both drift ends.
   N = 16 needs, so the bench stops before its reach and pushing decks. The drawn ring gave about 701 MHz there
   (review finding D14). The bands at that point reach from 108.9 MHz (band 0, 0.45 V) to 879.3 MHz (band 7,
   1.25 V), so the cold curves are steep and low at vpre, as the bias current's slope predicts.
+- With the tuning mirror at 12.7 times its diode (709 um, 3% more rail current, not committed) the same point
+  served N = 16 with band 7 at 731.0 MHz at vpre, 0.5% above 727 MHz, and gave a reach margin of -0.77% (band 4
+  down, after drift to 105 C) and pushing of 1.83% (tuning bench, 3.4 CPU-minutes). The bank's placement after
+  extraction must leave band 7 more room at this point than at ss_hot, where it counts 744.3 MHz.
 - Neither row can be met by the pair's reference. A regulated ring supply, or a ring current whose temperature and
   supply slopes are set in the ring, is the next attempt.
