@@ -224,6 +224,41 @@ def res_high_po(layout, name, width, length):
     return canvas
 
 
+def res_series(layout, name, width, length, segments, pitch=1.0):
+    """Straight res_high_po bodies side by side, joined head to head on li, under one rpm. Each body is
+    length long. Pins a (first body's bottom) and b (last body's far head)."""
+    canvas = Canvas(layout, name)
+    head = 2.08
+    half = width / 2
+    right = (segments - 1) * pitch
+    canvas.box("rpm", -half - 0.29, -head - 0.2, right + half + 0.29, length + head + 0.2)
+    canvas.box("psdm", -half - 0.11, -head - 0.11, right + half + 0.11, length + head + 0.11)
+    canvas.box("npc", -half - 0.095, -head - 0.095, right + half + 0.095, length + head + 0.095)
+    ends = {}
+    for index in range(segments):
+        x = index * pitch
+        canvas.box("poly", x - half, -head, x + half, length + head)
+        canvas.box("polyres", x - half, 0, x + half, length)
+        for end, (low, high) in (("a", (-2.0, 0.0)), ("b", (length, length + 2.0))):
+            canvas.box("licon", x - 0.095, low, x + 0.095, high)
+            canvas.box("li", x - half, low - 0.08, x + half, high + 0.08)
+            ends[(index, end)] = (low, high)
+    # heads joined alternately at the top and at the bottom
+    for index in range(segments - 1):
+        end = "b" if index % 2 == 0 else "a"
+        low, high = ends[(index, end)]
+        canvas.box("li", index * pitch - half, low - 0.08, (index + 1) * pitch + half, high + 0.08)
+    last = "b" if segments % 2 == 1 else "a"
+    for pin, index, end in (("a", 0, "a"), ("b", segments - 1, last)):
+        x = index * pitch
+        low, high = ends[(index, end)]
+        for y in [low + 0.2 + step * 0.4 for step in range(5)]:
+            canvas.rect("mcon", x, y, LICON, LICON)
+        canvas.pins[pin] = ("met1", canvas.box("met1", x - half + 0.05, low - 0.03, x + half - 0.05, high + 0.03))
+    canvas.size = (-half - 0.29, -head - 0.2, right + half + 0.29, length + head + 0.2)
+    return canvas
+
+
 # MIM CAPACITOR
 def mim(layout, name, width, length, bottom_side="right", edge=False):
     """cap_mim_m3_1: capm over a met3 plate that reaches out on one side for via2. Pins top (met4), bottom (met3).

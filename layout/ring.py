@@ -6,7 +6,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from parts import Canvas, mim, mos, res_high_po, tap_strip  # noqa: E402
+from parts import Canvas, mim, mos, res_high_po, res_series, tap_strip  # noqa: E402
 
 # SIZES
 # Kind, width, length, finger count and lvt of every device, as in the ring's schematic, which gives each
@@ -14,42 +14,44 @@ from parts import Canvas, mim, mos, res_high_po, tap_strip  # noqa: E402
 # computed from these tables, so a new size or device needs only its row here and its wiring.
 P, N = "p", "n"
 STAGE = {
-    "ps": (P, 108, 0.15, 24, False), "psl": (P, 54, 0.15, 12, False),
-    "pm": (P, 18, 0.35, 4, True), "lp": (P, 9, 0.35, 2, True), "hp": (P, 0.84, 0.15, 1, False),
-    "ns": (N, 54, 0.15, 24, False), "nsl": (N, 27, 0.15, 12, False),
-    "nm": (N, 9, 0.15, 4, True), "ln": (N, 4.5, 0.15, 2, True), "hn": (N, 0.42, 0.15, 1, False),
+    "ps": (P, 81, 0.15, 18, False), "psl": (P, 40.5, 0.15, 9, False),
+    "pm": (P, 13.5, 0.35, 4, True), "lp": (P, 6.75, 0.35, 2, True), "hp": (P, 0.84, 0.15, 1, False),
+    "ns": (N, 40.5, 0.15, 12, False), "nsl": (N, 20.25, 0.15, 6, False),
+    "nm": (N, 6.75, 0.15, 2, True), "ln": (N, 3.4, 0.15, 2, True), "hn": (N, 0.42, 0.15, 1, False),
 }
 TUNE = {
-    "bias": (P, 4, 1, 1, False), "nref": (P, 4, 1, 1, False),
-    "pt1": (P, 15, 1, 3, False), "pt2": (P, 15, 1, 3, False),
-    "ndio": (N, 2, 1, 1, False), "nsink": (N, 18, 1, 9, False), "nmin": (N, 8, 1, 4, False),
-    "lim": (N, 22, 1, 11, False), "vin": (N, 18, 0.5, 4, True),
-    "vip": (P, 16, 0.5, 4, True), "vir": (P, 16, 0.5, 4, True),
+    "bias": (P, 12.6, 3.2, 2, False), "nref": (P, 12.6, 3.2, 2, False), "bib": (P, 0.84, 0.15, 1, False),
+    "pt1": (P, 15.2, 1, 4, False), "pt2": (P, 15.2, 1, 4, False),
+    "ndio": (N, 6.3, 3.2, 1, False), "bnb": (N, 0.42, 0.15, 1, False),
+    "nsink": (N, 60.8, 3.2, 8, False), "nmin": (N, 44.1, 3.2, 6, False),
+    "lim": (N, 35.52, 1, 8, False), "vin": (N, 19.3, 0.5, 4, True),  # lim: 8 fingers of 4.44 on the grid
+    "vip": (P, 17, 0.5, 4, True), "vir": (P, 17, 0.5, 4, True),
 }
-# Mirror rows, bottom first: size of one row, row count, gate and drain nets. The tuning mirror's 480
-# fingers are split in rows of 60, so that each row's drain and gate straps stay short.
+# Mirror rows, bottom first: size of one row, row count, gate and drain nets. The tuning mirror's 344
+# fingers are split in rows of 43, so that each row's drain and gate straps stay short.
 MIRROR = [
-    ("fix", (P, 172, 1, 43, False), 1, "ib_ring", "rail"),
-    ("tune", (P, 120, 0.5, 60, False), 8, "td", "rail"),
-    ("tdio", (P, 56, 0.5, 28, False), 1, "td", "td"),
+    ("tune", (P, 86, 0.35, 43, False), 8, "td", "rail"),
+    ("tdio", (P, 56, 0.35, 28, False), 1, "td", "td"),
 ]
 START = {"ibp": (P, 0.84, 0.15, 1, False), "irp": (P, 1.68, 0.15, 1, False),
          "ibn": (N, 0.42, 0.15, 1, False), "irn": (N, 0.84, 0.15, 1, False)}
 DECODER_P = (P, 0.84, 0.15, 1, False)
 DECODER_P3 = (P, 1.26, 0.15, 1, False)      # three in series
 DECODER_N = (N, 0.42, 0.15, 1, False)
-RESISTORS = {"rdegp": 24, "rdegn": 16.8, "ren": 59}  # res_high_po, 1 um wide, length in um
-CAPS = {"crail": 16, "cen": 5}                      # cap_mim_m3_1, square side in um
+# res_high_po: width, length and the number of straight segments in series
+RESISTORS = {"rdegp": (1, 17.5, 1), "rdegn": (1, 15.5, 1), "ren": (1, 59, 1),
+             "rib": (0.35, 250, 9), "rnb": (0.35, 250, 9)}
+CAPS = {"crail": 16, "cen": 5, "cib1": 20, "cib2": 20, "cnb1": 20, "cnb2": 20}  # cap_mim_m3_1, square side in um
 # Bank units: MIM side and switch width (um), unit 1 first. Each switch is drawn as two fingers.
-BANK = [(5.82, 4.23), (5.42, 3.68), (5.06, 3.2), (4.72, 2.78), (4.4, 2.42), (4.1, 2.1), (3.82, 1.83)]
+BANK = [(5.81, 4.22), (5.37, 3.61), (4.97, 3.09), (4.59, 2.64), (4.25, 2.25), (3.93, 1.93), (3.63, 1.65)]
 
 # CURRENTS
 # DC currents at ss_hot, band 7, vtune at the top of the window (1.25 V), from the osc deck of commit 6658399
 # with the ring's supplies and the mirror's drains probed (note "Ring layout: compact core and wires sized for
 # their current"). A stage's share is a quarter of the rail current.
-CURRENT = {"tune": 2.47e-3, "fix": 0.32e-3, "rail": 2.78e-3, "vdd": 3.05e-3, "vss": 3.04e-3, "td": 0.27e-3}
+CURRENT = {"tune": 2.78e-3, "rail": 2.78e-3, "vdd": 3.05e-3, "vss": 3.04e-3, "td": 0.35e-3}
 CURRENT["stage"] = CURRENT["rail"] / 4
-CURRENT["row"] = CURRENT["tune"] / MIRROR[1][2]
+CURRENT["row"] = CURRENT["tune"] / MIRROR[0][2]
 
 # METALS
 # Sheet resistance at ss_hot: the kit's res_high corner (rm1 0.139, rm3 0.0533 ohm/sq at 30 C) raised by
@@ -670,17 +672,29 @@ def core(layout, top):
 
 # PERIPHERY
 def tuning(layout):
-    n_row = [(name, TUNE[name]) for name in ("ndio", "nsink", "nmin", "lim", "vin")]
-    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2")]
-    nets = ["vtl", "vsn", "vtune", "nb", "td", "ib_ring", "sp1", "sp2"]
+    n_row = [(name, TUNE[name]) for name in ("ndio", "bnb", "nsink")]
+    p_row = [(name, TUNE[name]) for name in ("bias", "bib", "nref", "pt1", "pt2")]
     wiring = {
-        "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "nref": {"d": "nb", "g": "ib_ring", "s": "vdd"},
-        "pt1": {"d": "sp1", "g": "ib_ring", "s": "vdd"}, "pt2": {"d": "sp2", "g": "ib_ring", "s": "vdd"},
-        "ndio": {"d": "nb", "g": "nb", "s": "vss"},
-        "nsink": {"d": "td", "g": "nb", "s": "vss"}, "nmin": {"d": "td", "g": "nb", "s": "vss"},
-        "lim": {"d": "vtl", "g": "nb", "s": "vss"}, "vin": {"d": "td", "g": "vtune", "s": "vsn"},
+        "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "bib": {"d": "ibf", "g": "run", "s": "ib_ring"},
+        "nref": {"d": "nb", "g": "ibf", "s": "vdd"},
+        "pt1": {"d": "sp1", "g": "ibf", "s": "vdd"}, "pt2": {"d": "sp2", "g": "ibf", "s": "vdd"},
+        "ndio": {"d": "nb", "g": "nb", "s": "vss"}, "bnb": {"d": "nbf", "g": "run_b", "s": "nb"},
+        "nsink": {"d": "td", "g": "nbf", "s": "vss"},
     }
-    return block(layout, "ring_tuning", n_row, p_row, nets, wiring)
+    return block(layout, "ring_tuning", n_row, p_row, TUNING_NETS, wiring)
+
+
+def sinks(layout):
+    n_row = [(name, TUNE[name]) for name in ("nmin", "lim", "vin")]
+    wiring = {"nmin": {"d": "td", "g": "nbf", "s": "vss"}, "lim": {"d": "vtl", "g": "nbf", "s": "vss"},
+              "vin": {"d": "td", "g": "vtune", "s": "vsn"}}
+    return block(layout, "ring_sinks", n_row, [], SINK_NETS, wiring)
+
+
+SINK_NETS = ["vtl", "vsn", "vtune", "nbf", "td"]
+TUNING_NETS = ["nb", "nbf", "run_b", "td", "run", "ibf", "ib_ring", "sp1", "sp2"]
+COLUMNS = ["vtune", "nb", "nbf", "vsn", "vtl", "sp1", "sp2", "ib_ring", "ibf", "run", "run_b"]
+COLUMN_PITCH = 0.7
 
 
 def low_side(layout, name, drain, gate, source):
@@ -746,9 +760,9 @@ def mirror(layout):
     canvas = Canvas(layout, "ring_mirror")
     cells = {name: mos(layout, f"ring_{name}", *size, strap=True) for name, size, _, _, _ in MIRROR}
     right = max(cell.size[2] for cell in cells.values())
-    columns = {"td": right + 1.0, "ib_ring": right + 1.6}
+    columns = {"td": right + 1.0}
     x_rail, x_vdd = (-2.8, -1.0), (-6.0, -3.6)
-    spans = {net: [] for net in ("td", "ib_ring", "rail", "vdd")}
+    spans = {net: [] for net in ("td", "rail", "vdd")}
     y = 0.0
     for name, size, count, gate, drain in MIRROR:
         cell = cells[name]
@@ -798,7 +812,6 @@ def mirror(layout):
             y = origin + 1.9 + 0.4
     canvas.box("nwell", -0.8 + x_vdd[0], -0.2, right + 0.8, y - 0.4)
     spans["td"].append(y - 0.5)
-    spans["ib_ring"].append(y - 0.5)
 
     for net, x in columns.items():
         canvas.pins[net] = ("met2", canvas.box("met2", x - 0.15, min(spans[net]) - 0.15, x + 0.15, max(spans[net]) + 0.15))
@@ -811,7 +824,7 @@ def mirror(layout):
     supply(canvas, "mirror vdd column", "met3", [(sum(x_vdd) / 2, min(spans["vdd"])), (sum(x_vdd) / 2, y)],
            x_vdd[1] - x_vdd[0], CURRENT["vdd"], share=0.5)
     canvas.pins["vdd"] = ("met3", db.DBox(x_vdd[0], y - 1.0, x_vdd[1], y))
-    canvas.size = (x_vdd[0] - 0.8, -0.2, columns["ib_ring"] + 0.6, y)
+    canvas.size = (x_vdd[0] - 0.8, -0.2, columns["td"] + 0.6, y)
     return canvas
 
 
@@ -836,6 +849,14 @@ def build(path):
         y = centre(st[track][1])[1]
         top.wire("met2", [(risers[net], box.bottom), (risers[net], y)], 0.2)
         top.via("via1", risers[net], y)
+    # run and run_b also drive the filter switches south of the loops: along the north channel on met1, down
+    # the east side outside the loops on met2
+    for index, net in enumerate(("run", "run_b")):
+        y, x = reach + 1.0 + 0.6 * index, reach + 1.0 + 0.6 * index
+        top.via("via1", risers[net], y)
+        top.wire("met1", [(risers[net], y), (x, y)], 0.2)
+        top.via("via1", x, y)
+        top.wire("met2", [(x, y), (x, -reach - 1.0 - 0.6 * index)], 0.2)
     east = x0 + part.size[2]
     for net, x in (("vdd", east + 0.8), ("vss", east + 1.6)):
         y = track_to(top, st, net, x, side="east")
@@ -846,8 +867,9 @@ def build(path):
     stack_x = east + 3.0
     enrc_y = track_to(top, st, "en_rc", stack_x, side="east")
     top.stack(stack_x, enrc_y, "met1", "met4")
-    length = RESISTORS["ren"]
-    ren = top.place(res_high_po(layout, "ring_ren", 1.0, length), stack_x + length, y0 + part.size[3] + 3.0, rotation=90)
+    width, length, _ = RESISTORS["ren"]
+    ren = top.place(res_high_po(layout, "ring_ren", width, length), stack_x + length, y0 + part.size[3] + 3.0,
+                    rotation=90)
     b_box = ren["b"][1]
     top.wire("met2", [(stack_x - 1.0, enrc_y), (stack_x - 1.0, centre(b_box)[1])], 0.2)
     top.via("via1", stack_x - 1.0, enrc_y)
@@ -864,11 +886,17 @@ def build(path):
     top.wire("met2", [(centre(plate)[0], centre(strip)[1]), (centre(plate)[0], plate.bottom + 0.4)], 0.3)
     top.via("via2", centre(plate)[0], plate.bottom + 0.4)
 
-    # MIRROR, south of the loops, its rail column under the feed to the rail loop
-    mirror_part, tuning_part = mirror(layout), tuning(layout)
+    # MIRROR, south of the loops, its rail column under the feed to the rail loop; the V-to-I east of it,
+    # its nets on met2 columns between them, and the resistors east of the V-to-I
+    mirror_part, upper, lower = mirror(layout), tuning(layout), sinks(layout)
+    sides = {name: low_side(layout, name, *nets) for name, nets in (("vip", ("td", "vtune", "sp1")),
+                                                                    ("vir", ("vss", "nb", "sp2")))}
     side = CAPS["crail"]
+    gap = 1.4 + COLUMN_PITCH * len(COLUMNS) + 0.6
+    vtoi = max(part.size[2] - part.size[0] for part in [upper, lower] + list(sides.values()))
+    resistors_width = 1.5 + 3.0 * 2 + (RESISTORS["rib"][2] + 2.0) * 2
     span_west = mirror_part.size[0] - 2.0 - side - 0.74
-    span_east = mirror_part.size[2] + 6.0 + tuning_part.size[2] - tuning_part.size[0] + 7.5
+    span_east = mirror_part.size[2] + gap + vtoi + 1.6 + resistors_width
     x_mirror = -(span_west + span_east) / 2
     y_mirror = -reach - 3.0 - mirror_part.size[3]
     mi = top.place(mirror_part, x_mirror, y_mirror)
@@ -907,41 +935,43 @@ def build(path):
     top.wire("met2", [(x, plate.top - 0.4), (x, -loops["vss"])], 0.3)
     top.via("via2", x, -loops["vss"])
 
-    # V-TO-I, east of the mirror, its nets on met2 columns between them
-    part = tuning_part
+    # V-TO-I: the references and the pair's tails above, the sinks below, then the low-side pair
     mirror_east = x_mirror + mirror_part.size[2]
-    x0 = mirror_east + 6.0 - part.size[0]
-    y0 = mirror_top - part.size[3]
-    tu = top.place(part, x0, y0)
-    east = x0 + part.size[2]
-    names = ["vtune", "nb", "vsn", "vtl", "sp1", "sp2"]
-    columns = {net: mirror_east + 1.4 + 0.7 * index for index, net in enumerate(names)}
-    columns["td"], columns["ib_ring"] = centre(mi["td"][1])[0], centre(mi["ib_ring"][1])[0]
-    spans = {net: [] for net in names}
-    for net in names:
-        spans[net].append(track_to(top, tu, net, columns[net]))
-    for net in ("td", "ib_ring"):
-        track_to(top, tu, net, columns[net])
-    # td carries the tuning diode's current from the mirror's column to the V-to-I's sinks along its track
-    column = mi["td"][1]
-    y_td = centre(tu["td"][1])[1]
-    # 0.27 mA over 10 um of 0.3 um met2 (5.53 ohm): 1.49 mV, limit 0.42 mA
-    supply(top, "td column", "met2", [(centre(column)[0], column.top), (centre(column)[0], y_td)], 0.3,
-           CURRENT["td"], draw=False)
-    # 0.27 mA spread along 53 um of 0.3 um met1 (30.42 ohm): 4.11 mV, limit 0.42 mA
-    supply(top, "td track", "met1", [(centre(column)[0], y_td), (tu["td"][1].right, y_td)], WIRE,
-           CURRENT["td"], share=0.5, draw=False)
+    x0 = mirror_east + gap - upper.size[0]
+    columns = {net: mirror_east + 1.4 + COLUMN_PITCH * index for index, net in enumerate(COLUMNS)}
+    columns["td"] = centre(mi["td"][1])[0]
+    spans = {net: [] for net in COLUMNS}
+    spans["td"] = [mi["td"][1].bottom + 0.15, mi["td"][1].top - 0.15]
+    east = x0 + vtoi + upper.size[0]
     spokes = {"vdd": east + 0.8, "vss": east + 1.6}
     lowest = {}
-    for net, x in spokes.items():
-        lowest[net] = track_to(top, tu, net, x, side="east")
-
-    y_low = y0 + part.size[1]
-    for name, drain, gate, source in (("vip", "td", "vtune", "sp1"), ("vir", "vss", "nb", "sp2")):
-        side_part = low_side(layout, name, drain, gate, source)
-        y_low -= 2.0 + side_part.size[3]
-        block_pins = top.place(side_part, x0, y_low)
-        y_low += side_part.size[1]
+    y_low = mirror_top
+    for part, nets, supplies in ((upper, TUNING_NETS, ("vdd", "vss")), (lower, SINK_NETS, ("vss",))):
+        y_low -= part.size[3]
+        block_pins = top.place(part, x0, y_low)
+        y_low += part.size[1] - 2.0
+        for net in nets:
+            y = track_to(top, block_pins, net, columns[net])
+            if net in spans:
+                spans[net].append(y)
+        for net in supplies:
+            lowest[net] = track_to(top, block_pins, net, spokes[net], side="east")
+        if part is upper:
+            # td carries the tuning diode's current from the mirror's column to the V-to-I's sinks along
+            # its tracks
+            column = mi["td"][1]
+            y_td = centre(block_pins["td"][1])[1]
+            # 0.27 mA over 10 um of 0.3 um met2 (5.53 ohm): 1.49 mV, limit 0.42 mA
+            supply(top, "td column", "met2", [(centre(column)[0], column.top), (centre(column)[0], y_td)], 0.3,
+                   CURRENT["td"], draw=False)
+            # 0.27 mA spread along 53 um of 0.3 um met1 (30.42 ohm): 4.11 mV, limit 0.42 mA
+            supply(top, "td track", "met1", [(centre(column)[0], y_td), (block_pins["td"][1].right, y_td)], WIRE,
+                   CURRENT["td"], share=0.5, draw=False)
+    for name, (drain, gate, source) in (("vip", ("td", "vtune", "sp1")), ("vir", ("vss", "nb", "sp2"))):
+        part = sides[name]
+        y_low -= part.size[3]
+        block_pins = top.place(part, x0, y_low)
+        y_low += part.size[1] - 2.0
         for net in (drain, gate, source):
             if net == "vss":
                 lowest[net] = track_to(top, block_pins, net, spokes[net], side="east")
@@ -949,6 +979,7 @@ def build(path):
                 spans[net].append(track_to(top, block_pins, net, columns[net]))
             else:
                 track_to(top, block_pins, net, columns[net])
+    y_low += 2.0
     for net, x in spokes.items():
         # each, vss the longer: 0.27 mA over 55 um of 0.6 um met2 (15.70 ohm): 4.24 mV, limit 0.84 mA
         supply(top, f"v-to-i {net}", "met2", [(x, lowest[net]), (x, -loops[net])], 0.6,
@@ -956,34 +987,84 @@ def build(path):
         top.via("via2", x, -loops[net])
 
     # Resistors lie east of the V-to-I. They reach their columns on met3, which crosses the blocks' met1 and
-    # met2 freely.
+    # met2 freely; their heads stand at different heights, so the met3 runs never meet.
     def to_column(x, y, net):
         top.box("met3", columns[net] - 0.25, y - 0.25, x + 0.25, y + 0.25)
         top.via("via2", columns[net], y)
         spans[net].append(y)
 
     def resistor(name, x, y_top, top_net, bottom_net):
-        length = RESISTORS[name]
-        pins_ = top.place(res_high_po(layout, f"ring_{name}", 1.0, length), x, y_top - length - 2.1)
-        for pin, net in (("b", top_net), ("a", bottom_net)):
+        width, length, segments = RESISTORS[name]
+        length = length / segments
+        part = res_series(layout, f"ring_{name}", width, length, segments)
+        pins_ = top.place(part, x, y_top - length - 2.1)
+        heads = {"b": top_net, "a": bottom_net} if segments % 2 else {"a": bottom_net}
+        for pin, net in heads.items():
             px, py = centre(pins_[pin][1])
             top.stack(px, py, "met1", "met3")
             to_column(px, py, net)
+        return pins_
 
-    resistor("rdegp", east + 3.5, mirror_top - 1.0, "sp2", "sp1")
-    resistor("rdegn", east + 6.5, mirror_top - 4.0, "vtl", "vsn")
+    x_res = spokes["vss"] + 1.5
+    resistor("rdegp", x_res, mirror_top - 1.0, "sp2", "sp1")
+    resistor("rdegn", x_res + 3.0, mirror_top - 4.0, "vtl", "vsn")
+    resistor("rib", x_res + 6.0, mirror_top - 7.0, "ibf", "ib_ring")
+    resistor("rnb", x_res + 8.0 + RESISTORS["rib"][2], mirror_top - 10.0, "nbf", "nb")
+
+    # FILTER CAPACITORS, south-west, far from the ring: ibf's pair above nbf's, each pair on one bottom
+    # plate, their supplies on met2 lines west of the rail capacitor up to the loops, their top plates on
+    # met4 bars to the columns
+    side = CAPS["cib1"]
+    x_caps = cap_x
+    y_caps = min(y_mirror, cap_y) - 3.0
+    lines = {"vss": plate.left - 0.6, "vdd": plate.left - 1.3}
+    pairs = (("vdd", "ibf", ("cib1", "cib2"), 1), ("vss", "nbf", ("cnb1", "cnb2"), -1))
+    for row, (supply_net, net, names, facing) in enumerate(pairs):
+        y = y_caps - side - row * (side + 1.2)
+        plates = []
+        for index, name in enumerate(names):
+            x = x_caps + index * (side + 0.86)
+            plates.append(top.place(mim(layout, f"ring_{name}", side, side, bottom_side="left"), x, y))
+        # bottom plates to the supply line
+        line = lines[supply_net]
+        top.box("met3", line - 0.25, y + side / 2 - 0.5, x_caps - 0.5, y + side / 2 + 0.5)
+        top.via("via2", line, y + side / 2)
+        top.wire("met2", [(line, y + side / 2), (line, -loops[supply_net])], 0.3)
+        top.via("via2", line, -loops[supply_net])
+        # top plates: a bar along the facing edge, on to the column
+        tops = [pins_["top"][1] for pins_ in plates]
+        bar_y = y + side + 0.9 if facing > 0 else y - 0.9
+        top.box("met4", tops[0].left, bar_y - 0.3, columns[net] + 0.25, bar_y + 0.3)
+        for box in tops:
+            edge = box.top if facing > 0 else box.bottom
+            top.box("met4", box.left, min(edge, bar_y), box.left + 2.0, max(edge, bar_y))
+        top.stack(columns[net], bar_y, "met2", "met4")
+        spans[net].append(bar_y)
+    caps_east = x_caps + 2 * side + 0.86 + 0.14
 
     for net, ys in spans.items():
         top.wire("met2", [(columns[net], min(ys)), (columns[net], max(ys))], 0.2)
     top.label("met2", "vtune", columns["vtune"], min(spans["vtune"]))
-    top.label("met2", "ib_ring", columns["ib_ring"], centre(mi["ib_ring"][1])[1])
+    top.label("met2", "ib_ring", columns["ib_ring"], max(spans["ib_ring"]))
+
+    # run and run_b from the east side along the south channel to their columns
+    for index, net in enumerate(("run", "run_b")):
+        y = -reach - 1.0 - 0.6 * index
+        x = reach + 1.0 + 0.6 * index
+        top.wire("met1", [(columns[net], y), (x, y)], 0.2)
+        top.via("via1", x, y)
+        top.via("via1", columns[net], y)
+        top.wire("met2", [(columns[net], y), (columns[net], max(spans[net]))], 0.2)
 
     # DECODER, below the mirror, its outputs and supplies on met4 lanes east of it, over the V-to-I, up to
     # the loops
     part = decoder(layout)
     nets = [f"s{unit}" for unit in range(1, 8)] + ["vdd", "vss"]
     x_lanes = loops["vss"] - 2.0 - 0.9 * len(nets)
-    x_dec, y_dec = x_lanes - 1.0 - part.size[2], min(y_low, y_mirror) - 2.0 - part.size[3]
+    x_dec = x_lanes - 1.0 - part.size[2]
+    if x_dec + part.size[0] < max(caps_east, max(spans["nbf"]) and columns["nbf"] + 0.5):
+        raise ValueError(f"decoder at x = {x_dec + part.size[0]:.1f} meets the filter capacitors or their columns")
+    y_dec = y_low - part.size[3]
     dec = top.place(part, x_dec, y_dec)
     for index, net in enumerate(nets):
         x = x_lanes + 0.9 * index
