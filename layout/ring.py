@@ -66,7 +66,7 @@ WIRES = []
 
 TRACK = 0.5                                         # channel track pitch
 WIRE = 0.3                                          # channel track width
-NODE = 0.2                                          # ring node track width
+NODE = 0.14                                         # ring node track width
 GAP = 0.4                                           # between devices in a row
 
 
@@ -498,7 +498,7 @@ def bank(layout):
     rows = [bank_row(layout, f"ring_bank_{index}", units) for index, units in enumerate(BANK_ROWS)]
     pins_a = canvas.place(rows[0], 0, 0)
     bar_low = rows[0].size[3]
-    bar_high = bar_low + 0.5
+    bar_high = bar_low + 0.3
     pins_b = canvas.place(rows[1], 0, bar_high + rows[1].size[3], mirror=True)
     right = max(row.size[2] for row in rows)
     stubs = [pins[f"t{unit}"][1] for pins, units in ((pins_a, BANK_ROWS[0]), (pins_b, BANK_ROWS[1])) for unit in units]
@@ -550,7 +550,7 @@ def tile(layout):
         y = tracks[net]
         canvas.stack(stack, y, METAL[net], "met4")
         canvas.box("met4", bar.left, bar.bottom, stack + 0.25, bar.top)
-        canvas.wire("met4", [(stack, y), (stack, centre(bar)[1])], 0.5)
+        canvas.wire("met4", [(stack, y), (stack, centre(bar)[1])], 0.3)
 
     # inputs up from the south edge
     south = bottom - 0.6
@@ -571,6 +571,7 @@ def tile(layout):
 
 # CORE
 GAP_HALF = 1.5
+STUB = {True: 1.5, False: 4.8}                      # ya stub length, crossed and straight link
 # Loops around the four tiles, innermost first: net, width, metal. The rail loop is fed from the mirror at
 # the south and the vss loop carries the return to the vss pin beside it; each side carries at most half
 # of its current.
@@ -590,6 +591,10 @@ def link(layout, name, outputs, inputs, crossed):
         canvas.wire(metal, [(-GAP_HALF, level), (column, level)], NODE if metal == "met1" else 0.3)
         canvas.via("via1" if metal == "met1" else "via2", column, level)
         canvas.wire("met2", [(column, level), (column, target), (GAP_HALF + 0.2, target)], 0.2)
+    # The ya nodes carry less wire than the yb nodes, and the straight link's ya 2 um less met2 than a
+    # crossed link's, so a stub above each ya output evens the eight nodes.
+    column = routes[0][2]
+    canvas.wire("met2", [(column, y_a), (column, y_a + STUB[crossed])], 0.2)
     return canvas
 
 
@@ -1020,7 +1025,7 @@ def build(path):
     lines = {"vss": plate.left - 0.6, "vdd": plate.left - 1.3}
     pairs = (("vdd", "ibf", ("cib1", "cib2"), 1), ("vss", "nbf", ("cnb1", "cnb2"), -1))
     for row, (supply_net, net, names, facing) in enumerate(pairs):
-        y = y_caps - side - row * (side + 1.2)
+        y = y_caps - side - row * (side + 1.9)
         plates = []
         for index, name in enumerate(names):
             x = x_caps + index * (side + 0.86)
