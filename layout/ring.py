@@ -46,10 +46,11 @@ CAPS = {"crail": 16, "cen": 5, "cib1": 20, "cib2": 20, "cnb1": 20, "cnb2": 20}  
 BANK = [(5.81, 4.22), (5.37, 3.61), (4.97, 3.09), (4.59, 2.64), (4.25, 2.25), (3.93, 1.93), (3.63, 1.65)]
 
 # CURRENTS
-# DC currents at ss_hot, band 7, vtune at the top of the window (1.25 V), from the osc deck of commit 6658399
-# with the ring's supplies and the mirror's drains probed (note "Ring layout: compact core and wires sized for
-# their current"). A stage's share is a quarter of the rail current.
-CURRENT = {"tune": 2.78e-3, "rail": 2.78e-3, "vdd": 3.05e-3, "vss": 3.04e-3, "td": 0.35e-3}
+# DC currents at ss_hot, band 7, vtune at the top of the window (1.25 V), from the osc deck of commit ffa201f
+# with the ring's supplies, the tuning mirror's drains and the tuning diode probed (note "Ring layout: the
+# compact core on the ring's new circuit"). A stage's share is a quarter of the rail current, and "other" is
+# the supply current outside the rail (tuning diode, references, V-to-I, decoder and start control).
+CURRENT = {"tune": 2.06e-3, "rail": 2.06e-3, "vdd": 2.39e-3, "vss": 2.38e-3, "td": 0.23e-3, "other": 0.33e-3}
 CURRENT["stage"] = CURRENT["rail"] / 4
 CURRENT["row"] = CURRENT["tune"] / MIRROR[0][2]
 
@@ -363,16 +364,16 @@ def stage(layout):
     rail_tie = canvas.box("met1", WEST, y_outer_p + 0.55, right + 0.4, rail_tie.top)
     deepest = max(cell(name).size[3] - 1.0 for name in inner_p)
     canvas.box("nwell", -0.8, p_base - deepest - 0.18, right + 0.8, y_outer_p + 1.9)
-    # 0.69 mA spread along 30 um of 0.94 um met1 (5.50 ohm): 1.91 mV, limit 1.32 mA
+    # 0.52 mA spread along 27 um of 0.94 um met1 (4.87 ohm): 1.25 mV, limit 1.32 mA
     supply(canvas, "stage vss tie", "met1", [(WEST, centre(vss_tie)[1]), (right, centre(vss_tie)[1])],
            vss_tie.height(), CURRENT["stage"], share=0.5)
-    # 0.69 mA spread along 30 um of 0.94 um met1 (5.50 ohm): 1.91 mV, limit 1.32 mA
+    # 0.52 mA spread along 27 um of 0.94 um met1 (4.87 ohm): 1.25 mV, limit 1.32 mA
     supply(canvas, "stage rail tie", "met1", [(WEST, centre(rail_tie)[1]), (right, centre(rail_tie)[1])],
            rail_tie.height(), CURRENT["stage"], share=0.5)
 
     # switch to inverter sheets (ph, phl, nl, nll)
-    # Each sheet is as wide as its group and 0.9 um long: at most the stage's 0.69 mA across 5.6 um of met1
-    # (0.03 ohm), 0.02 mV; limit 7.8 mA.
+    # Each sheet is as wide as its group and 0.9 um long: at most the stage's 0.52 mA across 5.3 um of met1
+    # (0.03 ohm), 0.02 mV; limit 7.4 mA.
     for outer, inner in [(group[3], group[2]) for group in STAGE_GROUPS if group[3]]:
         drain = devices[outer]["d"][1]
         sources = [devices[name]["s"][1] for name in inner]
@@ -433,11 +434,11 @@ def stage(layout):
     x_vss = WEST + 0.2
     for net, tie, west in (("vss", vss_tie, x_vss), ("rail", rail_tie, 0.5)):
         area = db.DBox(west, tie.bottom + 0.1, west + 1.4, tie.top - 0.1)
-        # each tie: 0.69 mA on 8 via1 cuts (1.60 ohm): 1.11 mV, limit 1.16 mA
+        # each tie: 0.52 mA on 8 via1 cuts (1.60 ohm): 0.82 mV, limit 1.16 mA
         cuts(canvas, f"stage {net} via1", "via1", area, CURRENT["stage"])
-        # each tie: 0.69 mA on 6 via2 cuts (1.30 ohm): 0.90 mV, limit 1.44 mA
+        # the rail tie, the fewer: 0.52 mA on 6 via2 cuts (1.30 ohm): 0.67 mV, limit 1.44 mA
         cuts(canvas, f"stage {net} via2", "via2", area, CURRENT["stage"])
-    # 0.69 mA over 28 um of 1.4 um met3 (1.32 ohm): 0.92 mV, limit 4.76 mA
+    # 0.52 mA over 29 um of 1.4 um met3 (1.37 ohm): 0.71 mV, limit 4.76 mA
     supply(canvas, "stage vss riser", "met3", [(x_vss + 0.7, centre(vss_tie)[1]), (x_vss + 0.7, north)], 1.4,
            CURRENT["stage"])
     canvas.pins["vss"] = ("met3", db.DBox(x_vss, north - 1.4, x_vss + 1.4, north))
@@ -632,8 +633,8 @@ def core(layout, top):
         top.wire(metal, corners, wide)
         if net in ("rail", "vss"):
             for side in range(4):
-                # Each side carries at most half of the current. vss, the larger: 1.52 mA over 146 um of 4 um
-                # met3 (2.44 ohm): 3.71 mV, limit 13.60 mA; rail 1.39 mA on met4: 3.18 mV
+                # Each side carries at most half of the current. vss, the larger: 1.19 mA over 138 um of 4 um
+                # met3 (2.30 ohm): 2.74 mV, limit 13.60 mA; rail 1.03 mA on met4: 2.21 mV
                 supply(top, f"{net} loop", metal, corners[side:side + 2], wide, CURRENT[net] / 2, draw=False)
         loops[net], metals[net] = half, metal
         reach += wide + 0.6
@@ -643,14 +644,14 @@ def core(layout, top):
     spokes = Canvas(layout, "ring_spokes")
     box = pins[0]["rail"][1]
     x, y = centre(box)
-    # 0.69 mA on 6 via3 cuts (1.30 ohm): 0.90 mV, limit 1.44 mA
+    # 0.52 mA on 6 via3 cuts (1.30 ohm): 0.67 mV, limit 1.44 mA
     cuts(spokes, "tile rail via3", "via3", box, CURRENT["stage"])
-    # 0.69 mA over 39 um of 1.4 um met4 (1.88 ohm): 1.31 mV, limit 4.76 mA
+    # 0.52 mA over 34 um of 1.4 um met4 (1.63 ohm): 0.84 mV, limit 4.76 mA
     supply(spokes, "tile rail spoke", "met4", [(x, box.bottom), (x, loops["rail"])], 1.4,
            CURRENT["stage"])
     box = pins[0]["vss"][1]
     x = centre(box)[0]
-    # 0.69 mA over 44 um of 1.4 um met3 (2.10 ohm): 1.46 mV, limit 4.76 mA
+    # 0.52 mA over 39 um of 1.4 um met3 (1.85 ohm): 0.95 mV, limit 4.76 mA
     supply(spokes, "tile vss spoke", "met3", [(x, box.bottom), (x, loops["vss"])], 1.4,
            CURRENT["stage"])
     for net in [f"s{unit}{end}" for unit in range(1, 8) for end in "ns"] + [f"vss{row}{end}" for row in "ab" for end in "ns"]:
@@ -759,9 +760,9 @@ def track_to(top, pins, net, x, side="west"):
 # MIRROR
 def mirror(layout):
     """The rows of MIRROR in one well, each pfet turned so that its drain bus and gate bar face down and its
-    sources rise to a vdd tie above it. Gate straps run east to the td and ib_ring columns; the rail rows'
+    sources rise to a vdd tie above it. Gate straps run east to the td column; the rail rows'
     drains go up through via arrays to a met3 strap over the row and west to the rail column; the ties run
-    west to the vdd column. Pins: td, ib_ring (met2 columns), rail and vdd (met3 columns)."""
+    west to the vdd column. Pins: td (met2 column), rail and vdd (met3 columns)."""
     canvas = Canvas(layout, "ring_mirror")
     cells = {name: mos(layout, f"ring_{name}", *size, strap=True) for name, size, _, _, _ in MIRROR}
     right = max(cell.size[2] for cell in cells.values())
@@ -782,12 +783,12 @@ def mirror(layout):
             canvas.box("met1", source.left, source.top - 0.05, source.right, tie.bottom + 0.05)
             canvas.box("met1", x_vdd[0], source.bottom, tie.left, tie.top)
             area = db.DBox(x_vdd[0] + 0.2, source.bottom + 0.1, x_vdd[1] - 0.2, tie.top - 0.1)
-            # each tuning row: 0.31 mA on 18 via1 cuts (0.71 ohm): 0.22 mV, limit 2.61 mA
+            # each tuning row: 0.26 mA on 18 via1 cuts (0.71 ohm): 0.18 mV, limit 2.61 mA
             cuts(canvas, f"{name} vdd via1", "via1", area, current)
-            # each tuning row: 0.31 mA on 15 via2 cuts (0.52 ohm): 0.16 mV, limit 3.60 mA
+            # each tuning row: 0.26 mA on 15 via2 cuts (0.52 ohm): 0.13 mV, limit 3.60 mA
             cuts(canvas, f"{name} vdd via2", "via2", area, current)
-            # the fixed-current row, the largest: 0.32 mA spread along 62 um of 1.24 um met1 (8.62 ohm):
-            # 1.38 mV, limit 1.74 mA
+            # each tuning row, the largest: 0.26 mA spread along 34 um of 1.24 um met1 (4.74 ohm): 0.61 mV,
+            # limit 1.74 mA
             supply(canvas, f"{name} tie", "met1", [(x_vdd[0], centre(tie)[1]), (tie.right, centre(tie)[1])],
                    tie.top - source.bottom, current, share=0.5)
             spans["vdd"].append(centre(tie)[1])
@@ -800,14 +801,14 @@ def mirror(layout):
             # drains
             bus = pins["d"][1]
             line = db.DBox(bus.left + 0.1, centre(bus)[1] - 0.075, bus.right - 0.1, centre(bus)[1] + 0.075)
-            # each tuning row: 0.31 mA on 143 via1 cuts (0.09 ohm): 0.03 mV, limit 20.73 mA
+            # each tuning row: 0.26 mA on 84 via1 cuts (0.15 ohm): 0.04 mV, limit 12.18 mA
             cuts(canvas, f"{name} drain via1", "via1", line, current)
             if drain == "rail":
                 line = db.DBox(bus.left + 0.1, centre(bus)[1] - 0.1, bus.right - 0.1, centre(bus)[1] + 0.1)
-                # each tuning row: 0.31 mA on 115 via2 cuts (0.07 ohm): 0.02 mV, limit 27.60 mA
+                # each tuning row: 0.26 mA on 67 via2 cuts (0.12 ohm): 0.03 mV, limit 16.08 mA
                 cuts(canvas, f"{name} drain via2", "via2", line, current)
                 strap_y = (bus.bottom + origin - 0.6) / 2
-                # each tuning row: 0.31 mA spread along 58 um of 2.4 um met3 (1.61 ohm): 0.25 mV, limit 8.16 mA
+                # each tuning row: 0.26 mA spread along 31 um of 2.4 um met3 (0.85 ohm): 0.11 mV, limit 8.16 mA
                 supply(canvas, f"{name} drain strap", "met3", [(x_rail[0], strap_y), (bus.right, strap_y)],
                        origin - 0.6 - bus.bottom, current, share=0.5)
                 spans["rail"].append(strap_y)
@@ -820,12 +821,12 @@ def mirror(layout):
 
     for net, x in columns.items():
         canvas.pins[net] = ("met2", canvas.box("met2", x - 0.15, min(spans[net]) - 0.15, x + 0.15, max(spans[net]) + 0.15))
-    # 2.78 mA spread along 53 um of 1.8 um met3 (1.97 ohm): 2.73 mV, limit 6.12 mA
+    # 2.06 mA spread along 47 um of 1.8 um met3 (1.73 ohm): 1.78 mV, limit 6.12 mA
     supply(canvas, "mirror rail column", "met3", [(sum(x_rail) / 2, min(spans["rail"])),
                                                          (sum(x_rail) / 2, y)], x_rail[1] - x_rail[0],
                   CURRENT["rail"], share=0.5)
     canvas.pins["rail"] = ("met3", db.DBox(x_rail[0], y - 1.0, x_rail[1], y))
-    # 3.05 mA spread along 49 um of 2.4 um met3 (1.36 ohm): 2.07 mV, limit 8.16 mA
+    # 2.39 mA spread along 43 um of 2.4 um met3 (1.21 ohm): 1.45 mV, limit 8.16 mA
     supply(canvas, "mirror vdd column", "met3", [(sum(x_vdd) / 2, min(spans["vdd"])), (sum(x_vdd) / 2, y)],
            x_vdd[1] - x_vdd[0], CURRENT["vdd"], share=0.5)
     canvas.pins["vdd"] = ("met3", db.DBox(x_vdd[0], y - 1.0, x_vdd[1], y))
@@ -907,25 +908,24 @@ def build(path):
     mi = top.place(mirror_part, x_mirror, y_mirror)
     box = mi["rail"][1]
     x = centre(box)[0]
-    # 2.78 mA on 12 via3 cuts (0.65 ohm): 1.81 mV, limit 2.88 mA
+    # 2.06 mA on 12 via3 cuts (0.65 ohm): 1.34 mV, limit 2.88 mA
     cuts(top, "rail feed via3", "via3", box, CURRENT["rail"])
-    # 2.78 mA over 20 um of 2.4 um met4 (0.57 ohm): 1.58 mV, limit 8.16 mA
+    # 2.06 mA over 20 um of 2.4 um met4 (0.57 ohm): 1.17 mV, limit 8.16 mA
     supply(top, "rail feed", "met4", [(x, box.bottom), (x, -loops["rail"])], 2.4,
            CURRENT["rail"])
     box = mi["vdd"][1]
     x = centre(box)[0]
     top.label("met3", "vdd", x, centre(box)[1])
     top.via("via2", x, box.top - 0.3)
-    # The V-to-I, decoder and start control draw their supply through the vdd loop; CURRENT["td"] (all of the
-    # supply current that is not the rail's) bounds it.
-    # 0.27 mA over 12 um of 0.4 um met2 (5.16 ohm): 1.39 mV, limit 0.56 mA
+    # The V-to-I, decoder and start control draw their supply through the vdd loop; CURRENT["other"] bounds it.
+    # 0.33 mA over 12 um of 0.4 um met2 (5.16 ohm): 1.70 mV, limit 0.56 mA
     supply(top, "vdd link", "met2", [(x, box.top - 0.3), (x, -loops["vdd"])], 0.4,
-           CURRENT["td"])
+           CURRENT["other"])
     top.via("via2", x, -loops["vdd"])
     half = loops["vdd"]
-    # 0.27 mA over 303 um of 0.8 um met3 (25.41 ohm): 6.86 mV, limit 2.72 mA
+    # 0.33 mA over 287 um of 0.8 um met3 (24.03 ohm): 7.93 mV, limit 2.72 mA
     supply(top, "vdd loop", "met3", [(-half, -half), (half, -half), (half, half)], LOOPS[2][1],
-           CURRENT["td"], draw=False)
+           CURRENT["other"], draw=False)
     top.label("met3", "vss", 6.0, -loops["vss"])
 
     # rail capacitor west of the mirror, its top plate on met4 to the feed
@@ -966,10 +966,10 @@ def build(path):
             # its tracks
             column = mi["td"][1]
             y_td = centre(block_pins["td"][1])[1]
-            # 0.27 mA over 10 um of 0.3 um met2 (5.53 ohm): 1.49 mV, limit 0.42 mA
+            # 0.23 mA over 12 um of 0.3 um met2 (6.88 ohm): 1.58 mV, limit 0.42 mA
             supply(top, "td column", "met2", [(centre(column)[0], column.top), (centre(column)[0], y_td)], 0.3,
                    CURRENT["td"], draw=False)
-            # 0.27 mA spread along 53 um of 0.3 um met1 (30.42 ohm): 4.11 mV, limit 0.42 mA
+            # 0.23 mA spread along 49 um of 0.3 um met1 (27.98 ohm): 3.22 mV, limit 0.42 mA
             supply(top, "td track", "met1", [(centre(column)[0], y_td), (block_pins["td"][1].right, y_td)], WIRE,
                    CURRENT["td"], share=0.5, draw=False)
     for name, (drain, gate, source) in (("vip", ("td", "vtune", "sp1")), ("vir", ("vss", "nb", "sp2"))):
@@ -986,9 +986,9 @@ def build(path):
                 track_to(top, block_pins, net, columns[net])
     y_low += 2.0
     for net, x in spokes.items():
-        # each, vss the longer: 0.27 mA over 55 um of 0.6 um met2 (15.70 ohm): 4.24 mV, limit 0.84 mA
+        # each, vss the longer: 0.33 mA over 76 um of 0.6 um met2 (21.67 ohm): 7.15 mV, limit 0.84 mA
         supply(top, f"v-to-i {net}", "met2", [(x, lowest[net]), (x, -loops[net])], 0.6,
-               CURRENT["td"])
+               CURRENT["other"])
         top.via("via2", x, -loops[net])
 
     # Resistors lie east of the V-to-I. They reach their columns on met3, which crosses the blocks' met1 and
