@@ -90,3 +90,28 @@ Tuning bench (`signoff sim signoff/clockgen.toml tuning --corner C`), one run at
 
 - Band 7 counts 763.5 MHz at vpre at ss_hot, 4.6% below 800 MHz against the 8% that the pump table accepts, so it serves N = 16 with 3.6% of room. Band 0 counts 390.2 MHz at vpre at ff_cold, 2.5% below 400 MHz, so it serves N = 8 (at most 8% below or 9% above).
 - The bank of note "Ring sized for a compact core" (0.17 x 1.17^(7-k) of 155 fF) therefore stays as it is, and so does the tuning mirror. Both counts lie inside their acceptance with room on both sides, and a node wiring cut to 20 fF would move every band up by about 3%, which both ends can take.
+
+## Extraction with resistance
+
+Magic extracted the GDS of commit 2bb91f9 once with resistance, outside CI and outside signoff (`extract do resistance`, `extresist tolerance 10`, `ext2spice extresist on`), in 6.5 CPU-seconds. The tolerance of 10 leaves out the small resistors, so the netlist holds 30,085 resistors and 12,265 capacitors, against 58,376 resistors at the default in note "Ring layout: compact core and wires sized for their current". Most lie on vss (12,503), vdd (7,378) and the rail (6,498); each ring node has 59.
+
+The osc deck at ss_hot was then shortened to a count: 22 ns, with three periods of p0 from 15 ns, and run by ngspice alone on both netlists of the same geometry.
+
+| netlist | f_high, MHz | CPU, min |
+|---|---|---|
+| capacitance only (build/extracted/ring.spice) | 862.8 | 0.5 |
+| with resistance, tolerance 10 | 722.1 | 3.9 |
+
+The full capacitance-only deck gives 862.4 MHz, so the short window reads within 0.1% of it. With resistance the ring runs 16.3% slower, and 722 MHz lies below the 800 MHz of ring_range_high, which the capacitance-only figure meets with 7.8% to spare. The sign-off simulates capacitance only, so this loss is not in any row.
+
+## The ring's own sign-off
+
+`signoff run signoff/ring.toml` on commit da4cd17 passed (DRC, LVS with 240 devices and 16 ports, extraction with 2,955 fF of wiring, the planted bank fault caught by LVS). The osc bench on the unmerged extraction gave ring_range_high 1081.9, 864.0 and 1268.0 MHz at tt, ss_hot and ff_cold, against 862.4 MHz at ss_hot on commit ffa201f. The whole run took 4.3 CPU-minutes.
+
+## CPU time
+
+| Run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tuning bench (clockgen.toml), CPU-minutes | 7.3 | 6.0 | 8.1 |
+| osc bench alone (ring.toml, commit ffa201f), CPU-minutes | | 1.1 | |
+| probed osc deck (ngspice alone), CPU-minutes | | 1.4 | |
