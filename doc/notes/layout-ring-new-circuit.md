@@ -104,6 +104,17 @@ The osc deck at ss_hot was then shortened to a count: 22 ns, with three periods 
 
 The full capacitance-only deck gives 862.4 MHz, so the short window reads within 0.1% of it. With resistance the ring runs 16.3% slower, and 722 MHz lies below the 800 MHz of ring_range_high, which the capacitance-only figure meets with 7.8% to spare. The sign-off simulates capacitance only, so this loss is not in any row.
 
+Two more runs of the short deck on copies of the resistance netlist, each with one group of resistors set to 1 mohm, split the loss (3.6 and 3.7 CPU-minutes):
+
+| resistors kept | f_high, MHz |
+|---|---|
+| all | 722.1 |
+| all but vdd, vss, the rail and td | 737.2 |
+| all but the eight ring nodes | 776.9 |
+| none (capacitance only) | 862.8 |
+
+The supply and tuning nets cost about 2%, within what the wire table allows for. The ring nodes cost about 7%, most of it in the gate bars of the next stage's input pair, which are contacted at one end only. The rest lies in the stages' other nets (the switch-to-inverter sheets and the latch sources), which were not split further. Contacting the input gate bars at both ends and widening the sheets are the next steps, with this deck as the check.
+
 ## The ring's own sign-off
 
 `signoff run signoff/ring.toml` on commit da4cd17 passed (DRC, LVS with 240 devices and 16 ports, extraction with 2,955 fF of wiring, the planted bank fault caught by LVS). The osc bench on the unmerged extraction gave ring_range_high 1081.9, 864.0 and 1268.0 MHz at tt, ss_hot and ff_cold, against 862.4 MHz at ss_hot on commit ffa201f. The whole run took 4.3 CPU-minutes.
