@@ -113,7 +113,7 @@ Two more runs of the short deck on copies of the resistance netlist, each with o
 | all but the eight ring nodes | 776.9 |
 | none (capacitance only) | 862.8 |
 
-The supply and tuning nets cost about 2%, within what the wire table allows for. The ring nodes cost about 7%. Their resistance includes the poly gate bars of the next stage's input pair, which are contacted at one end only, and was not split further. The rest lies in the other nets, mainly the stages' own (the switch-to-inverter sheets and the latch sources). Contacting the input gate bars at both ends is the next thing to try, with this deck as the check.
+The supply and tuning nets cost about 2%. The ring nodes cost about 7%. Their resistance includes the poly gate bars of the next stage's input pair, which are contacted at one end only, and was not split further. The rest lies in the other nets, among them the stages' switch-to-inverter sheets and latch sources. Contacting the input gate bars at both ends is the next thing to try, with this deck as the check.
 
 ## The ring's own sign-off
 
