@@ -115,6 +115,20 @@ Two more runs of the short deck on copies of the resistance netlist, each with o
 
 The supply and tuning nets cost about 2%. The ring nodes cost about 7%. Their resistance includes the poly gate bars of the next stage's input pair, which are contacted at one end only, and was not split further. The rest lies in the other nets, among them the stages' switch-to-inverter sheets and latch sources. Contacting the input gate bars at both ends is the next thing to try, with this deck as the check.
 
+Three more runs of the short deck on the same resistance netlist (commit 2bb91f9), each with one more group set to 1 mohm, split the rest (3.0, 3.9 and 2.7 CPU-minutes):
+
+| resistors shorted | f_high, MHz |
+|---|---|
+| the 56 capacitor-to-switch nets of the banks | 722.0 |
+| the 16 switch-to-inverter sheets (ph, phl, nl, nll of every stage) | 753.2 |
+| every other unnamed net | 722.0 |
+
+- The bank paths cost nothing measurable, so the bank units need no change for speed.
+- The sheets cost 4.3%. The four ph and nl sheets each hold 49 resistors summing 4.9 kohm, with single elements up to 585 ohm, far more than met1 0.9 um long can give, so part of each sheet's current still runs in li or diffusion between the switch fingers and the inverters' sources. The phl and nll sheets of the latch hold 0.3 to 1.0 kohm.
+- On the ring nodes the largest elements are the gates of the next stage: 607 and 672 ohm on the nm fingers (3.375/0.15), 282 to 325 ohm on the pm fingers, 337 and 401 ohm on the ln fingers, each reached from one end.
+
+Strapping the ph and nl sheets on met1 over the whole width of the switch and the inverter sources, and contacting the input and latch gates at both ends, are therefore the drawing changes to make, with this deck as the check. They are not drawn yet, and node wiring stays at 26.0 to 26.7 fF.
+
 ## The ring's own sign-off
 
 `signoff run signoff/ring.toml` on commit da4cd17 passed (DRC, LVS with 240 devices and 16 ports, extraction with 2,955 fF of wiring, the planted bank fault caught by LVS). The osc bench on the unmerged extraction gave ring_range_high 1081.9, 864.0 and 1268.0 MHz at tt, ss_hot and ff_cold, against 862.4 MHz at ss_hot on commit ffa201f. The whole run took 4.3 CPU-minutes.
