@@ -24,19 +24,19 @@ LEAD = 14e-9  # the tile clock opens about 9 ns after the release
 # The release and the opening of the output are the same in every deck, so they run once in a deck of their own,
 # which ends a few ring cycles before the first switch and writes every node for the case decks to start from.
 OPENED = LEAD - 4e-9
-# Where the count is known, a request is placed 2.5 to 3.9 ring periods before a wrap, which applies it wherever it
-# meets the capturing edge, and the next request may follow once that wrap has passed. A switch's window is then
-# judged on past the next request until its new phases are whole, a tile period and the figure below in ring
-# periods after its wrap. A switch judged against a longer period than the last one waits for those phases, so
-# that none of them is judged against the longer period. After the long reset's clear or a band change the count
-# is not known, and a switch waits out the latency to the latest wrap.
+# Where the count is known, each request is placed in the window before a wrap that is sure to apply it, and the
+# next may follow once that wrap has passed. Its own window is judged on until its new phases are whole, in ring
+# periods from the wrap (the stretched low of a select step ends 1.75 periods on). A switch judged against a
+# longer period than the last one waits until those phases are whole, so that none of them is judged against
+# its period. After the long reset's clear or a band change the count is not known, and a switch waits the
+# latency to the latest wrap instead.
 LATENCY = 8  # ring cycles from a control edge to the wrap that applies it, with margin
 # en and sw_rst_b close the output within 6.4 ring cycles and open it within 6.8 (last runs at every corner), so
 # their switches wait a cycle less than a select or ratio step.
 GATE_LATENCY = 7
-STEP_WHOLE = 1.75  # the stretched low of a select step ends 1.75 periods after its wrap
-OPEN_WHOLE = 1.5
-CLOSE_WHOLE = 1.0  # no tile period, the last high phase ends at the wrap
+STEP_WHOLE = 1.75  # and one tile period
+OPEN_WHOLE = 1.5  # and one tile period
+CLOSE_WHOLE = 1.0
 # A case's k-th switch lands k/8 of a ring period on. Consecutive eighths keep their order when the ring drifts
 # from the planned period, up to 1.7% of a period per switch.
 OFFSET = 1 / 8
@@ -116,9 +116,9 @@ class Plan:
 
     def switch(self, case, changes, cycles, align=True, update=None, whole=None, basis=None):
         """Move to this case's next landing position, apply the changes, and keep the output still for `cycles`
-        ring periods. Where the count is known, the landing is the first in a window before a wrap that follows
-        the last switch's new phases, and the output is still for `whole` periods after its own wrap. basis is
-        the switch's faster tile period in ring periods."""
+        ring periods. Where the count is known, the landing is the first one in a window before a wrap after
+        the last switch's new phases are whole, and after the last switch's wrap, or after those phases where
+        this switch's faster tile period (basis, in ring periods) is the longer."""
         landing = None
         if align:
             count = self.counts.get(case, 0)
@@ -168,17 +168,17 @@ class Plan:
         self.switch("ratio", [(f"div{changed[0]}", new[changed[0]])], cycles, update=lambda: setattr(self, "ratio", ratio),
                     whole=OPEN_WHOLE + ratio, basis=min(self.ratio, ratio))
 
-    def gated_whole(self, opening):
-        return OPEN_WHOLE + self.ratio if opening else CLOSE_WHOLE
+    def gate(self, whole_open):
+        return OPEN_WHOLE + self.ratio if whole_open else CLOSE_WHOLE
 
     def enable(self, high):
         self.switch("enable", [("en", high)], GATE_LATENCY + self.ratio, update=lambda: setattr(self, "enabled", high),
-                    whole=self.gated_whole(high and self.released), basis=self.ratio)
+                    whole=self.gate(high and self.released), basis=self.ratio)
 
     def reset(self, low, hold=None):
         cycles = hold / self.period if hold else GATE_LATENCY + self.ratio
         self.switch("reset", [("sw_rst_b", not low)], cycles, update=lambda: setattr(self, "released", not low),
-                    whole=self.gated_whole(not low and self.enabled), basis=self.ratio)
+                    whole=self.gate(not low and self.enabled), basis=self.ratio)
         if hold:
             # the delayed clear acts during the hold and clears the count, so the release waits out the hold
             self.wait, self.wrap, self.held = hold, None, self.time
@@ -462,8 +462,8 @@ def main():
             print(f"# {plan.name} {switch.time * 1e9:7.2f} ns {switch.case:8s} /{switch.old[0]} to /{switch.new[0]} "
                   f"at {fraction:.3f} of the ring period{wrapped}: {result[1] * 1e12:.0f} ps, {result[0] * 100:.1f}%")
 
-        # Each switch placed before a known wrap must show its new state there. A count later it would merge with
-        # the next one.
+        # each switch placed before a known wrap must show its new state there, a count later would merge it with
+        # the next
         planned = [switch for switch in plan.switches if switch.load is not None]
         late = switching.applied(time, [wave[node] for node in APPLIED], [switch.load for switch in planned],
                                  [applied_state(switch.old, switch.sel[0]) for switch in planned],
