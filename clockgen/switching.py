@@ -1,6 +1,6 @@
 import numpy as np
 
-from clockgen.measure import MeasureError, crossings
+from clockgen.measure import MeasureError
 
 
 def phases(rises, falls):
@@ -33,11 +33,10 @@ def steady_period(rises, start, stop, count=4):
     return float(np.median(np.diff(inside)[-count:]))
 
 
-def switch_shares(rises, falls, switches, stop, old_periods, new_periods, ends=None):
+def switch_shares(rises, falls, switches, stop, old_periods, new_periods):
     """For each switch, the shortest whole phase that overlaps the time from the switch to the next one (the last
     runs to stop), as a share of the faster of its old and new periods. A period is None where the clock is
-    stopped on that side. ends can carry a switch's window on past the next switch, so that windows overlap; an
-    end of None keeps the next switch. Returns a list of (share, phase width, faster period) per switch."""
+    stopped on that side. Returns a list of (share, phase width, faster period) per switch."""
     switches = np.asarray(switches, dtype=float)
     if switches.size == 0:
         raise MeasureError("no switch to measure")
@@ -46,16 +45,9 @@ def switch_shares(rises, falls, switches, stop, old_periods, new_periods, ends=N
     if np.any(np.diff(switches) <= 0) or switches[-1] >= stop:
         raise MeasureError("switches must rise in time and stop must follow the last switch")
     start, end, _ = phases(rises, falls)
-    nexts = np.r_[switches[1:], stop]
-    if ends is None:
-        ends = [None] * switches.size
-    if len(ends) != switches.size:
-        raise MeasureError("every switch needs a window end or None")
-    windows = [following if later is None else float(later) for following, later in zip(nexts, ends)]
-    if any(not np.isfinite(until) or until < following for until, following in zip(windows, nexts)):
-        raise MeasureError("a window must end at the next switch or after it")
+    ends = np.r_[switches[1:], stop]
     results = []
-    for at, until, old, new in zip(switches, windows, old_periods, new_periods):
+    for at, until, old, new in zip(switches, ends, old_periods, new_periods):
         known = [period for period in (old, new) if period is not None]
         if not known or min(known) <= 0:
             raise MeasureError(f"no running period on either side of the switch at {at:.4g} s")
@@ -95,87 +87,6 @@ def occupied(fractions, bins=8):
         shifted = (fractions - start + 1e-9) % 1.0
         best = max(best, np.unique(np.minimum((shifted * bins).astype(int), bins - 1)).size)
     return int(best)
-
-
-# WRAPS OF THE COUNT
-# A request on sel, div, en or rst_b is synchronised by two flops on the fall of the selected clock and applied at
-# the fall in count 0 after the 4-count wraps. Captured at the fall in count 0, 1 or 2 before that wrap, it is
-# applied there, so a request placed between 3.9 and 2.5 periods before a wrap is applied at that wrap even when
-# it lands on the capturing edge or the ring drifts by a few percent of a period.
-
-def wraps(time, clock, zero, level):
-    """Falls of the selected clock at which the count has just wrapped (zero high)."""
-    time = np.asarray(time, dtype=float)
-    zero = np.asarray(zero, dtype=float)
-    if zero.shape != time.shape or not np.all(np.isfinite(zero)):
-        raise MeasureError("the wrap flag needs one finite value for each time")
-    falls = crossings(time, clock, level, "fall")
-    return falls[np.interp(falls, time, zero) > level]
-
-
-def counts_at_falls(time, clock, bits, level):
-    """Falls of the selected clock and the count at each, from the count's bits (least significant first), which
-    move on its rises."""
-    time = np.asarray(time, dtype=float)
-    bits = [np.asarray(bit, dtype=float) for bit in bits]
-    if not bits or any(bit.shape != time.shape or not np.all(np.isfinite(bit)) for bit in bits):
-        raise MeasureError("every count bit needs one finite value for each time")
-    falls = crossings(time, clock, level, "fall")
-    counts = sum((np.interp(falls, time, bit) > level).astype(int) << place for place, bit in enumerate(bits))
-    return falls, np.asarray(counts, dtype=int)
-
-
-def last_wrap(falls, counts, period, length=4):
-    """Time of the latest fall in count 0, from the last fall and its count, once the last three falls come a
-    period apart and the count steps by one at each of them."""
-    falls = np.asarray(falls, dtype=float)
-    counts = np.asarray(counts, dtype=int)
-    if falls.size < 3 or counts.shape != falls.shape:
-        raise MeasureError("the count needs three falls of its clock or more")
-    if np.any(np.abs(np.diff(falls[-3:]) - period) > 0.05 * period):
-        raise MeasureError("the count's clock does not run at the ring period")
-    if np.any(np.diff(counts[-3:]) % length != 1):
-        raise MeasureError(f"the count does not step by one: {', '.join(map(str, counts[-3:]))}")
-    return float(falls[-1] - counts[-1] * period)
-
-
-def wrap_request(earliest, settled, wrap, period, first, fraction, early=3.9, late=2.5):
-    """The first request time at or after earliest that lies `fraction` of a period on from first (mod one period)
-    and between `early` and `late` periods before a wrap at or after settled. Wraps fall every four periods from
-    wrap. Returns the request and the wrap that applies it."""
-    if not period > 0 or not early - late >= 1:
-        raise MeasureError("a request window needs a positive period and at least one period between its bounds")
-    values = (earliest, settled, wrap, first, fraction)
-    if not all(np.isfinite(value) for value in values):
-        raise MeasureError("request times must be finite")
-    lowest = max(settled, earliest + late * period)
-    load = wrap + np.ceil((lowest - wrap) / (4 * period) - 1e-9) * 4 * period
-    while True:
-        start = max(earliest, load - early * period)
-        request = start + ((fraction - (start - first) / period) % 1.0) * period
-        if request <= load - late * period:
-            return float(request), float(load)
-        load += 4 * period
-
-
-def applied(time, waves, loads, old, new, period, level):
-    """Indices of the switches whose state nodes did not move from old to new at their own wrap: the nodes read
-    old half a period before the wrap and new half a period after it. old and new hold one tuple of levels per
-    switch, in the order of waves."""
-    time = np.asarray(time, dtype=float)
-    if not (len(loads) == len(old) == len(new)):
-        raise MeasureError("every checked switch needs a wrap and an old and a new state")
-    if any(len(state) != len(waves) for state in [*old, *new]):
-        raise MeasureError("a state must give one level for each node")
-    late = []
-    for index, (load, before, after) in enumerate(zip(loads, old, new)):
-        if load - period / 2 < time[0] or load + period / 2 > time[-1]:
-            raise MeasureError(f"the wrap at {load:.4g} s lies outside the table")
-        read = [tuple(bool(np.interp(at, time, wave) > level) for wave in waves)
-                for at in (load - period / 2, load + period / 2)]
-        if read[0] != tuple(map(bool, before)) or read[1] != tuple(map(bool, after)):
-            late.append(index)
-    return late
 
 
 # SYNCHRONISER RESOLUTION
