@@ -136,8 +136,11 @@ The four stage tiles are turned by quarter turns around the centre and joined by
 bank sits beside its node, so the eight ring nodes carry the same wiring within 3%. The ring's own configuration,
 `signoff/ring.toml`, checks it in the kit's KLayout deck and Magic's rules, matches it in Netgen, extracts it with
 capacitance only and runs bench `osc` (band 7 at the top of the control window, with the phase buffers as loads) on
-the extraction. The drawn ring measures 93,464 um2 (DRC check of `signoff run signoff/ring.toml` on the ring as now
-drawn). The layout is in `doc/plots/ring_layout.png`, written by `make layout-plot`.
+the extraction. The ring is now drawn as a compact core with wires sized for their currents at ss_hot (`layout/ring.py --wires`
+prints each wire's current, drop and limit). It measures 44,518 um2 and carries 26.0 to 26.7 fF of wiring on each
+ring node (extraction of commit 2bb91f9, note "Ring layout: the compact core on the ring's new circuit"), against
+93,464 um2 and 46 to 66 fF for the first drawing. The result tables above still come from the first drawing, and the
+compact core has no clean-clone run yet. The layout is in `doc/plots/ring_layout.png`, written by `make layout-plot`.
 
 Every bench of `signoff/clockgen.toml` simulates the ring's extraction. Magic writes every gate finger as a
 transistor of its own, which made the ring four times slower to simulate than its schematic, so `make netlist` merges
