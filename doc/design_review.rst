@@ -300,7 +300,7 @@ Review of the controller, the model and the drawn ring
 
 A reading of the landed netlists, layout script, benches, model, RTL, tests and sign-off files, beside a clean-clone
 run of CI and runs at the specification's crossings, gave fourteen findings. D8 to D11 and D14 belong to the ring's
-next drawing and are not mended yet.
+next drawing.
 
 .. list-table::
    :header-rows: 1
@@ -364,23 +364,31 @@ next drawing and are not mended yet.
      - The ring's supply and tuning current run through 0.3 um wires that the capacitance-only extraction can't
        see.
      - range rows at ss_hot, tape-out
-     - Not mended yet. The ring's next drawing sizes every wire for its current.
-     - Not covered yet.
+     - Every supply, rail and tuning wire of ``layout/ring.py`` is sized for its current at ss_hot, band 7, at the
+       window top, with its current, drop and limit beside it (all under 10 mV and half the LEF limit), and gate bars
+       are strapped. The extraction with resistance still runs 16% slower than capacitance only at ss_hot, so the
+       finding stays open on the pending list (ring_resistance).
+     - ``layout/ring.py --wires``, and the extraction with resistance in note "Ring layout: the compact core on the
+       ring's new circuit" (722.1 against 862.8 MHz, commit 2bb91f9).
    * - D9
      - The drawn ring is mostly empty space, and its wiring doubled the power.
      - power, area
-     - Not mended yet. The ring's next drawing has a compact core.
-     - Not covered yet.
+     - A compact core of 44,518 um2 with stages at 0.75 of the first drawing's. Its nodes carry 26.0 to 26.7 fF
+       against the 20 fF asked for, on the pending list (ring_node_wiring).
+     - Node wiring from the extraction in note "Ring layout: the compact core on the ring's new circuit"; the power at
+       tt has no clean-clone run on the compact core yet.
    * - D10
      - The V-to-I follows supply and temperature as strongly as vtune.
      - reach, drift relock
-     - Not mended yet.
+     - Not mended. Four attempts (references with chosen slopes, a cascoded sink, a regulated supply by analysis, ring
+       sizes) are recorded in note "Ring: references for the V-to-I against supply and temperature".
      - Rows ``reach_margin`` and ``supply_pushing`` and the drift miss stand on the pending list.
    * - D11
      - The ring's whole current is mirrored from three small devices.
      - jitter
-     - Not mended yet.
-     - Not covered yet. The noise budget is not built.
+     - The reference devices have ten times their area at the same W/L, with an RC of 130 to 300 kHz between each
+       diode and its mirror gates, shorted while the ring is stopped.
+     - Not covered yet. The noise budget, which must show their share, is not built.
    * - D12
      - lock_tt.png and ring_layout.png came from older commits.
      - documents
@@ -398,8 +406,10 @@ next drawing and are not mended yet.
    * - D14
      - At ss, -40 C and 1.71 V calibration finds no band for N = 16.
      - binding rows at an allowed point
-     - Not mended yet. Acceptance by reach comes with the ring's next drawing.
-     - Not covered yet.
+     - Calibration accepts a band by its window ends after drift and its span from vpre on the side of the target,
+       by speed class and band, in the RTL, the generated header and the benches' band choice alike.
+     - Loop bench at ss, -40 C, 1.71 V and at ff, 105 C, 1.71 V, and ten-cycle bench at ss, -40 C, on the drawn ring
+       (note "Calibration by reach"); not yet run on the compact core.
 
 Review of the plan for the next pieces
 --------------------------------------
