@@ -39,9 +39,9 @@ module tb_clockgen_ctrl;
   real fvco = 0.0;
   bit  force_late = 1'b0;
 
-  // The bands count as the typical corner's do at vpre (40, 46, 53, 60, 69, 80, 91 and 105), half a count above
+  // The bands count as the typical corner's do at vpre (35, 41, 48, 56, 66, 78, 92 and 109), half a count above
   // each, so the speed class is typical.
-  int typical_counts [0:7] = '{40, 46, 53, 60, 69, 80, 91, 105};
+  int typical_counts [0:7] = '{35, 41, 48, 56, 66, 78, 92, 109};
 
   task automatic nominal_ring();
     for (int b = 0; b < 8; b++) begin
@@ -278,7 +278,7 @@ module tb_clockgen_ctrl;
     check(dut.speed == 2'd1, "the ring is not classed typical");
     check(value[5:3] == dut.pump_code(dut.speed, 4'd8, 3'd6), "TABLE8 pump code is not the table's");
     read_reg(5'h18, value);
-    check(value >= 8'd90 && value <= 8'd92, $sformatf("band 6 counted %0d, expected 91 or 92", value));
+    check(value >= 8'd91 && value <= 8'd93, $sformatf("band 6 counted %0d, expected 92 or 93", value));
     read_reg(5'h02, value);
     check(value[2:0] == 3'b101, $sformatf("STATUS reads %02x", value));
     expect_open(2'b01, 2'b01, "cold start");
@@ -291,7 +291,7 @@ module tb_clockgen_ctrl;
     request(4'd0, 2'b00, 2'd0);
     check(locked === 1'b0, "locked still set after an N step");
     expect_lock(100, "relock at N = 8 within 2 us");
-    check(n === 4'd0 && band === 3'd1, "N = 8 not on band 1");
+    check(n === 4'd0 && band === 3'd2, "N = 8 not on band 2");
     expect_open(2'b00, 2'b00, "relock at N = 8");
     request(4'd4, 2'b11, 2'd3);
     expect_lock(100, "relock at N = 12 with /4");
@@ -348,25 +348,25 @@ module tb_clockgen_ctrl;
     expect_lock(1000, "lock after the new sweep");
     expect_open(2'b00, 2'b00, "lock after the new sweep");
 
-    // a band that serves by its reach but cannot reach its target, then its neighbour: N = 9 (54) is served by
-    // band 2 (53) from below and band 3 (60) from above, and band 2 is the nearer
+    // a band that serves by its reach but cannot reach its target, then its neighbour: N = 10 (60) is served by
+    // band 3 (56) from below and band 4 (66) from above, and band 3 is the nearer
     start("timeout_next_band");
-    reach_above[2] = 0.0;
-    request(4'd1, 2'b01, 2'd0);
+    reach_above[3] = 0.0;
+    request(4'd2, 2'b01, 2'd0);
     expect_lock(1400, "lock on the next band");
-    check(band === 3'd3, "timeout did not move N = 9 to band 3");
+    check(band === 3'd4, "timeout did not move N = 10 to band 4");
     read_reg(5'h10, value);
     check(value[2] && value[0], "relock timeout or lock missing from IRQ");
     expect_open(2'b01, 2'b00, "lock on the next band");
 
     // neither serving band reaches: timeouts end in cal_fail with the tile clock running at the safe ratio
     start("timeout_cal_fail");
-    reach_above[2] = 0.0;
-    reach_below[3] = 0.05;
+    reach_above[3] = 0.0;
+    reach_below[4] = 0.05;
     request(4'd4, 2'b00, 2'd0);
     expect_lock(1000, "first lock at N = 12");
     expect_open(2'b00, 2'b00, "first lock at N = 12");
-    request(4'd1, 2'b00, 2'd0);
+    request(4'd2, 2'b00, 2'd0);
     wait_high(CAL_FAIL, 1000, seen);
     check(seen && en === 1'b0 && locked === 1'b0, "timeouts did not end in cal_fail with the output closed");
     nominal_ring();
@@ -386,7 +386,6 @@ module tb_clockgen_ctrl;
     request(4'd8, 2'b00, 2'd0);
     expect_lock(1000, "first lock");
     expect_open(2'b00, 2'b00, "first lock");
-    // N = 12, because band 2 counts 55 or 56 by the gate's phase, on the edge of the acceptance for N = 10
     request(4'd4, 2'b00, 2'd0);
     repeat (10) @(posedge clk_ref);
     #(REF_PERIOD / 3);
