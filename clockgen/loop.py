@@ -67,19 +67,24 @@ xfb_drive fb_raw fb vdd 0 bench_drive
 # VTUNE LOAD
 # The stopped ring loads vtune only through its V-to-I. The split form takes every device and capacitor of the
 # ring's netlist whose nodes all lie among these as a load cell, with the wiring from them to any other node
-# returned to vss. load_check compares the cell with the whole stopped ring at every run.
-VTUNE_NODES = ("vdd", "vss", "vtune", "ib_ring", "nb", "td", "sp1", "sp2", "vsn", "vtl", "rail")
+# returned to vss. The inner nodes of a resistor that the extraction cuts into segments join them when the chain
+# starts at one of these and touches nothing but other segments. load_check compares the cell with the whole
+# stopped ring at every run.
+VTUNE_NODES = ("vdd", "vss", "vtune", "ib_ring", "ibf", "nb", "nbf", "td", "sp1", "sp2", "vsn", "vtl", "rail")
+# The stopped ring holds en low, so run is low and run_b high and the switches across the bias filters are on.
+STOPPED = {"run": "vss", "run_b": "vdd"}
+RAILS = ("vdd", "vss")
 LOAD_CHECK_HZ = (1e6, 3e6, 10e6, 30e6, 100e6)
 LOAD_TOLERANCE = 0.05
 
 
-def vtune_load(netlist):
-    """The load cell as subcircuit vtune_load (vdd vss vtune ib_ring), from subcircuit ring in netlist."""
+def ring_elements(netlist):
+    """Element lines of subcircuit ring in netlist, each as its words without the comment."""
     try:
         lines = Path(netlist).read_text().splitlines()
     except OSError as error:
         raise measure.MeasureError(f"can't read the ring's netlist: {error}") from None
-    cell, inside, seen = [], False, False
+    elements, ports, inside = [], None, False
     for line in lines:
         words = line.split(";")[0].split()
         if not words:
@@ -87,7 +92,8 @@ def vtune_load(netlist):
         head = words[0].lower()
         if head == ".subckt":
             inside = words[1].lower() == "ring"
-            seen = seen or inside
+            if inside:
+                ports = words[2:]
             continue
         if not inside or head.startswith("*"):
             continue
@@ -96,19 +102,66 @@ def vtune_load(netlist):
             continue
         if head.startswith("+"):
             raise measure.MeasureError("the ring's netlist has a continued line, which the load cell can't read")
+        elements.append(words)
+    if ports is None:
+        raise measure.MeasureError(f"{netlist} holds no subcircuit ring")
+    return elements, ports
+
+
+def device_nodes(words):
+    """Nodes and model of a PDK device line, or None for any other line."""
+    if not words[0].lower().startswith("x"):
+        return None
+    model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
+    return None if model is None else (words[1:model], words[model])
+
+
+def segment_nodes(elements, ports, known):
+    """Inner nodes of the resistor chains that start at a node of known and reach no other device."""
+    resistors, elsewhere = [], set(ports)
+    for words in elements:
+        device = device_nodes(words)
+        if device is None:
+            continue
+        nodes, model = device
+        if model.startswith("sky130_fd_pr__res_"):
+            resistors.append(nodes[:2])
+            elsewhere.update(nodes[2:])
+        else:
+            elsewhere.update(nodes)
+    inner, grown = set(), True
+    while grown:
+        grown = False
+        for ends in resistors:
+            for near, far in (ends, ends[::-1]):
+                if (near in known or near in inner) and far not in known and far not in elsewhere and far not in inner:
+                    inner.add(far)
+                    grown = True
+    return inner
+
+
+def vtune_load(netlist):
+    """The load cell as subcircuit vtune_load (vdd vss vtune ib_ring), from subcircuit ring in netlist."""
+    elements, ports = ring_elements(netlist)
+    kept = set(VTUNE_NODES) | segment_nodes(elements, ports, set(VTUNE_NODES))
+    cell = []
+    for words in elements:
+        head = words[0].lower()
         if head.startswith("c") and len(words) >= 4:
-            nodes = words[1:3]
-            if not any(node in VTUNE_NODES for node in nodes):
+            nodes = [STOPPED.get(node, node) for node in words[1:3]]
+            if not any(node in kept and node not in RAILS for node in nodes):
                 continue
-            nodes = [node if node in VTUNE_NODES else "vss" for node in nodes]
+            nodes = [node if node in kept else "vss" for node in nodes]
             if nodes[0] != nodes[1]:
                 cell.append(" ".join([words[0], *nodes, *words[3:]]))
-        elif head.startswith("x"):
-            model = next((index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")), None)
-            if model is not None and all(node in VTUNE_NODES for node in words[1:model]):
-                cell.append(" ".join(words))
-    if not seen:
-        raise measure.MeasureError(f"{netlist} holds no subcircuit ring")
+            continue
+        device = device_nodes(words)
+        if device is None:
+            continue
+        nodes = [STOPPED.get(node, node) for node in device[0]]
+        # A device left with only the rails, such as the run inverter, loads nothing.
+        if all(node in kept for node in nodes) and not all(node in RAILS for node in nodes):
+            cell.append(" ".join([words[0], *nodes, *words[len(nodes) + 1:]]))
     gates = [line for line in cell if line.lower().startswith("x") and "vtune" in line.split()[1:5]]
     if len(gates) < 2:
         raise measure.MeasureError(f"the load cell found {len(gates)} devices on vtune in the ring's netlist")

@@ -170,6 +170,48 @@ def test_load_cell_fails_without_the_ring_or_its_input_devices(tmp_path):
         loop.vtune_load(tmp_path / "missing.spice")
 
 
+FILTERED = """* ring with filtered bias gates
+.subckt ring vdd vss vtune band0 band1 band2 en ib_ring o0 o45
+xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2
+X1 ib_ring seg_a vss sky130_fd_pr__res_high_po_0p35 l=100
+X2 seg_b seg_a vss sky130_fd_pr__res_high_po_0p35 l=100
+X3 seg_b ibf vss sky130_fd_pr__res_high_po_0p35 l=50
+X4 ibf vdd sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+X5 ibf run ib_ring vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X6 nbf run_b nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X7 td ibf sp1 vdd sky130_fd_pr__pfet_01v8 w=15 l=1
+X8 sp1 vtune td sp1 sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5
+X9 vsn vtune td vss sky130_fd_pr__nfet_01v8_lvt w=19 l=0.5
+X10 run run_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+X11 xs0_nl run vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15
+X12 en_rc en vss sky130_fd_pr__res_high_po w=1 l=59
+X13 run_b en_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X14 td tap vss sky130_fd_pr__res_high_po w=1 l=5
+X15 o0 tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+Cw1 ibf run 4e-15
+Cw2 seg_a o0 1e-16
+Cw3 run run_b 1e-15
+.ends ring
+"""
+
+
+def test_load_cell_follows_the_bias_filters_with_their_switches_held_on(tmp_path):
+    netlist = tmp_path / "ring.spice"
+    netlist.write_text(FILTERED)
+    cell = loop.vtune_load(netlist).splitlines()
+    assert cell[1:-1] == ["xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2",
+                          "X1 ib_ring seg_a vss sky130_fd_pr__res_high_po_0p35 l=100",
+                          "X2 seg_b seg_a vss sky130_fd_pr__res_high_po_0p35 l=100",
+                          "X3 seg_b ibf vss sky130_fd_pr__res_high_po_0p35 l=50",
+                          "X4 ibf vdd sky130_fd_pr__cap_mim_m3_1 l=20 w=20",
+                          "X5 ibf vss ib_ring vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15",
+                          "X6 nbf vdd nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                          "X7 td ibf sp1 vdd sky130_fd_pr__pfet_01v8 w=15 l=1",
+                          "X8 sp1 vtune td sp1 sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5",
+                          "X9 vsn vtune td vss sky130_fd_pr__nfet_01v8_lvt w=19 l=0.5",
+                          "Cw1 ibf vss 4e-15", "Cw2 seg_a vss 1e-16"]
+
+
 def test_load_mismatch_of_a_known_capacitance_in_either_order():
     frequency = np.logspace(5, 9, 41)
     ring = 2j * np.pi * frequency * 30e-15
