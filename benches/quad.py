@@ -24,6 +24,11 @@ START = 1e-9              # the ring must give its first p0 edge by then
 BAND_SETTLE, BAND_WINDOW = 3e-9, 8e-9        # three edges down to 375 MHz
 SEARCH_SETTLE, SEARCH_WINDOW = 5e-9, 4e-9    # three periods at 750 MHz, enough for 0.1%
 FINAL_SETTLE, FINAL_WINDOW = 6e-9, 6.5e-9    # four whole cycles of the four phases at 800 MHz
+# The ring's edges take every step at the solver's cap, so the cap sets how well an edge is placed. At 20 ps a
+# cycle's quarter errors scattered by 1.4 ps and the two loads' means by 1.7 ps, because each deck lays its own
+# grid across the edges. At 10 ps they lay within 0.07 ps of a run at 2 ps (extracted ring, tt).
+SEARCH_STEP = 20e-12
+FINAL_STEP = 10e-12
 CORRECTIONS = 4
 SECANT_SPAN = 0.01        # volts between two runs for a slope
 # Simulated time that orders a session's wait for its slot: about eight runs of a search and the final run
@@ -66,14 +71,15 @@ class Session:
             raise spice.SimulationError(f"'{text}' failed: {errors[:2]}; see {self.name}.log")
         return output
 
-    def run(self, band, vtune, settle, window):
-        """A transient from the operating point at one band and vtune; the frequency and the phases' rising edges
-        in the window after settle. Each run's waves inside the window are kept in runs."""
+    def run(self, band, vtune, settle, window, step=SEARCH_STEP):
+        """A transient from the operating point at one band and vtune, with time steps of at most `step`; the
+        frequency and the phases' rising edges in the window after settle. Each run's waves inside the window are
+        kept in runs."""
         for bit, high in enumerate(loop.bits3(band)):
             self.command(f"alter vband{bit} dc={self.where.vdd if high else 0:g}")
         self.command(f"alter vtune dc={vtune:.5f}")
         stop = settle + window
-        self.command(f"tran 5p {stop:.4e} 0 20p")
+        self.command(f"tran 5p {stop:.4e} 0 {step * 1e12:g}p")
         table = self.where.folder / f"{self.name}.txt"
         nodes = [*PHASES, *dict.fromkeys(node for pair in RING_PAIRS for node in pair)]
         self.command(f"set wr_singlescale\nwrdata {table} {' '.join(f'v({node})' for node in nodes)}")
@@ -125,13 +131,13 @@ def mismatch_note(where):
     return f"mismatch off (seed {seed})"
 
 
-def tune(session, band, volts, settle, window, tolerance, limit):
+def tune(session, band, volts, settle, window, tolerance, limit, step=SEARCH_STEP):
     """Runs of one band from `volts` until the ring runs within tolerance of the target; returns the last volts,
     frequency and edges. Steps use the secant through this session's last two runs, or the guessed gain where they
     lie too close to give a slope."""
     points = []
     for _ in range(limit):
-        frequency, edges = session.run(band, volts, settle, window)
+        frequency, edges = session.run(band, volts, settle, window, step)
         points.append((volts, frequency))
         print(f"# {session.name}: band {band}, {volts:.4f} V, {frequency / 1e6:.2f} MHz")
         if abs(frequency / TARGET - 1) <= tolerance:
@@ -169,7 +175,7 @@ def run_at_target(where):
         # VTUNE, THEN THE MEASUREMENT
         volts = min(max(vpre + np.log(TARGET / at_vpre[band]) / GAIN_GUESS, loop.WINDOW[0]), loop.WINDOW[1])
         volts, _, _ = tune(session, band, volts, SEARCH_SETTLE, SEARCH_WINDOW, SEARCH_TOLERANCE, CORRECTIONS + 1)
-        volts, frequency, edges = tune(session, band, volts, FINAL_SETTLE, FINAL_WINDOW, TOLERANCE, 2)
+        volts, frequency, edges = tune(session, band, volts, FINAL_SETTLE, FINAL_WINDOW, TOLERANCE, 2, FINAL_STEP)
     finally:
         session.close()
     return session, band, volts, frequency, edges

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from clockgen import measure, quadrature, spice  # noqa: E402
-from quad import (FINAL_SETTLE, FINAL_WINDOW, PHASES, RING_PAIRS, TOLERANCE, Session, deck,  # noqa: E402
+from quad import (FINAL_SETTLE, FINAL_STEP, FINAL_WINDOW, PHASES, RING_PAIRS, TOLERANCE, Session, deck,  # noqa: E402
                   run_at_target, tune)
 
 
@@ -31,7 +31,7 @@ def main():
     # WHOLE BLOCKS AS LOADS
     blocks = Session(where, deck(where, volts, band, "blocks"), "spacing_blocks")
     try:
-        volts, frequency, edges = tune(blocks, band, volts, FINAL_SETTLE, FINAL_WINDOW, TOLERANCE, 2)
+        volts, frequency, edges = tune(blocks, band, volts, FINAL_SETTLE, FINAL_WINDOW, TOLERANCE, 2, FINAL_STEP)
     finally:
         blocks.close()
     print(f"# whole blocks: band {band} at {volts:.4f} V for {frequency / 1e6:.1f} MHz")
