@@ -7,7 +7,9 @@ tile buffer, which hangs off the switch box's output, drops out. The search deck
 band search, the vtune search and the measurement are now one ngspice session.
 
 - The measurement run is as before: 6 ns after the operating point, a 6.5 ns window with four whole cycles of the
-  four phases, within 1% of 800 MHz, at most two runs. The search still lands within 0.4% first.
+  four phases, within 1% of 800 MHz, at most two runs. The search still lands within 0.4% first. The measurement
+  runs now limit the step to 10 ps (note "Quadrature and spacing benches: 10 ps step limit for the measurement
+  runs").
 - The whole divider, switch box and tile buffer are no longer simulated for the quadrature row. That deck cost about
   4 s of CPU per simulated ns and 17 s for its operating point at tt, against 0.5 s and 1 s for the light deck.
 - The spacing bench keeps the whole blocks for quadrature_systematic. It first runs the same session on the load
@@ -32,6 +34,9 @@ blocks schematic.
 
 The frequency moved by -0.006% between the two loads, load_cell_error_ps was 0.33 ps, and spacing_error_ps on the
 whole blocks 3.30 ps (3.3 in the clean-clone run of fa1d6a2).
+
+These runs limited the step to 20 ps, which places each edge to about 1 ps. At 10 ps the same checkout gave
+0.050 ps, and the compact-core ring 0.047 ps.
 
 ## Figures and CPU
 
