@@ -34,6 +34,7 @@ netlist: layout
 	signoff extract signoff/ring.toml ring
 	mkdir -p build/netlist
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ring.spice build/netlist/ring.spice
+	$(PYTHON) scripts/node_wiring.py build/extracted/ring.spice
 
 # Lock run of the loop bench and its plot, with the model's curve beside the settling run's
 lock: deps netlist
