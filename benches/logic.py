@@ -26,6 +26,10 @@ LAG = 2e-9
 LAG_CYCLES = 16
 STEADY_ERROR = 1.5e-9
 SLEW = 0.02e6                 # largest ring move a second in the timeout case, 2% a microsecond
+# In the timeout case the serving bands of the second N miss it by at least this much at the ends of the model's
+# table, and the locked band keeps as much room inside its table, more than the sweep count's 2% resolution. Closer
+# than that, the case turns on where the fitted table ends, while the ring itself tunes on past it.
+REACH_MISS = 0.03
 # A cold start has locked and opened the output by then (11.3 us at most, sweeping all eight bands), so the runs
 # go on from there.
 SETTLED = 12.5e-6
@@ -380,26 +384,41 @@ def _band_cannot_reach(divide, first, second, code, calibrated, scale):
 
 
 def timeout_to_fail(params):
-    """Locked at N_a with the tile clock running, the ring slows, then an N step to an N none of whose serving
-    bands reaches it any more: timeouts through every band, then cal_fail (R5, P1, S2)."""
+    """Locked at N_a with the tile clock running, the ring moves, then an N step to an N none of whose serving
+    bands reaches it any more: timeouts through every band, then cal_fail (R5, P1, S2). A slowdown is preferred,
+    as drift after calibration gives, then two serving bands, then the smallest move. On the compact-core tt fit
+    no slowdown within 35% keeps both margins, so the ring is sped up."""
     band_counts = counts(params)
     found = []
     for scale in [1 + k / 100 for k in range(-35, 36) if k]:
         for first in range(8, 17):
             band = settled_choice(band_counts, first)
-            if band is None or not reaches(params, band, first, scale) or not reaches(params, band, first):
+            if band is None or not all(reaches(params, band, first, factor)
+                                       for factor in (1, scale * (1 - REACH_MISS), scale * (1 + REACH_MISS))):
                 continue
             for divide in range(8, 17):
                 bands = serving(band_counts, divide)
-                if divide != first and bands and all(unreachable(params, b, divide, scale) for b in bands):
-                    found.append((-min(len(bands), 2), abs(scale - 1), first, divide, bands, scale))
+                if divide == first or not bands:
+                    continue
+                miss = min(reach_miss(params, b, divide, scale) for b in bands)
+                if miss >= REACH_MISS:
+                    found.append((scale > 1, -min(len(bands), 2), abs(scale - 1), -miss, first, divide, bands,
+                                  scale))
     if not found:
-        raise BenchError("no move of the ring leaves one N locked and another without a reachable band")
-    _, _, first, divide, bands, scale = min(found)
-    return _timeout_to_fail(first, divide, bands, scale)
+        raise BenchError(f"no move of the ring leaves one N locked and another whose serving bands all miss it by "
+                         f"{REACH_MISS:.0%}")
+    *_, miss, first, divide, bands, scale = min(found)
+    return _timeout_to_fail(first, divide, bands, scale, -miss)
 
 
-def _timeout_to_fail(first, divide, bands, scale):
+def reach_miss(params, band, divide, scale):
+    """How far the scaled band's whole table stays from N x 50 MHz, as a fraction of the target, else 0."""
+    row = params["oscillator"]["table"][band]
+    target = divide * loopmodel.FREF
+    return max(min(row) * scale / target - 1, 1 - max(row) * scale / target, 0.0)
+
+
+def _timeout_to_fail(first, divide, bands, scale, miss):
     timeline = cold(first - 8)
     # The ring moves at most 2% a microsecond. A 16% move in 4 us (tt, extracted ring) pushed the locked loop's
     # error past the late threshold near the top of the window, where the gain is lowest.
@@ -413,8 +432,8 @@ def _timeout_to_fail(first, divide, bands, scale):
 
     def judge(trace, out):
         applied = sorted(set(released_bands(out, edge)))
-        return [checks.lock_within(out, 0, slow, f"locked at N = {first} before the slowdown"),
-                Check("lock held through the slowdown", not [t for t in out["locked"].falls(slow) if t < edge],
+        return [checks.lock_within(out, 0, slow, f"locked at N = {first} before the move"),
+                Check("lock held through the move", not [t for t in out["locked"].falls(slow) if t < edge],
                       "loss of lock" if [t for t in out["locked"].falls(slow) if t < edge] else "held"),
                 Check("tile clock running at the N step", out["en"].at(edge) == 1, f"en {out['en'].at(edge)}"),
                 Check(f"every serving band {bands} tried", applied == sorted(bands), f"bands released {applied}"),
@@ -423,9 +442,10 @@ def _timeout_to_fail(first, divide, bands, scale):
                 checks.tile_held_low(trace, first_after(out["cal_fail"], edge, 1) or end, end,
                                      "tile clock held low after cal_fail")]
 
-    return Scenario("timeout_to_cal_fail", f"locked at N = {first}, ring slowed by {(1 - scale) * 100:.0f}% over "
+    move = f"slowed by {(1 - scale) * 100:.0f}%" if scale < 1 else f"sped up by {(scale - 1) * 100:.0f}%"
+    return Scenario("timeout_to_cal_fail", f"locked at N = {first}, ring {move} over "
                     f"{(slowed - slow) * 1e6:.0f} us, then N = {divide} "
-                    f"whose bands {bands} no longer reach (R5, P1, S2)", "tt", timeline, end, judge,
+                    f"whose bands {bands} miss it by {miss:.1%} or more (R5, P1, S2)", "tt", timeline, end, judge,
                     fscale=[(0.0, 1.0)] + ramp)
 
 
