@@ -24,10 +24,19 @@ LEAD = 14e-9  # the tile clock opens about 9 ns after the release
 # The release and the opening of the output are the same in every deck, so they run once in a deck of their own,
 # which ends a few ring cycles before the first switch and writes every node for the case decks to start from.
 OPENED = LEAD - 4e-9
+# Where the count is known, a request is placed half a period or more after the last fall of the selected clock
+# that must not capture it and before the last that may, and the next request may follow once its wrap has
+# passed. A switch's window is then judged on past the next request until its new phases are whole, a tile period
+# and the figure below in ring periods after its wrap. A switch judged against a longer period than the last one
+# waits for those phases, so that none of them is judged against the longer period. After the long reset's clear
+# or a band change the count is not known, and a switch waits out the latency to the latest wrap.
 LATENCY = 8  # ring cycles from a control edge to the wrap that applies it, with margin
 # en and sw_rst_b close the output within 6.4 ring cycles and open it within 6.8 (last runs at every corner), so
 # their switches wait a cycle less than a select or ratio step.
 GATE_LATENCY = 7
+STEP_WHOLE = 1.75  # the stretched low of a select step ends 1.75 periods after its wrap
+OPEN_WHOLE = 1.5
+CLOSE_WHOLE = 1.0  # no tile period, the last high phase ends at the wrap
 # A case's k-th switch lands k/8 of a ring period on. Consecutive eighths keep their order when the ring drifts
 # from the planned period, up to 1.7% of a period per switch.
 OFFSET = 1 / 8
@@ -65,22 +74,32 @@ class Switch:
     old: tuple  # (ratio, open) before the switch
     new: tuple
     retune: bool
+    load: float = None  # the wrap planned to apply it, where the count is known
+    until: float = None  # end of its window, past the next switch where its new phases come later
+    sel: tuple = None  # (old, new) phase select
 
 
 @dataclass
 class Plan:
     """The control levels of one deck, built in time order, and the switches of every case in it. Times count
     from the end of the opening deck, and counts holds how many switches of each case the deck has made, which
-    sets the landing position of the next one."""
+    sets the landing position of the next one. wrap is a fall of the selected clock at which the count wrapped,
+    while the count is known."""
     name: str
     band: int
     period: float
+    wrap: float = None
+    stretch: float = 0.0  # extra low of the selected clock in the cycle after wrap
     ratio: int = 1
     sel: int = 0
     enabled: bool = True
     released: bool = True
     time: float = LEAD - OPENED
     wait: float = 0.0
+    load: float = None
+    whole: float = None
+    basis: int = None  # the faster tile period of the last switch, in ring periods
+    held: float = None  # the long reset's request
     levels: dict = field(default_factory=dict)
     switches: list = field(default_factory=list)
     counts: dict = field(default_factory=dict)
@@ -96,27 +115,52 @@ class Plan:
     def state(self):
         return self.ratio, self.enabled and self.released
 
-    def switch(self, case, changes, cycles, align=True, update=None):
-        """Wait out the last switch, then move to this case's next landing position, apply the changes, and
-        keep the output still for `cycles` ring periods."""
-        self.time += self.wait
+    def switch(self, case, changes, cycles, align=True, update=None, whole=None, basis=None,
+               capture=switching.LOAD_CAPTURE):
+        """Move to this case's next landing position, apply the changes, and keep the output still for `cycles`
+        ring periods. Where the count is known, the landing is the first in a window before a wrap that follows
+        the last switch's new phases, and the output is still for `whole` periods after its own wrap. basis is
+        the switch's faster tile period in ring periods."""
+        landing = None
         if align:
             count = self.counts.get(case, 0)
             self.counts[case] = count + 1
-            elapsed = (self.time - self.first) / self.period
-            self.time += ((count * OFFSET - elapsed) % 1.0) * self.period
-        old = self.state()
+            landing = count * OFFSET
+        load = None
+        if landing is not None and self.wrap is not None:
+            earliest = self.time + self.wait
+            settled = earliest
+            if self.load is not None:
+                earliest = max(earliest, self.load + 0.1 * self.period if basis <= self.basis else self.whole)
+                settled = self.whole
+            self.time, load = switching.wrap_request(earliest, settled, self.wrap, self.period, self.first, landing,
+                                                     capture, self.stretch)
+            self.wrap, self.stretch = load, 0.0
+        else:
+            self.time = max(self.time + self.wait, self.whole if self.whole is not None else -np.inf)
+            if landing is not None:
+                elapsed = (self.time - self.first) / self.period
+                self.time += ((landing - elapsed) % 1.0) * self.period
+        old, sel = self.state(), self.sel
         for control, high in changes:
             self.levels[control].append((self.time, bool(high)))
         if update:
             update()
-        self.switches.append(Switch(case, self.time, old, self.state(), not align))
-        self.wait = cycles * self.period
+        self.load, self.basis = load, basis
+        self.whole = None if load is None else load + whole * self.period
+        self.switches.append(Switch(case, self.time, old, self.state(), not align, load, self.whole, (sel, self.sel)))
+        self.wait = 0.0 if load is not None else cycles * self.period
 
     def step(self, case):
-        old, self.sel = GRAY[self.sel], (self.sel + 1) % 4
-        bit = 0 if old[0] != GRAY[self.sel][0] else 1
-        self.switch(case, [(f"sel{bit}", GRAY[self.sel][bit])], LATENCY + self.ratio)
+        old = GRAY[self.sel]
+        new = GRAY[(self.sel + 1) % 4]
+        bit = 0 if old[0] != new[0] else 1
+        self.switch(case, [(f"sel{bit}", new[bit])], LATENCY + self.ratio,
+                    update=lambda: setattr(self, "sel", (self.sel + 1) % 4), whole=STEP_WHOLE + self.ratio,
+                    basis=self.ratio, capture=switching.SELECT_CAPTURE)
+        # the selected clock's low after the fall in count 1 grows by a quarter period, and so do the later wraps
+        if self.wrap is not None:
+            self.stretch = self.period / 4
 
     def divide(self, ratio):
         old, new = RATIO_CODE[self.ratio], RATIO_CODE[ratio]
@@ -124,14 +168,23 @@ class Plan:
         if len(changed) != 1:
             raise ValueError(f"/{self.ratio} to /{ratio} is not a one-bit step")
         cycles = LATENCY + max(self.ratio, ratio)
-        self.switch("ratio", [(f"div{changed[0]}", new[changed[0]])], cycles, update=lambda: setattr(self, "ratio", ratio))
+        self.switch("ratio", [(f"div{changed[0]}", new[changed[0]])], cycles, update=lambda: setattr(self, "ratio", ratio),
+                    whole=OPEN_WHOLE + ratio, basis=min(self.ratio, ratio))
+
+    def gated_whole(self, opening):
+        return OPEN_WHOLE + self.ratio if opening else CLOSE_WHOLE
 
     def enable(self, high):
-        self.switch("enable", [("en", high)], GATE_LATENCY + self.ratio, update=lambda: setattr(self, "enabled", high))
+        self.switch("enable", [("en", high)], GATE_LATENCY + self.ratio, update=lambda: setattr(self, "enabled", high),
+                    whole=self.gated_whole(high and self.released), basis=self.ratio)
 
     def reset(self, low, hold=None):
         cycles = hold / self.period if hold else GATE_LATENCY + self.ratio
-        self.switch("reset", [("sw_rst_b", not low)], cycles, update=lambda: setattr(self, "released", not low))
+        self.switch("reset", [("sw_rst_b", not low)], cycles, update=lambda: setattr(self, "released", not low),
+                    whole=self.gated_whole(not low and self.enabled), basis=self.ratio)
+        if hold:
+            # the delayed clear acts during the hold and clears the count, so the release waits out the hold
+            self.wait, self.wrap, self.held = hold, None, self.time
 
     def retune(self, case, band, slowdown):
         """Change the band at once, as the controller does, and wait one tile period of the slower ring and two
@@ -140,16 +193,18 @@ class Plan:
         changes = [(f"band{bit}", band >> bit & 1) for bit in range(3) if (band >> bit & 1) != (self.band >> bit & 1)]
         self.band = band
         self.switch(case, changes, max(self.ratio * slowdown + 2, 3 + 2 * slowdown), align=False)
+        self.wrap = None
 
     def stop(self):
-        return self.time + self.wait
+        return max(self.time + self.wait, self.whole if self.whole is not None else -np.inf)
 
 
-def plans(band, period, long_reset):
+def plans(band, period, long_reset, wrap):
     """The case decks, which run side by side. Every control moves one bit at a time, as the controller does, and
     a band change is made only under the safe ratio. Each deck holds several sequences, each started at /1 with
-    the output open, so that only two decks pay the switch box's set-up."""
-    divide = Plan("divide", band, period)
+    the output open, so that only two decks pay the switch box's set-up. wrap is a wrap of the count before the
+    decks start."""
+    divide = Plan("divide", band, period, wrap)
     for _ in range(8):
         divide.step("sel_div1")
     for _ in range(2):
@@ -165,15 +220,16 @@ def plans(band, period, long_reset):
     divide.retune("jump", max(band - 2, 0), 1.6)
     divide.retune("jump", band, 1.6)
 
-    reset = Plan("reset", band, period)
+    # the long reset clears the count, so it comes after the short ones
+    reset = Plan("reset", band, period, wrap)
     for _ in range(4):
         reset.enable(False)
         reset.enable(True)
-    reset.reset(True, hold=long_reset)
-    reset.reset(False)
     for _ in range(3):
         reset.reset(True)
         reset.reset(False)
+    reset.reset(True, hold=long_reset)
+    reset.reset(False)
     # N = 16 to 8 and back to 16 (four bands, about 2.1 times), with /2 in force as the safe ratio of /1
     reset.divide(2)
     reset.retune("band", max(band - 4, 0), 2.4)
@@ -190,6 +246,12 @@ CORE = ("xoring vdd 0 vtune band0 band1 band2 ring_en ib_ring o0 o45 o90 o135 o1
 OUTPUT = ("xswbox vdd 0 p0 p90 p180 p270 sel0 sel1 div0 div1 en sw_rst_b tck swbox\n"
           "xtbuf vdd 0 tck tclk tbuf\ncload tclk 0 100f\n")
 OUTPUT_NODES = ("xswbox.", "xtbuf.", "tck", "tclk")
+APPLIED = ("a1", "a2", "a4", "g0", "g1")  # the ratio and enable in force, and the phase select
+
+
+def applied_state(state, sel):
+    ratio, opened = state
+    return (opened and ratio == 1, opened and ratio == 2, opened and ratio == 4, *GRAY[sel])
 
 
 def opening_deck(where, band, state, cleared):
@@ -211,16 +273,28 @@ def opening_deck(where, band, state, cleared):
     # The switch box's nodes that follow the phases start at the clear deck's levels and settle within picoseconds,
     # while the flops are still cleared and tck is held low.
     text += CORE + OUTPUT + spice.initial_conditions({**cleared, **state})
-    return text + spice.control(f"tran 5p {OPENED:.4e} 0 {STEP:.3e}", "switch_opening.txt", "v(tclk) v(p0) v(xswbox.rst_bd)",
+    return text + spice.control(f"tran 5p {OPENED:.4e} 0 {STEP:.3e}", "switch_opening.txt",
+                                "v(tclk) v(p0) v(xswbox.rst_bd) v(xswbox.c) v(xswbox.zero) v(xswbox.q0) v(xswbox.q1)",
                                 spice.snapshot(0.0, 1e-12, "switch_opening_start.txt")
                                 + end_state(OPENED, "switch_opening_state.txt"))
 
 
-def opening(where, band, state, cleared):
-    """Every node at OPENED, the switch box's included."""
-    spice.simulate(where, opening_deck(where, band, state, cleared), "switch_opening", ["tclk", "p0", "cleared_b"])
+def opening(where, band, state, cleared, period):
+    """Every node at OPENED, the switch box's included, and the last wrap of the count before it, counted from
+    OPENED."""
+    time, wave = spice.simulate(where, opening_deck(where, band, state, cleared), "switch_opening",
+                                ["tclk", "p0", "cleared_b", "clock", "zero", "q0", "q1"])
     spice.check_hand_over(state, spice.read_snapshot(where.folder / "switch_opening_start.txt", row=0))
-    return spice.read_snapshot(where.folder / "switch_opening_state.txt")
+    # The selected clock starts about 3 ns after the release, so the deck may end before its first wrap. The wrap
+    # is then taken back from the count, and any wrap flag seen must agree with it.
+    half = where.vdd / 2
+    falls, counts = switching.counts_at_falls(time, wave["clock"], [wave["q0"], wave["q1"]], half)
+    wrap = switching.last_wrap(falls, counts, period)
+    flagged = switching.wraps(time, wave["clock"], wave["zero"], half)
+    flagged = flagged[flagged > falls[-3] - period / 2]
+    if np.any(np.abs((flagged - wrap + period) % (4 * period) - period) > 0.1 * period):
+        raise measure.MeasureError("the wrap flag and the count disagree in the opening deck")
+    return spice.read_snapshot(where.folder / "switch_opening_state.txt"), wrap - OPENED
 
 
 def deck(where, plan, state):
@@ -236,7 +310,7 @@ def deck(where, plan, state):
         text += decks.level_source(name, name, plan.levels[name], vdd)
     text += CORE + OUTPUT + spice.initial_conditions(state)
     return text + spice.control(f"tran 5p {plan.stop():.4e} 0 {STEP:.3e}", f"switch_{plan.name}.txt",
-                                "v(tclk) v(p0) v(xswbox.rst_bd)",
+                                "v(tclk) v(p0) v(xswbox.rst_bd) " + " ".join(f"v(xswbox.{node})" for node in APPLIED),
                                 spice.snapshot(0.0, 1e-12, f"switch_{plan.name}_start.txt"))
 
 
@@ -337,12 +411,12 @@ def main():
     period, state = settle(where, band, state)
     print(f"# ring at band {band}, {VTUNE} V, {period * 1e12:.1f} ps once settled; delayed clear {delay * 1e9:.1f} ns "
           "on the switch box alone")
-    state = opening(where, band, state, cleared)
-    decks_planned = plans(band, period, delay + CLEAR_MARGIN)
+    state, wrap = opening(where, band, state, cleared, period)
+    decks_planned = plans(band, period, delay + CLEAR_MARGIN, wrap)
 
     def one(plan):
         name = f"switch_{plan.name}"
-        table = spice.simulate(where, deck(where, plan, state), name, ["tclk", "p0", "cleared_b"])
+        table = spice.simulate(where, deck(where, plan, state), name, ["tclk", "p0", "cleared_b", *APPLIED])
         spice.check_hand_over(state, spice.read_snapshot(where.folder / f"{name}_start.txt", row=0))
         return table
 
@@ -380,13 +454,27 @@ def main():
             new_ring.append(after)
         old = [ring * switch.old[0] if switch.old[1] else None for switch, ring in zip(plan.switches, old_ring)]
         new = [ring * switch.new[0] if switch.new[1] else None for switch, ring in zip(plan.switches, new_ring)]
-        results = switching.switch_shares(rises, falls, times, time[-1], old, new)
+        windows = [switch.until if switch.until is not None and switch.until > until else None
+                   for switch, until in zip(plan.switches, ends)]
+        results = switching.switch_shares(rises, falls, times, time[-1], old, new, windows)
         fractions, _ = switching.landing_positions(ring_rises, times)
         for switch, result, fraction in zip(plan.switches, results, fractions):
             shares[switch.case].append(result[0])
             landings[switch.case].append(fraction)
+            wrapped = "" if switch.load is None else f", wrap {(switch.load - switch.time) / plan.period:.2f} periods on"
             print(f"# {plan.name} {switch.time * 1e9:7.2f} ns {switch.case:8s} /{switch.old[0]} to /{switch.new[0]} "
-                  f"at {fraction:.3f} of the ring period: {result[1] * 1e12:.0f} ps, {result[0] * 100:.1f}%")
+                  f"at {fraction:.3f} of the ring period{wrapped}: {result[1] * 1e12:.0f} ps, {result[0] * 100:.1f}%")
+
+        # Each switch placed before a known wrap must show its new state there. A count later it would merge with
+        # the next one.
+        planned = [switch for switch in plan.switches if switch.load is not None]
+        late = switching.applied(time, [wave[node] for node in APPLIED], [switch.load for switch in planned],
+                                 [applied_state(switch.old, switch.sel[0]) for switch in planned],
+                                 [applied_state(switch.new, switch.sel[1]) for switch in planned], plan.period, half)
+        if late:
+            missed = ", ".join(f"{planned[index].case} at {planned[index].time * 1e9:.2f} ns" for index in late[:3])
+            raise measure.MeasureError(f"{len(late)} switches of the {plan.name} deck were not applied at their wrap: {missed}")
+        print(f"# {plan.name} deck: {len(planned)} switches applied at their planned wraps")
 
         # the ring's own phases around a band change show any extra edge
         retuned = [index for index, switch in enumerate(plan.switches) if switch.retune]
@@ -400,8 +488,7 @@ def main():
             cleared = measure.crossings(time, wave["cleared_b"], half, "fall")
             if cleared.size != 1:
                 raise measure.MeasureError(f"the delayed clear acted {cleared.size} times in the reset deck, not once")
-            held = next(switch for switch in plan.switches if switch.case == "reset")
-            spice.figure("reset_clear_ns", (cleared[0] - held.time) * 1e9)
+            spice.figure("reset_clear_ns", (cleared[0] - plan.held) * 1e9)
 
     worst = 1.0
     missing = []

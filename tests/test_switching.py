@@ -214,3 +214,185 @@ def test_failure_interval_grows_by_e_for_each_tau_of_resolution():
     assert switching.failure_interval(tau, at_one, 1.0e-9, 800e6, 12.5e6) == pytest.approx(base / 2)
     with pytest.raises(MeasureError):
         switching.failure_interval(0.0, at_one, 1.0e-9, 800e6, 6.25e6)
+
+
+# OVERLAPPING WINDOWS
+
+def test_window_carried_past_the_next_switch_finds_a_late_runt():
+    rises, falls = clock(0, 30.1, 1.0)
+    # a 0.2 ns runt high at 14.0 ns, after the next switch at 12.0 ns
+    rises, falls = sorted(rises + [14.6]), sorted(falls + [14.8])
+    rises.remove(14.0)
+    falls.remove(14.5)
+    plain = switching.switch_shares(rises, falls, [10.0, 12.0], 30, [1.0, 1.0], [1.0, 1.0])
+    carried = switching.switch_shares(rises, falls, [10.0, 12.0], 30, [1.0, 1.0], [1.0, 1.0], [15.0, None])
+    assert plain[0][0] == pytest.approx(0.5)
+    assert carried[0][0] == pytest.approx(0.2)
+    assert carried[1][0] == pytest.approx(0.2)
+
+
+def test_window_ends_must_not_cut_a_window_short():
+    rises, falls = clock(0, 30.1, 1.0)
+    with pytest.raises(MeasureError):
+        switching.switch_shares(rises, falls, [10.0, 12.0], 30, [1.0, 1.0], [1.0, 1.0], [11.0, None])
+    with pytest.raises(MeasureError):
+        switching.switch_shares(rises, falls, [10.0, 12.0], 30, [1.0, 1.0], [1.0, 1.0], [None])
+    with pytest.raises(MeasureError):
+        switching.switch_shares(rises, falls, [10.0, 12.0], 30, [1.0, 1.0], [1.0, 1.0], [np.nan, None])
+
+
+# WRAPS OF THE COUNT
+
+def count_waves(period=1.0, stop=20.0, first_zero=2.0):
+    """A clock that falls at k + 0.5 and a wrap flag high for the cycle that starts at first_zero, every four."""
+    time = np.arange(0, stop, period / 100)
+    clock_wave = np.where((time % period) < period / 2, 1.0, 0.0)
+    zero = np.where(((time - first_zero) % (4 * period)) < period, 1.0, 0.0)
+    return time, clock_wave, zero
+
+
+def test_wraps_are_the_falls_in_count_zero():
+    time, clock_wave, zero = count_waves()
+    wraps = switching.wraps(time, clock_wave, zero, 0.5)
+    assert wraps == pytest.approx([2.5, 6.5, 10.5, 14.5, 18.5], abs=0.02)
+
+
+def test_wraps_refuse_a_garbled_flag():
+    time, clock_wave, zero = count_waves()
+    with pytest.raises(MeasureError):
+        switching.wraps(time, clock_wave, zero[:-1], 0.5)
+    zero[10] = np.nan
+    with pytest.raises(MeasureError):
+        switching.wraps(time, clock_wave, zero, 0.5)
+
+
+def test_load_request_lands_in_its_window_before_a_wrap():
+    request, load = switching.wrap_request(earliest=0.0, settled=0.0, wrap=1.0, period=1.0, first=0.0, fraction=0.25,
+                                           capture=switching.LOAD_CAPTURE)
+    assert (request, load) == (pytest.approx(1.25), pytest.approx(5.0))
+
+
+def test_request_waits_for_the_settled_wrap_and_keeps_its_fraction():
+    request, load = switching.wrap_request(earliest=5.1, settled=7.5, wrap=1.0, period=1.0, first=0.0, fraction=0.875,
+                                           capture=switching.LOAD_CAPTURE)
+    assert (request, load) == (pytest.approx(5.875), pytest.approx(9.0))
+    # a fraction that falls before the window's start in this period moves a whole period on, or to the next wrap
+    request, load = switching.wrap_request(earliest=5.1, settled=0.0, wrap=1.0, period=1.0, first=0.0, fraction=0.0,
+                                           capture=switching.LOAD_CAPTURE)
+    assert (request, load) == (pytest.approx(6.0), pytest.approx(9.0))
+    request, load = switching.wrap_request(earliest=6.4, settled=0.0, wrap=1.0, period=1.0, first=0.0, fraction=0.0,
+                                           capture=switching.LOAD_CAPTURE)
+    assert (request, load) == (pytest.approx(9.0), pytest.approx(13.0))
+
+
+def test_select_request_is_captured_by_count_one():
+    # after a step at 1.0 the fall in count 1 comes at 2.0 and the wrap at 5.25
+    request, load = switching.wrap_request(earliest=1.1, settled=0.0, wrap=1.0, period=1.0, first=0.0, fraction=0.25,
+                                           capture=switching.SELECT_CAPTURE, stretch=0.25)
+    assert (request, load) == (pytest.approx(1.25), pytest.approx(5.25))
+    # 1.27 periods on, as in the late step at tt, the fall in count 2 would capture it, so it waits for the fall
+    # in count 3 of the next cycle
+    request, load = switching.wrap_request(earliest=2.1, settled=0.0, wrap=1.0, period=1.0, first=0.0, fraction=0.27,
+                                           capture=switching.SELECT_CAPTURE, stretch=0.25)
+    assert (request, load) == (pytest.approx(4.27), pytest.approx(9.25))
+
+
+@pytest.mark.parametrize("capture", [switching.SELECT_CAPTURE, switching.LOAD_CAPTURE])
+@pytest.mark.parametrize("stretch", [0.0, 0.25])
+def test_request_keeps_clear_of_the_capturing_falls(capture, stretch):
+    for fraction in np.arange(0.0, 1.0, 0.125):
+        for earliest in (1.1, 2.6, 4.2):
+            request, load = switching.wrap_request(earliest, 0.0, 1.0, 1.0, 0.0, fraction, capture, stretch)
+            assert request >= earliest
+            assert (request - fraction) % 1.0 == pytest.approx(0.0, abs=1e-9) or \
+                (request - fraction) % 1.0 == pytest.approx(1.0, abs=1e-9)
+            # the falls before the one that applies it, in time order, with the wrap before it last but four
+            before = load - 4.0 - (stretch if load == pytest.approx(5.0 + stretch) else 0.0)
+            falls = [before - 3.0, before - 2.0, before - 1.0, before, before + 1.0, load - 2.0, load - 1.0]
+            must_not = falls[capture]
+            latest = falls[4] if capture == switching.SELECT_CAPTURE else falls[5]
+            assert must_not + 0.5 <= request + 1e-9
+            assert request <= latest - 0.5 + 1e-9
+
+
+def test_request_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        switching.wrap_request(0.0, 0.0, 1.0, 0.0, 0.0, 0.0, switching.LOAD_CAPTURE)
+    with pytest.raises(MeasureError):
+        switching.wrap_request(0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 3)
+    with pytest.raises(MeasureError):
+        switching.wrap_request(np.nan, 0.0, 1.0, 1.0, 0.0, 0.0, switching.SELECT_CAPTURE)
+
+
+def state_waves(change, stop=20.0):
+    """Two state nodes: the first rises at change, the second stays low."""
+    time = np.arange(0, stop, 0.01)
+    return time, [np.where(time > change, 1.8, 0.0), np.zeros_like(time)]
+
+
+def test_applied_at_the_planned_wrap():
+    time, waves = state_waves(9.1)
+    assert switching.applied(time, waves, [9.0], [(False, False)], [(True, False)], 1.0, 0.9) == []
+
+
+@pytest.mark.parametrize("change", [13.1, 4.9])
+def test_applied_finds_a_change_a_count_late_or_early(change):
+    time, waves = state_waves(change)
+    assert switching.applied(time, waves, [9.0], [(False, False)], [(True, False)], 1.0, 0.9) == [0]
+
+
+def test_applied_finds_a_wrong_node_or_direction():
+    time, waves = state_waves(9.1)
+    assert switching.applied(time, waves, [9.0], [(False, False)], [(False, True)], 1.0, 0.9) == [0]
+    assert switching.applied(time, waves, [9.0, 15.0], [(False, False), (True, False)],
+                             [(True, False), (False, False)], 1.0, 0.9) == [1]
+
+
+def test_applied_refuses_bad_input():
+    time, waves = state_waves(9.1)
+    with pytest.raises(MeasureError):
+        switching.applied(time, waves, [19.8], [(False, False)], [(True, False)], 1.0, 0.9)
+    with pytest.raises(MeasureError):
+        switching.applied(time, waves, [9.0], [(False,)], [(True, False)], 1.0, 0.9)
+    with pytest.raises(MeasureError):
+        switching.applied(time, waves, [9.0, 12.0], [(False, False)], [(True, False)], 1.0, 0.9)
+
+
+def count_bits(time, period=1.0, start=0):
+    """Bits of a 4-count that steps on the clock's rises at whole periods, from count start."""
+    count = (start + np.floor(time / period + 1e-9).astype(int)) % 4
+    return [np.where(count & 1, 1.8, 0.0), np.where(count & 2, 1.8, 0.0)]
+
+
+def test_counts_at_falls_and_the_wrap_they_give():
+    time, clock_wave, _ = count_waves(stop=7.0)
+    clock_wave = clock_wave * 1.8
+    falls, counts = switching.counts_at_falls(time, clock_wave, count_bits(time, start=1), 0.9)
+    assert falls == pytest.approx(np.arange(0.5, 7.0, 1.0), abs=0.02)
+    assert list(counts) == [1, 2, 3, 0, 1, 2, 3]
+    # the last fall is in count 3, so the wrap was three periods before it, not one after
+    assert switching.last_wrap(falls, counts, 1.0) == pytest.approx(3.5, abs=0.02)
+
+
+def test_last_wrap_before_any_wrap_is_seen():
+    assert switching.last_wrap([4.5, 5.5, 6.5], [1, 2, 3], 1.0) == pytest.approx(3.5)
+
+
+def test_last_wrap_refuses_a_count_that_skips_or_a_clock_off_the_period():
+    with pytest.raises(MeasureError):
+        switching.last_wrap([4.5, 5.5, 6.5], [1, 3, 0], 1.0)
+    with pytest.raises(MeasureError):
+        switching.last_wrap([4.5, 5.5, 6.5], [3, 2, 1], 1.0)
+    with pytest.raises(MeasureError):
+        switching.last_wrap([4.5, 5.5, 7.0], [1, 2, 3], 1.0)
+    with pytest.raises(MeasureError):
+        switching.last_wrap([5.5, 6.5], [2, 3], 1.0)
+
+
+def test_counts_at_falls_refuse_garbled_bits():
+    time, clock_wave, _ = count_waves(stop=7.0)
+    bits = count_bits(time)
+    with pytest.raises(MeasureError):
+        switching.counts_at_falls(time, clock_wave, [bits[0][:-1], bits[1]], 0.5)
+    with pytest.raises(MeasureError):
+        switching.counts_at_falls(time, clock_wave, [], 0.5)
