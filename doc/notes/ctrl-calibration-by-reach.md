@@ -199,3 +199,32 @@ the note on bench CPU time against the CI budget, taken at a load of 4 to 25, so
 | logic (no corner) | 3.89 | | | 4.4 |
 | reset (no corner) | 0.02 | | | 0.0 |
 | sweepcount | 1.39 | | | 3.6 |
+
+## On the compact core
+
+The model cases and the pump table were generated again from the compact core's extraction (`make model-cases`
+and `make pump-table` on the layout of commit 3965884, merged as commit 52fc7fe). The speed class is now read from
+band 3 (slow at or below 50, fast at or above 64), and the typical class counts 35, 41, 48, 56, 66, 78, 92 and 109
+at vpre. The controller's own testbench takes those counts, and its two timeout cases move to N = 10, which bands 3
+(56) and 4 (66) serve, because band 2's window top after drift (53) no longer holds N = 9.
+
+Runs on commit 51d31b1 (extracted compact core, capacitance only, other blocks schematic), one at each point:
+
+| Bench, point | Figures |
+|---|---|
+| tuning, tt | reach_margin 4.00%, supply_pushing 3.14% |
+| tuning, ss_hot | reach_margin 2.28%, supply_pushing 3.44% |
+| tuning, ff_cold | reach_margin 1.16%, supply_pushing 3.77% |
+| model, ss_hot | phase_margin 49.65 deg, loop_bandwidth 2.196 to 3.649 MHz, relock 0.78 us, cold_start 11.22 us |
+| loop, tt | band 6, 447.2 MHz/V, lock error 6.56 ps, model_agreement 8.56% |
+| loop, ss at -40 C, 1.71 V | band 7, 534.1 MHz/V, lock error 15.69 ps, static error 8.71 ps, **model_agreement 20.49%** |
+| loop, ff at 105 C, 1.71 V | band 5, 259.5 MHz/V, lock error 12.11 ps, model_agreement 6.94% |
+| cycles, ss_hot | power 6.36 mW, filter_margin 45.33 deg, model_step_agreement 10.62% |
+| cycles, ss at -40 C, 1.71 V | band 7, 597.7 MHz/V, filter_margin 46.37 deg, model_step_agreement 13.81%, power 5.35 mW |
+| logic (no corner) | 0 failures of 12 cases; drift on ff relocks to N = 12 in 1.28 us |
+
+reach_margin is met at every corner, and the drift relock on ff, 2.26 us on the first drawn ring, is met with
+0.72 us to spare. The loop and ten-cycle benches lock at both crossing points. At ss with -40 C the ten-cycle
+comparison, 32.2% on the first drawn ring, is now 13.8%, while the loop bench's model agreement misses by half a
+percent (20.49%), so that crossing stays on the pending list. supply_pushing still misses at every corner (note
+"Ring: references for the V-to-I against supply and temperature").
