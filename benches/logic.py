@@ -37,9 +37,9 @@ SETTLED = 12.5e-6
 # ring, and they lag it by up to a step, which no check resolves.
 STEP = loopmodel.RELOCK_STEP
 
-# Listed misses, counted apart as drift_misses. On ff the bands lose the most reach from -40 C and 1.89 V to
-# 105 C and 1.71 V, and the relock to N = 12 after the warm-up slews vtune for longer than 2 us.
-DRIFT_MISSES = {"ff": ("relock to N = 12 on the hot fit",)}
+# Listed misses, counted apart as drift_misses. None is listed: the relock to N = 12 on ff, which took 2.26 us on
+# the drawn ring's fits, counts in failures like every other check.
+DRIFT_MISSES = {}
 
 
 class BenchError(RuntimeError):
@@ -475,10 +475,8 @@ def resets():
         found += settled(out, trace, third, 0b00, 0, 10, "after the reset in the relock")
         return found
 
-    # At 90 ps the model's PFD came out of the reset in the relock with up and dn both stuck high, which the late
-    # level can't see, so lock was declared with the ring 1% fast.
     return Scenario("resets", "a reset in the middle of a sweep and in the middle of a relock (R6)", "tt",
-                    timeline, third + SETTLED + 1e-6, judge, step=loopmodel.MAX_STEP)
+                    timeline, third + SETTLED + 1e-6, judge)
 
 
 def drift(process, cold_params, hot_params, misses=()):

@@ -212,12 +212,70 @@ def fscale_points(fscale):
     return " ".join(points)
 
 
-def deck(params, name, duration, fscale, netlist, max_step=MAX_STEP):
+# The flops' reset delay. The and gate takes the rest of the measured minimum pulse.
+PFD_RESET_DELAY = 50e-12
+PFD_OR_DELAY = 10e-12
+
+
+def pfd_lines(params):
+    """The PFD, its late level and the bridge of up, dn and any to upa, dna and anya, with ref, fb and hold (c10)
+    as inputs."""
     pfd = params["pfd"]
-    fb_delay = params["divider"]["delay"] - COSIM_DELAY
-    reset_delay, or_delay = 50e-12, 10e-12
-    and_delay = max(pfd["min_pulse"] - reset_delay - or_delay, 10e-12)
+    and_delay = max(pfd["min_pulse"] - PFD_RESET_DELAY - PFD_OR_DELAY, 10e-12)
+    output_delay = max(pfd["edge_delay"] - PFD_RESET_DELAY, 1e-12)
     threshold = 0.5 * (pfd["late_lag"] + pfd["late_lead"]) + pfd["min_pulse"]
+    return f"""* PFD
+* Tri-state flops cleared by hold, reset through the delay that gives the measured minimum pulse
+* The flops take a clock and a reset with the same delay, and the rest of the edge delay follows them on up and
+* dn, as the block's output drivers do. A flop that posted its output the whole edge delay after the clock could
+* have a clear arrive before that output. In runs at 90 ps the clear was then lost, and both flops stayed set
+* under a held clear.
+apullup one pullup
+.model pullup d_pullup
+aup one ref null clear up_q null pfd_flop
+adn one fb null clear dn_q null pfd_flop
+.model pfd_flop d_dff(clk_delay={PFD_RESET_DELAY:.4e} set_delay=10p reset_delay={PFD_RESET_DELAY:.4e} rise_delay=1p fall_delay=1p)
+aboth [up_q dn_q] both pfd_and
+.model pfd_and d_and(rise_delay={and_delay:.4e} fall_delay={and_delay:.4e})
+aclear [both c10] clear pfd_or
+aany [up_q dn_q] any pfd_or
+.model pfd_or d_or(rise_delay={PFD_OR_DELAY:.4e} fall_delay={PFD_OR_DELAY:.4e})
+aup_out up_q up pfd_output
+adn_out dn_q dn pfd_output
+.model pfd_output d_buffer(rise_delay={output_delay:.4e} fall_delay={output_delay:.4e})
+apfd_dac [up dn any] [upa dna anya] pfd_dac
+.model pfd_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
+
+* LATE LEVEL
+* A ramp of 1 V/ns runs while up or dn is high, so the adc threshold in volts is the pulse length in ns.
+* seen sets while the ramp is over the threshold and no clear is on, as the block's latch does, so a pulse that
+* is still over it when the clear after a falling ref edge ends sets seen again for the next sample.
+bramp 0 ramp i=1e-3*v(anya) - 1e-2*(1 - v(anya))*v(ramp)
+cramp ramp 0 1p
+aover [ramp] [over] late_adc
+.model late_adc adc_bridge(in_low={threshold * 1e9:.4f} in_high={threshold * 1e9:.4f} rise_delay=1p fall_delay=1p)
+aseen_open seen_clear seen_open fast_inverter
+aover_open [over seen_open] over_open fast_and
+.model fast_and d_and(rise_delay=1p fall_delay=1p)
+aseen one over_open null seen_clear seen null seen_flop
+.model seen_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+aref_b ref ref_b fast_inverter
+.model fast_inverter d_inverter(rise_delay=1p fall_delay=1p)
+aref_late ref_b ref_late clear_delay
+.model clear_delay d_buffer(rise_delay=100p fall_delay=100p)
+aref_late_b ref_late ref_late_b fast_inverter
+aclear_pulse [ref_b ref_late_b] clear_pulse clear_and
+.model clear_and d_and(rise_delay=20p fall_delay=20p)
+aseen_clear [clear_pulse c10] seen_clear fast_or
+.model fast_or d_or(rise_delay=1p fall_delay=1p)
+alate seen ref_b null null late null late_flop
+.model late_flop d_dff(clk_delay={pfd['late_delay']:.4e} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
+
+"""
+
+
+def deck(params, name, duration, fscale, netlist, max_step=MAX_STEP):
+    fb_delay = params["divider"]["delay"] - COSIM_DELAY
     scale = fscale_points(fscale)
     text = f"""* loop model {name}
 .include "models.spice"
@@ -241,43 +299,10 @@ afb_delay fb_raw fb fb_line
 .model fb_line d_buffer(rise_delay={fb_delay:.4e} fall_delay={fb_delay:.4e})
 
 * DIGITAL TO ANALOG
-adac [c4 c5 c6 c7 c8 c9 c10 c12 up dn any] [band0 band1 band2 pump0 pump1 pump2 hold ring_en upa dna anya] to_analog
+adac [c4 c5 c6 c7 c8 c9 c10 c12] [band0 band1 band2 pump0 pump1 pump2 hold ring_en] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
 
-* PFD
-* Tri-state flops cleared by hold, reset through the delay that gives the measured minimum pulse
-apullup one pullup
-.model pullup d_pullup
-aup one ref null clear up null pfd_flop
-adn one fb null clear dn null pfd_flop
-.model pfd_flop d_dff(clk_delay={pfd['edge_delay']:.4e} set_delay=10p reset_delay={reset_delay:.4e} rise_delay=1p fall_delay=1p)
-aboth [up dn] both pfd_and
-.model pfd_and d_and(rise_delay={and_delay:.4e} fall_delay={and_delay:.4e})
-aclear [both c10] clear pfd_or
-aany [up dn] any pfd_or
-.model pfd_or d_or(rise_delay={or_delay:.4e} fall_delay={or_delay:.4e})
-
-* LATE LEVEL
-* A ramp of 1 V/ns runs while up or dn is high, so the adc threshold in volts is the pulse length in ns.
-bramp 0 ramp i=1e-3*v(anya) - 1e-2*(1 - v(anya))*v(ramp)
-cramp ramp 0 1p
-aover [ramp] [over] late_adc
-.model late_adc adc_bridge(in_low={threshold * 1e9:.4f} in_high={threshold * 1e9:.4f} rise_delay=1p fall_delay=1p)
-aseen one over null seen_clear seen null seen_flop
-.model seen_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
-aref_b ref ref_b fast_inverter
-.model fast_inverter d_inverter(rise_delay=1p fall_delay=1p)
-aref_late ref_b ref_late clear_delay
-.model clear_delay d_buffer(rise_delay=100p fall_delay=100p)
-aref_late_b ref_late ref_late_b fast_inverter
-aclear_pulse [ref_b ref_late_b] clear_pulse clear_and
-.model clear_and d_and(rise_delay=20p fall_delay=20p)
-aseen_clear [clear_pulse c10] seen_clear fast_or
-.model fast_or d_or(rise_delay=1p fall_delay=1p)
-alate seen ref_b null null late null late_flop
-.model late_flop d_dff(clk_delay={pfd['late_delay']:.4e} set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)
-
-* PUMP
+{pfd_lines(params)}* PUMP
 bpump 0 vcp i=v(upa)*{pump_expression(params, 'up')}
 + - v(dna)*{pump_expression(params, 'down')}
 
