@@ -53,3 +53,5 @@ Every figure is from the loop model.
 | drift_ff (us) | 1.44 | 1.34 | 1.30 |
 - Model bench at tt, commit 8a6e707: relock 0.64 us, cold start 11.1 us, phase margin 49.94 to 55.39 deg, loop
   bandwidth 2.695 to 3.995 MHz, table count error 1, every row met (4.5 CPU-minutes).
+- Loop bench at tt, commit 8a6e707: model_agreement 8.449% (at most 20), static phase error 3.586 ps, worst band
+  lock error 23.1 ps, every row met (2.8 CPU-minutes).
