@@ -82,6 +82,15 @@ def drop(canvas, x, y_from, y_to, width=0.2, end="via1"):
     canvas.wire("met2", [(x, y_from), (x, y_to)], width)
 
 
+def pin_point(box, pin):
+    """Where a drop leaves a device pin: a gate pad's centre, a bus's outer strip."""
+    if pin in ("g", "g2"):
+        return centre(box)
+    if pin == "s":
+        return box.left + 0.13, (box.bottom + box.top) / 2
+    return box.right - 0.13, (box.bottom + box.top) / 2
+
+
 # SUPPLY WIRES
 def supply(canvas, name, metal, points, width, current, share=1.0, draw=True):
     """A supply or tuning wire with its DC current. The drop is worked from the sheet resistance over the
@@ -198,12 +207,7 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
                 else:
                     canvas.box("met1", box.left, box.top - 0.05, box.right, ties["p"].bottom + 0.05)
                 continue
-            if pin in ("g", "g2"):
-                x, y = centre(box)
-            elif pin == "s":
-                x, y = box.left + 0.13, (box.bottom + box.top) / 2
-            else:
-                x, y = box.right - 0.13, (box.bottom + box.top) / 2
+            x, y = pin_point(box, pin)
             end = centre(ties[row])[1] if net == row_supply else tracks[net]
             drop(canvas, x, y, end)
             runs.append((x, min(y, end), max(y, end), net))
@@ -245,12 +249,7 @@ def bridge(canvas, runs, tracks, metals):
 
 def pin_drop(canvas, box, pin, end, runs, net, metal="met1"):
     """Drop from a device pin (met1 box) on met2 to a track on metal at the height end."""
-    if pin in ("g", "g2"):
-        x, y = centre(box)
-    elif pin == "s":
-        x, y = box.left + 0.13, (box.bottom + box.top) / 2
-    else:
-        x, y = box.right - 0.13, (box.bottom + box.top) / 2
+    x, y = pin_point(box, pin)
     drop(canvas, x, y, end, end="via1" if metal == "met1" else "via2")
     runs.append((x, min(y, end), max(y, end), net))
 
@@ -403,6 +402,7 @@ def stage(layout):
                 pin_drop(canvas, pins["g"][1], "g", tracks[gate_net], runs, gate_net, METAL[gate_net])
     check_drops("ring_stage", runs, pad=0.37)
     bridge(canvas, runs, tracks, METAL)
+    canvas.runs = runs
 
     # channel tracks
     for net, y in tracks.items():
@@ -532,7 +532,7 @@ def tile(layout):
     upper = canvas.place(bank_cell, bank_x, middle + 1.5 - bank_cell.size[1])
     lower = canvas.place(bank_cell, bank_x, middle - 1.5 + bank_cell.size[1], mirror=True)
     west = bank_x + bank_cell.size[0] - 0.6
-    east = right + 2.2
+    east = right + 1.0
 
     for unit in range(1, len(BANK) + 1):
         for pins_, end in ((upper, "n"), (lower, "s")):
@@ -543,24 +543,39 @@ def tile(layout):
             box = pins_[f"vss_{row}"][1]
             canvas.pins[f"vss{row}{end}"] = ("met1", canvas.box("met1", west, box.bottom, box.left + 0.5, box.top))
 
-    # node tracks west to the bank stacks, east to the edge
+    # node tracks west to the bank stacks, east up to met3 at the edge
+    out = right + 0.5
     for net in ("ya", "yb"):
         box = pins[net][1]
-        canvas.pins[net] = (METAL[net], canvas.box(METAL[net], stack_b - 0.25, box.bottom, east, box.top))
+        canvas.box(METAL[net], stack_b - 0.25, box.bottom, out + 0.1, box.top)
+        canvas.stack(out, tracks[net], METAL[net], "met3")
+        canvas.pins[net] = ("met3", canvas.box("met3", out - 0.25, tracks[net] - 0.15, east, tracks[net] + 0.15))
     for net, stack, bar in (("yb", stack_a, upper["top"][1]), ("ya", stack_b, lower["top"][1])):
         y = tracks[net]
         canvas.stack(stack, y, METAL[net], "met4")
         canvas.box("met4", bar.left, bar.bottom, stack + 0.25, bar.top)
         canvas.wire("met4", [(stack, y), (stack, centre(bar)[1])], 0.3)
 
-    # inputs up from the south edge
+    # inputs: the previous tile's outputs come in on met3 from the south edge, straight across the gap, and
+    # land on the input tracks where their heights meet them (xa and xb each take either output)
+    # land on both tracks, clear of the drops that cross them, as near the output's own height as the drops
+    # allow; the link jogs by the difference
     south = bottom - 0.6
-    for net, x in (("xa", right + 0.3), ("xb", right + 1.5)):
+    blocked = [x for x, low, high, net in part.runs
+               if net not in ("xa", "xb") and any(low - 0.3 < tracks[input_] < high + 0.3 for input_ in ("xa", "xb"))]
+    landings = {}
+    for net in ("ya", "yb"):
+        natural = east + south - tracks[net]
+        candidates = [natural + 0.05 * step for step in range(-30, 31)]
+        landings[net] = min((x for x in candidates if all(abs(x - other) >= 0.45 for other in blocked)),
+                            key=lambda x: abs(x - natural))
+    # xa runs on to the west, because it carries about 0.45 fF less than xb and would leave its nodes low
+    for net, reach in (("xa", XA_STUB), ("xb", 0.0)):
         box = pins[net][1]
-        canvas.box(METAL[net], box.left, box.bottom, x + 0.25, box.top)
-        canvas.via("via1" if METAL[net] == "met1" else "via2", x, tracks[net])
-        canvas.wire("met2", [(x, south), (x, tracks[net])], 0.2)
-        canvas.pins[net] = ("met2", db.DBox(x - 0.1, south, x + 0.1, south + 0.3))
+        canvas.pins[net] = (METAL[net], canvas.box(METAL[net], min(landings.values()) - 0.25 - reach, box.bottom,
+                                                   max(box.right, max(landings.values()) + 0.25), box.top))
+    canvas.landings = landings
+    canvas.tracks = tracks
 
     for net in ("run", "run_b", "hold_a", "hold_b", "rail", "vss"):
         canvas.pins[net] = pins[net]
@@ -572,7 +587,7 @@ def tile(layout):
 
 # CORE
 GAP_HALF = 1.5
-STUB = {True: 1.5, False: 4.8}                      # ya stub length, crossed and straight link
+XA_STUB = 2.5                                       # xa track reach west of the landings
 # Loops around the four tiles, innermost first: net, width, metal. The rail loop is fed from the mirror at
 # the south and the vss loop carries the return to the vss pin beside it; each side carries at most half
 # of its current.
@@ -581,21 +596,22 @@ LOOPS = [("rail", 4.0, "met4"), ("vss", 4.0, "met3"), ("vdd", 0.8, "met3")] + \
 PHASES = [("o0", "o180"), ("o45", "o225"), ("o90", "o270"), ("o135", "o315")]
 
 
-def link(layout, name, outputs, inputs, crossed):
-    """Wires across the gap from one tile's outputs (met1, heights outputs) to the next tile's input risers
-    (met2, heights inputs = (xa, xb)). Crossed: ya goes to xb and yb to xa."""
+def link(layout, name, part, crossed):
+    """One tile's outputs on met3 straight across the gap into the next tile, each down to the input track
+    it meets there (crossed: ya to xb and yb to xa). Drawn in the frame of the first tile pair, where the
+    outputs run east at their own heights and the next tile's input tracks run north; a jog in the gap moves
+    each line to its landing. Both lines run on to the far input track, so that every node carries the same
+    met3 whichever track it lands on."""
     canvas = Canvas(layout, name)
-    (y_a, y_b), (h_xa, h_xb) = outputs, inputs
-    routes = [(y_a, h_xb, -0.5), (y_b, h_xa, 0.3)] if crossed else [(y_a, h_xa, 0.3), (y_b, h_xb, -0.5)]
-    metal = METAL["ya"]
-    for level, target, column in routes:
-        canvas.wire(metal, [(-GAP_HALF, level), (column, level)], NODE if metal == "met1" else 0.3)
-        canvas.via("via1" if metal == "met1" else "via2", column, level)
-        canvas.wire("met2", [(column, level), (column, target), (GAP_HALF + 0.2, target)], 0.2)
-    # The ya nodes carry less wire than the yb nodes, and the straight link's ya 2 um less met2 than a
-    # crossed link's, so a stub above each ya output evens the eight nodes.
-    column = routes[0][2]
-    canvas.wire("met2", [(column, y_a), (column, y_a + STUB[crossed])], 0.2)
+    west, south, east, north = part.size
+    dy = GAP_HALF - south
+    far = max(part.tracks["xa"], part.tracks["xb"]) + dy
+    routes = [("ya", "xb"), ("yb", "xa")] if crossed else [("ya", "xa"), ("yb", "xb")]
+    for output, target in routes:
+        y = part.tracks[output] + dy
+        landing = GAP_HALF + east - part.landings[output]
+        canvas.wire("met3", [(-GAP_HALF, y), (-0.6, y), (-0.6, landing), (far, landing)], 0.3)
+        canvas.stack(part.tracks[target] + dy, landing, METAL[target], "met3")
     return canvas
 
 
@@ -614,15 +630,13 @@ def core(layout, top):
         pins.append({net: (metal, frame * box) for net, (metal, box) in part.pins.items()})
 
     # links between the tiles
-    outputs = (centre(pins[0]["ya"][1])[1], centre(pins[0]["yb"][1])[1])
-    inputs = (centre(pins[1]["xa"][1])[1], centre(pins[1]["xb"][1])[1])
-    crossed = link(layout, "ring_link_crossed", outputs, inputs, True)
-    straight = link(layout, "ring_link_straight", outputs, inputs, False)
+    crossed = link(layout, "ring_link_crossed", part, True)
+    straight = link(layout, "ring_link_straight", part, False)
     for k in range(4):
         top.cell.insert(db.DCellInstArray((crossed if k < 3 else straight).cell.cell_index(), turns[k]))
         for net, name in zip(("ya", "yb"), PHASES[k]):
             x, y = centre(pins[0][net][1])
-            top.label(METAL["ya"], name, *centre(turns[k] * db.DBox(-GAP_HALF, y - 0.1, -GAP_HALF + 0.4, y + 0.1)))
+            top.label("met3", name, *centre(turns[k] * db.DBox(-GAP_HALF, y - 0.1, -GAP_HALF + 0.4, y + 0.1)))
 
     # loops
     reach = GAP_HALF + max(width, height) + 2.0
