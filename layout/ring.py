@@ -514,10 +514,11 @@ def bank(layout):
 
 # TILE
 def tile(layout):
-    """A stage with the banks of its two outputs. The stage sits at the east end with its node tracks running
-    out of the east edge; the banks lie west of it, mirrored about the middle of the node tracks with their
-    capacitors facing, and their switch lines leave by the west edge. Pins in the stage's coordinates; the
-    inner corner is at size[2], size[1]."""
+    """A stage with the banks of its two outputs. The stage sits at the east end with its node tracks rising
+    to met3 at the east edge; the banks lie west of it, mirrored about the middle of the node tracks with
+    their capacitors facing, and their switch lines leave by the west edge. The input tracks reach the
+    landings of the previous tile's outputs (landings). Pins in the stage's coordinates; the inner corner is
+    at size[2], size[1]."""
     canvas = Canvas(layout, "ring_tile")
     part = stage(layout)
     pins = canvas.place(part, 0, 0)

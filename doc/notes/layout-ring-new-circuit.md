@@ -1,6 +1,6 @@
 # Ring layout: the compact core on the ring's new circuit
 
-layout/ring.py now draws the ring's circuit of note "Ring sized for a compact core" (spice/ring.spice of the ring-circuit merge, commit e2b0494): stages at 0.75 of the drawn ring's, the fixed rail current carried by the tuning mirror, the long bias references with their RC filters and shorting switches, and the bank around 155 fF. The drawing passes both DRC decks and matches in netgen, and it extracts with capacitance only. Its area is 44,518 um2 (bounding box), against 44,345 um2 for the previous drawing and 93,464 um2 for the first.
+layout/ring.py now draws the ring's circuit of note "Ring sized for a compact core" (spice/ring.spice of the ring-circuit merge, commit e2b0494): stages at 0.75 of the drawn ring's, the fixed rail current carried by the tuning mirror, the long bias references with their RC filters and shorting switches, and the bank around 155 fF. The drawing passes both DRC decks and matches in netgen, and it extracts with capacitance only. Its area is 43,476 um2 (bounding box, commit b80d8d2), against 44,518 um2 before the links were drawn on met3, 44,345 um2 for the previous drawing and 93,464 um2 for the first.
 
 ## What changed in the drawing
 
@@ -20,15 +20,16 @@ layout/ring.py now draws the ring's circuit of note "Ring sized for a compact co
 
 ## Node wiring
 
-Measured from build/extracted/ring.spice after `make netlist` (all Cw elements with the node as a terminal), commit 2bb91f9:
+Each output now leaves its tile on met3 and runs straight across the gap into the next tile, where it lands on the input track that its height meets. The input risers of the first compact drawing (met2 from the tile's south edge up to xa and xb) are gone, and the tile is 1.2 um narrower. Both lines of a link run on to the far input track, so every node carries the same met3 whichever track it lands on. The landings are moved clear of the drops that cross the input tracks (a jog of 0.05 to 0.15 um in the gap). The xb track carries about 0.45 fF more than xa, so xa runs 2.5 um further west, which evens the eight nodes.
 
-| node | o0 | o45 | o90 | o135 | o180 | o225 | o270 | o315 |
-|---|---|---|---|---|---|---|---|---|
-| wiring, fF | 26.07 | 26.07 | 26.07 | 25.99 | 26.29 | 26.29 | 26.29 | 26.72 |
+Measured from build/extracted/ring.spice after `make netlist` (all Cw elements with the node as a terminal):
 
-The nodes lie within 2.8% of each other, inside the 3% aimed at. The straight link from the last tile to the first runs 2 um less met2 on its ya node than a crossed link, and the ya nodes carry about 0.35 fF less than the yb nodes, so a met2 stub above each ya output (1.5 um in a crossed link, 4.8 um in the straight one) evens them. Without the stubs the spread was 4.2%.
+| node | o0 | o45 | o90 | o135 | o180 | o225 | o270 | o315 | spread |
+|---|---|---|---|---|---|---|---|---|---|
+| commit 2bb91f9, fF | 26.07 | 26.07 | 26.07 | 25.99 | 26.29 | 26.29 | 26.29 | 26.72 | 2.8% |
+| commit b80d8d2, fF | 26.39 | 26.37 | 26.37 | 26.21 | 26.36 | 26.36 | 26.36 | 26.47 | 1.0% |
 
-The 20 fF aimed at is not met. Magic runs on copies of the GDS with cells cleared (commit ffa201f, o0 at 26.3 fF) split o0 as follows:
+The links on met3 do not lower the wiring. The met3 line crosses about 12 um of the next tile's switch and inverter rows, and it costs about what the met2 link and riser did. The 20 fF aimed at is still not met. Magic runs on copies of the GDS with cells cleared (commit ffa201f, o0 at 26.3 fF) split o0 as follows:
 
 | part | fF |
 |---|---|
@@ -40,7 +41,15 @@ The 20 fF aimed at is not met. Magic runs on copies of the GDS with cells cleare
 | tile wiring (node track out to the bank stack and the tile edge, via stacks, met4 riser and bar, input risers) | 8.1 |
 | links across the gap | 1.6 |
 
-The smaller stages took about 2 fF out of the device cells, and narrower node tracks (0.14 um) and bank bars and risers (0.3 um) 0.4 fF more. The rest lies in the routing of the tile: each output runs about 14 um of met2 down the gap to the next tile's south edge and another 12 to 16 um up to its input track, and the bank bar is reached by a 12 um met4 riser and an 8 um bar extension over the stage's west end. Reaching 20 fF needs the tile drawn again: the outputs carried straight across the gap on met3 to the next stage's input tracks (about 10 um less a node), and each bank's bar brought beside its node track.
+The smaller stages took about 2 fF out of the device cells, and narrower node tracks (0.14 um) and bank bars and risers (0.3 um) 0.4 fF more. On commit b80d8d2 a copy of the GDS without the bank stacks, met4 risers and bar extensions (so with the banks cut off) carries 19.7 to 20.1 fF a node. The banks and their connection therefore cost 6.4 fF, of which the units and their rows account for 2.8 fF and the bar, riser, bar extension and via stack for the rest. Two smaller changes measured on copies made it worse:
+
+| change (copy of commit b80d8d2) | wiring, fF |
+|---|---|
+| as drawn | 26.21 to 26.47 |
+| bank stacks west of the stage, node tracks on to them in met1, no bar extension | 26.34 to 26.77 |
+| the bank's smaller units (5, 6, 7) in the row next to the node track | 26.43 to 26.74 |
+
+Bringing each bank's bar beside its node track needs a bank whose bar lies at its edge, either every unit in one row (about 49 um long, so a wider tile and a larger core) or the bank turned so that its bar runs away from the node track with the switch lines leaving by the tile's north and south edges. Neither is drawn.
 
 ## Supply, rail and tuning wires
 
@@ -54,15 +63,15 @@ The currents come from the osc deck at ss_hot (band 7, vtune 1.25 V) on the extr
 | ring vss | 2.382 |
 | vdd outside the rail | 0.327 |
 
-`layout/ring.py --wires` prints every wire. The largest drops and the wires nearest their limit:
+`layout/ring.py --wires` prints every wire. The largest drops and the wires nearest their limit, on commit b80d8d2 (the loops are 3 um shorter than before):
 
 | wire | mA | drop, mV | limit, mA |
 |---|---|---|---|
-| vdd loop (bounded by all current outside the rail) | 0.33 | 7.93 | 2.72 |
+| vdd loop (bounded by all current outside the rail) | 0.33 | 7.80 | 2.72 |
 | V-to-I vss spoke, met2 0.6 um over 76 um | 0.33 | 7.15 | 0.84 |
 | td track, met1 0.3 um over 49 um | 0.23 | 3.22 | 0.42 |
-| vss loop side, met3 4 um | 1.19 | 2.74 | 13.6 |
-| rail loop side, met4 4 um | 1.03 | 2.21 | 13.6 |
+| vss loop side, met3 4 um | 1.19 | 2.69 | 13.6 |
+| rail loop side, met4 4 um | 1.03 | 2.17 | 13.6 |
 | mirror rail column, met3 1.8 um | 2.06 | 1.78 | 6.12 |
 | rail feed, 12 via3 | 2.06 | 1.34 | 2.88 |
 | stage rail and vss ties, met1 0.94 um over 27 um | 0.52 | 1.25 | 1.32 |
@@ -73,70 +82,80 @@ Every wire stays under 10 mV and under half of the LEF limit.
 
 ## Benches on the new extraction
 
-Tuning bench (`signoff sim signoff/clockgen.toml tuning --corner C`), one run at each corner on the extraction of commit 2bb91f9 (the geometry of commit ac59aef), capacitance only. CPU is user and system time of the whole bench.
+Tuning bench (`signoff sim signoff/clockgen.toml tuning --corner C`), one run at each corner, capacitance only: first on the extraction of commit 2bb91f9 (the geometry of commit ac59aef), then on that of commit b80d8d2 (links on met3). CPU is user and system time of the whole bench.
 
-| Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 215.1 | 187.8 | 239.0 |
-| range_high (MHz) | at least 800 | 1094 | 870.1 | 1288 |
-| band_overlap (%) | at least 5 | 36.52 | 12.72 | 63.76 |
-| reach_targets | 0 | 0 | 0 | 0 |
-| reach_margin (%), pending | at least 0 | **-2.39** | 0.56 | **-5.23** |
-| supply_pushing (%), pending | at most 2 | **3.04** | **3.40** | **3.80** |
-| divider_rate | 0 | 0 | 0 | 0 |
-| Band 0 at vpre (MHz) | | 293.7 | 226.7 | 390.2 |
-| Band 7 at vpre (MHz) | | 905.8 | 763.5 | 1093.3 |
-| CPU (min) | | 7.3 | 6.0 | 8.1 |
+| Row | Limit | tt | ss_hot | ff_cold | tt, b80d8d2 | ss_hot, b80d8d2 | ff_cold, b80d8d2 |
+|---|---|---|---|---|---|---|---|
+| range_low (MHz) | at most 400 | 215.1 | 187.8 | 239.0 | 215.3 | 188.0 | 239.3 |
+| range_high (MHz) | at least 800 | 1094 | 870.1 | 1288 | 1098 | 872.5 | 1295 |
+| band_overlap (%) | at least 5 | 36.52 | 12.72 | 63.76 | 37.55 | 13.92 | 62.71 |
+| reach_targets | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| reach_margin (%), pending | at least 0 | **-2.39** | 0.56 | **-5.23** | **-2.79** | 2.47 | **-4.51** |
+| supply_pushing (%), pending | at most 2 | **3.04** | **3.40** | **3.80** | **3.06** | **3.49** | **3.83** |
+| divider_rate | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Band 0 at vpre (MHz) | | 293.7 | 226.7 | 390.2 | 293.8 | 226.8 | 390.2 |
+| Band 7 at vpre (MHz) | | 905.8 | 763.5 | 1093.3 | 913.4 | 768.2 | 1102.7 |
+| CPU (min) | | 7.3 | 6.0 | 8.1 | 2.9 | 2.6 | 2.5 |
 
-- Band 7 counts 763.5 MHz at vpre at ss_hot, 4.6% below 800 MHz against the 8% that the pump table accepts, so it serves N = 16 with 3.6% of room. Band 0 counts 390.2 MHz at vpre at ff_cold, 2.5% below 400 MHz, so it serves N = 8 (at most 8% below or 9% above).
-- The bank of note "Ring sized for a compact core" (0.17 x 1.17^(7-k) of 155 fF) therefore stays as it is, and so does the tuning mirror. Both counts lie inside their acceptance with room on both sides, and a node wiring cut to 20 fF would move every band up by about 3%, which both ends can take.
+- On commit b80d8d2 band 7 counts 768.2 MHz at vpre at ss_hot, 4.0% below 800 MHz against the 8% that the pump table accepts, so it serves N = 16 with 4.0% of room. Band 0 counts 390.2 MHz at vpre at ff_cold, 2.5% below 400 MHz, so it serves N = 8 (at most 8% below or 9% above).
+- The bank of note "Ring sized for a compact core" (0.17 x 1.17^(7-k) of 155 fF) therefore stays as it is, and so does the tuning mirror. The links on met3 moved band 7 up by 0.6 to 0.9% and band 0 by less than 0.1%, and both counts lie inside their acceptance with room on both sides.
+- reach_margin at tt moved from -2.39 to -2.79% (band 3, up) and at ff_cold from -5.23 to -4.51%. supply_pushing moved by 0.1% at most.
 
 ## Extraction with resistance
 
-Magic extracted the GDS of commit 2bb91f9 once with resistance, outside CI and outside signoff (`extract do resistance`, `extresist tolerance 10`, `ext2spice extresist on`), in 6.5 CPU-seconds. The tolerance of 10 leaves out the small resistors, so the netlist holds 30,085 resistors and 12,265 capacitors, against 58,376 resistors at the default in note "Ring layout: compact core and wires sized for their current". Most lie on vss (12,503), vdd (7,378) and the rail (6,498); each ring node has 59.
+The check runs outside CI and outside signoff, from a copy of the GDS flattened in KLayout. Magic reads it with the kit's magicrc, makes every label a port, extracts with `extract do resistance`, runs `extresist tolerance 10` and writes the netlist with `ext2spice extresist on`. The osc deck at ss_hot, as signoff writes it for signoff/ring.toml, is then shortened to a count (22 ns, three periods of p0 from 15 ns) and run by ngspice alone with one thread, once on that netlist and once on signoff's capacitance-only extraction of the same geometry. On commit 2bb91f9 the extraction takes 7 CPU-seconds and holds 30,162 resistors and 12,344 capacitors. The full capacitance-only deck gives 862.4 MHz, so the short window reads within 0.1% of it.
 
-The osc deck at ss_hot was then shortened to a count: 22 ns, with three periods of p0 from 15 ns, and run by ngspice alone on both netlists of the same geometry.
+| geometry | capacitance only, MHz | with resistance, MHz | loss |
+|---|---|---|---|
+| commit 2bb91f9 (before) | 862.8 | 722.1 | 16.3% |
+| commit b80d8d2 (links on met3) | 865.1 | 725.6 | 16.1% |
 
-| netlist | f_high, MHz | CPU, min |
-|---|---|---|
-| capacitance only (build/extracted/ring.spice) | 862.8 | 0.5 |
-| with resistance, tolerance 10 | 722.1 | 3.9 |
+Each run with resistance takes 2.1 to 2.4 CPU-minutes, each capacitance-only run 0.2 to 0.3. Neither reaches the 800 MHz of ring_range_high with resistance. The sign-off simulates capacitance only, so this loss is not in any row.
 
-The full capacitance-only deck gives 862.4 MHz, so the short window reads within 0.1% of it. With resistance the ring runs 16.3% slower, and 722 MHz lies below the 800 MHz of ring_range_high, which the capacitance-only figure meets with 7.8% to spare. The sign-off simulates capacitance only, so this loss is not in any row.
+### Where the loss lies
 
-Two more runs of the short deck on copies of the resistance netlist, each with one group of resistors set to 1 mohm, split the loss (3.6 and 3.7 CPU-minutes):
+Magic's resistance comes mostly from the device cells, not from the wiring. The kit's Magic rules give each licon 585 ohm on p diffusion, 185 ohm on n diffusion and 152 ohm on poly, with diffusion at 120 and 197 ohm per square and poly at 48 ohm per square. Two more extractions of commit b80d8d2 with copies of the rules split the loss by kind:
 
-| resistors kept | f_high, MHz |
+| rules changed | with resistance, MHz |
 |---|---|
-| all | 722.1 |
-| all but vdd, vss, the rail and td | 737.2 |
-| all but the eight ring nodes | 776.9 |
-| none (capacitance only) | 862.8 |
+| none | 725.6 |
+| diffusion licons at 1 mohm | 766.6 |
+| poly at 0.01 ohm per square and poly licons at 1 mohm | 763.3 |
 
-The supply and tuning nets cost about 2%. The ring nodes cost about 7%. Their resistance includes the poly gate bars of the next stage's input pair, which are contacted at one end only, and was not split further. The rest lies in the other nets, among them the stages' switch-to-inverter sheets and latch sources. Contacting the input gate bars at both ends is the next thing to try, with this deck as the check.
+- The diffusion licons cost 5.7% and the poly 5.2%. Together they are most of the loss, and both lie inside the transistors.
+- The ph and nl sheets are already met1 over the whole width of the switch and the inverter sources. Their 585-ohm elements are the licons of the switch drains and inverter sources, and their 244-ohm elements the p diffusion between them (commit 2bb91f9). A met1 strap cannot remove either.
+- On a ring node the largest elements are the gates of the next stage. On commit 2bb91f9 each nm finger (3.375/0.15) is reached through one poly licon (166 ohm with its li) and about 600 ohm of finger, and each pm finger through the same licon and 280 to 330 ohm of bar and finger.
 
-Three more runs of the short deck on the same resistance netlist (commit 2bb91f9), each with one more group set to 1 mohm, split the rest (3.0, 3.9 and 2.7 CPU-minutes):
+Earlier runs on commit 2bb91f9, each with one group of resistors of the netlist set to 1 mohm, give the same picture: without the eight ring nodes' resistors 776.9 MHz, without the switch-to-inverter sheets 753.2 MHz, without vdd, vss, the rail and td 737.2 MHz, and without the bank paths or the other nets no change.
 
-| resistors shorted | f_high, MHz |
-|---|---|
-| the 56 capacitor-to-switch nets of the banks | 722.0 |
-| the 16 switch-to-inverter sheets (ph, phl, nl, nll of every stage) | 753.2 |
-| every other unnamed net | 722.0 |
+### Gate bars tried
 
-- The bank paths cost nothing measurable, so the bank units need no change for speed.
-- The sheets cost 4.3%. The four ph and nl sheets each hold 49 resistors summing 4.9 kohm, with single elements up to 585 ohm, far more than met1 0.9 um long can give, so part of each sheet's current still runs in li or diffusion between the switch fingers and the inverters' sources. The phl and nll sheets of the latch hold 0.3 to 1.0 kohm.
-- On the ring nodes the largest elements are the gates of the next stage: 607 and 672 ohm on the nm fingers (3.375/0.15), 282 to 325 ohm on the pm fingers, 337 and 401 ohm on the ln fingers, each reached from one end.
+Four drawings of the ring's input gates (pm, nm, lp, ln) were extracted both ways on the geometry of commit 2bb91f9. Each lowered the capacitance-only figure more than it cut the loss, so none is kept.
 
-Strapping the ph and nl sheets on met1 over the whole width of the switch and the inverter sources, and contacting the input and latch gates at both ends, are therefore the drawing changes to make, with this deck as the check. They are not drawn yet, and node wiring stays at 26.0 to 26.7 fF.
+| gates | wiring o0, fF | capacitance only, MHz | with resistance, MHz |
+|---|---|---|---|
+| as drawn | 26.07 | 862.8 | 722.1 |
+| gate bars strapped on met2; pm and nm in 6 fingers, lp in 3, ln in 4 | 30.62 | 795.1 | 671.0 |
+| bars 0.7 um wide with two licons at both ends; nm in 6 fingers | 30.38 | 799.0 | 678.8 |
+| bars 0.7 um wide with two licons at both ends | 29.91 | 833.4 | |
+| bars contacted at both ends | 28.80 | 841.7 | 711.1 |
+
+- The met2 strap lies over the drain strips and couples each input to its own stage's output and to the complement (o0 to o225 and o180 rose by 0.7 to 0.9 fF each), so it costs more than the poly it removes.
+- nm in six fingers of 1.125 um alone cost about 4% of capacitance-only speed (799.0 against 833.4 MHz) for only 0.5 fF more wiring, so most of that lies in the devices themselves (the model at that finger width and the longer drain perimeter).
+- With the bars contacted at both ends, the poly still costs 3.3% (734.9 MHz with poly at 0.01 ohm per square), against 5.2% as drawn, while the second pad and its drop add 2.7 fF to each node.
+
+The loss can therefore not be cut to the 800 MHz of ring_range_high by strapping. The remaining levers are the node capacitance, which speeds both figures alike, and the stage's own sizes, which are a circuit change.
 
 ## The ring's own sign-off
 
-`signoff run signoff/ring.toml` on commit da4cd17 passed (DRC, LVS with 240 devices and 16 ports, extraction with 2,955 fF of wiring, the planted bank fault caught by LVS). The osc bench on the unmerged extraction gave ring_range_high 1081.9, 864.0 and 1268.0 MHz at tt, ss_hot and ff_cold, against 862.4 MHz at ss_hot on commit ffa201f. The whole run took 4.3 CPU-minutes.
+`signoff run signoff/ring.toml` on commit b80d8d2 passed (DRC in both decks, LVS with 240 devices and 16 ports, extraction with 2,947 fF of wiring, the planted bank fault caught by LVS), with ring.area_um2 43,476. The osc bench on the unmerged extraction gave ring_range_high 1085.1, 866.4 and 1272.2 MHz at tt, ss_hot and ff_cold, against 1081.9, 864.0 and 1268.0 MHz on commit da4cd17. The whole run took 2.2 CPU-minutes.
 
 ## CPU time
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| tuning bench (clockgen.toml), CPU-minutes | 7.3 | 6.0 | 8.1 |
+| tuning bench (clockgen.toml, commit 2bb91f9), CPU-minutes | 7.3 | 6.0 | 8.1 |
+| tuning bench (clockgen.toml, commit b80d8d2), CPU-minutes | 2.9 | 2.6 | 2.5 |
 | osc bench alone (ring.toml, commit ffa201f), CPU-minutes | | 1.1 | |
 | probed osc deck (ngspice alone), CPU-minutes | | 1.4 | |
+| short osc deck with resistance (ngspice alone), CPU-minutes | | 2.1 to 2.4 | |
