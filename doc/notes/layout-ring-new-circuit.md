@@ -1,6 +1,6 @@
 # Ring layout: the compact core on the ring's new circuit
 
-layout/ring.py now draws the ring's circuit of note "Ring sized for a compact core" (spice/ring.spice of the ring-circuit merge, commit e2b0494): stages at 0.75 of the drawn ring's, the fixed rail current carried by the tuning mirror, the long bias references with their RC filters and shorting switches, and the bank around 155 fF. The drawing passes both DRC decks and matches in netgen, and it extracts with capacitance only. Its area is 43,476 um2 (bounding box, commit b80d8d2), against 44,518 um2 before the links were drawn on met3, 44,345 um2 for the previous drawing and 93,464 um2 for the first.
+layout/ring.py now draws the ring's circuit of note "Ring sized for a compact core" (spice/ring.spice of the ring-circuit merge, commit e2b0494): stages at 0.75 of the drawn ring's, the fixed rail current carried by the tuning mirror, the long bias references with their RC filters and shorting switches, and the bank around 155 fF. The drawing passes both DRC decks and matches in netgen, and it extracts with capacitance only. Its area is 43,476 um2 (bounding box, commits b80d8d2 and f8220a8), against 44,518 um2 before the links were drawn across the gap, 44,345 um2 for the previous drawing and 93,464 um2 for the first.
 
 ## What changed in the drawing
 
@@ -20,16 +20,17 @@ layout/ring.py now draws the ring's circuit of note "Ring sized for a compact co
 
 ## Node wiring
 
-Each output now leaves its tile on met3 and runs straight across the gap into the next tile, where it lands on the input track that its height meets. The input risers of the first compact drawing (met2 from the tile's south edge up to xa and xb) are gone, and the tile is 1.2 um narrower. Both lines of a link run on to the far input track, so every node carries the same met3 whichever track it lands on. The landings are moved clear of the drops that cross the input tracks (a jog of 0.05 to 0.15 um in the gap). The xb track carries about 0.45 fF more than xa, so xa runs 2.5 um further west, which evens the eight nodes.
+Each output now leaves its tile on met4 (met3 in commit b80d8d2) and runs straight across the gap into the next tile, where it lands on the input track that its height meets. The input risers of the first compact drawing (met2 from the tile's south edge up to xa and xb) are gone, and the tile is 1.2 um narrower. Both lines of a link run on to the far input track, so every node carries the same met4 whichever track it lands on. The landings are moved clear of the drops that cross the input tracks (a jog of 0.05 to 0.15 um in the gap). The xb track carries about 0.45 fF more than xa, so xa runs 2.5 um further west, which evens the eight nodes.
 
 Measured from build/extracted/ring.spice after `make netlist` (all Cw elements with the node as a terminal):
 
 | node | o0 | o45 | o90 | o135 | o180 | o225 | o270 | o315 | spread |
 |---|---|---|---|---|---|---|---|---|---|
 | commit 2bb91f9, fF | 26.07 | 26.07 | 26.07 | 25.99 | 26.29 | 26.29 | 26.29 | 26.72 | 2.8% |
-| commit b80d8d2, fF | 26.39 | 26.37 | 26.37 | 26.21 | 26.36 | 26.36 | 26.36 | 26.47 | 1.0% |
+| commit b80d8d2 (links on met3), fF | 26.39 | 26.37 | 26.37 | 26.21 | 26.36 | 26.36 | 26.36 | 26.47 | 1.0% |
+| commit f8220a8 (links on met4), fF | 26.03 | 26.01 | 26.01 | 25.85 | 26.11 | 26.11 | 26.11 | 26.22 | 1.4% |
 
-The links on met3 do not lower the wiring. The met3 line crosses about 12 um of the next tile's switch and inverter rows, and it costs about what the met2 link and riser did. The 20 fF aimed at is still not met. Magic runs on copies of the GDS with cells cleared (commit ffa201f, o0 at 26.3 fF) split o0 as follows:
+The links lower the wiring by 0.3 fF at most. The line crosses about 12 um of the next tile's switch and inverter rows: on met3 it costs what the met2 link and riser did, and on met4, farther from the rows, 0.3 fF less. Without the xa reach the nodes on met4 lie 2.9% apart (25.45 to 26.18 fF). The 20 fF aimed at is still not met. Magic runs on copies of the GDS with cells cleared (commit ffa201f, o0 at 26.3 fF) split o0 as follows:
 
 | part | fF |
 |---|---|
@@ -63,7 +64,7 @@ The currents come from the osc deck at ss_hot (band 7, vtune 1.25 V) on the extr
 | ring vss | 2.382 |
 | vdd outside the rail | 0.327 |
 
-`layout/ring.py --wires` prints every wire. The largest drops and the wires nearest their limit, on commit b80d8d2 (the loops are 3 um shorter than before):
+`layout/ring.py --wires` prints every wire. The largest drops and the wires nearest their limit, on commit b80d8d2 (unchanged on commit f8220a8; the loops are 3 um shorter than before):
 
 | wire | mA | drop, mV | limit, mA |
 |---|---|---|---|
@@ -82,24 +83,24 @@ Every wire stays under 10 mV and under half of the LEF limit.
 
 ## Benches on the new extraction
 
-Tuning bench (`signoff sim signoff/clockgen.toml tuning --corner C`), one run at each corner, capacitance only: first on the extraction of commit 2bb91f9 (the geometry of commit ac59aef), then on that of commit b80d8d2 (links on met3). CPU is user and system time of the whole bench.
+Tuning bench (`signoff sim signoff/clockgen.toml tuning --corner C`), one run at each corner, capacitance only: first on the extraction of commit 2bb91f9 (the geometry of commit ac59aef), then on that of commit f8220a8 (links on met4). CPU is user and system time of the whole bench.
 
-| Row | Limit | tt | ss_hot | ff_cold | tt, b80d8d2 | ss_hot, b80d8d2 | ff_cold, b80d8d2 |
+| Row | Limit | tt | ss_hot | ff_cold | tt, f8220a8 | ss_hot, f8220a8 | ff_cold, f8220a8 |
 |---|---|---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 215.1 | 187.8 | 239.0 | 215.3 | 188.0 | 239.3 |
-| range_high (MHz) | at least 800 | 1094 | 870.1 | 1288 | 1098 | 872.5 | 1295 |
-| band_overlap (%) | at least 5 | 36.52 | 12.72 | 63.76 | 37.55 | 13.92 | 62.71 |
+| range_low (MHz) | at most 400 | 215.1 | 187.8 | 239.0 | 215.3 | 188.0 | 239.4 |
+| range_high (MHz) | at least 800 | 1094 | 870.1 | 1288 | 1100 | 873.3 | 1296 |
+| band_overlap (%) | at least 5 | 36.52 | 12.72 | 63.76 | 37.55 | 13.89 | 62.74 |
 | reach_targets | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| reach_margin (%), pending | at least 0 | **-2.39** | 0.56 | **-5.23** | **-2.79** | 2.47 | **-4.51** |
-| supply_pushing (%), pending | at most 2 | **3.04** | **3.40** | **3.80** | **3.06** | **3.49** | **3.83** |
+| reach_margin (%), pending | at least 0 | **-2.39** | 0.56 | **-5.23** | **-2.74** | 2.54 | **-4.47** |
+| supply_pushing (%), pending | at most 2 | **3.04** | **3.40** | **3.80** | **3.11** | **3.49** | **3.77** |
 | divider_rate | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Band 0 at vpre (MHz) | | 293.7 | 226.7 | 390.2 | 293.8 | 226.8 | 390.2 |
-| Band 7 at vpre (MHz) | | 905.8 | 763.5 | 1093.3 | 913.4 | 768.2 | 1102.7 |
-| CPU (min) | | 7.3 | 6.0 | 8.1 | 2.9 | 2.6 | 2.5 |
+| Band 0 at vpre (MHz) | | 293.7 | 226.7 | 390.2 | 293.9 | 226.9 | 390.3 |
+| Band 7 at vpre (MHz) | | 905.8 | 763.5 | 1093.3 | 914.1 | 768.8 | 1103.5 |
+| CPU (min) | | 7.3 | 6.0 | 8.1 | 2.8 | 2.3 | 2.8 |
 
-- On commit b80d8d2 band 7 counts 768.2 MHz at vpre at ss_hot, 4.0% below 800 MHz against the 8% that the pump table accepts, so it serves N = 16 with 4.0% of room. Band 0 counts 390.2 MHz at vpre at ff_cold, 2.5% below 400 MHz, so it serves N = 8 (at most 8% below or 9% above).
-- The bank of note "Ring sized for a compact core" (0.17 x 1.17^(7-k) of 155 fF) therefore stays as it is, and so does the tuning mirror. The links on met3 moved band 7 up by 0.6 to 0.9% and band 0 by less than 0.1%, and both counts lie inside their acceptance with room on both sides.
-- reach_margin at tt moved from -2.39 to -2.79% (band 3, up) and at ff_cold from -5.23 to -4.51%. supply_pushing moved by 0.1% at most.
+- On commit f8220a8 band 7 counts 768.8 MHz at vpre at ss_hot, 3.9% below 800 MHz against the 8% that the pump table accepts, so it serves N = 16 with 4.1% of room. Band 0 counts 390.3 MHz at vpre at ff_cold, 2.4% below 400 MHz, so it serves N = 8 (at most 8% below or 9% above).
+- The bank of note "Ring sized for a compact core" (0.17 x 1.17^(7-k) of 155 fF) therefore stays as it is, and so does the tuning mirror. The links moved band 7 up by 0.7 to 0.9% and band 0 by less than 0.1%, and both counts lie inside their acceptance with room on both sides. The same bench on commit b80d8d2 (links on met3) read within 0.1% of these figures.
+- reach_margin at tt moved from -2.39 to -2.74% (band 3, up) and at ff_cold from -5.23 to -4.47%. supply_pushing moved by 0.1% at most.
 
 ## Extraction with resistance
 
@@ -109,8 +110,9 @@ The check runs outside CI and outside signoff, from a copy of the GDS flattened 
 |---|---|---|---|
 | commit 2bb91f9 (before) | 862.8 | 722.1 | 16.3% |
 | commit b80d8d2 (links on met3) | 865.1 | 725.6 | 16.1% |
+| commit f8220a8 (links on met4) | 866.1 | 724.3 | 16.4% |
 
-Each run with resistance takes 2.1 to 2.4 CPU-minutes, each capacitance-only run 0.2 to 0.3. Neither reaches the 800 MHz of ring_range_high with resistance. The sign-off simulates capacitance only, so this loss is not in any row.
+Each run with resistance takes 2.1 to 2.4 CPU-minutes, each capacitance-only run 0.2 to 0.3. None reaches the 800 MHz of ring_range_high with resistance. The sign-off simulates capacitance only, so this loss is not in any row.
 
 ### Where the loss lies
 
@@ -148,14 +150,14 @@ The loss can therefore not be cut to the 800 MHz of ring_range_high by strapping
 
 ## The ring's own sign-off
 
-`signoff run signoff/ring.toml` on commit b80d8d2 passed (DRC in both decks, LVS with 240 devices and 16 ports, extraction with 2,947 fF of wiring, the planted bank fault caught by LVS), with ring.area_um2 43,476. The osc bench on the unmerged extraction gave ring_range_high 1085.1, 866.4 and 1272.2 MHz at tt, ss_hot and ff_cold, against 1081.9, 864.0 and 1268.0 MHz on commit da4cd17. The whole run took 2.2 CPU-minutes.
+`signoff run signoff/ring.toml` on commit f8220a8 passed (DRC in both decks, LVS with 240 devices and 16 ports, extraction with 2,944 fF of wiring, the planted bank fault caught by LVS), with ring.area_um2 43,476. The osc bench on the unmerged extraction gave ring_range_high 1085.7, 867.2 and 1273.2 MHz at tt, ss_hot and ff_cold, against 1085.1, 866.4 and 1272.2 MHz on commit b80d8d2 and 1081.9, 864.0 and 1268.0 MHz on commit da4cd17. The whole run took 2.8 CPU-minutes.
 
 ## CPU time
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | tuning bench (clockgen.toml, commit 2bb91f9), CPU-minutes | 7.3 | 6.0 | 8.1 |
-| tuning bench (clockgen.toml, commit b80d8d2), CPU-minutes | 2.9 | 2.6 | 2.5 |
+| tuning bench (clockgen.toml, commit f8220a8), CPU-minutes | 2.8 | 2.3 | 2.8 |
 | osc bench alone (ring.toml, commit ffa201f), CPU-minutes | | 1.1 | |
 | probed osc deck (ngspice alone), CPU-minutes | | 1.4 | |
 | short osc deck with resistance (ngspice alone), CPU-minutes | | 2.1 to 2.4 | |
