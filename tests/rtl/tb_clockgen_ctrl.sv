@@ -39,9 +39,9 @@ module tb_clockgen_ctrl;
   real fvco = 0.0;
   bit  force_late = 1'b0;
 
-  // The bands count as the typical corner's do at vpre (35, 41, 48, 56, 66, 78, 92 and 109), half a count above
+  // The bands count as the typical corner's do at vpre (35, 41, 48, 57, 66, 79, 93 and 109), half a count above
   // each, so the speed class is typical.
-  int typical_counts [0:7] = '{35, 41, 48, 56, 66, 78, 92, 109};
+  int typical_counts [0:7] = '{35, 41, 48, 57, 66, 79, 93, 109};
 
   task automatic nominal_ring();
     for (int b = 0; b < 8; b++) begin
@@ -278,7 +278,7 @@ module tb_clockgen_ctrl;
     check(dut.speed == 2'd1, "the ring is not classed typical");
     check(value[5:3] == dut.pump_code(dut.speed, 4'd8, 3'd6), "TABLE8 pump code is not the table's");
     read_reg(5'h18, value);
-    check(value >= 8'd91 && value <= 8'd93, $sformatf("band 6 counted %0d, expected 92 or 93", value));
+    check(value >= 8'd92 && value <= 8'd94, $sformatf("band 6 counted %0d, expected 93 or 94", value));
     read_reg(5'h02, value);
     check(value[2:0] == 3'b101, $sformatf("STATUS reads %02x", value));
     expect_open(2'b01, 2'b01, "cold start");
@@ -349,7 +349,7 @@ module tb_clockgen_ctrl;
     expect_open(2'b00, 2'b00, "lock after the new sweep");
 
     // a band that serves by its reach but cannot reach its target, then its neighbour: N = 10 (60) is served by
-    // band 3 (56) from below and band 4 (66) from above, and band 3 is the nearer
+    // band 3 (57) from below and band 4 (66) from above, and band 3 is the nearer
     start("timeout_next_band");
     reach_above[3] = 0.0;
     request(4'd2, 2'b01, 2'd0);

@@ -203,12 +203,14 @@ the note on bench CPU time against the CI budget, taken at a load of 4 to 25, so
 ## On the compact core
 
 The model cases and the pump table were generated again from the compact core's extraction (`make model-cases`
-and `make pump-table` on the layout of commit 3965884, merged as commit 52fc7fe). The speed class is now read from
-band 3 (slow at or below 50, fast at or above 64), and the typical class counts 35, 41, 48, 56, 66, 78, 92 and 109
-at vpre. The controller's own testbench takes those counts, and its two timeout cases move to N = 10, which bands 3
-(56) and 4 (66) serve, because band 2's window top after drift (53) no longer holds N = 9.
+and `make pump-table`, first on the layout of commit 3965884 as commit 52fc7fe, then on the met4 links of commit
+f8220a8 as commit 9e1ef9a). The speed class is now read from band 3 (slow at or below 50, fast at or above 64), and
+the typical class counts 35, 41, 48, 57, 66, 79, 93 and 109 at vpre. The controller's own testbench takes those
+counts, and its two timeout cases move to N = 10, which bands 3 (57) and 4 (66) serve, because band 2's window top
+after drift (53) no longer holds N = 9.
 
-Runs on commit 51d31b1 (extracted compact core, capacitance only, other blocks schematic), one at each point:
+Runs on commit 51d31b1 (extracted compact core of commit 3965884 with the cases of 52fc7fe, capacitance only, other
+blocks schematic), one at each point:
 
 | Bench, point | Figures |
 |---|---|
