@@ -219,7 +219,7 @@ def load_check(where, band, volts):
     return worst
 
 
-R1, C1, C2 = 20e3, 12e-12, 0.35e-12
+R1, C1, C2 = 20e3, 12e-12, 0.25e-12
 TARGET_FC = 3.2e6
 WINDOW = (0.45, 1.25)
 FIT_VOLTS = (0.45, 0.65, 0.85, 1.05, 1.25)

@@ -19,8 +19,8 @@ xc1h vc1 vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 xc1i vc1 vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 xc1j vc1 vss sky130_fd_pr__cap_mim_m3_1 w=24.34 l=24.34
 
-* C2, 0.35 pF on the pump output
-xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
+* C2, 0.25 pF on the pump output, below the plan's 0.35 pF because the compact core's V-to-I loads vtune harder
+xc2 vcp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * R3 and C3, the third pole
 * the ring's V-to-I gate and wiring add about 30 fF to C3
