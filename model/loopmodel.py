@@ -312,8 +312,8 @@ bhold_vc1 vc1 0 i=v(hold)*(v(vc1) - {params['vpre']:.4f})/1k
 
 * FILTER
 xlf vcp vc1 vtune 0 lf
-* V-to-I gate and wiring of the ring on vtune
-cvtune_gate vtune 0 30f
+* V-to-I gate and wiring of the ring on vtune, 52 to 55 fF at 1 MHz on the compact core
+cvtune_gate vtune 0 55f
 
 * OSCILLATOR
 vfscale fscale 0 pwl({scale})

@@ -25,3 +25,21 @@ f8220a8, schematic filter:
 
 The model cases hold the filter fitted by the model bench, so they and the pump table were generated again after
 the change.
+
+## The model's vtune load
+
+The clean-clone run of commit 7520e0b, with the 0.25 pF C2, met filter_margin at every corner (47.31 deg at ss_hot)
+but moved model_step_agreement at tt from 18.4 to 20.3%, over its 20%. The loop model's transient deck stood the
+V-to-I on vtune as the plan's 30 fF, while its open-loop filter is fitted with the stopped ring as the load. The loop
+bench's load check reads the compact core's vtune admittance as 53.4, 54.8 and 52.2 fF at 1 MHz at tt, ss_hot and
+ff_cold, so the model's deck now holds 55 fF. With the smaller C2 the missing 25 fF weighed more on the third pole.
+
+| Ten-cycle bench at tt, C2 0.25 pF | model_step_agreement (%) | transistors: error at edges 8, 9, 10 (ps) | model (ps) |
+|---|---|---|---|
+| model with 30 fF (clean-clone run of commit 7520e0b) | 20.3 | 412.3, 306.5, 179.7 | |
+| model with 55 fF (commit 7520e0b with the change) | 18.66 | 412.3, 306.5, 179.7 | 410.8, 261.8, 134.8 |
+
+The model still moves about 45 ps further than the transistors in the first cycle after the step, as it did on the
+first drawn ring (13.0% at tt, note "Ten-cycle bench: the loop model on the same step"), so the row keeps little
+room at tt. The loop bench's model_agreement at tt read 7.56%, and the model bench at ss_hot and the logic bench were
+unchanged by the 55 fF.
