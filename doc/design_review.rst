@@ -22,7 +22,8 @@ First review
        once the Tref/2 sampling delay was counted.
      - binding row
      - C1 12 pF, C2 0.35 pF, R3 10 kohm, C3 0.1 pF plus about 30 fF of V-to-I gate. Bandwidth means the open-loop
-       unity-gain frequency.
+       unity-gain frequency. On the compact core, whose V-to-I loads vtune with about 55 fF, C2 is 0.25 pF (note
+       "Loop filter: C2 cut to 0.25 pF for the compact core's vtune load").
      - Bench ``filter`` (all corners): AC run of ``lf`` with the stopped ring as its vtune load, printing the zero and
        both poles fitted to the transimpedance, and the bandwidth and margin of every pump code with the Kvco
        measured at the lock voltage. Row ``filter_margin`` judges the codes whose bandwidth lies in 2 to 5 MHz.
@@ -299,8 +300,8 @@ Review of the controller, the model and the drawn ring
 ------------------------------------------------------
 
 A reading of the landed netlists, layout script, benches, model, RTL, tests and sign-off files, beside a clean-clone
-run of CI and runs at the specification's crossings, gave fourteen findings. D8 to D11 and D14 belong to the ring's
-next drawing.
+run of CI and runs at the specification's crossings, gave fourteen findings. D8 to D11 and D14 were taken up by the
+ring's second drawing, the compact core.
 
 .. list-table::
    :header-rows: 1
@@ -365,24 +366,30 @@ next drawing.
        see.
      - range rows at ss_hot, tape-out
      - Every supply, rail and tuning wire of ``layout/ring.py`` is sized for its current at ss_hot, band 7, at the
-       window top, with its current, drop and limit beside it (all under 10 mV and half the LEF limit), and gate bars
-       are strapped. The extraction with resistance still runs 16% slower than capacitance only at ss_hot, so the
-       finding stays open on the pending list (ring_resistance).
+       window top, with its current, drop and limit beside it (all under 10 mV and half the LEF limit). The
+       extraction with resistance still runs 16% slower than capacitance only at ss_hot (724.3 against 866.1 MHz).
+       The loss lies inside the devices, in the diffusion contacts and the gate poly, and four drawings of the gate
+       bars each lost more speed than they saved, so the finding stays open on the pending list (ring_resistance).
      - ``layout/ring.py --wires``, and the extraction with resistance in note "Ring layout: the compact core on the
-       ring's new circuit" (722.1 against 862.8 MHz, commit 2bb91f9).
+       ring's new circuit" (commit f8220a8).
    * - D9
      - The drawn ring is mostly empty space, and its wiring doubled the power.
      - power, area
-     - A compact core of 44,518 um2 with stages at 0.75 of the first drawing's. Its nodes carry 26.0 to 26.7 fF
-       against the 20 fF asked for, on the pending list (ring_node_wiring).
-     - Node wiring from the extraction in note "Ring layout: the compact core on the ring's new circuit"; the power at
-       tt has no clean-clone run on the compact core yet.
+     - A compact core of 43,476 um2 with stages at 0.75 of the first drawing's, and the outputs carried across the
+       gap on met4. Its nodes carry 25.9 to 26.2 fF, 1.4% apart, against the 20 fF asked for. The banks and their
+       connection carry 6.4 fF of it, which is on the pending list (ring_node_wiring).
+     - The node wiring that ``make netlist`` prints from the sign-off's extraction, ``ring.area_um2`` of the ring's
+       sign-off, and the power row (7.2 mW at tt, against 8.44 for the first drawing and 5 aimed at), all from
+       the clean-clone run of commit 8e26999 in the README.
    * - D10
      - The V-to-I follows supply and temperature as strongly as vtune.
      - reach, drift relock
-     - Not mended. Four attempts (references with chosen slopes, a cascoded sink, a regulated supply by analysis, ring
-       sizes) are recorded in note "Ring: references for the V-to-I against supply and temperature".
-     - Rows ``reach_margin`` and ``supply_pushing`` and the drift miss stand on the pending list.
+     - Calibration by reach with the pump table of the compact core meets reach_margin at every corner, and the
+       drift case on ff relocks to N = 12 in 1.28 us. Pushing still follows the tuning mirror's supply slope. Of
+       five attempts in note "Ring: references for the V-to-I against supply and temperature", the fifth, a
+       drain-matched mirror held by a sense amplifier, brings pushing under 2% on the schematic and is not drawn.
+     - Rows ``reach_margin`` (tuning bench) and ``logic_bench`` (the drift relocks count in failures), from the
+       clean-clone run in the README. ``supply_pushing`` stands on the pending list.
    * - D11
      - The ring's whole current is mirrored from three small devices.
      - jitter
@@ -408,8 +415,8 @@ next drawing.
      - binding rows at an allowed point
      - Calibration accepts a band by its window ends after drift and its span from vpre on the side of the target,
        by speed class and band, in the RTL, the generated header and the benches' band choice alike.
-     - Loop bench at ss, -40 C, 1.71 V and at ff, 105 C, 1.71 V, and ten-cycle bench at ss, -40 C, on the drawn ring
-       (note "Calibration by reach"); not yet run on the compact core.
+     - Loop bench at ss, -40 C, 1.71 V and at ff, 105 C, 1.71 V, and ten-cycle bench at ss, -40 C, on the compact
+       core (note "Calibration by reach"). Both lock at both points, with every row met.
 
 Review of the plan for the next pieces
 --------------------------------------

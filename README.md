@@ -45,83 +45,92 @@ reference cycle before it changes n and raises it a cycle after, so the divider 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a44894e, at the sign-off's corners tt
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 8e26999, at the sign-off's corners tt
 (1.80 V, 27 C), ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The ring is
-its extracted layout (capacitance only) in every bench, and the other blocks are schematics with estimated junction
-areas and wire loads. Each bench simulates its own decks in its own run folder. The model figures come from the loop
-model fitted at that corner to block decks of the same bench, and the settling run is the split form (behavioural
-oscillator and divider fitted in the same bench, around the transistor bias, PFD, pump and filter). The ten-cycle
-run has every block on transistors. Misses are in bold, and each stands on the pending list with its reason.
+its extracted layout, the compact core (capacitance only), in every bench, and the other blocks are schematics with
+estimated junction areas and wire loads. Each bench simulates its own decks in its own run folder. The model figures
+come from the loop model fitted at that corner to block decks of the same bench, and the settling run is the split
+form (behavioural oscillator and divider fitted in the same bench, around the transistor bias, PFD, pump and filter,
+with the ring's V-to-I as the vtune load). The ten-cycle run has every block on transistors. Rows not measured have
+no bench yet. Misses are in bold, and each stands on the pending list with its reason. The tables are written by
+`scripts/results_table.py` from the run's values.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 258.8 | 225.9 | 286.9 | tuning, extracted ring |
-| range_high (MHz) | at least 800 | 1039 | 834.6 | 1211 | tuning, extracted ring |
-| band_overlap (%) | at least 5 | 34.05 | 12.87 | 52.88 | tuning, extracted ring |
-| quadrature (ps), worst of ten samples | at most 10 | 5.95 | 5.13 | 5.89 | quad, extracted ring with mismatch, blocks' input stages as loads |
-| glitch_free (%) | at least 45 | 46.74 | 47.20 | 46.66 | switch, extracted ring |
-| lock_start (ps) | at least 2000 | 3797 | 4026 | 3396 | loop, split form |
-| lock_typical, lock_every_corner (ps) | at most 1000 | 9.6 | 14.7 | 13.3 | loop, split form |
-| static_phase_error (ps), stretch | at most 100 | 9.1 | 9.9 | 10.1 | loop, split form |
-| model_agreement (%) | at most 20 | 10.5 | 7.2 | 9.8 | loop, model on its own table against the split form |
+| range_low (MHz) | at most 400 | 215.3 | 188 | 239.4 | tuning, extracted ring |
+| range_high (MHz) | at least 800 | 1100 | 873.3 | 1296 | tuning, extracted ring |
+| band_overlap (%) | at least 5 | 37.55 | 13.89 | 62.74 | tuning, extracted ring |
+| quadrature (ps) | at most 10 | 4.648 | 4.957 | 4.808 | quad, extracted ring with mismatch, blocks' input stages as loads |
+| glitch_free (%) | at least 45 | 46.86 | 46.93 | 46.48 | switch, extracted ring |
+| lock_start (ps) | at least 2000 | 3687 | 3778 | 3304 | loop, split form |
+| lock_typical (ps) | at most 1000 | 4.078 |  |  | loop, split form |
+| lock_every_corner (ps) | at most 1000 | 4.078 | 9.364 | 0.1352 | loop, split form |
 | cycle_count | 0 | 0 | 0 | 0 | cycles, extracted ring |
-| cycle_correction (mV) | at least 1 | 7.8 | 16.7 | 4.5 | cycles, extracted ring |
-| ref_spur (dBc) | at most -35 | -57.9 | -57.4 | -53.7 | cycles, extracted ring, six locked cycles of the ten (from the pdiv edge phase) |
-| power (mW), tile clock into 100 fF | at most 14 | 8.44 | 7.67 | 9.16 | cycles, extracted ring |
-| relock (us), worst of 72 N steps | at most 2 | 0.58 | 0.72 | 0.56 | model |
-| cold_start (us) | at most 20 | 11.10 | 11.28 | 11.12 | model |
-| phase_margin (deg), every N and serving band | at least 45 | 51.7 | 46.5 | 51.1 | model |
-| loop_bandwidth (MHz), every N and serving band | 2 to 5 | 2.87 to 3.61 | 3.06 to 4.10 | 2.95 to 3.86 | model |
-| logic_bench (failures) | 0 | 0 | | | logic, model (no corner) |
-| logic_cases | at least 5 | 12 | | | logic, model (no corner) |
-| reset_known (unknown bits) | 0 | 0 | | | reset, Icarus, from time zero |
-| reset_checked (bits) | at least 1 | 2730 | | | reset, Icarus |
+| cycle_correction (mV) | at least 1 | 5.694 | 7.652 | 3.922 | cycles, extracted ring |
+| ref_spur (dBc) | at most -35 | -54.49 | -61.46 | -58.6 | cycles, extracted ring, locked cycles of the ten (from the pdiv edge phase) |
+| power (mW) | at most 14 | 7.2 |  |  | cycles, extracted ring, tile clock into 100 fF |
+| model_agreement (%) | at most 20 | 7.558 | 7.756 | 7.299 | loop, model on its own table against the split form |
+| static_phase_error (ps) | at most 100 | 3.638 | 4.811 | 0.03782 | loop, split form |
+| relock (us) | at most 2 | 0.64 | 0.78 | 0.56 | model, worst of 72 N steps |
+| cold_start (us) | at most 20 | 11.1 | 11.26 | 11 | model |
+| phase_margin (deg) | at least 45 | 52.14 | 52.18 | 54.01 | model, every N and serving band |
+| loop_bandwidth (MHz) | 2 to 5 | 2.731 to 4.071 | 2.223 to 3.737 | 2.935 to 3.504 | model, every N and serving band |
+| jitter (ps) | at most 12 | not measured |  |  | noise |
+| logic_bench | 0 | 0 |  |  | logic, model (no corner) |
+| logic_cases | at least 5 | 12 |  |  | logic, model (no corner) |
+| reset_known | 0 | 0 |  |  | reset, Icarus, from time zero |
+| reset_checked | at least 1 | 2730 |  |  | reset, Icarus |
+| flow_routed | 0 | not measured |  |  | flow |
+| flow_setup (ns) | at least 0 | not measured |  |  | flow |
+| flow_hold (ns) | at least 0 | not measured |  |  | flow |
+| flow_derate (%) | at least 5 | not measured |  |  | flow |
 
 The drawn ring alone (`signoff run signoff/ring.toml`, in the same run) ended SIGNOFF PASS: DRC clean in both
-decks, LVS matched, the layout fault caught, and ring_range_high from bench `osc` on the extraction at 1038.9, 833.5
-and 1217.9 MHz at tt, ss_hot and ff_cold (at least 800).
+decks, LVS matched, the layout fault caught, and ring_range_high from bench `osc` on the extraction from 867.2 MHz
+(ss_hot) to 1273.2 MHz (ff_cold), against at least 800.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| lock_worst_band (ps) | at most 1000 | 22.4 | 14.7 | 1.5 | loop, split form |
-| filter_margin (deg) | at least 45 | 47.1 | 48.0 | 50.1 | cycles, schematic filter and measured Kvco |
-| model_step_agreement (%) | at most 20 | 12.4 | 18.1 | 11.0 | cycles, model against the ten cycles after the 400 ps step |
-| table_count (counts) | at most 1 | 1 | 1 | 1 | model, its table against the ring at vpre |
-| late_threshold (ps) | at most 1000 | 750 | 900 | 650 | pfdlate, schematic |
-| late_flag | 0 | 0 | 0 | 0 | pfdlate, schematic |
-| pump_walk (mV) | at most 100 | 31.9 | 74.1 | 27.3 | pulses, schematic |
-| pump_current_error (%) | at most 8 | 3.5 | 4.1 | 2.7 | pump, schematic |
-| pump_mismatch (%) | at most 5 | 2.9 | 3.2 | 3.3 | pump, schematic |
-| quadrature_systematic (ps) | at most 10 | 3.28 | | | spacing, extracted ring, mismatch off, whole blocks as loads |
-| quadrature_load_cells (ps) | at most 1 | 0.29 | | | spacing, whole blocks against their input stages |
-| bias_settling (us) | at most 0.5 | 0.09 | 0.17 | 0.10 | bias, schematic |
-| preset_spread (mV) | at most 10 | 0.04 | 2.31 | 0.0001 | preset, schematic |
-| reset_quiet | 0 | 0 | 0 | 0 | swreset, extracted ring |
-| reset_release | at least 10 | 29 | 27 | 35 | swreset, extracted ring |
-| sweep_counts | at least 4 | 5 | 4 | 7 | sweepcount, extracted ring |
-| sweep_count_exact | 0 | 0 | 0 | 0 | sweepcount, extracted ring |
 | reach_targets | 0 | 0 | 0 | 0 | tuning, extracted ring |
-| reach_margin (%) | at least 0 | **-4.6** | **-2.3** | **-6.4** | tuning, extracted ring |
-| supply_pushing (%) | at most 2 | **3.4** | **4.3** | **3.9** | tuning, extracted ring |
-| divider_rate (miscounts) | 0 | 0 | 0 | 0 | tuning, schematic divider at 1.2 times the extracted ring's fastest |
+| reach_margin (%) | at least 0 | 3.725 | 2.539 | 1.397 | tuning, extracted ring |
+| supply_pushing (%) | at most 2 | **3.114** | **3.488** | **3.767** | tuning, extracted ring |
+| divider_rate | 0 | 0 | 0 | 0 | tuning, schematic divider at 1.2 times the extracted ring's fastest |
+| late_threshold (ps) | at most 1000 | 750 | 900 | 650 | pfdlate, schematic |
+| filter_margin (deg) | at least 45 | 50.87 | 47.31 | 50.29 | cycles, schematic filter and measured Kvco |
+| model_step_agreement (%) | at most 20 | 18.66 | 11.04 | 15.91 | cycles, model against the ten cycles after the 400 ps step |
+| bias_settling (us) | at most 0.5 | 0.09211 | 0.1714 | 0.1043 | bias, schematic |
+| late_flag | 0 | 0 | 0 | 0 | pfdlate, schematic |
+| preset_spread (mV) | at most 10 | 0.04431 | 2.293 | 2.307e-05 | preset, schematic |
+| quadrature_systematic (ps) | at most 10 | 1.355 |  |  | spacing, extracted ring, mismatch off, whole blocks as loads |
+| quadrature_load_cells (ps) | at most 1 | 0.04658 |  |  | spacing, whole blocks against their input stages |
+| reset_quiet | 0 | 0 | 0 | 0 | swreset, extracted ring |
+| reset_release | at least 10 | 29 | 24 | 34 | swreset, extracted ring |
+| sweep_counts | at least 4 | 4 | 4 | 6 | sweepcount, extracted ring |
+| sweep_count_exact | 0 | 0 | 0 | 0 | sweepcount, extracted ring |
+| table_count | at most 1 | 1 | 1 | 1 | model, its table against the ring at vpre |
+| pump_walk (mV) | at most 100 | 35.07 | 89.64 | 30.43 | pulses, schematic |
+| pump_current_error (%) | at most 8 | 3.514 | 4.142 | 2.656 | pump, schematic |
+| pump_mismatch (%) | at most 5 | 2.941 | 3.198 | 3.341 | pump, schematic |
+| lock_worst_band (ps) | at most 1000 | 23.37 | 58.16 | 8.272 | loop, split form |
 
 The logic bench ran twelve scenarios around the loop model (cold start at each corner's fit, N steps with register
 writes and a loss of lock, a calibration that can't succeed, a steady 1.5 ns error, a band that serves by count but
 can't reach, a timeout into cal_fail, resets in a sweep and in a relock, and drift on tt, ss and ff) with no failure.
-Every check counts in its failures, n never changed with div_rst_b high, and the one named miss counts apart: on ff
-the relock to N = 12 after drift took 2.28 us against 2 (drift_misses 1, on the pending list). A planted patch that
-stops doubling the safe ratio after the first lock gave 6 failures (note "Logic bench: drift checks counted"). Ten
-scenarios step at the model's relock step of 90 ps and two at 31 ps (note "Logic bench: the relock step of 90 ps").
-Its model parameters in `tests/cases/` were generated from the extracted ring at commit d8e7abc (`make model-cases`).
+Every check counts in its failures, the relocks after drift among them, and n never changed with div_rst_b high. On
+ff the relock to N = 12 after drift takes 1.28 us against 2, which took 2.28 us on the first drawn ring. A planted
+patch that stops doubling the safe ratio after the first lock gave 6 failures (note "Logic bench: drift checks
+counted"). Eleven scenarios step at the model's relock step of 90 ps and the failing calibration at 31 ps (notes
+"Logic bench: the relock step of 90 ps" and "Loop model: PFD flops set under a held clear"). Its model parameters in
+`tests/cases/` were generated from the extracted compact core at commit f8220a8 (`make model-cases`, commit 9e1ef9a).
 The pump-code table `rtl/pump_table.svh` is generated from them by `make pump-table`. It holds three speed classes,
 each with its own reach constants by band, and a band serves N when its window ends after drift hold 6N with a count
 to spare and its span from vpre covers 6N on the side of the target (note "Calibration by reach"). Every N is
 served at both counts the sweep's gate can catch at every case file, and the codes keep every N and serving band
 within 2 to 5 MHz and 45 deg at every corner of the model bench.
 
-The ring's gain at the band that serves N = 16, taken at the lock voltage, is 382.5, 190.8 and 499.4 MHz/V at tt,
+The ring's gain at the band that serves N = 16, taken at the lock voltage, is 450.3, 299 and 572 MHz/V at tt,
 ss_hot and ff_cold (loop bench). The tuning curves at tt are in `doc/plots/tuning_tt.png` (tuning bench), and the
 settling run at tt with the model's response beside it is in `doc/plots/lock_tt.png` (loop bench), both from the same
 run and written by `scripts/plot_tuning.py` and `scripts/plot_lock.py`.
@@ -136,11 +145,15 @@ The four stage tiles are turned by quarter turns around the centre and joined by
 bank sits beside its node, so the eight ring nodes carry the same wiring within 3%. The ring's own configuration,
 `signoff/ring.toml`, checks it in the kit's KLayout deck and Magic's rules, matches it in Netgen, extracts it with
 capacitance only and runs bench `osc` (band 7 at the top of the control window, with the phase buffers as loads) on
-the extraction. The ring is now drawn as a compact core with wires sized for their currents at ss_hot (`layout/ring.py --wires`
-prints each wire's current, drop and limit). It measures 44,518 um2 and carries 26.0 to 26.7 fF of wiring on each
-ring node (extraction of commit 2bb91f9, note "Ring layout: the compact core on the ring's new circuit"), against
-93,464 um2 and 46 to 66 fF for the first drawing. The result tables above still come from the first drawing, and the
-compact core has no clean-clone run yet. The layout is in `doc/plots/ring_layout.png`, written by `make layout-plot`.
+the extraction. The ring is drawn as a compact core with wires sized for their currents at ss_hot (`layout/ring.py
+--wires` prints each wire's current, drop and limit), and each stage's outputs cross the gap to the next stage on
+met4. `make netlist` prints the wiring on each ring node from the sign-off's extraction. In the clean-clone run of
+commit 8e26999 the ring measured 43,476 um2 (ring.area_um2) and carried 25.85 to 26.22 fF of wiring on each node (1.4%
+apart), against 93,464 um2 and 46 to 66 fF for the first drawing, and the clock generator drew 7.2 mW at tt (row
+power, against 8.44 mW for the first drawing in the clean-clone run of commit a44894e, and 5 mW aimed at). The 20 fF
+aimed at is not reached, and the extraction with resistance runs 16% slower than the capacitance-only one at ss_hot
+(note "Ring layout: the compact core on the ring's new circuit"). Both stand on the pending list. The layout is in
+`doc/plots/ring_layout.png`, written by `make layout-plot`.
 
 Every bench of `signoff/clockgen.toml` simulates the ring's extraction. Magic writes every gate finger as a
 transistor of its own, which made the ring four times slower to simulate than its schematic, so `make netlist` merges
@@ -164,19 +177,17 @@ failed stands on the pending list, `signoff/pending`, which CI prints. This rele
 
 `make test` runs `signoff/ring.toml`, the drawn ring alone, beside `signoff/clockgen.toml`.
 
-The clean-clone run of commit a44894e (results above) ended SIGNOFF OPEN for `signoff/clockgen.toml` and SIGNOFF
-PASS for `signoff/ring.toml`. The spec check passed 40 of 46 items, and the six that failed (the flow's four rows, not
-built yet, and the project's own rows reach_margin and supply_pushing) stand on the pending list with their reasons.
-The logic fault was caught by logic_bench (2 failures), the pump-steering fault by pump_current_error (101.6 to
-102.3%), the pump-code fault by loop_bandwidth (1.41 to 6.55 MHz), and the layout fault by lvs in the ring's
-configuration.
+The clean-clone run of commit 8e26999 (results above) ended SIGNOFF OPEN for `signoff/clockgen.toml` and SIGNOFF
+PASS for `signoff/ring.toml`. The spec check passed 41 of 46 items, and the five that failed (the flow's four rows,
+not built yet, and the project's own row supply_pushing) stand on the pending list with their reasons. The logic
+fault was caught by logic_bench (2 failures), the pump-steering fault by pump_current_error (101.6 to 102.3%), the
+pump-code fault by pump_current_error (147.9 to 153%), and the layout fault by lvs in the ring's configuration.
 
-The whole `.ci/run` on a clean clone of commit bb65574 took 225.9 CPU-minutes (219.2 user and 6.7 system, from
-bash's `time` around it) and 31 minutes of wall time on 8 cores, inside the 240 CPU-minutes that a 2-core machine can
-finish in CI's 120 minutes. That run ended SIGNOFF OPEN for `signoff/clockgen.toml` (every failed item on the pending
-list, all four faults caught) and SIGNOFF PASS for `signoff/ring.toml`. The figures in the tables above are still
-those of commit a44894e. Each bench's CPU-minutes at each corner are in the bench notes, and every deck's log ends
-with its own CPU time.
+That run of the whole `.ci/run` took 101.5 CPU-minutes (94.8 user and 6.7 system, from bash's `time` around it) and
+16 minutes of wall time on 8 cores, inside the 240 CPU-minutes that a 2-core machine can finish in CI's 120 minutes.
+Summed from the CPU line that ends each deck's log (`scripts/bench_cpu.py`), the dearest bench at one corner was
+the switch bench at ff_cold with 6.7 CPU-minutes. The quadrature bench's measurement sessions write no such line;
+its ten samples at tt took 2.1 CPU-minutes run alone (note "Bench CPU time against the CI budget").
 
 ## Use
 

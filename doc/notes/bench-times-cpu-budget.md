@@ -34,3 +34,39 @@ high. Figures are for the extracted ring and the schematic blocks.
   on 8 cores. The ring's own configuration ran bench osc on the unmerged extraction for 9.2, 8.7 and 10.8 minutes of
   analysis at tt, ss_hot and ff_cold, and the faults took 15 minutes of wall time, the model bench's three corners
   for the pump-code fault among them.
+
+## Clean-clone run of commit 8e26999
+
+The whole `.ci/run` on a clean clone of commit 8e26999 (compact core with its links on met4, every bench as it stands)
+took 101.5 CPU-minutes (94.8 user, 6.7 system) and 16 minutes on 8 cores, while one crossing run at a time shared
+the machine. `scripts/bench_cpu.py` sums the CPU line that ends each ngspice deck's log, so the Python drivers,
+Icarus and the quadrature bench's measurement sessions are not in it. The ring's own configuration is not in the table.
+
+| Run | Bench | tt | ss_hot | ff_cold | Sum |
+|---|---|---|---|---|---|
+| clockgen | bias | 0.0 | 0.0 | 0.0 | 0.0 |
+| clockgen | cycles | 3.6 | 3.7 | 5.7 | 13.0 |
+| clockgen | logic | 3.1 |  |  | 3.1 |
+| clockgen | loop | 2.8 | 2.4 | 3.2 | 8.4 |
+| clockgen | model | 4.5 | 4.4 | 4.9 | 13.8 |
+| clockgen | pfdlate | 0.6 | 0.6 | 0.6 | 1.7 |
+| clockgen | preset | 0.0 | 0.0 | 0.0 | 0.0 |
+| clockgen | pulses | 1.0 | 1.0 | 1.4 | 3.5 |
+| clockgen | pump | 0.1 | 0.1 | 0.1 | 0.2 |
+| clockgen | quad | 0.1 | 0.1 | 0.1 | 0.3 |
+| clockgen | spacing | 0.0 |  |  | 0.0 |
+| clockgen | sweepcount | 0.9 | 0.8 | 1.1 | 2.9 |
+| clockgen | switch | 4.0 | 3.6 | 6.7 | 14.3 |
+| clockgen | swreset | 2.6 | 2.3 | 5.4 | 10.3 |
+| clockgen | tuning | 4.0 | 3.8 | 3.6 | 11.4 |
+| clockgen/faults/pump_code_bits_reversed/run | pump | 0.1 | 0.1 | 0.1 | 0.3 |
+| clockgen/faults/pump_sink_steering_swapped/run | pump | 0.1 | 0.1 | 0.1 | 0.3 |
+| clockgen/faults/safe_ratio_from_present_only/run | logic | 3.3 |  |  | 3.3 |
+| all | | | | | 86.8 |
+
+- The dearest bench at one corner is the switch bench at ff_cold (6.7 CPU-minutes of decks), against 20.8 in the
+  clean-clone run of commit bb65574. The compact core simulates faster than the first drawing, and the switch bench
+  places its requests before a known wrap (note "Switch bench: requests placed before a known wrap"). The
+  quadrature bench's measurement runs now take a 10 ps step limit, which costs a little more (note "Quadrature and
+  spacing benches: 10 ps step limit for the measurement runs").
+- The quadrature bench's ten samples took 2.1 CPU-minutes at tt when run alone.
