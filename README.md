@@ -188,6 +188,8 @@ That run of the whole `.ci/run` took 101.5 CPU-minutes (94.8 user and 6.7 system
 Summed from the CPU line that ends each deck's log (`scripts/bench_cpu.py`), the dearest bench at one corner was
 the switch bench at ff_cold with 6.7 CPU-minutes. The quadrature bench's measurement sessions write no such line;
 its ten samples at tt took 2.1 CPU-minutes run alone (note "Bench CPU time against the CI budget").
+A second clean-clone run, of commit be738cc (documents only changed since 8e26999), gave the same value in every
+row, ended with the same verdicts and took 90.2 CPU-minutes (84.0 user, 6.2 system) and 13 minutes.
 
 ## Use
 
