@@ -21,8 +21,11 @@ Cw0 o0 vss 5e-15
 """
 
 
-def test_sums_wiring_on_each_node_of_the_ring_alone():
-    totals = node_wiring.node_wiring(NETLIST.splitlines())
+def test_sums_wiring_on_each_node_of_the_ring_alone(tmp_path):
+    path = tmp_path / "ring.spice"
+    path.write_text(NETLIST)
+    elements, _ = node_wiring.ring_elements(path)
+    totals = node_wiring.node_wiring(elements)
     assert totals["o0"] == pytest.approx(12.0)
     assert totals["o45"] == pytest.approx(11.0)
     assert totals["o90"] == pytest.approx(11.0)
