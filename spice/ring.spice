@@ -4,19 +4,38 @@
 * BIAS REFERENCES
 * Each reference device has ten times the area of the first ring's at the same W/L, and an RC of 130 to 300 kHz
 * lies between it and its mirror gates, well below the loop's 2 to 5 MHz, so their flicker noise is filtered where
-* the loop can't correct it. While the ring is stopped a switch shorts each resistor, so the filtered gates follow the
-* bias as fast as the diodes do and are settled before en.
+* the loop can't correct it. While the ring is stopped a switch shorts each resistor, so the filtered gates follow
+* their diodes, and the start-up below brings them there within the controller's bias wait after a supply ramp.
 xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.65 pd=25.8 ps=25.8 ; takes the 10 uA of ib_ring, 40 um2 against 4 for flicker
 xrib ib_ring ibf vss sky130_fd_pr__res_high_po w=0.35 l=250 ; about 250 kohm
 xcib1 ibf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vdd, the largest plate the rules allow
 xcib2 ibf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with xcib1 and the gates, a pole near 300 kHz
-xbib ibf run ib_ring vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; shorts xrib while stopped
+xbib ibf run_b ib_ring vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; shorts xrib while stopped; an nfet, because a pfet is off with ibf near 0.5 V
 xnref nb ibf vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.65 pd=25.8 ps=25.8 ; 10 uA copy for the nfet bias, the geometry of xbias
 xndio nb nb vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=3.2 ad=1.83 as=1.83 pd=13.2 ps=13.2 ; nfet diode, 20 um2 against 2
 xrnb nb nbf vss sky130_fd_pr__res_high_po w=0.35 l=250 ; about 250 kohm
 xcnb1 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vss
 xcnb2 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with xcnb1 and the long sink gates, a pole near 130 kHz
-xbnb nbf run_b nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; shorts xrnb while stopped
+xbnb nbf run_b nb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; shorts xrnb while stopped; lvt and wide, for 0.25 V of overdrive at ss and -40 C with nb at 0.75 V
+
+* FILTER START-UP
+* After a fast supply ramp ibf starts at vdd and nbf at 0 V, on the side where each diode is off and only the
+* 10 uA reference moves it, which takes several microseconds through the filters. While the ring is stopped a kick
+* device pulls each filtered gate towards its level until a sense device of its diode's geometry, loaded by about
+* 0.5 uA, turns on at least 130 mV short of the level, and the diode brings it the rest of the way through the
+* shorting switch. While the ring runs the loads are off, the sense devices carry no current and both kicks are off.
+xnsense nb_sense nbf vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=3.2 ad=1.83 as=1.83 pd=13.2 ps=13.2 ; the geometry of xndio at a twentieth of its current
+xnload nb_sense run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 0.5 uA while stopped
+xnsp nb_kick_b nb_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; static, twice the nfet
+xnsn nb_kick_b nb_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+xnkick nbf nb_kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 90 uA, nbf's 4.8 pF to the sense level in about 40 ns
+xisense ib_sense ibf vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.65 pd=25.8 ps=25.8 ; the geometry of xbias at a twentieth of its current
+xiweak ib_weak run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 0.5 uA while stopped
+xiwdio ib_weak ib_weak vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; diode for the sense load
+xiload ib_sense ib_weak vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; copies it as the sense load
+xisp ib_kick ib_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; static, twice the nfet
+xisn ib_kick ib_sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum
+xikick ibf ib_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 50 uA at 1 V, ibf's 2.5 pF to the sense level in about 40 ns
 
 * TUNING CURRENT
 * Copies that stay in saturation have the reference's geometry. The tails and the limiter are l=1, where a 4 um
