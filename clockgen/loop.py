@@ -70,7 +70,8 @@ xfb_drive fb_raw fb vdd 0 bench_drive
 # returned to vss. The inner nodes of a resistor that the extraction cuts into segments join them when the chain
 # starts at one of these and touches nothing but other segments. load_check compares the cell with the whole
 # stopped ring at every run.
-VTUNE_NODES = ("vdd", "vss", "vtune", "ib_ring", "ibf", "nb", "nbf", "td", "sp1", "sp2", "vsn", "vtl", "rail")
+VTUNE_NODES = ("vdd", "vss", "vtune", "ib_ring", "ibf", "nb", "nbf", "td", "sp1", "sp2", "vsn", "vtl", "rail",
+               "nb_sense", "nb_kick_b", "ib_sense", "ib_weak", "ib_kick")
 # The stopped ring holds en low, so run is low and run_b high and the switches across the bias filters are on.
 STOPPED = {"run": "vss", "run_b": "vdd"}
 RAILS = ("vdd", "vss")

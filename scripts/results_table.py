@@ -61,6 +61,7 @@ FORM = {
     "reach_margin": "tuning, extracted ring",
     "supply_pushing": "tuning, extracted ring",
     "divider_rate": "tuning, schematic divider at 1.2 times the extracted ring's fastest",
+    "cold_start_windows": "coldstart, extracted ring's references from a 20 ns supply ramp",
 }
 
 
