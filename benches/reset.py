@@ -1,12 +1,14 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from clockgen import icarus  # noqa: E402
+
 BENCH = ROOT / "benches" / "reset_tb.sv"
 WIDTH = 30
 SAMPLES = {"power_on": 9, "reset": 9, "released": 64, "stop": 9}
@@ -35,29 +37,11 @@ def count_unknown(text):
     return unknown, checked
 
 
-def simulate(folder):
-    """Compile the RTL with the reset testbench in Icarus and return what the run printed."""
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise ResetTestError(f"{tool} is not installed")
-    image = Path(folder) / "reset_tb.vvp"
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), *sources, str(BENCH)],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise ResetTestError(f"iverilog failed: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    Path(folder, "reset_tb.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or run.stderr.strip():
-        raise ResetTestError(f"vvp failed (exit {run.returncode}): {run.stderr.strip()}")
-    return run.stdout
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="reset_")
     try:
-        unknown, checked = count_unknown(simulate(folder))
-    except ResetTestError as error:
+        unknown, checked = count_unknown(icarus.run_testbench(BENCH, folder))
+    except (ResetTestError, icarus.IcarusError) as error:
         print(f"reset test failed: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"unknown_bits = {unknown}")

@@ -14,6 +14,12 @@ RING_ENABLE = 1e-9
 RING_SETTLE = 150e-9
 
 
+# The bias block with the pump's two inputs as pfet diodes
+BIAS = ("xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
+        "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
+        "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n")
+
+
 def level_source(name, node, points, vdd, edge=100e-12, series=1000):
     """A logic input through a real source impedance: (time, high) steps between 0 and vdd."""
     pwl, level = [], None
@@ -62,9 +68,7 @@ def oscillator_chain(vtune, band, prefix="o", loads="stages"):
             f"{prefix}0 {prefix}45 {prefix}90 {prefix}135 {prefix}180 {prefix}225 {prefix}270 {prefix}315 ring\n"
             f"x{prefix}phbuf vdd 0 {prefix}0 {prefix}45 {prefix}90 {prefix}135 {prefix}180 {prefix}225 {prefix}270 {prefix}315 "
             f"p0 p90 p180 p270 pdiv phbuf\n"
-            "xbias vdd 0 ib_cp ib_amp ib_ring bias\n"
-            "xcpdiode_p1 ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n"
-            "xcpdiode_p2 ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1\n")
+            + BIAS)
     if loads == "stages":
         return text + "".join(f"xload_{phase} {phase} vdd 0 bench_stage\n" for phase in ("p0", "p90", "p180", "p270", "pdiv"))
     return text + (f"x{prefix}div vdd 0 pdiv 0 0 0 0 vdd fb div\n"

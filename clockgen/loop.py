@@ -140,28 +140,36 @@ def segment_nodes(elements, ports, known):
     return inner
 
 
-def vtune_load(netlist):
-    """The load cell as subcircuit vtune_load (vdd vss vtune ib_ring), from subcircuit ring in netlist."""
+def ring_cut(netlist, nodes, stopped):
+    """Element lines of subcircuit ring in netlist whose nodes all lie among nodes and the inner nodes of their
+    resistor chains, once the nodes of stopped are tied where it maps them. Capacitors from them to any other node
+    return to vss."""
     elements, ports = ring_elements(netlist)
-    kept = set(VTUNE_NODES) | segment_nodes(elements, ports, set(VTUNE_NODES))
+    kept = set(nodes) | segment_nodes(elements, ports, set(nodes))
     cell = []
     for words in elements:
         head = words[0].lower()
         if head.startswith("c") and len(words) >= 4:
-            nodes = [STOPPED.get(node, node) for node in words[1:3]]
-            if not any(node in kept and node not in RAILS for node in nodes):
+            ends = [stopped.get(node, node) for node in words[1:3]]
+            if not any(node in kept and node not in RAILS for node in ends):
                 continue
-            nodes = [node if node in kept else "vss" for node in nodes]
-            if nodes[0] != nodes[1]:
-                cell.append(" ".join([words[0], *nodes, *words[3:]]))
+            ends = [node if node in kept else "vss" for node in ends]
+            if ends[0] != ends[1]:
+                cell.append(" ".join([words[0], *ends, *words[3:]]))
             continue
         device = device_nodes(words)
         if device is None:
             continue
-        nodes = [STOPPED.get(node, node) for node in device[0]]
-        # A device left with only the rails, such as the run inverter, loads nothing.
-        if all(node in kept for node in nodes) and not all(node in RAILS for node in nodes):
-            cell.append(" ".join([words[0], *nodes, *words[len(nodes) + 1:]]))
+        terminals = [stopped.get(node, node) for node in device[0]]
+        # A device left with only the rails, such as the run inverter of the stopped ring, loads nothing.
+        if all(node in kept for node in terminals) and not all(node in RAILS for node in terminals):
+            cell.append(" ".join([words[0], *terminals, *words[len(terminals) + 1:]]))
+    return cell
+
+
+def vtune_load(netlist):
+    """The load cell as subcircuit vtune_load (vdd vss vtune ib_ring), from subcircuit ring in netlist."""
+    cell = ring_cut(netlist, VTUNE_NODES, STOPPED)
     gates = [line for line in cell if line.lower().startswith("x") and "vtune" in line.split()[1:5]]
     if len(gates) < 2:
         raise measure.MeasureError(f"the load cell found {len(gates)} devices on vtune in the ring's netlist")

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from clockgen import icarus
+
 ROOT = Path(__file__).resolve().parents[2]
 spec = importlib.util.spec_from_file_location("reset_bench", ROOT / "benches" / "reset.py")
 reset = importlib.util.module_from_spec(spec)
@@ -48,7 +50,7 @@ def test_missing_or_garbled_output_fails(text):
 
 
 def test_the_controller_is_known_from_the_first_instant_of_reset(tmp_path):
-    unknown, checked = reset.count_unknown(reset.simulate(tmp_path))
+    unknown, checked = reset.count_unknown(icarus.run_testbench(reset.BENCH, tmp_path))
     assert (unknown, checked) == (0, 2730)
     first = (tmp_path / "reset_tb.log").read_text().splitlines()[0]
     assert first.startswith("sample power_on ")
