@@ -10,8 +10,8 @@ ROOT = spice.ROOT
 TESTBENCH = ROOT / "benches" / "coldstart_tb.sv"
 RAMP = 20e-9
 RAIL = 1.0
-# 80 steps on the ramp. The cold run's recovery needs them too: band 1's window current at tt was 0.7% from that
-# of a 0.1 ns step at 1 ns, and 0.03% at 0.25 ns.
+# 80 steps on the ramp. The cold run's recovery needs a step as fine, because band 1's window current at tt was
+# 0.7% from that of a 0.1 ns step at 1 ns and 0.02% at 0.25 ns.
 MAX_STEP = 0.25e-9
 END_MARGIN = 20e-9
 RUNS = ("cold", "reference")
