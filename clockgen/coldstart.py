@@ -13,7 +13,7 @@ PS = 1e-12
 START_NODES = ("en", "en_rc", "run", "run_b", "nb_sense", "nb_kick_b", "ib_sense", "ib_weak", "ib_kick")
 REFERENCE_NODES = loop.VTUNE_NODES + START_NODES
 # The start control and the filter switches, as (gate, drain or source) of a transistor
-SWITCHES = (("en_rc", "run_b"), ("run_b", "run"), ("run", "ibf"), ("run_b", "nbf"))
+SWITCHES = (("en_rc", "run_b"), ("run_b", "run"), ("run_b", "ibf"), ("run_b", "nbf"))
 
 
 def references_cell(netlist):

@@ -10,13 +10,14 @@ xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.
 xrib ib_ring ibf vss sky130_fd_pr__res_high_po w=0.35 l=250 ; about 250 kohm
 xcib1 ibf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vdd, the largest plate the rules allow
 xcib2 ibf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with xcib1 and the gates, a pole near 300 kHz
-xbib ibf run_b ib_ring vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; shorts xrib while stopped; an nfet, because a pfet is off with ibf near 0.5 V
+xbib ibf run_b ib_ring vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; shorts xrib while stopped; an nfet, because a pfet is off with ibf near 0.5 V
 xnref nb ibf vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2 ad=3.65 as=3.65 pd=25.8 ps=25.8 ; 10 uA copy for the nfet bias, the geometry of xbias
 xndio nb nb vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=3.2 ad=1.83 as=1.83 pd=13.2 ps=13.2 ; nfet diode, 20 um2 against 2
 xrnb nb nbf vss sky130_fd_pr__res_high_po w=0.35 l=250 ; about 250 kohm
 xcnb1 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vss
 xcnb2 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with xcnb1 and the long sink gates, a pole near 130 kHz
 xbnb nbf run_b nb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; shorts xrnb while stopped; lvt and wide, for 0.25 V of overdrive at ss and -40 C with nb at 0.75 V
+xbnbd nbf run nbf vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; dummy on run, takes up the channel charge that xbnb leaves on nbf when it opens
 
 * FILTER START-UP
 * After a fast supply ramp ibf starts at vdd and nbf at 0 V, on the side where each diode is off and only the

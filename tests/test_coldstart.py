@@ -135,7 +135,7 @@ xbias ib_ring ib_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=3.2
 X1 ib_ring seg_a vss sky130_fd_pr__res_high_po_0p35 l=100
 X2 seg_a ibf vss sky130_fd_pr__res_high_po_0p35 l=100
 X4 ibf vdd sky130_fd_pr__cap_mim_m3_1 l=20 w=20
-X5 ibf run ib_ring vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X5 ibf run_b ib_ring vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X6 nbf run_b nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X7 td ibf sp1 vdd sky130_fd_pr__pfet_01v8 w=15 l=1
 X8 sp1 vtune td sp1 sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5
@@ -162,14 +162,14 @@ def test_references_cell_keeps_the_start_control_and_drops_the_stages(tmp_path):
     assert cell[0] == ".subckt ring_references vdd vss vtune ib_ring en rail" and cell[-1] == ".ends ring_references"
     assert [line.split()[0] for line in cell[1:-1]] == ["xbias", "X1", "X2", "X4", "X5", "X6", "X7", "X8", "X9", "X10",
                                                         "X12", "X13", "X14", "Cw1", "Cw2", "Cw3"]
-    assert "X5 ibf run ib_ring vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15" in cell
+    assert "X5 ibf run_b ib_ring vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in cell
     assert "X6 nbf run_b nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in cell
     assert "Cw2 nbf vss 1e-16" in cell and "Cw3 run run_b 1e-15" in cell
 
 
 def test_references_cell_fails_without_its_switches_or_rail(tmp_path):
     netlist = tmp_path / "ring.spice"
-    for lost in ("X9 rail td", "X6 nbf run_b", "X13 run_b en_rc"):
+    for lost in ("X9 rail td", "X6 nbf run_b", "X5 ibf run_b", "X13 run_b en_rc"):
         netlist.write_text(RING.replace(lost, "X99 o0 o45"))
         with pytest.raises(measure.MeasureError):
             coldstart.references_cell(netlist)
