@@ -14,6 +14,8 @@ RAIL = 1.0
 # 0.7% from that of a 0.1 ns step at 1 ns and 0.02% at 0.25 ns.
 MAX_STEP = 0.25e-9
 END_MARGIN = 20e-9
+# The reference run's settled current is read this long before ring_en's edge
+SETTLED_LEAD = 10e-9
 RUNS = ("cold", "reference")
 PROBES = ("rail", "ibf", "nbf")
 
@@ -65,6 +67,7 @@ def main():
         spice.figure("current_90pct_us", recovered * 1e6)
     spice.figure("window_current_error_pct", coldstart.ratio_error_pct(cold_means, reference_means))
     spice.figure("enable_current_pct", coldstart.enable_current_pct(cold, reference, ring_en))
+    spice.figure("start_kick_pct", coldstart.settled_error_pct(reference, windows, ring_en - SETTLED_LEAD))
     spice.figure("ring_enable_us", ring_en * 1e6)
 
 

@@ -99,6 +99,12 @@ def ratio_error_pct(cold, reference):
     return max(abs(value / base - 1) for value, base in zip(cold, reference)) * 100
 
 
+def settled_error_pct(run, windows, settled_at):
+    """Largest |window mean / current at settled_at - 1| of one run, in percent; run is (time, current)."""
+    base = value_at(*run, settled_at)
+    return ratio_error_pct(window_means(*run, windows), [base] * len(windows))
+
+
 def enable_current_pct(cold, reference, at):
     """Cold-start current at `at` as a percentage of the reference's; cold and reference are (time, current)."""
     base = value_at(*reference, at)

@@ -62,6 +62,7 @@ FORM = {
     "supply_pushing": "tuning, extracted ring",
     "divider_rate": "tuning, schematic divider at 1.2 times the extracted ring's fastest",
     "cold_start_windows": "coldstart, extracted ring's references from a 20 ns supply ramp",
+    "ring_start_current": "coldstart, extracted ring's references from a settled bias",
 }
 
 

@@ -105,6 +105,29 @@ def test_ratio_error_fails_without_a_reference_current():
         coldstart.ratio_error_pct([1e-3], [-1e-3])
 
 
+def test_settled_error_of_a_start_kick():
+    time = np.linspace(0, 10e-6, 10001)
+    # 2 mA settled, 1% low from 1 us, recovering with 1 us
+    kicked = 2e-3 * (1 - 0.01 * np.where(time >= 1e-6, np.exp(-(time - 1e-6) / 1e-6), 0))
+    windows = [(1e-6, 2e-6), (8e-6, 9e-6)]
+    first = 0.01 * (1 - np.exp(-1)) * 100
+    assert coldstart.settled_error_pct((time, kicked), windows, 0.99e-6) == pytest.approx(first, rel=1e-3)
+    assert coldstart.settled_error_pct((time, kicked), windows[::-1], 0.99e-6) == pytest.approx(first, rel=1e-3)
+    # a kick upwards counts the same
+    assert coldstart.settled_error_pct((time, 4e-3 - kicked), windows, 0.99e-6) == pytest.approx(first, rel=1e-3)
+    # read after the kick, the base is wrong by the kick itself
+    assert coldstart.settled_error_pct((time, kicked), windows, 1e-6) > first * 1.5
+
+
+def test_settled_error_fails_without_a_settled_current():
+    time = np.linspace(0, 10e-6, 101)
+    current = np.where(time < 1e-6, 0.0, 2e-3)
+    with pytest.raises(measure.MeasureError):
+        coldstart.settled_error_pct((time, current), [(2e-6, 3e-6)], 0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        coldstart.settled_error_pct((time, current), [(2e-6, 3e-6)], 11e-6)
+
+
 def test_enable_current_of_a_rising_cold_start():
     cold = (np.array([0, 1e-6]), np.array([0, 10e-6]))
     reference = (np.array([0, 0.2e-6, 2e-6]), np.array([2e-3, 2e-3, 2e-3]))
