@@ -20,9 +20,9 @@ STAGE = {
     "nm": (N, 6.75, 0.15, 2, True), "ln": (N, 3.4, 0.15, 2, True), "hn": (N, 0.42, 0.15, 1, False),
 }
 TUNE = {
-    "bias": (P, 12.6, 3.2, 2, False), "nref": (P, 12.6, 3.2, 2, False), "bib": (P, 0.84, 0.15, 1, False),
+    "bias": (P, 12.6, 3.2, 2, False), "nref": (P, 12.6, 3.2, 2, False),
     "pt1": (P, 15.2, 1, 4, False), "pt2": (P, 15.2, 1, 4, False),
-    "ndio": (N, 6.3, 3.2, 1, False), "bnb": (N, 0.42, 0.15, 1, False),
+    "ndio": (N, 6.3, 3.2, 1, False), "bnb": (N, 1.68, 0.15, 1, True), "bib": (N, 0.84, 0.15, 1, False),
     "nsink": (N, 60.8, 3.2, 8, False), "nmin": (N, 44.1, 3.2, 6, False),
     "lim": (N, 35.52, 1, 8, False), "vin": (N, 19.3, 0.5, 4, True),  # lim: 8 fingers of 4.44 on the grid
     "vip": (P, 17, 0.5, 4, True), "vir": (P, 17, 0.5, 4, True),
@@ -35,6 +35,14 @@ MIRROR = [
 ]
 START = {"ibp": (P, 0.84, 0.15, 1, False), "irp": (P, 1.68, 0.15, 1, False),
          "ibn": (N, 0.42, 0.15, 1, False), "irn": (N, 0.84, 0.15, 1, False)}
+# Filter start-up. Each sense device has the fingers of the diode that it copies.
+START_UP = {
+    "nsense": (N, 6.3, 3.2, 1, False), "isense": (P, 12.6, 3.2, 2, False),
+    "nload": (P, 0.42, 20, 1, False), "iweak": (P, 0.42, 20, 1, False), "nkick": (P, 2, 0.5, 1, False),
+    "nsp": (P, 0.84, 0.15, 1, False), "isp": (P, 0.84, 0.15, 1, False),
+    "iwdio": (N, 0.42, 4, 1, False), "iload": (N, 0.42, 4, 1, False), "ikick": (N, 0.42, 1, 1, False),
+    "nsn": (N, 0.42, 0.15, 1, False), "isn": (N, 0.42, 0.15, 1, False),
+}
 DECODER_P = (P, 0.84, 0.15, 1, False)
 DECODER_P3 = (P, 1.26, 0.15, 1, False)      # three in series
 DECODER_N = (N, 0.42, 0.15, 1, False)
@@ -53,6 +61,7 @@ BANK = [(5.81, 4.22), (5.37, 3.61), (4.97, 3.09), (4.59, 2.64), (4.25, 2.25), (3
 CURRENT = {"tune": 2.06e-3, "rail": 2.06e-3, "vdd": 2.39e-3, "vss": 2.38e-3, "td": 0.23e-3, "other": 0.33e-3}
 CURRENT["stage"] = CURRENT["rail"] / 4
 CURRENT["row"] = CURRENT["tune"] / MIRROR[0][2]
+CURRENT["start-up"] = 0.1e-3                        # while stopped, the kicks at most; none while running
 
 # METALS
 # Sheet resistance at ss_hot: the kit's res_high corner (rm1 0.139, rm3 0.0533 ohm/sq at 30 C) raised by
@@ -694,10 +703,10 @@ def core(layout, top):
 
 # PERIPHERY
 def tuning(layout):
-    n_row = [(name, TUNE[name]) for name in ("ndio", "bnb", "nsink")]
-    p_row = [(name, TUNE[name]) for name in ("bias", "bib", "nref", "pt1", "pt2")]
+    n_row = [(name, TUNE[name]) for name in ("ndio", "bnb", "bib", "nsink")]
+    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2")]
     wiring = {
-        "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "bib": {"d": "ibf", "g": "run", "s": "ib_ring"},
+        "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "bib": {"d": "ibf", "g": "run_b", "s": "ib_ring"},
         "nref": {"d": "nb", "g": "ibf", "s": "vdd"},
         "pt1": {"d": "sp1", "g": "ibf", "s": "vdd"}, "pt2": {"d": "sp2", "g": "ibf", "s": "vdd"},
         "ndio": {"d": "nb", "g": "nb", "s": "vss"}, "bnb": {"d": "nbf", "g": "run_b", "s": "nb"},
@@ -714,8 +723,8 @@ def sinks(layout):
 
 
 SINK_NETS = ["vtl", "vsn", "vtune", "nbf", "td"]
-TUNING_NETS = ["nb", "nbf", "run_b", "td", "run", "ibf", "ib_ring", "sp1", "sp2"]
-COLUMNS = ["vtune", "nb", "nbf", "vsn", "vtl", "sp1", "sp2", "ib_ring", "ibf", "run", "run_b"]
+TUNING_NETS = ["nb", "nbf", "run_b", "td", "ibf", "ib_ring", "sp1", "sp2"]
+COLUMNS = ["vtune", "nb", "nbf", "vsn", "vtl", "sp1", "sp2", "run", "ib_ring", "ibf", "run_b"]  # run apart from ibf
 COLUMN_PITCH = 0.7
 
 
@@ -731,6 +740,34 @@ def start(layout):
     wiring = {"ibp": {"d": "run_b", "g": "en_rc", "s": "vdd"}, "irp": {"d": "run", "g": "run_b", "s": "vdd"},
               "ibn": {"d": "run_b", "g": "en_rc", "s": "vss"}, "irn": {"d": "run", "g": "run_b", "s": "vss"}}
     return block(layout, "ring_start", n_row, p_row, ["en_rc", "run_b", "run"], wiring, aligned=True)
+
+
+# FILTER START-UP
+# The sense devices are as tall as their diodes, so they have a block of their own beside the others.
+# Channel tracks, bottom first. ibf and nbf lie between nets that stay still when the ring starts, and run
+# and ib_weak, which move then, lie apart from them.
+START_UP_NETS = ["ib_weak", "run", "ib_sense", "ibf", "ib_kick", "nb_kick_b", "nbf", "nb_sense"]
+SENSE_NETS = ["nbf", "nb_sense", "ib_sense", "ibf"]
+
+
+def start_up(layout):
+    n_row = [(name, START_UP[name]) for name in ("ikick", "nsn", "isn", "iwdio", "iload")]
+    p_row = [(name, START_UP[name]) for name in ("nkick", "nsp", "isp", "nload", "iweak")]
+    wiring = {
+        "nkick": {"d": "nbf", "g": "nb_kick_b", "s": "vdd"}, "nsp": {"d": "nb_kick_b", "g": "nb_sense", "s": "vdd"},
+        "isp": {"d": "ib_kick", "g": "ib_sense", "s": "vdd"}, "nload": {"d": "nb_sense", "g": "run", "s": "vdd"},
+        "iweak": {"d": "ib_weak", "g": "run", "s": "vdd"},
+        "ikick": {"d": "ibf", "g": "ib_kick", "s": "vss"}, "nsn": {"d": "nb_kick_b", "g": "nb_sense", "s": "vss"},
+        "isn": {"d": "ib_kick", "g": "ib_sense", "s": "vss"}, "iwdio": {"d": "ib_weak", "g": "ib_weak", "s": "vss"},
+        "iload": {"d": "ib_sense", "g": "ib_weak", "s": "vss"},
+    }
+    return block(layout, "ring_start_up", n_row, p_row, START_UP_NETS, wiring)
+
+
+def sense(layout):
+    wiring = {"nsense": {"d": "nb_sense", "g": "nbf", "s": "vss"}, "isense": {"d": "ib_sense", "g": "ibf", "s": "vdd"}}
+    return block(layout, "ring_sense", [("nsense", START_UP["nsense"])], [("isense", START_UP["isense"])],
+                 SENSE_NETS, wiring)
 
 
 def decoder(layout):
@@ -871,8 +908,8 @@ def build(path):
         y = centre(st[track][1])[1]
         top.wire("met2", [(risers[net], box.bottom), (risers[net], y)], 0.2)
         top.via("via1", risers[net], y)
-    # run and run_b also drive the filter switches south of the loops: along the north channel on met1, down
-    # the east side outside the loops on met2
+    # run_b also drives the filter switches south of the loops, and run the start-up's loads: along the north
+    # channel on met1, down the east side outside the loops on met2
     for index, net in enumerate(("run", "run_b")):
         y, x = reach + 1.0 + 0.6 * index, reach + 1.0 + 0.6 * index
         top.via("via1", risers[net], y)
@@ -1040,6 +1077,7 @@ def build(path):
     y_caps = min(y_mirror, cap_y) - 3.0
     lines = {"vss": plate.left - 0.6, "vdd": plate.left - 1.3}
     pairs = (("vdd", "ibf", ("cib1", "cib2"), 1), ("vss", "nbf", ("cnb1", "cnb2"), -1))
+    bars = {}
     for row, (supply_net, net, names, facing) in enumerate(pairs):
         y = y_caps - side - row * (side + 1.9)
         plates = []
@@ -1061,7 +1099,74 @@ def build(path):
             top.box("met4", box.left, min(edge, bar_y), box.left + 2.0, max(edge, bar_y))
         top.stack(columns[net], bar_y, "met2", "met4")
         spans[net].append(bar_y)
+        bars[net] = bar_y
     caps_east = x_caps + 2 * side + 0.86 + 0.14
+
+    # DECODER, below the mirror, its outputs and supplies on met4 lanes east of it, over the V-to-I, up to
+    # the loops
+    part = decoder(layout)
+    nets = [f"s{unit}" for unit in range(1, 8)] + ["vdd", "vss"]
+    x_lanes = loops["vss"] - 2.0 - 0.9 * len(nets)
+    x_dec = x_lanes - 1.0 - part.size[2]
+    # the ibf, nbf and run columns pass its west end on their way to the start-up
+    if x_dec + part.size[0] < max(caps_east, max(columns[net] for net in ("ibf", "nbf", "run")) + 0.5):
+        raise ValueError(f"decoder at x = {x_dec + part.size[0]:.1f} meets the filter capacitors or their columns")
+    y_dec = y_low - part.size[3]
+    dec = top.place(part, x_dec, y_dec)
+    lanes = {}
+    for index, net in enumerate(nets):
+        x = x_lanes + 0.9 * index
+        y = track_to(top, dec, net, x, side="east")
+        top.stack(x, y, "met2", "met4")
+        top.wire("met4", [(x, y), (x, -loops[net])], 0.3)
+        top.stack(x, -loops[net], "met3", "met4")
+        lanes[net] = (x, y)
+    for net in ("band0", "band1", "band2"):
+        box = dec[net][1]
+        top.label("met1", net, box.right - 0.3, centre(box)[1])
+
+    # FILTER START-UP, under the decoder: the kicks, loads and inverters west of the lanes, the sense devices
+    # east of them, joined by met2 jumpers. ibf, nbf and run come down their columns, the supplies down the
+    # decoder's vdd and vss lanes. It stands only 0.5 um below the decoder, so that it stays within the height
+    # of the filter capacitors.
+    start_part, sense_part = start_up(layout), sense(layout)
+    x_vdd, y_vdd = lanes["vdd"]
+    x_vss, y_vss = lanes["vss"]
+    y0 = y_dec + part.size[1] - 0.5 - start_part.size[3]
+    kicks = top.place(start_part, x_vdd - 1.0 - start_part.size[2], y0)
+    jumpers = {net: x_vss + 0.6 * (index + 1) for index, net in enumerate(SENSE_NETS)}
+    senses = top.place(sense_part, max(jumpers.values()) + 1.1, y0)
+    for net in ("ibf", "nbf", "run"):
+        spans[net].append(track_to(top, kicks, net, columns[net]))
+    for net, x in jumpers.items():
+        low = track_to(top, kicks, net, x, side="east")
+        high = track_to(top, senses, net, x, side="west")
+        top.wire("met2", [(x, low), (x, high)], 0.2)
+
+    # supplies, each lane run on down to both blocks' ties
+    low_vss = track_to(top, kicks, "vss", x_vss, side="east")
+    track_to(top, senses, "vss", x_vss, side="west")
+    top.stack(x_vss, low_vss, "met2", "met4")
+    top.wire("met4", [(x_vss, low_vss), (x_vss, y_vss)], 0.3)
+    low_vdd = track_to(top, kicks, "vdd", x_vdd, side="east")
+    high_vdd = track_to(top, senses, "vdd", x_vdd, side="west")
+    for y in (low_vdd, high_vdd):
+        top.stack(x_vdd, y, "met2", "met4")
+    top.wire("met4", [(x_vdd, low_vdd), (x_vdd, y_vdd)], 0.3)
+    for net, x, y in (("vdd", x_vdd, low_vdd), ("vss", x_vss, low_vss)):
+        supply(top, f"start-up {net} lane", "met4", [(x, y), (x, -loops[net])], 0.3, CURRENT["start-up"],
+               draw=False)
+    box = kicks["vdd"][1]
+    supply(top, "start-up vdd tie", "met1", [(box.left, centre(box)[1]), (x_vdd, centre(box)[1])], box.height(),
+           CURRENT["start-up"], draw=False)
+
+    # kick currents to the filter capacitors, taken over the whole track
+    for net in ("ibf", "nbf"):
+        y = centre(kicks[net][1])[1]
+        supply(top, f"{net} kick track", "met1", [(kicks[net][1].right, y), (columns[net], y)], WIRE,
+               CURRENT["start-up"], draw=False)
+        supply(top, f"{net} kick column", "met2", [(columns[net], y), (columns[net], bars[net])], 0.2,
+               CURRENT["start-up"], draw=False)
 
     for net, ys in spans.items():
         top.wire("met2", [(columns[net], min(ys)), (columns[net], max(ys))], 0.2)
@@ -1076,26 +1181,6 @@ def build(path):
         top.via("via1", x, y)
         top.via("via1", columns[net], y)
         top.wire("met2", [(columns[net], y), (columns[net], max(spans[net]))], 0.2)
-
-    # DECODER, below the mirror, its outputs and supplies on met4 lanes east of it, over the V-to-I, up to
-    # the loops
-    part = decoder(layout)
-    nets = [f"s{unit}" for unit in range(1, 8)] + ["vdd", "vss"]
-    x_lanes = loops["vss"] - 2.0 - 0.9 * len(nets)
-    x_dec = x_lanes - 1.0 - part.size[2]
-    if x_dec + part.size[0] < max(caps_east, max(spans["nbf"]) and columns["nbf"] + 0.5):
-        raise ValueError(f"decoder at x = {x_dec + part.size[0]:.1f} meets the filter capacitors or their columns")
-    y_dec = y_low - part.size[3]
-    dec = top.place(part, x_dec, y_dec)
-    for index, net in enumerate(nets):
-        x = x_lanes + 0.9 * index
-        y = track_to(top, dec, net, x, side="east")
-        top.stack(x, y, "met2", "met4")
-        top.wire("met4", [(x, y), (x, -loops[net])], 0.3)
-        top.stack(x, -loops[net], "met3", "met4")
-    for net in ("band0", "band1", "band2"):
-        box = dec[net][1]
-        top.label("met1", net, box.right - 0.3, centre(box)[1])
 
     layout.write(str(path))
     return top
