@@ -744,14 +744,15 @@ def start(layout):
 
 # FILTER START-UP
 # The sense devices are as tall as their diodes, so they have a block of their own beside the others.
-# Channel tracks, bottom first. ibf and nbf lie between nets that stay still when the ring starts, and run
-# and ib_weak, which move then, lie apart from them.
-START_UP_NETS = ["ib_weak", "run", "ib_sense", "ibf", "ib_kick", "nb_kick_b", "nbf", "nb_sense"]
-SENSE_NETS = ["nbf", "nb_sense", "ib_sense", "ibf"]
+# Channel tracks, bottom first. run and ib_weak move when the ring starts, so they lie apart from ibf and nbf.
+# Each filtered gate also lies apart from its own sense node, which it would pull against the sense device
+# while it is kicked, so that the kick would stop late.
+START_UP_NETS = ["ib_weak", "run", "ib_sense", "nb_kick_b", "ibf", "nb_sense", "ib_kick", "nbf"]
+SENSE_NETS = ["nb_sense", "ib_sense", "nbf", "ibf"]
 
 
 def start_up(layout):
-    n_row = [(name, START_UP[name]) for name in ("ikick", "nsn", "isn", "iwdio", "iload")]
+    n_row = [(name, START_UP[name]) for name in ("iwdio", "iload", "ikick", "nsn", "isn")]
     p_row = [(name, START_UP[name]) for name in ("nkick", "nsp", "isp", "nload", "iweak")]
     wiring = {
         "nkick": {"d": "nbf", "g": "nb_kick_b", "s": "vdd"}, "nsp": {"d": "nb_kick_b", "g": "nb_sense", "s": "vdd"},
