@@ -301,7 +301,7 @@ Review of the controller, the model and the drawn ring
 
 A reading of the landed netlists, layout script, benches, model, RTL, tests and sign-off files, beside a clean-clone
 run of CI and runs at the specification's crossings, gave fourteen findings. D8 to D11 and D14 were taken up by the
-ring's second drawing, the compact core.
+ring's second drawing, the compact core. D15 came from a later run from a fast supply ramp.
 
 .. list-table::
    :header-rows: 1
@@ -417,6 +417,12 @@ ring's second drawing, the compact core.
        by speed class and band, in the RTL, the generated header and the benches' band choice alike.
      - Loop bench at ss, -40 C, 1.71 V and at ff, 105 C, 1.71 V, and ten-cycle bench at ss, -40 C, on the compact
        core (note "Calibration by reach"). Both lock at both points, with every row met.
+   * - D15
+     - After a 20 ns supply ramp the filtered bias gates were unsettled at ring_en, so the sweep counted a starved
+       ring.
+     - calibration
+     - Sensed start-up kicks on ibf and nbf, and filter switches that conduct.
+     - Rows ``cold_start_windows`` and ``ring_start_current``, bench ``coldstart``.
 
 Review of the plan for the next pieces
 --------------------------------------

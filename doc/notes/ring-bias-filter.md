@@ -5,9 +5,9 @@ The ring's whole current is mirrored from three reference devices: the pfet diod
 (12.6/3.2 um for the pfets, 6.3/3.2 um for the nfet). A res_high_po resistor of about 250 kohm and 1.6 pF of
 cap_mim_m3_1 (two plates of 20 um) lie between each diode and its mirror gates (ibf and nbf). With the gates' own
 capacitance the poles are near 300 kHz on ibf and 130 kHz on nbf, well below the loop's 2 to 5 MHz, so the
-references' flicker noise is filtered where the loop can't correct it. While the ring is stopped a small switch
-shorts each resistor, so the filtered gates follow the bias as fast as the diodes do, and the ring starts on
-settled currents.
+references' flicker noise is filtered where the loop can't correct it. While the ring is stopped a switch shorts
+each resistor, and a start-up brings each filtered gate to its diode's level within the controller's bias wait after
+a supply ramp (note "Ring: bias filters unsettled after a fast power-up").
 
 Every figure below comes from the schematic with estimated wiring (20 fF on each ring node, a compact core's
 estimate on the other nets), in development decks and the tuning bench.

@@ -1,0 +1,59 @@
+# Ring: bias filters unsettled after a fast power-up
+
+The ring's mirror gates sit behind RC filters (ibf, 250 kohm and 1.6 pF to vdd, and nbf, 250 kohm and 1.6 pF to vss
+with about 3 pF of sink gates), and a switch across each resistor was to settle them while the ring is stopped
+(note "Ring: quiet bias references and their filters"). After a fast supply ramp they were far from settled when the
+controller started the band sweep, about 0.72 us after the ramp.
+
+## Failure
+
+- Bench `coldstart` (note "Cold-start bench: the ring's references after a fast power-up"), commit 3763cbe,
+  extracted compact core: the tuning current at ring_en was 0.42, 1.6 and 0.07% of a settled start's at tt, ss_hot
+  and ff_cold and 0.0006% at ss, -40 C and 1.71 V, and reached 90% only 4.2 to 6.6 us after the ramp. Row
+  cold_start_windows read 99.99 to 100% at every one of them, against at most 0.5%.
+- Cause, seen in schematic decks of the references alone (stages held off, rail at 1.0 V, vtune 0.836 V, ring_en at
+  0.72 us):
+  - ibf's plates go to vdd, so ibf rises with the ramp and starts at vdd. The switch across xrib was a pfet on run,
+    whose gate at 0 V leaves it off with ibf and ib_ring near 0.5 V. ibf could fall only through xrib's 250 kohm.
+    At ring_en it stood at 0.636 V against 0.497 V settled (tt).
+  - Until ibf has fallen, xnref gives nb no current, and nbf starts at 0 V. At ring_en nbf stood at 0.216 V against
+    0.741 V, and from then on it charges through xrnb with a time constant of about 1.2 us.
+  - The controller's 32-cycle bias wait covers the beta multiplier (bias_settling 0.09 to 0.17 us), not the filters.
+
+## Attempts
+
+Tuning current at ring_en against the operating point's, same schematic decks:
+
+| Circuit | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V |
+|---|---|---|---|---|
+| as drawn | 0.33% | 0.76% | 0.10% | 0.00% |
+| nfet switch on run_b across xrib | 94.41% | 68.96% | 99.64% | 0.00% |
+| and a start-up kick on each filtered gate | 99.96% | 97.24% | 100.00% | 93.25% |
+| and an lvt switch of 1.68 um across xrnb | 100.00% | 99.95% | 100.00% | 100.00% |
+| and its dummy, with the switch across xrib at 0.42 um (commit 55189bb) | 100.00% | 99.92% | 100.00% | 99.99% |
+
+- The nfet switch settles ibf by 0.4 us at tt, but each diode moves its filtered gate only with its 10 uA reference
+  (6.5 uA at ss and -40 C) from the side where the diode is off. That slews 2.5 pF by 1.3 V and then 4.8 pF by
+  0.74 V, one after the other, which takes 0.3 to 1.1 us once the bias has settled.
+- With the kicks, nb reached its level in time but nbf lagged it by 2 to 5 mV at ss_hot and at ss, -40 C, through
+  the 0.42 um switch with about 0.25 V of overdrive.
+- The 1.68 um lvt switch opened with 0.35 to 0.49 mV of channel charge on nbf, which left the tuning current 0.19 to
+  0.33% low over band 0's count window after a start from a settled bias (it was 0.04% before). A 0.84 um lvt
+  dummy on run beside it left 0.11 to 0.18 mV, and a 1.26 um dummy 0.006 to 0.015 mV. The switch across xrib went
+  back to 0.42 um, which settles ibf as fast.
+
+## Fix
+
+- While the ring is stopped a kick device pulls each filtered gate towards its level: a pfet of about 90 uA lifts
+  nbf, and an nfet of about 50 uA pulls ibf down. Each stops when a sense device of its diode's geometry, loaded
+  by about 0.5 uA, turns on. That is at a twentieth of the diode's current, so the sense level tracks the diode
+  over the corners and lies 130 mV or more short of the level. DC sweeps of the sense stages put the nbf kick's
+  stop at 0.48 to 0.62 V (nb settles at 0.73 to 0.76 V) and the ibf kick's at 0.55 to 0.81 V (ibf settles at 0.37
+  to 0.52 V), at tt, ss_hot, ff_cold, ss -40 C 1.71 V, ff 105 C 1.71 V and tt -40 C 1.89 V. The diode brings the
+  gate the rest of the way through the shorting switch.
+- The switch across xrib is a 0.42 um nfet on run_b, and the one across xrnb an lvt nfet of 1.68 um with a 1.26 um
+  lvt dummy on run.
+- While the ring runs, the sense loads are off, the sense devices carry no current and both kicks are off. In the
+  schematic decks the running ring's rail current moved by under 0.07% at tt, ss_hot, ff_cold and ff 105 C 1.71 V.
+- A supply ramp of 10 us, with ring_en 0.7 us after it, left the current within 0.01% at ring_en at tt, ss -40 C
+  and ff 105 C.
