@@ -22,7 +22,8 @@ STAGE = {
 TUNE = {
     "bias": (P, 12.6, 3.2, 2, False), "nref": (P, 12.6, 3.2, 2, False),
     "pt1": (P, 15.2, 1, 4, False), "pt2": (P, 15.2, 1, 4, False),
-    "ndio": (N, 6.3, 3.2, 1, False), "bnb": (N, 1.68, 0.15, 1, True), "bib": (N, 0.84, 0.15, 1, False),
+    "ndio": (N, 6.3, 3.2, 1, False), "bnb": (N, 1.68, 0.15, 1, True), "bnbd": (N, 1.26, 0.15, 1, True),
+    "bib": (N, 0.42, 0.15, 1, False),
     "nsink": (N, 60.8, 3.2, 8, False), "nmin": (N, 44.1, 3.2, 6, False),
     "lim": (N, 35.52, 1, 8, False), "vin": (N, 19.3, 0.5, 4, True),  # lim: 8 fingers of 4.44 on the grid
     "vip": (P, 17, 0.5, 4, True), "vir": (P, 17, 0.5, 4, True),
@@ -222,6 +223,8 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
             runs.append((x, min(y, end), max(y, end), net))
 
     check_drops(name, runs)
+    # a device with source and drain on one net (a dummy) lands two drops side by side on its track
+    bridge(canvas, runs, tracks, dict.fromkeys(nets, "met1"))
 
     canvas.tracks = tracks
     canvas.devices = devices
@@ -703,13 +706,14 @@ def core(layout, top):
 
 # PERIPHERY
 def tuning(layout):
-    n_row = [(name, TUNE[name]) for name in ("ndio", "bnb", "bib", "nsink")]
+    n_row = [(name, TUNE[name]) for name in ("ndio", "bnb", "bnbd", "bib", "nsink")]
     p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2")]
     wiring = {
         "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "bib": {"d": "ibf", "g": "run_b", "s": "ib_ring"},
         "nref": {"d": "nb", "g": "ibf", "s": "vdd"},
         "pt1": {"d": "sp1", "g": "ibf", "s": "vdd"}, "pt2": {"d": "sp2", "g": "ibf", "s": "vdd"},
         "ndio": {"d": "nb", "g": "nb", "s": "vss"}, "bnb": {"d": "nbf", "g": "run_b", "s": "nb"},
+        "bnbd": {"d": "nbf", "g": "run", "s": "nbf"},
         "nsink": {"d": "td", "g": "nbf", "s": "vss"},
     }
     return block(layout, "ring_tuning", n_row, p_row, TUNING_NETS, wiring)
@@ -723,7 +727,7 @@ def sinks(layout):
 
 
 SINK_NETS = ["vtl", "vsn", "vtune", "nbf", "td"]
-TUNING_NETS = ["nb", "nbf", "run_b", "td", "ibf", "ib_ring", "sp1", "sp2"]
+TUNING_NETS = ["nb", "nbf", "run_b", "td", "ibf", "ib_ring", "sp1", "sp2", "run"]
 COLUMNS = ["vtune", "nb", "nbf", "vsn", "vtl", "sp1", "sp2", "run", "ib_ring", "ibf", "run_b"]  # run apart from ibf
 COLUMN_PITCH = 0.7
 
@@ -1071,12 +1075,13 @@ def build(path):
     resistor("rnb", x_res + 8.0 + RESISTORS["rib"][2], mirror_top - 10.0, "nbf", "nb")
 
     # FILTER CAPACITORS, south-west, far from the ring: ibf's pair above nbf's, each pair on one bottom
-    # plate, their supplies on met2 lines west of the rail capacitor up to the loops, their top plates on
-    # met4 bars to the columns
+    # plate, their supplies on met2 lines up to the loops, their top plates on met4 bars to the columns
+    # vss continues the rail capacitor's own line and vdd rises under the vdd loop's west side. Lines placed
+    # from the capacitors' edge would follow the south blocks' width and could land on the wrong loop.
     side = CAPS["cib1"]
     x_caps = cap_x
     y_caps = min(y_mirror, cap_y) - 3.0
-    lines = {"vss": plate.left - 0.6, "vdd": plate.left - 1.3}
+    lines = {"vss": centre(plate)[0], "vdd": -loops["vdd"]}
     pairs = (("vdd", "ibf", ("cib1", "cib2"), 1), ("vss", "nbf", ("cnb1", "cnb2"), -1))
     bars = {}
     for row, (supply_net, net, names, facing) in enumerate(pairs):
