@@ -140,10 +140,11 @@ def cuts(canvas, name, kind, box, current):
 
 # DEVICE ROWS
 def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vdd", aligned=False, stagger=None,
-          n_offset=0.0):
+          n_offset=0.0, raised=False):
     """nfets below a channel of met1 tracks and pfets above it, drains and gates facing the channel. Rows are
     lists of (instance, (kind, width, length, fingers, lvt)); wiring gives each instance's d, g and s nets.
-    A terminal on its row's supply goes to the row's tie, every other one drops on met2 to its track."""
+    A terminal on its row's supply goes to the row's tie, every other one drops on met2 to its track. raised
+    puts every nfet's drain bus at the channel, as the pfets' are, so that a short device's drops stay short."""
     canvas = Canvas(layout, name)
     made, cells = {}, {}
     for instance, size in n_row + p_row:
@@ -187,7 +188,7 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
 
     devices = {}
     for instance, size in n_row:
-        devices[instance] = canvas.place(cells[instance], places[instance], 0)
+        devices[instance] = canvas.place(cells[instance], places[instance], n_top - cells[instance].size[3] if raised else 0)
     for instance, size in p_row:
         devices[instance] = canvas.place(cells[instance], places[instance], p_base, mirror=True)
 
@@ -716,7 +717,7 @@ def tuning(layout):
         "bnbd": {"d": "nbf", "g": "run", "s": "nbf"},
         "nsink": {"d": "td", "g": "nbf", "s": "vss"},
     }
-    return block(layout, "ring_tuning", n_row, p_row, TUNING_NETS, wiring)
+    return block(layout, "ring_tuning", n_row, p_row, TUNING_NETS, wiring, raised=True)
 
 
 def sinks(layout):
@@ -727,8 +728,10 @@ def sinks(layout):
 
 
 SINK_NETS = ["vtl", "vsn", "vtune", "nbf", "td"]
-TUNING_NETS = ["nb", "nbf", "run_b", "td", "ibf", "ib_ring", "sp1", "sp2", "run"]
-COLUMNS = ["vtune", "nb", "nbf", "vsn", "vtl", "sp1", "sp2", "run", "ib_ring", "ibf", "run_b"]  # run apart from ibf
+# Tracks bottom first, columns west first. run and run_b swing rail to rail when the ring starts, so they lie at
+# the top of the references' channel and at the east end of the columns, with sp1 and sp2 between them and ibf.
+TUNING_NETS = ["nb", "nbf", "td", "ibf", "ib_ring", "sp1", "sp2", "run_b", "run"]
+COLUMNS = ["vtune", "nb", "nbf", "vsn", "vtl", "ib_ring", "ibf", "sp1", "sp2", "run", "run_b"]
 COLUMN_PITCH = 0.7
 
 
@@ -748,10 +751,11 @@ def start(layout):
 
 # FILTER START-UP
 # The sense devices are as tall as their diodes, so they have a block of their own beside the others.
-# Channel tracks, bottom first. run and ib_weak move when the ring starts, so they lie apart from ibf and nbf.
+# Channel tracks, bottom first. ib_weak and run move when the ring starts, so they lie at the channel's edges,
+# two static tracks away from ibf and nbf.
 # Each filtered gate also lies apart from its own sense node, which it would pull against the sense device
 # while it is kicked, so that the kick would stop late.
-START_UP_NETS = ["ib_weak", "run", "ib_sense", "nb_kick_b", "ibf", "nb_sense", "ib_kick", "nbf"]
+START_UP_NETS = ["ib_weak", "nb_sense", "nb_kick_b", "ibf", "nbf", "ib_kick", "ib_sense", "run"]
 SENSE_NETS = ["nb_sense", "ib_sense", "nbf", "ibf"]
 
 
@@ -913,8 +917,8 @@ def build(path):
         y = centre(st[track][1])[1]
         top.wire("met2", [(risers[net], box.bottom), (risers[net], y)], 0.2)
         top.via("via1", risers[net], y)
-    # run_b also drives the filter switches south of the loops, and run the start-up's loads: along the north
-    # channel on met1, down the east side outside the loops on met2
+    # run_b also drives the filter switches south of the loops, and run the dummy beside xbnb and the start-up's
+    # loads: along the north channel on met1, down the east side outside the loops on met2
     for index, net in enumerate(("run", "run_b")):
         y, x = reach + 1.0 + 0.6 * index, reach + 1.0 + 0.6 * index
         top.via("via1", risers[net], y)
@@ -1076,8 +1080,8 @@ def build(path):
 
     # FILTER CAPACITORS, south-west, far from the ring: ibf's pair above nbf's, each pair on one bottom
     # plate, their supplies on met2 lines up to the loops, their top plates on met4 bars to the columns
-    # vss continues the rail capacitor's own line and vdd rises under the vdd loop's west side. Lines placed
-    # from the capacitors' edge would follow the south blocks' width and could land on the wrong loop.
+    # vss continues the rail capacitor's own line and vdd rises to the vdd loop's corner. Lines placed from the
+    # capacitors' edge would follow the south blocks' width and could land on the wrong loop.
     side = CAPS["cib1"]
     x_caps = cap_x
     y_caps = min(y_mirror, cap_y) - 3.0
@@ -1178,6 +1182,12 @@ def build(path):
         top.wire("met2", [(columns[net], min(ys)), (columns[net], max(ys))], 0.2)
     top.label("met2", "vtune", columns["vtune"], min(spans["vtune"]))
     top.label("met2", "ib_ring", columns["ib_ring"], max(spans["ib_ring"]))
+
+    # Below the V-to-I only ibf, nbf and run go on south, so a vss line from the start-up's tie takes the place
+    # of sp2's column. Without it run couples about 0.7 fF onto ibf there.
+    x = columns["sp2"]
+    y = track_to(top, kicks, "vss", x)
+    top.wire("met2", [(x, y), (x, min(spans["sp2"]) - 1.0)], 0.2)
 
     # run and run_b from the east side along the south channel to their columns
     for index, net in enumerate(("run", "run_b")):
