@@ -144,7 +144,7 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
     """nfets below a channel of met1 tracks and pfets above it, drains and gates facing the channel. Rows are
     lists of (instance, (kind, width, length, fingers, lvt)); wiring gives each instance's d, g and s nets.
     A terminal on its row's supply goes to the row's tie, every other one drops on met2 to its track. raised
-    puts every nfet's drain bus at the channel, as the pfets' are, so that a short device's drops stay short."""
+    puts every nfet's drain bus at the channel, so that a short device's drops stay short."""
     canvas = Canvas(layout, name)
     made, cells = {}, {}
     for instance, size in n_row + p_row:

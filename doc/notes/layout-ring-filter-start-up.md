@@ -1,35 +1,40 @@
 # Ring layout: the filter start-up
 
-layout/ring.py now draws the ring's circuit of commit 42e8500: xbib as an nfet on run_b, xbnb as an lvt nfet of 1.68 um, and the twelve devices of the filter start-up with their five nets (nb_sense, nb_kick_b, ib_sense, ib_weak, ib_kick). The drawing of commit b1041ef passes both DRC decks, matches in netgen (252 devices and 16 ports), extracts with capacitance only, and the planted bank fault is still caught by LVS. Its area is unchanged at 43,476 um2.
+layout/ring.py draws the ring's circuit of commit 55189bb: the filter start-up of commit 42e8500, xbib as a 0.42 um nfet on run_b, and xbnb as a 1.68 um lvt nfet beside its 1.26 um lvt dummy xbnbd on run. The drawing of commit b5e92b3 passes both DRC decks, matches uniquely in netgen, extracts with capacitance only, and the planted bank fault is still caught by LVS. Its area is unchanged at 43,476 um2. Its wiring keeps run and run_b away from the filtered gates, so a start from a settled bias moves the tuning current by at most 0.16% (row ring_start_current).
 
 ## What changed in the drawing
 
 | Part | Drawn as |
 |---|---|
-| xbib | one finger in the references' nfet row, between xbnb and xnsink, so run no longer reaches that block |
-| xbnb | one lvt finger of 1.68 um in place of the 0.42 um nfet |
+| xbnb | one lvt finger of 1.68 um |
+| xbnbd | one lvt finger of 1.26 um east of xbnb, its source and drain joined on the nbf track |
+| xbib | one 0.42 um finger between xbnbd and xnsink |
 | xisense, xnsense | two fingers of 6.3/3.2 um and one of 6.3/3.2 um, as xbias and xndio, in a block of their own (10 x 21 um) |
 | kicks, sense inverters, loads | one block of two rows (53 x 13 um), the loads of l = 20 um side by side in the pfet row |
 
 - The start-up lies under the band decoder, in the height that the nbf filter capacitors already take, so the bounding box does not grow. The main block stands west of the decoder's met4 lanes and the sense block east of them, and four met2 jumpers join their ibf, nbf, nb_sense and ib_sense tracks.
 - ibf, nbf and run come down their met2 columns past the decoder's west end. The supplies come down the decoder's vdd and vss lanes, which now run on to both blocks' ties.
 - The sense devices keep the fingers of the diodes they copy. In the main block every row would then be as tall as they are, which would have added about 9 um to the ring's height.
-- run's column now lies between sp2 and ib_ring, and no longer beside ibf's.
-- The new nets are not labelled in the layout, and neither are ibf, nbf, td or any other inner net. signoff names them from the LVS match, and build/netlist/ring.spice holds all five new nets and ibf, nbf, nb, run and run_b by name. Under a layout fault, when nothing matches, only labelled nets keep their names.
+- The references' nfets are raised to the channel, so the drops of the three short switches no longer rise 8 um side by side from the row's bottom.
+- The columns run, west to east: vtune, nb, nbf, vsn, vtl, ib_ring, ibf, sp1, sp2, run, run_b. Below the V-to-I only ibf, nbf and run go on south, and a vss line from the start-up's tie takes sp2's place there, between ibf and run.
+- The filter capacitors' vss line continues the rail capacitor's own line, and their vdd line rises at the vdd loop's corner.
+- The new nets are not labelled in the layout, and neither are ibf, nbf, td or any other inner net. signoff names them from the LVS match, and build/netlist/ring.spice holds all five start-up nets and ibf, nbf, nb, run and run_b by name. Under a layout fault, when nothing matches, only labelled nets keep their names.
 
 ## Wires
 
-The start-up carries at most about 0.1 mA while the ring is stopped (the kicks) and nothing while it runs, so every start-up wire is checked at 0.1 mA. From `layout/ring.py --wires` on commit b1041ef:
+The start-up carries at most about 0.1 mA while the ring is stopped (the kicks) and nothing while it runs, so every start-up wire is checked at 0.1 mA. From `layout/ring.py --wires` on commit b5e92b3:
 
 | wire | length, um | drop, mV | limit, mA |
 |---|---|---|---|
-| vdd lane, met4 0.3 um | 92 | 2.06 | 1.02 |
-| vss lane, met4 0.3 um | 107 | 2.39 | 1.02 |
+| vdd lane, met4 0.3 um | 93 | 2.07 | 1.02 |
+| vss lane, met4 0.3 um | 108 | 2.40 | 1.02 |
 | vdd tie of the main block, met1 0.29 um | 54 | 3.17 | 0.41 |
-| ibf kick, met1 track | 68 | 3.92 | 0.42 |
-| ibf kick, met2 column to the ibf capacitors | 37 | 3.21 | 0.28 |
-| nbf kick, met1 track | 73 | 4.20 | 0.42 |
-| nbf kick, met2 column to the nbf capacitors | 8 | 0.68 | 0.28 |
+| ibf kick, met1 track | 72 | 4.10 | 0.42 |
+| ibf kick, met2 column to the ibf capacitors | 38 | 3.29 | 0.28 |
+| nbf kick, met1 track | 74 | 4.26 | 0.42 |
+| nbf kick, met2 column to the nbf capacitors | 6 | 0.51 | 0.28 |
+
+The vss line between the ibf and run columns carries no current.
 
 ## Design failures
 
@@ -42,22 +47,76 @@ The start-up carries at most about 0.1 mA while the ring is stopped (the kicks) 
 ### Sense nodes beside their own gates
 
 - On commit 13d12c6 ibf ran beside ib_sense and nbf beside nb_sense (8.3 and 7.7 fF). While a gate is kicked, it pulls its own sense node against the sense device, so the kick stops late. In the start-up deck below, at ff_cold ibf overshot its level by 30.0 mV and nbf by 7.3 mV, and every kick stopped 16 to 35 ns later than on the schematic.
-- Fix: each filtered gate lies apart from its own sense node, in both blocks and among the jumpers. The couplings are now 1.6 and 1.1 fF. Where a gate lies beside the other side's sense node or kick gate, the coupling moves that node the safe way, towards an early trip. The sense nodes carry 19.4 fF (ib_sense) and 18.2 fF (nb_sense) of wiring in all.
+- Fix: each filtered gate lies apart from its own sense node, in both blocks and among the jumpers. On commit b1041ef the couplings were 1.6 and 1.1 fF. Where a gate lies beside the other side's sense node or kick gate, the coupling moves that node the safe way, towards an early trip. The sense nodes carried 19.4 fF (ib_sense) and 18.2 fF (nb_sense) of wiring in all.
+
+### Filter capacitors' vss line on the vdd loop
+
+- The first drawing of xbnbd (never committed) failed LVS in `make netlist`: port vdd had one cap_mim_m3_1 bottom plate too many and vss one too few. The dummy widens the references' block by 2.1 um, and that block became the widest of the south blocks, so the centred south group moved 1.05 um west. The capacitors' vss line, placed 0.6 um west of the rail capacitor's bottom plate, then fell outside the vss loop, and its via2 pad landed on the vdd loop.
+- Fix: the vss line continues the rail capacitor's own line, which must land on the vss loop anyway, and the vdd line rises at the vdd loop's corner. Neither depends on the width of the south blocks any more.
+
+### The dummy's two drops on one track
+
+- The next run of `signoff run signoff/ring.toml` failed DRC in both decks (m1.2 and m2.2 in KLayout, met1.2 and met2.2 in Magic) at the nbf track. The dummy's source and drain both drop to that track, 0.44 um apart, and their pads stood 0.12 um apart.
+- Fix: two drops of one net that land side by side on a track are joined there on met1 and met2, as in the ring stage. Commit 79475fb then passed.
+
+### Start kick through run and run_b
+
+- On commit 79475fb run_b's track lay between nbf's and td's in the references' channel, run's column ran 2.1 um from ibf's below the V-to-I with nothing between, and in the start-up's channel run lay three tracks from ibf. The extraction coupled 5.2 fF from run_b onto nbf and 3.3 fF from run onto ibf. In bench coldstart's reference run at tt, nbf stepped by -1.30 mV and ibf by +2.17 mV within 30 ns of en, and start_kick_pct read 0.96, 0.81 and 1.11% at tt, ss_hot and ff_cold.
+- First fix (never committed): run and run_b took the top two tracks of the references' channel, above sp1 and sp2, their columns moved to the east end, and in the start-up's channel ib_weak and run moved to the two edges, each two static tracks from ibf and nbf. start_kick_pct read 0.200, 0.232 and 0.141%. Two pieces still coupled run onto the gates. We cut run's net into pieces in a copy of the GDS and extracted it with signoff's Magic commands, which gives each piece its own couplings. The dummy's gate drop ran 8 um up from the row's bottom beside its own nbf drops (1.3 fF onto nbf with the top track), and below the V-to-I the run column still saw ibf's 2.1 um away (0.7 fF), well inside Magic's 8 um sideways halo.
+- Fix (commit b5e92b3): the references' nfets are raised to the channel, and a vss line takes sp2's place between the ibf and run columns below the V-to-I. run then couples 0.94 fF onto ibf and 1.49 fF onto nbf, of which 0.6 fF comes from the start-up's channel.
+
+## Start kick
+
+When en rises, run rises and run_b falls. Their wiring steps the filtered gates ibf (about 2.5 pF) and nbf (about 4.8 pF), and the tuning current then recovers with the filters' 1 to 3 us time constants, through the band sweep's first count windows. Row ring_start_current judges it by coldstart.start_kick_pct, at most 0.5%. The dummy xbnbd also reacts to run, and a step of both gates the same way moves the current in opposite directions, nbf's through the sinks and ibf's through the tails and, more slowly, through xnref and the nb filter. The bench is therefore the judge, and the couplings only show where to look.
+
+Couplings of the nets that move at ring start onto the quiet ones, in fF, from the extraction of `make netlist`:
+
+| from | onto | commit 79475fb | commit b5e92b3 |
+|---|---|---|---|
+| run | ibf | 3.31 | 0.94 |
+| run | nbf | 2.31 | 1.49 |
+| run | nb | 0.32 | 0.45 |
+| run | ib_ring | 2.08 | 0.49 |
+| run | td | 0.20 | 0.20 |
+| run_b | ibf | 0.52 | 0.56 |
+| run_b | nbf | 5.19 | 0.68 |
+| run_b | nb | 0.96 | 0.44 |
+| run_b | ib_ring | 0.96 | 0.67 |
+| run_b | td | 4.49 | 0.10 |
+| ib_weak | ibf | 0.13 | 0.13 |
+| ib_weak | nbf | 0.07 | 0.06 |
+
+en_rc couples nothing onto these nets in either drawing. Because run and run_b swing the opposite way, the net push on nbf went from 2.9 fF down to 0.8 fF up, and on ibf from 2.8 fF up to 0.4 fF up.
+
+`signoff sim signoff/clockgen.toml coldstart --corner C` after `make netlist`, one run at a time (about 50 CPU-s each). The steps of ibf and nbf are read from the reference run 30 ns after en against 10 ns before it.
+
+| corner | commit | start_kick_pct | window_current_error_pct | enable_current_pct | current_90pct_us | ibf step, mV | nbf step, mV |
+|---|---|---|---|---|---|---|---|
+| tt | 79475fb | 0.9602 | 0.0005299 | 100 | 0.2199 | +2.17 | -1.30 |
+| ss_hot | 79475fb | 0.8109 | 0.06632 | 99.9 | 0.3776 | +1.81 | -1.16 |
+| ff_cold | 79475fb | 1.113 | 1.213e-05 | 100 | 0.07938 | +2.55 | -1.44 |
+| tt | b5e92b3 | 0.1387 | 0.0003969 | 100 | 0.1829 | +0.43 | +0.28 |
+| ss_hot | b5e92b3 | 0.1612 | 0.05563 | 99.92 | 0.3554 | +0.28 | +0.28 |
+| ff_cold | b5e92b3 | 0.0963 | 1.608e-05 | 100 | 0.07737 | +0.61 | +0.26 |
+
+On commit b5e92b3 band 0's window is the worst everywhere (+0.14, +0.16 and +0.10%), and band 1's is within 0.03%. Row cold_start_windows stays met at every corner.
+
+The start-up's channel now reads, bottom first: ib_weak, nb_sense, nb_kick_b, ibf, nbf, ib_kick, ib_sense, run. ibf couples 1.30 fF onto ib_sense and nbf 1.04 fF onto nb_sense (1.57 and 1.13 fF on commit 79475fb), and the sense nodes carry 19.4 and 18.5 fF of wiring in all. ibf and nbf now lie side by side (13.8 fF, against 6.2 fF before). While both are kicked they move apart, so each slows the other by under 1% of its kick.
 
 ## Figures
 
-`signoff run signoff/ring.toml` on commit b1041ef passed. The earlier figures come from note "Ring layout: the compact core on the ring's new circuit" (commit f8220a8, the last drawing before this one).
+`signoff run signoff/ring.toml` passed on commits b1041ef, 79475fb and b5e92b3. The earliest figures come from note "Ring layout: the compact core on the ring's new circuit" (commit f8220a8, the last drawing before the start-up).
 
-| figure | before | commit b1041ef |
-|---|---|---|
-| ring.area_um2 | 43,476 | 43,476 |
-| ring.wiring_fF | 2,944 | 3,082 |
-| node wiring, fF (`make netlist`) | 25.85 to 26.22, 1.4% apart | 25.85 to 26.22, 1.4% apart |
-| osc at tt, MHz | 1085.7 | 1084.9 |
-| osc at ss_hot, MHz | 867.2 | 867.1 |
-| osc at ff_cold, MHz | 1273.2 | 1271.1 |
+| figure | commit f8220a8 | commit b1041ef | commit 79475fb | commit b5e92b3 |
+|---|---|---|---|---|
+| ring.area_um2 | 43,476 | 43,476 | 43,476 | 43,476 |
+| ring.wiring_fF | 2,944 | 3,082 | 3,097 | 3,095 |
+| node wiring, fF (`make netlist`) | 25.85 to 26.22, 1.4% apart | 25.85 to 26.22, 1.4% apart | 25.85 to 26.22, 1.4% apart | 25.85 to 26.22, 1.4% apart |
+| osc at tt, MHz | 1085.7 | 1084.9 | 1087.5 | 1091.9 |
+| osc at ss_hot, MHz | 867.2 | 867.1 | 867.5 | 868.4 |
+| osc at ff_cold, MHz | 1273.2 | 1271.1 | 1276.2 | 1284.9 |
 
-The wiring on every ring node is unchanged to 0.01 fF. The osc figures moved by -0.07, -0.02 and -0.16%, close to the -0.14% that the circuit change alone gives on the schematic at ff_cold.
+The wiring on every ring node is unchanged to 0.01 fF. The osc deck counts ten periods from 50 ns after en, inside the start kick, so its figures follow the kick. From commit 79475fb to b5e92b3 the current in band 0's window rose by 1.1% at tt and 1.2% at ff_cold, and osc rose by 0.41% and 0.68%, of the order of the 0.6 power of that current.
 
 ## Start-up on the extraction
 
@@ -76,3 +135,5 @@ The start-up has no bench of its own in this project, so we ran a deck outside i
 | ff_cold | commit b1041ef | 68.4 | 64.8 | 1.2 | 0 |
 
 At 0.72 us ibf and nbf stand within 1 uV of their values at 4 us on commit b1041ef at tt and ff_cold. At ss_hot ibf is within 2.5 uV and nbf 45 uV short, against 29 uV on the schematic.
+
+These runs are of commit b1041ef. The deck was not run again on the later drawings, whose start-up is judged by the cold run of bench coldstart above.
