@@ -28,8 +28,9 @@ unsettled bias shows as a failed row.
 | enable_current_pct | cold-run current at ring_en as a share of the reference's, in % |
 | ring_enable_us | ring_en's rise after the start of the ramp |
 | current_90pct_us | time after the start of the ramp from which the cold-run current stays above 90% of the reference's |
+| start_kick_pct | largest over the eight windows of the mean reference-run current against its settled current 10 ns before ring_en, as abs(ratio - 1) in % (row ring_start_current, at most 0.5%) |
 
-## Results on the present circuit
+## Results on the circuit before its start-up
 
 Bench of commit 3763cbe, `signoff sim signoff/clockgen.toml coldstart`, extracted ring (compact core). CPU is user
 plus system time of the whole command under /usr/bin/time. The decks' own CPU lines sum to 32 to 37 s of it.
@@ -60,14 +61,14 @@ on the ramp. The reference run's eight window currents moved by at most 0.0004% 
   bench.
 - The cell's first check asked only that some device reach rail, run and run_b. Its unit test, with the nbf switch
   removed, still passed, because run_b also drives the run inverter. The check now asks for a transistor from each
-  gate to its channel node (en_rc to run_b, run_b to run, run to ibf, run_b to nbf).
+  gate to its channel node (en_rc to run_b, run_b to run, run_b to ibf, run_b to nbf, for the circuit with its start-up).
 
 ## Start kick in the reference run
 
-The reference run is not flat either. When en rises, the run and run_b wires kick ibf up by about 3.7 mV and nbf
-down by about 1.9 mV (tt), and the tuning current in band 0's window is 1.38, 1.18, 1.57 and 1.78% below that in band
-7's at tt, ss_hot, ff_cold and the crossing. It recovers over about 3 us. The extraction couples 4.5 fF from run to
-ibf and 4.3 fF from run_b to nbf. With those wires, and the smaller ones from run and run_b to ib_ring, nb and td,
-returned to vss in a copy of the tt reference deck at a 1 ns step, the dip fell from 1.2% to 0.05% at 0.8 us. Row
-cold_start_windows compares the two runs and does not judge this kick, which stands on the pending list
-(ring_start_kick).
+The reference run was not flat either. When en rose, the run and run_b wires kicked ibf up by about 3.7 mV and nbf
+down by about 1.9 mV (tt), and the tuning current in band 0's window was 1.38, 1.18, 1.57 and 1.78% below that in
+band 7's at tt, ss_hot, ff_cold and the crossing, recovering over about 3 us. The extraction coupled 4.5 fF from run
+to ibf and 4.3 fF from run_b to nbf. With those wires, and the smaller ones from run and run_b to ib_ring, nb and td,
+returned to vss in a copy of the tt reference deck at a 1 ns step, the dip fell from 1.2% to 0.05% at 0.8 us. The
+bench now prints start_kick_pct for row ring_start_current, and the figures after the ring's start-up and its
+rewiring are in note "Ring: bias filters unsettled after a fast power-up".

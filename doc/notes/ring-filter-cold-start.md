@@ -57,3 +57,22 @@ Tuning current at ring_en against the operating point's, same schematic decks:
   schematic decks the running ring's rail current moved by under 0.07% at tt, ss_hot, ff_cold and ff 105 C 1.71 V.
 - A supply ramp of 10 us, with ring_en 0.7 us after it, left the current within 0.01% at ring_en at tt, ss -40 C
   and ff 105 C.
+
+## Results on the drawn ring
+
+Bench `coldstart` on the extraction of the drawing with the start-up, the dummy, and run and run_b kept apart from
+the filtered gates (commit b5e92b3 at tt, ss_hot and ff_cold, its merge fa1ca88 at ss, -40 C and 1.71 V):
+
+| Figure | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V |
+|---|---|---|---|---|
+| window_current_error_pct (row cold_start_windows, at most 0.5) | 0.0004 | 0.056 | 0.00002 | 0.0044 |
+| start_kick_pct (row ring_start_current, at most 0.5) | 0.139 | 0.161 | 0.096 | 0.206 |
+| enable_current_pct | 100 | 99.92 | 100 | 100 |
+
+The start kick is the drawn wiring from run and run_b onto ibf and nbf, which was 1.2 to 1.8% before they were kept
+apart (note "Ring layout: the filter start-up").
+
+The extracted ring with its phase buffer, band 0 and vtune at 0.836 V, from the same 20 ns ramp with ring_en at
+0.73 us (decks run outside the benches, commit fa1ca88): p0 runs from the first nanoseconds after ring_en, and over
+10 to 160 ns and 160 to 300 ns after it the cold start runs within 0.001% of a start from the operating point at tt
+and within 0.004% at ss, -40 C and 1.71 V.
