@@ -29,7 +29,7 @@ controller is synthesisable SystemVerilog under `rtl/`, clocked by the reference
 | pfd | `spice/pfd.spice` | Tri-state PFD with a reset delay, clear input and the `late` flag |
 | cp | `spice/cp.spice` | Current-steering pump, (code + 1) x 12 uA, replica amplifier, hold preset to vpre |
 | lf | `spice/lf.spice` | Third-order passive filter in res_high_po and cap_mim_m3_1 |
-| ring | `spice/ring.spice`, drawn by `layout/ring.py` | Four pseudo-differential stages with latches, V-to-I starving referenced to the bias, eight bands |
+| ring | `spice/ring.spice`, drawn by `layout/ring.py` | Four pseudo-differential stages with latches, V-to-I starving referenced to the bias through filtered mirror gates with a start-up, eight bands |
 | phbuf | `spice/phbuf.spice` | Full-swing phase buffers with wide first inverters and a long latch for matching, equal loads on every ring node |
 | div | `spice/div.spice` | TSPC divider, N = 8 + n, a 2/3 prescaler and a down counter that presets from n in reset (246 transistors) |
 | swbox | `spice/swbox.spice` | Phase multiplexer and /1, /2, /4 post-divider, retimed in the oscillator domain, one clock pair for each clock domain (706 transistors) |
