@@ -17,7 +17,7 @@ xrnb nb nbf vss sky130_fd_pr__res_high_po w=0.35 l=250 ; about 250 kohm
 xcnb1 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF to vss
 xcnb2 nbf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; with xcnb1 and the long sink gates, a pole near 130 kHz
 xbnb nbf run_b nb vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; shorts xrnb while stopped; lvt and wide, for 0.25 V of overdrive at ss and -40 C with nb at 0.75 V
-xbnbd nbf run nbf vss sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; dummy on run, takes up the channel charge that xbnb leaves on nbf when it opens
+xbnbp nbf run nb vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; off while the ring runs, its gate overlap on run cancels the channel charge xbnb leaves on nbf when it opens
 
 * FILTER START-UP
 * After a fast supply ramp ibf starts at vdd and nbf at 0 V, on the side where each diode is off and only the
