@@ -31,6 +31,7 @@ Tuning current at ring_en against the operating point's, same schematic decks:
 | and a start-up kick on each filtered gate | 99.96% | 97.24% | 100.00% | 93.25% |
 | and an lvt switch of 1.68 um across xrnb | 100.00% | 99.95% | 100.00% | 100.00% |
 | and its dummy, with the switch across xrib at 0.42 um (commit 55189bb) | 100.00% | 99.92% | 100.00% | 99.99% |
+| and a 12 um pfet on run across xrnb in place of the dummy (commit 260b9e5) | 100.00% | 99.91% | 100.00% | 99.99% |
 
 - The nfet switch settles ibf by 0.4 us at tt, but each diode moves its filtered gate only with its 10 uA reference
   (6.5 uA at ss and -40 C) from the side where the diode is off. That slews 2.5 pF by 1.3 V and then 4.8 pF by
@@ -41,6 +42,15 @@ Tuning current at ring_en against the operating point's, same schematic decks:
   0.33% low over band 0's count window after a start from a settled bias (it was 0.04% before). A 0.84 um lvt
   dummy on run beside it left 0.11 to 0.18 mV, and a 1.26 um dummy 0.006 to 0.015 mV. The switch across xrib went
   back to 0.42 um, which settles ibf as fast.
+- The dummy, with its source and drain both on nbf, broke the operating point of the larger decks at ff_cold. In the
+  clean-clone run of commit d607bfd the switch box reset bench's low run and the sweep count deck failed dynamic
+  gmin, true gmin and source stepping, and the transient op that ngspice falls back to dropped the .ic of the switch
+  box's delay node, so the reset bench found no delayed clear. On that extraction both operating points converged
+  with the dummy taken out, and not with a 1 Tohm rshunt, stronger sense loads or nodesets on the start-up. A pfet
+  from nb to nbf on run does the dummy's work without the shorted device: it is weakly on while the ring is
+  stopped and off while it runs, and its gate overlap pushes nbf up where xbnb's channel charge pulls it down. At
+  12 um nbf moves by 0.058, -0.017 and 0.148 mV when the ring starts, and band 0's window current by +0.003, -0.065
+  and +0.063% (tt, ff_cold, ss_hot), where 2 and 4 um left -0.25 to -0.41 mV.
 
 ## Fix
 
@@ -51,8 +61,8 @@ Tuning current at ring_en against the operating point's, same schematic decks:
   stop at 0.48 to 0.62 V (nb settles at 0.73 to 0.76 V) and the ibf kick's at 0.55 to 0.81 V (ibf settles at 0.37
   to 0.52 V), at tt, ss_hot, ff_cold, ss -40 C 1.71 V, ff 105 C 1.71 V and tt -40 C 1.89 V. The diode brings the
   gate the rest of the way through the shorting switch.
-- The switch across xrib is a 0.42 um nfet on run_b, and the one across xrnb an lvt nfet of 1.68 um with a 1.26 um
-  lvt dummy on run.
+- The switch across xrib is a 0.42 um nfet on run_b, and the one across xrnb an lvt nfet of 1.68 um with a 12 um
+  pfet on run beside it.
 - While the ring runs, the sense loads are off, the sense devices carry no current and both kicks are off. In the
   schematic decks the running ring's rail current moved by under 0.07% at tt, ss_hot, ff_cold and ff 105 C 1.71 V.
 - A supply ramp of 10 us, with ring_en 0.7 us after it, left the current within 0.01% at ring_en at tt, ss -40 C
