@@ -22,7 +22,7 @@ STAGE = {
 TUNE = {
     "bias": (P, 12.6, 3.2, 2, False), "nref": (P, 12.6, 3.2, 2, False),
     "pt1": (P, 15.2, 1, 4, False), "pt2": (P, 15.2, 1, 4, False),
-    "ndio": (N, 6.3, 3.2, 1, False), "bnb": (N, 1.68, 0.15, 1, True), "bnbd": (N, 1.26, 0.15, 1, True),
+    "ndio": (N, 6.3, 3.2, 1, False), "bnb": (N, 1.68, 0.15, 1, True), "bnbp": (P, 12, 0.15, 2, False),
     "bib": (N, 0.42, 0.15, 1, False),
     "nsink": (N, 60.8, 3.2, 8, False), "nmin": (N, 44.1, 3.2, 6, False),
     "lim": (N, 35.52, 1, 8, False), "vin": (N, 19.3, 0.5, 4, True),  # lim: 8 fingers of 4.44 on the grid
@@ -224,7 +224,7 @@ def block(layout, name, n_row, p_row, nets, wiring, n_supply="vss", p_supply="vd
             runs.append((x, min(y, end), max(y, end), net))
 
     check_drops(name, runs)
-    # a device with source and drain on one net (a dummy) lands two drops side by side on its track
+    # two drops of one net that land side by side on their track are joined there
     bridge(canvas, runs, tracks, dict.fromkeys(nets, "met1"))
 
     canvas.tracks = tracks
@@ -707,14 +707,15 @@ def core(layout, top):
 
 # PERIPHERY
 def tuning(layout):
-    n_row = [(name, TUNE[name]) for name in ("ndio", "bnb", "bnbd", "bib", "nsink")]
-    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2")]
+    n_row = [(name, TUNE[name]) for name in ("ndio", "bnb", "bib", "nsink")]
+    # xbnbp leads the pfet row, west of every ibf drop, and its gate drops only to run, the top track
+    p_row = [(name, TUNE[name]) for name in ("bnbp", "bias", "nref", "pt1", "pt2")]
     wiring = {
         "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "bib": {"d": "ibf", "g": "run_b", "s": "ib_ring"},
         "nref": {"d": "nb", "g": "ibf", "s": "vdd"},
         "pt1": {"d": "sp1", "g": "ibf", "s": "vdd"}, "pt2": {"d": "sp2", "g": "ibf", "s": "vdd"},
         "ndio": {"d": "nb", "g": "nb", "s": "vss"}, "bnb": {"d": "nbf", "g": "run_b", "s": "nb"},
-        "bnbd": {"d": "nbf", "g": "run", "s": "nbf"},
+        "bnbp": {"d": "nbf", "g": "run", "s": "nb"},
         "nsink": {"d": "td", "g": "nbf", "s": "vss"},
     }
     return block(layout, "ring_tuning", n_row, p_row, TUNING_NETS, wiring, raised=True)
@@ -917,7 +918,7 @@ def build(path):
         y = centre(st[track][1])[1]
         top.wire("met2", [(risers[net], box.bottom), (risers[net], y)], 0.2)
         top.via("via1", risers[net], y)
-    # run_b also drives the filter switches south of the loops, and run the dummy beside xbnb and the start-up's
+    # run_b also drives the filter switches south of the loops, and run the pfet across xrnb and the start-up's
     # loads: along the north channel on met1, down the east side outside the loops on met2
     for index, net in enumerate(("run", "run_b")):
         y, x = reach + 1.0 + 0.6 * index, reach + 1.0 + 0.6 * index
