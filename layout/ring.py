@@ -22,7 +22,7 @@ STAGE = {
 TUNE = {
     "bias": (P, 12.6, 3.2, 2, False), "nref": (P, 12.6, 3.2, 2, False),
     "pt1": (P, 15.2, 1, 4, False), "pt2": (P, 15.2, 1, 4, False),
-    "ndio": (N, 6.3, 3.2, 1, False), "bnb": (N, 1.68, 0.15, 1, True), "bnbp": (P, 12, 0.15, 2, False),
+    "ndio": (N, 6.3, 3.2, 1, False), "bnb": (N, 1.68, 0.15, 1, True), "bnbp": (P, 12, 0.15, 4, False),
     "bib": (N, 0.42, 0.15, 1, False),
     "nsink": (N, 60.8, 3.2, 8, False), "nmin": (N, 44.1, 3.2, 6, False),
     "lim": (N, 35.52, 1, 8, False), "vin": (N, 19.3, 0.5, 4, True),  # lim: 8 fingers of 4.44 on the grid
@@ -708,8 +708,10 @@ def core(layout, top):
 # PERIPHERY
 def tuning(layout):
     n_row = [(name, TUNE[name]) for name in ("ndio", "bnb", "bib", "nsink")]
-    # xbnbp leads the pfet row, west of every ibf drop, and its gate drops only to run, the top track
-    p_row = [(name, TUNE[name]) for name in ("bnbp", "bias", "nref", "pt1", "pt2")]
+    # xbnbp closes the pfet row, east of every ibf drop, and its gate drops only to run, the top track.
+    # Magic lists it with nbf as drain, as the schematic does. With nb as drain the operating point of the
+    # switch box reset deck at ff_cold needs true gmin stepping, so check the order after moving it.
+    p_row = [(name, TUNE[name]) for name in ("bias", "nref", "pt1", "pt2", "bnbp")]
     wiring = {
         "bias": {"d": "ib_ring", "g": "ib_ring", "s": "vdd"}, "bib": {"d": "ibf", "g": "run_b", "s": "ib_ring"},
         "nref": {"d": "nb", "g": "ibf", "s": "vdd"},
