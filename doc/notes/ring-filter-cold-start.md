@@ -70,19 +70,21 @@ Tuning current at ring_en against the operating point's, same schematic decks:
 
 ## Results on the drawn ring
 
-Bench `coldstart` on the extraction of the drawing with the start-up, the dummy, and run and run_b kept apart from
-the filtered gates (commit b5e92b3 at tt, ss_hot and ff_cold, its merge fa1ca88 at ss, -40 C and 1.71 V):
+Bench `coldstart` on the extraction of the drawing with the start-up, the pfet across xrnb, and run and run_b kept
+apart from the filtered gates (commit 3f7e4d3 at tt, ss_hot and ff_cold, its merge f6df236 at ss, -40 C and 1.71 V):
 
 | Figure | tt | ss_hot | ff_cold | ss, -40 C, 1.71 V |
 |---|---|---|---|---|
-| window_current_error_pct (row cold_start_windows, at most 0.5) | 0.0004 | 0.056 | 0.00002 | 0.0044 |
-| start_kick_pct (row ring_start_current, at most 0.5) | 0.139 | 0.161 | 0.096 | 0.206 |
+| window_current_error_pct (row cold_start_windows, at most 0.5) | 0.0004 | 0.053 | 0.00002 | 0.0044 |
+| start_kick_pct (row ring_start_current, at most 0.5) | 0.124 | 0.167 | 0.054 | 0.191 |
 | enable_current_pct | 100 | 99.92 | 100 | 100 |
 
-The start kick is the drawn wiring from run and run_b onto ibf and nbf, which was 1.2 to 1.8% before they were kept
-apart (note "Ring layout: the filter start-up").
+The start kick is mostly the drawn wiring from run and run_b onto ibf, nbf and nb, which gave 1.2 to 1.8% before
+they were kept apart (note "Ring layout: the filter start-up"). The operating points of the sweep count and switch
+box reset decks at ff_cold converge by dynamic gmin stepping on this drawing, but narrowly: with the pfet's nb side
+listed as its drain in the extraction, dynamic gmin stepping failed again (same note).
 
 The extracted ring with its phase buffer, band 0 and vtune at 0.836 V, from the same 20 ns ramp with ring_en at
-0.73 us (decks run outside the benches, commit fa1ca88): p0 runs from the first nanoseconds after ring_en, and over
-10 to 160 ns and 160 to 300 ns after it the cold start runs within 0.001% of a start from the operating point at tt
-and within 0.004% at ss, -40 C and 1.71 V.
+0.73 us (decks run outside the benches on the extraction of commit f6df236): p0 runs from the first nanoseconds
+after ring_en, and over 10 to 160 ns and 160 to 300 ns after it the cold start runs within 0.002% of a start from
+the operating point at tt and within 0.005% at ss, -40 C and 1.71 V.
