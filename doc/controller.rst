@@ -82,9 +82,13 @@ Lock supervision
   ``hold`` is set, and that band is dropped for that N. The choice runs again for that N alone among the
   remaining bands, and the relock order starts again from the preset with the safe state still in force.
   The dropped bands are forgotten at the next sweep.
-* **Calibration failure.** When the entry for the requested N is not valid, the output is stopped, ``cal_fail``
-  is set and its interrupt raised. The controller then waits with ``hold`` set. Only a new write of CTRL_N starts
-  another sweep, so a failure never repeats by itself.
+* **Calibration failure.** When the entry for the requested N is not valid at a lock request taken in IDLE, the
+  output is stopped, ``cal_fail`` is set and its interrupt raised. A step of N while locked or acquiring goes to
+  SAFE and PRESET without reading the valid bit, so it first runs the relock order with the band and pump code
+  that the invalid entry holds. Unless that locks, it is failed only after the relock timeout (with its
+  interrupt) and a new choice for that N, which finds no serving band, so the sequence reaches IDLE with the
+  entry still not valid. The controller then waits with ``hold`` set. Only a new write of CTRL_N starts another
+  sweep, so a failure never repeats by itself.
 
 Every path ends in lock or in the failure state. A timeout removes one band, so at most eight timeouts can
 follow each other for one N.

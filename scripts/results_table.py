@@ -13,15 +13,15 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # Bench and netlist form of each row's figure, for the last column
 FORM = {
-    "range_low": "tuning, extracted ring",
-    "range_high": "tuning, extracted ring",
-    "band_overlap": "tuning, extracted ring",
+    "range_low": "tuning, extracted ring, vtune 0.45 to 1.25 V",
+    "range_high": "tuning, extracted ring, vtune 0.45 to 1.25 V",
+    "band_overlap": "tuning, extracted ring, vtune 0.45 to 1.25 V",
     "quadrature": "quad, extracted ring with mismatch, blocks' input stages as loads",
     "glitch_free": "switch, extracted ring",
     "lock_start": "loop, split form",
     "lock_typical": "loop, split form",
     "lock_every_corner": "loop, split form",
-    "static_phase_error": "loop, split form",
+    "static_phase_error": "loop, split form (same driver on ref and fb, behavioural divider; the divider's own fb edge is not included)",
     "model_agreement": "loop, model on its own table against the split form",
     "cycle_count": "cycles, extracted ring",
     "cycle_correction": "cycles, extracted ring",

@@ -70,9 +70,10 @@ xft fall_ckb fall_ck vdd vss swbox_inv wn=3.36 wp=6.72 $ fifteen flops, fan-out 
 
 * PHASE SELECT
 * Synchroniser and state run on the fall of the selected clock. The state then settles before the
-* old phase's enable flop samples again, a period later, and a step costs a quarter period of low.
+* old phase's enable flop samples again, a period later, and a step adds a quarter period to a low of the selected clock.
 * A step is taken only at the fall after the count wraps, so at most once per tile-clock cycle at
-* every ratio, and the quarter always lands in a low phase of the /1, /2 and /4 outputs.
+* every ratio, and the added quarter lengthens a low phase of the /1 and /4 outputs and a high
+* phase of the /2 output.
 xs0a sel0 fall_ck fall_ckb s0a s0ab s0a_m rst rstb vdd vss swbox_dff
 xs0b s0a fall_ck fall_ckb s0 s0b s0b_m rst rstb vdd vss swbox_dff
 xs1a sel1 fall_ck fall_ckb s1a s1ab s1a_m rst rstb vdd vss swbox_dff
