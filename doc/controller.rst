@@ -447,9 +447,9 @@ more inputs, used only by the logic bench:
 * ``fb_lag``, a window in which fb reaches the PFD 2 ns late and the pump is held off, so the PFD sees a steady
   2 ns lag for 16 cycles while the ring keeps its frequency.
 
-The table gives the logic bench's scenarios and what they showed in the clean-clone run of commit 8e26999, on the
-loop model fitted to the compact core's extraction (model bench at commit 9e1ef9a with the filter of commit af7456d,
-parameters in ``tests/cases``). All figures are model figures. The run gave failures 0, drift_misses 0 and cases 12.
+The table gives the logic bench's scenarios and what they showed in the clean-clone run of commit 7dfb32a, on the
+loop model fitted to the extraction of the ring's final drawing (model bench at commit baff966, parameters in
+``tests/cases``). All figures are model figures. The run gave failures 0, drift_misses 0 and cases 12.
 
 .. list-table::
    :header-rows: 1
@@ -460,15 +460,15 @@ parameters in ``tests/cases``). All figures are model figures. The run gave fail
      - Result
    * - cold_start_tt, cold_start_ss_hot, cold_start_ff_cold
      - Cold start at N = 16 (tt, ss_hot) and N = 8 (ff_cold), registers written in the first ref cycles.
-     - Locked 11.10, 11.26 and 11.00 us after the release of reset. Output at the requested ratio and frequency.
+     - Locked 11.10, 11.18 and 11.04 us after the release of reset. Output at the requested ratio and frequency.
    * - n_steps_and_loss_of_lock
      - N steps 16 to 8 at /2, 8 to 12 with /2 to /4 (S4), 12 to 16 at /1 (R9), a ratio and phase change
        alone (S3), then a 2 ns lag for 16 cycles with the tile clock running (R4, S2).
      - Relocks in 0.94, 1.34 and 1.22 us. Output held low before the codes changed for /4. Loss of lock
-       145 ns into the lag, lock again 10.51 us later after a new sweep.
+       145 ns into the lag, lock again 10.53 us later after a new sweep.
    * - calibration_fails
      - Ring scaled by 0.75, so no band serves N = 16 (R3).
-     - cal_fail and its interrupt at 10.15 us, no lock, no tile-clock edge, failure state held.
+     - cal_fail and its interrupt at 10.17 us, no lock, no tile-clock edge, failure state held.
    * - steady_error
      - A leak of 2.68 uA out of vcp holding 1.5 ns or more at N = 16, whose serving bands 6 and 7 hold for a
        count one edge either way (R4, R5).
@@ -483,7 +483,7 @@ parameters in ``tests/cases``). All figures are model figures. The run gave fail
      - Lock held through the move, timeout, output stopped low, cal_fail.
    * - resets
      - Reset in the middle of a sweep and in the middle of a relock with the tile clock running (R6).
-     - Output closed at once, ring stopped two cycles later, cold start again in 11.11 and 11.20 us.
+     - Output closed at once, ring stopped two cycles later, cold start again in 11.11 and 11.22 us.
    * - drift_tt, drift_ss, drift_ff
      - Calibrated on the -40 C, 1.89 V fit and relocked on the 105 C, 1.71 V fit of each process (S1, P4), each
        end with its own preset level.

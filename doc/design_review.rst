@@ -380,7 +380,7 @@ ring's second drawing, the compact core. D15 came from a later run from a fast s
        connection carry 6.4 fF of it, which is on the pending list (ring_node_wiring).
      - The node wiring that ``make netlist`` prints from the sign-off's extraction, ``ring.area_um2`` of the ring's
        sign-off, and the power row (7.2 mW at tt, against 8.44 for the first drawing and 5 aimed at), all from
-       the clean-clone run of commit 8e26999 in the README.
+       the clean-clone run of commit 7dfb32a in the README.
    * - D10
      - The V-to-I follows supply and temperature as strongly as vtune.
      - reach, drift relock

@@ -45,7 +45,7 @@ reference cycle before it changes n and raises it a cycle after, so the divider 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8e26999, at the sign-off's corners tt
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7dfb32a, at the sign-off's corners tt
 (1.80 V, 27 C), ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The ring is
 its extracted layout, the compact core (capacitance only), in every bench, and the other blocks are schematics with
 estimated junction areas and wire loads. Each bench simulates its own decks in its own run folder. The model figures
@@ -57,24 +57,24 @@ no bench yet. Misses are in bold, and each stands on the pending list with its r
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
-| range_low (MHz) | at most 400 | 215.3 | 188 | 239.4 | tuning, extracted ring |
-| range_high (MHz) | at least 800 | 1100 | 873.3 | 1296 | tuning, extracted ring |
-| band_overlap (%) | at least 5 | 37.55 | 13.89 | 62.74 | tuning, extracted ring |
-| quadrature (ps) | at most 10 | 4.648 | 4.957 | 4.808 | quad, extracted ring with mismatch, blocks' input stages as loads |
-| glitch_free (%) | at least 45 | 46.86 | 46.93 | 46.48 | switch, extracted ring |
-| lock_start (ps) | at least 2000 | 3687 | 3778 | 3304 | loop, split form |
-| lock_typical (ps) | at most 1000 | 4.078 |  |  | loop, split form |
-| lock_every_corner (ps) | at most 1000 | 4.078 | 9.364 | 0.1352 | loop, split form |
+| range_low (MHz) | at most 400 | 215.3 | 188 | 239.4 | tuning, extracted ring, vtune 0.45 to 1.25 V |
+| range_high (MHz) | at least 800 | 1099 | 873.2 | 1295 | tuning, extracted ring, vtune 0.45 to 1.25 V |
+| band_overlap (%) | at least 5 | 37.47 | 13.87 | 62.51 | tuning, extracted ring, vtune 0.45 to 1.25 V |
+| quadrature (ps) | at most 10 | 6.251 | 6.788 | 5.887 | quad, extracted ring with mismatch, blocks' input stages as loads |
+| glitch_free (%) | at least 45 | 46.61 | 46.9 | 47.13 | switch, extracted ring |
+| lock_start (ps) | at least 2000 | 3690 | 3779 | 3312 | loop, split form |
+| lock_typical (ps) | at most 1000 | 4.142 |  |  | loop, split form |
+| lock_every_corner (ps) | at most 1000 | 4.142 | 9.325 | 0.1968 | loop, split form |
 | cycle_count | 0 | 0 | 0 | 0 | cycles, extracted ring |
-| cycle_correction (mV) | at least 1 | 5.694 | 7.652 | 3.922 | cycles, extracted ring |
-| ref_spur (dBc) | at most -35 | -54.49 | -61.46 | -58.6 | cycles, extracted ring, locked cycles of the ten (from the pdiv edge phase) |
-| power (mW) | at most 14 | 7.2 |  |  | cycles, extracted ring, tile clock into 100 fF |
-| model_agreement (%) | at most 20 | 7.558 | 7.756 | 7.299 | loop, model on its own table against the split form |
-| static_phase_error (ps) | at most 100 | 3.638 | 4.811 | 0.03782 | loop, split form |
+| cycle_correction (mV) | at least 1 | 5.564 | 7.707 | 3.937 | cycles, extracted ring |
+| ref_spur (dBc) | at most -35 | -59.07 | -58.69 | -60.38 | cycles, extracted ring, locked cycles of the ten (from the pdiv edge phase) |
+| power (mW) | at most 14 | 7.202 |  |  | cycles, extracted ring, tile clock into 100 fF |
+| model_agreement (%) | at most 20 | 7.879 | 7.996 | 7.282 | loop, model on its own table against the split form |
+| static_phase_error (ps) | at most 100 | 2.634 | 4.604 | 0.1006 | loop, split form (same driver on ref and fb, behavioural divider; the divider's own fb edge is not included) |
 | relock (us) | at most 2 | 0.64 | 0.78 | 0.56 | model, worst of 72 N steps |
-| cold_start (us) | at most 20 | 11.1 | 11.26 | 11 | model |
-| phase_margin (deg) | at least 45 | 52.14 | 52.18 | 54.01 | model, every N and serving band |
-| loop_bandwidth (MHz) | 2 to 5 | 2.731 to 4.071 | 2.223 to 3.737 | 2.935 to 3.504 | model, every N and serving band |
+| cold_start (us) | at most 20 | 11.1 | 11.18 | 11.04 | model |
+| phase_margin (deg) | at least 45 | 52.17 | 52.19 | 54.01 | model, every N and serving band |
+| loop_bandwidth (MHz) | 2 to 5 | 2.729 to 4.065 | 2.229 to 3.733 | 2.93 to 3.501 | model, every N and serving band |
 | jitter (ps) | at most 12 | not measured |  |  | noise |
 | logic_bench | 0 | 0 |  |  | logic, model (no corner) |
 | logic_cases | at least 5 | 12 |  |  | logic, model (no corner) |
@@ -86,25 +86,25 @@ no bench yet. Misses are in bold, and each stands on the pending list with its r
 | flow_derate (%) | at least 5 | not measured |  |  | flow |
 
 The drawn ring alone (`signoff run signoff/ring.toml`, in the same run) ended SIGNOFF PASS: DRC clean in both
-decks, LVS matched, the layout fault caught, and ring_range_high from bench `osc` on the extraction from 867.2 MHz
-(ss_hot) to 1273.2 MHz (ff_cold), against at least 800.
+decks, LVS matched, the layout fault caught, and ring_range_high from bench `osc` on the extraction from 868.5 MHz
+(ss_hot) to 1285 MHz (ff_cold), against at least 800.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, form |
 |---|---|---|---|---|---|
 | reach_targets | 0 | 0 | 0 | 0 | tuning, extracted ring |
-| reach_margin (%) | at least 0 | 3.725 | 2.539 | 1.397 | tuning, extracted ring |
-| supply_pushing (%) | at most 2 | **3.114** | **3.488** | **3.767** | tuning, extracted ring |
+| reach_margin (%) | at least 0 | 3.562 | 2.525 | 1.377 | tuning, extracted ring |
+| supply_pushing (%) | at most 2 | **3.118** | **3.488** | **3.764** | tuning, extracted ring |
 | divider_rate | 0 | 0 | 0 | 0 | tuning, schematic divider at 1.2 times the extracted ring's fastest |
 | late_threshold (ps) | at most 1000 | 750 | 900 | 650 | pfdlate, schematic |
-| filter_margin (deg) | at least 45 | 50.87 | 47.31 | 50.29 | cycles, schematic filter and measured Kvco |
-| model_step_agreement (%) | at most 20 | 18.66 | 11.04 | 15.91 | cycles, model against the ten cycles after the 400 ps step |
+| filter_margin (deg) | at least 45 | 50.72 | 47.09 | 50.2 | cycles, schematic filter and measured Kvco |
+| model_step_agreement (%) | at most 20 | 19.02 | 19.09 | 16.9 | cycles, model against the ten cycles after the 400 ps step |
 | bias_settling (us) | at most 0.5 | 0.09211 | 0.1714 | 0.1043 | bias, schematic |
 | late_flag | 0 | 0 | 0 | 0 | pfdlate, schematic |
 | preset_spread (mV) | at most 10 | 0.04431 | 2.293 | 2.307e-05 | preset, schematic |
-| quadrature_systematic (ps) | at most 10 | 1.355 |  |  | spacing, extracted ring, mismatch off, whole blocks as loads |
-| quadrature_load_cells (ps) | at most 1 | 0.04658 |  |  | spacing, whole blocks against their input stages |
+| quadrature_systematic (ps) | at most 10 | 1.354 |  |  | spacing, extracted ring, mismatch off, whole blocks as loads |
+| quadrature_load_cells (ps) | at most 1 | 0.04702 |  |  | spacing, whole blocks against their input stages |
 | reset_quiet | 0 | 0 | 0 | 0 | swreset, extracted ring |
 | reset_release | at least 10 | 29 | 24 | 34 | swreset, extracted ring |
 | sweep_counts | at least 4 | 4 | 4 | 6 | sweepcount, extracted ring |
@@ -113,7 +113,9 @@ Rows of the project's own, from the same run:
 | pump_walk (mV) | at most 100 | 35.07 | 89.64 | 30.43 | pulses, schematic |
 | pump_current_error (%) | at most 8 | 3.514 | 4.142 | 2.656 | pump, schematic |
 | pump_mismatch (%) | at most 5 | 2.941 | 3.198 | 3.341 | pump, schematic |
-| lock_worst_band (ps) | at most 1000 | 23.37 | 58.16 | 8.272 | loop, split form |
+| lock_worst_band (ps) | at most 1000 | 23.43 | 47.98 | 8.261 | loop, split form |
+| cold_start_windows (%) | at most 0.5 | 0.0003984 | 0.05289 | 1.614e-05 | coldstart, extracted ring's references from a 20 ns supply ramp |
+| ring_start_current (%) | at most 0.5 | 0.1237 | 0.1673 | 0.05363 | coldstart, extracted ring's references from a settled bias |
 
 The logic bench ran twelve scenarios around the loop model (cold start at each corner's fit, N steps with register
 writes and a loss of lock, a calibration that can't succeed, a steady 1.5 ns error, a band that serves by count but
@@ -123,14 +125,15 @@ ff the relock to N = 12 after drift takes 1.28 us against 2, which took 2.28 us 
 patch that stops doubling the safe ratio after the first lock gave 6 failures (note "Logic bench: drift checks
 counted"). Eleven scenarios step at the model's relock step of 90 ps and the failing calibration at 31 ps (notes
 "Logic bench: the relock step of 90 ps" and "Loop model: PFD flops set under a held clear"). Its model parameters in
-`tests/cases/` were generated from the extracted compact core at commit f8220a8 (`make model-cases`, commit 9e1ef9a).
+`tests/cases/` were generated from the extraction of the ring's final drawing, with its filter start-up, at commit
+baff966 (`make model-cases`, commit 5f438b3).
 The pump-code table `rtl/pump_table.svh` is generated from them by `make pump-table`. It holds three speed classes,
 each with its own reach constants by band, and a band serves N when its window ends after drift hold 6N with a count
 to spare and its span from vpre covers 6N on the side of the target (note "Calibration by reach"). Every N is
 served at both counts the sweep's gate can catch at every case file, and the codes keep every N and serving band
 within 2 to 5 MHz and 45 deg at every corner of the model bench.
 
-The ring's gain at the band that serves N = 16, taken at the lock voltage, is 450.3, 299 and 572 MHz/V at tt,
+The ring's gain at the band that serves N = 16, taken at the lock voltage, is 449.5, 298.5 and 570.4 MHz/V at tt,
 ss_hot and ff_cold (loop bench). The tuning curves at tt are in `doc/plots/tuning_tt.png` (tuning bench), and the
 settling run at tt with the model's response beside it is in `doc/plots/lock_tt.png` (loop bench), both from the same
 run and written by `scripts/plot_tuning.py` and `scripts/plot_lock.py`.
@@ -148,7 +151,7 @@ capacitance only and runs bench `osc` (band 7 at the top of the control window, 
 the extraction. The ring is drawn as a compact core with wires sized for their currents at ss_hot (`layout/ring.py
 --wires` prints each wire's current, drop and limit), and each stage's outputs cross the gap to the next stage on
 met4. `make netlist` prints the wiring on each ring node from the sign-off's extraction. In the clean-clone run of
-commit 8e26999 the ring measured 43,476 um2 (ring.area_um2) and carried 25.85 to 26.22 fF of wiring on each node (1.4%
+commit 7dfb32a the ring measured 43,476 um2 (ring.area_um2) and carried 25.85 to 26.22 fF of wiring on each node (1.4%
 apart), against 93,464 um2 and 46 to 66 fF for the first drawing, and the clock generator drew 7.2 mW at tt (row
 power, against 8.44 mW for the first drawing in the clean-clone run of commit a44894e, and 5 mW aimed at). The 20 fF
 aimed at is not reached, and the extraction with resistance runs 16% slower than the capacitance-only one at ss_hot
@@ -177,19 +180,19 @@ failed stands on the pending list, `signoff/pending`, which CI prints. This rele
 
 `make test` runs `signoff/ring.toml`, the drawn ring alone, beside `signoff/clockgen.toml`.
 
-The clean-clone run of commit 8e26999 (results above) ended SIGNOFF OPEN for `signoff/clockgen.toml` and SIGNOFF
-PASS for `signoff/ring.toml`. The spec check passed 41 of 46 items, and the five that failed (the flow's four rows,
+The clean-clone run of commit 7dfb32a (results above) ended SIGNOFF OPEN for `signoff/clockgen.toml` and SIGNOFF
+PASS for `signoff/ring.toml`. The spec check passed 43 of 48 items, and the five that failed (the flow's four rows,
 not built yet, and the project's own row supply_pushing) stand on the pending list with their reasons. The logic
 fault was caught by logic_bench (2 failures), the pump-steering fault by pump_current_error (101.6 to 102.3%), the
 pump-code fault by pump_current_error (147.9 to 153%), and the layout fault by lvs in the ring's configuration.
 
-That run of the whole `.ci/run` took 101.5 CPU-minutes (94.8 user and 6.7 system, from bash's `time` around it) and
-16 minutes of wall time on 8 cores, inside the 240 CPU-minutes that a 2-core machine can finish in CI's 120 minutes.
+That run of the whole `.ci/run` took 103.4 CPU-minutes (97.8 user and 5.6 system, from bash's `time` around it) and
+15 minutes of wall time on 8 cores, inside the 240 CPU-minutes that a 2-core machine can finish in CI's 120 minutes.
 Summed from the CPU line that ends each deck's log (`scripts/bench_cpu.py`), the dearest bench at one corner was
-the switch bench at ff_cold with 6.7 CPU-minutes. The quadrature bench's measurement sessions write no such line;
-its ten samples at tt took 2.1 CPU-minutes run alone (note "Bench CPU time against the CI budget").
-A second clean-clone run, of commit be738cc (documents only changed since 8e26999), gave the same value in every
-row, ended with the same verdicts and took 90.2 CPU-minutes (84.0 user, 6.2 system) and 13 minutes.
+the switch bench at ff_cold with 8.1 CPU-minutes. The quadrature bench's measurement sessions write no such line;
+its ten samples at tt took 2.1 CPU-minutes run alone on the compact core of commit 8e26999 (note "Bench CPU time
+against the CI budget"). On a machine about twice as slow, a clean-clone run of commit d607bfd, before the ring's
+final drawing, took 228.8 CPU-minutes (same note).
 
 ## Use
 

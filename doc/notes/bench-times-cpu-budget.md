@@ -70,3 +70,39 @@ Icarus and the quadrature bench's measurement sessions are not in it. The ring's
   quadrature bench's measurement runs now take a 10 ps step limit, which costs a little more (note "Quadrature and
   spacing benches: 10 ps step limit for the measurement runs").
 - The quadrature bench's ten samples took 2.1 CPU-minutes at tt when run alone.
+
+## Clean-clone run of commit 7dfb32a
+
+The whole `.ci/run` on a clean clone of commit 7dfb32a (the ring's final drawing with its filter start-up, the
+coldstart bench added) took 103.4 CPU-minutes (97.8 user, 5.6 system) and 15 minutes on 8 cores, with nothing else
+running. The table is from `scripts/bench_cpu.py` as above; the ring's own configuration is not in it.
+
+| Run | Bench | tt | ss_hot | ff_cold | Sum |
+|---|---|---|---|---|---|
+| clockgen | bias | 0.0 | 0.0 | 0.0 | 0.0 |
+| clockgen | coldstart | 0.3 | 0.3 | 0.3 | 0.9 |
+| clockgen | cycles | 4.4 | 4.1 | 5.8 | 14.4 |
+| clockgen | logic | 2.5 |  |  | 2.5 |
+| clockgen | loop | 2.9 | 2.8 | 3.4 | 9.1 |
+| clockgen | model | 4.1 | 4.1 | 4.6 | 12.8 |
+| clockgen | pfdlate | 0.5 | 0.5 | 0.5 | 1.4 |
+| clockgen | preset | 0.0 | 0.0 | 0.0 | 0.0 |
+| clockgen | pulses | 1.1 | 1.0 | 1.5 | 3.6 |
+| clockgen | pump | 0.1 | 0.1 | 0.1 | 0.2 |
+| clockgen | quad | 0.1 | 0.1 | 0.1 | 0.3 |
+| clockgen | spacing | 0.0 |  |  | 0.0 |
+| clockgen | sweepcount | 1.0 | 0.8 | 1.2 | 3.1 |
+| clockgen | switch | 5.5 | 5.1 | 8.1 | 18.7 |
+| clockgen | swreset | 2.8 | 2.4 | 5.6 | 10.7 |
+| clockgen | tuning | 3.2 | 2.8 | 3.1 | 9.0 |
+| clockgen/faults/pump_code_bits_reversed/run | pump | 0.1 | 0.1 | 0.1 | 0.2 |
+| clockgen/faults/pump_sink_steering_swapped/run | pump | 0.1 | 0.1 | 0.1 | 0.2 |
+| clockgen/faults/safe_ratio_from_present_only/run | logic | 3.1 |  |  | 3.1 |
+| all | | | | | 90.5 |
+
+- The dearest bench at one corner is the switch bench at ff_cold (8.1 CPU-minutes of decks), against 6.7 in the run
+  of commit 8e26999. The coldstart bench adds 0.9 CPU-minutes over its three corners.
+- An earlier clean-clone run (commit d607bfd, the ring with its filter start-up and the dummy on nbf) took 228.8
+  CPU-minutes (220.3 user, 8.5 system) on another machine, where the unchanged pfdlate bench took 1.0 CPU-minutes
+  at tt against 0.5 here. The CPU figure of a run moves with the machine by about that factor, so the run above
+  stays inside the 240 allowed even on a machine twice as slow, and near the 200 aimed at.
