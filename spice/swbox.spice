@@ -70,7 +70,8 @@ xft fall_ckb fall_ck vdd vss swbox_inv wn=3.36 wp=6.72 $ fifteen flops, fan-out 
 
 * PHASE SELECT
 * Synchroniser and state run on the fall of the selected clock. The state then settles before the
-* old phase's enable flop samples again, a period later, and a step adds a quarter period to a low of the selected clock.
+* old phase's enable flop samples again, a period later, and a step adds a quarter period to a low
+* of the selected clock.
 * A step is taken only at the fall after the count wraps, so at most once per tile-clock cycle at
 * every ratio, and the added quarter lengthens a low phase of the /1 and /4 outputs and a high
 * phase of the /2 output.

@@ -105,4 +105,4 @@ running. The table is from `scripts/bench_cpu.py` as above; the ring's own confi
 - An earlier clean-clone run (commit d607bfd, the ring with its filter start-up and the dummy on nbf) took 228.8
   CPU-minutes (220.3 user, 8.5 system) on another machine, where the unchanged pfdlate bench took 1.0 CPU-minutes
   at tt against 0.5 here. The CPU figure of a run moves with the machine by about that factor, so the run above
-  stays inside the 240 allowed even on a machine twice as slow, and near the 200 aimed at.
+  would take about 210 to 230 CPU-minutes on a machine twice as slow: inside the 240 allowed, over the 200 aimed at.
